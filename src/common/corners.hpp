@@ -1,0 +1,30 @@
+// ------------------------------------------------------------------
+// corners.hpp  Corner and cell lists from the locked limits
+// ------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace oa {
+
+struct Corner {
+    std::string name;
+    std::string process;
+    double vdd = 0.0;
+    double temp = 0.0;
+};
+
+struct LibraryPlan {
+    std::vector<Corner> corners;
+    std::vector<std::string> cells;
+};
+
+// Reads [[corner]] and [library] cells of a limits file such as
+// signoff/ci.limits.toml. A missing file, key or empty list is an error.
+LibraryPlan read_limits(const std::filesystem::path& path);
+
+const Corner& find_corner(const LibraryPlan& plan, const std::string& name);
+
+}  // namespace oa

@@ -1,0 +1,65 @@
+// ------------------------------------------------------------------
+// logic.hpp  Stages, switch-level functions and timing arcs
+// ------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "netlist/netlist.hpp"
+
+namespace oa {
+
+enum class Level { Zero, One, Z, X };
+enum class Sense { PositiveUnate, NegativeUnate, NonUnate };
+enum class TimingType { Combinational, ThreeStateEnable, ThreeStateDisable };
+
+std::string liberty_name(Sense sense);        // positive_unate, ...
+std::string liberty_name(TimingType type);    // combinational, ...
+
+using Assignment = std::map<std::string, bool>;   // input pin -> level
+
+// Channel-connected component, VDD and VSS as boundaries
+struct Stage {
+    std::vector<int> transistors;          // indices into Cell::transistors
+    std::vector<std::string> inputs;       // nets on its gates
+    std::vector<std::string> nodes;        // channel nets other than the supplies
+    std::vector<std::string> outputs;      // nodes read by later stages or cell ports
+};
+
+// One when condition of an arc
+struct WhenCondition {
+    Assignment kept;                       // side inputs that touch a path node
+    std::string liberty;                   // "!B&C"; empty when the arc needs none
+    std::string sdf;                       // "B == 1'b0 && C == 1'b1"
+    Sense sense = Sense::PositiveUnate;
+    std::vector<Assignment> side_states;   // every full side state merged here
+};
+
+struct Arc {
+    std::string input;                     // related_pin
+    std::string output;
+    TimingType type = TimingType::Combinational;
+    Sense sense = Sense::PositiveUnate;    // union over the conditions
+    std::vector<WhenCondition> conditions;
+};
+
+struct CellLogic {
+    std::string cell;
+    std::vector<std::string> inputs;       // in port order
+    std::vector<std::string> outputs;
+    std::vector<Stage> stages;             // ordered from the cell inputs
+    std::map<std::string, std::string> function;      // output -> Liberty expression
+    std::map<std::string, std::string> three_state;   // output -> Liberty expression, if any
+    std::vector<Arc> arcs;
+
+    // Switch-level value of every node for one input vector
+    std::map<std::string, Level> evaluate(const Assignment& inputs) const;
+};
+
+// Stages, functions and arcs of one cell. A loop between stages is refused as
+// sequential, and X on an output is an error; both name the cell.
+CellLogic analyse(const Cell& cell);
+
+}  // namespace oa

@@ -1,0 +1,64 @@
+// ------------------------------------------------------------------
+// netlist.hpp  Transistor netlist of a kit cell
+// ------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace oa {
+
+enum class MosType { Nmos, Pmos };
+
+// Everything that makes two transistors share one device table
+struct Geometry {
+    MosType type = MosType::Nmos;
+    double w = 0.0;   // m
+    double l = 0.0;   // m
+    int ng = 1;
+    int m = 1;
+    double ad = 0.0;  // m^2
+    double as = 0.0;  // m^2
+    double pd = 0.0;  // m
+    double ps = 0.0;  // m
+
+    std::string model() const;  // sg13_lv_nmos or sg13_lv_pmos
+    std::string key() const;    // stable text key, e.g. "nmos_w1.48u_l130n_ng2_m1_..."
+    std::string spice_parameters() const;  // "w=1.48u l=130n ng=2 ad=... m=1"
+    bool operator<(const Geometry& other) const { return key() < other.key(); }
+    bool operator==(const Geometry& other) const { return key() == other.key(); }
+};
+
+struct Transistor {
+    std::string name;     // XN0, MN0, ...
+    std::string drain;
+    std::string gate;
+    std::string source;
+    std::string bulk;
+    Geometry geometry;
+    int line = 0;         // line in its file
+};
+
+struct Cell {
+    std::string name;
+    std::vector<std::string> ports;   // in subcircuit order
+    std::vector<Transistor> transistors;
+    std::string file;
+    int line = 0;
+
+    std::string power() const { return "VDD"; }
+    std::string ground() const { return "VSS"; }
+    bool is_supply(const std::string& net) const { return net == power() || net == ground(); }
+};
+
+// Kit SPICE form: X instances of sg13_lv_nmos and sg13_lv_pmos. An unknown
+// device, a missing parameter, a garbled line or a missing cell is an error
+// that names the file and line.
+Cell read_spice_cell(const std::filesystem::path& path, const std::string& cell_name);
+std::vector<Cell> read_spice(const std::filesystem::path& path);
+
+// Distinct geometries of a set of cells, sorted by key
+std::vector<Geometry> geometries(const std::vector<Cell>& cells);
+
+}  // namespace oa

@@ -1,0 +1,73 @@
+// ------------------------------------------------------------------
+// test_common.cpp  Templates, limits files and workers
+// ------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <atomic>
+#include <fstream>
+
+#include "common/corners.hpp"
+#include "common/error.hpp"
+#include "common/spice_run.hpp"
+#include "common/workers.hpp"
+
+namespace oa {
+
+TEST(Template, FillsEveryKey) {
+    EXPECT_EQ(render_text("v {{a}} {{b}} {{a}}", "t", {{"a", "1"}, {"b", "2"}}), "v 1 2 1");
+}
+
+TEST(Template, UnfilledKeyFails) {
+    EXPECT_THROW(render_text("v {{a}} {{b}}", "t", {{"a", "1"}}), Error);
+}
+
+TEST(Template, UnusedValueFails) {
+    EXPECT_THROW(render_text("v {{a}}", "t", {{"a", "1"}, {"c", "3"}}), Error);
+}
+
+TEST(Template, UnclosedBraceFails) {
+    EXPECT_THROW(render_text("v {{a", "t", {{"a", "1"}}), Error);
+}
+
+TEST(Limits, ReadsLockedCiFile) {
+    LibraryPlan plan = read_limits("signoff/ci.limits.toml");
+    ASSERT_EQ(plan.corners.size(), 2u);
+    EXPECT_EQ(plan.corners[0].name, "tt_1p20V_25C");
+    EXPECT_DOUBLE_EQ(plan.corners[1].vdd, 0.4);
+    EXPECT_DOUBLE_EQ(plan.corners[1].temp, -40.0);
+    EXPECT_EQ(plan.cells.size(), 8u);
+    EXPECT_EQ(find_corner(plan, "tt_0p40V_m40C").name, "tt_0p40V_m40C");
+    EXPECT_THROW(find_corner(plan, "nokit_corner"), Error);
+}
+
+TEST(Limits, MissingFileFails) {
+    EXPECT_THROW(read_limits("signoff/no_such.limits.toml"), Error);
+}
+
+TEST(Limits, GarbledFileFails) {
+    std::string path = testing::TempDir() + "garbled.limits.toml";
+    std::ofstream(path) << "[[corner]]\nname = \"x\"\nvdd = \n";
+    EXPECT_THROW(read_limits(path), Error);
+}
+
+TEST(Limits, CornerWithoutSupplyFails) {
+    std::string path = testing::TempDir() + "nosupply.limits.toml";
+    std::ofstream(path) << "[[corner]]\nname = \"x\"\nprocess = \"tt\"\ntemp = 25\n"
+                           "[library]\ncells = [\"a\"]\n";
+    EXPECT_THROW(read_limits(path), Error);
+}
+
+TEST(Workers, RunsEveryJobOnce) {
+    std::vector<std::atomic<int>> seen(100);
+    run_jobs(100, 4, [&](std::size_t index, int) { seen[index]++; });
+    for (auto& count : seen) EXPECT_EQ(count.load(), 1);
+}
+
+TEST(Workers, RethrowsFailure) {
+    EXPECT_THROW(run_jobs(10, 3, [](std::size_t index, int) {
+                     if (index == 7) throw Error("job 7");
+                 }),
+                 Error);
+}
+
+}  // namespace oa
