@@ -40,10 +40,20 @@ struct Transistor {
     int line = 0;         // line in its file
 };
 
+// Antenna diodes of the kit's tie and antenna cells; read, never timed
+struct Diode {
+    std::string name;
+    std::string anode;
+    std::string cathode;
+    std::string model;    // dantenna or dpantenna
+    int line = 0;
+};
+
 struct Cell {
     std::string name;
     std::vector<std::string> ports;   // in subcircuit order
     std::vector<Transistor> transistors;
+    std::vector<Diode> diodes;
     std::string file;
     int line = 0;
 
@@ -52,7 +62,8 @@ struct Cell {
     bool is_supply(const std::string& net) const { return net == power() || net == ground(); }
 };
 
-// Kit SPICE form: X instances of sg13_lv_nmos and sg13_lv_pmos. An unknown
+// Kit SPICE form: X instances of sg13_lv_nmos and sg13_lv_pmos, and the
+// antenna diodes. An unknown
 // device, a missing parameter, a garbled line or a missing cell is an error
 // that names the file and line.
 Cell read_spice_cell(const std::filesystem::path& path, const std::string& cell_name);

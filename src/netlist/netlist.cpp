@@ -1,0 +1,226 @@
+// ------------------------------------------------------------------
+// netlist.cpp  Kit SPICE reader
+// ------------------------------------------------------------------
+#include "netlist/netlist.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "common/error.hpp"
+
+namespace oa {
+
+namespace {
+
+std::string format_number(double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.6g", value);
+    return buffer;
+}
+
+// Lengths in the key and deck keep the kit's own scale
+std::string micro(double metres) { return format_number(metres * 1e6) + "u"; }
+std::string nano(double metres) { return format_number(metres * 1e9) + "n"; }
+
+std::string lower(std::string text) {
+    for (auto& character : text) character = static_cast<char>(std::tolower(character));
+    return text;
+}
+
+double parse_spice_number(const std::string& text, const std::string& file, int line) {
+    static const std::map<std::string, double> scale = {
+        {"t", 1e12}, {"g", 1e9}, {"meg", 1e6}, {"k", 1e3}, {"m", 1e-3},
+        {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18}};
+    size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw Error(file, line, "not a number: '" + text + "'");
+    }
+    std::string suffix = lower(text.substr(used));
+    if (suffix.empty()) return value;
+    for (const std::string unit : {"meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"}) {
+        if (suffix.rfind(unit, 0) == 0) {
+            std::string rest = suffix.substr(unit.size());
+            if (!std::all_of(rest.begin(), rest.end(), ::isalpha)) break;
+            return value * scale.at(unit);
+        }
+    }
+    throw Error(file, line, "not a number: '" + text + "'");
+}
+
+struct LogicalLine {
+    std::string text;
+    int line = 0;
+};
+
+// Joins '+' continuation lines and drops comments and blank lines
+std::vector<LogicalLine> logical_lines(const std::filesystem::path& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read netlist " + path.string());
+    std::vector<LogicalLine> lines;
+    std::string raw;
+    int number = 0;
+    while (std::getline(in, raw)) {
+        ++number;
+        if (!raw.empty() && raw.back() == '\r') raw.pop_back();
+        size_t first = raw.find_first_not_of(" \t");
+        if (first == std::string::npos) continue;
+        if (raw[first] == '*') continue;
+        if (raw[first] == '+') {
+            if (lines.empty()) throw Error(path.string(), number, "continuation without a line");
+            lines.back().text += " " + raw.substr(first + 1);
+            continue;
+        }
+        lines.push_back({raw.substr(first), number});
+    }
+    return lines;
+}
+
+std::vector<std::string> split(const std::string& text) {
+    std::istringstream stream(text);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word) words.push_back(word);
+    return words;
+}
+
+bool is_diode_model(const std::string& word) {
+    const std::string model = lower(word);
+    return model == "dantenna" || model == "dpantenna";
+}
+
+Transistor parse_instance(const std::vector<std::string>& words, const std::string& file,
+                          int line) {
+    if (words.size() < 6) throw Error(file, line, "instance has fewer than four nets and a model");
+    Transistor transistor;
+    transistor.name = words[0];
+    transistor.drain = words[1];
+    transistor.gate = words[2];
+    transistor.source = words[3];
+    transistor.bulk = words[4];
+    transistor.line = line;
+    const std::string model = lower(words[5]);
+    if (model.find('=') != std::string::npos) {
+        throw Error(file, line, transistor.name + " has too few nets for a transistor");
+    }
+    if (model == "sg13_lv_nmos") {
+        transistor.geometry.type = MosType::Nmos;
+    } else if (model == "sg13_lv_pmos") {
+        transistor.geometry.type = MosType::Pmos;
+    } else {
+        throw Error(file, line, "unknown device " + words[5]);
+    }
+
+    std::map<std::string, double> parameters;
+    for (size_t index = 6; index < words.size(); ++index) {
+        size_t equals = words[index].find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 1 == words[index].size()) {
+            throw Error(file, line, "garbled parameter '" + words[index] + "'");
+        }
+        parameters[lower(words[index].substr(0, equals))] =
+            parse_spice_number(words[index].substr(equals + 1), file, line);
+    }
+    auto take = [&](const char* key) {
+        auto found = parameters.find(key);
+        if (found == parameters.end()) {
+            throw Error(file, line, transistor.name + " lacks parameter " + key);
+        }
+        return found->second;
+    };
+    Geometry& geometry = transistor.geometry;
+    geometry.w = take("w");
+    geometry.l = take("l");
+    geometry.ng = static_cast<int>(take("ng") + 0.5);
+    geometry.m = static_cast<int>(take("m") + 0.5);
+    geometry.ad = take("ad");
+    geometry.as = take("as");
+    geometry.pd = take("pd");
+    geometry.ps = take("ps");
+    if (geometry.w <= 0 || geometry.l <= 0 || geometry.ng < 1 || geometry.m < 1) {
+        throw Error(file, line, transistor.name + " has a non-positive size");
+    }
+    return transistor;
+}
+
+}  // namespace
+
+std::string Geometry::model() const {
+    return type == MosType::Nmos ? "sg13_lv_nmos" : "sg13_lv_pmos";
+}
+
+std::string Geometry::key() const {
+    return std::string(type == MosType::Nmos ? "nmos" : "pmos") + "_w" + micro(w) + "_l" +
+           nano(l) + "_ng" + std::to_string(ng) + "_m" + std::to_string(m) + "_ad" +
+           format_number(ad) + "_as" + format_number(as) + "_pd" + format_number(pd) + "_ps" +
+           format_number(ps);
+}
+
+std::string Geometry::spice_parameters() const {
+    return "w=" + micro(w) + " l=" + nano(l) + " ng=" + std::to_string(ng) +
+           " ad=" + format_number(ad) + " as=" + format_number(as) + " pd=" + format_number(pd) +
+           " ps=" + format_number(ps) + " m=" + std::to_string(m);
+}
+
+std::vector<Cell> read_spice(const std::filesystem::path& path) {
+    const std::string file = path.string();
+    std::vector<Cell> cells;
+    Cell* open = nullptr;
+    for (const auto& logical : logical_lines(path)) {
+        std::vector<std::string> words = split(logical.text);
+        const std::string head = lower(words[0]);
+        if (head == ".subckt") {
+            if (open != nullptr) throw Error(file, logical.line, ".subckt inside " + open->name);
+            if (words.size() < 2) throw Error(file, logical.line, ".subckt without a name");
+            cells.push_back(Cell{});
+            open = &cells.back();
+            open->name = words[1];
+            open->ports.assign(words.begin() + 2, words.end());
+            open->file = file;
+            open->line = logical.line;
+        } else if (head == ".ends") {
+            if (open == nullptr) throw Error(file, logical.line, ".ends without .subckt");
+            open = nullptr;
+        } else if (head[0] == 'x') {
+            if (open == nullptr) throw Error(file, logical.line, "instance outside a subcircuit");
+            if (words.size() >= 4 && is_diode_model(words[3])) {
+                open->diodes.push_back({words[0], words[2], words[1], lower(words[3]), logical.line});
+            } else {
+                open->transistors.push_back(parse_instance(words, file, logical.line));
+            }
+        } else if (head[0] == '.') {
+            continue;
+        } else if (open != nullptr) {
+            throw Error(file, logical.line, "unknown device '" + words[0] + "'");
+        }
+    }
+    if (open != nullptr) throw Error(file, open->line, open->name + " has no .ends");
+    return cells;
+}
+
+Cell read_spice_cell(const std::filesystem::path& path, const std::string& cell_name) {
+    for (auto& cell : read_spice(path)) {
+        if (cell.name == cell_name) return cell;
+    }
+    throw Error(path.string() + ": no cell " + cell_name);
+}
+
+std::vector<Geometry> geometries(const std::vector<Cell>& cells) {
+    std::map<std::string, Geometry> unique;
+    for (const auto& cell : cells) {
+        for (const auto& transistor : cell.transistors) {
+            unique.emplace(transistor.geometry.key(), transistor.geometry);
+        }
+    }
+    std::vector<Geometry> result;
+    for (const auto& [key, geometry] : unique) result.push_back(geometry);
+    return result;
+}
+
+}  // namespace oa
