@@ -1,0 +1,59 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------
+# run.sh  Build, unit tests, CI corners, own checks and sign-off
+# ------------------------------------------------------------------
+set -uo pipefail
+cd "$(dirname "$0")/.."
+start=$(date +%s)
+jobs=$(nproc)
+passed=0
+failed=0
+failures=()
+
+step() {
+  local name=$1
+  shift
+  echo
+  echo "=== $name"
+  if "$@"; then
+    passed=$((passed + 1))
+  else
+    failed=$((failed + 1))
+    failures+=("$name")
+  fi
+}
+
+# Build
+cmake -S . -B build -G "Unix Makefiles" -DCMAKE_BUILD_TYPE=Release >/dev/null || exit 1
+cmake --build build -j "$jobs" || exit 1
+
+# Unit tests
+step unit ctest --test-dir build --output-on-failure -j "$jobs"
+
+# CI corners
+step characterise build/operandarcs characterise --limits signoff/ci.limits.toml
+
+# Own checks
+step tables build/operandarcs check tables --limits signoff/ci.limits.toml
+step unseen build/operandarcs check unseen --limits signoff/ci.limits.toml
+step paths build/operandarcs check paths --limits signoff/ci.limits.toml
+
+# Sign-off
+step signoff signoff run signoff/ci.toml
+
+echo
+echo "=== pending"
+grep -vE '^\s*(#|$)' signoff/pending
+
+# Accuracy gates never stand on the pending list
+gates() {
+  ! grep -vE '^\s*(#|$)' signoff/pending | grep -v 'tool:' \
+    | grep -iE '^(\S*(unseen|timed-path|paths|kit-median|reference)\S*)\s'
+}
+step pending-gates gates
+
+echo
+echo "wall time: $(( $(date +%s) - start )) s"
+[ ${#failures[@]} -eq 0 ] || echo "failed steps: ${failures[*]}"
+echo "checks: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,34 @@
+# OperandArcs
+
+OperandArcs reads a standard cell's transistor netlist from the IHP SG13G2 kit (sg13g2_stdcell) and writes its timing arcs and NLDM tables as Liberty files for supplies down to 0.4 V. Functions and arcs are derived from the netlist at switch level. Timing comes from the project's own solver, which runs on device tables swept with ngspice, so no table is taken from a shipped library. The shipped typical Liberty is read only for its header (units, thresholds, index grids and wire loads).
+
+## 1. Commands
+
+The main job builds the default cells and corners of signoff/ci.limits.toml on the kit at `$PDK_ROOT/ihp-sg13g2` and writes `build/lib/operandarcs_sg13g2_<corner>.lib`:
+
+```
+cmake -S . -B build && cmake --build build -j && build/operandarcs characterise --limits signoff/ci.limits.toml
+```
+
+The test command builds the tool, runs the unit tests, characterises the CI corners, runs the own checks and the sign-off, and prints the pending list and its wall time. `.ci/run` installs the Debian packages and calls it:
+
+```
+bash tests/run.sh
+```
+
+## 2. Tools
+
+The project needs these tools on the machine, used where they are installed.
+
+| Tool | Use |
+|------|-----|
+| ngspice 45 with the kit's OSDI models | device sweeps and reference runs |
+| OpenSTA (`sta`) | reading the Liberty and timing paths |
+| Yosys | reading the Liberty |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/ci.toml` is the sign-off of every landing. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of what is not met yet.
+
+## 3. Build Dependencies
+
+The tool is C++17, built with CMake and g++ 12 without -march=native. It uses Eigen 3.4, Boost.Math, CLI11, toml++ and GoogleTest from Debian's packages, which `.ci/run` installs.
