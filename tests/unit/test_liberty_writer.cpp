@@ -1,0 +1,441 @@
+// ------------------------------------------------------------------
+// test_liberty_writer.cpp  Library writer, tool reads and read-back
+// ------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <sstream>
+
+#include "common/corners.hpp"
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "liberty/header.hpp"
+#include "liberty/reader.hpp"
+#include "liberty/tool_check.hpp"
+#include "liberty/writer.hpp"
+
+namespace oa {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// ------------------------------------------------------------------
+// Made-up cells with analytic tables
+// ------------------------------------------------------------------
+
+const LibertyHeader& kit_header() {
+    static const LibertyHeader header = read_liberty_header(kit::typical_liberty());
+    return header;
+}
+
+Corner corner(const std::string& name) {
+    return find_corner(read_limits(kit::source_dir() / "signoff" / "ci.limits.toml"), name);
+}
+
+fs::path run_folder(const std::string& name) { return kit::build_dir() / "runs" / "liberty" / name; }
+
+TimingTable analytic(const std::vector<double>& index_1, const std::vector<double>& index_2, double base,
+                     double per_slew, double per_load) {
+    TimingTable table{index_1, index_2, {}};
+    for (double slew : index_1) {
+        std::vector<double> row;
+        for (double load : index_2) row.push_back(base + per_slew * slew + per_load * load + 0.7 * slew * load);
+        table.values.push_back(row);
+    }
+    return table;
+}
+
+std::vector<double> shifted(std::vector<double> index, double offset) {
+    for (double& value : index) value += offset;
+    return index;
+}
+
+TimingGroup group(const std::string& related_pin, const std::string& sense, const std::string& type,
+                  const std::vector<double>& slews, const std::vector<double>& rise_loads,
+                  const std::vector<double>& fall_loads) {
+    TimingGroup result;
+    result.related_pin     = related_pin;
+    result.timing_sense    = sense;
+    result.timing_type     = type;
+    result.cell_rise       = analytic(slews, rise_loads, 0.021, 0.31, 3.9);
+    result.rise_transition = analytic(slews, rise_loads, 0.017, 0.12, 6.2);
+    result.cell_fall       = analytic(slews, fall_loads, 0.018, 0.27, 2.8);
+    result.fall_transition = analytic(slews, fall_loads, 0.013, 0.09, 4.4);
+    return result;
+}
+
+PinData input(const std::string& name, double capacitance) {
+    return {name, "input", capacitance, capacitance * 0.97, capacitance * 1.03, "", "", 0.0, {}};
+}
+
+CellData made_inverter() {
+    const auto& delay = kit_header().delay_template;
+    TimingGroup arc = group("A", "negative_unate", "combinational", delay.index_1, delay.index_2, delay.index_2);
+
+    // Refined grid of its own size for the rise tables
+    std::vector<double> slews = delay.index_1;
+    slews.insert(slews.begin() + 1, 0.0576);
+    slews.insert(slews.begin() + 5, 0.4851);
+    std::vector<double> loads = delay.index_2;
+    loads.insert(loads.begin() + 1, 0.0122);
+    arc.cell_rise       = analytic(slews, loads, 0.021, 0.31, 3.9);
+    arc.rise_transition = analytic(slews, loads, 0.017, 0.12, 6.2);
+
+    CellData cell;
+    cell.name = "made_inverter";
+    cell.area = 5.4432;
+    cell.pins.push_back(input("A", 0.00213));
+    cell.pins.push_back({"Y", "output", 0.0, 0.0, 0.0, "!A", "", 0.3, {arc}});
+    return cell;
+}
+
+CellData made_xor() {
+    const auto& delay = kit_header().delay_template;
+    std::vector<TimingGroup> arcs;
+    for (const char* related : {"A", "B"}) {
+        std::string side = std::string(related) == "A" ? "B" : "A";
+        TimingGroup low = group(related, "positive_unate", "combinational", delay.index_1, delay.index_2, delay.index_2);
+        low.when     = "!" + side;
+        low.sdf_cond = side + " == 1'b0";
+        TimingGroup high = group(related, "negative_unate", "combinational", delay.index_1, delay.index_2, delay.index_2);
+        high.when     = side;
+        high.sdf_cond = side + " == 1'b1";
+        TimingGroup any = group(related, "non_unate", "combinational", delay.index_1, delay.index_2, delay.index_2);
+        arcs.insert(arcs.end(), {low, high, any});
+    }
+    CellData cell;
+    cell.name = "made_xor";
+    cell.area = 10.8864;
+    cell.pins.push_back(input("A", 0.0031));
+    cell.pins.push_back(input("B", 0.0034));
+    cell.pins.push_back({"X", "output", 0.0, 0.0, 0.0, "(A^B)", "", 0.3, arcs});
+    return cell;
+}
+
+CellData made_three_state() {
+    const auto& delay = kit_header().delay_template;
+    const double rise_own = 0.0045;
+    const double fall_own = 0.0074;
+    std::vector<double> rise_loads = shifted(delay.index_2, rise_own);
+    std::vector<double> fall_loads = shifted(delay.index_2, fall_own);
+
+    PinData output{"Z", "output", 0.006, rise_own, fall_own, "A", "TE_B", 0.6, {}};
+    output.timing.push_back(group("A", "positive_unate", "combinational", delay.index_1, rise_loads, fall_loads));
+    output.timing.push_back(
+        group("TE_B", "negative_unate", "three_state_enable", delay.index_1, rise_loads, fall_loads));
+    output.timing.push_back(
+        group("TE_B", "positive_unate", "three_state_disable", delay.index_1, rise_loads, fall_loads));
+
+    CellData cell;
+    cell.name = "made_three_state";
+    cell.area = 18.144;
+    cell.pins.push_back(input("A", 0.0024));
+    cell.pins.push_back(input("TE_B", 0.0052));
+    cell.pins.push_back(output);
+    return cell;
+}
+
+std::vector<CellData> made_cells() { return {made_inverter(), made_xor(), made_three_state()}; }
+
+void write_text(const fs::path& path, const std::string& text) {
+    fs::create_directories(path.parent_path());
+    std::ofstream(path) << text;
+}
+
+void expect_rejected(const std::vector<CellData>& cells, const std::string& fragment) {
+    try {
+        format_library(kit_header(), corner("tt_1p20V_25C"), cells);
+        ADD_FAILURE() << "no error for " << fragment;
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos) << error.what();
+    }
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Library text
+// ------------------------------------------------------------------
+
+TEST(LibertyWriter, NamesFileAfterCorner) {
+    Corner typical = corner("tt_1p20V_25C");
+    EXPECT_EQ(library_name(typical), "operandarcs_sg13g2_tt_1p20V_25C");
+    EXPECT_EQ(library_file_name(typical), "operandarcs_sg13g2_tt_1p20V_25C.lib");
+    fs::path path = write_library(kit_header(), typical, made_cells(), run_folder("names"));
+    EXPECT_EQ(path.filename(), "operandarcs_sg13g2_tt_1p20V_25C.lib");
+}
+
+TEST(LibertyWriter, HeaderCarriesUnitsCornerAndTemplates) {
+    std::string text = format_library(kit_header(), corner("tt_1p20V_25C"), made_cells());
+    EXPECT_EQ(text.rfind("/* operandarcs_sg13g2_tt_1p20V_25C: generated by OperandArcs", 0), 0u);
+    for (const char* line : {
+             "library (operandarcs_sg13g2_tt_1p20V_25C) {",
+             "  time_unit : \"1ns\";",
+             "  capacitive_load_unit (1, pf);",
+             "  pulling_resistance_unit : \"1kohm\";",
+             "  slew_lower_threshold_pct_rise : 20;",
+             "  slew_derate_from_library : 1;",
+             "  default_max_transition : 2.5074;",
+             "  default_wire_load_mode : \"top\";",
+             "  nom_process : 1;",
+             "  nom_temperature : 25;",
+             "  nom_voltage : 1.2;",
+             "  operating_conditions (tt_1p20V_25C) {",
+             "  default_operating_conditions : tt_1p20V_25C;",
+             "  wire_load (\"1k\") {",
+             "    wire_load_from_area (635040, 1.27008e+06, \"200k\");",
+             "  default_wire_load : \"1k\";",
+             "  default_wire_load_selection : \"4_metls_routing\";",
+             "  lu_table_template (TIMING_DELAY_7x7ds1) {",
+             "  lu_table_template (delay_template_9x8) {",
+             "        cell_rise (delay_template_9x8) {",
+             "        when : \"!B\";",
+             "        sdf_cond : \"B == 1'b0\";",
+             "      three_state : \"TE_B\";",
+             "        timing_type : three_state_disable;",
+         }) {
+        EXPECT_NE(text.find(std::string(line) + "\n"), std::string::npos) << line;
+    }
+    for (const char* power : {"internal_power", "leakage_power (", "power_lut_template", " cell_leakage_power"}) {
+        EXPECT_EQ(text.find(power), std::string::npos) << power;
+    }
+}
+
+TEST(LibertyWriter, SlowCornerConditions) {
+    std::string text = format_library(kit_header(), corner("tt_0p40V_m40C"), made_cells());
+    EXPECT_NE(text.find("library (operandarcs_sg13g2_tt_0p40V_m40C) {\n"), std::string::npos);
+    EXPECT_NE(text.find("  nom_temperature : -40;\n"), std::string::npos);
+    EXPECT_NE(text.find("  nom_voltage : 0.4;\n"), std::string::npos);
+    EXPECT_NE(text.find("    temperature : -40;\n"), std::string::npos);
+}
+
+TEST(LibertyWriter, MaxTransitionFollowsLargerOfHeaderAndIndex) {
+    CellData wide = made_inverter();
+    TimingGroup& arc = wide.pins[1].timing[0];
+    std::vector<double> slews = kit_header().delay_template.index_1;
+    slews.push_back(4.97775);
+    arc.cell_fall       = analytic(slews, kit_header().delay_template.index_2, 0.018, 0.27, 2.8);
+    arc.fall_transition = analytic(slews, kit_header().delay_template.index_2, 0.013, 0.09, 4.4);
+    std::string wide_text = format_library(kit_header(), corner("tt_0p40V_m40C"), {wide});
+    EXPECT_NE(wide_text.find("  default_max_transition : 4.97775;\n"), std::string::npos);
+    EXPECT_NE(wide_text.find("  lu_table_template (delay_template_8x7) {\n"), std::string::npos);
+
+    CellData narrow = made_inverter();
+    for (auto* table : {&narrow.pins[1].timing[0].cell_rise, &narrow.pins[1].timing[0].rise_transition,
+                        &narrow.pins[1].timing[0].cell_fall, &narrow.pins[1].timing[0].fall_transition}) {
+        (*table)->index_1.back() = 2.0;
+    }
+    std::string narrow_text = format_library(kit_header(), corner("tt_1p20V_25C"), {narrow});
+    EXPECT_NE(narrow_text.find("  default_max_transition : 2.5074;\n"), std::string::npos);
+}
+
+TEST(LibertyWriter, ValuesKeepSixDigits) {
+    CellData cell = made_inverter();
+    cell.pins[1].timing[0].cell_fall->values[0][0] = 0.0123456789;
+    std::string text = format_library(kit_header(), corner("tt_1p20V_25C"), {cell});
+    EXPECT_NE(text.find("\"0.0123457, "), std::string::npos);
+}
+
+// ------------------------------------------------------------------
+// OpenSTA and Yosys
+// ------------------------------------------------------------------
+
+TEST(LibertyTools, OpenStaReadsWithoutWarning) {
+    fs::path library = write_library(kit_header(), corner("tt_1p20V_25C"), made_cells(), run_folder("tools"));
+    std::string output = check_with_opensta(library, run_folder("tools"));
+    EXPECT_NE(output.find(opensta_done_marker), std::string::npos);
+}
+
+TEST(LibertyTools, OpenStaReadsSlowCornerWithoutWarning) {
+    fs::path library = write_library(kit_header(), corner("tt_0p40V_m40C"), made_cells(), run_folder("tools_slow"));
+    EXPECT_NO_THROW(check_with_opensta(library, run_folder("tools_slow")));
+}
+
+TEST(LibertyTools, YosysReads) {
+    fs::path library = write_library(kit_header(), corner("tt_1p20V_25C"), made_cells(), run_folder("yosys"));
+    std::string output = check_with_yosys(library, run_folder("yosys"));
+    EXPECT_NE(output.find("Imported 3 cell types"), std::string::npos) << output;
+}
+
+TEST(LibertyTools, OpenStaWarningFails) {
+    fs::path folder = run_folder("sta_warning");
+    std::string text = format_library(kit_header(), corner("tt_1p20V_25C"), made_cells());
+    std::string bad = "timing_type : combinational;";
+    text.replace(text.find(bad), bad.size(), "timing_type : combinational_mixed;");
+    write_text(folder / "warned.lib", text);
+    EXPECT_THROW(check_with_opensta(folder / "warned.lib", folder), Error);
+}
+
+TEST(LibertyTools, OpenStaErrorFails) {
+    fs::path folder = run_folder("sta_error");
+    std::string text = format_library(kit_header(), corner("tt_1p20V_25C"), made_cells());
+    write_text(folder / "cut.lib", text.substr(0, text.size() / 2));
+    EXPECT_THROW(check_with_opensta(folder / "cut.lib", folder), Error);
+}
+
+TEST(LibertyTools, YosysErrorFails) {
+    fs::path folder = run_folder("yosys_error");
+    std::string text = format_library(kit_header(), corner("tt_1p20V_25C"), made_cells());
+    write_text(folder / "cut.lib", text.substr(0, text.size() / 2));
+    EXPECT_THROW(check_with_yosys(folder / "cut.lib", folder), Error);
+}
+
+TEST(LibertyTools, MissingToolFails) {
+    fs::path library = write_library(kit_header(), corner("tt_1p20V_25C"), made_cells(), run_folder("no_tool"));
+    EXPECT_THROW(check_with_opensta(library, run_folder("no_tool"), "operandarcs_missing_sta"), Error);
+    EXPECT_THROW(check_with_yosys(library, run_folder("no_tool"), "operandarcs_missing_yosys"), Error);
+}
+
+TEST(LibertyTools, MissingLibraryFails) {
+    EXPECT_THROW(check_with_opensta(run_folder("absent") / "absent.lib", run_folder("absent")), Error);
+    EXPECT_THROW(check_with_yosys(run_folder("absent") / "absent.lib", run_folder("absent")), Error);
+}
+
+TEST(LibertyTools, ScriptWithoutEndMarkerFails) {
+    EXPECT_THROW(run_opensta(run_folder("no_marker"), "quiet.tcl", "puts \"started\"\n", "never printed"),
+                 Error);
+}
+
+// ------------------------------------------------------------------
+// Read-back
+// ------------------------------------------------------------------
+
+TEST(LibertyReadBack, TablesMatchWrittenData) {
+    std::vector<CellData> cells = made_cells();
+    fs::path library = write_library(kit_header(), corner("tt_1p20V_25C"), cells, run_folder("read_back"));
+    LibraryTables tables = read_library_tables(library);
+    EXPECT_EQ(tables.library, "operandarcs_sg13g2_tt_1p20V_25C");
+
+    std::size_t compared = 0;
+    for (const auto& cell : cells) {
+        for (const auto& pin : cell.pins) {
+            for (const auto& group : pin.timing) {
+                const std::pair<const char*, const std::optional<TimingTable>*> kinds[] = {
+                    {"cell_rise", &group.cell_rise},
+                    {"rise_transition", &group.rise_transition},
+                    {"cell_fall", &group.cell_fall},
+                    {"fall_transition", &group.fall_transition}};
+                for (const auto& [kind, written] : kinds) {
+                    TableKey key{cell.name, pin.name, group.related_pin, group.timing_type, group.when, kind};
+                    const TimingTable& read = tables.table(key);
+                    ASSERT_EQ(read.index_1.size(), (*written)->index_1.size()) << describe(key);
+                    ASSERT_EQ(read.index_2.size(), (*written)->index_2.size()) << describe(key);
+                    for (std::size_t i = 0; i < read.index_1.size(); ++i) {
+                        EXPECT_NEAR(read.index_1[i], (*written)->index_1[i], 5e-6 * (*written)->index_1[i]);
+                        for (std::size_t j = 0; j < read.index_2.size(); ++j) {
+                            double value = (*written)->values[i][j];
+                            EXPECT_NEAR(read.values[i][j], value, 5e-6 * std::fabs(value)) << describe(key);
+                        }
+                    }
+                    ++compared;
+                }
+            }
+        }
+    }
+    EXPECT_EQ(compared, tables.tables.size());
+    EXPECT_DOUBLE_EQ(tables.pin_capacitance("made_three_state", "Z"), 0.006);
+    EXPECT_DOUBLE_EQ(tables.pin_capacitance("made_xor", "B"), 0.0034);
+    EXPECT_THROW(tables.pin_capacitance("made_xor", "X"), Error);
+    EXPECT_THROW(tables.table({"made_xor", "X", "A", "combinational", "C", "cell_rise"}), Error);
+}
+
+// ------------------------------------------------------------------
+// Rejected cell data
+// ------------------------------------------------------------------
+
+TEST(LibertyWriter, InputWithoutCapacitanceFails) {
+    CellData cell = made_inverter();
+    cell.pins[0].fall_capacitance = 0.0;
+    expect_rejected({cell}, "capacitance");
+}
+
+TEST(LibertyWriter, ThreeStateOutputWithoutCapacitanceFails) {
+    CellData cell = made_three_state();
+    cell.pins[2].capacitance = 0.0;
+    expect_rejected({cell}, "driver off");
+}
+
+TEST(LibertyWriter, RelatedPinMustBeInput) {
+    CellData cell = made_inverter();
+    cell.pins[1].timing[0].related_pin = "Y";
+    expect_rejected({cell}, "related_pin");
+}
+
+TEST(LibertyWriter, WhenNeedsSdfCond) {
+    CellData cell = made_xor();
+    cell.pins[2].timing[0].sdf_cond.clear();
+    expect_rejected({cell}, "sdf_cond");
+}
+
+TEST(LibertyWriter, DelayNeedsTransition) {
+    CellData cell = made_inverter();
+    cell.pins[1].timing[0].fall_transition.reset();
+    expect_rejected({cell}, "transition table");
+}
+
+TEST(LibertyWriter, TransitionJustAtZeroFails) {
+    CellData cell = made_inverter();
+    cell.pins[1].timing[0].rise_transition->values[2][3] = 0.0;
+    expect_rejected({cell}, "not positive");
+    cell.pins[1].timing[0].rise_transition->values[2][3] = 1e-6;
+    EXPECT_NO_THROW(format_library(kit_header(), corner("tt_1p20V_25C"), {cell}));
+}
+
+TEST(LibertyWriter, NonFiniteValueFails) {
+    CellData cell = made_inverter();
+    cell.pins[1].timing[0].cell_fall->values[1][1] = std::numeric_limits<double>::quiet_NaN();
+    expect_rejected({cell}, "not finite");
+}
+
+TEST(LibertyWriter, MisshapenTableFails) {
+    CellData cell = made_inverter();
+    cell.pins[1].timing[0].cell_fall->values.pop_back();
+    expect_rejected({cell}, "rows");
+}
+
+TEST(LibertyWriter, IndexThatRoundsTogetherFails) {
+    CellData cell = made_inverter();
+    auto& index = cell.pins[1].timing[0].cell_fall->index_2;
+    index[1] = index[0] * (1.0 + 1e-7);
+    expect_rejected({cell}, "as written");
+}
+
+TEST(LibertyWriter, UnknownSenseOrTypeFails) {
+    CellData sense = made_inverter();
+    sense.pins[1].timing[0].timing_sense = "negative";
+    expect_rejected({sense}, "timing_sense");
+    CellData type = made_inverter();
+    type.pins[1].timing[0].timing_type = "three_state_enable";
+    expect_rejected({type}, "without three_state");
+}
+
+TEST(LibertyWriter, QuoteInFunctionFails) {
+    CellData cell = made_inverter();
+    cell.pins[1].function = "!\"A\"";
+    expect_rejected({cell}, "quote");
+}
+
+TEST(LibertyWriter, CellListProblemsFail) {
+    expect_rejected({}, "no cells");
+    expect_rejected({made_inverter(), made_inverter()}, "twice");
+    CellData no_area = made_inverter();
+    no_area.area = 0.0;
+    expect_rejected({no_area}, "area");
+    CellData no_output = made_inverter();
+    no_output.pins.pop_back();
+    expect_rejected({no_output}, "no output");
+}
+
+TEST(LibertyWriter, HeaderInOtherUnitsFails) {
+    LibertyHeader picoseconds = kit_header();
+    picoseconds.time_unit = "1ps";
+    EXPECT_THROW(format_library(picoseconds, corner("tt_1p20V_25C"), made_cells()), Error);
+    LibertyHeader femtofarads = kit_header();
+    femtofarads.capacitive_load_name = "ff";
+    EXPECT_THROW(format_library(femtofarads, corner("tt_1p20V_25C"), made_cells()), Error);
+}
+
+}  // namespace oa
