@@ -11,6 +11,7 @@
 #include "common/corners.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "liberty/grid.hpp"
 #include "liberty/header.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/tool_check.hpp"
@@ -250,8 +251,19 @@ TEST(LibertyTools, OpenStaReadsWithoutWarning) {
 }
 
 TEST(LibertyTools, OpenStaReadsSlowCornerWithoutWarning) {
-    fs::path library = write_library(kit_header(), corner("tt_0p40V_m40C"), made_cells(), run_folder("tools_slow"));
+    std::vector<double> slews = extend_slew_index(kit_header().delay_template.index_1, 3300.0);
+    const auto& loads = kit_header().delay_template.index_2;
+    std::vector<CellData> cells = made_cells();
+    TimingGroup& arc = cells[0].pins[1].timing[0];
+    arc.cell_fall       = analytic(slews, loads, 0.018, 0.27, 2.8);
+    arc.fall_transition = analytic(slews, loads, 0.013, 0.09, 4.4);
+
+    fs::path library = write_library(kit_header(), corner("tt_0p40V_m40C"), cells, run_folder("tools_slow"));
     EXPECT_NO_THROW(check_with_opensta(library, run_folder("tools_slow")));
+    EXPECT_NO_THROW(check_with_yosys(library, run_folder("tools_slow")));
+    EXPECT_EQ(read_library_tables(library).table({"made_inverter", "Y", "A", "combinational", "", "cell_fall"})
+                  .index_1.size(),
+              18u);
 }
 
 TEST(LibertyTools, YosysReads) {
