@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -36,6 +37,11 @@ double parse_spice_number(const std::string& text, const std::string& file, int 
     static const std::map<std::string, double> scale = {
         {"t", 1e12}, {"g", 1e9}, {"meg", 1e6}, {"k", 1e3}, {"m", 1e-3},
         {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18}};
+    // std::stod alone would accept nan, inf and hex floats
+    const bool numeric_start =
+        !text.empty() && (std::isdigit(static_cast<unsigned char>(text[0])) || text[0] == '.' ||
+                          text[0] == '+' || text[0] == '-');
+    if (!numeric_start) throw Error(file, line, "not a number: '" + text + "'");
     size_t used = 0;
     double value = 0.0;
     try {
@@ -43,6 +49,7 @@ double parse_spice_number(const std::string& text, const std::string& file, int 
     } catch (const std::exception&) {
         throw Error(file, line, "not a number: '" + text + "'");
     }
+    if (!std::isfinite(value)) throw Error(file, line, "not a number: '" + text + "'");
     std::string suffix = lower(text.substr(used));
     if (suffix.empty()) return value;
     for (const std::string unit : {"meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"}) {
@@ -134,11 +141,18 @@ Transistor parse_instance(const std::vector<std::string>& words, const std::stri
         }
         return found->second;
     };
+    auto take_count = [&](const char* key) {
+        const double value = take(key);
+        if (value != std::round(value)) {
+            throw Error(file, line, transistor.name + " has a fractional " + key);
+        }
+        return static_cast<int>(value);
+    };
     Geometry& geometry = transistor.geometry;
     geometry.w = take("w");
     geometry.l = take("l");
-    geometry.ng = static_cast<int>(take("ng") + 0.5);
-    geometry.m = static_cast<int>(take("m") + 0.5);
+    geometry.ng = take_count("ng");
+    geometry.m = take_count("m");
     geometry.ad = take("ad");
     geometry.as = take("as");
     geometry.pd = take("pd");
@@ -147,6 +161,23 @@ Transistor parse_instance(const std::vector<std::string>& words, const std::stri
         throw Error(file, line, transistor.name + " has a non-positive size");
     }
     return transistor;
+}
+
+// Every gate must be a port, a supply or a net that some channel drives
+void check_gates(const Cell& cell) {
+    std::set<std::string> driven(cell.ports.begin(), cell.ports.end());
+    driven.insert(cell.power());
+    driven.insert(cell.ground());
+    for (const auto& transistor : cell.transistors) {
+        driven.insert(transistor.drain);
+        driven.insert(transistor.source);
+    }
+    for (const auto& transistor : cell.transistors) {
+        if (driven.count(transistor.gate) == 0) {
+            throw Error(cell.file, transistor.line,
+                        transistor.name + " has a floating gate on " + transistor.gate);
+        }
+    }
 }
 
 }  // namespace
@@ -171,6 +202,8 @@ std::string Geometry::spice_parameters() const {
 std::vector<Cell> read_spice(const std::filesystem::path& path) {
     const std::string file = path.string();
     std::vector<Cell> cells;
+    std::set<std::string> cell_names;
+    std::set<std::string> instance_names;
     Cell* open = nullptr;
     for (const auto& logical : logical_lines(path)) {
         std::vector<std::string> words = split(logical.text);
@@ -178,6 +211,10 @@ std::vector<Cell> read_spice(const std::filesystem::path& path) {
         if (head == ".subckt") {
             if (open != nullptr) throw Error(file, logical.line, ".subckt inside " + open->name);
             if (words.size() < 2) throw Error(file, logical.line, ".subckt without a name");
+            if (!cell_names.insert(words[1]).second) {
+                throw Error(file, logical.line, "second definition of " + words[1]);
+            }
+            instance_names.clear();
             cells.push_back(Cell{});
             open = &cells.back();
             open->name = words[1];
@@ -186,11 +223,16 @@ std::vector<Cell> read_spice(const std::filesystem::path& path) {
             open->line = logical.line;
         } else if (head == ".ends") {
             if (open == nullptr) throw Error(file, logical.line, ".ends without .subckt");
+            check_gates(*open);
             open = nullptr;
         } else if (head[0] == 'x') {
             if (open == nullptr) throw Error(file, logical.line, "instance outside a subcircuit");
+            if (!instance_names.insert(lower(words[0])).second) {
+                throw Error(file, logical.line, "second instance named " + words[0]);
+            }
+            // Kit diode subcircuits take (anode cathode), as in diodes.lib
             if (words.size() >= 4 && is_diode_model(words[3])) {
-                open->diodes.push_back({words[0], words[2], words[1], lower(words[3]), logical.line});
+                open->diodes.push_back({words[0], words[1], words[2], lower(words[3]), logical.line});
             } else {
                 open->transistors.push_back(parse_instance(words, file, logical.line));
             }
@@ -198,9 +240,12 @@ std::vector<Cell> read_spice(const std::filesystem::path& path) {
             continue;
         } else if (open != nullptr) {
             throw Error(file, logical.line, "unknown device '" + words[0] + "'");
+        } else {
+            throw Error(file, logical.line, "garbled line outside a subcircuit");
         }
     }
     if (open != nullptr) throw Error(file, open->line, open->name + " has no .ends");
+    if (cells.empty()) throw Error(file + ": no subcircuit in netlist");
     return cells;
 }
 
