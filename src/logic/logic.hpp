@@ -4,6 +4,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -47,6 +48,7 @@ struct Arc {
 
 struct CellLogic {
     std::string cell;
+    Cell netlist;                          // the transistors the stages index
     std::vector<std::string> inputs;       // in port order
     std::vector<std::string> outputs;
     std::vector<Stage> stages;             // ordered from the cell inputs
@@ -61,5 +63,21 @@ struct CellLogic {
 // Stages, functions and arcs of one cell. A loop between stages is refused as
 // sequential, and X on an output is an error; both name the cell.
 CellLogic analyse(const Cell& cell);
+
+// Switching nodes from which the output is reached while input toggles at one
+// side state (every other input set)
+std::set<std::string> path_nodes(const CellLogic& logic, const std::string& input,
+                                 const std::string& output, const Assignment& side);
+
+// Liberty expressions
+enum class Truth { False, True, DontCare };
+
+// Short Liberty expression for a truth table; inputs[0] is the most
+// significant bit of the row number
+std::string liberty_expression(const std::vector<std::string>& inputs,
+                               const std::vector<Truth>& table);
+
+// Value of a Liberty expression (! ' ^ & * space + | and parentheses)
+bool evaluate_expression(const std::string& expression, const Assignment& values);
 
 }  // namespace oa
