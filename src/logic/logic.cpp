@@ -448,6 +448,24 @@ Assignment kept_inputs(const CellLogic& logic, const std::string& input, const A
     return kept;
 }
 
+// Inputs that only pick the enabled level are left out of a three-state
+// condition, so that the rise and fall tables of one group come from its
+// data states
+void drop_data_inputs(const CellLogic& logic, const std::vector<Levels>& rows,
+                      const std::string& input, const std::string& output, bool enabling,
+                      SideState& state) {
+    Assignment full = state.side;
+    full[input] = enabling;
+    const Level driven = rows[row_of(logic.inputs, full)].at(output);
+    const Level other = driven == Level::One ? Level::Zero : Level::One;
+    for (auto kept = state.kept.begin(); kept != state.kept.end();) {
+        Assignment flipped = full;
+        flipped[kept->first] = !flipped[kept->first];
+        const bool data = rows[row_of(logic.inputs, flipped)].at(output) == other;
+        kept = data ? state.kept.erase(kept) : std::next(kept);
+    }
+}
+
 void find_arcs(CellLogic& logic, const std::vector<Levels>& rows) {
     for (const auto& output : logic.outputs) {
         for (const auto& input : logic.inputs) {
@@ -480,6 +498,7 @@ void find_arcs(CellLogic& logic, const std::vector<Levels>& rows) {
                 } else {
                     // The level of the input that drives the output gives the sense
                     state.sense = high_driven ? Sense::PositiveUnate : Sense::NegativeUnate;
+                    drop_data_inputs(logic, rows, input, output, high_driven, state);
                     three_state.push_back(state);
                 }
             }

@@ -1,0 +1,587 @@
+// ------------------------------------------------------------------
+// test_logic_kit.cpp  Derived logic of kit cells against kit Liberty
+// ------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cctype>
+#include <fstream>
+#include <memory>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "logic/logic.hpp"
+
+namespace oa {
+
+namespace {
+
+// ------------------------------------------------------------------
+// Liberty reader for functions and timing groups
+// ------------------------------------------------------------------
+
+struct Group {
+    std::string type;
+    std::string name;
+    std::map<std::string, std::string> attributes;
+    std::vector<Group> groups;
+};
+
+class LibertyTokens {
+public:
+    explicit LibertyTokens(const std::string& text) : text_(text) {}
+
+    std::string next() {
+        skip();
+        if (position_ >= text_.size()) throw Error("Liberty text ends inside a group");
+        const char first = text_[position_];
+        if (first == '"') {
+            const size_t end = text_.find('"', position_ + 1);
+            if (end == std::string::npos) throw Error("Liberty string not closed");
+            std::string value = text_.substr(position_ + 1, end - position_ - 1);
+            position_ = end + 1;
+            return "\"" + value;
+        }
+        if (std::string("(){}:;,").find(first) != std::string::npos) {
+            ++position_;
+            return std::string(1, first);
+        }
+        const size_t start = position_;
+        while (position_ < text_.size() && !std::isspace(static_cast<unsigned char>(text_[position_])) &&
+               std::string("(){}:;,\"\\").find(text_[position_]) == std::string::npos) {
+            ++position_;
+        }
+        return text_.substr(start, position_ - start);
+    }
+
+    std::string peek() {
+        const size_t saved = position_;
+        std::string token = next();
+        position_ = saved;
+        return token;
+    }
+
+    bool done() {
+        skip();
+        return position_ >= text_.size();
+    }
+
+private:
+    void skip() {
+        while (position_ < text_.size()) {
+            const char character = text_[position_];
+            if (std::isspace(static_cast<unsigned char>(character)) || character == '\\') {
+                ++position_;
+            } else if (text_.compare(position_, 2, "/*") == 0) {
+                const size_t end = text_.find("*/", position_ + 2);
+                position_ = end == std::string::npos ? text_.size() : end + 2;
+            } else {
+                return;
+            }
+        }
+    }
+
+    const std::string& text_;
+    size_t position_ = 0;
+};
+
+std::string unquote(const std::string& token) {
+    return !token.empty() && token[0] == '"' ? token.substr(1) : token;
+}
+
+void read_statements(LibertyTokens& tokens, Group& group) {
+    while (!tokens.done() && tokens.peek() != "}") {
+        const std::string name = tokens.next();
+        const std::string mark = tokens.next();
+        if (mark == ":") {
+            group.attributes.emplace(name, unquote(tokens.next()));
+            if (tokens.peek() == ";") tokens.next();
+        } else if (mark == "(") {
+            std::string argument;
+            for (std::string token = tokens.next(); token != ")"; token = tokens.next()) {
+                if (token != ",") argument += (argument.empty() ? "" : ",") + unquote(token);
+            }
+            if (tokens.peek() == "{") {
+                tokens.next();
+                Group child{name, argument, {}, {}};
+                read_statements(tokens, child);
+                if (tokens.next() != "}") throw Error("Liberty group " + name + " not closed");
+                group.groups.push_back(std::move(child));
+            } else if (tokens.peek() == ";") {
+                tokens.next();
+            }
+        } else {
+            throw Error("Liberty statement " + name + " garbled at '" + mark + "'");
+        }
+    }
+}
+
+// Cell group of the kit's typical Liberty; only functions and timing are read
+const Group& kit_cell(const std::string& name) {
+    static std::map<std::string, std::unique_ptr<Group>> cells;
+    auto found = cells.find(name);
+    if (found != cells.end()) return *found->second;
+
+    static const std::string text = [] {
+        std::ifstream in(kit::typical_liberty());
+        if (!in) throw Error("cannot read kit Liberty");
+        std::stringstream buffer;
+        buffer << in.rdbuf();
+        return buffer.str();
+    }();
+    size_t start = text.find("cell (\"" + name + "\")");
+    if (start == std::string::npos) start = text.find("cell (" + name + ")");
+    if (start == std::string::npos) throw Error("kit Liberty has no cell " + name);
+
+    const size_t open = text.find('{', start);
+    int depth = 0;
+    size_t end = open;
+    for (; end < text.size(); ++end) {
+        if (text[end] == '{') ++depth;
+        if (text[end] == '}' && --depth == 0) break;
+    }
+    const std::string body = text.substr(open + 1, end - open - 1);
+    LibertyTokens tokens(body);
+    auto cell = std::make_unique<Group>(Group{"cell", name, {}, {}});
+    read_statements(tokens, *cell);
+    return *cells.emplace(name, std::move(cell)).first->second;
+}
+
+const Group& kit_pin(const Group& cell, const std::string& pin) {
+    for (const auto& group : cell.groups) {
+        if (group.type == "pin" && group.name == pin) return group;
+    }
+    throw Error(cell.name + " has no pin " + pin + " in the kit Liberty");
+}
+
+std::vector<std::string> kit_pins(const Group& cell, const std::string& direction) {
+    std::vector<std::string> pins;
+    for (const auto& group : cell.groups) {
+        if (group.type != "pin") continue;
+        auto found = group.attributes.find("direction");
+        if (found != group.attributes.end() && found->second == direction) pins.push_back(group.name);
+    }
+    return pins;
+}
+
+std::string attribute(const Group& group, const std::string& name, const std::string& fallback) {
+    auto found = group.attributes.find(name);
+    return found == group.attributes.end() ? fallback : found->second;
+}
+
+// ------------------------------------------------------------------
+// Comparison helpers
+// ------------------------------------------------------------------
+
+std::vector<Assignment> all_assignments(const std::vector<std::string>& names) {
+    std::vector<Assignment> rows;
+    for (unsigned row = 0; row < (1u << names.size()); ++row) {
+        Assignment assignment;
+        for (size_t index = 0; index < names.size(); ++index) {
+            assignment[names[index]] = ((row >> (names.size() - 1 - index)) & 1u) != 0;
+        }
+        rows.push_back(assignment);
+    }
+    return rows;
+}
+
+// Side states, as row numbers, where a when string holds; an empty string holds everywhere
+std::set<unsigned> satisfying(const std::string& when, const std::vector<std::string>& side) {
+    std::set<unsigned> rows;
+    const auto assignments = all_assignments(side);
+    for (unsigned row = 0; row < assignments.size(); ++row) {
+        if (when.empty() || evaluate_expression(when, assignments[row])) rows.insert(row);
+    }
+    return rows;
+}
+
+std::vector<std::string> side_inputs(const CellLogic& logic, const std::string& input) {
+    std::vector<std::string> side;
+    for (const auto& name : logic.inputs) {
+        if (name != input) side.push_back(name);
+    }
+    return side;
+}
+
+CellLogic kit_logic(const std::string& name) {
+    return analyse(read_spice_cell(kit::stdcell_spice(), name));
+}
+
+// Function and three_state equal to the kit's on every input row
+void expect_same_function(const CellLogic& logic) {
+    const Group& cell = kit_cell(logic.cell);
+    for (const auto& output : logic.outputs) {
+        const Group& pin = kit_pin(cell, output);
+        const std::string kit_function = attribute(pin, "function", "");
+        const std::string kit_three_state = attribute(pin, "three_state", "0");
+        ASSERT_FALSE(kit_function.empty()) << logic.cell << " " << output;
+        for (const auto& row : all_assignments(logic.inputs)) {
+            const Level level = logic.evaluate(row).at(output);
+            if (evaluate_expression(kit_three_state, row)) {
+                EXPECT_EQ(level, Level::Z) << logic.cell << " " << output;
+            } else {
+                const Level expected = evaluate_expression(kit_function, row) ? Level::One : Level::Zero;
+                EXPECT_EQ(level, expected) << logic.cell << " " << output;
+                EXPECT_EQ(evaluate_expression(logic.function.at(output), row), level == Level::One)
+                    << logic.cell << " " << output;
+            }
+            const bool derived_z =
+                logic.three_state.count(output) > 0 && evaluate_expression(logic.three_state.at(output), row);
+            EXPECT_EQ(derived_z, level == Level::Z) << logic.cell << " " << output;
+        }
+    }
+}
+
+struct KitArc {
+    std::string sense;                                       // of the group without when
+    std::vector<std::pair<std::string, std::string>> when;   // condition, sense
+};
+
+std::map<std::string, KitArc> kit_arcs(const std::string& cell_name, const std::string& output) {
+    std::map<std::string, KitArc> arcs;
+    for (const auto& timing : kit_pin(kit_cell(cell_name), output).groups) {
+        if (timing.type != "timing") continue;
+        const std::string key = attribute(timing, "related_pin", "") + " " +
+                                attribute(timing, "timing_type", "combinational");
+        const std::string sense = attribute(timing, "timing_sense", "");
+        const std::string when = attribute(timing, "when", "");
+        if (when.empty()) {
+            arcs[key].sense = sense;
+        } else {
+            arcs[key].when.emplace_back(when, sense);
+        }
+    }
+    return arcs;
+}
+
+// Rows of the side states that a condition's kept inputs select
+std::set<unsigned> selected(const WhenCondition& condition, const std::vector<std::string>& side) {
+    std::set<unsigned> rows;
+    const auto assignments = all_assignments(side);
+    for (unsigned row = 0; row < assignments.size(); ++row) {
+        bool agrees = true;
+        for (const auto& [name, value] : condition.kept) agrees = agrees && assignments[row].at(name) == value;
+        if (agrees) rows.insert(row);
+    }
+    return rows;
+}
+
+// Differences between derived and kit arcs, senses and when conditions
+std::vector<std::string> arc_differences(const CellLogic& logic) {
+    std::vector<std::string> differences;
+    for (const auto& output : logic.outputs) {
+        std::map<std::string, KitArc> expected = kit_arcs(logic.cell, output);
+        std::set<std::string> derived;
+        for (const auto& arc : logic.arcs) {
+            if (arc.output != output) continue;
+            const std::string key = arc.input + " " + liberty_name(arc.type);
+            derived.insert(key);
+            auto found = expected.find(key);
+            if (found == expected.end()) {
+                differences.push_back("derived arc " + key + " not in the kit");
+                continue;
+            }
+            const KitArc& kit = found->second;
+            if (liberty_name(arc.sense) != kit.sense) {
+                differences.push_back("sense of " + key + " is " + liberty_name(arc.sense) +
+                                      ", kit " + kit.sense);
+            }
+
+            const auto side = side_inputs(logic, arc.input);
+            std::vector<std::pair<std::set<unsigned>, std::string>> ours;
+            for (const auto& condition : arc.conditions) {
+                ours.emplace_back(selected(condition, side), liberty_name(condition.sense));
+            }
+            for (const auto& [when, sense] : kit.when) {
+                const auto wanted = std::make_pair(satisfying(when, side), sense);
+                if (std::find(ours.begin(), ours.end(), wanted) == ours.end()) {
+                    differences.push_back("kit when " + when + " of " + key + " not derived");
+                }
+            }
+            const size_t kit_count = std::max<size_t>(kit.when.size(), 1);
+            if (ours.size() != kit_count) {
+                differences.push_back(key + " has " + std::to_string(ours.size()) +
+                                      " conditions, kit " + std::to_string(kit_count));
+            }
+        }
+        for (const auto& [key, arc] : expected) {
+            if (derived.count(key) == 0) differences.push_back("kit arc " + key + " not derived");
+        }
+    }
+    return differences;
+}
+
+using Differences = std::vector<std::string>;
+
+const Arc& find_arc(const CellLogic& logic, const std::string& input, TimingType type) {
+    for (const auto& arc : logic.arcs) {
+        if (arc.input == input && arc.type == type) return arc;
+    }
+    throw Error(logic.cell + " has no arc from " + input);
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Cells of the first issue
+// ------------------------------------------------------------------
+
+TEST(KitLogic, Nor3) {
+    const CellLogic logic = kit_logic("sg13g2_nor3_2");
+    EXPECT_EQ(logic.inputs, (std::vector<std::string>{"A", "B", "C"}));
+    EXPECT_EQ(logic.outputs, (std::vector<std::string>{"Y"}));
+    EXPECT_EQ(logic.function.at("Y"), "!(A+B+C)");
+    EXPECT_TRUE(logic.three_state.empty());
+    ASSERT_EQ(logic.arcs.size(), 3u);
+    for (const auto& arc : logic.arcs) {
+        EXPECT_EQ(arc.output, "Y");
+        EXPECT_EQ(arc.type, TimingType::Combinational);
+        EXPECT_EQ(arc.sense, Sense::NegativeUnate);
+        ASSERT_EQ(arc.conditions.size(), 1u);
+        EXPECT_EQ(arc.conditions[0].liberty, "");
+        EXPECT_EQ(arc.conditions[0].sdf, "");
+        ASSERT_EQ(arc.conditions[0].side_states.size(), 1u);
+        for (const auto& [name, value] : arc.conditions[0].side_states[0]) EXPECT_FALSE(value) << name;
+    }
+    EXPECT_EQ(logic.arcs[0].input, "A");
+    EXPECT_EQ(logic.arcs[1].input, "B");
+    EXPECT_EQ(logic.arcs[2].input, "C");
+    expect_same_function(logic);
+    EXPECT_EQ(arc_differences(logic), Differences{});
+}
+
+TEST(KitLogic, Buf8) {
+    const CellLogic logic = kit_logic("sg13g2_buf_8");
+    EXPECT_EQ(logic.function.at("X"), "A");
+    ASSERT_EQ(logic.stages.size(), 2u);
+    EXPECT_EQ(logic.stages[0].outputs, (std::vector<std::string>{"net1"}));
+    EXPECT_EQ(logic.stages[1].inputs, (std::vector<std::string>{"net1"}));
+    ASSERT_EQ(logic.arcs.size(), 1u);
+    EXPECT_EQ(logic.arcs[0].input, "A");
+    EXPECT_EQ(logic.arcs[0].output, "X");
+    EXPECT_EQ(logic.arcs[0].type, TimingType::Combinational);
+    EXPECT_EQ(logic.arcs[0].sense, Sense::PositiveUnate);
+    ASSERT_EQ(logic.arcs[0].conditions.size(), 1u);
+    EXPECT_EQ(logic.arcs[0].conditions[0].liberty, "");
+    expect_same_function(logic);
+    EXPECT_EQ(arc_differences(logic), Differences{});
+}
+
+// ------------------------------------------------------------------
+// Cells of later issues
+// ------------------------------------------------------------------
+
+TEST(KitLogic, InverterAndNand) {
+    const CellLogic inverter = kit_logic("sg13g2_inv_1");
+    EXPECT_EQ(inverter.function.at("Y"), "!A");
+    ASSERT_EQ(inverter.arcs.size(), 1u);
+    EXPECT_EQ(inverter.arcs[0].sense, Sense::NegativeUnate);
+    expect_same_function(inverter);
+    EXPECT_EQ(arc_differences(inverter), Differences{});
+
+    const CellLogic nand = kit_logic("sg13g2_nand2_1");
+    EXPECT_EQ(nand.function.at("Y"), "!(A*B)");
+    ASSERT_EQ(nand.arcs.size(), 2u);
+    for (const auto& arc : nand.arcs) {
+        EXPECT_EQ(arc.sense, Sense::NegativeUnate);
+        ASSERT_EQ(arc.conditions.size(), 1u);
+        EXPECT_EQ(arc.conditions[0].liberty, "");
+    }
+    expect_same_function(nand);
+    EXPECT_EQ(arc_differences(nand), Differences{});
+}
+
+TEST(KitLogic, Xnor2NonUnateUnion) {
+    const CellLogic logic = kit_logic("sg13g2_xnor2_1");
+    const Arc& arc = find_arc(logic, "A", TimingType::Combinational);
+    EXPECT_EQ(arc.sense, Sense::NonUnate);
+    ASSERT_EQ(arc.conditions.size(), 2u);
+    EXPECT_EQ(arc.conditions[0].liberty, "!B");
+    EXPECT_EQ(arc.conditions[0].sdf, "B == 1'b0");
+    EXPECT_EQ(arc.conditions[0].sense, Sense::NegativeUnate);
+    EXPECT_EQ(arc.conditions[1].liberty, "B");
+    EXPECT_EQ(arc.conditions[1].sdf, "B == 1'b1");
+    EXPECT_EQ(arc.conditions[1].sense, Sense::PositiveUnate);
+    expect_same_function(logic);
+    EXPECT_EQ(arc_differences(logic), Differences{});
+}
+
+TEST(KitLogic, Xor2NonUnateUnionOtherOrder) {
+    const CellLogic logic = kit_logic("sg13g2_xor2_1");
+    const Arc& arc = find_arc(logic, "B", TimingType::Combinational);
+    EXPECT_EQ(arc.sense, Sense::NonUnate);
+    ASSERT_EQ(arc.conditions.size(), 2u);
+    EXPECT_EQ(arc.conditions[0].sense, Sense::PositiveUnate);
+    EXPECT_EQ(arc.conditions[1].sense, Sense::NegativeUnate);
+    expect_same_function(logic);
+    EXPECT_EQ(arc_differences(logic), Differences{});
+}
+
+TEST(KitLogic, A221oiKeepsChargingPathInputs) {
+    const CellLogic logic = kit_logic("sg13g2_a221oi_1");
+    EXPECT_EQ(logic.function.at("Y"), "!((A1*A2)+(B1*B2)+C1)");
+
+    const Arc& data = find_arc(logic, "A1", TimingType::Combinational);
+    ASSERT_EQ(data.conditions.size(), 3u);
+    EXPECT_EQ(data.conditions[0].liberty, "A2&!B1&!B2&!C1");
+    EXPECT_EQ(data.conditions[0].sdf, "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0 && C1 == 1'b0");
+
+    // The kit lists five of these nine
+    const Arc& late = find_arc(logic, "C1", TimingType::Combinational);
+    EXPECT_EQ(late.sense, Sense::NegativeUnate);
+    ASSERT_EQ(late.conditions.size(), 9u);
+    for (const auto& condition : late.conditions) {
+        EXPECT_EQ(condition.kept.size(), 4u) << condition.liberty;
+        EXPECT_EQ(condition.side_states.size(), 1u) << condition.liberty;
+    }
+
+    const auto path = path_nodes(logic, "C1", "Y", {{"A1", false}, {"A2", true}, {"B1", false}, {"B2", false}});
+    EXPECT_EQ(path, (std::set<std::string>{"Y", "net1", "net3"}));
+
+    expect_same_function(logic);
+    EXPECT_EQ(arc_differences(logic), Differences{"C1 combinational has 9 conditions, kit 5"});
+}
+
+TEST(KitLogic, Mux4DropsInputsBehindOffGates) {
+    const CellLogic logic = kit_logic("sg13g2_mux4_1");
+    ASSERT_EQ(logic.stages.size(), 4u);
+    EXPECT_EQ(logic.stages.back().outputs, (std::vector<std::string>{"X"}));
+
+    const Assignment side = {{"A0", true}, {"A1", false}, {"A2", true}, {"A3", false}, {"S1", false}};
+    const auto path = path_nodes(logic, "S0", "X", side);
+    EXPECT_EQ(path.count("high"), 0u);
+    for (const std::string node : {"X", "Xb", "low", "S0b"}) EXPECT_EQ(path.count(node), 1u) << node;
+
+    for (const std::string select : {"S0", "S1"}) {
+        const Arc& arc = find_arc(logic, select, TimingType::Combinational);
+        EXPECT_EQ(arc.sense, Sense::NonUnate);
+        ASSERT_EQ(arc.conditions.size(), 4u) << select;
+        for (const auto& condition : arc.conditions) {
+            EXPECT_EQ(condition.kept.size(), 3u) << condition.liberty;
+            EXPECT_EQ(condition.side_states.size(), 4u) << condition.liberty;
+            for (const auto& state : condition.side_states) {
+                for (const auto& [name, value] : condition.kept) EXPECT_EQ(state.at(name), value);
+            }
+        }
+    }
+    const Arc& data = find_arc(logic, "A0", TimingType::Combinational);
+    ASSERT_EQ(data.conditions.size(), 1u);
+    EXPECT_EQ(data.conditions[0].side_states.size(), 8u);
+
+    expect_same_function(logic);
+    EXPECT_EQ(arc_differences(logic), Differences{});
+}
+
+TEST(KitLogic, Ebufn2ThreeStateArcs) {
+    const CellLogic logic = kit_logic("sg13g2_ebufn_2");
+    EXPECT_EQ(logic.inputs, (std::vector<std::string>{"A", "TE_B"}));
+    EXPECT_EQ(logic.function.at("Z"), "A");
+    EXPECT_EQ(logic.three_state.at("Z"), "TE_B");
+    ASSERT_EQ(logic.arcs.size(), 3u);
+
+    const Arc& enable = find_arc(logic, "TE_B", TimingType::ThreeStateEnable);
+    EXPECT_EQ(enable.sense, Sense::NegativeUnate);
+    ASSERT_EQ(enable.conditions.size(), 1u);
+    EXPECT_EQ(enable.conditions[0].liberty, "");
+    EXPECT_EQ(enable.conditions[0].side_states.size(), 2u);
+
+    const Arc& disable = find_arc(logic, "TE_B", TimingType::ThreeStateDisable);
+    EXPECT_EQ(disable.sense, Sense::PositiveUnate);
+    ASSERT_EQ(disable.conditions.size(), 1u);
+    EXPECT_EQ(disable.conditions[0].side_states.size(), 2u);
+
+    const Arc& data = find_arc(logic, "A", TimingType::Combinational);
+    EXPECT_EQ(data.sense, Sense::PositiveUnate);
+    ASSERT_EQ(data.conditions.size(), 1u);
+    EXPECT_EQ(data.conditions[0].side_states, (std::vector<Assignment>{{{"TE_B", false}}}));
+
+    expect_same_function(logic);
+    EXPECT_EQ(arc_differences(logic), Differences{});
+}
+
+TEST(KitLogic, DlhqRefusedAsSequential) {
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_dlhq_1");
+    try {
+        analyse(cell);
+        FAIL() << "sg13g2_dlhq_1 was analysed";
+    } catch (const Error& error) {
+        const std::string message = error.what();
+        EXPECT_NE(message.find("sg13g2_dlhq_1"), std::string::npos) << message;
+        EXPECT_NE(message.find("sequential"), std::string::npos) << message;
+        EXPECT_NE(message.find("qint, qint_b"), std::string::npos) << message;
+    }
+}
+
+// ------------------------------------------------------------------
+// Every combinational kit cell
+// ------------------------------------------------------------------
+
+TEST(KitLogic, EveryCombinationalCellAgainstKit) {
+    int analysed = 0;
+    int sequential = 0;
+    Differences differences;
+    for (const auto& cell : read_spice(kit::stdcell_spice())) {
+        if (cell.transistors.empty() || kit_pins(kit_cell(cell.name), "output").empty()) continue;
+        CellLogic logic;
+        try {
+            logic = analyse(cell);
+        } catch (const Error& error) {
+            const std::string message = error.what();
+            if (message.find("sequential") != std::string::npos) {
+                ++sequential;
+                continue;
+            }
+            ADD_FAILURE() << message;
+            continue;
+        }
+        ++analysed;
+        EXPECT_EQ(logic.inputs.size(), kit_pins(kit_cell(cell.name), "input").size()) << cell.name;
+        EXPECT_EQ(logic.outputs, kit_pins(kit_cell(cell.name), "output")) << cell.name;
+        expect_same_function(logic);
+        for (const auto& difference : arc_differences(logic)) {
+            differences.push_back(cell.name + ": " + difference);
+        }
+    }
+    EXPECT_EQ(analysed, 58);
+    EXPECT_EQ(sequential, 18);
+
+    // The kit writes when conditions by its own choice and names the einvn
+    // enable arcs with a _rise suffix; every sense agrees
+    const Differences known = {
+        "sg13g2_a21o_1: kit when !B1 of A1 combinational not derived",
+        "sg13g2_a21o_1: kit when !B1 of A2 combinational not derived",
+        "sg13g2_a21o_2: kit when !B1 of A1 combinational not derived",
+        "sg13g2_a21o_2: kit when !B1 of A2 combinational not derived",
+        "sg13g2_a221oi_1: C1 combinational has 9 conditions, kit 5",
+        "sg13g2_einvn_2: derived arc TE_B three_state_enable not in the kit",
+        "sg13g2_einvn_2: derived arc TE_B three_state_disable not in the kit",
+        "sg13g2_einvn_2: kit arc TE_B three_state_disable_rise not derived",
+        "sg13g2_einvn_2: kit arc TE_B three_state_enable_rise not derived",
+        "sg13g2_einvn_4: derived arc TE_B three_state_enable not in the kit",
+        "sg13g2_einvn_4: derived arc TE_B three_state_disable not in the kit",
+        "sg13g2_einvn_4: kit arc TE_B three_state_disable_rise not derived",
+        "sg13g2_einvn_4: kit arc TE_B three_state_enable_rise not derived",
+        "sg13g2_einvn_8: derived arc TE_B three_state_enable not in the kit",
+        "sg13g2_einvn_8: derived arc TE_B three_state_disable not in the kit",
+        "sg13g2_einvn_8: kit arc TE_B three_state_disable_rise not derived",
+        "sg13g2_einvn_8: kit arc TE_B three_state_enable_rise not derived",
+        "sg13g2_mux2_1: A0 combinational has 2 conditions, kit 1",
+        "sg13g2_mux2_1: A1 combinational has 2 conditions, kit 1",
+        "sg13g2_mux2_2: A0 combinational has 2 conditions, kit 1",
+        "sg13g2_mux2_2: A1 combinational has 2 conditions, kit 1",
+        "sg13g2_o21ai_1: B1 combinational has 3 conditions, kit 1",
+        "sg13g2_a22oi_1: kit when (A2 * B1) of A1 combinational not derived",
+        "sg13g2_a22oi_1: A1 combinational has 3 conditions, kit 1",
+        "sg13g2_a22oi_1: kit when (A1 * B1) of A2 combinational not derived",
+        "sg13g2_a22oi_1: A2 combinational has 3 conditions, kit 1",
+        "sg13g2_a22oi_1: kit when (A1 * !A2) of B1 combinational not derived",
+        "sg13g2_a22oi_1: kit when (!A1 * A2) of B1 combinational not derived",
+        "sg13g2_a22oi_1: B1 combinational has 3 conditions, kit 2",
+        "sg13g2_a22oi_1: kit when (A1 * !A2) of B2 combinational not derived",
+        "sg13g2_a22oi_1: kit when (!A1 * A2) of B2 combinational not derived",
+        "sg13g2_a22oi_1: B2 combinational has 3 conditions, kit 2",
+    };
+    EXPECT_EQ(differences, known);
+}
+
+}  // namespace oa
