@@ -36,21 +36,21 @@ int literal_count(const Cube& cube, int width) {
     return count;
 }
 
-std::vector<Cube> prime_implicants(const std::vector<unsigned>& rows) {
+std::vector<Cube> prime_implicants(const std::vector<unsigned>& rows, int width) {
     std::set<Cube> current;
     for (unsigned row : rows) current.insert({row, 0});
     std::set<Cube> primes;
     while (!current.empty()) {
         std::set<Cube> merged;
         std::set<Cube> used;
-        for (auto first = current.begin(); first != current.end(); ++first) {
-            for (auto second = std::next(first); second != current.end(); ++second) {
-                if (first->mask != second->mask) continue;
-                const unsigned difference = first->value ^ second->value;
-                if (difference == 0 || (difference & (difference - 1)) != 0) continue;
-                merged.insert({first->value & ~difference, first->mask | difference});
-                used.insert(*first);
-                used.insert(*second);
+        for (const auto& cube : current) {
+            for (unsigned bit = 1; bit < (1u << width); bit <<= 1) {
+                if ((cube.mask & bit) != 0 || (cube.value & bit) != 0) continue;
+                const Cube partner{cube.value | bit, cube.mask};
+                if (current.count(partner) == 0) continue;
+                merged.insert({cube.value, cube.mask | bit});
+                used.insert(cube);
+                used.insert(partner);
             }
         }
         for (const auto& cube : current) {
@@ -66,7 +66,7 @@ std::vector<Cube> cover(const std::vector<unsigned>& required, const std::vector
                         int width) {
     std::vector<unsigned> all = required;
     all.insert(all.end(), free.begin(), free.end());
-    std::vector<Cube> primes = prime_implicants(all);
+    std::vector<Cube> primes = prime_implicants(all, width);
     std::stable_sort(primes.begin(), primes.end(), [&](const Cube& a, const Cube& b) {
         return literal_count(a, width) < literal_count(b, width);
     });
@@ -279,9 +279,9 @@ private:
 
 std::string liberty_expression(const std::vector<std::string>& inputs,
                                const std::vector<Truth>& table) {
-    // The pairwise merge grows as the square of 2^n rows, so wide tables are refused
+    // Prime implicants grow as 3^n, so tables wider than the largest kit gate are refused
     const int width = static_cast<int>(inputs.size());
-    if (width > 12 || table.size() != (size_t{1} << width)) {
+    if (width > 8 || table.size() != (size_t{1} << width)) {
         throw Error("truth table of " + std::to_string(table.size()) + " rows for " +
                     std::to_string(width) + " inputs");
     }

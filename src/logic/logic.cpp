@@ -425,23 +425,69 @@ Arc build_arc(const CellLogic& logic, const std::string& input, const std::strin
     if (arc.conditions.size() == 1) {
         arc.conditions.front().liberty.clear();
         arc.conditions.front().sdf.clear();
-        return arc;
-    }
-    for (const auto& condition : arc.conditions) {
-        if (condition.kept.empty()) {
-            throw Error(logic.cell + ": arc " + input + " to " + output +
-                        " has a condition with no side input beside others");
-        }
     }
     return arc;
 }
 
+// Steady nets that hold a gate of a path transistor, with the on channels and
+// gates that set them. A side input seen only through such a net (an inverted
+// select, say) still changes which path conducts, so it is kept as well.
+std::set<std::string> holding_nodes(const CellLogic& logic, const std::string& input,
+                                    const Assignment& side, const std::set<std::string>& path) {
+    const Cell& cell = logic.netlist;
+    Assignment full = side;
+    full[input] = false;
+    const Levels low = logic.evaluate(full);
+    full[input] = true;
+    const Levels high = logic.evaluate(full);
+
+    auto steady_level = [&](const std::string& net) -> const Level* {
+        auto before = low.find(net);
+        auto after = high.find(net);
+        if (before == low.end() || after == high.end() || before->second != after->second) return nullptr;
+        return &before->second;
+    };
+    auto internal = [&](const std::string& net) {
+        return !cell.is_supply(net) && side.count(net) == 0 && net != input && path.count(net) == 0 &&
+               steady_level(net) != nullptr;
+    };
+    auto conducts = [&](const Transistor& transistor) {
+        if (cell.is_supply(transistor.gate)) {
+            return conduction(transistor.geometry.type, gate_level(cell, low, transistor.gate)) !=
+                   Conduction::Off;
+        }
+        const Level* level = steady_level(transistor.gate);
+        return level == nullptr || conduction(transistor.geometry.type, *level) != Conduction::Off;
+    };
+
+    std::set<std::string> holding;
+    for (const auto& transistor : cell.transistors) {
+        const bool on_path = path.count(transistor.drain) > 0 || path.count(transistor.source) > 0;
+        if (on_path && conducts(transistor) && internal(transistor.gate)) holding.insert(transistor.gate);
+    }
+    for (bool grown = true; grown;) {
+        grown = false;
+        for (const auto& transistor : cell.transistors) {
+            if (!conducts(transistor)) continue;
+            if (holding.count(transistor.drain) == 0 && holding.count(transistor.source) == 0) continue;
+            for (const std::string& net : {transistor.drain, transistor.source, transistor.gate}) {
+                if (internal(net) && holding.insert(net).second) grown = true;
+            }
+        }
+    }
+    return holding;
+}
+
 Assignment kept_inputs(const CellLogic& logic, const std::string& input, const Assignment& side,
                        const std::set<std::string>& path) {
+    std::set<std::string> touched = path;
+    const std::set<std::string> holding = holding_nodes(logic, input, side, path);
+    touched.insert(holding.begin(), holding.end());
+
     Assignment kept;
     for (const auto& transistor : logic.netlist.transistors) {
         if (transistor.gate == input || side.count(transistor.gate) == 0) continue;
-        if (path.count(transistor.drain) > 0 || path.count(transistor.source) > 0) {
+        if (touched.count(transistor.drain) > 0 || touched.count(transistor.source) > 0) {
             kept[transistor.gate] = side.at(transistor.gate);
         }
     }
