@@ -598,6 +598,9 @@ std::set<std::string> path_nodes(const CellLogic& logic, const std::string& inpu
         throw Error(logic.cell + " has no output " + output);
     }
     if (side.count(input) > 0) throw Error(logic.cell + ": side state sets " + input);
+    // A node switches when its level is unknown with the input at X. This also
+    // takes in nodes that carry the output's charge without changing level
+    // (net1 and net3 of sg13g2_a221oi_1 for C1), so their side inputs stay.
     Assignment probe = side;
     probe[input] = false;
     Levels levels = input_levels(logic, probe);
