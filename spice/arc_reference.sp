@@ -1,0 +1,31 @@
+* arc_reference.sp  Direct arc timing of one kit cell
+* ------------------------------------------------------------------
+
+.lib cornerMOSlv.lib {{section}}
+.include '{{netlist}}'
+
+.temp {{temp}}
+.options temp={{temp}}
+
+vdd vdd 0 {{vdd}}
+
+* ------------------------------------------------------------------
+* bench begin
+* ------------------------------------------------------------------
+vb{{bench}} b{{bench}}_in 0 pwl(0 {{start_level}} {{ramp_start}} {{start_level}} {{ramp_end}} {{end_level}})
+xb{{bench}} {{nodes}} {{cell}}
+cb{{bench}} b{{bench}}_out 0 {{load}}
+
+.meas tran b{{bench}}_delay trig v(b{{bench}}_in) val={{input_level}} {{input_edge}}=1
++ targ v(b{{bench}}_out) val={{output_level}} {{output_edge}}=1
+.meas tran b{{bench}}_transition trig v(b{{bench}}_out) val={{first_level}} {{output_edge}}=1
++ targ v(b{{bench}}_out) val={{second_level}} {{output_edge}}=1
+.meas tran b{{bench}}_before find v(b{{bench}}_out) at={{ramp_start}}
+.meas tran b{{bench}}_after find v(b{{bench}}_out) at={{final_time}}
+* ------------------------------------------------------------------
+* bench end
+* ------------------------------------------------------------------
+
+.tran {{step}} {{stop}}
+
+.end

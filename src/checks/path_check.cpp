@@ -1,0 +1,234 @@
+// ------------------------------------------------------------------
+// path_check.cpp  OpenSTA path delay against ngspice
+// ------------------------------------------------------------------
+#include "checks/path_check.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include "checks/reference.hpp"
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "common/spice_run.hpp"
+
+namespace oa::checks {
+
+// ------------------------------------------------------------------
+// Paths
+// ------------------------------------------------------------------
+
+std::vector<PathCase> path_cases() {
+    PathCase nor_buffer;
+    nor_buffer.name        = "nor3_buf8";
+    nor_buffer.top_module  = "path_nor3_buf8";
+    nor_buffer.netlist     = fs::path("tests") / "cases" / "path_nor3_buf8.v";
+    nor_buffer.deck        = "path_nor3_buf8.sp";
+    nor_buffer.input_port  = "in";
+    nor_buffer.output_port = "out";
+    nor_buffer.input_slew  = 120e-12;
+    nor_buffer.output_load = 50e-15;
+    return {nor_buffer};
+}
+
+double path_error(double sta, double spice) {
+    if (!std::isfinite(sta) || !std::isfinite(spice) || !(spice > 0.0)) {
+        throw Error("path delays must be finite with a positive ngspice delay");
+    }
+    return std::abs(sta - spice) / spice;
+}
+
+// ------------------------------------------------------------------
+// OpenSTA
+// ------------------------------------------------------------------
+
+PathDelays parse_sta_paths(const std::string& output, const std::string& input_port) {
+    std::regex path_line(R"(^operandarcs_path\s+(rise|fall)\s+(\S+)\s+(\S+)\s*$)");
+    std::map<std::string, double> delays;
+    bool done = false;
+
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        if (line.rfind("Error", 0) == 0 || line.rfind("Warning", 0) == 0 ||
+            line.rfind("operandarcs_path_error", 0) == 0) {
+            throw Error("OpenSTA: " + line);
+        }
+        if (line == "operandarcs_path_done") {
+            done = true;
+            continue;
+        }
+        if (line.rfind("operandarcs_path", 0) != 0) continue;
+
+        std::smatch match;
+        if (!std::regex_match(line, match, path_line)) throw Error("OpenSTA: garbled path line: " + line);
+        if (match[2] != input_port) {
+            throw Error("OpenSTA: path starts at " + match[2].str() + ", not at " + input_port);
+        }
+        std::string number = match[3];
+        size_t used = 0;
+        double value = 0.0;
+        try {
+            value = std::stod(number, &used);
+        } catch (const std::exception&) {
+            throw Error("OpenSTA: not a number: " + line);
+        }
+        if (used != number.size() || !std::isfinite(value) || !(value > 0.0)) {
+            throw Error("OpenSTA: not a positive delay: " + line);
+        }
+        if (!delays.emplace(match[1], value).second) throw Error("OpenSTA: second " + match[1].str() + " path");
+    }
+
+    if (!done) throw Error("OpenSTA: the script did not reach its end");
+    for (const char* edge : {"rise", "fall"}) {
+        if (!delays.count(edge)) throw Error(std::string("OpenSTA: no ") + edge + " path delay");
+    }
+    return {delays["rise"], delays["fall"]};
+}
+
+namespace {
+
+std::string tcl_word(const std::string& text) {
+    if (text.find_first_of("{}\\") != std::string::npos) throw Error("path unfit for Tcl: " + text);
+    return "{" + text + "}";
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read " + path.string());
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+}  // namespace
+
+PathDelays sta_path_delays(const fs::path& liberty, const LibertyData& data, const PathCase& path,
+                           const fs::path& folder) {
+    fs::path netlist = kit::source_dir() / path.netlist;
+    fs::path script = kit::source_dir() / "sta" / "path_delay.tcl";
+    for (const auto& needed : {netlist, script}) {
+        if (!fs::exists(needed)) throw Error("path check input not found: " + needed.string());
+    }
+
+    fs::create_directories(folder);
+    fs::path run_script = folder / (path.name + ".tcl");
+    {
+        std::ofstream out(run_script);
+        if (!out) throw Error("cannot write " + run_script.string());
+        char slew[32];
+        char load[32];
+        std::snprintf(slew, sizeof slew, "%.9g", path.input_slew / data.time_unit);
+        std::snprintf(load, sizeof load, "%.9g", path.output_load / data.load_unit);
+        out << "set liberty_file " << tcl_word(fs::absolute(liberty).string()) << "\n"
+            << "set netlist_file " << tcl_word(netlist.string()) << "\n"
+            << "set top_module   " << path.top_module << "\n"
+            << "set input_port   " << path.input_port << "\n"
+            << "set output_port  " << path.output_port << "\n"
+            << "set input_slew   " << slew << "\n"
+            << "set output_load  " << load << "\n"
+            << "source " << tcl_word(script.string()) << "\n";
+    }
+
+    fs::path output_path = folder / (path.name + ".sta.out");
+    std::string command = "cd '" + folder.string() + "' && sta -no_init -no_splash -exit '" +
+                          run_script.filename().string() + "' > '" + output_path.filename().string() + "' 2>&1";
+    int status = std::system(command.c_str());
+    std::string output = fs::exists(output_path) ? read_text(output_path) : std::string();
+    if (status != 0) {
+        throw Error("OpenSTA exited with status " + std::to_string(status) + " on " + run_script.string() +
+                    "; see " + output_path.string());
+    }
+    return parse_sta_paths(output, path.input_port);
+}
+
+// ------------------------------------------------------------------
+// ngspice
+// ------------------------------------------------------------------
+
+PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const Thresholds& thresholds,
+                             const fs::path& folder) {
+    fs::path template_path = spice_template(path.deck);
+    double vdd = corner.vdd;
+    double rise_ramp = ramp_time(thresholds, true, path.input_slew);
+    double fall_ramp = ramp_time(thresholds, false, path.input_slew);
+    double ramp_start = std::max(rise_ramp, fall_ramp) / 20.0;
+
+    // Two stages, so twice the settling allowance of one arc
+    double stop = 2.0 * first_run_length(corner, path.input_slew, path.output_load);
+    const int longer_runs = 5;
+    for (int attempt = 0; attempt <= longer_runs; ++attempt) {
+        std::map<std::string, std::string> values = {
+            {"section",           "mos_" + corner.process},
+            {"netlist",           kit::stdcell_spice().string()},
+            {"temp",              spice_number(corner.temp)},
+            {"vdd",               spice_number(vdd)},
+            {"ramp_start",        spice_number(ramp_start)},
+            {"rise_ramp_end",     spice_number(ramp_start + rise_ramp)},
+            {"fall_ramp_end",     spice_number(ramp_start + fall_ramp)},
+            {"load",              spice_number(path.output_load)},
+            {"input_rise_level",  spice_number(thresholds.input_rise * vdd)},
+            {"input_fall_level",  spice_number(thresholds.input_fall * vdd)},
+            {"output_rise_level", spice_number(thresholds.output_rise * vdd)},
+            {"output_fall_level", spice_number(thresholds.output_fall * vdd)},
+            {"step",              spice_number(stop / 200.0)},
+            {"stop",              spice_number(stop)},
+        };
+        std::string deck = render_template(template_path, values);
+        std::set<std::string> failed;
+        SpiceResult result =
+            run_measures(folder, path.name + "_" + std::to_string(attempt) + ".sp", deck, failed);
+        if (failed.empty()) return {spice_value(result, "path_rise"), spice_value(result, "path_fall")};
+        stop *= 4.0;
+    }
+    throw Error("path " + path.name + ": output did not cross its threshold after " +
+                std::to_string(longer_runs) + " longer runs");
+}
+
+// ------------------------------------------------------------------
+// Check
+// ------------------------------------------------------------------
+
+int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
+    if (!fs::exists(liberty)) throw Error("Liberty file not found: " + liberty.string());
+    LibertyData data = read_liberty(liberty);
+    if (std::abs(data.nom_voltage - corner.vdd) > 1e-9 || std::abs(data.nom_temperature - corner.temp) > 1e-9) {
+        throw Error(liberty.string() + ": nom_voltage and nom_temperature do not match corner " + corner.name);
+    }
+
+    fs::path run_root = kit::build_dir() / "runs" / "paths" / corner.name;
+    out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
+    out << "path         edge   slew_ps  load_fF     sta_ps   spice_ps   error_%\n";
+    bool pass = true;
+    double worst = 0.0;
+    for (const auto& path : path_cases()) {
+        PathDelays sta = sta_path_delays(liberty, data, path, run_root / "sta");
+        PathDelays spice = spice_path_delays(path, corner, data.thresholds, run_root / "spice");
+        for (bool rise : {true, false}) {
+            double sta_delay = rise ? sta.rise : sta.fall;
+            double spice_delay = rise ? spice.rise : spice.fall;
+            double error = path_error(sta_delay, spice_delay);
+            bool edge_pass = error <= kPathLimit;
+            char line[256];
+            std::snprintf(line, sizeof line, "%-12s %-5s %8.2f %8.2f %10.3f %10.3f %9.2f  %s\n", path.name.c_str(),
+                          rise ? "rise" : "fall", path.input_slew * 1e12, path.output_load * 1e15, sta_delay * 1e12,
+                          spice_delay * 1e12, 100.0 * error, edge_pass ? "pass" : "FAIL");
+            out << line;
+            worst = std::max(worst, error);
+            pass = pass && edge_pass;
+        }
+    }
+    char summary[128];
+    std::snprintf(summary, sizeof summary, "worst path error %.2f%% (limit %.0f%%)\n", 100.0 * worst,
+                  100.0 * kPathLimit);
+    out << summary;
+    out << "timed-path check " << (pass ? "PASS" : "FAIL") << "\n";
+    return pass ? 0 : 1;
+}
+
+}  // namespace oa::checks

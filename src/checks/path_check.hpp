@@ -1,0 +1,57 @@
+// ------------------------------------------------------------------
+// path_check.hpp  OpenSTA path delay against ngspice
+// ------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "checks/liberty_read.hpp"
+#include "common/corners.hpp"
+
+namespace oa::checks {
+
+namespace fs = std::filesystem;
+
+constexpr double kPathLimit = 0.10;
+
+struct PathCase {
+    std::string name;
+    std::string top_module;
+    fs::path netlist;          // Verilog, relative to the source tree
+    std::string deck;          // template under spice/
+    std::string input_port;
+    std::string output_port;
+    double input_slew = 0.0;   // s
+    double output_load = 0.0;  // F
+};
+
+// Delays from the input port edge to the output port edge, by output edge
+struct PathDelays {
+    double rise = 0.0;   // s
+    double fall = 0.0;   // s
+};
+
+std::vector<PathCase> path_cases();
+
+// |sta - spice| / spice
+double path_error(double sta, double spice);
+
+// Reads the operandarcs_path lines of sta/path_delay.tcl. A missing edge or
+// closing line, a garbled number, a second value for an edge, a startpoint
+// other than the input port, or any Error or Warning line is an error.
+PathDelays parse_sta_paths(const std::string& output, const std::string& input_port);
+
+PathDelays sta_path_delays(const fs::path& liberty, const LibertyData& data, const PathCase& path,
+                           const fs::path& folder);
+
+PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const Thresholds& thresholds,
+                             const fs::path& folder);
+
+// 0 when both edges of every path are within 10%, 1 otherwise. A missing
+// Liberty file, tool or number throws.
+int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& out);
+
+}  // namespace oa::checks

@@ -1,0 +1,361 @@
+// ------------------------------------------------------------------
+// reference.cpp  Direct ngspice arc runs on the kit netlist
+// ------------------------------------------------------------------
+#include "checks/reference.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "common/spice_run.hpp"
+#include "netlist/netlist.hpp"
+
+namespace oa::checks {
+
+namespace {
+
+// ------------------------------------------------------------------
+// Template parts
+// ------------------------------------------------------------------
+
+struct DeckParts {
+    std::string head;
+    std::string bench;
+    std::string tail;
+};
+
+DeckParts split_template(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read template " + path.string());
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string whole = text.str();
+
+    const std::string begin_marker = "* bench begin\n";
+    const std::string end_marker = "* bench end\n";
+    size_t begin = whole.find(begin_marker);
+    size_t end = whole.find(end_marker);
+    if (begin == std::string::npos || end == std::string::npos || end < begin) {
+        throw Error(path.string() + ": bench markers missing");
+    }
+    DeckParts parts;
+    parts.head = whole.substr(0, begin);
+    parts.bench = whole.substr(begin + begin_marker.size(), end - begin - begin_marker.size());
+    parts.tail = whole.substr(end + end_marker.size());
+    return parts;
+}
+
+std::string describe(const std::string& cell, const RefPoint& point) {
+    std::ostringstream text;
+    text << cell << " " << point.stimulus.input << (point.stimulus.input_rises ? " rise" : " fall")
+         << " -> " << point.stimulus.output << (point.stimulus.output_rises ? " rise" : " fall")
+         << " slew " << point.slew << " s load " << point.load << " F";
+    for (const auto& [pin, level] : point.stimulus.side) text << " " << pin << "=" << level;
+    return text.str();
+}
+
+// Instance nodes in subcircuit port order
+std::string instance_nodes(const Cell& cell, const RefStimulus& stimulus, const std::string& bench) {
+    std::string nodes;
+    for (const auto& port : cell.ports) {
+        std::string node;
+        if (port == cell.power()) {
+            node = "vdd";
+        } else if (port == cell.ground()) {
+            node = "0";
+        } else if (port == stimulus.input) {
+            node = "b" + bench + "_in";
+        } else if (port == stimulus.output) {
+            node = "b" + bench + "_out";
+        } else if (auto found = stimulus.side.find(port); found != stimulus.side.end()) {
+            node = found->second ? "vdd" : "0";
+        } else {
+            // Outputs other than the measured one are left open
+            node = "b" + bench + "_open_" + port;
+        }
+        if (!nodes.empty()) nodes += " ";
+        nodes += node;
+    }
+    for (const std::string& pin : {stimulus.input, stimulus.output}) {
+        if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end()) {
+            throw Error("cell " + cell.name + " has no port " + pin);
+        }
+    }
+    for (const auto& [pin, level] : stimulus.side) {
+        if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end()) {
+            throw Error("cell " + cell.name + " has no side input " + pin);
+        }
+    }
+    return nodes;
+}
+
+// Measure names of the "Error: measure NAME ..." lines that ngspice prints for
+// a trigger or target that never happened
+std::set<std::string> failed_measures(const std::string& output, bool& other_error) {
+    std::set<std::string> names;
+    other_error = false;
+    std::regex measure_error("^Error: measure\\s+(\\S+)");
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::smatch match;
+        if (std::regex_search(line, match, measure_error)) {
+            names.insert(match[1]);
+        } else if (line.rfind("Error", 0) == 0 || line.find("fatal") != std::string::npos) {
+            other_error = true;
+        }
+    }
+    return names;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Ramp and run length
+// ------------------------------------------------------------------
+
+double ramp_time(const Thresholds& thresholds, bool input_rises, double slew_s) {
+    double span = input_rises ? thresholds.upper_rise - thresholds.lower_rise
+                              : thresholds.upper_fall - thresholds.lower_fall;
+    if (!(span > 0.0) || !(thresholds.slew_derate > 0.0)) throw Error("slew thresholds are not ordered");
+    if (!(slew_s > 0.0)) throw Error("input slew must be positive");
+    return slew_s / thresholds.slew_derate / span;
+}
+
+// The settling term assumes a 20 kOhm driver at 1.2 V that weakens with the
+// fourth power of the supply. It only sets the first try, reruns do the rest.
+double first_run_length(const Corner& corner, double slew_s, double load_f) {
+    if (!(corner.vdd > 0.0)) throw Error("corner " + corner.name + " has no supply");
+    double resistance = 20e3 * std::pow(1.2 / corner.vdd, 4);
+    double settle = 4.0 * resistance * (load_f + 5e-15);
+    return 1.05 * slew_s / 0.6 + settle;
+}
+
+// ------------------------------------------------------------------
+// Deck
+// ------------------------------------------------------------------
+
+std::string reference_deck(const std::string& cell_name, const std::vector<RefPoint>& points,
+                           const Corner& corner, const Thresholds& thresholds,
+                           const std::vector<double>& run_lengths, int step_divisor) {
+    if (points.empty()) throw Error("reference deck for " + cell_name + " has no points");
+    if (run_lengths.size() != points.size()) throw Error("one run length per point is needed");
+    if (step_divisor < 1) throw Error("step divisor must be positive");
+
+    fs::path template_path = spice_template("arc_reference.sp");
+    DeckParts parts = split_template(template_path);
+    Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+    double vdd = corner.vdd;
+
+    // The step follows the shortest bench, so no bench gets fewer than the divisor's steps
+    double stop = 0.0;
+    double step = 0.0;
+    for (size_t n = 0; n < points.size(); ++n) {
+        double ramp = ramp_time(thresholds, points[n].stimulus.input_rises, points[n].slew);
+        double length = std::max(run_lengths[n], 1.1 * ramp);
+        stop = std::max(stop, length);
+        step = n == 0 ? length / step_divisor : std::min(step, length / step_divisor);
+    }
+
+    std::string benches;
+    for (size_t n = 0; n < points.size(); ++n) {
+        const RefPoint& point = points[n];
+        const RefStimulus& stimulus = point.stimulus;
+        std::string bench = std::to_string(n);
+        double ramp = ramp_time(thresholds, stimulus.input_rises, point.slew);
+        double ramp_start = ramp / 20.0;
+
+        double lower = stimulus.output_rises ? thresholds.lower_rise : thresholds.lower_fall;
+        double upper = stimulus.output_rises ? thresholds.upper_rise : thresholds.upper_fall;
+        double input_level = stimulus.input_rises ? thresholds.input_rise : thresholds.input_fall;
+        double output_level = stimulus.output_rises ? thresholds.output_rise : thresholds.output_fall;
+
+        std::map<std::string, std::string> values = {
+            {"bench",        bench},
+            {"start_level",  spice_number(stimulus.input_rises ? 0.0 : vdd)},
+            {"end_level",    spice_number(stimulus.input_rises ? vdd : 0.0)},
+            {"ramp_start",   spice_number(ramp_start)},
+            {"ramp_end",     spice_number(ramp_start + ramp)},
+            {"nodes",        instance_nodes(cell, stimulus, bench)},
+            {"cell",         cell_name},
+            {"load",         spice_number(point.load)},
+            {"input_level",  spice_number(input_level * vdd)},
+            {"input_edge",   stimulus.input_rises ? "rise" : "fall"},
+            {"output_level", spice_number(output_level * vdd)},
+            {"output_edge",  stimulus.output_rises ? "rise" : "fall"},
+            {"first_level",  spice_number((stimulus.output_rises ? lower : upper) * vdd)},
+            {"second_level", spice_number((stimulus.output_rises ? upper : lower) * vdd)},
+            {"final_time",   spice_number(0.999 * stop)},
+        };
+        benches += render_text(parts.bench, template_path.string(), values);
+    }
+
+    std::map<std::string, std::string> values = {
+        {"section", "mos_" + corner.process},
+        {"netlist", kit::stdcell_spice().string()},
+        {"temp",    spice_number(corner.temp)},
+        {"vdd",     spice_number(vdd)},
+    };
+    std::string deck = render_text(parts.head, template_path.string(), values);
+    deck += benches;
+    deck += render_text(parts.tail, template_path.string(),
+                        {{"step", spice_number(step)}, {"stop", spice_number(stop)}});
+    return deck;
+}
+
+// ------------------------------------------------------------------
+// Runs
+// ------------------------------------------------------------------
+
+SpiceResult run_measures(const fs::path& folder, const std::string& deck_name,
+                         const std::string& deck_text, std::set<std::string>& failed) {
+    failed.clear();
+    try {
+        return run_ngspice(folder, deck_name, deck_text);
+    } catch (const Error&) {
+        // The runner names its output after the deck stem
+        fs::path output_path = folder / (fs::path(deck_name).stem().string() + ".out");
+        std::ifstream in(output_path);
+        if (!in) throw;
+        std::stringstream text;
+        text << in.rdbuf();
+        bool other_error = false;
+        failed = failed_measures(text.str(), other_error);
+        if (other_error || failed.empty()) throw;
+        return SpiceResult{text.str(), folder};
+    }
+}
+
+namespace {
+
+// One deck of benches, rerun longer for the benches whose measures failed
+std::vector<RefTiming> run_group(const std::string& cell, const std::vector<RefPoint>& points,
+                                 const Corner& corner, const Thresholds& thresholds,
+                                 const fs::path& folder, const RefSettings& settings,
+                                 const std::string& deck_stem) {
+    std::vector<double> lengths;
+    for (const auto& point : points) lengths.push_back(first_run_length(corner, point.slew, point.load));
+
+    std::vector<RefTiming> timings(points.size());
+    std::vector<size_t> pending(points.size());
+    for (size_t n = 0; n < points.size(); ++n) pending[n] = n;
+
+    for (int attempt = 0; attempt <= settings.longer_runs && !pending.empty(); ++attempt) {
+        std::vector<RefPoint> batch;
+        std::vector<double> batch_lengths;
+        for (size_t index : pending) {
+            batch.push_back(points[index]);
+            batch_lengths.push_back(lengths[index]);
+        }
+        std::string deck = reference_deck(cell, batch, corner, thresholds, batch_lengths,
+                                          settings.step_divisor);
+        std::string deck_name = deck_stem + "_" + std::to_string(attempt) + ".sp";
+
+        std::set<std::string> failed;
+        SpiceResult result = run_measures(folder, deck_name, deck, failed);
+
+        std::vector<size_t> still_pending;
+        for (size_t n = 0; n < pending.size(); ++n) {
+            size_t index = pending[n];
+            const RefPoint& point = points[index];
+            std::string bench = "b" + std::to_string(n);
+            double before = spice_value(result, bench + "_before");
+            double after = spice_value(result, bench + "_after");
+
+            double start_rail = point.stimulus.output_rises ? 0.0 : corner.vdd;
+            if (std::abs(before - start_rail) > 0.1 * corner.vdd) {
+                throw Error(describe(cell, point) + ": output starts at " + spice_number(before) +
+                            " V, not at the rail the arc leaves");
+            }
+
+            double end_rail = point.stimulus.output_rises ? corner.vdd : 0.0;
+            bool crossed = !failed.count(bench + "_delay") && !failed.count(bench + "_transition");
+            if (!crossed || std::abs(after - end_rail) > 0.05 * corner.vdd) {
+                lengths[index] *= 4.0;
+                still_pending.push_back(index);
+                continue;
+            }
+
+            timings[index].delay = spice_value(result, bench + "_delay");
+            timings[index].transition = spice_value(result, bench + "_transition");
+            timings[index].output_rises = after > before;
+        }
+        pending = still_pending;
+    }
+
+    if (!pending.empty()) {
+        throw Error(describe(cell, points[pending.front()]) + ": output did not settle after " +
+                    std::to_string(settings.longer_runs) + " longer runs");
+    }
+    return timings;
+}
+
+}  // namespace
+
+std::vector<RefTiming> ngspice_arcs(const std::string& cell, const std::vector<RefPoint>& points,
+                                    const Corner& corner, const Thresholds& thresholds,
+                                    const fs::path& folder, const RefSettings& settings) {
+    if (settings.benches_per_run < 1) throw Error("benches_per_run must be positive");
+
+    std::vector<size_t> order(points.size());
+    for (size_t n = 0; n < order.size(); ++n) order[n] = n;
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
+        return first_run_length(corner, points[a].slew, points[a].load) <
+               first_run_length(corner, points[b].slew, points[b].load);
+    });
+
+    // Decks hold points whose first run lengths are within a factor of two
+    std::string stem = settings.deck_name.empty() ? cell : settings.deck_name;
+    std::vector<std::vector<size_t>> groups;
+    double group_length = 0.0;
+    for (size_t index : order) {
+        double length = first_run_length(corner, points[index].slew, points[index].load);
+        if (groups.empty() || groups.back().size() >= static_cast<size_t>(settings.benches_per_run) ||
+            length > 2.0 * group_length) {
+            groups.emplace_back();
+            group_length = length;
+        }
+        groups.back().push_back(index);
+    }
+
+    std::vector<RefTiming> timings(points.size());
+    for (size_t group = 0; group < groups.size(); ++group) {
+        std::vector<RefPoint> batch;
+        for (size_t index : groups[group]) batch.push_back(points[index]);
+        std::vector<RefTiming> result = run_group(cell, batch, corner, thresholds, folder, settings,
+                                                  stem + "_" + std::to_string(group));
+        for (size_t n = 0; n < result.size(); ++n) timings[groups[group][n]] = result[n];
+    }
+    return timings;
+}
+
+RefTiming ngspice_arc(const std::string& cell, const RefStimulus& stimulus, const Corner& corner,
+                      const Thresholds& thresholds, double slew_s, double load_f,
+                      const fs::path& folder, const RefSettings& settings) {
+    return ngspice_arcs(cell, {RefPoint{stimulus, slew_s, load_f}}, corner, thresholds, folder, settings)
+        .front();
+}
+
+double step_halving_move(const std::string& cell, const std::vector<RefPoint>& points,
+                         const Corner& corner, const Thresholds& thresholds,
+                         const fs::path& folder) {
+    RefSettings normal;
+    RefSettings halved;
+    halved.step_divisor = 2 * normal.step_divisor;
+    std::vector<RefTiming> first = ngspice_arcs(cell, points, corner, thresholds, folder / "step", normal);
+    std::vector<RefTiming> second = ngspice_arcs(cell, points, corner, thresholds, folder / "half_step", halved);
+
+    double worst = 0.0;
+    for (size_t n = 0; n < points.size(); ++n) {
+        if (first[n].delay == 0.0) throw Error(describe(cell, points[n]) + ": zero delay in the step check");
+        worst = std::max(worst, std::abs(second[n].delay - first[n].delay) / std::abs(first[n].delay));
+    }
+    return worst;
+}
+
+}  // namespace oa::checks

@@ -1,0 +1,87 @@
+// ------------------------------------------------------------------
+// reference.hpp  Direct ngspice arc runs on the kit netlist
+// ------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "checks/liberty_read.hpp"
+#include "common/corners.hpp"
+#include "common/spice_run.hpp"
+
+namespace oa::checks {
+
+namespace fs = std::filesystem;
+
+struct RefStimulus {
+    std::string input;
+    bool input_rises = true;
+    std::string output;
+    bool output_rises = false;             // expected edge, confirmed by the run
+    std::map<std::string, bool> side;      // every other input pin
+};
+
+struct RefTiming {
+    double delay = 0.0;        // s, input threshold to output threshold
+    double transition = 0.0;   // s, between the slew thresholds
+    bool output_rises = false;
+};
+
+struct RefPoint {
+    RefStimulus stimulus;
+    double slew = 0.0;         // s, table slew of the input
+    double load = 0.0;         // F
+};
+
+// ------------------------------------------------------------------
+// Run settings
+// ------------------------------------------------------------------
+
+struct RefSettings {
+    int step_divisor    = 200;   // transient step is the run length over this
+    int longer_runs     = 5;     // reruns, each 4 times longer, before a point fails
+    int benches_per_run = 12;
+    std::string deck_name;       // deck file stem; the cell name when empty
+};
+
+// Full 0-100% ramp time of an input whose table slew is slew_s
+double ramp_time(const Thresholds& thresholds, bool input_rises, double slew_s);
+
+// First run length tried for a point; reruns extend it
+double first_run_length(const Corner& corner, double slew_s, double load_f);
+
+// Deck text for a set of points, one testbench each, rendered from
+// spice/arc_reference.sp. Bench n measures bN_delay and bN_transition.
+std::string reference_deck(const std::string& cell, const std::vector<RefPoint>& points,
+                           const Corner& corner, const Thresholds& thresholds,
+                           const std::vector<double>& run_lengths, int step_divisor);
+
+// ------------------------------------------------------------------
+// Runs
+// ------------------------------------------------------------------
+
+// run_ngspice that keeps going when only measures failed: their names go to
+// failed and the output is returned. Any other error is rethrown.
+SpiceResult run_measures(const fs::path& folder, const std::string& deck_name,
+                         const std::string& deck_text, std::set<std::string>& failed);
+
+RefTiming ngspice_arc(const std::string& cell, const RefStimulus& stimulus, const Corner& corner,
+                      const Thresholds& thresholds, double slew_s, double load_f,
+                      const fs::path& folder, const RefSettings& settings = {});
+
+// Runs the points in decks of settings.benches_per_run testbenches, in order,
+// inside one folder. A point that never crosses its thresholds fails by name.
+std::vector<RefTiming> ngspice_arcs(const std::string& cell, const std::vector<RefPoint>& points,
+                                    const Corner& corner, const Thresholds& thresholds,
+                                    const fs::path& folder, const RefSettings& settings = {});
+
+// Largest relative delay move when the transient step is halved
+double step_halving_move(const std::string& cell, const std::vector<RefPoint>& points,
+                         const Corner& corner, const Thresholds& thresholds,
+                         const fs::path& folder);
+
+}  // namespace oa::checks

@@ -1,0 +1,321 @@
+// ------------------------------------------------------------------
+// unseen.cpp  Liberty tables against ngspice between grid points
+// ------------------------------------------------------------------
+#include "checks/unseen.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "checks/expression.hpp"
+#include "checks/reference.hpp"
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "common/workers.hpp"
+
+namespace oa::checks {
+
+// ------------------------------------------------------------------
+// Error rule
+// ------------------------------------------------------------------
+
+PointError judge_point(double library, double spice) {
+    if (!std::isfinite(library) || !std::isfinite(spice)) throw Error("a compared value is not finite");
+    PointError point;
+    point.library = library;
+    point.spice = spice;
+    point.error = std::abs(library - spice);
+    point.allowed = std::max(kRelativeLimit * std::abs(spice), kAbsoluteLimit);
+    point.pass = point.error <= point.allowed;
+    return point;
+}
+
+size_t worst_point(const std::vector<PointError>& errors) {
+    if (errors.empty()) throw Error("no points to pick the worst from");
+    size_t worst = 0;
+    for (size_t n = 1; n < errors.size(); ++n) {
+        if (errors[n].ratio() > errors[worst].ratio()) worst = n;
+    }
+    return worst;
+}
+
+// ------------------------------------------------------------------
+// Points
+// ------------------------------------------------------------------
+
+namespace {
+
+double inside(const std::vector<double>& axis, size_t interval, double fraction) {
+    return axis[interval] + fraction * (axis[interval + 1] - axis[interval]);
+}
+
+}  // namespace
+
+std::vector<TablePoint> unseen_points(const ReadTable& table) {
+    size_t slew_intervals = table.slew.size() - 1;
+    size_t load_intervals = table.load.size() - 1;
+    if (table.slew.size() < 2 || table.load.size() < 2) throw Error("table too small for unseen points");
+
+    // Interval and fraction pairs: early slew with mid load, mid slew with early load, last with last
+    return {
+        {inside(table.slew, slew_intervals / 4, 0.5), inside(table.load, load_intervals / 2, 0.3)},
+        {inside(table.slew, slew_intervals / 2, 0.6), inside(table.load, load_intervals / 4, 0.5)},
+        {inside(table.slew, slew_intervals - 1, 0.5), inside(table.load, load_intervals - 1, 0.5)},
+    };
+}
+
+// ------------------------------------------------------------------
+// Side states
+// ------------------------------------------------------------------
+
+std::vector<SideState> sensitising_states(const ReadCell& cell, const ReadPin& output,
+                                          const ReadTiming& timing, bool output_rises) {
+    std::string arc = cell.name + " " + timing.related_pin + " -> " + output.name +
+                      (timing.when.empty() ? "" : " when " + timing.when);
+    if (output.function.empty()) throw Error(arc + ": output has no function");
+
+    std::vector<std::string> side_pins;
+    bool related_found = false;
+    for (const auto& pin : cell.inputs()) {
+        if (pin == timing.related_pin) {
+            related_found = true;
+        } else {
+            side_pins.push_back(pin);
+        }
+    }
+    if (!related_found) throw Error(arc + ": related pin is not an input");
+    if (side_pins.size() > 16) throw Error(arc + ": too many side inputs to enumerate");
+
+    std::vector<SideState> states;
+    for (unsigned long code = 0; code < (1ul << side_pins.size()); ++code) {
+        std::map<std::string, bool> values;
+        for (size_t bit = 0; bit < side_pins.size(); ++bit) values[side_pins[bit]] = (code >> bit) & 1u;
+
+        for (bool input_rises : {true, false}) {
+            if (timing.timing_sense == "positive_unate" && input_rises != output_rises) continue;
+            if (timing.timing_sense == "negative_unate" && input_rises == output_rises) continue;
+
+            std::map<std::string, bool> before = values;
+            std::map<std::string, bool> after = values;
+            before[timing.related_pin] = !input_rises;
+            after[timing.related_pin] = input_rises;
+
+            if (!timing.when.empty() && !evaluate_expression(timing.when, before)) continue;
+            if (!output.three_state.empty() &&
+                (evaluate_expression(output.three_state, before) || evaluate_expression(output.three_state, after))) {
+                continue;
+            }
+            if (evaluate_expression(output.function, before) == output_rises) continue;
+            if (evaluate_expression(output.function, after) != output_rises) continue;
+            states.push_back({values, input_rises});
+        }
+    }
+    if (states.empty()) throw Error(arc + (output_rises ? " rise" : " fall") + ": no side state sensitises it");
+    return states;
+}
+
+// ------------------------------------------------------------------
+// Check
+// ------------------------------------------------------------------
+
+namespace {
+
+struct EdgeCase {
+    std::string cell;
+    std::string arc;
+    std::string input;
+    std::string output;
+    bool output_rises = false;
+    const ReadTable* delay = nullptr;
+    const ReadTable* transition = nullptr;
+    std::vector<TablePoint> points;
+    double pin_capacitance = 0.0;      // subtracted from three-state loads
+    std::vector<SideState> states;
+    size_t first_job = 0;              // job index of point 0, state 0
+};
+
+struct Job {
+    std::string cell;
+    RefPoint point;
+};
+
+std::string format_ps(double seconds) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%10.3f", seconds * 1e12);
+    return buffer;
+}
+
+std::string format_value(double value, const char* format) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, format, value);
+    return buffer;
+}
+
+std::string state_text(const SideState& state) {
+    std::string text;
+    for (const auto& [pin, level] : state.side) text += pin + "=" + (level ? "1 " : "0 ");
+    return text.empty() ? "-" : text.substr(0, text.size() - 1);
+}
+
+}  // namespace
+
+int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
+    LibertyData data = read_liberty(liberty);
+    if (std::abs(data.nom_voltage - corner.vdd) > 1e-9 || std::abs(data.nom_temperature - corner.temp) > 1e-9) {
+        throw Error(liberty.string() + ": nom_voltage and nom_temperature do not match corner " + corner.name);
+    }
+
+    // Edges and their candidate side states
+    std::vector<EdgeCase> edges;
+    for (const auto& cell : data.cells) {
+        for (const auto& pin : cell.pins) {
+            for (const auto& timing : pin.timing) {
+                std::string arc = timing.related_pin + " -> " + pin.name +
+                                  (timing.when.empty() ? "" : " when " + timing.when);
+                if (timing.timing_type != "combinational") {
+                    throw Error(cell.name + " " + arc + ": timing_type " + timing.timing_type +
+                                " has no unseen-point bench in this release");
+                }
+                for (bool output_rises : {true, false}) {
+                    std::string delay_kind = output_rises ? "cell_rise" : "cell_fall";
+                    std::string transition_kind = output_rises ? "rise_transition" : "fall_transition";
+                    auto delay = timing.tables.find(delay_kind);
+                    auto transition = timing.tables.find(transition_kind);
+                    if (delay == timing.tables.end() && transition == timing.tables.end()) continue;
+                    if (delay == timing.tables.end() || transition == timing.tables.end()) {
+                        throw Error(liberty.string() + ":" + std::to_string(timing.line) + ": " + cell.name +
+                                    " " + arc + " has " + (delay == timing.tables.end() ? transition_kind : delay_kind) +
+                                    " alone");
+                    }
+                    EdgeCase edge;
+                    edge.cell = cell.name;
+                    edge.arc = arc;
+                    edge.input = timing.related_pin;
+                    edge.output = pin.name;
+                    edge.output_rises = output_rises;
+                    edge.delay = &delay->second;
+                    edge.transition = &transition->second;
+                    edge.points = unseen_points(delay->second);
+                    edge.pin_capacitance = pin.three_state.empty() ? 0.0 : pin.capacitance;
+                    edge.states = sensitising_states(cell, pin, timing, output_rises);
+                    edges.push_back(std::move(edge));
+                }
+            }
+        }
+    }
+    if (edges.empty()) throw Error(liberty.string() + ": no timing tables to check");
+
+    // One ngspice point per edge, table point and side state
+    std::vector<Job> jobs;
+    for (auto& edge : edges) {
+        edge.first_job = jobs.size();
+        for (const auto& point : edge.points) {
+            for (const auto& state : edge.states) {
+                RefPoint ref;
+                ref.stimulus.input = edge.input;
+                ref.stimulus.input_rises = state.input_rises;
+                ref.stimulus.output = edge.output;
+                ref.stimulus.output_rises = edge.output_rises;
+                ref.stimulus.side = state.side;
+                ref.slew = point.slew;
+                ref.load = point.load - edge.pin_capacitance;
+                if (!(ref.load > 0.0)) throw Error(edge.cell + " " + edge.arc + ": load below the pin capacitance");
+                jobs.push_back({edge.cell, ref});
+            }
+        }
+    }
+
+    // Decks of one cell each, spread over the workers
+    RefSettings settings;
+    std::vector<size_t> order(jobs.size());
+    for (size_t n = 0; n < order.size(); ++n) order[n] = n;
+    auto length = [&](size_t n) { return first_run_length(corner, jobs[n].point.slew, jobs[n].point.load); };
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
+        if (jobs[a].cell != jobs[b].cell) return jobs[a].cell < jobs[b].cell;
+        return length(a) < length(b);
+    });
+    std::vector<std::vector<size_t>> decks;
+    for (size_t n : order) {
+        if (decks.empty() || jobs[decks.back().front()].cell != jobs[n].cell ||
+            decks.back().size() >= static_cast<size_t>(settings.benches_per_run) ||
+            length(n) > 2.0 * length(decks.back().front())) {
+            decks.emplace_back();
+        }
+        decks.back().push_back(n);
+    }
+    fs::path run_root = kit::build_dir() / "runs" / "unseen" / corner.name;
+    std::vector<RefTiming> timings(jobs.size());
+    run_jobs(decks.size(), worker_count(), [&](size_t index, int worker) {
+        std::vector<RefPoint> points;
+        for (size_t job : decks[index]) points.push_back(jobs[job].point);
+        RefSettings deck_settings = settings;
+        deck_settings.deck_name = "deck" + std::to_string(index);
+        fs::path folder = run_root / ("worker" + std::to_string(worker));
+        std::vector<RefTiming> result =
+            ngspice_arcs(jobs[decks[index].front()].cell, points, corner, data.thresholds, folder, deck_settings);
+        for (size_t n = 0; n < result.size(); ++n) timings[decks[index][n]] = result[n];
+    });
+
+    // Compare, slowest side state per point
+    out << "unseen-point check " << liberty.filename().string() << " corner " << corner.name << "\n";
+    out << "cell              arc                      edge  slew_ns   load_pF   side           kind"
+           "        lib_ps   spice_ps   error_ps allowed_ps\n";
+    std::vector<PointError> errors;
+    std::vector<std::string> labels;
+    std::vector<RefPoint> step_points;
+    bool all_pass = true;
+    for (const auto& edge : edges) {
+        for (size_t p = 0; p < edge.points.size(); ++p) {
+            size_t base = edge.first_job + p * edge.states.size();
+            size_t slowest = 0;
+            for (size_t s = 1; s < edge.states.size(); ++s) {
+                if (timings[base + s].delay > timings[base + slowest].delay) slowest = s;
+            }
+            const RefTiming& spice = timings[base + slowest];
+            if (spice.output_rises != edge.output_rises) {
+                throw Error(edge.cell + " " + edge.arc + ": ngspice output moved the other way");
+            }
+            if (edge.cell == edges.front().cell && edge.arc == edges.front().arc) {
+                step_points.push_back(jobs[base + slowest].point);
+            }
+
+            const TablePoint& point = edge.points[p];
+            std::vector<std::pair<std::string, PointError>> compared = {
+                {"delay", judge_point(bilinear(*edge.delay, point.slew, point.load), spice.delay)},
+                {"transition", judge_point(bilinear(*edge.transition, point.slew, point.load), spice.transition)},
+            };
+            for (const auto& [kind, error] : compared) {
+                char line[512];
+                std::snprintf(line, sizeof line, "%-17s %-24s %-5s %8.5f %9.6f   %-14s %-10s %s %s %s %s  %s\n",
+                              edge.cell.c_str(), edge.arc.c_str(), edge.output_rises ? "rise" : "fall",
+                              point.slew * 1e9, point.load * 1e12, state_text(edge.states[slowest]).c_str(),
+                              kind.c_str(), format_ps(error.library).c_str(), format_ps(error.spice).c_str(),
+                              format_ps(error.error).c_str(), format_ps(error.allowed).c_str(),
+                              error.pass ? "pass" : "FAIL");
+                out << line;
+                errors.push_back(error);
+                labels.push_back(edge.cell + " " + edge.arc + " " + (edge.output_rises ? "rise " : "fall ") + kind +
+                                 " at slew " + format_value(point.slew * 1e9, "%.5f") + " ns load " +
+                                 format_value(point.load * 1e12, "%.6f") + " pF");
+                all_pass = all_pass && error.pass;
+            }
+        }
+    }
+
+    size_t worst = worst_point(errors);
+    out << "worst: " << labels[worst] << ", error " << format_value(errors[worst].error * 1e12, "%.3f")
+        << " ps of " << format_value(errors[worst].allowed * 1e12, "%.3f") << " ps allowed ("
+        << format_value(100.0 * errors[worst].error / std::abs(errors[worst].spice), "%.2f") << "% of ngspice)\n";
+
+    // Step check, once per corner, on both edges of the first arc
+    double move = step_halving_move(edges.front().cell, step_points, corner, data.thresholds, run_root / "step");
+    bool step_pass = move <= 0.002;
+    out << "step check: halving the step moves the delay by at most "
+        << format_value(100.0 * move, "%.4f") << "% (limit 0.2%) " << (step_pass ? "pass" : "FAIL") << "\n";
+
+    bool pass = all_pass && step_pass;
+    out << "unseen-point check " << (pass ? "PASS" : "FAIL") << "\n";
+    return pass ? 0 : 1;
+}
+
+}  // namespace oa::checks

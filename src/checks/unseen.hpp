@@ -1,0 +1,72 @@
+// ------------------------------------------------------------------
+// unseen.hpp  Liberty tables against ngspice between grid points
+// ------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "checks/liberty_read.hpp"
+#include "common/corners.hpp"
+
+namespace oa::checks {
+
+namespace fs = std::filesystem;
+
+// ------------------------------------------------------------------
+// Error rule
+// ------------------------------------------------------------------
+
+constexpr double kRelativeLimit = 0.05;
+constexpr double kAbsoluteLimit = 2e-12;   // s
+
+struct PointError {
+    double library = 0.0;   // s
+    double spice = 0.0;     // s
+    double error = 0.0;     // |library - spice|
+    double allowed = 0.0;   // max(5% of |spice|, 2 ps)
+    bool pass = false;
+
+    double ratio() const { return error / allowed; }
+};
+
+PointError judge_point(double library, double spice);
+
+// Index of the point with the largest error over its allowance; the first on a tie
+size_t worst_point(const std::vector<PointError>& errors);
+
+// ------------------------------------------------------------------
+// Points and side states
+// ------------------------------------------------------------------
+
+struct TablePoint {
+    double slew = 0.0;   // s
+    double load = 0.0;   // F, index value
+};
+
+// Three fixed points off the grid in both axes, the last in the last
+// interval of both axes
+std::vector<TablePoint> unseen_points(const ReadTable& table);
+
+struct SideState {
+    std::map<std::string, bool> side;
+    bool input_rises = true;
+};
+
+// Side states and input edges that move the output to the given edge, inside
+// the when condition and the timing sense. None is an error naming the arc.
+std::vector<SideState> sensitising_states(const ReadCell& cell, const ReadPin& output,
+                                          const ReadTiming& timing, bool output_rises);
+
+// ------------------------------------------------------------------
+// Check
+// ------------------------------------------------------------------
+
+// Prints every point and the worst figure; 0 when every point passes and the
+// step check holds, 1 otherwise. An unreadable Liberty or a failed run throws.
+int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream& out);
+
+}  // namespace oa::checks

@@ -1,0 +1,173 @@
+// ------------------------------------------------------------------
+// test_checks_reference.cpp  Direct ngspice arc runs
+// ------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "checks/reference.hpp"
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "common/spice_run.hpp"
+
+namespace oa::checks {
+
+namespace {
+
+const Corner kTypical{"tt_1p20V_25C", "tt", 1.2, 25.0};
+
+fs::path run_folder(const std::string& name) { return kit::build_dir() / "runs" / "test_checks" / name; }
+
+RefStimulus nor_a_rise() {
+    RefStimulus stimulus;
+    stimulus.input = "A";
+    stimulus.input_rises = true;
+    stimulus.output = "Y";
+    stimulus.output_rises = false;
+    stimulus.side = {{"B", false}, {"C", false}};
+    return stimulus;
+}
+
+RefStimulus nor_a_fall() {
+    RefStimulus stimulus = nor_a_rise();
+    stimulus.input_rises = false;
+    stimulus.output_rises = true;
+    return stimulus;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Ramp and deck
+// ------------------------------------------------------------------
+
+TEST(ReferenceRamp, FullRampIsSlewOverSixTenths) {
+    Thresholds thresholds;
+    EXPECT_NEAR(ramp_time(thresholds, true, 60e-12), 100e-12, 1e-24);
+    thresholds.lower_fall = 0.1;
+    thresholds.upper_fall = 0.9;
+    EXPECT_NEAR(ramp_time(thresholds, false, 80e-12), 100e-12, 1e-24);
+}
+
+TEST(ReferenceRamp, UnorderedThresholdsFail) {
+    Thresholds thresholds;
+    thresholds.lower_rise = 0.8;
+    thresholds.upper_rise = 0.2;
+    EXPECT_THROW(ramp_time(thresholds, true, 60e-12), Error);
+    EXPECT_THROW(ramp_time(Thresholds{}, true, 0.0), Error);
+}
+
+TEST(ReferenceDeck, HoldsSideInputsAndThresholds) {
+    RefPoint point{nor_a_rise(), 100e-12, 20e-15};
+    Thresholds thresholds;
+    thresholds.output_fall = 0.45;
+    std::string deck = reference_deck("sg13g2_nor3_2", {point}, kTypical, thresholds, {2e-9}, 200);
+    EXPECT_NE(deck.find("xb0 b0_out b0_in 0 0 vdd 0 sg13g2_nor3_2"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("val=0.54 fall=1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find(".lib cornerMOSlv.lib mos_tt"), std::string::npos);
+    EXPECT_NE(deck.find(".temp 25"), std::string::npos);
+    EXPECT_NE(deck.find(".options temp=25"), std::string::npos);
+    EXPECT_NE(deck.find(".tran 1e-11 2e-09"), std::string::npos) << deck;
+}
+
+TEST(ReferenceDeck, UnknownSideInputFails) {
+    RefPoint point{nor_a_rise(), 100e-12, 20e-15};
+    point.stimulus.side["D"] = false;
+    EXPECT_THROW(reference_deck("sg13g2_nor3_2", {point}, kTypical, Thresholds{}, {2e-9}, 200), Error);
+}
+
+TEST(ReferenceDeck, UnknownCellFails) {
+    RefPoint point{nor_a_rise(), 100e-12, 20e-15};
+    EXPECT_THROW(reference_deck("sg13g2_nokit_1", {point}, kTypical, Thresholds{}, {2e-9}, 200), Error);
+}
+
+// ------------------------------------------------------------------
+// ngspice runs
+// ------------------------------------------------------------------
+
+TEST(ReferenceRun, NorArcBothEdges) {
+    std::vector<RefPoint> points = {{nor_a_rise(), 100e-12, 20e-15}, {nor_a_fall(), 100e-12, 20e-15}};
+    std::vector<RefTiming> timings =
+        ngspice_arcs("sg13g2_nor3_2", points, kTypical, Thresholds{}, run_folder("nor_edges"));
+    ASSERT_EQ(timings.size(), 2u);
+    EXPECT_FALSE(timings[0].output_rises);
+    EXPECT_TRUE(timings[1].output_rises);
+    for (const auto& timing : timings) {
+        EXPECT_GT(timing.delay, 5e-12);
+        EXPECT_LT(timing.delay, 1e-9);
+        EXPECT_GT(timing.transition, 5e-12);
+        EXPECT_LT(timing.transition, 1e-9);
+    }
+    // The series PMOS stack makes the rise the slower edge
+    EXPECT_GT(timings[1].delay, timings[0].delay);
+}
+
+// The same point measured alone, in a batch, by .meas trig/targ and by two
+// separate crossing times must agree.
+TEST(ReferenceRun, DelayMeasuredTwoWays) {
+    RefPoint point{nor_a_fall(), 150e-12, 30e-15};
+    RefTiming alone = ngspice_arc("sg13g2_nor3_2", point.stimulus, kTypical, Thresholds{}, point.slew, point.load,
+                                  run_folder("two_ways"));
+
+    std::vector<RefPoint> batch = {{nor_a_rise(), 150e-12, 30e-15}, point, {nor_a_fall(), 120e-12, 28e-15}};
+    std::vector<RefTiming> batched =
+        ngspice_arcs("sg13g2_nor3_2", batch, kTypical, Thresholds{}, run_folder("two_ways_batch"));
+    EXPECT_NEAR(batched[1].delay, alone.delay, 0.002 * alone.delay);
+    EXPECT_NEAR(batched[1].transition, alone.transition, 0.002 * alone.transition);
+
+    // Crossing times and the input ramp measured in a deck of its own
+    std::string deck = reference_deck("sg13g2_nor3_2", {point}, kTypical, Thresholds{}, {3e-9}, 200);
+    std::string extra =
+        ".meas tran input_high when v(b0_in)=0.96 fall=1\n"
+        ".meas tran input_low when v(b0_in)=0.24 fall=1\n"
+        ".meas tran input_mid when v(b0_in)=0.6 fall=1\n"
+        ".meas tran output_mid when v(b0_out)=0.6 rise=1\n";
+    deck.insert(deck.find(".tran"), extra);
+    SpiceResult result = run_ngspice(run_folder("two_ways_crossings"), "crossings.sp", deck);
+    double input_slew = spice_value(result, "input_low") - spice_value(result, "input_high");
+    double crossing_delay = spice_value(result, "output_mid") - spice_value(result, "input_mid");
+    EXPECT_NEAR(input_slew, point.slew, 1e-4 * point.slew);
+    EXPECT_NEAR(crossing_delay, spice_value(result, "b0_delay"), 1e-15);
+    EXPECT_NEAR(crossing_delay, alone.delay, 0.002 * alone.delay);
+}
+
+TEST(ReferenceRun, WrongSideStateFailsByName) {
+    RefStimulus stimulus = nor_a_rise();
+    stimulus.side["B"] = true;
+    try {
+        ngspice_arc("sg13g2_nor3_2", stimulus, kTypical, Thresholds{}, 100e-12, 20e-15, run_folder("wrong_side"));
+        FAIL() << "a blocked arc passed";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("sg13g2_nor3_2 A rise"), std::string::npos) << error.what();
+    }
+}
+
+TEST(ReferenceRun, FailedMeasureIsNamed) {
+    std::string deck =
+        "* failed measure\n"
+        "v1 a 0 pwl(0 0 1n 1)\n"
+        "r1 a 0 1k\n"
+        ".tran 10p 2n\n"
+        ".meas tran crossing when v(a)=0.5 rise=1\n"
+        ".meas tran never when v(a)=2 rise=1\n"
+        ".end\n";
+    std::set<std::string> failed;
+    SpiceResult result = run_measures(run_folder("failed_measure"), "failed.sp", deck, failed);
+    EXPECT_EQ(failed, std::set<std::string>{"never"});
+    EXPECT_NEAR(spice_value(result, "crossing"), 0.5e-9, 1e-12);
+    EXPECT_THROW(spice_value(result, "never"), Error);
+}
+
+TEST(ReferenceRun, GarbledDeckFails) {
+    std::set<std::string> failed;
+    EXPECT_THROW(run_measures(run_folder("garbled"), "garbled.sp", "* garbled\nq1 a b\n.tran 1p\n.end\n", failed),
+                 Error);
+}
+
+TEST(ReferenceRun, GarbledOutputFails) {
+    SpiceResult result{"b0_delay = 1.23e-11\nb0_transition failed!\n", run_folder("garbled_output")};
+    EXPECT_THROW(spice_value(result, "b0_transition"), Error);
+    EXPECT_THROW(spice_value(result, "b1_delay"), Error);
+}
+
+}  // namespace oa::checks
