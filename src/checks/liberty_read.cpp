@@ -271,6 +271,13 @@ const std::string& required_simple(const LibertyGroup& group, const std::string&
     return *value;
 }
 
+bool increasing(const std::vector<double>& axis) {
+    for (size_t i = 1; i < axis.size(); ++i) {
+        if (!(axis[i] > axis[i - 1])) return false;
+    }
+    return true;
+}
+
 struct Template {
     bool slew_first = true;
     std::vector<double> index_1;
@@ -321,9 +328,7 @@ ReadTable read_table(const LibertyGroup& group, const std::map<std::string, Temp
     }
 
     for (const auto* axis : {&index_1, &index_2}) {
-        for (size_t i = 1; i < axis->size(); ++i) {
-            if (!((*axis)[i] > (*axis)[i - 1])) throw Error(origin, group.line, "index is not increasing");
-        }
+        if (!increasing(*axis)) throw Error(origin, group.line, "index is not increasing");
     }
 
     ReadTable table;
@@ -456,6 +461,9 @@ LibertyData read_liberty_text(const std::string& text, const std::string& origin
         }
         if (const auto* values = group.find_complex("index_2")) {
             if (!values->empty()) shape.index_2 = parse_list(values->front(), origin, group.line);
+        }
+        for (const auto* axis : {&shape.index_1, &shape.index_2}) {
+            if (!increasing(*axis)) throw Error(origin, group.line, "template index is not increasing");
         }
         templates[group.names[0]] = shape;
     }

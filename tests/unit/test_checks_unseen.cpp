@@ -1,0 +1,146 @@
+// ------------------------------------------------------------------
+// test_checks_unseen.cpp  Unseen-point check on whole Liberty files
+// ------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <iostream>
+#include <sstream>
+
+#include "checks/reference.hpp"
+#include "checks/unseen.hpp"
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "test_checks_liberty.hpp"
+
+namespace oa::checks {
+
+namespace made_up = testing_liberty;
+
+namespace {
+
+const Corner kTypical{"tt_1p20V_25C", "tt", 1.2, 25.0};
+
+fs::path library_path(const std::string& name, const std::string& text) {
+    fs::path folder = kit::build_dir() / "runs" / "test_checks" / "libraries";
+    fs::create_directories(folder);
+    made_up::write((folder / name).string(), text);
+    return folder / name;
+}
+
+std::string nor_only_library() {
+    return made_up::header("made_up_unseen", 1.2, 25.0) + made_up::nor_cell(false) + "}\n";
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw Error("test text lacks " + from);
+    return text.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Inputs that must fail
+// ------------------------------------------------------------------
+
+TEST(UnseenCheck, MissingLibertyFails) {
+    std::ostringstream out;
+    EXPECT_THROW(run_unseen_check(kit::build_dir() / "runs" / "no_such.lib", kTypical, out), Error);
+}
+
+TEST(UnseenCheck, OtherCornerFails) {
+    std::ostringstream out;
+    Corner cold = kTypical;
+    cold.temp = -40.0;
+    EXPECT_THROW(run_unseen_check(library_path("unseen_corner.lib", nor_only_library()), cold, out), Error);
+}
+
+TEST(UnseenCheck, UncheckedTimingTypeFails) {
+    std::string text = replaced(nor_only_library(), "timing_type : combinational;", "timing_type : three_state_enable;");
+    std::ostringstream out;
+    EXPECT_THROW(run_unseen_check(library_path("unseen_three_state.lib", text), kTypical, out), Error);
+}
+
+TEST(UnseenCheck, DelayWithoutTransitionFails) {
+    std::string text = replaced(nor_only_library(), "rise_transition (delay_template_4x4)", "rise_power (delay_template_4x4)");
+    std::ostringstream out;
+    EXPECT_THROW(run_unseen_check(library_path("unseen_alone.lib", text), kTypical, out), Error);
+}
+
+TEST(UnseenCheck, NoTimingFails) {
+    std::string text = made_up::header("made_up_empty", 1.2, 25.0) + "}\n";
+    std::ostringstream out;
+    EXPECT_THROW(run_unseen_check(library_path("unseen_empty.lib", text), kTypical, out), Error);
+}
+
+// ------------------------------------------------------------------
+// Whole runs
+// ------------------------------------------------------------------
+
+TEST(UnseenCheck, MadeUpTablesFail) {
+    std::ostringstream out;
+    int status = run_unseen_check(library_path("unseen_made_up.lib", nor_only_library()), kTypical, out);
+    std::cout << out.str();
+    EXPECT_EQ(status, 1);
+    EXPECT_NE(out.str().find("worst: sg13g2_nor3_2 A -> Y"), std::string::npos);
+    EXPECT_NE(out.str().find("unseen-point check FAIL"), std::string::npos);
+}
+
+// Tables filled from our own ngspice runs on a narrow grid must pass, because
+// bilinear interpolation over 10% of slew and load is close to the surface.
+TEST(UnseenCheck, NarrowNgspiceGridPasses) {
+    const std::vector<double> slews = {100e-12, 110e-12};
+    const std::vector<double> loads = {20e-15, 22e-15};
+    LibertyData header = read_liberty_text(nor_only_library(), "header");
+
+    std::vector<RefPoint> points;
+    for (bool input_rises : {true, false}) {
+        for (double slew : slews) {
+            for (double load : loads) {
+                RefStimulus stimulus{"A", input_rises, "Y", !input_rises, {{"B", false}, {"C", false}}};
+                points.push_back({stimulus, slew, load});
+            }
+        }
+    }
+    std::vector<RefTiming> timings = ngspice_arcs("sg13g2_nor3_2", points, kTypical, header.thresholds,
+                                                  kit::build_dir() / "runs" / "test_checks" / "narrow_grid");
+
+    // Rows of one table kind in ns, from the timings of one input edge
+    auto rows = [&](bool input_rises, bool delay) {
+        std::string text;
+        size_t base = input_rises ? 0 : 4;
+        for (size_t i = 0; i < 2; ++i) {
+            double first = delay ? timings[base + 2 * i].delay : timings[base + 2 * i].transition;
+            double second = delay ? timings[base + 2 * i + 1].delay : timings[base + 2 * i + 1].transition;
+            text += "\"" + made_up::number(first * 1e9) + ", " + made_up::number(second * 1e9) + "\"";
+            text += i == 0 ? ", " : "";
+        }
+        return text;
+    };
+    auto table = [&](const std::string& kind, bool input_rises, bool delay) {
+        return "        " + kind + " (narrow) {\n          values (" + rows(input_rises, delay) + ");\n        }\n";
+    };
+
+    std::string text = made_up::header("ngspice_narrow", 1.2, 25.0);
+    text += "  lu_table_template (narrow) {\n"
+            "    variable_1 : input_net_transition;\n"
+            "    variable_2 : total_output_net_capacitance;\n"
+            "    index_1 (\"0.1, 0.11\");\n"
+            "    index_2 (\"0.02, 0.022\");\n"
+            "  }\n"
+            "  cell (sg13g2_nor3_2) {\n";
+    for (const char* pin : {"A", "B", "C"}) text += made_up::input_pin(pin, made_up::kNorInputCapacitance);
+    text += "    pin (Y) {\n      direction : output;\n      function : \"!(A|B|C)\";\n"
+            "      timing () {\n        related_pin : \"A\";\n        timing_sense : negative_unate;\n";
+    text += table("cell_rise", false, true) + table("rise_transition", false, false);
+    text += table("cell_fall", true, true) + table("fall_transition", true, false);
+    text += "      }\n    }\n  }\n}\n";
+
+    std::ostringstream out;
+    int status = run_unseen_check(library_path("unseen_narrow.lib", text), kTypical, out);
+    std::cout << out.str();
+    EXPECT_EQ(status, 0);
+    EXPECT_NE(out.str().find("step check"), std::string::npos);
+}
+
+}  // namespace oa::checks
