@@ -20,6 +20,7 @@ cb{{bench}} b{{bench}}_out 0 {{load}}
 + targ v(b{{bench}}_out) val={{output_level}} {{output_edge}}=1
 .meas tran b{{bench}}_transition trig v(b{{bench}}_out) val={{first_level}} {{output_edge}}=1
 + targ v(b{{bench}}_out) val={{second_level}} {{output_edge}}=1
+.meas tran b{{bench}}_last when v(b{{bench}}_out)={{second_level}} {{output_edge}}=1
 .meas tran b{{bench}}_before find v(b{{bench}}_out) at={{ramp_start}}
 .meas tran b{{bench}}_after find v(b{{bench}}_out) at={{final_time}}
 * ------------------------------------------------------------------

@@ -32,6 +32,8 @@ cfall fall_out 0 {{load}}
 + targ v(rise_out) val={{output_fall_level}} fall=1
 .meas tran path_rise trig v(fall_in) val={{input_fall_level}} fall=1
 + targ v(fall_out) val={{output_rise_level}} rise=1
+.meas tran path_fall_last when v(rise_out)={{output_fall_last_level}} fall=1
+.meas tran path_rise_last when v(fall_out)={{output_rise_last_level}} rise=1
 
 .tran {{step}} {{stop}}
 

@@ -159,35 +159,55 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const T
     double fall_ramp = ramp_time(thresholds, false, path.input_slew);
     double ramp_start = std::max(rise_ramp, fall_ramp) / 20.0;
 
-    // Two stages, so twice the settling allowance of one arc
+    // Two stages, so twice the settling allowance of one arc. A run much longer
+    // than twice the last threshold time is repeated once at that length, as
+    // the arc decks do, so the step stays small against the edges.
     double stop = 2.0 * first_run_length(corner, path.input_slew, path.output_load);
-    const int longer_runs = 5;
-    for (int attempt = 0; attempt <= longer_runs; ++attempt) {
+    const int longer_runs = 6;
+    int extensions = 0;
+    bool tightened = false;
+    for (int attempt = 0;; ++attempt) {
         std::map<std::string, std::string> values = {
-            {"section",           "mos_" + corner.process},
-            {"netlist",           kit::stdcell_spice().string()},
-            {"temp",              spice_number(corner.temp)},
-            {"vdd",               spice_number(vdd)},
-            {"ramp_start",        spice_number(ramp_start)},
-            {"rise_ramp_end",     spice_number(ramp_start + rise_ramp)},
-            {"fall_ramp_end",     spice_number(ramp_start + fall_ramp)},
-            {"load",              spice_number(path.output_load)},
-            {"input_rise_level",  spice_number(thresholds.input_rise * vdd)},
-            {"input_fall_level",  spice_number(thresholds.input_fall * vdd)},
-            {"output_rise_level", spice_number(thresholds.output_rise * vdd)},
-            {"output_fall_level", spice_number(thresholds.output_fall * vdd)},
-            {"step",              spice_number(stop / 200.0)},
-            {"stop",              spice_number(stop)},
+            {"section",                "mos_" + corner.process},
+            {"netlist",                kit::stdcell_spice().string()},
+            {"temp",                   spice_number(corner.temp)},
+            {"vdd",                    spice_number(vdd)},
+            {"ramp_start",             spice_number(ramp_start)},
+            {"rise_ramp_end",          spice_number(ramp_start + rise_ramp)},
+            {"fall_ramp_end",          spice_number(ramp_start + fall_ramp)},
+            {"load",                   spice_number(path.output_load)},
+            {"input_rise_level",       spice_number(thresholds.input_rise * vdd)},
+            {"input_fall_level",       spice_number(thresholds.input_fall * vdd)},
+            {"output_rise_level",      spice_number(thresholds.output_rise * vdd)},
+            {"output_fall_level",      spice_number(thresholds.output_fall * vdd)},
+            {"output_rise_last_level", spice_number(thresholds.upper_rise * vdd)},
+            {"output_fall_last_level", spice_number(thresholds.lower_fall * vdd)},
+            {"step",                   spice_number(stop / 200.0)},
+            {"stop",                   spice_number(stop)},
         };
         std::string deck = render_template(template_path, values);
         std::set<std::string> failed;
         SpiceResult result =
             run_measures(folder, path.name + "_" + std::to_string(attempt) + ".sp", deck, failed);
-        if (failed.empty()) return {spice_value(result, "path_rise"), spice_value(result, "path_fall")};
-        stop *= 4.0;
+
+        if (!failed.empty()) {
+            if (++extensions > longer_runs) {
+                throw Error("path " + path.name + ": output did not cross its thresholds after " +
+                            std::to_string(longer_runs) + " longer runs");
+            }
+            stop *= 2.0;
+            continue;
+        }
+
+        double last = std::max(spice_value(result, "path_rise_last"), spice_value(result, "path_fall_last"));
+        double tight = std::max(2.0 * last, 1.1 * (ramp_start + std::max(rise_ramp, fall_ramp)));
+        if (!tightened && stop > 1.25 * tight) {
+            tightened = true;
+            stop = tight;
+            continue;
+        }
+        return {spice_value(result, "path_rise"), spice_value(result, "path_fall")};
     }
-    throw Error("path " + path.name + ": output did not cross its threshold after " +
-                std::to_string(longer_runs) + " longer runs");
 }
 
 // ------------------------------------------------------------------

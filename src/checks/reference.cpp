@@ -157,7 +157,7 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
     double step = 0.0;
     for (size_t n = 0; n < points.size(); ++n) {
         double ramp = ramp_time(thresholds, points[n].stimulus.input_rises, points[n].slew);
-        double length = std::max(run_lengths[n], 1.1 * ramp);
+        double length = std::max(run_lengths[n], 1.1 * (ramp + ramp / 20.0));
         stop = std::max(stop, length);
         step = n == 0 ? length / step_divisor : std::min(step, length / step_divisor);
     }
@@ -233,19 +233,24 @@ SpiceResult run_measures(const fs::path& folder, const std::string& deck_name,
 
 namespace {
 
-// One deck of benches, rerun longer for the benches whose measures failed
+// One deck of benches. A bench whose output has not settled is rerun twice as
+// long. A bench that settled well inside a long run is rerun once at twice its
+// last threshold time, because the step follows the run length and a loose run
+// leaves too few steps on the edge (0.3% on a 1.2 V fall edge in a 3 ns run).
 std::vector<RefTiming> run_group(const std::string& cell, const std::vector<RefPoint>& points,
                                  const Corner& corner, const Thresholds& thresholds,
                                  const fs::path& folder, const RefSettings& settings,
                                  const std::string& deck_stem) {
     std::vector<double> lengths;
     for (const auto& point : points) lengths.push_back(first_run_length(corner, point.slew, point.load));
+    std::vector<int> extensions(points.size(), 0);
+    std::vector<bool> tightened(points.size(), false);
 
     std::vector<RefTiming> timings(points.size());
     std::vector<size_t> pending(points.size());
     for (size_t n = 0; n < points.size(); ++n) pending[n] = n;
 
-    for (int attempt = 0; attempt <= settings.longer_runs && !pending.empty(); ++attempt) {
+    for (int attempt = 0; !pending.empty(); ++attempt) {
         std::vector<RefPoint> batch;
         std::vector<double> batch_lengths;
         for (size_t index : pending) {
@@ -267,16 +272,33 @@ std::vector<RefTiming> run_group(const std::string& cell, const std::vector<RefP
             double before = spice_value(result, bench + "_before");
             double after = spice_value(result, bench + "_after");
 
+            // Wrong start level
             double start_rail = point.stimulus.output_rises ? 0.0 : corner.vdd;
             if (std::abs(before - start_rail) > 0.1 * corner.vdd) {
                 throw Error(describe(cell, point) + ": output starts at " + spice_number(before) +
                             " V, not at the rail the arc leaves");
             }
 
+            // Not settled
             double end_rail = point.stimulus.output_rises ? corner.vdd : 0.0;
-            bool crossed = !failed.count(bench + "_delay") && !failed.count(bench + "_transition");
+            bool crossed = !failed.count(bench + "_delay") && !failed.count(bench + "_transition") &&
+                           !failed.count(bench + "_last");
             if (!crossed || std::abs(after - end_rail) > 0.05 * corner.vdd) {
-                lengths[index] *= 4.0;
+                if (++extensions[index] > settings.longer_runs) {
+                    throw Error(describe(cell, point) + ": output did not settle after " +
+                                std::to_string(settings.longer_runs) + " longer runs");
+                }
+                lengths[index] *= 2.0;
+                still_pending.push_back(index);
+                continue;
+            }
+
+            // Loose run
+            double ramp = ramp_time(thresholds, point.stimulus.input_rises, point.slew);
+            double tight = std::max(2.0 * spice_value(result, bench + "_last"), 1.1 * (ramp + ramp / 20.0));
+            if (!tightened[index] && lengths[index] > 1.25 * tight) {
+                tightened[index] = true;
+                lengths[index] = tight;
                 still_pending.push_back(index);
                 continue;
             }
@@ -286,11 +308,6 @@ std::vector<RefTiming> run_group(const std::string& cell, const std::vector<RefP
             timings[index].output_rises = after > before;
         }
         pending = still_pending;
-    }
-
-    if (!pending.empty()) {
-        throw Error(describe(cell, points[pending.front()]) + ": output did not settle after " +
-                    std::to_string(settings.longer_runs) + " longer runs");
     }
     return timings;
 }
@@ -343,12 +360,14 @@ RefTiming ngspice_arc(const std::string& cell, const RefStimulus& stimulus, cons
 
 double step_halving_move(const std::string& cell, const std::vector<RefPoint>& points,
                          const Corner& corner, const Thresholds& thresholds,
-                         const fs::path& folder) {
+                         const fs::path& folder, int step_divisor) {
     RefSettings normal;
+    normal.step_divisor = step_divisor;
     RefSettings halved;
-    halved.step_divisor = 2 * normal.step_divisor;
-    std::vector<RefTiming> first = ngspice_arcs(cell, points, corner, thresholds, folder / "step", normal);
-    std::vector<RefTiming> second = ngspice_arcs(cell, points, corner, thresholds, folder / "half_step", halved);
+    halved.step_divisor = 2 * step_divisor;
+    std::string name = "divisor" + std::to_string(step_divisor);
+    std::vector<RefTiming> first = ngspice_arcs(cell, points, corner, thresholds, folder / name, normal);
+    std::vector<RefTiming> second = ngspice_arcs(cell, points, corner, thresholds, folder / (name + "_half"), halved);
 
     double worst = 0.0;
     for (size_t n = 0; n < points.size(); ++n) {

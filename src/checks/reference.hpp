@@ -43,7 +43,7 @@ struct RefPoint {
 
 struct RefSettings {
     int step_divisor    = 200;   // transient step is the run length over this
-    int longer_runs     = 5;     // reruns, each 4 times longer, before a point fails
+    int longer_runs     = 6;     // reruns, each twice as long, before a point fails
     int benches_per_run = 12;
     std::string deck_name;       // deck file stem; the cell name when empty
 };
@@ -55,7 +55,8 @@ double ramp_time(const Thresholds& thresholds, bool input_rises, double slew_s);
 double first_run_length(const Corner& corner, double slew_s, double load_f);
 
 // Deck text for a set of points, one testbench each, rendered from
-// spice/arc_reference.sp. Bench n measures bN_delay and bN_transition.
+// spice/arc_reference.sp. Bench n measures bN_delay, bN_transition, the time
+// of its last slew threshold bN_last and the output level before and after.
 std::string reference_deck(const std::string& cell, const std::vector<RefPoint>& points,
                            const Corner& corner, const Thresholds& thresholds,
                            const std::vector<double>& run_lengths, int step_divisor);
@@ -79,9 +80,10 @@ std::vector<RefTiming> ngspice_arcs(const std::string& cell, const std::vector<R
                                     const Corner& corner, const Thresholds& thresholds,
                                     const fs::path& folder, const RefSettings& settings = {});
 
-// Largest relative delay move when the transient step is halved
+// Largest relative delay move when the transient step is halved from the
+// run length over step_divisor
 double step_halving_move(const std::string& cell, const std::vector<RefPoint>& points,
                          const Corner& corner, const Thresholds& thresholds,
-                         const fs::path& folder);
+                         const fs::path& folder, int step_divisor = 200);
 
 }  // namespace oa::checks

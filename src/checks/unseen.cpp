@@ -225,8 +225,28 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         }
     }
 
-    // Decks of one cell each, spread over the workers
+    // Step check, once per corner, on both edges of the first arc. The divisor
+    // doubles by count until halving the step moves no delay by over 0.2%,
+    // because at 0.4 V one 200th of a settled run still moves delays by 0.4%.
+    std::vector<RefPoint> step_points;
+    for (const auto& job : jobs) {
+        if (job.cell == edges.front().cell && job.point.stimulus.input == edges.front().input &&
+            job.point.stimulus.output == edges.front().output) {
+            step_points.push_back(job.point);
+        }
+    }
+    fs::path run_root = kit::build_dir() / "runs" / "unseen" / corner.name;
     RefSettings settings;
+    double move = 0.0;
+    bool step_pass = false;
+    for (int doubling = 0; doubling <= kStepDoublings && !step_pass; ++doubling) {
+        if (doubling > 0) settings.step_divisor *= 2;
+        move = step_halving_move(edges.front().cell, step_points, corner, data.thresholds, run_root / "step",
+                                 settings.step_divisor);
+        step_pass = move <= kStepMove;
+    }
+
+    // Decks of one cell each, spread over the workers
     std::vector<size_t> order(jobs.size());
     for (size_t n = 0; n < order.size(); ++n) order[n] = n;
     auto length = [&](size_t n) { return first_run_length(corner, jobs[n].point.slew, jobs[n].point.load); };
@@ -243,7 +263,6 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         }
         decks.back().push_back(n);
     }
-    fs::path run_root = kit::build_dir() / "runs" / "unseen" / corner.name;
     std::vector<RefTiming> timings(jobs.size());
     run_jobs(decks.size(), worker_count(), [&](size_t index, int worker) {
         std::vector<RefPoint> points;
@@ -262,7 +281,6 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
            "        lib_ps   spice_ps   error_ps allowed_ps\n";
     std::vector<PointError> errors;
     std::vector<std::string> labels;
-    std::vector<RefPoint> step_points;
     bool all_pass = true;
     for (const auto& edge : edges) {
         for (size_t p = 0; p < edge.points.size(); ++p) {
@@ -274,9 +292,6 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
             const RefTiming& spice = timings[base + slowest];
             if (spice.output_rises != edge.output_rises) {
                 throw Error(edge.cell + " " + edge.arc + ": ngspice output moved the other way");
-            }
-            if (edge.cell == edges.front().cell && edge.arc == edges.front().arc) {
-                step_points.push_back(jobs[base + slowest].point);
             }
 
             const TablePoint& point = edge.points[p];
@@ -307,10 +322,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         << " ps of " << format_value(errors[worst].allowed * 1e12, "%.3f") << " ps allowed ("
         << format_value(100.0 * errors[worst].error / std::abs(errors[worst].spice), "%.2f") << "% of ngspice)\n";
 
-    // Step check, once per corner, on both edges of the first arc
-    double move = step_halving_move(edges.front().cell, step_points, corner, data.thresholds, run_root / "step");
-    bool step_pass = move <= 0.002;
-    out << "step check: halving the step moves the delay by at most "
+    out << "step check: step of run length / " << settings.step_divisor << ", halving it moves the delay by at most "
         << format_value(100.0 * move, "%.4f") << "% (limit 0.2%) " << (step_pass ? "pass" : "FAIL") << "\n";
 
     bool pass = all_pass && step_pass;

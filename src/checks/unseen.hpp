@@ -22,6 +22,8 @@ namespace fs = std::filesystem;
 
 constexpr double kRelativeLimit = 0.05;
 constexpr double kAbsoluteLimit = 2e-12;   // s
+constexpr double kStepMove      = 0.002;
+constexpr int    kStepDoublings = 3;
 
 struct PointError {
     double library = 0.0;   // s
