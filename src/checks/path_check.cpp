@@ -221,7 +221,7 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
         throw Error(liberty.string() + ": nom_voltage and nom_temperature do not match corner " + corner.name);
     }
 
-    fs::path run_root = kit::build_dir() / "runs" / "paths" / corner.name;
+    fs::path run_root = kit::build_dir() / "runs" / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
     out << "path         edge   slew_ps  load_fF     sta_ps   spice_ps   error_%\n";
     bool pass = true;

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 
 #include "checks/reference.hpp"
 #include "common/error.hpp"
@@ -162,6 +163,15 @@ TEST(ReferenceRun, GarbledDeckFails) {
     std::set<std::string> failed;
     EXPECT_THROW(run_measures(run_folder("garbled"), "garbled.sp", "* garbled\nq1 a b\n.tran 1p\n.end\n", failed),
                  Error);
+}
+
+TEST(ReferenceRun, MissingSimulatorFails) {
+    std::string saved = std::getenv("PATH") ? std::getenv("PATH") : "";
+    setenv("PATH", "", 1);
+    EXPECT_THROW(ngspice_arc("sg13g2_nor3_2", nor_a_rise(), kTypical, Thresholds{}, 100e-12, 20e-15,
+                             run_folder("no_simulator")),
+                 Error);
+    setenv("PATH", saved.c_str(), 1);
 }
 
 TEST(ReferenceRun, GarbledOutputFails) {
