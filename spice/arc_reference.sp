@@ -10,8 +10,10 @@
 vdd vdd 0 {{vdd}}
 
 * ------------------------------------------------------------------
-* bench begin
+* Testbenches
 * ------------------------------------------------------------------
+* bench begin
+* bench {{bench}}
 vb{{bench}} b{{bench}}_in 0 pwl(0 {{start_level}} {{ramp_start}} {{start_level}} {{ramp_end}} {{end_level}})
 xb{{bench}} {{nodes}} {{cell}}
 cb{{bench}} b{{bench}}_out 0 {{load}}
@@ -23,10 +25,8 @@ cb{{bench}} b{{bench}}_out 0 {{load}}
 .meas tran b{{bench}}_last when v(b{{bench}}_out)={{second_level}} {{output_edge}}=1
 .meas tran b{{bench}}_before find v(b{{bench}}_out) at={{ramp_start}}
 .meas tran b{{bench}}_after find v(b{{bench}}_out) at={{final_time}}
-* ------------------------------------------------------------------
-* bench end
-* ------------------------------------------------------------------
 
+* bench end
 .tran {{step}} {{stop}}
 
 .end
