@@ -1,0 +1,20 @@
+// ------------------------------------------------------------------
+// checks.hpp  Own checks over the corners of a build plan
+// ------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <ostream>
+
+#include "common/plan.hpp"
+
+namespace oa {
+
+// Each returns 0 when every corner passes and 1 otherwise, and prints the
+// worst figure of every corner
+int run_tables(const BuildPlan& plan, std::ostream& out);
+int run_unseen(const BuildPlan& plan, const std::filesystem::path& lib_folder, int workers,
+               std::ostream& out);
+int run_paths(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out);
+
+}  // namespace oa
