@@ -1,0 +1,661 @@
+..
+   ------------------------------------------------------------------
+   design_review.rst  Design review findings, fixes and coverage
+   ------------------------------------------------------------------
+
+===============================
+OperandArcs Design Review Table
+===============================
+
+1. Overview
+===========
+
+This table follows each finding on the OperandArcs design to the fix that
+the plan carries and to the test or run that covers it. Rows R1 to R11 are
+the findings of Design Review of the Architecture, Section 2. Rows S1 to S3
+are three cases that were filed from a reading of OperandArcs Architecture
+with nothing simulated. Each of them was run for this table, and Section 3
+gives the runs and their figures.
+
+The first issue builds the device tables. R2 and R3 are therefore covered
+today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
+and by the unit tests in tests/unit/test_device.cpp. Every other row is not
+built yet and names the part of the issue that will build its coverage.
+
+A finding is rated high when it ships a wrong figure or leaves a check that
+cannot fail, and medium when the error is bounded or caught elsewhere.
+
+2. Findings
+===========
+
+The findings are listed below with their failing case, severity, fix and
+coverage. Sections cited are those of OperandArcs Architecture unless
+another document is named.
+
+.. list-table:: Findings, fixes and coverage
+   :header-rows: 1
+   :widths: 5 38 7 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - A fixed 10 kΩ disable pull to the opposite rail overpowers the
+       enabled sg13g2_ebufn_2 driver. Z driven low rests at 0.397 V of a
+       0.4 V supply at 25 C, and Z driven high at 1.001 V of 1.2 V, so the
+       10% move is passed before TE_B switches and the disable measure does
+       not cross at most corners.
+     - high
+     - The pull is sized per corner and edge by a DC run, in decade steps
+       from 10 kΩ, so that the enabled output stays within 1% of its rail.
+       The move is taken from the pre-edge level, and a level more than 1%
+       off the rail fails by name (Section 6). S1 shows that the delay then
+       follows the chosen decade.
+     - Not built yet. Three-state arcs and capacitance part: own
+       ``disable`` check against direct ngspice with the same load and pull
+       (5% or 2 ps).
+   * - R2
+     - The PSP operating-point capacitance matrix leaves out overlap and
+       junction charge. For a 0.74/0.13 µm NMOS at 0.6 V, cgg is 0.267 fF
+       against 1.186 fF from an AC analysis and cdd is 0.003 fF against
+       0.716 fF. On sg13g2_nor3_2 about 4.5 fF is lost on Y, 31% of the
+       switched charge at 10 fF.
+     - high
+     - Terminal charges are integrated from the intrinsic, overlap (cgsol,
+       cgdol) and junction (cjs, cjd) capacitances, and the total
+       small-signal capacitances are compared in magnitude with an AC
+       analysis within 2% (Section 5).
+     - Own ``tables`` check, run in CI by ``operandarcs check tables``,
+       and tests/unit/test_device.cpp.
+   * - R3
+     - Current tables in asinh(I) cannot meet 1% near Vd = Vs, where the
+       channel current changes sign with gds near 1 mS. For the 740 nm
+       NMOS at Vg = 1.18 V and Vds = 38 mV, Hermite interpolation gives
+       149 µA against 35.7 µA from ngspice, and a 1 mV grid still misses by
+       225%. Stacks and the mux4 pass nodes work in that region.
+     - high
+     - The channel current is stored as ln(ids/(Vd − Vs)), junction and
+       gate currents in tables of their own, and the table check includes
+       bias points with \|Vds\| under 50 mV (Section 5).
+     - Own ``tables`` check (1% or 1 pA off the grid), run in CI by
+       ``operandarcs check tables``, and tests/unit/test_device.cpp.
+   * - R4
+     - The paired sigma check cannot see a dropped mismatch source. On
+       sg13g2_nor3_2 A to Y rise at 0.4 V and -40 C, XP2 carries 12.5% of
+       the variance, so dropping it leaves 0.935 of sigma, inside the
+       0.891 to 1.140 interval. A fault in a step shared by the solver and
+       the decks leaves the ratio at 1.000.
+     - high
+     - One draw table feeds the solver and a separate deck writer. The
+       sigma check compares every sample (5% or 2 ps), a deck audit checks
+       one source per transistor against A/sqrt(W·L·m), and the planted
+       fault lands in one consumer only (Sections 7 and 10).
+     - Not built yet. Monte Carlo and LVF part: own ``sigma`` and
+       ``decks`` checks and the planted fault that drops one transistor's
+       source.
+   * - R5
+     - The chain study pools rising and falling stages. At 0.4 V and
+       -40 C the nor3_2 fall is 29.5 ns with sigma 8.9 ns and the rise
+       68.2 ns with sigma 5.4 ns. The pooled relative spread of 0.424
+       predicts 0.0424 for the chain, which gives 0.0153, a ratio of 0.36.
+     - high
+     - Statistics are kept per stage index and edge, and one stage's
+       relative spread is sqrt(mean variance) over the mean stage delay
+       (Section 12).
+     - Not built yet. Monte Carlo and LVF part: own ``chain`` check at the
+       two CI corners.
+   * - R6
+     - A symmetric sigma understates the late tail at 0.4 V and -40 C. The
+       nor3_2 A to Y fall with 10 fF is lognormal (sigma of ln 0.29,
+       skewness 0.9), and STA's late 3-sigma delay is 56.9 ns against
+       72.2 ns from ngspice, 21% optimistic.
+     - medium
+     - Early and late sigma come from a lognormal fit, with the moment
+       tables ocv_mean_shift, ocv_std_dev and ocv_skewness, and a tail
+       check runs against a 4096-sample solver run (Sections 7 and 10).
+       S3 finds that this check alone is not enough.
+     - Not built yet. Monte Carlo and LVF part: own ``tail`` check.
+   * - R7
+     - The enable arc's sense was taken from the output's direction. On
+       sg13g2_ebufn_2, Z goes to 1 with A = 1 and to 0 with A = 0 as TE_B
+       falls, so the plan would write a positive and a negative group where
+       the kit ships one negative_unate enable arc, and the sign-off
+       command would fail the positive group.
+     - medium
+     - The sense comes from the level of the related pin that enables the
+       output, with one group per timing_type (Section 4).
+     - Not built yet. Partly the three-state arcs and capacitance part, and
+       the arcs and when conditions part: own ``arcs`` check against the
+       shipped sg13g2_ebufn_2 arcs.
+   * - R8
+     - OpenSTA counts a three-state pin's own capacitance in its net. With
+       the shipped library, 4.5 fF of the 7.8 fF that OpenSTA puts on Z of
+       sg13g2_ebufn_2 driving sg13g2_inv_1 is Z itself, so tables indexed
+       by external load would be read 13% to 31% slow.
+     - medium
+     - Such tables are indexed by external load plus the pin's
+       capacitance, as the kit does. The sign-off command's offset is
+       listed as a 'tool:' row, and an ebufn_2 to inv_1 timed path is added
+       (Section 9).
+     - Not built yet. Three-state arcs and capacitance part: own
+       ``unseen`` check with the pin's capacitance subtracted, own
+       ``paths`` check through sg13g2_ebufn_2 (10%) and own
+       ``capacitance`` check (5%).
+   * - R9
+     - Monte Carlo at every table point overruns both budgets. 94 edge
+       tables at 49 and 126 points with 129 runs each make 1.9 million
+       solver transients for the two CI corners, 78 minutes on 2 cores at
+       4.8 ms each, and the release would need about 140 minutes on 8
+       cores.
+     - high
+     - The LVF tables use an ocv template of every other nominal index
+       entry with both ends kept, with all 128 samples there, which brings
+       CI to about 34 to 41 minutes (Section 8).
+     - Not built yet. Monte Carlo and LVF part: the 60-minute CI limit in
+       .ci/run on 2 cores and the budget counts of Section 13.
+   * - R10
+     - The speed ratio rested on ngspice start-up, which is 50% to 91% of a
+       one-cell run. The 100-stage chain at 1.2 V costs ngspice 17.2 s,
+       while table lookups alone cost the solver 1.3 s per run.
+     - medium
+     - Budgets are counts times measured costs, the speed ratio is taken
+       against ngspice analysis time in one batch, and CI runs the chain
+       bare at the two CI corners only (Sections 12 and 13).
+     - Not built yet. Speed benchmark part: the same arc points in one
+       batch, at least 20 times faster in analysis time.
+   * - R11
+     - The side-input rule kept inputs behind an off transmission gate. For
+       sg13g2_mux4_1 S0 with S1 low, an internal node switches whenever A2
+       and A3 differ, so the rule kept A2 and A3 and wrote 12 when
+       conditions where the kit writes 4.
+     - medium
+     - Only switching nodes from which the output is reached count as path
+       nodes (Section 4).
+     - Not built yet. Arcs and when conditions part: own ``arcs`` check on
+       the when conditions of sg13g2_mux4_1.
+   * - S1
+     - Holds. On sg13g2_ebufn_2 at 1.2 V and 25 C the 0 to Z edge takes a
+       100 kΩ pull, at which the enabled output sits 0.97% of the supply
+       off its rail, so a 3.5% weaker driver selects 1 MΩ. With 300 fF the
+       plan's disable delay is then 33.0 ns instead of 3.39 ns. The
+       conductance of the enable-gated stack transistor falls to 10% in
+       0.068 ns at every pull and load (Section 3.1).
+     - high
+     - The disable delay runs from the input threshold until the channel
+       conductance ids/(Vd − Vs) of the enable-gated transistor in the
+       output stack falls to 10% of its pre-edge value, in the solver and
+       in ngspice. Pending row ``review:disable-delay-definition``.
+     - Not built yet. Three-state arcs and capacitance part: own
+       ``disable`` check on the new definition. Run:
+       doc/review_cases/disable_delay.py.
+   * - S2
+     - Holds. The plan draws the threshold term only, and its ngspice
+       reference uses the same draws. On sg13g2_nor3_2 A to Y fall with
+       10 fF, the other three kit terms add 4.9% (3.0% to 7.9%) to sigma at
+       1.2 V and 25 C and 1.7% (1.1% to 2.8%) at 0.4 V and -40 C, which the
+       class bound of 14% cannot show (Section 3.2).
+     - medium
+     - The draw table and the ngspice reference carry all four mismatch
+       terms of the kit's mos_tt_mismatch section (delvto, factuo, dw and
+       dl) with the kit's own spreads. Pending row
+       ``review:kit-mismatch-terms-in-sigma``.
+     - Not built yet. Monte Carlo and LVF part: own ``sigma`` check against
+       the full kit section. Run: doc/review_cases/mismatch_sigma.py.
+   * - S3
+     - Holds. For sigma of ln(delay) 0.29 the late sigma is 0.462 and the
+       early 0.194 of nominal, the mean shift 0.043 and the skewness 0.915.
+       The plan's sigma and tail checks read neither the early table nor
+       the moment tables, so a halved early sigma or a flipped sign of mean
+       shift or skewness passes both (Section 3.3).
+     - high
+     - The sigma check fits the ngspice samples of the same draws as the
+       Liberty and compares every shipped figure (early and late sigma,
+       mean shift, standard deviation and skewness) with that fit. Pending
+       row ``review:early-sigma-and-moments-check``.
+     - Not built yet. Monte Carlo and LVF part: own ``sigma`` and ``tail``
+       checks. Run: doc/review_cases/lognormal_moments.py.
+
+3. Second Review Cases
+======================
+
+The cases were run with ngspice 45 on the kit's netlists and the mos_tt
+and mos_tt_mismatch sections of cornerMOSlv.lib, with the kit's .spiceinit
+beside each deck, PDK=ihp-sg13g2 and one thread per run. Every deck sets
+its temperature. The decks and scripts are kept in doc/review_cases/, and
+Section 4 tells how they are run.
+
+3.1 S1, Disable Delay and the Pull Resistor
+-------------------------------------------
+
+The case states that the plan's disable delay measures the pull resistor
+and not the driver. sg13g2_ebufn_2 was run at tt_1p20V_25C and
+tt_0p40V_m40C with the plan's definition. The pull is the lowest decade
+from 10 kΩ at which a DC run leaves the enabled output within 1% of its
+rail, and the delay runs from the TE_B threshold to a 10% move from the
+pre-edge level. TE_B is a ramp with a 20% to 80% time of 0.174 ns at
+1.2 V and 1.263 ns at 0.4 V, and the external loads are 50 fF and 300 fF.
+
+The pull chosen for each corner and edge is given below with the enabled
+level and the driver's on-resistance, taken as the level's offset over the
+current at that pull.
+
+.. list-table:: Disable pull sized by DC runs
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Pull chosen
+     - Offset at pull
+     - Offset one decade lower
+     - On-resistance
+   * - tt_1p20V_25C
+     - 0 to Z
+     - 100 kΩ
+     - 0.967%
+     - 9.74%
+     - 976 Ω
+   * - tt_1p20V_25C
+     - 1 to Z
+     - 1 MΩ
+     - 0.171%
+     - 1.71%
+     - 1.72 kΩ
+   * - tt_0p40V_m40C
+     - 0 to Z
+     - 100 MΩ
+     - 0.711%
+     - 14.0%
+     - 716 kΩ
+   * - tt_0p40V_m40C
+     - 1 to Z
+     - 100 MΩ
+     - 0.324%
+     - 3.94%
+     - 325 kΩ
+
+The 1% limit admits a pull R while the on-resistance is at most R/99. On
+the 0 to Z edge at 1.2 V that is 1.01 kΩ against the measured 976 Ω, so a
+driver 3.5% weaker is given 1 MΩ. The decade steps give 100 kΩ and 1 MΩ at
+1.2 V and 100 MΩ at 0.4 V and -40 C, where Design Review of the
+Architecture quotes about 200 kΩ and 20 MΩ.
+
+Each delay was measured at the chosen pull and one decade above it,
+against four current-based definitions. The pin current is the current
+through a 0 V source at Z. The output device is the stack transistor on
+the Z side (XN2 or XP3), and the stack device is the enable-gated
+transistor on the rail side (XN3 or XP2), both read as the PSP channel
+current ids. The stack conductance is ids/(Vd − Vs) of that transistor. The
+current figures run from the TE_B threshold to a fall to 10% of the
+pre-edge value, and "none" marks a current that does not fall that far
+within ten input ramps and 1 ns of the edge. The delays in nanoseconds are
+given below.
+
+.. list-table:: Disable delay by definition (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Pull
+     - Load
+     - Plan (10% move)
+     - Pin current
+     - Output device
+     - Stack device
+     - Stack conductance
+   * - 1.2 V, 25 C
+     - 0 to Z
+     - 100 kΩ
+     - 50 fF
+     - 0.728
+     - 0.353
+     - 0.109
+     - 0.047
+     - 0.0676
+   * - 1.2 V, 25 C
+     - 0 to Z
+     - 100 kΩ
+     - 300 fF
+     - 3.39
+     - 0.107
+     - 0.106
+     - 0.054
+     - 0.0675
+   * - 1.2 V, 25 C
+     - 0 to Z
+     - 1 MΩ
+     - 50 fF
+     - 6.67
+     - 0.195
+     - 0.123
+     - -0.004
+     - 0.0678
+   * - 1.2 V, 25 C
+     - 0 to Z
+     - 1 MΩ
+     - 300 fF
+     - 33.0
+     - 0.123
+     - 0.120
+     - -0.001
+     - 0.0677
+   * - 1.2 V, 25 C
+     - 1 to Z
+     - 1 MΩ
+     - 50 fF
+     - 6.83
+     - none
+     - 0.163
+     - 0.060
+     - 0.0231
+   * - 1.2 V, 25 C
+     - 1 to Z
+     - 1 MΩ
+     - 300 fF
+     - 33.3
+     - 0.162
+     - 0.159
+     - 0.048
+     - 0.0224
+   * - 1.2 V, 25 C
+     - 1 to Z
+     - 10 MΩ
+     - 50 fF
+     - 67.2
+     - 0.169
+     - 0.185
+     - 0.086
+     - 0.0234
+   * - 1.2 V, 25 C
+     - 1 to Z
+     - 10 MΩ
+     - 300 fF
+     - 331
+     - 0.171
+     - 0.176
+     - 0.075
+     - 0.0226
+   * - 0.4 V, -40 C
+     - 0 to Z
+     - 100 MΩ
+     - 50 fF
+     - 663
+     - 0.597
+     - -0.990
+     - 10.2
+     - 8.94
+   * - 0.4 V, -40 C
+     - 0 to Z
+     - 100 MΩ
+     - 300 fF
+     - 3302
+     - 0.739
+     - -0.991
+     - 9.72
+     - 8.93
+   * - 0.4 V, -40 C
+     - 0 to Z
+     - 1 GΩ
+     - 50 fF
+     - 6242
+     - none
+     - 0.954
+     - 15.5
+     - 8.95
+   * - 0.4 V, -40 C
+     - 0 to Z
+     - 1 GΩ
+     - 300 fF
+     - 32370
+     - none
+     - none
+     - 14.8
+     - 8.94
+   * - 0.4 V, -40 C
+     - 1 to Z
+     - 100 MΩ
+     - 50 fF
+     - 685
+     - 3.04
+     - 3.33
+     - -1.04
+     - -0.606
+   * - 0.4 V, -40 C
+     - 1 to Z
+     - 100 MΩ
+     - 300 fF
+     - 3322
+     - 4.20
+     - 4.00
+     - -1.04
+     - -0.607
+   * - 0.4 V, -40 C
+     - 1 to Z
+     - 1 GΩ
+     - 50 fF
+     - 6711
+     - 2.96
+     - 3.40
+     - 0.408
+     - -0.606
+   * - 0.4 V, -40 C
+     - 1 to Z
+     - 1 GΩ
+     - 300 fF
+     - 32900
+     - 4.76
+     - 5.01
+     - 0.390
+     - -0.607
+
+The case holds. The plan's delay grows 9.2 to 9.9 times for one decade of
+pull at every corner, edge and load, while the driver turns off in the same
+time. The case's own estimate of 3.2 ns and 32 ns at 0.3 pF compares with
+the measured 3.39 ns and 33.0 ns.
+
+The fix as filed, a fall of the driver's output current, does not hold
+when that current is read at the pin or on the output-side transistor. The
+pin current keeps the share of the pull current that charges the cell's
+own output capacitance, and the output-side transistor keeps charging the
+stack's internal node, so both depend on pull and load and some never fall
+to 10%. The rail-side current changes sign for a moment when the enable edge
+couples into the stack node, which gives -0.004 ns at 1 MΩ, and at 0.4 V it
+still varies from 9.7 ns to 15.5 ns with the pull. The conductance of the
+enable-gated transistor is the figure that stays put. It spreads by 0.4% at
+1.2 V on the 0 to Z edge and by 4.8% on the 1 to Z edge, and by 0.2% at
+0.4 V, across pulls a decade apart and loads six times apart. The solver
+already holds this figure, since its channel tables store ln(ids/(Vd − Vs)).
+
+Two points remain open with this rule. At 0.4 V and -40 C the 1 to Z edge
+gives -0.61 ns, because XP2 takes TE_B on its own gate and its subthreshold
+conductance falls tenfold before TE_B reaches half the supply. A fall to 1%
+still gives -0.21 ns. The Liberty would then carry a negative disable
+delay, which the sign-off command has not been run on.
+
+The runs used a step of 1/2000 of the run for the move and 1/4000 for the
+currents, with reltol set to 1e-5. Halving the step moved no move figure
+by more than 0.05% and no conductance figure by more than 0.1%. At
+ngspice's default reltol the 1 to Z edge with 10 MΩ and 50 fF gave
+64.8 ns against 67.2 ns, and halving the step moved it by 2%. The step
+check of the plan's reference decks would flag this case, but the error
+comes from the tolerance and not from the step.
+
+3.2 S2, Mismatch Terms Left Out of Sigma
+----------------------------------------
+
+The case states that the LVF sigma and its reference leave out three of
+the kit's four mismatch terms. The kit's mos_tt_mismatch section applies a
+threshold shift delvto (3.9 mV·µm/sqrt(W·L·m) for NMOS, 2.2 mV·µm for
+PMOS), a mobility factor factuo (0.5% and 0.33% over the same root), and
+width and length offsets dw and dl (4 nm and 2 nm, not scaled by area) to
+every transistor. sg13g2_nor3_2 A to Y fall was run with B and C low, a
+20% to 80% input ramp of 0.0966 ns at 1.2 V (1.263 ns at 0.4 V) and 10 fF.
+Each set below is one ngspice run of 128 samples from seed 11, drawn by
+mc_source in a control loop, with the spreads of the terms not kept set to
+zero after the kit section is loaded. The threshold-only set keeps delvto
+alone at the kit's spread.
+
+The sigma of the delay for each set of terms is given below with its 95%
+chi-square interval (0.891 to 1.140 of the estimate for 128 samples).
+
+.. list-table:: Delay sigma of sg13g2_nor3_2 A to Y fall, 10 fF
+   :header-rows: 1
+
+   * - Terms kept
+     - 1.2 V, 25 C sigma (ps)
+     - Interval (ps)
+     - 0.4 V, -40 C sigma (ns)
+     - Interval (ns)
+   * - all four (kit)
+     - 1.295
+     - 1.153 to 1.476
+     - 9.89
+     - 8.81 to 11.27
+   * - delvto only
+     - 1.239
+     - 1.103 to 1.412
+     - 9.59
+     - 8.54 to 10.94
+   * - factuo only
+     - 0.356
+     - 0.317 to 0.406
+     - 0.348
+     - 0.310 to 0.396
+   * - dw only
+     - 0.094
+     - 0.083 to 0.107
+     - 0.102
+     - 0.091 to 0.116
+   * - dl only
+     - 0.137
+     - 0.122 to 0.157
+     - 1.75
+     - 1.56 to 2.00
+
+The nominal delay is 67.86 ps at 1.2 V and 29.66 ns at 0.4 V. The ratio of
+the kit sigma to the threshold-only sigma is 1.045 at 1.2 V, with a 95%
+interval of 0.878 to 1.245 from the F distribution with 127 and 127 degrees
+of freedom. At 0.4 V it is 1.031, with 0.866 to 1.228. The two sets are
+independent draws (correlation of the delays -0.07 and -0.05), so this
+interval applies as it stands.
+
+The ratio of two 128-sample runs cannot resolve the effect. The single-term
+sets can, because their variances add up to the kit set's within 1% at
+1.2 V and 3% at 0.4 V. From them the three other terms raise sigma by 4.9%
+at 1.2 V and by 1.7% at 0.4 V. Taking each single-term sigma at the ends of
+its interval bounds this at 3.0% to 7.9% and 1.1% to 2.8%. The mobility
+factor carries most of it at 1.2 V and the length offset at 0.4 V. The case
+holds, with a low bias of a few percent that the sigma check cannot see,
+since its reference shares the threshold-only model and its class bound is
+14%.
+
+One draw set shows a weakness of the planned deck audit. In the
+threshold-only set at 1.2 V, the spread of XP0's delvto over 128 samples
+is 3.55 mV against the kit's 4.08 mV, a ratio of 0.870, below the
+interval's 0.891. A 95% interval applied to every transistor of every cell
+fails about one transistor in twenty on correct draws, so the audit's
+limit has to allow for the number of transistors it tests.
+
+3.3 S3, Early Sigma and Moments Unchecked
+-----------------------------------------
+
+The case states that no check covers the early sigma, mean shift or
+skewness that the Liberty ships. The lognormal figures for a sigma of
+ln(delay) of 0.29, in units of the nominal delay taken as the median, were
+computed in closed form and from one million samples drawn with seed 2024.
+They are given below.
+
+.. list-table:: Lognormal figures for sigma of ln(delay) 0.29
+   :header-rows: 1
+
+   * - Figure
+     - Closed form
+     - One million samples
+   * - late 3-sigma quantile
+     - 2.387
+     - 2.390
+   * - early 3-sigma quantile
+     - 0.419
+     - 0.417
+   * - late sigma
+     - 0.462
+     - (from the quantile)
+   * - early sigma
+     - 0.194
+     - (from the quantile)
+   * - mean shift
+     - 0.0429
+     - 0.0433
+   * - standard deviation
+     - 0.309
+     - 0.309
+   * - skewness
+     - 0.915
+     - 0.914
+
+The case's arithmetic holds. The plan's sigma check compares the sample
+standard deviation of the solver and ngspice on the same draws, and its
+tail check compares nominal plus three late sigma with the 0.99865
+quantile of a 4096-sample run. Neither reads the early table or the moment
+tables. A library with the early sigma halved to 0.097, or with the sign of
+mean shift or skewness flipped, gives both checks the same figures as the
+correct one and passes both. The faults are large against the sampling
+spread of a 128-sample lognormal fit, taken over 4000 repeated fits. The
+halved early sigma lies 11.5 spreads off, the flipped skewness 29 spreads
+off and the flipped mean shift 3.1 spreads off. The mean shift therefore
+has to be compared with the ngspice fit of the same draws, because against
+an independent run a flipped sign is not reliably separated from sampling.
+
+The plan does not say which shipped figure its sigma check reads. At this
+spread the late sigma is 0.462 and the early 0.194 against a standard
+deviation of 0.309, so a check that read either sigma table against the
+ngspice standard deviation would fail a correct library by more than the
+14% class bound. The check has to name ocv_std_dev or the sample standard
+deviation.
+
+The repeated fits also show that the tail check fails correct libraries.
+The 0.99865 quantile of 4096 samples has a spread of 3.6%, and nominal plus
+three late sigma from a 128-sample fit has 6.0%. Against the 5% limit a
+correct library passes in 53% of the repeats, and in 84% when the late
+sigma is fitted on the tail run itself. The same limit on the early tail
+passes 54%.
+
+4. Running the Cases
+====================
+
+Each script takes a scratch folder outside the repository, writes one run
+folder per deck there with a copy of the kit's .spiceinit, and prints its
+tables. The ngspice scripts need PDK_ROOT set and run at most three
+ngspice processes at once. The scripts are listed below with the wall
+time of their last run, taken while other builds shared the machine.
+
+.. list-table:: Review case scripts
+   :header-rows: 1
+
+   * - Case
+     - Script
+     - Decks
+     - Command
+     - Wall time
+   * - S1
+     - disable_delay.py
+     - ebufn2_pull.sp, ebufn2_disable.sp
+     - ``python3 disable_delay.py SCRATCH``
+     - 77 s
+   * - S2
+     - mismatch_sigma.py
+     - nor3_mismatch.sp
+     - ``python3 mismatch_sigma.py SCRATCH`` and
+       ``--corner tt_0p40V_m40C``
+     - 86 s and 71 s
+   * - S3
+     - lognormal_moments.py
+     - none
+     - ``python3 lognormal_moments.py``
+     - 8 s
+
+spice_case.py holds the template filling and the ngspice runner that the
+two simulation scripts share. A template key without a value, a value that
+no key uses, a non-zero ngspice exit or a figure that ngspice did not print
+is an error.
