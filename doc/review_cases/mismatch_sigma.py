@@ -108,6 +108,11 @@ def f_quantile(probability, first, second):
     return quantile_from_density(log_density, 20.0, probability)
 
 
+def combined_ratio(threshold, others, threshold_scale, other_scale):
+    other_variance = sum((sigma * other_scale) ** 2 for sigma in others)
+    return math.sqrt(1 + other_variance / (threshold * threshold_scale) ** 2)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("scratch")
@@ -161,7 +166,7 @@ def main():
     same_draws = numpy.allclose(results[0]["n_delvto"], results[1]["n_delvto"])
     print(f"threshold draws equal in both sets: {same_draws}")
     correlation = numpy.corrcoef(results[0]["delay"], results[1]["delay"])[0, 1]
-    print(f"correlation of the paired delays: {correlation:.3f}")
+    print(f"correlation of the two sets' delays, sample by sample: {correlation:.3f}")
     variance_sum = sum(result["delay"].var(ddof=1) for result in results[1:])
     print(f"sum of single-term variances over kit variance: "
           f"{variance_sum / results[0]['delay'].var(ddof=1):.3f}")
@@ -169,11 +174,11 @@ def main():
     # Share added by the three other terms, from the single-term sets, with
     # bounds from the ends of each sigma's own interval
     others = [result["delay"].std(ddof=1) for result in results[2:]]
-    def added(threshold_scale, other_scale):
-        other_variance = sum((sigma * other_scale) ** 2 for sigma in others)
-        return math.sqrt(1 + other_variance / (threshold * threshold_scale) ** 2)
-    print(f"sigma with all terms over threshold only, from single-term sets: {added(1, 1):.4f}"
-          f" (bounds {added(high, low):.4f} to {added(low, high):.4f})")
+    central = combined_ratio(threshold, others, 1, 1)
+    lower = combined_ratio(threshold, others, high, low)
+    upper = combined_ratio(threshold, others, low, high)
+    print(f"sigma with all terms over threshold only, from single-term sets: {central:.4f}"
+          f" (bounds {lower:.4f} to {upper:.4f})")
     return 0
 
 
