@@ -100,7 +100,16 @@ double spice_value(const SpiceResult& result, const std::string& name) {
     while (std::getline(lines, line)) {
         std::smatch match;
         if (std::regex_search(line, match, pattern)) {
-            value = std::stod(match[1]);
+            const std::string text = match[1];
+            size_t used = 0;
+            try {
+                value = std::stod(text, &used);
+            } catch (const std::exception&) {
+                used = 0;
+            }
+            if (used != text.size()) {
+                throw Error(result.folder.string() + ": garbled value for " + name + ": " + line);
+            }
             found = true;
         }
         std::string lower = line;

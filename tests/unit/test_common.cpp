@@ -71,3 +71,24 @@ TEST(Workers, RethrowsFailure) {
 }
 
 }  // namespace oa
+
+namespace oa {
+
+TEST(SpiceValue, ReadsPrintedValue) {
+    SpiceResult result{"tdelay = 1.25e-10 targ= 2e-10\n", "run"};
+    EXPECT_DOUBLE_EQ(spice_value(result, "tdelay"), 1.25e-10);
+}
+
+TEST(SpiceValue, GarbledNumberFails) {
+    SpiceResult result{"tdelay = 1.2.3\n", "run"};
+    EXPECT_THROW(spice_value(result, "tdelay"), Error);
+}
+
+TEST(SpiceValue, MissingOrFailedMeasureFails) {
+    SpiceResult missing{"other = 1\n", "run"};
+    EXPECT_THROW(spice_value(missing, "tdelay"), Error);
+    SpiceResult failed{"tdelay = 1e-10\nmeasure tdelay failed!\n", "run"};
+    EXPECT_THROW(spice_value(failed, "tdelay"), Error);
+}
+
+}  // namespace oa
