@@ -186,7 +186,7 @@ another document is named.
      - The disable delay runs from the input threshold until the channel
        conductance ids/(Vd − Vs) of the enable-gated transistor in the
        output stack falls to 10% of its pre-edge value, in the solver and
-       in ngspice. Pending row ``review:disable-delay-definition``.
+       in ngspice. Pending row ``miss:review-disable-delay-definition``.
      - Not built yet. Three-state arcs and capacitance part: own
        ``disable`` check on the new definition. Run:
        doc/review_cases/disable_delay.py.
@@ -200,7 +200,7 @@ another document is named.
      - The draw table and the ngspice reference carry all four mismatch
        terms of the kit's mos_tt_mismatch section (delvto, factuo, dw and
        dl) with the kit's own spreads. Pending row
-       ``review:kit-mismatch-terms-in-sigma``.
+       ``miss:review-kit-mismatch-terms-in-sigma``.
      - Not built yet. Monte Carlo and LVF part: own ``sigma`` check against
        the full kit section. Run: doc/review_cases/mismatch_sigma.py.
    * - S3
@@ -213,7 +213,7 @@ another document is named.
      - The sigma check fits the ngspice samples of the same draws as the
        Liberty and compares every shipped figure (early and late sigma,
        mean shift, standard deviation and skewness) with that fit. Pending
-       row ``review:early-sigma-and-moments-check``.
+       row ``miss:review-early-sigma-and-moments-check``.
      - Not built yet. Monte Carlo and LVF part: own ``sigma`` and ``tail``
        checks. Run: doc/review_cases/lognormal_moments.py.
 
