@@ -1,0 +1,279 @@
+// ------------------------------------------------------------------
+// arc_bench.cpp  Arc testbench on kit cells and netlists
+// ------------------------------------------------------------------
+#include "solver/arc_bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <set>
+
+#include "common/error.hpp"
+
+namespace oa {
+
+namespace {
+
+// A node whose last step moved slower than this share of VDD per ramp time
+// counts as settled for the charge measurement
+constexpr double kSettleFraction = 1e-3;
+
+std::string format(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::set<std::string> channel_nets(const Cell& cell) {
+    std::set<std::string> nets;
+    for (const auto& transistor : cell.transistors) nets.insert({transistor.drain, transistor.source});
+    return nets;
+}
+
+std::set<std::string> gate_nets(const Cell& cell) {
+    std::set<std::string> nets;
+    for (const auto& transistor : cell.transistors) nets.insert(transistor.gate);
+    return nets;
+}
+
+void append_cell(Circuit& circuit, const Cell& cell, const std::string& prefix,
+                 const std::map<std::string, std::string>& pins, const DeviceLookup& lookup,
+                 const GateShifts& shifts, std::set<std::string>& shifted) {
+    const std::string where = prefix.empty() ? cell.name : prefix + " (" + cell.name + ")";
+    for (const auto& [port, net] : pins) {
+        if (std::find(cell.ports.begin(), cell.ports.end(), port) == cell.ports.end()) {
+            throw Error(where + ": " + port + " is not a port");
+        }
+        if (net.empty()) throw Error(where + ": port " + port + " has no net");
+    }
+    auto map_net = [&](const std::string& net) {
+        if (std::find(cell.ports.begin(), cell.ports.end(), net) != cell.ports.end()) {
+            auto found = pins.find(net);
+            if (found == pins.end()) throw Error(where + ": port " + net + " is not connected");
+            return found->second;
+        }
+        return prefix.empty() ? net : prefix + "." + net;
+    };
+
+    for (const auto& transistor : cell.transistors) {
+        Circuit::Mos mos;
+        mos.name = prefix.empty() ? transistor.name : prefix + "." + transistor.name;
+        mos.model = lookup(transistor.geometry);
+        if (mos.model == nullptr) {
+            throw Error(where + ": no device model for " + transistor.geometry.key());
+        }
+        mos.gate = map_net(transistor.gate);
+        mos.drain = map_net(transistor.drain);
+        mos.source = map_net(transistor.source);
+        mos.bulk = map_net(transistor.bulk);
+        mos.pmos = transistor.geometry.type == MosType::Pmos;
+        auto shift = shifts.find(mos.name);
+        if (shift != shifts.end()) {
+            mos.gate_shift = shift->second;
+            shifted.insert(mos.name);
+        }
+        circuit.devices.push_back(mos);
+    }
+}
+
+void check_shifts(const GateShifts& shifts, const std::set<std::string>& shifted,
+                  const std::string& where) {
+    for (const auto& [name, shift] : shifts) {
+        if (shifted.count(name) == 0) throw Error(where + ": shift for unknown transistor " + name);
+        if (!std::isfinite(shift)) throw Error(where + ": shift of " + name + " is not finite");
+    }
+}
+
+// Cell with supplies, held side inputs and the load on the chosen outputs
+Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
+                      const std::string& input, bool input_rises,
+                      const std::map<std::string, bool>& side,
+                      const std::vector<std::string>& loaded, double slew, double load,
+                      const std::string& label, const GateShifts& shifts) {
+    if (!(settings.vdd > 0.0)) throw Error(label + ": supply " + format(settings.vdd) + " V");
+    if (!(slew > 0.0) || !std::isfinite(slew)) throw Error(label + ": slew " + format(slew) + " s");
+    if (!(load >= 0.0) || !std::isfinite(load)) throw Error(label + ": load " + format(load) + " F");
+
+    const std::vector<std::string> inputs = cell_inputs(cell);
+    if (std::find(inputs.begin(), inputs.end(), input) == inputs.end()) {
+        throw Error(label + ": " + input + " is not an input of " + cell.name);
+    }
+    for (const auto& pin : inputs) {
+        if (pin != input && side.count(pin) == 0) {
+            throw Error(label + ": side input " + pin + " of " + cell.name + " has no level");
+        }
+    }
+    for (const auto& [pin, level] : side) {
+        if (pin == input || std::find(inputs.begin(), inputs.end(), pin) == inputs.end()) {
+            throw Error(label + ": " + pin + " is not a side input of " + cell.name);
+        }
+    }
+
+    Circuit circuit = cell_circuit(cell, lookup, shifts);
+    circuit.sources[cell.power()] = Pwl::constant(settings.vdd);
+    circuit.sources[cell.ground()] = Pwl::constant(0.0);
+    for (const auto& [pin, level] : side) circuit.sources[pin] = Pwl::constant(level ? settings.vdd : 0.0);
+    circuit.sources[input] = input_ramp(settings.vdd, input_rises, slew, settings.thresholds);
+    if (load > 0.0) {
+        for (const auto& output : loaded) circuit.capacitors.push_back({output, "0", load});
+    }
+    return circuit;
+}
+
+double ramp_length(double slew, const Thresholds& thresholds) {
+    return slew / (thresholds.slew_high - thresholds.slew_low);
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Netlists of kit cells
+// ------------------------------------------------------------------
+std::vector<std::string> cell_inputs(const Cell& cell) {
+    const std::set<std::string> channel = channel_nets(cell);
+    const std::set<std::string> gates = gate_nets(cell);
+    std::vector<std::string> inputs;
+    for (const auto& port : cell.ports) {
+        if (cell.is_supply(port) || channel.count(port) != 0) continue;
+        if (gates.count(port) == 0) throw Error(cell.name + ": port " + port + " touches no transistor");
+        inputs.push_back(port);
+    }
+    return inputs;
+}
+
+std::vector<std::string> cell_outputs(const Cell& cell) {
+    const std::set<std::string> channel = channel_nets(cell);
+    std::vector<std::string> outputs;
+    for (const auto& port : cell.ports) {
+        if (!cell.is_supply(port) && channel.count(port) != 0) outputs.push_back(port);
+    }
+    return outputs;
+}
+
+void add_instances(Circuit& circuit, const std::vector<Instance>& instances,
+                   const DeviceLookup& lookup, const GateShifts& shifts) {
+    std::set<std::string> names;
+    std::set<std::string> shifted;
+    for (const auto& instance : instances) {
+        if (instance.cell == nullptr) throw Error("instance " + instance.name + " has no cell");
+        if (instance.name.empty()) throw Error("an instance of " + instance.cell->name + " has no name");
+        if (!names.insert(instance.name).second) throw Error("instance " + instance.name + " repeats");
+        append_cell(circuit, *instance.cell, instance.name, instance.pins, lookup, shifts, shifted);
+    }
+    check_shifts(shifts, shifted, "netlist");
+}
+
+Circuit cell_circuit(const Cell& cell, const DeviceLookup& lookup, const GateShifts& shifts) {
+    std::map<std::string, std::string> pins;
+    for (const auto& port : cell.ports) pins[port] = port;
+    Circuit circuit;
+    std::set<std::string> shifted;
+    append_cell(circuit, cell, "", pins, lookup, shifts, shifted);
+    check_shifts(shifts, shifted, cell.name);
+    return circuit;
+}
+
+Pwl input_ramp(double vdd, bool rises, double slew, const Thresholds& thresholds) {
+    if (!(thresholds.slew_low < thresholds.slew_high)) {
+        throw Error("lower slew threshold is not below the upper one");
+    }
+    const double length = ramp_length(slew, thresholds);
+    return rises ? Pwl{{0.0, length}, {0.0, vdd}} : Pwl{{0.0, length}, {vdd, 0.0}};
+}
+
+int run_until_passed(Transient& run, const std::vector<Watch>& watches, double first_stop,
+                     int extensions, const std::string& label) {
+    if (!(first_stop > 0.0)) throw Error(label + ": first run end " + format(first_stop) + " s");
+    double stop = first_stop;
+    for (int used = 0;; ++used) {
+        if (stop > run.now()) run.run_until(stop);
+
+        const Watch* pending = nullptr;
+        for (const auto& watch : watches) {
+            const double level = run.waveforms().net(watch.net).back();
+            const bool passed = watch.rising ? level >= watch.level : level <= watch.level;
+            if (!passed) {
+                pending = &watch;
+                break;
+            }
+        }
+        if (pending == nullptr) return used;
+        if (used >= extensions) {
+            throw Error(label + ": " + pending->net + " did not pass " + format(pending->level) +
+                        " V by " + format(run.now()) + " s after " + std::to_string(extensions) +
+                        " extensions");
+        }
+        stop *= 2.0;
+    }
+}
+
+// ------------------------------------------------------------------
+// Arc and pin measurements
+// ------------------------------------------------------------------
+ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
+                       const ArcStimulus& stimulus, double slew, double load,
+                       const std::string& label, const GateShifts& shifts) {
+    const std::vector<std::string> outputs = cell_outputs(cell);
+    if (std::find(outputs.begin(), outputs.end(), stimulus.output) == outputs.end()) {
+        throw Error(label + ": " + stimulus.output + " is not an output of " + cell.name);
+    }
+    const Circuit circuit = bench_circuit(cell, lookup, settings, stimulus.input,
+                                          stimulus.input_rises, stimulus.side, {stimulus.output},
+                                          slew, load, label, shifts);
+
+    Transient run(circuit, settings.solver, label);
+    ArcTiming timing;
+    timing.output_rises = run.waveforms().net(stimulus.output).front() < 0.5 * settings.vdd;
+
+    const double last = last_threshold(settings.thresholds, timing.output_rises) * settings.vdd;
+    const double first_stop = 2.0 * ramp_length(slew, settings.thresholds);
+    run_until_passed(run, {{stimulus.output, last, timing.output_rises}}, first_stop,
+                     settings.extensions, label);
+
+    const EdgeTiming edge = measure_edge(run.waveforms(), stimulus.input, stimulus.input_rises,
+                                         stimulus.output, timing.output_rises, settings.vdd,
+                                         settings.thresholds, label);
+    timing.delay = edge.delay;
+    timing.transition = edge.transition;
+    return timing;
+}
+
+double input_capacitance(const Cell& cell, const DeviceLookup& lookup,
+                         const BenchSettings& settings, const std::string& pin,
+                         const std::map<std::string, bool>& side, double slew, double load,
+                         const std::string& label, const GateShifts& shifts) {
+    const double length = ramp_length(slew, settings.thresholds);
+    double total = 0.0;
+    for (bool rises : {true, false}) {
+        const std::string edge_label = label + (rises ? ", rising " : ", falling ") + pin;
+        const Circuit circuit = bench_circuit(cell, lookup, settings, pin, rises, side,
+                                              cell_outputs(cell), slew, load, edge_label, shifts);
+
+        // Run until every node has settled
+        Transient run(circuit, settings.solver, edge_label);
+        double stop = 2.0 * length;
+        for (int used = 0;; ++used) {
+            run.run_until(stop);
+            const Waveforms& waves = run.waveforms();
+            const size_t last = waves.time.size() - 1;
+            const double span = waves.time[last] - waves.time[last - 1];
+            double fastest = 0.0;
+            for (const auto& [net, trace] : waves.voltage) {
+                fastest = std::max(fastest, std::abs(trace[last] - trace[last - 1]) / span);
+            }
+            if (fastest * length <= kSettleFraction * settings.vdd) break;
+            if (used >= settings.extensions) {
+                throw Error(edge_label + ": nodes still move " + format(fastest) + " V/s at " +
+                            format(run.now()) + " s after " + std::to_string(settings.extensions) +
+                            " extensions");
+            }
+            stop *= 2.0;
+        }
+
+        const double charge = run.waveforms().source_charge(pin).back();
+        total += (rises ? charge : -charge) / settings.vdd;
+    }
+    return 0.5 * total;
+}
+
+}  // namespace oa

@@ -1,0 +1,96 @@
+// ------------------------------------------------------------------
+// arc_bench.hpp  Arc testbench on kit cells and netlists
+// ------------------------------------------------------------------
+#pragma once
+
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "netlist/netlist.hpp"
+#include "solver/circuit.hpp"
+#include "solver/measure.hpp"
+#include "solver/transient.hpp"
+
+namespace oa {
+
+// A null model is an error that names the geometry
+using DeviceLookup = std::function<const DeviceModel*(const Geometry&)>;
+
+// Threshold shift dV of the series gate source, keyed by transistor name
+// ("XN0" in a lone cell, "X12.XN0" in a netlist)
+using GateShifts = std::map<std::string, double>;
+
+struct BenchSettings {
+    double         vdd        = 1.2;   // V
+    Thresholds     thresholds;
+    SolverSettings solver;
+    int            extensions = 24;    // doublings of the run before a missing edge fails
+};
+
+struct ArcStimulus {
+    std::string input;
+    bool input_rises = true;
+    std::string output;
+    std::map<std::string, bool> side;  // every other input, held
+};
+
+struct ArcTiming {
+    double delay        = 0.0;   // s
+    double transition   = 0.0;   // s
+    bool   output_rises = false;
+};
+
+// ------------------------------------------------------------------
+// Netlists of kit cells
+// ------------------------------------------------------------------
+struct Instance {
+    std::string name;                          // X1
+    const Cell* cell = nullptr;
+    std::map<std::string, std::string> pins;   // every port -> net
+};
+
+// Inputs drive gates only; outputs sit on a channel. Supplies are neither.
+std::vector<std::string> cell_inputs(const Cell& cell);
+std::vector<std::string> cell_outputs(const Cell& cell);
+
+// Appends each instance's transistors. Inner nets become "<instance>.<net>"
+// and transistors "<instance>.<name>"; a shift for a transistor that is not
+// added is an error.
+void add_instances(Circuit& circuit, const std::vector<Instance>& instances,
+                   const DeviceLookup& lookup, const GateShifts& shifts = {});
+
+// One cell on its own net names, without sources
+Circuit cell_circuit(const Cell& cell, const DeviceLookup& lookup, const GateShifts& shifts = {});
+
+// Straight ramp from t = 0 whose time between the slew thresholds is `slew`
+Pwl input_ramp(double vdd, bool rises, double slew, const Thresholds& thresholds);
+
+struct Watch {
+    std::string net;
+    double level = 0.0;   // V
+    bool rising = true;
+};
+
+// Runs to first_stop, then doubles the run length until every watched net
+// has passed its level. Returns the doublings used; past `extensions` it
+// throws naming the net.
+int run_until_passed(Transient& run, const std::vector<Watch>& watches, double first_stop,
+                     int extensions, const std::string& label);
+
+// ------------------------------------------------------------------
+// Arc and pin measurements
+// ------------------------------------------------------------------
+ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
+                       const ArcStimulus& stimulus, double slew, double load,
+                       const std::string& label, const GateShifts& shifts = {});
+
+// Charge delivered through `pin` over its swing, the mean of the rising and
+// falling edge, with `load` on every output
+double input_capacitance(const Cell& cell, const DeviceLookup& lookup,
+                         const BenchSettings& settings, const std::string& pin,
+                         const std::map<std::string, bool>& side, double slew, double load,
+                         const std::string& label, const GateShifts& shifts = {});
+
+}  // namespace oa

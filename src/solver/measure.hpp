@@ -1,0 +1,44 @@
+// ------------------------------------------------------------------
+// measure.hpp  Threshold crossings, delay and transition
+// ------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "solver/transient.hpp"
+
+namespace oa {
+
+// Fractions of VDD
+struct Thresholds {
+    double input     = 0.5;
+    double output    = 0.5;
+    double slew_low  = 0.2;
+    double slew_high = 0.8;
+};
+
+// First time at or after `after` where the samples pass `level` in the given
+// direction, interpolated inside the step by a monotone cubic. No crossing is
+// an error that names the label.
+double crossing_time(const std::vector<double>& time, const std::vector<double>& value,
+                     double level, bool rising, double after, const std::string& label);
+
+struct EdgeTiming {
+    double delay       = 0.0;   // s
+    double transition  = 0.0;   // s
+    double input_time  = 0.0;   // s, input threshold
+    double output_time = 0.0;   // s, output threshold
+};
+
+// Input threshold to output threshold, and the output's time between its slew
+// thresholds. Output crossings are searched from the start of the run, so a
+// slow input can give a negative delay.
+EdgeTiming measure_edge(const Waveforms& waves, const std::string& input, bool input_rises,
+                        const std::string& output, bool output_rises, double vdd,
+                        const Thresholds& thresholds, const std::string& label);
+
+// Level that the output reaches last among the output and slew thresholds
+double last_threshold(const Thresholds& thresholds, bool output_rises);
+
+}  // namespace oa
