@@ -449,12 +449,11 @@ bool Transient::Engine::newton(Eigen::VectorXd& guess, double t, double half_ste
         if (!finite(update_vector)) return false;
         ++iterations;
 
-        // Limited update
+        // Each node's move is clipped on its own. Scaling the whole update
+        // instead stalls chains, whose high-gain directions dwarf the rest.
         last_update = largest(update_vector);
-        if (last_update > settings.newton_limit_volts) {
-            update_vector *= settings.newton_limit_volts / last_update;
-        }
-        guess += update_vector;
+        const double limit = settings.newton_limit_volts;
+        guess += update_vector.cwiseMax(-limit).cwiseMin(limit);
     }
 }
 

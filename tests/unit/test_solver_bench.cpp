@@ -1,0 +1,402 @@
+// ------------------------------------------------------------------
+// test_solver_bench.cpp  Arc bench on analytic and kit cells
+// ------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "netlist/netlist.hpp"
+#include "solver/arc_bench.hpp"
+#include "test_solver_models.hpp"
+
+namespace oa {
+
+namespace {
+
+using testing_models::AnalyticLibrary;
+
+constexpr double kVdd = 1.2;
+
+struct NamedArc {
+    const Cell* cell;
+    ArcStimulus stimulus;
+};
+
+bool message_has(const std::function<void()>& action, const std::string& text) {
+    try {
+        action();
+    } catch (const Error& error) {
+        return std::string(error.what()).find(text) != std::string::npos;
+    }
+    return false;
+}
+
+std::string describe(const NamedArc& arc) {
+    return arc.cell->name + " " + arc.stimulus.input + (arc.stimulus.input_rises ? " rise" : " fall");
+}
+
+// Chain of kit cells, stage i driving n<i+1> from n<i>
+Circuit chain(const Cell& cell, int stages, const std::map<std::string, std::string>& tied,
+              const DeviceLookup& lookup) {
+    std::vector<Instance> instances;
+    for (int stage = 0; stage < stages; ++stage) {
+        Instance instance{"X" + std::to_string(stage), &cell, tied};
+        instance.pins["A"] = "n" + std::to_string(stage);
+        instance.pins[cell_outputs(cell).front()] = "n" + std::to_string(stage + 1);
+        instance.pins["VDD"] = "VDD";
+        instance.pins["VSS"] = "VSS";
+        instances.push_back(instance);
+    }
+    Circuit circuit;
+    add_instances(circuit, instances, lookup);
+    circuit.sources["VDD"] = Pwl::constant(kVdd);
+    circuit.sources["VSS"] = Pwl::constant(0.0);
+    circuit.sources["n0"] = input_ramp(kVdd, true, 40e-12, Thresholds{});
+    circuit.capacitors.push_back({"n" + std::to_string(stages), "0", 5e-15});
+    return circuit;
+}
+
+// Delay of every stage of an inverting chain
+std::vector<double> stage_delays(const Circuit& circuit, int stages, const SolverSettings& settings,
+                                 bool* sparse) {
+    Transient run(circuit, settings, "chain");
+    const bool last_rises = stages % 2 == 0;
+    const std::string last = "n" + std::to_string(stages);
+    run_until_passed(run, {{last, (last_rises ? 0.8 : 0.2) * kVdd, last_rises}}, 100e-12, 20, "chain");
+    *sparse = run.statistics().sparse;
+
+    std::vector<double> delays;
+    for (int stage = 0; stage < stages; ++stage) {
+        const EdgeTiming edge =
+            measure_edge(run.waveforms(), "n" + std::to_string(stage), stage % 2 == 0,
+                         "n" + std::to_string(stage + 1), stage % 2 == 1, kVdd, Thresholds{},
+                         "chain stage " + std::to_string(stage));
+        delays.push_back(edge.delay);
+    }
+    return delays;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Cell ports
+// ------------------------------------------------------------------
+TEST(SolverBench, InputsAndOutputsFromChannels) {
+    const Cell nand2 = testing_models::nand2_cell();
+    EXPECT_EQ(cell_inputs(nand2), (std::vector<std::string>{"A", "B"}));
+    EXPECT_EQ(cell_outputs(nand2), (std::vector<std::string>{"Y"}));
+
+    Cell floating = testing_models::inverter_cell();
+    floating.ports.push_back("NC");
+    EXPECT_THROW(cell_inputs(floating), Error);
+}
+
+TEST(SolverBench, KitCellsReadWithTheirPorts) {
+    const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    EXPECT_EQ(cell_inputs(nor3), (std::vector<std::string>{"A", "B", "C"}));
+    EXPECT_EQ(cell_outputs(nor3), (std::vector<std::string>{"Y"}));
+    const Cell buf8 = read_spice_cell(kit::stdcell_spice(), "sg13g2_buf_8");
+    EXPECT_EQ(cell_inputs(buf8), (std::vector<std::string>{"A"}));
+    EXPECT_EQ(cell_outputs(buf8), (std::vector<std::string>{"X"}));
+}
+
+// ------------------------------------------------------------------
+// Arcs on the analytic inverter and two-stack
+// ------------------------------------------------------------------
+TEST(SolverBench, InverterEdgesAndLoadOrder) {
+    AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    for (bool rises : {true, false}) {
+        const ArcStimulus stimulus{"A", rises, "Y", {}};
+        const ArcTiming light = simulate_arc(inverter, library.lookup(), BenchSettings{}, stimulus,
+                                             30e-12, 2e-15, "inv light");
+        const ArcTiming heavy = simulate_arc(inverter, library.lookup(), BenchSettings{}, stimulus,
+                                             30e-12, 20e-15, "inv heavy");
+        EXPECT_EQ(light.output_rises, !rises);
+        EXPECT_GT(light.delay, 0.0);
+        EXPECT_GT(heavy.delay, light.delay);
+        EXPECT_GT(heavy.transition, light.transition);
+    }
+}
+
+TEST(SolverBench, TwoStackConservesCharge) {
+    AnalyticLibrary library;
+    Circuit circuit = cell_circuit(testing_models::nand2_cell(), library.lookup());
+    circuit.sources["VDD"] = Pwl::constant(kVdd);
+    circuit.sources["VSS"] = Pwl::constant(0.0);
+    circuit.sources["B"] = Pwl::constant(kVdd);
+    circuit.sources["A"] = input_ramp(kVdd, true, 50e-12, Thresholds{});
+    circuit.capacitors.push_back({"Y", "0", 10e-15});
+    const Waveforms waves = simulate(circuit, 1e-9, SolverSettings{}, "nand2");
+
+    double balance = 0.0;
+    double largest = 0.0;
+    for (const auto& [source, charge] : waves.delivered) {
+        balance += charge.back();
+        largest = std::max(largest, std::abs(charge.back()));
+    }
+    EXPECT_GT(largest, 5e-15);
+    EXPECT_LT(std::abs(balance), 1e-22);
+    EXPECT_LT(waves.net("Y").back(), 1e-3);
+}
+
+TEST(SolverBench, OutputThresholdAboveSlewIsReached) {
+    AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    BenchSettings late;
+    late.thresholds.output = 0.9;
+    const ArcStimulus stimulus{"A", false, "Y", {}};
+    const ArcTiming usual = simulate_arc(inverter, library.lookup(), BenchSettings{}, stimulus,
+                                         30e-12, 10e-15, "inv");
+    const ArcTiming high = simulate_arc(inverter, library.lookup(), late, stimulus, 30e-12, 10e-15,
+                                        "inv late");
+    EXPECT_GT(high.delay, usual.delay);
+    EXPECT_NEAR(high.transition, usual.transition, 1e-6 * usual.transition);
+}
+
+// ------------------------------------------------------------------
+// Integration error against the delay budget
+// ------------------------------------------------------------------
+// Halving the charge truncation tolerance must move no delay or transition
+// by 0.2% or more, on stacks, the kit's nor3_2 and the two-stage buf_8.
+TEST(SolverBench, HalvedToleranceMovesDelayLittle) {
+    AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    const Cell nand2 = testing_models::nand2_cell();
+    const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    const Cell buf8 = read_spice_cell(kit::stdcell_spice(), "sg13g2_buf_8");
+    const std::vector<NamedArc> arcs = {
+        {&inverter, {"A", true, "Y", {}}},
+        {&inverter, {"A", false, "Y", {}}},
+        {&nand2, {"A", true, "Y", {{"B", true}}}},
+        {&nand2, {"B", false, "Y", {{"A", true}}}},
+        {&nor3, {"A", true, "Y", {{"B", false}, {"C", false}}}},
+        {&nor3, {"A", false, "Y", {{"B", false}, {"C", false}}}},
+        {&nor3, {"C", false, "Y", {{"A", false}, {"B", false}}}},
+        {&buf8, {"A", true, "X", {}}},
+        {&buf8, {"A", false, "X", {}}},
+    };
+    BenchSettings halved;
+    halved.solver.truncation_volts *= 0.5;
+
+    double worst = 0.0;
+    for (const auto& arc : arcs) {
+        for (double slew : {20e-12, 500e-12}) {
+            for (double load : {2e-15, 50e-15}) {
+                const std::string label = describe(arc);
+                const ArcTiming base = simulate_arc(*arc.cell, library.lookup(), BenchSettings{},
+                                                    arc.stimulus, slew, load, label);
+                const ArcTiming fine = simulate_arc(*arc.cell, library.lookup(), halved,
+                                                    arc.stimulus, slew, load, label);
+                const double delay_move = std::abs(fine.delay / base.delay - 1.0);
+                const double transition_move = std::abs(fine.transition / base.transition - 1.0);
+                EXPECT_LT(delay_move, 2e-3) << label << " slew " << slew << " load " << load;
+                EXPECT_LT(transition_move, 2e-3) << label << " slew " << slew << " load " << load;
+                worst = std::max({worst, delay_move, transition_move});
+            }
+        }
+    }
+    std::printf("largest move on halving the truncation tolerance: %.2e\n", worst);
+}
+
+// ------------------------------------------------------------------
+// Input capacitance
+// ------------------------------------------------------------------
+// With constant capacitances the inverter's gate charge over a full swing is
+// cgs + cgb + 2 cgd of each device, the output swinging the other way.
+TEST(SolverBench, InverterInputCapacitanceIsExact) {
+    AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    double expected = 0.0;
+    for (const auto& transistor : inverter.transistors) {
+        const auto p = AnalyticLibrary::scaled(transistor.geometry);
+        expected += p.gate_source + p.gate_bulk + 2.0 * p.gate_drain;
+    }
+    for (double load : {0.0, 10e-15}) {
+        const double measured = input_capacitance(inverter, library.lookup(), BenchSettings{}, "A",
+                                                  {}, 30e-12, load, "inv A");
+        EXPECT_NEAR(measured / expected, 1.0, 1e-4) << "load " << load;
+    }
+}
+
+TEST(SolverBench, SideStateChangesInputCapacitance) {
+    AnalyticLibrary library;
+    const Cell nand2 = testing_models::nand2_cell();
+    const double switching = input_capacitance(nand2, library.lookup(), BenchSettings{}, "A",
+                                               {{"B", true}}, 30e-12, 5e-15, "nand2 A");
+    const double blocked = input_capacitance(nand2, library.lookup(), BenchSettings{}, "A",
+                                             {{"B", false}}, 30e-12, 5e-15, "nand2 A");
+    EXPECT_GT(switching, 0.0);
+    EXPECT_GT(blocked, 0.0);
+    EXPECT_NE(switching, blocked);
+}
+
+// ------------------------------------------------------------------
+// Threshold shifts
+// ------------------------------------------------------------------
+TEST(SolverBench, GateShiftSlowsItsOwnEdge) {
+    AnalyticLibrary library;
+    const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    const ArcStimulus rise{"A", false, "Y", {{"B", false}, {"C", false}}};
+    const ArcStimulus fall{"A", true, "Y", {{"B", false}, {"C", false}}};
+    auto delay = [&](const ArcStimulus& stimulus, const GateShifts& shifts) {
+        return simulate_arc(nor3, library.lookup(), BenchSettings{}, stimulus, 50e-12, 10e-15,
+                            "nor3 shift", shifts)
+            .delay;
+    };
+    const double rise_nominal = delay(rise, {});
+    EXPECT_GT(delay(rise, {{"XP0", 0.03}}), rise_nominal);
+    EXPECT_LT(delay(rise, {{"XP0", -0.03}}), rise_nominal);
+    const double fall_nominal = delay(fall, {});
+    EXPECT_GT(delay(fall, {{"XN0", 0.03}}), fall_nominal);
+    EXPECT_LT(delay(fall, {{"XN0", -0.03}}), fall_nominal);
+
+    // XN1 sits on B, held low, so its shift leaves the fall untouched
+    EXPECT_NEAR(delay(fall, {{"XN1", 0.03}}), fall_nominal, 1e-3 * fall_nominal);
+    EXPECT_THROW(delay(fall, {{"XN9", 0.03}}), Error);
+}
+
+// ------------------------------------------------------------------
+// Bad stimulus and missing edges
+// ------------------------------------------------------------------
+TEST(SolverBench, BadStimulusFails) {
+    AnalyticLibrary library;
+    const Cell nand2 = testing_models::nand2_cell();
+    const BenchSettings settings;
+    auto run = [&](const ArcStimulus& stimulus, double slew, double load) {
+        simulate_arc(nand2, library.lookup(), settings, stimulus, slew, load, "nand2");
+    };
+    EXPECT_THROW(run({"A", true, "Y", {}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "Y", {{"B", true}, {"C", true}}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "Y", {{"B", true}, {"A", true}}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "B", {{"Y", true}}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"Q", true, "Y", {{"A", true}, {"B", true}}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "Y", {{"B", true}}}, 0.0, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "Y", {{"B", true}}}, 20e-12, -1e-15), Error);
+
+    const DeviceLookup none = [](const Geometry&) -> const DeviceModel* { return nullptr; };
+    EXPECT_TRUE(message_has(
+        [&] { simulate_arc(nand2, none, settings, {"A", true, "Y", {{"B", true}}}, 20e-12, 0.0, "n"); },
+        "no device model for nmos_w0.74u"));
+}
+
+TEST(SolverBench, StuckOutputFailsByName) {
+    AnalyticLibrary library;
+    const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    BenchSettings settings;
+    settings.extensions = 3;
+    const ArcStimulus blocked{"A", false, "Y", {{"B", true}, {"C", false}}};
+    EXPECT_TRUE(message_has(
+        [&] { simulate_arc(nor3, library.lookup(), settings, blocked, 50e-12, 5e-15, "nor3 A->Y"); },
+        "nor3 A->Y: Y did not pass"));
+}
+
+TEST(SolverBench, ExtensionCountJustPastFails) {
+    Circuit circuit;
+    circuit.sources["in"] = Pwl{{0.0, 10e-12}, {0.0, kVdd}};
+    circuit.resistors.push_back({"in", "out", 10e3});
+    circuit.capacitors.push_back({"out", "0", 10e-15});
+    const std::vector<Watch> watches = {{"out", 0.8 * kVdd, true}};
+
+    Transient free_run(circuit, SolverSettings{}, "rc");
+    const int needed = run_until_passed(free_run, watches, 10e-12, 20, "rc");
+    ASSERT_GT(needed, 1);
+
+    Transient enough(circuit, SolverSettings{}, "rc");
+    EXPECT_EQ(run_until_passed(enough, watches, 10e-12, needed, "rc"), needed);
+    Transient short_run(circuit, SolverSettings{}, "rc");
+    EXPECT_TRUE(message_has([&] { run_until_passed(short_run, watches, 10e-12, needed - 1, "rc"); },
+                            "rc: out did not pass"));
+}
+
+// ------------------------------------------------------------------
+// Netlists of cells
+// ------------------------------------------------------------------
+TEST(SolverBench, ChainSparseMatchesDense) {
+    AnalyticLibrary library;
+    const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    const int stages = 14;
+    const Circuit circuit = chain(nor3, stages, {{"B", "VSS"}, {"C", "VSS"}}, library.lookup());
+
+    SolverSettings dense;
+    dense.matrix = MatrixKind::Dense;
+    bool dense_used_sparse = true;
+    const std::vector<double> reference = stage_delays(circuit, stages, dense, &dense_used_sparse);
+    bool automatic_sparse = false;
+    const std::vector<double> automatic =
+        stage_delays(circuit, stages, SolverSettings{}, &automatic_sparse);
+
+    EXPECT_FALSE(dense_used_sparse);
+    EXPECT_TRUE(automatic_sparse);
+    for (int stage = 0; stage < stages; ++stage) {
+        EXPECT_GT(reference[stage], 0.0);
+        EXPECT_NEAR(automatic[stage], reference[stage], 1e-9 * reference[stage]) << stage;
+    }
+}
+
+TEST(SolverBench, NetlistNamesAndShiftsAreChecked) {
+    AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    const std::map<std::string, std::string> pins = {{"A", "a"}, {"Y", "y"}, {"VDD", "VDD"}, {"VSS", "VSS"}};
+
+    Circuit circuit;
+    add_instances(circuit, {{"X1", &inverter, pins}}, library.lookup(), {{"X1.XN0", 0.02}});
+    ASSERT_EQ(circuit.devices.size(), 2u);
+    EXPECT_EQ(circuit.devices[0].name, "X1.XN0");
+    EXPECT_DOUBLE_EQ(circuit.devices[0].gate_shift, 0.02);
+    EXPECT_EQ(circuit.devices[0].drain, "y");
+
+    Circuit unused;
+    EXPECT_THROW(add_instances(unused, {{"X1", &inverter, pins}}, library.lookup(), {{"XN0", 0.02}}),
+                 Error);
+    EXPECT_THROW(add_instances(unused, {{"X1", &inverter, pins}, {"X1", &inverter, pins}},
+                               library.lookup()),
+                 Error);
+    auto open = pins;
+    open.erase("A");
+    EXPECT_THROW(add_instances(unused, {{"X1", &inverter, open}}, library.lookup()), Error);
+    auto extra = pins;
+    extra["Q"] = "q";
+    EXPECT_THROW(add_instances(unused, {{"X1", &inverter, extra}}, library.lookup()), Error);
+}
+
+// ------------------------------------------------------------------
+// Cost of one transient
+// ------------------------------------------------------------------
+// Printed only. Analytic models cost far less than table lookups, so this is
+// the solver's own share of a run.
+TEST(SolverBench, InverterTransientCost) {
+    AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    const ArcStimulus stimulus{"A", true, "Y", {}};
+    const int runs = 50;
+    const auto start = std::chrono::steady_clock::now();
+    for (int run = 0; run < runs; ++run) {
+        simulate_arc(inverter, library.lookup(), BenchSettings{}, stimulus, 100e-12, 10e-15, "inv");
+    }
+    const double seconds =
+        std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    Circuit circuit = cell_circuit(inverter, library.lookup());
+    circuit.sources["VDD"] = Pwl::constant(kVdd);
+    circuit.sources["VSS"] = Pwl::constant(0.0);
+    circuit.sources["A"] = input_ramp(kVdd, true, 100e-12, Thresholds{});
+    circuit.capacitors.push_back({"Y", "0", 10e-15});
+    Transient run(circuit, SolverSettings{}, "inv");
+    run.run_until(500e-12);
+    const SolverStatistics& statistics = run.statistics();
+    std::printf("analytic inverter transient: %.3f ms, %d steps, %d rejected, %d Newton updates\n",
+                1e3 * seconds / runs, statistics.steps, statistics.rejected,
+                statistics.newton_iterations);
+    EXPECT_GT(statistics.steps, 0);
+}
+
+}  // namespace oa
