@@ -80,6 +80,9 @@ struct Transient::Engine {
         int bulk = 0;
         double gate_offset = 0.0;                    // device gate minus gate net (V)
         std::array<std::array<int, 3>, 3> slot{};    // -1 where a row or column is a source
+        bool evaluated = false;                      // last full evaluation and its bias
+        std::array<double, 4> bias{};
+        TerminalEval eval;
     };
     struct Branch {
         int a = 0;
@@ -124,6 +127,7 @@ struct Transient::Engine {
     Eigen::VectorXd held_value;
     double source_scale = 1.0;
     double shunt = 0.0;
+    bool bypass_allowed = false;
     std::vector<double> scratch;
 
     double time = 0.0;
@@ -148,6 +152,7 @@ struct Transient::Engine {
     int add_slot(std::map<std::pair<int, int>, int>& slots, int row, int column);
     void build_matrix();
 
+    TerminalEval device_eval(Device& device, const std::array<double, 4>& bias);
     void evaluate(const Eigen::VectorXd& voltages, double t, Point& point);
     bool newton(Eigen::VectorXd& guess, double t, double half_step, const Point* history,
                 Point& point, int& iterations);
@@ -269,8 +274,9 @@ Transient::Engine::Engine(const Circuit& circuit, const SolverSettings& chosen,
         charge_traces.push_back(&waves.delivered[names[unknowns + k]]);
     }
 
-    // Start state
+    // Start state, solved without device reuse so that it meets KCL exactly
     solve_dc();
+    bypass_allowed = true;
     slope = -present.current.head(unknowns);
     slope_before = slope;
     last_x = x;
@@ -320,6 +326,36 @@ void Transient::Engine::build_matrix() {
 // ------------------------------------------------------------------
 // Element evaluation
 // ------------------------------------------------------------------
+// A device whose terminals moved less than the bypass voltage since its last
+// evaluation is extended linearly from that evaluation. The error is second
+// order in the move, and the idle stages of a long chain skip their lookups.
+TerminalEval Transient::Engine::device_eval(Device& device, const std::array<double, 4>& bias) {
+    bool near = bypass_allowed && device.evaluated && bias[3] == device.bias[3];
+    std::array<double, 3> move{};
+    for (int k = 0; k < 3 && near; ++k) {
+        move[k] = bias[k] - device.bias[k];
+        near = std::abs(move[k]) <= settings.bypass_volts;
+    }
+
+    if (!near) {
+        device.eval = device.model->evaluate(bias[0], bias[1], bias[2], bias[3]);
+        device.bias = bias;
+        device.evaluated = true;
+        ++statistics.device_evaluations;
+        return device.eval;
+    }
+
+    TerminalEval eval = device.eval;
+    for (int k = 0; k < 3; ++k) {
+        for (int l = 0; l < 3; ++l) {
+            eval.current[k] += device.eval.dcurrent[k][l] * move[l];
+            eval.charge[k] += device.eval.dcharge[k][l] * move[l];
+        }
+    }
+    ++statistics.device_bypasses;
+    return eval;
+}
+
 void Transient::Engine::evaluate(const Eigen::VectorXd& voltages, double t, Point& point) {
     const int total = static_cast<int>(names.size());
     std::vector<double>& v = scratch;
@@ -332,11 +368,11 @@ void Transient::Engine::evaluate(const Eigen::VectorXd& voltages, double t, Poin
     point.dcurrent.assign(pattern.size(), 0.0);
 
     // Transistors
-    for (const auto& device : devices) {
+    for (auto& device : devices) {
         const auto& node = device.node;
-        const TerminalEval eval = device.model->evaluate(v[node[kGate]] + device.gate_offset,
-                                                         v[node[kDrain]], v[node[kSource]],
-                                                         v[device.bulk]);
+        const std::array<double, 4> bias = {v[node[kGate]] + device.gate_offset, v[node[kDrain]],
+                                            v[node[kSource]], v[device.bulk]};
+        const TerminalEval eval = device_eval(device, bias);
         double charge_sum = 0.0;
         double current_sum = 0.0;
         for (int k = 0; k < 3; ++k) {

@@ -22,7 +22,8 @@ struct SolverSettings {
     double     gmin                = 1e-12;   // S, every unknown node to ground
     double     truncation_volts    = 1e-5;    // charge truncation error over node capacitance
     double     newton_volts        = 1e-6;    // largest update of a converged iteration
-    double     newton_limit_volts  = 0.3;     // largest update applied in one iteration
+    double     newton_limit_volts  = 0.3;     // largest update applied to one node per iteration
+    double     bypass_volts        = 1e-4;    // terminal move below which a device is reused, 0 off
     int        newton_iterations   = 50;      // updates per time point or DC stage
     int        step_limit          = 200000;  // accepted time points per run
     double     min_step_fraction   = 1e-9;    // of the run length
@@ -34,13 +35,15 @@ struct SolverSettings {
 };
 
 struct SolverStatistics {
-    int    unknowns          = 0;
-    bool   sparse            = false;
-    int    dc_iterations     = 0;
-    int    steps             = 0;     // accepted time points
-    int    rejected          = 0;     // truncation or convergence retries
-    int    newton_iterations = 0;     // over all time points
-    double smallest_step     = 0.0;   // s, accepted
+    int    unknowns           = 0;
+    bool   sparse             = false;
+    int    dc_iterations      = 0;
+    int    steps              = 0;     // accepted time points
+    int    rejected           = 0;     // truncation or convergence retries
+    int    newton_iterations  = 0;     // over all time points
+    long   device_evaluations = 0;     // full model calls
+    long   device_bypasses    = 0;     // linear reuses of the last call
+    double smallest_step      = 0.0;   // s, accepted
 };
 
 // ------------------------------------------------------------------

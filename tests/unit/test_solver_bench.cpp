@@ -342,6 +342,27 @@ TEST(SolverBench, ChainSparseMatchesDense) {
     }
 }
 
+TEST(SolverBench, DeviceBypassKeepsChainDelays) {
+    AnalyticLibrary library;
+    const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    const int stages = 14;
+    const Circuit circuit = chain(nor3, stages, {{"B", "VSS"}, {"C", "VSS"}}, library.lookup());
+
+    SolverSettings exact;
+    exact.bypass_volts = 0.0;
+    bool sparse = false;
+    const std::vector<double> reference = stage_delays(circuit, stages, exact, &sparse);
+    const std::vector<double> bypassed = stage_delays(circuit, stages, SolverSettings{}, &sparse);
+    for (int stage = 0; stage < stages; ++stage) {
+        EXPECT_NEAR(bypassed[stage], reference[stage], 1e-6 * reference[stage]) << stage;
+    }
+
+    Transient run(circuit, SolverSettings{}, "chain");
+    run.run_until(300e-12);
+    const SolverStatistics& statistics = run.statistics();
+    EXPECT_GT(statistics.device_bypasses, 2 * statistics.device_evaluations);
+}
+
 TEST(SolverBench, NetlistNamesAndShiftsAreChecked) {
     AnalyticLibrary library;
     const Cell inverter = testing_models::inverter_cell();

@@ -348,7 +348,8 @@ TEST(SolverFailure, NonConvergenceNamesLabel) {
     } catch (const Error& error) {
         EXPECT_EQ(std::string(error.what()).rfind(label + ":", 0), 0u) << error.what();
     }
-    EXPECT_LT(run.now(), 50e-12 * 0.6 / kVdd + 1e-15);
+    // Device reuse lets the gate pass 0.6 V by up to the bypass voltage
+    EXPECT_LT(run.now(), 50e-12 * (0.6 + 1e-3) / kVdd);
 }
 
 TEST(SolverFailure, DcWithoutSolutionNamesLabel) {
