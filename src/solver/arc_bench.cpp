@@ -212,7 +212,8 @@ int run_until_passed(Transient& run, const std::vector<Watch>& watches, double f
 // ------------------------------------------------------------------
 ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
                        const ArcStimulus& stimulus, double slew, double load,
-                       const std::string& label, const GateShifts& shifts) {
+                       const std::string& label, const GateShifts& shifts,
+                       const std::map<std::string, double>& initial) {
     const std::vector<std::string> outputs = cell_outputs(cell);
     if (std::find(outputs.begin(), outputs.end(), stimulus.output) == outputs.end()) {
         throw Error(label + ": " + stimulus.output + " is not an output of " + cell.name);
@@ -221,7 +222,7 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
                                           stimulus.input_rises, stimulus.side, {stimulus.output},
                                           slew, load, label, shifts);
 
-    Transient run(circuit, settings.solver, label);
+    Transient run(circuit, settings.solver, label, initial);
     ArcTiming timing;
     timing.output_rises = run.waveforms().net(stimulus.output).front() < 0.5 * settings.vdd;
 

@@ -82,9 +82,13 @@ int run_until_passed(Transient& run, const std::vector<Watch>& watches, double f
 // ------------------------------------------------------------------
 // Arc and pin measurements
 // ------------------------------------------------------------------
+// The output direction follows from its start level. Nets in `initial` are
+// held only for the start state, as a three-state enable arc holds its output
+// at the rail it leaves.
 ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
                        const ArcStimulus& stimulus, double slew, double load,
-                       const std::string& label, const GateShifts& shifts = {});
+                       const std::string& label, const GateShifts& shifts = {},
+                       const std::map<std::string, double>& initial = {});
 
 // Charge delivered through `pin` over its swing, the mean of the rising and
 // falling edge, with `load` on every output

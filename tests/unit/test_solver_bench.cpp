@@ -162,6 +162,25 @@ TEST(SolverBench, OutputThresholdAboveSlewIsReached) {
     EXPECT_NEAR(high.transition, usual.transition, 1e-6 * usual.transition);
 }
 
+// TE_B falling enables Z. With A low, Z falls from the rail it was held at,
+// and without the hold a floating Z starts low and never falls.
+TEST(SolverBench, EnableArcStartsFromHeldRail) {
+    AnalyticLibrary library;
+    const Cell ebufn = read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2");
+    const ArcStimulus enable{"TE_B", false, "Z", {{"A", false}}};
+    const ArcTiming timing = simulate_arc(ebufn, library.lookup(), BenchSettings{}, enable, 50e-12,
+                                          10e-15, "ebufn TE_B", {}, {{"Z", kVdd}});
+    EXPECT_FALSE(timing.output_rises);
+    EXPECT_GT(timing.delay, 0.0);
+    EXPECT_GT(timing.transition, 0.0);
+
+    BenchSettings short_run;
+    short_run.extensions = 3;
+    EXPECT_TRUE(message_has(
+        [&] { simulate_arc(ebufn, library.lookup(), short_run, enable, 50e-12, 10e-15, "ebufn"); },
+        "ebufn: Z did not pass"));
+}
+
 // ------------------------------------------------------------------
 // Integration error against the delay budget
 // ------------------------------------------------------------------
