@@ -292,9 +292,7 @@ int Transient::Engine::index_of(const std::map<std::string, int>& index,
 
 int Transient::Engine::add_slot(std::map<std::pair<int, int>, int>& slots, int row, int column) {
     if (row >= unknowns || column >= unknowns) return -1;
-    auto [entry, added] = slots.emplace(std::make_pair(row, column), static_cast<int>(slots.size()));
-    (void)added;
-    return entry->second;
+    return slots.emplace(std::make_pair(row, column), static_cast<int>(slots.size())).first->second;
 }
 
 void Transient::Engine::build_matrix() {

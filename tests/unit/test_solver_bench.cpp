@@ -336,6 +336,25 @@ TEST(SolverBench, ExtensionCountJustPastFails) {
                             "rc: out did not pass"));
 }
 
+TEST(SolverBench, SlowestWatchDecidesInEitherOrder) {
+    Circuit circuit;
+    circuit.sources["in"] = Pwl{{0.0, 10e-12}, {0.0, kVdd}};
+    circuit.resistors = {{"in", "fast", 1e3}, {"in", "slow", 100e3}};
+    circuit.capacitors = {{"fast", "0", 10e-15}, {"slow", "0", 10e-15}};
+    const Watch fast{"fast", 0.8 * kVdd, true};
+    const Watch slow{"slow", 0.8 * kVdd, true};
+
+    Transient alone(circuit, SolverSettings{}, "rc");
+    const int needed = run_until_passed(alone, {slow}, 10e-12, 20, "rc");
+    for (const auto& watches : {std::vector<Watch>{fast, slow}, std::vector<Watch>{slow, fast}}) {
+        Transient run(circuit, SolverSettings{}, "rc");
+        EXPECT_EQ(run_until_passed(run, watches, 10e-12, 20, "rc"), needed);
+        Transient short_run(circuit, SolverSettings{}, "rc");
+        EXPECT_TRUE(message_has([&] { run_until_passed(short_run, watches, 10e-12, needed - 1, "rc"); },
+                                "rc: slow did not pass"));
+    }
+}
+
 // ------------------------------------------------------------------
 // Netlists of cells
 // ------------------------------------------------------------------

@@ -53,15 +53,15 @@ constexpr double kFarads = 10e-15;
 constexpr double kTau    = kOhms * kFarads;
 constexpr double kVdd    = 1.2;
 
-double rc_response(double t, double ramp) {
+double rc_response(double t, double ramp, double tau) {
     if (t <= 0.0) return 0.0;
-    if (t <= ramp) return kVdd / ramp * (t - kTau * (1.0 - std::exp(-t / kTau)));
-    return kVdd - kVdd * kTau / ramp * (std::exp(-(t - ramp) / kTau) - std::exp(-t / kTau));
+    if (t <= ramp) return kVdd / ramp * (t - tau * (1.0 - std::exp(-t / tau)));
+    return kVdd - kVdd * tau / ramp * (std::exp(-(t - ramp) / tau) - std::exp(-t / tau));
 }
 
-double rc_crossing(double fraction, double ramp) {
-    return bisect([&](double t) { return rc_response(t, ramp) - fraction * kVdd; }, 0.0,
-                  ramp + 40.0 * kTau);
+double rc_crossing(double fraction, double ramp, double tau = kTau) {
+    return bisect([&](double t) { return rc_response(t, ramp, tau) - fraction * kVdd; }, 0.0,
+                  ramp + 40.0 * tau);
 }
 
 Circuit rc_circuit(double ramp) {
@@ -131,6 +131,27 @@ TEST(SolverRc, RampResponseMatchesExponential) {
         const double transition = rc_crossing(0.8, ramp) - rc_crossing(0.2, ramp);
         EXPECT_NEAR(edge.delay / delay, 1.0, 5e-4) << "ramp " << ramp;
         EXPECT_NEAR(edge.transition / transition, 1.0, 5e-4) << "ramp " << ramp;
+    }
+}
+
+// Step control follows the worse of two nodes whichever comes first by name
+TEST(SolverRc, FastNodeSetsStepInEitherOrder) {
+    const double ramp = 0.5 * kTau;
+    for (const auto& [fast, slow] : {std::pair<std::string, std::string>{"a", "b"}, {"b", "a"}}) {
+        Circuit circuit;
+        circuit.sources["in"] = Pwl{{0.0, ramp}, {0.0, kVdd}};
+        circuit.resistors = {{"in", fast, kOhms / 10.0}, {"in", slow, kOhms}};
+        circuit.capacitors = {{fast, "0", kFarads}, {slow, "0", kFarads}};
+        const Waveforms waves = simulate(circuit, ramp + 10.0 * kTau, SolverSettings{}, "two rc");
+
+        const EdgeTiming slow_edge =
+            measure_edge(waves, "in", true, slow, true, kVdd, Thresholds{}, "slow");
+        EXPECT_NEAR(slow_edge.delay / (rc_crossing(0.5, ramp) - 0.5 * ramp), 1.0, 5e-4);
+
+        const EdgeTiming fast_edge =
+            measure_edge(waves, "in", true, fast, true, kVdd, Thresholds{}, "fast");
+        const double fast_delay = rc_crossing(0.5, ramp, 0.1 * kTau) - 0.5 * ramp;
+        EXPECT_NEAR(fast_edge.delay / fast_delay, 1.0, 5e-4) << "fast node " << fast;
     }
 }
 
