@@ -90,9 +90,15 @@ Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchS
                       const std::map<std::string, bool>& side,
                       const std::vector<std::string>& loaded, double slew, double load,
                       const std::string& label, const GateShifts& shifts) {
-    if (!(settings.vdd > 0.0)) throw Error(label + ": supply " + format(settings.vdd) + " V");
-    if (!(slew > 0.0) || !std::isfinite(slew)) throw Error(label + ": slew " + format(slew) + " s");
-    if (!(load >= 0.0) || !std::isfinite(load)) throw Error(label + ": load " + format(load) + " F");
+    if (!(settings.vdd > 0.0) || !std::isfinite(settings.vdd)) {
+        throw Error(label + ": supply " + format(settings.vdd) + " V is not positive");
+    }
+    if (!(slew > 0.0) || !std::isfinite(slew)) {
+        throw Error(label + ": slew " + format(slew) + " s is not positive");
+    }
+    if (!(load >= 0.0) || !std::isfinite(load)) {
+        throw Error(label + ": load " + format(load) + " F is negative");
+    }
 
     const std::vector<std::string> inputs = cell_inputs(cell);
     if (std::find(inputs.begin(), inputs.end(), input) == inputs.end()) {

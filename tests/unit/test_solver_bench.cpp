@@ -401,6 +401,29 @@ TEST(SolverBench, DeviceBypassKeepsChainDelays) {
     EXPECT_GT(statistics.device_bypasses, 2 * statistics.device_evaluations);
 }
 
+// Interior stages of a long chain see the same input slew, so stages two
+// apart must repeat their delay
+TEST(SolverBench, HundredStageChainInOneSparseSystem) {
+    AnalyticLibrary library;
+    const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    const int stages = 100;
+    const Circuit circuit = chain(nor3, stages, {{"B", "VSS"}, {"C", "VSS"}}, library.lookup());
+
+    const auto start = std::chrono::steady_clock::now();
+    bool sparse = false;
+    const std::vector<double> delays = stage_delays(circuit, stages, SolverSettings{}, &sparse);
+    const double seconds =
+        std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    EXPECT_TRUE(sparse);
+    for (int stage = 0; stage < stages; ++stage) EXPECT_GT(delays[stage], 0.0) << stage;
+    for (int stage = 10; stage + 2 < stages - 5; ++stage) {
+        EXPECT_NEAR(delays[stage + 2], delays[stage], 1e-3 * delays[stage]) << stage;
+    }
+    std::printf("100-stage nor3_2 chain, analytic devices: %.2f s, stage delays %.2f ps and %.2f ps\n",
+                seconds, 1e12 * delays[50], 1e12 * delays[51]);
+}
+
 TEST(SolverBench, NetlistNamesAndShiftsAreChecked) {
     AnalyticLibrary library;
     const Cell inverter = testing_models::inverter_cell();
