@@ -445,7 +445,7 @@ bool Transient::Engine::newton(Eigen::VectorXd& guess, double t, double half_ste
         for (int i = 0; i < unknowns; ++i) {
             if (dc && held[i]) residual[i] = 0.0;
         }
-        if (!finite(residual)) return false;
+        if (!finite(residual) || !finite(point.current) || !finite(point.charge)) return false;
         if (update > 0 && last_update <= settings.newton_volts) return true;
         if (update >= settings.newton_iterations) return false;
 
@@ -638,7 +638,7 @@ void Transient::Engine::run_until(double stop) {
         // Truncation check
         const Eigen::VectorXd new_slope = -point.current.head(unknowns);
         const double ratio = truncation_ratio(h, new_time, new_slope, point);
-        if (ratio > 1.0) {
+        if (!(ratio <= 1.0)) {
             ++statistics.rejected;
             step = h * std::clamp(0.9 * std::cbrt(1.0 / ratio), 0.1, 0.9);
             continue;

@@ -373,6 +373,18 @@ TEST(SolverFailure, NonConvergenceNamesLabel) {
     EXPECT_LT(run.now(), 50e-12 * (0.6 + 1e-3) / kVdd);
 }
 
+// The NaN lands on the VDD rail only, where no residual would see it
+TEST(SolverFailure, NanOnRailCurrentFails) {
+    BrokenMos broken(0.6);
+    Circuit circuit;
+    circuit.sources["VDD"] = Pwl::constant(kVdd);
+    circuit.sources["A"] = Pwl{{0.0, 50e-12}, {0.0, kVdd}};
+    circuit.devices.push_back({"XN0", &broken, "A", "VDD", "out", "0", 0.0, false});
+    circuit.capacitors.push_back({"out", "0", 5e-15});
+    Transient run(circuit, SolverSettings{}, "follower");
+    EXPECT_TRUE(message_has([&] { run.run_until(200e-12); }, "follower: time step"));
+}
+
 TEST(SolverFailure, DcWithoutSolutionNamesLabel) {
     BrokenMos broken(-1.0);
     Circuit circuit;
