@@ -51,12 +51,12 @@ struct Instance {
     std::map<std::string, std::string> pins;   // every port -> net
 };
 
-// Inputs drive gates only; outputs sit on a channel. Supplies are neither.
+// Inputs drive gates only, and outputs sit on a channel. Supplies are neither.
 std::vector<std::string> cell_inputs(const Cell& cell);
 std::vector<std::string> cell_outputs(const Cell& cell);
 
 // Appends each instance's transistors. Inner nets become "<instance>.<net>"
-// and transistors "<instance>.<name>"; a shift for a transistor that is not
+// and transistors "<instance>.<name>". A shift for a transistor that is not
 // added is an error.
 void add_instances(Circuit& circuit, const std::vector<Instance>& instances,
                    const DeviceLookup& lookup, const GateShifts& shifts = {});
@@ -74,7 +74,7 @@ struct Watch {
 };
 
 // Runs to first_stop, then doubles the run length until every watched net
-// has passed its level. Returns the doublings used; past `extensions` it
+// has passed its level, and returns the doublings used. Past `extensions` it
 // throws naming the net.
 int run_until_passed(Transient& run, const std::vector<Watch>& watches, double first_stop,
                      int extensions, const std::string& label);

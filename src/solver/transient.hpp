@@ -72,7 +72,7 @@ public:
     Transient(const Transient&) = delete;
     Transient& operator=(const Transient&) = delete;
 
-    // Continues the run to `stop`; may be called again with a later time
+    // Continues the run to `stop`, and again on a later call
     void run_until(double stop);
 
     double now() const;
@@ -87,7 +87,7 @@ private:
 Waveforms simulate(const Circuit& circuit, double stop, const SolverSettings& settings,
                    const std::string& label);
 
-// DC solution with every source at its value at `time`; sources are included
+// DC levels of every net, sources included, with each source at `time`
 std::map<std::string, double> operating_point(const Circuit& circuit,
                                               const SolverSettings& settings,
                                               const std::string& label, double time = 0.0);

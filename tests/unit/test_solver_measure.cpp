@@ -91,7 +91,7 @@ TEST(SolverCrossing, GarbledWaveformFails) {
 // Delay and transition
 // ------------------------------------------------------------------
 TEST(SolverEdge, LinearEdgesGiveExactFigures) {
-    // Input rises 0..1 V over 0..1 s; output falls 1..0 V over 0.5..2.5 s
+    // Input rises 0..1 V over 0..1 s, output falls 1..0 V over 0.5..2.5 s
     Waveforms waves;
     waves.time = {0.0, 0.5, 0.7, 1.0, 1.7, 2.3, 2.5, 3.0};
     waves.voltage["A"] = {0.0, 0.5, 0.7, 1.0, 1.0, 1.0, 1.0, 1.0};

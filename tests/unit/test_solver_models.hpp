@@ -112,7 +112,7 @@ private:
 // ------------------------------------------------------------------
 // Lookup by geometry
 // ------------------------------------------------------------------
-// Sizes scale with the total width in micrometres; PMOS has half the
+// Sizes scale with the total width in micrometres. PMOS has half the
 // specific current of NMOS.
 class AnalyticLibrary {
 public:
