@@ -3,11 +3,15 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <functional>
 #include <string>
 
 #include "common/error.hpp"
+#include "common/kit.hpp"
+#include "netlist/netlist.hpp"
 #include "solver/arc_bench.hpp"
 #include "solver/measure.hpp"
 #include "solver/transient.hpp"
@@ -84,6 +88,25 @@ Circuit inverter_dc(AnalyticLibrary& library, double input) {
     circuit.sources["VSS"] = Pwl::constant(0.0);
     circuit.sources["A"] = Pwl::constant(input);
     return circuit;
+}
+
+// Largest current left at an unknown node, summed from the models directly
+double largest_kcl_error(const Circuit& circuit, const std::map<std::string, double>& levels) {
+    std::map<std::string, double> sum;
+    for (const auto& [net, level] : levels) {
+        if (circuit.sources.count(net) == 0 && net != "0") sum[net] = 1e-12 * level;
+    }
+    for (const auto& mos : circuit.devices) {
+        const TerminalEval eval = mos.model->evaluate(
+            levels.at(mos.gate), levels.at(mos.drain), levels.at(mos.source), levels.at(mos.bulk));
+        const std::array<std::string, 3> nets = {mos.gate, mos.drain, mos.source};
+        for (int k = 0; k < 3; ++k) {
+            if (sum.count(nets[k])) sum[nets[k]] += eval.current[k];
+        }
+    }
+    double largest = 0.0;
+    for (const auto& [net, current] : sum) largest = std::max(largest, std::abs(current));
+    return largest;
 }
 
 }  // namespace
@@ -236,20 +259,31 @@ TEST(SolverDc, StackNodesMeetKirchhoff) {
             circuit.sources["VSS"] = Pwl::constant(0.0);
             circuit.sources["A"] = Pwl::constant(a ? kVdd : 0.0);
             circuit.sources["B"] = Pwl::constant(b ? kVdd : 0.0);
-            auto levels = operating_point(circuit, SolverSettings{}, "nand2");
+            const auto levels = operating_point(circuit, SolverSettings{}, "nand2");
+            EXPECT_LT(largest_kcl_error(circuit, levels), 1e-15) << a << b;
+            EXPECT_NEAR(levels.at("Y"), a && b ? 0.0 : kVdd, 1e-3) << a << b;
+        }
+    }
+}
 
-            // Independent KCL sum at both unknown nodes
-            std::map<std::string, double> sum = {{"Y", 1e-12 * levels["Y"]},
-                                                 {"stack", 1e-12 * levels["stack"]}};
-            for (const auto& mos : circuit.devices) {
-                const TerminalEval eval = mos.model->evaluate(levels[mos.gate], levels[mos.drain],
-                                                              levels[mos.source], levels[mos.bulk]);
-                if (sum.count(mos.drain)) sum[mos.drain] += eval.current[kDrain];
-                if (sum.count(mos.source)) sum[mos.source] += eval.current[kSource];
+// Every input state of every cell of the library, floating three-state
+// output and pass nodes included
+TEST(SolverDc, EveryStateOfKitCellsSolves) {
+    AnalyticLibrary library;
+    for (const std::string name : {"sg13g2_a221oi_1", "sg13g2_mux4_1", "sg13g2_xnor2_1",
+                                   "sg13g2_nor3_2", "sg13g2_ebufn_2", "sg13g2_buf_8",
+                                   "sg13g2_inv_1", "sg13g2_nand2_1"}) {
+        const Cell cell = read_spice_cell(kit::stdcell_spice(), name);
+        const std::vector<std::string> inputs = cell_inputs(cell);
+        for (unsigned state = 0; state < (1u << inputs.size()); ++state) {
+            Circuit circuit = cell_circuit(cell, library.lookup());
+            circuit.sources["VDD"] = Pwl::constant(kVdd);
+            circuit.sources["VSS"] = Pwl::constant(0.0);
+            for (size_t pin = 0; pin < inputs.size(); ++pin) {
+                circuit.sources[inputs[pin]] = Pwl::constant((state >> pin) & 1u ? kVdd : 0.0);
             }
-            EXPECT_LT(std::abs(sum["Y"]), 1e-15) << a << b;
-            EXPECT_LT(std::abs(sum["stack"]), 1e-15) << a << b;
-            EXPECT_NEAR(levels["Y"], a && b ? 0.0 : kVdd, 1e-3) << a << b;
+            const auto levels = operating_point(circuit, SolverSettings{}, name);
+            EXPECT_LT(largest_kcl_error(circuit, levels), 1e-15) << name << " state " << state;
         }
     }
 }
