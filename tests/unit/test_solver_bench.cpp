@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <array>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -185,7 +186,8 @@ TEST(SolverBench, EnableArcStartsFromHeldRail) {
 // Integration error against the delay budget
 // ------------------------------------------------------------------
 // Halving the charge truncation tolerance must move no delay or transition
-// by 0.2% or more, on stacks, the kit's nor3_2 and the two-stage buf_8.
+// by 0.2% or more, on stacks, the kit's nor3_2 and the two-stage buf_8, at
+// 1.2 V and at 0.4 V with its 3.3 us slew.
 TEST(SolverBench, HalvedToleranceMovesDelayLittle) {
     AnalyticLibrary library;
     const Cell inverter = testing_models::inverter_cell();
@@ -203,23 +205,36 @@ TEST(SolverBench, HalvedToleranceMovesDelayLittle) {
         {&buf8, {"A", true, "X", {}}},
         {&buf8, {"A", false, "X", {}}},
     };
-    BenchSettings halved;
-    halved.solver.truncation_volts *= 0.5;
+    struct Supply {
+        double vdd;
+        std::array<double, 2> slews;   // s
+        std::array<double, 2> loads;   // F
+    };
+    const std::array<Supply, 2> supplies = {Supply{1.2, {20e-12, 500e-12}, {2e-15, 50e-15}},
+                                            Supply{0.4, {100e-12, 3.3e-6}, {2e-15, 100e-15}}};
 
     double worst = 0.0;
-    for (const auto& arc : arcs) {
-        for (double slew : {20e-12, 500e-12}) {
-            for (double load : {2e-15, 50e-15}) {
-                const std::string label = describe(arc);
-                const ArcTiming base = simulate_arc(*arc.cell, library.lookup(), BenchSettings{},
-                                                    arc.stimulus, slew, load, label);
-                const ArcTiming fine = simulate_arc(*arc.cell, library.lookup(), halved,
-                                                    arc.stimulus, slew, load, label);
-                const double delay_move = std::abs(fine.delay / base.delay - 1.0);
-                const double transition_move = std::abs(fine.transition / base.transition - 1.0);
-                EXPECT_LT(delay_move, 2e-3) << label << " slew " << slew << " load " << load;
-                EXPECT_LT(transition_move, 2e-3) << label << " slew " << slew << " load " << load;
-                worst = std::max({worst, delay_move, transition_move});
+    for (const auto& supply : supplies) {
+        BenchSettings base_settings;
+        base_settings.vdd = supply.vdd;
+        BenchSettings halved = base_settings;
+        halved.solver.truncation_volts *= 0.5;
+        for (const auto& arc : arcs) {
+            for (double slew : supply.slews) {
+                for (double load : supply.loads) {
+                    const std::string label = describe(arc) + " at " + std::to_string(supply.vdd) +
+                                              " V, slew " + std::to_string(slew) + ", load " +
+                                              std::to_string(load);
+                    const ArcTiming base = simulate_arc(*arc.cell, library.lookup(), base_settings,
+                                                        arc.stimulus, slew, load, label);
+                    const ArcTiming fine = simulate_arc(*arc.cell, library.lookup(), halved,
+                                                        arc.stimulus, slew, load, label);
+                    const double delay_move = std::abs(fine.delay / base.delay - 1.0);
+                    const double transition_move = std::abs(fine.transition / base.transition - 1.0);
+                    EXPECT_LT(delay_move, 2e-3) << label;
+                    EXPECT_LT(transition_move, 2e-3) << label;
+                    worst = std::max({worst, delay_move, transition_move});
+                }
             }
         }
     }
