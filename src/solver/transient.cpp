@@ -135,6 +135,7 @@ struct Transient::Engine {
     Point present;
     Eigen::VectorXd last_x;
     double last_step = 0.0;
+    Eigen::VectorXd start_capacitance;               // diagonal at the start state
     Eigen::VectorXd slope;                           // d charge / dt of unknowns at `time`
     Eigen::VectorXd slope_before;
     double time_before = 0.0;
@@ -277,6 +278,8 @@ Transient::Engine::Engine(const Circuit& circuit, const SolverSettings& chosen,
     // Start state, solved without device reuse so that it meets KCL exactly
     solve_dc();
     bypass_allowed = true;
+    start_capacitance = Eigen::VectorXd::Zero(unknowns);
+    for (int i = 0; i < unknowns; ++i) start_capacitance[i] = present.dcharge[diagonal[i]];
     slope = -present.current.head(unknowns);
     slope_before = slope;
     last_x = x;
@@ -551,7 +554,9 @@ void Transient::Engine::solve_dc() {
 // ------------------------------------------------------------------
 // The third derivative of charge comes from the second divided difference of
 // its slope over the last three points. Straddling a source corner inflates
-// it, which only shortens the steps after the corner.
+// it, which only shortens the steps after the corner. A node's capacitance is
+// floored at a tenth of its start value so that a table artefact near zero
+// cannot collapse the step.
 double Transient::Engine::truncation_ratio(double h, double new_time,
                                            const Eigen::VectorXd& new_slope,
                                            const Point& point) const {
@@ -561,7 +566,7 @@ double Transient::Engine::truncation_ratio(double h, double new_time,
         const double newer = (new_slope[i] - slope[i]) / h;
         const double third = 2.0 * (newer - older) / (new_time - time_before);
         const double error = std::abs(h * h * h / 12.0 * third);
-        const double capacitance = std::max(point.dcharge[diagonal[i]], 0.0);
+        const double capacitance = std::max(point.dcharge[diagonal[i]], 0.1 * start_capacitance[i]);
         const double tolerance = settings.truncation_volts * capacitance + kChargeFloor;
         ratio = std::max(ratio, error / tolerance);
     }
