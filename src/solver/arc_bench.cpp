@@ -84,9 +84,11 @@ void check_shifts(const GateShifts& shifts, const std::set<std::string>& shifted
     }
 }
 
-// Cell with supplies, held side inputs and the load on the chosen outputs
+// Cell with supplies, held side inputs, a ramp on the driven pin and the load
+// on the chosen outputs. The driven pin is an input or, for a pin
+// capacitance, an output whose driver the side inputs turn off.
 Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
-                      const std::string& input, bool input_rises,
+                      const std::string& driven, bool driven_rises,
                       const std::map<std::string, bool>& side,
                       const std::vector<std::string>& loaded, double slew, double load,
                       const std::string& label, const GateShifts& shifts) {
@@ -101,16 +103,20 @@ Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchS
     }
 
     const std::vector<std::string> inputs = cell_inputs(cell);
-    if (std::find(inputs.begin(), inputs.end(), input) == inputs.end()) {
-        throw Error(label + ": " + input + " is not an input of " + cell.name);
+    const std::vector<std::string> outputs = cell_outputs(cell);
+    auto has = [](const std::vector<std::string>& pins, const std::string& pin) {
+        return std::find(pins.begin(), pins.end(), pin) != pins.end();
+    };
+    if (!has(inputs, driven) && !has(outputs, driven)) {
+        throw Error(label + ": " + driven + " is not a pin of " + cell.name);
     }
     for (const auto& pin : inputs) {
-        if (pin != input && side.count(pin) == 0) {
+        if (pin != driven && side.count(pin) == 0) {
             throw Error(label + ": side input " + pin + " of " + cell.name + " has no level");
         }
     }
     for (const auto& [pin, level] : side) {
-        if (pin == input || std::find(inputs.begin(), inputs.end(), pin) == inputs.end()) {
+        if (pin == driven || !has(inputs, pin)) {
             throw Error(label + ": " + pin + " is not a side input of " + cell.name);
         }
     }
@@ -119,9 +125,11 @@ Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchS
     circuit.sources[cell.power()] = Pwl::constant(settings.vdd);
     circuit.sources[cell.ground()] = Pwl::constant(0.0);
     for (const auto& [pin, level] : side) circuit.sources[pin] = Pwl::constant(level ? settings.vdd : 0.0);
-    circuit.sources[input] = input_ramp(settings.vdd, input_rises, slew, settings.thresholds);
+    circuit.sources[driven] = input_ramp(settings.vdd, driven_rises, slew, settings.thresholds);
     if (load > 0.0) {
-        for (const auto& output : loaded) circuit.capacitors.push_back({output, "0", load});
+        for (const auto& output : loaded) {
+            if (output != driven) circuit.capacitors.push_back({output, "0", load});
+        }
     }
     return circuit;
 }
@@ -220,6 +228,10 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
                        const ArcStimulus& stimulus, double slew, double load,
                        const std::string& label, const GateShifts& shifts,
                        const std::map<std::string, double>& initial) {
+    const std::vector<std::string> inputs = cell_inputs(cell);
+    if (std::find(inputs.begin(), inputs.end(), stimulus.input) == inputs.end()) {
+        throw Error(label + ": " + stimulus.input + " is not an input of " + cell.name);
+    }
     const std::vector<std::string> outputs = cell_outputs(cell);
     if (std::find(outputs.begin(), outputs.end(), stimulus.output) == outputs.end()) {
         throw Error(label + ": " + stimulus.output + " is not an output of " + cell.name);
@@ -245,10 +257,10 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
     return timing;
 }
 
-double input_capacitance(const Cell& cell, const DeviceLookup& lookup,
-                         const BenchSettings& settings, const std::string& pin,
-                         const std::map<std::string, bool>& side, double slew, double load,
-                         const std::string& label, const GateShifts& shifts) {
+double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
+                       const BenchSettings& settings, const std::string& pin,
+                       const std::map<std::string, bool>& side, double slew, double load,
+                       const std::string& label, const GateShifts& shifts) {
     const double length = ramp_length(slew, settings.thresholds);
     double total = 0.0;
     for (bool rises : {true, false}) {

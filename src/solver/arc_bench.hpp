@@ -91,10 +91,11 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
                        const std::map<std::string, double>& initial = {});
 
 // Charge delivered through `pin` over its swing, the mean of the rising and
-// falling edge, with `load` on every output
-double input_capacitance(const Cell& cell, const DeviceLookup& lookup,
-                         const BenchSettings& settings, const std::string& pin,
-                         const std::map<std::string, bool>& side, double slew, double load,
-                         const std::string& label, const GateShifts& shifts = {});
+// falling edge, with `load` on every other output. The pin is an input, or a
+// three-state output whose driver the side inputs turn off.
+double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
+                       const BenchSettings& settings, const std::string& pin,
+                       const std::map<std::string, bool>& side, double slew, double load,
+                       const std::string& label, const GateShifts& shifts = {});
 
 }  // namespace oa

@@ -255,7 +255,7 @@ TEST(SolverBench, InverterInputCapacitanceIsExact) {
         expected += p.gate_source + p.gate_bulk + 2.0 * p.gate_drain;
     }
     for (double load : {0.0, 10e-15}) {
-        const double measured = input_capacitance(inverter, library.lookup(), BenchSettings{}, "A",
+        const double measured = pin_capacitance(inverter, library.lookup(), BenchSettings{}, "A",
                                                   {}, 30e-12, load, "inv A");
         EXPECT_NEAR(measured / expected, 1.0, 1e-4) << "load " << load;
     }
@@ -264,13 +264,40 @@ TEST(SolverBench, InverterInputCapacitanceIsExact) {
 TEST(SolverBench, SideStateChangesInputCapacitance) {
     AnalyticLibrary library;
     const Cell nand2 = testing_models::nand2_cell();
-    const double switching = input_capacitance(nand2, library.lookup(), BenchSettings{}, "A",
+    const double switching = pin_capacitance(nand2, library.lookup(), BenchSettings{}, "A",
                                                {{"B", true}}, 30e-12, 5e-15, "nand2 A");
-    const double blocked = input_capacitance(nand2, library.lookup(), BenchSettings{}, "A",
+    const double blocked = pin_capacitance(nand2, library.lookup(), BenchSettings{}, "A",
                                              {{"B", false}}, 30e-12, 5e-15, "nand2 A");
     EXPECT_GT(switching, 0.0);
     EXPECT_GT(blocked, 0.0);
     EXPECT_NE(switching, blocked);
+}
+
+// With TE_B high the driver is off, so Z sees its own drain charge and
+// whatever reaches the stack nodes behind it, and no more
+TEST(SolverBench, ThreeStateOutputCapacitanceDriverOff) {
+    AnalyticLibrary library;
+    const Cell ebufn = read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2");
+    double own = 0.0;
+    double reachable = 0.0;
+    for (const auto& transistor : ebufn.transistors) {
+        const auto p = AnalyticLibrary::scaled(transistor.geometry);
+        const double all = p.gate_source + p.gate_drain + p.gate_bulk + p.drain_bulk + p.source_bulk;
+        if (transistor.drain == "Z") own += p.gate_drain + p.drain_bulk;
+        if (transistor.drain == "Z" || transistor.source == "net2" || transistor.source == "net4" ||
+            transistor.drain == "net2" || transistor.drain == "net4") {
+            reachable += all;
+        }
+    }
+    for (bool data : {false, true}) {
+        const double measured = pin_capacitance(ebufn, library.lookup(), BenchSettings{}, "Z",
+                                                {{"A", data}, {"TE_B", true}}, 30e-12, 0.0, "ebufn Z");
+        EXPECT_GT(measured, own) << "A " << data;
+        EXPECT_LT(measured, reachable) << "A " << data;
+    }
+    EXPECT_THROW(pin_capacitance(ebufn, library.lookup(), BenchSettings{}, "Z", {{"A", true}},
+                                 30e-12, 0.0, "ebufn Z"),
+                 Error);
 }
 
 // ------------------------------------------------------------------
