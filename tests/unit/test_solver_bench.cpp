@@ -14,6 +14,7 @@
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "common/workers.hpp"
 #include "netlist/netlist.hpp"
 #include "solver/arc_bench.hpp"
 #include "test_solver_models.hpp"
@@ -490,6 +491,32 @@ TEST(SolverBench, NetlistNamesAndShiftsAreChecked) {
     auto extra = pins;
     extra["Q"] = "q";
     EXPECT_THROW(add_instances(unused, {{"X1", &inverter, extra}}, library.lookup()), Error);
+}
+
+// Runs share nothing but the device models, so three workers must give the
+// serial figures bit for bit
+TEST(SolverBench, ParallelRunsMatchSerial) {
+    AnalyticLibrary library;
+    const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    std::map<std::string, const DeviceModel*> models;
+    for (const auto& geometry : geometries({nor3})) models[geometry.key()] = library.model(geometry);
+    const DeviceLookup lookup = [&models](const Geometry& geometry) {
+        return models.at(geometry.key());
+    };
+
+    const std::vector<double> loads = {1e-15, 4e-15, 16e-15, 64e-15, 256e-15, 1e-12};
+    const ArcStimulus stimulus{"B", false, "Y", {{"A", false}, {"C", false}}};
+    auto run = [&](std::size_t index) {
+        return simulate_arc(nor3, lookup, BenchSettings{}, stimulus, 80e-12, loads[index],
+                            "nor3 B load " + std::to_string(index));
+    };
+    std::vector<ArcTiming> parallel(loads.size());
+    run_jobs(loads.size(), 3, [&](std::size_t index, int) { parallel[index] = run(index); });
+    for (std::size_t index = 0; index < loads.size(); ++index) {
+        const ArcTiming serial = run(index);
+        EXPECT_EQ(parallel[index].delay, serial.delay) << index;
+        EXPECT_EQ(parallel[index].transition, serial.transition) << index;
+    }
 }
 
 // ------------------------------------------------------------------
