@@ -134,7 +134,7 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
             input.name = pin;
             input.direction = "input";
             const std::string label = cell.name + "/" + pin + " at " + corner.name;
-            CapacitanceSwing swing = input_capacitance_swing(
+            PinCapacitance swing = pin_capacitance_edges(
                 cell, lookup, settings, pin, side, slews.front() * 1e-9, loads.front() * 1e-12,
                 label);
             input.rise_capacitance = swing.rise * 1e12;

@@ -134,7 +134,7 @@ Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchS
     return circuit;
 }
 
-double ramp_length(double slew, const Thresholds& thresholds) {
+double ramp_length(double slew, const SwitchThresholds& thresholds) {
     return slew / (thresholds.slew_high - thresholds.slew_low);
 }
 
@@ -187,7 +187,7 @@ Circuit cell_circuit(const Cell& cell, const DeviceLookup& lookup, const GateShi
     return circuit;
 }
 
-Pwl input_ramp(double vdd, bool rises, double slew, const Thresholds& thresholds) {
+Pwl input_ramp(double vdd, bool rises, double slew, const SwitchThresholds& thresholds) {
     if (!(thresholds.slew_low < thresholds.slew_high)) {
         throw Error("lower slew threshold is not below the upper one");
     }
@@ -257,12 +257,13 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
     return timing;
 }
 
-double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
-                       const BenchSettings& settings, const std::string& pin,
-                       const std::map<std::string, bool>& side, double slew, double load,
-                       const std::string& label, const GateShifts& shifts) {
+PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& lookup,
+                                     const BenchSettings& settings, const std::string& pin,
+                                     const std::map<std::string, bool>& side, double slew,
+                                     double load, const std::string& label,
+                                     const GateShifts& shifts) {
     const double length = ramp_length(slew, settings.thresholds);
-    double total = 0.0;
+    PinCapacitance result;
     for (bool rises : {true, false}) {
         const std::string edge_label = label + (rises ? ", rising " : ", falling ") + pin;
         const Circuit circuit = bench_circuit(cell, lookup, settings, pin, rises, side,
@@ -290,9 +291,18 @@ double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
         }
 
         const double charge = run.waveforms().source_charge(pin).back();
-        total += (rises ? charge : -charge) / settings.vdd;
+        (rises ? result.rise : result.fall) = (rises ? charge : -charge) / settings.vdd;
     }
-    return 0.5 * total;
+    return result;
+}
+
+double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
+                       const BenchSettings& settings, const std::string& pin,
+                       const std::map<std::string, bool>& side, double slew, double load,
+                       const std::string& label, const GateShifts& shifts) {
+    PinCapacitance edges =
+        pin_capacitance_edges(cell, lookup, settings, pin, side, slew, load, label, shifts);
+    return 0.5 * (edges.rise + edges.fall);
 }
 
 }  // namespace oa

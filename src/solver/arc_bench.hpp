@@ -24,7 +24,7 @@ using GateShifts = std::map<std::string, double>;
 
 struct BenchSettings {
     double         vdd        = 1.2;   // V
-    Thresholds     thresholds;
+    SwitchThresholds     thresholds;
     SolverSettings solver;
     int            extensions = 24;    // doublings of the run before a missing edge fails
 };
@@ -65,7 +65,7 @@ void add_instances(Circuit& circuit, const std::vector<Instance>& instances,
 Circuit cell_circuit(const Cell& cell, const DeviceLookup& lookup, const GateShifts& shifts = {});
 
 // Straight ramp from t = 0 whose time between the slew thresholds is `slew`
-Pwl input_ramp(double vdd, bool rises, double slew, const Thresholds& thresholds);
+Pwl input_ramp(double vdd, bool rises, double slew, const SwitchThresholds& thresholds);
 
 struct Watch {
     std::string net;
@@ -93,6 +93,17 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
 // Charge delivered through `pin` over its swing, the mean of the rising and
 // falling edge, with `load` on every other output. The pin is an input, or a
 // three-state output whose driver the side inputs turn off.
+struct PinCapacitance {
+    double rise = 0.0;   // F, charge over swing of the rising edge
+    double fall = 0.0;   // F
+};
+
+PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& lookup,
+                                     const BenchSettings& settings, const std::string& pin,
+                                     const std::map<std::string, bool>& side, double slew,
+                                     double load, const std::string& label,
+                                     const GateShifts& shifts = {});
+
 double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
                        const BenchSettings& settings, const std::string& pin,
                        const std::map<std::string, bool>& side, double slew, double load,

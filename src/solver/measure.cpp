@@ -86,7 +86,7 @@ double interpolate_crossing(const std::vector<double>& time, const std::vector<d
     return time[k] + 0.5 * (low + high) * span;
 }
 
-void check_thresholds(const Thresholds& thresholds, double vdd, const std::string& label) {
+void check_thresholds(const SwitchThresholds& thresholds, double vdd, const std::string& label) {
     for (double fraction : {thresholds.input, thresholds.output, thresholds.slew_low, thresholds.slew_high}) {
         if (!(fraction > 0.0 && fraction < 1.0)) {
             throw Error(label + ": threshold " + format(fraction) + " is not inside (0, 1)");
@@ -127,7 +127,7 @@ double crossing_time(const std::vector<double>& time, const std::vector<double>&
                 " V after " + format(after) + " s");
 }
 
-double last_threshold(const Thresholds& thresholds, bool output_rises) {
+double last_threshold(const SwitchThresholds& thresholds, bool output_rises) {
     const double low = std::min({thresholds.output, thresholds.slew_low, thresholds.slew_high});
     const double high = std::max({thresholds.output, thresholds.slew_low, thresholds.slew_high});
     return output_rises ? high : low;
@@ -138,7 +138,7 @@ double last_threshold(const Thresholds& thresholds, bool output_rises) {
 // ------------------------------------------------------------------
 EdgeTiming measure_edge(const Waveforms& waves, const std::string& input, bool input_rises,
                         const std::string& output, bool output_rises, double vdd,
-                        const Thresholds& thresholds, const std::string& label) {
+                        const SwitchThresholds& thresholds, const std::string& label) {
     check_thresholds(thresholds, vdd, label);
     const std::vector<double>& time = waves.time;
     const std::vector<double>& input_wave = waves.net(input);

@@ -11,7 +11,7 @@
 namespace oa {
 
 // Fractions of VDD
-struct Thresholds {
+struct SwitchThresholds {
     double input     = 0.5;
     double output    = 0.5;
     double slew_low  = 0.2;
@@ -36,9 +36,9 @@ struct EdgeTiming {
 // slow input can give a negative delay.
 EdgeTiming measure_edge(const Waveforms& waves, const std::string& input, bool input_rises,
                         const std::string& output, bool output_rises, double vdd,
-                        const Thresholds& thresholds, const std::string& label);
+                        const SwitchThresholds& thresholds, const std::string& label);
 
 // Level that the output reaches last among the output and slew thresholds
-double last_threshold(const Thresholds& thresholds, bool output_rises);
+double last_threshold(const SwitchThresholds& thresholds, bool output_rises);
 
 }  // namespace oa

@@ -61,7 +61,7 @@ Circuit chain(const Cell& cell, int stages, const std::map<std::string, std::str
     add_instances(circuit, instances, lookup);
     circuit.sources["VDD"] = Pwl::constant(kVdd);
     circuit.sources["VSS"] = Pwl::constant(0.0);
-    circuit.sources["n0"] = input_ramp(kVdd, true, 40e-12, Thresholds{});
+    circuit.sources["n0"] = input_ramp(kVdd, true, 40e-12, SwitchThresholds{});
     circuit.capacitors.push_back({"n" + std::to_string(stages), "0", 5e-15});
     return circuit;
 }
@@ -79,7 +79,7 @@ std::vector<double> stage_delays(const Circuit& circuit, int stages, const Solve
     for (int stage = 0; stage < stages; ++stage) {
         const EdgeTiming edge =
             measure_edge(run.waveforms(), "n" + std::to_string(stage), stage % 2 == 0,
-                         "n" + std::to_string(stage + 1), stage % 2 == 1, kVdd, Thresholds{},
+                         "n" + std::to_string(stage + 1), stage % 2 == 1, kVdd, SwitchThresholds{},
                          "chain stage " + std::to_string(stage));
         delays.push_back(edge.delay);
     }
@@ -135,7 +135,7 @@ TEST(SolverBench, TwoStackConservesCharge) {
     circuit.sources["VDD"] = Pwl::constant(kVdd);
     circuit.sources["VSS"] = Pwl::constant(0.0);
     circuit.sources["B"] = Pwl::constant(kVdd);
-    circuit.sources["A"] = input_ramp(kVdd, true, 50e-12, Thresholds{});
+    circuit.sources["A"] = input_ramp(kVdd, true, 50e-12, SwitchThresholds{});
     circuit.capacitors.push_back({"Y", "0", 10e-15});
     const Waveforms waves = simulate(circuit, 1e-9, SolverSettings{}, "nand2");
 
@@ -539,7 +539,7 @@ TEST(SolverBench, InverterTransientCost) {
     Circuit circuit = cell_circuit(inverter, library.lookup());
     circuit.sources["VDD"] = Pwl::constant(kVdd);
     circuit.sources["VSS"] = Pwl::constant(0.0);
-    circuit.sources["A"] = input_ramp(kVdd, true, 100e-12, Thresholds{});
+    circuit.sources["A"] = input_ramp(kVdd, true, 100e-12, SwitchThresholds{});
     circuit.capacitors.push_back({"Y", "0", 10e-15});
     Transient run(circuit, SolverSettings{}, "inv");
     run.run_until(500e-12);

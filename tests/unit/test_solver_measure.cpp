@@ -96,7 +96,7 @@ TEST(SolverEdge, LinearEdgesGiveExactFigures) {
     waves.time = {0.0, 0.5, 0.7, 1.0, 1.7, 2.3, 2.5, 3.0};
     waves.voltage["A"] = {0.0, 0.5, 0.7, 1.0, 1.0, 1.0, 1.0, 1.0};
     waves.voltage["Y"] = {1.0, 1.0, 0.9, 0.75, 0.4, 0.1, 0.0, 0.0};
-    const EdgeTiming edge = measure_edge(waves, "A", true, "Y", false, 1.0, Thresholds{}, "lin");
+    const EdgeTiming edge = measure_edge(waves, "A", true, "Y", false, 1.0, SwitchThresholds{}, "lin");
     EXPECT_NEAR(edge.input_time, 0.5, 1e-12);
     EXPECT_NEAR(edge.output_time, 1.5, 1e-9);
     EXPECT_NEAR(edge.delay, 1.0, 1e-9);
@@ -108,7 +108,7 @@ TEST(SolverEdge, SlowInputGivesNegativeDelay) {
     waves.time = {0.0, 1.0, 2.0, 3.0};
     waves.voltage["A"] = {0.0, 0.2, 0.8, 1.0};
     waves.voltage["Y"] = {0.0, 0.9, 1.0, 1.0};
-    const EdgeTiming edge = measure_edge(waves, "A", true, "Y", true, 1.0, Thresholds{}, "slow");
+    const EdgeTiming edge = measure_edge(waves, "A", true, "Y", true, 1.0, SwitchThresholds{}, "slow");
     EXPECT_LT(edge.delay, 0.0);
 }
 
@@ -117,28 +117,28 @@ TEST(SolverEdge, BadThresholdsOrNetsFail) {
     waves.time = {0.0, 1.0};
     waves.voltage["A"] = {0.0, 1.0};
     waves.voltage["Y"] = {1.0, 0.0};
-    Thresholds swapped;
+    SwitchThresholds swapped;
     swapped.slew_low = 0.8;
     swapped.slew_high = 0.2;
     EXPECT_THROW(measure_edge(waves, "A", true, "Y", false, 1.0, swapped, "t"), Error);
-    Thresholds outside;
+    SwitchThresholds outside;
     outside.output = 1.0;
     EXPECT_THROW(measure_edge(waves, "A", true, "Y", false, 1.0, outside, "t"), Error);
-    EXPECT_THROW(measure_edge(waves, "A", true, "Z", false, 1.0, Thresholds{}, "t"), Error);
-    EXPECT_THROW(measure_edge(waves, "A", true, "Y", false, 0.0, Thresholds{}, "t"), Error);
+    EXPECT_THROW(measure_edge(waves, "A", true, "Z", false, 1.0, SwitchThresholds{}, "t"), Error);
+    EXPECT_THROW(measure_edge(waves, "A", true, "Y", false, 0.0, SwitchThresholds{}, "t"), Error);
 }
 
 TEST(SolverEdge, LastThresholdInBothOrders) {
-    Thresholds usual;
+    SwitchThresholds usual;
     EXPECT_DOUBLE_EQ(last_threshold(usual, true), 0.8);
     EXPECT_DOUBLE_EQ(last_threshold(usual, false), 0.2);
 
-    Thresholds high_output;
+    SwitchThresholds high_output;
     high_output.output = 0.9;
     EXPECT_DOUBLE_EQ(last_threshold(high_output, true), 0.9);
     EXPECT_DOUBLE_EQ(last_threshold(high_output, false), 0.2);
 
-    Thresholds low_output;
+    SwitchThresholds low_output;
     low_output.output = 0.1;
     EXPECT_DOUBLE_EQ(last_threshold(low_output, true), 0.8);
     EXPECT_DOUBLE_EQ(last_threshold(low_output, false), 0.1);

@@ -78,7 +78,7 @@ Circuit rc_circuit(double ramp) {
 
 EdgeTiming rc_edge(double ramp, const SolverSettings& settings) {
     const Waveforms waves = simulate(rc_circuit(ramp), ramp + 10.0 * kTau, settings, "rc");
-    return measure_edge(waves, "in", true, "out", true, kVdd, Thresholds{}, "rc");
+    return measure_edge(waves, "in", true, "out", true, kVdd, SwitchThresholds{}, "rc");
 }
 
 // Inverter with its input at a fixed level
@@ -168,11 +168,11 @@ TEST(SolverRc, FastNodeSetsStepInEitherOrder) {
         const Waveforms waves = simulate(circuit, ramp + 10.0 * kTau, SolverSettings{}, "two rc");
 
         const EdgeTiming slow_edge =
-            measure_edge(waves, "in", true, slow, true, kVdd, Thresholds{}, "slow");
+            measure_edge(waves, "in", true, slow, true, kVdd, SwitchThresholds{}, "slow");
         EXPECT_NEAR(slow_edge.delay / (rc_crossing(0.5, ramp) - 0.5 * ramp), 1.0, 5e-4);
 
         const EdgeTiming fast_edge =
-            measure_edge(waves, "in", true, fast, true, kVdd, Thresholds{}, "fast");
+            measure_edge(waves, "in", true, fast, true, kVdd, SwitchThresholds{}, "fast");
         const double fast_delay = rc_crossing(0.5, ramp, 0.1 * kTau) - 0.5 * ramp;
         EXPECT_NEAR(fast_edge.delay / fast_delay, 1.0, 5e-4) << "fast node " << fast;
     }
