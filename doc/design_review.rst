@@ -19,8 +19,10 @@ gives the runs and their figures.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
-and by the unit tests in tests/unit/test_device.cpp. Every other row is not
-built yet and names the part of the issue that will build its coverage.
+and by the unit tests in tests/unit/test_device.cpp. The rules of R7 and R11
+are built in the logic module and have unit tests, while their own check
+comes later. Every other row is not built yet and names the part that will
+build its coverage.
 
 A finding is rated high when it ships a wrong figure or leaves a check that
 cannot fail, and medium when the error is bounded or caught elsewhere.
@@ -126,9 +128,10 @@ another document is named.
      - medium
      - The sense comes from the level of the related pin that enables the
        output, with one group per timing_type (Section 4).
-     - Not built yet. Partly the three-state arcs and capacitance part, and
-       the arcs and when conditions part: own ``arcs`` check against the
-       shipped sg13g2_ebufn_2 arcs.
+     - The rule is built in the logic module and tested by
+       KitLogic.Ebufn2ThreeStateArcs and Arcs.ActiveHighEnableSenses. The
+       own ``arcs`` check and the timed three-state arcs are not built yet
+       (arcs and when conditions part, three-state arcs part).
    * - R8
      - OpenSTA counts a three-state pin's own capacitance in its net. With
        the shipped library, 4.5 fF of the 7.8 fF that OpenSTA puts on Z of
@@ -173,8 +176,10 @@ another document is named.
      - medium
      - Only switching nodes from which the output is reached count as path
        nodes (Section 4).
-     - Not built yet. Arcs and when conditions part: own ``arcs`` check on
-       the when conditions of sg13g2_mux4_1.
+     - The rule is built in the logic module and tested by
+       KitLogic.Mux4DropsInputsBehindOffGates, which finds the kit's four
+       conditions each for S0 and S1. The own ``arcs`` check is not built
+       yet (arcs and when conditions part).
    * - S1
      - Holds. On sg13g2_ebufn_2 at 1.2 V and 25 C the 0 to Z edge takes a
        100 kΩ pull, at which the enabled output sits 0.97% of the supply

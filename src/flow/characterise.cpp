@@ -19,6 +19,8 @@
 
 namespace oa {
 
+namespace fs = std::filesystem;
+
 namespace {
 
 // Table order of every group's evaluator

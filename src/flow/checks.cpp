@@ -42,7 +42,7 @@ int run_unseen(const BuildPlan& plan, const std::filesystem::path& lib_folder, i
     if (plan.corners.empty()) throw Error("no corner to check");
     int status = 0;
     for (const auto& corner : plan.corners) {
-        status |= run_unseen_check(corner_liberty(lib_folder, corner), corner, out);
+        status |= checks::run_unseen_check(corner_liberty(lib_folder, corner), corner, out);
     }
     return status;
 }
@@ -51,7 +51,7 @@ int run_paths(const BuildPlan& plan, const std::filesystem::path& lib_folder, st
     if (plan.corners.empty()) throw Error("no corner to check");
     int status = 0;
     for (const auto& corner : plan.corners) {
-        status |= run_path_check(corner_liberty(lib_folder, corner), corner, out);
+        status |= checks::run_path_check(corner_liberty(lib_folder, corner), corner, out);
     }
     return status;
 }
