@@ -108,7 +108,7 @@ std::string read_text(const fs::path& path) {
 
 }  // namespace
 
-PathDelays sta_path_delays(const fs::path& liberty, const LibertyData& data, const PathCase& path,
+PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, const PathCase& path,
                            const fs::path& folder) {
     fs::path netlist = kit::source_dir() / path.netlist;
     fs::path script = kit::source_dir() / "sta" / "path_delay.tcl";
@@ -123,8 +123,8 @@ PathDelays sta_path_delays(const fs::path& liberty, const LibertyData& data, con
         if (!out) throw Error("cannot write " + run_script.string());
         char slew[32];
         char load[32];
-        std::snprintf(slew, sizeof slew, "%.9g", path.input_slew / data.time_unit);
-        std::snprintf(load, sizeof load, "%.9g", path.output_load / data.load_unit);
+        std::snprintf(slew, sizeof slew, "%.9g", path.input_slew / units.time);
+        std::snprintf(load, sizeof load, "%.9g", path.output_load / units.capacitance);
         out << "set liberty_file " << tcl_word(fs::absolute(liberty).string()) << "\n"
             << "set netlist_file " << tcl_word(netlist.string()) << "\n"
             << "set top_module   " << path.top_module << "\n"
@@ -158,6 +158,7 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const T
     double rise_ramp = ramp_time(thresholds, true, path.input_slew);
     double fall_ramp = ramp_time(thresholds, false, path.input_slew);
     double ramp_start = std::max(rise_ramp, fall_ramp) / 20.0;
+    auto level = [&](double percent) { return spice_number(threshold_level(percent, vdd)); };
 
     // Two stages, so twice the settling allowance of one arc. A run much longer
     // than twice the last threshold time is repeated once at that length, as
@@ -176,12 +177,12 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const T
             {"rise_ramp_end",          spice_number(ramp_start + rise_ramp)},
             {"fall_ramp_end",          spice_number(ramp_start + fall_ramp)},
             {"load",                   spice_number(path.output_load)},
-            {"input_rise_level",       spice_number(thresholds.input_rise * vdd)},
-            {"input_fall_level",       spice_number(thresholds.input_fall * vdd)},
-            {"output_rise_level",      spice_number(thresholds.output_rise * vdd)},
-            {"output_fall_level",      spice_number(thresholds.output_fall * vdd)},
-            {"output_rise_last_level", spice_number(thresholds.upper_rise * vdd)},
-            {"output_fall_last_level", spice_number(thresholds.lower_fall * vdd)},
+            {"input_rise_level",       level(thresholds.input_threshold_pct_rise)},
+            {"input_fall_level",       level(thresholds.input_threshold_pct_fall)},
+            {"output_rise_level",      level(thresholds.output_threshold_pct_rise)},
+            {"output_fall_level",      level(thresholds.output_threshold_pct_fall)},
+            {"output_rise_last_level", level(thresholds.slew_upper_threshold_pct_rise)},
+            {"output_fall_last_level", level(thresholds.slew_lower_threshold_pct_fall)},
             {"step",                   spice_number(stop / 200.0)},
             {"stop",                   spice_number(stop)},
         };
@@ -216,10 +217,7 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const T
 
 int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     if (!fs::exists(liberty)) throw Error("Liberty file not found: " + liberty.string());
-    LibertyData data = read_liberty(liberty);
-    if (std::abs(data.nom_voltage - corner.vdd) > 1e-9 || std::abs(data.nom_temperature - corner.temp) > 1e-9) {
-        throw Error(liberty.string() + ": nom_voltage and nom_temperature do not match corner " + corner.name);
-    }
+    LibraryTables library = read_corner_library(liberty, corner);
 
     fs::path run_root = kit::build_dir() / "runs" / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
@@ -227,8 +225,8 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     bool pass = true;
     double worst = 0.0;
     for (const auto& path : path_cases()) {
-        PathDelays sta = sta_path_delays(liberty, data, path, run_root / "sta");
-        PathDelays spice = spice_path_delays(path, corner, data.thresholds, run_root / "spice");
+        PathDelays sta = sta_path_delays(liberty, library.units, path, run_root / "sta");
+        PathDelays spice = spice_path_delays(path, corner, library.thresholds, run_root / "spice");
         for (bool rise : {true, false}) {
             double sta_delay = rise ? sta.rise : sta.fall;
             double spice_delay = rise ? spice.rise : spice.fall;

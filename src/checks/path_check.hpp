@@ -8,8 +8,8 @@
 #include <string>
 #include <vector>
 
-#include "checks/liberty_read.hpp"
 #include "common/corners.hpp"
+#include "liberty/reader.hpp"
 
 namespace oa::checks {
 
@@ -44,7 +44,8 @@ double path_error(double sta, double spice);
 // other than the input port, or any Error or Warning line is an error.
 PathDelays parse_sta_paths(const std::string& output, const std::string& input_port);
 
-PathDelays sta_path_delays(const fs::path& liberty, const LibertyData& data, const PathCase& path,
+// The path slew and load are handed to OpenSTA in the library's units
+PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, const PathCase& path,
                            const fs::path& folder);
 
 PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const Thresholds& thresholds,

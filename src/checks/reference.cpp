@@ -116,15 +116,32 @@ std::set<std::string> failed_measures(const std::string& output, bool& other_err
 }  // namespace
 
 // ------------------------------------------------------------------
+// Library and levels
+// ------------------------------------------------------------------
+
+LibraryTables read_corner_library(const fs::path& liberty, const Corner& corner) {
+    LibraryTables library = read_library_tables(liberty);
+    if (std::abs(library.nom_voltage - corner.vdd) > 1e-9 ||
+        std::abs(library.nom_temperature - corner.temp) > 1e-9) {
+        throw Error(liberty.string() + ": nom_voltage and nom_temperature do not match corner " + corner.name);
+    }
+    return library;
+}
+
+double threshold_level(double percent, double vdd) { return percent / 100.0 * vdd; }
+
+// ------------------------------------------------------------------
 // Ramp and run length
 // ------------------------------------------------------------------
 
 double ramp_time(const Thresholds& thresholds, bool input_rises, double slew_s) {
-    double span = input_rises ? thresholds.upper_rise - thresholds.lower_rise
-                              : thresholds.upper_fall - thresholds.lower_fall;
-    if (!(span > 0.0) || !(thresholds.slew_derate > 0.0)) throw Error("slew thresholds are not ordered");
+    double span = input_rises
+                      ? thresholds.slew_upper_threshold_pct_rise - thresholds.slew_lower_threshold_pct_rise
+                      : thresholds.slew_upper_threshold_pct_fall - thresholds.slew_lower_threshold_pct_fall;
+    double derate = thresholds.slew_derate_from_library;
+    if (!(span > 0.0) || !(derate > 0.0)) throw Error("slew thresholds are not ordered");
     if (!(slew_s > 0.0)) throw Error("input slew must be positive");
-    return slew_s / thresholds.slew_derate / span;
+    return slew_s / derate / (span / 100.0);
 }
 
 // The settling term assumes a 20 kOhm driver at 1.2 V that weakens with the
@@ -170,10 +187,14 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
         double ramp = ramp_time(thresholds, stimulus.input_rises, point.slew);
         double ramp_start = ramp / 20.0;
 
-        double lower = stimulus.output_rises ? thresholds.lower_rise : thresholds.lower_fall;
-        double upper = stimulus.output_rises ? thresholds.upper_rise : thresholds.upper_fall;
-        double input_level = stimulus.input_rises ? thresholds.input_rise : thresholds.input_fall;
-        double output_level = stimulus.output_rises ? thresholds.output_rise : thresholds.output_fall;
+        double lower = stimulus.output_rises ? thresholds.slew_lower_threshold_pct_rise
+                                             : thresholds.slew_lower_threshold_pct_fall;
+        double upper = stimulus.output_rises ? thresholds.slew_upper_threshold_pct_rise
+                                             : thresholds.slew_upper_threshold_pct_fall;
+        double input_level = stimulus.input_rises ? thresholds.input_threshold_pct_rise
+                                                  : thresholds.input_threshold_pct_fall;
+        double output_level = stimulus.output_rises ? thresholds.output_threshold_pct_rise
+                                                    : thresholds.output_threshold_pct_fall;
 
         std::map<std::string, std::string> values = {
             {"bench",        bench},
@@ -184,12 +205,12 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
             {"nodes",        instance_nodes(cell, stimulus, bench)},
             {"cell",         cell_name},
             {"load",         spice_number(point.load)},
-            {"input_level",  spice_number(input_level * vdd)},
+            {"input_level",  spice_number(threshold_level(input_level, vdd))},
             {"input_edge",   stimulus.input_rises ? "rise" : "fall"},
-            {"output_level", spice_number(output_level * vdd)},
+            {"output_level", spice_number(threshold_level(output_level, vdd))},
             {"output_edge",  stimulus.output_rises ? "rise" : "fall"},
-            {"first_level",  spice_number((stimulus.output_rises ? lower : upper) * vdd)},
-            {"second_level", spice_number((stimulus.output_rises ? upper : lower) * vdd)},
+            {"first_level",  spice_number(threshold_level(stimulus.output_rises ? lower : upper, vdd))},
+            {"second_level", spice_number(threshold_level(stimulus.output_rises ? upper : lower, vdd))},
             {"final_time",   spice_number(0.999 * stop)},
         };
         benches += render_text(parts.bench, template_path.string(), values);

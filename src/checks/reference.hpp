@@ -9,9 +9,9 @@
 #include <string>
 #include <vector>
 
-#include "checks/liberty_read.hpp"
 #include "common/corners.hpp"
 #include "common/spice_run.hpp"
+#include "liberty/reader.hpp"
 
 namespace oa::checks {
 
@@ -47,6 +47,17 @@ struct RefSettings {
     int benches_per_run = 12;
     std::string deck_name;       // deck file stem; the cell name when empty
 };
+
+// ------------------------------------------------------------------
+// Library and levels
+// ------------------------------------------------------------------
+
+// Read-back of a written library whose nom_voltage and nom_temperature must
+// be those of the corner
+LibraryTables read_corner_library(const fs::path& liberty, const Corner& corner);
+
+// Voltage of a threshold given in percent of the supply
+double threshold_level(double percent, double vdd);
 
 // Full 0-100% ramp time of an input whose table slew is slew_s
 double ramp_time(const Thresholds& thresholds, bool input_rises, double slew_s);

@@ -7,11 +7,12 @@
 #include <cmath>
 #include <cstdio>
 
-#include "checks/expression.hpp"
 #include "checks/reference.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/workers.hpp"
+#include "liberty/table.hpp"
+#include "logic/logic.hpp"
 
 namespace oa::checks {
 
@@ -51,16 +52,18 @@ double inside(const std::vector<double>& axis, size_t interval, double fraction)
 
 }  // namespace
 
-std::vector<TablePoint> unseen_points(const ReadTable& table) {
-    size_t slew_intervals = table.slew.size() - 1;
-    size_t load_intervals = table.load.size() - 1;
-    if (table.slew.size() < 2 || table.load.size() < 2) throw Error("table too small for unseen points");
+std::vector<TablePoint> unseen_points(const TimingTable& table) {
+    const std::vector<double>& slews = table.index_1;
+    const std::vector<double>& loads = table.index_2;
+    if (slews.size() < 2 || loads.size() < 2) throw Error("table too small for unseen points");
+    size_t slew_intervals = slews.size() - 1;
+    size_t load_intervals = loads.size() - 1;
 
     // Interval and fraction pairs: early slew with mid load, mid slew with early load, last with last
     return {
-        {inside(table.slew, slew_intervals / 4, 0.5), inside(table.load, load_intervals / 2, 0.3)},
-        {inside(table.slew, slew_intervals / 2, 0.6), inside(table.load, load_intervals / 4, 0.5)},
-        {inside(table.slew, slew_intervals - 1, 0.5), inside(table.load, load_intervals - 1, 0.5)},
+        {inside(slews, slew_intervals / 4, 0.5), inside(loads, load_intervals / 2, 0.3)},
+        {inside(slews, slew_intervals / 2, 0.6), inside(loads, load_intervals / 4, 0.5)},
+        {inside(slews, slew_intervals - 1, 0.5), inside(loads, load_intervals - 1, 0.5)},
     };
 }
 
@@ -68,15 +71,15 @@ std::vector<TablePoint> unseen_points(const ReadTable& table) {
 // Side states
 // ------------------------------------------------------------------
 
-std::vector<SideState> sensitising_states(const ReadCell& cell, const ReadPin& output,
-                                          const ReadTiming& timing, bool output_rises) {
+std::vector<SideState> sensitising_states(const CellData& cell, const PinData& output,
+                                          const TimingGroup& timing, bool output_rises) {
     std::string arc = cell.name + " " + timing.related_pin + " -> " + output.name +
                       (timing.when.empty() ? "" : " when " + timing.when);
     if (output.function.empty()) throw Error(arc + ": output has no function");
 
     std::vector<std::string> side_pins;
     bool related_found = false;
-    for (const auto& pin : cell.inputs()) {
+    for (const auto& pin : input_pins(cell)) {
         if (pin == timing.related_pin) {
             related_found = true;
         } else {
@@ -126,10 +129,10 @@ struct EdgeCase {
     std::string input;
     std::string output;
     bool output_rises = false;
-    const ReadTable* delay = nullptr;
-    const ReadTable* transition = nullptr;
+    TimingTable delay;                 // s and F
+    TimingTable transition;
     std::vector<TablePoint> points;
-    double pin_capacitance = 0.0;      // subtracted from three-state loads
+    double pin_capacitance = 0.0;      // F, subtracted from three-state loads
     std::vector<SideState> states;
     size_t first_job = 0;              // job index of point 0, state 0
 };
@@ -160,14 +163,12 @@ std::string state_text(const SideState& state) {
 }  // namespace
 
 int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
-    LibertyData data = read_liberty(liberty);
-    if (std::abs(data.nom_voltage - corner.vdd) > 1e-9 || std::abs(data.nom_temperature - corner.temp) > 1e-9) {
-        throw Error(liberty.string() + ": nom_voltage and nom_temperature do not match corner " + corner.name);
-    }
+    LibraryTables library = read_corner_library(liberty, corner);
+    const LibraryUnits& units = library.units;
 
-    // Edges and their candidate side states
+    // Edges and their candidate side states, with tables in SI from here on
     std::vector<EdgeCase> edges;
-    for (const auto& cell : data.cells) {
+    for (const auto& cell : library.cells) {
         for (const auto& pin : cell.pins) {
             for (const auto& timing : pin.timing) {
                 std::string arc = timing.related_pin + " -> " + pin.name +
@@ -179,13 +180,15 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
                 for (bool output_rises : {true, false}) {
                     std::string delay_kind = output_rises ? "cell_rise" : "cell_fall";
                     std::string transition_kind = output_rises ? "rise_transition" : "fall_transition";
-                    auto delay = timing.tables.find(delay_kind);
-                    auto transition = timing.tables.find(transition_kind);
-                    if (delay == timing.tables.end() && transition == timing.tables.end()) continue;
-                    if (delay == timing.tables.end() || transition == timing.tables.end()) {
-                        throw Error(liberty.string() + ":" + std::to_string(timing.line) + ": " + cell.name +
-                                    " " + arc + " has " + (delay == timing.tables.end() ? transition_kind : delay_kind) +
-                                    " alone");
+                    const auto& delay = output_rises ? timing.cell_rise : timing.cell_fall;
+                    const auto& transition = output_rises ? timing.rise_transition : timing.fall_transition;
+                    if (!delay && !transition) continue;
+                    if (!delay || !transition) {
+                        const std::string& present = delay ? delay_kind : transition_kind;
+                        TableKey key{cell.name, pin.name, timing.related_pin, timing.timing_type,
+                                     timing.when, present};
+                        throw Error(liberty.string(), library.lines.at(key),
+                                    cell.name + " " + arc + " has " + present + " alone");
                     }
                     EdgeCase edge;
                     edge.cell = cell.name;
@@ -193,10 +196,12 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
                     edge.input = timing.related_pin;
                     edge.output = pin.name;
                     edge.output_rises = output_rises;
-                    edge.delay = &delay->second;
-                    edge.transition = &transition->second;
-                    edge.points = unseen_points(delay->second);
-                    edge.pin_capacitance = pin.three_state.empty() ? 0.0 : pin.capacitance;
+                    edge.delay = units.in_si(*delay);
+                    edge.transition = units.in_si(*transition);
+                    edge.points = unseen_points(edge.delay);
+                    if (!pin.three_state.empty()) {
+                        edge.pin_capacitance = library.pin_capacitance(cell.name, pin.name) * units.capacitance;
+                    }
                     edge.states = sensitising_states(cell, pin, timing, output_rises);
                     edges.push_back(std::move(edge));
                 }
@@ -241,7 +246,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     bool step_pass = false;
     for (int doubling = 0; doubling <= kStepDoublings && !step_pass; ++doubling) {
         if (doubling > 0) settings.step_divisor *= 2;
-        move = step_halving_move(edges.front().cell, step_points, corner, data.thresholds, run_root / "step",
+        move = step_halving_move(edges.front().cell, step_points, corner, library.thresholds, run_root / "step",
                                  settings.step_divisor);
         step_pass = move <= kStepMove;
     }
@@ -271,7 +276,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         deck_settings.deck_name = "deck" + std::to_string(index);
         fs::path folder = run_root / ("worker" + std::to_string(worker));
         std::vector<RefTiming> result =
-            ngspice_arcs(jobs[decks[index].front()].cell, points, corner, data.thresholds, folder, deck_settings);
+            ngspice_arcs(jobs[decks[index].front()].cell, points, corner, library.thresholds, folder, deck_settings);
         for (size_t n = 0; n < result.size(); ++n) timings[decks[index][n]] = result[n];
     });
 
@@ -296,8 +301,8 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
 
             const TablePoint& point = edge.points[p];
             std::vector<std::pair<std::string, PointError>> compared = {
-                {"delay", judge_point(bilinear(*edge.delay, point.slew, point.load), spice.delay)},
-                {"transition", judge_point(bilinear(*edge.transition, point.slew, point.load), spice.transition)},
+                {"delay", judge_point(table_value(edge.delay, point.slew, point.load), spice.delay)},
+                {"transition", judge_point(table_value(edge.transition, point.slew, point.load), spice.transition)},
             };
             for (const auto& [kind, error] : compared) {
                 char line[512];

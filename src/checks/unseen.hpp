@@ -9,8 +9,8 @@
 #include <string>
 #include <vector>
 
-#include "checks/liberty_read.hpp"
 #include "common/corners.hpp"
+#include "liberty/reader.hpp"
 
 namespace oa::checks {
 
@@ -44,14 +44,15 @@ size_t worst_point(const std::vector<PointError>& errors);
 // Points and side states
 // ------------------------------------------------------------------
 
+// In the units of the table, SI in the check
 struct TablePoint {
-    double slew = 0.0;   // s
-    double load = 0.0;   // F, index value
+    double slew = 0.0;
+    double load = 0.0;   // index value
 };
 
 // Three fixed points off the grid in both axes, the last in the last
 // interval of both axes
-std::vector<TablePoint> unseen_points(const ReadTable& table);
+std::vector<TablePoint> unseen_points(const TimingTable& table);
 
 struct SideState {
     std::map<std::string, bool> side;
@@ -60,8 +61,8 @@ struct SideState {
 
 // Side states and input edges that move the output to the given edge, inside
 // the when condition and the timing sense. None is an error naming the arc.
-std::vector<SideState> sensitising_states(const ReadCell& cell, const ReadPin& output,
-                                          const ReadTiming& timing, bool output_rises);
+std::vector<SideState> sensitising_states(const CellData& cell, const PinData& output,
+                                          const TimingGroup& timing, bool output_rises);
 
 // ------------------------------------------------------------------
 // Check

@@ -8,7 +8,6 @@
 
 #include "common/error.hpp"
 #include "liberty/parser.hpp"
-#include "liberty/table.hpp"
 
 namespace oa {
 
@@ -38,25 +37,10 @@ public:
         header.capacitive_load_scale = liberty_number(load_unit.arguments[0], origin_, load_unit.line);
         header.capacitive_load_name  = load_unit.arguments[1];
 
-        // Thresholds
-        Thresholds& limits = header.thresholds;
-        limits.input_threshold_pct_rise      = percent("input_threshold_pct_rise");
-        limits.input_threshold_pct_fall      = percent("input_threshold_pct_fall");
-        limits.output_threshold_pct_rise     = percent("output_threshold_pct_rise");
-        limits.output_threshold_pct_fall     = percent("output_threshold_pct_fall");
-        limits.slew_lower_threshold_pct_rise = percent("slew_lower_threshold_pct_rise");
-        limits.slew_lower_threshold_pct_fall = percent("slew_lower_threshold_pct_fall");
-        limits.slew_upper_threshold_pct_rise = percent("slew_upper_threshold_pct_rise");
-        limits.slew_upper_threshold_pct_fall = percent("slew_upper_threshold_pct_fall");
-        limits.slew_derate_from_library      = number(library_, "slew_derate_from_library");
-        if (limits.slew_lower_threshold_pct_rise >= limits.slew_upper_threshold_pct_rise ||
-            limits.slew_lower_threshold_pct_fall >= limits.slew_upper_threshold_pct_fall) {
-            throw Error(origin_, library_.line, "slew lower threshold is not below the upper one");
-        }
-        if (limits.slew_derate_from_library <= 0.0) {
-            throw Error(origin_, required(library_, "slew_derate_from_library", Kind::Simple).line,
-                        "slew_derate_from_library must be positive");
-        }
+        // Thresholds, with the derate required here because the written
+        // libraries copy it
+        header.thresholds = read_thresholds(library_, origin_);
+        number(library_, "slew_derate_from_library");
 
         // Defaults
         for (const auto& statement : library_.children) {
@@ -99,11 +83,7 @@ public:
 private:
     const LibertyStatement& required(const LibertyStatement& group, const std::string& name,
                                      Kind kind) const {
-        std::vector<const LibertyStatement*> found = group.find_all(name);
-        if (found.empty()) throw Error(origin_, group.line, group.name + " lacks " + name);
-        if (found.size() > 1) throw Error(origin_, found[1]->line, name + " is given twice");
-        if (found[0]->kind != kind) throw Error(origin_, found[0]->line, name + " has the wrong form");
-        return *found[0];
+        return find_required(group, name, kind, origin_);
     }
 
     std::string text(const LibertyStatement& group, const std::string& name) const {
@@ -115,15 +95,6 @@ private:
     double number(const LibertyStatement& group, const std::string& name) const {
         const LibertyStatement& statement = required(group, name, Kind::Simple);
         return liberty_number(statement.value, origin_, statement.line);
-    }
-
-    double percent(const std::string& name) const {
-        double value = number(library_, name);
-        if (value <= 0.0 || value >= 100.0) {
-            throw Error(origin_, required(library_, name, Kind::Simple).line,
-                        name + " is outside 0 to 100");
-        }
-        return value;
     }
 
     WireLoad wire_load(const LibertyStatement& group) const {
@@ -211,15 +182,7 @@ private:
 
     std::vector<double> index(const LibertyStatement& group, const std::string& name) const {
         const LibertyStatement& statement = required(group, name, Kind::Complex);
-        if (statement.arguments.size() != 1) {
-            throw Error(origin_, statement.line, name + " needs one quoted list");
-        }
-        std::vector<double> values = liberty_list(statement.arguments[0], origin_, statement.line);
-        try {
-            check_index(values, name);
-        } catch (const Error& error) {
-            throw Error(origin_, statement.line, error.what());
-        }
+        std::vector<double> values = liberty_index(statement, origin_);
         if (values.front() <= 0.0) throw Error(origin_, statement.line, name + " starts at or below 0");
         return values;
     }
@@ -229,6 +192,46 @@ private:
 };
 
 }  // namespace
+
+// ------------------------------------------------------------------
+// Thresholds
+// ------------------------------------------------------------------
+
+Thresholds read_thresholds(const LibertyStatement& library, const std::string& origin) {
+    auto percent = [&](const std::string& name) {
+        const LibertyStatement& statement = find_required(library, name, Kind::Simple, origin);
+        double value = liberty_number(statement.value, origin, statement.line);
+        if (value <= 0.0 || value >= 100.0) throw Error(origin, statement.line, name + " is outside 0 to 100");
+        return value;
+    };
+
+    Thresholds limits;
+    limits.input_threshold_pct_rise      = percent("input_threshold_pct_rise");
+    limits.input_threshold_pct_fall      = percent("input_threshold_pct_fall");
+    limits.output_threshold_pct_rise     = percent("output_threshold_pct_rise");
+    limits.output_threshold_pct_fall     = percent("output_threshold_pct_fall");
+    limits.slew_lower_threshold_pct_rise = percent("slew_lower_threshold_pct_rise");
+    limits.slew_lower_threshold_pct_fall = percent("slew_lower_threshold_pct_fall");
+    limits.slew_upper_threshold_pct_rise = percent("slew_upper_threshold_pct_rise");
+    limits.slew_upper_threshold_pct_fall = percent("slew_upper_threshold_pct_fall");
+    if (limits.slew_lower_threshold_pct_rise >= limits.slew_upper_threshold_pct_rise ||
+        limits.slew_lower_threshold_pct_fall >= limits.slew_upper_threshold_pct_fall) {
+        throw Error(origin, library.line, "slew lower threshold is not below the upper one");
+    }
+
+    limits.slew_derate_from_library = 1.0;
+    if (const LibertyStatement* derate = find_single(library, "slew_derate_from_library", Kind::Simple, origin)) {
+        limits.slew_derate_from_library = liberty_number(derate->value, origin, derate->line);
+        if (limits.slew_derate_from_library <= 0.0) {
+            throw Error(origin, derate->line, "slew_derate_from_library must be positive");
+        }
+    }
+    return limits;
+}
+
+// ------------------------------------------------------------------
+// Header
+// ------------------------------------------------------------------
 
 double LibertyHeader::default_value(const std::string& name) const {
     for (const auto& attribute : defaults) {

@@ -8,6 +8,8 @@
 #include <utility>
 #include <vector>
 
+#include "liberty/parser.hpp"
+
 namespace oa {
 
 inline constexpr const char* delay_template_name = "TIMING_DELAY_7x7ds1";
@@ -87,6 +89,11 @@ struct LibertyHeader {
     double default_value(const std::string& name) const;
     const WireLoad& wire_load(const std::string& name) const;
 };
+
+// Threshold percentages of a library group. slew_derate_from_library is 1
+// when absent, as in Liberty. A missing percentage, one outside 0 to 100 or a
+// lower slew threshold at or above the upper one is an error at origin:line.
+Thresholds read_thresholds(const LibertyStatement& library, const std::string& origin);
 
 // Reads only the library level of the file; cell groups are skipped unread.
 // A missing attribute or a garbled statement is an error naming file and line.

@@ -11,6 +11,7 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "liberty/table.hpp"
 
 namespace oa {
 
@@ -292,6 +293,43 @@ std::vector<double> liberty_list(const std::string& text, const std::string& ori
     }
     return values;
 }
+
+// ------------------------------------------------------------------
+// Statement lookups
+// ------------------------------------------------------------------
+
+const LibertyStatement* find_single(const LibertyStatement& group, const std::string& name,
+                                    LibertyStatement::Kind kind, const std::string& origin) {
+    std::vector<const LibertyStatement*> found = group.find_all(name);
+    if (found.empty()) return nullptr;
+    if (found.size() > 1) throw Error(origin, found[1]->line, name + " is given twice");
+    if (found[0]->kind != kind) throw Error(origin, found[0]->line, name + " has the wrong form");
+    return found[0];
+}
+
+const LibertyStatement& find_required(const LibertyStatement& group, const std::string& name,
+                                      LibertyStatement::Kind kind, const std::string& origin) {
+    const LibertyStatement* found = find_single(group, name, kind, origin);
+    if (found == nullptr) throw Error(origin, group.line, group.name + " lacks " + name);
+    return *found;
+}
+
+std::vector<double> liberty_index(const LibertyStatement& statement, const std::string& origin) {
+    if (statement.kind != LibertyStatement::Kind::Complex || statement.arguments.size() != 1) {
+        throw Error(origin, statement.line, statement.name + " needs one quoted list");
+    }
+    std::vector<double> values = liberty_list(statement.arguments[0], origin, statement.line);
+    try {
+        check_index(values, statement.name);
+    } catch (const Error& error) {
+        throw Error(origin, statement.line, error.what());
+    }
+    return values;
+}
+
+// ------------------------------------------------------------------
+// Written numbers
+// ------------------------------------------------------------------
 
 std::string liberty_text(double value) {
     if (!std::isfinite(value)) throw Error("cannot write a non-finite number to Liberty");

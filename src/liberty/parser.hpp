@@ -41,6 +41,16 @@ LibertyDocument read_liberty_file(const std::filesystem::path& path,
 double liberty_number(const std::string& text, const std::string& origin, int line);
 std::vector<double> liberty_list(const std::string& text, const std::string& origin, int line);
 
+// The one statement of that name in group, or nullptr when there is none. A
+// second one or one of another kind is an error at origin:line.
+const LibertyStatement* find_single(const LibertyStatement& group, const std::string& name,
+                                    LibertyStatement::Kind kind, const std::string& origin);
+const LibertyStatement& find_required(const LibertyStatement& group, const std::string& name,
+                                      LibertyStatement::Kind kind, const std::string& origin);
+
+// Quoted index list of an index_1 or index_2 statement, strictly increasing
+std::vector<double> liberty_index(const LibertyStatement& statement, const std::string& origin);
+
 // Number text for written libraries, six significant digits
 std::string liberty_text(double value);
 

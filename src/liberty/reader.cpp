@@ -1,8 +1,11 @@
 // ------------------------------------------------------------------
-// reader.cpp  Timing tables read back from a written library
+// reader.cpp  Cells and timing tables read back from a library
 // ------------------------------------------------------------------
 #include "liberty/reader.hpp"
 
+#include <algorithm>
+#include <cctype>
+#include <iterator>
 #include <optional>
 #include <tuple>
 
@@ -17,111 +20,213 @@ namespace {
 using Kind = LibertyStatement::Kind;
 
 struct TemplateIndex {
+    std::string variable_1;
+    std::string variable_2;
     std::optional<std::vector<double>> index_1;
     std::optional<std::vector<double>> index_2;
 };
 
 const char* const table_kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
+bool is_slew_variable(const std::string& name) {
+    return name == "input_net_transition" || name == "input_transition_time";
+}
+
+bool is_load_variable(const std::string& name) { return name == "total_output_net_capacitance"; }
+
+// SI factor of a unit name such as ns or pf
+std::optional<double> unit_scale(std::string name, const std::map<std::string, double>& known) {
+    std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
+    auto found = known.find(name);
+    if (found == known.end()) return std::nullopt;
+    return found->second;
+}
+
+const std::map<std::string, double> time_units = {
+    {"s",  1.0},
+    {"ms", 1e-3},
+    {"us", 1e-6},
+    {"ns", 1e-9},
+    {"ps", 1e-12},
+};
+
+const std::map<std::string, double> capacitance_units = {
+    {"f",  1.0},
+    {"mf", 1e-3},
+    {"uf", 1e-6},
+    {"nf", 1e-9},
+    {"pf", 1e-12},
+    {"ff", 1e-15},
+};
+
 class TableReader {
 public:
-    explicit TableReader(const LibertyDocument& document) : document_(document) {}
+    explicit TableReader(const LibertyDocument& document)
+        : document_(document), origin_(document.origin) {}
 
     LibraryTables read() {
         const LibertyStatement& library = document_.library;
         LibraryTables result;
         result.library = library.arguments.at(0);
+        result.origin  = origin_;
 
+        // Units and corner
+        result.units.time        = time_unit(library);
+        result.units.capacitance = capacitance_unit(library);
+        result.nom_voltage       = number(library, "nom_voltage");
+        result.nom_temperature   = number(library, "nom_temperature");
+        result.thresholds        = read_thresholds(library, origin_);
+
+        // Templates
         for (const LibertyStatement* group : library.find_all("lu_table_template")) {
             if (group->kind != Kind::Group || group->arguments.size() != 1) {
                 fail(*group, "lu_table_template needs one name");
             }
             TemplateIndex index;
-            index.index_1 = optional_index(*group, "index_1");
-            index.index_2 = optional_index(*group, "index_2");
+            index.variable_1 = simple(*group, "variable_1").value_or("");
+            index.variable_2 = simple(*group, "variable_2").value_or("");
+            index.index_1    = optional_index(*group, "index_1");
+            index.index_2    = optional_index(*group, "index_2");
             templates_[group->arguments[0]] = index;
         }
 
-        for (const LibertyStatement* cell : library.find_all("cell")) {
-            if (cell->kind != Kind::Group || cell->arguments.size() != 1) fail(*cell, "cell needs one name");
-            for (const LibertyStatement* pin : cell->find_all("pin")) {
+        // Cells
+        for (const LibertyStatement* group : library.find_all("cell")) {
+            if (group->kind != Kind::Group || group->arguments.size() != 1) fail(*group, "cell needs one name");
+            CellData cell;
+            cell.name = group->arguments[0];
+            cell.area = optional_number(*group, "area").value_or(0.0);
+            for (const LibertyStatement* pin : group->find_all("pin")) {
                 if (pin->kind != Kind::Group || pin->arguments.size() != 1) fail(*pin, "pin needs one name");
-                read_pin(cell->arguments[0], *pin, result);
+                cell.pins.push_back(read_pin(cell.name, *pin, result));
             }
+            result.cells.push_back(std::move(cell));
         }
-        if (result.tables.empty()) throw Error(document_.origin + ": no timing tables");
+        if (result.tables.empty()) throw Error(origin_ + ": no timing tables");
         return result;
     }
 
 private:
     [[noreturn]] void fail(const LibertyStatement& statement, const std::string& message) const {
-        throw Error(document_.origin, statement.line, message);
+        throw Error(origin_, statement.line, message);
     }
 
     std::optional<std::string> simple(const LibertyStatement& group, const std::string& name) const {
-        std::vector<const LibertyStatement*> found = group.find_all(name);
-        if (found.empty()) return std::nullopt;
-        if (found.size() > 1) fail(*found[1], name + " is given twice");
-        if (found[0]->kind != Kind::Simple) fail(*found[0], name + " has the wrong form");
-        return found[0]->value;
+        const LibertyStatement* found = find_single(group, name, Kind::Simple, origin_);
+        if (found == nullptr) return std::nullopt;
+        return found->value;
+    }
+
+    double number(const LibertyStatement& group, const std::string& name) const {
+        const LibertyStatement& statement = find_required(group, name, Kind::Simple, origin_);
+        return liberty_number(statement.value, origin_, statement.line);
+    }
+
+    std::optional<double> optional_number(const LibertyStatement& group, const std::string& name) const {
+        const LibertyStatement* found = find_single(group, name, Kind::Simple, origin_);
+        if (found == nullptr) return std::nullopt;
+        return liberty_number(found->value, origin_, found->line);
     }
 
     std::optional<std::vector<double>> optional_index(const LibertyStatement& group,
                                                       const std::string& name) const {
-        std::vector<const LibertyStatement*> found = group.find_all(name);
-        if (found.empty()) return std::nullopt;
-        if (found.size() > 1) fail(*found[1], name + " is given twice");
-        const LibertyStatement& statement = *found[0];
-        if (statement.kind != Kind::Complex || statement.arguments.size() != 1) {
-            fail(statement, name + " needs one quoted list");
-        }
-        std::vector<double> values = liberty_list(statement.arguments[0], document_.origin, statement.line);
-        try {
-            check_index(values, name);
-        } catch (const Error& error) {
-            fail(statement, error.what());
-        }
-        return values;
+        const LibertyStatement* found = find_single(group, name, Kind::Complex, origin_);
+        if (found == nullptr) return std::nullopt;
+        return liberty_index(*found, origin_);
     }
 
-    void read_pin(const std::string& cell, const LibertyStatement& pin, LibraryTables& result) const {
-        if (auto capacitance = simple(pin, "capacitance")) {
-            result.capacitance[{cell, pin.arguments[0]}] =
-                liberty_number(*capacitance, document_.origin, pin.find("capacitance")->line);
+    // ------------------------------------------------------------------
+    // Units
+    // ------------------------------------------------------------------
+
+    // "1ns" or "10ps"
+    double time_unit(const LibertyStatement& library) const {
+        const LibertyStatement& statement = find_required(library, "time_unit", Kind::Simple, origin_);
+        const std::string& text = statement.value;
+        std::size_t split = text.find_first_not_of("0123456789.");
+        if (split == 0 || split == std::string::npos) fail(statement, "garbled time_unit '" + text + "'");
+        std::optional<double> scale = unit_scale(text.substr(split), time_units);
+        if (!scale) fail(statement, "unknown time unit '" + text.substr(split) + "'");
+        return liberty_number(text.substr(0, split), origin_, statement.line) * *scale;
+    }
+
+    double capacitance_unit(const LibertyStatement& library) const {
+        const LibertyStatement& statement =
+            find_required(library, "capacitive_load_unit", Kind::Complex, origin_);
+        if (statement.arguments.size() != 2) fail(statement, "capacitive_load_unit needs a scale and a unit");
+        std::optional<double> scale = unit_scale(statement.arguments[1], capacitance_units);
+        if (!scale) fail(statement, "unknown capacitance unit '" + statement.arguments[1] + "'");
+        return liberty_number(statement.arguments[0], origin_, statement.line) * *scale;
+    }
+
+    // ------------------------------------------------------------------
+    // Pins and timing groups
+    // ------------------------------------------------------------------
+
+    PinData read_pin(const std::string& cell, const LibertyStatement& group, LibraryTables& result) const {
+        PinData pin;
+        pin.name             = group.arguments[0];
+        pin.direction        = find_required(group, "direction", Kind::Simple, origin_).value;
+        pin.function         = simple(group, "function").value_or("");
+        pin.three_state      = simple(group, "three_state").value_or("");
+        pin.rise_capacitance = optional_number(group, "rise_capacitance").value_or(0.0);
+        pin.fall_capacitance = optional_number(group, "fall_capacitance").value_or(0.0);
+        pin.max_capacitance  = optional_number(group, "max_capacitance").value_or(0.0);
+        if (auto capacitance = optional_number(group, "capacitance")) {
+            pin.capacitance = *capacitance;
+            result.capacitance[{cell, pin.name}] = *capacitance;
         }
 
-        for (const LibertyStatement* timing : pin.find_all("timing")) {
+        for (const LibertyStatement* timing : group.find_all("timing")) {
             if (timing->kind != Kind::Group) fail(*timing, "timing is not a group");
+            TimingGroup arc;
             auto related_pin = simple(*timing, "related_pin");
             if (!related_pin) fail(*timing, "timing group has no related_pin");
-            auto timing_type = simple(*timing, "timing_type");
-            auto when = simple(*timing, "when");
+            arc.related_pin  = *related_pin;
+            arc.timing_sense = simple(*timing, "timing_sense").value_or("");
+            arc.timing_type  = simple(*timing, "timing_type").value_or("combinational");
+            arc.when         = simple(*timing, "when").value_or("");
+            arc.sdf_cond     = simple(*timing, "sdf_cond").value_or("");
 
-            for (const char* kind : table_kinds) {
-                std::vector<const LibertyStatement*> found = timing->find_all(kind);
-                if (found.empty()) continue;
-                if (found.size() > 1) fail(*found[1], std::string(kind) + " is given twice");
+            std::optional<TimingTable>* slots[] = {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition,
+                                                   &arc.fall_transition};
+            for (std::size_t k = 0; k < std::size(table_kinds); ++k) {
+                const char* kind = table_kinds[k];
+                const LibertyStatement* found = find_single(*timing, kind, Kind::Group, origin_);
+                if (found == nullptr) continue;
 
-                TableKey key{cell, pin.arguments[0], *related_pin,
-                             timing_type.value_or("combinational"), when.value_or(""), kind};
-                if (result.tables.count(key) != 0) fail(*found[0], "repeated table " + describe(key));
-                result.tables[key] = table(*found[0]);
+                TableKey key{cell, pin.name, arc.related_pin, arc.timing_type, arc.when, kind};
+                if (result.tables.count(key) != 0) fail(*found, "repeated table " + describe(key));
+                *slots[k] = table(*found);
+                result.tables[key] = **slots[k];
+                result.lines[key]  = found->line;
             }
+            pin.timing.push_back(std::move(arc));
         }
+        return pin;
     }
 
+    // ------------------------------------------------------------------
+    // Tables
+    // ------------------------------------------------------------------
+
     TimingTable table(const LibertyStatement& group) const {
-        if (group.kind != Kind::Group || group.arguments.size() != 1) {
-            fail(group, group.name + " needs a template name");
-        }
+        if (group.arguments.size() != 1) fail(group, group.name + " needs a template name");
         auto found = templates_.find(group.arguments[0]);
         if (found == templates_.end()) fail(group, "no lu_table_template " + group.arguments[0]);
+        const TemplateIndex& shape = found->second;
+
+        bool load_first = is_load_variable(shape.variable_1) && is_slew_variable(shape.variable_2);
+        if (!load_first && !(is_slew_variable(shape.variable_1) && is_load_variable(shape.variable_2))) {
+            fail(group, "lu_table_template " + group.arguments[0] +
+                            " is not indexed by input transition and output capacitance");
+        }
 
         TimingTable result;
         auto index_1 = optional_index(group, "index_1");
         auto index_2 = optional_index(group, "index_2");
-        if (!index_1) index_1 = found->second.index_1;
-        if (!index_2) index_2 = found->second.index_2;
+        if (!index_1) index_1 = shape.index_1;
+        if (!index_2) index_2 = shape.index_2;
         if (!index_1 || !index_2) fail(group, group.name + " has no index from table or template");
         result.index_1 = *index_1;
         result.index_2 = *index_2;
@@ -131,21 +236,37 @@ private:
             fail(group, group.name + " needs one values attribute");
         }
         for (const auto& row : values[0]->arguments) {
-            result.values.push_back(liberty_list(row, document_.origin, values[0]->line));
+            result.values.push_back(liberty_list(row, origin_, values[0]->line));
         }
         try {
             check_table(result, group.name);
         } catch (const Error& error) {
             fail(group, error.what());
         }
+        return load_first ? transposed(result) : result;
+    }
+
+    static TimingTable transposed(const TimingTable& table) {
+        TimingTable result;
+        result.index_1 = table.index_2;
+        result.index_2 = table.index_1;
+        result.values.assign(table.index_2.size(), std::vector<double>(table.index_1.size()));
+        for (std::size_t i = 0; i < table.index_1.size(); ++i) {
+            for (std::size_t j = 0; j < table.index_2.size(); ++j) result.values[j][i] = table.values[i][j];
+        }
         return result;
     }
 
     const LibertyDocument& document_;
+    std::string origin_;
     std::map<std::string, TemplateIndex> templates_;
 };
 
 }  // namespace
+
+// ------------------------------------------------------------------
+// Keys and lookups
+// ------------------------------------------------------------------
 
 bool TableKey::operator<(const TableKey& other) const {
     return std::tie(cell, pin, related_pin, timing_type, when, kind) <
@@ -155,6 +276,17 @@ bool TableKey::operator<(const TableKey& other) const {
 std::string describe(const TableKey& key) {
     return key.cell + " " + key.related_pin + "->" + key.pin + " " + key.timing_type +
            (key.when.empty() ? "" : " when " + key.when) + " " + key.kind;
+}
+
+TimingTable LibraryUnits::in_si(const TimingTable& table) const {
+    if (!(time > 0.0) || !(capacitance > 0.0)) throw Error("library units are not set");
+    TimingTable result = table;
+    for (double& value : result.index_1) value *= time;
+    for (double& value : result.index_2) value *= capacitance;
+    for (auto& row : result.values) {
+        for (double& value : row) value *= time;
+    }
+    return result;
 }
 
 const TimingTable& LibraryTables::table(const TableKey& key) const {
@@ -170,6 +302,32 @@ double LibraryTables::pin_capacitance(const std::string& cell, const std::string
     }
     return found->second;
 }
+
+const CellData& LibraryTables::cell(const std::string& name) const {
+    for (const auto& candidate : cells) {
+        if (candidate.name == name) return candidate;
+    }
+    throw Error(origin + ": no cell " + name);
+}
+
+std::vector<std::string> input_pins(const CellData& cell) {
+    std::vector<std::string> names;
+    for (const auto& pin : cell.pins) {
+        if (pin.direction == "input") names.push_back(pin.name);
+    }
+    return names;
+}
+
+const PinData& find_pin(const CellData& cell, const std::string& name) {
+    for (const auto& pin : cell.pins) {
+        if (pin.name == name) return pin;
+    }
+    throw Error("cell " + cell.name + " has no pin " + name);
+}
+
+// ------------------------------------------------------------------
+// Entry points
+// ------------------------------------------------------------------
 
 LibraryTables parse_library_tables(const std::string& text, const std::string& origin) {
     LibertyDocument document = parse_liberty(text, origin);

@@ -68,9 +68,9 @@ std::size_t axis_interval(const std::vector<double>& index, double value) {
 double table_value(const TimingTable& table, double slew, double load) {
     const auto& index_1 = table.index_1;
     const auto& index_2 = table.index_2;
-    if (index_1.empty() || index_2.empty() || table.values.size() != index_1.size()) {
-        throw Error("table lookup on an empty or malformed table");
-    }
+    bool fits = !index_1.empty() && !index_2.empty() && table.values.size() == index_1.size();
+    for (const auto& row : table.values) fits = fits && row.size() == index_2.size();
+    if (!fits) throw Error("table lookup on an empty or malformed table");
     auto value = [&](std::size_t i, std::size_t j) { return table.values.at(i).at(j); };
 
     double fraction_1 = 0.0;

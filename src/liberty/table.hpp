@@ -24,6 +24,7 @@ std::size_t axis_interval(const std::vector<double>& index, double value);
 // Bilinear lookup in the manner of OpenSTA's Table2::findValue. Points
 // outside the grid extrapolate linearly from the end interval, and an axis
 // of one entry is constant. OpenSTA works in float; this works in double.
+// An empty table or one whose rows do not fit its index is an error.
 double table_value(const TimingTable& table, double slew, double load);
 
 }  // namespace oa

@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "liberty/header.hpp"
+
 namespace oa::checks::testing_liberty {
 
 // value = intercept + per_slew * slew + per_load * load, in ns and pF, so
@@ -95,6 +97,21 @@ inline const ArcPlanes& buffer_planes() {
 
 constexpr double kNorInputCapacitance = 0.004;      // pF
 constexpr double kBufferInputCapacitance = 0.006;   // pF
+
+// The thresholds header() writes
+inline Thresholds thresholds() {
+    Thresholds limits;
+    limits.input_threshold_pct_rise      = 50;
+    limits.input_threshold_pct_fall      = 50;
+    limits.output_threshold_pct_rise     = 50;
+    limits.output_threshold_pct_fall     = 50;
+    limits.slew_lower_threshold_pct_rise = 20;
+    limits.slew_lower_threshold_pct_fall = 20;
+    limits.slew_upper_threshold_pct_rise = 80;
+    limits.slew_upper_threshold_pct_fall = 80;
+    limits.slew_derate_from_library      = 1;
+    return limits;
+}
 
 inline std::string header(const std::string& name, double voltage, double temperature) {
     return "/* Made-up numbers for OperandArcs check tests */\n"

@@ -87,18 +87,18 @@ TEST(PathSta, BrokenOutputFails) {
 // slew 0.046, then 0.035+0.2*0.046+0.8*0.05 = 0.0842, total 0.2402 ns.
 TEST(PathSta, MadeUpLibraryByHand) {
     fs::path liberty = made_up_library("path_by_hand.lib");
-    LibertyData data = read_liberty(liberty);
-    PathDelays delays = sta_path_delays(liberty, data, path_cases().front(), run_folder("path_by_hand"));
+    LibraryUnits units = read_library_tables(liberty).units;
+    PathDelays delays = sta_path_delays(liberty, units, path_cases().front(), run_folder("path_by_hand"));
     EXPECT_NEAR(delays.rise, 0.3075e-9, 1e-15);
     EXPECT_NEAR(delays.fall, 0.2402e-9, 1e-15);
 }
 
 TEST(PathSta, MissingToolFails) {
     fs::path liberty = made_up_library("path_no_tool.lib");
-    LibertyData data = read_liberty(liberty);
+    LibraryUnits units = read_library_tables(liberty).units;
     std::string saved = std::getenv("PATH") ? std::getenv("PATH") : "";
     setenv("PATH", "", 1);
-    EXPECT_THROW(sta_path_delays(liberty, data, path_cases().front(), run_folder("path_no_tool")), Error);
+    EXPECT_THROW(sta_path_delays(liberty, units, path_cases().front(), run_folder("path_no_tool")), Error);
     setenv("PATH", saved.c_str(), 1);
 }
 

@@ -91,7 +91,7 @@ TEST(UnseenCheck, MadeUpTablesFail) {
 TEST(UnseenCheck, NarrowNgspiceGridPasses) {
     const std::vector<double> slews = {100e-12, 110e-12};
     const std::vector<double> loads = {20e-15, 22e-15};
-    LibertyData header = read_liberty_text(nor_only_library(), "header");
+    LibraryTables header = parse_library_tables(nor_only_library(), "header");
 
     std::vector<RefPoint> points;
     for (bool input_rises : {true, false}) {

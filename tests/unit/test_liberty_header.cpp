@@ -11,6 +11,7 @@
 #include "liberty/header.hpp"
 #include "liberty/lef.hpp"
 #include "liberty/parser.hpp"
+#include "test_liberty_text.hpp"
 
 namespace oa {
 
@@ -62,23 +63,10 @@ library (small) {
 }
 )";
 
-std::string replaced(const std::string& text, const std::string& from, const std::string& to) {
-    std::size_t at = text.find(from);
-    EXPECT_NE(at, std::string::npos) << from;
-    std::string result = text;
-    return at == std::string::npos ? result : result.replace(at, from.size(), to);
-}
+using testing_text::replaced;
 
-// Expects an error whose message starts with origin:line
 void expect_error_at(const std::string& text, int line, const std::string& fragment) {
-    try {
-        parse_liberty_header(text, "small.lib");
-        ADD_FAILURE() << "no error for " << fragment;
-    } catch (const Error& error) {
-        std::string message = error.what();
-        EXPECT_EQ(message.rfind("small.lib:" + std::to_string(line) + ":", 0), 0u) << message;
-        EXPECT_NE(message.find(fragment), std::string::npos) << message;
-    }
+    testing_text::expect_error_at(parse_liberty_header, text, "small.lib", line, fragment);
 }
 
 }  // namespace
@@ -169,6 +157,15 @@ TEST(LibertyHeader, ThresholdJustPastRangeFails) {
         replaced(small_header, "input_threshold_pct_rise : 50", "input_threshold_pct_rise : 99.9"),
         "small.lib");
     EXPECT_DOUBLE_EQ(inside.thresholds.input_threshold_pct_rise, 99.9);
+}
+
+TEST(LibertyHeader, MissingOrZeroDerateFails) {
+    expect_error_at(replaced(small_header, "  slew_derate_from_library : 1;\n", ""), 2, "slew_derate_from_library");
+    expect_error_at(replaced(small_header, "slew_derate_from_library : 1", "slew_derate_from_library : 0"), 16,
+                    "positive");
+    LibertyHeader small = parse_liberty_header(
+        replaced(small_header, "slew_derate_from_library : 1", "slew_derate_from_library : 0.001"), "small.lib");
+    EXPECT_DOUBLE_EQ(small.thresholds.slew_derate_from_library, 0.001);
 }
 
 TEST(LibertyHeader, SlewThresholdsInEitherOrder) {

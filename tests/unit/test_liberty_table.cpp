@@ -81,6 +81,15 @@ TEST(TableLookup, AxisIntervalClamps) {
 TEST(TableLookup, MalformedTableFails) {
     TimingTable empty;
     EXPECT_THROW(table_value(empty, 0.1, 0.1), Error);
+
+    // One load entry against rows of three would otherwise read as a constant axis
+    TimingTable short_index = uneven_table();
+    short_index.index_2 = {0.01};
+    EXPECT_THROW(table_value(short_index, 0.2, 0.01), Error);
+
+    TimingTable ragged = uneven_table();
+    ragged.values[1].pop_back();
+    EXPECT_THROW(table_value(ragged, 0.2, 0.03), Error);
 }
 
 // ------------------------------------------------------------------

@@ -242,11 +242,23 @@ TEST(Expression, OperatorsAndPrecedence) {
     EXPECT_TRUE(evaluate_expression("!(A*B)", values));
     EXPECT_FALSE(evaluate_expression("0+C", values));
     EXPECT_TRUE(evaluate_expression("1", values));
+    EXPECT_TRUE(evaluate_expression("B&!A", values));
+    EXPECT_TRUE(evaluate_expression("B A' !C", values));
+    EXPECT_FALSE(evaluate_expression("!(A|B|C)", values));
+    EXPECT_TRUE(evaluate_expression("(A*B)^(!C)", values));
+}
+
+// Liberty binds ^ tighter than &, so these two readings differ here
+TEST(Expression, XorBindsTighterThanAnd) {
+    const Assignment values = {{"A", false}, {"B", true}, {"C", true}};
+    EXPECT_FALSE(evaluate_expression("A&B^C", values));
+    EXPECT_TRUE(evaluate_expression("(A&B)^C", values));
+    EXPECT_FALSE(evaluate_expression("B^C&A", values));
 }
 
 TEST(Expression, GarbledOrUnknownFails) {
     const Assignment values = {{"A", false}, {"B", true}};
-    for (const std::string bad : {"A+", "(A", "A)", "A$B", "", "!", "A+C", "*A"}) {
+    for (const std::string bad : {"A+", "(A", "A)", "A$B", "", "!", "A+C", "*A", "A&", "A#", "2A"}) {
         EXPECT_THROW(evaluate_expression(bad, values), Error) << bad;
     }
 }
