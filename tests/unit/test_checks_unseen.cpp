@@ -11,6 +11,7 @@
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "test_checks_liberty.hpp"
+#include "test_liberty_text.hpp"
 
 namespace oa::checks {
 
@@ -31,11 +32,7 @@ std::string nor_only_library() {
     return made_up::header("made_up_unseen", 1.2, 25.0) + made_up::nor_cell(false) + "}\n";
 }
 
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    size_t at = text.find(from);
-    if (at == std::string::npos) throw Error("test text lacks " + from);
-    return text.replace(at, from.size(), to);
-}
+using testing_text::replaced;
 
 }  // namespace
 

@@ -9,6 +9,7 @@
 
 #include "common/error.hpp"
 #include "logic/logic.hpp"
+#include "test_logic_arcs.hpp"
 
 namespace oa {
 
@@ -52,12 +53,7 @@ Cell enabled_inverter() {
                       "N m2 A VSS"});
 }
 
-const Arc& find_arc(const CellLogic& logic, const std::string& input, TimingType type) {
-    for (const auto& arc : logic.arcs) {
-        if (arc.input == input && arc.type == type) return arc;
-    }
-    throw Error(logic.cell + " has no arc from " + input);
-}
+using testing_logic::find_arc;
 
 }  // namespace
 

@@ -3,170 +3,33 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include <cctype>
-#include <fstream>
-#include <memory>
-#include <sstream>
+#include <algorithm>
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "liberty/reader.hpp"
 #include "logic/logic.hpp"
+#include "test_logic_arcs.hpp"
 
 namespace oa {
 
 namespace {
 
 // ------------------------------------------------------------------
-// Liberty reader for functions and timing groups
+// Kit Liberty
 // ------------------------------------------------------------------
 
-struct Group {
-    std::string type;
-    std::string name;
-    std::map<std::string, std::string> attributes;
-    std::vector<Group> groups;
-};
-
-class LibertyTokens {
-public:
-    explicit LibertyTokens(const std::string& text) : text_(text) {}
-
-    std::string next() {
-        skip();
-        if (position_ >= text_.size()) throw Error("Liberty text ends inside a group");
-        const char first = text_[position_];
-        if (first == '"') {
-            const size_t end = text_.find('"', position_ + 1);
-            if (end == std::string::npos) throw Error("Liberty string not closed");
-            std::string value = text_.substr(position_ + 1, end - position_ - 1);
-            position_ = end + 1;
-            return "\"" + value;
-        }
-        if (std::string("(){}:;,").find(first) != std::string::npos) {
-            ++position_;
-            return std::string(1, first);
-        }
-        const size_t start = position_;
-        while (position_ < text_.size() && !std::isspace(static_cast<unsigned char>(text_[position_])) &&
-               std::string("(){}:;,\"\\").find(text_[position_]) == std::string::npos) {
-            ++position_;
-        }
-        return text_.substr(start, position_ - start);
-    }
-
-    std::string peek() {
-        const size_t saved = position_;
-        std::string token = next();
-        position_ = saved;
-        return token;
-    }
-
-    bool done() {
-        skip();
-        return position_ >= text_.size();
-    }
-
-private:
-    void skip() {
-        while (position_ < text_.size()) {
-            const char character = text_[position_];
-            if (std::isspace(static_cast<unsigned char>(character)) || character == '\\') {
-                ++position_;
-            } else if (text_.compare(position_, 2, "/*") == 0) {
-                const size_t end = text_.find("*/", position_ + 2);
-                position_ = end == std::string::npos ? text_.size() : end + 2;
-            } else {
-                return;
-            }
-        }
-    }
-
-    const std::string& text_;
-    size_t position_ = 0;
-};
-
-std::string unquote(const std::string& token) {
-    return !token.empty() && token[0] == '"' ? token.substr(1) : token;
+const CellData& kit_cell(const std::string& name) {
+    static const LibraryTables library = read_library_tables(kit::typical_liberty());
+    return library.cell(name);
 }
 
-void read_statements(LibertyTokens& tokens, Group& group) {
-    while (!tokens.done() && tokens.peek() != "}") {
-        const std::string name = tokens.next();
-        const std::string mark = tokens.next();
-        if (mark == ":") {
-            group.attributes.emplace(name, unquote(tokens.next()));
-            if (tokens.peek() == ";") tokens.next();
-        } else if (mark == "(") {
-            std::string argument;
-            for (std::string token = tokens.next(); token != ")"; token = tokens.next()) {
-                if (token != ",") argument += (argument.empty() ? "" : ",") + unquote(token);
-            }
-            if (tokens.peek() == "{") {
-                tokens.next();
-                Group child{name, argument, {}, {}};
-                read_statements(tokens, child);
-                if (tokens.next() != "}") throw Error("Liberty group " + name + " not closed");
-                group.groups.push_back(std::move(child));
-            } else if (tokens.peek() == ";") {
-                tokens.next();
-            }
-        } else {
-            throw Error("Liberty statement " + name + " garbled at '" + mark + "'");
-        }
-    }
-}
-
-// Cell group of the kit's typical Liberty; only functions and timing are read
-const Group& kit_cell(const std::string& name) {
-    static std::map<std::string, std::unique_ptr<Group>> cells;
-    auto found = cells.find(name);
-    if (found != cells.end()) return *found->second;
-
-    static const std::string text = [] {
-        std::ifstream in(kit::typical_liberty());
-        if (!in) throw Error("cannot read kit Liberty");
-        std::stringstream buffer;
-        buffer << in.rdbuf();
-        return buffer.str();
-    }();
-    size_t start = text.find("cell (\"" + name + "\")");
-    if (start == std::string::npos) start = text.find("cell (" + name + ")");
-    if (start == std::string::npos) throw Error("kit Liberty has no cell " + name);
-
-    const size_t open = text.find('{', start);
-    int depth = 0;
-    size_t end = open;
-    for (; end < text.size(); ++end) {
-        if (text[end] == '{') ++depth;
-        if (text[end] == '}' && --depth == 0) break;
-    }
-    const std::string body = text.substr(open + 1, end - open - 1);
-    LibertyTokens tokens(body);
-    auto cell = std::make_unique<Group>(Group{"cell", name, {}, {}});
-    read_statements(tokens, *cell);
-    return *cells.emplace(name, std::move(cell)).first->second;
-}
-
-const Group& kit_pin(const Group& cell, const std::string& pin) {
-    for (const auto& group : cell.groups) {
-        if (group.type == "pin" && group.name == pin) return group;
-    }
-    throw Error(cell.name + " has no pin " + pin + " in the kit Liberty");
-}
-
-std::vector<std::string> kit_pins(const Group& cell, const std::string& direction) {
+std::vector<std::string> kit_pins(const CellData& cell, const std::string& direction) {
     std::vector<std::string> pins;
-    for (const auto& group : cell.groups) {
-        if (group.type != "pin") continue;
-        auto found = group.attributes.find("direction");
-        if (found != group.attributes.end() && found->second == direction) pins.push_back(group.name);
+    for (const auto& pin : cell.pins) {
+        if (pin.direction == direction) pins.push_back(pin.name);
     }
     return pins;
-}
-
-std::string attribute(const Group& group, const std::string& name, const std::string& fallback) {
-    auto found = group.attributes.find(name);
-    return found == group.attributes.end() ? fallback : found->second;
 }
 
 // ------------------------------------------------------------------
@@ -209,11 +72,11 @@ CellLogic kit_logic(const std::string& name) {
 
 // Function and three_state equal to the kit's on every input row
 void expect_same_function(const CellLogic& logic) {
-    const Group& cell = kit_cell(logic.cell);
+    const CellData& cell = kit_cell(logic.cell);
     for (const auto& output : logic.outputs) {
-        const Group& pin = kit_pin(cell, output);
-        const std::string kit_function = attribute(pin, "function", "");
-        const std::string kit_three_state = attribute(pin, "three_state", "0");
+        const PinData& pin = find_pin(cell, output);
+        const std::string kit_function = pin.function;
+        const std::string kit_three_state = pin.three_state.empty() ? "0" : pin.three_state;
         ASSERT_FALSE(kit_function.empty()) << logic.cell << " " << output;
         for (const auto& row : all_assignments(logic.inputs)) {
             const Level level = logic.evaluate(row).at(output);
@@ -239,16 +102,12 @@ struct KitArc {
 
 std::map<std::string, KitArc> kit_arcs(const std::string& cell_name, const std::string& output) {
     std::map<std::string, KitArc> arcs;
-    for (const auto& timing : kit_pin(kit_cell(cell_name), output).groups) {
-        if (timing.type != "timing") continue;
-        const std::string key = attribute(timing, "related_pin", "") + " " +
-                                attribute(timing, "timing_type", "combinational");
-        const std::string sense = attribute(timing, "timing_sense", "");
-        const std::string when = attribute(timing, "when", "");
-        if (when.empty()) {
-            arcs[key].sense = sense;
+    for (const auto& timing : find_pin(kit_cell(cell_name), output).timing) {
+        const std::string key = timing.related_pin + " " + timing.timing_type;
+        if (timing.when.empty()) {
+            arcs[key].sense = timing.timing_sense;
         } else {
-            arcs[key].when.emplace_back(when, sense);
+            arcs[key].when.emplace_back(timing.when, timing.timing_sense);
         }
     }
     return arcs;
@@ -313,12 +172,7 @@ std::vector<std::string> arc_differences(const CellLogic& logic) {
 
 using Differences = std::vector<std::string>;
 
-const Arc& find_arc(const CellLogic& logic, const std::string& input, TimingType type) {
-    for (const auto& arc : logic.arcs) {
-        if (arc.input == input && arc.type == type) return arc;
-    }
-    throw Error(logic.cell + " has no arc from " + input);
-}
+using testing_logic::find_arc;
 
 }  // namespace
 
