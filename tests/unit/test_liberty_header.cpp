@@ -249,6 +249,26 @@ TEST(LibertyParser, ContinuationAndComplexAttributes) {
     EXPECT_EQ(document.library.find("a")->line, 6);
 }
 
+TEST(LibertyParser, SingleStatementLookups) {
+    LibertyDocument document = parse_liberty(
+        "library (x) {\n  a : 1;\n  b (2);\n  c : 3;\n  c : 4;\n  index_1 (\"0.1, 0.2\");\n"
+        "  index_2 (\"0.2, 0.1\");\n  index_3 (\"0.1\", \"0.2\");\n}\n",
+        "x.lib");
+    using Kind = LibertyStatement::Kind;
+    const LibertyStatement& library = document.library;
+    EXPECT_EQ(find_single(library, "a", Kind::Simple, "x.lib")->value, "1");
+    EXPECT_EQ(find_single(library, "z", Kind::Simple, "x.lib"), nullptr);
+    EXPECT_EQ(find_required(library, "b", Kind::Complex, "x.lib").line, 3);
+    EXPECT_THROW(find_single(library, "b", Kind::Simple, "x.lib"), Error);
+    EXPECT_THROW(find_single(library, "c", Kind::Simple, "x.lib"), Error);
+    EXPECT_THROW(find_required(library, "z", Kind::Simple, "x.lib"), Error);
+
+    EXPECT_EQ(liberty_index(*library.find("index_1"), "x.lib"), (std::vector<double>{0.1, 0.2}));
+    EXPECT_THROW(liberty_index(*library.find("index_2"), "x.lib"), Error);
+    EXPECT_THROW(liberty_index(*library.find("index_3"), "x.lib"), Error);
+    EXPECT_THROW(liberty_index(*library.find("a"), "x.lib"), Error);
+}
+
 TEST(LibertyParser, StrayBackslashFails) {
     EXPECT_THROW(parse_liberty("library (x) {\n a : b \\ c;\n}\n", "x.lib"), Error);
 }
