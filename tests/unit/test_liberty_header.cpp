@@ -11,6 +11,7 @@
 #include "liberty/header.hpp"
 #include "liberty/lef.hpp"
 #include "liberty/parser.hpp"
+#include "test_liberty_text.hpp"
 
 namespace oa {
 
@@ -62,23 +63,10 @@ library (small) {
 }
 )";
 
-std::string replaced(const std::string& text, const std::string& from, const std::string& to) {
-    std::size_t at = text.find(from);
-    EXPECT_NE(at, std::string::npos) << from;
-    std::string result = text;
-    return at == std::string::npos ? result : result.replace(at, from.size(), to);
-}
+using testing_text::replaced;
 
-// Expects an error whose message starts with origin:line
 void expect_error_at(const std::string& text, int line, const std::string& fragment) {
-    try {
-        parse_liberty_header(text, "small.lib");
-        ADD_FAILURE() << "no error for " << fragment;
-    } catch (const Error& error) {
-        std::string message = error.what();
-        EXPECT_EQ(message.rfind("small.lib:" + std::to_string(line) + ":", 0), 0u) << message;
-        EXPECT_NE(message.find(fragment), std::string::npos) << message;
-    }
+    testing_text::expect_error_at(parse_liberty_header, text, "small.lib", line, fragment);
 }
 
 }  // namespace
@@ -171,6 +159,15 @@ TEST(LibertyHeader, ThresholdJustPastRangeFails) {
     EXPECT_DOUBLE_EQ(inside.thresholds.input_threshold_pct_rise, 99.9);
 }
 
+TEST(LibertyHeader, MissingOrZeroDerateFails) {
+    expect_error_at(replaced(small_header, "  slew_derate_from_library : 1;\n", ""), 2, "slew_derate_from_library");
+    expect_error_at(replaced(small_header, "slew_derate_from_library : 1", "slew_derate_from_library : 0"), 16,
+                    "positive");
+    LibertyHeader small = parse_liberty_header(
+        replaced(small_header, "slew_derate_from_library : 1", "slew_derate_from_library : 0.001"), "small.lib");
+    EXPECT_DOUBLE_EQ(small.thresholds.slew_derate_from_library, 0.001);
+}
+
 TEST(LibertyHeader, SlewThresholdsInEitherOrder) {
     std::string crossed = replaced(small_header, "slew_lower_threshold_pct_fall : 20",
                                    "slew_lower_threshold_pct_fall : 80");
@@ -250,6 +247,26 @@ TEST(LibertyParser, ContinuationAndComplexAttributes) {
     ASSERT_EQ(values->arguments.size(), 2u);
     EXPECT_EQ(values->arguments[1], "3, 4");
     EXPECT_EQ(document.library.find("a")->line, 6);
+}
+
+TEST(LibertyParser, SingleStatementLookups) {
+    LibertyDocument document = parse_liberty(
+        "library (x) {\n  a : 1;\n  b (2);\n  c : 3;\n  c : 4;\n  index_1 (\"0.1, 0.2\");\n"
+        "  index_2 (\"0.2, 0.1\");\n  index_3 (\"0.1\", \"0.2\");\n}\n",
+        "x.lib");
+    using Kind = LibertyStatement::Kind;
+    const LibertyStatement& library = document.library;
+    EXPECT_EQ(find_single(library, "a", Kind::Simple, "x.lib")->value, "1");
+    EXPECT_EQ(find_single(library, "z", Kind::Simple, "x.lib"), nullptr);
+    EXPECT_EQ(find_required(library, "b", Kind::Complex, "x.lib").line, 3);
+    EXPECT_THROW(find_single(library, "b", Kind::Simple, "x.lib"), Error);
+    EXPECT_THROW(find_single(library, "c", Kind::Simple, "x.lib"), Error);
+    EXPECT_THROW(find_required(library, "z", Kind::Simple, "x.lib"), Error);
+
+    EXPECT_EQ(liberty_index(*library.find("index_1"), "x.lib"), (std::vector<double>{0.1, 0.2}));
+    EXPECT_THROW(liberty_index(*library.find("index_2"), "x.lib"), Error);
+    EXPECT_THROW(liberty_index(*library.find("index_3"), "x.lib"), Error);
+    EXPECT_THROW(liberty_index(*library.find("a"), "x.lib"), Error);
 }
 
 TEST(LibertyParser, StrayBackslashFails) {

@@ -9,6 +9,7 @@
 
 #include "common/error.hpp"
 #include "logic/logic.hpp"
+#include "test_logic_arcs.hpp"
 
 namespace oa {
 
@@ -52,12 +53,7 @@ Cell enabled_inverter() {
                       "N m2 A VSS"});
 }
 
-const Arc& find_arc(const CellLogic& logic, const std::string& input, TimingType type) {
-    for (const auto& arc : logic.arcs) {
-        if (arc.input == input && arc.type == type) return arc;
-    }
-    throw Error(logic.cell + " has no arc from " + input);
-}
+using testing_logic::find_arc;
 
 }  // namespace
 
@@ -242,11 +238,23 @@ TEST(Expression, OperatorsAndPrecedence) {
     EXPECT_TRUE(evaluate_expression("!(A*B)", values));
     EXPECT_FALSE(evaluate_expression("0+C", values));
     EXPECT_TRUE(evaluate_expression("1", values));
+    EXPECT_TRUE(evaluate_expression("B&!A", values));
+    EXPECT_TRUE(evaluate_expression("B A' !C", values));
+    EXPECT_FALSE(evaluate_expression("!(A|B|C)", values));
+    EXPECT_TRUE(evaluate_expression("(A*B)^(!C)", values));
+}
+
+// Liberty binds ^ tighter than &, so these two readings differ here
+TEST(Expression, XorBindsTighterThanAnd) {
+    const Assignment values = {{"A", false}, {"B", true}, {"C", true}};
+    EXPECT_FALSE(evaluate_expression("A&B^C", values));
+    EXPECT_TRUE(evaluate_expression("(A&B)^C", values));
+    EXPECT_FALSE(evaluate_expression("B^C&A", values));
 }
 
 TEST(Expression, GarbledOrUnknownFails) {
     const Assignment values = {{"A", false}, {"B", true}};
-    for (const std::string bad : {"A+", "(A", "A)", "A$B", "", "!", "A+C", "*A"}) {
+    for (const std::string bad : {"A+", "(A", "A)", "A$B", "", "!", "A+C", "*A", "A&", "A#", "2A"}) {
         EXPECT_THROW(evaluate_expression(bad, values), Error) << bad;
     }
 }
