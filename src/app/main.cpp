@@ -15,6 +15,7 @@
 int main(int argc, char** argv) {
     CLI::App app{"OperandArcs: Liberty timing from SG13G2 transistor netlists"};
     app.require_subcommand(1);
+    app.fallthrough();
 
     std::string limits = "signoff/ci.limits.toml";
     std::string pending = "signoff/pending";

@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
 #include <cstdlib>
 #include <sstream>
 
@@ -19,7 +21,7 @@ namespace {
 
 const Corner kTypical{"tt_1p20V_25C", "tt", 1.2, 25.0};
 
-fs::path run_folder(const std::string& name) { return kit::build_dir() / "runs" / "test_checks" / name; }
+fs::path run_folder(const std::string& name) { return scratch_folder("test_checks", name); }
 
 fs::path made_up_library(const std::string& name, double voltage = 1.2) {
     fs::create_directories(run_folder("libraries"));

@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
 #include <cmath>
 #include <cstdlib>
 
@@ -20,7 +22,7 @@ using testing_liberty::thresholds;
 
 const Corner kTypical{"tt_1p20V_25C", "tt", 1.2, 25.0};
 
-fs::path run_folder(const std::string& name) { return kit::build_dir() / "runs" / "test_checks" / name; }
+fs::path run_folder(const std::string& name) { return scratch_folder("test_checks", name); }
 
 RefStimulus nor_a_rise() {
     RefStimulus stimulus;

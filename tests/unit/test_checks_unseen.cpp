@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
 #include <iostream>
 #include <sstream>
 
@@ -22,7 +24,7 @@ namespace {
 const Corner kTypical{"tt_1p20V_25C", "tt", 1.2, 25.0};
 
 fs::path library_path(const std::string& name, const std::string& text) {
-    fs::path folder = kit::build_dir() / "runs" / "test_checks" / "libraries";
+    fs::path folder = scratch_folder("test_checks", "libraries");
     fs::create_directories(folder);
     made_up::write((folder / name).string(), text);
     return folder / name;
@@ -100,7 +102,7 @@ TEST(UnseenCheck, NarrowNgspiceGridPasses) {
         }
     }
     std::vector<RefTiming> timings = ngspice_arcs("sg13g2_nor3_2", points, kTypical, header.thresholds,
-                                                  kit::build_dir() / "runs" / "test_checks" / "narrow_grid");
+                                                  scratch_folder("test_checks", "narrow_grid"));
 
     // Rows of one table kind in ns, from the timings of one input edge
     auto rows = [&](bool input_rises, bool delay) {

@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
 #include <atomic>
 #include <fstream>
 
@@ -45,13 +47,13 @@ TEST(Limits, MissingFileFails) {
 }
 
 TEST(Limits, GarbledFileFails) {
-    std::string path = testing::TempDir() + "garbled.limits.toml";
+    std::string path = scratch_path("garbled.limits.toml");
     std::ofstream(path) << "[[corner]]\nname = \"x\"\nvdd = \n";
     EXPECT_THROW(read_limits(path), Error);
 }
 
 TEST(Limits, CornerWithoutSupplyFails) {
-    std::string path = testing::TempDir() + "nosupply.limits.toml";
+    std::string path = scratch_path("nosupply.limits.toml");
     std::ofstream(path) << "[[corner]]\nname = \"x\"\nprocess = \"tt\"\ntemp = 25\n"
                            "[library]\ncells = [\"a\"]\n";
     EXPECT_THROW(read_limits(path), Error);

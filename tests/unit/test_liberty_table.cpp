@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
 #include <cmath>
 #include <fstream>
 #include <limits>
@@ -157,7 +159,7 @@ TEST(TableLookup, AgreesWithOpenSta) {
     cell.pins.push_back({"A", "input", 0.002, 0.002, 0.002, "", "", 0.0, {}});
     cell.pins.push_back({"Y", "output", 0.0, 0.0, 0.0, "!A", "", 0.3, {group}});
 
-    std::filesystem::path folder = kit::build_dir() / "runs" / "liberty" / "lookup";
+    std::filesystem::path folder = scratch_folder("liberty", "lookup");
     std::filesystem::path library = write_library(header, corner, {cell}, folder);
     {
         std::ofstream verilog(folder / "lookup_top.v");

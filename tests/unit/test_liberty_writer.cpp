@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
 #include <cmath>
 #include <fstream>
 #include <limits>
@@ -36,7 +38,7 @@ Corner corner(const std::string& name) {
     return find_corner(read_limits(kit::source_dir() / "signoff" / "ci.limits.toml"), name);
 }
 
-fs::path run_folder(const std::string& name) { return kit::build_dir() / "runs" / "liberty" / name; }
+fs::path run_folder(const std::string& name) { return scratch_folder("liberty", name); }
 
 TimingTable analytic(const std::vector<double>& index_1, const std::vector<double>& index_2, double base,
                      double per_slew, double per_load) {

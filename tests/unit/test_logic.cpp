@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
 #include <algorithm>
 #include <fstream>
 #include <sstream>
@@ -30,7 +32,7 @@ Cell make_cell(const std::string& name, const std::string& ports,
              << " w=1u l=130n ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 m=1\n";
     }
     text << ".ends\n";
-    const std::string path = testing::TempDir() + name + ".spice";
+    const std::string path = scratch_path(name + ".spice");
     std::ofstream(path) << text.str();
     return read_spice_cell(path, name);
 }

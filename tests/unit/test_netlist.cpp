@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
 #include <fstream>
 #include <string>
 
@@ -20,7 +22,7 @@ const std::string pmos_sizes =
     "w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1";
 
 std::string write_netlist(const std::string& name, const std::string& text) {
-    const std::string path = testing::TempDir() + name;
+    const std::string path = scratch_path(name);
     std::ofstream(path) << text;
     return path;
 }

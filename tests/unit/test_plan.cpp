@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
 #include <fstream>
 
 #include "common/error.hpp"
@@ -13,7 +15,7 @@ namespace oa {
 namespace {
 
 std::string write_pending(const std::string& name, const std::string& text) {
-    std::string path = testing::TempDir() + name;
+    std::string path = scratch_path(name);
     std::ofstream(path) << text;
     return path;
 }
