@@ -5,6 +5,7 @@
 
 #include <cstdlib>
 #include <fstream>
+#include <regex>
 #include <sstream>
 
 #include "common/error.hpp"
@@ -53,8 +54,9 @@ std::string run_and_check(const fs::path& folder, const std::string& command, co
     std::istringstream lines(output);
     std::string line;
     while (std::getline(lines, line)) {
-        if (line.find("Error") != std::string::npos || line.find("ERROR") != std::string::npos ||
-            line.find("Warning") != std::string::npos || line.find("WARNING") != std::string::npos) {
+        // Both tools start their messages with the word; a file name may carry it too
+        static const std::regex message("^\\s*(Error|ERROR|Warning|WARNING)\\b");
+        if (std::regex_search(line, message)) {
             throw Error(what + ": " + line);
         }
     }
