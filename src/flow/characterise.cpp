@@ -121,17 +121,7 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
 
         // Input pins: charge over swing at the first sensitising state
         for (const auto& pin : logic.inputs) {
-            Assignment side;
-            for (const auto& arc : logic.arcs) {
-                if (arc.input == pin && !arc.conditions.empty() &&
-                    !arc.conditions.front().side_states.empty()) {
-                    side = arc.conditions.front().side_states.front();
-                    break;
-                }
-            }
-            for (const auto& other : logic.inputs) {
-                if (other != pin && !side.count(other)) side[other] = false;
-            }
+            Assignment side = capacitance_side_state(logic, pin);
             PinData input;
             input.name = pin;
             input.direction = "input";

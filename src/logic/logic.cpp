@@ -647,4 +647,19 @@ CellLogic analyse(const Cell& cell) {
     return logic;
 }
 
+Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin) {
+    for (const auto& arc : logic.arcs) {
+        if (arc.input != pin || arc.conditions.empty() ||
+            arc.conditions.front().side_states.empty()) {
+            continue;
+        }
+        Assignment side = arc.conditions.front().side_states.front();
+        for (const auto& other : logic.inputs) {
+            if (other != pin && !side.count(other)) side[other] = false;
+        }
+        return side;
+    }
+    throw Error(logic.cell + ": input " + pin + " has no arc to take its capacitance at");
+}
+
 }  // namespace oa

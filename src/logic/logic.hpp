@@ -64,6 +64,10 @@ struct CellLogic {
 // sequential, and X on an output is an error; both name the cell.
 CellLogic analyse(const Cell& cell);
 
+// Side state at which an input's capacitance is taken: the first side state
+// of its first arc, other inputs low. An input with no arc is an error.
+Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin);
+
 // Switching nodes from which the output is reached while input toggles at one
 // side state (every other input set)
 std::set<std::string> path_nodes(const CellLogic& logic, const std::string& input,

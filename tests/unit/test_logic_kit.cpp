@@ -439,3 +439,16 @@ TEST(KitLogic, EveryCombinationalCellAgainstKit) {
 }
 
 }  // namespace oa
+
+namespace oa {
+
+TEST(CapacitanceState, FirstSensitisingStateOthersLow) {
+    CellLogic logic = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2"));
+    Assignment side = capacitance_side_state(logic, "B");
+    EXPECT_EQ(side.size(), 2u);
+    EXPECT_FALSE(side.at("A"));
+    EXPECT_FALSE(side.at("C"));
+    EXPECT_THROW(capacitance_side_state(logic, "Y"), Error);
+}
+
+}  // namespace oa
