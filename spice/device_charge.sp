@@ -1,0 +1,26 @@
+* device_charge.sp  AC charge matrix of one kit transistor per bias
+* ------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+
+.temp {{temp}}
+.options temp={{temp}} reltol=1e-6 vntol=1e-9 abstol=1e-14
+
+* ------------------------------------------------------------------
+* shared drivers
+* ------------------------------------------------------------------
+vs s 0 dc 0 ac 0
+{{drivers}}
+
+* ------------------------------------------------------------------
+* one device per gate-drain point, each terminal through a 0 V meter
+* ------------------------------------------------------------------
+{{devices}}
+
+.control
+set num_threads=1
+set appendwrite
+{{analyses}}
+.endc
+
+.end

@@ -1,0 +1,32 @@
+* device_sweep.sp  DC sweep of one kit transistor against its bulk
+* ------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+
+.temp {{temp}}
+.options temp={{temp}} reltol=1e-6 vntol=1e-9 abstol=1e-14
+
+vd d 0 0
+vg g 0 0
+vs s 0 0
+X1 d g s 0 {{model}} {{geometry}}
+
+* ------------------------------------------------------------------
+* one drain-gate plane per source level
+* ------------------------------------------------------------------
+.control
+set num_threads=1
+set appendwrite
+save i(vd) i(vg) i(vs) v(d) v(g) v(s) @n.x1.{{instance}}[ids]
+let index = 0
+while index < {{count}}
+  let level = {{start}} + index * ({{step}})
+  alter vs dc = $&level
+  dc vd {{start}} {{stop}} {{step}} vg {{start}} {{stop}} {{step}}
+  write {{raw}}
+  destroy all
+  let index = index + 1
+end
+.endc
+
+.end

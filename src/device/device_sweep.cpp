@@ -1,0 +1,351 @@
+// ------------------------------------------------------------------
+// device_sweep.cpp  ngspice sweeps that fill device tables
+// ------------------------------------------------------------------
+#include "device/device_sweep.hpp"
+
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <fstream>
+#include <limits>
+#include <sstream>
+#include <unordered_map>
+
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "common/spice_run.hpp"
+#include "common/workers.hpp"
+
+namespace oa {
+
+namespace {
+
+constexpr int kChargeDevices = 1000;   // devices per charge deck
+constexpr int kChargeSources = 8;      // source levels per charge deck
+constexpr double kGridTolerance = 1e-6;
+
+// Raised whenever the way a table is made from its sweeps changes, so that
+// cached tables are rebuilt
+constexpr int kTableRevision = 3;
+
+double type_sign(MosType type) { return type == MosType::Pmos ? -1.0 : 1.0; }
+
+std::uint64_t fnv1a(std::uint64_t hash, const std::string& bytes) {
+    for (unsigned char byte : bytes) {
+        hash ^= byte;
+        hash *= 1099511628211ull;
+    }
+    return hash;
+}
+
+std::string file_bytes(const fs::path& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error("cannot read " + path.string() + " for the device hash");
+    std::stringstream bytes;
+    bytes << in.rdbuf();
+    return bytes.str();
+}
+
+std::unordered_map<std::string, std::size_t> vector_index(const RawPlot& plot) {
+    std::unordered_map<std::string, std::size_t> index;
+    for (std::size_t k = 0; k < plot.variables.size(); ++k) {
+        std::string name = plot.variables[k];
+        for (auto& character : name) character = static_cast<char>(std::tolower(character));
+        index[name] = k;
+    }
+    return index;
+}
+
+std::size_t find_vector(const std::unordered_map<std::string, std::size_t>& index,
+                        const RawPlot& plot, const std::string& name) {
+    auto found = index.find(name);
+    if (found == index.end()) throw Error("raw plot '" + plot.name + "' has no vector " + name);
+    return found->second;
+}
+
+// ------------------------------------------------------------------
+// Current sweep deck
+// ------------------------------------------------------------------
+
+void run_current_sweep(const TableRequest& request, const fs::path& folder, SweepData& sweep) {
+    const GridAxis& axis = sweep.current_axis;
+    const double sign = type_sign(request.geometry.type);
+    const fs::path raw = folder / "current.raw";
+    fs::remove(raw);
+
+    std::string instance = psp_instance(request.geometry, "x1");
+    instance = instance.substr(instance.rfind('.') + 1);
+    const std::string deck = render_template(
+        spice_template("device_sweep.sp"),
+        {{"temp", spice_number(request.temp_c)},
+         {"model", request.geometry.model()},
+         {"geometry", request.geometry.spice_parameters()},
+         {"instance", instance},
+         {"count", std::to_string(axis.count)},
+         {"start", spice_number(sign * axis.start)},
+         {"stop", spice_number(sign * (axis.stop() + 1e-3 * axis.step))},
+         {"step", spice_number(sign * axis.step)},
+         {"raw", raw.filename().string()}});
+    run_ngspice(folder, "current.sp", deck);
+    read_current_sweep(read_raw(raw), request.geometry.type, sweep);
+}
+
+// ------------------------------------------------------------------
+// Charge deck
+// ------------------------------------------------------------------
+
+void run_charge_sweep(const TableRequest& request, const ChargeBlock& block,
+                      const fs::path& folder, SweepData& sweep) {
+    const GridAxis& axis = sweep.charge_axis;
+    const int n = axis.count;
+    const double sign = type_sign(request.geometry.type);
+    const fs::path raw = folder / "charge.raw";
+    fs::remove(raw);
+
+    std::ostringstream drivers, devices, analyses;
+    for (int row = 0; row < block.gates; ++row) {
+        drivers << "vg" << row << " g" << row << " 0 dc "
+                << spice_number(sign * axis.at(block.first_gate + row)) << " ac 0\n";
+    }
+    for (int column = 0; column < n; ++column) {
+        drivers << "vd" << column << " d" << column << " 0 dc "
+                << spice_number(sign * axis.at(column)) << " ac 0\n";
+    }
+    for (int row = 0; row < block.gates; ++row) {
+        for (int column = 0; column < n; ++column) {
+            const int k = row * n + column;
+            devices << "vmg" << k << " g" << row << " mg" << k << " 0\n"
+                    << "vmd" << k << " d" << column << " md" << k << " 0\n"
+                    << "vms" << k << " s ms" << k << " 0\n"
+                    << "x" << k << " md" << k << " mg" << k << " ms" << k << " 0 "
+                    << request.geometry.model() << " " << request.geometry.spice_parameters()
+                    << "\n";
+        }
+    }
+
+    const std::string frequency = spice_number(kChargeFrequency);
+    auto excite = [&](const std::vector<std::string>& sources) {
+        for (const auto& source : sources) analyses << "alter " << source << " ac = 1\n";
+        analyses << "ac lin 1 " << frequency << " " << frequency << "\n"
+                 << "write " << raw.filename().string() << "\n"
+                 << "destroy all\n";
+        for (const auto& source : sources) analyses << "alter " << source << " ac = 0\n";
+    };
+    std::vector<std::string> gate_sources, drain_sources;
+    for (int row = 0; row < block.gates; ++row) gate_sources.push_back("vg" + std::to_string(row));
+    for (int column = 0; column < n; ++column) drain_sources.push_back("vd" + std::to_string(column));
+    for (int level = 0; level < block.sources; ++level) {
+        analyses << "alter vs dc = "
+                 << spice_number(sign * axis.at(block.first_source + level)) << "\n";
+        excite(gate_sources);
+        excite(drain_sources);
+        excite({"vs"});
+    }
+
+    const std::string deck = render_template(spice_template("device_charge.sp"),
+                                             {{"temp", spice_number(request.temp_c)},
+                                              {"drivers", drivers.str()},
+                                              {"devices", devices.str()},
+                                              {"analyses", analyses.str()}});
+    run_ngspice(folder, "charge.sp", deck);
+    read_charge_sweep(read_raw(raw), block, sweep);
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Public entry points
+// ------------------------------------------------------------------
+
+GridAxis device_current_axis() { return GridAxis{-0.15, 0.025, 61}; }
+GridAxis device_charge_axis() { return GridAxis{-0.15, 0.05, 31}; }
+
+std::string psp_instance(const Geometry& geometry, const std::string& subcircuit) {
+    std::string name = "n." + subcircuit + ".n" + geometry.model();
+    for (auto& character : name) character = static_cast<char>(std::tolower(character));
+    return name;
+}
+
+std::string device_model_hash() {
+    const fs::path models = kit::ngspice_models();
+    const fs::path osdi = kit::root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi";
+    std::uint64_t hash = 14695981039346656037ull;
+    for (const fs::path& path :
+         {models / "cornerMOSlv.lib", models / "sg13g2_moslv_mod.lib",
+          models / "sg13g2_moslv_parm.lib", osdi, spice_template("device_sweep.sp"),
+          spice_template("device_charge.sp")}) {
+        hash = fnv1a(hash, path.filename().string());
+        hash = fnv1a(hash, file_bytes(path));
+    }
+    const GridAxis current = device_current_axis();
+    const GridAxis charge = device_charge_axis();
+    char grid[192];
+    std::snprintf(grid, sizeof grid, "%d %.17g %.17g %d %.17g %.17g %d %.17g", kTableRevision,
+                  current.start, current.step, current.count, charge.start, charge.step,
+                  charge.count, kChargeFrequency);
+    hash = fnv1a(hash, grid);
+    char text[20];
+    std::snprintf(text, sizeof text, "%016llx", static_cast<unsigned long long>(hash));
+    return text;
+}
+
+void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep) {
+    const GridAxis& axis = sweep.current_axis;
+    const int n = axis.count;
+    const double sign = type_sign(type);
+    const std::size_t expected = static_cast<std::size_t>(n) * n;
+    if (plots.size() != static_cast<std::size_t>(n)) {
+        throw Error("current sweep has " + std::to_string(plots.size()) + " source levels, expected " +
+                    std::to_string(n));
+    }
+    const std::string instance = type == MosType::Pmos ? "nsg13_lv_pmos" : "nsg13_lv_nmos";
+
+    for (int s = 0; s < n; ++s) {
+        const RawPlot& plot = plots[s];
+        if (plot.is_complex || plot.points != expected) {
+            throw Error("current sweep plane " + std::to_string(s) + " has " +
+                        std::to_string(plot.points) + " points, expected " + std::to_string(expected));
+        }
+        const auto index = vector_index(plot);
+        const std::size_t gate_voltage = find_vector(index, plot, "v(g)");
+        const std::size_t drain_voltage = find_vector(index, plot, "v(d)");
+        const std::size_t source_voltage = find_vector(index, plot, "v(s)");
+        const std::size_t gate_branch = find_vector(index, plot, "i(vg)");
+        const std::size_t drain_branch = find_vector(index, plot, "i(vd)");
+        const std::size_t source_branch = find_vector(index, plot, "i(vs)");
+        const std::size_t channel = find_vector(index, plot, "i(@n.x1." + instance + "[ids])");
+
+        for (std::size_t point = 0; point < expected; ++point) {
+            const int g = static_cast<int>(point / n);
+            const int d = static_cast<int>(point % n);
+            const double x[3] = {axis.at(g), axis.at(d), axis.at(s)};
+            const double seen[3] = {sign * plot.value(point, gate_voltage),
+                                    sign * plot.value(point, drain_voltage),
+                                    sign * plot.value(point, source_voltage)};
+            for (int t = 0; t < 3; ++t) {
+                if (std::abs(seen[t] - x[t]) > kGridTolerance) {
+                    throw Error("current sweep point " + std::to_string(point) + " of plane " +
+                                std::to_string(s) + " is off the grid");
+                }
+            }
+
+            // Branch currents flow into the sources, so the device sees their negative
+            const double gate = -sign * plot.value(point, gate_branch);
+            const double drain = -sign * plot.value(point, drain_branch);
+            const double source = -sign * plot.value(point, source_branch);
+            const double magnitude = plot.value(point, channel);
+            const double vds = x[1] - x[2];
+            const std::size_t at = SweepData::index(axis, g, d, s);
+            for (double value : {gate, drain, source, magnitude}) {
+                if (!std::isfinite(value)) throw Error("current sweep holds a non-finite value");
+            }
+
+            // PSP reports ids as a magnitude in reverse mode, so it takes the sign of vds.
+            // The diagonal is filled from its neighbours when the table is made.
+            double channel_current = 0.0;
+            if (d == s) {
+                sweep.channel_ratio[at] = std::numeric_limits<double>::quiet_NaN();
+            } else {
+                sweep.channel_ratio[at] = magnitude / std::abs(vds);
+                channel_current = vds > 0 ? magnitude : -magnitude;
+            }
+            const double drain_rest = drain - channel_current;
+            if (std::abs(channel_current) > 1e-9 && std::abs(drain_rest) > 0.5 * std::abs(channel_current)) {
+                throw Error("channel current " + std::to_string(channel_current) +
+                            " disagrees with drain current " + std::to_string(drain) +
+                            " at sweep point " + std::to_string(point) + " of plane " +
+                            std::to_string(s));
+            }
+            sweep.gate_current[at] = gate;
+            sweep.drain_rest[at] = drain_rest;
+            sweep.source_rest[at] = source + channel_current;
+        }
+    }
+}
+
+void read_charge_sweep(const std::vector<RawPlot>& plots, const ChargeBlock& block,
+                       SweepData& sweep) {
+    const GridAxis& axis = sweep.charge_axis;
+    const int n = axis.count;
+    const std::size_t expected = static_cast<std::size_t>(block.sources) * 3;
+    if (plots.size() != expected) {
+        throw Error("charge sweep has " + std::to_string(plots.size()) + " AC plots, expected " +
+                    std::to_string(expected));
+    }
+    const double omega = 2.0 * M_PI * kChargeFrequency;
+    const char* terminal[3] = {"g", "d", "s"};
+
+    for (int level = 0; level < block.sources; ++level) {
+        for (int excited = 0; excited < 3; ++excited) {
+            const RawPlot& plot = plots[level * 3 + excited];
+            if (!plot.is_complex || plot.points != 1) {
+                throw Error("charge sweep plot " + std::to_string(level * 3 + excited) +
+                            " is not one complex point");
+            }
+            const auto index = vector_index(plot);
+            for (int row = 0; row < block.gates; ++row) {
+                for (int column = 0; column < n; ++column) {
+                    const int k = row * n + column;
+                    auto& entry = sweep.capacitance[SweepData::index(
+                        axis, block.first_gate + row, column, block.first_source + level)];
+                    for (int t = 0; t < 3; ++t) {
+                        const std::string meter =
+                            std::string("i(vm") + terminal[t] + std::to_string(k) + ")";
+                        const double value =
+                            plot.complex_value(0, find_vector(index, plot, meter)).imag() / omega;
+                        if (!std::isfinite(value)) throw Error("charge sweep holds a non-finite value");
+                        entry[t * 3 + excited] = value;
+                    }
+                }
+            }
+        }
+    }
+}
+
+std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRequest>& requests,
+                                                       int workers) {
+    const int n = device_charge_axis().count;
+    std::vector<SweepData> sweeps(requests.size());
+    for (auto& sweep : sweeps) {
+        sweep.current_axis = device_current_axis();
+        sweep.charge_axis = device_charge_axis();
+        sweep.allocate();
+    }
+
+    // Jobs: one current sweep and several charge blocks per table
+    struct Job {
+        std::size_t request;
+        bool charge;
+        ChargeBlock block;
+    };
+    std::vector<Job> jobs;
+    const int gates_per_block = std::max(1, std::min(n, kChargeDevices / n));
+    for (std::size_t r = 0; r < requests.size(); ++r) {
+        for (int gate = 0; gate < n; gate += gates_per_block) {
+            for (int source = 0; source < n; source += kChargeSources) {
+                jobs.push_back({r, true,
+                                {gate, std::min(gates_per_block, n - gate), source,
+                                 std::min(kChargeSources, n - source)}});
+            }
+        }
+        jobs.push_back({r, false, {}});
+    }
+
+    run_jobs(jobs.size(), workers, [&](std::size_t index, int worker) {
+        const Job& job = jobs[index];
+        const fs::path folder = kit::build_dir() / "runs" / "device" / ("w" + std::to_string(worker));
+        if (job.charge) {
+            run_charge_sweep(requests[job.request], job.block, folder, sweeps[job.request]);
+        } else {
+            run_current_sweep(requests[job.request], folder, sweeps[job.request]);
+        }
+    });
+
+    std::vector<std::shared_ptr<DeviceTable>> tables;
+    for (std::size_t r = 0; r < requests.size(); ++r) {
+        tables.push_back(make_table(requests[r].geometry, requests[r].temp_c, sweeps[r]));
+    }
+    return tables;
+}
+
+}  // namespace oa

@@ -1,0 +1,338 @@
+// ------------------------------------------------------------------
+// device_table.cpp  Current and charge tables of one transistor
+// ------------------------------------------------------------------
+#include "device/device_table.hpp"
+
+#include <cmath>
+#include <cstring>
+#include <fstream>
+
+#include "common/error.hpp"
+
+namespace oa {
+
+namespace {
+
+const char kMagic[8] = {'O', 'A', 'D', 'E', 'V', 'T', 'B', '2'};
+
+int zero_index(const GridAxis& axis) {
+    int index = static_cast<int>(std::lround(-axis.start / axis.step));
+    if (index < 0 || index >= axis.count || std::abs(axis.at(index)) > 1e-9) {
+        throw Error("device grid has no node at 0 V");
+    }
+    return index;
+}
+
+void check_size(const std::vector<double>& values, std::size_t points, const char* name) {
+    if (values.size() != points) {
+        throw Error(std::string("sweep field ") + name + " has " + std::to_string(values.size()) +
+                    " points, expected " + std::to_string(points));
+    }
+}
+
+// Charge of one terminal from its capacitance row, integrated from zero bias
+// with the end-corrected trapezoid rule, exact for cubic charge. The drain
+// and source rows that ngspice reports for the kit PSP model are not exact
+// gradients (a closed loop in vg and vd moves about 8e-18 C from drain to
+// source), so the walk along the terminal's own axis comes last. That keeps
+// the terminal's own capacitance exact between nodes and leaves the
+// mismatch in the transcapacitances.
+void integrate_charge(HermiteGrid& grid, int field, int own_axis) {
+    const GridAxis& axis = grid.axes()[0];
+    const int n = axis.count;
+    const double h = axis.step;
+    const int zero = zero_index(axis);
+    const int gradient_slot[3] = {1, 2, 4};
+    std::array<std::vector<double>, 3> curvature;
+    for (int a = 0; a < 3; ++a) curvature[a] = grid.axis_derivative(field, gradient_slot[a], a);
+
+    auto step = [&](std::size_t from, std::size_t to, int a, double direction) {
+        const int s = gradient_slot[a];
+        const double c0 = grid.slot(from, field, s), c1 = grid.slot(to, field, s);
+        const double k0 = curvature[a][from], k1 = curvature[a][to];
+        grid.slot(to, field, 0) =
+            grid.slot(from, field, 0) +
+            direction * (0.5 * h * (c0 + c1) + direction * h * h / 12.0 * (k0 - k1));
+    };
+
+    // Walk order: the two other axes, then the own axis
+    const int first = own_axis == 0 ? 1 : 0;
+    const int second = 3 - own_axis - first;
+    const int order[3] = {first, second, own_axis};
+    auto walk = [&](int a, int fixed_axis, int fixed_at, int other_axis, int other_at) {
+        auto index_of = [&](int p) {
+            int index[3];
+            index[a] = p;
+            index[fixed_axis] = fixed_at;
+            index[other_axis] = other_at;
+            return grid.node(index[0], index[1], index[2]);
+        };
+        for (int p = zero + 1; p < n; ++p) step(index_of(p - 1), index_of(p), a, 1.0);
+        for (int p = zero - 1; p >= 0; --p) step(index_of(p + 1), index_of(p), a, -1.0);
+    };
+
+    grid.slot(grid.node(zero, zero, zero), field, 0) = 0.0;
+    walk(order[0], order[1], zero, order[2], zero);
+    for (int i = 0; i < n; ++i) walk(order[1], order[0], i, order[2], zero);
+    for (int i = 0; i < n; ++i) {
+        for (int j = 0; j < n; ++j) walk(order[2], order[0], i, order[1], j);
+    }
+}
+
+// G on the diagonal vd = vs from its six nearest neighbours along vd. PSP's
+// gds at vds = 0 sits about 1% below the limit of ids / vds in subthreshold
+// (3.303e-7 S against 3.335e-7 S for the 2.24 um PMOS at 0.75 V gate drive),
+// so it is not used.
+void fill_diagonal(HermiteGrid& grid) {
+    const int n = grid.axes()[1].count;
+    for (int g = 0; g < grid.axes()[0].count; ++g) {
+        for (int s = 0; s < n; ++s) {
+            int offsets[6];
+            int found = 0;
+            for (int reach = 1; found < 6; ++reach) {
+                if (s - reach >= 0) offsets[found++] = -reach;
+                if (found < 6 && s + reach < n) offsets[found++] = reach;
+            }
+            double value = 0.0;
+            for (int k = 0; k < 6; ++k) {
+                double weight = 1.0;
+                for (int j = 0; j < 6; ++j) {
+                    if (j != k) weight *= -static_cast<double>(offsets[j]) / (offsets[k] - offsets[j]);
+                }
+                value += weight * grid.slot(grid.node(g, s + offsets[k], s), kChannelLog, 0);
+            }
+            grid.slot(grid.node(g, s, s), kChannelLog, 0) = value;
+        }
+    }
+}
+
+template <typename T>
+void put(std::ofstream& out, const T& value) {
+    out.write(reinterpret_cast<const char*>(&value), sizeof value);
+}
+
+void put_text(std::ofstream& out, const std::string& text) {
+    put(out, static_cast<std::uint32_t>(text.size()));
+    out.write(text.data(), static_cast<std::streamsize>(text.size()));
+}
+
+template <typename T>
+T take(std::ifstream& in, const std::string& origin) {
+    T value{};
+    if (!in.read(reinterpret_cast<char*>(&value), sizeof value)) {
+        throw Error(origin + ": device table file is short");
+    }
+    return value;
+}
+
+std::string take_text(std::ifstream& in, const std::string& origin) {
+    auto size = take<std::uint32_t>(in, origin);
+    if (size > 4096) throw Error(origin + ": garbled device table header");
+    std::string text(size, '\0');
+    if (!in.read(text.data(), size)) throw Error(origin + ": device table file is short");
+    return text;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Lookup
+// ------------------------------------------------------------------
+
+void SweepData::allocate() {
+    const std::size_t current_points = points(current_axis);
+    channel_ratio.assign(current_points, 0.0);
+    gate_current.assign(current_points, 0.0);
+    drain_rest.assign(current_points, 0.0);
+    source_rest.assign(current_points, 0.0);
+    capacitance.assign(points(charge_axis), {});
+}
+
+DeviceTable::DeviceTable(const Geometry& geometry, double temp_c, HermiteGrid currents,
+                         HermiteGrid charges)
+    : geometry_(geometry), temp_c_(temp_c), currents_(std::move(currents)),
+      charges_(std::move(charges)) {
+    if (currents_.fields() != kCurrentFields || charges_.fields() != kChargeFields) {
+        throw Error("device table has the wrong field count");
+    }
+}
+
+TerminalEval DeviceTable::evaluate(double vg, double vd, double vs, double vb) const {
+    const double sign = geometry_.type == MosType::Pmos ? -1.0 : 1.0;
+    const std::array<double, 3> point = {sign * (vg - vb), sign * (vd - vb), sign * (vs - vb)};
+    double current[kCurrentFields], charge[kChargeFields];
+    std::array<double, 3> current_slope[kCurrentFields], charge_slope[kChargeFields];
+    const double outside = std::max(currents_.evaluate(point, current, current_slope),
+                                    charges_.evaluate(point, charge, charge_slope));
+    if (outside > kExcursionLimit) ++excursions_;
+
+    // Channel current from its log conductance
+    const double vds = point[1] - point[2];
+    const double conductance = std::exp(current[kChannelLog]);
+    const double channel = vds * conductance;
+    std::array<double, 3> channel_slope;
+    for (int j = 0; j < 3; ++j) channel_slope[j] = channel * current_slope[kChannelLog][j];
+    channel_slope[1] += conductance;
+    channel_slope[2] -= conductance;
+
+    // Mirrored terminal values
+    TerminalEval result;
+    const double terminal[3] = {current[kGateCurrent], channel + current[kDrainRest],
+                                -channel + current[kSourceRest]};
+    for (int j = 0; j < 3; ++j) {
+        result.dcurrent[kGate][j] = current_slope[kGateCurrent][j];
+        result.dcurrent[kDrain][j] = channel_slope[j] + current_slope[kDrainRest][j];
+        result.dcurrent[kSource][j] = -channel_slope[j] + current_slope[kSourceRest][j];
+    }
+    for (int i = 0; i < 3; ++i) {
+        result.current[i] = sign * terminal[i];
+        result.charge[i] = sign * charge[i];
+        for (int j = 0; j < 3; ++j) result.dcharge[i][j] = charge_slope[i][j];
+    }
+    return result;
+}
+
+// ------------------------------------------------------------------
+// Construction from a sweep
+// ------------------------------------------------------------------
+
+std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, double temp_c,
+                                        const SweepData& sweep) {
+    const GridAxis& current_axis = sweep.current_axis;
+    const std::size_t current_points = SweepData::points(current_axis);
+    check_size(sweep.channel_ratio, current_points, "channel");
+    check_size(sweep.gate_current, current_points, "gate current");
+    check_size(sweep.drain_rest, current_points, "drain rest");
+    check_size(sweep.source_rest, current_points, "source rest");
+    if (sweep.capacitance.size() != SweepData::points(sweep.charge_axis)) {
+        throw Error("sweep capacitance has the wrong size");
+    }
+
+    // Currents
+    HermiteGrid currents({current_axis, current_axis, current_axis}, kCurrentFields);
+    const int n = current_axis.count;
+    for (int g = 0; g < n; ++g) {
+        for (int d = 0; d < n; ++d) {
+            for (int s = 0; s < n; ++s) {
+                const std::size_t from = SweepData::index(current_axis, g, d, s);
+                const std::size_t to = currents.node(g, d, s);
+                currents.slot(to, kGateCurrent, 0) = sweep.gate_current[from];
+                currents.slot(to, kDrainRest, 0) = sweep.drain_rest[from];
+                currents.slot(to, kSourceRest, 0) = sweep.source_rest[from];
+                if (d == s) continue;
+
+                const double ratio = sweep.channel_ratio[from];
+                if (!(ratio > 0.0) || !std::isfinite(ratio)) {
+                    throw Error(geometry.key() + ": channel conductance " + std::to_string(ratio) +
+                                " at vg " + std::to_string(current_axis.at(g)) + " vd " +
+                                std::to_string(current_axis.at(d)) + " vs " +
+                                std::to_string(current_axis.at(s)) + " has no logarithm");
+                }
+                currents.slot(to, kChannelLog, 0) = std::log(ratio);
+            }
+        }
+    }
+    fill_diagonal(currents);
+    for (int field = 0; field < kCurrentFields; ++field) currents.differentiate(field);
+
+    // Charges
+    const GridAxis& charge_axis = sweep.charge_axis;
+    HermiteGrid charges({charge_axis, charge_axis, charge_axis}, kChargeFields);
+    const int m = charge_axis.count;
+    for (int g = 0; g < m; ++g) {
+        for (int d = 0; d < m; ++d) {
+            for (int s = 0; s < m; ++s) {
+                const auto& c = sweep.capacitance[SweepData::index(charge_axis, g, d, s)];
+                const std::size_t to = charges.node(g, d, s);
+                for (int i = 0; i < kChargeFields; ++i) {
+                    charges.slot(to, i, 1) = c[i * 3 + 0];
+                    charges.slot(to, i, 2) = c[i * 3 + 1];
+                    charges.slot(to, i, 4) = c[i * 3 + 2];
+                }
+            }
+        }
+    }
+    for (int field = 0; field < kChargeFields; ++field) {
+        integrate_charge(charges, field, field);
+        charges.differentiate_cross(field);
+    }
+    return std::make_shared<DeviceTable>(geometry, temp_c, std::move(currents), std::move(charges));
+}
+
+// ------------------------------------------------------------------
+// Cache files
+// ------------------------------------------------------------------
+
+static void put_grid(std::ofstream& out, const HermiteGrid& grid) {
+    for (const auto& axis : grid.axes()) {
+        put(out, axis.start);
+        put(out, axis.step);
+        put(out, static_cast<std::int32_t>(axis.count));
+    }
+    put(out, static_cast<std::int32_t>(grid.fields()));
+    const auto& data = grid.data();
+    put(out, static_cast<std::uint64_t>(data.size()));
+    out.write(reinterpret_cast<const char*>(data.data()),
+              static_cast<std::streamsize>(data.size() * sizeof(double)));
+}
+
+static HermiteGrid take_grid(std::ifstream& in, const std::string& origin, int expected_fields) {
+    std::array<GridAxis, 3> axes;
+    for (auto& axis : axes) {
+        axis.start = take<double>(in, origin);
+        axis.step = take<double>(in, origin);
+        axis.count = take<std::int32_t>(in, origin);
+        if (axis.count < 5 || axis.count > 1000 || !(axis.step > 0.0)) {
+            throw Error(origin + ": garbled grid axis");
+        }
+    }
+    if (take<std::int32_t>(in, origin) != expected_fields) throw Error(origin + ": wrong field count");
+    HermiteGrid grid(axes, expected_fields);
+    const auto size = take<std::uint64_t>(in, origin);
+    if (size != grid.data().size()) throw Error(origin + ": wrong data size");
+    if (!in.read(reinterpret_cast<char*>(grid.data().data()),
+                 static_cast<std::streamsize>(size * sizeof(double)))) {
+        throw Error(origin + ": device table file is short");
+    }
+    return grid;
+}
+
+void write_table(const DeviceTable& table, const std::string& hash,
+                 const std::filesystem::path& path) {
+    std::filesystem::create_directories(path.parent_path());
+    const auto partial = path.string() + ".partial";
+    {
+        std::ofstream out(partial, std::ios::binary | std::ios::trunc);
+        if (!out) throw Error("cannot write device table " + partial);
+        out.write(kMagic, sizeof kMagic);
+        put_text(out, hash);
+        put_text(out, table.geometry().key());
+        put(out, table.temperature());
+        put_grid(out, table.currents());
+        put_grid(out, table.charges());
+        if (!out) throw Error("cannot write device table " + partial);
+    }
+    std::filesystem::rename(partial, path);
+}
+
+std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
+                                        const std::string& hash, const Geometry& geometry,
+                                        double temp_c) {
+    const std::string origin = path.string();
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error("cannot read device table " + origin);
+    char magic[sizeof kMagic];
+    if (!in.read(magic, sizeof magic) || std::memcmp(magic, kMagic, sizeof kMagic) != 0) {
+        throw Error(origin + ": not a device table file");
+    }
+    if (take_text(in, origin) != hash) throw Error(origin + ": kit hash differs");
+    if (take_text(in, origin) != geometry.key()) throw Error(origin + ": geometry differs");
+    if (take<double>(in, origin) != temp_c) throw Error(origin + ": temperature differs");
+
+    HermiteGrid currents = take_grid(in, origin, kCurrentFields);
+    HermiteGrid charges = take_grid(in, origin, kChargeFields);
+    if (in.peek() != std::char_traits<char>::eof()) throw Error(origin + ": trailing bytes");
+    return std::make_shared<DeviceTable>(geometry, temp_c, std::move(currents), std::move(charges));
+}
+
+}  // namespace oa

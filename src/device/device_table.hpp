@@ -1,0 +1,93 @@
+// ------------------------------------------------------------------
+// device_table.hpp  Current and charge tables of one transistor
+// ------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <atomic>
+#include <cstdint>
+#include <filesystem>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "device/device_model.hpp"
+#include "device/hermite_grid.hpp"
+#include "netlist/netlist.hpp"
+
+namespace oa {
+
+// Fields of a device table, all in the mirrored frame (PMOS voltages taken
+// from the bulk downwards, currents and charges negated). Currents and
+// charges sit on grids of their own.
+enum CurrentField {
+    kChannelLog = 0,     // G = ln(ids / (vd - vs)), its limit on the diagonal
+    kGateCurrent,
+    kDrainRest,          // drain terminal current less the channel current
+    kSourceRest,         // source terminal current plus the channel current
+    kCurrentFields
+};
+
+enum ChargeField { kGateCharge = 0, kDrainCharge, kSourceCharge, kChargeFields };
+
+// Swept operating points on cubic grids over (vg, vd, vs) against the bulk,
+// indexed (g * count + d) * count + s. capacitance[n][i * 3 + j] is
+// d charge[i] / d v[j] with i, j in gate, drain, source order.
+struct SweepData {
+    GridAxis current_axis;
+    GridAxis charge_axis;
+    std::vector<double> channel_ratio;
+    std::vector<double> gate_current;
+    std::vector<double> drain_rest;
+    std::vector<double> source_rest;
+    std::vector<std::array<double, 9>> capacitance;
+
+    static std::size_t points(const GridAxis& axis) {
+        return static_cast<std::size_t>(axis.count) * axis.count * axis.count;
+    }
+    static std::size_t index(const GridAxis& axis, int g, int d, int s) {
+        return (static_cast<std::size_t>(g) * axis.count + d) * axis.count + s;
+    }
+    void allocate();
+};
+
+class DeviceTable : public DeviceModel {
+public:
+    static constexpr double kExcursionLimit = 0.1;   // V beyond the grid
+
+    DeviceTable(const Geometry& geometry, double temp_c, HermiteGrid currents,
+                HermiteGrid charges);
+
+    TerminalEval evaluate(double vg, double vd, double vs, double vb) const override;
+
+    const Geometry& geometry() const { return geometry_; }
+    double temperature() const { return temp_c_; }
+    const HermiteGrid& currents() const { return currents_; }
+    const HermiteGrid& charges() const { return charges_; }
+
+    // Lookups that left the grid by more than kExcursionLimit
+    std::uint64_t excursions() const { return excursions_.load(); }
+    void clear_excursions() const { excursions_ = 0; }
+
+private:
+    Geometry geometry_;
+    double temp_c_;
+    HermiteGrid currents_;
+    HermiteGrid charges_;
+    mutable std::atomic<std::uint64_t> excursions_{0};
+};
+
+// Builds the Hermite fields from a sweep. Charges are integrated from the
+// capacitances along the grid axes, with zero charge at zero bias.
+std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, double temp_c,
+                                        const SweepData& sweep);
+
+// Binary cache files; a read whose hash, geometry or temperature differs, or
+// whose file is short or garbled, is an error.
+void write_table(const DeviceTable& table, const std::string& hash,
+                 const std::filesystem::path& path);
+std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
+                                        const std::string& hash, const Geometry& geometry,
+                                        double temp_c);
+
+}  // namespace oa
