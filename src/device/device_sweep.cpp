@@ -26,7 +26,7 @@ constexpr double kGridTolerance = 1e-6;
 
 // Raised whenever the way a table is made from its sweeps changes, so that
 // cached tables are rebuilt
-constexpr int kTableRevision = 3;
+constexpr int kTableRevision = 4;
 
 double type_sign(MosType type) { return type == MosType::Pmos ? -1.0 : 1.0; }
 

@@ -13,7 +13,7 @@ namespace oa {
 
 namespace {
 
-const char kMagic[8] = {'O', 'A', 'D', 'E', 'V', 'T', 'B', '2'};
+const char kMagic[8] = {'O', 'A', 'D', 'E', 'V', 'T', 'B', '3'};
 
 int zero_index(const GridAxis& axis) {
     int index = static_cast<int>(std::lround(-axis.start / axis.step));
@@ -133,137 +133,7 @@ std::string take_text(std::ifstream& in, const std::string& origin) {
     return text;
 }
 
-}  // namespace
-
-// ------------------------------------------------------------------
-// Lookup
-// ------------------------------------------------------------------
-
-void SweepData::allocate() {
-    const std::size_t current_points = points(current_axis);
-    channel_ratio.assign(current_points, 0.0);
-    gate_current.assign(current_points, 0.0);
-    drain_rest.assign(current_points, 0.0);
-    source_rest.assign(current_points, 0.0);
-    capacitance.assign(points(charge_axis), {});
-}
-
-DeviceTable::DeviceTable(const Geometry& geometry, double temp_c, HermiteGrid currents,
-                         HermiteGrid charges)
-    : geometry_(geometry), temp_c_(temp_c), currents_(std::move(currents)),
-      charges_(std::move(charges)) {
-    if (currents_.fields() != kCurrentFields || charges_.fields() != kChargeFields) {
-        throw Error("device table has the wrong field count");
-    }
-}
-
-TerminalEval DeviceTable::evaluate(double vg, double vd, double vs, double vb) const {
-    const double sign = geometry_.type == MosType::Pmos ? -1.0 : 1.0;
-    const std::array<double, 3> point = {sign * (vg - vb), sign * (vd - vb), sign * (vs - vb)};
-    double current[kCurrentFields], charge[kChargeFields];
-    std::array<double, 3> current_slope[kCurrentFields], charge_slope[kChargeFields];
-    const double outside = std::max(currents_.evaluate(point, current, current_slope),
-                                    charges_.evaluate(point, charge, charge_slope));
-    if (outside > kExcursionLimit) ++excursions_;
-
-    // Channel current from its log conductance
-    const double vds = point[1] - point[2];
-    const double conductance = std::exp(current[kChannelLog]);
-    const double channel = vds * conductance;
-    std::array<double, 3> channel_slope;
-    for (int j = 0; j < 3; ++j) channel_slope[j] = channel * current_slope[kChannelLog][j];
-    channel_slope[1] += conductance;
-    channel_slope[2] -= conductance;
-
-    // Mirrored terminal values
-    TerminalEval result;
-    const double terminal[3] = {current[kGateCurrent], channel + current[kDrainRest],
-                                -channel + current[kSourceRest]};
-    for (int j = 0; j < 3; ++j) {
-        result.dcurrent[kGate][j] = current_slope[kGateCurrent][j];
-        result.dcurrent[kDrain][j] = channel_slope[j] + current_slope[kDrainRest][j];
-        result.dcurrent[kSource][j] = -channel_slope[j] + current_slope[kSourceRest][j];
-    }
-    for (int i = 0; i < 3; ++i) {
-        result.current[i] = sign * terminal[i];
-        result.charge[i] = sign * charge[i];
-        for (int j = 0; j < 3; ++j) result.dcharge[i][j] = charge_slope[i][j];
-    }
-    return result;
-}
-
-// ------------------------------------------------------------------
-// Construction from a sweep
-// ------------------------------------------------------------------
-
-std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, double temp_c,
-                                        const SweepData& sweep) {
-    const GridAxis& current_axis = sweep.current_axis;
-    const std::size_t current_points = SweepData::points(current_axis);
-    check_size(sweep.channel_ratio, current_points, "channel");
-    check_size(sweep.gate_current, current_points, "gate current");
-    check_size(sweep.drain_rest, current_points, "drain rest");
-    check_size(sweep.source_rest, current_points, "source rest");
-    if (sweep.capacitance.size() != SweepData::points(sweep.charge_axis)) {
-        throw Error("sweep capacitance has the wrong size");
-    }
-
-    // Currents
-    HermiteGrid currents({current_axis, current_axis, current_axis}, kCurrentFields);
-    const int n = current_axis.count;
-    for (int g = 0; g < n; ++g) {
-        for (int d = 0; d < n; ++d) {
-            for (int s = 0; s < n; ++s) {
-                const std::size_t from = SweepData::index(current_axis, g, d, s);
-                const std::size_t to = currents.node(g, d, s);
-                currents.slot(to, kGateCurrent, 0) = sweep.gate_current[from];
-                currents.slot(to, kDrainRest, 0) = sweep.drain_rest[from];
-                currents.slot(to, kSourceRest, 0) = sweep.source_rest[from];
-                if (d == s) continue;
-
-                const double ratio = sweep.channel_ratio[from];
-                if (!(ratio > 0.0) || !std::isfinite(ratio)) {
-                    throw Error(geometry.key() + ": channel conductance " + std::to_string(ratio) +
-                                " at vg " + std::to_string(current_axis.at(g)) + " vd " +
-                                std::to_string(current_axis.at(d)) + " vs " +
-                                std::to_string(current_axis.at(s)) + " has no logarithm");
-                }
-                currents.slot(to, kChannelLog, 0) = std::log(ratio);
-            }
-        }
-    }
-    fill_diagonal(currents);
-    for (int field = 0; field < kCurrentFields; ++field) currents.differentiate(field);
-
-    // Charges
-    const GridAxis& charge_axis = sweep.charge_axis;
-    HermiteGrid charges({charge_axis, charge_axis, charge_axis}, kChargeFields);
-    const int m = charge_axis.count;
-    for (int g = 0; g < m; ++g) {
-        for (int d = 0; d < m; ++d) {
-            for (int s = 0; s < m; ++s) {
-                const auto& c = sweep.capacitance[SweepData::index(charge_axis, g, d, s)];
-                const std::size_t to = charges.node(g, d, s);
-                for (int i = 0; i < kChargeFields; ++i) {
-                    charges.slot(to, i, 1) = c[i * 3 + 0];
-                    charges.slot(to, i, 2) = c[i * 3 + 1];
-                    charges.slot(to, i, 4) = c[i * 3 + 2];
-                }
-            }
-        }
-    }
-    for (int field = 0; field < kChargeFields; ++field) {
-        integrate_charge(charges, field, field);
-        charges.differentiate_cross(field);
-    }
-    return std::make_shared<DeviceTable>(geometry, temp_c, std::move(currents), std::move(charges));
-}
-
-// ------------------------------------------------------------------
-// Cache files
-// ------------------------------------------------------------------
-
-static void put_grid(std::ofstream& out, const HermiteGrid& grid) {
+void put_grid(std::ofstream& out, const HermiteGrid& grid) {
     for (const auto& axis : grid.axes()) {
         put(out, axis.start);
         put(out, axis.step);
@@ -276,7 +146,7 @@ static void put_grid(std::ofstream& out, const HermiteGrid& grid) {
               static_cast<std::streamsize>(data.size() * sizeof(double)));
 }
 
-static HermiteGrid take_grid(std::ifstream& in, const std::string& origin, int expected_fields) {
+HermiteGrid take_grid(std::ifstream& in, const std::string& origin, int expected_fields) {
     std::array<GridAxis, 3> axes;
     for (auto& axis : axes) {
         axis.start = take<double>(in, origin);
@@ -297,6 +167,143 @@ static HermiteGrid take_grid(std::ifstream& in, const std::string& origin, int e
     return grid;
 }
 
+}  // namespace
+
+// ------------------------------------------------------------------
+// Lookup
+// ------------------------------------------------------------------
+
+void SweepData::allocate() {
+    const std::size_t current_points = points(current_axis);
+    channel_ratio.assign(current_points, 0.0);
+    gate_current.assign(current_points, 0.0);
+    drain_rest.assign(current_points, 0.0);
+    source_rest.assign(current_points, 0.0);
+    capacitance.assign(points(charge_axis), {});
+}
+
+DeviceTable::DeviceTable(const Geometry& geometry, double temp_c, HermiteGrid channel,
+                         HermiteGrid terminals)
+    : geometry_(geometry), temp_c_(temp_c), channel_(std::move(channel)),
+      terminals_(std::move(terminals)) {
+    if (channel_.fields() != kChannelFields || terminals_.fields() != kTerminalFields) {
+        throw Error("device table has the wrong field count");
+    }
+}
+
+TerminalEval DeviceTable::evaluate(double vg, double vd, double vs, double vb) const {
+    const double sign = geometry_.type == MosType::Pmos ? -1.0 : 1.0;
+    const std::array<double, 3> point = {sign * (vg - vb), sign * (vd - vb), sign * (vs - vb)};
+    double log_conductance, value[kTerminalFields];
+    std::array<double, 3> log_slope, slope[kTerminalFields];
+    const double outside = std::max(channel_.evaluate(point, &log_conductance, &log_slope),
+                                    terminals_.evaluate(point, value, slope));
+    if (outside > kExcursionLimit) ++excursions_;
+
+    // Channel current from its log conductance
+    const double vds = point[1] - point[2];
+    const double conductance = std::exp(log_conductance);
+    const double channel = vds * conductance;
+    std::array<double, 3> channel_slope;
+    for (int j = 0; j < 3; ++j) channel_slope[j] = channel * log_slope[j];
+    channel_slope[1] += conductance;
+    channel_slope[2] -= conductance;
+
+    // Mirrored terminal values
+    TerminalEval result;
+    const double terminal[3] = {value[kGateCurrent], channel + value[kDrainRest],
+                                -channel + value[kSourceRest]};
+    for (int j = 0; j < 3; ++j) {
+        result.dcurrent[kGate][j] = slope[kGateCurrent][j];
+        result.dcurrent[kDrain][j] = channel_slope[j] + slope[kDrainRest][j];
+        result.dcurrent[kSource][j] = -channel_slope[j] + slope[kSourceRest][j];
+    }
+    for (int i = 0; i < 3; ++i) {
+        result.current[i] = sign * terminal[i];
+        result.charge[i] = sign * value[kGateCharge + i];
+        for (int j = 0; j < 3; ++j) result.dcharge[i][j] = slope[kGateCharge + i][j];
+    }
+    return result;
+}
+
+// ------------------------------------------------------------------
+// Construction from a sweep
+// ------------------------------------------------------------------
+
+std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, double temp_c,
+                                        const SweepData& sweep) {
+    const GridAxis& fine = sweep.current_axis;
+    const GridAxis& coarse = sweep.charge_axis;
+    const std::size_t fine_points = SweepData::points(fine);
+    check_size(sweep.channel_ratio, fine_points, "channel");
+    check_size(sweep.gate_current, fine_points, "gate current");
+    check_size(sweep.drain_rest, fine_points, "drain rest");
+    check_size(sweep.source_rest, fine_points, "source rest");
+    if (sweep.capacitance.size() != SweepData::points(coarse)) {
+        throw Error("sweep capacitance has the wrong size");
+    }
+    const int ratio_of_steps = static_cast<int>(std::lround(coarse.step / fine.step));
+    if (coarse.start != fine.start || ratio_of_steps < 1 ||
+        std::abs(ratio_of_steps * fine.step - coarse.step) > 1e-12 ||
+        (coarse.count - 1) * ratio_of_steps > fine.count - 1) {
+        throw Error("charge grid nodes are not current grid nodes");
+    }
+
+    // Channel on the fine grid
+    HermiteGrid channel({fine, fine, fine}, kChannelFields);
+    const int n = fine.count;
+    for (int g = 0; g < n; ++g) {
+        for (int d = 0; d < n; ++d) {
+            for (int s = 0; s < n; ++s) {
+                if (d == s) continue;
+                const double ratio = sweep.channel_ratio[SweepData::index(fine, g, d, s)];
+                if (!(ratio > 0.0) || !std::isfinite(ratio)) {
+                    throw Error(geometry.key() + ": channel conductance " + std::to_string(ratio) +
+                                " at vg " + std::to_string(fine.at(g)) + " vd " +
+                                std::to_string(fine.at(d)) + " vs " + std::to_string(fine.at(s)) +
+                                " has no logarithm");
+                }
+                channel.slot(channel.node(g, d, s), kChannelLog, 0) = std::log(ratio);
+            }
+        }
+    }
+    fill_diagonal(channel);
+    channel.differentiate(kChannelLog);
+
+    // Small currents and charges on the coarse grid
+    HermiteGrid terminals({coarse, coarse, coarse}, kTerminalFields);
+    const int m = coarse.count;
+    for (int g = 0; g < m; ++g) {
+        for (int d = 0; d < m; ++d) {
+            for (int s = 0; s < m; ++s) {
+                const std::size_t to = terminals.node(g, d, s);
+                const std::size_t from = SweepData::index(fine, g * ratio_of_steps,
+                                                          d * ratio_of_steps, s * ratio_of_steps);
+                terminals.slot(to, kGateCurrent, 0) = sweep.gate_current[from];
+                terminals.slot(to, kDrainRest, 0) = sweep.drain_rest[from];
+                terminals.slot(to, kSourceRest, 0) = sweep.source_rest[from];
+
+                const auto& c = sweep.capacitance[SweepData::index(coarse, g, d, s)];
+                for (int i = 0; i < 3; ++i) {
+                    terminals.slot(to, kGateCharge + i, 1) = c[i * 3 + 0];
+                    terminals.slot(to, kGateCharge + i, 2) = c[i * 3 + 1];
+                    terminals.slot(to, kGateCharge + i, 4) = c[i * 3 + 2];
+                }
+            }
+        }
+    }
+    for (int field = kGateCurrent; field <= kSourceRest; ++field) terminals.differentiate(field);
+    for (int i = 0; i < 3; ++i) {
+        integrate_charge(terminals, kGateCharge + i, i);
+        terminals.differentiate_cross(kGateCharge + i);
+    }
+    return std::make_shared<DeviceTable>(geometry, temp_c, std::move(channel), std::move(terminals));
+}
+
+// ------------------------------------------------------------------
+// Cache files
+// ------------------------------------------------------------------
+
 void write_table(const DeviceTable& table, const std::string& hash,
                  const std::filesystem::path& path) {
     std::filesystem::create_directories(path.parent_path());
@@ -308,8 +315,8 @@ void write_table(const DeviceTable& table, const std::string& hash,
         put_text(out, hash);
         put_text(out, table.geometry().key());
         put(out, table.temperature());
-        put_grid(out, table.currents());
-        put_grid(out, table.charges());
+        put_grid(out, table.channel());
+        put_grid(out, table.terminals());
         if (!out) throw Error("cannot write device table " + partial);
     }
     std::filesystem::rename(partial, path);
@@ -329,10 +336,10 @@ std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
     if (take_text(in, origin) != geometry.key()) throw Error(origin + ": geometry differs");
     if (take<double>(in, origin) != temp_c) throw Error(origin + ": temperature differs");
 
-    HermiteGrid currents = take_grid(in, origin, kCurrentFields);
-    HermiteGrid charges = take_grid(in, origin, kChargeFields);
+    HermiteGrid channel = take_grid(in, origin, kChannelFields);
+    HermiteGrid terminals = take_grid(in, origin, kTerminalFields);
     if (in.peek() != std::char_traits<char>::eof()) throw Error(origin + ": trailing bytes");
-    return std::make_shared<DeviceTable>(geometry, temp_c, std::move(currents), std::move(charges));
+    return std::make_shared<DeviceTable>(geometry, temp_c, std::move(channel), std::move(terminals));
 }
 
 }  // namespace oa

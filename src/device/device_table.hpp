@@ -18,20 +18,24 @@
 namespace oa {
 
 // Fields of a device table, all in the mirrored frame (PMOS voltages taken
-// from the bulk downwards, currents and charges negated). Currents and
-// charges sit on grids of their own.
-enum CurrentField {
-    kChannelLog = 0,     // G = ln(ids / (vd - vs)), its limit on the diagonal
-    kGateCurrent,
+// from the bulk downwards, currents and charges negated). The channel sits
+// on a fine grid of its own; the small currents and the charges share a
+// coarse one whose nodes are every other fine node.
+enum ChannelField { kChannelLog = 0, kChannelFields };   // G = ln(ids / (vd - vs))
+
+enum TerminalField {
+    kGateCurrent = 0,
     kDrainRest,          // drain terminal current less the channel current
     kSourceRest,         // source terminal current plus the channel current
-    kCurrentFields
+    kGateCharge,
+    kDrainCharge,
+    kSourceCharge,
+    kTerminalFields
 };
 
-enum ChargeField { kGateCharge = 0, kDrainCharge, kSourceCharge, kChargeFields };
-
 // Swept operating points on cubic grids over (vg, vd, vs) against the bulk,
-// indexed (g * count + d) * count + s. capacitance[n][i * 3 + j] is
+// indexed (g * count + d) * count + s. Currents sit on current_axis, the
+// capacitances on charge_axis. capacitance[n][i * 3 + j] is
 // d charge[i] / d v[j] with i, j in gate, drain, source order.
 struct SweepData {
     GridAxis current_axis;
@@ -55,15 +59,15 @@ class DeviceTable : public DeviceModel {
 public:
     static constexpr double kExcursionLimit = 0.1;   // V beyond the grid
 
-    DeviceTable(const Geometry& geometry, double temp_c, HermiteGrid currents,
-                HermiteGrid charges);
+    DeviceTable(const Geometry& geometry, double temp_c, HermiteGrid channel,
+                HermiteGrid terminals);
 
     TerminalEval evaluate(double vg, double vd, double vs, double vb) const override;
 
     const Geometry& geometry() const { return geometry_; }
     double temperature() const { return temp_c_; }
-    const HermiteGrid& currents() const { return currents_; }
-    const HermiteGrid& charges() const { return charges_; }
+    const HermiteGrid& channel() const { return channel_; }
+    const HermiteGrid& terminals() const { return terminals_; }
 
     // Lookups that left the grid by more than kExcursionLimit
     std::uint64_t excursions() const { return excursions_.load(); }
@@ -72,8 +76,8 @@ public:
 private:
     Geometry geometry_;
     double temp_c_;
-    HermiteGrid currents_;
-    HermiteGrid charges_;
+    HermiteGrid channel_;
+    HermiteGrid terminals_;
     mutable std::atomic<std::uint64_t> excursions_{0};
 };
 

@@ -12,31 +12,19 @@ namespace oa {
 
 namespace {
 
-// Cubic Hermite basis of one axis: value weights [corner][order] and their
-// derivatives against the voltage
-struct AxisBasis {
-    double weight[2][2];
-    double slope[2][2];
-    double curve[2][2];
-};
-
-AxisBasis axis_basis(double t, double step) {
+// Cubic Hermite basis of one axis: four value weights, indexed corner * 2 +
+// order, then their four derivatives against the voltage
+void axis_basis(double t, double step, double inverse_step, double* basis) {
     const double t2 = t * t;
     const double t3 = t2 * t;
-    AxisBasis basis;
-    basis.weight[0][0] = 2 * t3 - 3 * t2 + 1;
-    basis.weight[0][1] = step * (t3 - 2 * t2 + t);
-    basis.weight[1][0] = -2 * t3 + 3 * t2;
-    basis.weight[1][1] = step * (t3 - t2);
-    basis.slope[0][0] = (6 * t2 - 6 * t) / step;
-    basis.slope[0][1] = 3 * t2 - 4 * t + 1;
-    basis.slope[1][0] = (6 * t - 6 * t2) / step;
-    basis.slope[1][1] = 3 * t2 - 2 * t;
-    basis.curve[0][0] = (12 * t - 6) / (step * step);
-    basis.curve[0][1] = (6 * t - 4) / step;
-    basis.curve[1][0] = (6 - 12 * t) / (step * step);
-    basis.curve[1][1] = (6 * t - 2) / step;
-    return basis;
+    basis[0] = 2 * t3 - 3 * t2 + 1;
+    basis[1] = step * (t3 - 2 * t2 + t);
+    basis[2] = -2 * t3 + 3 * t2;
+    basis[3] = step * (t3 - t2);
+    basis[4] = (6 * t2 - 6 * t) * inverse_step;
+    basis[5] = 3 * t2 - 4 * t + 1;
+    basis[6] = (6 * t - 6 * t2) * inverse_step;
+    basis[7] = 3 * t2 - 2 * t;
 }
 
 struct AxisPosition {
@@ -45,7 +33,7 @@ struct AxisPosition {
     double outside = 0.0;   // signed distance beyond the grid
 };
 
-AxisPosition locate(const GridAxis& axis, double value) {
+AxisPosition locate(const GridAxis& axis, double inverse_step, double value) {
     AxisPosition position;
     const double last = axis.stop();
     double clamped = value;
@@ -56,9 +44,8 @@ AxisPosition locate(const GridAxis& axis, double value) {
         clamped = last;
         position.outside = value - last;
     }
-    double scaled = (clamped - axis.start) / axis.step;
-    int cell = static_cast<int>(std::floor(scaled));
-    cell = std::clamp(cell, 0, axis.count - 2);
+    const double scaled = (clamped - axis.start) * inverse_step;
+    const int cell = std::clamp(static_cast<int>(scaled), 0, axis.count - 2);
     position.cell = cell;
     position.t = std::clamp(scaled - cell, 0.0, 1.0);
     return position;
@@ -68,12 +55,13 @@ AxisPosition locate(const GridAxis& axis, double value) {
 
 HermiteGrid::HermiteGrid(const std::array<GridAxis, 3>& axes, int fields)
     : axes_(axes), fields_(fields) {
+    for (int axis = 0; axis < 3; ++axis) inverse_step_[axis] = 1.0 / axes_[axis].step;
     for (const auto& axis : axes_) {
         if (axis.count < 5 || !(axis.step > 0.0)) {
             throw Error("Hermite grid axis needs at least five points and a positive step");
         }
     }
-    if (fields < 1) throw Error("Hermite grid needs at least one field");
+    if (fields < 1 || fields > kMaxFields) throw Error("Hermite grid holds one to eight fields");
     data_.assign(nodes() * fields_ * kSlots, 0.0);
 }
 
@@ -85,54 +73,85 @@ std::size_t HermiteGrid::node(int i, int j, int k) const {
     return (static_cast<std::size_t>(i) * axes_[1].count + j) * axes_[2].count + k;
 }
 
+// Sums the 64 node terms of every field, contracting z, then y, then x.
+// Fields is the field count, or 0 for a count known only at run time.
+template <int Fields>
+void HermiteGrid::contract(const double* const corner[2][2], const double* basis_x,
+                           const double* basis_y, const double* basis_z, double* values,
+                           std::array<double, 3>* gradients) const {
+    const int count = Fields > 0 ? Fields : fields_;
+    const std::size_t next_z = static_cast<std::size_t>(count) * kSlots;
+
+    // basis_*: weight[corner][order] then slope[corner][order], four each
+    double y_value[2][2][kMaxFields] = {}, y_slope[2][2][kMaxFields] = {},
+           y_z[2][2][kMaxFields] = {};
+    for (int cx = 0; cx < 2; ++cx) {
+        for (int cy = 0; cy < 2; ++cy) {
+            const double* low = corner[cx][cy];
+            const double* high = low + next_z;
+            for (int ox = 0; ox < 2; ++ox) {
+                for (int oy = 0; oy < 2; ++oy) {
+                    const int s = ox + 2 * oy;
+                    const double* low_value = low + s * count;
+                    const double* low_slope = low + (s + 4) * count;
+                    const double* high_value = high + s * count;
+                    const double* high_slope = high + (s + 4) * count;
+                    const double weight_y = basis_y[cy * 2 + oy];
+                    const double slope_y = basis_y[4 + cy * 2 + oy];
+                    for (int f = 0; f < count; ++f) {
+                        const double z_value = basis_z[0] * low_value[f] + basis_z[1] * low_slope[f] +
+                                               basis_z[2] * high_value[f] + basis_z[3] * high_slope[f];
+                        const double z_slope = basis_z[4] * low_value[f] + basis_z[5] * low_slope[f] +
+                                               basis_z[6] * high_value[f] + basis_z[7] * high_slope[f];
+                        y_value[cx][ox][f] += weight_y * z_value;
+                        y_slope[cx][ox][f] += slope_y * z_value;
+                        y_z[cx][ox][f] += weight_y * z_slope;
+                    }
+                }
+            }
+        }
+    }
+    for (int f = 0; f < count; ++f) {
+        double value = 0.0, gx = 0.0, gy = 0.0, gz = 0.0;
+        for (int cx = 0; cx < 2; ++cx) {
+            for (int ox = 0; ox < 2; ++ox) {
+                const double weight_x = basis_x[cx * 2 + ox];
+                value += weight_x * y_value[cx][ox][f];
+                gx += basis_x[4 + cx * 2 + ox] * y_value[cx][ox][f];
+                gy += weight_x * y_slope[cx][ox][f];
+                gz += weight_x * y_z[cx][ox][f];
+            }
+        }
+        values[f] = value;
+        gradients[f] = {gx, gy, gz};
+    }
+}
+
 double HermiteGrid::evaluate(const std::array<double, 3>& point, double* values,
                              std::array<double, 3>* gradients) const {
     AxisPosition position[3];
-    AxisBasis basis[3];
+    double basis[3][8];
     double outside = 0.0;
     for (int axis = 0; axis < 3; ++axis) {
-        position[axis] = locate(axes_[axis], point[axis]);
-        basis[axis] = axis_basis(position[axis].t, axes_[axis].step);
+        position[axis] = locate(axes_[axis], inverse_step_[axis], point[axis]);
+        axis_basis(position[axis].t, axes_[axis].step, inverse_step_[axis], basis[axis]);
         outside = std::max(outside, std::abs(position[axis].outside));
     }
 
-    // Corner weights
-    double weight[8][kSlots], slope[3][8][kSlots];
-    for (int corner = 0; corner < 8; ++corner) {
-        const int cx = corner & 1, cy = (corner >> 1) & 1, cz = (corner >> 2) & 1;
-        for (int s = 0; s < kSlots; ++s) {
-            const int ox = s & 1, oy = (s >> 1) & 1, oz = (s >> 2) & 1;
-            const double bx = basis[0].weight[cx][ox];
-            const double by = basis[1].weight[cy][oy];
-            const double bz = basis[2].weight[cz][oz];
-            weight[corner][s] = bx * by * bz;
-            slope[0][corner][s] = basis[0].slope[cx][ox] * by * bz;
-            slope[1][corner][s] = bx * basis[1].slope[cy][oy] * bz;
-            slope[2][corner][s] = bx * by * basis[2].slope[cz][oz];
+    // Corner node pairs along z are adjacent in memory
+    const double* corner[2][2];
+    for (int cx = 0; cx < 2; ++cx) {
+        for (int cy = 0; cy < 2; ++cy) {
+            corner[cx][cy] = &data_[node(position[0].cell + cx, position[1].cell + cy,
+                                         position[2].cell) * kSlots * fields_];
         }
     }
+    const std::size_t next_z = static_cast<std::size_t>(fields_) * kSlots;
 
-    std::size_t corner_node[8];
-    for (int corner = 0; corner < 8; ++corner) {
-        corner_node[corner] = node(position[0].cell + (corner & 1),
-                                   position[1].cell + ((corner >> 1) & 1),
-                                   position[2].cell + ((corner >> 2) & 1));
-    }
-
-    // Weighted sums per field
-    for (int field = 0; field < fields_; ++field) {
-        double value = 0.0, gx = 0.0, gy = 0.0, gz = 0.0;
-        for (int corner = 0; corner < 8; ++corner) {
-            const double* slots = &data_[(corner_node[corner] * fields_ + field) * kSlots];
-            for (int s = 0; s < kSlots; ++s) {
-                value += slots[s] * weight[corner][s];
-                gx += slots[s] * slope[0][corner][s];
-                gy += slots[s] * slope[1][corner][s];
-                gz += slots[s] * slope[2][corner][s];
-            }
-        }
-        values[field] = value;
-        gradients[field] = {gx, gy, gz};
+    switch (fields_) {
+        case 1: contract<1>(corner, basis[0], basis[1], basis[2], values, gradients); break;
+        case 6: contract<6>(corner, basis[0], basis[1], basis[2], values, gradients); break;
+        default: contract<0>(corner, basis[0], basis[1], basis[2], values, gradients);
     }
     if (outside == 0.0) return 0.0;
 
@@ -154,18 +173,17 @@ double HermiteGrid::evaluate(const std::array<double, 3>& point, double* values,
             if (distance == 0.0) continue;
             for (int field = 0; field < fields_; ++field) {
                 double mixed = 0.0;
-                for (int corner = 0; corner < 8; ++corner) {
-                    const int c[3] = {corner & 1, (corner >> 1) & 1, (corner >> 2) & 1};
-                    const double* slots = &data_[(corner_node[corner] * fields_ + field) * kSlots];
+                for (int c = 0; c < 8; ++c) {
+                    const int cc[3] = {c & 1, (c >> 1) & 1, (c >> 2) & 1};
+                    const double* slots = corner[cc[0]][cc[1]] + cc[2] * next_z + field;
                     for (int s = 0; s < kSlots; ++s) {
                         const int o[3] = {s & 1, (s >> 1) & 1, (s >> 2) & 1};
                         double product = 1.0;
                         for (int axis = 0; axis < 3; ++axis) {
-                            product *= (axis == free_axis || axis == clamped)
-                                           ? basis[axis].slope[c[axis]][o[axis]]
-                                           : basis[axis].weight[c[axis]][o[axis]];
+                            const int offset = (axis == free_axis || axis == clamped) ? 4 : 0;
+                            product *= basis[axis][offset + cc[axis] * 2 + o[axis]];
                         }
-                        mixed += slots[s] * product;
+                        mixed += slots[s * fields_] * product;
                     }
                 }
                 gradients[field][free_axis] += mixed * distance;

@@ -21,9 +21,12 @@ struct GridAxis {
 // Every node holds eight slots per field, indexed by derivative bits:
 // bit 0 for x, bit 1 for y, bit 2 for z (slot 0 value, 1 fx, 2 fy, 3 fxy,
 // 4 fz, 5 fxz, 6 fyz, 7 fxyz). Derivatives are per volt, not per step.
+// Fields are innermost, so one slot of all fields is contiguous and the
+// lookup runs over the fields as a vector.
 class HermiteGrid {
 public:
     static constexpr int kSlots = 8;
+    static constexpr int kMaxFields = 8;
 
     HermiteGrid() = default;
     HermiteGrid(const std::array<GridAxis, 3>& axes, int fields);
@@ -34,10 +37,10 @@ public:
     std::size_t node(int i, int j, int k) const;
 
     double& slot(std::size_t node, int field, int slot) {
-        return data_[(node * fields_ + field) * kSlots + slot];
+        return data_[(node * kSlots + slot) * fields_ + field];
     }
     double slot(std::size_t node, int field, int slot) const {
-        return data_[(node * fields_ + field) * kSlots + slot];
+        return data_[(node * kSlots + slot) * fields_ + field];
     }
     std::vector<double>& data() { return data_; }
     const std::vector<double>& data() const { return data_; }
@@ -57,8 +60,12 @@ public:
     std::vector<double> axis_derivative(int field, int slot, int axis) const;
 
 private:
+    template <int Fields>
+    void contract(const double* const corner[2][2], const double* basis_x, const double* basis_y,
+                  const double* basis_z, double* values, std::array<double, 3>* gradients) const;
 
     std::array<GridAxis, 3> axes_{};
+    std::array<double, 3> inverse_step_{};
     int fields_ = 0;
     std::vector<double> data_;
 };

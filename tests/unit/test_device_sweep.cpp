@@ -1,0 +1,244 @@
+// ------------------------------------------------------------------
+// test_device_sweep.cpp  Raw files and sweep readers
+// ------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstring>
+#include <fstream>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "device/device_sweep.hpp"
+#include "device/raw_file.hpp"
+
+namespace oa {
+
+namespace {
+
+// Binary raw text as ngspice writes it
+std::string raw_bytes(const RawPlot& plot) {
+    std::ostringstream text;
+    text << "Title: test\nDate: Sat Dec 19 21:16:29  2026\nPlotname: " << plot.name << "\n"
+         << "Flags: " << (plot.is_complex ? "complex" : "real") << "\n"
+         << "No. Variables: " << plot.variables.size() << "\n"
+         << "No. Points: " << plot.points << "\nVariables:\n";
+    for (size_t k = 0; k < plot.variables.size(); ++k) {
+        text << "\t" << k << "\t" << plot.variables[k] << "\tcurrent\n";
+    }
+    text << "Binary:\n";
+    std::string bytes = text.str();
+    std::vector<double> data;
+    if (plot.is_complex) {
+        for (const auto& value : plot.complex) {
+            data.push_back(value.real());
+            data.push_back(value.imag());
+        }
+    } else {
+        data = plot.real;
+    }
+    bytes.append(reinterpret_cast<const char*>(data.data()), data.size() * sizeof(double));
+    return bytes;
+}
+
+RawPlot real_plot(const std::vector<std::string>& variables, std::size_t points) {
+    RawPlot plot;
+    plot.name = "DC transfer characteristic";
+    plot.variables = variables;
+    plot.points = points;
+    plot.real.assign(points * variables.size(), 0.0);
+    return plot;
+}
+
+RawPlot complex_plot(const std::vector<std::string>& variables) {
+    RawPlot plot;
+    plot.name = "AC Analysis";
+    plot.is_complex = true;
+    plot.variables = variables;
+    plot.points = 1;
+    plot.complex.assign(variables.size(), {0.0, 0.0});
+    return plot;
+}
+
+const GridAxis kAxis{-0.15, 0.05, 5};
+
+// One plane per source level of an NMOS with a linear channel
+std::vector<RawPlot> current_planes(MosType type) {
+    const double sign = type == MosType::Pmos ? -1.0 : 1.0;
+    const std::string instance = type == MosType::Pmos ? "nsg13_lv_pmos" : "nsg13_lv_nmos";
+    const std::vector<std::string> names = {"v(v-sweep)", "v(d)", "v(g)", "v(s)", "i(vd)",
+                                            "i(vg)", "i(vs)", "i(@n.x1." + instance + "[ids])"};
+    std::vector<RawPlot> plots;
+    const int n = kAxis.count;
+    for (int s = 0; s < n; ++s) {
+        RawPlot plot = real_plot(names, n * n);
+        for (int g = 0; g < n; ++g) {
+            for (int d = 0; d < n; ++d) {
+                const std::size_t row = (g * n + d) * names.size();
+                const double vg = kAxis.at(g), vd = kAxis.at(d), vs = kAxis.at(s);
+                const double channel = 1e-4 * (vg + 0.5) * (vd - vs);
+                const double leak = 1e-13 * (1.0 + vg);
+                plot.real[row + 0] = sign * vd;
+                plot.real[row + 1] = sign * vd;
+                plot.real[row + 2] = sign * vg;
+                plot.real[row + 3] = sign * vs;
+                plot.real[row + 4] = -sign * (channel + 0.25 * leak);
+                plot.real[row + 5] = -sign * leak;
+                plot.real[row + 6] = -sign * (-channel + 0.75 * leak);
+                plot.real[row + 7] = std::abs(channel);
+            }
+        }
+        plots.push_back(plot);
+    }
+    return plots;
+}
+
+SweepData empty_sweep() {
+    SweepData sweep;
+    sweep.current_axis = kAxis;
+    sweep.charge_axis = kAxis;
+    sweep.allocate();
+    return sweep;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Raw files
+// ------------------------------------------------------------------
+
+TEST(RawFile, ReadsAppendedRealAndComplexPlots) {
+    RawPlot first = real_plot({"v(d)", "i(vd)"}, 2);
+    first.real = {0.1, -1e-6, 0.2, -2e-6};
+    RawPlot second = complex_plot({"i(vmg0)"});
+    second.complex[0] = {1e-9, -6.2e-9};
+    auto plots = parse_raw(raw_bytes(first) + raw_bytes(second), "test");
+    ASSERT_EQ(plots.size(), 2u);
+    EXPECT_EQ(plots[0].value(1, plots[0].index("I(VD)")), -2e-6);
+    EXPECT_TRUE(plots[1].is_complex);
+    EXPECT_EQ(plots[1].complex_value(0, 0).imag(), -6.2e-9);
+    EXPECT_THROW(plots[0].index("i(vx)"), Error);
+}
+
+TEST(RawFile, ShortDataFails) {
+    RawPlot plot = real_plot({"v(d)", "i(vd)"}, 2);
+    std::string bytes = raw_bytes(plot);
+    bytes.resize(bytes.size() - 1);
+    EXPECT_THROW(parse_raw(bytes, "test"), Error);
+}
+
+TEST(RawFile, GarbledHeaderFails) {
+    RawPlot plot = real_plot({"v(d)"}, 1);
+    std::string bytes = raw_bytes(plot);
+    std::string no_colon = bytes;
+    no_colon.replace(no_colon.find("Flags:"), 6, "Flags ");
+    EXPECT_THROW(parse_raw(no_colon, "test"), Error);
+
+    std::string bad_count = bytes;
+    bad_count.replace(bad_count.find("No. Points: 1"), 13, "No. Points: x");
+    EXPECT_THROW(parse_raw(bad_count, "test"), Error);
+
+    EXPECT_THROW(parse_raw(bytes.substr(0, bytes.find("Binary:")), "test"), Error);
+    EXPECT_THROW(parse_raw("", "test"), Error);
+}
+
+TEST(RawFile, MissingFileFails) {
+    EXPECT_THROW(read_raw(std::filesystem::path(testing::TempDir()) / "no_such.raw"), Error);
+}
+
+// ------------------------------------------------------------------
+// Current sweep
+// ------------------------------------------------------------------
+
+TEST(CurrentSweep, SplitsChannelFromRest) {
+    for (MosType type : {MosType::Nmos, MosType::Pmos}) {
+        SweepData sweep = empty_sweep();
+        read_current_sweep(current_planes(type), type, sweep);
+        const std::size_t at = SweepData::index(kAxis, 3, 4, 1);   // vg 0, vd 0.05, vs -0.1
+        EXPECT_NEAR(sweep.channel_ratio[at], 1e-4 * 0.5, 1e-15);
+        EXPECT_NEAR(sweep.gate_current[at], 1e-13, 1e-25);
+        EXPECT_NEAR(sweep.drain_rest[at], 0.25e-13, 1e-20);
+        EXPECT_NEAR(sweep.source_rest[at], 0.75e-13, 1e-20);
+        EXPECT_TRUE(std::isnan(sweep.channel_ratio[SweepData::index(kAxis, 3, 2, 2)]));
+    }
+}
+
+TEST(CurrentSweep, WrongPlaneCountFails) {
+    auto plots = current_planes(MosType::Nmos);
+    plots.pop_back();
+    SweepData sweep = empty_sweep();
+    EXPECT_THROW(read_current_sweep(plots, MosType::Nmos, sweep), Error);
+}
+
+TEST(CurrentSweep, OffGridPointFails) {
+    auto plots = current_planes(MosType::Nmos);
+    plots[2].real[7 * plots[2].variables.size() + 3] += 1e-4;
+    SweepData sweep = empty_sweep();
+    EXPECT_THROW(read_current_sweep(plots, MosType::Nmos, sweep), Error);
+}
+
+TEST(CurrentSweep, MissingVectorFails) {
+    auto plots = current_planes(MosType::Nmos);
+    plots[0].variables[7] = "i(@n.x1.nsg13_lv_pmos[ids])";
+    SweepData sweep = empty_sweep();
+    EXPECT_THROW(read_current_sweep(plots, MosType::Nmos, sweep), Error);
+}
+
+TEST(CurrentSweep, ChannelAgainstDrainCurrentFails) {
+    auto plots = current_planes(MosType::Nmos);
+    for (auto& plot : plots) {
+        for (std::size_t point = 0; point < plot.points; ++point) {
+            plot.real[point * plot.variables.size() + 4] *= -1.0;
+        }
+    }
+    SweepData sweep = empty_sweep();
+    EXPECT_THROW(read_current_sweep(plots, MosType::Nmos, sweep), Error);
+}
+
+TEST(CurrentSweep, NonFiniteValueFails) {
+    auto plots = current_planes(MosType::Nmos);
+    plots[1].real[3 * plots[1].variables.size() + 5] = std::nan("");
+    SweepData sweep = empty_sweep();
+    EXPECT_THROW(read_current_sweep(plots, MosType::Nmos, sweep), Error);
+}
+
+// ------------------------------------------------------------------
+// Charge sweep
+// ------------------------------------------------------------------
+
+TEST(ChargeSweep, ReadsMatrixPerExcitation) {
+    const ChargeBlock block{1, 2, 3, 1};
+    std::vector<std::string> names;
+    for (int k = 0; k < 2 * kAxis.count; ++k) {
+        for (const char* terminal : {"g", "d", "s"}) {
+            names.push_back(std::string("i(vm") + terminal + std::to_string(k) + ")");
+        }
+    }
+    const double omega = 2.0 * M_PI * kChargeFrequency;
+    std::vector<RawPlot> plots;
+    for (int excited = 0; excited < 3; ++excited) {
+        RawPlot plot = complex_plot(names);
+        for (std::size_t v = 0; v < names.size(); ++v) {
+            plot.complex[v] = {1e-6, omega * 1e-15 * (1 + excited + 10 * (v % 3))};
+        }
+        plots.push_back(plot);
+    }
+    SweepData sweep = empty_sweep();
+    read_charge_sweep(plots, block, sweep);
+    const auto& entry = sweep.capacitance[SweepData::index(kAxis, 2, 4, 3)];
+    EXPECT_NEAR(entry[1 * 3 + 2], 1e-15 * (1 + 2 + 10), 1e-27);   // d charge[d] / d v[s]
+    EXPECT_NEAR(entry[0 * 3 + 0], 1e-15, 1e-27);
+
+    plots.pop_back();
+    EXPECT_THROW(read_charge_sweep(plots, block, sweep), Error);
+    plots.push_back(real_plot(names, 1));
+    EXPECT_THROW(read_charge_sweep(plots, block, sweep), Error);
+}
+
+TEST(DeviceSweep, InstanceInsideKitSubcircuit) {
+    Geometry geometry;
+    geometry.type = MosType::Pmos;
+    EXPECT_EQ(psp_instance(geometry, "X1"), "n.x1.nsg13_lv_pmos");
+}
+
+}  // namespace oa

@@ -1,0 +1,213 @@
+// ------------------------------------------------------------------
+// test_device_table.cpp  Device tables, mirroring and cache files
+// ------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <chrono>
+#include <fstream>
+#include <iostream>
+#include <random>
+
+#include "common/error.hpp"
+#include "device/device_sweep.hpp"
+#include "device/device_table.hpp"
+#include "test_device_fixtures.hpp"
+
+namespace oa {
+
+namespace {
+
+using namespace testing_device;
+
+std::shared_ptr<DeviceTable> analytic_table(MosType type) {
+    return make_table(test_geometry(type), 25.0,
+                      analytic_sweep(small_current_axis(), small_charge_axis()));
+}
+
+// Off both grids in all three axes, some with |vd - vs| under 50 mV and one
+// in the last interval
+const std::array<std::array<double, 3>, 5> kPoints = {{{0.113, 0.071, 0.058},
+                                                       {0.187, -0.031, 0.006},
+                                                       {-0.066, 0.213, -0.121},
+                                                       {0.244, 0.238, 0.237},
+                                                       {0.021, 0.139, 0.163}}};
+
+}  // namespace
+
+TEST(DeviceTable, ReproducesAnalyticDeviceOffGrid) {
+    auto table = analytic_table(MosType::Nmos);
+    for (const auto& p : kPoints) {
+        const TerminalEval eval = table->evaluate(p[0], p[1], p[2], 0.0);
+        const auto current = currents(p[0], p[1], p[2]);
+        const auto expected = charge(p[0], p[1], p[2]);
+        for (int i = 0; i < 3; ++i) {
+            EXPECT_NEAR(eval.current[i], current[i], 1e-9 * std::abs(current[i]) + 1e-20);
+            EXPECT_NEAR(eval.charge[i], expected[i], 1e-24);
+        }
+    }
+}
+
+TEST(DeviceTable, DerivativesMatchDifferencesOfLookup) {
+    for (MosType type : {MosType::Nmos, MosType::Pmos}) {
+        auto table = analytic_table(type);
+        const double bulk = type == MosType::Pmos ? 1.2 : 0.0;
+        const double sign = type == MosType::Pmos ? -1.0 : 1.0;
+        const double delta = 1e-6;
+        for (const auto& p : kPoints) {
+            std::array<double, 3> v = {bulk + sign * p[0], bulk + sign * p[1], bulk + sign * p[2]};
+            const TerminalEval eval = table->evaluate(v[0], v[1], v[2], bulk);
+            for (int j = 0; j < 3; ++j) {
+                auto up = v, down = v;
+                up[j] += delta;
+                down[j] -= delta;
+                const TerminalEval high = table->evaluate(up[0], up[1], up[2], bulk);
+                const TerminalEval low = table->evaluate(down[0], down[1], down[2], bulk);
+                for (int i = 0; i < 3; ++i) {
+                    const double current_slope = (high.current[i] - low.current[i]) / (2 * delta);
+                    const double charge_slope = (high.charge[i] - low.charge[i]) / (2 * delta);
+                    EXPECT_NEAR(eval.dcurrent[i][j], current_slope,
+                                1e-6 * std::abs(current_slope) + 1e-15);
+                    EXPECT_NEAR(eval.dcharge[i][j], charge_slope, 1e-21);
+                }
+            }
+        }
+    }
+}
+
+TEST(DeviceTable, PmosIsMirroredAboutItsBulk) {
+    auto nmos = analytic_table(MosType::Nmos);
+    auto pmos = analytic_table(MosType::Pmos);
+    const double bulk = 1.2;
+    for (const auto& p : kPoints) {
+        const TerminalEval n = nmos->evaluate(p[0], p[1], p[2], 0.0);
+        const TerminalEval m = pmos->evaluate(bulk - p[0], bulk - p[1], bulk - p[2], bulk);
+        // Rebasing on a 1.2 V bulk rounds the voltages, so agreement is to 1e-9
+        auto near = [](double a, double b) { return std::abs(a - b) <= 1e-9 * std::abs(b) + 1e-30; };
+        for (int i = 0; i < 3; ++i) {
+            EXPECT_TRUE(near(m.current[i], -n.current[i])) << m.current[i] << " " << n.current[i];
+            EXPECT_TRUE(near(m.charge[i], -n.charge[i])) << m.charge[i] << " " << n.charge[i];
+            for (int j = 0; j < 3; ++j) {
+                EXPECT_TRUE(near(m.dcurrent[i][j], n.dcurrent[i][j]));
+                EXPECT_TRUE(near(m.dcharge[i][j], n.dcharge[i][j]));
+            }
+        }
+    }
+}
+
+TEST(DeviceTable, CountsExcursionsPastLimit) {
+    auto table = analytic_table(MosType::Nmos);
+    const double top = small_current_axis().stop();
+    table->evaluate(0.1, top + 0.05, 0.0, 0.0);
+    table->evaluate(0.1, top + 0.099, 0.0, 0.0);
+    EXPECT_EQ(table->excursions(), 0u);
+    table->evaluate(0.1, top + 0.101, 0.0, 0.0);
+    EXPECT_EQ(table->excursions(), 1u);
+    table->evaluate(-0.15 - 0.101, 0.0, 0.0, 0.0);
+    EXPECT_EQ(table->excursions(), 2u);
+    table->clear_excursions();
+    EXPECT_EQ(table->excursions(), 0u);
+}
+
+TEST(DeviceTable, ChannelWithoutLogarithmFails) {
+    SweepData sweep = analytic_sweep(small_current_axis(), small_charge_axis());
+    sweep.channel_ratio[SweepData::index(sweep.current_axis, 3, 4, 5)] = 0.0;
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0, sweep), Error);
+    sweep.channel_ratio[SweepData::index(sweep.current_axis, 3, 4, 5)] = -1e-9;
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0, sweep), Error);
+}
+
+TEST(DeviceTable, ShortSweepFails) {
+    SweepData sweep = analytic_sweep(small_current_axis(), small_charge_axis());
+    sweep.gate_current.pop_back();
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0, sweep), Error);
+    sweep = analytic_sweep(small_current_axis(), small_charge_axis());
+    sweep.capacitance.pop_back();
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0, sweep), Error);
+}
+
+TEST(DeviceTable, GridWithoutZeroFails) {
+    const GridAxis shifted{-0.14, 0.05, 9};
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0,
+                            analytic_sweep(small_current_axis(), shifted)),
+                 Error);
+}
+
+// Prints the cost of one lookup with gradient on full-size grids, for
+// scattered points and for a slow walk as a transient makes; the time is
+// reported, not judged
+TEST(DeviceTable, LookupCost) {
+    auto table = make_table(test_geometry(MosType::Nmos), 25.0,
+                            analytic_sweep(device_current_axis(), device_charge_axis()));
+    std::mt19937 generator(7);
+    std::uniform_real_distribution<double> level(0.0, 1.2);
+    std::uniform_real_distribution<double> nudge(-0.005, 0.005);
+    const int lookups = 200000;
+
+    std::vector<std::array<double, 3>> scattered(lookups), walk(lookups);
+    std::array<double, 3> position = {0.6, 0.6, 0.1};
+    for (int k = 0; k < lookups; ++k) {
+        scattered[k] = {level(generator), level(generator), level(generator)};
+        for (auto& v : position) v = std::clamp(v + nudge(generator), 0.0, 1.2);
+        walk[k] = position;
+    }
+
+    // Best of five passes, because other jobs share the machine
+    for (const auto* points : {&scattered, &walk}) {
+        double best = 1e9, sink = 0.0;
+        for (int pass = 0; pass < 5; ++pass) {
+            const auto start = std::chrono::steady_clock::now();
+            for (const auto& p : *points) {
+                const TerminalEval eval = table->evaluate(p[0], p[1], p[2], 0.0);
+                sink += eval.current[kDrain] + eval.dcharge[kGate][kGate];
+            }
+            best = std::min(best, std::chrono::duration<double>(
+                                      std::chrono::steady_clock::now() - start).count());
+        }
+        std::cout << "device lookup with gradient, " << (points == &walk ? "walk" : "scattered")
+                  << ": " << 1e6 * best / lookups << " us\n";
+        EXPECT_TRUE(std::isfinite(sink));
+    }
+}
+
+// ------------------------------------------------------------------
+// Cache files
+// ------------------------------------------------------------------
+
+TEST(DeviceTableFile, RoundTrip) {
+    auto table = analytic_table(MosType::Pmos);
+    const auto path = std::filesystem::path(testing::TempDir()) / "round_trip.table";
+    write_table(*table, "hash1", path);
+    auto back = read_table(path, "hash1", table->geometry(), 25.0);
+    const TerminalEval a = table->evaluate(1.1, 1.05, 0.98, 1.2);
+    const TerminalEval b = back->evaluate(1.1, 1.05, 0.98, 1.2);
+    for (int i = 0; i < 3; ++i) {
+        EXPECT_EQ(a.current[i], b.current[i]);
+        EXPECT_EQ(a.charge[i], b.charge[i]);
+    }
+}
+
+TEST(DeviceTableFile, MismatchFails) {
+    auto table = analytic_table(MosType::Nmos);
+    const auto path = std::filesystem::path(testing::TempDir()) / "mismatch.table";
+    write_table(*table, "hash1", path);
+    EXPECT_THROW(read_table(path, "hash2", table->geometry(), 25.0), Error);
+    EXPECT_THROW(read_table(path, "hash1", table->geometry(), -40.0), Error);
+    EXPECT_THROW(read_table(path, "hash1", test_geometry(MosType::Pmos), 25.0), Error);
+}
+
+TEST(DeviceTableFile, GarbledOrShortFileFails) {
+    auto table = analytic_table(MosType::Nmos);
+    const auto path = std::filesystem::path(testing::TempDir()) / "short.table";
+    write_table(*table, "hash1", path);
+    std::filesystem::resize_file(path, std::filesystem::file_size(path) - 8);
+    EXPECT_THROW(read_table(path, "hash1", table->geometry(), 25.0), Error);
+
+    std::ofstream(path, std::ios::trunc) << "not a table";
+    EXPECT_THROW(read_table(path, "hash1", table->geometry(), 25.0), Error);
+    EXPECT_THROW(read_table(std::filesystem::path(testing::TempDir()) / "missing.table", "hash1",
+                            table->geometry(), 25.0),
+                 Error);
+}
+
+}  // namespace oa
