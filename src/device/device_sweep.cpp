@@ -20,9 +20,11 @@ namespace oa {
 
 namespace {
 
-constexpr int kChargeDevices = 1000;   // devices per charge deck
-constexpr int kChargeSources = 8;      // source levels per charge deck
-constexpr double kGridTolerance = 1e-6;
+// ngspice holds about 0.5 MB per PSP instance (500 MB for 961 devices), so a
+// charge deck stays near 1000 devices
+constexpr int    kChargeDevices = 1000;
+constexpr int    kChargeSources = 8;      // source levels per charge deck
+constexpr double kGridTolerance = 1e-6;   // V, sweep point against its grid node
 
 // Raised whenever the way a table is made from its sweeps changes, so that
 // cached tables are rebuilt

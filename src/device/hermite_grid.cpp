@@ -53,6 +53,10 @@ AxisPosition locate(const GridAxis& axis, double inverse_step, double value) {
 
 }  // namespace
 
+// ------------------------------------------------------------------
+// Grid
+// ------------------------------------------------------------------
+
 HermiteGrid::HermiteGrid(const std::array<GridAxis, 3>& axes, int fields)
     : axes_(axes), fields_(fields) {
     for (int axis = 0; axis < 3; ++axis) inverse_step_[axis] = 1.0 / axes_[axis].step;
@@ -72,6 +76,10 @@ std::size_t HermiteGrid::nodes() const {
 std::size_t HermiteGrid::node(int i, int j, int k) const {
     return (static_cast<std::size_t>(i) * axes_[1].count + j) * axes_[2].count + k;
 }
+
+// ------------------------------------------------------------------
+// Lookup
+// ------------------------------------------------------------------
 
 // Sums the 64 node terms of every field, contracting z, then y, then x.
 // Fields is the field count, or 0 for a count known only at run time.
@@ -133,6 +141,7 @@ double HermiteGrid::evaluate(const std::array<double, 3>& point, double* values,
     double basis[3][8];
     double outside = 0.0;
     for (int axis = 0; axis < 3; ++axis) {
+        if (!std::isfinite(point[axis])) throw Error("device lookup at a non-finite voltage");
         position[axis] = locate(axes_[axis], inverse_step_[axis], point[axis]);
         axis_basis(position[axis].t, axes_[axis].step, inverse_step_[axis], basis[axis]);
         outside = std::max(outside, std::abs(position[axis].outside));
@@ -192,6 +201,10 @@ double HermiteGrid::evaluate(const std::array<double, 3>& point, double* values,
     }
     return outside;
 }
+
+// ------------------------------------------------------------------
+// Node derivatives
+// ------------------------------------------------------------------
 
 std::vector<double> HermiteGrid::axis_derivative(int field, int source_slot, int axis) const {
     const int n[3] = {axes_[0].count, axes_[1].count, axes_[2].count};

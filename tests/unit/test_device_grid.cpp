@@ -169,6 +169,14 @@ TEST(HermiteGrid, CrossSlotsFromExactGradients) {
     EXPECT_NEAR(value_at(grid, 0.2361, 0.2413, -0.1412), cubic(0.2361, 0.2413, -0.1412), 1e-12);
 }
 
+TEST(HermiteGrid, NonFiniteLookupFails) {
+    HermiteGrid grid = grid_of(cubic, kAxis);
+    double value;
+    std::array<double, 3> gradient;
+    EXPECT_THROW(grid.evaluate({0.1, std::nan(""), 0.1}, &value, &gradient), Error);
+    EXPECT_THROW(grid.evaluate({HUGE_VAL, 0.1, 0.1}, &value, &gradient), Error);
+}
+
 TEST(HermiteGrid, ShortAxisFails) {
     EXPECT_THROW(HermiteGrid({GridAxis{0, 0.1, 4}, kAxis, kAxis}, 1), Error);
     EXPECT_THROW(HermiteGrid({kAxis, GridAxis{0, 0.0, 9}, kAxis}, 1), Error);
