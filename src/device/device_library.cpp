@@ -92,7 +92,8 @@ void DeviceLibrary::prepare(const std::vector<Geometry>& geometries, double temp
     auto fresh = builder_(missing);
     if (fresh.size() != missing.size()) throw Error("device table builder returned the wrong count");
     for (std::size_t k = 0; k < missing.size(); ++k) {
-        if (!fresh[k] || !(fresh[k]->geometry() == missing[k].geometry)) {
+        if (!fresh[k] || !(fresh[k]->geometry() == missing[k].geometry) ||
+            fresh[k]->temperature() != temp_c) {
             throw Error("device table builder returned the wrong table for " +
                         missing[k].geometry.key());
         }

@@ -7,6 +7,8 @@
 #include <cstring>
 #include <fstream>
 
+#include <unistd.h>
+
 #include "common/error.hpp"
 
 namespace oa {
@@ -146,7 +148,8 @@ void put_grid(std::ofstream& out, const HermiteGrid& grid) {
               static_cast<std::streamsize>(data.size() * sizeof(double)));
 }
 
-HermiteGrid take_grid(std::ifstream& in, const std::string& origin, int expected_fields) {
+HermiteGrid take_grid(std::ifstream& in, const std::string& origin, int expected_fields,
+                      std::uintmax_t file_size) {
     std::array<GridAxis, 3> axes;
     for (auto& axis : axes) {
         axis.start = take<double>(in, origin);
@@ -157,9 +160,16 @@ HermiteGrid take_grid(std::ifstream& in, const std::string& origin, int expected
         }
     }
     if (take<std::int32_t>(in, origin) != expected_fields) throw Error(origin + ": wrong field count");
-    HermiteGrid grid(axes, expected_fields);
     const auto size = take<std::uint64_t>(in, origin);
-    if (size != grid.data().size()) throw Error(origin + ": wrong data size");
+    const std::uint64_t expected = static_cast<std::uint64_t>(axes[0].count) * axes[1].count *
+                                   axes[2].count * expected_fields * HermiteGrid::kSlots;
+
+    // Check the length before allocating, so a garbled count cannot ask for gigabytes
+    const auto position = static_cast<std::uintmax_t>(in.tellg());
+    if (size != expected || file_size < position + size * sizeof(double)) {
+        throw Error(origin + ": wrong data size");
+    }
+    HermiteGrid grid(axes, expected_fields);
     if (!in.read(reinterpret_cast<char*>(grid.data().data()),
                  static_cast<std::streamsize>(size * sizeof(double)))) {
         throw Error(origin + ": device table file is short");
@@ -307,7 +317,7 @@ std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, double temp_c,
 void write_table(const DeviceTable& table, const std::string& hash,
                  const std::filesystem::path& path) {
     std::filesystem::create_directories(path.parent_path());
-    const auto partial = path.string() + ".partial";
+    const auto partial = path.string() + ".partial" + std::to_string(::getpid());
     {
         std::ofstream out(partial, std::ios::binary | std::ios::trunc);
         if (!out) throw Error("cannot write device table " + partial);
@@ -336,8 +346,9 @@ std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
     if (take_text(in, origin) != geometry.key()) throw Error(origin + ": geometry differs");
     if (take<double>(in, origin) != temp_c) throw Error(origin + ": temperature differs");
 
-    HermiteGrid channel = take_grid(in, origin, kChannelFields);
-    HermiteGrid terminals = take_grid(in, origin, kTerminalFields);
+    const auto file_size = std::filesystem::file_size(path);
+    HermiteGrid channel = take_grid(in, origin, kChannelFields, file_size);
+    HermiteGrid terminals = take_grid(in, origin, kTerminalFields, file_size);
     if (in.peek() != std::char_traits<char>::eof()) throw Error(origin + ": trailing bytes");
     return std::make_shared<DeviceTable>(geometry, temp_c, std::move(channel), std::move(terminals));
 }

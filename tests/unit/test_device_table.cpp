@@ -203,6 +203,18 @@ TEST(DeviceTableFile, GarbledOrShortFileFails) {
     std::filesystem::resize_file(path, std::filesystem::file_size(path) - 8);
     EXPECT_THROW(read_table(path, "hash1", table->geometry(), 25.0), Error);
 
+    // A count of 999 nodes per axis must fail on the length, not allocate
+    write_table(*table, "hash1", path);
+    {
+        std::fstream file(path, std::ios::in | std::ios::out | std::ios::binary);
+        const std::size_t count_offset =
+            8 + 4 + 5 + 4 + table->geometry().key().size() + 8 + 8 + 8;
+        file.seekp(static_cast<std::streamoff>(count_offset));
+        const std::int32_t count = 999;
+        file.write(reinterpret_cast<const char*>(&count), sizeof count);
+    }
+    EXPECT_THROW(read_table(path, "hash1", table->geometry(), 25.0), Error);
+
     std::ofstream(path, std::ios::trunc) << "not a table";
     EXPECT_THROW(read_table(path, "hash1", table->geometry(), 25.0), Error);
     EXPECT_THROW(read_table(std::filesystem::path(testing::TempDir()) / "missing.table", "hash1",
