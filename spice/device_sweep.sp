@@ -4,6 +4,8 @@
 .lib cornerMOSlv.lib mos_tt
 
 .temp {{temp}}
+* Default tolerances leave channel currents about 0.1% off. An abstol of
+* 1e-16 fails to converge for the PMOS in the charge deck.
 .options temp={{temp}} reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 vd d 0 0
@@ -15,6 +17,7 @@ X1 d g s 0 {{model}} {{geometry}}
 * one drain-gate plane per source level
 * ------------------------------------------------------------------
 .control
+* ngspice 45 runs two OpenMP threads unless told, whatever OMP_NUM_THREADS says
 set num_threads=1
 set appendwrite
 save i(vd) i(vg) i(vs) v(d) v(g) v(s) @n.x1.{{instance}}[ids]

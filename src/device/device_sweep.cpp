@@ -95,6 +95,10 @@ void run_current_sweep(const TableRequest& request, const fs::path& folder, Swee
 // ------------------------------------------------------------------
 // Charge deck
 // ------------------------------------------------------------------
+// Capacitances come from AC runs, not from the PSP operating-point values.
+// Those split the channel charge between drain and source differently from
+// what AC and transient runs see (cdg 0.285 fF against 0.385 fF from AC for
+// the 1.48 um NMOS at vg 0.9 V, vd 0.6 V, vs 0.1 V).
 
 void run_charge_sweep(const TableRequest& request, const ChargeBlock& block,
                       const fs::path& folder, SweepData& sweep) {

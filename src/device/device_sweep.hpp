@@ -14,8 +14,8 @@
 
 namespace oa {
 
-// Table grids, -0.15 V to 1.35 V against the bulk. Currents need the finer
-// step to stay inside 1% in subthreshold near vd = vs.
+// Table grids, -0.15 V to 1.35 V against the bulk. The channel takes the
+// finer step, chosen by the tables check.
 GridAxis device_current_axis();
 GridAxis device_charge_axis();
 
