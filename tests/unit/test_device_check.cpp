@@ -200,7 +200,9 @@ TEST(TablesCheckRun, InverterNmosAgainstNgspice) {
     ASSERT_EQ(nmos.size(), 1u);
     std::ostringstream out;
     const int status = run_tables_check(nmos, 25.0, out);
-    std::cout << out.str().substr(out.str().find("  worst"));
+    const std::string text = out.str();
+    const size_t summary = text.find("  worst");
+    std::cout << (summary == std::string::npos ? text : text.substr(summary));
     EXPECT_EQ(status, 0);
 }
 
