@@ -61,6 +61,11 @@ SpiceResult run_ngspice(const fs::path& folder, const std::string& deck_name,
                         const std::string& deck_text) {
     fs::create_directories(folder);
     fs::copy_file(kit::spiceinit(), folder / ".spiceinit", fs::copy_options::overwrite_existing);
+    {
+        // ngspice 45 runs OpenMP threads whatever OMP_NUM_THREADS says
+        std::ofstream init(folder / ".spiceinit", std::ios::app);
+        init << "\nset num_threads=1\n";
+    }
     fs::path deck = folder / deck_name;
     {
         std::ofstream out(deck);
