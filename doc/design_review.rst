@@ -19,7 +19,8 @@ gives the runs and their figures.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
-and by the unit tests in tests/unit/test_device.cpp. The rules of R7 and R11
+and by the unit tests of the device module (tests/unit/test_device_*.cpp).
+The rules of R7 and R11
 are built in the logic module and have unit tests, while their own check
 comes later. Every other row is not built yet and names the part that will
 build its coverage.
@@ -65,12 +66,19 @@ another document is named.
        0.716 fF. On sg13g2_nor3_2 about 4.5 fF is lost on Y, 31% of the
        switched charge at 10 fF.
      - high
-     - Terminal charges are integrated from the intrinsic, overlap (cgsol,
-       cgdol) and junction (cjs, cjd) capacitances, and the total
-       small-signal capacitances are compared in magnitude with an AC
-       analysis within 2% (Section 5).
+     - Terminal charges are integrated from the full capacitance matrix,
+       and the total small-signal capacitances are compared in magnitude
+       with an AC analysis within 2% (Section 5). The matrix is taken from
+       ngspice AC runs, which hold intrinsic, overlap and junction charge,
+       because intrinsic plus cgdol plus cjd from the operating point gave
+       Cdd 3.1% off the AC value for the 1.48 µm NMOS at vg 0.9 V, vd 0.6 V,
+       vs 0.1 V. The kit's drain and source charge is not a state function
+       (a closed vg, vd loop moves 8.2e-18 C), so the table keeps the gate
+       row and the diagonal exact and misses the drain and source cross
+       terms by up to 0.21 fF; pending row ``miss:device-nonconservative-charge``.
      - Own ``tables`` check, run in CI by ``operandarcs check tables``,
-       and tests/unit/test_device.cpp.
+       and the tests TablesCheck*.* and DeviceTable.* in
+       tests/unit/test_device_check.cpp and test_device_table.cpp.
    * - R3
      - Current tables in asinh(I) cannot meet 1% near Vd = Vs, where the
        channel current changes sign with gds near 1 mS. For the 740 nm
@@ -81,8 +89,10 @@ another document is named.
      - The channel current is stored as ln(ids/(Vd − Vs)), junction and
        gate currents in tables of their own, and the table check includes
        bias points with \|Vds\| under 50 mV (Section 5).
-     - Own ``tables`` check (1% or 1 pA off the grid), run in CI by
-       ``operandarcs check tables``, and tests/unit/test_device.cpp.
+     - Own ``tables`` check (1% or 1 pA off the grid, with points at
+       \|Vds\| under 50 mV), run in CI by ``operandarcs check tables``, and
+       the tests in tests/unit/test_device_grid.cpp and
+       test_device_table.cpp.
    * - R4
      - The paired sigma check cannot see a dropped mismatch source. On
        sg13g2_nor3_2 A to Y rise at 0.4 V and -40 C, XP2 carries 12.5% of
