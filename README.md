@@ -4,11 +4,13 @@ OperandArcs reads a standard cell's transistor netlist from the IHP SG13G2 kit (
 
 ## 1. Commands
 
-The main job builds the default cells and corners of signoff/ci.limits.toml on the kit at `$PDK_ROOT/ihp-sg13g2` and writes `build/lib/operandarcs_sg13g2_<corner>.lib`:
+The main job builds the default cells and corners on the kit at `$PDK_ROOT/ihp-sg13g2` and writes `build/lib/operandarcs_sg13g2_<corner>.lib`. The defaults are the corners and cells of signoff/ci.limits.toml, less those that signoff/pending lists as left out of the written library:
 
 ```
-cmake -S . -B build && cmake --build build -j && build/operandarcs characterise --limits signoff/ci.limits.toml
+cmake -S . -B build && cmake --build build -j && build/operandarcs characterise
 ```
+
+Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen` and `check paths`.
 
 The test command builds the tool, runs the unit tests, characterises the CI corners, runs the own checks and the sign-off, and prints the pending list and its wall time. `.ci/run` installs the Debian packages and calls it:
 
