@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------
 set -uo pipefail
 cd "$(dirname "$0")/.."
-start=$(date +%s)
+start=${OPERANDARCS_START:-$(date +%s)}
 jobs=$(nproc)
 passed=0
 failed=0
