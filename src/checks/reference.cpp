@@ -19,37 +19,6 @@ namespace oa::checks {
 
 namespace {
 
-// ------------------------------------------------------------------
-// Template parts
-// ------------------------------------------------------------------
-
-struct DeckParts {
-    std::string head;
-    std::string bench;
-    std::string tail;
-};
-
-DeckParts split_template(const fs::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Error("cannot read template " + path.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    std::string whole = text.str();
-
-    const std::string begin_marker = "* bench begin\n";
-    const std::string end_marker = "* bench end\n";
-    size_t begin = whole.find(begin_marker);
-    size_t end = whole.find(end_marker);
-    if (begin == std::string::npos || end == std::string::npos || end < begin) {
-        throw Error(path.string() + ": bench markers missing");
-    }
-    DeckParts parts;
-    parts.head = whole.substr(0, begin);
-    parts.bench = whole.substr(begin + begin_marker.size(), end - begin - begin_marker.size());
-    parts.tail = whole.substr(end + end_marker.size());
-    return parts;
-}
-
 std::string describe(const std::string& cell, const RefPoint& point) {
     std::ostringstream text;
     text << cell << " " << point.stimulus.input << (point.stimulus.input_rises ? " rise" : " fall")
@@ -114,6 +83,31 @@ std::set<std::string> failed_measures(const std::string& output, bool& other_err
 }
 
 }  // namespace
+
+// ------------------------------------------------------------------
+// Template parts
+// ------------------------------------------------------------------
+
+DeckParts split_template(const fs::path& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read template " + path.string());
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string whole = text.str();
+
+    const std::string begin_marker = "* bench begin\n";
+    const std::string end_marker = "* bench end\n";
+    size_t begin = whole.find(begin_marker);
+    size_t end = whole.find(end_marker);
+    if (begin == std::string::npos || end == std::string::npos || end < begin) {
+        throw Error(path.string() + ": bench markers missing");
+    }
+    DeckParts parts;
+    parts.head = whole.substr(0, begin);
+    parts.bench = whole.substr(begin + begin_marker.size(), end - begin - begin_marker.size());
+    parts.tail = whole.substr(end + end_marker.size());
+    return parts;
+}
 
 // ------------------------------------------------------------------
 // Library and levels

@@ -49,6 +49,20 @@ struct RefSettings {
 };
 
 // ------------------------------------------------------------------
+// Template parts
+// ------------------------------------------------------------------
+
+// Head, one testbench and tail of a deck template, cut at the lines
+// "* bench begin" and "* bench end"
+struct DeckParts {
+    std::string head;
+    std::string bench;
+    std::string tail;
+};
+
+DeckParts split_template(const fs::path& path);
+
+// ------------------------------------------------------------------
 // Library and levels
 // ------------------------------------------------------------------
 

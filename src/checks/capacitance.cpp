@@ -1,0 +1,502 @@
+// ------------------------------------------------------------------
+// capacitance.cpp  Input pin capacitance against ngspice charge
+// ------------------------------------------------------------------
+#include "checks/capacitance.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <set>
+
+#include "checks/reference.hpp"
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "common/workers.hpp"
+
+namespace oa::checks {
+
+namespace {
+
+// A bench has settled when no settle net moves faster than this share of VDD
+// per ramp time, the rule the solver's pin bench stops on
+constexpr double kSettleFraction = 1e-3;
+
+// Share of the run over which the end slope is taken
+constexpr double kSettleWindow = 0.02;
+
+constexpr double kIntegratorCapacitance = 1e-15;   // F
+
+std::string format_value(double value, const char* format) {
+    char buffer[48];
+    std::snprintf(buffer, sizeof buffer, format, value);
+    return buffer;
+}
+
+std::string edge_name(bool rises) { return rises ? "rise" : "fall"; }
+
+std::string bench_label(const std::string& cell, const ChargeBench& bench) {
+    return cell + " " + bench.pin + " " + edge_name(bench.rises);
+}
+
+std::string side_text(const Assignment& side) {
+    std::string text;
+    for (const auto& [pin, level] : side) text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    return text.empty() ? "-" : text;
+}
+
+bool contains(const std::vector<std::string>& names, const std::string& name) {
+    return std::find(names.begin(), names.end(), name) != names.end();
+}
+
+// Deck node of a cell net in bench n
+std::string bench_node(const Cell& cell, const std::string& net, const std::string& bench) {
+    if (contains(cell.ports, net)) return "b" + bench + "_" + net;
+    return "xb" + bench + "." + net;
+}
+
+// Instance nodes in subcircuit port order
+std::string instance_nodes(const Cell& cell, const std::vector<std::string>& outputs, const ChargeBench& bench,
+                           const std::string& index) {
+    if (!contains(cell.ports, bench.pin)) throw Error("cell " + cell.name + " has no port " + bench.pin);
+    for (const auto& [pin, level] : bench.side) {
+        if (pin == bench.pin || !contains(cell.ports, pin) || contains(outputs, pin) || cell.is_supply(pin)) {
+            throw Error(bench_label(cell.name, bench) + ": " + pin + " is not a side input");
+        }
+    }
+
+    std::string nodes;
+    for (const auto& port : cell.ports) {
+        std::string node;
+        if (port == cell.power()) {
+            node = "vdd";
+        } else if (port == cell.ground()) {
+            node = "0";
+        } else if (port == bench.pin) {
+            node = "b" + index + "_pin";
+        } else if (auto found = bench.side.find(port); found != bench.side.end()) {
+            node = found->second ? "vdd" : "0";
+        } else if (contains(outputs, port)) {
+            node = bench_node(cell, port, index);
+        } else {
+            throw Error(bench_label(cell.name, bench) + ": port " + port + " has no level");
+        }
+        nodes += (nodes.empty() ? "" : " ") + node;
+    }
+    return nodes;
+}
+
+std::vector<ChargeBench> cell_benches(const CellLogic& logic) {
+    std::vector<ChargeBench> benches;
+    for (const auto& pin : logic.inputs) {
+        Assignment side = capacitance_side_state(logic, pin);
+        for (bool rises : {true, false}) benches.push_back({pin, rises, side});
+    }
+    if (benches.empty()) throw Error(logic.cell + ": no input pins to measure");
+    return benches;
+}
+
+double settle_window(double run_length) { return kSettleWindow * run_length; }
+
+// Run length of a deck, long enough for the ramp whatever the caller asks
+double deck_length(const Thresholds& thresholds, const ChargePoint& point, double run_length) {
+    double longest_ramp = std::max(ramp_time(thresholds, true, point.slew), ramp_time(thresholds, false, point.slew));
+    return std::max(run_length, 1.1 * (longest_ramp + longest_ramp / 20.0));
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Error rule
+// ------------------------------------------------------------------
+
+CapacitanceError judge_capacitance(double library, double spice) {
+    if (!std::isfinite(library) || !std::isfinite(spice)) throw Error("a compared capacitance is not finite");
+    if (!(spice > 0.0)) throw Error("ngspice capacitance " + format_value(spice, "%g") + " F is not positive");
+    CapacitanceError result;
+    result.library = library;
+    result.spice   = spice;
+    result.error   = std::abs(library - spice) / spice;
+    result.pass    = result.error <= kCapacitanceLimit;
+    return result;
+}
+
+size_t worst_capacitance(const std::vector<CapacitanceError>& errors) {
+    if (errors.empty()) throw Error("no capacitances to pick the worst from");
+    size_t worst = 0;
+    for (size_t n = 1; n < errors.size(); ++n) {
+        if (errors[n].error > errors[worst].error) worst = n;
+    }
+    return worst;
+}
+
+// ------------------------------------------------------------------
+// Bench point
+// ------------------------------------------------------------------
+
+ChargePoint charge_point(const LibertyHeader& header) {
+    std::string load_unit = header.capacitive_load_name;
+    std::transform(load_unit.begin(), load_unit.end(), load_unit.begin(),
+                   [](unsigned char c) { return std::tolower(c); });
+    if (header.time_unit != "1ns") {
+        throw Error(header.source + ": time_unit is " + header.time_unit + ", the delay index is read in ns");
+    }
+    if (header.capacitive_load_scale != 1.0 || load_unit != "pf") {
+        throw Error(header.source + ": capacitive_load_unit is not (1, pf), the load index is read in pF");
+    }
+    const TableTemplate& delay = header.delay_template;
+    if (delay.index_1.empty() || delay.index_2.empty()) {
+        throw Error(header.source + ": delay template " + delay.name + " has an empty index");
+    }
+    ChargePoint point;
+    point.slew = delay.index_1.front() * 1e-9;
+    point.load = delay.index_2.front() * 1e-12;
+    if (!(point.slew > 0.0) || !(point.load > 0.0)) {
+        throw Error(header.source + ": first delay index entries must be positive");
+    }
+    return point;
+}
+
+// ------------------------------------------------------------------
+// Deck
+// ------------------------------------------------------------------
+
+std::vector<std::string> settle_nets(const Cell& cell) {
+    std::set<std::string> channel;
+    for (const auto& transistor : cell.transistors) {
+        for (const std::string& net : {transistor.drain, transistor.source}) {
+            if (!cell.is_supply(net)) channel.insert(net);
+        }
+    }
+    std::vector<std::string> nets;
+    for (const auto& port : cell.ports) {
+        if (channel.count(port)) nets.push_back(port);
+    }
+    for (const auto& net : channel) {
+        if (!contains(cell.ports, net)) nets.push_back(net);
+    }
+    return nets;
+}
+
+std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& outputs,
+                            const std::vector<ChargeBench>& benches, const Corner& corner,
+                            const Thresholds& thresholds, const ChargePoint& point,
+                            double run_length, int step_divisor) {
+    if (benches.empty()) throw Error("pin charge deck for " + cell.name + " has no benches");
+    if (step_divisor < 1) throw Error("step divisor must be positive");
+    if (!(corner.vdd > 0.0)) throw Error("corner " + corner.name + " has no supply");
+    if (!(point.load > 0.0)) throw Error("pin charge load must be positive");
+    for (const auto& output : outputs) {
+        if (!contains(cell.ports, output)) throw Error("cell " + cell.name + " has no output " + output);
+    }
+
+    fs::path template_path = spice_template("pin_charge.sp");
+    DeckParts parts = split_template(template_path);
+    const double vdd = corner.vdd;
+    const double stop = deck_length(thresholds, point, run_length);
+    const double final_time = 0.999 * stop;
+    const double early_time = final_time - settle_window(stop);
+    const std::vector<std::string> nets = settle_nets(cell);
+
+    std::string text;
+    for (size_t n = 0; n < benches.size(); ++n) {
+        const ChargeBench& bench = benches[n];
+        const std::string index = std::to_string(n);
+        const double ramp = ramp_time(thresholds, bench.rises, point.slew);
+        const double ramp_start = ramp / 20.0;
+
+        std::string loads;
+        for (const auto& output : outputs) {
+            loads += "cb" + index + "_" + output + " " + bench_node(cell, output, index) + " 0 " +
+                     spice_number(point.load) + "\n";
+        }
+        std::string settle;
+        for (size_t k = 0; k < nets.size(); ++k) {
+            std::string name = "b" + index + "_s" + std::to_string(k);
+            std::string node = bench_node(cell, nets[k], index);
+            settle += ".meas tran " + name + "_end find v(" + node + ") at=" + spice_number(final_time) + "\n";
+            settle += ".meas tran " + name + "_early find v(" + node + ") at=" + spice_number(early_time) + "\n";
+        }
+        if (!loads.empty()) loads.pop_back();
+        if (!settle.empty()) settle.pop_back();
+
+        std::map<std::string, std::string> values = {
+            {"bench",       index},
+            {"pin",         bench.pin},
+            {"edge",        edge_name(bench.rises)},
+            {"start_level", spice_number(bench.rises ? 0.0 : vdd)},
+            {"end_level",   spice_number(bench.rises ? vdd : 0.0)},
+            {"ramp_start",  spice_number(ramp_start)},
+            {"ramp_end",    spice_number(ramp_start + ramp)},
+            {"nodes",       instance_nodes(cell, outputs, bench, index)},
+            {"cell",        cell.name},
+            {"loads",       loads},
+            {"integrator",  spice_number(kIntegratorCapacitance)},
+            {"final_time",  spice_number(final_time)},
+            {"settle",      settle},
+        };
+        text += render_text(parts.bench, template_path.string(), values);
+    }
+
+    std::map<std::string, std::string> head = {
+        {"section", "mos_" + corner.process},
+        {"netlist", kit::stdcell_spice().string()},
+        {"temp",    spice_number(corner.temp)},
+        {"vdd",     spice_number(vdd)},
+    };
+    std::string deck = render_text(parts.head, template_path.string(), head);
+    deck += text;
+    deck += render_text(parts.tail, template_path.string(),
+                        {{"step", spice_number(stop / step_divisor)}, {"stop", spice_number(stop)}});
+    return deck;
+}
+
+// ------------------------------------------------------------------
+// Runs
+// ------------------------------------------------------------------
+
+std::vector<BenchReading> read_bench_readings(const SpiceResult& result, size_t bench_count,
+                                              const std::vector<std::string>& nets, double window_s) {
+    if (!(window_s > 0.0)) throw Error("settle window must be positive");
+    std::vector<BenchReading> readings(bench_count);
+    for (size_t n = 0; n < bench_count; ++n) {
+        const std::string bench = "b" + std::to_string(n);
+        readings[n].charge = spice_value(result, bench + "_charge") * kIntegratorCapacitance;
+        for (size_t k = 0; k < nets.size(); ++k) {
+            const std::string name = bench + "_s" + std::to_string(k);
+            double slope = std::abs(spice_value(result, name + "_end") - spice_value(result, name + "_early")) / window_s;
+            if (k == 0 || slope > readings[n].fastest) {
+                readings[n].fastest = slope;
+                readings[n].fastest_net = nets[k];
+            }
+        }
+    }
+    return readings;
+}
+
+CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corner,
+                                const Thresholds& thresholds, const ChargePoint& point,
+                                const fs::path& folder, const ChargeSettings& settings) {
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+    const CellLogic logic = analyse(cell);
+    const std::vector<ChargeBench> benches = cell_benches(logic);
+    const std::vector<std::string> nets = settle_nets(cell);
+    const std::string stem = settings.deck_name.empty() ? cell_name : settings.deck_name;
+
+    CellCharges charges;
+    for (const auto& bench : benches) charges.side[bench.pin] = bench.side;
+
+    // Benches share one run length, so the ones still moving are rerun together
+    std::vector<size_t> pending(benches.size());
+    for (size_t n = 0; n < pending.size(); ++n) pending[n] = n;
+    double length = first_run_length(corner, point.slew, point.load);
+
+    for (int attempt = 0; !pending.empty(); ++attempt) {
+        std::vector<ChargeBench> batch;
+        for (size_t index : pending) batch.push_back(benches[index]);
+        const double stop = deck_length(thresholds, point, length);
+        std::string deck = pin_charge_deck(cell, logic.outputs, batch, corner, thresholds, point, length,
+                                           settings.step_divisor);
+        SpiceResult result = run_ngspice(folder, stem + "_" + std::to_string(attempt) + ".sp", deck);
+        std::vector<BenchReading> readings = read_bench_readings(result, batch.size(), nets, settle_window(stop));
+        charges.longest_run = stop;
+
+        std::vector<size_t> still_moving;
+        for (size_t n = 0; n < batch.size(); ++n) {
+            const ChargeBench& bench = batch[n];
+            const BenchReading& reading = readings[n];
+            double ramp = ramp_time(thresholds, bench.rises, point.slew);
+
+            if (reading.fastest * ramp > kSettleFraction * corner.vdd) {
+                if (attempt >= settings.longer_runs) {
+                    throw Error(bench_label(cell_name, bench) + ": net " + reading.fastest_net + " still moves " +
+                                format_value(reading.fastest, "%.4g") + " V/s at " + format_value(stop, "%.4g") +
+                                " s after " + std::to_string(settings.longer_runs) + " longer runs");
+                }
+                still_moving.push_back(pending[n]);
+                continue;
+            }
+
+            double capacitance = (bench.rises ? reading.charge : -reading.charge) / corner.vdd;
+            if (!(capacitance > 0.0)) {
+                throw Error(bench_label(cell_name, bench) + ": charge " + format_value(reading.charge, "%.4g") +
+                            " C flows the wrong way");
+            }
+            (bench.rises ? charges.rise : charges.fall)[bench.pin] = capacitance;
+        }
+        pending = still_moving;
+        length *= 2.0;
+    }
+    return charges;
+}
+
+double charge_step_move(const std::string& cell_name, const Corner& corner, const Thresholds& thresholds,
+                        const ChargePoint& point, const fs::path& folder, int step_divisor) {
+    ChargeSettings settings;
+    settings.step_divisor = step_divisor;
+    settings.deck_name = cell_name + "_settle";
+    CellCharges settled = ngspice_pin_charges(cell_name, corner, thresholds, point, folder, settings);
+
+    // Both runs take the longest settled length, so only the step differs
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+    const CellLogic logic = analyse(cell);
+    const std::vector<ChargeBench> benches = cell_benches(logic);
+    const std::vector<std::string> nets = settle_nets(cell);
+    const double window = settle_window(settled.longest_run);
+    std::vector<std::vector<BenchReading>> readings;
+    for (int divisor : {step_divisor, 2 * step_divisor}) {
+        std::string deck = pin_charge_deck(cell, logic.outputs, benches, corner, thresholds, point,
+                                           settled.longest_run, divisor);
+        std::string name = cell_name + "_divisor" + std::to_string(divisor) + ".sp";
+        readings.push_back(read_bench_readings(run_ngspice(folder, name, deck), benches.size(), nets, window));
+    }
+
+    double worst = 0.0;
+    for (size_t n = 0; n < benches.size(); ++n) {
+        double first = readings[0][n].charge;
+        if (first == 0.0) throw Error(bench_label(cell_name, benches[n]) + ": zero charge in the step check");
+        worst = std::max(worst, std::abs(readings[1][n].charge - first) / std::abs(first));
+    }
+    return worst;
+}
+
+// ------------------------------------------------------------------
+// Comparison
+// ------------------------------------------------------------------
+
+void match_input_pins(const LibraryTables& library, const CellData& cell,
+                      const std::vector<std::string>& netlist_inputs) {
+    const std::string where = library.origin + ": " + cell.name;
+    for (const auto& pin : netlist_inputs) {
+        bool found = false;
+        for (const auto& candidate : cell.pins) found = found || (candidate.name == pin && candidate.direction == "input");
+        if (!found) throw Error(where + " lacks input pin " + pin + " of the kit netlist");
+    }
+    for (const auto& pin : cell.pins) {
+        const std::string label = where + " pin " + pin.name;
+        if (pin.direction != "input") {
+            if (library.capacitance.count({cell.name, pin.name})) {
+                throw Error(label + " is an output with a capacitance, which this check has no bench for");
+            }
+            continue;
+        }
+        if (!contains(netlist_inputs, pin.name)) throw Error(label + " is not an input of the kit netlist");
+        if (!library.capacitance.count({cell.name, pin.name})) throw Error(label + " has no capacitance");
+        if (!(pin.rise_capacitance > 0.0)) throw Error(label + " has no positive rise_capacitance");
+        if (!(pin.fall_capacitance > 0.0)) throw Error(label + " has no positive fall_capacitance");
+    }
+}
+
+CapacitanceReport compare_capacitances(const LibraryTables& library,
+                                       const std::map<PinKey, SpiceCapacitance>& spice) {
+    const double unit = library.units.capacitance;
+    if (!(unit > 0.0)) throw Error(library.origin + ": capacitance unit is not set");
+
+    CapacitanceReport report;
+    std::set<PinKey> compared;
+    std::vector<CapacitanceError> errors;
+    for (const auto& cell : library.cells) {
+        for (const auto& pin : input_pins(cell)) {
+            PinKey key{cell.name, pin};
+            auto found = spice.find(key);
+            if (found == spice.end()) throw Error(library.origin + ": no ngspice figure for " + cell.name + " pin " + pin);
+            compared.insert(key);
+
+            const PinData& data = find_pin(cell, pin);
+            const SpiceCapacitance& measured = found->second;
+            const double capacitance = library.pin_capacitance(cell.name, pin);
+            std::vector<std::pair<std::string, CapacitanceError>> judged = {
+                {"rise_capacitance", judge_capacitance(data.rise_capacitance * unit, measured.rise)},
+                {"fall_capacitance", judge_capacitance(data.fall_capacitance * unit, measured.fall)},
+                {"capacitance",      judge_capacitance(capacitance * unit, 0.5 * (measured.rise + measured.fall))},
+            };
+            for (const auto& [kind, error] : judged) {
+                report.rows.push_back({cell.name, pin, kind, error});
+                errors.push_back(error);
+            }
+        }
+    }
+    for (const auto& [key, figure] : spice) {
+        if (!compared.count(key)) {
+            throw Error(library.origin + ": " + key.first + " pin " + key.second + " is measured but not in the library");
+        }
+    }
+
+    report.worst = worst_capacitance(errors);
+    report.pass = std::all_of(errors.begin(), errors.end(), [](const CapacitanceError& error) { return error.pass; });
+    return report;
+}
+
+// ------------------------------------------------------------------
+// Check
+// ------------------------------------------------------------------
+
+int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
+    LibraryTables library = read_corner_library(liberty, corner);
+    ChargePoint point = charge_point(read_liberty_header(kit::typical_liberty()));
+
+    // Pins against the kit netlists
+    if (library.cells.empty()) throw Error(liberty.string() + ": no cells to check");
+    for (const auto& cell : library.cells) {
+        CellLogic logic = analyse(read_spice_cell(kit::stdcell_spice(), cell.name));
+        match_input_pins(library, cell, logic.inputs);
+    }
+
+    // Step check, once per corner on the first cell. The divisor doubles by
+    // count until halving the step moves no charge by over 0.2%.
+    fs::path run_root = kit::build_dir() / "runs" / "capacitance" / corner.name / liberty.stem();
+    ChargeSettings settings;
+    double move = 0.0;
+    bool step_pass = false;
+    for (int doubling = 0; doubling <= kChargeStepDoublings && !step_pass; ++doubling) {
+        if (doubling > 0) settings.step_divisor *= 2;
+        move = charge_step_move(library.cells.front().name, corner, library.thresholds, point, run_root / "step",
+                                settings.step_divisor);
+        step_pass = move <= kChargeStepMove;
+    }
+
+    // One cell per job
+    std::vector<CellCharges> charges(library.cells.size());
+    run_jobs(library.cells.size(), worker_count(), [&](size_t index, int worker) {
+        fs::path folder = run_root / ("worker" + std::to_string(worker));
+        charges[index] = ngspice_pin_charges(library.cells[index].name, corner, library.thresholds, point, folder,
+                                             settings);
+    });
+
+    std::map<PinKey, SpiceCapacitance> spice;
+    std::map<PinKey, Assignment> sides;
+    for (size_t index = 0; index < library.cells.size(); ++index) {
+        const std::string& cell = library.cells[index].name;
+        for (const auto& [pin, rise] : charges[index].rise) {
+            spice[{cell, pin}] = {rise, charges[index].fall.at(pin)};
+            sides[{cell, pin}] = charges[index].side.at(pin);
+        }
+    }
+    CapacitanceReport report = compare_capacitances(library, spice);
+
+    out << "capacitance check " << liberty.filename().string() << " corner " << corner.name << ", slew "
+        << format_value(point.slew * 1e12, "%.2f") << " ps, load " << format_value(point.load * 1e15, "%.3f")
+        << " fF\n";
+    out << "cell              pin    side            kind                lib_fF  spice_fF   error_%\n";
+    for (const auto& row : report.rows) {
+        char line[256];
+        std::snprintf(line, sizeof line, "%-17s %-6s %-15s %-17s %8.4f  %8.4f  %8.3f  %s\n", row.cell.c_str(),
+                      row.pin.c_str(), side_text(sides.at({row.cell, row.pin})).c_str(), row.kind.c_str(),
+                      row.error.library * 1e15, row.error.spice * 1e15, 100.0 * row.error.error,
+                      row.error.pass ? "pass" : "FAIL");
+        out << line;
+    }
+
+    const CapacitanceRow& worst = report.rows[report.worst];
+    out << "worst: " << worst.cell << " " << worst.pin << " " << worst.kind << ", "
+        << format_value(100.0 * worst.error.error, "%.3f") << "% off ngspice (limit "
+        << format_value(100.0 * kCapacitanceLimit, "%.0f") << "%)\n";
+    out << "step check: step of run length / " << settings.step_divisor << ", halving it moves the charge by at most "
+        << format_value(100.0 * move, "%.4f") << "% (limit 0.2%) " << (step_pass ? "pass" : "FAIL") << "\n";
+
+    bool pass = report.pass && step_pass;
+    out << "capacitance check " << (pass ? "PASS" : "FAIL") << "\n";
+    return pass ? 0 : 1;
+}
+
+}  // namespace oa::checks

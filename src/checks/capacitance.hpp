@@ -1,0 +1,160 @@
+// ------------------------------------------------------------------
+// capacitance.hpp  Input pin capacitance against ngspice charge
+// ------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <ostream>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "common/corners.hpp"
+#include "common/spice_run.hpp"
+#include "liberty/header.hpp"
+#include "liberty/reader.hpp"
+#include "logic/logic.hpp"
+#include "netlist/netlist.hpp"
+
+namespace oa::checks {
+
+namespace fs = std::filesystem;
+
+// ------------------------------------------------------------------
+// Error rule
+// ------------------------------------------------------------------
+
+constexpr double kCapacitanceLimit    = 0.05;
+constexpr double kChargeStepMove      = 0.002;
+constexpr int    kChargeStepDoublings = 3;
+
+struct CapacitanceError {
+    double library = 0.0;   // F
+    double spice   = 0.0;   // F
+    double error   = 0.0;   // |library - spice| / spice
+    bool   pass    = false;
+};
+
+CapacitanceError judge_capacitance(double library, double spice);
+
+// Index of the largest relative error; the first on a tie
+size_t worst_capacitance(const std::vector<CapacitanceError>& errors);
+
+// ------------------------------------------------------------------
+// Bench point
+// ------------------------------------------------------------------
+
+struct ChargePoint {
+    double slew = 0.0;   // s, between the slew thresholds
+    double load = 0.0;   // F, on every output
+};
+
+// First slew and first load entry of the header's delay template. A header
+// not in ns and pF is an error.
+ChargePoint charge_point(const LibertyHeader& header);
+
+// ------------------------------------------------------------------
+// ngspice benches
+// ------------------------------------------------------------------
+
+struct ChargeBench {
+    std::string pin;
+    bool rises = true;
+    Assignment side;   // every other input
+};
+
+struct ChargeSettings {
+    int step_divisor = 200;   // transient step is the run length over this
+    int longer_runs  = 10;    // doublings of the run before a bench fails
+    std::string deck_name;    // deck file stem; the cell name when empty
+};
+
+// Cell nets whose end slope decides that a bench has settled: the outputs
+// and every inner channel net, in a fixed order
+std::vector<std::string> settle_nets(const Cell& cell);
+
+// Deck text rendered from spice/pin_charge.sp, one testbench per bench.
+// Bench n prints bN_charge, the integrator voltage in units of the
+// integrator capacitance, and bN_sK_end and bN_sK_early, the level of
+// settle net K at the end of the run and one window before.
+std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& outputs,
+                            const std::vector<ChargeBench>& benches, const Corner& corner,
+                            const Thresholds& thresholds, const ChargePoint& point,
+                            double run_length, int step_divisor);
+
+struct BenchReading {
+    double charge  = 0.0;   // C delivered into the pin, negative on a falling edge
+    double fastest = 0.0;   // V/s, largest end slope of the settle nets
+    std::string fastest_net;
+};
+
+// Readings of bench_count benches with net_count settle nets each over a
+// window of window_s. A missing or failed value is an error.
+std::vector<BenchReading> read_bench_readings(const SpiceResult& result, size_t bench_count,
+                                              const std::vector<std::string>& nets, double window_s);
+
+struct CellCharges {
+    std::map<std::string, double> rise;   // pin -> F, charge over swing
+    std::map<std::string, double> fall;
+    std::map<std::string, Assignment> side;
+    double longest_run = 0.0;             // s
+};
+
+// Charge over swing of every input of a kit cell, each at its
+// capacitance_side_state, run until every settle net moves by less than
+// 0.1% of VDD per ramp time. A bench still moving after the longer runs
+// fails by name.
+CellCharges ngspice_pin_charges(const std::string& cell, const Corner& corner,
+                                const Thresholds& thresholds, const ChargePoint& point,
+                                const fs::path& folder, const ChargeSettings& settings = {});
+
+// Largest relative move of any bench's charge when the step is halved from
+// the longest settled run over step_divisor
+double charge_step_move(const std::string& cell, const Corner& corner, const Thresholds& thresholds,
+                        const ChargePoint& point, const fs::path& folder, int step_divisor = 200);
+
+// ------------------------------------------------------------------
+// Comparison
+// ------------------------------------------------------------------
+
+using PinKey = std::pair<std::string, std::string>;   // cell, pin
+
+struct SpiceCapacitance {
+    double rise = 0.0;   // F
+    double fall = 0.0;
+};
+
+struct CapacitanceRow {
+    std::string cell;
+    std::string pin;
+    std::string kind;   // rise_capacitance, fall_capacitance, capacitance
+    CapacitanceError error;
+};
+
+struct CapacitanceReport {
+    std::vector<CapacitanceRow> rows;
+    size_t worst = 0;
+    bool pass = false;
+};
+
+// Input pins of a Liberty cell against the netlist's inputs. A pin on one
+// side only, an input without capacitance, rise_capacitance or
+// fall_capacitance, or an output with a capacitance is an error.
+void match_input_pins(const LibraryTables& library, const CellData& cell,
+                      const std::vector<std::string>& netlist_inputs);
+
+// Rise against the rising swing, fall against the falling swing and
+// capacitance against their mean, for every input of every cell
+CapacitanceReport compare_capacitances(const LibraryTables& library,
+                                       const std::map<PinKey, SpiceCapacitance>& spice);
+
+// ------------------------------------------------------------------
+// Check
+// ------------------------------------------------------------------
+
+// Prints every pin and the worst figure; 0 when every pin passes and the
+// step check holds, 1 otherwise. An unreadable Liberty or a failed run throws.
+int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::ostream& out);
+
+}  // namespace oa::checks

@@ -1,0 +1,435 @@
+// ------------------------------------------------------------------
+// test_checks_capacitance.cpp  Input capacitance check
+// ------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "test_paths.hpp"
+
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <iostream>
+#include <sstream>
+
+#include "checks/capacitance.hpp"
+#include "checks/reference.hpp"
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "common/spice_run.hpp"
+#include "liberty/header.hpp"
+#include "test_checks_liberty.hpp"
+#include "test_liberty_text.hpp"
+
+namespace oa::checks {
+
+namespace made_up = testing_liberty;
+
+namespace {
+
+using testing_text::replaced;
+
+const Corner kTypical{"tt_1p20V_25C", "tt", 1.2, 25.0};
+
+// Made-up figures in F, every one different
+const std::map<PinKey, SpiceCapacitance>& made_up_figures() {
+    static const std::map<PinKey, SpiceCapacitance> figures = {
+        {{"sg13g2_nor3_2", "A"}, {6.4e-15, 6.6e-15}},
+        {{"sg13g2_nor3_2", "B"}, {5.9e-15, 6.1e-15}},
+        {{"sg13g2_nor3_2", "C"}, {5.3e-15, 5.7e-15}},
+    };
+    return figures;
+}
+
+struct PinFigures {
+    double rise;   // pF
+    double fall;
+    double capacitance;
+};
+
+std::string charged_pin(const std::string& name, const PinFigures& figures) {
+    return "    pin (" + name + ") {\n      direction : input;\n      capacitance : " +
+           made_up::number(figures.capacitance) + ";\n      rise_capacitance : " + made_up::number(figures.rise) +
+           ";\n      fall_capacitance : " + made_up::number(figures.fall) + ";\n    }\n";
+}
+
+// nor3_2 with pins written from figures in F
+std::string nor_library(const std::map<std::string, PinFigures>& pins) {
+    std::string text = made_up::header("made_up_capacitance", 1.2, 25.0);
+    text += "  cell (sg13g2_nor3_2) {\n    area : 10;\n";
+    for (const auto& [name, figures] : pins) text += charged_pin(name, figures);
+    text += "    pin (Y) {\n      direction : output;\n      function : \"!(A|B|C)\";\n";
+    text += made_up::timing("A", "negative_unate", made_up::nor_planes());
+    text += "    }\n  }\n}\n";
+    return text;
+}
+
+std::map<std::string, PinFigures> exact_pins(const std::map<PinKey, SpiceCapacitance>& figures) {
+    std::map<std::string, PinFigures> pins;
+    for (const auto& [key, figure] : figures) {
+        pins[key.second] = {figure.rise * 1e12, figure.fall * 1e12, 0.5 * (figure.rise + figure.fall) * 1e12};
+    }
+    return pins;
+}
+
+LibraryTables parsed(const std::string& text) { return parse_library_tables(text, "made_up_capacitance.lib"); }
+
+fs::path library_path(const std::string& name, const std::string& text) {
+    fs::path folder = scratch_folder("test_checks", "libraries");
+    fs::create_directories(folder);
+    made_up::write((folder / name).string(), text);
+    return folder / name;
+}
+
+fs::path run_folder(const std::string& name) { return scratch_folder("test_checks", name); }
+
+// The check on a library text must throw an error holding fragment
+void expect_check_error(const std::string& file, const std::string& text, const Corner& corner,
+                        const std::string& fragment) {
+    std::ostringstream out;
+    try {
+        run_capacitance_check(library_path(file, text), corner, out);
+        ADD_FAILURE() << "no error for " << fragment;
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos) << error.what();
+    }
+}
+
+ChargePoint kit_point() { return charge_point(read_liberty_header(kit::typical_liberty())); }
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Error rule
+// ------------------------------------------------------------------
+
+TEST(CapacitanceRule, FivePercentOnBothSides) {
+    EXPECT_TRUE(judge_capacitance(1.0499e-15, 1e-15).pass);
+    EXPECT_FALSE(judge_capacitance(1.0501e-15, 1e-15).pass);
+    EXPECT_TRUE(judge_capacitance(0.9501e-15, 1e-15).pass);
+    EXPECT_FALSE(judge_capacitance(0.9499e-15, 1e-15).pass);
+    EXPECT_NEAR(judge_capacitance(1.1e-15, 1e-15).error, 0.1, 1e-12);
+}
+
+TEST(CapacitanceRule, UnusableFigureFails) {
+    EXPECT_THROW(judge_capacitance(1e-15, 0.0), Error);
+    EXPECT_THROW(judge_capacitance(1e-15, -1e-15), Error);
+    EXPECT_THROW(judge_capacitance(std::nan(""), 1e-15), Error);
+}
+
+TEST(CapacitanceRule, WorstInBothOrders) {
+    std::vector<CapacitanceError> errors = {judge_capacitance(1.03, 1.0), judge_capacitance(0.96, 1.0)};
+    EXPECT_EQ(worst_capacitance(errors), 1u);
+    std::swap(errors[0], errors[1]);
+    EXPECT_EQ(worst_capacitance(errors), 0u);
+    EXPECT_THROW(worst_capacitance({}), Error);
+}
+
+// ------------------------------------------------------------------
+// Comparison
+// ------------------------------------------------------------------
+
+TEST(CapacitanceCompare, ExactFiguresPass) {
+    CapacitanceReport report = compare_capacitances(parsed(nor_library(exact_pins(made_up_figures()))),
+                                                    made_up_figures());
+    EXPECT_TRUE(report.pass);
+    EXPECT_EQ(report.rows.size(), 9u);
+}
+
+TEST(CapacitanceCompare, RiseJustInsideAndPastLimit) {
+    for (double factor : {1.049, 1.051, 0.951, 0.949}) {
+        auto pins = exact_pins(made_up_figures());
+        pins["B"].rise *= factor;
+        CapacitanceReport report = compare_capacitances(parsed(nor_library(pins)), made_up_figures());
+        EXPECT_EQ(report.pass, std::abs(factor - 1.0) < 0.05) << factor;
+        EXPECT_EQ(report.rows[report.worst].pin, "B");
+        EXPECT_EQ(report.rows[report.worst].kind, "rise_capacitance");
+    }
+}
+
+TEST(CapacitanceCompare, FallJustInsideAndPastLimit) {
+    for (double factor : {1.049, 1.051, 0.951, 0.949}) {
+        auto pins = exact_pins(made_up_figures());
+        pins["C"].fall *= factor;
+        CapacitanceReport report = compare_capacitances(parsed(nor_library(pins)), made_up_figures());
+        EXPECT_EQ(report.pass, std::abs(factor - 1.0) < 0.05) << factor;
+        EXPECT_EQ(report.rows[report.worst].pin, "C");
+        EXPECT_EQ(report.rows[report.worst].kind, "fall_capacitance");
+    }
+}
+
+TEST(CapacitanceCompare, MeanPastLimitFails) {
+    auto pins = exact_pins(made_up_figures());
+    pins["A"].capacitance *= 1.06;
+    CapacitanceReport report = compare_capacitances(parsed(nor_library(pins)), made_up_figures());
+    EXPECT_FALSE(report.pass);
+    EXPECT_EQ(report.rows[report.worst].kind, "capacitance");
+}
+
+TEST(CapacitanceCompare, WorstPinInBothOrders) {
+    auto pins = exact_pins(made_up_figures());
+    pins["A"].rise *= 1.03;
+    pins["B"].fall *= 0.96;
+    CapacitanceReport report = compare_capacitances(parsed(nor_library(pins)), made_up_figures());
+    EXPECT_EQ(report.rows[report.worst].pin, "B");
+    EXPECT_EQ(report.rows[report.worst].kind, "fall_capacitance");
+
+    pins = exact_pins(made_up_figures());
+    pins["A"].rise *= 1.04;
+    pins["B"].fall *= 0.97;
+    report = compare_capacitances(parsed(nor_library(pins)), made_up_figures());
+    EXPECT_EQ(report.rows[report.worst].pin, "A");
+    EXPECT_EQ(report.rows[report.worst].kind, "rise_capacitance");
+    EXPECT_TRUE(report.pass);
+}
+
+TEST(CapacitanceCompare, PinOnOneSideFails) {
+    auto figures = made_up_figures();
+    figures.erase({"sg13g2_nor3_2", "C"});
+    EXPECT_THROW(compare_capacitances(parsed(nor_library(exact_pins(made_up_figures()))), figures), Error);
+
+    figures = made_up_figures();
+    figures[{"sg13g2_nor3_2", "D"}] = {1e-15, 1e-15};
+    EXPECT_THROW(compare_capacitances(parsed(nor_library(exact_pins(made_up_figures()))), figures), Error);
+}
+
+// ------------------------------------------------------------------
+// Libraries that must fail before any run
+// ------------------------------------------------------------------
+
+TEST(CapacitanceCheck, MissingLibertyFails) {
+    std::ostringstream out;
+    EXPECT_THROW(run_capacitance_check(kit::build_dir() / "runs" / "no_such.lib", kTypical, out), Error);
+}
+
+TEST(CapacitanceCheck, OtherCornerFails) {
+    Corner cold = kTypical;
+    cold.temp = -40.0;
+    expect_check_error("capacitance_corner.lib", nor_library(exact_pins(made_up_figures())), cold, "do not match corner");
+}
+
+TEST(CapacitanceCheck, InputWithoutCapacitanceFails) {
+    std::string text = nor_library(exact_pins(made_up_figures()));
+    text = replaced(text, "      capacitance : " + made_up::number(6.5e-3) + ";\n", "");
+    expect_check_error("capacitance_none.lib", text, kTypical, "pin A has no capacitance");
+}
+
+TEST(CapacitanceCheck, InputWithoutRiseCapacitanceFails) {
+    std::string text = nor_library(exact_pins(made_up_figures()));
+    text = replaced(text, "      rise_capacitance : " + made_up::number(5.9e-3) + ";\n", "");
+    expect_check_error("capacitance_no_rise.lib", text, kTypical, "pin B has no positive rise_capacitance");
+}
+
+TEST(CapacitanceCheck, GarbledCapacitanceFails) {
+    std::string text = nor_library(exact_pins(made_up_figures()));
+    text = replaced(text, "capacitance : " + made_up::number(6.5e-3), "capacitance : 0.0065pf");
+    expect_check_error("capacitance_garbled.lib", text, kTypical, "0.0065pf");
+}
+
+TEST(CapacitanceCheck, MissingPinFails) {
+    auto pins = exact_pins(made_up_figures());
+    pins.erase("C");
+    expect_check_error("capacitance_missing.lib", nor_library(pins), kTypical, "lacks input pin C");
+}
+
+TEST(CapacitanceCheck, PinNotInNetlistFails) {
+    auto pins = exact_pins(made_up_figures());
+    pins["D"] = {0.005, 0.005, 0.005};
+    expect_check_error("capacitance_extra.lib", nor_library(pins), kTypical, "pin D is not an input of the kit netlist");
+}
+
+TEST(CapacitanceCheck, OutputCapacitanceFails) {
+    std::string text = replaced(nor_library(exact_pins(made_up_figures())), "      function : \"!(A|B|C)\";\n",
+                                "      function : \"!(A|B|C)\";\n      capacitance : 0.004;\n");
+    expect_check_error("capacitance_output.lib", text, kTypical, "pin Y is an output with a capacitance");
+}
+
+TEST(CapacitanceCheck, CellNotInKitFails) {
+    std::string text = replaced(nor_library(exact_pins(made_up_figures())), "cell (sg13g2_nor3_2)", "cell (sg13g2_nokit_1)");
+    expect_check_error("capacitance_nokit.lib", text, kTypical, "sg13g2_nokit_1");
+}
+
+// ------------------------------------------------------------------
+// Bench point and deck
+// ------------------------------------------------------------------
+
+TEST(ChargePoint, FirstEntriesOfTheKitTemplate) {
+    LibertyHeader header = read_liberty_header(kit::typical_liberty());
+    ChargePoint point = charge_point(header);
+    EXPECT_DOUBLE_EQ(point.slew, header.delay_template.index_1.front() * 1e-9);
+    EXPECT_DOUBLE_EQ(point.load, header.delay_template.index_2.front() * 1e-12);
+
+    LibertyHeader other = header;
+    other.time_unit = "1ps";
+    EXPECT_THROW(charge_point(other), Error);
+    other = header;
+    other.capacitive_load_name = "ff";
+    EXPECT_THROW(charge_point(other), Error);
+    other = header;
+    other.delay_template.index_1.clear();
+    EXPECT_THROW(charge_point(other), Error);
+}
+
+TEST(ChargeDeck, HoldsSideLevelsLoadsAndIntegrator) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    ChargeBench bench{"A", true, {{"B", false}, {"C", true}}};
+    ChargePoint point{60e-12, 2e-15};
+    std::string deck = pin_charge_deck(cell, {"Y"}, {bench}, kTypical, made_up::thresholds(), point, 1e-9, 200);
+    EXPECT_NE(deck.find("xb0 b0_Y b0_pin 0 vdd vdd 0 sg13g2_nor3_2"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("vb0 b0_pin 0 pwl(0 0 5e-12 0 1.05e-10 1.2)"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("cb0_Y b0_Y 0 2e-15"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("fb0 b0_charge 0 vb0 1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find(".meas tran b0_s1_end find v(xb0.net2) at=9.99e-10"), std::string::npos) << deck;
+    EXPECT_NE(deck.find(".lib cornerMOSlv.lib mos_tt"), std::string::npos);
+    EXPECT_NE(deck.find(".temp 25"), std::string::npos);
+    EXPECT_NE(deck.find(".options temp=25"), std::string::npos);
+    EXPECT_NE(deck.find(".tran 5e-12 1e-09"), std::string::npos) << deck;
+}
+
+TEST(ChargeDeck, WrongSideInputsFail) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    ChargePoint point{60e-12, 2e-15};
+    ChargeBench unknown{"A", true, {{"B", false}, {"C", false}, {"D", false}}};
+    EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {unknown}, kTypical, made_up::thresholds(), point, 1e-9, 200), Error);
+    ChargeBench missing{"A", true, {{"B", false}}};
+    EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {missing}, kTypical, made_up::thresholds(), point, 1e-9, 200), Error);
+    ChargeBench output{"A", true, {{"B", false}, {"C", false}, {"Y", false}}};
+    EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {output}, kTypical, made_up::thresholds(), point, 1e-9, 200), Error);
+}
+
+TEST(ChargeDeck, SettleNetsOutputFirst) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    EXPECT_EQ(settle_nets(cell), (std::vector<std::string>{"Y", "net2", "net3"}));
+}
+
+TEST(ChargeReadings, FastestNetAndCharge) {
+    SpiceResult result{"b0_charge = 4.5\nb0_s0_end = 1.2\nb0_s0_early = 1.19\nb0_s1_end = 0.3\nb0_s1_early = 0.5\n",
+                       run_folder("readings")};
+    std::vector<BenchReading> readings = read_bench_readings(result, 1, {"Y", "net2"}, 1e-9);
+    ASSERT_EQ(readings.size(), 1u);
+    EXPECT_DOUBLE_EQ(readings[0].charge, 4.5e-15);
+    EXPECT_NEAR(readings[0].fastest, 2e8, 1e-3);
+    EXPECT_EQ(readings[0].fastest_net, "net2");
+}
+
+TEST(ChargeReadings, FailedOrMissingValueFails) {
+    SpiceResult failed{"b0_charge failed!\nb0_s0_end = 1.2\nb0_s0_early = 1.2\n", run_folder("readings_failed")};
+    EXPECT_THROW(read_bench_readings(failed, 1, {"Y"}, 1e-9), Error);
+    SpiceResult missing{"b0_charge = 4.5\nb0_s0_end = 1.2\n", run_folder("readings_missing")};
+    EXPECT_THROW(read_bench_readings(missing, 1, {"Y"}, 1e-9), Error);
+    SpiceResult garbled{"b0_charge = 4.5.1\nb0_s0_end = 1.2\nb0_s0_early = 1.2\n", run_folder("readings_garbled")};
+    EXPECT_THROW(read_bench_readings(garbled, 1, {"Y"}, 1e-9), Error);
+}
+
+// ------------------------------------------------------------------
+// ngspice runs
+// ------------------------------------------------------------------
+
+TEST(ChargeRun, FailedMeasureFails) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    ChargeBench bench{"A", true, {{"B", false}, {"C", false}}};
+    std::string deck = pin_charge_deck(cell, {"Y"}, {bench}, kTypical, made_up::thresholds(), kit_point(), 1e-9, 200);
+    deck = replaced(deck, "find v(b0_charge) at=9.99e-10", "find v(b0_charge) at=5e-09");
+    EXPECT_THROW(run_ngspice(run_folder("failed_measure"), "failed.sp", deck), Error);
+}
+
+TEST(ChargeRun, MissingSimulatorFails) {
+    std::string saved = std::getenv("PATH") ? std::getenv("PATH") : "";
+    setenv("PATH", "", 1);
+    EXPECT_THROW(ngspice_pin_charges("sg13g2_inv_1", kTypical, made_up::thresholds(), kit_point(),
+                                     run_folder("no_simulator")),
+                 Error);
+    setenv("PATH", saved.c_str(), 1);
+}
+
+// The hand figure sums cgg, cgsol and cgdol of the pin's transistors from
+// operating points at both rails and averages them. cgdol of a drain on the
+// output is counted twice, because the output swings the other way (Miller).
+// Bias dependence and the intrinsic gate-drain charge are left out, so 25% is
+// allowed.
+TEST(ChargeRun, InverterAgainstHandCalculation) {
+    const std::string cell_name = "sg13g2_inv_1";
+    Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+
+    std::string sum;
+    std::string miller;
+    for (const auto& transistor : cell.transistors) {
+        if (transistor.gate != "A") continue;
+        std::string name = transistor.name;
+        for (auto& character : name) character = static_cast<char>(std::tolower(character));
+        std::string device = "@n.x1." + name + ".n" + transistor.geometry.model();
+        sum += (sum.empty() ? "" : " + ") + device + "[cgg] + " + device + "[cgsol] + " + device + "[cgdol]";
+        if (transistor.drain == "Y") miller += (miller.empty() ? "" : " + ") + device + "[cgdol]";
+    }
+    ASSERT_FALSE(sum.empty());
+    ASSERT_FALSE(miller.empty());
+
+    std::string deck = "* gate capacitance of sg13g2_inv_1 A at both rails\n"
+                       ".lib cornerMOSlv.lib mos_tt\n"
+                       ".include '" + kit::stdcell_spice().string() + "'\n"
+                       ".temp 25\n"
+                       ".options temp=25\n"
+                       "vdd vdd 0 1.2\n"
+                       "va a 0 0\n"
+                       "x1 y a vdd 0 " + cell_name + "\n"
+                       ".control\n"
+                       "op\n"
+                       "let low_sum = " + sum + "\n"
+                       "let low_miller = " + miller + "\n"
+                       "print low_sum low_miller\n"
+                       "alter va dc=1.2\n"
+                       "op\n"
+                       "let high_sum = " + sum + "\n"
+                       "let high_miller = " + miller + "\n"
+                       "print high_sum high_miller\n"
+                       ".endc\n"
+                       ".end\n";
+    SpiceResult result = run_ngspice(run_folder("inverter_hand"), "gate_capacitance.sp", deck);
+    double plain = 0.5 * (spice_value(result, "low_sum") + spice_value(result, "high_sum"));
+    double hand = plain + 0.5 * (spice_value(result, "low_miller") + spice_value(result, "high_miller"));
+
+    CellCharges charges = ngspice_pin_charges(cell_name, kTypical, made_up::thresholds(), kit_point(),
+                                              run_folder("inverter_charge"));
+    double measured = 0.5 * (charges.rise.at("A") + charges.fall.at("A"));
+    std::cout << "inv_1 A: gate sum " << plain * 1e15 << " fF, with Miller " << hand * 1e15 << " fF, charge over swing "
+              << measured * 1e15 << " fF (rise " << charges.rise.at("A") * 1e15 << ", fall "
+              << charges.fall.at("A") * 1e15 << ")\n";
+    EXPECT_NEAR(measured, hand, 0.25 * hand);
+    EXPECT_GT(measured, plain);
+}
+
+// A library written from this test's own ngspice figures passes, and one with
+// a figure 10% off fails and names it.
+TEST(CapacitanceCheck, OwnFiguresPassAndTenPercentOffFails) {
+    LibraryTables header = parsed(nor_library(exact_pins(made_up_figures())));
+    CellCharges charges = ngspice_pin_charges("sg13g2_nor3_2", kTypical, header.thresholds, kit_point(),
+                                              run_folder("nor_figures"));
+    std::map<PinKey, SpiceCapacitance> figures;
+    for (const char* pin : {"A", "B", "C"}) {
+        figures[{"sg13g2_nor3_2", pin}] = {charges.rise.at(pin), charges.fall.at(pin)};
+        std::cout << "nor3_2 " << pin << ": rise " << charges.rise.at(pin) * 1e15 << " fF, fall "
+                  << charges.fall.at(pin) * 1e15 << " fF\n";
+        EXPECT_GT(charges.rise.at(pin), 2e-15);
+        EXPECT_LT(charges.rise.at(pin), 15e-15);
+        EXPECT_GT(charges.fall.at(pin), 2e-15);
+        EXPECT_LT(charges.fall.at(pin), 15e-15);
+    }
+
+    std::ostringstream out;
+    int status = run_capacitance_check(library_path("capacitance_own.lib", nor_library(exact_pins(figures))), kTypical,
+                                       out);
+    std::cout << out.str();
+    EXPECT_EQ(status, 0);
+    EXPECT_NE(out.str().find("step check"), std::string::npos);
+    EXPECT_NE(out.str().find("capacitance check PASS"), std::string::npos);
+
+    auto pins = exact_pins(figures);
+    pins["B"].fall *= 1.10;
+    std::ostringstream off;
+    status = run_capacitance_check(library_path("capacitance_off.lib", nor_library(pins)), kTypical, off);
+    std::cout << off.str();
+    EXPECT_EQ(status, 1);
+    EXPECT_NE(off.str().find("worst: sg13g2_nor3_2 B fall_capacitance"), std::string::npos);
+    EXPECT_NE(off.str().find("capacitance check FAIL"), std::string::npos);
+}
+
+}  // namespace oa::checks
