@@ -19,7 +19,9 @@ namespace oa::checks {
 namespace {
 
 // A bench has settled when no settle net moves faster than this share of VDD
-// per ramp time, the rule the solver's pin bench stops on
+// per ramp time, the rule the solver's pin bench stops on. A fixed charge
+// step would never be met, because the inner nodes of a series stack creep
+// with the log of time (nor3_2 A rise gains 0.25% per doubling at 1.2 V).
 constexpr double kSettleFraction = 1e-3;
 
 // Share of the run over which the end slope is taken
@@ -58,7 +60,9 @@ std::string bench_node(const Cell& cell, const std::string& net, const std::stri
 // Instance nodes in subcircuit port order
 std::string instance_nodes(const Cell& cell, const std::vector<std::string>& outputs, const ChargeBench& bench,
                            const std::string& index) {
-    if (!contains(cell.ports, bench.pin)) throw Error("cell " + cell.name + " has no port " + bench.pin);
+    if (!contains(cell.ports, bench.pin) || contains(outputs, bench.pin) || cell.is_supply(bench.pin)) {
+        throw Error("cell " + cell.name + " has no input " + bench.pin);
+    }
     for (const auto& [pin, level] : bench.side) {
         if (pin == bench.pin || !contains(cell.ports, pin) || contains(outputs, pin) || cell.is_supply(pin)) {
             throw Error(bench_label(cell.name, bench) + ": " + pin + " is not a side input");
@@ -264,7 +268,9 @@ std::vector<BenchReading> read_bench_readings(const SpiceResult& result, size_t 
         readings[n].charge = spice_value(result, bench + "_charge") * kIntegratorCapacitance;
         for (size_t k = 0; k < nets.size(); ++k) {
             const std::string name = bench + "_s" + std::to_string(k);
-            double slope = std::abs(spice_value(result, name + "_end") - spice_value(result, name + "_early")) / window_s;
+            double end = spice_value(result, name + "_end");
+            double early = spice_value(result, name + "_early");
+            double slope = std::abs(end - early) / window_s;
             if (k == 0 || slope > readings[n].fastest) {
                 readings[n].fastest = slope;
                 readings[n].fastest_net = nets[k];
@@ -369,7 +375,9 @@ void match_input_pins(const LibraryTables& library, const CellData& cell,
     const std::string where = library.origin + ": " + cell.name;
     for (const auto& pin : netlist_inputs) {
         bool found = false;
-        for (const auto& candidate : cell.pins) found = found || (candidate.name == pin && candidate.direction == "input");
+        for (const auto& candidate : cell.pins) {
+            found = found || (candidate.name == pin && candidate.direction == "input");
+        }
         if (!found) throw Error(where + " lacks input pin " + pin + " of the kit netlist");
     }
     for (const auto& pin : cell.pins) {
@@ -399,7 +407,9 @@ CapacitanceReport compare_capacitances(const LibraryTables& library,
         for (const auto& pin : input_pins(cell)) {
             PinKey key{cell.name, pin};
             auto found = spice.find(key);
-            if (found == spice.end()) throw Error(library.origin + ": no ngspice figure for " + cell.name + " pin " + pin);
+            if (found == spice.end()) {
+                throw Error(library.origin + ": no ngspice figure for " + cell.name + " pin " + pin);
+            }
             compared.insert(key);
 
             const PinData& data = find_pin(cell, pin);
@@ -418,7 +428,8 @@ CapacitanceReport compare_capacitances(const LibraryTables& library,
     }
     for (const auto& [key, figure] : spice) {
         if (!compared.count(key)) {
-            throw Error(library.origin + ": " + key.first + " pin " + key.second + " is measured but not in the library");
+            throw Error(library.origin + ": " + key.first + " pin " + key.second +
+                        " is measured but not in the library");
         }
     }
 

@@ -75,9 +75,9 @@ struct ChargeSettings {
 std::vector<std::string> settle_nets(const Cell& cell);
 
 // Deck text rendered from spice/pin_charge.sp, one testbench per bench.
-// Bench n prints bN_charge, the integrator voltage in units of the
-// integrator capacitance, and bN_sK_end and bN_sK_early, the level of
-// settle net K at the end of the run and one window before.
+// Bench n prints bN_charge, the integrator voltage (charge over 1 fF), and
+// bN_sK_end and bN_sK_early, the level of settle net K at the end of the run
+// and one settle window before.
 std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& outputs,
                             const std::vector<ChargeBench>& benches, const Corner& corner,
                             const Thresholds& thresholds, const ChargePoint& point,

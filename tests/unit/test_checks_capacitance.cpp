@@ -204,7 +204,8 @@ TEST(CapacitanceCheck, MissingLibertyFails) {
 TEST(CapacitanceCheck, OtherCornerFails) {
     Corner cold = kTypical;
     cold.temp = -40.0;
-    expect_check_error("capacitance_corner.lib", nor_library(exact_pins(made_up_figures())), cold, "do not match corner");
+    std::string text = nor_library(exact_pins(made_up_figures()));
+    expect_check_error("capacitance_corner.lib", text, cold, "do not match corner");
 }
 
 TEST(CapacitanceCheck, InputWithoutCapacitanceFails) {
@@ -234,7 +235,7 @@ TEST(CapacitanceCheck, MissingPinFails) {
 TEST(CapacitanceCheck, PinNotInNetlistFails) {
     auto pins = exact_pins(made_up_figures());
     pins["D"] = {0.005, 0.005, 0.005};
-    expect_check_error("capacitance_extra.lib", nor_library(pins), kTypical, "pin D is not an input of the kit netlist");
+    expect_check_error("capacitance_extra.lib", nor_library(pins), kTypical, "pin D is not an input of the kit");
 }
 
 TEST(CapacitanceCheck, OutputCapacitanceFails) {
@@ -244,7 +245,8 @@ TEST(CapacitanceCheck, OutputCapacitanceFails) {
 }
 
 TEST(CapacitanceCheck, CellNotInKitFails) {
-    std::string text = replaced(nor_library(exact_pins(made_up_figures())), "cell (sg13g2_nor3_2)", "cell (sg13g2_nokit_1)");
+    std::string text = replaced(nor_library(exact_pins(made_up_figures())), "cell (sg13g2_nor3_2)",
+                                "cell (sg13g2_nokit_1)");
     expect_check_error("capacitance_nokit.lib", text, kTypical, "sg13g2_nokit_1");
 }
 
@@ -330,6 +332,30 @@ TEST(ChargeRun, FailedMeasureFails) {
     std::string deck = pin_charge_deck(cell, {"Y"}, {bench}, kTypical, made_up::thresholds(), kit_point(), 1e-9, 200);
     deck = replaced(deck, "find v(b0_charge) at=9.99e-10", "find v(b0_charge) at=5e-09");
     EXPECT_THROW(run_ngspice(run_folder("failed_measure"), "failed.sp", deck), Error);
+}
+
+// The integrator capacitor at the normal step against .meas integ of the
+// source current at an eighth of that step, where integ has converged
+TEST(ChargeRun, IntegratorMatchesFineStepIntegral) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    std::vector<ChargeBench> benches = {{"A", true, {{"B", false}, {"C", false}}},
+                                        {"A", false, {{"B", false}, {"C", false}}}};
+    std::string integrals = ".meas tran b0_integ integ i(vb0) from=0 to=9.99e-10\n"
+                            ".meas tran b1_integ integ i(vb1) from=0 to=9.99e-10\n";
+
+    std::string coarse = pin_charge_deck(cell, {"Y"}, benches, kTypical, made_up::thresholds(), kit_point(), 1e-9, 200);
+    std::string fine = pin_charge_deck(cell, {"Y"}, benches, kTypical, made_up::thresholds(), kit_point(), 1e-9, 1600);
+    fine.insert(fine.find(".tran"), integrals);
+    SpiceResult coarse_run = run_ngspice(run_folder("integrator"), "coarse.sp", coarse);
+    SpiceResult fine_run = run_ngspice(run_folder("integrator"), "fine.sp", fine);
+
+    for (const char* bench : {"b0", "b1"}) {
+        double integrator = spice_value(coarse_run, std::string(bench) + "_charge") * 1e-15;
+        double integral = -spice_value(fine_run, std::string(bench) + "_integ");
+        std::cout << bench << ": integrator " << integrator * 1e15 << " fC, integ at a fine step " << integral * 1e15
+                  << " fC\n";
+        EXPECT_NEAR(integrator, integral, 1e-3 * std::abs(integral));
+    }
 }
 
 TEST(ChargeRun, MissingSimulatorFails) {
@@ -419,7 +445,7 @@ TEST(CapacitanceCheck, OwnFiguresPassAndTenPercentOffFails) {
                                        out);
     std::cout << out.str();
     EXPECT_EQ(status, 0);
-    EXPECT_NE(out.str().find("step check"), std::string::npos);
+    EXPECT_NE(out.str().find("(limit 0.2%) pass"), std::string::npos);
     EXPECT_NE(out.str().find("capacitance check PASS"), std::string::npos);
 
     auto pins = exact_pins(figures);
