@@ -37,6 +37,7 @@ step characterise build/operandarcs characterise --limits signoff/ci.limits.toml
 step tables build/operandarcs check tables --limits signoff/ci.limits.toml
 step unseen build/operandarcs check unseen --limits signoff/ci.limits.toml
 step paths build/operandarcs check paths --limits signoff/ci.limits.toml
+step capacitance build/operandarcs check capacitance --limits signoff/ci.limits.toml
 
 # Sign-off
 step signoff signoff run signoff/ci.toml

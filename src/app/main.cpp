@@ -35,9 +35,11 @@ int main(int argc, char** argv) {
     auto* tables = check->add_subcommand("tables", "device tables against ngspice");
     auto* unseen = check->add_subcommand("unseen", "Liberty against ngspice off the grid");
     auto* paths = check->add_subcommand("paths", "timed paths, OpenSTA against ngspice");
+    auto* capacitance = check->add_subcommand("capacitance", "input capacitance against ngspice");
     std::string lib_folder = "build/lib";
-    unseen->add_option("--lib", lib_folder, "folder of the Liberty files");
-    paths->add_option("--lib", lib_folder, "folder of the Liberty files");
+    for (auto* command : {unseen, paths, capacitance}) {
+        command->add_option("--lib", lib_folder, "folder of the Liberty files");
+    }
 
     CLI11_PARSE(app, argc, argv);
 
@@ -57,6 +59,7 @@ int main(int argc, char** argv) {
         if (tables->parsed()) return oa::run_tables(plan, std::cout);
         if (unseen->parsed()) return oa::run_unseen(plan, lib_folder, workers, std::cout);
         if (paths->parsed()) return oa::run_paths(plan, lib_folder, std::cout);
+        if (capacitance->parsed()) return oa::run_capacitance(plan, lib_folder, std::cout);
     } catch (const std::exception& error) {
         std::cerr << "operandarcs: " << error.what() << "\n";
         return 1;

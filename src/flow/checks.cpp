@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 #include "flow/checks.hpp"
 
+#include "checks/capacitance.hpp"
 #include "checks/path_check.hpp"
 #include "checks/unseen.hpp"
 #include "common/error.hpp"
@@ -52,6 +53,16 @@ int run_paths(const BuildPlan& plan, const std::filesystem::path& lib_folder, st
     int status = 0;
     for (const auto& corner : plan.corners) {
         status |= checks::run_path_check(corner_liberty(lib_folder, corner), corner, out);
+    }
+    return status;
+}
+
+int run_capacitance(const BuildPlan& plan, const std::filesystem::path& lib_folder,
+                    std::ostream& out) {
+    if (plan.corners.empty()) throw Error("no corner to check");
+    int status = 0;
+    for (const auto& corner : plan.corners) {
+        status |= checks::run_capacitance_check(corner_liberty(lib_folder, corner), corner, out);
     }
     return status;
 }

@@ -16,5 +16,7 @@ int run_tables(const BuildPlan& plan, std::ostream& out);
 int run_unseen(const BuildPlan& plan, const std::filesystem::path& lib_folder, int workers,
                std::ostream& out);
 int run_paths(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out);
+int run_capacitance(const BuildPlan& plan, const std::filesystem::path& lib_folder,
+                    std::ostream& out);
 
 }  // namespace oa
