@@ -242,17 +242,7 @@ std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& ou
         text += render_text(parts.bench, template_path.string(), values);
     }
 
-    std::map<std::string, std::string> head = {
-        {"section", "mos_" + corner.process},
-        {"netlist", kit::stdcell_spice().string()},
-        {"temp",    spice_number(corner.temp)},
-        {"vdd",     spice_number(vdd)},
-    };
-    std::string deck = render_text(parts.head, template_path.string(), head);
-    deck += text;
-    deck += render_text(parts.tail, template_path.string(),
-                        {{"step", spice_number(stop / step_divisor)}, {"stop", spice_number(stop)}});
-    return deck;
+    return assemble_deck(parts, template_path, corner, vdd, text, stop / step_divisor, stop);
 }
 
 // ------------------------------------------------------------------

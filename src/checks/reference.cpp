@@ -210,6 +210,12 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
         benches += render_text(parts.bench, template_path.string(), values);
     }
 
+    return assemble_deck(parts, template_path, corner, vdd, benches, step, stop);
+}
+
+std::string assemble_deck(const DeckParts& parts, const fs::path& template_path,
+                          const Corner& corner, double vdd, const std::string& benches,
+                          double step, double stop) {
     std::map<std::string, std::string> values = {
         {"section", "mos_" + corner.process},
         {"netlist", kit::stdcell_spice().string()},

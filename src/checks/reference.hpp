@@ -62,6 +62,12 @@ struct DeckParts {
 
 DeckParts split_template(const fs::path& path);
 
+// Head with the corner's models, netlist, temperature and supply, then the
+// benches, then the tail's transient step and stop
+std::string assemble_deck(const DeckParts& parts, const fs::path& template_path,
+                          const Corner& corner, double vdd, const std::string& benches,
+                          double step, double stop);
+
 // ------------------------------------------------------------------
 // Library and levels
 // ------------------------------------------------------------------

@@ -83,7 +83,7 @@ TEST(PathSta, BrokenOutputFails) {
     EXPECT_THROW(parse_sta_paths("operandarcs_path fall in -1.0e-10\n" + without("operandarcs_path fall in 1.402000000e-10\n"), "in"), Error);
 }
 
-// The made-up tables are planes, so OpenSTA's numbers can be worked by hand:
+// The made-up tables are planes, so OpenSTA's delays follow from this arithmetic:
 // rise: nor Y rises 0.13+0.3*0.12+5*0.006 = 0.196 with slew 0.086, then buf X
 // rises 0.04+0.25*0.086+1*0.05 = 0.1115, total 0.3075 ns. fall: 0.156 with
 // slew 0.046, then 0.035+0.2*0.046+0.8*0.05 = 0.0842, total 0.2402 ns.

@@ -34,7 +34,7 @@ TimingTable uneven_table() {
 }  // namespace
 
 // ------------------------------------------------------------------
-// Lookup by hand-worked points
+// Lookup against bilinear arithmetic on the table
 // ------------------------------------------------------------------
 
 TEST(TableLookup, OffGridInFirstCell) {
