@@ -57,6 +57,36 @@ std::string describe_state(const Assignment& side) {
 
 }  // namespace
 
+EdgeValue slowest(const std::vector<EdgeValue>& candidates) {
+    if (candidates.empty()) throw Error("no side state to take the slowest of");
+    EdgeValue worst = candidates.front();
+    for (const auto& candidate : candidates) {
+        if (candidate.delay > worst.delay) worst = candidate;
+    }
+    return worst;
+}
+
+double largest_transition_at_largest_load(const std::vector<CellData>& cells) {
+    double largest = 0.0;
+    bool found = false;
+    for (const auto& cell : cells) {
+        for (const auto& pin : cell.pins) {
+            for (const auto& timing : pin.timing) {
+                for (const auto* table : {&timing.rise_transition, &timing.fall_transition}) {
+                    if (!table->has_value()) continue;
+                    for (const auto& row : (*table)->values) {
+                        if (row.empty()) throw Error(cell.name + "/" + pin.name + ": empty transition row");
+                        largest = std::max(largest, row.back());
+                        found = true;
+                    }
+                }
+            }
+        }
+    }
+    if (!found) throw Error("no transition table to take the largest transition of");
+    return largest;
+}
+
 bool input_rises_for(Sense sense, bool output_rises) {
     if (sense == Sense::NonUnate) throw Error("a side state needs a unate sense");
     return sense == Sense::PositiveUnate ? output_rises : !output_rises;
@@ -158,8 +188,7 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
                 PointEvaluator point = [&](const GridSample& sample, int) {
                     GridValues values(4, 0.0);
                     for (bool output_rises : {true, false}) {
-                        double slowest = -1e300;
-                        double transition = 0.0;
+                        std::vector<EdgeValue> edges;
                         for (const auto& [side, sense] : group.side_states) {
                             ArcStimulus stimulus{group.related_pin, input_rises_for(sense, output_rises),
                                                  output, side};
@@ -172,13 +201,11 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
                             if (timing.output_rises != output_rises) {
                                 throw Error(label + ": the output moved the other way");
                             }
-                            if (timing.delay > slowest) {
-                                slowest = timing.delay;
-                                transition = timing.transition;
-                            }
+                            edges.push_back({timing.delay, timing.transition});
                         }
-                        values[output_rises ? kCellRise : kCellFall] = slowest * 1e9;
-                        values[output_rises ? kRiseTransition : kFallTransition] = transition * 1e9;
+                        EdgeValue worst = slowest(edges);
+                        values[output_rises ? kCellRise : kCellFall] = worst.delay * 1e9;
+                        values[output_rises ? kRiseTransition : kFallTransition] = worst.transition * 1e9;
                     }
                     return values;
                 };
@@ -206,6 +233,14 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
             data.pins.push_back(pin);
         }
         result.cells.push_back(data);
+    }
+
+    // The slew index extension of low supplies is not built, so a corner whose
+    // transitions pass the last slew entry is refused rather than extrapolated
+    const double largest = largest_transition_at_largest_load(result.cells);
+    if (largest > slews.back()) {
+        throw Error(corner.name + ": largest output transition " + std::to_string(largest) +
+                    " ns passes the last slew index entry " + std::to_string(slews.back()) + " ns");
     }
 
     fs::create_directories(folder);

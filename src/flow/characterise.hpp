@@ -34,6 +34,17 @@ std::vector<GroupPlan> plan_groups(const CellLogic& logic);
 // Input edge that makes the output move in the given direction
 bool input_rises_for(Sense sense, bool output_rises);
 
+// The slowest of several side states, with that state's own transition
+struct EdgeValue {
+    double delay = 0.0;
+    double transition = 0.0;
+};
+EdgeValue slowest(const std::vector<EdgeValue>& candidates);
+
+// Largest transition of any table at its largest load; the corner fails when
+// it passes the last slew index entry, so STA never extrapolates a slew
+double largest_transition_at_largest_load(const std::vector<CellData>& cells);
+
 struct CharacteriseResult {
     std::filesystem::path liberty;
     std::vector<CellData> cells;
