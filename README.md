@@ -10,7 +10,7 @@ The main job builds the default cells and corners on the kit at `$PDK_ROOT/ihp-s
 cmake -S . -B build && cmake --build build -j && build/operandarcs characterise
 ```
 
-Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen` and `check paths`.
+Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen`, `check paths` and `check capacitance`.
 
 The test command builds the tool, runs the unit tests, characterises the CI corners, runs the own checks and the sign-off, and prints the pending list and its wall time. `.ci/run` installs the Debian packages and calls it:
 
