@@ -28,6 +28,16 @@ enum TableSlot { kCellRise = 0, kCellFall = 1, kRiseTransition = 2, kFallTransit
 
 std::string edge_name(bool rises) { return rises ? "rise" : "fall"; }
 
+std::string describe_state(const Assignment& side) {
+    std::string text;
+    for (const auto& [pin, level] : side) {
+        text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    }
+    return text.empty() ? "no side input" : text;
+}
+
+}  // namespace
+
 SwitchThresholds bench_thresholds(const LibertyHeader& header) {
     const Thresholds& pct = header.thresholds;
     if (pct.input_threshold_pct_rise != pct.input_threshold_pct_fall ||
@@ -46,16 +56,6 @@ SwitchThresholds bench_thresholds(const LibertyHeader& header) {
     thresholds.slew_high = pct.slew_upper_threshold_pct_rise / 100.0;
     return thresholds;
 }
-
-std::string describe_state(const Assignment& side) {
-    std::string text;
-    for (const auto& [pin, level] : side) {
-        text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
-    }
-    return text.empty() ? "no side input" : text;
-}
-
-}  // namespace
 
 EdgeValue slowest(const std::vector<EdgeValue>& candidates) {
     if (candidates.empty()) throw Error("no side state to take the slowest of");

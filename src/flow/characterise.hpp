@@ -12,6 +12,7 @@
 #include "liberty/model.hpp"
 #include "logic/logic.hpp"
 #include "netlist/netlist.hpp"
+#include "solver/measure.hpp"
 
 namespace oa {
 
@@ -30,6 +31,10 @@ struct GroupPlan {
 // Groups of a cell's arcs: one per when condition, and for an arc with several
 // conditions one more without when that carries the slowest of them
 std::vector<GroupPlan> plan_groups(const CellLogic& logic);
+
+// The header's thresholds as fractions of the supply; rise and fall must
+// agree and slew_derate_from_library must be 1, as the bench has one of each
+SwitchThresholds bench_thresholds(const LibertyHeader& header);
 
 // Input edge that makes the output move in the given direction
 bool input_rises_for(Sense sense, bool output_rises);
