@@ -57,37 +57,16 @@ std::string bench_node(const Cell& cell, const std::string& net, const std::stri
     return "xb" + bench + "." + net;
 }
 
-// Instance nodes in subcircuit port order
-std::string instance_nodes(const Cell& cell, const std::vector<std::string>& outputs, const ChargeBench& bench,
-                           const std::string& index) {
-    if (!contains(cell.ports, bench.pin) || contains(outputs, bench.pin) || cell.is_supply(bench.pin)) {
-        throw Error("cell " + cell.name + " has no input " + bench.pin);
-    }
-    for (const auto& [pin, level] : bench.side) {
-        if (pin == bench.pin || !contains(cell.ports, pin) || contains(outputs, pin) || cell.is_supply(pin)) {
-            throw Error(bench_label(cell.name, bench) + ": " + pin + " is not a side input");
-        }
-    }
 
-    std::string nodes;
-    for (const auto& port : cell.ports) {
-        std::string node;
-        if (port == cell.power()) {
-            node = "vdd";
-        } else if (port == cell.ground()) {
-            node = "0";
-        } else if (port == bench.pin) {
-            node = "b" + index + "_pin";
-        } else if (auto found = bench.side.find(port); found != bench.side.end()) {
-            node = found->second ? "vdd" : "0";
-        } else if (contains(outputs, port)) {
-            node = bench_node(cell, port, index);
-        } else {
-            throw Error(bench_label(cell.name, bench) + ": port " + port + " has no level");
-        }
-        nodes += (nodes.empty() ? "" : " ") + node;
+std::string charge_nodes(const Cell& cell, const std::vector<std::string>& outputs,
+                         const ChargeBench& bench, const std::string& index) {
+    if (contains(outputs, bench.pin)) {
+        throw Error(bench_label(cell.name, bench) + ": " + bench.pin + " is not an input");
     }
-    return nodes;
+    std::map<std::string, std::string> named = {{bench.pin, "b" + index + "_pin"}};
+    for (const auto& output : outputs) named[output] = bench_node(cell, output, index);
+    return bench_instance_nodes(cell, outputs, named, bench.side, index,
+                                bench_label(cell.name, bench));
 }
 
 std::vector<ChargeBench> cell_benches(const CellLogic& logic) {
@@ -232,7 +211,7 @@ std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& ou
             {"end_level",   spice_number(bench.rises ? vdd : 0.0)},
             {"ramp_start",  spice_number(ramp_start)},
             {"ramp_end",    spice_number(ramp_start + ramp)},
-            {"nodes",       instance_nodes(cell, outputs, bench, index)},
+            {"nodes",       charge_nodes(cell, outputs, bench, index)},
             {"cell",        cell.name},
             {"loads",       loads},
             {"integrator",  spice_number(kIntegratorCapacitance)},

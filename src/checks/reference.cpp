@@ -13,6 +13,7 @@
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
+#include "logic/logic.hpp"
 #include "netlist/netlist.hpp"
 
 namespace oa::checks {
@@ -28,40 +29,6 @@ std::string describe(const std::string& cell, const RefPoint& point) {
     return text.str();
 }
 
-// Instance nodes in subcircuit port order
-std::string instance_nodes(const Cell& cell, const RefStimulus& stimulus, const std::string& bench) {
-    std::string nodes;
-    for (const auto& port : cell.ports) {
-        std::string node;
-        if (port == cell.power()) {
-            node = "vdd";
-        } else if (port == cell.ground()) {
-            node = "0";
-        } else if (port == stimulus.input) {
-            node = "b" + bench + "_in";
-        } else if (port == stimulus.output) {
-            node = "b" + bench + "_out";
-        } else if (auto found = stimulus.side.find(port); found != stimulus.side.end()) {
-            node = found->second ? "vdd" : "0";
-        } else {
-            // Outputs other than the measured one are left open
-            node = "b" + bench + "_open_" + port;
-        }
-        if (!nodes.empty()) nodes += " ";
-        nodes += node;
-    }
-    for (const std::string& pin : {stimulus.input, stimulus.output}) {
-        if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end()) {
-            throw Error("cell " + cell.name + " has no port " + pin);
-        }
-    }
-    for (const auto& [pin, level] : stimulus.side) {
-        if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end()) {
-            throw Error("cell " + cell.name + " has no side input " + pin);
-        }
-    }
-    return nodes;
-}
 
 // Measure names of the "Error: measure NAME ..." lines that ngspice prints for
 // a trigger or target that never happened
@@ -161,6 +128,7 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
     fs::path template_path = spice_template("arc_reference.sp");
     DeckParts parts = split_template(template_path);
     Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+    const std::vector<std::string> outputs = analyse(cell).outputs;
     double vdd = corner.vdd;
 
     // The step follows the shortest bench, so no bench gets fewer than the divisor's steps
@@ -196,7 +164,10 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
             {"end_level",    spice_number(stimulus.input_rises ? vdd : 0.0)},
             {"ramp_start",   spice_number(ramp_start)},
             {"ramp_end",     spice_number(ramp_start + ramp)},
-            {"nodes",        instance_nodes(cell, stimulus, bench)},
+            {"nodes",        bench_instance_nodes(cell, outputs,
+                                                  {{stimulus.input, "b" + bench + "_in"},
+                                                   {stimulus.output, "b" + bench + "_out"}},
+                                                  stimulus.side, bench, describe(cell_name, point))},
             {"cell",         cell_name},
             {"load",         spice_number(point.load)},
             {"input_level",  spice_number(threshold_level(input_level, vdd))},
@@ -211,6 +182,47 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
     }
 
     return assemble_deck(parts, template_path, corner, vdd, benches, step, stop);
+}
+
+std::string bench_instance_nodes(const Cell& cell, const std::vector<std::string>& outputs,
+                                 const std::map<std::string, std::string>& named,
+                                 const std::map<std::string, bool>& side, const std::string& bench,
+                                 const std::string& label) {
+    auto is_port = [&](const std::string& pin) {
+        return std::find(cell.ports.begin(), cell.ports.end(), pin) != cell.ports.end();
+    };
+    auto is_output = [&](const std::string& pin) {
+        return std::find(outputs.begin(), outputs.end(), pin) != outputs.end();
+    };
+    for (const auto& [pin, node] : named) {
+        if (!is_port(pin) || cell.is_supply(pin)) throw Error(label + ": cell " + cell.name + " has no pin " + pin);
+    }
+    for (const auto& [pin, level] : side) {
+        if (!is_port(pin) || cell.is_supply(pin) || is_output(pin) || named.count(pin) != 0) {
+            throw Error(label + ": " + pin + " is not a side input of " + cell.name);
+        }
+    }
+
+    std::string nodes;
+    for (const auto& port : cell.ports) {
+        std::string node;
+        if (port == cell.power()) {
+            node = "vdd";
+        } else if (port == cell.ground()) {
+            node = "0";
+        } else if (auto found = named.find(port); found != named.end()) {
+            node = found->second;
+        } else if (auto level = side.find(port); level != side.end()) {
+            node = level->second ? "vdd" : "0";
+        } else if (is_output(port)) {
+            node = "b" + bench + "_open_" + port;
+        } else {
+            // An input left without a level would float in the reference run
+            throw Error(label + ": input " + port + " of " + cell.name + " has no level");
+        }
+        nodes += (nodes.empty() ? "" : " ") + node;
+    }
+    return nodes;
 }
 
 std::string assemble_deck(const DeckParts& parts, const fs::path& template_path,

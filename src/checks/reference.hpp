@@ -12,6 +12,7 @@
 #include "common/corners.hpp"
 #include "common/spice_run.hpp"
 #include "liberty/reader.hpp"
+#include "netlist/netlist.hpp"
 
 namespace oa::checks {
 
@@ -61,6 +62,14 @@ struct DeckParts {
 };
 
 DeckParts split_template(const fs::path& path);
+
+// Instance nodes in subcircuit port order. Supplies go to their rails, the
+// named ports to their bench nodes and side inputs to a rail; an output not
+// named is left open on a node of its own, and an input with no level fails.
+std::string bench_instance_nodes(const Cell& cell, const std::vector<std::string>& outputs,
+                                 const std::map<std::string, std::string>& named,
+                                 const std::map<std::string, bool>& side, const std::string& bench,
+                                 const std::string& label);
 
 // Head with the corner's models, netlist, temperature and supply, then the
 // benches, then the tail's transient step and stop

@@ -90,6 +90,12 @@ TEST(ReferenceDeck, UnknownSideInputFails) {
     EXPECT_THROW(reference_deck("sg13g2_nor3_2", {point}, kTypical, thresholds(), {2e-9}, 200), Error);
 }
 
+TEST(ReferenceDeck, InputWithoutLevelFails) {
+    RefPoint point{nor_a_rise(), 100e-12, 20e-15};
+    point.stimulus.side.erase("C");
+    EXPECT_THROW(reference_deck("sg13g2_nor3_2", {point}, kTypical, thresholds(), {2e-9}, 200), Error);
+}
+
 TEST(ReferenceDeck, UnknownCellFails) {
     RefPoint point{nor_a_rise(), 100e-12, 20e-15};
     EXPECT_THROW(reference_deck("sg13g2_nokit_1", {point}, kTypical, thresholds(), {2e-9}, 200), Error);
