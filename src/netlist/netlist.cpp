@@ -163,7 +163,44 @@ Transistor parse_instance(const std::vector<std::string>& words, const std::stri
     return transistor;
 }
 
-// Every gate must be a port, a supply or a net that some channel drives
+}  // namespace
+
+std::string assignment_text(const Assignment& assignment) {
+    std::string text;
+    for (const auto& [pin, level] : assignment) {
+        text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    }
+    return text.empty() ? "-" : text;
+}
+
+std::vector<std::string> cell_inputs(const Cell& cell) {
+    std::set<std::string> channel;
+    std::set<std::string> gates;
+    for (const auto& transistor : cell.transistors) {
+        channel.insert({transistor.drain, transistor.source});
+        gates.insert(transistor.gate);
+    }
+    std::vector<std::string> inputs;
+    for (const auto& port : cell.ports) {
+        if (cell.is_supply(port) || channel.count(port) != 0) continue;
+        if (gates.count(port) == 0) {
+            throw Error(cell.file, cell.line, cell.name + ": port " + port + " is on no transistor");
+        }
+        inputs.push_back(port);
+    }
+    return inputs;
+}
+
+std::vector<std::string> cell_outputs(const Cell& cell) {
+    std::set<std::string> channel;
+    for (const auto& transistor : cell.transistors) channel.insert({transistor.drain, transistor.source});
+    std::vector<std::string> outputs;
+    for (const auto& port : cell.ports) {
+        if (!cell.is_supply(port) && channel.count(port) != 0) outputs.push_back(port);
+    }
+    return outputs;
+}
+
 void check_gates(const Cell& cell) {
     std::set<std::string> driven(cell.ports.begin(), cell.ports.end());
     driven.insert(cell.power());
@@ -175,12 +212,10 @@ void check_gates(const Cell& cell) {
     for (const auto& transistor : cell.transistors) {
         if (driven.count(transistor.gate) == 0) {
             throw Error(cell.file, transistor.line,
-                        transistor.name + " has a floating gate on " + transistor.gate);
+                        cell.name + ": " + transistor.name + " has a floating gate on " + transistor.gate);
         }
     }
 }
-
-}  // namespace
 
 std::string Geometry::model() const {
     return type == MosType::Nmos ? "sg13_lv_nmos" : "sg13_lv_pmos";

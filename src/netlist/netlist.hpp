@@ -4,6 +4,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -61,6 +62,22 @@ struct Cell {
     std::string ground() const { return "VSS"; }
     bool is_supply(const std::string& net) const { return net == power() || net == ground(); }
 };
+
+// Levels held on a cell's input pins
+using Assignment = std::map<std::string, bool>;
+
+// "A=1 B=0" in pin order, "-" when nothing is held
+std::string assignment_text(const Assignment& assignment);
+
+// Inputs drive gates only and outputs sit on a channel, both in port order.
+// Supplies are neither, and a port on no transistor is an error naming the
+// cell's line.
+std::vector<std::string> cell_inputs(const Cell& cell);
+std::vector<std::string> cell_outputs(const Cell& cell);
+
+// Every gate must be a port, a supply or a net that some channel drives; a
+// floating gate is an error naming the transistor's line
+void check_gates(const Cell& cell);
 
 // Kit SPICE form: X instances of sg13_lv_nmos and sg13_lv_pmos, and the
 // antenna diodes. An unknown
