@@ -24,18 +24,6 @@ std::string format(double value) {
     return text;
 }
 
-std::set<std::string> channel_nets(const Cell& cell) {
-    std::set<std::string> nets;
-    for (const auto& transistor : cell.transistors) nets.insert({transistor.drain, transistor.source});
-    return nets;
-}
-
-std::set<std::string> gate_nets(const Cell& cell) {
-    std::set<std::string> nets;
-    for (const auto& transistor : cell.transistors) nets.insert(transistor.gate);
-    return nets;
-}
-
 void append_cell(Circuit& circuit, const Cell& cell, const std::string& prefix,
                  const std::map<std::string, std::string>& pins, const DeviceLookup& lookup,
                  const GateShifts& shifts, std::set<std::string>& shifted) {
@@ -143,27 +131,6 @@ double ramp_length(double slew, const SwitchThresholds& thresholds) {
 // ------------------------------------------------------------------
 // Netlists of kit cells
 // ------------------------------------------------------------------
-std::vector<std::string> cell_inputs(const Cell& cell) {
-    const std::set<std::string> channel = channel_nets(cell);
-    const std::set<std::string> gates = gate_nets(cell);
-    std::vector<std::string> inputs;
-    for (const auto& port : cell.ports) {
-        if (cell.is_supply(port) || channel.count(port) != 0) continue;
-        if (gates.count(port) == 0) throw Error(cell.name + ": port " + port + " touches no transistor");
-        inputs.push_back(port);
-    }
-    return inputs;
-}
-
-std::vector<std::string> cell_outputs(const Cell& cell) {
-    const std::set<std::string> channel = channel_nets(cell);
-    std::vector<std::string> outputs;
-    for (const auto& port : cell.ports) {
-        if (!cell.is_supply(port) && channel.count(port) != 0) outputs.push_back(port);
-    }
-    return outputs;
-}
-
 void add_instances(Circuit& circuit, const std::vector<Instance>& instances,
                    const DeviceLookup& lookup, const GateShifts& shifts) {
     std::set<std::string> names;

@@ -51,10 +51,6 @@ struct Instance {
     std::map<std::string, std::string> pins;   // every port -> net
 };
 
-// Inputs drive gates only, and outputs sit on a channel. Supplies are neither.
-std::vector<std::string> cell_inputs(const Cell& cell);
-std::vector<std::string> cell_outputs(const Cell& cell);
-
 // Appends each instance's transistors. Inner nets become "<instance>.<net>"
 // and transistors "<instance>.<name>". A shift for a transistor that is not
 // added is an error.
