@@ -15,15 +15,6 @@ namespace {
 
 using Levels = std::map<std::string, Level>;
 
-std::string describe(const Assignment& assignment) {
-    std::string text;
-    for (const auto& [name, value] : assignment) {
-        if (!text.empty()) text += " ";
-        text += name + "=" + (value ? "1" : "0");
-    }
-    return text;
-}
-
 // Row bits: names[0] is the most significant
 Assignment assignment_of(const std::vector<std::string>& names, unsigned row) {
     Assignment assignment;
@@ -257,39 +248,8 @@ Levels input_levels(const CellLogic& logic, const Assignment& inputs) {
 }
 
 // ------------------------------------------------------------------
-// Ports and truth table
+// Stage outputs and truth table
 // ------------------------------------------------------------------
-
-void classify_ports(const Cell& cell, CellLogic& logic) {
-    std::set<std::string> channel_nets;
-    std::set<std::string> gate_nets;
-    for (const auto& transistor : cell.transistors) {
-        channel_nets.insert(transistor.drain);
-        channel_nets.insert(transistor.source);
-        gate_nets.insert(transistor.gate);
-    }
-
-    for (const auto& port : cell.ports) {
-        if (cell.is_supply(port)) continue;
-        if (channel_nets.count(port) > 0) {
-            logic.outputs.push_back(port);
-        } else if (gate_nets.count(port) > 0) {
-            logic.inputs.push_back(port);
-        } else {
-            throw Error(cell.file, cell.line, cell.name + ": port " + port + " is on no transistor");
-        }
-    }
-    if (logic.outputs.empty()) throw Error(cell.file, cell.line, cell.name + " drives no port");
-
-    std::set<std::string> ports(cell.ports.begin(), cell.ports.end());
-    for (const auto& transistor : cell.transistors) {
-        const std::string& gate = transistor.gate;
-        if (!cell.is_supply(gate) && ports.count(gate) == 0 && channel_nets.count(gate) == 0) {
-            throw Error(cell.file, transistor.line,
-                        cell.name + ": " + transistor.name + " has a floating gate on " + gate);
-        }
-    }
-}
 
 void mark_stage_outputs(const Cell& cell, std::vector<Stage>& stages) {
     std::set<std::string> read;
@@ -317,11 +277,11 @@ std::vector<Levels> truth_table(const CellLogic& logic) {
             for (const auto& node : stage.outputs) {
                 if (levels.at(node) == Level::X) {
                     throw Error(logic.cell + ": net " + node + " reaches both VDD and VSS at " +
-                                describe(inputs));
+                                assignment_text(inputs));
                 }
                 if (levels.at(node) == Level::Z && gate_nets.count(node) > 0) {
                     throw Error(logic.cell + ": net " + node + " floats and drives gates at " +
-                                describe(inputs));
+                                assignment_text(inputs));
                 }
             }
         }
@@ -636,7 +596,10 @@ CellLogic analyse(const Cell& cell) {
     CellLogic logic;
     logic.cell = cell.name;
     logic.netlist = cell;
-    classify_ports(cell, logic);
+    logic.inputs = cell_inputs(cell);
+    logic.outputs = cell_outputs(cell);
+    if (logic.outputs.empty()) throw Error(cell.file, cell.line, cell.name + " drives no port");
+    check_gates(cell);
 
     logic.stages = order_stages(cell, channel_components(cell));
     mark_stage_outputs(cell, logic.stages);

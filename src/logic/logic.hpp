@@ -19,8 +19,6 @@ enum class TimingType { Combinational, ThreeStateEnable, ThreeStateDisable };
 std::string liberty_name(Sense sense);        // positive_unate, ...
 std::string liberty_name(TimingType type);    // combinational, ...
 
-using Assignment = std::map<std::string, bool>;   // input pin -> level
-
 // Channel-connected component, VDD and VSS as boundaries
 struct Stage {
     std::vector<int> transistors;          // indices into Cell::transistors
