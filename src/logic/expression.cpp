@@ -1,13 +1,14 @@
 // ------------------------------------------------------------------
 // expression.cpp  Liberty boolean expressions, written and evaluated
 // ------------------------------------------------------------------
+#include "logic/expression.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <set>
 #include <tuple>
 
 #include "common/error.hpp"
-#include "logic/logic.hpp"
 
 namespace oa {
 

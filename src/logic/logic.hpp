@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "logic/expression.hpp"
 #include "netlist/netlist.hpp"
 
 namespace oa {
@@ -70,16 +71,5 @@ Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin
 // side state (every other input set)
 std::set<std::string> path_nodes(const CellLogic& logic, const std::string& input,
                                  const std::string& output, const Assignment& side);
-
-// Liberty expressions
-enum class Truth { False, True, DontCare };
-
-// Short Liberty expression for a truth table; inputs[0] is the most
-// significant bit of the row number
-std::string liberty_expression(const std::vector<std::string>& inputs,
-                               const std::vector<Truth>& table);
-
-// Value of a Liberty expression (! ' ^ & * space + | and parentheses)
-bool evaluate_expression(const std::string& expression, const Assignment& values);
 
 }  // namespace oa
