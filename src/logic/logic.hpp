@@ -4,46 +4,17 @@
 #pragma once
 
 #include <map>
-#include <set>
 #include <string>
 #include <vector>
 
+#include "logic/arcs.hpp"
 #include "logic/expression.hpp"
+#include "logic/functions.hpp"
+#include "logic/stages.hpp"
+#include "logic/switch_level.hpp"
 #include "netlist/netlist.hpp"
 
 namespace oa {
-
-enum class Level { Zero, One, Z, X };
-enum class Sense { PositiveUnate, NegativeUnate, NonUnate };
-enum class TimingType { Combinational, ThreeStateEnable, ThreeStateDisable };
-
-std::string liberty_name(Sense sense);        // positive_unate, ...
-std::string liberty_name(TimingType type);    // combinational, ...
-
-// Channel-connected component, VDD and VSS as boundaries
-struct Stage {
-    std::vector<int> transistors;          // indices into Cell::transistors
-    std::vector<std::string> inputs;       // nets on its gates
-    std::vector<std::string> nodes;        // channel nets other than the supplies
-    std::vector<std::string> outputs;      // nodes read by later stages or cell ports
-};
-
-// One when condition of an arc
-struct WhenCondition {
-    Assignment kept;                       // side inputs that touch a path node
-    std::string liberty;                   // "!B&C"; empty when the arc needs none
-    std::string sdf;                       // "B == 1'b0 && C == 1'b1"
-    Sense sense = Sense::PositiveUnate;
-    std::vector<Assignment> side_states;   // every full side state merged here
-};
-
-struct Arc {
-    std::string input;                     // related_pin
-    std::string output;
-    TimingType type = TimingType::Combinational;
-    Sense sense = Sense::PositiveUnate;    // union over the conditions
-    std::vector<WhenCondition> conditions;
-};
 
 struct CellLogic {
     std::string cell;
@@ -63,13 +34,7 @@ struct CellLogic {
 // sequential, and X on an output is an error; both name the cell.
 CellLogic analyse(const Cell& cell);
 
-// Side state at which an input's capacitance is taken: the first side state
-// of its first arc, other inputs low. An input with no arc is an error.
-Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin);
-
-// Switching nodes from which the output is reached while input toggles at one
-// side state (every other input set)
-std::set<std::string> path_nodes(const CellLogic& logic, const std::string& input,
-                                 const std::string& output, const Assignment& side);
+// Input pin levels, shared with the arcs
+Levels input_levels(const CellLogic& logic, const Assignment& inputs);
 
 }  // namespace oa

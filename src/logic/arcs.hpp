@@ -1,0 +1,52 @@
+// ------------------------------------------------------------------
+// arcs.hpp  Timing arcs and their when conditions
+// ------------------------------------------------------------------
+#pragma once
+
+#include <set>
+#include <string>
+#include <vector>
+
+#include "logic/switch_level.hpp"
+#include "netlist/netlist.hpp"
+
+namespace oa {
+
+struct CellLogic;
+
+enum class Sense { PositiveUnate, NegativeUnate, NonUnate };
+enum class TimingType { Combinational, ThreeStateEnable, ThreeStateDisable };
+
+std::string liberty_name(Sense sense);        // positive_unate, ...
+std::string liberty_name(TimingType type);    // combinational, ...
+
+// One when condition of an arc
+struct WhenCondition {
+    Assignment kept;                       // side inputs that touch a path node
+    std::string liberty;                   // "!B&C"; empty when the arc needs none
+    std::string sdf;                       // "B == 1'b0 && C == 1'b1"
+    Sense sense = Sense::PositiveUnate;
+    std::vector<Assignment> side_states;   // every full side state merged here
+};
+
+struct Arc {
+    std::string input;                     // related_pin
+    std::string output;
+    TimingType type = TimingType::Combinational;
+    Sense sense = Sense::PositiveUnate;    // union over the conditions
+    std::vector<WhenCondition> conditions;
+};
+
+// Switching nodes from which the output is reached while input toggles at one
+// side state (every other input set)
+std::set<std::string> path_nodes(const CellLogic& logic, const std::string& input,
+                                 const std::string& output, const Assignment& side);
+
+// Arcs from the truth table
+void find_arcs(CellLogic& logic, const std::vector<Levels>& rows);
+
+// Side state at which an input's capacitance is taken: the first side state
+// of its first arc, other inputs low. An input with no arc is an error.
+Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin);
+
+}  // namespace oa
