@@ -12,7 +12,7 @@ vdd vdd 0 {{vdd}}
 * ------------------------------------------------------------------
 * Rising input, falling output
 * ------------------------------------------------------------------
-vrise rise_in 0 pwl(0 0 {{ramp_start}} 0 {{rise_ramp_end}} {{vdd}})
+vrise rise_in 0 pwl(0 0 {{ramp_start}} 0 {{ramp_end}} {{vdd}})
 xrise_nor rise_mid rise_in 0 0 vdd 0 sg13g2_nor3_2
 xrise_buf rise_out rise_mid vdd 0 sg13g2_buf_8
 crise rise_out 0 {{load}}
@@ -20,7 +20,7 @@ crise rise_out 0 {{load}}
 * ------------------------------------------------------------------
 * Falling input, rising output
 * ------------------------------------------------------------------
-vfall fall_in 0 pwl(0 {{vdd}} {{ramp_start}} {{vdd}} {{fall_ramp_end}} 0)
+vfall fall_in 0 pwl(0 {{vdd}} {{ramp_start}} {{vdd}} {{ramp_end}} 0)
 xfall_nor fall_mid fall_in 0 0 vdd 0 sg13g2_nor3_2
 xfall_buf fall_out fall_mid vdd 0 sg13g2_buf_8
 cfall fall_out 0 {{load}}
@@ -28,12 +28,12 @@ cfall fall_out 0 {{load}}
 * ------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------
-.meas tran path_fall trig v(rise_in) val={{input_rise_level}} rise=1
-+ targ v(rise_out) val={{output_fall_level}} fall=1
-.meas tran path_rise trig v(fall_in) val={{input_fall_level}} fall=1
-+ targ v(fall_out) val={{output_rise_level}} rise=1
-.meas tran path_fall_last when v(rise_out)={{output_fall_last_level}} fall=1
-.meas tran path_rise_last when v(fall_out)={{output_rise_last_level}} rise=1
+.meas tran path_fall trig v(rise_in) val={{input_level}} rise=1
++ targ v(rise_out) val={{output_level}} fall=1
+.meas tran path_rise trig v(fall_in) val={{input_level}} fall=1
++ targ v(fall_out) val={{output_level}} rise=1
+.meas tran path_fall_last when v(rise_out)={{fall_last_level}} fall=1
+.meas tran path_rise_last when v(fall_out)={{rise_last_level}} rise=1
 
 .tran {{step}} {{stop}}
 

@@ -13,6 +13,7 @@
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/workers.hpp"
+#include "deck/deck.hpp"
 
 namespace oa::checks {
 
@@ -39,12 +40,6 @@ std::string edge_name(bool rises) { return rises ? "rise" : "fall"; }
 
 std::string bench_label(const std::string& cell, const ChargeBench& bench) {
     return cell + " " + bench.pin + " " + edge_name(bench.rises);
-}
-
-std::string side_text(const Assignment& side) {
-    std::string text;
-    for (const auto& [pin, level] : side) text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
-    return text.empty() ? "-" : text;
 }
 
 bool contains(const std::vector<std::string>& names, const std::string& name) {
@@ -82,9 +77,9 @@ std::vector<ChargeBench> cell_benches(const CellLogic& logic) {
 double settle_window(double run_length) { return kSettleWindow * run_length; }
 
 // Run length of a deck, long enough for the ramp whatever the caller asks
-double deck_length(const Thresholds& thresholds, const ChargePoint& point, double run_length) {
-    double longest_ramp = std::max(ramp_time(thresholds, true, point.slew), ramp_time(thresholds, false, point.slew));
-    return std::max(run_length, 1.1 * (longest_ramp + longest_ramp / 20.0));
+double deck_length(const SwitchThresholds& thresholds, const ChargePoint& point, double run_length) {
+    double ramp = ramp_time(point.slew, thresholds);
+    return std::max(run_length, 1.1 * (ramp + ramp / 20.0));
 }
 
 }  // namespace
@@ -163,7 +158,7 @@ std::vector<std::string> settle_nets(const Cell& cell) {
 
 std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& outputs,
                             const std::vector<ChargeBench>& benches, const Corner& corner,
-                            const Thresholds& thresholds, const ChargePoint& point,
+                            const SwitchThresholds& thresholds, const ChargePoint& point,
                             double run_length, int step_divisor) {
     if (benches.empty()) throw Error("pin charge deck for " + cell.name + " has no benches");
     if (step_divisor < 1) throw Error("step divisor must be positive");
@@ -185,7 +180,7 @@ std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& ou
     for (size_t n = 0; n < benches.size(); ++n) {
         const ChargeBench& bench = benches[n];
         const std::string index = std::to_string(n);
-        const double ramp = ramp_time(thresholds, bench.rises, point.slew);
+        const double ramp = ramp_time(point.slew, thresholds);
         const double ramp_start = ramp / 20.0;
 
         std::string loads;
@@ -221,7 +216,7 @@ std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& ou
         text += render_text(parts.bench, template_path.string(), values);
     }
 
-    return assemble_deck(parts, template_path, corner, vdd, text, stop / step_divisor, stop);
+    return assemble_deck(parts, template_path, corner, text, stop / step_divisor, stop);
 }
 
 // ------------------------------------------------------------------
@@ -250,7 +245,7 @@ std::vector<BenchReading> read_bench_readings(const SpiceResult& result, size_t 
 }
 
 CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corner,
-                                const Thresholds& thresholds, const ChargePoint& point,
+                                const SwitchThresholds& thresholds, const ChargePoint& point,
                                 const fs::path& folder, const ChargeSettings& settings) {
     const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
     const CellLogic logic = analyse(cell);
@@ -280,7 +275,7 @@ CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corn
         for (size_t n = 0; n < batch.size(); ++n) {
             const ChargeBench& bench = batch[n];
             const BenchReading& reading = readings[n];
-            double ramp = ramp_time(thresholds, bench.rises, point.slew);
+            double ramp = ramp_time(point.slew, thresholds);
 
             if (reading.fastest * ramp > kSettleFraction * corner.vdd) {
                 if (attempt >= settings.longer_runs) {
@@ -305,8 +300,9 @@ CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corn
     return charges;
 }
 
-double charge_step_move(const std::string& cell_name, const Corner& corner, const Thresholds& thresholds,
-                        const ChargePoint& point, const fs::path& folder, int step_divisor) {
+double charge_step_move(const std::string& cell_name, const Corner& corner,
+                        const SwitchThresholds& thresholds, const ChargePoint& point,
+                        const fs::path& folder, int step_divisor) {
     ChargeSettings settings;
     settings.step_divisor = step_divisor;
     settings.deck_name = cell_name + "_settle";
@@ -413,6 +409,7 @@ CapacitanceReport compare_capacitances(const LibraryTables& library,
 
 int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     LibraryTables library = read_corner_library(liberty, corner);
+    const SwitchThresholds thresholds = bench_thresholds(library.thresholds, liberty.string());
     ChargePoint point = charge_point(read_liberty_header(kit::typical_liberty()));
 
     // Pins against the kit netlists
@@ -430,7 +427,7 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     bool step_pass = false;
     for (int doubling = 0; doubling <= kChargeStepDoublings && !step_pass; ++doubling) {
         if (doubling > 0) settings.step_divisor *= 2;
-        move = charge_step_move(library.cells.front().name, corner, library.thresholds, point, run_root / "step",
+        move = charge_step_move(library.cells.front().name, corner, thresholds, point, run_root / "step",
                                 settings.step_divisor);
         step_pass = move <= kChargeStepMove;
     }
@@ -439,7 +436,7 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     std::vector<CellCharges> charges(library.cells.size());
     run_jobs(library.cells.size(), worker_count(), [&](size_t index, int worker) {
         fs::path folder = run_root / ("worker" + std::to_string(worker));
-        charges[index] = ngspice_pin_charges(library.cells[index].name, corner, library.thresholds, point, folder,
+        charges[index] = ngspice_pin_charges(library.cells[index].name, corner, thresholds, point, folder,
                                              settings);
     });
 
@@ -461,7 +458,7 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     for (const auto& row : report.rows) {
         char line[256];
         std::snprintf(line, sizeof line, "%-17s %-6s %-15s %-17s %8.4f  %8.4f  %8.3f  %s\n", row.cell.c_str(),
-                      row.pin.c_str(), side_text(sides.at({row.cell, row.pin})).c_str(), row.kind.c_str(),
+                      row.pin.c_str(), assignment_text(sides.at({row.cell, row.pin})).c_str(), row.kind.c_str(),
                       row.error.library * 1e15, row.error.spice * 1e15, 100.0 * row.error.error,
                       row.error.pass ? "pass" : "FAIL");
         out << line;

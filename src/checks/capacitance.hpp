@@ -16,6 +16,7 @@
 #include "liberty/reader.hpp"
 #include "logic/logic.hpp"
 #include "netlist/netlist.hpp"
+#include "solver/stimulus.hpp"
 
 namespace oa::checks {
 
@@ -80,7 +81,7 @@ std::vector<std::string> settle_nets(const Cell& cell);
 // and one settle window before.
 std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& outputs,
                             const std::vector<ChargeBench>& benches, const Corner& corner,
-                            const Thresholds& thresholds, const ChargePoint& point,
+                            const SwitchThresholds& thresholds, const ChargePoint& point,
                             double run_length, int step_divisor);
 
 struct BenchReading {
@@ -106,13 +107,14 @@ struct CellCharges {
 // 0.1% of VDD per ramp time. A bench still moving after the longer runs
 // fails by name.
 CellCharges ngspice_pin_charges(const std::string& cell, const Corner& corner,
-                                const Thresholds& thresholds, const ChargePoint& point,
+                                const SwitchThresholds& thresholds, const ChargePoint& point,
                                 const fs::path& folder, const ChargeSettings& settings = {});
 
 // Largest relative move of any bench's charge when the step is halved from
 // the longest settled run over step_divisor
-double charge_step_move(const std::string& cell, const Corner& corner, const Thresholds& thresholds,
-                        const ChargePoint& point, const fs::path& folder, int step_divisor = 200);
+double charge_step_move(const std::string& cell, const Corner& corner,
+                        const SwitchThresholds& thresholds, const ChargePoint& point,
+                        const fs::path& folder, int step_divisor = 200);
 
 // ------------------------------------------------------------------
 // Comparison

@@ -15,6 +15,7 @@
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
+#include "deck/deck.hpp"
 
 namespace oa::checks {
 
@@ -151,14 +152,12 @@ PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, c
 // ngspice
 // ------------------------------------------------------------------
 
-PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const Thresholds& thresholds,
+PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const SwitchThresholds& thresholds,
                              const fs::path& folder) {
     fs::path template_path = spice_template(path.deck);
     double vdd = corner.vdd;
-    double rise_ramp = ramp_time(thresholds, true, path.input_slew);
-    double fall_ramp = ramp_time(thresholds, false, path.input_slew);
-    double ramp_start = std::max(rise_ramp, fall_ramp) / 20.0;
-    auto level = [&](double percent) { return spice_number(threshold_level(percent, vdd)); };
+    double ramp = ramp_time(path.input_slew, thresholds);
+    double ramp_start = ramp / 20.0;
 
     // Two stages, so twice the settling allowance of one arc. A run much longer
     // than twice the last threshold time is repeated once at that length, as
@@ -169,24 +168,17 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const T
     bool tightened = false;
     for (int attempt = 0;; ++attempt) {
         std::map<std::string, std::string> values = {
-            {"section",                "mos_" + corner.process},
-            {"netlist",                kit::stdcell_spice().string()},
-            {"temp",                   spice_number(corner.temp)},
-            {"vdd",                    spice_number(vdd)},
-            {"ramp_start",             spice_number(ramp_start)},
-            {"rise_ramp_end",          spice_number(ramp_start + rise_ramp)},
-            {"fall_ramp_end",          spice_number(ramp_start + fall_ramp)},
-            {"load",                   spice_number(path.output_load)},
-            {"input_rise_level",       level(thresholds.input_threshold_pct_rise)},
-            {"input_fall_level",       level(thresholds.input_threshold_pct_fall)},
-            {"output_rise_level",      level(thresholds.output_threshold_pct_rise)},
-            {"output_fall_level",      level(thresholds.output_threshold_pct_fall)},
-            {"output_rise_last_level", level(thresholds.slew_upper_threshold_pct_rise)},
-            {"output_fall_last_level", level(thresholds.slew_lower_threshold_pct_fall)},
-            {"step",                   spice_number(stop / 200.0)},
-            {"stop",                   spice_number(stop)},
+            {"ramp_start",      spice_number(ramp_start)},
+            {"ramp_end",        spice_number(ramp_start + ramp)},
+            {"load",            spice_number(path.output_load)},
+            {"input_level",     spice_number(thresholds.input * vdd)},
+            {"output_level",    spice_number(thresholds.output * vdd)},
+            {"rise_last_level", spice_number(thresholds.slew_high * vdd)},
+            {"fall_last_level", spice_number(thresholds.slew_low * vdd)},
+            {"step",            spice_number(stop / 200.0)},
+            {"stop",            spice_number(stop)},
         };
-        std::string deck = render_template(template_path, values);
+        std::string deck = render_corner_deck(template_path, corner, values);
         std::set<std::string> failed;
         SpiceResult result =
             run_measures(folder, path.name + "_" + std::to_string(attempt) + ".sp", deck, failed);
@@ -201,7 +193,7 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const T
         }
 
         double last = std::max(spice_value(result, "path_rise_last"), spice_value(result, "path_fall_last"));
-        double tight = std::max(2.0 * last, 1.1 * (ramp_start + std::max(rise_ramp, fall_ramp)));
+        double tight = std::max(2.0 * last, 1.1 * (ramp_start + ramp));
         if (!tightened && stop > 1.25 * tight) {
             tightened = true;
             stop = tight;
@@ -218,6 +210,7 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const T
 int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     if (!fs::exists(liberty)) throw Error("Liberty file not found: " + liberty.string());
     LibraryTables library = read_corner_library(liberty, corner);
+    const SwitchThresholds thresholds = bench_thresholds(library.thresholds, liberty.string());
 
     fs::path run_root = kit::build_dir() / "runs" / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
@@ -226,7 +219,7 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     double worst = 0.0;
     for (const auto& path : path_cases()) {
         PathDelays sta = sta_path_delays(liberty, library.units, path, run_root / "sta");
-        PathDelays spice = spice_path_delays(path, corner, library.thresholds, run_root / "spice");
+        PathDelays spice = spice_path_delays(path, corner, thresholds, run_root / "spice");
         for (bool rise : {true, false}) {
             double sta_delay = rise ? sta.rise : sta.fall;
             double spice_delay = rise ? spice.rise : spice.fall;

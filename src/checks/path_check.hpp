@@ -10,6 +10,7 @@
 
 #include "common/corners.hpp"
 #include "liberty/reader.hpp"
+#include "solver/stimulus.hpp"
 
 namespace oa::checks {
 
@@ -48,7 +49,7 @@ PathDelays parse_sta_paths(const std::string& output, const std::string& input_p
 PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, const PathCase& path,
                            const fs::path& folder);
 
-PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const Thresholds& thresholds,
+PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const SwitchThresholds& thresholds,
                              const fs::path& folder);
 
 // 0 when both edges of every path are within 10%, 1 otherwise. A missing

@@ -5,79 +5,32 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
-#include <regex>
 #include <set>
 #include <sstream>
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
-#include "logic/logic.hpp"
+#include "deck/deck.hpp"
 #include "netlist/netlist.hpp"
 
 namespace oa::checks {
 
 namespace {
 
-std::string describe(const std::string& cell, const RefPoint& point) {
+std::string describe(const std::string& cell, const ArcPoint& point) {
     std::ostringstream text;
     text << cell << " " << point.stimulus.input << (point.stimulus.input_rises ? " rise" : " fall")
          << " -> " << point.stimulus.output << (point.stimulus.output_rises ? " rise" : " fall")
-         << " slew " << point.slew << " s load " << point.load << " F";
-    for (const auto& [pin, level] : point.stimulus.side) text << " " << pin << "=" << level;
+         << " slew " << point.slew << " s load " << point.load << " F side "
+         << assignment_text(point.stimulus.side);
     return text.str();
-}
-
-
-// Measure names of the "Error: measure NAME ..." lines that ngspice prints for
-// a trigger or target that never happened
-std::set<std::string> failed_measures(const std::string& output, bool& other_error) {
-    std::set<std::string> names;
-    other_error = false;
-    std::regex measure_error("^Error: measure\\s+(\\S+)");
-    std::istringstream lines(output);
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::smatch match;
-        if (std::regex_search(line, match, measure_error)) {
-            names.insert(match[1]);
-        } else if (line.rfind("Error", 0) == 0 || line.find("fatal") != std::string::npos) {
-            other_error = true;
-        }
-    }
-    return names;
 }
 
 }  // namespace
 
 // ------------------------------------------------------------------
-// Template parts
-// ------------------------------------------------------------------
-
-DeckParts split_template(const fs::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Error("cannot read template " + path.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    std::string whole = text.str();
-
-    const std::string begin_marker = "* bench begin\n";
-    const std::string end_marker = "* bench end\n";
-    size_t begin = whole.find(begin_marker);
-    size_t end = whole.find(end_marker);
-    if (begin == std::string::npos || end == std::string::npos || end < begin) {
-        throw Error(path.string() + ": bench markers missing");
-    }
-    DeckParts parts;
-    parts.head = whole.substr(0, begin);
-    parts.bench = whole.substr(begin + begin_marker.size(), end - begin - begin_marker.size());
-    parts.tail = whole.substr(end + end_marker.size());
-    return parts;
-}
-
-// ------------------------------------------------------------------
-// Library and levels
+// Library and run length
 // ------------------------------------------------------------------
 
 LibraryTables read_corner_library(const fs::path& liberty, const Corner& corner) {
@@ -87,22 +40,6 @@ LibraryTables read_corner_library(const fs::path& liberty, const Corner& corner)
         throw Error(liberty.string() + ": nom_voltage and nom_temperature do not match corner " + corner.name);
     }
     return library;
-}
-
-double threshold_level(double percent, double vdd) { return percent / 100.0 * vdd; }
-
-// ------------------------------------------------------------------
-// Ramp and run length
-// ------------------------------------------------------------------
-
-double ramp_time(const Thresholds& thresholds, bool input_rises, double slew_s) {
-    double span = input_rises
-                      ? thresholds.slew_upper_threshold_pct_rise - thresholds.slew_lower_threshold_pct_rise
-                      : thresholds.slew_upper_threshold_pct_fall - thresholds.slew_lower_threshold_pct_fall;
-    double derate = thresholds.slew_derate_from_library;
-    if (!(span > 0.0) || !(derate > 0.0)) throw Error("slew thresholds are not ordered");
-    if (!(slew_s > 0.0)) throw Error("input slew must be positive");
-    return slew_s / derate / (span / 100.0);
 }
 
 // The settling term assumes a 20 kOhm driver at 1.2 V that weakens with the
@@ -118,8 +55,8 @@ double first_run_length(const Corner& corner, double slew_s, double load_f) {
 // Deck
 // ------------------------------------------------------------------
 
-std::string reference_deck(const std::string& cell_name, const std::vector<RefPoint>& points,
-                           const Corner& corner, const Thresholds& thresholds,
+std::string reference_deck(const std::string& cell_name, const std::vector<ArcPoint>& points,
+                           const Corner& corner, const SwitchThresholds& thresholds,
                            const std::vector<double>& run_lengths, int step_divisor) {
     if (points.empty()) throw Error("reference deck for " + cell_name + " has no points");
     if (run_lengths.size() != points.size()) throw Error("one run length per point is needed");
@@ -128,14 +65,14 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
     fs::path template_path = spice_template("arc_reference.sp");
     DeckParts parts = split_template(template_path);
     Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
-    const std::vector<std::string> outputs = analyse(cell).outputs;
+    const std::vector<std::string> outputs = cell_outputs(cell);
     double vdd = corner.vdd;
 
     // The step follows the shortest bench, so no bench gets fewer than the divisor's steps
     double stop = 0.0;
     double step = 0.0;
     for (size_t n = 0; n < points.size(); ++n) {
-        double ramp = ramp_time(thresholds, points[n].stimulus.input_rises, points[n].slew);
+        double ramp = ramp_time(points[n].slew, thresholds);
         double length = std::max(run_lengths[n], 1.1 * (ramp + ramp / 20.0));
         stop = std::max(stop, length);
         step = n == 0 ? length / step_divisor : std::min(step, length / step_divisor);
@@ -143,20 +80,13 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
 
     std::string benches;
     for (size_t n = 0; n < points.size(); ++n) {
-        const RefPoint& point = points[n];
-        const RefStimulus& stimulus = point.stimulus;
+        const ArcPoint& point = points[n];
+        const ArcStimulus& stimulus = point.stimulus;
         std::string bench = std::to_string(n);
-        double ramp = ramp_time(thresholds, stimulus.input_rises, point.slew);
+        double ramp = ramp_time(point.slew, thresholds);
         double ramp_start = ramp / 20.0;
-
-        double lower = stimulus.output_rises ? thresholds.slew_lower_threshold_pct_rise
-                                             : thresholds.slew_lower_threshold_pct_fall;
-        double upper = stimulus.output_rises ? thresholds.slew_upper_threshold_pct_rise
-                                             : thresholds.slew_upper_threshold_pct_fall;
-        double input_level = stimulus.input_rises ? thresholds.input_threshold_pct_rise
-                                                  : thresholds.input_threshold_pct_fall;
-        double output_level = stimulus.output_rises ? thresholds.output_threshold_pct_rise
-                                                    : thresholds.output_threshold_pct_fall;
+        double first = stimulus.output_rises ? thresholds.slew_low : thresholds.slew_high;
+        double second = stimulus.output_rises ? thresholds.slew_high : thresholds.slew_low;
 
         std::map<std::string, std::string> values = {
             {"bench",        bench},
@@ -170,99 +100,23 @@ std::string reference_deck(const std::string& cell_name, const std::vector<RefPo
                                                   stimulus.side, bench, describe(cell_name, point))},
             {"cell",         cell_name},
             {"load",         spice_number(point.load)},
-            {"input_level",  spice_number(threshold_level(input_level, vdd))},
+            {"input_level",  spice_number(thresholds.input * vdd)},
             {"input_edge",   stimulus.input_rises ? "rise" : "fall"},
-            {"output_level", spice_number(threshold_level(output_level, vdd))},
+            {"output_level", spice_number(thresholds.output * vdd)},
             {"output_edge",  stimulus.output_rises ? "rise" : "fall"},
-            {"first_level",  spice_number(threshold_level(stimulus.output_rises ? lower : upper, vdd))},
-            {"second_level", spice_number(threshold_level(stimulus.output_rises ? upper : lower, vdd))},
+            {"first_level",  spice_number(first * vdd)},
+            {"second_level", spice_number(second * vdd)},
             {"final_time",   spice_number(0.999 * stop)},
         };
         benches += render_text(parts.bench, template_path.string(), values);
     }
 
-    return assemble_deck(parts, template_path, corner, vdd, benches, step, stop);
-}
-
-std::string bench_instance_nodes(const Cell& cell, const std::vector<std::string>& outputs,
-                                 const std::map<std::string, std::string>& named,
-                                 const std::map<std::string, bool>& side, const std::string& bench,
-                                 const std::string& label) {
-    auto is_port = [&](const std::string& pin) {
-        return std::find(cell.ports.begin(), cell.ports.end(), pin) != cell.ports.end();
-    };
-    auto is_output = [&](const std::string& pin) {
-        return std::find(outputs.begin(), outputs.end(), pin) != outputs.end();
-    };
-    for (const auto& [pin, node] : named) {
-        if (!is_port(pin) || cell.is_supply(pin)) throw Error(label + ": cell " + cell.name + " has no pin " + pin);
-    }
-    for (const auto& [pin, level] : side) {
-        if (!is_port(pin) || cell.is_supply(pin) || is_output(pin) || named.count(pin) != 0) {
-            throw Error(label + ": " + pin + " is not a side input of " + cell.name);
-        }
-    }
-
-    std::string nodes;
-    for (const auto& port : cell.ports) {
-        std::string node;
-        if (port == cell.power()) {
-            node = "vdd";
-        } else if (port == cell.ground()) {
-            node = "0";
-        } else if (auto found = named.find(port); found != named.end()) {
-            node = found->second;
-        } else if (auto level = side.find(port); level != side.end()) {
-            node = level->second ? "vdd" : "0";
-        } else if (is_output(port)) {
-            node = "b" + bench + "_open_" + port;
-        } else {
-            // An input left without a level would float in the reference run
-            throw Error(label + ": input " + port + " of " + cell.name + " has no level");
-        }
-        nodes += (nodes.empty() ? "" : " ") + node;
-    }
-    return nodes;
-}
-
-std::string assemble_deck(const DeckParts& parts, const fs::path& template_path,
-                          const Corner& corner, double vdd, const std::string& benches,
-                          double step, double stop) {
-    std::map<std::string, std::string> values = {
-        {"section", "mos_" + corner.process},
-        {"netlist", kit::stdcell_spice().string()},
-        {"temp",    spice_number(corner.temp)},
-        {"vdd",     spice_number(vdd)},
-    };
-    std::string deck = render_text(parts.head, template_path.string(), values);
-    deck += benches;
-    deck += render_text(parts.tail, template_path.string(),
-                        {{"step", spice_number(step)}, {"stop", spice_number(stop)}});
-    return deck;
+    return assemble_deck(parts, template_path, corner, benches, step, stop);
 }
 
 // ------------------------------------------------------------------
 // Runs
 // ------------------------------------------------------------------
-
-SpiceResult run_measures(const fs::path& folder, const std::string& deck_name,
-                         const std::string& deck_text, std::set<std::string>& failed) {
-    failed.clear();
-    try {
-        return run_ngspice(folder, deck_name, deck_text);
-    } catch (const Error&) {
-        // The runner names its output after the deck stem
-        fs::path output_path = folder / (fs::path(deck_name).stem().string() + ".out");
-        std::ifstream in(output_path);
-        if (!in) throw;
-        std::stringstream text;
-        text << in.rdbuf();
-        bool other_error = false;
-        failed = failed_measures(text.str(), other_error);
-        if (other_error || failed.empty()) throw;
-        return SpiceResult{text.str(), folder};
-    }
-}
 
 namespace {
 
@@ -270,8 +124,8 @@ namespace {
 // long. A bench that settled well inside a long run is rerun once at twice its
 // last threshold time, because the step follows the run length and a loose run
 // leaves too few steps on the edge (0.3% on a 1.2 V fall edge in a 3 ns run).
-std::vector<RefTiming> run_group(const std::string& cell, const std::vector<RefPoint>& points,
-                                 const Corner& corner, const Thresholds& thresholds,
+std::vector<ArcTiming> run_group(const std::string& cell, const std::vector<ArcPoint>& points,
+                                 const Corner& corner, const SwitchThresholds& thresholds,
                                  const fs::path& folder, const RefSettings& settings,
                                  const std::string& deck_stem) {
     std::vector<double> lengths;
@@ -279,12 +133,12 @@ std::vector<RefTiming> run_group(const std::string& cell, const std::vector<RefP
     std::vector<int> extensions(points.size(), 0);
     std::vector<bool> tightened(points.size(), false);
 
-    std::vector<RefTiming> timings(points.size());
+    std::vector<ArcTiming> timings(points.size());
     std::vector<size_t> pending(points.size());
     for (size_t n = 0; n < points.size(); ++n) pending[n] = n;
 
     for (int attempt = 0; !pending.empty(); ++attempt) {
-        std::vector<RefPoint> batch;
+        std::vector<ArcPoint> batch;
         std::vector<double> batch_lengths;
         for (size_t index : pending) {
             batch.push_back(points[index]);
@@ -300,7 +154,7 @@ std::vector<RefTiming> run_group(const std::string& cell, const std::vector<RefP
         std::vector<size_t> still_pending;
         for (size_t n = 0; n < pending.size(); ++n) {
             size_t index = pending[n];
-            const RefPoint& point = points[index];
+            const ArcPoint& point = points[index];
             std::string bench = "b" + std::to_string(n);
             double before = spice_value(result, bench + "_before");
             double after = spice_value(result, bench + "_after");
@@ -327,7 +181,7 @@ std::vector<RefTiming> run_group(const std::string& cell, const std::vector<RefP
             }
 
             // Loose run
-            double ramp = ramp_time(thresholds, point.stimulus.input_rises, point.slew);
+            double ramp = ramp_time(point.slew, thresholds);
             double tight = std::max(2.0 * spice_value(result, bench + "_last"), 1.1 * (ramp + ramp / 20.0));
             if (!tightened[index] && lengths[index] > 1.25 * tight) {
                 tightened[index] = true;
@@ -347,8 +201,8 @@ std::vector<RefTiming> run_group(const std::string& cell, const std::vector<RefP
 
 }  // namespace
 
-std::vector<RefTiming> ngspice_arcs(const std::string& cell, const std::vector<RefPoint>& points,
-                                    const Corner& corner, const Thresholds& thresholds,
+std::vector<ArcTiming> ngspice_arcs(const std::string& cell, const std::vector<ArcPoint>& points,
+                                    const Corner& corner, const SwitchThresholds& thresholds,
                                     const fs::path& folder, const RefSettings& settings) {
     if (settings.benches_per_run < 1) throw Error("benches_per_run must be positive");
 
@@ -373,34 +227,34 @@ std::vector<RefTiming> ngspice_arcs(const std::string& cell, const std::vector<R
         groups.back().push_back(index);
     }
 
-    std::vector<RefTiming> timings(points.size());
+    std::vector<ArcTiming> timings(points.size());
     for (size_t group = 0; group < groups.size(); ++group) {
-        std::vector<RefPoint> batch;
+        std::vector<ArcPoint> batch;
         for (size_t index : groups[group]) batch.push_back(points[index]);
-        std::vector<RefTiming> result = run_group(cell, batch, corner, thresholds, folder, settings,
+        std::vector<ArcTiming> result = run_group(cell, batch, corner, thresholds, folder, settings,
                                                   stem + "_" + std::to_string(group));
         for (size_t n = 0; n < result.size(); ++n) timings[groups[group][n]] = result[n];
     }
     return timings;
 }
 
-RefTiming ngspice_arc(const std::string& cell, const RefStimulus& stimulus, const Corner& corner,
-                      const Thresholds& thresholds, double slew_s, double load_f,
+ArcTiming ngspice_arc(const std::string& cell, const ArcStimulus& stimulus, const Corner& corner,
+                      const SwitchThresholds& thresholds, double slew_s, double load_f,
                       const fs::path& folder, const RefSettings& settings) {
-    return ngspice_arcs(cell, {RefPoint{stimulus, slew_s, load_f}}, corner, thresholds, folder, settings)
+    return ngspice_arcs(cell, {ArcPoint{stimulus, slew_s, load_f}}, corner, thresholds, folder, settings)
         .front();
 }
 
-double step_halving_move(const std::string& cell, const std::vector<RefPoint>& points,
-                         const Corner& corner, const Thresholds& thresholds,
+double step_halving_move(const std::string& cell, const std::vector<ArcPoint>& points,
+                         const Corner& corner, const SwitchThresholds& thresholds,
                          const fs::path& folder, int step_divisor) {
     RefSettings normal;
     normal.step_divisor = step_divisor;
     RefSettings halved;
     halved.step_divisor = 2 * step_divisor;
     std::string name = "divisor" + std::to_string(step_divisor);
-    std::vector<RefTiming> first = ngspice_arcs(cell, points, corner, thresholds, folder / name, normal);
-    std::vector<RefTiming> second = ngspice_arcs(cell, points, corner, thresholds, folder / (name + "_half"), halved);
+    std::vector<ArcTiming> first = ngspice_arcs(cell, points, corner, thresholds, folder / name, normal);
+    std::vector<ArcTiming> second = ngspice_arcs(cell, points, corner, thresholds, folder / (name + "_half"), halved);
 
     double worst = 0.0;
     for (size_t n = 0; n < points.size(); ++n) {

@@ -13,6 +13,7 @@
 #include "common/workers.hpp"
 #include "liberty/table.hpp"
 #include "logic/logic.hpp"
+#include "solver/stimulus.hpp"
 
 namespace oa::checks {
 
@@ -91,15 +92,15 @@ std::vector<SideState> sensitising_states(const CellData& cell, const PinData& o
 
     std::vector<SideState> states;
     for (unsigned long code = 0; code < (1ul << side_pins.size()); ++code) {
-        std::map<std::string, bool> values;
+        Assignment values;
         for (size_t bit = 0; bit < side_pins.size(); ++bit) values[side_pins[bit]] = (code >> bit) & 1u;
 
         for (bool input_rises : {true, false}) {
             if (timing.timing_sense == "positive_unate" && input_rises != output_rises) continue;
             if (timing.timing_sense == "negative_unate" && input_rises == output_rises) continue;
 
-            std::map<std::string, bool> before = values;
-            std::map<std::string, bool> after = values;
+            Assignment before = values;
+            Assignment after = values;
             before[timing.related_pin] = !input_rises;
             after[timing.related_pin] = input_rises;
 
@@ -139,7 +140,7 @@ struct EdgeCase {
 
 struct Job {
     std::string cell;
-    RefPoint point;
+    ArcPoint point;
 };
 
 std::string format_ps(double seconds) {
@@ -154,17 +155,12 @@ std::string format_value(double value, const char* format) {
     return buffer;
 }
 
-std::string state_text(const SideState& state) {
-    std::string text;
-    for (const auto& [pin, level] : state.side) text += pin + "=" + (level ? "1 " : "0 ");
-    return text.empty() ? "-" : text.substr(0, text.size() - 1);
-}
-
 }  // namespace
 
 int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     LibraryTables library = read_corner_library(liberty, corner);
     const LibraryUnits& units = library.units;
+    const SwitchThresholds thresholds = bench_thresholds(library.thresholds, liberty.string());
 
     // Edges and their candidate side states, with tables in SI from here on
     std::vector<EdgeCase> edges;
@@ -216,16 +212,12 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         edge.first_job = jobs.size();
         for (const auto& point : edge.points) {
             for (const auto& state : edge.states) {
-                RefPoint ref;
-                ref.stimulus.input = edge.input;
-                ref.stimulus.input_rises = state.input_rises;
-                ref.stimulus.output = edge.output;
-                ref.stimulus.output_rises = edge.output_rises;
-                ref.stimulus.side = state.side;
-                ref.slew = point.slew;
-                ref.load = point.load - edge.pin_capacitance;
-                if (!(ref.load > 0.0)) throw Error(edge.cell + " " + edge.arc + ": load below the pin capacitance");
-                jobs.push_back({edge.cell, ref});
+                ArcPoint arc;
+                arc.stimulus = {edge.input, state.input_rises, edge.output, edge.output_rises, state.side};
+                arc.slew = point.slew;
+                arc.load = point.load - edge.pin_capacitance;
+                if (!(arc.load > 0.0)) throw Error(edge.cell + " " + edge.arc + ": load below the pin capacitance");
+                jobs.push_back({edge.cell, arc});
             }
         }
     }
@@ -233,7 +225,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     // Step check, once per corner, on both edges of the first arc. The divisor
     // doubles by count until halving the step moves no delay by over 0.2%,
     // because at 0.4 V one 200th of a settled run still moves delays by 0.4%.
-    std::vector<RefPoint> step_points;
+    std::vector<ArcPoint> step_points;
     for (const auto& job : jobs) {
         if (job.cell == edges.front().cell && job.point.stimulus.input == edges.front().input &&
             job.point.stimulus.output == edges.front().output) {
@@ -246,7 +238,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     bool step_pass = false;
     for (int doubling = 0; doubling <= kStepDoublings && !step_pass; ++doubling) {
         if (doubling > 0) settings.step_divisor *= 2;
-        move = step_halving_move(edges.front().cell, step_points, corner, library.thresholds, run_root / "step",
+        move = step_halving_move(edges.front().cell, step_points, corner, thresholds, run_root / "step",
                                  settings.step_divisor);
         step_pass = move <= kStepMove;
     }
@@ -268,15 +260,15 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         }
         decks.back().push_back(n);
     }
-    std::vector<RefTiming> timings(jobs.size());
+    std::vector<ArcTiming> timings(jobs.size());
     run_jobs(decks.size(), worker_count(), [&](size_t index, int worker) {
-        std::vector<RefPoint> points;
+        std::vector<ArcPoint> points;
         for (size_t job : decks[index]) points.push_back(jobs[job].point);
         RefSettings deck_settings = settings;
         deck_settings.deck_name = "deck" + std::to_string(index);
         fs::path folder = run_root / ("worker" + std::to_string(worker));
-        std::vector<RefTiming> result =
-            ngspice_arcs(jobs[decks[index].front()].cell, points, corner, library.thresholds, folder, deck_settings);
+        std::vector<ArcTiming> result =
+            ngspice_arcs(jobs[decks[index].front()].cell, points, corner, thresholds, folder, deck_settings);
         for (size_t n = 0; n < result.size(); ++n) timings[decks[index][n]] = result[n];
     });
 
@@ -294,7 +286,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
             for (size_t s = 1; s < edge.states.size(); ++s) {
                 if (timings[base + s].delay > timings[base + slowest].delay) slowest = s;
             }
-            const RefTiming& spice = timings[base + slowest];
+            const ArcTiming& spice = timings[base + slowest];
             if (spice.output_rises != edge.output_rises) {
                 throw Error(edge.cell + " " + edge.arc + ": ngspice output moved the other way");
             }
@@ -308,7 +300,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
                 char line[512];
                 std::snprintf(line, sizeof line, "%-17s %-24s %-5s %8.5f %9.6f   %-14s %-10s %s %s %s %s  %s\n",
                               edge.cell.c_str(), edge.arc.c_str(), edge.output_rises ? "rise" : "fall",
-                              point.slew * 1e9, point.load * 1e12, state_text(edge.states[slowest]).c_str(),
+                              point.slew * 1e9, point.load * 1e12, assignment_text(edge.states[slowest].side).c_str(),
                               kind.c_str(), format_ps(error.library).c_str(), format_ps(error.spice).c_str(),
                               format_ps(error.error).c_str(), format_ps(error.allowed).c_str(),
                               error.pass ? "pass" : "FAIL");

@@ -11,6 +11,7 @@
 
 #include "common/corners.hpp"
 #include "liberty/reader.hpp"
+#include "netlist/netlist.hpp"
 
 namespace oa::checks {
 
@@ -55,7 +56,7 @@ struct TablePoint {
 std::vector<TablePoint> unseen_points(const TimingTable& table);
 
 struct SideState {
-    std::map<std::string, bool> side;
+    Assignment side;
     bool input_rises = true;
 };
 

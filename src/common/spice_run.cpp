@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// spice_run.cpp  ngspice batch runs and deck templates
+// spice_run.cpp  ngspice batch runs and their printed values
 // ------------------------------------------------------------------
 #include "common/spice_run.hpp"
 
@@ -15,47 +15,28 @@
 
 namespace oa {
 
-std::string render_text(const std::string& text, const std::string& origin,
-                        const std::map<std::string, std::string>& values) {
-    std::string out;
-    std::set<std::string> used;
-    size_t position = 0;
-    while (true) {
-        size_t open = text.find("{{", position);
-        if (open == std::string::npos) {
-            out += text.substr(position);
-            break;
+namespace {
+
+// Measure names of the "Error: measure NAME ..." lines that ngspice prints for
+// a trigger or target that never happened
+std::set<std::string> failed_measures(const std::string& output, bool& other_error) {
+    std::set<std::string> names;
+    other_error = false;
+    std::regex measure_error("^Error: measure\\s+(\\S+)");
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::smatch match;
+        if (std::regex_search(line, match, measure_error)) {
+            names.insert(match[1]);
+        } else if (line.rfind("Error", 0) == 0 || line.find("fatal") != std::string::npos) {
+            other_error = true;
         }
-        size_t close = text.find("}}", open);
-        if (close == std::string::npos) throw Error(origin + ": unclosed {{ in template");
-        out += text.substr(position, open - position);
-        std::string key = text.substr(open + 2, close - open - 2);
-        auto found = values.find(key);
-        if (found == values.end()) throw Error(origin + ": template key {{" + key + "}} has no value");
-        out += found->second;
-        used.insert(key);
-        position = close + 2;
     }
-    for (const auto& [key, value] : values) {
-        if (!used.count(key)) throw Error(origin + ": value " + key + " is not used by the template");
-    }
-    return out;
+    return names;
 }
 
-std::string render_template(const fs::path& template_path,
-                            const std::map<std::string, std::string>& values) {
-    std::ifstream in(template_path);
-    if (!in) throw Error("cannot read template " + template_path.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    return render_text(text.str(), template_path.string(), values);
-}
-
-fs::path spice_template(const std::string& name) {
-    fs::path path = kit::source_dir() / "spice" / name;
-    if (!fs::exists(path)) throw Error("deck template not found: " + path.string());
-    return path;
-}
+}  // namespace
 
 SpiceResult run_ngspice(const fs::path& folder, const std::string& deck_name,
                         const std::string& deck_text) {
@@ -96,6 +77,25 @@ SpiceResult run_ngspice(const fs::path& folder, const std::string& deck_name,
     return result;
 }
 
+SpiceResult run_measures(const fs::path& folder, const std::string& deck_name,
+                         const std::string& deck_text, std::set<std::string>& failed) {
+    failed.clear();
+    try {
+        return run_ngspice(folder, deck_name, deck_text);
+    } catch (const Error&) {
+        // The runner names its output after the deck stem
+        fs::path output_path = folder / (fs::path(deck_name).stem().string() + ".out");
+        std::ifstream in(output_path);
+        if (!in) throw;
+        std::stringstream text;
+        text << in.rdbuf();
+        bool other_error = false;
+        failed = failed_measures(text.str(), other_error);
+        if (other_error || failed.empty()) throw;
+        return SpiceResult{text.str(), folder};
+    }
+}
+
 double spice_value(const SpiceResult& result, const std::string& name) {
     std::regex pattern("^\\s*" + name + "\\s*=\\s*([-+0-9.eE]+)", std::regex::icase);
     std::istringstream lines(result.output);
@@ -127,12 +127,6 @@ double spice_value(const SpiceResult& result, const std::string& name) {
     }
     if (!found) throw Error(result.folder.string() + ": ngspice printed no value for " + name);
     return value;
-}
-
-std::string spice_number(double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.9g", value);
-    return buffer;
 }
 
 }  // namespace oa

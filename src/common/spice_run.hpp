@@ -1,25 +1,15 @@
 // ------------------------------------------------------------------
-// spice_run.hpp  ngspice batch runs and deck templates
+// spice_run.hpp  ngspice batch runs and their printed values
 // ------------------------------------------------------------------
 #pragma once
 
 #include <filesystem>
-#include <map>
+#include <set>
 #include <string>
 
 namespace oa {
 
 namespace fs = std::filesystem;
-
-// Fills every {{key}} of a template file. A key left unfilled or a value never
-// used is an error, so a renamed placeholder cannot pass silently.
-std::string render_template(const fs::path& template_path,
-                            const std::map<std::string, std::string>& values);
-std::string render_text(const std::string& text, const std::string& origin,
-                        const std::map<std::string, std::string>& values);
-
-// Template under the project's spice/ folder
-fs::path spice_template(const std::string& name);
 
 struct SpiceResult {
     std::string output;   // stdout and stderr of ngspice
@@ -32,11 +22,13 @@ struct SpiceResult {
 SpiceResult run_ngspice(const fs::path& folder, const std::string& deck_name,
                         const std::string& deck_text);
 
+// run_ngspice that keeps going when only measures failed: their names go to
+// failed and the output is returned. Any other error is rethrown.
+SpiceResult run_measures(const fs::path& folder, const std::string& deck_name,
+                         const std::string& deck_text, std::set<std::string>& failed);
+
 // Values printed by ".meas" or "print" as "name = number" lines; a name asked
 // for and not printed, or printed as failed, is an error naming the deck.
 double spice_value(const SpiceResult& result, const std::string& name);
-
-// SPICE number text with engineering precision
-std::string spice_number(double value);
 
 }  // namespace oa

@@ -15,6 +15,7 @@
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
 #include "common/workers.hpp"
+#include "deck/deck.hpp"
 
 namespace oa {
 

@@ -12,6 +12,7 @@
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
 #include "common/workers.hpp"
+#include "deck/deck.hpp"
 #include "device/device_library.hpp"
 #include "device/device_sweep.hpp"
 

@@ -21,41 +21,9 @@ namespace oa {
 
 namespace fs = std::filesystem;
 
-namespace {
-
-// Table order of every group's evaluator
-enum TableSlot { kCellRise = 0, kCellFall = 1, kRiseTransition = 2, kFallTransition = 3 };
-
-std::string edge_name(bool rises) { return rises ? "rise" : "fall"; }
-
-std::string describe_state(const Assignment& side) {
-    std::string text;
-    for (const auto& [pin, level] : side) {
-        text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
-    }
-    return text.empty() ? "no side input" : text;
-}
-
-}  // namespace
-
-SwitchThresholds bench_thresholds(const LibertyHeader& header) {
-    const Thresholds& pct = header.thresholds;
-    if (pct.input_threshold_pct_rise != pct.input_threshold_pct_fall ||
-        pct.output_threshold_pct_rise != pct.output_threshold_pct_fall ||
-        pct.slew_lower_threshold_pct_rise != pct.slew_lower_threshold_pct_fall ||
-        pct.slew_upper_threshold_pct_rise != pct.slew_upper_threshold_pct_fall) {
-        throw Error(header.source + ": rise and fall thresholds differ, which the bench does not model");
-    }
-    if (pct.slew_derate_from_library != 1.0) {
-        throw Error(header.source + ": slew_derate_from_library is not 1");
-    }
-    SwitchThresholds thresholds;
-    thresholds.input = pct.input_threshold_pct_rise / 100.0;
-    thresholds.output = pct.output_threshold_pct_rise / 100.0;
-    thresholds.slew_low = pct.slew_lower_threshold_pct_rise / 100.0;
-    thresholds.slew_high = pct.slew_upper_threshold_pct_rise / 100.0;
-    return thresholds;
-}
+// ------------------------------------------------------------------
+// Group planning and side states
+// ------------------------------------------------------------------
 
 EdgeValue slowest(const std::vector<EdgeValue>& candidates) {
     if (candidates.empty()) throw Error("no side state to take the slowest of");
@@ -114,6 +82,132 @@ std::vector<GroupPlan> plan_groups(const CellLogic& logic) {
     return groups;
 }
 
+namespace {
+
+// ------------------------------------------------------------------
+// Steps
+// ------------------------------------------------------------------
+
+// Table order of every group's evaluator
+enum TableSlot { kCellRise = 0, kCellFall = 1, kRiseTransition = 2, kFallTransition = 3 };
+
+std::string edge_name(bool rises) { return rises ? "rise" : "fall"; }
+
+// What every bench of one corner shares
+struct CornerBench {
+    const Corner& corner;
+    DeviceLookup lookup;
+    BenchSettings settings;
+    std::vector<double> slews;   // ns, the header's delay template
+    std::vector<double> loads;   // pF
+    int workers = 1;
+};
+
+// Charge over swing at the first sensitising state, first slew and load entry
+PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& name,
+                  const CornerBench& bench) {
+    const Assignment side = capacitance_side_state(logic, name);
+    const std::string label = cell.name + "/" + name + " at " + bench.corner.name;
+    const PinCapacitance swing =
+        pin_capacitance_edges(cell, bench.lookup, bench.settings, name, side,
+                              bench.slews.front() * 1e-9, bench.loads.front() * 1e-12, label);
+    PinData pin;
+    pin.name = name;
+    pin.direction = "input";
+    pin.rise_capacitance = swing.rise * 1e12;
+    pin.fall_capacitance = swing.fall * 1e12;
+    pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+    return pin;
+}
+
+// Refined NLDM tables of one group, each point the slowest of its side states
+TimingGroup timing_group(const Cell& cell, const GroupPlan& group, const CornerBench& bench,
+                         std::vector<std::string>& open_intervals) {
+    if (group.type != TimingType::Combinational) {
+        throw Error(cell.name + ": " + liberty_name(group.type) +
+                    " arcs are not characterised in this release");
+    }
+    const std::string group_label = cell.name + " " + group.related_pin + "->" + group.output +
+                                    (group.when.empty() ? "" : " when " + group.when) + " at " +
+                                    bench.corner.name;
+
+    PointEvaluator point = [&](const GridSample& sample, int) {
+        GridValues values(4, 0.0);
+        for (bool output_rises : {true, false}) {
+            std::vector<EdgeValue> edges;
+            for (const auto& [side, sense] : group.side_states) {
+                const ArcStimulus stimulus{group.related_pin, input_rises_for(sense, output_rises),
+                                           group.output, output_rises, side};
+                const std::string label = group_label + " " + edge_name(output_rises) + " slew " +
+                                          std::to_string(sample.slew) + " ns load " +
+                                          std::to_string(sample.load) + " pF from " +
+                                          assignment_text(side) + ", sample 0";
+                const ArcTiming timing = simulate_arc(cell, bench.lookup, bench.settings, stimulus,
+                                                      sample.slew * 1e-9, sample.load * 1e-12, label);
+                edges.push_back({timing.delay, timing.transition});
+            }
+            const EdgeValue worst = slowest(edges);
+            values[output_rises ? kCellRise : kCellFall] = worst.delay * 1e9;
+            values[output_rises ? kRiseTransition : kFallTransition] = worst.transition * 1e9;
+        }
+        return values;
+    };
+    const RefinedGrid grid =
+        refine_grid(bench.slews, bench.loads, parallel_evaluator(point, bench.workers));
+
+    TimingGroup timing;
+    timing.related_pin = group.related_pin;
+    timing.timing_sense = liberty_name(group.sense);
+    timing.timing_type = liberty_name(group.type);
+    timing.when = group.when;
+    timing.sdf_cond = group.sdf;
+    timing.cell_rise = grid.table(kCellRise);
+    timing.cell_fall = grid.table(kCellFall);
+    timing.rise_transition = grid.table(kRiseTransition);
+    timing.fall_transition = grid.table(kFallTransition);
+    for (const auto& open : grid.open) {
+        timing.open_intervals.push_back(describe(open));
+        open_intervals.push_back(group_label + ": " + describe(open));
+    }
+    std::cout << group_label << ": " << grid.index_1.size() << " by " << grid.index_2.size()
+              << " points, " << grid.evaluations << " evaluations, " << grid.open.size()
+              << " intervals open\n";
+    return timing;
+}
+
+PinData output_pin(const Cell& cell, const CellLogic& logic, const std::string& name,
+                   const std::vector<GroupPlan>& groups, const CornerBench& bench,
+                   std::vector<std::string>& open_intervals) {
+    PinData pin;
+    pin.name = name;
+    pin.direction = "output";
+    pin.function = logic.function.at(name);
+    if (logic.three_state.count(name)) pin.three_state = logic.three_state.at(name);
+    pin.max_capacitance = bench.loads.back();
+    for (const auto& group : groups) {
+        if (group.output == name) pin.timing.push_back(timing_group(cell, group, bench, open_intervals));
+    }
+    return pin;
+}
+
+// extend_slew_index exists and is tested, but the flow does not call it yet.
+// Until it does, a corner whose largest transition passes the last slew
+// entry is refused rather than left to STA's extrapolation.
+void check_slew_index(const Corner& corner, const std::vector<CellData>& cells,
+                      const std::vector<double>& slews) {
+    const double largest = largest_transition_at_largest_load(cells);
+    if (largest > slews.back()) {
+        throw Error(corner.name + ": largest output transition " + std::to_string(largest) +
+                    " ns passes the last slew index entry " + std::to_string(slews.back()) + " ns");
+    }
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Corner
+// ------------------------------------------------------------------
+
 CharacteriseResult characterise(const Corner& corner, const std::vector<std::string>& cell_names,
                                 const std::filesystem::path& folder, int workers) {
     const LibertyHeader header = read_liberty_header(kit::typical_liberty());
@@ -130,17 +224,16 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
     // Device tables
     DeviceLibrary library;
     library.prepare(geometries(cells), corner.temp);
-    DeviceLookup lookup = [&library, &corner](const Geometry& geometry) -> const DeviceModel* {
+
+    CornerBench bench{corner, {}, {}, header.delay_template.index_1, header.delay_template.index_2,
+                      workers};
+    bench.lookup = [&library, &corner](const Geometry& geometry) -> const DeviceModel* {
         return library.table(geometry, corner.temp).get();
     };
+    bench.settings.vdd = corner.vdd;
+    bench.settings.thresholds = bench_thresholds(header.thresholds, header.source);
 
-    BenchSettings settings;
-    settings.vdd = corner.vdd;
-    settings.thresholds = bench_thresholds(header);
-
-    const std::vector<double>& slews = header.delay_template.index_1;   // ns
-    const std::vector<double>& loads = header.delay_template.index_2;   // pF
-
+    // Cells
     CharacteriseResult result;
     for (std::size_t index = 0; index < cells.size(); ++index) {
         const Cell& cell = cells[index];
@@ -148,100 +241,14 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
         CellData data;
         data.name = cell.name;
         data.area = read_cell_size(kit::stdcell_lef(), cell.name).area();
-
-        // Input pins: charge over swing at the first sensitising state
-        for (const auto& pin : logic.inputs) {
-            Assignment side = capacitance_side_state(logic, pin);
-            PinData input;
-            input.name = pin;
-            input.direction = "input";
-            const std::string label = cell.name + "/" + pin + " at " + corner.name;
-            PinCapacitance swing = pin_capacitance_edges(
-                cell, lookup, settings, pin, side, slews.front() * 1e-9, loads.front() * 1e-12,
-                label);
-            input.rise_capacitance = swing.rise * 1e12;
-            input.fall_capacitance = swing.fall * 1e12;
-            input.capacitance = 0.5 * (input.rise_capacitance + input.fall_capacitance);
-            data.pins.push_back(input);
-        }
-
-        // Output pins and their timing groups
-        std::vector<GroupPlan> groups = plan_groups(logic);
+        for (const auto& pin : logic.inputs) data.pins.push_back(input_pin(cell, logic, pin, bench));
+        const std::vector<GroupPlan> groups = plan_groups(logic);
         for (const auto& output : logic.outputs) {
-            PinData pin;
-            pin.name = output;
-            pin.direction = "output";
-            pin.function = logic.function.at(output);
-            if (logic.three_state.count(output)) pin.three_state = logic.three_state.at(output);
-            pin.max_capacitance = loads.back();
-
-            for (const auto& group : groups) {
-                if (group.output != output) continue;
-                if (group.type != TimingType::Combinational) {
-                    throw Error(cell.name + ": " + liberty_name(group.type) +
-                                " arcs are not characterised in this release");
-                }
-                const std::string group_label = cell.name + " " + group.related_pin + "->" +
-                                                output + (group.when.empty() ? "" : " when " + group.when) +
-                                                " at " + corner.name;
-
-                PointEvaluator point = [&](const GridSample& sample, int) {
-                    GridValues values(4, 0.0);
-                    for (bool output_rises : {true, false}) {
-                        std::vector<EdgeValue> edges;
-                        for (const auto& [side, sense] : group.side_states) {
-                            ArcStimulus stimulus{group.related_pin, input_rises_for(sense, output_rises),
-                                                 output, side};
-                            const std::string label = group_label + " " + edge_name(output_rises) +
-                                                      " slew " + std::to_string(sample.slew) +
-                                                      " ns load " + std::to_string(sample.load) +
-                                                      " pF from " + describe_state(side) + ", sample 0";
-                            ArcTiming timing = simulate_arc(cell, lookup, settings, stimulus,
-                                                            sample.slew * 1e-9, sample.load * 1e-12, label);
-                            if (timing.output_rises != output_rises) {
-                                throw Error(label + ": the output moved the other way");
-                            }
-                            edges.push_back({timing.delay, timing.transition});
-                        }
-                        EdgeValue worst = slowest(edges);
-                        values[output_rises ? kCellRise : kCellFall] = worst.delay * 1e9;
-                        values[output_rises ? kRiseTransition : kFallTransition] = worst.transition * 1e9;
-                    }
-                    return values;
-                };
-                RefinedGrid grid = refine_grid(slews, loads, parallel_evaluator(point, workers));
-
-                TimingGroup timing;
-                timing.related_pin = group.related_pin;
-                timing.timing_sense = liberty_name(group.sense);
-                timing.timing_type = liberty_name(group.type);
-                timing.when = group.when;
-                timing.sdf_cond = group.sdf;
-                timing.cell_rise = grid.table(kCellRise);
-                timing.cell_fall = grid.table(kCellFall);
-                timing.rise_transition = grid.table(kRiseTransition);
-                timing.fall_transition = grid.table(kFallTransition);
-                for (const auto& open : grid.open) {
-                    timing.open_intervals.push_back(describe(open));
-                    result.open_intervals.push_back(group_label + ": " + describe(open));
-                }
-                std::cout << group_label << ": " << grid.index_1.size() << " by "
-                          << grid.index_2.size() << " points, " << grid.evaluations
-                          << " evaluations, " << grid.open.size() << " intervals open\n";
-                pin.timing.push_back(timing);
-            }
-            data.pins.push_back(pin);
+            data.pins.push_back(output_pin(cell, logic, output, groups, bench, result.open_intervals));
         }
         result.cells.push_back(data);
     }
-
-    // The slew index extension of low supplies is not built, so a corner whose
-    // transitions pass the last slew entry is refused rather than extrapolated
-    const double largest = largest_transition_at_largest_load(result.cells);
-    if (largest > slews.back()) {
-        throw Error(corner.name + ": largest output transition " + std::to_string(largest) +
-                    " ns passes the last slew index entry " + std::to_string(slews.back()) + " ns");
-    }
+    check_slew_index(corner, result.cells, bench.slews);
 
     fs::create_directories(folder);
     result.liberty = write_library(header, corner, result.cells, folder);

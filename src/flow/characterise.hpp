@@ -12,7 +12,6 @@
 #include "liberty/model.hpp"
 #include "logic/logic.hpp"
 #include "netlist/netlist.hpp"
-#include "solver/measure.hpp"
 
 namespace oa {
 
@@ -32,10 +31,6 @@ struct GroupPlan {
 // conditions one more without when that carries the slowest of them
 std::vector<GroupPlan> plan_groups(const CellLogic& logic);
 
-// The header's thresholds as fractions of the supply; rise and fall must
-// agree and slew_derate_from_library must be 1, as the bench has one of each
-SwitchThresholds bench_thresholds(const LibertyHeader& header);
-
 // Input edge that makes the output move in the given direction
 bool input_rises_for(Sense sense, bool output_rises);
 
@@ -46,8 +41,7 @@ struct EdgeValue {
 };
 EdgeValue slowest(const std::vector<EdgeValue>& candidates);
 
-// Largest transition of any table at its largest load; the corner fails when
-// it passes the last slew index entry, so STA never extrapolates a slew
+// Largest transition of any table at its largest load
 double largest_transition_at_largest_load(const std::vector<CellData>& cells);
 
 struct CharacteriseResult {

@@ -252,6 +252,29 @@ LibertyHeader parse_liberty_header(const std::string& text, const std::string& o
     return HeaderReader(document).read();
 }
 
+SwitchThresholds bench_thresholds(const Thresholds& percent, const std::string& origin) {
+    if (percent.input_threshold_pct_rise != percent.input_threshold_pct_fall ||
+        percent.output_threshold_pct_rise != percent.output_threshold_pct_fall ||
+        percent.slew_lower_threshold_pct_rise != percent.slew_lower_threshold_pct_fall ||
+        percent.slew_upper_threshold_pct_rise != percent.slew_upper_threshold_pct_fall) {
+        throw Error(origin + ": rise and fall thresholds differ, which the bench does not model");
+    }
+    if (percent.slew_derate_from_library != 1.0) {
+        throw Error(origin + ": slew_derate_from_library is not 1");
+    }
+    if (!(0.0 < percent.slew_lower_threshold_pct_rise &&
+          percent.slew_lower_threshold_pct_rise < percent.slew_upper_threshold_pct_rise &&
+          percent.slew_upper_threshold_pct_rise < 100.0)) {
+        throw Error(origin + ": slew thresholds are not in order inside the supply");
+    }
+    SwitchThresholds thresholds;
+    thresholds.input = percent.input_threshold_pct_rise / 100.0;
+    thresholds.output = percent.output_threshold_pct_rise / 100.0;
+    thresholds.slew_low = percent.slew_lower_threshold_pct_rise / 100.0;
+    thresholds.slew_high = percent.slew_upper_threshold_pct_rise / 100.0;
+    return thresholds;
+}
+
 LibertyHeader read_liberty_header(const std::filesystem::path& path) {
     LibertyDocument document = read_liberty_file(path, {"cell"});
     return HeaderReader(document).read();

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "liberty/parser.hpp"
+#include "solver/thresholds.hpp"
 
 namespace oa {
 
@@ -97,6 +98,11 @@ Thresholds read_thresholds(const LibertyStatement& library, const std::string& o
 
 // Reads only the library level of the file; cell groups are skipped unread.
 // A missing attribute or a garbled statement is an error naming file and line.
+// The thresholds as fractions of the supply, as every bench takes them. Rise
+// and fall must agree, the slew thresholds must lie in order inside the
+// supply, and slew_derate_from_library must be 1.
+SwitchThresholds bench_thresholds(const Thresholds& percent, const std::string& origin);
+
 LibertyHeader read_liberty_header(const std::filesystem::path& path);
 LibertyHeader parse_liberty_header(const std::string& text, const std::string& origin);
 

@@ -10,7 +10,7 @@
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
-#include "common/spice_run.hpp"
+#include "deck/deck.hpp"
 
 namespace oa {
 

@@ -76,8 +76,7 @@ void check_shifts(const GateShifts& shifts, const std::set<std::string>& shifted
 // on the chosen outputs. The driven pin is an input or, for a pin
 // capacitance, an output whose driver the side inputs turn off.
 Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
-                      const std::string& driven, bool driven_rises,
-                      const std::map<std::string, bool>& side,
+                      const std::string& driven, bool driven_rises, const Assignment& side,
                       const std::vector<std::string>& loaded, double slew, double load,
                       const std::string& label, const GateShifts& shifts) {
     if (!(settings.vdd > 0.0) || !std::isfinite(settings.vdd)) {
@@ -122,10 +121,6 @@ Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchS
     return circuit;
 }
 
-double ramp_length(double slew, const SwitchThresholds& thresholds) {
-    return slew / (thresholds.slew_high - thresholds.slew_low);
-}
-
 }  // namespace
 
 // ------------------------------------------------------------------
@@ -152,14 +147,6 @@ Circuit cell_circuit(const Cell& cell, const DeviceLookup& lookup, const GateShi
     append_cell(circuit, cell, "", pins, lookup, shifts, shifted);
     check_shifts(shifts, shifted, cell.name);
     return circuit;
-}
-
-Pwl input_ramp(double vdd, bool rises, double slew, const SwitchThresholds& thresholds) {
-    if (!(thresholds.slew_low < thresholds.slew_high)) {
-        throw Error("lower slew threshold is not below the upper one");
-    }
-    const double length = ramp_length(slew, thresholds);
-    return rises ? Pwl{{0.0, length}, {0.0, vdd}} : Pwl{{0.0, length}, {vdd, 0.0}};
 }
 
 int run_until_passed(Transient& run, const std::vector<Watch>& watches, double first_stop,
@@ -210,9 +197,13 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
     Transient run(circuit, settings.solver, label, initial);
     ArcTiming timing;
     timing.output_rises = run.waveforms().net(stimulus.output).front() < 0.5 * settings.vdd;
+    if (timing.output_rises != stimulus.output_rises) {
+        throw Error(label + ": the output starts at the rail that its " +
+                    (stimulus.output_rises ? "rising" : "falling") + " edge ends on");
+    }
 
     const double last = last_threshold(settings.thresholds, timing.output_rises) * settings.vdd;
-    const double first_stop = 2.0 * ramp_length(slew, settings.thresholds);
+    const double first_stop = 2.0 * ramp_time(slew, settings.thresholds);
     run_until_passed(run, {{stimulus.output, last, timing.output_rises}}, first_stop,
                      settings.extensions, label);
 
@@ -226,15 +217,15 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
 
 PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& lookup,
                                      const BenchSettings& settings, const std::string& pin,
-                                     const std::map<std::string, bool>& side, double slew,
+                                     const Assignment& side, double slew,
                                      double load, const std::string& label,
                                      const GateShifts& shifts) {
-    const double length = ramp_length(slew, settings.thresholds);
     PinCapacitance result;
     for (bool rises : {true, false}) {
         const std::string edge_label = label + (rises ? ", rising " : ", falling ") + pin;
         const Circuit circuit = bench_circuit(cell, lookup, settings, pin, rises, side,
                                               cell_outputs(cell), slew, load, edge_label, shifts);
+        const double length = ramp_time(slew, settings.thresholds);
 
         // Run until every node has settled
         Transient run(circuit, settings.solver, edge_label);
@@ -265,7 +256,7 @@ PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& looku
 
 double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
                        const BenchSettings& settings, const std::string& pin,
-                       const std::map<std::string, bool>& side, double slew, double load,
+                       const Assignment& side, double slew, double load,
                        const std::string& label, const GateShifts& shifts) {
     PinCapacitance edges =
         pin_capacitance_edges(cell, lookup, settings, pin, side, slew, load, label, shifts);

@@ -11,6 +11,7 @@
 #include "netlist/netlist.hpp"
 #include "solver/circuit.hpp"
 #include "solver/measure.hpp"
+#include "solver/stimulus.hpp"
 #include "solver/transient.hpp"
 
 namespace oa {
@@ -27,19 +28,6 @@ struct BenchSettings {
     SwitchThresholds     thresholds;
     SolverSettings solver;
     int            extensions = 24;    // doublings of the run before a missing edge fails
-};
-
-struct ArcStimulus {
-    std::string input;
-    bool input_rises = true;
-    std::string output;
-    std::map<std::string, bool> side;  // every other input, held
-};
-
-struct ArcTiming {
-    double delay        = 0.0;   // s
-    double transition   = 0.0;   // s
-    bool   output_rises = false;
 };
 
 // ------------------------------------------------------------------
@@ -60,9 +48,6 @@ void add_instances(Circuit& circuit, const std::vector<Instance>& instances,
 // One cell on its own net names, without sources
 Circuit cell_circuit(const Cell& cell, const DeviceLookup& lookup, const GateShifts& shifts = {});
 
-// Straight ramp from t = 0 whose time between the slew thresholds is `slew`
-Pwl input_ramp(double vdd, bool rises, double slew, const SwitchThresholds& thresholds);
-
 struct Watch {
     std::string net;
     double level = 0.0;   // V
@@ -78,9 +63,10 @@ int run_until_passed(Transient& run, const std::vector<Watch>& watches, double f
 // ------------------------------------------------------------------
 // Arc and pin measurements
 // ------------------------------------------------------------------
-// The output direction follows from its start level. Nets in `initial` are
-// held only for the start state, as a three-state enable arc holds its output
-// at the rail it leaves.
+// The output direction follows from its start level, and a run that starts
+// at the rail the expected edge ends on fails. Nets in `initial` are held only
+// for the start state, as a three-state enable arc holds its output at the
+// rail it leaves.
 ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
                        const ArcStimulus& stimulus, double slew, double load,
                        const std::string& label, const GateShifts& shifts = {},
@@ -96,13 +82,13 @@ struct PinCapacitance {
 
 PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& lookup,
                                      const BenchSettings& settings, const std::string& pin,
-                                     const std::map<std::string, bool>& side, double slew,
+                                     const Assignment& side, double slew,
                                      double load, const std::string& label,
                                      const GateShifts& shifts = {});
 
 double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
                        const BenchSettings& settings, const std::string& pin,
-                       const std::map<std::string, bool>& side, double slew, double load,
+                       const Assignment& side, double slew, double load,
                        const std::string& label, const GateShifts& shifts = {});
 
 }  // namespace oa

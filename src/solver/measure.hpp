@@ -6,17 +6,10 @@
 #include <string>
 #include <vector>
 
+#include "solver/thresholds.hpp"
 #include "solver/transient.hpp"
 
 namespace oa {
-
-// Fractions of VDD
-struct SwitchThresholds {
-    double input     = 0.5;
-    double output    = 0.5;
-    double slew_low  = 0.2;
-    double slew_high = 0.8;
-};
 
 // First time at or after `after` where the samples pass `level` in the given
 // direction, interpolated inside the step by a monotone cubic. No crossing is

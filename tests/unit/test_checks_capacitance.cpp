@@ -275,7 +275,7 @@ TEST(ChargeDeck, HoldsSideLevelsLoadsAndIntegrator) {
     Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
     ChargeBench bench{"A", true, {{"B", false}, {"C", true}}};
     ChargePoint point{60e-12, 2e-15};
-    std::string deck = pin_charge_deck(cell, {"Y"}, {bench}, kTypical, made_up::thresholds(), point, 1e-9, 200);
+    std::string deck = pin_charge_deck(cell, {"Y"}, {bench}, kTypical, made_up::fractions(), point, 1e-9, 200);
     EXPECT_NE(deck.find("xb0 b0_Y b0_pin 0 vdd vdd 0 sg13g2_nor3_2"), std::string::npos) << deck;
     EXPECT_NE(deck.find("vb0 b0_pin 0 pwl(0 0 5e-12 0 1.05e-10 1.2)"), std::string::npos) << deck;
     EXPECT_NE(deck.find("cb0_Y b0_Y 0 2e-15"), std::string::npos) << deck;
@@ -291,11 +291,11 @@ TEST(ChargeDeck, WrongSideInputsFail) {
     Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
     ChargePoint point{60e-12, 2e-15};
     ChargeBench unknown{"A", true, {{"B", false}, {"C", false}, {"D", false}}};
-    EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {unknown}, kTypical, made_up::thresholds(), point, 1e-9, 200), Error);
+    EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {unknown}, kTypical, made_up::fractions(), point, 1e-9, 200), Error);
     ChargeBench missing{"A", true, {{"B", false}}};
-    EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {missing}, kTypical, made_up::thresholds(), point, 1e-9, 200), Error);
+    EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {missing}, kTypical, made_up::fractions(), point, 1e-9, 200), Error);
     ChargeBench output{"A", true, {{"B", false}, {"C", false}, {"Y", false}}};
-    EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {output}, kTypical, made_up::thresholds(), point, 1e-9, 200), Error);
+    EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {output}, kTypical, made_up::fractions(), point, 1e-9, 200), Error);
 }
 
 TEST(ChargeDeck, SettleNetsOutputFirst) {
@@ -329,7 +329,7 @@ TEST(ChargeReadings, FailedOrMissingValueFails) {
 TEST(ChargeRun, FailedMeasureFails) {
     Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
     ChargeBench bench{"A", true, {{"B", false}, {"C", false}}};
-    std::string deck = pin_charge_deck(cell, {"Y"}, {bench}, kTypical, made_up::thresholds(), kit_point(), 1e-9, 200);
+    std::string deck = pin_charge_deck(cell, {"Y"}, {bench}, kTypical, made_up::fractions(), kit_point(), 1e-9, 200);
     deck = replaced(deck, "find v(b0_charge) at=9.99e-10", "find v(b0_charge) at=5e-09");
     EXPECT_THROW(run_ngspice(run_folder("failed_measure"), "failed.sp", deck), Error);
 }
@@ -343,8 +343,8 @@ TEST(ChargeRun, IntegratorMatchesFineStepIntegral) {
     std::string integrals = ".meas tran b0_integ integ i(vb0) from=0 to=9.99e-10\n"
                             ".meas tran b1_integ integ i(vb1) from=0 to=9.99e-10\n";
 
-    std::string coarse = pin_charge_deck(cell, {"Y"}, benches, kTypical, made_up::thresholds(), kit_point(), 1e-9, 200);
-    std::string fine = pin_charge_deck(cell, {"Y"}, benches, kTypical, made_up::thresholds(), kit_point(), 1e-9, 1600);
+    std::string coarse = pin_charge_deck(cell, {"Y"}, benches, kTypical, made_up::fractions(), kit_point(), 1e-9, 200);
+    std::string fine = pin_charge_deck(cell, {"Y"}, benches, kTypical, made_up::fractions(), kit_point(), 1e-9, 1600);
     fine.insert(fine.find(".tran"), integrals);
     SpiceResult coarse_run = run_ngspice(run_folder("integrator"), "coarse.sp", coarse);
     SpiceResult fine_run = run_ngspice(run_folder("integrator"), "fine.sp", fine);
@@ -361,7 +361,7 @@ TEST(ChargeRun, IntegratorMatchesFineStepIntegral) {
 TEST(ChargeRun, MissingSimulatorFails) {
     std::string saved = std::getenv("PATH") ? std::getenv("PATH") : "";
     setenv("PATH", "", 1);
-    EXPECT_THROW(ngspice_pin_charges("sg13g2_inv_1", kTypical, made_up::thresholds(), kit_point(),
+    EXPECT_THROW(ngspice_pin_charges("sg13g2_inv_1", kTypical, made_up::fractions(), kit_point(),
                                      run_folder("no_simulator")),
                  Error);
     setenv("PATH", saved.c_str(), 1);
@@ -413,7 +413,7 @@ TEST(ChargeRun, InverterAgainstHandCalculation) {
     double plain = 0.5 * (spice_value(result, "low_sum") + spice_value(result, "high_sum"));
     double hand = plain + 0.5 * (spice_value(result, "low_miller") + spice_value(result, "high_miller"));
 
-    CellCharges charges = ngspice_pin_charges(cell_name, kTypical, made_up::thresholds(), kit_point(),
+    CellCharges charges = ngspice_pin_charges(cell_name, kTypical, made_up::fractions(), kit_point(),
                                               run_folder("inverter_charge"));
     double measured = 0.5 * (charges.rise.at("A") + charges.fall.at("A"));
     std::cout << "inv_1 A: gate sum " << plain * 1e15 << " fF, with Miller " << hand * 1e15 << " fF, charge over swing "
@@ -427,8 +427,9 @@ TEST(ChargeRun, InverterAgainstHandCalculation) {
 // a figure 10% off fails and names it.
 TEST(CapacitanceCheck, OwnFiguresPassAndTenPercentOffFails) {
     LibraryTables header = parsed(nor_library(exact_pins(made_up_figures())));
-    CellCharges charges = ngspice_pin_charges("sg13g2_nor3_2", kTypical, header.thresholds, kit_point(),
-                                              run_folder("nor_figures"));
+    CellCharges charges =
+        ngspice_pin_charges("sg13g2_nor3_2", kTypical, bench_thresholds(header.thresholds, header.origin),
+                            kit_point(), run_folder("nor_figures"));
     std::map<PinKey, SpiceCapacitance> figures;
     for (const char* pin : {"A", "B", "C"}) {
         figures[{"sg13g2_nor3_2", pin}] = {charges.rise.at(pin), charges.fall.at(pin)};

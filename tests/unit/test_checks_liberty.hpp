@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "liberty/header.hpp"
+#include "solver/stimulus.hpp"
 
 namespace oa::checks::testing_liberty {
 
@@ -112,6 +113,9 @@ inline Thresholds thresholds() {
     limits.slew_derate_from_library      = 1;
     return limits;
 }
+
+// The same thresholds as fractions, as every bench takes them
+inline SwitchThresholds fractions() { return bench_thresholds(thresholds(), "made-up header"); }
 
 inline std::string header(const std::string& name, double voltage, double temperature) {
     return "/* Made-up numbers for OperandArcs check tests */\n"

@@ -12,20 +12,21 @@
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
+#include "deck/deck.hpp"
 #include "test_checks_liberty.hpp"
 
 namespace oa::checks {
 
 namespace {
 
-using testing_liberty::thresholds;
+using testing_liberty::fractions;
 
 const Corner kTypical{"tt_1p20V_25C", "tt", 1.2, 25.0};
 
 fs::path run_folder(const std::string& name) { return scratch_folder("test_checks", name); }
 
-RefStimulus nor_a_rise() {
-    RefStimulus stimulus;
+ArcStimulus nor_a_rise() {
+    ArcStimulus stimulus;
     stimulus.input = "A";
     stimulus.input_rises = true;
     stimulus.output = "Y";
@@ -34,8 +35,8 @@ RefStimulus nor_a_rise() {
     return stimulus;
 }
 
-RefStimulus nor_a_fall() {
-    RefStimulus stimulus = nor_a_rise();
+ArcStimulus nor_a_fall() {
+    ArcStimulus stimulus = nor_a_rise();
     stimulus.input_rises = false;
     stimulus.output_rises = true;
     return stimulus;
@@ -44,37 +45,13 @@ RefStimulus nor_a_fall() {
 }  // namespace
 
 // ------------------------------------------------------------------
-// Ramp and deck
+// Deck
 // ------------------------------------------------------------------
 
-TEST(ReferenceRamp, FullRampIsSlewOverSixTenths) {
-    Thresholds limits = thresholds();
-    EXPECT_NEAR(ramp_time(limits, true, 60e-12), 100e-12, 1e-24);
-    limits.slew_lower_threshold_pct_fall = 10;
-    limits.slew_upper_threshold_pct_fall = 90;
-    EXPECT_NEAR(ramp_time(limits, false, 80e-12), 100e-12, 1e-24);
-    limits.slew_derate_from_library = 0.5;
-    EXPECT_NEAR(ramp_time(limits, false, 40e-12), 100e-12, 1e-24);
-}
-
-TEST(ReferenceRamp, UnorderedThresholdsFail) {
-    Thresholds limits = thresholds();
-    limits.slew_lower_threshold_pct_rise = 80;
-    limits.slew_upper_threshold_pct_rise = 20;
-    EXPECT_THROW(ramp_time(limits, true, 60e-12), Error);
-    EXPECT_THROW(ramp_time(thresholds(), true, 0.0), Error);
-    EXPECT_THROW(ramp_time(Thresholds{}, true, 60e-12), Error);
-}
-
-TEST(ReferenceLevel, PercentOfSupply) {
-    EXPECT_DOUBLE_EQ(threshold_level(45, 1.2), 0.54);
-    EXPECT_DOUBLE_EQ(threshold_level(20, 0.4), 0.08);
-}
-
 TEST(ReferenceDeck, HoldsSideInputsAndThresholds) {
-    RefPoint point{nor_a_rise(), 100e-12, 20e-15};
-    Thresholds limits = thresholds();
-    limits.output_threshold_pct_fall = 45;
+    ArcPoint point{nor_a_rise(), 100e-12, 20e-15};
+    SwitchThresholds limits = fractions();
+    limits.output = 0.45;
     std::string deck = reference_deck("sg13g2_nor3_2", {point}, kTypical, limits, {2e-9}, 200);
     EXPECT_NE(deck.find("xb0 b0_out b0_in 0 0 vdd 0 sg13g2_nor3_2"), std::string::npos) << deck;
     EXPECT_NE(deck.find("val=0.54 fall=1"), std::string::npos) << deck;
@@ -85,20 +62,20 @@ TEST(ReferenceDeck, HoldsSideInputsAndThresholds) {
 }
 
 TEST(ReferenceDeck, UnknownSideInputFails) {
-    RefPoint point{nor_a_rise(), 100e-12, 20e-15};
+    ArcPoint point{nor_a_rise(), 100e-12, 20e-15};
     point.stimulus.side["D"] = false;
-    EXPECT_THROW(reference_deck("sg13g2_nor3_2", {point}, kTypical, thresholds(), {2e-9}, 200), Error);
+    EXPECT_THROW(reference_deck("sg13g2_nor3_2", {point}, kTypical, fractions(), {2e-9}, 200), Error);
 }
 
 TEST(ReferenceDeck, InputWithoutLevelFails) {
-    RefPoint point{nor_a_rise(), 100e-12, 20e-15};
+    ArcPoint point{nor_a_rise(), 100e-12, 20e-15};
     point.stimulus.side.erase("C");
-    EXPECT_THROW(reference_deck("sg13g2_nor3_2", {point}, kTypical, thresholds(), {2e-9}, 200), Error);
+    EXPECT_THROW(reference_deck("sg13g2_nor3_2", {point}, kTypical, fractions(), {2e-9}, 200), Error);
 }
 
 TEST(ReferenceDeck, UnknownCellFails) {
-    RefPoint point{nor_a_rise(), 100e-12, 20e-15};
-    EXPECT_THROW(reference_deck("sg13g2_nokit_1", {point}, kTypical, thresholds(), {2e-9}, 200), Error);
+    ArcPoint point{nor_a_rise(), 100e-12, 20e-15};
+    EXPECT_THROW(reference_deck("sg13g2_nokit_1", {point}, kTypical, fractions(), {2e-9}, 200), Error);
 }
 
 // ------------------------------------------------------------------
@@ -106,9 +83,9 @@ TEST(ReferenceDeck, UnknownCellFails) {
 // ------------------------------------------------------------------
 
 TEST(ReferenceRun, NorArcBothEdges) {
-    std::vector<RefPoint> points = {{nor_a_rise(), 100e-12, 20e-15}, {nor_a_fall(), 100e-12, 20e-15}};
-    std::vector<RefTiming> timings =
-        ngspice_arcs("sg13g2_nor3_2", points, kTypical, thresholds(), run_folder("nor_edges"));
+    std::vector<ArcPoint> points = {{nor_a_rise(), 100e-12, 20e-15}, {nor_a_fall(), 100e-12, 20e-15}};
+    std::vector<ArcTiming> timings =
+        ngspice_arcs("sg13g2_nor3_2", points, kTypical, fractions(), run_folder("nor_edges"));
     ASSERT_EQ(timings.size(), 2u);
     EXPECT_FALSE(timings[0].output_rises);
     EXPECT_TRUE(timings[1].output_rises);
@@ -125,18 +102,18 @@ TEST(ReferenceRun, NorArcBothEdges) {
 // The same point measured alone, in a batch, by .meas trig/targ and by two
 // separate crossing times must agree.
 TEST(ReferenceRun, DelayMeasuredTwoWays) {
-    RefPoint point{nor_a_fall(), 150e-12, 30e-15};
-    RefTiming alone = ngspice_arc("sg13g2_nor3_2", point.stimulus, kTypical, thresholds(), point.slew, point.load,
+    ArcPoint point{nor_a_fall(), 150e-12, 30e-15};
+    ArcTiming alone = ngspice_arc("sg13g2_nor3_2", point.stimulus, kTypical, fractions(), point.slew, point.load,
                                   run_folder("two_ways"));
 
-    std::vector<RefPoint> batch = {{nor_a_rise(), 150e-12, 30e-15}, point, {nor_a_fall(), 120e-12, 28e-15}};
-    std::vector<RefTiming> batched =
-        ngspice_arcs("sg13g2_nor3_2", batch, kTypical, thresholds(), run_folder("two_ways_batch"));
+    std::vector<ArcPoint> batch = {{nor_a_rise(), 150e-12, 30e-15}, point, {nor_a_fall(), 120e-12, 28e-15}};
+    std::vector<ArcTiming> batched =
+        ngspice_arcs("sg13g2_nor3_2", batch, kTypical, fractions(), run_folder("two_ways_batch"));
     EXPECT_NEAR(batched[1].delay, alone.delay, 0.002 * alone.delay);
     EXPECT_NEAR(batched[1].transition, alone.transition, 0.002 * alone.transition);
 
     // Crossing times and the input ramp measured in a deck of its own
-    std::string deck = reference_deck("sg13g2_nor3_2", {point}, kTypical, thresholds(), {3e-9}, 200);
+    std::string deck = reference_deck("sg13g2_nor3_2", {point}, kTypical, fractions(), {3e-9}, 200);
     std::string extra =
         ".meas tran input_high when v(b0_in)=0.96 fall=1\n"
         ".meas tran input_low when v(b0_in)=0.24 fall=1\n"
@@ -152,10 +129,10 @@ TEST(ReferenceRun, DelayMeasuredTwoWays) {
 }
 
 TEST(ReferenceRun, WrongSideStateFailsByName) {
-    RefStimulus stimulus = nor_a_rise();
+    ArcStimulus stimulus = nor_a_rise();
     stimulus.side["B"] = true;
     try {
-        ngspice_arc("sg13g2_nor3_2", stimulus, kTypical, thresholds(), 100e-12, 20e-15, run_folder("wrong_side"));
+        ngspice_arc("sg13g2_nor3_2", stimulus, kTypical, fractions(), 100e-12, 20e-15, run_folder("wrong_side"));
         FAIL() << "a blocked arc passed";
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("sg13g2_nor3_2 A rise"), std::string::npos) << error.what();
@@ -187,7 +164,7 @@ TEST(ReferenceRun, GarbledDeckFails) {
 TEST(ReferenceRun, MissingSimulatorFails) {
     std::string saved = std::getenv("PATH") ? std::getenv("PATH") : "";
     setenv("PATH", "", 1);
-    EXPECT_THROW(ngspice_arc("sg13g2_nor3_2", nor_a_rise(), kTypical, thresholds(), 100e-12, 20e-15,
+    EXPECT_THROW(ngspice_arc("sg13g2_nor3_2", nor_a_rise(), kTypical, fractions(), 100e-12, 20e-15,
                              run_folder("no_simulator")),
                  Error);
     setenv("PATH", saved.c_str(), 1);

@@ -92,17 +92,18 @@ TEST(UnseenCheck, NarrowNgspiceGridPasses) {
     const std::vector<double> loads = {20e-15, 22e-15};
     LibraryTables header = parse_library_tables(nor_only_library(), "header");
 
-    std::vector<RefPoint> points;
+    std::vector<ArcPoint> points;
     for (bool input_rises : {true, false}) {
         for (double slew : slews) {
             for (double load : loads) {
-                RefStimulus stimulus{"A", input_rises, "Y", !input_rises, {{"B", false}, {"C", false}}};
+                ArcStimulus stimulus{"A", input_rises, "Y", !input_rises, {{"B", false}, {"C", false}}};
                 points.push_back({stimulus, slew, load});
             }
         }
     }
-    std::vector<RefTiming> timings = ngspice_arcs("sg13g2_nor3_2", points, kTypical, header.thresholds,
-                                                  scratch_folder("test_checks", "narrow_grid"));
+    std::vector<ArcTiming> timings =
+        ngspice_arcs("sg13g2_nor3_2", points, kTypical, bench_thresholds(header.thresholds, header.origin),
+                     scratch_folder("test_checks", "narrow_grid"));
 
     // Rows of one table kind in ns, from the timings of one input edge
     auto rows = [&](bool input_rises, bool delay) {

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// test_common.cpp  Templates, limits files and workers
+// test_common.cpp  Limits files, ngspice values and workers
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
@@ -14,22 +14,6 @@
 #include "common/workers.hpp"
 
 namespace oa {
-
-TEST(Template, FillsEveryKey) {
-    EXPECT_EQ(render_text("v {{a}} {{b}} {{a}}", "t", {{"a", "1"}, {"b", "2"}}), "v 1 2 1");
-}
-
-TEST(Template, UnfilledKeyFails) {
-    EXPECT_THROW(render_text("v {{a}} {{b}}", "t", {{"a", "1"}}), Error);
-}
-
-TEST(Template, UnusedValueFails) {
-    EXPECT_THROW(render_text("v {{a}}", "t", {{"a", "1"}, {"c", "3"}}), Error);
-}
-
-TEST(Template, UnclosedBraceFails) {
-    EXPECT_THROW(render_text("v {{a", "t", {{"a", "1"}}), Error);
-}
 
 TEST(Limits, ReadsLockedCiFile) {
     LibraryPlan plan = read_limits("signoff/ci.limits.toml");

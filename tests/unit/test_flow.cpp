@@ -88,25 +88,4 @@ TEST(FlowSlewCover, NoTransitionTableFails) {
     EXPECT_THROW(largest_transition_at_largest_load({empty}), Error);
 }
 
-TEST(FlowThresholds, KitHeaderGivesFractions) {
-    SwitchThresholds thresholds = bench_thresholds(read_liberty_header(kit::typical_liberty()));
-    EXPECT_DOUBLE_EQ(thresholds.input, 0.5);
-    EXPECT_DOUBLE_EQ(thresholds.output, 0.5);
-    EXPECT_DOUBLE_EQ(thresholds.slew_low, 0.2);
-    EXPECT_DOUBLE_EQ(thresholds.slew_high, 0.8);
-}
-
-TEST(FlowThresholds, UnequalRiseAndFallFail) {
-    LibertyHeader header = read_liberty_header(kit::typical_liberty());
-    LibertyHeader output = header;
-    output.thresholds.output_threshold_pct_fall = 45.0;
-    EXPECT_THROW(bench_thresholds(output), Error);
-    LibertyHeader slew = header;
-    slew.thresholds.slew_upper_threshold_pct_rise = 70.0;
-    EXPECT_THROW(bench_thresholds(slew), Error);
-    LibertyHeader derate = header;
-    derate.thresholds.slew_derate_from_library = 0.5;
-    EXPECT_THROW(bench_thresholds(derate), Error);
-}
-
 }  // namespace oa

@@ -339,4 +339,48 @@ TEST(LefReader, SmallMacroArea) {
     EXPECT_DOUBLE_EQ(size.area(), 3.0);
 }
 
+// ------------------------------------------------------------------
+// Bench thresholds
+// ------------------------------------------------------------------
+
+TEST(BenchThresholds, KitHeaderGivesFractions) {
+    const LibertyHeader header = read_liberty_header(kit::typical_liberty());
+    const SwitchThresholds thresholds = bench_thresholds(header.thresholds, header.source);
+    EXPECT_DOUBLE_EQ(thresholds.input, 0.5);
+    EXPECT_DOUBLE_EQ(thresholds.output, 0.5);
+    EXPECT_DOUBLE_EQ(thresholds.slew_low, 0.2);
+    EXPECT_DOUBLE_EQ(thresholds.slew_high, 0.8);
+}
+
+TEST(BenchThresholds, UnequalOrUnorderedFail) {
+    const Thresholds kit = read_liberty_header(kit::typical_liberty()).thresholds;
+    Thresholds input = kit;
+    input.input_threshold_pct_rise = 45.0;
+    EXPECT_THROW(bench_thresholds(input, "input"), Error);
+    Thresholds output = kit;
+    output.output_threshold_pct_fall = 45.0;
+    EXPECT_THROW(bench_thresholds(output, "output"), Error);
+    Thresholds lower = kit;
+    lower.slew_lower_threshold_pct_fall = 10.0;
+    EXPECT_THROW(bench_thresholds(lower, "lower"), Error);
+    Thresholds upper = kit;
+    upper.slew_upper_threshold_pct_rise = 70.0;
+    EXPECT_THROW(bench_thresholds(upper, "upper"), Error);
+    Thresholds swapped = kit;
+    swapped.slew_lower_threshold_pct_rise = swapped.slew_lower_threshold_pct_fall = 80.0;
+    swapped.slew_upper_threshold_pct_rise = swapped.slew_upper_threshold_pct_fall = 20.0;
+    EXPECT_THROW(bench_thresholds(swapped, "swapped"), Error);
+    Thresholds full = kit;
+    full.slew_upper_threshold_pct_rise = full.slew_upper_threshold_pct_fall = 100.0;
+    EXPECT_THROW(bench_thresholds(full, "full"), Error);
+    Thresholds derate = kit;
+    derate.slew_derate_from_library = 0.5;
+    try {
+        bench_thresholds(derate, "made-up header");
+        FAIL() << "a derated slew passed";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("made-up header"), std::string::npos) << error.what();
+    }
+}
+
 }  // namespace oa

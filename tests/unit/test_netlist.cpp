@@ -255,4 +255,28 @@ TEST(Netlist, GarbledStructureFails) {
     }
 }
 
+// ------------------------------------------------------------------
+// Ports and side levels
+// ------------------------------------------------------------------
+
+TEST(NetlistPorts, DirectionsInPortOrder) {
+    const Cell mux = read_spice_cell(kit::stdcell_spice(), "sg13g2_mux4_1");
+    EXPECT_EQ(cell_inputs(mux), (std::vector<std::string>{"A0", "A1", "A2", "A3", "S0", "S1"}));
+    EXPECT_EQ(cell_outputs(mux), std::vector<std::string>{"X"});
+    const Cell buffer = read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2");
+    EXPECT_EQ(cell_outputs(buffer), std::vector<std::string>{"Z"});
+}
+
+TEST(NetlistPorts, PortOnNoTransistorFails) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_inv_1");
+    cell.ports.push_back("N");
+    EXPECT_THROW(cell_inputs(cell), Error);
+    EXPECT_EQ(cell_outputs(cell), std::vector<std::string>{"Y"});
+}
+
+TEST(NetlistPorts, SideLevelsInPinOrder) {
+    EXPECT_EQ(assignment_text({{"C", true}, {"A", false}, {"B", true}}), "A=0 B=1 C=1");
+    EXPECT_EQ(assignment_text({}), "-");
+}
+
 }  // namespace oa

@@ -117,7 +117,7 @@ TEST(SolverBench, InverterEdgesAndLoadOrder) {
     AnalyticLibrary library;
     const Cell inverter = testing_models::inverter_cell();
     for (bool rises : {true, false}) {
-        const ArcStimulus stimulus{"A", rises, "Y", {}};
+        const ArcStimulus stimulus{"A", rises, "Y", !rises, {}};
         const ArcTiming light = simulate_arc(inverter, library.lookup(), BenchSettings{}, stimulus,
                                              30e-12, 2e-15, "inv light");
         const ArcTiming heavy = simulate_arc(inverter, library.lookup(), BenchSettings{}, stimulus,
@@ -155,7 +155,7 @@ TEST(SolverBench, OutputThresholdAboveSlewIsReached) {
     const Cell inverter = testing_models::inverter_cell();
     BenchSettings late;
     late.thresholds.output = 0.9;
-    const ArcStimulus stimulus{"A", false, "Y", {}};
+    const ArcStimulus stimulus{"A", false, "Y", true, {}};
     const ArcTiming usual = simulate_arc(inverter, library.lookup(), BenchSettings{}, stimulus,
                                          30e-12, 10e-15, "inv");
     const ArcTiming high = simulate_arc(inverter, library.lookup(), late, stimulus, 30e-12, 10e-15,
@@ -165,22 +165,34 @@ TEST(SolverBench, OutputThresholdAboveSlewIsReached) {
 }
 
 // TE_B falling enables Z. With A low, Z falls from the rail it was held at,
-// and without the hold a floating Z starts low and never falls.
+// and without the hold a floating Z starts low, at the rail its edge ends on.
 TEST(SolverBench, EnableArcStartsFromHeldRail) {
     AnalyticLibrary library;
     const Cell ebufn = read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2");
-    const ArcStimulus enable{"TE_B", false, "Z", {{"A", false}}};
+    const ArcStimulus enable{"TE_B", false, "Z", false, {{"A", false}}};
     const ArcTiming timing = simulate_arc(ebufn, library.lookup(), BenchSettings{}, enable, 50e-12,
                                           10e-15, "ebufn TE_B", {}, {{"Z", kVdd}});
     EXPECT_FALSE(timing.output_rises);
     EXPECT_GT(timing.delay, 0.0);
     EXPECT_GT(timing.transition, 0.0);
 
-    BenchSettings short_run;
-    short_run.extensions = 3;
     EXPECT_TRUE(message_has(
-        [&] { simulate_arc(ebufn, library.lookup(), short_run, enable, 50e-12, 10e-15, "ebufn"); },
-        "ebufn: Z did not pass"));
+        [&] { simulate_arc(ebufn, library.lookup(), BenchSettings{}, enable, 50e-12, 10e-15, "ebufn"); },
+        "ebufn: the output starts at the rail that its falling edge ends on"));
+}
+
+// An expected edge against the cell's own sense fails on either edge
+TEST(SolverBench, OutputAgainstExpectedEdgeFails) {
+    AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    EXPECT_TRUE(message_has(
+        [&] { simulate_arc(inverter, library.lookup(), BenchSettings{}, {"A", true, "Y", true, {}}, 30e-12,
+                           2e-15, "inv rise"); },
+        "inv rise: the output starts at the rail that its rising edge ends on"));
+    EXPECT_TRUE(message_has(
+        [&] { simulate_arc(inverter, library.lookup(), BenchSettings{}, {"A", false, "Y", false, {}}, 30e-12,
+                           2e-15, "inv fall"); },
+        "inv fall: the output starts at the rail that its falling edge ends on"));
 }
 
 // ------------------------------------------------------------------
@@ -196,15 +208,15 @@ TEST(SolverBench, HalvedToleranceMovesDelayLittle) {
     const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
     const Cell buf8 = read_spice_cell(kit::stdcell_spice(), "sg13g2_buf_8");
     const std::vector<NamedArc> arcs = {
-        {&inverter, {"A", true, "Y", {}}},
-        {&inverter, {"A", false, "Y", {}}},
-        {&nand2, {"A", true, "Y", {{"B", true}}}},
-        {&nand2, {"B", false, "Y", {{"A", true}}}},
-        {&nor3, {"A", true, "Y", {{"B", false}, {"C", false}}}},
-        {&nor3, {"A", false, "Y", {{"B", false}, {"C", false}}}},
-        {&nor3, {"C", false, "Y", {{"A", false}, {"B", false}}}},
-        {&buf8, {"A", true, "X", {}}},
-        {&buf8, {"A", false, "X", {}}},
+        {&inverter, {"A", true, "Y", false, {}}},
+        {&inverter, {"A", false, "Y", true, {}}},
+        {&nand2, {"A", true, "Y", false, {{"B", true}}}},
+        {&nand2, {"B", false, "Y", true, {{"A", true}}}},
+        {&nor3, {"A", true, "Y", false, {{"B", false}, {"C", false}}}},
+        {&nor3, {"A", false, "Y", true, {{"B", false}, {"C", false}}}},
+        {&nor3, {"C", false, "Y", true, {{"A", false}, {"B", false}}}},
+        {&buf8, {"A", true, "X", true, {}}},
+        {&buf8, {"A", false, "X", false, {}}},
     };
     struct Supply {
         double vdd;
@@ -307,8 +319,8 @@ TEST(SolverBench, ThreeStateOutputCapacitanceDriverOff) {
 TEST(SolverBench, GateShiftSlowsItsOwnEdge) {
     AnalyticLibrary library;
     const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
-    const ArcStimulus rise{"A", false, "Y", {{"B", false}, {"C", false}}};
-    const ArcStimulus fall{"A", true, "Y", {{"B", false}, {"C", false}}};
+    const ArcStimulus rise{"A", false, "Y", true, {{"B", false}, {"C", false}}};
+    const ArcStimulus fall{"A", true, "Y", false, {{"B", false}, {"C", false}}};
     auto delay = [&](const ArcStimulus& stimulus, const GateShifts& shifts) {
         return simulate_arc(nor3, library.lookup(), BenchSettings{}, stimulus, 50e-12, 10e-15,
                             "nor3 shift", shifts)
@@ -336,17 +348,17 @@ TEST(SolverBench, BadStimulusFails) {
     auto run = [&](const ArcStimulus& stimulus, double slew, double load) {
         simulate_arc(nand2, library.lookup(), settings, stimulus, slew, load, "nand2");
     };
-    EXPECT_THROW(run({"A", true, "Y", {}}, 20e-12, 1e-15), Error);
-    EXPECT_THROW(run({"A", true, "Y", {{"B", true}, {"C", true}}}, 20e-12, 1e-15), Error);
-    EXPECT_THROW(run({"A", true, "Y", {{"B", true}, {"A", true}}}, 20e-12, 1e-15), Error);
-    EXPECT_THROW(run({"A", true, "B", {{"Y", true}}}, 20e-12, 1e-15), Error);
-    EXPECT_THROW(run({"Q", true, "Y", {{"A", true}, {"B", true}}}, 20e-12, 1e-15), Error);
-    EXPECT_THROW(run({"A", true, "Y", {{"B", true}}}, 0.0, 1e-15), Error);
-    EXPECT_THROW(run({"A", true, "Y", {{"B", true}}}, 20e-12, -1e-15), Error);
+    EXPECT_THROW(run({"A", true, "Y", false, {}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "Y", false, {{"B", true}, {"C", true}}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "Y", false, {{"B", true}, {"A", true}}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "B", false, {{"Y", true}}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"Q", true, "Y", false, {{"A", true}, {"B", true}}}, 20e-12, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "Y", false, {{"B", true}}}, 0.0, 1e-15), Error);
+    EXPECT_THROW(run({"A", true, "Y", false, {{"B", true}}}, 20e-12, -1e-15), Error);
 
     const DeviceLookup none = [](const Geometry&) -> const DeviceModel* { return nullptr; };
     EXPECT_TRUE(message_has(
-        [&] { simulate_arc(nand2, none, settings, {"A", true, "Y", {{"B", true}}}, 20e-12, 0.0, "n"); },
+        [&] { simulate_arc(nand2, none, settings, {"A", true, "Y", false, {{"B", true}}}, 20e-12, 0.0, "n"); },
         "no device model for nmos_w0.74u"));
 }
 
@@ -355,7 +367,7 @@ TEST(SolverBench, StuckOutputFailsByName) {
     const Cell nor3 = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
     BenchSettings settings;
     settings.extensions = 3;
-    const ArcStimulus blocked{"A", false, "Y", {{"B", true}, {"C", false}}};
+    const ArcStimulus blocked{"A", false, "Y", true, {{"B", true}, {"C", false}}};
     EXPECT_TRUE(message_has(
         [&] { simulate_arc(nor3, library.lookup(), settings, blocked, 50e-12, 5e-15, "nor3 A->Y"); },
         "nor3 A->Y: Y did not pass"));
@@ -505,7 +517,7 @@ TEST(SolverBench, ParallelRunsMatchSerial) {
     };
 
     const std::vector<double> loads = {1e-15, 4e-15, 16e-15, 64e-15, 256e-15, 1e-12};
-    const ArcStimulus stimulus{"B", false, "Y", {{"A", false}, {"C", false}}};
+    const ArcStimulus stimulus{"B", false, "Y", true, {{"A", false}, {"C", false}}};
     auto run = [&](std::size_t index) {
         return simulate_arc(nor3, lookup, BenchSettings{}, stimulus, 80e-12, loads[index],
                             "nor3 B load " + std::to_string(index));
@@ -527,7 +539,7 @@ TEST(SolverBench, ParallelRunsMatchSerial) {
 TEST(SolverBench, InverterTransientCost) {
     AnalyticLibrary library;
     const Cell inverter = testing_models::inverter_cell();
-    const ArcStimulus stimulus{"A", true, "Y", {}};
+    const ArcStimulus stimulus{"A", true, "Y", false, {}};
     const int runs = 50;
     const auto start = std::chrono::steady_clock::now();
     for (int run = 0; run < runs; ++run) {

@@ -1,0 +1,67 @@
+// ------------------------------------------------------------------
+// deck.hpp  SPICE deck templates and testbench assembly
+// ------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "common/corners.hpp"
+#include "netlist/netlist.hpp"
+
+namespace oa {
+
+namespace fs = std::filesystem;
+
+// ------------------------------------------------------------------
+// Template filling
+// ------------------------------------------------------------------
+
+// Fills every {{key}}. A key left unfilled or a value never used is an error,
+// so a renamed placeholder cannot pass silently.
+std::string render_text(const std::string& text, const std::string& origin,
+                        const std::map<std::string, std::string>& values);
+std::string render_template(const fs::path& template_path,
+                            const std::map<std::string, std::string>& values);
+
+// Template under the project's spice/ folder
+fs::path spice_template(const std::string& name);
+
+// SPICE number text with engineering precision
+std::string spice_number(double value);
+
+// ------------------------------------------------------------------
+// Bench assembly
+// ------------------------------------------------------------------
+
+// Head, one testbench and tail of a deck template, cut at the lines
+// "* bench begin" and "* bench end"
+struct DeckParts {
+    std::string head;
+    std::string bench;
+    std::string tail;
+};
+
+DeckParts split_template(const fs::path& path);
+
+// Instance nodes in subcircuit port order. Supplies go to their rails, the
+// named ports to their bench nodes and side inputs to a rail; an output not
+// named is left open on a node of its own, and an input with no level fails.
+std::string bench_instance_nodes(const Cell& cell, const std::vector<std::string>& outputs,
+                                 const std::map<std::string, std::string>& named,
+                                 const Assignment& side, const std::string& bench,
+                                 const std::string& label);
+
+// Head with the corner's model section, the kit netlist, temperature and
+// supply, then the benches, then the tail's transient step and stop
+std::string assemble_deck(const DeckParts& parts, const fs::path& template_path,
+                          const Corner& corner, const std::string& benches, double step,
+                          double stop);
+
+// A whole-file deck with the same head keys as assemble_deck besides its own
+std::string render_corner_deck(const fs::path& template_path, const Corner& corner,
+                               std::map<std::string, std::string> values);
+
+}  // namespace oa
