@@ -15,7 +15,11 @@ the plan carries and to the test or run that covers it. Rows R1 to R11 are
 the findings of Design Review of the Architecture, Section 2. Rows S1 to S3
 are three cases that were filed from a reading of OperandArcs Architecture
 with nothing simulated. Each of them was run for this table, and Section 3
-gives the runs and their figures.
+gives the runs and their figures. Rows P1 to P10 are the findings of one
+reviewer who was given only the requirements and the plan of the
+restructuring that brought one stimulus type, the deck module and the
+logic module split by concept. The reviewer built the code, ran a
+floating-point experiment and read the named code, and ran no ngspice.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -32,8 +36,8 @@ cannot fail, and medium when the error is bounded or caught elsewhere.
 ===========
 
 The findings are listed below with their failing case, severity, fix and
-coverage. Sections cited are those of OperandArcs Architecture unless
-another document is named.
+coverage. Sections cited are those of OperandArcs Design unless another
+document is named.
 
 .. list-table:: Findings, fixes and coverage
    :header-rows: 1
@@ -196,7 +200,7 @@ another document is named.
        off its rail, so a 3.5% weaker driver selects 1 MΩ. With 300 fF the
        plan's disable delay is then 33.0 ns instead of 3.39 ns. The
        conductance of the enable-gated stack transistor falls to 10% in
-       0.068 ns at every pull and load (Section 3.1).
+       0.068 ns at every pull and load (Section 3.1 below).
      - high
      - The disable delay runs from the input threshold until the channel
        conductance ids/(Vd − Vs) of the enable-gated transistor in the
@@ -210,7 +214,7 @@ another document is named.
        reference uses the same draws. On sg13g2_nor3_2 A to Y fall with
        10 fF, the other three kit terms add 4.9% (3.0% to 7.9%) to sigma at
        1.2 V and 25 C and 1.7% (1.1% to 2.8%) at 0.4 V and -40 C, which the
-       class bound of 14% cannot show (Section 3.2).
+       class bound of 14% cannot show (Section 3.2 below).
      - medium
      - The draw table and the ngspice reference carry all four mismatch
        terms of the kit's mos_tt_mismatch section (delvto, factuo, dw and
@@ -223,7 +227,7 @@ another document is named.
        early 0.194 of nominal, the mean shift 0.043 and the skewness 0.915.
        The plan's sigma and tail checks read neither the early table nor
        the moment tables, so a halved early sigma or a flipped sign of mean
-       shift or skewness passes both (Section 3.3).
+       shift or skewness passes both (Section 3.3 below).
      - high
      - The sigma check fits the ngspice samples of the same draws as the
        Liberty and compares every shipped figure (early and late sigma,
@@ -231,6 +235,101 @@ another document is named.
        row ``miss:review-early-sigma-and-moments-check``.
      - Not built yet. Monte Carlo and LVF part: own ``sigma`` and ``tail``
        checks. Run: doc/review_cases/lognormal_moments.py.
+
+   * - P1
+     - Step 1 of the restructuring was committed alone (fad39a7). It added
+       cell_inputs and cell_outputs to the netlist module while the solver
+       bench still defined them, so operandarcs and unit_tests failed to
+       link at that commit.
+     - high
+     - The solver's copies were removed in the next commit (66eb7d8). The
+       figures before the change were taken at f127243.
+     - The build step of the test command.
+   * - P2
+     - The core library lists its module folders by hand, so a new deck
+       module would have been left out of the build with every call into
+       it undefined.
+     - high
+     - src/deck is in the core sources of the build.
+     - The build step and the tests Template.*, DeckParts.*,
+       DeckAssembly.* and BenchNodes.*.
+   * - P3
+     - One ramp function changes the decks' ramp from slew/0.6 to
+       slew/(0.8 − 0.2), which is larger by 1.9e-16 relative. Over the slews
+       the decks use, 4 of 147 printed run ends and steps change in their
+       ninth digit, all in reruns shortened to twice the last threshold
+       time.
+     - medium
+     - None to the arithmetic. One ramp function is the requirement, and
+       the solver's arithmetic is the one kept, so the Liberty does not
+       move. The decks written before and after were compared byte for
+       byte and the own checks' figures line by line (Section 5 below).
+     - The comparison of Section 5 below.
+   * - P4
+     - The reference ramp refused a slew that is not positive and slew
+       thresholds out of order, and the solver's ramp did neither.
+     - medium
+     - ramp_time refuses a slew that is not finite and positive and
+       thresholds out of order. bench_thresholds refuses slew thresholds
+       out of order or outside the supply.
+     - StimulusRamp.UnorderedThresholdsOrBadSlewFail and
+       BenchThresholds.UnequalOrUnorderedFail.
+   * - P5
+     - Merging the port classifiers drops the logic's "drives no port"
+       refusal and its floating-gate check for a cell built in code.
+     - medium
+     - analyse refuses a cell without an output and calls the netlist's
+       check_gates.
+     - Ports.CellDrivingNoPortFails, Ports.FloatingGateFails and
+       Ports.PortOnNoTransistorFails.
+   * - P6
+     - A stimulus written as four braced values still compiles after the
+       expected output edge is added as the fourth field, and then sets the
+       edge silently.
+     - low
+     - Every stimulus in the code and the tests names its expected edge, and
+       simulate_arc fails a run whose output starts at the rail that its
+       expected edge ends on.
+     - SolverBench.OutputAgainstExpectedEdgeFails and
+       SolverBench.EnableArcStartsFromHeldRail.
+   * - P7
+     - CellLogic holds stages and arcs while the arc and function code takes
+       a CellLogic, so the split headers could include each other.
+     - medium
+     - The arc and function headers declare CellLogic ahead, and logic.hpp
+       includes them.
+     - The build; each logic header compiles on its own.
+   * - P8
+     - Moving the threshold conversion into the solver makes the solver
+       include the Liberty header and parser, against the flow.
+     - medium
+     - SwitchThresholds stands in a header of the solver with no includes,
+       and bench_thresholds is in the Liberty header module.
+     - The build; src/solver includes no Liberty header.
+   * - P9
+     - Concepts still written twice. Assignment stood in two headers,
+       first_run_length carries a third ramp formula, the bench instance
+       name xb<N> is written in the templates and rebuilt by the pin-charge
+       deck, and psp_instance builds ngspice device paths in the device
+       module.
+     - low
+     - Assignment stands in the netlist module only. first_run_length is a
+       guess of the run length, not the ramp, and changing it would move
+       the first run of every deck, so it stays. The instance and device
+       paths move to the deck module with the sample decks, which need them
+       for their alter lines (``unbuilt:monte-carlo``).
+     - The build.
+   * - P10
+     - The deck module cannot yet write a Monte Carlo sample deck. The head
+       and tail keys of assemble_deck are fixed, the arc and pin-charge
+       benches both number from 0 with the names vb<N>, xb<N> and cb<N>,
+       no function gives the path of a transistor inside a bench, and the
+       two templates take their step by different rules.
+     - medium
+     - None yet. The sample decks are not built, and the deck module gains
+       extra head keys, a first bench index, several bench templates per
+       deck and transistor paths with them (``unbuilt:monte-carlo``).
+     - Not built yet. Monte Carlo and LVF part: own ``decks`` check.
 
 3. Second Review Cases
 ======================
@@ -674,3 +773,34 @@ spice_case.py holds the template filling and the ngspice runner that the
 two simulation scripts share. A template key without a value, a value that
 no key uses, a non-zero ngspice exit or a figure that ngspice did not print
 is an error.
+
+5. Restructuring Without Moved Figures
+======================================
+
+The restructuring of rows P1 to P10 must move no figure. Two runs of
+``.ci/run`` were compared, each on a fresh clone of main with an empty HOME
+and pinned to two cores, one at f127243 before the change and one at
+e491e72 after it. The comparison is summarised below.
+
+.. list-table:: Before and after the restructuring
+   :header-rows: 1
+
+   * - Compared
+     - Result
+   * - Liberty written for tt_1p20V_25C
+     - equal byte for byte
+   * - Device tables in build/device/ (seven files)
+     - equal byte for byte
+   * - The 87 reference, path and pin-charge decks in build/runs/, matched
+       by name with the worker folder left out
+     - equal byte for byte
+   * - Printed output of characterise, the tables, unseen, paths and
+       capacitance checks and the sign-off, with lines that give run times
+       left out
+     - equal line for line
+   * - Test command
+     - 8 checks passed and SIGNOFF OPEN on the same open items in both
+
+The device sweep decks were not compared by name, because each worker's run
+folder keeps only the last geometry that the worker swept.
+

@@ -116,6 +116,12 @@ TEST(Ports, PortOnNoTransistorFails) {
     EXPECT_NE(message.find("port N is on no transistor"), std::string::npos) << message;
 }
 
+TEST(Ports, CellDrivingNoPortFails) {
+    const Cell cell = make_cell("test_no_output", "A", {"P n A VDD", "N n A VSS"});
+    const std::string message = analyse_error(cell);
+    EXPECT_NE(message.find("test_no_output drives no port"), std::string::npos) << message;
+}
+
 TEST(Ports, FloatingGateFails) {
     Cell cell = inverter();
     cell.transistors[1].gate = "A_typo";

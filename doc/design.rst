@@ -1,0 +1,713 @@
+..
+   ------------------------------------------------------------------
+   design.rst  OperandArcs design datasheet
+   ------------------------------------------------------------------
+
+==================
+OperandArcs Design
+==================
+
+1. Design
+=========
+
+OperandArcs is a C++17 command-line tool that reads the transistor netlists
+of IHP SG13G2 standard cells (sg13g2_stdcell) and writes their timing arcs
+as Liberty, one file per corner, for supplies from 1.2 V down to 0.4 V, with
+NLDM tables now and LVF tables later. Functions, arcs and timing are derived
+from the netlist. The shipped typical Liberty is read for its header
+(units, thresholds, index grids and wire loads) and serves the checks as
+the reference for functions, arcs and delays.
+
+The flow has seven steps. Each is a module with one input and one output,
+so a step can be rerun and tested alone. The steps are listed below.
+
+.. list-table:: Flow steps
+   :header-rows: 1
+   :widths: 14 30 22 34
+
+   * - Module
+     - Files
+     - Input
+     - Output
+   * - 1 src/netlist
+     - netlist
+     - kit SPICE file, cell name
+     - transistors with terminals, type and geometry, port directions
+   * - 2 src/logic
+     - stages, switch_level, functions, arcs, expression, logic
+     - transistors
+     - stages, functions, three_state, arcs with when and sdf_cond
+   * - 3 src/device
+     - device_sweep, device_table, hermite_grid, device_library,
+       tables_check, raw_file
+     - geometries, temperature
+     - current and charge tables from ngspice sweeps
+   * - 4 src/solver
+     - circuit, transient, measure, thresholds, stimulus, arc_bench
+     - cell, tables, arc, slew, load, mismatch draws
+     - waveforms, delay, transition, pin charge
+   * - 5 variation
+     - not built
+     - cell, seed, sample count, kit spreads
+     - delvto, factuo, w and l draws, one row per sample
+   * - 6 src/liberty
+     - parser, header, reader, grid, table, writer, lef, tool_check
+     - header, arcs, solver results
+     - one Liberty file per corner
+   * - 7 src/checks and report
+     - reference, unseen, path_check, capacitance
+     - Liberty, ngspice runs, kit tables
+     - pass or fail figures, histograms, plots
+
+ngspice is run in three places only: the device sweeps of step 3, the direct
+reference runs of the checks and the sign-off command. The solver does not
+call ngspice. The variation step (``unbuilt:monte-carlo``) and the report
+(``unbuilt:report``) are not built yet.
+
+The support modules below serve the flow steps.
+
+.. list-table:: Support modules
+   :header-rows: 1
+   :widths: 12 25 63
+
+   * - Module
+     - Files
+     - Role
+   * - src/deck
+     - deck
+     - Template filling (render_text, render_template, spice_template,
+       spice_number). Bench templates are split at "* bench begin" and
+       "* bench end". assemble_deck places the corner's head before the
+       benches, render_corner_deck renders a corner's deck and
+       bench_instance_nodes connects a cell to its bench. All decks and the
+       OpenSTA and Yosys read scripts are rendered here. A key without a
+       value, or a value that no key uses, is an error.
+   * - src/common
+     - corners, plan, kit, spice_run, workers, error
+     - Build plan from limits file and pending list, kit paths, ngspice
+       runner and printed values, workers, errors naming file and line.
+       Each ngspice run has its own folder, the kit's .spiceinit and one
+       thread, and a non-zero exit or a value not printed fails it.
+   * - src/flow
+     - characterise, checks
+     - One corner from netlists to Liberty, and the own checks of a plan.
+   * - src/app
+     - main
+     - The command line (Section 15).
+
+2. Specification
+================
+
+The library is judged by the figures below. Each limit is given here once.
+
+.. list-table:: Figures and limits
+   :header-rows: 1
+   :widths: 40 32 28
+
+   * - Figure
+     - Limit
+     - Where measured
+   * - Derived function against shipped function
+     - equal on all rows of the full truth table, Z included
+     - function check, all cells
+   * - Shipped arcs, senses and when conditions found
+     - all, arcs missing on either side listed
+     - arcs check, all cells
+   * - Liberty delay and transition against ngspice
+     - 5% or 2 ps, whichever is larger, worst case
+     - sign-off arcs check, unseen check
+   * - Solver against direct ngspice, nominal and per sample
+     - 5% or 2 ps, whichever is larger, worst case
+     - unseen and sigma checks
+   * - Disable delay against direct ngspice (Section 6)
+     - 5% or 2 ps, whichever is larger
+     - disable check
+   * - Whole timed paths, OpenSTA against ngspice
+     - 10%
+     - paths check
+   * - Median delay error against shipped tables at 1.2 V, 25 C
+     - 25% (plain netlists)
+     - sign-off reference check
+   * - Sigma of each arc against ngspice Monte Carlo
+     - class bound, below
+     - sigma check
+   * - Relative spread of the 100-stage chain
+     - one stage's divided by sqrt(100), inside the chi-square interval
+     - chain check
+   * - Input and driver-off three-state output capacitance against ngspice
+     - 5%
+     - capacitance check
+   * - Device table currents against ngspice off the grid
+     - 1% or 1 pA, whichever is larger
+     - tables check
+   * - Device small-signal capacitances against ngspice AC
+     - 2% in magnitude
+     - tables check
+
+Budgets are given in Section 13. A wider bound needs a measured reason, is
+one figure for a class of arcs and is at most twice the limit above.
+
+For n = 128 samples the 95% chi-square interval of a standard deviation s
+runs from s·sqrt(127/χ²(0.975, 127)) to s·sqrt(127/χ²(0.025, 127)), that is
+0.891·s to 1.140·s. The quantiles are computed with Boost.Math and are not
+written into the code as constants.
+
+An arc class is one arc, edge and table kind at one corner, checked at the
+points whose ngspice sigmas lie within a factor of 1.5 of each other,
+because one absolute bound cannot serve sigmas that differ twentyfold
+across a table at 0.4 V. The class bound is 0.140 times the median ngspice
+sigma over the checked points of the class.
+
+Each statistical check sets its level for the number of tests that one CI
+or release run makes, so that a correct library passes the whole run with
+99% probability.
+
+3. Corners and Cells
+====================
+
+All corners use the typical transistor section mos_tt of cornerMOSlv.lib
+with PDK=ihp-sg13g2 and the kit's .spiceinit. The release library has the
+twelve corners below, one Liberty file for each supply and temperature.
+
+.. list-table:: Release corners at -40 C, 25 C and 125 C
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Supply (V)
+     - Corner names
+   * - 1.2
+     - tt_1p20V_m40C, tt_1p20V_25C, tt_1p20V_125C
+   * - 0.8
+     - tt_0p80V_m40C, tt_0p80V_25C, tt_0p80V_125C
+   * - 0.6
+     - tt_0p60V_m40C, tt_0p60V_25C, tt_0p60V_125C
+   * - 0.4
+     - tt_0p40V_m40C, tt_0p40V_25C, tt_0p40V_125C
+
+CI rebuilds tt_1p20V_25C, the only corner for which the kit ships a
+Liberty, and tt_0p40V_m40C, the slowest.
+
+The corners, cells and limits are locked in signoff/ci.limits.toml and
+signoff/operandarcs.limits.toml ([[corner]] with name, process, vdd and
+temp, and [library] cells). The tool reads its corner list from these
+files, so the list exists once. The build plan is that list less the rows
+NAME:liberty:CELL/CORNER/present and NAME:liberty:CORNER/present of
+signoff/pending, with NAME the stem of the limits file (ci or operandarcs).
+
+The library holds eight cells: sg13g2_a221oi_1, sg13g2_mux4_1,
+sg13g2_xnor2_1, sg13g2_nor3_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1
+and sg13g2_nand2_1. The last two are included because Yosys's ABC cannot
+map any design without an inverter and a two-input NAND.
+
+4. Netlist and Logic
+====================
+
+The reader takes the kit's SPICE form, with X instances of sg13_lv_nmos and
+sg13_lv_pmos. The antenna diodes of tie and antenna cells are read and not
+timed. The parameters w, l, ng, m, ad, as, pd and ps are kept and, with the
+device type, form the geometry that selects a device table. An unknown
+device, a missing parameter, a garbled line or a missing cell is an error
+that names file and line. The CDL form is not read yet
+(``unbuilt:cdl-reader``). An input drives gates only, an output sits on a
+channel, and a port on no transistor is an error. Each gate net must be a
+port, a supply or a net that some channel drives, and a floating gate is an
+error. An Assignment holds input levels, written in pin order (for example
+"A=1 B=0").
+
+A stage is a channel-connected component, joined through source or drain
+with VDD and VSS as boundaries, and its inputs are the nets on its gates.
+Stages are ordered from the cell inputs, and a loop between stages is
+reported as sequential and refused in this release. Each stage is evaluated
+at switch level for all combinations of its inputs. A node is 1 when an
+on-path reaches VDD only, 0 when one reaches VSS only, Z when none reaches
+either supply, and X when on-paths reach both. X on a stage output or a cell
+output is an error that names the cell. The cell function is the composition
+of the stages, and Z on an output yields a three_state expression. Functions
+are written as short Liberty expressions built from the truth table and are
+compared with the shipped function and three_state over the full truth
+table.
+
+A combinational arc from input i to output o exists at a side state s when
+toggling i toggles o. Its sense at that state is positive when o follows i.
+A three-state arc exists where toggling i moves o between Z and a level.
+Its type is three_state_enable or three_state_disable, and its sense comes
+from the level of i that enables the output (negative_unate for an
+active-low enable), not from the direction in which o moves. The data
+states of a three-state arc give the rise and fall tables of one group.
+
+The path nodes of an arc at a side state are the switching nodes from which
+the output is reached, through the channel of a transistor that is on or
+switching or through the gate of a transistor on the path. A side input is
+dropped from the when condition when none of its transistors touches a
+path node. Side states of the same sense that then agree on the remaining
+inputs merge into one when condition.
+
+An arc with one when condition is written once without when. An arc with
+several is written once per condition and once more without when. That
+default group carries, at each table point, the delay of the slowest
+condition and that condition's transition, with the union of the senses
+(non_unate where they differ). sdf_cond repeats each when condition in
+Verilog syntax (for example "B == 1'b0 && C == 1'b1").
+
+An input's capacitance is taken at the first side state of its first arc,
+other inputs low. For kit cells outside the library some when
+conditions still differ from the kit (``miss:logic-when-outside-library``).
+
+5. Device Tables
+================
+
+ngspice sweeps each distinct geometry once per temperature, with one
+transistor of the kit's subcircuit, its bulk at 0 V, and gate, drain and
+source from -0.15 V to 1.35 V at all corners. The channel current uses a
+25 mV grid (61 points per axis) and the other fields a 50 mV grid (31
+points). A PMOS table is stored mirrored about the bulk, with currents and
+charges negated.
+
+The channel current ids of the PSP instance is stored as
+G = ln(ids/(Vd − Vs)), which stays smooth through Vd = Vs (filled there from
+the neighbouring points), in subthreshold and in saturation. ln(ids) itself
+has a singularity along Vd = Vs that no grid removes. Junction and gate
+currents are stored in fields of their own.
+
+The capacitance matrix comes from ngspice AC runs at 1 MHz with each
+terminal excited in turn, so intrinsic, overlap and junction charge are
+included. The PSP operating-point capacitances are not used, because they
+split the channel charge between drain and source differently from AC and
+transient runs. Terminal charges are integrated from the matrix along the
+grid axes, from zero charge at zero bias. The kit's drain and source charge
+is not a state function, so the tables keep the gate row and the diagonal
+and miss the drain and source cross terms slightly
+(``miss:device-nonconservative-charge``).
+
+Lookup is tricubic Hermite interpolation, and its derivatives feed the
+Newton Jacobian. Outside its grid a field extends linearly, and the table
+counts lookups more than 0.1 V outside.
+
+The tables check compares each table with fresh ngspice operating points
+and AC analyses at bias points off the grid planes, in subthreshold, linear
+and saturation, including points with \|Vd − Vs\| under 50 mV, to the
+limits of Section 2.
+
+Tables are cached in build/device/, one file per geometry and temperature.
+Each file carries a hash of the kit model files (cornerMOSlv.lib,
+sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and psp103.osdi), the sweep deck
+templates, both grids, the AC frequency and a table revision number. A file
+whose hash, geometry or temperature differs, or that is short, garbled or
+has trailing bytes, is deleted and rebuilt.
+
+6. Solver
+=========
+
+The solver builds modified nodal equations for one cell or a netlist of
+cells. The unknowns are the voltages of internal nodes and outputs, and
+supplies and input ramps are known sources. Each unknown node carries
+gmin = 1e-12 S to ground. Charges are the state variables, so charge is
+conserved through stacks and transmission gates.
+
+Time integration is trapezoidal. Each time point is solved by Newton
+iteration on an Eigen matrix, dense up to 40 unknowns (one cell) and sparse
+(SparseLU) above that (chains and paths). Steps are chosen from the charge
+truncation error, with breakpoints at the corners of the input ramps.
+Solver limits are counts, voltages or fractions of the run length, such as
+the iteration limit (50), the step limit (200000) and the minimum step
+(1e-9 of the run), and never a time in seconds.
+A run that does not converge is a failure that names the arc, point and
+sample, and is not replaced by a default.
+
+The start state is the DC solution at the first input levels. A
+three_state_enable arc holds its output at the other rail for that
+solution, as the sign-off command does. Inputs are straight ramps whose
+time between the header's slew thresholds is the table slew. A run is
+doubled in length until the watched nets have passed their last threshold,
+and fails by name after 24 doublings.
+
+Delay is measured between the input and output thresholds of the header,
+and transition between its slew thresholds. The bench models one threshold
+of each kind, so the header's rise and fall thresholds must agree and
+slew_derate_from_library must be 1. Output crossings are searched from the
+start of the run, so a slow input edge can give a negative delay.
+
+A three_state_disable delay runs from the input threshold until the
+conductance ids/(Vd − Vs) of the enable-gated transistor in the output
+stack has fallen to 10% of its value before the edge, in the solver and in
+ngspice alike. The output carries its load capacitance only, because with a
+pull resistor the delay follows the pull and not the driver (OperandArcs
+Design Review Table, Section 3.1). A negative disable delay, which occurs
+on slow input edges at 0.4 V, is written as it is and checked as usual.
+Three-state arcs are not timed yet (``unbuilt:three-state``), and sign-off
+has not been run on a negative disable delay
+(``miss:review-negative-disable-delay``).
+
+7. Mismatch and Monte Carlo
+===========================
+
+Mismatch and Monte Carlo are not built yet (``unbuilt:monte-carlo``,
+``unbuilt:kit-mismatch-terms``, ``unbuilt:ocv-sigma``,
+``unbuilt:lvf-moments``), although the solver already takes a threshold
+shift per transistor as a series voltage source on the device gate. The
+mos_*_mismatch sections of cornerMOSlv.lib draw the four terms below
+with agauss on each transistor instance. The spreads are parsed from
+sg13g2_moslv_mismatch.lib at run time.
+
+.. list-table:: Kit mismatch terms
+   :header-rows: 1
+   :widths: 22 20 28 30
+
+   * - Term
+     - Parameter
+     - Spread (NMOS, PMOS)
+     - Scaling
+   * - threshold shift
+     - delvto
+     - 3.9 mV, 2.2 mV
+     - over sqrt(m·W·L) in µm²
+   * - mobility factor
+     - factuo (about 1)
+     - 0.5%, 0.33%
+     - over sqrt(m·W·L) in µm²
+   * - width offset
+     - w
+     - 4 nm, 4 nm
+     - none
+   * - length offset
+     - l
+     - 2 nm, 2 nm
+     - none
+
+The terms are drawn by OperandArcs from a counter-based generator keyed by
+the seed, the instance path of the cell (empty for a cell alone, one path
+per stage of a chain or path), the transistor name, the term and the sample
+index. Adding a cell or a transistor then changes no other draw, and no two
+instances share a draw. The seed is fixed in the configuration, and there
+are 128 samples. Sample 0 is nominal and is not one of the 128.
+
+The draws form one table with two consumers. Each ngspice sample deck loads
+mos_tt and alters delvto, factuo, w and l on each transistor instance, and
+holds the reference testbenches of its sample so it can be rerun alone. The
+solver applies delvto as the series gate source, factuo as a factor on the
+channel current, the w offset as a width scale and the l offset through a
+first-order sensitivity over the corner's bias range. It runs the 128
+samples at all points of the ocv template (Section 8).
+
+At 0.4 V and -40 C the delay is close to lognormal, and a symmetric sigma
+understates the late tail. The Liberty therefore gets ocv_sigma_cell_rise,
+ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition
+with sigma_type early and late from a lognormal fit, and the moment tables
+ocv_mean_shift, ocv_std_dev and ocv_skewness, which OpenSTA 3.1 reads in
+its skew_normal mode.
+
+8. Grids
+========
+
+Units, thresholds and the 7 by 7 delay template TIMING_DELAY_7x7ds1 are
+taken from the header of the shipped typical Liberty
+(sg13g2_stdcell_typ_1p20V_25C.lib). The load index is the header's.
+
+At low supply the slew index is to be extended above its last entry by the
+header's own last ratio (1.985) until it covers the largest output
+transition that any cell of the corner produces at the largest load, so
+that STA does not extrapolate a slew. The extension function
+(extend_slew_index) exists and has unit tests, but the flow does not call
+it yet. A corner whose largest transition passes the last slew entry is
+refused with an error that names the corner.
+
+A grid gains a point in any interval where bilinear interpolation misses
+the solver by more than 2.5% (half of the 5% limit) and by more than 1 ps,
+tested at interval midpoints and grid cell centres. Refinement stops at 16
+entries per axis, and an interval still open then is listed.
+
+The LVF tables use an ocv template of their own, made of every other entry
+of the nominal slew and load indexes with both ends kept (4 by 4 for the
+7 by 7 template). The sigma check includes points between its entries. The
+ocv template is not built yet (``unbuilt:ocv-sigma``).
+
+9. Liberty Output
+=================
+
+One file is written per corner, named operandarcs_sg13g2_<corner>.lib. It
+carries the header's units, thresholds, defaults, wire loads and delay
+template, and the nom_voltage, nom_temperature and operating_conditions of
+its corner.
+
+Cell area is the SIZE of the cell's macro in the kit LEF. Input capacitance
+is charge over swing from the solver at the first slew and load of the
+template. rise_capacitance and fall_capacitance come from the rising and
+falling swing, and capacitance is their mean. The three-state output
+capacitance is taken the same way with the driver off (TE_B high) and is
+not built yet (``unbuilt:tristate-capacitance``). Outputs carry
+max_capacitance at the last load entry. No power groups are written in this
+release.
+
+OpenSTA adds a three-state output's own pin capacitance to the load of its
+net, so the tables of such a pin are indexed by the external load plus the
+pin's capacitance, as the kit does for sg13g2_ebufn_2. The sign-off command
+loads an index value as external capacitance, and that offset is listed as
+a 'tool:' row in signoff/pending with its measured size. The unseen check,
+which subtracts the pin's capacitance, and a timed path from sg13g2_ebufn_2
+into sg13g2_inv_1 stand in (``unbuilt:three-state``).
+
+Each file must be read by OpenSTA with no error or warning and by Yosys.
+characterise runs both readers on each file and fails when either complains.
+
+10. Verification
+================
+
+10.1 Own Checks
+---------------
+
+The sign-off command rereads the Liberty, checks the logic, simulates delay
+and transition at grid points and between them, and compares with the kit
+tables at 1.2 V. The project writes no check that repeats these. The own
+checks are listed below with their references and limits, and a check that
+is not built yet names its pending row.
+
+.. list-table:: Own checks
+   :header-rows: 1
+   :widths: 24 44 32
+
+   * - Check
+     - Reference
+     - Limit
+   * - function (``unbuilt:function-proof``)
+     - shipped function and three_state, full truth table
+     - Section 2
+   * - arcs (``unbuilt:arcs-vs-kit``)
+     - shipped related_pin, timing_sense, timing_type and when
+     - Section 2
+   * - tables
+     - ngspice operating point and AC at off-grid bias points
+     - Section 2
+   * - unseen
+     - direct ngspice at three fixed points per edge of each arc and
+       corner, off the grid in both axes, one in the last interval
+     - Section 2
+   * - paths
+     - ngspice on transistor-level paths, one of the mapped design
+       (``unbuilt:mapping``) and one through sg13g2_ebufn_2
+     - Section 2
+   * - capacitance
+     - ngspice charge over swing, three-state outputs with the driver off
+       (``unbuilt:tristate-capacitance``)
+     - Section 2
+   * - sigma (``unbuilt:sigma-check``)
+     - sample decks with the same 128 draws, one unseen point per edge of
+       a fixed list of arcs
+     - each sample, and the class bound, as in Section 2
+   * - decks (``unbuilt:monte-carlo``)
+     - the sample decks
+     - four alter lines per transistor, each term inside the chi-square
+       interval of the kit's spread at the corrected level
+   * - kit draws (``unbuilt:kit-mismatch-terms``)
+     - ngspice with mos_tt_mismatch and mc_source, 128 samples at one point
+       per corner, printing the drawn terms
+     - those draws replayed through the sample decks and the solver, each
+       sample as in Section 2
+   * - written figures (``unbuilt:lvf-moments``)
+     - the solver's samples, refitted by a second implementation
+     - early and late sigma and moments equal to print precision
+   * - tail (``unbuilt:tail-check``)
+     - a 4096-sample solver run at one point per corner
+     - 3-sigma delays and moments inside the 128-sample interval at the
+       corrected level
+   * - chain (``unbuilt:chain-100``)
+     - per stage index and edge in the same chain
+     - Section 12
+   * - disable (``unbuilt:three-state``)
+     - direct ngspice with the same load, by the definition of Section 6
+     - Section 2
+
+The tables, unseen, paths and capacitance checks are built and run in CI,
+the paths check on sg13g2_nor3_2 into sg13g2_buf_8.
+
+Each check has unit tests with a case just past its limit, unequal values
+in both orders wherever it picks a worst, and a missing or garbled input
+that must fail. Each kind of figure that sign-off does not simulate again
+is also compared at one point with a hand calculation or a second
+simulation.
+
+10.2 Reference Decks
+--------------------
+
+Reference decks set the transient step to about 1/200 of the run length,
+and once per corner the check confirms that halving it moves no delay by
+more than 0.2%. Otherwise the divisor is doubled, up to three times, before
+the check fails. This step check samples only the first arc of a corner
+(``miss:ngspice-step-at-0p4V``).
+
+10.3 Sign-off
+-------------
+
+The sign-off command runs whole on each landing as
+``signoff run signoff/ci.toml`` and at release on signoff/operandarcs.toml,
+which comes with the release run (``unbuilt:release-run``). Only a run
+whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN
+means that all that failed stands on signoff/pending. signoff/ci.toml also
+requires the committed sample lib/operandarcs_sg13g2_tt_1p20V_25C.lib to
+equal the library just built.
+
+signoff/pending is the one list of unmet figures, one row each, keyed by
+its first word. Its locked copy may only be narrowed, and CI prints it. An
+accuracy gate (kit median, unseen points, timed paths) never stands on it,
+and the test command fails when such a row appears.
+
+Planted faults are patches in tests/faults/ that the sign-off command
+applies to a copy, each a [[fault]] entry added with the part it tests. One
+ties a side input to a non-sensitising value and must lose or flip an arc
+(``unbuilt:fault-tie-off``). The other drops one transistor's series
+mismatch source in the solver, not in the draw table, and must fail the
+sigma check (``unbuilt:fault-dropped-mismatch-source``). Neither exists yet.
+
+11. Report
+==========
+
+The report is not built (``unbuilt:report``). ``operandarcs report`` is to
+write doc/report/ as reStructuredText with error histograms of the checks
+and plots of sigma/mu against supply.
+
+12. Chain Study
+===============
+
+The chain study is not built (``unbuilt:chain-100``). A chain of 100
+sg13g2_nor3_2 with B and C tied low is solved as one sparse system for the
+128 samples. Its stages alternate between falling and rising outputs, so
+statistics are kept per stage index and edge. One stage's relative spread
+is sqrt(mean of the stage variances) over the mean stage delay, and the
+chain's must equal it divided by sqrt(100) within the chi-square interval
+of Section 2. CI runs the chain bare at the two CI corners.
+
+13. Budgets
+===========
+
+Budgets are counts multiplied by measured per-run costs, recomputed when a
+count changes, and are given below.
+
+.. list-table:: Budgets
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Item
+     - Budget
+   * - Solver against ngspice, same arc points run in one batch
+     - at least 20 times faster in analysis time
+   * - CI on 2 cores, with sign-off, own checks and fault runs
+     - under 60 minutes, timed by .ci/run
+   * - Release build, twelve corners, 128 samples on the ocv template
+     - under 2 hours on 8 cores
+   * - Memory
+     - under 4 GB
+
+The speed comparison is not built yet (``unbuilt:speed-benchmark``). Where
+an estimate passes a budget, the solver's sample runs and the device sweeps
+are cut first. A worker owns one run folder, and each ngspice run uses one
+thread.
+
+The measured CI wall time is given below with the run that made it.
+
+.. list-table:: CI wall time
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - ``.ci/run`` on a fresh clone of main at e491e72, empty HOME, pinned
+       to two cores
+     - 492 s
+   * - The same at f127243
+     - 497 s
+
+14. Folders
+===========
+
+The repository folders are listed below. Built files go to build/ (Liberty
+in build/lib/, device tables in build/device/, run folders in build/runs/),
+which git ignores.
+
+.. list-table:: Repository folders
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Folder
+     - Contents
+   * - src/
+     - C++ modules of Section 1, one folder each
+   * - spice/
+     - deck templates for device sweeps, the device check, reference arcs,
+       pin charge and paths
+   * - sta/
+     - Tcl for OpenSTA (library read and path delay)
+   * - synth/
+     - Yosys scripts (planned, not present)
+   * - signoff/
+     - sign-off configuration, locked limits files, pending list
+   * - tests/unit/
+     - unit tests, run by CTest
+   * - tests/cases/
+     - inputs written for the project, such as path netlists
+   * - tests/fixtures/
+     - files taken from elsewhere
+   * - tests/faults/
+     - planted fault patches (none yet)
+   * - doc/
+     - datasheet documents, design_review.rst with its review_cases/,
+       report
+   * - lib/
+     - small committed Liberty samples
+
+15. Commands
+============
+
+The tool is built and run from the repository root, and finds the kit at
+$PDK_ROOT/ihp-sg13g2. The build and the commands are these.
+
+::
+
+   cmake -S . -B build && cmake --build build -j
+   build/operandarcs characterise
+   build/operandarcs check tables
+   build/operandarcs check unseen
+   build/operandarcs check paths
+   build/operandarcs check capacitance
+
+characterise writes the Liberty of each corner of the build plan and
+prints the files written, the intervals left open and the cells left out.
+The four checks of Section 10.1 print the worst figure of each corner and
+return 0 when all corners pass. Device sweeps take OPERANDARCS_WORKERS or
+the core count. The options are given below with their defaults.
+
+.. list-table:: Options
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Option
+     - Meaning
+   * - --limits
+     - locked limits file NAME.limits.toml (signoff/ci.limits.toml)
+   * - --pending
+     - pending list naming what is left out (signoff/pending)
+   * - --workers
+     - workers of characterise (OPERANDARCS_WORKERS, else the core count)
+   * - --out
+     - Liberty folder written by characterise (build/lib)
+   * - --lib
+     - Liberty folder read by check unseen, paths and capacitance (build/lib)
+
+OPERANDARCS_SOURCE_DIR and OPERANDARCS_BUILD_DIR move the source tree and
+build folder.
+
+The test command ``bash tests/run.sh`` builds the tool in Release, runs the
+unit tests with CTest, characterises the CI corners, runs the four checks
+and ``signoff run signoff/ci.toml``, prints the pending list and fails when
+an accuracy gate stands on it. It ends with the wall time and the count of
+passed and failed steps. ``.ci/run``, the CI entry, installs the Debian
+build packages, stops when ngspice, sta, yosys, signoff or PDK_ROOT is
+missing, and calls the test command with the wall time counted from before
+the installs.
+
+16. Dependencies
+================
+
+The tool is C++17, built with CMake (3.25 or later) and g++ 12 at -O2
+without -march=native. It uses Eigen 3.4 for the solver, Boost.Math for
+distributions, CLI11 for the command line, toml++ for the limits files and
+GoogleTest for unit tests, all from Debian packages that .ci/run installs.
+ngspice 45 with the kit's OSDI models, OpenSTA (sta), Yosys and signoff are
+used as installed on the machine.

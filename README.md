@@ -1,10 +1,12 @@
 # OperandArcs
 
-OperandArcs reads a standard cell's transistor netlist from the IHP SG13G2 kit (sg13g2_stdcell) and writes its timing arcs and NLDM tables as Liberty files for supplies down to 0.4 V. Functions and arcs are derived from the netlist at switch level. Timing comes from the project's own solver, which runs on device tables swept with ngspice, so no table is taken from a shipped library. The shipped typical Liberty is read only for its header (units, thresholds, index grids and wire loads).
+OperandArcs reads a standard cell's transistor netlist from the IHP SG13G2 kit (sg13g2_stdcell) and writes its timing arcs and NLDM tables as Liberty files. Functions and arcs are derived from the netlist at switch level. Timing comes from the project's own solver, which runs on device tables swept with ngspice, so no table is taken from a shipped library. The shipped typical Liberty is read only for its header (units, thresholds, index grids and wire loads).
+
+Today the tool writes one corner, tt_1p20V_25C, with two cells, sg13g2_nor3_2 and sg13g2_buf_8, and their combinational arcs. The library is specified for eight cells and twelve corners down to 0.4 V, with three-state arcs and LVF tables. The other six cells, the other corners and every other part not built yet stand as rows of signoff/pending, the one list of what is not met. The design, the specification and every own check are described in OperandArcs Design.
 
 ## 1. Commands
 
-The main job builds the default cells and corners on the kit at `$PDK_ROOT/ihp-sg13g2` and writes `build/lib/operandarcs_sg13g2_<corner>.lib`. The defaults are the corners and cells of signoff/ci.limits.toml, less those that signoff/pending lists as left out of the written library:
+The main job builds the default cells and corners on the kit at `$PDK_ROOT/ihp-sg13g2` and writes `build/lib/operandarcs_sg13g2_<corner>.lib`. The defaults are the corners and cells of signoff/ci.limits.toml, less those that signoff/pending lists as left out of the written library (OperandArcs Design, Sections 3 and 15):
 
 ```
 cmake -S . -B build && cmake --build build -j && build/operandarcs characterise
