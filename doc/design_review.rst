@@ -255,10 +255,12 @@ document is named.
        DeckAssembly.* and BenchNodes.*.
    * - P3
      - One ramp function changes the decks' ramp from slew/0.6 to
-       slew/(0.8 − 0.2), which is larger by 1.9e-16 relative. Over the slews
-       the decks use, 4 of 147 printed run ends and steps change in their
-       ninth digit, all in reruns shortened to twice the last threshold
-       time.
+       slew/(0.8 − 0.2), which is larger by 1.9e-16 relative. The
+       reviewer's floating-point experiment took the slews the decks use
+       (every slew index entry and unseen point of the committed 1.2 V
+       Liberty, the 120 ps path slew and the 18.6 ps pin-charge slew) and
+       found 4 of 147 printed run ends and steps changed in their ninth
+       digit, all in reruns shortened to twice the last threshold time.
      - medium
      - None to the arithmetic. One ramp function is the requirement, and
        the solver's arithmetic is the one kept, so the Liberty does not
