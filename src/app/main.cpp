@@ -11,23 +11,53 @@
 #include "common/workers.hpp"
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
+#include "flow/preflight.hpp"
+
+namespace {
+
+std::string environment_help() {
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    return "Environment:\n"
+           "  PDK_ROOT              folder that holds the kit ihp-sg13g2 (now " +
+           std::string(pdk_root == nullptr || *pdk_root == '\0' ? "unset" : pdk_root) +
+           ")\n"
+           "  OPERANDARCS_WORKERS   default worker count (else the core count)\n";
+}
+
+}  // namespace
 
 int main(int argc, char** argv) {
+    // A bad OPERANDARCS_WORKERS fails before anything else, --help included
+    int workers = 0;
+    try {
+        workers = oa::worker_count();
+    } catch (const std::exception& error) {
+        std::cerr << "operandarcs: " << error.what() << "\n";
+        return 1;
+    }
+
     CLI::App app{"OperandArcs: Liberty timing from SG13G2 transistor netlists"};
     app.require_subcommand(1);
     app.fallthrough();
+    app.footer(environment_help());
 
-    std::string limits = "signoff/ci.limits.toml";
-    std::string pending = "signoff/pending";
-    int workers = oa::worker_count();
-    app.add_option("--limits", limits, "locked limits file with the corners and cells");
-    app.add_option("--pending", pending, "pending list naming what is left out");
-    app.add_option("--workers", workers, "worker count");
+    const std::filesystem::path source = oa::kit::source_dir();
+    std::string limits = (source / "signoff" / "ci.limits.toml").string();
+    std::string pending = (source / "signoff" / "pending").string();
+    std::string build = oa::kit::build_dir().string();
+    app.add_option("--limits", limits, "locked limits file with the corners and cells")
+        ->capture_default_str();
+    app.add_option("--pending", pending, "pending list naming what is left out")
+        ->capture_default_str();
+    app.add_option("--build", build, "build folder: device tables in device/, run folders in runs/")
+        ->capture_default_str();
+    app.add_option("--workers", workers, "worker count, one ngspice run or solve each")
+        ->capture_default_str();
 
     // Characterisation
     auto* characterise = app.add_subcommand("characterise", "write the Liberty of every corner");
-    std::string out = "build/lib";
-    characterise->add_option("--out", out, "folder of the Liberty files");
+    std::string out;
+    characterise->add_option("--out", out, "folder of the Liberty files [default: BUILD/lib]");
 
     // Own checks
     auto* check = app.add_subcommand("check", "run an own check");
@@ -36,15 +66,36 @@ int main(int argc, char** argv) {
     auto* unseen = check->add_subcommand("unseen", "Liberty against ngspice off the grid");
     auto* paths = check->add_subcommand("paths", "timed paths, OpenSTA against ngspice");
     auto* capacitance = check->add_subcommand("capacitance", "input capacitance against ngspice");
-    std::string lib_folder = "build/lib";
+    std::string lib_folder;
     for (auto* command : {unseen, paths, capacitance}) {
-        command->add_option("--lib", lib_folder, "folder of the Liberty files");
+        command->add_option("--lib", lib_folder, "folder of the Liberty files [default: BUILD/lib]");
     }
 
     CLI11_PARSE(app, argc, argv);
 
     try {
+        // Inputs, all checked before any sweep or solve
+        oa::set_worker_count(workers);
+        if (std::filesystem::exists(build) && std::filesystem::equivalent(build, source)) {
+            throw oa::Error("the build folder " + build + " is the source tree, whose lib/ holds the committed sample");
+        }
+        oa::kit::set_build_dir(build);
+        const std::filesystem::path default_lib = oa::kit::build_dir() / "lib";
+        if (out.empty()) out = default_lib.string();
+        if (lib_folder.empty()) lib_folder = default_lib.string();
         oa::BuildPlan plan = oa::build_plan(limits, pending);
+        oa::kit::root();
+        oa::check_corner_sections(plan);
+        oa::check_cells(plan);
+        std::vector<std::string> programs = {"ngspice"};
+        if (characterise->parsed() || paths->parsed()) {
+            programs.push_back("sta");
+            programs.push_back("yosys");
+        }
+        oa::check_programs(programs);
+        oa::check_writable_folder(oa::kit::build_dir(), "build folder");
+        if (characterise->parsed()) oa::check_writable_folder(out, "output folder");
+
         if (characterise->parsed()) {
             for (const auto& corner : plan.corners) {
                 auto result = oa::characterise(corner, plan.cells_at(corner.name), out, workers);

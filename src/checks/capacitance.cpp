@@ -421,7 +421,7 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
 
     // Step check, once per corner on the first cell. The divisor doubles by
     // count until halving the step moves no charge by over 0.2%.
-    fs::path run_root = kit::build_dir() / "runs" / "capacitance" / corner.name / liberty.stem();
+    fs::path run_root = kit::run_root() / "capacitance" / corner.name / liberty.stem();
     ChargeSettings settings;
     double move = 0.0;
     bool step_pass = false;

@@ -212,7 +212,7 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     LibraryTables library = read_corner_library(liberty, corner);
     const SwitchThresholds thresholds = bench_thresholds(library.thresholds, liberty.string());
 
-    fs::path run_root = kit::build_dir() / "runs" / "paths" / corner.name / liberty.stem();
+    fs::path run_root = kit::run_root() / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
     out << "path         edge   slew_ps  load_fF     sta_ps   spice_ps   error_%\n";
     bool pass = true;

@@ -232,7 +232,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
             step_points.push_back(job.point);
         }
     }
-    fs::path run_root = kit::build_dir() / "runs" / "unseen" / corner.name / liberty.stem();
+    fs::path run_root = kit::run_root() / "unseen" / corner.name / liberty.stem();
     RefSettings settings;
     double move = 0.0;
     bool step_pass = false;

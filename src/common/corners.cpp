@@ -5,7 +5,10 @@
 
 #include <toml++/toml.hpp>
 
+#include <algorithm>
+
 #include "common/error.hpp"
+#include "common/kit.hpp"
 
 namespace oa {
 
@@ -19,6 +22,19 @@ LibraryPlan read_limits(const std::filesystem::path& path) {
     }
 
     LibraryPlan plan;
+    const toml::node* kit_node = table.get("kit");
+    if (kit_node == nullptr) throw Error(path.string() + ": no kit key");
+    auto kit_name = kit_node->value<std::string>();
+    if (!kit_name) throw Error(path.string() + ": kit is not a string");
+    const auto& kits = kit::supported_kits();
+    if (std::find(kits.begin(), kits.end(), *kit_name) == kits.end()) {
+        std::string supported;
+        for (const auto& name : kits) supported += (supported.empty() ? "" : ", ") + name;
+        throw Error(path.string() + ": kit = \"" + *kit_name + "\" is not supported; OperandArcs supports " +
+                    supported);
+    }
+    plan.kit = *kit_name;
+
     const toml::array* corners = table["corner"].as_array();
     if (corners == nullptr || corners->empty()) throw Error(path.string() + ": no [[corner]]");
     for (const auto& node : *corners) {

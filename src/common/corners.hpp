@@ -17,12 +17,14 @@ struct Corner {
 };
 
 struct LibraryPlan {
+    std::string kit;
     std::vector<Corner> corners;
     std::vector<std::string> cells;
 };
 
-// Reads [[corner]] and [library] cells of a limits file such as
-// signoff/ci.limits.toml. A missing file, key or empty list is an error.
+// Reads kit, [[corner]] and [library] cells of a limits file such as
+// signoff/ci.limits.toml. A missing file, key or empty list, or a kit that
+// the tool does not support, is an error.
 LibraryPlan read_limits(const std::filesystem::path& path);
 
 const Corner& find_corner(const LibraryPlan& plan, const std::string& name);

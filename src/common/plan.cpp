@@ -31,7 +31,9 @@ BuildPlan build_plan(const std::filesystem::path& limits, const std::filesystem:
         throw Error(limits.string() + ": a limits file is named NAME.limits.toml");
     }
     plan.name.resize(plan.name.size() - suffix.size());
+    plan.kit = library.kit;
     plan.cells = library.cells;
+    plan.all_corners = library.corners;
 
     std::ifstream in(pending);
     if (!in) throw Error("cannot read pending list " + pending.string());

@@ -13,7 +13,9 @@ namespace oa {
 
 struct BuildPlan {
     std::string name;                      // ci, operandarcs
+    std::string kit;
     std::vector<Corner> corners;           // corners with at least one cell to build
+    std::vector<Corner> all_corners;       // every corner of the limits file
     std::vector<std::string> cells;        // every cell of the limits file
     std::vector<std::pair<std::string, std::string>> left_out;   // (cell, corner)
 

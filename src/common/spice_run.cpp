@@ -38,6 +38,14 @@ std::set<std::string> failed_measures(const std::string& output, bool& other_err
 
 }  // namespace
 
+void require_program(const std::string& program) {
+    if (program.empty() || program.find_first_of(" \t'\"\\$;`|&") != std::string::npos) {
+        throw Error("program name is not plain: " + program);
+    }
+    std::string probe = "command -v '" + program + "' > /dev/null 2>&1";
+    if (std::system(probe.c_str()) != 0) throw Error(program + " was not found on PATH");
+}
+
 SpiceResult run_ngspice(const fs::path& folder, const std::string& deck_name,
                         const std::string& deck_text) {
     fs::create_directories(folder);

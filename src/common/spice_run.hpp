@@ -16,6 +16,9 @@ struct SpiceResult {
     fs::path folder;
 };
 
+// A program name without shell characters that is on PATH; else an error
+void require_program(const std::string& program);
+
 // Writes the deck into its run folder beside a copy of the kit's .spiceinit and
 // runs ngspice -b there with one thread. A non-zero exit, a line starting with
 // "Error" or a missing output is an error that names the deck.

@@ -9,13 +9,18 @@
 #include <exception>
 #include <functional>
 #include <mutex>
+#include <string>
 #include <thread>
 #include <vector>
 
 namespace oa {
 
-// Worker count: OPERANDARCS_WORKERS if set, else the core count
+// Worker count: the one set by the command line, else OPERANDARCS_WORKERS,
+// else the core count. A count that is not a whole number of at least 1 is
+// an error naming where it came from.
 int worker_count();
+void set_worker_count(int workers);
+int parse_worker_count(const std::string& text, const std::string& origin);
 
 // Runs job(index, worker) for index 0..count-1 on the given number of workers.
 // The first exception thrown by any job is rethrown after all workers stop.

@@ -340,7 +340,7 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
 
     run_jobs(jobs.size(), workers, [&](std::size_t index, int worker) {
         const Job& job = jobs[index];
-        const fs::path folder = kit::build_dir() / "runs" / "device" / ("w" + std::to_string(worker));
+        const fs::path folder = kit::run_root() / "device" / ("w" + std::to_string(worker));
         if (job.charge) {
             run_charge_sweep(requests[job.request], job.block, folder, sweeps[job.request]);
         } else {

@@ -263,7 +263,7 @@ int run_tables_check(const std::vector<Geometry>& geometries, double temp_c, std
         std::vector<std::vector<Reference>> references(geometries.size());
         run_jobs(geometries.size(), worker_count(), [&](std::size_t index, int worker) {
             const auto folder =
-                kit::build_dir() / "runs" / "device" / ("w" + std::to_string(worker));
+                kit::run_root() / "device" / ("w" + std::to_string(worker));
             references[index] = reference_points(geometries[index], temp_c, points, folder);
         });
 

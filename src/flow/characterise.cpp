@@ -254,7 +254,7 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
     result.liberty = write_library(header, corner, result.cells, folder);
 
     // Readers
-    fs::path scratch = kit::build_dir() / "runs" / "liberty" / corner.name;
+    fs::path scratch = kit::run_root() / "liberty" / corner.name;
     fs::create_directories(scratch);
     check_with_opensta(result.liberty, scratch);
     check_with_yosys(result.liberty, scratch);

@@ -10,6 +10,7 @@
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "common/spice_run.hpp"
 #include "deck/deck.hpp"
 
 namespace oa {
@@ -25,14 +26,6 @@ std::string plain_path(const fs::path& path) {
         throw Error("path has characters that the tool commands cannot carry: " + text);
     }
     return text;
-}
-
-void require_program(const std::string& program) {
-    if (program.find_first_of(" \t'\"\\$;`|&") != std::string::npos) {
-        throw Error("program name is not plain: " + program);
-    }
-    std::string probe = "command -v '" + program + "' > /dev/null 2>&1";
-    if (std::system(probe.c_str()) != 0) throw Error(program + " was not found on PATH");
 }
 
 std::string run_and_check(const fs::path& folder, const std::string& command, const std::string& log_name,

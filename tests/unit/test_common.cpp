@@ -38,9 +38,45 @@ TEST(Limits, GarbledFileFails) {
 
 TEST(Limits, CornerWithoutSupplyFails) {
     std::string path = scratch_path("nosupply.limits.toml");
-    std::ofstream(path) << "[[corner]]\nname = \"x\"\nprocess = \"tt\"\ntemp = 25\n"
+    std::ofstream(path) << "kit = \"ihp-sg13g2\"\n[[corner]]\nname = \"x\"\nprocess = \"tt\"\n"
+                           "temp = 25\n[library]\ncells = [\"a\"]\n";
+    EXPECT_THROW(read_limits(path), Error);
+}
+
+TEST(Limits, UnsupportedKitFailsNamingKeyValueAndKits) {
+    std::string path = scratch_path("nokit.limits.toml");
+    std::ofstream(path) << "kit = \"nokit\"\n[[corner]]\nname = \"x\"\nprocess = \"tt\"\n"
+                           "vdd = 1.2\ntemp = 25\n[library]\ncells = [\"a\"]\n";
+    try {
+        read_limits(path);
+        FAIL() << "a limits file for nokit was read";
+    } catch (const Error& error) {
+        const std::string message = error.what();
+        EXPECT_NE(message.find("kit = \"nokit\""), std::string::npos) << message;
+        EXPECT_NE(message.find("ihp-sg13g2"), std::string::npos) << message;
+    }
+}
+
+TEST(Limits, MissingKitFails) {
+    std::string path = scratch_path("nokitkey.limits.toml");
+    std::ofstream(path) << "[[corner]]\nname = \"x\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n"
                            "[library]\ncells = [\"a\"]\n";
     EXPECT_THROW(read_limits(path), Error);
+}
+
+TEST(Workers, CountFromTextIsStrict) {
+    EXPECT_EQ(parse_worker_count("3", "OPERANDARCS_WORKERS"), 3);
+    EXPECT_EQ(parse_worker_count("1", "OPERANDARCS_WORKERS"), 1);
+    for (const char* bad : {"abc", "", "0", "-2", "4x", "2.5", "4097", " 4", "+4", "99999999999999999999"}) {
+        try {
+            parse_worker_count(bad, "OPERANDARCS_WORKERS");
+            FAIL() << "worker count '" << bad << "' was taken";
+        } catch (const Error& error) {
+            const std::string message = error.what();
+            EXPECT_NE(message.find(std::string("OPERANDARCS_WORKERS=") + bad), std::string::npos)
+                << message;
+        }
+    }
 }
 
 TEST(Workers, RunsEveryJobOnce) {
