@@ -6,6 +6,7 @@
 #include <unistd.h>
 
 #include <cerrno>
+#include <cstdio>
 #include <cstring>
 #include <fstream>
 
@@ -24,6 +25,29 @@ void check_corner_sections(const BuildPlan& plan) {
             kit::mos_section(corner.process);
         } catch (const Error& error) {
             throw Error("corner " + corner.name + ": " + error.what());
+        }
+    }
+}
+
+namespace {
+
+std::string volts(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%g V", value);
+    return text;
+}
+
+}  // namespace
+
+void check_corner_supplies(const BuildPlan& plan, double range_top, double margin) {
+    for (const auto& corner : plan.all_corners) {
+        if (!(corner.vdd > 0.0)) {
+            throw Error("corner " + corner.name + ": vdd " + volts(corner.vdd) + " is not a supply");
+        }
+        if (corner.vdd + margin > range_top + 1e-9) {
+            throw Error("corner " + corner.name + ": vdd " + volts(corner.vdd) +
+                        " is above the device tables, which end at " + volts(range_top) +
+                        " and must reach " + volts(margin) + " above the supply");
         }
     }
 }
