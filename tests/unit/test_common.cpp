@@ -64,6 +64,15 @@ TEST(Limits, MissingKitFails) {
     EXPECT_THROW(read_limits(path), Error);
 }
 
+TEST(Workers, CommandLineCountServesEveryCheck) {
+    set_worker_count(3);
+    EXPECT_EQ(worker_count(), 3);
+    set_worker_count(5);
+    EXPECT_EQ(worker_count(), 5);
+    EXPECT_THROW(set_worker_count(0), Error);
+    EXPECT_EQ(worker_count(), 5);
+}
+
 TEST(Workers, CountFromTextIsStrict) {
     EXPECT_EQ(parse_worker_count("3", "OPERANDARCS_WORKERS"), 3);
     EXPECT_EQ(parse_worker_count("1", "OPERANDARCS_WORKERS"), 1);
