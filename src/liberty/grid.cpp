@@ -271,12 +271,59 @@ std::string describe(const OpenInterval& interval) {
     double error = interval.expected != 0.0
                        ? 100.0 * (interval.interpolated - interval.expected) / std::fabs(interval.expected)
                        : 0.0;
+    double picoseconds = 1000.0 * (interval.interpolated - interval.expected);
     char buffer[256];
     std::snprintf(buffer, sizeof buffer,
                   "%s %.6g to %.6g %s still open: table %zu at slew %.6g ns, load %.6g pF "
-                  "is %.6g ns, grid gives %.6g ns (%+.2f%%)",
+                  "is %.6g ns, grid gives %.6g ns (%+.2f%%, %+.2f ps)",
                   axis, interval.lower, interval.upper, unit, interval.table, interval.sample.slew,
-                  interval.sample.load, interval.expected, interval.interpolated, error);
+                  interval.sample.load, interval.expected, interval.interpolated, error, picoseconds);
+    return buffer;
+}
+
+// ------------------------------------------------------------------
+// Specification bound
+// ------------------------------------------------------------------
+
+IntervalMiss classify(const OpenInterval& interval, const AccuracyBound& bound) {
+    if (!(bound.relative > 0.0) || !(bound.absolute > 0.0)) {
+        throw Error("the accuracy bound needs a positive relative and absolute limit");
+    }
+    if (!std::isfinite(interval.expected) || !std::isfinite(interval.interpolated)) {
+        throw Error("open interval carries a non-finite value");
+    }
+
+    IntervalMiss miss;
+    miss.absolute = std::fabs(interval.interpolated - interval.expected);
+    if (interval.expected != 0.0) {
+        miss.relative = miss.absolute / std::fabs(interval.expected);
+    } else {
+        miss.relative = miss.absolute > 0.0 ? INFINITY : 0.0;
+    }
+    miss.excess = std::min(miss.relative / bound.relative, miss.absolute / bound.absolute);
+    miss.beyond = miss.relative > bound.relative && miss.absolute > bound.absolute;
+    return miss;
+}
+
+int worst_beyond(const std::vector<OpenInterval>& open, const AccuracyBound& bound) {
+    int worst = -1;
+    double largest = 0.0;
+    for (std::size_t k = 0; k < open.size(); ++k) {
+        const IntervalMiss miss = classify(open[k], bound);
+        if (miss.beyond && (worst < 0 || miss.excess > largest)) {
+            worst = static_cast<int>(k);
+            largest = miss.excess;
+        }
+    }
+    return worst;
+}
+
+std::string miss_text(const OpenInterval& interval) {
+    const IntervalMiss miss = classify(interval);
+    char buffer[160];
+    std::snprintf(buffer, sizeof buffer, "misses by %.2f%% (%.2f ps) at slew %.6g ns, load %.6g pF",
+                  100.0 * miss.relative, 1000.0 * miss.absolute, interval.sample.slew,
+                  interval.sample.load);
     return buffer;
 }
 

@@ -76,4 +76,31 @@ RefinedGrid refine_grid(const std::vector<double>& index_1, const std::vector<do
 
 std::string describe(const OpenInterval& interval);
 
+// ------------------------------------------------------------------
+// Specification bound
+// ------------------------------------------------------------------
+
+// A table value passes when it is within 5% or within 2 ps of the solver.
+// It applies to the delay and transition tables.
+struct AccuracyBound {
+    double relative = 0.05;
+    double absolute = 0.002;   // ns
+};
+
+struct IntervalMiss {
+    double relative = 0.0;   // of the evaluator value
+    double absolute = 0.0;   // ns
+    double excess = 0.0;     // the smaller miss as a multiple of its limit
+    bool beyond = false;     // over both limits
+};
+
+IntervalMiss classify(const OpenInterval& interval, const AccuracyBound& bound = {});
+
+// Index of the open interval furthest beyond the bound, or -1 when every
+// one is within it
+int worst_beyond(const std::vector<OpenInterval>& open, const AccuracyBound& bound = {});
+
+// "misses by 7.31% (3.20 ps) at slew 0.0186 ns, load 0.0102 pF"
+std::string miss_text(const OpenInterval& interval);
+
 }  // namespace oa

@@ -54,6 +54,30 @@ GridValues gate_like(double slew, double load) {
 
 const std::vector<double> unit_axis = {1.0, 2.0};
 
+OpenInterval missed(double expected, double interpolated) {
+    OpenInterval interval;
+    interval.lower = 0.1;
+    interval.upper = 0.2;
+    interval.sample = {0.15, 0.02};
+    interval.expected = expected;
+    interval.interpolated = interpolated;
+    return interval;
+}
+
+// Pass and fail on either side of one edge, the grid above and below the
+// solver, and the worst of both orders
+void expect_edge(double expected, double passing, double failing) {
+    for (double sign : {1.0, -1.0}) {
+        OpenInterval pass = missed(expected, expected + sign * passing);
+        OpenInterval fail = missed(expected, expected + sign * failing);
+        EXPECT_FALSE(classify(pass).beyond) << describe(pass);
+        EXPECT_TRUE(classify(fail).beyond) << describe(fail);
+        EXPECT_EQ(worst_beyond({pass, fail}), 1);
+        EXPECT_EQ(worst_beyond({fail, pass}), 0);
+        EXPECT_EQ(worst_beyond({pass}), -1);
+    }
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------
@@ -262,6 +286,70 @@ TEST(GridRefinement, GateLikeTablesOnKitGrid) {
     TimingTable delay = parallel.table(0);
     EXPECT_DOUBLE_EQ(delay.values[3][4], gate_like(delay.index_1[3], delay.index_2[4])[0]);
     EXPECT_THROW(parallel.table(2), Error);
+}
+
+// ------------------------------------------------------------------
+// Open intervals against the specification's bound
+// ------------------------------------------------------------------
+
+TEST(OpenIntervalBound, RelativeEdgeWithAbsoluteOverTwoPicoseconds) {
+    // 1 ns, so 4.9% and 5.1% are 49 ps and 51 ps
+    expect_edge(1.0, 0.049, 0.051);
+    IntervalMiss miss = classify(missed(1.0, 1.051));
+    EXPECT_NEAR(miss.relative, 0.051, 1e-12);
+    EXPECT_NEAR(miss.absolute, 0.051, 1e-12);
+}
+
+TEST(OpenIntervalBound, AbsoluteEdgeWithRelativeOverFivePercent) {
+    // 20 ps, so 1.9 ps and 2.1 ps are 9.5% and 10.5%
+    expect_edge(0.02, 0.0019, 0.0021);
+    IntervalMiss miss = classify(missed(0.02, 0.0179));
+    EXPECT_NEAR(miss.relative, 0.105, 1e-9);
+    EXPECT_NEAR(miss.absolute, 0.0021, 1e-12);
+}
+
+TEST(OpenIntervalBound, OverFivePercentWithinTwoPicosecondsPasses) {
+    IntervalMiss miss = classify(missed(0.01, 0.0115));
+    EXPECT_NEAR(miss.relative, 0.15, 1e-9);
+    EXPECT_FALSE(miss.beyond);
+    EXPECT_FALSE(classify(missed(0.01, 0.0085)).beyond);
+}
+
+TEST(OpenIntervalBound, WorstIsFurthestBeyondInBothOrders) {
+    OpenInterval near = missed(1.0, 1.06);
+    OpenInterval far = missed(1.0, 1.09);
+    OpenInterval within = missed(1.0, 1.01);
+    EXPECT_EQ(worst_beyond({near, far, within}), 1);
+    EXPECT_EQ(worst_beyond({far, near, within}), 0);
+    EXPECT_EQ(worst_beyond({within, near}), 1);
+    EXPECT_EQ(worst_beyond({}), -1);
+}
+
+TEST(OpenIntervalBound, FigureGivesBothMisses) {
+    OpenInterval interval = missed(0.04, 0.0431);
+    EXPECT_EQ(miss_text(interval), "misses by 7.75% (3.10 ps) at slew 0.15 ns, load 0.02 pF");
+    EXPECT_NE(describe(interval).find("(+7.75%, +3.10 ps)"), std::string::npos) << describe(interval);
+}
+
+TEST(OpenIntervalBound, ZeroOrNonFiniteValues) {
+    EXPECT_TRUE(classify(missed(0.0, 0.003)).beyond);
+    EXPECT_FALSE(classify(missed(0.0, 0.001)).beyond);
+    EXPECT_FALSE(classify(missed(0.0, 0.0)).beyond);
+    EXPECT_THROW(classify(missed(std::numeric_limits<double>::quiet_NaN(), 1.0)), Error);
+    AccuracyBound none;
+    none.relative = 0.0;
+    EXPECT_THROW(classify(missed(1.0, 1.1), none), Error);
+}
+
+TEST(OpenIntervalBound, StepNeverConvergesAndStaysBeyond) {
+    // A 0.5 ns step inside [1, 2] leaves a miss of 0.25 ns at every split
+    RefinedGrid grid = refine_grid(unit_axis, unit_axis, serial([](double slew, double) {
+        return GridValues{slew > 1.3 ? 1.5 : 1.0};
+    }));
+    EXPECT_EQ(grid.index_1.size(), GridLimits{}.max_points);
+    ASSERT_EQ(grid.open.size(), 1u);
+    EXPECT_TRUE(classify(grid.open[0]).beyond);
+    EXPECT_EQ(worst_beyond(grid.open), 0);
 }
 
 // ------------------------------------------------------------------
