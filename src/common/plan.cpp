@@ -4,6 +4,7 @@
 #include "common/plan.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <fstream>
 #include <sstream>
 
@@ -21,6 +22,85 @@ std::vector<std::string> BuildPlan::cells_at(const std::string& corner) const {
     return result;
 }
 
+const ArcRow* BuildPlan::arc_row(const std::string& key) const {
+    for (const auto& row : arcs_left_out) {
+        if (row.key == key) return &row;
+    }
+    return nullptr;
+}
+
+std::string arc_key(const std::string& cell, const std::string& corner, const std::string& related_pin,
+                    const std::string& output, const std::string& when) {
+    std::string key = cell + "/" + corner + "/" + related_pin + "/" + output;
+    if (when.empty()) return key;
+    key += "/when=";
+    for (char c : when) {
+        if (!std::isspace(static_cast<unsigned char>(c))) key += c;
+    }
+    return key;
+}
+
+namespace {
+
+// ------------------------------------------------------------------
+// Arc rows
+// ------------------------------------------------------------------
+
+bool plain_name(const std::string& text) {
+    if (text.empty()) return false;
+    for (char c : text) {
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_') return false;
+    }
+    return true;
+}
+
+ArcRow read_arc_row(const std::string& key, const std::string& reason, const BuildPlan& plan,
+                    const LibraryPlan& library, const std::string& pending, int number) {
+    const std::string row = "arc:" + key;
+    std::vector<std::string> parts;
+    std::size_t start = 0;
+    while (true) {
+        std::size_t slash = key.find('/', start);
+        parts.push_back(key.substr(start, slash == std::string::npos ? std::string::npos : slash - start));
+        if (slash == std::string::npos) break;
+        start = slash + 1;
+    }
+    const std::string when_prefix = "when=";
+    if (parts.size() == 5 && parts[4].rfind(when_prefix, 0) == 0) {
+        parts[4] = parts[4].substr(when_prefix.size());
+    } else if (parts.size() != 4) {
+        throw Error(pending, number, row + " is not arc:CELL/CORNER/RELATED/OUTPUT[/when=WHEN]");
+    }
+    for (std::size_t k = 0; k < 4; ++k) {
+        if (!plain_name(parts[k])) throw Error(pending, number, row + " has an empty or garbled name");
+    }
+    if (parts.size() == 5 && parts[4].empty()) throw Error(pending, number, row + " has an empty when");
+
+    ArcRow arc;
+    arc.key = key;
+    arc.cell = parts[0];
+    arc.corner = parts[1];
+    arc.related_pin = parts[2];
+    arc.output = parts[3];
+    if (parts.size() == 5) arc.when = parts[4];
+    arc.reason = reason;
+    arc.line = number;
+
+    if (std::find(plan.cells.begin(), plan.cells.end(), arc.cell) == plan.cells.end()) {
+        throw Error(pending, number, row + " names cell " + arc.cell + ", which the limits file lacks");
+    }
+    bool corner_found = false;
+    for (const auto& corner : library.corners) corner_found |= corner.name == arc.corner;
+    if (!corner_found) {
+        throw Error(pending, number, row + " names corner " + arc.corner + ", which the limits file lacks");
+    }
+    if (reason.empty()) throw Error(pending, number, row + " gives no reason with its measured miss");
+    if (plan.arc_row(key) != nullptr) throw Error(pending, number, row + " is given twice");
+    return arc;
+}
+
+}  // namespace
+
 BuildPlan build_plan(const std::filesystem::path& limits, const std::filesystem::path& pending) {
     LibraryPlan library = read_limits(limits);
     BuildPlan plan;
@@ -35,10 +115,13 @@ BuildPlan build_plan(const std::filesystem::path& limits, const std::filesystem:
     plan.cells = library.cells;
     plan.all_corners = library.corners;
 
+    plan.pending = pending;
+
     std::ifstream in(pending);
     if (!in) throw Error("cannot read pending list " + pending.string());
     std::vector<std::string> corners_out;
     const std::string prefix = plan.name + ":liberty:";
+    const std::string arc_prefix = "arc:";
     std::string line;
     int number = 0;
     while (std::getline(in, line)) {
@@ -46,6 +129,15 @@ BuildPlan build_plan(const std::filesystem::path& limits, const std::filesystem:
         std::istringstream words(line);
         std::string key;
         if (!(words >> key) || key[0] == '#') continue;
+        if (key.rfind(arc_prefix, 0) == 0) {
+            if (key == "arc:*") continue;
+            std::string reason;
+            std::getline(words >> std::ws, reason);
+            while (!reason.empty() && std::isspace(static_cast<unsigned char>(reason.back()))) reason.pop_back();
+            plan.arcs_left_out.push_back(
+                read_arc_row(key.substr(arc_prefix.size()), reason, plan, library, pending.string(), number));
+            continue;
+        }
         if (key.rfind(prefix, 0) != 0) continue;
         std::string item = key.substr(prefix.size());
         const std::string present = "/present";

@@ -53,6 +53,70 @@ TEST(BuildPlan, UnknownCornerOrCellFails) {
     EXPECT_THROW(build_plan("signoff/ci.limits.toml", cell), Error);
 }
 
+TEST(BuildPlan, ReadsArcRows) {
+    auto pending = write_pending("pending_arcs",
+        "# arcs left out\n"
+        "arc:*                                            arcs are left out until they pass\n"
+        "arc:sg13g2_nor3_2/tt_1p20V_25C/A/Y               misses by 7.31% (3.20 ps) at slew 0.0186 ns, load 0.0102 pF\n"
+        "arc:sg13g2_xnor2_1/tt_0p40V_m40C/A/Y/when=!B     misses by 6.02% (41.50 ps) at slew 1.263 ns, load 0.3 pF  \n");
+    BuildPlan plan = build_plan("signoff/ci.limits.toml", pending);
+    EXPECT_EQ(plan.pending, pending);
+    ASSERT_EQ(plan.arcs_left_out.size(), 2u);
+
+    const ArcRow& plain = plan.arcs_left_out[0];
+    EXPECT_EQ(plain.key, "sg13g2_nor3_2/tt_1p20V_25C/A/Y");
+    EXPECT_EQ(plain.cell, "sg13g2_nor3_2");
+    EXPECT_EQ(plain.corner, "tt_1p20V_25C");
+    EXPECT_EQ(plain.related_pin, "A");
+    EXPECT_EQ(plain.output, "Y");
+    EXPECT_TRUE(plain.when.empty());
+    EXPECT_EQ(plain.reason, "misses by 7.31% (3.20 ps) at slew 0.0186 ns, load 0.0102 pF");
+    EXPECT_EQ(plain.line, 3);
+
+    const ArcRow& conditional = plan.arcs_left_out[1];
+    EXPECT_EQ(conditional.when, "!B");
+    EXPECT_EQ(conditional.reason, "misses by 6.02% (41.50 ps) at slew 1.263 ns, load 0.3 pF");
+    EXPECT_EQ(plan.arc_row("sg13g2_xnor2_1/tt_0p40V_m40C/A/Y/when=!B"), &conditional);
+    EXPECT_EQ(plan.arc_row("sg13g2_xnor2_1/tt_0p40V_m40C/A/Y"), nullptr);
+
+    // Arc rows leave out no whole cell
+    EXPECT_EQ(plan.cells_at("tt_1p20V_25C").size(), 8u);
+}
+
+TEST(BuildPlan, ArcKeyDropsSpacesOfWhen) {
+    EXPECT_EQ(arc_key("sg13g2_a221oi_1", "tt_1p20V_25C", "A1", "Y", "!A2 & !B1 & (B2 | C1)"),
+              "sg13g2_a221oi_1/tt_1p20V_25C/A1/Y/when=!A2&!B1&(B2|C1)");
+    EXPECT_EQ(arc_key("sg13g2_inv_1", "tt_1p20V_25C", "A", "Y", ""), "sg13g2_inv_1/tt_1p20V_25C/A/Y");
+}
+
+TEST(BuildPlan, BadArcRowsFailNamingTheRow) {
+    const std::pair<const char*, const char*> rows[] = {
+        {"arc:nokit_inv/tt_1p20V_25C/A/Y   misses by 9%", "nokit_inv"},
+        {"arc:sg13g2_inv_1/nokit_corner/A/Y   misses by 9%", "nokit_corner"},
+        {"arc:sg13g2_inv_1/tt_1p20V_25C/A/Y", "no reason"},
+        {"arc:sg13g2_inv_1/tt_1p20V_25C/A   misses by 9%", "arc:CELL/CORNER"},
+        {"arc:sg13g2_inv_1/tt_1p20V_25C/A/Y/B   misses by 9%", "arc:CELL/CORNER"},
+        {"arc:sg13g2_inv_1/tt_1p20V_25C/A/Y/when=   misses by 9%", "empty when"},
+        {"arc:sg13g2_inv_1//A/Y   misses by 9%", "garbled"},
+    };
+    int index = 0;
+    for (const auto& [row, fragment] : rows) {
+        auto pending = write_pending("pending_bad_" + std::to_string(index++), "# one row\n" + std::string(row) + "\n");
+        try {
+            build_plan("signoff/ci.limits.toml", pending);
+            ADD_FAILURE() << "no error for " << row;
+        } catch (const Error& error) {
+            EXPECT_EQ(std::string(error.what()).rfind(pending + ":2: ", 0), 0u) << error.what();
+            EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos) << error.what();
+        }
+    }
+
+    auto twice = write_pending("pending_twice",
+        "arc:sg13g2_inv_1/tt_1p20V_25C/A/Y   misses by 9%\n"
+        "arc:sg13g2_inv_1/tt_1p20V_25C/A/Y   misses by 8%\n");
+    EXPECT_THROW(build_plan("signoff/ci.limits.toml", twice), Error);
+}
+
 TEST(BuildPlan, MissingPendingOrBadLimitsNameFails) {
     EXPECT_THROW(build_plan("signoff/ci.limits.toml", "signoff/no_such_pending"), Error);
     auto pending = write_pending("pending_e", "");
