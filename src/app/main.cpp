@@ -87,6 +87,7 @@ int main(int argc, char** argv) {
         oa::kit::root();
         oa::check_corner_sections(plan);
         oa::check_cells(plan);
+        if (characterise->parsed()) oa::check_arc_rows(plan);
         std::vector<std::string> programs = {"ngspice"};
         if (characterise->parsed() || paths->parsed()) {
             programs.push_back("sta");
@@ -97,11 +98,20 @@ int main(int argc, char** argv) {
         if (characterise->parsed()) oa::check_writable_folder(out, "output folder");
 
         if (characterise->parsed()) {
+            // Every corner is staged and read before any final file is replaced
+            oa::LibraryStage stage(out);
+            std::vector<std::string> rows_to_add;
             for (const auto& corner : plan.corners) {
-                auto result = oa::characterise(corner, plan.cells_at(corner.name), out, workers);
-                std::cout << "wrote " << result.liberty.string() << "\n";
-                for (const auto& open : result.open_intervals) std::cout << "open: " << open << "\n";
+                auto result = oa::characterise(plan, corner, stage, workers);
+                rows_to_add.insert(rows_to_add.end(), result.rows_to_add.begin(), result.rows_to_add.end());
             }
+            if (!rows_to_add.empty()) {
+                std::cout << "rows to add to " << plan.pending.string() << ":\n";
+                for (const auto& row : rows_to_add) std::cout << row << "\n";
+                throw oa::Error(std::to_string(rows_to_add.size()) +
+                                " timing groups miss beyond the bound with no pending row, so no Liberty is published");
+            }
+            for (const auto& path : stage.publish()) std::cout << "wrote " << path.string() << "\n";
             for (const auto& [cell, corner] : plan.left_out) {
                 std::cout << "left out: " << cell << " at " << corner << "\n";
             }

@@ -4,11 +4,12 @@
 #include "flow/characterise.hpp"
 
 #include <algorithm>
-#include <iostream>
+#include <map>
 #include <memory>
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "common/progress.hpp"
 #include "common/workers.hpp"
 #include "device/device_library.hpp"
 #include "liberty/grid.hpp"
@@ -84,12 +85,74 @@ std::vector<GroupPlan> plan_groups(const CellLogic& logic) {
 
 namespace {
 
+// Table order of every group's evaluator
+enum TableSlot { kCellRise = 0, kCellFall = 1, kRiseTransition = 2, kFallTransition = 3 };
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Open intervals and pending arc rows
+// ------------------------------------------------------------------
+
+GroupOutcome judge_group(const GroupPlan& group, const std::string& key, const RefinedGrid& grid,
+                         const BuildPlan& plan) {
+    if (grid.values.size() != 4) {
+        throw Error(key + ": a refined group needs 4 tables, not " + std::to_string(grid.values.size()));
+    }
+
+    GroupOutcome outcome;
+    const ArcRow* row = plan.arc_row(key);
+    outcome.listed = row != nullptr;
+    const int worst = worst_beyond(grid.open);
+    if (worst >= 0) {
+        outcome.miss = miss_text(grid.open[static_cast<std::size_t>(worst)]);
+        return outcome;
+    }
+    if (row != nullptr) {
+        throw Error(plan.pending.string(), row->line,
+                    "arc:" + key + " passes, with no open interval beyond the bound, so the row must be removed");
+    }
+
+    TimingGroup timing;
+    timing.related_pin = group.related_pin;
+    timing.timing_sense = liberty_name(group.sense);
+    timing.timing_type = liberty_name(group.type);
+    timing.when = group.when;
+    timing.sdf_cond = group.sdf;
+    timing.cell_rise = grid.table(kCellRise);
+    timing.cell_fall = grid.table(kCellFall);
+    timing.rise_transition = grid.table(kRiseTransition);
+    timing.fall_transition = grid.table(kFallTransition);
+    for (const auto& open : grid.open) {
+        timing.open_intervals.push_back(describe(open));
+        outcome.open.push_back(describe(open));
+    }
+    outcome.timing = timing;
+    return outcome;
+}
+
+void check_arc_rows(const BuildPlan& plan) {
+    std::map<std::string, std::vector<GroupPlan>> groups_of;
+    for (const auto& row : plan.arcs_left_out) {
+        if (groups_of.count(row.cell) == 0) {
+            groups_of[row.cell] = plan_groups(analyse(read_spice_cell(kit::stdcell_spice(), row.cell)));
+        }
+        bool found = false;
+        for (const auto& group : groups_of[row.cell]) {
+            found |= arc_key(row.cell, row.corner, group.related_pin, group.output, group.when) == row.key;
+        }
+        if (!found) {
+            throw Error(plan.pending.string(), row.line,
+                        "arc:" + row.key + " names no timing group of " + row.cell + ", so the row must be removed");
+        }
+    }
+}
+
+namespace {
+
 // ------------------------------------------------------------------
 // Steps
 // ------------------------------------------------------------------
-
-// Table order of every group's evaluator
-enum TableSlot { kCellRise = 0, kCellFall = 1, kRiseTransition = 2, kFallTransition = 3 };
 
 std::string edge_name(bool rises) { return rises ? "rise" : "fall"; }
 
@@ -120,9 +183,10 @@ PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& n
     return pin;
 }
 
-// Refined NLDM tables of one group, each point the slowest of its side states
-TimingGroup timing_group(const Cell& cell, const GroupPlan& group, const CornerBench& bench,
-                         std::vector<std::string>& open_intervals) {
+// Refined NLDM tables of one group, each point the slowest of its side
+// states. A group that misses beyond the bound is left out and returns none.
+std::optional<TimingGroup> timing_group(const Cell& cell, const GroupPlan& group, const CornerBench& bench,
+                                        const BuildPlan& plan, CharacteriseResult& result) {
     if (group.type != TimingType::Combinational) {
         throw Error(cell.name + ": " + liberty_name(group.type) +
                     " arcs are not characterised in this release");
@@ -155,37 +219,47 @@ TimingGroup timing_group(const Cell& cell, const GroupPlan& group, const CornerB
     const RefinedGrid grid =
         refine_grid(bench.slews, bench.loads, parallel_evaluator(point, bench.workers));
 
-    TimingGroup timing;
-    timing.related_pin = group.related_pin;
-    timing.timing_sense = liberty_name(group.sense);
-    timing.timing_type = liberty_name(group.type);
-    timing.when = group.when;
-    timing.sdf_cond = group.sdf;
-    timing.cell_rise = grid.table(kCellRise);
-    timing.cell_fall = grid.table(kCellFall);
-    timing.rise_transition = grid.table(kRiseTransition);
-    timing.fall_transition = grid.table(kFallTransition);
-    for (const auto& open : grid.open) {
-        timing.open_intervals.push_back(describe(open));
-        open_intervals.push_back(group_label + ": " + describe(open));
+    // Summary and verdict
+    progress(group_label + ": " + std::to_string(grid.index_1.size()) + " by " +
+             std::to_string(grid.index_2.size()) + " points, " + std::to_string(grid.evaluations) +
+             " evaluations, " + std::to_string(grid.open.size()) + " intervals open");
+    const std::string key =
+        arc_key(cell.name, bench.corner.name, group.related_pin, group.output, group.when);
+    GroupOutcome outcome = judge_group(group, key, grid, plan);
+    for (const auto& open : outcome.open) {
+        progress("open: " + group_label + ": " + open);
+        result.open_intervals.push_back(group_label + ": " + open);
     }
-    std::cout << group_label << ": " << grid.index_1.size() << " by " << grid.index_2.size()
-              << " points, " << grid.evaluations << " evaluations, " << grid.open.size()
-              << " intervals open\n";
-    return timing;
+    if (outcome.timing) return outcome.timing;
+    if (outcome.listed) {
+        progress("left out: arc " + key + " " + outcome.miss);
+        result.left_out.push_back(key);
+    } else {
+        const std::string row = "arc:" + key + "   " + outcome.miss;
+        progress("no pending row, add: " + row);
+        result.rows_to_add.push_back(row);
+    }
+    return std::nullopt;
 }
 
 PinData output_pin(const Cell& cell, const CellLogic& logic, const std::string& name,
-                   const std::vector<GroupPlan>& groups, const CornerBench& bench,
-                   std::vector<std::string>& open_intervals) {
+                   const std::vector<GroupPlan>& groups, const CornerBench& bench, const BuildPlan& plan,
+                   CharacteriseResult& result) {
     PinData pin;
     pin.name = name;
     pin.direction = "output";
     pin.function = logic.function.at(name);
     if (logic.three_state.count(name)) pin.three_state = logic.three_state.at(name);
     pin.max_capacitance = bench.loads.back();
+    bool planned = false;
     for (const auto& group : groups) {
-        if (group.output == name) pin.timing.push_back(timing_group(cell, group, bench, open_intervals));
+        if (group.output != name) continue;
+        planned = true;
+        if (auto timing = timing_group(cell, group, bench, plan, result)) pin.timing.push_back(*timing);
+    }
+    if (planned && pin.timing.empty()) {
+        throw Error(cell.name + "/" + name + " at " + bench.corner.name +
+                    ": every timing group misses beyond the bound, so the cell must be left out at this corner");
     }
     return pin;
 }
@@ -208,15 +282,27 @@ void check_slew_index(const Corner& corner, const std::vector<CellData>& cells,
 // Corner
 // ------------------------------------------------------------------
 
-CharacteriseResult characterise(const Corner& corner, const std::vector<std::string>& cell_names,
-                                const std::filesystem::path& folder, int workers) {
+std::filesystem::path stage_library(LibraryStage& stage, const LibertyHeader& header, const Corner& corner,
+                                    const std::vector<CellData>& cells, const LibraryReaders& readers) {
+    const fs::path staged = stage.write(header, corner, cells);
+
+    // Readers
+    const fs::path scratch = kit::run_root() / "liberty" / corner.name;
+    fs::create_directories(scratch);
+    check_with_opensta(staged, scratch, readers.opensta);
+    check_with_yosys(staged, scratch, readers.yosys);
+    return staged;
+}
+
+CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, LibraryStage& stage,
+                                int workers) {
     const LibertyHeader header = read_liberty_header(kit::typical_liberty());
     const fs::path spice = kit::stdcell_spice();
 
     // Netlists and logic
     std::vector<Cell> cells;
     std::vector<CellLogic> logics;
-    for (const auto& name : cell_names) {
+    for (const auto& name : plan.cells_at(corner.name)) {
         cells.push_back(read_spice_cell(spice, name));
         logics.push_back(analyse(cells.back()));
     }
@@ -244,20 +330,13 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
         for (const auto& pin : logic.inputs) data.pins.push_back(input_pin(cell, logic, pin, bench));
         const std::vector<GroupPlan> groups = plan_groups(logic);
         for (const auto& output : logic.outputs) {
-            data.pins.push_back(output_pin(cell, logic, output, groups, bench, result.open_intervals));
+            data.pins.push_back(output_pin(cell, logic, output, groups, bench, plan, result));
         }
         result.cells.push_back(data);
     }
     check_slew_index(corner, result.cells, bench.slews);
 
-    fs::create_directories(folder);
-    result.liberty = write_library(header, corner, result.cells, folder);
-
-    // Readers
-    fs::path scratch = kit::run_root() / "liberty" / corner.name;
-    fs::create_directories(scratch);
-    check_with_opensta(result.liberty, scratch);
-    check_with_yosys(result.liberty, scratch);
+    result.staged = stage_library(stage, header, corner, result.cells);
     return result;
 }
 

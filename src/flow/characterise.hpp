@@ -4,12 +4,16 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
 #include "common/corners.hpp"
+#include "common/plan.hpp"
+#include "liberty/grid.hpp"
 #include "liberty/header.hpp"
 #include "liberty/model.hpp"
+#include "liberty/writer.hpp"
 #include "logic/logic.hpp"
 #include "netlist/netlist.hpp"
 
@@ -44,15 +48,56 @@ EdgeValue slowest(const std::vector<EdgeValue>& candidates);
 // Largest transition of any table at its largest load
 double largest_transition_at_largest_load(const std::vector<CellData>& cells);
 
-struct CharacteriseResult {
-    std::filesystem::path liberty;
-    std::vector<CellData> cells;
-    std::vector<std::string> open_intervals;   // refinement left open, by cell and group
+// ------------------------------------------------------------------
+// Open intervals and pending arc rows
+// ------------------------------------------------------------------
+
+// What becomes of one timing group after refinement
+struct GroupOutcome {
+    std::optional<TimingGroup> timing;   // empty when the group is left out
+    std::vector<std::string> open;       // intervals open within the bound, described
+    std::string miss;                    // worst miss beyond the bound, as miss_text gives it
+    bool listed = false;                 // a pending row names the group
 };
 
-// Characterises the cells at one corner and writes the corner's Liberty into
-// folder. OpenSTA and Yosys must read the file with no error or warning.
-CharacteriseResult characterise(const Corner& corner, const std::vector<std::string>& cells,
-                                const std::filesystem::path& folder, int workers);
+// Tables of a refined group, or none when an open interval misses beyond the
+// specification's bound. The grid holds cell_rise, cell_fall, rise_transition
+// and fall_transition in that order. A pending row naming a group that passes
+// is stale and an error naming the row.
+GroupOutcome judge_group(const GroupPlan& group, const std::string& key, const RefinedGrid& grid,
+                         const BuildPlan& plan);
+
+// Every arc row of the plan names a timing group of its cell, else an error
+// naming the row
+void check_arc_rows(const BuildPlan& plan);
+
+// ------------------------------------------------------------------
+// Corner
+// ------------------------------------------------------------------
+
+// Programs that must read every library
+struct LibraryReaders {
+    std::string opensta = "sta";
+    std::string yosys   = "yosys";
+};
+
+// Writes the corner's library into the stage under its temporary name and has
+// OpenSTA and Yosys read it with no error or warning
+std::filesystem::path stage_library(LibraryStage& stage, const LibertyHeader& header, const Corner& corner,
+                                    const std::vector<CellData>& cells, const LibraryReaders& readers = {});
+
+struct CharacteriseResult {
+    std::filesystem::path staged;              // temporary library, renamed when the stage publishes
+    std::vector<CellData> cells;
+    std::vector<std::string> open_intervals;   // open within the bound, by cell and group
+    std::vector<std::string> left_out;         // beyond the bound and named by a pending row
+    std::vector<std::string> rows_to_add;      // beyond the bound and named by no row
+};
+
+// Characterises the plan's cells at one corner and stages the corner's
+// Liberty, read by OpenSTA and Yosys. Each timing group prints its lines as
+// it ends.
+CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, LibraryStage& stage,
+                                int workers);
 
 }  // namespace oa

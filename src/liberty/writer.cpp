@@ -5,11 +5,15 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cerrno>
 #include <cmath>
 #include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
+
+#include <sys/stat.h>
+#include <unistd.h>
 
 #include "common/error.hpp"
 #include "liberty/parser.hpp"
@@ -428,13 +432,76 @@ std::filesystem::path write_library(const LibertyHeader& header, const Corner& c
                                     const std::filesystem::path& folder) {
     std::string text = format_library(header, corner, cells);
     std::filesystem::create_directories(folder);
-    std::filesystem::path path = folder / library_file_name(corner);
-    std::ofstream out(path);
-    if (!out) throw Error("cannot write " + path.string());
-    out << text;
-    out.close();
-    if (!out) throw Error("failed writing " + path.string());
-    return path;
+    std::string name = (folder / (library_file_name(corner) + ".XXXXXX")).string();
+    int descriptor = ::mkstemp(name.data());
+    if (descriptor < 0) throw Error("cannot make a temporary library in " + folder.string());
+
+    // mkstemp makes the file 0600; the final library must be as readable as
+    // any other file the user writes
+    const mode_t mask = ::umask(0);
+    ::umask(mask);
+    bool written = ::fchmod(descriptor, 0644 & ~mask) == 0;
+    std::size_t done = 0;
+    while (written && done < text.size()) {
+        ssize_t count = ::write(descriptor, text.data() + done, text.size() - done);
+        if (count < 0 && errno == EINTR) continue;
+        if (count <= 0) {
+            written = false;
+            break;
+        }
+        done += static_cast<std::size_t>(count);
+    }
+    written = written && ::fsync(descriptor) == 0;
+    written = ::close(descriptor) == 0 && written;
+    if (!written) {
+        std::error_code ignored;
+        std::filesystem::remove(name, ignored);
+        throw Error("failed writing " + name);
+    }
+    return name;
+}
+
+// ------------------------------------------------------------------
+// Staged libraries
+// ------------------------------------------------------------------
+
+LibraryStage::LibraryStage(std::filesystem::path folder) : folder_(std::move(folder)) {}
+
+LibraryStage::~LibraryStage() { discard(); }
+
+std::filesystem::path LibraryStage::write(const LibertyHeader& header, const Corner& corner,
+                                          const std::vector<CellData>& cells) {
+    const std::filesystem::path final = folder_ / library_file_name(corner);
+    for (const auto& entry : staged_) {
+        if (entry.final == final) throw Error("library " + final.string() + " is written twice in one run");
+    }
+    std::filesystem::path temporary = write_library(header, corner, cells, folder_);
+    staged_.push_back({temporary, final});
+    return temporary;
+}
+
+std::vector<std::filesystem::path> LibraryStage::publish() {
+    std::vector<std::filesystem::path> published;
+    while (!staged_.empty()) {
+        const Staged entry = staged_.front();
+        std::error_code error;
+        std::filesystem::rename(entry.temporary, entry.final, error);
+        if (error) {
+            throw Error("cannot rename " + entry.temporary.string() + " to " + entry.final.string() +
+                        ": " + error.message());
+        }
+        staged_.erase(staged_.begin());
+        published.push_back(entry.final);
+    }
+    return published;
+}
+
+void LibraryStage::discard() {
+    for (const auto& entry : staged_) {
+        std::error_code ignored;
+        std::filesystem::remove(entry.temporary, ignored);
+    }
+    staged_.clear();
 }
 
 }  // namespace oa

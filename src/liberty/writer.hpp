@@ -26,9 +26,46 @@ std::string template_name(const LibertyHeader& header, std::size_t rows, std::si
 std::string format_library(const LibertyHeader& header, const Corner& corner,
                            const std::vector<CellData>& cells);
 
-// Writes format_library into folder/library_file_name(corner)
+// Writes format_library into a new file of folder named after the corner's
+// library file with a mkstemp suffix (operandarcs_sg13g2_<corner>.lib.XXXXXX),
+// with mode 0644 less the umask, and returns its path
 std::filesystem::path write_library(const LibertyHeader& header, const Corner& corner,
                                     const std::vector<CellData>& cells,
                                     const std::filesystem::path& folder);
+
+// ------------------------------------------------------------------
+// Staged libraries
+// ------------------------------------------------------------------
+
+// Libraries of one run under temporary names in one folder. publish renames
+// every one to its final name, and whatever is not published is removed when
+// the stage ends, so a failed run leaves the previous files as they were.
+class LibraryStage {
+public:
+    explicit LibraryStage(std::filesystem::path folder);
+    ~LibraryStage();
+    LibraryStage(const LibraryStage&) = delete;
+    LibraryStage& operator=(const LibraryStage&) = delete;
+
+    // write_library into the folder; one library a corner
+    std::filesystem::path write(const LibertyHeader& header, const Corner& corner,
+                                const std::vector<CellData>& cells);
+
+    // Renames every temporary file to its final name and returns those names
+    std::vector<std::filesystem::path> publish();
+
+    // Removes every temporary file not published
+    void discard();
+
+    const std::filesystem::path& folder() const { return folder_; }
+
+private:
+    struct Staged {
+        std::filesystem::path temporary;
+        std::filesystem::path final;
+    };
+    std::filesystem::path folder_;
+    std::vector<Staged> staged_;
+};
 
 }  // namespace oa

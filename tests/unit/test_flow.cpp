@@ -3,12 +3,22 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_paths.hpp"
+
+#include <fstream>
+#include <sstream>
+
+#include <sys/stat.h>
+
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "flow/characterise.hpp"
+#include "liberty/grid.hpp"
 #include "liberty/header.hpp"
 
 namespace oa {
+
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -18,6 +28,111 @@ CellLogic kit_logic(const std::string& name) {
 
 TimingTable transition_table(double last) {
     return TimingTable{{0.1, 0.2}, {0.01, 0.3}, {{0.05, last - 0.1}, {0.06, last}}};
+}
+
+// ------------------------------------------------------------------
+// Pending rows and refined groups
+// ------------------------------------------------------------------
+
+BuildPlan plan_with(const std::string& rows) {
+    std::string path = scratch_path("pending");
+    std::ofstream(path) << "# arc rows of the test\n" << rows;
+    return build_plan("signoff/ci.limits.toml", path);
+}
+
+GroupPlan nor3_group() { return plan_groups(kit_logic("sg13g2_nor3_2")).front(); }
+
+const std::string nor3_key = "sg13g2_nor3_2/tt_1p20V_25C/A/Y";
+
+GridEvaluator serial(std::function<GridValues(double, double)> function) {
+    return [function](const std::vector<GridSample>& samples) {
+        std::vector<GridValues> results;
+        for (const auto& sample : samples) results.push_back(function(sample.slew, sample.load));
+        return results;
+    };
+}
+
+// Delay and transition of a gate in ns, linear so that every grid converges
+GridValues linear_gate(double slew, double load) {
+    double delay = 0.02 + 0.3 * slew + 2.5 * load;
+    double transition = 0.015 + 0.1 * slew + 4.0 * load;
+    return {delay, delay, transition, transition};
+}
+
+// The rise delay steps by 0.2 ns across a slew of 0.3 ns, which no point
+// limit can resolve
+GridValues stepped_gate(double slew, double load) {
+    GridValues values = linear_gate(slew, load);
+    if (slew > 0.3) values[0] += 0.2;
+    return values;
+}
+
+const std::vector<double> slews = {0.01, 1.0};
+const std::vector<double> loads = {0.001, 0.1};
+
+// ------------------------------------------------------------------
+// Staged libraries
+// ------------------------------------------------------------------
+
+const LibertyHeader& kit_header() {
+    static const LibertyHeader header = read_liberty_header(kit::typical_liberty());
+    return header;
+}
+
+Corner corner(const std::string& name) {
+    return find_corner(read_limits(kit::source_dir() / "signoff" / "ci.limits.toml"), name);
+}
+
+std::vector<CellData> made_inverter() {
+    const auto& delay = kit_header().delay_template;
+    TimingTable table{delay.index_1, delay.index_2, {}};
+    for (double slew : delay.index_1) {
+        std::vector<double> row;
+        for (double load : delay.index_2) row.push_back(0.02 + 0.3 * slew + 2.5 * load);
+        table.values.push_back(row);
+    }
+    TimingGroup group;
+    group.related_pin = "A";
+    group.timing_sense = "negative_unate";
+    group.timing_type = "combinational";
+    group.cell_rise = group.cell_fall = group.rise_transition = group.fall_transition = table;
+
+    CellData cell{"made_inverter", 5.4432, {}};
+    cell.pins.push_back({"A", "input", 0.002, 0.002, 0.002, "", "", 0.0, {}});
+    cell.pins.push_back({"Y", "output", 0.0, 0.0, 0.0, "!A", "", 0.3, {group}});
+    return {cell};
+}
+
+std::string file_text(const fs::path& path) {
+    std::ifstream in(path, std::ios::binary);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// A previous library with its own bytes and an mtime an hour back
+fs::path previous_library(const fs::path& folder, const std::string& corner_name) {
+    fs::path path = folder / ("operandarcs_sg13g2_" + corner_name + ".lib");
+    std::ofstream(path) << "/* previous library of " << corner_name << " */\n";
+    fs::last_write_time(path, fs::last_write_time(path) - std::chrono::hours(1));
+    return path;
+}
+
+// sta stand-in that fails the way a reader rejecting the library does
+std::string failing_sta(const fs::path& folder) {
+    fs::create_directories(folder);
+    fs::path script = folder / "sta";
+    std::ofstream(script) << "#!/bin/sh\necho \"Error: stand-in reader\"\nexit 1\n";
+    fs::permissions(script, fs::perms::owner_all | fs::perms::group_read | fs::perms::group_exec |
+                                fs::perms::others_read | fs::perms::others_exec);
+    return script.string();
+}
+
+std::vector<std::string> folder_files(const fs::path& folder) {
+    std::vector<std::string> names;
+    for (const auto& entry : fs::directory_iterator(folder)) names.push_back(entry.path().filename().string());
+    std::sort(names.begin(), names.end());
+    return names;
 }
 
 }  // namespace
@@ -86,6 +201,177 @@ TEST(FlowSlewCover, LargestTransitionInBothOrders) {
 TEST(FlowSlewCover, NoTransitionTableFails) {
     CellData empty{"empty", 1.0, {}};
     EXPECT_THROW(largest_transition_at_largest_load({empty}), Error);
+}
+
+// ------------------------------------------------------------------
+// Open intervals and pending arc rows
+// ------------------------------------------------------------------
+
+TEST(FlowArcRows, ConvergedGroupKeepsItsTables) {
+    RefinedGrid grid = refine_grid(slews, loads, serial(linear_gate));
+    GroupOutcome outcome = judge_group(nor3_group(), nor3_key, grid, plan_with(""));
+    ASSERT_TRUE(outcome.timing.has_value());
+    EXPECT_EQ(outcome.timing->related_pin, "A");
+    EXPECT_EQ(outcome.timing->timing_sense, "negative_unate");
+    EXPECT_EQ(outcome.timing->cell_rise->values, grid.values[0]);
+    EXPECT_EQ(outcome.timing->fall_transition->values, grid.values[3]);
+    EXPECT_TRUE(outcome.open.empty());
+    EXPECT_FALSE(outcome.listed);
+}
+
+TEST(FlowArcRows, UnconvergedGroupIsLeftOut) {
+    RefinedGrid grid = refine_grid(slews, loads, serial(stepped_gate));
+    ASSERT_FALSE(grid.open.empty());
+
+    GroupOutcome unlisted = judge_group(nor3_group(), nor3_key, grid, plan_with(""));
+    EXPECT_FALSE(unlisted.timing.has_value());
+    EXPECT_FALSE(unlisted.listed);
+    EXPECT_EQ(unlisted.miss.rfind("misses by ", 0), 0u) << unlisted.miss;
+    EXPECT_NE(unlisted.miss.find(" ps) at slew "), std::string::npos) << unlisted.miss;
+
+    GroupOutcome listed = judge_group(nor3_group(), nor3_key, grid,
+                                      plan_with("arc:" + nor3_key + "   " + unlisted.miss + "\n"));
+    EXPECT_FALSE(listed.timing.has_value());
+    EXPECT_TRUE(listed.listed);
+    EXPECT_EQ(listed.miss, unlisted.miss);
+}
+
+TEST(FlowArcRows, OpenWithinBoundKeepsGroupWithItsFigure) {
+    // The grid misses the rise delay by 3 ps (3.1%) at the slew midpoint,
+    // open against half the bound and within the bound
+    GridLimits full;
+    full.max_points = 2;
+    auto bowed = serial([](double slew, double load) {
+        GridValues values = linear_gate(slew, load);
+        values[0] = 0.1 - 0.003 * (slew - 0.01) * (1.0 - slew) / (0.495 * 0.495);
+        return values;
+    });
+    RefinedGrid grid = refine_grid(slews, loads, bowed, full);
+    ASSERT_FALSE(grid.open.empty());
+    EXPECT_EQ(worst_beyond(grid.open), -1);
+
+    GroupOutcome outcome = judge_group(nor3_group(), nor3_key, grid, plan_with(""));
+    ASSERT_TRUE(outcome.timing.has_value());
+    ASSERT_EQ(outcome.open.size(), grid.open.size());
+    EXPECT_NE(outcome.open[0].find("%, +"), std::string::npos) << outcome.open[0];
+    EXPECT_NE(outcome.open[0].find(" ps)"), std::string::npos) << outcome.open[0];
+    EXPECT_EQ(outcome.timing->open_intervals, outcome.open);
+}
+
+TEST(FlowArcRows, RowNamingPassingGroupIsStale) {
+    RefinedGrid grid = refine_grid(slews, loads, serial(linear_gate));
+    BuildPlan plan = plan_with("arc:" + nor3_key + "   misses by 7.31% (3.20 ps) at slew 0.0186 ns, load 0.0102 pF\n");
+    try {
+        judge_group(nor3_group(), nor3_key, grid, plan);
+        ADD_FAILURE() << "a stale row was accepted";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_EQ(message.rfind(plan.pending.string() + ":2: arc:" + nor3_key + " passes", 0), 0u) << message;
+    }
+}
+
+TEST(FlowArcRows, RowsNamingGroupsOfTheirCellsPass) {
+    std::string rows = "arc:" + nor3_key + "   misses by 9%\n";
+    for (const auto& group : plan_groups(kit_logic("sg13g2_xnor2_1"))) {
+        rows += "arc:" + arc_key("sg13g2_xnor2_1", "tt_0p40V_m40C", group.related_pin, group.output, group.when) +
+                "   misses by 9%\n";
+    }
+    BuildPlan plan = plan_with(rows);
+    EXPECT_EQ(plan.arcs_left_out.size(), 1u + plan_groups(kit_logic("sg13g2_xnor2_1")).size());
+    EXPECT_NO_THROW(check_arc_rows(plan));
+}
+
+TEST(FlowArcRows, RowNamingNoGroupFails) {
+    const std::pair<const char*, const char*> rows[] = {
+        {"arc:sg13g2_nor3_2/tt_1p20V_25C/D/Y", "unknown related pin"},
+        {"arc:sg13g2_nor3_2/tt_1p20V_25C/A/Z", "unknown output"},
+        {"arc:sg13g2_nor3_2/tt_1p20V_25C/A/Y/when=!B", "when on an arc without conditions"},
+        {"arc:sg13g2_xnor2_1/tt_1p20V_25C/A/Y/when=!C", "when that the arc lacks"},
+    };
+    for (const auto& [row, what] : rows) {
+        BuildPlan plan = plan_with("arc:" + nor3_key + "   misses by 9%\n" + row + "   misses by 9%\n");
+        try {
+            check_arc_rows(plan);
+            ADD_FAILURE() << "no error for " << what;
+        } catch (const Error& error) {
+            std::string message = error.what();
+            EXPECT_EQ(message.rfind(plan.pending.string() + ":3: " + row + " names no timing group", 0), 0u)
+                << message;
+        }
+    }
+}
+
+// ------------------------------------------------------------------
+// Staged libraries and their readers
+// ------------------------------------------------------------------
+
+TEST(FlowPublish, FailedReadKeepsPreviousLibrary) {
+    fs::path folder = scratch_folder("flow", "lib");
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path previous = previous_library(folder, "tt_1p20V_25C");
+    const std::string bytes = file_text(previous);
+    const fs::file_time_type mtime = fs::last_write_time(previous);
+    const LibraryReaders readers{failing_sta(scratch_folder("flow", "bin")), "yosys"};
+
+    {
+        LibraryStage stage(folder);
+        try {
+            stage_library(stage, kit_header(), corner("tt_1p20V_25C"), made_inverter(), readers);
+            ADD_FAILURE() << "the failing reader was not run";
+        } catch (const Error& error) {
+            EXPECT_NE(std::string(error.what()).find("exited with status"), std::string::npos) << error.what();
+        }
+        EXPECT_EQ(folder_files(folder).size(), 2u);
+    }
+    EXPECT_EQ(file_text(previous), bytes);
+    EXPECT_EQ(fs::last_write_time(previous), mtime);
+    EXPECT_EQ(folder_files(folder), std::vector<std::string>{previous.filename().string()});
+}
+
+TEST(FlowPublish, LaterCornerFailureKeepsEveryPreviousLibrary) {
+    fs::path folder = scratch_folder("flow", "lib");
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path typical = previous_library(folder, "tt_1p20V_25C");
+    fs::path slow = previous_library(folder, "tt_0p40V_m40C");
+    const std::string typical_bytes = file_text(typical);
+    const std::string slow_bytes = file_text(slow);
+    const LibraryReaders failing{failing_sta(scratch_folder("flow", "bin")), "yosys"};
+
+    {
+        LibraryStage stage(folder);
+        fs::path staged = stage_library(stage, kit_header(), corner("tt_1p20V_25C"), made_inverter());
+        EXPECT_EQ(staged.parent_path(), folder);
+        EXPECT_THROW(stage_library(stage, kit_header(), corner("tt_0p40V_m40C"), made_inverter(), failing), Error);
+    }
+    EXPECT_EQ(file_text(typical), typical_bytes);
+    EXPECT_EQ(file_text(slow), slow_bytes);
+    EXPECT_EQ(folder_files(folder).size(), 2u);
+}
+
+TEST(FlowPublish, ReadLibrariesArePublished) {
+    fs::path folder = scratch_folder("flow", "lib");
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    fs::path previous = previous_library(folder, "tt_1p20V_25C");
+
+    LibraryStage stage(folder);
+    fs::path staged = stage_library(stage, kit_header(), corner("tt_1p20V_25C"), made_inverter());
+    const std::string written = file_text(staged);
+    EXPECT_EQ(file_text(previous).rfind("/* previous library", 0), 0u);
+
+    std::vector<fs::path> published = stage.publish();
+    ASSERT_EQ(published.size(), 1u);
+    EXPECT_EQ(published[0], previous);
+    EXPECT_EQ(file_text(previous), written);
+    EXPECT_EQ(folder_files(folder), std::vector<std::string>{previous.filename().string()});
+
+    const mode_t mask = ::umask(0);
+    ::umask(mask);
+    struct stat status {};
+    ASSERT_EQ(::stat(previous.c_str(), &status), 0);
+    EXPECT_EQ(status.st_mode & 0777, 0644 & ~mask);
 }
 
 }  // namespace oa

@@ -10,6 +10,8 @@
 #include <limits>
 #include <sstream>
 
+#include <sys/stat.h>
+
 #include "common/corners.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
@@ -168,7 +170,65 @@ TEST(LibertyWriter, NamesFileAfterCorner) {
     EXPECT_EQ(library_name(typical), "operandarcs_sg13g2_tt_1p20V_25C");
     EXPECT_EQ(library_file_name(typical), "operandarcs_sg13g2_tt_1p20V_25C.lib");
     fs::path path = write_library(kit_header(), typical, made_cells(), run_folder("names"));
-    EXPECT_EQ(path.filename(), "operandarcs_sg13g2_tt_1p20V_25C.lib");
+    EXPECT_EQ(path.parent_path(), run_folder("names"));
+    EXPECT_EQ(path.filename().string().rfind("operandarcs_sg13g2_tt_1p20V_25C.lib.", 0), 0u);
+    EXPECT_EQ(path.filename().string().size(), std::string("operandarcs_sg13g2_tt_1p20V_25C.lib.XXXXXX").size());
+}
+
+TEST(LibertyWriter, TemporaryFileTakesUmaskMode) {
+    const mode_t mask = ::umask(0);
+    ::umask(mask);
+    fs::path path = write_library(kit_header(), corner("tt_1p20V_25C"), made_cells(), run_folder("mode"));
+    struct stat status {};
+    ASSERT_EQ(::stat(path.c_str(), &status), 0);
+    EXPECT_EQ(status.st_mode & 0777, 0644 & ~mask);
+
+    std::ifstream in(path);
+    std::stringstream text;
+    text << in.rdbuf();
+    EXPECT_EQ(text.str(), format_library(kit_header(), corner("tt_1p20V_25C"), made_cells()));
+}
+
+// ------------------------------------------------------------------
+// Staged libraries
+// ------------------------------------------------------------------
+
+TEST(LibraryStage, PublishRenamesEveryCorner) {
+    fs::path folder = run_folder("publish");
+    fs::remove_all(folder);
+    LibraryStage stage(folder);
+    fs::path typical = stage.write(kit_header(), corner("tt_1p20V_25C"), made_cells());
+    fs::path slow = stage.write(kit_header(), corner("tt_0p40V_m40C"), made_cells());
+    EXPECT_FALSE(fs::exists(folder / "operandarcs_sg13g2_tt_1p20V_25C.lib"));
+
+    std::vector<fs::path> published = stage.publish();
+    ASSERT_EQ(published.size(), 2u);
+    EXPECT_EQ(published[0], folder / "operandarcs_sg13g2_tt_1p20V_25C.lib");
+    EXPECT_EQ(published[1], folder / "operandarcs_sg13g2_tt_0p40V_m40C.lib");
+    EXPECT_FALSE(fs::exists(typical));
+    EXPECT_FALSE(fs::exists(slow));
+    std::size_t files = 0;
+    for (const auto& entry : fs::directory_iterator(folder)) files += entry.is_regular_file();
+    EXPECT_EQ(files, 2u);
+}
+
+TEST(LibraryStage, UnpublishedFilesAreRemoved) {
+    fs::path folder = run_folder("discard");
+    fs::remove_all(folder);
+    fs::path temporary;
+    {
+        LibraryStage stage(folder);
+        temporary = stage.write(kit_header(), corner("tt_1p20V_25C"), made_cells());
+        EXPECT_TRUE(fs::exists(temporary));
+    }
+    EXPECT_FALSE(fs::exists(temporary));
+    EXPECT_TRUE(fs::is_empty(folder));
+}
+
+TEST(LibraryStage, CornerWrittenTwiceFails) {
+    LibraryStage stage(run_folder("twice"));
+    stage.write(kit_header(), corner("tt_1p20V_25C"), made_cells());
+    EXPECT_THROW(stage.write(kit_header(), corner("tt_1p20V_25C"), made_cells()), Error);
 }
 
 TEST(LibertyWriter, HeaderCarriesUnitsCornerAndTemplates) {
