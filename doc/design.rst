@@ -193,6 +193,7 @@ temp, and [library] cells). The tool reads its corner list from these
 files, so the list exists once. The build plan is that list less the rows
 NAME:liberty:CELL/CORNER/present and NAME:liberty:CORNER/present of
 signoff/pending, with NAME the stem of the limits file (ci or operandarcs).
+Rows keyed arc: leave out single timing groups (Section 8).
 
 The library holds eight cells: sg13g2_a221oi_1, sg13g2_mux4_1,
 sg13g2_xnor2_1, sg13g2_nor3_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1
@@ -414,7 +415,25 @@ refused with an error that names the corner.
 A grid gains a point in any interval where bilinear interpolation misses
 the solver by more than 2.5% (half of the 5% limit) and by more than 1 ps,
 tested at interval midpoints and grid cell centres. Refinement stops at 16
-entries per axis, and an interval still open then is listed.
+entries per axis, and an interval still open then is judged at its worst
+test point against the limit of Section 2. An interval within that limit
+keeps its timing group and is printed with its relative and absolute miss.
+A timing group (arc and when condition) with any interval beyond it is left
+out of the written library.
+
+A group left out must be named by a row of signoff/pending whose reason
+carries the measured miss.
+
+::
+
+   arc:CELL/CORNER/RELATED/OUTPUT[/when=WHEN]   misses by X% (Y ps) at slew S ns, load L pF
+
+WHEN is the Liberty when text with its spaces removed. characterise prints
+each group left out with its figure. A group beyond the limit that no row
+names is printed with the row to add, and the run fails without publishing
+any library. A row that names a group of a built cell and corner that
+passes, or that names no group of its cell, is an error that names the row,
+because a stale row must be removed.
 
 The LVF tables use an ocv template of their own, made of every other entry
 of the nominal slew and load indexes with both ends kept (4 by 4 for the
@@ -447,7 +466,12 @@ which subtracts the pin's capacitance, and a timed path from sg13g2_ebufn_2
 into sg13g2_inv_1 stand in (``unbuilt:three-state``).
 
 Each file must be read by OpenSTA with no error or warning and by Yosys.
-characterise runs both readers on each file and fails when either complains.
+characterise writes every corner of the run to a temporary file in the
+output folder (operandarcs_sg13g2_<corner>.lib.XXXXXX, mode 0644 less the
+umask) and runs both readers on it. The files are renamed to their final
+names only when every corner has been written and read and no group is
+missing a pending row. On any failure the temporary files are removed and
+the previous libraries are left as they were.
 
 10. Verification
 ================
@@ -668,7 +692,8 @@ $PDK_ROOT/ihp-sg13g2. The build and the commands are these.
    build/operandarcs check capacitance
 
 characterise writes the Liberty of each corner of the build plan and
-prints the files written, the intervals left open and the cells left out.
+prints each timing group as it ends, the intervals left open, the groups
+and cells left out and the files written.
 The four checks of Section 10.1 print the worst figure of each corner and
 return 0 when all corners pass. Device sweeps take OPERANDARCS_WORKERS or
 the core count. The options are given below with their defaults.
