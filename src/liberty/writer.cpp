@@ -436,8 +436,8 @@ std::filesystem::path write_library(const LibertyHeader& header, const Corner& c
     int descriptor = ::mkstemp(name.data());
     if (descriptor < 0) throw Error("cannot make a temporary library in " + folder.string());
 
-    // mkstemp makes the file 0600; the final library must be as readable as
-    // any other file the user writes
+    // mkstemp makes the file 0600, so it is opened up to 0644 less the umask
+    // to read like any other file the user writes
     const mode_t mask = ::umask(0);
     ::umask(mask);
     bool written = ::fchmod(descriptor, 0644 & ~mask) == 0;
