@@ -55,7 +55,7 @@ bool plain_name(const std::string& text) {
 }
 
 ArcRow read_arc_row(const std::string& key, const std::string& reason, const BuildPlan& plan,
-                    const LibraryPlan& library, const std::string& pending, int number) {
+                    const std::string& pending, int number) {
     const std::string row = "arc:" + key;
     std::vector<std::string> parts;
     std::size_t start = 0;
@@ -89,14 +89,26 @@ ArcRow read_arc_row(const std::string& key, const std::string& reason, const Bui
     if (std::find(plan.cells.begin(), plan.cells.end(), arc.cell) == plan.cells.end()) {
         throw Error(pending, number, row + " names cell " + arc.cell + ", which the limits file lacks");
     }
-    bool corner_found = false;
-    for (const auto& corner : library.corners) corner_found |= corner.name == arc.corner;
-    if (!corner_found) {
-        throw Error(pending, number, row + " names corner " + arc.corner + ", which the limits file lacks");
-    }
     if (reason.empty()) throw Error(pending, number, row + " gives no reason with its measured miss");
     if (plan.arc_row(key) != nullptr) throw Error(pending, number, row + " is given twice");
     return arc;
+}
+
+// A row at a corner of another plan, such as a release corner in a CI run,
+// belongs to that plan and is judged there
+bool corner_in_sibling_limits(const std::filesystem::path& limits, const std::string& corner) {
+    const std::filesystem::path folder = limits.has_parent_path() ? limits.parent_path() : ".";
+    const std::string suffix = ".limits.toml";
+    for (const auto& entry : std::filesystem::directory_iterator(folder)) {
+        const std::string name = entry.path().filename().string();
+        if (name.size() <= suffix.size() || name.compare(name.size() - suffix.size(), suffix.size(), suffix) != 0) {
+            continue;
+        }
+        for (const auto& known : read_limits(entry.path()).corners) {
+            if (known.name == corner) return true;
+        }
+    }
+    return false;
 }
 
 }  // namespace
@@ -134,8 +146,15 @@ BuildPlan build_plan(const std::filesystem::path& limits, const std::filesystem:
             std::string reason;
             std::getline(words >> std::ws, reason);
             while (!reason.empty() && std::isspace(static_cast<unsigned char>(reason.back()))) reason.pop_back();
-            plan.arcs_left_out.push_back(
-                read_arc_row(key.substr(arc_prefix.size()), reason, plan, library, pending.string(), number));
+            ArcRow row = read_arc_row(key.substr(arc_prefix.size()), reason, plan, pending.string(), number);
+            bool here = false;
+            for (const auto& corner : library.corners) here |= corner.name == row.corner;
+            if (here) {
+                plan.arcs_left_out.push_back(row);
+            } else if (!corner_in_sibling_limits(limits, row.corner)) {
+                throw Error(pending.string(), number, key + " names corner " + row.corner +
+                            ", which no limits file beside " + limits.string() + " has");
+            }
             continue;
         }
         if (key.rfind(prefix, 0) != 0) continue;

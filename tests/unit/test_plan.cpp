@@ -117,6 +117,16 @@ TEST(BuildPlan, BadArcRowsFailNamingTheRow) {
     EXPECT_THROW(build_plan("signoff/ci.limits.toml", twice), Error);
 }
 
+TEST(BuildPlan, ArcRowAtCornerOfAnotherPlanIsLeftToIt) {
+    auto pending = write_pending("pending_release_arc",
+        "arc:sg13g2_nor3_2/tt_0p80V_25C/A/Y   misses by 6.5% (4.10 ps) at slew 0.0186 ns, load 0.0102 pF\n");
+    BuildPlan ci = build_plan("signoff/ci.limits.toml", pending);
+    EXPECT_TRUE(ci.arcs_left_out.empty());
+    BuildPlan release = build_plan("signoff/operandarcs.limits.toml", pending);
+    ASSERT_EQ(release.arcs_left_out.size(), 1u);
+    EXPECT_EQ(release.arcs_left_out[0].corner, "tt_0p80V_25C");
+}
+
 TEST(BuildPlan, MissingPendingOrBadLimitsNameFails) {
     EXPECT_THROW(build_plan("signoff/ci.limits.toml", "signoff/no_such_pending"), Error);
     auto pending = write_pending("pending_e", "");
