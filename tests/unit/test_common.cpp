@@ -5,8 +5,13 @@
 
 #include "test_paths.hpp"
 
+#include <sys/resource.h>
+
 #include <atomic>
+#include <chrono>
+#include <cstdlib>
 #include <fstream>
+#include <iostream>
 
 #include "common/corners.hpp"
 #include "common/error.hpp"
@@ -111,6 +116,65 @@ TEST(SpiceValue, MissingOrFailedMeasureFails) {
     EXPECT_THROW(spice_value(missing, "tdelay"), Error);
     SpiceResult failed{"tdelay = 1e-10\nmeasure tdelay failed!\n", "run"};
     EXPECT_THROW(spice_value(failed, "tdelay"), Error);
+}
+
+// ------------------------------------------------------------------
+// ngspice runs
+// ------------------------------------------------------------------
+
+namespace {
+
+// About 0.5 s of one core: 100000 time points of a two-stage RC ladder
+const char kWorkDeck[] =
+    "* work.sp  Transient of an RC ladder\n"
+    "r1 in 1 1k\nc1 1 0 1p\nr2 1 2 1k\nc2 2 0 1p\n"
+    "vin in 0 sin(0 1 10meg)\n"
+    ".tran 10p 1u\n"
+    ".control\nrun\nprint mean(v(2))\n.endc\n.end\n";
+
+double children_cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + 1e-6 * usage.ru_utime.tv_usec + usage.ru_stime.tv_sec +
+           1e-6 * usage.ru_stime.tv_usec;
+}
+
+}  // namespace
+
+// The figure must match what the process's own child accounting saw, and one
+// thread cannot use more CPU than wall time.
+TEST(SpiceRun, CpuSecondsOfOneRun) {
+    const double children_before = children_cpu_seconds();
+    const auto start = std::chrono::steady_clock::now();
+    SpiceResult result = run_ngspice(scratch_folder("common", "work"), "work.sp", kWorkDeck);
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    const double children = children_cpu_seconds() - children_before;
+    std::cout << "ngspice run: " << result.cpu_seconds << " CPU s, " << wall << " s wall\n";
+    EXPECT_GT(result.cpu_seconds, 0.05);
+    EXPECT_LE(result.cpu_seconds, wall + 0.05);
+    EXPECT_NEAR(result.cpu_seconds, children, 0.002);
+    EXPECT_NE(result.output.find("mean(v(2)) = "), std::string::npos);
+}
+
+TEST(SpiceRun, MissingNgspiceFails) {
+    const char* saved = std::getenv("PATH");
+    const std::string previous = saved ? saved : "";
+    const auto empty = scratch_folder("common", "empty_path");
+    std::filesystem::create_directories(empty);
+    setenv("PATH", empty.c_str(), 1);
+    std::string message;
+    try {
+        run_ngspice(scratch_folder("common", "no_ngspice"), "work.sp", kWorkDeck);
+    } catch (const Error& error) {
+        message = error.what();
+    }
+    setenv("PATH", previous.c_str(), 1);
+    EXPECT_NE(message.find("ngspice was not found on PATH"), std::string::npos) << message;
+}
+
+TEST(SpiceRun, VersionNamesNgspice) {
+    EXPECT_NE(ngspice_version().find("ngspice"), std::string::npos);
+    EXPECT_EQ(&ngspice_version(), &ngspice_version());
 }
 
 }  // namespace oa
