@@ -1,7 +1,7 @@
 * device_charge.sp  AC charge matrix of one kit transistor per bias
 * ------------------------------------------------------------------
 
-.lib cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib {{section}}
 
 .temp {{temp}}
 * Default tolerances leave channel currents about 0.1% off. An abstol of

@@ -1,7 +1,7 @@
 * device_sweep.sp  DC sweep of one kit transistor against its bulk
 * ------------------------------------------------------------------
 
-.lib cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib {{section}}
 
 .temp {{temp}}
 * Default tolerances leave channel currents about 0.1% off. An abstol of

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// device_library.cpp  Cached device tables by geometry and temperature
+// device_library.cpp  Cached device tables by geometry and corner
 // ------------------------------------------------------------------
 #include "device/device_library.hpp"
 
@@ -7,6 +7,7 @@
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "common/progress.hpp"
 #include "common/workers.hpp"
 
 namespace oa {
@@ -24,23 +25,35 @@ std::string temperature_text(double temp_c) {
 }  // namespace
 
 DeviceLibrary::DeviceLibrary()
-    : DeviceLibrary(kit::build_dir() / "device", device_model_hash(),
-                    [](const std::vector<TableRequest>& requests) {
-                        return sweep_tables(requests, worker_count());
-                    }) {}
+    : DeviceLibrary(
+          kit::build_dir() / "device",
+          [key = sweep_key()](const TableRequest& request) { return table_deck_key(key, request); },
+          [](const std::vector<TableRequest>& requests) {
+              return sweep_tables(requests, worker_count());
+          }) {}
 
-DeviceLibrary::DeviceLibrary(std::filesystem::path cache_folder, std::string hash,
+DeviceLibrary::DeviceLibrary(std::filesystem::path cache_folder, DeckKey deck_key,
                              TableBuilder builder)
-    : cache_folder_(std::move(cache_folder)), hash_(std::move(hash)), builder_(std::move(builder)) {
-    if (hash_.empty()) throw Error("device library needs a kit hash");
+    : cache_folder_(std::move(cache_folder)), deck_key_(std::move(deck_key)),
+      builder_(std::move(builder)) {
+    if (!deck_key_ || !builder_) throw Error("device library needs a deck key and a builder");
 }
 
-std::string DeviceLibrary::entry_key(const Geometry& geometry, double temp_c) {
-    return geometry.key() + "_t" + temperature_text(temp_c);
+DeviceLibrary::DeviceLibrary(std::filesystem::path cache_folder, const std::string& deck_key,
+                             TableBuilder builder)
+    : DeviceLibrary(std::move(cache_folder),
+                    [deck_key](const TableRequest&) { return deck_key; }, std::move(builder)) {
+    if (deck_key.empty()) throw Error("device library needs a deck key");
 }
 
-std::filesystem::path DeviceLibrary::cache_path(const Geometry& geometry, double temp_c) const {
-    return cache_folder_ / (entry_key(geometry, temp_c) + ".table");
+std::string DeviceLibrary::entry_key(const Geometry& geometry, const std::string& process,
+                                     double temp_c) {
+    return geometry.key() + "_" + process + "_t" + temperature_text(temp_c);
+}
+
+std::filesystem::path DeviceLibrary::cache_path(const Geometry& geometry,
+                                                const std::string& process, double temp_c) const {
+    return cache_folder_ / (entry_key(geometry, process, temp_c) + ".table");
 }
 
 int DeviceLibrary::built() const {
@@ -54,52 +67,62 @@ std::shared_ptr<const DeviceTable> DeviceLibrary::find(const std::string& key) c
     return found == tables_.end() ? nullptr : found->second;
 }
 
-std::shared_ptr<const DeviceTable> DeviceLibrary::table(const Geometry& geometry, double temp_c) {
-    if (auto ready = find(entry_key(geometry, temp_c))) return ready;
-    prepare({geometry}, temp_c);
-    auto ready = find(entry_key(geometry, temp_c));
-    if (!ready) throw Error("device table " + entry_key(geometry, temp_c) + " was not built");
+std::shared_ptr<const DeviceTable> DeviceLibrary::table(const Geometry& geometry,
+                                                        const std::string& process,
+                                                        double temp_c) {
+    const std::string key = entry_key(geometry, process, temp_c);
+    if (auto ready = find(key)) return ready;
+    prepare({geometry}, process, temp_c);
+    auto ready = find(key);
+    if (!ready) throw Error("device table " + key + " was not built");
     return ready;
 }
 
-void DeviceLibrary::prepare(const std::vector<Geometry>& geometries, double temp_c) {
+void DeviceLibrary::prepare(const std::vector<Geometry>& geometries, const std::string& process,
+                            double temp_c) {
+    kit::mos_section(process);
     std::lock_guard<std::mutex> build_lock(build_mutex_);
 
-    // Memory, then cache files; a stale or unreadable file is rebuilt
+    // Memory, then cache files
     std::vector<TableRequest> missing;
+    std::vector<std::string> missing_keys;
     for (const auto& geometry : geometries) {
-        const std::string key = entry_key(geometry, temp_c);
+        const std::string key = entry_key(geometry, process, temp_c);
         if (find(key)) continue;
         bool duplicate = false;
         for (const auto& request : missing) duplicate |= request.geometry == geometry;
         if (duplicate) continue;
 
-        const auto path = cache_path(geometry, temp_c);
+        const TableRequest request{geometry, process, temp_c};
+        const std::string deck_key = deck_key_(request);
+        const auto path = cache_path(geometry, process, temp_c);
         if (std::filesystem::exists(path)) {
             try {
-                auto cached = read_table(path, hash_, geometry, temp_c);
+                auto cached = read_table(path, deck_key, geometry, process, temp_c);
                 std::lock_guard<std::mutex> lock(tables_mutex_);
                 tables_[key] = cached;
                 continue;
-            } catch (const Error&) {
-                std::filesystem::remove(path);
+            } catch (const Error& error) {
+                progress(std::string(error.what()) + "; sweeping it again");
             }
         }
-        missing.push_back({geometry, temp_c});
+        missing.push_back(request);
+        missing_keys.push_back(deck_key);
     }
     if (missing.empty()) return;
 
     auto fresh = builder_(missing);
     if (fresh.size() != missing.size()) throw Error("device table builder returned the wrong count");
     for (std::size_t k = 0; k < missing.size(); ++k) {
-        if (!fresh[k] || !(fresh[k]->geometry() == missing[k].geometry) ||
-            fresh[k]->temperature() != temp_c) {
+        const TableRequest& request = missing[k];
+        if (!fresh[k] || !(fresh[k]->geometry() == request.geometry) ||
+            fresh[k]->process() != request.process || fresh[k]->temperature() != request.temp_c) {
             throw Error("device table builder returned the wrong table for " +
-                        missing[k].geometry.key());
+                        entry_key(request.geometry, request.process, request.temp_c));
         }
-        write_table(*fresh[k], hash_, cache_path(missing[k].geometry, temp_c));
+        write_table(*fresh[k], missing_keys[k], cache_path(request.geometry, process, temp_c));
         std::lock_guard<std::mutex> lock(tables_mutex_);
-        tables_[entry_key(missing[k].geometry, temp_c)] = fresh[k];
+        tables_[entry_key(request.geometry, process, temp_c)] = fresh[k];
         ++built_;
     }
 }

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// device_library.hpp  Cached device tables by geometry and temperature
+// device_library.hpp  Cached device tables by geometry and corner
 // ------------------------------------------------------------------
 #pragma once
 
@@ -19,35 +19,50 @@ namespace oa {
 using TableBuilder = std::function<std::vector<std::shared_ptr<DeviceTable>>(
     const std::vector<TableRequest>& requests)>;
 
-// Tables are looked up in memory, then in the cache folder, and built when
-// missing or stale. Every member may be called from several threads at once.
+// Deck key that a table file must carry to be used
+using DeckKey = std::function<std::string(const TableRequest& request)>;
+
+// Tables are keyed by geometry, process and temperature. They are looked up
+// in memory, then in the cache folder, and built when missing. A cache file
+// that cannot be used is named on a progress line and swept again. Every
+// member may be called from several threads at once.
 class DeviceLibrary {
 public:
-    // build/device, the kit hash and ngspice sweeps on worker_count() workers
+    // build/device, deck keys over sweep_key() and ngspice sweeps on
+    // worker_count() workers
     DeviceLibrary();
-    DeviceLibrary(std::filesystem::path cache_folder, std::string hash, TableBuilder builder);
+    DeviceLibrary(std::filesystem::path cache_folder, DeckKey deck_key, TableBuilder builder);
 
-    std::shared_ptr<const DeviceTable> table(const Geometry& geometry, double temp_c);
+    // One deck key for every table
+    DeviceLibrary(std::filesystem::path cache_folder, const std::string& deck_key,
+                  TableBuilder builder);
 
-    // Builds every missing table of a set in one parallel batch
-    void prepare(const std::vector<Geometry>& geometries, double temp_c);
+    std::shared_ptr<const DeviceTable> table(const Geometry& geometry, const std::string& process,
+                                             double temp_c);
 
-    std::filesystem::path cache_path(const Geometry& geometry, double temp_c) const;
-    const std::string& hash() const { return hash_; }
+    // Builds every missing table of a set in one parallel batch. A process
+    // whose section cornerMOSlv.lib lacks is an error.
+    void prepare(const std::vector<Geometry>& geometries, const std::string& process,
+                 double temp_c);
+
+    // <geometry>_<process>_t<temperature>.table, a minus sign written as m
+    std::filesystem::path cache_path(const Geometry& geometry, const std::string& process,
+                                     double temp_c) const;
     int built() const;   // tables built since construction
 
 private:
     std::shared_ptr<const DeviceTable> find(const std::string& key) const;
-    static std::string entry_key(const Geometry& geometry, double temp_c);
+    static std::string entry_key(const Geometry& geometry, const std::string& process,
+                                 double temp_c);
 
     std::filesystem::path cache_folder_;
-    std::string hash_;
+    DeckKey deck_key_;
     TableBuilder builder_;
 
     mutable std::mutex tables_mutex_;
     std::map<std::string, std::shared_ptr<const DeviceTable>> tables_;
     int built_ = 0;
-    std::mutex build_mutex_;   // one batch at a time, because batches share run folders
+    std::mutex build_mutex_;   // one batch at a time
 };
 
 }  // namespace oa

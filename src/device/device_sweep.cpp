@@ -8,11 +8,14 @@
 #include <cstdio>
 #include <fstream>
 #include <limits>
+#include <mutex>
 #include <sstream>
 #include <unordered_map>
 
+#include "common/checksum.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "common/progress.hpp"
 #include "common/spice_run.hpp"
 #include "common/workers.hpp"
 #include "deck/deck.hpp"
@@ -27,23 +30,14 @@ constexpr int    kChargeDevices = 1000;
 constexpr int    kChargeSources = 8;      // source levels per charge deck
 constexpr double kGridTolerance = 1e-6;   // V, sweep point against its grid node
 
-// Raised whenever the way a table is made from its sweeps changes, so that
-// cached tables are rebuilt
-constexpr int kTableRevision = 4;
+const char kCurrentRaw[] = "current.raw";
+const char kChargeRaw[]  = "charge.raw";
 
 double type_sign(MosType type) { return type == MosType::Pmos ? -1.0 : 1.0; }
 
-std::uint64_t fnv1a(std::uint64_t hash, const std::string& bytes) {
-    for (unsigned char byte : bytes) {
-        hash ^= byte;
-        hash *= 1099511628211ull;
-    }
-    return hash;
-}
-
 std::string file_bytes(const fs::path& path) {
     std::ifstream in(path, std::ios::binary);
-    if (!in) throw Error("cannot read " + path.string() + " for the device hash");
+    if (!in) throw Error("cannot read " + path.string() + " for the sweep key");
     std::stringstream bytes;
     bytes << in.rdbuf();
     return bytes.str();
@@ -66,31 +60,59 @@ std::size_t find_vector(const std::unordered_map<std::string, std::size_t>& inde
     return found->second;
 }
 
+double run_current_sweep(const TableRequest& request, const fs::path& folder, SweepData& sweep) {
+    const fs::path raw = folder / kCurrentRaw;
+    fs::remove(raw);
+    const SpiceResult result =
+        run_ngspice(folder, "current.sp", render_current_deck(request, sweep.current_axis));
+    read_current_sweep(read_raw(raw), request.geometry.type, sweep);
+    return result.cpu_seconds;
+}
+
+double run_charge_sweep(const TableRequest& request, const ChargeBlock& block,
+                        const fs::path& folder, SweepData& sweep) {
+    const fs::path raw = folder / kChargeRaw;
+    fs::remove(raw);
+    const SpiceResult result =
+        run_ngspice(folder, "charge.sp", render_charge_deck(request, sweep.charge_axis, block));
+    read_charge_sweep(read_raw(raw), block, sweep);
+    return result.cpu_seconds;
+}
+
+std::string temperature_text(double temp_c) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", temp_c);
+    return text;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------
+// Public entry points
+// ------------------------------------------------------------------
+
+GridAxis device_current_axis() { return GridAxis{-0.15, 0.025, 61}; }
+GridAxis device_charge_axis() { return GridAxis{-0.15, 0.05, 31}; }
+
 // ------------------------------------------------------------------
 // Current sweep deck
 // ------------------------------------------------------------------
 
-void run_current_sweep(const TableRequest& request, const fs::path& folder, SweepData& sweep) {
-    const GridAxis& axis = sweep.current_axis;
+std::string render_current_deck(const TableRequest& request, const GridAxis& axis) {
     const double sign = type_sign(request.geometry.type);
-    const fs::path raw = folder / "current.raw";
-    fs::remove(raw);
-
     std::string instance = psp_instance(request.geometry, "x1");
     instance = instance.substr(instance.rfind('.') + 1);
-    const std::string deck = render_template(
-        spice_template("device_sweep.sp"),
-        {{"temp", spice_number(request.temp_c)},
-         {"model", request.geometry.model()},
-         {"geometry", request.geometry.spice_parameters()},
-         {"instance", instance},
-         {"count", std::to_string(axis.count)},
-         {"start", spice_number(sign * axis.start)},
-         {"stop", spice_number(sign * (axis.stop() + 1e-3 * axis.step))},
-         {"step", spice_number(sign * axis.step)},
-         {"raw", raw.filename().string()}});
-    run_ngspice(folder, "current.sp", deck);
-    read_current_sweep(read_raw(raw), request.geometry.type, sweep);
+    return render_template(spice_template("device_sweep.sp"),
+                           {{"section", kit::mos_section(request.process)},
+                            {"temp", spice_number(request.temp_c)},
+                            {"model", request.geometry.model()},
+                            {"geometry", request.geometry.spice_parameters()},
+                            {"instance", instance},
+                            {"count", std::to_string(axis.count)},
+                            {"start", spice_number(sign * axis.start)},
+                            {"stop", spice_number(sign * (axis.stop() + 1e-3 * axis.step))},
+                            {"step", spice_number(sign * axis.step)},
+                            {"raw", kCurrentRaw}});
 }
 
 // ------------------------------------------------------------------
@@ -101,13 +123,23 @@ void run_current_sweep(const TableRequest& request, const fs::path& folder, Swee
 // what AC and transient runs see (cdg 0.285 fF against 0.385 fF from AC for
 // the 1.48 um NMOS at vg 0.9 V, vd 0.6 V, vs 0.1 V).
 
-void run_charge_sweep(const TableRequest& request, const ChargeBlock& block,
-                      const fs::path& folder, SweepData& sweep) {
-    const GridAxis& axis = sweep.charge_axis;
+std::vector<ChargeBlock> charge_blocks(const GridAxis& axis) {
+    const int n = axis.count;
+    const int gates_per_block = std::max(1, std::min(n, kChargeDevices / n));
+    std::vector<ChargeBlock> blocks;
+    for (int gate = 0; gate < n; gate += gates_per_block) {
+        for (int source = 0; source < n; source += kChargeSources) {
+            blocks.push_back({gate, std::min(gates_per_block, n - gate), source,
+                              std::min(kChargeSources, n - source)});
+        }
+    }
+    return blocks;
+}
+
+std::string render_charge_deck(const TableRequest& request, const GridAxis& axis,
+                               const ChargeBlock& block) {
     const int n = axis.count;
     const double sign = type_sign(request.geometry.type);
-    const fs::path raw = folder / "charge.raw";
-    fs::remove(raw);
 
     std::ostringstream drivers, devices, analyses;
     for (int row = 0; row < block.gates; ++row) {
@@ -134,7 +166,7 @@ void run_charge_sweep(const TableRequest& request, const ChargeBlock& block,
     auto excite = [&](const std::vector<std::string>& sources) {
         for (const auto& source : sources) analyses << "alter " << source << " ac = 1\n";
         analyses << "ac lin 1 " << frequency << " " << frequency << "\n"
-                 << "write " << raw.filename().string() << "\n"
+                 << "write " << kChargeRaw << "\n"
                  << "destroy all\n";
         for (const auto& source : sources) analyses << "alter " << source << " ac = 0\n";
     };
@@ -149,51 +181,55 @@ void run_charge_sweep(const TableRequest& request, const ChargeBlock& block,
         excite({"vs"});
     }
 
-    const std::string deck = render_template(spice_template("device_charge.sp"),
-                                             {{"temp", spice_number(request.temp_c)},
-                                              {"drivers", drivers.str()},
-                                              {"devices", devices.str()},
-                                              {"analyses", analyses.str()}});
-    run_ngspice(folder, "charge.sp", deck);
-    read_charge_sweep(read_raw(raw), block, sweep);
+    return render_template(spice_template("device_charge.sp"),
+                           {{"section", kit::mos_section(request.process)},
+                            {"temp", spice_number(request.temp_c)},
+                            {"drivers", drivers.str()},
+                            {"devices", devices.str()},
+                            {"analyses", analyses.str()}});
 }
 
-}  // namespace
-
 // ------------------------------------------------------------------
-// Public entry points
+// Keys
 // ------------------------------------------------------------------
 
-GridAxis device_current_axis() { return GridAxis{-0.15, 0.025, 61}; }
-GridAxis device_charge_axis() { return GridAxis{-0.15, 0.05, 31}; }
+std::string sweep_key() {
+    const fs::path models = kit::ngspice_models();
+    const fs::path osdi = kit::root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi";
+    std::uint64_t hash = kFnvOffset;
+    for (const fs::path& path : {models / "cornerMOSlv.lib", models / "sg13g2_moslv_mod.lib",
+                                 models / "sg13g2_moslv_parm.lib", osdi, kit::spiceinit()}) {
+        const std::string bytes = file_bytes(path);
+        hash = fnv1a(hash, path.filename().string() + " " + std::to_string(bytes.size()) + "\n");
+        hash = fnv1a(hash, bytes);
+    }
+    hash = fnv1a(hash, ngspice_version() + "\n");
+    hash = fnv1a(hash, std::string("table sources ") + OPERANDARCS_TABLE_SOURCES + "\n");
+    return hex_text(hash);
+}
+
+std::string table_deck_key(const std::string& sweep_key, const TableRequest& request) {
+    std::uint64_t hash = fnv1a(kFnvOffset, sweep_key + "\n");
+    auto add = [&hash](const std::string& deck) {
+        hash = fnv1a(hash, "deck " + std::to_string(deck.size()) + "\n");
+        hash = fnv1a(hash, deck);
+    };
+    add(render_current_deck(request, device_current_axis()));
+    const GridAxis charge_axis = device_charge_axis();
+    for (const auto& block : charge_blocks(charge_axis)) {
+        add(render_charge_deck(request, charge_axis, block));
+    }
+    return hex_text(hash);
+}
+
+// ------------------------------------------------------------------
+// Readers
+// ------------------------------------------------------------------
 
 std::string psp_instance(const Geometry& geometry, const std::string& subcircuit) {
     std::string name = "n." + subcircuit + ".n" + geometry.model();
     for (auto& character : name) character = static_cast<char>(std::tolower(character));
     return name;
-}
-
-std::string device_model_hash() {
-    const fs::path models = kit::ngspice_models();
-    const fs::path osdi = kit::root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi";
-    std::uint64_t hash = 14695981039346656037ull;
-    for (const fs::path& path :
-         {models / "cornerMOSlv.lib", models / "sg13g2_moslv_mod.lib",
-          models / "sg13g2_moslv_parm.lib", osdi, spice_template("device_sweep.sp"),
-          spice_template("device_charge.sp")}) {
-        hash = fnv1a(hash, path.filename().string());
-        hash = fnv1a(hash, file_bytes(path));
-    }
-    const GridAxis current = device_current_axis();
-    const GridAxis charge = device_charge_axis();
-    char grid[192];
-    std::snprintf(grid, sizeof grid, "%d %.17g %.17g %d %.17g %.17g %d %.17g", kTableRevision,
-                  current.start, current.step, current.count, charge.start, charge.step,
-                  charge.count, kChargeFrequency);
-    hash = fnv1a(hash, grid);
-    char text[20];
-    std::snprintf(text, sizeof text, "%016llx", static_cast<unsigned long long>(hash));
-    return text;
 }
 
 void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep) {
@@ -309,9 +345,16 @@ void read_charge_sweep(const std::vector<RawPlot>& plots, const ChargeBlock& blo
     }
 }
 
+// ------------------------------------------------------------------
+// Sweep batch
+// ------------------------------------------------------------------
+
 std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRequest>& requests,
                                                        int workers) {
-    const int n = device_charge_axis().count;
+    // Batches share the worker run folders, so one runs at a time
+    static std::mutex batch_mutex;
+    std::lock_guard<std::mutex> batch_lock(batch_mutex);
+
     std::vector<SweepData> sweeps(requests.size());
     for (auto& sweep : sweeps) {
         sweep.current_axis = device_current_axis();
@@ -326,32 +369,66 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
         ChargeBlock block;
     };
     std::vector<Job> jobs;
-    const int gates_per_block = std::max(1, std::min(n, kChargeDevices / n));
+    const std::vector<ChargeBlock> blocks = charge_blocks(device_charge_axis());
     for (std::size_t r = 0; r < requests.size(); ++r) {
-        for (int gate = 0; gate < n; gate += gates_per_block) {
-            for (int source = 0; source < n; source += kChargeSources) {
-                jobs.push_back({r, true,
-                                {gate, std::min(gates_per_block, n - gate), source,
-                                 std::min(kChargeSources, n - source)}});
-            }
-        }
+        for (const auto& block : blocks) jobs.push_back({r, true, block});
         jobs.push_back({r, false, {}});
     }
 
+    // Progress per table
+    struct Tally {
+        bool started = false;
+        int jobs_left = 0;
+        double cpu_seconds = 0.0;
+    };
+    std::vector<Tally> tallies(requests.size());
+    for (const auto& job : jobs) ++tallies[job.request].jobs_left;
+    std::mutex tally_mutex;
+    auto label = [&](std::size_t r) {
+        return "device sweep " + std::to_string(r + 1) + " of " + std::to_string(requests.size()) +
+               ": " + requests[r].geometry.key() + " at " + requests[r].process + ", " +
+               temperature_text(requests[r].temp_c) + " C";
+    };
+
+    const fs::path device_runs = kit::run_root() / "device";
     run_jobs(jobs.size(), workers, [&](std::size_t index, int worker) {
         const Job& job = jobs[index];
-        const fs::path folder = kit::run_root() / "device" / ("w" + std::to_string(worker));
-        if (job.charge) {
-            run_charge_sweep(requests[job.request], job.block, folder, sweeps[job.request]);
-        } else {
-            run_current_sweep(requests[job.request], folder, sweeps[job.request]);
+        {
+            std::lock_guard<std::mutex> lock(tally_mutex);
+            if (!tallies[job.request].started) {
+                tallies[job.request].started = true;
+                progress(label(job.request) + " started");
+            }
+        }
+
+        const fs::path folder = device_runs / ("w" + std::to_string(worker));
+        const double cpu_seconds =
+            job.charge ? run_charge_sweep(requests[job.request], job.block, folder, sweeps[job.request])
+                       : run_current_sweep(requests[job.request], folder, sweeps[job.request]);
+
+        std::lock_guard<std::mutex> lock(tally_mutex);
+        Tally& tally = tallies[job.request];
+        tally.cpu_seconds += cpu_seconds;
+        if (--tally.jobs_left == 0) {
+            char text[48];
+            std::snprintf(text, sizeof text, " done, %.1f CPU s", tally.cpu_seconds);
+            progress(label(job.request) + text);
         }
     });
 
     std::vector<std::shared_ptr<DeviceTable>> tables;
     for (std::size_t r = 0; r < requests.size(); ++r) {
-        tables.push_back(make_table(requests[r].geometry, requests[r].temp_c, sweeps[r]));
+        tables.push_back(make_table(requests[r].geometry, requests[r].process, requests[r].temp_c,
+                                    sweeps[r]));
     }
+
+    // Raw files of a built batch are not kept. A failed batch never gets
+    // here, so its folders stay for inspection.
+    for (int worker = 0; worker < workers; ++worker) {
+        fs::remove_all(device_runs / ("w" + std::to_string(worker)));
+    }
+    std::error_code not_empty;
+    fs::remove(device_runs, not_empty);
     return tables;
 }
 

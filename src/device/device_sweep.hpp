@@ -24,19 +24,9 @@ constexpr double kChargeFrequency = 1e6;
 
 struct TableRequest {
     Geometry geometry;
+    std::string process;   // section mos_<process> of cornerMOSlv.lib
     double temp_c = 25.0;
 };
-
-// Hash of the kit model files and deck templates that a sweep reads
-std::string device_model_hash();
-
-// Runs every sweep of the requests on a fixed pool of workers, one run
-// folder each under build/runs/device/w<k>, and builds the tables.
-std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRequest>& requests,
-                                                       int workers);
-
-// Parsers of the sweep outputs, exposed for tests
-void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep);
 
 struct ChargeBlock {
     int first_gate = 0;
@@ -44,6 +34,42 @@ struct ChargeBlock {
     int first_source = 0;
     int sources = 0;
 };
+
+// ------------------------------------------------------------------
+// Decks and keys
+// ------------------------------------------------------------------
+
+// Decks of one table as they are written to a run folder. They name their
+// raw files current.raw and charge.raw, without a folder, and use the section
+// of the request's process, so a process that the kit lacks is an error.
+std::string render_current_deck(const TableRequest& request, const GridAxis& axis);
+std::string render_charge_deck(const TableRequest& request, const GridAxis& axis,
+                               const ChargeBlock& block);
+
+// Charge blocks of one table, gate rows outside and source levels inside
+std::vector<ChargeBlock> charge_blocks(const GridAxis& axis);
+
+// What every sweep reads besides its decks: the kit model files, psp103.osdi
+// and .spiceinit, the ngspice version and the sources that build tables
+std::string sweep_key();
+
+// Deck key of one table, the sweep key with every deck of the table
+std::string table_deck_key(const std::string& sweep_key, const TableRequest& request);
+
+// ------------------------------------------------------------------
+// Sweeps
+// ------------------------------------------------------------------
+
+// Runs every sweep of the requests on a fixed pool of workers, one run
+// folder each under the run root's device/w<k>, and builds the tables. A
+// line is printed when a table's first run starts and when its last ends,
+// with the CPU time of its runs. The run folders are removed once every
+// table is built and kept when the batch fails.
+std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRequest>& requests,
+                                                       int workers);
+
+// Parsers of the sweep outputs, exposed for tests
+void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep);
 void read_charge_sweep(const std::vector<RawPlot>& plots, const ChargeBlock& block,
                        SweepData& sweep);
 

@@ -3,19 +3,26 @@
 // ------------------------------------------------------------------
 #include "device/device_table.hpp"
 
-#include <cmath>
-#include <cstring>
-#include <fstream>
-
+#include <fcntl.h>
+#include <sys/stat.h>
 #include <unistd.h>
 
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <sstream>
+
+#include "common/checksum.hpp"
 #include "common/error.hpp"
 
 namespace oa {
 
 namespace {
 
-const char kMagic[8] = {'O', 'A', 'D', 'E', 'V', 'T', 'B', '3'};
+// The last character is the layout version
+const char kMagic[8] = {'O', 'A', 'D', 'E', 'V', 'T', 'B', '4'};
 
 int zero_index(const GridAxis& axis) {
     int index = static_cast<int>(std::lround(-axis.start / axis.step));
@@ -108,34 +115,21 @@ void fill_diagonal(HermiteGrid& grid) {
     }
 }
 
+// ------------------------------------------------------------------
+// File layout
+// ------------------------------------------------------------------
+
 template <typename T>
-void put(std::ofstream& out, const T& value) {
-    out.write(reinterpret_cast<const char*>(&value), sizeof value);
+void put(std::string& out, const T& value) {
+    out.append(reinterpret_cast<const char*>(&value), sizeof value);
 }
 
-void put_text(std::ofstream& out, const std::string& text) {
+void put_text(std::string& out, const std::string& text) {
     put(out, static_cast<std::uint32_t>(text.size()));
-    out.write(text.data(), static_cast<std::streamsize>(text.size()));
+    out += text;
 }
 
-template <typename T>
-T take(std::ifstream& in, const std::string& origin) {
-    T value{};
-    if (!in.read(reinterpret_cast<char*>(&value), sizeof value)) {
-        throw Error(origin + ": device table file is short");
-    }
-    return value;
-}
-
-std::string take_text(std::ifstream& in, const std::string& origin) {
-    auto size = take<std::uint32_t>(in, origin);
-    if (size > 4096) throw Error(origin + ": garbled device table header");
-    std::string text(size, '\0');
-    if (!in.read(text.data(), size)) throw Error(origin + ": device table file is short");
-    return text;
-}
-
-void put_grid(std::ofstream& out, const HermiteGrid& grid) {
+void put_grid(std::string& out, const HermiteGrid& grid) {
     for (const auto& axis : grid.axes()) {
         put(out, axis.start);
         put(out, axis.step);
@@ -144,37 +138,95 @@ void put_grid(std::ofstream& out, const HermiteGrid& grid) {
     put(out, static_cast<std::int32_t>(grid.fields()));
     const auto& data = grid.data();
     put(out, static_cast<std::uint64_t>(data.size()));
-    out.write(reinterpret_cast<const char*>(data.data()),
-              static_cast<std::streamsize>(data.size() * sizeof(double)));
+    out.append(reinterpret_cast<const char*>(data.data()), data.size() * sizeof(double));
 }
 
-HermiteGrid take_grid(std::ifstream& in, const std::string& origin, int expected_fields,
-                      std::uintmax_t file_size) {
-    std::array<GridAxis, 3> axes;
-    for (auto& axis : axes) {
-        axis.start = take<double>(in, origin);
-        axis.step = take<double>(in, origin);
-        axis.count = take<std::int32_t>(in, origin);
-        if (axis.count < 5 || axis.count > 1000 || !(axis.step > 0.0)) {
-            throw Error(origin + ": garbled grid axis");
+// Reads a whole file from memory. Every failure names the file and the reason.
+class TableReader {
+public:
+    TableReader(const std::filesystem::path& path, const std::string& bytes)
+        : origin_(path.string()), bytes_(bytes) {}
+
+    [[noreturn]] void fail(const std::string& reason) const {
+        throw Error("device table " + origin_ + ": " + reason);
+    }
+
+    std::size_t remaining() const { return bytes_.size() - position_; }
+
+    void take_bytes(void* to, std::size_t size) {
+        if (remaining() < size) fail("file is short");
+        std::memcpy(to, bytes_.data() + position_, size);
+        position_ += size;
+    }
+
+    template <typename T>
+    T take() {
+        T value{};
+        take_bytes(&value, sizeof value);
+        return value;
+    }
+
+    std::string take_text() {
+        const auto size = take<std::uint32_t>();
+        if (size > 4096) fail("garbled header");
+        std::string text(size, '\0');
+        take_bytes(text.data(), size);
+        return text;
+    }
+
+    HermiteGrid take_grid(int expected_fields) {
+        std::array<GridAxis, 3> axes;
+        for (auto& axis : axes) {
+            axis.start = take<double>();
+            axis.step = take<double>();
+            axis.count = take<std::int32_t>();
+            if (axis.count < 5 || axis.count > 1000 || !(axis.step > 0.0) ||
+                !std::isfinite(axis.start)) {
+                fail("garbled grid axis");
+            }
+        }
+        if (take<std::int32_t>() != expected_fields) fail("garbled field count");
+        const auto size = take<std::uint64_t>();
+        const std::uint64_t expected = static_cast<std::uint64_t>(axes[0].count) * axes[1].count *
+                                       axes[2].count * expected_fields * HermiteGrid::kSlots;
+        if (size != expected) fail("garbled data size");
+
+        // Check the length before allocating, so a garbled count cannot ask for gigabytes
+        if (remaining() < size * sizeof(double)) fail("file is short");
+        HermiteGrid grid(axes, expected_fields);
+        take_bytes(grid.data().data(), size * sizeof(double));
+        return grid;
+    }
+
+private:
+    std::string origin_;
+    const std::string& bytes_;
+    std::size_t position_ = 0;
+};
+
+// Umask of the process, read from /proc where it can be, because setting it
+// to read it would race with files that other threads create
+mode_t process_umask() {
+    std::ifstream status("/proc/self/status");
+    std::string line;
+    while (std::getline(status, line)) {
+        if (line.rfind("Umask:", 0) == 0) {
+            return static_cast<mode_t>(std::stoul(line.substr(6), nullptr, 8));
         }
     }
-    if (take<std::int32_t>(in, origin) != expected_fields) throw Error(origin + ": wrong field count");
-    const auto size = take<std::uint64_t>(in, origin);
-    const std::uint64_t expected = static_cast<std::uint64_t>(axes[0].count) * axes[1].count *
-                                   axes[2].count * expected_fields * HermiteGrid::kSlots;
+    const mode_t current = ::umask(0);
+    ::umask(current);
+    return current;
+}
 
-    // Check the length before allocating, so a garbled count cannot ask for gigabytes
-    const auto position = static_cast<std::uintmax_t>(in.tellg());
-    if (size != expected || file_size < position + size * sizeof(double)) {
-        throw Error(origin + ": wrong data size");
+void write_all(int descriptor, const std::string& bytes) {
+    std::size_t written = 0;
+    while (written < bytes.size()) {
+        const ssize_t count = ::write(descriptor, bytes.data() + written, bytes.size() - written);
+        if (count < 0 && errno == EINTR) continue;
+        if (count <= 0) throw Error(std::strerror(errno));
+        written += static_cast<std::size_t>(count);
     }
-    HermiteGrid grid(axes, expected_fields);
-    if (!in.read(reinterpret_cast<char*>(grid.data().data()),
-                 static_cast<std::streamsize>(size * sizeof(double)))) {
-        throw Error(origin + ": device table file is short");
-    }
-    return grid;
 }
 
 }  // namespace
@@ -192,10 +244,10 @@ void SweepData::allocate() {
     capacitance.assign(points(charge_axis), {});
 }
 
-DeviceTable::DeviceTable(const Geometry& geometry, double temp_c, HermiteGrid channel,
-                         HermiteGrid terminals)
-    : geometry_(geometry), temp_c_(temp_c), channel_(std::move(channel)),
-      terminals_(std::move(terminals)) {
+DeviceTable::DeviceTable(const Geometry& geometry, std::string process, double temp_c,
+                         HermiteGrid channel, HermiteGrid terminals)
+    : geometry_(geometry), process_(std::move(process)), temp_c_(temp_c),
+      channel_(std::move(channel)), terminals_(std::move(terminals)) {
     if (channel_.fields() != kChannelFields || terminals_.fields() != kTerminalFields) {
         throw Error("device table has the wrong field count");
     }
@@ -240,8 +292,8 @@ TerminalEval DeviceTable::evaluate(double vg, double vd, double vs, double vb) c
 // Construction from a sweep
 // ------------------------------------------------------------------
 
-std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, double temp_c,
-                                        const SweepData& sweep) {
+std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, const std::string& process,
+                                        double temp_c, const SweepData& sweep) {
     const GridAxis& fine = sweep.current_axis;
     const GridAxis& coarse = sweep.charge_axis;
     const std::size_t fine_points = SweepData::points(fine);
@@ -307,50 +359,93 @@ std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, double temp_c,
         integrate_charge(terminals, kGateCharge + i, i);
         terminals.differentiate_cross(kGateCharge + i);
     }
-    return std::make_shared<DeviceTable>(geometry, temp_c, std::move(channel), std::move(terminals));
+    return std::make_shared<DeviceTable>(geometry, process, temp_c, std::move(channel),
+                                         std::move(terminals));
 }
 
 // ------------------------------------------------------------------
 // Cache files
 // ------------------------------------------------------------------
 
-void write_table(const DeviceTable& table, const std::string& hash,
+void write_table(const DeviceTable& table, const std::string& deck_key,
                  const std::filesystem::path& path) {
-    std::filesystem::create_directories(path.parent_path());
-    const auto partial = path.string() + ".partial" + std::to_string(::getpid());
-    {
-        std::ofstream out(partial, std::ios::binary | std::ios::trunc);
-        if (!out) throw Error("cannot write device table " + partial);
-        out.write(kMagic, sizeof kMagic);
-        put_text(out, hash);
-        put_text(out, table.geometry().key());
-        put(out, table.temperature());
-        put_grid(out, table.channel());
-        put_grid(out, table.terminals());
-        if (!out) throw Error("cannot write device table " + partial);
+    std::string bytes(kMagic, sizeof kMagic);
+    put_text(bytes, deck_key);
+    put_text(bytes, table.geometry().key());
+    put_text(bytes, table.process());
+    put(bytes, table.temperature());
+    put_grid(bytes, table.channel());
+    put_grid(bytes, table.terminals());
+    put(bytes, fnv1a(kFnvOffset, bytes));
+
+    // No fsync before the rename: a file torn by a crash fails its checksum
+    // and is swept again.
+    const auto folder = path.parent_path();
+    std::filesystem::create_directories(folder);
+    std::string temporary = (folder / ("." + path.filename().string() + ".XXXXXX")).string();
+    const int descriptor = ::mkstemp(temporary.data());
+    if (descriptor < 0) {
+        throw Error("cannot make a temporary file for device table " + path.string() + ": " +
+                    std::strerror(errno));
     }
-    std::filesystem::rename(partial, path);
+    try {
+        write_all(descriptor, bytes);
+        if (::fchmod(descriptor, 0644 & ~process_umask()) != 0) throw Error(std::strerror(errno));
+        const int closed = ::close(descriptor);
+        if (closed != 0) throw Error(std::strerror(errno));
+    } catch (const Error& error) {
+        ::close(descriptor);
+        ::unlink(temporary.c_str());
+        throw Error("cannot write device table " + temporary + ": " + error.what());
+    }
+    if (::rename(temporary.c_str(), path.c_str()) != 0) {
+        const std::string reason = std::strerror(errno);
+        ::unlink(temporary.c_str());
+        throw Error("cannot publish device table " + path.string() + ": " + reason);
+    }
 }
 
 std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
-                                        const std::string& hash, const Geometry& geometry,
-                                        double temp_c) {
-    const std::string origin = path.string();
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw Error("cannot read device table " + origin);
-    char magic[sizeof kMagic];
-    if (!in.read(magic, sizeof magic) || std::memcmp(magic, kMagic, sizeof kMagic) != 0) {
-        throw Error(origin + ": not a device table file");
+                                        const std::string& deck_key, const Geometry& geometry,
+                                        const std::string& process, double temp_c) {
+    std::string bytes;
+    {
+        std::ifstream in(path, std::ios::binary);
+        if (!in) throw Error("device table " + path.string() + ": cannot be read");
+        std::ostringstream whole;
+        whole << in.rdbuf();
+        bytes = whole.str();
     }
-    if (take_text(in, origin) != hash) throw Error(origin + ": kit hash differs");
-    if (take_text(in, origin) != geometry.key()) throw Error(origin + ": geometry differs");
-    if (take<double>(in, origin) != temp_c) throw Error(origin + ": temperature differs");
+    TableReader reader(path, bytes);
 
-    const auto file_size = std::filesystem::file_size(path);
-    HermiteGrid channel = take_grid(in, origin, kChannelFields, file_size);
-    HermiteGrid terminals = take_grid(in, origin, kTerminalFields, file_size);
-    if (in.peek() != std::char_traits<char>::eof()) throw Error(origin + ": trailing bytes");
-    return std::make_shared<DeviceTable>(geometry, temp_c, std::move(channel), std::move(terminals));
+    // Layout
+    char magic[sizeof kMagic];
+    reader.take_bytes(magic, sizeof magic);
+    if (std::memcmp(magic, kMagic, sizeof kMagic - 1) != 0) reader.fail("not a device table file");
+    if (magic[sizeof kMagic - 1] != kMagic[sizeof kMagic - 1]) {
+        reader.fail(std::string("layout version ") + magic[sizeof kMagic - 1] + ", expected " +
+                    kMagic[sizeof kMagic - 1]);
+    }
+    const std::string file_key = reader.take_text();
+    const std::string file_geometry = reader.take_text();
+    const std::string file_process = reader.take_text();
+    const double file_temp = reader.take<double>();
+    HermiteGrid channel = reader.take_grid(kChannelFields);
+    HermiteGrid terminals = reader.take_grid(kTerminalFields);
+    if (reader.remaining() < sizeof(std::uint64_t)) reader.fail("file is short");
+    if (reader.remaining() > sizeof(std::uint64_t)) reader.fail("trailing bytes");
+
+    // Content, then what it was built from
+    const std::size_t body = bytes.size() - sizeof(std::uint64_t);
+    std::uint64_t stored = 0;
+    std::memcpy(&stored, bytes.data() + body, sizeof stored);
+    if (fnv1a(kFnvOffset, bytes.data(), body) != stored) reader.fail("content checksum differs");
+    if (file_key != deck_key) reader.fail("deck key differs");
+    if (file_geometry != geometry.key()) reader.fail("geometry differs");
+    if (file_process != process) reader.fail("process differs");
+    if (file_temp != temp_c) reader.fail("temperature differs");
+    return std::make_shared<DeviceTable>(geometry, process, temp_c, std::move(channel),
+                                         std::move(terminals));
 }
 
 }  // namespace oa

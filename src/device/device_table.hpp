@@ -59,12 +59,13 @@ class DeviceTable : public DeviceModel {
 public:
     static constexpr double kExcursionLimit = 0.1;   // V beyond the grid
 
-    DeviceTable(const Geometry& geometry, double temp_c, HermiteGrid channel,
-                HermiteGrid terminals);
+    DeviceTable(const Geometry& geometry, std::string process, double temp_c,
+                HermiteGrid channel, HermiteGrid terminals);
 
     TerminalEval evaluate(double vg, double vd, double vs, double vb) const override;
 
     const Geometry& geometry() const { return geometry_; }
+    const std::string& process() const { return process_; }
     double temperature() const { return temp_c_; }
     const HermiteGrid& channel() const { return channel_; }
     const HermiteGrid& terminals() const { return terminals_; }
@@ -75,6 +76,7 @@ public:
 
 private:
     Geometry geometry_;
+    std::string process_;
     double temp_c_;
     HermiteGrid channel_;
     HermiteGrid terminals_;
@@ -83,15 +85,20 @@ private:
 
 // Builds the Hermite fields from a sweep. Charges are integrated from the
 // capacitances along the grid axes, with zero charge at zero bias.
-std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, double temp_c,
-                                        const SweepData& sweep);
+std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, const std::string& process,
+                                        double temp_c, const SweepData& sweep);
 
-// Binary cache files; a read whose hash, geometry or temperature differs, or
-// whose file is short or garbled, is an error.
-void write_table(const DeviceTable& table, const std::string& hash,
+// Binary cache files, ending in an FNV-1a 64 checksum of every byte before
+// it. A file is written under a temporary name in its folder and renamed into
+// place, so a reader never sees half a table.
+void write_table(const DeviceTable& table, const std::string& deck_key,
                  const std::filesystem::path& path);
+
+// A file that is short, garbled or has trailing bytes, whose checksum or deck
+// key differs, or that holds another geometry, process or temperature, is an
+// error whose text starts "device table PATH: " and gives the reason.
 std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
-                                        const std::string& hash, const Geometry& geometry,
-                                        double temp_c);
+                                        const std::string& deck_key, const Geometry& geometry,
+                                        const std::string& process, double temp_c);
 
 }  // namespace oa

@@ -24,6 +24,7 @@ constexpr double kPmosBulk = 1.2;           // V, rail of the PMOS bulk in the l
 constexpr double kOffGridMargin = 0.003;    // V, least distance of a point from a grid plane
 
 const char* kTerminalName[3] = {"g", "d", "s"};
+const char  kCheckRaw[]      = "check.raw";
 
 double type_sign(MosType type) { return type == MosType::Pmos ? -1.0 : 1.0; }
 
@@ -155,13 +156,9 @@ std::vector<Reference> read_check_output(const std::vector<RawPlot>& plots, std:
     return references;
 }
 
-std::vector<Reference> reference_points(const Geometry& geometry, double temp_c,
-                                        const std::vector<CheckPoint>& points,
-                                        const std::filesystem::path& folder) {
+std::string render_check_deck(const Geometry& geometry, const std::string& process,
+                              double temp_c, const std::vector<CheckPoint>& points) {
     const double sign = type_sign(geometry.type);
-    const auto raw = folder / "check.raw";
-    std::filesystem::remove(raw);
-
     std::ostringstream devices, analyses;
     for (std::size_t k = 0; k < points.size(); ++k) {
         const double level[3] = {points[k].vg, points[k].vd, points[k].vs};
@@ -178,19 +175,27 @@ std::vector<Reference> reference_points(const Geometry& geometry, double temp_c,
             analyses << "alter v" << kTerminalName[t] << k << " ac = 1\n";
         }
         analyses << "ac lin 1 " << frequency << " " << frequency << "\n"
-                 << "write " << raw.filename().string() << "\n"
+                 << "write " << kCheckRaw << "\n"
                  << "destroy all\n";
         for (std::size_t k = 0; k < points.size(); ++k) {
             analyses << "alter v" << kTerminalName[t] << k << " ac = 0\n";
         }
     }
 
-    const std::string deck = render_template(spice_template("device_check.sp"),
-                                             {{"temp", spice_number(temp_c)},
-                                              {"devices", devices.str()},
-                                              {"analyses", analyses.str()},
-                                              {"raw", raw.filename().string()}});
-    run_ngspice(folder, "check.sp", deck);
+    return render_template(spice_template("device_check.sp"),
+                           {{"section", kit::mos_section(process)},
+                            {"temp", spice_number(temp_c)},
+                            {"devices", devices.str()},
+                            {"analyses", analyses.str()},
+                            {"raw", kCheckRaw}});
+}
+
+std::vector<Reference> reference_points(const Geometry& geometry, const std::string& process,
+                                        double temp_c, const std::vector<CheckPoint>& points,
+                                        const std::filesystem::path& folder) {
+    const auto raw = folder / kCheckRaw;
+    std::filesystem::remove(raw);
+    run_ngspice(folder, "check.sp", render_check_deck(geometry, process, temp_c, points));
     return read_check_output(read_raw(raw), points.size());
 }
 
@@ -253,23 +258,25 @@ bool compare_table(const DeviceTable& table, const std::vector<CheckPoint>& poin
     return pass;
 }
 
-int run_tables_check(const std::vector<Geometry>& geometries, double temp_c, std::ostream& out) {
+int run_tables_check(const std::vector<Geometry>& geometries, const std::string& process,
+                     double temp_c, std::ostream& out) {
     try {
         if (geometries.empty()) throw Error("tables check has no geometry");
         DeviceLibrary library;
-        library.prepare(geometries, temp_c);
+        library.prepare(geometries, process, temp_c);
         const auto points = check_points({device_current_axis(), device_charge_axis()});
 
         std::vector<std::vector<Reference>> references(geometries.size());
         run_jobs(geometries.size(), worker_count(), [&](std::size_t index, int worker) {
             const auto folder =
                 kit::run_root() / "device" / ("w" + std::to_string(worker));
-            references[index] = reference_points(geometries[index], temp_c, points, folder);
+            references[index] =
+                reference_points(geometries[index], process, temp_c, points, folder);
         });
 
         bool pass = true;
         for (std::size_t index = 0; index < geometries.size(); ++index) {
-            pass &= compare_table(*library.table(geometries[index], temp_c), points,
+            pass &= compare_table(*library.table(geometries[index], process, temp_c), points,
                                   references[index], out);
         }
         out << "tables check " << (pass ? "PASS" : "FAIL") << "\n";

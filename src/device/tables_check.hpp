@@ -54,9 +54,14 @@ struct Reference {
 // saturation, some with |vd - vs| under 50 mV
 std::vector<CheckPoint> check_points(const std::vector<GridAxis>& axes);
 
+// Deck of the reference run, which names its raw file check.raw without a
+// folder. A process that the kit lacks is an error.
+std::string render_check_deck(const Geometry& geometry, const std::string& process,
+                              double temp_c, const std::vector<CheckPoint>& points);
+
 std::vector<Reference> read_check_output(const std::vector<RawPlot>& plots, std::size_t count);
-std::vector<Reference> reference_points(const Geometry& geometry, double temp_c,
-                                        const std::vector<CheckPoint>& points,
+std::vector<Reference> reference_points(const Geometry& geometry, const std::string& process,
+                                        double temp_c, const std::vector<CheckPoint>& points,
                                         const std::filesystem::path& folder);
 
 // Compares one table with its references, prints every point and the worst
@@ -65,6 +70,7 @@ bool compare_table(const DeviceTable& table, const std::vector<CheckPoint>& poin
                    const std::vector<Reference>& references, std::ostream& out);
 
 // The own tables check: 0 pass, 1 fail. A run that cannot complete fails.
-int run_tables_check(const std::vector<Geometry>& geometries, double temp_c, std::ostream& out);
+int run_tables_check(const std::vector<Geometry>& geometries, const std::string& process,
+                     double temp_c, std::ostream& out);
 
 }  // namespace oa

@@ -223,12 +223,12 @@ CharacteriseResult characterise(const Corner& corner, const std::vector<std::str
 
     // Device tables
     DeviceLibrary library;
-    library.prepare(geometries(cells), corner.temp);
+    library.prepare(geometries(cells), corner.process, corner.temp);
 
     CornerBench bench{corner, {}, {}, header.delay_template.index_1, header.delay_template.index_2,
                       workers};
     bench.lookup = [&library, &corner](const Geometry& geometry) -> const DeviceModel* {
-        return library.table(geometry, corner.temp).get();
+        return library.table(geometry, corner.process, corner.temp).get();
     };
     bench.settings.vdd = corner.vdd;
     bench.settings.thresholds = bench_thresholds(header.thresholds, header.source);

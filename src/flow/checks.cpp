@@ -33,7 +33,7 @@ int run_tables(const BuildPlan& plan, std::ostream& out) {
             cells.push_back(read_spice_cell(kit::stdcell_spice(), name));
         }
         out << "tables at " << corner.name << " (" << corner.temp << " C)\n";
-        status |= run_tables_check(geometries(cells), corner.temp, out);
+        status |= run_tables_check(geometries(cells), corner.process, corner.temp, out);
     }
     return status;
 }

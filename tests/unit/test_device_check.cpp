@@ -148,7 +148,7 @@ TEST(TablesCheckOutput, MissingOrGarbledPlotsFail) {
 // ------------------------------------------------------------------
 
 TEST(TablesCheckCompare, PassesOnOwnValues) {
-    auto table = make_table(test_geometry(MosType::Nmos), 25.0,
+    auto table = make_table(test_geometry(MosType::Nmos), "tt", 25.0,
                             analytic_sweep(small_current_axis(), small_charge_axis()));
     const auto points = small_points();
     std::ostringstream out;
@@ -157,7 +157,7 @@ TEST(TablesCheckCompare, PassesOnOwnValues) {
 }
 
 TEST(TablesCheckCompare, FailsJustPastEachLimit) {
-    auto table = make_table(test_geometry(MosType::Nmos), 25.0,
+    auto table = make_table(test_geometry(MosType::Nmos), "tt", 25.0,
                             analytic_sweep(small_current_axis(), small_charge_axis()));
     const auto points = small_points();
     std::ostringstream out;
@@ -174,20 +174,38 @@ TEST(TablesCheckCompare, FailsJustPastEachLimit) {
     EXPECT_THROW(compare_table(*table, points, {}, out), Error);
 }
 
+TEST(TablesCheckDeck, ProcessSection) {
+    const Geometry geometry = test_geometry(MosType::Nmos);
+    const auto points = check_points({device_current_axis(), device_charge_axis()});
+    const std::string fast = render_check_deck(geometry, "ff", 25.0, points);
+    EXPECT_NE(fast.find("\n.lib cornerMOSlv.lib mos_ff\n"), std::string::npos);
+    EXPECT_EQ(fast.find("mos_tt"), std::string::npos);
+    const std::string typical = render_check_deck(geometry, "tt", 25.0, points);
+    EXPECT_NE(typical.find("\n.lib cornerMOSlv.lib mos_tt\n"), std::string::npos);
+    EXPECT_NE(typical.find("write check.raw\n"), std::string::npos);
+    EXPECT_THROW(render_check_deck(geometry, "nokit", 25.0, points), Error);
+}
+
+TEST(TablesCheckRun, ProcessMissingFromKitFails) {
+    std::ostringstream out;
+    EXPECT_EQ(run_tables_check({test_geometry(MosType::Nmos)}, "nokit", 25.0, out), 1);
+    EXPECT_NE(out.str().find("mos_nokit"), std::string::npos) << out.str();
+}
+
 TEST(TablesCheckRun, MissingKitFails) {
     const char* saved = std::getenv("PDK_ROOT");
     const std::string previous = saved ? saved : "";
     setenv("PDK_ROOT", (std::filesystem::path(testing::TempDir()) / "nokit").c_str(), 1);
     std::ostringstream out;
     Geometry geometry = test_geometry(MosType::Nmos);
-    EXPECT_EQ(run_tables_check({geometry}, 25.0, out), 1);
+    EXPECT_EQ(run_tables_check({geometry}, "tt", 25.0, out), 1);
     EXPECT_NE(out.str().find("FAIL"), std::string::npos);
     if (saved) {
         setenv("PDK_ROOT", previous.c_str(), 1);
     } else {
         unsetenv("PDK_ROOT");
     }
-    EXPECT_EQ(run_tables_check({}, 25.0, out), 1);
+    EXPECT_EQ(run_tables_check({}, "tt", 25.0, out), 1);
 }
 
 // One small kit geometry against fresh ngspice, table built or read from build/device
@@ -199,7 +217,7 @@ TEST(TablesCheckRun, InverterNmosAgainstNgspice) {
     }
     ASSERT_EQ(nmos.size(), 1u);
     std::ostringstream out;
-    const int status = run_tables_check(nmos, 25.0, out);
+    const int status = run_tables_check(nmos, "tt", 25.0, out);
     const std::string text = out.str();
     const size_t summary = text.find("  worst");
     std::cout << (summary == std::string::npos ? text : text.substr(summary));

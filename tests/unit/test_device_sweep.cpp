@@ -9,8 +9,10 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/kit.hpp"
 #include "device/device_sweep.hpp"
 #include "device/raw_file.hpp"
+#include "test_device_fixtures.hpp"
 
 namespace oa {
 
@@ -233,6 +235,76 @@ TEST(ChargeSweep, ReadsMatrixPerExcitation) {
     EXPECT_THROW(read_charge_sweep(plots, block, sweep), Error);
     plots.push_back(real_plot(names, 1));
     EXPECT_THROW(read_charge_sweep(plots, block, sweep), Error);
+}
+
+// ------------------------------------------------------------------
+// Decks and keys
+// ------------------------------------------------------------------
+
+TEST(DeviceDecks, FfDecksUseFfSection) {
+    const TableRequest request{testing_device::test_geometry(MosType::Pmos), "ff", 25.0};
+    std::vector<std::string> decks = {render_current_deck(request, device_current_axis())};
+    for (const auto& block : charge_blocks(device_charge_axis())) {
+        decks.push_back(render_charge_deck(request, device_charge_axis(), block));
+    }
+    ASSERT_EQ(decks.size(), 5u);
+    for (const auto& deck : decks) {
+        EXPECT_NE(deck.find("\n.lib cornerMOSlv.lib mos_ff\n"), std::string::npos);
+        EXPECT_EQ(deck.find("mos_tt"), std::string::npos);
+    }
+}
+
+TEST(DeviceDecks, FolderFreeAndTtSection) {
+    const TableRequest request{testing_device::test_geometry(MosType::Nmos), "tt", 25.0};
+    const std::string current = render_current_deck(request, device_current_axis());
+    const std::string charge =
+        render_charge_deck(request, device_charge_axis(), charge_blocks(device_charge_axis()).front());
+    for (const auto& deck : {current, charge}) {
+        EXPECT_NE(deck.find("\n.lib cornerMOSlv.lib mos_tt\n"), std::string::npos);
+        EXPECT_EQ(deck.find(kit::build_dir().string()), std::string::npos);
+        EXPECT_EQ(deck.find("{{"), std::string::npos);
+    }
+    EXPECT_NE(current.find("write current.raw\n"), std::string::npos);
+    EXPECT_NE(charge.find("write charge.raw\n"), std::string::npos);
+}
+
+TEST(DeviceDecks, ChargeBlocksCoverTheGrid) {
+    const GridAxis axis = device_charge_axis();
+    std::vector<int> seen(static_cast<std::size_t>(axis.count) * axis.count, 0);
+    for (const auto& block : charge_blocks(axis)) {
+        EXPECT_LE(block.gates * axis.count, 1000);
+        for (int g = 0; g < block.gates; ++g) {
+            for (int s = 0; s < block.sources; ++s) {
+                ++seen[(block.first_gate + g) * axis.count + block.first_source + s];
+            }
+        }
+    }
+    for (int count : seen) EXPECT_EQ(count, 1);
+}
+
+TEST(DeviceDecks, ProcessMissingFromKitFails) {
+    const TableRequest request{testing_device::test_geometry(MosType::Nmos), "nokit", 25.0};
+    EXPECT_THROW(render_current_deck(request, device_current_axis()), Error);
+    EXPECT_THROW(render_charge_deck(request, device_charge_axis(),
+                                    charge_blocks(device_charge_axis()).front()),
+                 Error);
+    EXPECT_THROW(table_deck_key("key1", request), Error);
+}
+
+TEST(DeviceDecks, DeckKeyFollowsEveryInput) {
+    const Geometry nmos = testing_device::test_geometry(MosType::Nmos);
+    const std::string tt = table_deck_key("key1", {nmos, "tt", 25.0});
+    EXPECT_EQ(tt.size(), 16u);
+    EXPECT_EQ(table_deck_key("key1", {nmos, "tt", 25.0}), tt);
+    EXPECT_NE(table_deck_key("key2", {nmos, "tt", 25.0}), tt);
+    EXPECT_NE(table_deck_key("key1", {nmos, "ff", 25.0}), tt);
+    EXPECT_NE(table_deck_key("key1", {nmos, "tt", -40.0}), tt);
+    EXPECT_NE(table_deck_key("key1", {testing_device::test_geometry(MosType::Pmos), "tt", 25.0}),
+              tt);
+
+    const std::string sweep = sweep_key();
+    EXPECT_EQ(sweep.size(), 16u);
+    EXPECT_EQ(sweep_key(), sweep);
 }
 
 TEST(DeviceSweep, InstanceInsideKitSubcircuit) {

@@ -9,6 +9,8 @@
 #include <iostream>
 #include <random>
 
+#include <sys/stat.h>
+
 #include "common/error.hpp"
 #include "device/device_sweep.hpp"
 #include "device/device_table.hpp"
@@ -21,7 +23,7 @@ namespace {
 using namespace testing_device;
 
 std::shared_ptr<DeviceTable> analytic_table(MosType type) {
-    return make_table(test_geometry(type), 25.0,
+    return make_table(test_geometry(type), "tt", 25.0,
                       analytic_sweep(small_current_axis(), small_charge_axis()));
 }
 
@@ -112,23 +114,23 @@ TEST(DeviceTable, CountsExcursionsPastLimit) {
 TEST(DeviceTable, ChannelWithoutLogarithmFails) {
     SweepData sweep = analytic_sweep(small_current_axis(), small_charge_axis());
     sweep.channel_ratio[SweepData::index(sweep.current_axis, 3, 4, 5)] = 0.0;
-    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0, sweep), Error);
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0, sweep), Error);
     sweep.channel_ratio[SweepData::index(sweep.current_axis, 3, 4, 5)] = -1e-9;
-    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0, sweep), Error);
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0, sweep), Error);
 }
 
 TEST(DeviceTable, ShortSweepFails) {
     SweepData sweep = analytic_sweep(small_current_axis(), small_charge_axis());
     sweep.gate_current.pop_back();
-    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0, sweep), Error);
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0, sweep), Error);
     sweep = analytic_sweep(small_current_axis(), small_charge_axis());
     sweep.capacitance.pop_back();
-    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0, sweep), Error);
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0, sweep), Error);
 }
 
 TEST(DeviceTable, GridWithoutZeroFails) {
     const GridAxis shifted{-0.14, 0.05, 9};
-    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), 25.0,
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0,
                             analytic_sweep(small_current_axis(), shifted)),
                  Error);
 }
@@ -137,7 +139,7 @@ TEST(DeviceTable, GridWithoutZeroFails) {
 // scattered points and for a slow walk as a transient makes; the time is
 // reported, not judged
 TEST(DeviceTable, LookupCost) {
-    auto table = make_table(test_geometry(MosType::Nmos), 25.0,
+    auto table = make_table(test_geometry(MosType::Nmos), "tt", 25.0,
                             analytic_sweep(device_current_axis(), device_charge_axis()));
     std::mt19937 generator(7);
     std::uniform_real_distribution<double> level(0.0, 1.2);
@@ -177,8 +179,9 @@ TEST(DeviceTable, LookupCost) {
 TEST(DeviceTableFile, RoundTrip) {
     auto table = analytic_table(MosType::Pmos);
     const auto path = std::filesystem::path(testing::TempDir()) / "round_trip.table";
-    write_table(*table, "hash1", path);
-    auto back = read_table(path, "hash1", table->geometry(), 25.0);
+    write_table(*table, "key1", path);
+    auto back = read_table(path, "key1", table->geometry(), "tt", 25.0);
+    EXPECT_EQ(back->process(), "tt");
     const TerminalEval a = table->evaluate(1.1, 1.05, 0.98, 1.2);
     const TerminalEval b = back->evaluate(1.1, 1.05, 0.98, 1.2);
     for (int i = 0; i < 3; ++i) {
@@ -190,36 +193,101 @@ TEST(DeviceTableFile, RoundTrip) {
 TEST(DeviceTableFile, MismatchFails) {
     auto table = analytic_table(MosType::Nmos);
     const auto path = std::filesystem::path(testing::TempDir()) / "mismatch.table";
-    write_table(*table, "hash1", path);
-    EXPECT_THROW(read_table(path, "hash2", table->geometry(), 25.0), Error);
-    EXPECT_THROW(read_table(path, "hash1", table->geometry(), -40.0), Error);
-    EXPECT_THROW(read_table(path, "hash1", test_geometry(MosType::Pmos), 25.0), Error);
+    write_table(*table, "key1", path);
+    EXPECT_THROW(read_table(path, "key2", table->geometry(), "tt", 25.0), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", -40.0), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "ff", 25.0), Error);
+    EXPECT_THROW(read_table(path, "key1", test_geometry(MosType::Pmos), "tt", 25.0), Error);
+}
+
+TEST(DeviceTableFile, PublishedWithModeLessUmask) {
+    auto table = analytic_table(MosType::Nmos);
+    const auto folder = std::filesystem::path(testing::TempDir()) / "table_mode";
+    std::filesystem::remove_all(folder);
+    const mode_t saved = ::umask(027);
+    write_table(*table, "key1", folder / "mode.table");
+    ::umask(saved);
+    struct stat status {};
+    ASSERT_EQ(::stat((folder / "mode.table").c_str(), &status), 0);
+    EXPECT_EQ(status.st_mode & 0777, 0640u);
+    int entries = 0;
+    for (const auto& entry : std::filesystem::directory_iterator(folder)) {
+        ++entries;
+        EXPECT_EQ(entry.path().filename(), "mode.table");
+    }
+    EXPECT_EQ(entries, 1);
 }
 
 TEST(DeviceTableFile, GarbledOrShortFileFails) {
     auto table = analytic_table(MosType::Nmos);
     const auto path = std::filesystem::path(testing::TempDir()) / "short.table";
-    write_table(*table, "hash1", path);
+    write_table(*table, "key1", path);
     std::filesystem::resize_file(path, std::filesystem::file_size(path) - 8);
-    EXPECT_THROW(read_table(path, "hash1", table->geometry(), 25.0), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0), Error);
 
     // A count of 999 nodes per axis must fail on the length, not allocate
-    write_table(*table, "hash1", path);
+    write_table(*table, "key1", path);
     {
         std::fstream file(path, std::ios::in | std::ios::out | std::ios::binary);
         const std::size_t count_offset =
-            8 + 4 + 5 + 4 + table->geometry().key().size() + 8 + 8 + 8;
+            8 + 4 + 4 + 4 + table->geometry().key().size() + 4 + 2 + 8 + 8 + 8;
         file.seekp(static_cast<std::streamoff>(count_offset));
         const std::int32_t count = 999;
         file.write(reinterpret_cast<const char*>(&count), sizeof count);
     }
-    EXPECT_THROW(read_table(path, "hash1", table->geometry(), 25.0), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0), Error);
 
     std::ofstream(path, std::ios::trunc) << "not a table";
-    EXPECT_THROW(read_table(path, "hash1", table->geometry(), 25.0), Error);
-    EXPECT_THROW(read_table(std::filesystem::path(testing::TempDir()) / "missing.table", "hash1",
-                            table->geometry(), 25.0),
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0), Error);
+    EXPECT_THROW(read_table(std::filesystem::path(testing::TempDir()) / "missing.table", "key1",
+                            table->geometry(), "tt", 25.0),
                  Error);
+}
+
+TEST(DeviceTableFile, ReasonNamesFile) {
+    auto table = analytic_table(MosType::Nmos);
+    const auto path = std::filesystem::path(testing::TempDir()) / "reason.table";
+    auto reason = [&](const std::string& key) {
+        try {
+            read_table(path, key, table->geometry(), "tt", 25.0);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("read");
+    };
+    const std::string prefix = "device table " + path.string() + ": ";
+
+    write_table(*table, "key1", path);
+    EXPECT_EQ(reason("key2"), prefix + "deck key differs");
+
+    // One flipped bit in the last grid value
+    {
+        std::fstream file(path, std::ios::in | std::ios::out | std::ios::binary);
+        file.seekg(-9, std::ios::end);
+        char byte = 0;
+        file.read(&byte, 1);
+        byte ^= 1;
+        file.seekp(-9, std::ios::end);
+        file.write(&byte, 1);
+    }
+    EXPECT_EQ(reason("key1"), prefix + "content checksum differs");
+
+    write_table(*table, "key1", path);
+    std::ofstream(path, std::ios::app | std::ios::binary) << "x";
+    EXPECT_EQ(reason("key1"), prefix + "trailing bytes");
+
+    write_table(*table, "key1", path);
+    std::filesystem::resize_file(path, std::filesystem::file_size(path) / 2);
+    EXPECT_EQ(reason("key1"), prefix + "file is short");
+
+    // The magic of the previous layout
+    write_table(*table, "key1", path);
+    {
+        std::fstream file(path, std::ios::in | std::ios::out | std::ios::binary);
+        file.seekp(7);
+        file.put('3');
+    }
+    EXPECT_EQ(reason("key1"), prefix + "layout version 3, expected 4");
 }
 
 }  // namespace oa
