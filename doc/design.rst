@@ -288,12 +288,65 @@ and AC analyses at bias points off the grid planes, in subthreshold, linear
 and saturation, including points with \|Vd − Vs\| under 50 mV, to the
 limits of Section 2.
 
-Tables are cached in build/device/, one file per geometry and temperature.
-Each file carries a hash of the kit model files (cornerMOSlv.lib,
-sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and psp103.osdi), the sweep deck
-templates, both grids, the AC frequency and a table revision number. A file
-whose hash, geometry or temperature differs, or that is short, garbled or
-has trailing bytes, is deleted and rebuilt.
+Tables are cached in build/device/, one file per geometry, process and
+temperature (for example ``<geometry>_tt_t25.table``, with -40 C written as
+``tm40``). The sweep and check decks load section mos_<process> of
+cornerMOSlv.lib, and a process whose section the file lacks is refused
+before any sweep. The layout of a table file is given below. Numbers are
+stored little-endian and each text is preceded by its length as a 32-bit
+count.
+
+.. list-table:: Device table file
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Field
+     - Size
+     - Contents
+   * - Magic
+     - 8 bytes
+     - ``OADEVTB4``, the last character being the layout version
+   * - Deck key
+     - text
+     - 16 hex digits, see below
+   * - Geometry, process
+     - text, text
+     - geometry key and process name
+   * - Temperature
+     - double
+     - C
+   * - Channel grid
+     - axes, data
+     - three axes (start, step, count), field count, value count, values
+   * - Terminal grid
+     - axes, data
+     - as the channel grid, six fields
+   * - Checksum
+     - 8 bytes
+     - FNV-1a 64 over every byte before it
+
+The deck key is an FNV-1a 64 hash of everything a sweep depends on: the kit
+files it reads (cornerMOSlv.lib, sg13g2_moslv_mod.lib,
+sg13g2_moslv_parm.lib, psp103.osdi and the kit's .spiceinit), the version
+line of ``ngspice --version``, a hash of the sources that build tables
+(device_table.cpp, hermite_grid.cpp, device_sweep.cpp and raw_file.cpp,
+taken by CMake at configure time) and every sweep deck of the table as
+rendered. An edit to one of those sources reconfigures the build, so the
+tables are swept again. A file whose deck key or checksum differs, that is
+short, garbled or has trailing bytes, or that holds another geometry,
+process or temperature is never reused. It is named on a progress line
+with the reason and swept again.
+
+A table is written under a temporary name made by mkstemp in build/device/,
+given mode 0644 less the umask and renamed into place. Two runs that build
+the same table at once therefore both leave a whole file.
+
+The sweeps run on the worker pool, one run folder per worker under
+build/runs/<pid>-XXXXXX/device/. A progress line is printed when the first
+sweep of a table starts and another when its last one ends, with the CPU
+seconds (user plus system) of its ngspice runs. The run folders of a batch
+are removed once its tables are built and kept for inspection when it
+fails.
 
 6. Solver
 =========
