@@ -694,9 +694,13 @@ The measured CI wall time is given below with the run that made it.
 14. Folders
 ===========
 
-The repository folders are listed below. Built files go to build/ (Liberty
-in build/lib/, device tables in build/device/, run folders in build/runs/),
-which git ignores.
+The repository folders are listed below. Built files go to the CMake build
+folder, build/ in the test command, which git ignores. It holds the Liberty
+files in lib/, the device tables in device/ and one scratch folder per
+process in runs/PID-XXXXXX/. The files of a run folder (decks, ngspice
+output, OpenSTA and Yosys logs) are kept for inspection, except the device
+sweep folders, which are removed once their tables are built. Any run
+folder whose process has ended may be deleted.
 
 .. list-table:: Repository folders
    :header-rows: 1
@@ -717,8 +721,11 @@ which git ignores.
      - sign-off configuration, locked limits files, pending list
    * - tests/unit/
      - unit tests, run by CTest
+   * - tests/command/
+     - command tests of bad inputs, one CTest test per case
    * - tests/cases/
-     - inputs written for the project, such as path netlists
+     - inputs written for the project, such as path netlists and the limits
+       file of the ff run
    * - tests/fixtures/
      - files taken from elsewhere
    * - tests/faults/
@@ -732,8 +739,9 @@ which git ignores.
 15. Commands
 ============
 
-The tool is built and run from the repository root, and finds the kit at
-$PDK_ROOT/ihp-sg13g2. The build and the commands are these.
+The tool finds the kit at $PDK_ROOT/ihp-sg13g2 and its deck templates,
+Tcl and signoff/ folder in the source tree that it was built from. The
+build and the commands are these.
 
 ::
 
@@ -748,8 +756,10 @@ characterise writes the Liberty of each corner of the build plan and
 prints each timing group as it ends, the intervals left open, the groups
 and cells left out and the files written.
 The four checks of Section 10.1 print the worst figure of each corner and
-return 0 when all corners pass. Device sweeps take OPERANDARCS_WORKERS or
-the core count. The options are given below with their defaults.
+return 0 when all corners pass. Every input is checked before the first
+sweep or solve, and each bad input gives one line naming it
+(OperandArcs Reliability, Section 2). The options are given below with
+their defaults, which ``--help`` shows as well.
 
 .. list-table:: Options
    :header-rows: 1
@@ -758,18 +768,25 @@ the core count. The options are given below with their defaults.
    * - Option
      - Meaning
    * - --limits
-     - locked limits file NAME.limits.toml (signoff/ci.limits.toml)
+     - locked limits file NAME.limits.toml (signoff/ci.limits.toml of the
+       source tree)
    * - --pending
-     - pending list naming what is left out (signoff/pending)
+     - pending list naming what is left out (signoff/pending of the source
+       tree)
+   * - --build
+     - build folder with device/, runs/ and lib/ (the CMake build folder);
+       the source tree itself is refused, because its lib/ holds the
+       committed sample
    * - --workers
-     - workers of characterise (OPERANDARCS_WORKERS, else the core count)
+     - workers of every command (OPERANDARCS_WORKERS, else the core count),
+       a whole number from 1 to 4096
    * - --out
-     - Liberty folder written by characterise (build/lib)
+     - Liberty folder written by characterise (BUILD/lib)
    * - --lib
-     - Liberty folder read by check unseen, paths and capacitance (build/lib)
+     - Liberty folder read by check unseen, paths and capacitance (BUILD/lib)
 
-OPERANDARCS_SOURCE_DIR and OPERANDARCS_BUILD_DIR move the source tree and
-build folder.
+PDK_ROOT names the folder of the kits. OPERANDARCS_SOURCE_DIR moves the
+source tree, for a tool run from a copy.
 
 The test command ``bash tests/run.sh`` builds the tool in Release, runs the
 unit tests with CTest, characterises the CI corners, runs the four checks

@@ -15,12 +15,14 @@ step() {
   shift
   echo
   echo "=== $name"
+  local begin=$(date +%s)
   if "$@"; then
     passed=$((passed + 1))
   else
     failed=$((failed + 1))
     failures+=("$name")
   fi
+  echo "--- $name: $(( $(date +%s) - begin )) s"
 }
 
 # Build
@@ -54,6 +56,7 @@ gates() {
 step pending-gates gates
 
 echo
+echo "build folder: $(du -sh build | cut -f1), device tables $(du -sh build/device | cut -f1)"
 echo "wall time: $(( $(date +%s) - start )) s"
 [ ${#failures[@]} -eq 0 ] || echo "failed steps: ${failures[*]}"
 echo "checks: $passed passed, $failed failed"

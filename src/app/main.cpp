@@ -100,6 +100,8 @@ int main(int argc, char** argv) {
         }
         oa::check_programs(programs);
         oa::check_writable_folder(oa::kit::build_dir(), "build folder");
+        oa::check_writable_folder(oa::kit::build_dir() / "device", "device table folder");
+        oa::check_writable_folder(oa::kit::build_dir() / "runs", "run folder");
         if (characterise->parsed()) oa::check_writable_folder(out, "output folder");
 
         if (characterise->parsed()) {

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------
 # Usage: bad_inputs.sh OPERANDARCS CASE, run from the source tree by CTest.
 # Every case must fail before any sweep or solve, with exit status 1, a
-# message holding the given words and nothing written to the build or
+# message holding the given words and no file written to the build or
 # output folder.
 set -uo pipefail
 tool=$1
@@ -39,7 +39,7 @@ expect_error() {
     grep -qF -- "$word" "$work/stderr" || fail "message lacks '$word'"
   done
   for folder in "$build/device" "$build/runs" "$build/lib"; do
-    [ ! -e "$folder" ] || fail "$folder was written"
+    [ -z "$(find "$folder" -type f 2> /dev/null)" ] || fail "$folder was written"
   done
   if compgen -G "$out/*.lib*" > /dev/null; then fail "a Liberty was written to $out"; fi
 }
