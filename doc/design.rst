@@ -486,7 +486,9 @@ each group left out with its figure. A group beyond the limit that no row
 names is printed with the row to add, and the run fails without publishing
 any library. A row that names a group of a built cell and corner that
 passes, or that names no group of its cell, is an error that names the row,
-because a stale row must be removed.
+because a stale row must be removed. A row at a corner that the limits file
+lacks is left to the plan of another limits file in the same folder that has
+the corner, and is an error when none has it.
 
 The LVF tables use an ocv template of their own, made of every other entry
 of the nominal slew and load indexes with both ends kept (4 by 4 for the

@@ -20,6 +20,10 @@ reviewer who was given only the requirements and the plan of the
 restructuring that brought one stimulus type, the deck module and the
 logic module split by concept. The reviewer built the code, ran a
 floating-point experiment and read the named code, and ran no ngspice.
+Rows Q1 to Q10 are the findings of one reviewer who was given only the
+requirements and the plan of the work on bad inputs, half-written outputs
+and stale tables (OperandArcs Reliability). That reviewer read no code and
+ran nothing.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -332,6 +336,112 @@ document is named.
        extra head keys, a first bench index, several bench templates per
        deck and transistor paths with them (``unbuilt:monte-carlo``).
      - Not built yet. Monte Carlo and LVF part: own ``decks`` check.
+   * - Q1
+     - A failed run still publishes a Liberty. With corners renamed one by
+       one, a reader failure at the second corner leaves a new first corner
+       beside an old second one, and an arc that misses without a pending
+       row would still be written.
+     - high
+     - Every corner is written under a temporary name and read by OpenSTA
+       and Yosys. The files are renamed only when every corner has been
+       read and no arc misses without a row. Otherwise they are removed.
+       Each rename is atomic, but a rename that fails after an earlier one
+       has succeeded leaves the earlier corner replaced.
+     - FlowPublish.LaterCornerFailureKeepsEveryPreviousLibrary,
+       FlowPublish.FailedReadKeepsPreviousLibrary, LibraryStage.*
+   * - Q2
+     - An ``arc:`` row holds only a name, so an arc that misses by 40% is
+       dropped under a row written for 6%, and a row whose arc now passes or
+       that names no arc is ignored.
+     - high
+     - A row must give its reason with the measured miss. A row whose arc
+       passes, or that names no timing group of its cell, stops the run
+       with the row's line. A row at a corner of another limits file in the
+       same folder is left to that plan. The miss is printed on every run,
+       but a worse miss than the row's text is not caught, because the text
+       is not parsed.
+     - BuildPlan.BadArcRowsFailNamingTheRow,
+       BuildPlan.ArcRowAtCornerOfAnotherPlanIsLeftToIt,
+       FlowArcRows.RowNamingPassingGroupIsStale,
+       FlowArcRows.RowNamingNoGroupFails
+   * - Q3
+     - A content checksum over the body alone lets 8 bytes overwritten in
+       the header (temperature, an axis, a point count) pass.
+     - high
+     - The checksum is the file's trailer and covers every byte before it,
+       header included.
+     - DeviceLibrary.DamagedFilesAreReportedAndRebuilt (11 offsets in the
+       header, grids and checksum, 8 lengths cut, bytes appended)
+   * - Q4
+     - The deck key cannot see an ngspice upgrade, a change to the code
+       that makes a table from its sweeps, or the kit's .spiceinit.
+     - high
+     - The key takes the ngspice version line, a hash of the four table
+       sources made by CMake, the kit's .spiceinit and model files and every
+       rendered sweep deck. A .spiceinit in HOME is not in the key. ngspice
+       reads the one that the tool writes into each run folder.
+     - DeviceDecks.DeckKeyFollowsEveryInput,
+       DeviceLibrary.ChangedDeckKeyIsReportedAndRebuilt
+   * - Q5
+     - Tests that pass on broken code: a section lookup alone passes decks
+       that still load mos_tt, a fake table builder cannot see shared
+       scratch folders, and an up-front PATH check never reaches the
+       temporary Liberty.
+     - high
+     - Each deck is rendered for ff and searched for mos_ff. The temporary
+       Liberty is tested with a fake sta that exits 1. Two processes on an
+       empty cache and an ff corner were run once each, with the results in
+       OperandArcs Reliability, Section 3. Neither run is a CI step, because
+       each sweeps every table again.
+     - DeviceDecks.FfDecksUseFfSection, TablesCheckDeck.ProcessSection,
+       FlowPublish.FailedReadKeepsPreviousLibrary,
+       DeviceLibrary.TwoLibrariesPublishTheSameTables, runs of OperandArcs
+       Reliability, Section 3
+   * - Q6
+     - Table file names carry geometry, process and temperature only. Two
+       corners whose sweeps differ by supply, or two tool versions sharing a
+       cache, would rebuild each other's tables.
+     - medium
+     - None today. Every corner is swept over the same range, so no two
+       corners of one process and temperature need different tables. When
+       the range follows the supply (low-supply corners), the range goes into
+       the name. A build folder holds the cache of one tool version.
+     - Not built yet. Low-supply part: device tables per range.
+   * - Q7
+     - Temporary and probe files named by process ID collide across
+       containers, and mkstemp leaves tables unreadable to other users.
+     - medium
+     - Temporary Liberty files, tables and the folder probe are made with
+       mkstemp, and published files get mode 0644 less the umask.
+     - LibertyWriter.TemporaryFileTakesUmaskMode,
+       DeviceTableFile.PublishedWithModeLessUmask
+   * - Q8
+     - Only the output folder is probed, so an unwritable build folder fails
+       after the solves, and every command demands sta and Yosys.
+     - medium
+     - The build folder and its device/ and runs/ are probed too. ngspice is
+       required by every command, sta and Yosys by characterise and check
+       paths only.
+     - BadInput.build_not_writable, BadInput.ngspice_missing,
+       BadInput.sta_missing, BadInput.yosys_missing
+   * - Q9
+     - The miss of an open interval is loosely defined: which midpoint, and
+       which tables the bound covers.
+     - medium
+     - The miss is taken at the interval's worst test point, a midpoint on a
+       grid line or a cell centre, against the solver there. The bound of 5%
+       or 2 ps covers the delay and transition tables, the only ones
+       refined. No power table is written.
+     - OpenIntervalBound.*
+   * - Q10
+     - The worker parser takes " 4" and "+4", a build folder at the source
+       root sends the default output into the committed lib/, and progress
+       lines of several workers can mix.
+     - low
+     - Worker counts are digits only, from 1 to 4096. The source tree is
+       refused as build folder. Progress lines are written whole under one
+       lock and flushed.
+     - Workers.CountFromTextIsStrict, BadInput.build_is_source
 
 3. Second Review Cases
 ======================

@@ -275,4 +275,63 @@ clear.
 3. Runs
 =======
 
-RUNS_PLACEHOLDER
+Two rows need whole runs, which are too long for a CI step because each
+sweeps every device table. They were run once on this branch with the tool
+built from it, and their results are given below.
+
+3.1 Two Runs at Once
+--------------------
+
+Two ``characterise`` processes were started at once on one empty build
+folder, each with two workers pinned to two cores of its own and with an
+output folder of its own. Both swept all six tables, since neither found
+them, and both published them by rename. Both exited 0, and both libraries
+equal the committed sample lib/operandarcs_sg13g2_tt_1p20V_25C.lib byte for
+byte, which is the library of one run. build/runs/ held one folder per
+process (named by the two process IDs) and no device sweep folder, and
+build/device/ held the six tables and no temporary file. The same two runs
+of f127243 are given in the table below beside them.
+
+.. list-table:: Two characterise runs on one empty build folder
+   :header-rows: 1
+
+   * - Code
+     - Result
+   * - f127243
+     - CONCOLD_PLACEHOLDER
+   * - this branch
+     - both exit 0, both libraries equal to the committed sample
+
+3.2 An ff Corner
+----------------
+
+tests/cases/ff.limits.toml holds one corner, ff_1p20V_25C, with
+sg13g2_nor3_2 and sg13g2_buf_8. ``characterise`` was run with it on an empty
+build folder. It swept six tables named ``..._ff_t25.table`` and wrote a
+library in which every table is faster than tt at the same supply and
+temperature. The ratio of the ff value to the tt value at the first and the
+last point of each table (slew 0.0186 ns and 1 fF, slew 2.5074 ns and
+300 fF, points that both grids share) is given below.
+
+.. list-table:: ff against tt, ratio of table values
+   :header-rows: 1
+
+   * - Tables
+     - First point
+     - Last point
+   * - cell_rise, both cells
+     - 0.79 to 0.85
+     - 0.79 to 0.83
+   * - cell_fall, both cells
+     - 0.82 to 0.88
+     - 0.79 to 0.84
+   * - rise_transition, both cells
+     - 0.79 to 0.86
+     - 0.82 to 0.87
+   * - fall_transition, both cells
+     - 0.82 to 0.92
+     - 0.91 to 0.96
+
+The issue filed against f127243 reports that an ff corner gave a library
+equal to tt there, because every device deck loaded mos_tt whatever the
+corner's process. That run was not repeated here.

@@ -7,6 +7,8 @@
 
 #include <sys/resource.h>
 
+#include <unistd.h>
+
 #include <atomic>
 #include <chrono>
 #include <cstdlib>
@@ -15,6 +17,7 @@
 
 #include "common/corners.hpp"
 #include "common/error.hpp"
+#include "common/kit.hpp"
 #include "common/spice_run.hpp"
 #include "common/workers.hpp"
 
@@ -67,6 +70,17 @@ TEST(Limits, MissingKitFails) {
     std::ofstream(path) << "[[corner]]\nname = \"x\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n"
                            "[library]\ncells = [\"a\"]\n";
     EXPECT_THROW(read_limits(path), Error);
+}
+
+TEST(KitRunRoot, OneFolderPerProcessNamedByItsId) {
+    const std::filesystem::path root = kit::run_root();
+    EXPECT_EQ(kit::run_root(), root);
+    EXPECT_TRUE(std::filesystem::is_directory(root));
+    EXPECT_EQ(root.parent_path(), kit::build_dir() / "runs");
+    EXPECT_EQ(root.filename().string().rfind(std::to_string(::getpid()) + "-", 0), 0u) << root;
+
+    // The build folder cannot move once a run folder is in use
+    EXPECT_THROW(kit::set_build_dir(kit::build_dir()), Error);
 }
 
 TEST(Workers, CommandLineCountServesEveryCheck) {

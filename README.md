@@ -12,7 +12,13 @@ The main job builds the default cells and corners on the kit at `$PDK_ROOT/ihp-s
 cmake -S . -B build && cmake --build build -j && build/operandarcs characterise
 ```
 
-Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen`, `check paths` and `check capacitance`.
+Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen`, `check paths` and `check capacitance`. `build/operandarcs --help` shows every option with its default, and names the variables PDK_ROOT and OPERANDARCS_WORKERS.
+
+FIRST_RUN_PLACEHOLDER
+
+The folder lib/ of the source tree holds the committed sample `operandarcs_sg13g2_tt_1p20V_25C.lib`. The sign-off compares the library that each landing builds with it, so a change that moves a figure must commit the new sample with it. The tool refuses the source tree as its build folder, so a run never writes into lib/.
+
+Every bad input stops the tool before any sweep with one line that names it, and a failed run leaves the previous Liberty untouched. OperandArcs Reliability lists every bad input tried, its message and its test.
 
 The test command builds the tool, runs the unit tests, characterises the CI corners, runs the own checks and the sign-off, and prints the pending list and its wall time. `.ci/run` installs the Debian packages and calls it:
 
