@@ -47,8 +47,12 @@ there and counts as a failure.
 
 Command tests are the cases of tests/command/bad_inputs.sh, run by CTest as
 ``BadInput.CASE``. Each runs the built tool in a scratch folder and checks
-the exit status, the words of the message and that nothing was written.
-Unit tests are named as ``Suite.Test``.
+the exit status, the words of the message and that no file was written.
+Unit tests are named as ``Suite.Test``. They call functions or arguments
+that f127243 lacks (such as the process of a device table or the staged
+Liberty), so they do not build against it. Where a row has only unit tests,
+its f127243 column gives what the issue reported, and that was not run again
+here.
 
 2.1 Defects Filed Against f127243
 ---------------------------------
@@ -73,7 +77,8 @@ below.
      - BadInput.kit_nokit, Limits.UnsupportedKitFailsNamingKeyValueAndKits
    * - 2
      - a corner with ``process = "ff"``
-     - a library equal to tt, every deck loading mos_tt
+     - reported by the issue: a library equal to tt, every deck loading
+       mos_tt
      - the device sweep, charge and check decks load mos_ff, as the
        reference and capacitance decks did, and tables are cached per
        process (Section 3)
@@ -82,12 +87,12 @@ below.
        Section 3
    * - 3
      - 8 bytes overwritten inside a device table
-     - accepted
+     - reported by the issue: accepted
      - ``device table FILE: content checksum differs; sweeping it again``
      - DeviceLibrary.DamagedFilesAreReportedAndRebuilt
    * - 4
      - a device table cut to half its size
-     - swept again without a word
+     - reported by the issue: swept again without a word
      - the same line, with the reason that the file is short
      - DeviceLibrary.DamagedFilesAreReportedAndRebuilt
    * - 5
@@ -99,25 +104,28 @@ below.
        Workers.CountFromTextIsStrict
    * - 6
      - sta missing from PATH
-     - error after the work, with the Liberty left in the output folder
+     - started sweeps, stopped after 30 s. The issue reports an error after
+       the work, with the Liberty left in the output folder.
      - ``sta was not found on PATH`` before any work. A reader that fails on
        the written file leaves the previous Liberty untouched and no new one.
      - BadInput.sta_missing, FlowPublish.FailedReadKeepsPreviousLibrary,
        FlowPublish.LaterCornerFailureKeepsEveryPreviousLibrary
    * - 7
      - an output folder that cannot be written
-     - error after the work
+     - started sweeps, stopped after 30 s. The issue reports the error after
+       the work.
      - ``output folder DIR cannot be made: Not a directory`` before any work
      - BadInput.out_not_writable
    * - 8
      - two ``characterise`` runs at once on an empty cache
-     - both failed on garbled raw files in the shared build/runs/device/wN
+     - both failed on a garbled raw file in the shared
+       build/runs/device/wN (Section 3.1)
      - run folders of their own and tables published by rename; both runs
        write the library of one run
      - DeviceLibrary.TwoLibrariesPublishTheSameTables, run of Section 3
    * - 9
      - a refinement interval still open at the point-count limit
-     - printed, exit 0, table written
+     - reported by the issue: printed, exit 0, table written
      - an arc whose open interval misses by more than 5% and 2 ps is left
        out of the library. With a pending row ``arc:CELL/CORNER/PIN/OUTPUT``
        the run passes and prints the miss. Without one it prints the row to
@@ -298,7 +306,9 @@ of f127243 are given in the table below beside them.
    * - Code
      - Result
    * - f127243
-     - CONCOLD_PLACEHOLDER
+     - both exit 1 with ``charge sweep has 46 AC plots, expected 24``,
+       because both processes appended AC plots to the same raw file in the
+       shared build/runs/device/wN
    * - this branch
      - both exit 0, both libraries equal to the committed sample
 
