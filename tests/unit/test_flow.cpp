@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "test_grid_evaluator.hpp"
 #include "test_paths.hpp"
 
 #include <fstream>
@@ -43,14 +44,6 @@ BuildPlan plan_with(const std::string& rows) {
 GroupPlan nor3_group() { return plan_groups(kit_logic("sg13g2_nor3_2")).front(); }
 
 const std::string nor3_key = "sg13g2_nor3_2/tt_1p20V_25C/A/Y";
-
-GridEvaluator serial(std::function<GridValues(double, double)> function) {
-    return [function](const std::vector<GridSample>& samples) {
-        std::vector<GridValues> results;
-        for (const auto& sample : samples) results.push_back(function(sample.slew, sample.load));
-        return results;
-    };
-}
 
 // Delay and transition of a gate in ns, linear so that every grid converges
 GridValues linear_gate(double slew, double load) {

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <limits>
 
+#include "test_grid_evaluator.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "liberty/grid.hpp"
@@ -17,14 +18,6 @@ namespace oa {
 namespace {
 
 const double pi = std::acos(-1.0);
-
-GridEvaluator serial(std::function<GridValues(double, double)> function) {
-    return [function](const std::vector<GridSample>& samples) {
-        std::vector<GridValues> results;
-        for (const auto& sample : samples) results.push_back(function(sample.slew, sample.load));
-        return results;
-    };
-}
 
 // Linear interpolation misses the midpoint of [1, 2] by exactly error, and
 // the function there has the given value
