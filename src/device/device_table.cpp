@@ -3,8 +3,6 @@
 // ------------------------------------------------------------------
 #include "device/device_table.hpp"
 
-#include <fcntl.h>
-#include <sys/stat.h>
 #include <unistd.h>
 
 #include <cerrno>
@@ -16,6 +14,7 @@
 
 #include "common/checksum.hpp"
 #include "common/error.hpp"
+#include "common/files.hpp"
 
 namespace oa {
 
@@ -204,31 +203,6 @@ private:
     std::size_t position_ = 0;
 };
 
-// Umask of the process, read from /proc where it can be, because setting it
-// to read it would race with files that other threads create
-mode_t process_umask() {
-    std::ifstream status("/proc/self/status");
-    std::string line;
-    while (std::getline(status, line)) {
-        if (line.rfind("Umask:", 0) == 0) {
-            return static_cast<mode_t>(std::stoul(line.substr(6), nullptr, 8));
-        }
-    }
-    const mode_t current = ::umask(0);
-    ::umask(current);
-    return current;
-}
-
-void write_all(int descriptor, const std::string& bytes) {
-    std::size_t written = 0;
-    while (written < bytes.size()) {
-        const ssize_t count = ::write(descriptor, bytes.data() + written, bytes.size() - written);
-        if (count < 0 && errno == EINTR) continue;
-        if (count <= 0) throw Error(std::strerror(errno));
-        written += static_cast<std::size_t>(count);
-    }
-}
-
 }  // namespace
 
 // ------------------------------------------------------------------
@@ -378,26 +352,8 @@ void write_table(const DeviceTable& table, const std::string& deck_key,
     put_grid(bytes, table.terminals());
     put(bytes, fnv1a(kFnvOffset, bytes));
 
-    // No fsync before the rename: a file torn by a crash fails its checksum
-    // and is swept again.
-    const auto folder = path.parent_path();
-    std::filesystem::create_directories(folder);
-    std::string temporary = (folder / ("." + path.filename().string() + ".XXXXXX")).string();
-    const int descriptor = ::mkstemp(temporary.data());
-    if (descriptor < 0) {
-        throw Error("cannot make a temporary file for device table " + path.string() + ": " +
-                    std::strerror(errno));
-    }
-    try {
-        write_all(descriptor, bytes);
-        if (::fchmod(descriptor, 0644 & ~process_umask()) != 0) throw Error(std::strerror(errno));
-        const int closed = ::close(descriptor);
-        if (closed != 0) throw Error(std::strerror(errno));
-    } catch (const Error& error) {
-        ::close(descriptor);
-        ::unlink(temporary.c_str());
-        throw Error("cannot write device table " + temporary + ": " + error.what());
-    }
+    const std::string temporary =
+        write_temporary(path.parent_path(), "." + path.filename().string(), bytes).string();
     if (::rename(temporary.c_str(), path.c_str()) != 0) {
         const std::string reason = std::strerror(errno);
         ::unlink(temporary.c_str());

@@ -5,17 +5,14 @@
 
 #include <algorithm>
 #include <cctype>
-#include <cerrno>
 #include <cmath>
 #include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
 
-#include <sys/stat.h>
-#include <unistd.h>
-
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
 
@@ -431,34 +428,7 @@ std::filesystem::path write_library(const LibertyHeader& header, const Corner& c
                                     const std::vector<CellData>& cells,
                                     const std::filesystem::path& folder) {
     std::string text = format_library(header, corner, cells);
-    std::filesystem::create_directories(folder);
-    std::string name = (folder / (library_file_name(corner) + ".XXXXXX")).string();
-    int descriptor = ::mkstemp(name.data());
-    if (descriptor < 0) throw Error("cannot make a temporary library in " + folder.string());
-
-    // mkstemp makes the file 0600, so it is opened up to 0644 less the umask
-    // to read like any other file the user writes
-    const mode_t mask = ::umask(0);
-    ::umask(mask);
-    bool written = ::fchmod(descriptor, 0644 & ~mask) == 0;
-    std::size_t done = 0;
-    while (written && done < text.size()) {
-        ssize_t count = ::write(descriptor, text.data() + done, text.size() - done);
-        if (count < 0 && errno == EINTR) continue;
-        if (count <= 0) {
-            written = false;
-            break;
-        }
-        done += static_cast<std::size_t>(count);
-    }
-    written = written && ::fsync(descriptor) == 0;
-    written = ::close(descriptor) == 0 && written;
-    if (!written) {
-        std::error_code ignored;
-        std::filesystem::remove(name, ignored);
-        throw Error("failed writing " + name);
-    }
-    return name;
+    return write_temporary(folder, library_file_name(corner), text);
 }
 
 // ------------------------------------------------------------------
