@@ -797,10 +797,11 @@ PDK_ROOT names the folder of the kits. OPERANDARCS_SOURCE_DIR moves the
 source tree, for a tool run from a copy.
 
 The test command ``bash tests/run.sh`` builds the tool in Release, runs the
-unit tests with CTest, characterises the CI corners, runs the four checks
-and ``signoff run signoff/ci.toml``, prints the pending list and fails when
-an accuracy gate stands on it. It ends with the wall time and the count of
-passed and failed steps. ``.ci/run``, the CI entry, installs the Debian
+unit and command tests with CTest, characterises the CI corners, runs the
+four checks and ``signoff run signoff/ci.toml``, prints the pending list and
+fails when an accuracy gate stands on it. It prints the time of each step
+and ends with the size of build/, the wall time and the count of passed and
+failed steps. ``.ci/run``, the CI entry, installs the Debian
 build packages, stops when ngspice, sta, yosys, signoff or PDK_ROOT is
 missing, and calls the test command with the wall time counted from before
 the installs.

@@ -20,7 +20,7 @@ The folder lib/ of the source tree holds the committed sample `operandarcs_sg13g
 
 Every bad input stops the tool before any sweep with one line that names it, and a failed run leaves the previous Liberty untouched. OperandArcs Reliability lists every bad input tried, its message and its test.
 
-The test command builds the tool, runs the unit tests, characterises the CI corners, runs the own checks and the sign-off, and prints the pending list and its wall time. `.ci/run` installs the Debian packages and calls it:
+The test command builds the tool, runs the unit and command tests, characterises the CI corners, runs the own checks and the sign-off, and prints the pending list and its wall time. `.ci/run` installs the Debian packages and calls it:
 
 ```
 bash tests/run.sh
