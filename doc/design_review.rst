@@ -379,7 +379,7 @@ document is named.
      - The key takes the ngspice version line, a hash of the four table
        sources made by CMake, the kit's .spiceinit and model files and every
        rendered sweep deck. A .spiceinit in HOME is not in the key, and
-       needs not be: ngspice looks in HOME only when the current folder has
+       need not be: ngspice looks in HOME only when the current folder has
        none (ngspice manual page, option -n), and the tool writes one into
        every run folder.
      - DeviceDecks.DeckKeyFollowsEveryInput,
