@@ -11,10 +11,10 @@ OperandArcs Reliability
 =========
 
 Every input that the tool reads is checked before the first sweep or solve,
-in this order: the worker count, the build folder, the limits file and the
-pending list, the kit, the model section and supply of each corner, the
-cells, the arc rows of the pending list, the programs that the command runs
-and the folders that it writes. A bad input stops the command with exit
+in this order: the worker count, the build folder against the source tree,
+the limits file with its kit key, the pending list, PDK_ROOT, the model
+section and supply of each corner, the cells, the arc rows of the pending
+list, the programs that the command runs and the folders that it writes. A bad input stops the command with exit
 status 1 and one line on standard error that names the input, its value and
 what is accepted. Nothing is written to the build or output folder first.
 
