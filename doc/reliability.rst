@@ -83,6 +83,7 @@ below.
        reference and capacitance decks did, and tables are cached per
        process (Section 3)
      - DeviceDecks.FfDecksUseFfSection, TablesCheckDeck.ProcessSection,
+       DeckAssembly.CornerProcessPicksItsSection,
        DeviceLibrary.CacheNameCarriesProcessAndTemperature, run of
        Section 3
    * - 3
@@ -161,6 +162,7 @@ clear.
      - ``corner NAME: process nokit: .../cornerMOSlv.lib has no section
        mos_nokit (it has mos_tt, ..., mos_fs_mismatch)``
      - BadInput.process_nokit, DeviceDecks.ProcessMissingFromKitFails,
+       DeckAssembly.CornerProcessPicksItsSection,
        DeviceLibrary.ProcessMissingFromKitFails,
        TablesCheckRun.ProcessMissingFromKitFails
    * - 12

@@ -125,7 +125,7 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (tables->parsed()) return oa::run_tables(plan, std::cout);
-        if (unseen->parsed()) return oa::run_unseen(plan, lib_folder, workers, std::cout);
+        if (unseen->parsed()) return oa::run_unseen(plan, lib_folder, std::cout);
         if (paths->parsed()) return oa::run_paths(plan, lib_folder, std::cout);
         if (capacitance->parsed()) return oa::run_capacitance(plan, lib_folder, std::cout);
     } catch (const std::exception& error) {

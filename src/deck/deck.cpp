@@ -27,7 +27,7 @@ std::string read_text(const fs::path& path) {
 std::map<std::string, std::string> corner_values(const Corner& corner) {
     if (!(corner.vdd > 0.0)) throw Error("corner " + corner.name + " has no supply");
     return {
-        {"section", "mos_" + corner.process},
+        {"section", kit::mos_section(corner.process)},
         {"netlist", kit::stdcell_spice().string()},
         {"temp",    spice_number(corner.temp)},
         {"vdd",     spice_number(corner.vdd)},

@@ -269,7 +269,7 @@ int run_tables_check(const std::vector<Geometry>& geometries, const std::string&
         std::vector<std::vector<Reference>> references(geometries.size());
         run_jobs(geometries.size(), worker_count(), [&](std::size_t index, int worker) {
             const auto folder =
-                kit::run_root() / "device" / ("w" + std::to_string(worker));
+                kit::run_root() / "device_check" / ("w" + std::to_string(worker));
             references[index] =
                 reference_points(geometries[index], process, temp_c, points, folder);
         });

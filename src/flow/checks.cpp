@@ -38,8 +38,7 @@ int run_tables(const BuildPlan& plan, std::ostream& out) {
     return status;
 }
 
-int run_unseen(const BuildPlan& plan, const std::filesystem::path& lib_folder, int,
-               std::ostream& out) {
+int run_unseen(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out) {
     if (plan.corners.empty()) throw Error("no corner to check");
     int status = 0;
     for (const auto& corner : plan.corners) {

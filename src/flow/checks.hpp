@@ -13,8 +13,7 @@ namespace oa {
 // Each returns 0 when every corner passes and 1 otherwise, and prints the
 // worst figure of every corner
 int run_tables(const BuildPlan& plan, std::ostream& out);
-int run_unseen(const BuildPlan& plan, const std::filesystem::path& lib_folder, int workers,
-               std::ostream& out);
+int run_unseen(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out);
 int run_paths(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out);
 int run_capacitance(const BuildPlan& plan, const std::filesystem::path& lib_folder,
                     std::ostream& out);

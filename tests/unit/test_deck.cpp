@@ -104,6 +104,20 @@ TEST(DeckAssembly, HeadFromTheCorner) {
     EXPECT_THROW(assemble_deck(parts, path, unpowered, "", 1e-11, 2e-9), Error);
 }
 
+TEST(DeckAssembly, CornerProcessPicksItsSection) {
+    fs::path path = write_template("bench_ff.sp", kBenchTemplate);
+    DeckParts parts = split_template(path);
+    Corner fast = kTypical;
+    fast.process = "ff";
+    std::string deck = assemble_deck(parts, path, fast, "xb0 a b\n", 1e-11, 2e-9);
+    EXPECT_NE(deck.find(".lib cornerMOSlv.lib mos_ff\n"), std::string::npos) << deck;
+    EXPECT_EQ(deck.find("mos_tt"), std::string::npos) << deck;
+
+    Corner unknown = kTypical;
+    unknown.process = "nokit";
+    EXPECT_THROW(assemble_deck(parts, path, unknown, "", 1e-11, 2e-9), Error);
+}
+
 TEST(DeckAssembly, WholeFileDeckKeepsCornerKeys) {
     fs::path path = write_template("whole.sp", ".lib x {{section}}\n.temp {{temp}}\nv1 a 0 {{vdd}}\n"
                                                ".include '{{netlist}}'\nc1 a 0 {{load}}\n");
