@@ -681,18 +681,18 @@ are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.
 
 The measured CI wall time is given below with the run that made it. The
-test command prints the time of each step. In the run at 30e605b the unit
-and command tests took 58 s and characterise took 206 s, most of it the
-first sweep of six device tables of about 64 CPU s each.
+test command prints the time of each step. In the run at 1e1c294 the unit
+and command tests took 56 s and characterise took 212 s, most of it the
+first sweep of six device tables of 63 to 71 CPU s each.
 
 .. list-table:: CI wall time
    :header-rows: 1
 
    * - Run
      - Wall time
-   * - ``.ci/run`` on a fresh clone of branch i10 at 30e605b, empty HOME,
-       pinned to two cores
-     - 496 s
+   * - ``.ci/run`` on a fresh clone of main at 1e1c294, empty HOME, pinned
+       to two cores
+     - 511 s
    * - ``.ci/run`` on a fresh clone of main at e491e72, empty HOME, pinned
        to two cores
      - 492 s

@@ -286,8 +286,11 @@ clear.
 =======
 
 Two rows need whole runs, which are too long for a CI step because each
-sweeps every device table. They were run once on this branch with the tool
-built from it, and their results are given below.
+sweeps every device table. They were run once with the tool built at
+977d15f, the merge of the device-table work, and their results are given
+below. Later commits changed the folder probes, the temporary-file writer
+and the section lookup of the reference decks, not the sweeps, the tables
+or the solver, and the CI run at 1e1c294 wrote the same tt library.
 
 3.1 Two Runs at Once
 --------------------
@@ -311,7 +314,7 @@ of f127243 are given in the table below beside them.
      - both exit 1 with ``charge sweep has 46 AC plots, expected 24``,
        because both processes appended AC plots to the same raw file in the
        shared build/runs/device/wN
-   * - this branch
+   * - 977d15f
      - both exit 0, both libraries equal to the committed sample
 
 3.2 An ff Corner

@@ -14,7 +14,7 @@ cmake -S . -B build && cmake --build build -j && build/operandarcs characterise
 
 Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen`, `check paths` and `check capacitance`. `build/operandarcs --help` shows every option with its default, and names the variables PDK_ROOT and OPERANDARCS_WORKERS.
 
-A first `characterise` sweeps the device tables, six for the two cells built today at about 64 CPU s each, and then solves the arcs. It took 206 s on two cores in the CI run at 30e605b (`.ci/run` on a fresh clone, which prints the time of each step). A later run reuses the tables and takes seconds. After that CI run build/ held 205 MB: 174 MB of device tables in build/device/ (seven files of 26 MB, one of them the inverter NMOS swept by the unit test TablesCheckRun.InverterNmosAgainstNgspice), 4.6 MB of run folders in build/runs/ and the compiled tool and tests. Run folders of ended processes may be deleted at any time.
+A first `characterise` sweeps the device tables, six for the two cells built today at 63 to 71 CPU s each in the run named below, and then solves the arcs. It took 212 s on two cores in the CI run at 1e1c294 (`.ci/run` on a fresh clone, which prints the time of each step). A later run reuses the tables and takes seconds. After that CI run build/ held 205 MB: 174 MB of device tables in build/device/ (seven files of 26 MB, one of them the inverter NMOS swept by the unit test TablesCheckRun.InverterNmosAgainstNgspice), 4.6 MB of run folders in build/runs/ and the compiled tool and tests. Run folders of ended processes may be deleted at any time.
 
 The folder lib/ of the source tree holds the committed sample `operandarcs_sg13g2_tt_1p20V_25C.lib`. The sign-off compares the library that each landing builds with it, so a change that moves a figure must commit the new sample with it. The tool refuses the source tree as its build folder, so a run never writes into lib/.
 
