@@ -70,6 +70,12 @@ int main(int argc, char** argv) {
     auto* unseen = check->add_subcommand("unseen", "Liberty against ngspice off the grid");
     auto* paths = check->add_subcommand("paths", "timed paths, OpenSTA against ngspice");
     auto* capacitance = check->add_subcommand("capacitance", "input capacitance against ngspice");
+    auto* function = check->add_subcommand("function", "derived functions against the kit's, SPICE and CDL");
+    auto* arcs = check->add_subcommand("arcs", "derived arcs and when conditions against the kit's");
+    std::string write_doc;
+    std::string compare_doc;
+    arcs->add_option("--write-doc", write_doc, "write the arcs document (doc/arcs_vs_kit.rst) here");
+    arcs->add_option("--doc", compare_doc, "fail unless this arcs document equals the tool's output");
     std::string lib_folder;
     for (auto* command : {unseen, paths, capacitance}) {
         command->add_option("--lib", lib_folder, "folder of the Liberty files [default: BUILD/lib]");
@@ -93,6 +99,17 @@ int main(int argc, char** argv) {
         oa::check_corner_supplies(plan, oa::device_current_axis().stop(), kSupplyMargin);
         oa::check_cells(plan);
         if (characterise->parsed()) oa::check_arc_rows(plan);
+
+        // The logic checks read the kit and run no program
+        if (function->parsed()) return oa::run_function(plan, std::cout);
+        if (arcs->parsed()) {
+            if (!write_doc.empty()) {
+                const std::filesystem::path folder = std::filesystem::path(write_doc).parent_path();
+                oa::check_writable_folder(folder.empty() ? "." : folder, "document folder");
+            }
+            return oa::run_arcs(plan, write_doc, compare_doc, std::cout);
+        }
+
         std::vector<std::string> programs = {"ngspice"};
         if (characterise->parsed() || paths->parsed()) {
             programs.push_back("sta");

@@ -13,6 +13,7 @@
 
 #include "checks/reference.hpp"
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
 #include "deck/deck.hpp"
@@ -99,14 +100,6 @@ std::string tcl_word(const std::string& text) {
     return "{" + text + "}";
 }
 
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Error("cannot read " + path.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 }  // namespace
 
 PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, const PathCase& path,
@@ -140,7 +133,7 @@ PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, c
     std::string command = "cd '" + folder.string() + "' && sta -no_init -no_splash -exit '" +
                           run_script.filename().string() + "' > '" + output_path.filename().string() + "' 2>&1";
     int status = std::system(command.c_str());
-    std::string output = fs::exists(output_path) ? read_text(output_path) : std::string();
+    std::string output = fs::exists(output_path) ? read_whole_file(output_path) : std::string();
     if (status != 0) {
         throw Error("OpenSTA exited with status " + std::to_string(status) + " on " + run_script.string() +
                     "; see " + output_path.string());

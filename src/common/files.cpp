@@ -9,6 +9,7 @@
 #include <cerrno>
 #include <cstring>
 #include <fstream>
+#include <sstream>
 
 #include "common/error.hpp"
 
@@ -66,6 +67,14 @@ std::filesystem::path write_temporary(const std::filesystem::path& folder,
         throw Error("cannot write " + name + ": " + error.what());
     }
     return name;
+}
+
+std::string read_whole_file(const std::filesystem::path& path, const std::string& what) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error("cannot read " + (what.empty() ? "" : what + " ") + path.string());
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
 }
 
 }  // namespace oa

@@ -14,4 +14,7 @@ namespace oa {
 std::filesystem::path write_temporary(const std::filesystem::path& folder,
                                       const std::string& pattern, const std::string& bytes);
 
+// Every byte of a file; a file that cannot be read is an error naming it
+std::string read_whole_file(const std::filesystem::path& path, const std::string& what = "");
+
 }  // namespace oa

@@ -10,19 +10,12 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "common/kit.hpp"
 
 namespace oa {
 
 namespace {
-
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path);
-    if (!in) throw Error("cannot read template " + path.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 std::map<std::string, std::string> corner_values(const Corner& corner) {
     if (!(corner.vdd > 0.0)) throw Error("corner " + corner.name + " has no supply");
@@ -69,7 +62,7 @@ std::string render_text(const std::string& text, const std::string& origin,
 
 std::string render_template(const fs::path& template_path,
                             const std::map<std::string, std::string>& values) {
-    return render_text(read_text(template_path), template_path.string(), values);
+    return render_text(read_whole_file(template_path, "template"), template_path.string(), values);
 }
 
 fs::path spice_template(const std::string& name) {
@@ -89,7 +82,7 @@ std::string spice_number(double value) {
 // ------------------------------------------------------------------
 
 DeckParts split_template(const fs::path& path) {
-    const std::string whole = read_text(path);
+    const std::string whole = read_whole_file(path, "template");
     const std::string begin_marker = "* bench begin\n";
     const std::string end_marker = "* bench end\n";
     size_t begin = whole.find(begin_marker);

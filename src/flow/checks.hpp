@@ -18,4 +18,11 @@ int run_paths(const BuildPlan& plan, const std::filesystem::path& lib_folder, st
 int run_capacitance(const BuildPlan& plan, const std::filesystem::path& lib_folder,
                     std::ostream& out);
 
+// Logic of every cell of the limits file, from the kit's SPICE and CDL forms,
+// against the kit's typical Liberty. run_arcs writes the arcs document to
+// write_doc and compares it with compare_doc, each when not empty.
+int run_function(const BuildPlan& plan, std::ostream& out);
+int run_arcs(const BuildPlan& plan, const std::filesystem::path& write_doc,
+             const std::filesystem::path& compare_doc, std::ostream& out);
+
 }  // namespace oa

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 
+#include "checks/logic_check.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "liberty/reader.hpp"
@@ -36,137 +37,21 @@ std::vector<std::string> kit_pins(const CellData& cell, const std::string& direc
 // Comparison helpers
 // ------------------------------------------------------------------
 
-std::vector<Assignment> all_assignments(const std::vector<std::string>& names) {
-    std::vector<Assignment> rows;
-    for (unsigned row = 0; row < (1u << names.size()); ++row) {
-        Assignment assignment;
-        for (size_t index = 0; index < names.size(); ++index) {
-            assignment[names[index]] = ((row >> (names.size() - 1 - index)) & 1u) != 0;
-        }
-        rows.push_back(assignment);
-    }
-    return rows;
-}
-
-// Side states, as row numbers, where a when string holds; an empty string holds everywhere
-std::set<unsigned> satisfying(const std::string& when, const std::vector<std::string>& side) {
-    std::set<unsigned> rows;
-    const auto assignments = all_assignments(side);
-    for (unsigned row = 0; row < assignments.size(); ++row) {
-        if (when.empty() || evaluate_expression(when, assignments[row])) rows.insert(row);
-    }
-    return rows;
-}
-
-std::vector<std::string> side_inputs(const CellLogic& logic, const std::string& input) {
-    std::vector<std::string> side;
-    for (const auto& name : logic.inputs) {
-        if (name != input) side.push_back(name);
-    }
-    return side;
-}
-
 CellLogic kit_logic(const std::string& name) {
     return analyse(read_spice_cell(kit::stdcell_spice(), name));
 }
 
 // Function and three_state equal to the kit's on every input row
 void expect_same_function(const CellLogic& logic) {
-    const CellData& cell = kit_cell(logic.cell);
-    for (const auto& output : logic.outputs) {
-        const PinData& pin = find_pin(cell, output);
-        const std::string kit_function = pin.function;
-        const std::string kit_three_state = pin.three_state.empty() ? "0" : pin.three_state;
-        ASSERT_FALSE(kit_function.empty()) << logic.cell << " " << output;
-        for (const auto& row : all_assignments(logic.inputs)) {
-            const Level level = logic.evaluate(row).at(output);
-            if (evaluate_expression(kit_three_state, row)) {
-                EXPECT_EQ(level, Level::Z) << logic.cell << " " << output;
-            } else {
-                const Level expected = evaluate_expression(kit_function, row) ? Level::One : Level::Zero;
-                EXPECT_EQ(level, expected) << logic.cell << " " << output;
-                EXPECT_EQ(evaluate_expression(logic.function.at(output), row), level == Level::One)
-                    << logic.cell << " " << output;
-            }
-            const bool derived_z =
-                logic.three_state.count(output) > 0 && evaluate_expression(logic.three_state.at(output), row);
-            EXPECT_EQ(derived_z, level == Level::Z) << logic.cell << " " << output;
-        }
-    }
+    const auto comparison = checks::compare_functions(logic, kit_cell(logic.cell));
+    EXPECT_EQ(comparison.differences, std::vector<std::string>{}) << logic.cell;
 }
 
-struct KitArc {
-    std::string sense;                                       // of the group without when
-    std::vector<std::pair<std::string, std::string>> when;   // condition, sense
-};
-
-std::map<std::string, KitArc> kit_arcs(const std::string& cell_name, const std::string& output) {
-    std::map<std::string, KitArc> arcs;
-    for (const auto& timing : find_pin(kit_cell(cell_name), output).timing) {
-        const std::string key = timing.related_pin + " " + timing.timing_type;
-        if (timing.when.empty()) {
-            arcs[key].sense = timing.timing_sense;
-        } else {
-            arcs[key].when.emplace_back(timing.when, timing.timing_sense);
-        }
-    }
-    return arcs;
-}
-
-// Rows of the side states that a condition's kept inputs select
-std::set<unsigned> selected(const WhenCondition& condition, const std::vector<std::string>& side) {
-    std::set<unsigned> rows;
-    const auto assignments = all_assignments(side);
-    for (unsigned row = 0; row < assignments.size(); ++row) {
-        bool agrees = true;
-        for (const auto& [name, value] : condition.kept) agrees = agrees && assignments[row].at(name) == value;
-        if (agrees) rows.insert(row);
-    }
-    return rows;
-}
-
-// Differences between derived and kit arcs, senses and when conditions
+// Shipped groups not found or wrong, then derived groups not shipped
 std::vector<std::string> arc_differences(const CellLogic& logic) {
-    std::vector<std::string> differences;
-    for (const auto& output : logic.outputs) {
-        std::map<std::string, KitArc> expected = kit_arcs(logic.cell, output);
-        std::set<std::string> derived;
-        for (const auto& arc : logic.arcs) {
-            if (arc.output != output) continue;
-            const std::string key = arc.input + " " + liberty_name(arc.type);
-            derived.insert(key);
-            auto found = expected.find(key);
-            if (found == expected.end()) {
-                differences.push_back("derived arc " + key + " not in the kit");
-                continue;
-            }
-            const KitArc& kit = found->second;
-            if (liberty_name(arc.sense) != kit.sense) {
-                differences.push_back("sense of " + key + " is " + liberty_name(arc.sense) +
-                                      ", kit " + kit.sense);
-            }
-
-            const auto side = side_inputs(logic, arc.input);
-            std::vector<std::pair<std::set<unsigned>, std::string>> ours;
-            for (const auto& condition : arc.conditions) {
-                ours.emplace_back(selected(condition, side), liberty_name(condition.sense));
-            }
-            for (const auto& [when, sense] : kit.when) {
-                const auto wanted = std::make_pair(satisfying(when, side), sense);
-                if (std::find(ours.begin(), ours.end(), wanted) == ours.end()) {
-                    differences.push_back("kit when " + when + " of " + key + " not derived");
-                }
-            }
-            const size_t kit_count = std::max<size_t>(kit.when.size(), 1);
-            if (ours.size() != kit_count) {
-                differences.push_back(key + " has " + std::to_string(ours.size()) +
-                                      " conditions, kit " + std::to_string(kit_count));
-            }
-        }
-        for (const auto& [key, arc] : expected) {
-            if (derived.count(key) == 0) differences.push_back("kit arc " + key + " not derived");
-        }
-    }
+    const checks::ArcComparison comparison = checks::compare_arcs(logic, kit_cell(logic.cell));
+    std::vector<std::string> differences = comparison.failures;
+    for (const auto& group : comparison.derived_only) differences.push_back("derived only: " + group);
     return differences;
 }
 
