@@ -50,9 +50,12 @@ struct Diode {
     int line = 0;
 };
 
+enum class PinDirection { Input, Output, Bidirectional };
+
 struct Cell {
     std::string name;
     std::vector<std::string> ports;   // in subcircuit order
+    std::map<std::string, PinDirection> directions;  // CDL *.PININFO, empty for SPICE
     std::vector<Transistor> transistors;
     std::vector<Diode> diodes;
     std::string file;
@@ -80,11 +83,22 @@ std::vector<std::string> cell_outputs(const Cell& cell);
 void check_gates(const Cell& cell);
 
 // Kit SPICE form: X instances of sg13_lv_nmos and sg13_lv_pmos, and the
-// antenna diodes. An unknown
-// device, a missing parameter, a garbled line or a missing cell is an error
-// that names the file and line.
+// antenna diodes. An unknown device, a missing parameter, a garbled line or a
+// missing cell is an error that names the file and line.
 Cell read_spice_cell(const std::filesystem::path& path, const std::string& cell_name);
 std::vector<Cell> read_spice(const std::filesystem::path& path);
+
+// Kit CDL form: M transistors, D antenna diodes and one *.PININFO line per
+// subcircuit. Junctions come from derive_junctions, rounded to the 4 digits
+// of the SPICE form. Besides the SPICE errors, a PININFO line that is missing,
+// repeated or disagrees with the ports is an error, as is a supply that is not
+// B, an input on a channel or an output on none.
+Cell read_cdl_cell(const std::filesystem::path& path, const std::string& cell_name);
+std::vector<Cell> read_cdl(const std::filesystem::path& path);
+
+// ad, as, pd and ps as the model card computes them from w and ng when as is
+// zero, unrounded
+void derive_junctions(Geometry& geometry);
 
 // Distinct geometries of a set of cells, sorted by key
 std::vector<Geometry> geometries(const std::vector<Cell>& cells);
