@@ -145,7 +145,7 @@ int run_arcs(const BuildPlan& plan, const std::filesystem::path& write_doc,
             shipped += !row.kit_when.empty();
             both += !row.derived_when.empty() && !row.kit_when.empty();
         }
-        out << "arcs " << name << ": " << derived << " timing groups derived, " << shipped << " shipped, "
+        out << "arcs " << name << ": timing groups " << derived << " derived, " << shipped << " shipped, "
             << both << " found on both sides\n";
         failures += comparison.failures.size();
         comparisons.push_back(std::move(comparison));

@@ -178,7 +178,12 @@ TEST(KitLogic, A221oiKeepsChargingPathInputs) {
     EXPECT_EQ(path, (std::set<std::string>{"Y", "net1", "net3"}));
 
     expect_same_function(logic);
-    EXPECT_EQ(arc_differences(logic), Differences{"C1 combinational has 9 conditions, kit 5"});
+    EXPECT_EQ(arc_differences(logic), (Differences{
+                                          "derived only: C1 to Y combinational when !A1&A2&!B1&B2",
+                                          "derived only: C1 to Y combinational when !A1&A2&B1&!B2",
+                                          "derived only: C1 to Y combinational when A1&!A2&!B1&B2",
+                                          "derived only: C1 to Y combinational when A1&!A2&B1&!B2",
+                                      }));
 }
 
 TEST(KitLogic, Mux4DropsInputsBehindOffGates) {
@@ -259,11 +264,16 @@ TEST(KitLogic, EveryCombinationalCellAgainstKit) {
     int analysed = 0;
     int sequential = 0;
     Differences differences;
-    for (const auto& cell : read_spice(kit::stdcell_spice())) {
+    const std::vector<Cell> spice = read_spice(kit::stdcell_spice());
+    const std::vector<Cell> cdl = read_cdl(kit::stdcell_cdl());
+    ASSERT_EQ(spice.size(), cdl.size());
+    for (size_t index = 0; index < spice.size(); ++index) {
+        const Cell& cell = spice[index];
         if (cell.transistors.empty() || kit_pins(kit_cell(cell.name), "output").empty()) continue;
         CellLogic logic;
         try {
             logic = analyse(cell);
+            EXPECT_EQ(checks::logic_differences(logic, analyse(cdl[index])), Differences{}) << cell.name;
         } catch (const Error& error) {
             const std::string message = error.what();
             if (message.find("sequential") != std::string::npos) {
@@ -285,40 +295,57 @@ TEST(KitLogic, EveryCombinationalCellAgainstKit) {
     EXPECT_EQ(sequential, 18);
 
     // The kit writes when conditions by its own choice and names the einvn
-    // enable arcs with a _rise suffix; every sense agrees
+    // enable arcs with a _rise suffix. Every sense agrees, and every derived
+    // condition agrees with the kit function.
     const Differences known = {
-        "sg13g2_a21o_1: kit when !B1 of A1 combinational not derived",
-        "sg13g2_a21o_1: kit when !B1 of A2 combinational not derived",
-        "sg13g2_a21o_2: kit when !B1 of A1 combinational not derived",
-        "sg13g2_a21o_2: kit when !B1 of A2 combinational not derived",
-        "sg13g2_a221oi_1: C1 combinational has 9 conditions, kit 5",
-        "sg13g2_einvn_2: derived arc TE_B three_state_enable not in the kit",
-        "sg13g2_einvn_2: derived arc TE_B three_state_disable not in the kit",
-        "sg13g2_einvn_2: kit arc TE_B three_state_disable_rise not derived",
-        "sg13g2_einvn_2: kit arc TE_B three_state_enable_rise not derived",
-        "sg13g2_einvn_4: derived arc TE_B three_state_enable not in the kit",
-        "sg13g2_einvn_4: derived arc TE_B three_state_disable not in the kit",
-        "sg13g2_einvn_4: kit arc TE_B three_state_disable_rise not derived",
-        "sg13g2_einvn_4: kit arc TE_B three_state_enable_rise not derived",
-        "sg13g2_einvn_8: derived arc TE_B three_state_enable not in the kit",
-        "sg13g2_einvn_8: derived arc TE_B three_state_disable not in the kit",
-        "sg13g2_einvn_8: kit arc TE_B three_state_disable_rise not derived",
-        "sg13g2_einvn_8: kit arc TE_B three_state_enable_rise not derived",
-        "sg13g2_mux2_1: A0 combinational has 2 conditions, kit 1",
-        "sg13g2_mux2_1: A1 combinational has 2 conditions, kit 1",
-        "sg13g2_mux2_2: A0 combinational has 2 conditions, kit 1",
-        "sg13g2_mux2_2: A1 combinational has 2 conditions, kit 1",
-        "sg13g2_o21ai_1: B1 combinational has 3 conditions, kit 1",
-        "sg13g2_a22oi_1: kit when (A2 * B1) of A1 combinational not derived",
-        "sg13g2_a22oi_1: A1 combinational has 3 conditions, kit 1",
-        "sg13g2_a22oi_1: kit when (A1 * B1) of A2 combinational not derived",
-        "sg13g2_a22oi_1: A2 combinational has 3 conditions, kit 1",
-        "sg13g2_a22oi_1: kit when (A1 * !A2) of B1 combinational not derived",
-        "sg13g2_a22oi_1: kit when (!A1 * A2) of B1 combinational not derived",
-        "sg13g2_a22oi_1: B1 combinational has 3 conditions, kit 2",
-        "sg13g2_a22oi_1: kit when (A1 * !A2) of B2 combinational not derived",
-        "sg13g2_a22oi_1: kit when (!A1 * A2) of B2 combinational not derived",
-        "sg13g2_a22oi_1: B2 combinational has 3 conditions, kit 2",
+        "sg13g2_a21o_1: kit when !B1 of A1 to X combinational not derived",
+        "sg13g2_a21o_1: kit when !B1 of A2 to X combinational not derived",
+        "sg13g2_a21o_2: kit when !B1 of A1 to X combinational not derived",
+        "sg13g2_a21o_2: kit when !B1 of A2 to X combinational not derived",
+        "sg13g2_a221oi_1: derived only: C1 to Y combinational when !A1&A2&!B1&B2",
+        "sg13g2_a221oi_1: derived only: C1 to Y combinational when !A1&A2&B1&!B2",
+        "sg13g2_a221oi_1: derived only: C1 to Y combinational when A1&!A2&!B1&B2",
+        "sg13g2_a221oi_1: derived only: C1 to Y combinational when A1&!A2&B1&!B2",
+        "sg13g2_einvn_2: kit arc TE_B to Z three_state_disable_rise not derived",
+        "sg13g2_einvn_2: kit arc TE_B to Z three_state_enable_rise not derived",
+        "sg13g2_einvn_2: derived only: TE_B to Z three_state_enable without when",
+        "sg13g2_einvn_2: derived only: TE_B to Z three_state_disable without when",
+        "sg13g2_einvn_4: kit arc TE_B to Z three_state_disable_rise not derived",
+        "sg13g2_einvn_4: kit arc TE_B to Z three_state_enable_rise not derived",
+        "sg13g2_einvn_4: derived only: TE_B to Z three_state_enable without when",
+        "sg13g2_einvn_4: derived only: TE_B to Z three_state_disable without when",
+        "sg13g2_einvn_8: kit arc TE_B to Z three_state_disable_rise not derived",
+        "sg13g2_einvn_8: kit arc TE_B to Z three_state_enable_rise not derived",
+        "sg13g2_einvn_8: derived only: TE_B to Z three_state_enable without when",
+        "sg13g2_einvn_8: derived only: TE_B to Z three_state_disable without when",
+        "sg13g2_mux2_1: derived only: A0 to X combinational when !A1&!S",
+        "sg13g2_mux2_1: derived only: A0 to X combinational when A1&!S",
+        "sg13g2_mux2_1: derived only: A1 to X combinational when !A0&S",
+        "sg13g2_mux2_1: derived only: A1 to X combinational when A0&S",
+        "sg13g2_mux2_2: derived only: A0 to X combinational when !A1&!S",
+        "sg13g2_mux2_2: derived only: A0 to X combinational when A1&!S",
+        "sg13g2_mux2_2: derived only: A1 to X combinational when !A0&S",
+        "sg13g2_mux2_2: derived only: A1 to X combinational when A0&S",
+        "sg13g2_o21ai_1: derived only: B1 to Y combinational when A1&!A2",
+        "sg13g2_o21ai_1: derived only: B1 to Y combinational when A1&A2",
+        "sg13g2_a22oi_1: kit when (A2 * B1) of A1 to Y combinational not derived",
+        "sg13g2_a22oi_1: kit when (A1 * B1) of A2 to Y combinational not derived",
+        "sg13g2_a22oi_1: kit when (A1 * !A2) of B1 to Y combinational not derived",
+        "sg13g2_a22oi_1: kit when (!A1 * A2) of B1 to Y combinational not derived",
+        "sg13g2_a22oi_1: kit when (A1 * !A2) of B2 to Y combinational not derived",
+        "sg13g2_a22oi_1: kit when (!A1 * A2) of B2 to Y combinational not derived",
+        "sg13g2_a22oi_1: derived only: A1 to Y combinational when A2&!B1&!B2",
+        "sg13g2_a22oi_1: derived only: A1 to Y combinational when A2&!B1&B2",
+        "sg13g2_a22oi_1: derived only: A1 to Y combinational when A2&B1&!B2",
+        "sg13g2_a22oi_1: derived only: A2 to Y combinational when A1&!B1&!B2",
+        "sg13g2_a22oi_1: derived only: A2 to Y combinational when A1&!B1&B2",
+        "sg13g2_a22oi_1: derived only: A2 to Y combinational when A1&B1&!B2",
+        "sg13g2_a22oi_1: derived only: B1 to Y combinational when !A1&!A2&B2",
+        "sg13g2_a22oi_1: derived only: B1 to Y combinational when !A1&A2&B2",
+        "sg13g2_a22oi_1: derived only: B1 to Y combinational when A1&!A2&B2",
+        "sg13g2_a22oi_1: derived only: B2 to Y combinational when !A1&!A2&B1",
+        "sg13g2_a22oi_1: derived only: B2 to Y combinational when !A1&A2&B1",
+        "sg13g2_a22oi_1: derived only: B2 to Y combinational when A1&!A2&B1",
     };
     EXPECT_EQ(differences, known);
 }
