@@ -204,12 +204,27 @@ map any design without an inverter and a two-input NAND.
 ====================
 
 The reader takes the kit's SPICE form, with X instances of sg13_lv_nmos and
-sg13_lv_pmos. The antenna diodes of tie and antenna cells are read and not
+sg13_lv_pmos, and its CDL form, with M instances and one ``*.PININFO`` line
+per subcircuit. The antenna diodes of tie and antenna cells are read and not
 timed. The parameters w, l, ng, m, ad, as, pd and ps are kept and, with the
 device type, form the geometry that selects a device table. An unknown
 device, a missing parameter, a garbled line or a missing cell is an error
-that names file and line. The CDL form is not read yet
-(``unbuilt:cdl-reader``). An input drives gates only, an output sits on a
+that names file and line.
+
+The CDL form gives w, l, ng and m only. The kit's model card
+(sg13g2_moslv_mod.lib) computes ad, as, pd and ps from w and ng when as is
+zero, with z1 = 0.34 µm, z2 = 0.38 µm and wmin = 0.15 µm, and the CDL reader
+uses the same formulas. The results are rounded to the 4 significant digits
+that the kit's SPICE prints, so that both forms give exactly the same
+geometry and select the same device tables (ad of sg13g2_buf_8 MN1 is
+1.1248 µm² by the formula and 1.125 µm² in the SPICE). The unit test
+KitCdl.MatchesSpiceForm pairs the 924 transistors of the 84 kit cells
+by name (XN0 with MN0) and finds the same terminals and geometry in both
+forms. In ``*.PININFO`` every port has one direction. VDD and VSS must be
+B, an I port must sit on no channel and an O port on one, and any
+disagreement is an error naming the line.
+
+An input drives gates only, an output sits on a
 channel, and a port on no transistor is an error. Each gate net must be a
 port, a supply or a net that some channel drives, and a floating gate is an
 error. An Assignment holds input levels, written in pin order (for example
@@ -224,9 +239,7 @@ on-path reaches VDD only, 0 when one reaches VSS only, Z when none reaches
 either supply, and X when on-paths reach both. X on a stage output or a cell
 output is an error that names the cell. The cell function is the composition
 of the stages, and Z on an output yields a three_state expression. Functions
-are written as short Liberty expressions built from the truth table and are
-compared with the shipped function and three_state over the full truth
-table.
+are written as short Liberty expressions built from the truth table.
 
 A combinational arc from input i to output o exists at a side state s when
 toggling i toggles o. Its sense at that state is positive when o follows i.
@@ -251,8 +264,39 @@ condition and that condition's transition, with the union of the senses
 Verilog syntax (for example "B == 1'b0 && C == 1'b1").
 
 An input's capacitance is taken at the first side state of its first arc,
-other inputs low. For kit cells outside the library some when
-conditions still differ from the kit (``miss:logic-when-outside-library``).
+other inputs low.
+
+The own function check proves each derived function and three_state equal
+to the shipped ones by full truth table, for both netlist forms. On every
+row the switch-level level of the output, the derived function and
+three_state read back from their text, and the kit's function and
+three_state must agree. The function is compared on the Z rows as well. A
+differing row fails and is printed with all five values.
+
+The own arcs check compares the arcs of both forms, which must be equal,
+with every timing group of the kit's typical Liberty. A shipped group
+without when is found by related pin and timing type, and its sense must
+equal the derived union sense. A shipped group with when is found by a
+derived condition of the same arc that holds exactly the side states where
+the kit's when holds, with the same sense, so "A2&!B1&!B2&!C1" finds
+"(A2 * !B1 * !B2 * !C1)". Each derived condition is also checked against
+the kit's function. Each of its side states must switch the output with
+its sense, no state may lie in two conditions, the conditions together
+must hold every state that switches the output, and its when and sdf_cond
+read back must hold exactly its states. Groups derived but not shipped are
+listed and do not fail the check. For the eight library cells every
+shipped group is found, and sg13g2_a221oi_1 C1 has four conditions more
+than the kit's five. The check writes its comparison as OperandArcs Timing
+Arcs Against the Kit (doc/arcs_vs_kit.rst), and CI fails while the
+committed file differs from the tool's output.
+
+The unit test KitLogic.EveryCombinationalCellAgainstKit runs both
+comparisons on all 58 combinational kit cells from both forms and refuses
+the 18 sequential ones. Every function and sense agrees and every derived
+condition agrees with the kit's function. The when conditions of some
+cells outside the library differ from the kit's choice, and the einvn
+enable arcs carry the kit's _rise suffix
+(``miss:logic-when-outside-library``).
 
 5. Device Tables
 ================
@@ -547,10 +591,10 @@ is not built yet names its pending row.
    * - Check
      - Reference
      - Limit
-   * - function (``unbuilt:function-proof``)
+   * - function
      - shipped function and three_state, full truth table
      - Section 2
-   * - arcs (``unbuilt:arcs-vs-kit``)
+   * - arcs
      - shipped related_pin, timing_sense, timing_type and when
      - Section 2
    * - tables
@@ -595,8 +639,9 @@ is not built yet names its pending row.
      - direct ngspice with the same load, by the definition of Section 6
      - Section 2
 
-The tables, unseen, paths and capacitance checks are built and run in CI,
-the paths check on sg13g2_nor3_2 into sg13g2_buf_8.
+The function, arcs, tables, unseen, paths and capacitance checks are
+built and run in CI. The function and arcs checks cover the eight cells of
+the limits file, and the paths check runs sg13g2_nor3_2 into sg13g2_buf_8.
 
 Each check has unit tests with a case just past its limit, unequal values
 in both orders wherever it picks a worst, and a missing or garbled input
@@ -630,11 +675,17 @@ accuracy gate (kit median, unseen points, timed paths) never stands on it,
 and the test command fails when such a row appears.
 
 Planted faults are patches in tests/faults/ that the sign-off command
-applies to a copy, each a [[fault]] entry added with the part it tests. One
-ties a side input to a non-sensitising value and must lose or flip an arc
-(``unbuilt:fault-tie-off``). The other drops one transistor's series
-mismatch source in the solver, not in the draw table, and must fail the
-sigma check (``unbuilt:fault-dropped-mismatch-source``). Neither exists yet.
+applies to a copy, each a [[fault]] entry added with the part it tests.
+tie_off_side_input.patch ties side input B low while A toggles in the arc
+enumeration. sg13g2_xnor2_1 then loses its A condition at B = 1 and its A
+arc turns negative_unate, and sg13g2_nand2_1 loses its A arc. The entry's
+command builds the patched tool in build/fault of the copy and runs the own
+arcs check, which must fail and print "kit when B of A to Y combinational
+not derived". It builds afresh because the copied build folder's CMake
+cache names the original source tree. The second fault drops one
+transistor's series mismatch source in the solver, not in the draw table,
+and must fail the sigma check (``unbuilt:fault-dropped-mismatch-source``).
+It does not exist yet.
 
 11. Report
 ==========
@@ -730,14 +781,15 @@ folder whose process has ended may be deleted.
    * - tests/unit/
      - unit tests, run by CTest
    * - tests/command/
-     - command tests of bad inputs, one CTest test per case
+     - command tests of bad inputs and of the logic checks, one CTest test
+       per case
    * - tests/cases/
      - inputs written for the project, such as path netlists and the limits
        file of the ff run
    * - tests/fixtures/
      - files taken from elsewhere
    * - tests/faults/
-     - planted fault patches (none yet)
+     - planted fault patches
    * - doc/
      - datasheet documents, design_review.rst with its review_cases/,
        report
@@ -759,12 +811,18 @@ build and the commands are these.
    build/operandarcs check unseen
    build/operandarcs check paths
    build/operandarcs check capacitance
+   build/operandarcs check function
+   build/operandarcs check arcs --doc doc/arcs_vs_kit.rst
 
 characterise writes the Liberty of each corner of the build plan and
 prints each timing group as it ends, the intervals left open, the groups
 and cells left out and the files written.
-The four checks of Section 10.1 print the worst figure of each corner and
-return 0 when all corners pass. Every input is checked before the first
+The tables, unseen, paths and capacitance checks of Section 10.1 print the
+worst figure of each corner and return 0 when all corners pass. The
+function and arcs checks read the kit's SPICE, CDL and typical Liberty for
+every cell of the limits file, run no program, print each difference and
+return 0 when there is none. ``check arcs --write-doc FILE`` writes the
+arcs document, and ``--doc FILE`` fails unless FILE equals it. Every input is checked before the first
 sweep or solve, and each bad input gives one line naming it
 (OperandArcs Reliability, Section 2). The options are given below with
 their defaults, which ``--help`` shows as well.

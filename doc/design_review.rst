@@ -23,15 +23,16 @@ floating-point experiment and read the named code, and ran no ngspice.
 Rows Q1 to Q10 are the findings of one reviewer who was given only the
 requirements and the plan of the work on bad inputs, half-written outputs
 and stale tables (OperandArcs Reliability). That reviewer read no code and
-ran nothing.
+ran nothing. Rows T1 to T9 are the findings of one reviewer who was given
+only the requirements and the plan of the CDL reader and the own function
+and arcs checks. That reviewer read no project code, ran short scripts on
+the kit's SPICE, CDL, Liberty and model card, and ran no ngspice.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
 and by the unit tests of the device module (tests/unit/test_device_*.cpp).
-The rules of R7 and R11
-are built in the logic module and have unit tests, while their own check
-comes later. Every other row is not built yet and names the part that will
-build its coverage.
+R7 and R11 are covered by the own ``arcs`` check, run in CI. Every other
+row is not built yet and names the part that will build its coverage.
 
 A finding is rated high when it ships a wrong figure or leaves a check that
 cannot fail, and medium when the error is bounded or caught elsewhere.
@@ -146,10 +147,12 @@ document is named.
      - medium
      - The sense comes from the level of the related pin that enables the
        output, with one group per timing_type (Section 4).
-     - The rule is built in the logic module and tested by
+     - The own ``arcs`` check, run in CI, finds the kit's one
+       negative_unate three_state_enable and one positive_unate
+       three_state_disable group of sg13g2_ebufn_2
+       (ArcsCheck.LibraryCellsFindEveryShippedGroup), with
        KitLogic.Ebufn2ThreeStateArcs and Arcs.ActiveHighEnableSenses. The
-       own ``arcs`` check and the timed three-state arcs are not built yet
-       (arcs and when conditions part, three-state arcs part).
+       timed three-state arcs are not built yet (``unbuilt:three-state``).
    * - R8
      - OpenSTA counts a three-state pin's own capacitance in its net. With
        the shipped library, 4.5 fF of the 7.8 fF that OpenSTA puts on Z of
@@ -194,10 +197,11 @@ document is named.
      - medium
      - Only switching nodes from which the output is reached count as path
        nodes (Section 4).
-     - The rule is built in the logic module and tested by
-       KitLogic.Mux4DropsInputsBehindOffGates, which finds the kit's four
-       conditions each for S0 and S1. The own ``arcs`` check is not built
-       yet (arcs and when conditions part).
+     - The own ``arcs`` check, run in CI, finds the kit's four conditions
+       each for sg13g2_mux4_1 S0 and S1
+       (ArcsCheck.LibraryCellsFindEveryShippedGroup, OperandArcs Timing
+       Arcs Against the Kit, Section 2.2), with
+       KitLogic.Mux4DropsInputsBehindOffGates.
    * - S1
      - Holds. On sg13g2_ebufn_2 at 1.2 V and 25 C the 0 to Z edge takes a
        100 kΩ pull, at which the enabled output sits 0.97% of the supply
@@ -444,6 +448,86 @@ document is named.
        refused as build folder. Progress lines are written whole under one
        lock and flushed.
      - Workers.CountFromTextIsStrict, BadInput.build_is_source
+   * - T1
+     - The function and when comparisons could judge the derived truth
+       table and never the text that ships, so a writer that drops a
+       parenthesis (``!A*B`` for ``!(A*B)``) would pass.
+     - high
+     - On every row the switch-level level, the derived function and
+       three_state read back from their text, and the kit's text must
+       agree. Each when and sdf_cond is read back and must hold exactly the
+       states of its condition. The switch level takes no expression, so
+       a parser fault shows as a difference from the kit.
+     - FunctionCheck.DroppedParenthesisInDerivedTextFails,
+       FunctionCheck.SwitchLevelAloneDiffering,
+       ArcsCheck.WhenOrSdfTextNotHoldingItsStates, Expression.*
+   * - T2
+     - Derived conditions that the kit lacks were only listed. Four of the
+       nine conditions of sg13g2_a221oi_1 C1 could switch nothing or
+       overlap and would still be written with tables.
+     - medium
+     - Every derived condition is checked against the kit's function. Each
+       state must switch the output with the condition's sense, no state
+       may lie in two conditions, and together they must hold every state
+       that switches the output.
+     - ArcsCheck.ConditionSenseAgainstFunction,
+       ArcsCheck.StateMissingOrRepeatedFails,
+       ArcsCheck.StateThatDoesNotSwitchFails, and
+       KitLogic.EveryCombinationalCellAgainstKit on 58 kit cells
+   * - T3
+     - The model card's junction formulas differ from the kit's SPICE by
+       up to 3.8e-4 in 41 values of 11 cells (ad of sg13g2_buf_8 XN1 is
+       1.125e-12 in the SPICE and 1.1248e-12 by the formula), so a CDL
+       cell would select other device tables than its SPICE form.
+     - medium
+     - The computed values are rounded to the 4 significant digits that
+       the SPICE prints and then compared exactly. With the rounding left
+       out, KitCdl.MatchesSpiceForm fails.
+     - KitCdl.MatchesSpiceForm, KitCdl.JunctionsRoundLikeSpice,
+       CdlJunctions.*
+   * - T4
+     - sg13g2_antennanp has its input A on diodes only and sg13g2_sighold
+       marks its signal port SH as B, so the planned direction rules
+       would refuse two kit cells.
+     - medium
+     - An I port may sit on gates or diodes but on no channel, and B is
+       allowed on any port. The SPICE reader already read the antenna
+       diodes.
+     - KitCdl.MatchesSpiceForm (all 84 cells), Cdl.InputOnDiodesOnly
+   * - T5
+     - The fault's command ran a binary that only the fault's build step
+       made, so the command could not pass on a clean copy.
+     - medium
+     - The command builds the tool in build/fault of the copy before it
+       runs the arcs check.
+     - signoff faults check in ``signoff run signoff/ci.toml``
+   * - T6
+     - A fault that only removes whole arcs (sg13g2_nand2_1 A) is caught
+       without the when comparison ever failing.
+     - medium
+     - The tie-off also removes the B = 1 condition of sg13g2_xnor2_1 A
+       and turns that arc negative_unate, and the fault's expected line
+       names the lost when condition.
+     - signoff faults check, tie_off_side_input.patch
+   * - T7
+     - Nothing showed that a stale arcs document fails CI.
+     - low
+     - The tool compares the document itself (``check arcs --doc``) and
+       writes only cell and pin names, in the limits file's cell order.
+     - LogicCheck.arcs_document_stale, LogicCheck.arcs_document_short,
+       LogicCheck.arcs_document_missing, LogicCheck.arcs_document_written
+   * - T8
+     - Comparing the output level alone hides a function that differs on
+       Z rows (``A&!TE_B`` against the kit's ``A`` on sg13g2_ebufn_2).
+     - low
+     - The function is compared on every row, Z rows included.
+     - FunctionCheck.FunctionComparedOnHighImpedanceRows
+   * - T9
+     - A kit when that names the related pin or an unknown pin has no
+       value over the side inputs.
+     - low
+     - Such a when is an error.
+     - ArcsCheck.GarbledOrMisplacedKitWhenFails
 
 3. Second Review Cases
 ======================

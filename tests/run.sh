@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------
-# run.sh  Build, unit tests, CI corners, own checks and sign-off
+# run.sh  Build, tests, logic, CI corners, own checks and sign-off
 # ------------------------------------------------------------------
 set -uo pipefail
 cd "$(dirname "$0")/.."
@@ -31,6 +31,10 @@ cmake --build build -j "$jobs" || exit 1
 
 # Unit tests
 step unit ctest --test-dir build --output-on-failure -j "$jobs"
+
+# Logic against the kit, from SPICE and CDL
+step function build/operandarcs check function --limits signoff/ci.limits.toml
+step arcs build/operandarcs check arcs --limits signoff/ci.limits.toml --doc doc/arcs_vs_kit.rst
 
 # CI corners
 step characterise build/operandarcs characterise --limits signoff/ci.limits.toml
