@@ -244,15 +244,17 @@ TEST(KitLogic, Ebufn2ThreeStateArcs) {
 }
 
 TEST(KitLogic, DlhqRefusedAsSequential) {
-    const Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_dlhq_1");
-    try {
-        analyse(cell);
-        FAIL() << "sg13g2_dlhq_1 was analysed";
-    } catch (const Error& error) {
-        const std::string message = error.what();
-        EXPECT_NE(message.find("sg13g2_dlhq_1"), std::string::npos) << message;
-        EXPECT_NE(message.find("sequential"), std::string::npos) << message;
-        EXPECT_NE(message.find("qint, qint_b"), std::string::npos) << message;
+    for (const Cell& cell : {read_spice_cell(kit::stdcell_spice(), "sg13g2_dlhq_1"),
+                             read_cdl_cell(kit::stdcell_cdl(), "sg13g2_dlhq_1")}) {
+        try {
+            analyse(cell);
+            ADD_FAILURE() << "sg13g2_dlhq_1 was analysed from " << cell.file;
+        } catch (const Error& error) {
+            const std::string message = error.what();
+            EXPECT_NE(message.find("sg13g2_dlhq_1"), std::string::npos) << message;
+            EXPECT_NE(message.find("sequential"), std::string::npos) << message;
+            EXPECT_NE(message.find("qint, qint_b"), std::string::npos) << message;
+        }
     }
 }
 
