@@ -3,7 +3,7 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include "test_paths.hpp"
+#include "test_netlist_text.hpp"
 
 #include <fstream>
 #include <string>
@@ -16,16 +16,17 @@ namespace oa {
 
 namespace {
 
+using testing_netlist::find;
+using testing_netlist::read_error;
+using testing_netlist::write_netlist;
+
+// Reader of one file, for read_error
+std::vector<Cell> read_spice_file(const std::string& path) { return read_spice(path); }
+
 const std::string nmos_sizes =
     "w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1";
 const std::string pmos_sizes =
     "w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1";
-
-std::string write_netlist(const std::string& name, const std::string& text) {
-    const std::string path = scratch_path(name);
-    std::ofstream(path) << text;
-    return path;
-}
 
 std::string inverter(const std::string& nmos_line) {
     return "* test inverter\n"
@@ -33,23 +34,6 @@ std::string inverter(const std::string& nmos_line) {
            "XP0 Y A VDD VDD sg13_lv_pmos " + pmos_sizes + "\n" +
            nmos_line + "\n"
            ".ends\n";
-}
-
-// Message of the error thrown by reading a netlist, empty when none is thrown
-std::string read_error(const std::string& path) {
-    try {
-        read_spice(path);
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
-
-const Transistor& find(const Cell& cell, const std::string& name) {
-    for (const auto& transistor : cell.transistors) {
-        if (transistor.name == name) return transistor;
-    }
-    throw Error("no transistor " + name);
 }
 
 }  // namespace
@@ -166,7 +150,7 @@ TEST(Netlist, MissingFileFails) {
 
 TEST(Netlist, EmptyFileFails) {
     const std::string path = write_netlist("empty.spice", "* nothing here\n");
-    EXPECT_NE(read_error(path).find("no subcircuit"), std::string::npos);
+    EXPECT_NE(read_error(read_spice_file, path).find("no subcircuit"), std::string::npos);
 }
 
 TEST(Netlist, MissingCellFails) {
@@ -180,7 +164,7 @@ TEST(Netlist, MissingParameterNamesFileAndLine) {
     const std::string path = write_netlist(
         "no_ps.spice",
         inverter("XN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n ng=1 ad=1e-13 as=1e-13 pd=2e-6 m=1"));
-    const std::string message = read_error(path);
+    const std::string message = read_error(read_spice_file, path);
     EXPECT_NE(message.find(path + ":4:"), std::string::npos) << message;
     EXPECT_NE(message.find("lacks parameter ps"), std::string::npos) << message;
 }
@@ -188,7 +172,7 @@ TEST(Netlist, MissingParameterNamesFileAndLine) {
 TEST(Netlist, UnknownDeviceNamesFileAndLine) {
     const std::string path = write_netlist(
         "hv_device.spice", inverter("XN0 Y A VSS VSS sg13_hv_nmos " + nmos_sizes));
-    const std::string message = read_error(path);
+    const std::string message = read_error(read_spice_file, path);
     EXPECT_NE(message.find(path + ":4:"), std::string::npos) << message;
     EXPECT_NE(message.find("unknown device"), std::string::npos) << message;
 }
@@ -196,7 +180,7 @@ TEST(Netlist, UnknownDeviceNamesFileAndLine) {
 TEST(Netlist, BareElementIsUnknownDevice) {
     const std::string path =
         write_netlist("resistor.spice", inverter("R0 Y VSS 1k"));
-    const std::string message = read_error(path);
+    const std::string message = read_error(read_spice_file, path);
     EXPECT_NE(message.find(path + ":4:"), std::string::npos) << message;
     EXPECT_NE(message.find("unknown device"), std::string::npos) << message;
 }
@@ -207,7 +191,7 @@ TEST(Netlist, GarbledParameterNamesFileAndLine) {
         sizes.replace(0, sizes.find(' '), bad);
         const std::string path =
             write_netlist("garbled.spice", inverter("XN0 Y A VSS VSS sg13_lv_nmos " + sizes));
-        const std::string message = read_error(path);
+        const std::string message = read_error(read_spice_file, path);
         EXPECT_NE(message.find(path + ":4:"), std::string::npos) << bad << ": " << message;
     }
 }
@@ -217,19 +201,19 @@ TEST(Netlist, NonPositiveSizeFails) {
     sizes.replace(0, sizes.find(' '), "w=-740n");
     const std::string path =
         write_netlist("negative.spice", inverter("XN0 Y A VSS VSS sg13_lv_nmos " + sizes));
-    EXPECT_NE(read_error(path).find(":4:"), std::string::npos);
+    EXPECT_NE(read_error(read_spice_file, path).find(":4:"), std::string::npos);
 }
 
 TEST(Netlist, TooFewNetsFails) {
     const std::string path =
         write_netlist("three_nets.spice", inverter("XN0 Y A VSS sg13_lv_nmos " + nmos_sizes));
-    EXPECT_NE(read_error(path).find(path + ":4:"), std::string::npos);
+    EXPECT_NE(read_error(read_spice_file, path).find(path + ":4:"), std::string::npos);
 }
 
 TEST(Netlist, FloatingGateNamesFileAndLine) {
     const std::string path = write_netlist(
         "floating.spice", inverter("XN0 Y A_typo VSS VSS sg13_lv_nmos " + nmos_sizes));
-    const std::string message = read_error(path);
+    const std::string message = read_error(read_spice_file, path);
     EXPECT_NE(message.find(path + ":4:"), std::string::npos) << message;
     EXPECT_NE(message.find("floating gate"), std::string::npos) << message;
 }
@@ -250,7 +234,7 @@ TEST(Netlist, GarbledStructureFails) {
     for (size_t index = 0; index < garbled.size(); ++index) {
         const std::string path =
             write_netlist("structure_" + std::to_string(index) + ".spice", garbled[index]);
-        const std::string message = read_error(path);
+        const std::string message = read_error(read_spice_file, path);
         EXPECT_NE(message.find(path), std::string::npos) << index << ": " << message;
     }
 }

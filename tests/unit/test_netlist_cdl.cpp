@@ -3,7 +3,7 @@
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include "test_paths.hpp"
+#include "test_netlist_text.hpp"
 
 #include <fstream>
 #include <map>
@@ -17,15 +17,16 @@ namespace oa {
 
 namespace {
 
+using testing_netlist::find;
+using testing_netlist::read_error;
+using testing_netlist::write_netlist;
+
+// Reader of one file, for read_error
+std::vector<Cell> read_cdl_file(const std::string& path) { return read_cdl(path); }
+
 const std::string pininfo = "*.PININFO A:I Y:O VDD:B VSS:B";
 const std::string pmos_line = "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1";
 const std::string nmos_line = "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1";
-
-std::string write_cdl(const std::string& name, const std::string& text) {
-    const std::string path = scratch_path(name);
-    std::ofstream(path) << text;
-    return path;
-}
 
 // Subcircuit on line 2, PININFO on 3, transistors on 4 and 5
 std::string inverter(const std::string& pininfo_line, const std::string& last_line) {
@@ -37,25 +38,8 @@ std::string inverter(const std::string& pininfo_line, const std::string& last_li
            ".ENDS\n";
 }
 
-// Message of the error thrown by reading a netlist, empty when none is thrown
-std::string read_error(const std::string& path) {
-    try {
-        read_cdl(path);
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
-
-const Transistor& find(const Cell& cell, const std::string& name) {
-    for (const auto& transistor : cell.transistors) {
-        if (transistor.name == name) return transistor;
-    }
-    throw Error("no transistor " + name);
-}
-
 void expect_error(const std::string& path, int line, const std::string& words) {
-    const std::string message = read_error(path);
+    const std::string message = read_error(read_cdl_file, path);
     EXPECT_NE(message.find(path + ":" + std::to_string(line) + ":"), std::string::npos) << message;
     EXPECT_NE(message.find(words), std::string::npos) << message;
 }
@@ -226,7 +210,7 @@ TEST(CdlJunctions, NarrowFingerTakesMinimum) {
 // ------------------------------------------------------------------
 
 TEST(Cdl, ReadsContinuationCaseAndOrder) {
-    const std::string path = write_cdl(
+    const std::string path = write_netlist(
         "continued.cdl",
         "*.PININFO X:O\n"
         ".subckt test_inv_1 Y A VDD VSS\n"
@@ -248,7 +232,7 @@ TEST(Cdl, ReadsContinuationCaseAndOrder) {
 }
 
 TEST(Cdl, GivenJunctionsAreKept) {
-    const std::string path = write_cdl(
+    const std::string path = write_netlist(
         "given.cdl",
         inverter(pininfo, nmos_line + " ad=1e-13 as=2e-13 pd=1e-6 ps=2e-6"));
     const Geometry& geometry = read_cdl_cell(path, "test_inv_1").transistors[1].geometry;
@@ -259,7 +243,7 @@ TEST(Cdl, GivenJunctionsAreKept) {
 }
 
 TEST(Cdl, InputOnDiodesOnly) {
-    const std::string path = write_cdl(
+    const std::string path = write_netlist(
         "antenna.cdl",
         ".SUBCKT test_antenna A VDD VSS\n"
         "*.PININFO A:I VDD:B VSS:B\n"
@@ -273,7 +257,7 @@ TEST(Cdl, InputOnDiodesOnly) {
 }
 
 TEST(Cdl, SpiceSkipsPininfo) {
-    const std::string path = write_cdl(
+    const std::string path = write_netlist(
         "pininfo.spice",
         ".subckt test_inv_1 Y A VDD VSS\n"
         "*.PININFO A:Q\n"
@@ -284,95 +268,95 @@ TEST(Cdl, SpiceSkipsPininfo) {
 }
 
 TEST(Cdl, MissingPininfoFails) {
-    const std::string path = write_cdl(
+    const std::string path = write_netlist(
         "no_pininfo.cdl",
         ".SUBCKT test_inv_1 Y A VDD VSS\n" + pmos_line + "\n" + nmos_line + "\n.ENDS\n");
     expect_error(path, 1, "no *.PININFO");
 }
 
 TEST(Cdl, SecondPininfoFails) {
-    const std::string path = write_cdl("second_pininfo.cdl", inverter(pininfo, pininfo));
+    const std::string path = write_netlist("second_pininfo.cdl", inverter(pininfo, pininfo));
     expect_error(path, 5, "second *.PININFO");
 }
 
 TEST(Cdl, UnknownDirectionFails) {
     const std::string path =
-        write_cdl("direction.cdl", inverter("*.PININFO A:X Y:O VDD:B VSS:B", nmos_line));
+        write_netlist("direction.cdl", inverter("*.PININFO A:X Y:O VDD:B VSS:B", nmos_line));
     expect_error(path, 3, "unknown direction 'X'");
 }
 
 TEST(Cdl, GarbledPinEntryFails) {
     const std::string path =
-        write_cdl("pin_entry.cdl", inverter("*.PININFO A Y:O VDD:B VSS:B", nmos_line));
+        write_netlist("pin_entry.cdl", inverter("*.PININFO A Y:O VDD:B VSS:B", nmos_line));
     expect_error(path, 3, "garbled pin entry");
 }
 
 TEST(Cdl, PortMissingFromPininfoFails) {
     const std::string path =
-        write_cdl("port_missing.cdl", inverter("*.PININFO Y:O VDD:B VSS:B", nmos_line));
+        write_netlist("port_missing.cdl", inverter("*.PININFO Y:O VDD:B VSS:B", nmos_line));
     expect_error(path, 3, "port A is missing");
 }
 
 TEST(Cdl, PininfoNameNotPortFails) {
     const std::string path =
-        write_cdl("not_port.cdl", inverter(pininfo + " Z:O", nmos_line));
+        write_netlist("not_port.cdl", inverter(pininfo + " Z:O", nmos_line));
     expect_error(path, 3, "Z, which is not a port");
 }
 
 TEST(Cdl, InputOnChannelFails) {
     const std::string path =
-        write_cdl("input_channel.cdl", inverter("*.PININFO A:I Y:I VDD:B VSS:B", nmos_line));
+        write_netlist("input_channel.cdl", inverter("*.PININFO A:I Y:I VDD:B VSS:B", nmos_line));
     expect_error(path, 3, "input Y sits on the channel");
 }
 
 TEST(Cdl, OutputOnNoChannelFails) {
     const std::string path =
-        write_cdl("output_gate.cdl", inverter("*.PININFO A:O Y:O VDD:B VSS:B", nmos_line));
+        write_netlist("output_gate.cdl", inverter("*.PININFO A:O Y:O VDD:B VSS:B", nmos_line));
     expect_error(path, 3, "output A is on no channel");
 }
 
 TEST(Cdl, SupplyNotBidirectionalFails) {
     const std::string path =
-        write_cdl("supply_input.cdl", inverter("*.PININFO A:I Y:O VDD:I VSS:B", nmos_line));
+        write_netlist("supply_input.cdl", inverter("*.PININFO A:I Y:O VDD:I VSS:B", nmos_line));
     expect_error(path, 3, "supply VDD must be B");
 }
 
 TEST(Cdl, UnknownDeviceFails) {
-    expect_error(write_cdl("resistor.cdl", inverter(pininfo, "R1 a b 1k")), 5, "unknown device");
-    expect_error(write_cdl("subcircuit.cdl", inverter(pininfo, "X1 Y A VSS VSS sg13_lv_nmos")), 5,
+    expect_error(write_netlist("resistor.cdl", inverter(pininfo, "R1 a b 1k")), 5, "unknown device");
+    expect_error(write_netlist("subcircuit.cdl", inverter(pininfo, "X1 Y A VSS VSS sg13_lv_nmos")), 5,
                  "unknown device");
-    expect_error(write_cdl("hv_device.cdl",
+    expect_error(write_netlist("hv_device.cdl",
                            inverter(pininfo, "MN0 Y A VSS VSS sg13_hv_nmos m=1 w=740n l=130n ng=1")),
                  5, "unknown device");
-    expect_error(write_cdl("diode_model.cdl", inverter(pininfo, "DD0 A VDD dschottky m=1")), 5,
+    expect_error(write_netlist("diode_model.cdl", inverter(pininfo, "DD0 A VDD dschottky m=1")), 5,
                  "unknown device");
 }
 
 TEST(Cdl, MissingWidthFails) {
-    const std::string path = write_cdl(
+    const std::string path = write_netlist(
         "no_width.cdl", inverter(pininfo, "MN0 Y A VSS VSS sg13_lv_nmos m=1 l=130.00n ng=1"));
     expect_error(path, 5, "lacks parameter w");
 }
 
 TEST(Cdl, GarbledParameterFails) {
     for (const std::string bad : {"w=7x40n", "w=", "w", "=740n", "w=nan", "ng=1.5"}) {
-        const std::string path = write_cdl(
+        const std::string path = write_netlist(
             "garbled.cdl", inverter(pininfo, "MN0 Y A VSS VSS sg13_lv_nmos m=1 l=130.00n ng=1 " + bad));
-        const std::string message = read_error(path);
+        const std::string message = read_error(read_cdl_file, path);
         EXPECT_NE(message.find(path + ":5:"), std::string::npos) << bad << ": " << message;
     }
-    expect_error(write_cdl("diode_garbled.cdl", inverter(pininfo, nmos_line + "\nDD0 A VDD dpantenna m=1 w")),
+    expect_error(write_netlist("diode_garbled.cdl", inverter(pininfo, nmos_line + "\nDD0 A VDD dpantenna m=1 w")),
                  6, "garbled parameter 'w'");
 }
 
 TEST(Cdl, MissingFileFails) {
     const std::string path = testing::TempDir() + "no_such.cdl";
-    const std::string message = read_error(path);
+    const std::string message = read_error(read_cdl_file, path);
     EXPECT_NE(message.find(path), std::string::npos) << message;
 }
 
 TEST(Cdl, MissingCellFails) {
-    const std::string path = write_cdl("one_cell.cdl", inverter(pininfo, nmos_line));
+    const std::string path = write_netlist("one_cell.cdl", inverter(pininfo, nmos_line));
     EXPECT_NO_THROW(read_cdl_cell(path, "test_inv_1"));
     try {
         read_cdl_cell(path, "test_inv_2");
@@ -383,13 +367,13 @@ TEST(Cdl, MissingCellFails) {
 }
 
 TEST(Cdl, SubcircuitWithoutEndsFails) {
-    const std::string path = write_cdl(
+    const std::string path = write_netlist(
         "no_ends.cdl", ".SUBCKT test_inv_1 Y A VDD VSS\n" + pininfo + "\n" + nmos_line + "\n");
     expect_error(path, 1, "has no .ends");
 }
 
 TEST(Cdl, FloatingGateComesFirst) {
-    const std::string path = write_cdl(
+    const std::string path = write_netlist(
         "floating.cdl",
         inverter("*.PININFO A:I Y:O VDD:B", "MN0 Y A_typo VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1"));
     expect_error(path, 5, "floating gate");
