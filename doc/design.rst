@@ -732,17 +732,21 @@ are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.
 
 The measured CI wall time is given below with the run that made it. The
-test command prints the time of each step. In the run at 1e1c294 the unit
-and command tests took 56 s and characterise took 212 s, most of it the
-first sweep of six device tables of 63 to 71 CPU s each.
+test command prints the time of each step. In the run at fa78f43 the unit
+and command tests took 62 s, the function and arcs checks 1 s together and
+characterise 194 s, most of it the first sweep of six device tables. The
+sign-off took 279 s, of which 275 s went to the tie-off fault, whose
+command builds the tool twice (once in a clean copy and once patched).
 
 .. list-table:: CI wall time
    :header-rows: 1
 
    * - Run
      - Wall time
-   * - ``.ci/run`` on a fresh clone of main at 1e1c294, empty HOME, pinned
+   * - ``.ci/run`` on a fresh clone of main at fa78f43, empty HOME, pinned
        to two cores
+     - 778 s
+   * - The same at 1e1c294, before the logic checks and the tie-off fault
      - 511 s
    * - ``.ci/run`` on a fresh clone of main at e491e72, empty HOME, pinned
        to two cores
