@@ -37,10 +37,10 @@ std::string level_text(Level level) {
     return "?";
 }
 
-std::vector<std::string> kit_pins(const CellData& kit, const std::string& direction) {
+std::vector<std::string> output_pins(const CellData& kit) {
     std::vector<std::string> pins;
     for (const auto& pin : kit.pins) {
-        if (pin.direction == direction) pins.push_back(pin.name);
+        if (pin.direction == "output") pins.push_back(pin.name);
     }
     return pins;
 }
@@ -50,14 +50,6 @@ std::vector<std::string> sorted(std::vector<std::string> names) {
     return names;
 }
 
-std::vector<std::string> side_inputs(const CellLogic& logic, const std::string& input) {
-    std::vector<std::string> side;
-    for (const auto& name : logic.inputs) {
-        if (name != input) side.push_back(name);
-    }
-    return side;
-}
-
 // Kit level of an output on one input row
 Level kit_level(const PinData& pin, const Assignment& row) {
     if (!pin.three_state.empty() && evaluate_expression(pin.three_state, row)) return Level::Z;
@@ -65,12 +57,6 @@ Level kit_level(const PinData& pin, const Assignment& row) {
 }
 
 bool driven(Level level) { return level == Level::Zero || level == Level::One; }
-
-Sense opposite(Sense sense) {
-    if (sense == Sense::PositiveUnate) return Sense::NegativeUnate;
-    if (sense == Sense::NegativeUnate) return Sense::PositiveUnate;
-    return sense;
-}
 
 std::string arc_name(const std::string& input, const std::string& output, const std::string& type) {
     return input + " to " + output + " " + type;
@@ -265,12 +251,12 @@ std::vector<std::string> logic_differences(const CellLogic& spice, const CellLog
 FunctionComparison compare_functions(const CellLogic& logic, const CellData& kit) {
     FunctionComparison result;
     result.cell = logic.cell;
-    if (sorted(kit_pins(kit, "input")) != sorted(logic.inputs)) {
-        throw Error(logic.cell + ": kit inputs " + joined(kit_pins(kit, "input")) + ", netlist inputs " +
+    if (sorted(input_pins(kit)) != sorted(logic.inputs)) {
+        throw Error(logic.cell + ": kit inputs " + joined(input_pins(kit)) + ", netlist inputs " +
                     joined(logic.inputs));
     }
-    if (sorted(kit_pins(kit, "output")) != sorted(logic.outputs)) {
-        throw Error(logic.cell + ": kit outputs " + joined(kit_pins(kit, "output")) + ", netlist outputs " +
+    if (sorted(output_pins(kit)) != sorted(logic.outputs)) {
+        throw Error(logic.cell + ": kit outputs " + joined(output_pins(kit)) + ", netlist outputs " +
                     joined(logic.outputs));
     }
 

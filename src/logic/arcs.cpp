@@ -22,12 +22,6 @@ Sense sense_union(Sense first, Sense second) {
     return first == second ? first : Sense::NonUnate;
 }
 
-Sense opposite(Sense sense) {
-    if (sense == Sense::PositiveUnate) return Sense::NegativeUnate;
-    if (sense == Sense::NegativeUnate) return Sense::PositiveUnate;
-    return sense;
-}
-
 struct SideState {
     Sense sense = Sense::PositiveUnate;
     Assignment kept;
@@ -203,6 +197,20 @@ std::string liberty_name(TimingType type) {
     throw Error("unknown timing type");
 }
 
+Sense opposite(Sense sense) {
+    if (sense == Sense::PositiveUnate) return Sense::NegativeUnate;
+    if (sense == Sense::NegativeUnate) return Sense::PositiveUnate;
+    return sense;
+}
+
+std::vector<std::string> side_inputs(const CellLogic& logic, const std::string& input) {
+    std::vector<std::string> side;
+    for (const auto& name : logic.inputs) {
+        if (name != input) side.push_back(name);
+    }
+    return side;
+}
+
 std::set<std::string> path_nodes(const CellLogic& logic, const std::string& input,
                                  const std::string& output, const Assignment& side) {
     if (std::find(logic.outputs.begin(), logic.outputs.end(), output) == logic.outputs.end()) {
@@ -244,10 +252,7 @@ std::set<std::string> path_nodes(const CellLogic& logic, const std::string& inpu
 void find_arcs(CellLogic& logic, const std::vector<Levels>& rows) {
     for (const auto& output : logic.outputs) {
         for (const auto& input : logic.inputs) {
-            std::vector<std::string> side_names;
-            for (const auto& name : logic.inputs) {
-                if (name != input) side_names.push_back(name);
-            }
+            const std::vector<std::string> side_names = side_inputs(logic, input);
 
             std::vector<SideState> combinational;
             std::vector<SideState> three_state;

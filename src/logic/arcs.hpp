@@ -20,6 +20,9 @@ enum class TimingType { Combinational, ThreeStateEnable, ThreeStateDisable };
 std::string liberty_name(Sense sense);        // positive_unate, ...
 std::string liberty_name(TimingType type);    // combinational, ...
 
+// Sense of the disable arc from that of the enable arc; non_unate stays
+Sense opposite(Sense sense);
+
 // One when condition of an arc
 struct WhenCondition {
     Assignment kept;                       // side inputs that touch a path node
@@ -36,6 +39,9 @@ struct Arc {
     Sense sense = Sense::PositiveUnate;    // union over the conditions
     std::vector<WhenCondition> conditions;
 };
+
+// Inputs other than the arc's own, in port order
+std::vector<std::string> side_inputs(const CellLogic& logic, const std::string& input);
 
 // Switching nodes from which the output is reached while input toggles at one
 // side state (every other input set)
