@@ -61,6 +61,73 @@ bool input_rises_for(Sense sense, bool output_rises) {
     return sense == Sense::PositiveUnate ? output_rises : !output_rises;
 }
 
+bool enabling_level(const GroupPlan& group) {
+    if (group.sense == Sense::NonUnate) throw Error("a three-state group needs a unate sense");
+    if (group.type == TimingType::ThreeStateEnable) return group.sense == Sense::PositiveUnate;
+    if (group.type == TimingType::ThreeStateDisable) return group.sense != Sense::PositiveUnate;
+    throw Error("a combinational group has no enabling level");
+}
+
+std::vector<std::pair<Assignment, Sense>> table_states(const CellLogic& logic, const GroupPlan& group,
+                                                      bool output_rises) {
+    std::vector<std::pair<Assignment, Sense>> states;
+    if (group.type == TimingType::Combinational) {
+        states = group.side_states;
+    } else {
+        const bool enable = enabling_level(group);
+        for (const auto& [side, sense] : group.side_states) {
+            Assignment enabled = side;
+            enabled[group.related_pin] = enable;
+            const Level level = logic.evaluate(enabled).at(group.output);
+            if (level != Level::Zero && level != Level::One) {
+                throw Error(logic.cell + ": " + group.related_pin + " to " + group.output + " at " +
+                            assignment_text(side) + " does not drive the output");
+            }
+            const bool high = level == Level::One;
+            // Enable: the output rises to 1; disable: cell_rise leaves 0
+            const bool wanted = group.type == TimingType::ThreeStateEnable ? high == output_rises
+                                                                           : high != output_rises;
+            if (wanted) states.emplace_back(side, sense);
+        }
+    }
+    if (states.empty()) {
+        throw Error(logic.cell + ": " + group.related_pin + " to " + group.output + " " +
+                    liberty_name(group.type) + (output_rises ? " rise" : " fall") + " has no side state");
+    }
+    return states;
+}
+
+Assignment driver_off_state(const CellLogic& logic, const std::string& output) {
+    for (const auto& arc : logic.arcs) {
+        if (arc.output != output || arc.type == TimingType::Combinational) continue;
+        GroupPlan probe{arc.input, arc.output, arc.type, arc.sense, "", "", {}};
+        Assignment side;
+        for (const auto& input : logic.inputs) side[input] = false;
+        side[arc.input] = !enabling_level(probe);
+        if (logic.evaluate(side).at(output) != Level::Z) {
+            throw Error(logic.cell + ": " + output + " is not Z at " + assignment_text(side));
+        }
+        return side;
+    }
+    throw Error(logic.cell + ": " + output + " has no three-state arc");
+}
+
+void add_pin_capacitance(TimingGroup& group, double rise_capacitance, double fall_capacitance) {
+    if (!(rise_capacitance > 0.0) || !(fall_capacitance > 0.0)) {
+        throw Error(group.related_pin + " group: a three-state pin capacitance is not positive");
+    }
+    for (auto* table : {&group.cell_rise, &group.rise_transition}) {
+        if (table->has_value()) {
+            for (double& load : (*table)->index_2) load += rise_capacitance;
+        }
+    }
+    for (auto* table : {&group.cell_fall, &group.fall_transition}) {
+        if (table->has_value()) {
+            for (double& load : (*table)->index_2) load += fall_capacitance;
+        }
+    }
+}
+
 std::vector<GroupPlan> plan_groups(const CellLogic& logic) {
     std::vector<GroupPlan> groups;
     for (const auto& arc : logic.arcs) {
@@ -96,8 +163,10 @@ enum TableSlot { kCellRise = 0, kCellFall = 1, kRiseTransition = 2, kFallTransit
 
 GroupOutcome judge_group(const GroupPlan& group, const std::string& key, const RefinedGrid& grid,
                          const BuildPlan& plan) {
-    if (grid.values.size() != 4) {
-        throw Error(key + ": a refined group needs 4 tables, not " + std::to_string(grid.values.size()));
+    const std::size_t tables = group.type == TimingType::ThreeStateDisable ? 2 : 4;
+    if (grid.values.size() != tables) {
+        throw Error(key + ": a refined " + liberty_name(group.type) + " group needs " + std::to_string(tables) +
+                    " tables, not " + std::to_string(grid.values.size()));
     }
 
     GroupOutcome outcome;
@@ -121,8 +190,10 @@ GroupOutcome judge_group(const GroupPlan& group, const std::string& key, const R
     timing.sdf_cond = group.sdf;
     timing.cell_rise = grid.table(kCellRise);
     timing.cell_fall = grid.table(kCellFall);
-    timing.rise_transition = grid.table(kRiseTransition);
-    timing.fall_transition = grid.table(kFallTransition);
+    if (tables == 4) {
+        timing.rise_transition = grid.table(kRiseTransition);
+        timing.fall_transition = grid.table(kFallTransition);
+    }
     for (const auto& open : grid.open) {
         timing.open_intervals.push_back(describe(open));
         outcome.open.push_back(describe(open));
@@ -185,34 +256,73 @@ PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& n
 
 // Refined NLDM tables of one group, each point the slowest of its side
 // states. A group that misses beyond the bound is left out and returns none.
-std::optional<TimingGroup> timing_group(const Cell& cell, const GroupPlan& group, const CornerBench& bench,
-                                        const BuildPlan& plan, CharacteriseResult& result) {
-    if (group.type != TimingType::Combinational) {
-        throw Error(cell.name + ": " + liberty_name(group.type) +
-                    " arcs are not characterised in this release");
-    }
+// The loads of the grid are external; a three-state output's tables get its
+// pin capacitance added to their load index afterwards.
+std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic, const GroupPlan& group,
+                                        const CornerBench& bench, const BuildPlan& plan,
+                                        CharacteriseResult& result) {
     const std::string group_label = cell.name + " " + group.related_pin + "->" + group.output +
+                                    (group.type == TimingType::Combinational ? "" : " " + liberty_name(group.type)) +
                                     (group.when.empty() ? "" : " when " + group.when) + " at " +
                                     bench.corner.name;
+    const bool disable = group.type == TimingType::ThreeStateDisable;
+    const bool enable = group.type == TimingType::ThreeStateEnable;
+
+    // Side states of each table, and for a disable table each state's enable-gated transistor
+    struct TableState {
+        Assignment side;
+        bool input_rises = true;
+        std::string transistor;
+    };
+    std::map<bool, std::vector<TableState>> states;
+    for (bool output_rises : {true, false}) {
+        for (const auto& [side, sense] : table_states(logic, group, output_rises)) {
+            TableState state;
+            state.side = side;
+            if (group.type == TimingType::Combinational) {
+                state.input_rises = input_rises_for(sense, output_rises);
+            } else {
+                const bool level = enabling_level(group);
+                state.input_rises = enable ? level : !level;
+            }
+            if (disable) {
+                state.transistor = enable_gated_transistor(logic, group.related_pin, group.output, side,
+                                                           enabling_level(group));
+            }
+            states[output_rises].push_back(state);
+        }
+    }
 
     PointEvaluator point = [&](const GridSample& sample, int) {
-        GridValues values(4, 0.0);
+        GridValues values(disable ? 2 : 4, 0.0);
         for (bool output_rises : {true, false}) {
             std::vector<EdgeValue> edges;
-            for (const auto& [side, sense] : group.side_states) {
-                const ArcStimulus stimulus{group.related_pin, input_rises_for(sense, output_rises),
-                                           group.output, output_rises, side};
+            for (const auto& state : states.at(output_rises)) {
                 const std::string label = group_label + " " + edge_name(output_rises) + " slew " +
                                           std::to_string(sample.slew) + " ns load " +
                                           std::to_string(sample.load) + " pF from " +
-                                          assignment_text(side) + ", sample 0";
+                                          assignment_text(state.side) + ", sample 0";
+                if (disable) {
+                    const DisableStimulus stimulus{group.related_pin, state.input_rises, group.output,
+                                                   !output_rises, state.side, state.transistor};
+                    const ArcTiming timing = simulate_disable(cell, bench.lookup, bench.settings, stimulus,
+                                                              sample.slew * 1e-9, sample.load * 1e-12, label);
+                    edges.push_back({timing.delay, 0.0});
+                    continue;
+                }
+                const ArcStimulus stimulus{group.related_pin, state.input_rises, group.output, output_rises,
+                                           state.side};
+                // An enable edge starts with the output held at the other rail
+                std::map<std::string, double> initial;
+                if (enable) initial[group.output] = output_rises ? 0.0 : bench.settings.vdd;
                 const ArcTiming timing = simulate_arc(cell, bench.lookup, bench.settings, stimulus,
-                                                      sample.slew * 1e-9, sample.load * 1e-12, label);
+                                                      sample.slew * 1e-9, sample.load * 1e-12, label, {},
+                                                      initial);
                 edges.push_back({timing.delay, timing.transition});
             }
             const EdgeValue worst = slowest(edges);
             values[output_rises ? kCellRise : kCellFall] = worst.delay * 1e9;
-            values[output_rises ? kRiseTransition : kFallTransition] = worst.transition * 1e9;
+            if (!disable) values[output_rises ? kRiseTransition : kFallTransition] = worst.transition * 1e9;
         }
         return values;
     };
@@ -251,11 +361,24 @@ PinData output_pin(const Cell& cell, const CellLogic& logic, const std::string& 
     pin.function = logic.function.at(name);
     if (logic.three_state.count(name)) pin.three_state = logic.three_state.at(name);
     pin.max_capacitance = bench.loads.back();
+    if (!pin.three_state.empty()) {
+        // Charge over swing with the driver off
+        const Assignment side = driver_off_state(logic, name);
+        const PinCapacitance swing = pin_capacitance_edges(
+            cell, bench.lookup, bench.settings, name, side, bench.slews.front() * 1e-9,
+            bench.loads.front() * 1e-12, cell.name + "/" + name + " driver off at " + bench.corner.name);
+        pin.rise_capacitance = swing.rise * 1e12;
+        pin.fall_capacitance = swing.fall * 1e12;
+        pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+    }
     bool planned = false;
     for (const auto& group : groups) {
         if (group.output != name) continue;
         planned = true;
-        if (auto timing = timing_group(cell, group, bench, plan, result)) pin.timing.push_back(*timing);
+        if (auto timing = timing_group(cell, logic, group, bench, plan, result)) {
+            if (!pin.three_state.empty()) add_pin_capacitance(*timing, pin.rise_capacitance, pin.fall_capacitance);
+            pin.timing.push_back(*timing);
+        }
     }
     if (planned && pin.timing.empty()) {
         throw Error(cell.name + "/" + name + " at " + bench.corner.name +

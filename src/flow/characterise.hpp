@@ -38,6 +38,29 @@ std::vector<GroupPlan> plan_groups(const CellLogic& logic);
 // Input edge that makes the output move in the given direction
 bool input_rises_for(Sense sense, bool output_rises);
 
+// Level of a three-state group's input that drives the output: from the sense
+// of an enable group, and the opposite of a disable group's
+bool enabling_level(const GroupPlan& group);
+
+// The side states of a group that give one of its tables. A combinational
+// table takes the states whose output edge it is; a three_state_enable table
+// the data states whose enabled level it rises or falls to; a
+// three_state_disable table the data states whose enabled level it leaves
+// (cell_rise 0 to Z, cell_fall 1 to Z). None is an error naming the group.
+std::vector<std::pair<Assignment, Sense>> table_states(const CellLogic& logic, const GroupPlan& group,
+                                                      bool output_rises);
+
+// Side state at which a three-state output's capacitance is taken: the
+// enable input of its first three-state arc at its disabling level, every
+// other input low. The output must be Z there.
+Assignment driver_off_state(const CellLogic& logic, const std::string& output);
+
+// Adds a three-state output's own capacitance to the load index of each of
+// its tables, rise capacitance to cell_rise and rise_transition, fall
+// capacitance to the others, so that the index is external load plus pin
+// capacitance as OpenSTA loads the net (Architecture, Section 9)
+void add_pin_capacitance(TimingGroup& group, double rise_capacitance, double fall_capacitance);
+
 // The slowest of several side states, with that state's own transition
 struct EdgeValue {
     double delay = 0.0;
@@ -62,7 +85,8 @@ struct GroupOutcome {
 
 // Tables of a refined group, or none when an open interval misses beyond the
 // specification's bound. The grid holds cell_rise, cell_fall, rise_transition
-// and fall_transition in that order. A pending row naming a group that passes
+// and fall_transition in that order, or cell_rise and cell_fall alone for a
+// three_state_disable group, whose output moves to Z and has no transition. A pending row naming a group that passes
 // is stale and an error naming the row.
 GroupOutcome judge_group(const GroupPlan& group, const std::string& key, const RefinedGrid& grid,
                          const BuildPlan& plan);

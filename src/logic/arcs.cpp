@@ -4,6 +4,7 @@
 #include "logic/arcs.hpp"
 
 #include <algorithm>
+#include <functional>
 #include <iterator>
 
 #include "common/error.hpp"
@@ -296,6 +297,76 @@ void find_arcs(CellLogic& logic, const std::vector<Levels>& rows) {
             }
         }
     }
+}
+
+std::string enable_gated_transistor(const CellLogic& logic, const std::string& input,
+                                    const std::string& output, const Assignment& side,
+                                    bool enabling_level) {
+    if (std::find(logic.outputs.begin(), logic.outputs.end(), output) == logic.outputs.end()) {
+        throw Error(logic.cell + " has no output " + output);
+    }
+    if (side.count(input) > 0) throw Error(logic.cell + ": side state sets " + input);
+    const std::string where = logic.cell + " " + input + " to " + output + " at " + assignment_text(side);
+
+    Assignment enabled = side;
+    enabled[input] = enabling_level;
+    Assignment disabled = side;
+    disabled[input] = !enabling_level;
+    const Cell& cell = logic.netlist;
+    const Levels before = logic.evaluate(enabled);
+    const Levels after = logic.evaluate(disabled);
+    const Level driven = before.at(output);
+    if (driven != Level::Zero && driven != Level::One) {
+        throw Error(where + ": the output is not driven with " + input + " at its enabling level");
+    }
+    if (after.at(output) != Level::Z) {
+        throw Error(where + ": the output is not Z with " + input + " at its disabling level");
+    }
+    const std::string rail = driven == Level::One ? cell.power() : cell.ground();
+
+    auto on = [&](const Transistor& transistor, const Levels& levels) {
+        return conduction(transistor.geometry.type, gate_level(cell, levels, transistor.gate)) ==
+               Conduction::On;
+    };
+
+    // Transistors on a simple path of conducting channels from the output to the rail
+    std::set<std::string> on_path;
+    std::vector<std::string> trail;
+    std::set<std::string> visited{output};
+    std::function<void(const std::string&)> walk = [&](const std::string& net) {
+        for (const auto& transistor : cell.transistors) {
+            if (!on(transistor, before)) continue;
+            std::string next;
+            if (transistor.drain == net) {
+                next = transistor.source;
+            } else if (transistor.source == net) {
+                next = transistor.drain;
+            } else {
+                continue;
+            }
+            trail.push_back(transistor.name);
+            if (next == rail) {
+                on_path.insert(trail.begin(), trail.end());
+            } else if (!cell.is_supply(next) && visited.insert(next).second) {
+                walk(next);
+                visited.erase(next);
+            }
+            trail.pop_back();
+        }
+    };
+    walk(output);
+
+    std::vector<std::string> gated;
+    for (const auto& transistor : cell.transistors) {
+        if (on_path.count(transistor.name) > 0 && !on(transistor, after)) gated.push_back(transistor.name);
+    }
+    if (gated.size() != 1) {
+        std::string names;
+        for (const auto& name : gated) names += (names.empty() ? "" : ", ") + name;
+        throw Error(where + ": the disable delay needs one enable-gated transistor between the output and " +
+                    rail + ", found " + std::to_string(gated.size()) + (names.empty() ? "" : " (" + names + ")"));
+    }
+    return gated.front();
 }
 
 Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin) {

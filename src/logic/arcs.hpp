@@ -51,6 +51,15 @@ std::set<std::string> path_nodes(const CellLogic& logic, const std::string& inpu
 // Arcs from the truth table
 void find_arcs(CellLogic& logic, const std::vector<Levels>& rows);
 
+// The enable-gated output transistor of a three-state arc at one data side
+// state: the one transistor that conducts on a path between the output and a
+// rail while `input` is at its enabling level and is off at the other level.
+// Its conductance defines the disable delay (Architecture, Section 6). No such
+// transistor, or more than one, is an error naming the cell and state.
+std::string enable_gated_transistor(const CellLogic& logic, const std::string& input,
+                                    const std::string& output, const Assignment& side,
+                                    bool enabling_level);
+
 // Side state at which an input's capacitance is taken: the first side state
 // of its first arc, other inputs low. An input with no arc is an error.
 Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin);

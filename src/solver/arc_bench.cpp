@@ -215,6 +215,101 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
     return timing;
 }
 
+double channel_conductance(const Circuit::Mos& mos, double vg, double vd, double vs, double vb) {
+    if (mos.model == nullptr) throw Error("transistor " + mos.name + " has no model");
+    const double gate = vg + (mos.pmos ? mos.gate_shift : -mos.gate_shift);
+    return mos.model->evaluate(gate, vd, vs, vb).dcurrent[kDrain][kDrain];
+}
+
+ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
+                           const DisableStimulus& stimulus, double slew, double load,
+                           const std::string& label, const GateShifts& shifts) {
+    const std::vector<std::string> inputs = cell_inputs(cell);
+    if (std::find(inputs.begin(), inputs.end(), stimulus.input) == inputs.end()) {
+        throw Error(label + ": " + stimulus.input + " is not an input of " + cell.name);
+    }
+    const std::vector<std::string> outputs = cell_outputs(cell);
+    if (std::find(outputs.begin(), outputs.end(), stimulus.output) == outputs.end()) {
+        throw Error(label + ": " + stimulus.output + " is not an output of " + cell.name);
+    }
+    const Circuit circuit = bench_circuit(cell, lookup, settings, stimulus.input, stimulus.input_rises,
+                                          stimulus.side, {stimulus.output}, slew, load, label, shifts);
+    const Circuit::Mos* mos = nullptr;
+    for (const auto& device : circuit.devices) {
+        if (device.name == stimulus.transistor) mos = &device;
+    }
+    if (mos == nullptr) throw Error(label + ": " + stimulus.transistor + " is not a transistor of " + cell.name);
+
+    Transient run(circuit, settings.solver, label);
+    const Waveforms& waves = run.waveforms();
+    const bool starts_high = waves.net(stimulus.output).front() > 0.5 * settings.vdd;
+    if (starts_high != stimulus.output_high) {
+        throw Error(label + ": the output starts " + (starts_high ? "high" : "low") + ", not " +
+                    (stimulus.output_high ? "high" : "low"));
+    }
+
+    // Conductance at recorded point k, and between points k - 1 and k with the
+    // nets interpolated linearly and the sources taken exactly
+    auto level = [&](const std::string& net, size_t k, double t) {
+        auto source = circuit.sources.find(net);
+        if (source != circuit.sources.end()) return source->second.at(t);
+        const auto& trace = waves.net(net);
+        if (k == 0) return trace[0];
+        const double t0 = waves.time[k - 1];
+        const double t1 = waves.time[k];
+        const double share = t1 > t0 ? (t - t0) / (t1 - t0) : 1.0;
+        return trace[k - 1] + share * (trace[k] - trace[k - 1]);
+    };
+    auto conductance = [&](size_t k, double t) {
+        return channel_conductance(*mos, level(mos->gate, k, t), level(mos->drain, k, t),
+                                   level(mos->source, k, t), level(mos->bulk, k, t));
+    };
+    const double before = conductance(0, waves.time[0]);
+    if (!(before > 0.0) || !std::isfinite(before)) {
+        throw Error(label + ": conductance of " + mos->name + " before the edge is " + format(before) + " S");
+    }
+    const double target = kDisableConductanceShare * before;
+
+    // Run until a recorded point lies below the target
+    double stop = 2.0 * ramp_time(slew, settings.thresholds);
+    size_t below = 0;
+    for (int used = 0; below == 0; ++used) {
+        if (stop > run.now()) run.run_until(stop);
+        for (size_t k = 1; k < waves.time.size(); ++k) {
+            if (conductance(k, waves.time[k]) <= target) {
+                below = k;
+                break;
+            }
+        }
+        if (below > 0) break;
+        if (used >= settings.extensions) {
+            throw Error(label + ": conductance of " + mos->name + " did not fall to " +
+                        format(kDisableConductanceShare * 100.0) + "% by " + format(run.now()) + " s after " +
+                        std::to_string(settings.extensions) + " extensions");
+        }
+        stop *= 2.0;
+    }
+
+    // Bisection inside the last interval
+    double low = waves.time[below - 1];
+    double high = waves.time[below];
+    for (int iteration = 0; iteration < 60 && high - low > 1e-6 * (waves.time[below] - waves.time[below - 1]);
+         ++iteration) {
+        const double middle = 0.5 * (low + high);
+        (conductance(below, middle) <= target ? high : low) = middle;
+    }
+    const double crossed = 0.5 * (low + high);
+
+    const double threshold = settings.thresholds.input * settings.vdd;
+    const double input_time = crossing_time(waves.time, waves.net(stimulus.input), threshold,
+                                            stimulus.input_rises, 0.0, label + " input");
+    ArcTiming timing;
+    timing.delay = crossed - input_time;
+    timing.transition = 0.0;
+    timing.output_rises = !stimulus.output_high;
+    return timing;
+}
+
 PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& lookup,
                                      const BenchSettings& settings, const std::string& pin,
                                      const Assignment& side, double slew,

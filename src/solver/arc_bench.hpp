@@ -72,6 +72,33 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
                        const std::string& label, const GateShifts& shifts = {},
                        const std::map<std::string, double>& initial = {});
 
+// One disable edge of a three-state arc at one data side state. The delay
+// runs from the input threshold to the time at which the conductance of the
+// enable-gated output transistor, dI_d/dV_d at its terminal voltages, has
+// fallen to 10% of its value before the edge (Architecture, Section 6). The
+// output carries the load capacitance only.
+struct DisableStimulus {
+    std::string input;
+    bool input_rises = true;   // the disabling edge
+    std::string output;
+    bool output_high = false;  // level held before the edge: 1 to Z is the cell_fall table
+    Assignment side;           // every other input, held
+    std::string transistor;    // the enable-gated transistor, named as in the cell
+};
+
+constexpr double kDisableConductanceShare = 0.1;
+
+// dI_d/dV_d of one transistor of a circuit at the given net voltages, with
+// its series gate shift applied
+double channel_conductance(const Circuit::Mos& mos, double vg, double vd, double vs, double vb);
+
+// Delay of one disable edge; the transition is not defined and is left 0. A
+// conductance that does not fall that far within the run's extensions, or an
+// output that does not start at the level named, fails by name.
+ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
+                           const DisableStimulus& stimulus, double slew, double load,
+                           const std::string& label, const GateShifts& shifts = {});
+
 // Charge delivered through `pin` over its swing, the mean of the rising and
 // falling edge, with `load` on every other output. The pin is an input, or a
 // three-state output whose driver the side inputs turn off.
