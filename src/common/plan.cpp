@@ -30,8 +30,9 @@ const ArcRow* BuildPlan::arc_row(const std::string& key) const {
 }
 
 std::string arc_key(const std::string& cell, const std::string& corner, const std::string& related_pin,
-                    const std::string& output, const std::string& when) {
+                    const std::string& output, const std::string& when, const std::string& timing_type) {
     std::string key = cell + "/" + corner + "/" + related_pin + "/" + output;
+    if (timing_type != "combinational") key += "/" + timing_type;
     if (when.empty()) return key;
     key += "/when=";
     for (char c : when) {
@@ -66,10 +67,16 @@ ArcRow read_arc_row(const std::string& key, const std::string& reason, const Bui
         start = slash + 1;
     }
     const std::string when_prefix = "when=";
+    const std::string shape = " is not arc:CELL/CORNER/RELATED/OUTPUT[/TYPE][/when=WHEN]";
+    if (parts.size() >= 5 && (parts[4] == "three_state_enable" || parts[4] == "three_state_disable")) {
+        parts.erase(parts.begin() + 4);
+    } else if (parts.size() >= 5 && parts[4].rfind(when_prefix, 0) != 0) {
+        throw Error(pending, number, row + shape);
+    }
     if (parts.size() == 5 && parts[4].rfind(when_prefix, 0) == 0) {
         parts[4] = parts[4].substr(when_prefix.size());
     } else if (parts.size() != 4) {
-        throw Error(pending, number, row + " is not arc:CELL/CORNER/RELATED/OUTPUT[/when=WHEN]");
+        throw Error(pending, number, row + shape);
     }
     for (std::size_t k = 0; k < 4; ++k) {
         if (!plain_name(parts[k])) throw Error(pending, number, row + " has an empty or garbled name");

@@ -13,7 +13,7 @@ namespace oa {
 
 // Timing group left out of the written library by a pending row
 struct ArcRow {
-    std::string key;           // CELL/CORNER/RELATED/OUTPUT[/when=WHEN]
+    std::string key;           // CELL/CORNER/RELATED/OUTPUT[/TYPE][/when=WHEN]
     std::string cell;
     std::string corner;
     std::string related_pin;
@@ -39,16 +39,19 @@ struct BuildPlan {
     const ArcRow* arc_row(const std::string& key) const;
 };
 
-// Key of a timing group in an arc row. Spaces are removed from the when text
-// because a row's key ends at the first space.
+// Key of a timing group in an arc row. A three-state group's key carries its
+// timing type. Spaces are removed from the when text because a row's key ends
+// at the first space.
 std::string arc_key(const std::string& cell, const std::string& corner, const std::string& related_pin,
-                    const std::string& output, const std::string& when);
+                    const std::string& output, const std::string& when,
+                    const std::string& timing_type = "combinational");
 
 // The limits file's corners and cells, less those that the pending list names
 // as left out of the written library: NAME:liberty:CELL/CORNER/present and
 // NAME:liberty:CORNER/present. A wildcard row leaves out nothing by itself.
-// Rows arc:CELL/CORNER/RELATED/OUTPUT[/when=WHEN] followed by a reason name
-// timing groups left out, and arc:* leaves out none.
+// Rows arc:CELL/CORNER/RELATED/OUTPUT[/TYPE][/when=WHEN] followed by a reason
+// name timing groups left out (TYPE is three_state_enable or
+// three_state_disable), and arc:* leaves out none.
 BuildPlan build_plan(const std::filesystem::path& limits, const std::filesystem::path& pending);
 
 }  // namespace oa

@@ -5,7 +5,9 @@
 
 #include <algorithm>
 #include <map>
+#include <cstdio>
 #include <memory>
+#include <mutex>
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
@@ -163,10 +165,8 @@ enum TableSlot { kCellRise = 0, kCellFall = 1, kRiseTransition = 2, kFallTransit
 
 GroupOutcome judge_group(const GroupPlan& group, const std::string& key, const RefinedGrid& grid,
                          const BuildPlan& plan) {
-    const std::size_t tables = group.type == TimingType::ThreeStateDisable ? 2 : 4;
-    if (grid.values.size() != tables) {
-        throw Error(key + ": a refined " + liberty_name(group.type) + " group needs " + std::to_string(tables) +
-                    " tables, not " + std::to_string(grid.values.size()));
+    if (grid.values.size() != 4) {
+        throw Error(key + ": a refined group needs 4 tables, not " + std::to_string(grid.values.size()));
     }
 
     GroupOutcome outcome;
@@ -190,10 +190,8 @@ GroupOutcome judge_group(const GroupPlan& group, const std::string& key, const R
     timing.sdf_cond = group.sdf;
     timing.cell_rise = grid.table(kCellRise);
     timing.cell_fall = grid.table(kCellFall);
-    if (tables == 4) {
-        timing.rise_transition = grid.table(kRiseTransition);
-        timing.fall_transition = grid.table(kFallTransition);
-    }
+    timing.rise_transition = grid.table(kRiseTransition);
+    timing.fall_transition = grid.table(kFallTransition);
     for (const auto& open : grid.open) {
         timing.open_intervals.push_back(describe(open));
         outcome.open.push_back(describe(open));
@@ -210,7 +208,8 @@ void check_arc_rows(const BuildPlan& plan) {
         }
         bool found = false;
         for (const auto& group : groups_of[row.cell]) {
-            found |= arc_key(row.cell, row.corner, group.related_pin, group.output, group.when) == row.key;
+            found |= arc_key(row.cell, row.corner, group.related_pin, group.output, group.when,
+                             liberty_name(group.type)) == row.key;
         }
         if (!found) {
             throw Error(plan.pending.string(), row.line,
@@ -227,14 +226,37 @@ namespace {
 
 std::string edge_name(bool rises) { return rises ? "rise" : "fall"; }
 
+// Edges already solved at one corner. The default group of an arc repeats the
+// side states and most grid points of its when groups, so they are solved once.
+class EdgeCache {
+public:
+    template <typename Solve>
+    EdgeValue get(const std::string& key, Solve solve) {
+        {
+            std::lock_guard<std::mutex> lock(mutex_);
+            auto found = values_.find(key);
+            if (found != values_.end()) return found->second;
+        }
+        const EdgeValue value = solve();
+        std::lock_guard<std::mutex> lock(mutex_);
+        values_.emplace(key, value);
+        return value;
+    }
+
+private:
+    std::mutex mutex_;
+    std::map<std::string, EdgeValue> values_;
+};
+
 // What every bench of one corner shares
 struct CornerBench {
     const Corner& corner;
     DeviceLookup lookup;
     BenchSettings settings;
-    std::vector<double> slews;   // ns, the header's delay template
+    std::vector<double> slews;   // ns, the header's delay template, extended
     std::vector<double> loads;   // pF
     int workers = 1;
+    std::shared_ptr<EdgeCache> cache = std::make_shared<EdgeCache>();
 };
 
 // Charge over swing at the first sensitising state, first slew and load entry
@@ -254,17 +276,22 @@ PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& n
     return pin;
 }
 
-// Refined NLDM tables of one group, each point the slowest of its side
-// states. A group that misses beyond the bound is left out and returns none.
-// The loads of the grid are external; a three-state output's tables get its
-// pin capacitance added to their load index afterwards.
-std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic, const GroupPlan& group,
-                                        const CornerBench& bench, const BuildPlan& plan,
-                                        CharacteriseResult& result) {
-    const std::string group_label = cell.name + " " + group.related_pin + "->" + group.output +
-                                    (group.type == TimingType::Combinational ? "" : " " + liberty_name(group.type)) +
-                                    (group.when.empty() ? "" : " when " + group.when) + " at " +
-                                    bench.corner.name;
+// Points per table axis. The enable arc of sg13g2_ebufn_2 bends sharply at
+// small loads and slow edges, where 16 points left 3.7 ps open.
+constexpr std::size_t kGridPoints = 24;
+
+std::string group_label(const Cell& cell, const GroupPlan& group, const Corner& corner) {
+    return cell.name + " " + group.related_pin + "->" + group.output +
+           (group.type == TimingType::Combinational ? "" : " " + liberty_name(group.type)) +
+           (group.when.empty() ? "" : " when " + group.when) + " at " + corner.name;
+}
+
+// Values of one group's tables at a grid point, each the slowest of its side
+// states. The loads are external.
+PointEvaluator group_evaluator(const Cell& cell, const CellLogic& logic, const GroupPlan& group,
+                               const CornerBench& bench) {
+    const std::string label_base = cell.name + " " + group.related_pin + "->" + group.output +
+        group_label(cell, group, bench.corner);
     const bool disable = group.type == TimingType::ThreeStateDisable;
     const bool enable = group.type == TimingType::ThreeStateEnable;
 
@@ -293,52 +320,69 @@ std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic
         }
     }
 
-    PointEvaluator point = [&](const GridSample& sample, int) {
-        GridValues values(disable ? 2 : 4, 0.0);
+    return [&cell, &bench, group, disable, enable, states, label_base](const GridSample& sample, int) {
+        GridValues values(4, 0.0);
         for (bool output_rises : {true, false}) {
             std::vector<EdgeValue> edges;
             for (const auto& state : states.at(output_rises)) {
-                const std::string label = group_label + " " + edge_name(output_rises) + " slew " +
+                const std::string label = label_base + " " + edge_name(output_rises) + " slew " +
                                           std::to_string(sample.slew) + " ns load " +
                                           std::to_string(sample.load) + " pF from " +
                                           assignment_text(state.side) + ", sample 0";
-                if (disable) {
-                    const DisableStimulus stimulus{group.related_pin, state.input_rises, group.output,
-                                                   !output_rises, state.side, state.transistor};
-                    const ArcTiming timing = simulate_disable(cell, bench.lookup, bench.settings, stimulus,
-                                                              sample.slew * 1e-9, sample.load * 1e-12, label);
-                    edges.push_back({timing.delay, 0.0});
-                    continue;
-                }
-                const ArcStimulus stimulus{group.related_pin, state.input_rises, group.output, output_rises,
-                                           state.side};
-                // An enable edge starts with the output held at the other rail
-                std::map<std::string, double> initial;
-                if (enable) initial[group.output] = output_rises ? 0.0 : bench.settings.vdd;
-                const ArcTiming timing = simulate_arc(cell, bench.lookup, bench.settings, stimulus,
-                                                      sample.slew * 1e-9, sample.load * 1e-12, label, {},
-                                                      initial);
-                edges.push_back({timing.delay, timing.transition});
+                char point_text[64];
+                std::snprintf(point_text, sizeof point_text, " %.17g %.17g", sample.slew, sample.load);
+                const std::string key = liberty_name(group.type) + " " + group.related_pin + " " + group.output +
+                                        " " + assignment_text(state.side) + (state.input_rises ? " r" : " f") +
+                                        (output_rises ? "r" : "f") + point_text;
+                edges.push_back(bench.cache->get(cell.name + " " + key, [&]() -> EdgeValue {
+                    if (disable) {
+                        const DisableStimulus stimulus{group.related_pin, state.input_rises, group.output,
+                                                       !output_rises, state.side, state.transistor};
+                        const ArcTiming timing = simulate_disable(cell, bench.lookup, bench.settings, stimulus,
+                                                                  sample.slew * 1e-9, sample.load * 1e-12, label);
+                        return {timing.delay, timing.transition};
+                    }
+                    const ArcStimulus stimulus{group.related_pin, state.input_rises, group.output, output_rises,
+                                               state.side};
+                    // An enable edge starts with the output held at the other rail
+                    std::map<std::string, double> initial;
+                    if (enable) initial[group.output] = output_rises ? 0.0 : bench.settings.vdd;
+                    const ArcTiming timing = simulate_arc(cell, bench.lookup, bench.settings, stimulus,
+                                                          sample.slew * 1e-9, sample.load * 1e-12, label, {},
+                                                          initial);
+                    return {timing.delay, timing.transition};
+                }));
             }
             const EdgeValue worst = slowest(edges);
             values[output_rises ? kCellRise : kCellFall] = worst.delay * 1e9;
-            if (!disable) values[output_rises ? kRiseTransition : kFallTransition] = worst.transition * 1e9;
+            values[output_rises ? kRiseTransition : kFallTransition] = worst.transition * 1e9;
         }
         return values;
     };
-    const RefinedGrid grid =
-        refine_grid(bench.slews, bench.loads, parallel_evaluator(point, bench.workers));
+}
+
+// Refined NLDM tables of one group. A group that misses beyond the bound is
+// left out and returns none. A three-state output's tables get its pin
+// capacitance added to their load index afterwards.
+std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic, const GroupPlan& group,
+                                        const CornerBench& bench, const BuildPlan& plan,
+                                        CharacteriseResult& result) {
+    const std::string label = group_label(cell, group, bench.corner);
+    const PointEvaluator point = group_evaluator(cell, logic, group, bench);
+    GridLimits limits;
+    limits.max_points = kGridPoints;
+    const RefinedGrid grid = refine_grid(bench.slews, bench.loads, parallel_evaluator(point, bench.workers), limits);
 
     // Summary and verdict
-    progress(group_label + ": " + std::to_string(grid.index_1.size()) + " by " +
+    progress(label + ": " + std::to_string(grid.index_1.size()) + " by " +
              std::to_string(grid.index_2.size()) + " points, " + std::to_string(grid.evaluations) +
              " evaluations, " + std::to_string(grid.open.size()) + " intervals open");
     const std::string key =
-        arc_key(cell.name, bench.corner.name, group.related_pin, group.output, group.when);
+        arc_key(cell.name, bench.corner.name, group.related_pin, group.output, group.when, liberty_name(group.type));
     GroupOutcome outcome = judge_group(group, key, grid, plan);
     for (const auto& open : outcome.open) {
-        progress("open: " + group_label + ": " + open);
-        result.open_intervals.push_back(group_label + ": " + open);
+        progress("open: " + label + ": " + open);
+        result.open_intervals.push_back(label + ": " + open);
     }
     if (outcome.timing) return outcome.timing;
     if (outcome.listed) {
@@ -387,9 +431,44 @@ PinData output_pin(const Cell& cell, const CellLogic& logic, const std::string& 
     return pin;
 }
 
-// extend_slew_index exists and is tested, but the flow does not call it yet.
-// Until it does, a corner whose largest transition passes the last slew
-// entry is refused rather than left to STA's extrapolation.
+// Slew index extended until it holds the largest output transition that any
+// group gives at the last slew and load entry. A longer input slew lengthens
+// that transition, so the probe repeats at each new last entry.
+constexpr int kSlewRounds = 8;
+
+std::vector<double> covering_slew_index(const std::vector<Cell>& cells, const std::vector<CellLogic>& logics,
+                                        const CornerBench& bench) {
+    std::vector<PointEvaluator> probes;
+    for (std::size_t index = 0; index < cells.size(); ++index) {
+        for (const auto& group : plan_groups(logics[index])) {
+            probes.push_back(group_evaluator(cells[index], logics[index], group, bench));
+        }
+    }
+
+    std::vector<double> slews = bench.slews;
+    for (int round = 0; round < kSlewRounds; ++round) {
+        std::vector<double> largest(probes.size(), 0.0);
+        const GridSample corner_point{slews.back(), bench.loads.back()};
+        run_jobs(probes.size(), bench.workers, [&](std::size_t index, int worker) {
+            const GridValues values = probes[index](corner_point, worker);
+            largest[index] = std::max(values[kRiseTransition], values[kFallTransition]);
+        });
+        const double transition = *std::max_element(largest.begin(), largest.end());
+        if (transition <= slews.back()) {
+            if (slews.size() > bench.slews.size()) {
+                progress(bench.corner.name + ": slew index extended to " + std::to_string(slews.size()) +
+                         " entries, last " + std::to_string(slews.back()) + " ns");
+            }
+            return slews;
+        }
+        slews = extend_slew_index(slews, transition);
+    }
+    throw Error(bench.corner.name + ": the slew index does not cover the largest transition after " +
+                std::to_string(kSlewRounds) + " extensions");
+}
+
+// A written table whose largest transition still passes the last slew entry
+// is refused rather than left to STA's extrapolation
 void check_slew_index(const Corner& corner, const std::vector<CellData>& cells,
                       const std::vector<double>& slews) {
     const double largest = largest_transition_at_largest_load(cells);
@@ -441,6 +520,8 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
     };
     bench.settings.vdd = corner.vdd;
     bench.settings.thresholds = bench_thresholds(header.thresholds, header.source);
+
+    if (!cells.empty()) bench.slews = covering_slew_index(cells, logics, bench);
 
     // Cells
     CharacteriseResult result;

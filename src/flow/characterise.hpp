@@ -85,8 +85,7 @@ struct GroupOutcome {
 
 // Tables of a refined group, or none when an open interval misses beyond the
 // specification's bound. The grid holds cell_rise, cell_fall, rise_transition
-// and fall_transition in that order, or cell_rise and cell_fall alone for a
-// three_state_disable group, whose output moves to Z and has no transition. A pending row naming a group that passes
+// and fall_transition in that order. A pending row naming a group that passes
 // is stale and an error naming the row.
 GroupOutcome judge_group(const GroupPlan& group, const std::string& key, const RefinedGrid& grid,
                          const BuildPlan& plan);

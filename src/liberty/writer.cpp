@@ -186,13 +186,8 @@ private:
         quoted(group.when, where + " when");
         quoted(group.sdf_cond, where + " sdf_cond");
 
-        if (group.timing_type == "three_state_disable") {
-            // The output moves to Z, so a disable group has delays alone
-            if (group.rise_transition || group.fall_transition) {
-                throw Error(where + ": a three_state_disable group has no transition table");
-            }
-        } else if (group.cell_rise.has_value() != group.rise_transition.has_value() ||
-                   group.cell_fall.has_value() != group.fall_transition.has_value()) {
+        if (group.cell_rise.has_value() != group.rise_transition.has_value() ||
+            group.cell_fall.has_value() != group.fall_transition.has_value()) {
             throw Error(where + ": a delay table lacks its transition table or the reverse");
         }
         if (!group.cell_rise && !group.cell_fall) throw Error(where + ": no tables");

@@ -218,7 +218,13 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
 double channel_conductance(const Circuit::Mos& mos, double vg, double vd, double vs, double vb) {
     if (mos.model == nullptr) throw Error("transistor " + mos.name + " has no model");
     const double gate = vg + (mos.pmos ? mos.gate_shift : -mos.gate_shift);
-    return mos.model->evaluate(gate, vd, vs, vb).dcurrent[kDrain][kDrain];
+    const TerminalEval eval = mos.model->evaluate(gate, vd, vs, vb);
+
+    // The effective drain is the terminal away from the one that sets the
+    // gate drive. Taking the derivative at the effective source would add gm
+    // once charge coupling lifts a node past its rail and reverses the device.
+    const bool drain_is_drain = mos.pmos ? vd <= vs : vd >= vs;
+    return drain_is_drain ? eval.dcurrent[kDrain][kDrain] : eval.dcurrent[kSource][kSource];
 }
 
 ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
@@ -268,44 +274,47 @@ ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const B
     if (!(before > 0.0) || !std::isfinite(before)) {
         throw Error(label + ": conductance of " + mos->name + " before the edge is " + format(before) + " S");
     }
-    const double target = kDisableConductanceShare * before;
+    const double lowest = std::min(kDisableConductanceShare, settings.thresholds.slew_low);
 
-    // Run until a recorded point lies below the target
-    double stop = 2.0 * ramp_time(slew, settings.thresholds);
-    size_t below = 0;
-    for (int used = 0; below == 0; ++used) {
-        if (stop > run.now()) run.run_until(stop);
+    // Run until a recorded point lies below every share taken
+    auto first_below = [&](double share) -> size_t {
         for (size_t k = 1; k < waves.time.size(); ++k) {
-            if (conductance(k, waves.time[k]) <= target) {
-                below = k;
-                break;
-            }
+            if (conductance(k, waves.time[k]) <= share * before) return k;
         }
-        if (below > 0) break;
+        return 0;
+    };
+    double stop = 2.0 * ramp_time(slew, settings.thresholds);
+    for (int used = 0;; ++used) {
+        if (stop > run.now()) run.run_until(stop);
+        if (first_below(lowest) > 0) break;
         if (used >= settings.extensions) {
             throw Error(label + ": conductance of " + mos->name + " did not fall to " +
-                        format(kDisableConductanceShare * 100.0) + "% by " + format(run.now()) + " s after " +
+                        format(lowest * 100.0) + "% by " + format(run.now()) + " s after " +
                         std::to_string(settings.extensions) + " extensions");
         }
         stop *= 2.0;
     }
 
-    // Bisection inside the last interval
-    double low = waves.time[below - 1];
-    double high = waves.time[below];
-    for (int iteration = 0; iteration < 60 && high - low > 1e-6 * (waves.time[below] - waves.time[below - 1]);
-         ++iteration) {
-        const double middle = 0.5 * (low + high);
-        (conductance(below, middle) <= target ? high : low) = middle;
-    }
-    const double crossed = 0.5 * (low + high);
+    // Bisection inside the interval of the first point below a share
+    auto fall_time = [&](double share) {
+        const size_t below = first_below(share);
+        double low = waves.time[below - 1];
+        double high = waves.time[below];
+        const double span = high - low;
+        for (int iteration = 0; iteration < 60 && high - low > 1e-6 * span; ++iteration) {
+            const double middle = 0.5 * (low + high);
+            (conductance(below, middle) <= share * before ? high : low) = middle;
+        }
+        return 0.5 * (low + high);
+    };
+    const double crossed = fall_time(kDisableConductanceShare);
 
     const double threshold = settings.thresholds.input * settings.vdd;
     const double input_time = crossing_time(waves.time, waves.net(stimulus.input), threshold,
                                             stimulus.input_rises, 0.0, label + " input");
     ArcTiming timing;
     timing.delay = crossed - input_time;
-    timing.transition = 0.0;
+    timing.transition = fall_time(settings.thresholds.slew_low) - fall_time(settings.thresholds.slew_high);
     timing.output_rises = !stimulus.output_high;
     return timing;
 }

@@ -74,9 +74,11 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
 
 // One disable edge of a three-state arc at one data side state. The delay
 // runs from the input threshold to the time at which the conductance of the
-// enable-gated output transistor, dI_d/dV_d at its terminal voltages, has
-// fallen to 10% of its value before the edge (Architecture, Section 6). The
-// output carries the load capacitance only.
+// enable-gated output transistor has fallen to 10% of its value before the
+// edge (Architecture, Section 6). The conductance is gds, the derivative of
+// the channel current against the effective drain with gate and effective
+// source held, as the PSP model reports it. The output carries the load
+// capacitance only.
 struct DisableStimulus {
     std::string input;
     bool input_rises = true;   // the disabling edge
@@ -88,13 +90,16 @@ struct DisableStimulus {
 
 constexpr double kDisableConductanceShare = 0.1;
 
-// dI_d/dV_d of one transistor of a circuit at the given net voltages, with
-// its series gate shift applied
+// gds of one transistor of a circuit at the given net voltages, with its
+// series gate shift applied. The effective drain is the higher terminal of
+// an NMOS and the lower of a PMOS.
 double channel_conductance(const Circuit::Mos& mos, double vg, double vd, double vs, double vb);
 
-// Delay of one disable edge; the transition is not defined and is left 0. A
-// conductance that does not fall that far within the run's extensions, or an
-// output that does not start at the level named, fails by name.
+// Delay of one disable edge. Its transition is the time in which the same
+// conductance falls from the upper to the lower slew threshold share of its
+// pre-edge value, because the output itself does not move. A conductance that
+// does not fall that far within the run's extensions, or an output that does
+// not start at the level named, fails by name.
 ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
                            const DisableStimulus& stimulus, double slew, double load,
                            const std::string& label, const GateShifts& shifts = {});

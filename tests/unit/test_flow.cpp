@@ -158,6 +158,89 @@ TEST(FlowGroups, SeveralConditionsAddDefaultGroup) {
     EXPECT_EQ(without_when, 1);
 }
 
+// ------------------------------------------------------------------
+// Three-state groups
+// ------------------------------------------------------------------
+
+GroupPlan ebufn_group(TimingType type) {
+    for (const auto& group : plan_groups(kit_logic("sg13g2_ebufn_2"))) {
+        if (group.type == type) return group;
+    }
+    throw Error("sg13g2_ebufn_2 has no " + liberty_name(type) + " group");
+}
+
+TEST(FlowThreeState, EnablingLevelOfActiveLowEnable) {
+    const GroupPlan enable = ebufn_group(TimingType::ThreeStateEnable);
+    const GroupPlan disable = ebufn_group(TimingType::ThreeStateDisable);
+    EXPECT_EQ(enable.sense, Sense::NegativeUnate);
+    EXPECT_EQ(disable.sense, Sense::PositiveUnate);
+    EXPECT_FALSE(enabling_level(enable));
+    EXPECT_FALSE(enabling_level(disable));
+
+    GroupPlan active_high = enable;
+    active_high.sense = Sense::PositiveUnate;
+    EXPECT_TRUE(enabling_level(active_high));
+    EXPECT_THROW(enabling_level(ebufn_group(TimingType::Combinational)), Error);
+}
+
+TEST(FlowThreeState, TableStatesFollowDataLevel) {
+    const CellLogic logic = kit_logic("sg13g2_ebufn_2");
+    auto data_of = [&](TimingType type, bool output_rises) {
+        auto states = table_states(logic, ebufn_group(type), output_rises);
+        EXPECT_EQ(states.size(), 1u);
+        return states.front().first.at("A");
+    };
+    // Enable: Z to 1 from A high; disable: cell_rise leaves 0, so A low
+    EXPECT_TRUE(data_of(TimingType::ThreeStateEnable, true));
+    EXPECT_FALSE(data_of(TimingType::ThreeStateEnable, false));
+    EXPECT_FALSE(data_of(TimingType::ThreeStateDisable, true));
+    EXPECT_TRUE(data_of(TimingType::ThreeStateDisable, false));
+
+    GroupPlan empty = ebufn_group(TimingType::ThreeStateDisable);
+    empty.side_states.clear();
+    EXPECT_THROW(table_states(logic, empty, true), Error);
+}
+
+TEST(FlowThreeState, EnableGatedTransistorOfEachEdge) {
+    const CellLogic logic = kit_logic("sg13g2_ebufn_2");
+    EXPECT_EQ(enable_gated_transistor(logic, "TE_B", "Z", {{"A", true}}, false), "XP2");
+    EXPECT_EQ(enable_gated_transistor(logic, "TE_B", "Z", {{"A", false}}, false), "XN3");
+
+    // TE_B high drives nothing, and a combinational cell never goes to Z
+    EXPECT_THROW(enable_gated_transistor(logic, "TE_B", "Z", {{"A", true}}, true), Error);
+    EXPECT_THROW(enable_gated_transistor(kit_logic("sg13g2_inv_1"), "A", "Y", {}, true), Error);
+    EXPECT_THROW(enable_gated_transistor(logic, "TE_B", "Y", {{"A", true}}, false), Error);
+}
+
+TEST(FlowThreeState, DriverOffStateHoldsEnableAtDisablingLevel) {
+    const Assignment side = driver_off_state(kit_logic("sg13g2_ebufn_2"), "Z");
+    ASSERT_EQ(side.size(), 2u);
+    EXPECT_TRUE(side.at("TE_B"));
+    EXPECT_FALSE(side.at("A"));
+    EXPECT_THROW(driver_off_state(kit_logic("sg13g2_inv_1"), "Y"), Error);
+}
+
+TEST(FlowThreeState, PinCapacitanceAddsToEachEdgeInBothOrders) {
+    TimingGroup group;
+    const TimingTable table{{0.1, 0.2}, {0.001, 0.3}, {{1.0, 2.0}, {3.0, 4.0}}};
+    group.cell_rise = table;
+    group.rise_transition = table;
+    group.cell_fall = table;
+    group.fall_transition = table;
+    for (auto [rise, fall] : {std::pair{0.0045, 0.0074}, std::pair{0.0074, 0.0045}}) {
+        TimingGroup shifted = group;
+        add_pin_capacitance(shifted, rise, fall);
+        EXPECT_DOUBLE_EQ(shifted.cell_rise->index_2[0], 0.001 + rise);
+        EXPECT_DOUBLE_EQ(shifted.rise_transition->index_2[1], 0.3 + rise);
+        EXPECT_DOUBLE_EQ(shifted.cell_fall->index_2[0], 0.001 + fall);
+        EXPECT_DOUBLE_EQ(shifted.fall_transition->index_2[1], 0.3 + fall);
+        EXPECT_EQ(shifted.cell_rise->index_1, table.index_1);
+        EXPECT_EQ(shifted.cell_rise->values, table.values);
+    }
+    EXPECT_THROW(add_pin_capacitance(group, 0.0, 0.0074), Error);
+    EXPECT_THROW(add_pin_capacitance(group, 0.0045, -1e-3), Error);
+}
+
 TEST(FlowEdges, InputEdgeFollowsSense) {
     EXPECT_TRUE(input_rises_for(Sense::PositiveUnate, true));
     EXPECT_FALSE(input_rises_for(Sense::PositiveUnate, false));

@@ -89,6 +89,23 @@ TEST(BuildPlan, ArcKeyDropsSpacesOfWhen) {
     EXPECT_EQ(arc_key("sg13g2_inv_1", "tt_1p20V_25C", "A", "Y", ""), "sg13g2_inv_1/tt_1p20V_25C/A/Y");
 }
 
+TEST(BuildPlan, ThreeStateKeysCarryTheirType) {
+    EXPECT_EQ(arc_key("sg13g2_ebufn_2", "tt_1p20V_25C", "TE_B", "Z", "", "three_state_enable"),
+              "sg13g2_ebufn_2/tt_1p20V_25C/TE_B/Z/three_state_enable");
+    EXPECT_EQ(arc_key("sg13g2_ebufn_2", "tt_1p20V_25C", "TE_B", "Z", "", "three_state_disable"),
+              "sg13g2_ebufn_2/tt_1p20V_25C/TE_B/Z/three_state_disable");
+    EXPECT_EQ(arc_key("sg13g2_ebufn_2", "tt_1p20V_25C", "A", "Z", "", "combinational"),
+              "sg13g2_ebufn_2/tt_1p20V_25C/A/Z");
+
+    auto pending = write_pending("pending_three_state",
+        "arc:sg13g2_ebufn_2/tt_1p20V_25C/TE_B/Z/three_state_enable   misses by 9%\n"
+        "arc:sg13g2_ebufn_2/tt_1p20V_25C/TE_B/Z/three_state_disable   misses by 8%\n");
+    BuildPlan plan = build_plan("signoff/ci.limits.toml", pending);
+    EXPECT_NE(plan.arc_row("sg13g2_ebufn_2/tt_1p20V_25C/TE_B/Z/three_state_enable"), nullptr);
+    EXPECT_NE(plan.arc_row("sg13g2_ebufn_2/tt_1p20V_25C/TE_B/Z/three_state_disable"), nullptr);
+    EXPECT_EQ(plan.arc_row("sg13g2_ebufn_2/tt_1p20V_25C/TE_B/Z"), nullptr);
+}
+
 TEST(BuildPlan, BadArcRowsFailNamingTheRow) {
     const std::pair<const char*, const char*> rows[] = {
         {"arc:nokit_inv/tt_1p20V_25C/A/Y   misses by 9%", "nokit_inv"},
@@ -96,6 +113,8 @@ TEST(BuildPlan, BadArcRowsFailNamingTheRow) {
         {"arc:sg13g2_inv_1/tt_1p20V_25C/A/Y", "no reason"},
         {"arc:sg13g2_inv_1/tt_1p20V_25C/A   misses by 9%", "arc:CELL/CORNER"},
         {"arc:sg13g2_inv_1/tt_1p20V_25C/A/Y/B   misses by 9%", "arc:CELL/CORNER"},
+        {"arc:sg13g2_ebufn_2/tt_1p20V_25C/TE_B/Z/three_state   misses by 9%", "arc:CELL/CORNER"},
+        {"arc:sg13g2_ebufn_2/tt_1p20V_25C/TE_B/Z/three_state_enable/B   misses by 9%", "arc:CELL/CORNER"},
         {"arc:sg13g2_inv_1/tt_1p20V_25C/A/Y/when=   misses by 9%", "empty when"},
         {"arc:sg13g2_inv_1//A/Y   misses by 9%", "garbled"},
     };
