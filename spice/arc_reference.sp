@@ -17,6 +17,7 @@ vdd vdd 0 {{vdd}}
 vb{{bench}} b{{bench}}_in 0 pwl(0 {{start_level}} {{ramp_start}} {{start_level}} {{ramp_end}} {{end_level}})
 xb{{bench}} {{nodes}} {{cell}}
 cb{{bench}} b{{bench}}_out 0 {{load}}
+{{initial}}
 
 .meas tran b{{bench}}_delay trig v(b{{bench}}_in) val={{input_level}} {{input_edge}}=1
 + targ v(b{{bench}}_out) val={{output_level}} {{output_edge}}=1

@@ -68,6 +68,7 @@ int main(int argc, char** argv) {
     check->require_subcommand(1);
     auto* tables = check->add_subcommand("tables", "device tables against ngspice");
     auto* unseen = check->add_subcommand("unseen", "Liberty against ngspice off the grid");
+    auto* disable = check->add_subcommand("disable", "three-state disable delays against ngspice");
     auto* paths = check->add_subcommand("paths", "timed paths, OpenSTA against ngspice");
     auto* capacitance = check->add_subcommand("capacitance", "input capacitance against ngspice");
     auto* function = check->add_subcommand("function", "derived functions against the kit's, SPICE and CDL");
@@ -77,7 +78,7 @@ int main(int argc, char** argv) {
     arcs->add_option("--write-doc", write_doc, "write the arcs document (doc/arcs_vs_kit.rst) here");
     arcs->add_option("--doc", compare_doc, "fail unless this arcs document equals the tool's output");
     std::string lib_folder;
-    for (auto* command : {unseen, paths, capacitance}) {
+    for (auto* command : {unseen, disable, paths, capacitance}) {
         command->add_option("--lib", lib_folder, "folder of the Liberty files [default: BUILD/lib]");
     }
 
@@ -143,6 +144,7 @@ int main(int argc, char** argv) {
         }
         if (tables->parsed()) return oa::run_tables(plan, std::cout);
         if (unseen->parsed()) return oa::run_unseen(plan, lib_folder, std::cout);
+        if (disable->parsed()) return oa::run_disable(plan, lib_folder, std::cout);
         if (paths->parsed()) return oa::run_paths(plan, lib_folder, std::cout);
         if (capacitance->parsed()) return oa::run_capacitance(plan, lib_folder, std::cout);
     } catch (const std::exception& error) {

@@ -57,7 +57,8 @@ double first_run_length(const Corner& corner, double slew_s, double load_f) {
 
 std::string reference_deck(const std::string& cell_name, const std::vector<ArcPoint>& points,
                            const Corner& corner, const SwitchThresholds& thresholds,
-                           const std::vector<double>& run_lengths, int step_divisor) {
+                           const std::vector<double>& run_lengths, int step_divisor,
+                           bool hold_output) {
     if (points.empty()) throw Error("reference deck for " + cell_name + " has no points");
     if (run_lengths.size() != points.size()) throw Error("one run length per point is needed");
     if (step_divisor < 1) throw Error("step divisor must be positive");
@@ -107,6 +108,9 @@ std::string reference_deck(const std::string& cell_name, const std::vector<ArcPo
             {"first_level",  spice_number(first * vdd)},
             {"second_level", spice_number(second * vdd)},
             {"final_time",   spice_number(0.999 * stop)},
+            {"initial",      hold_output ? ".ic v(b" + bench + "_out)=" +
+                                               spice_number(stimulus.output_rises ? 0.0 : vdd)
+                                         : ""},
         };
         benches += render_text(parts.bench, template_path.string(), values);
     }
@@ -145,7 +149,7 @@ std::vector<ArcTiming> run_group(const std::string& cell, const std::vector<ArcP
             batch_lengths.push_back(lengths[index]);
         }
         std::string deck = reference_deck(cell, batch, corner, thresholds, batch_lengths,
-                                          settings.step_divisor);
+                                          settings.step_divisor, settings.hold_output);
         std::string deck_name = deck_stem + "_" + std::to_string(attempt) + ".sp";
 
         std::set<std::string> failed;
@@ -247,10 +251,11 @@ ArcTiming ngspice_arc(const std::string& cell, const ArcStimulus& stimulus, cons
 
 double step_halving_move(const std::string& cell, const std::vector<ArcPoint>& points,
                          const Corner& corner, const SwitchThresholds& thresholds,
-                         const fs::path& folder, int step_divisor) {
+                         const fs::path& folder, int step_divisor, bool hold_output) {
     RefSettings normal;
     normal.step_divisor = step_divisor;
-    RefSettings halved;
+    normal.hold_output = hold_output;
+    RefSettings halved = normal;
     halved.step_divisor = 2 * step_divisor;
     std::string name = "divisor" + std::to_string(step_divisor);
     std::vector<ArcTiming> first = ngspice_arcs(cell, points, corner, thresholds, folder / name, normal);

@@ -24,6 +24,7 @@ struct RefSettings {
     int longer_runs     = 6;     // reruns, each twice as long, before a point fails
     int benches_per_run = 12;
     std::string deck_name;       // deck file stem; the cell name when empty
+    bool hold_output    = false; // output held at the rail it leaves until t = 0
 };
 
 // ------------------------------------------------------------------
@@ -40,9 +41,12 @@ double first_run_length(const Corner& corner, double slew_s, double load_f);
 // Deck text for a set of points, one testbench each, rendered from
 // spice/arc_reference.sp. Bench n measures bN_delay, bN_transition, the time
 // of its last slew threshold bN_last and the output level before and after.
+// With hold_output an .ic line starts each output at the rail its edge leaves,
+// as a three_state_enable edge starts from Z.
 std::string reference_deck(const std::string& cell, const std::vector<ArcPoint>& points,
                            const Corner& corner, const SwitchThresholds& thresholds,
-                           const std::vector<double>& run_lengths, int step_divisor);
+                           const std::vector<double>& run_lengths, int step_divisor,
+                           bool hold_output = false);
 
 // ------------------------------------------------------------------
 // Runs
@@ -62,6 +66,6 @@ std::vector<ArcTiming> ngspice_arcs(const std::string& cell, const std::vector<A
 // run length over step_divisor
 double step_halving_move(const std::string& cell, const std::vector<ArcPoint>& points,
                          const Corner& corner, const SwitchThresholds& thresholds,
-                         const fs::path& folder, int step_divisor = 200);
+                         const fs::path& folder, int step_divisor = 200, bool hold_output = false);
 
 }  // namespace oa::checks

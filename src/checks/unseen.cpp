@@ -6,7 +6,9 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 
+#include "checks/disable.hpp"
 #include "checks/reference.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
@@ -77,6 +79,14 @@ std::vector<SideState> sensitising_states(const CellData& cell, const PinData& o
     std::string arc = cell.name + " " + timing.related_pin + " -> " + output.name +
                       (timing.when.empty() ? "" : " when " + timing.when);
     if (output.function.empty()) throw Error(arc + ": output has no function");
+    const bool enable = timing.timing_type == "three_state_enable";
+    const bool disable = timing.timing_type == "three_state_disable";
+    if (timing.timing_type != "combinational" && !enable && !disable) {
+        throw Error(arc + ": timing_type " + timing.timing_type + " has no unseen-point bench");
+    }
+    if ((enable || disable) && output.three_state.empty()) {
+        throw Error(arc + ": " + timing.timing_type + " on an output without three_state");
+    }
 
     std::vector<std::string> side_pins;
     bool related_found = false;
@@ -96,21 +106,32 @@ std::vector<SideState> sensitising_states(const CellData& cell, const PinData& o
         for (size_t bit = 0; bit < side_pins.size(); ++bit) values[side_pins[bit]] = (code >> bit) & 1u;
 
         for (bool input_rises : {true, false}) {
-            if (timing.timing_sense == "positive_unate" && input_rises != output_rises) continue;
-            if (timing.timing_sense == "negative_unate" && input_rises == output_rises) continue;
+            // Both tables of a three-state group share one input edge, rising when positive_unate
+            const bool sense_rises = enable || disable ? true : output_rises;
+            if (timing.timing_sense == "positive_unate" && input_rises != sense_rises) continue;
+            if (timing.timing_sense == "negative_unate" && input_rises == sense_rises) continue;
 
             Assignment before = values;
             Assignment after = values;
             before[timing.related_pin] = !input_rises;
             after[timing.related_pin] = input_rises;
-
             if (!timing.when.empty() && !evaluate_expression(timing.when, before)) continue;
-            if (!output.three_state.empty() &&
-                (evaluate_expression(output.three_state, before) || evaluate_expression(output.three_state, after))) {
-                continue;
+
+            const bool off_before = !output.three_state.empty() && evaluate_expression(output.three_state, before);
+            const bool off_after = !output.three_state.empty() && evaluate_expression(output.three_state, after);
+            if (enable) {
+                // Z to the enabled level
+                if (!off_before || off_after) continue;
+                if (evaluate_expression(output.function, after) != output_rises) continue;
+            } else if (disable) {
+                // cell_rise leaves 0, cell_fall leaves 1
+                if (off_before || !off_after) continue;
+                if (evaluate_expression(output.function, before) == output_rises) continue;
+            } else {
+                if (off_before || off_after) continue;
+                if (evaluate_expression(output.function, before) == output_rises) continue;
+                if (evaluate_expression(output.function, after) != output_rises) continue;
             }
-            if (evaluate_expression(output.function, before) == output_rises) continue;
-            if (evaluate_expression(output.function, after) != output_rises) continue;
             states.push_back({values, input_rises});
         }
     }
@@ -129,18 +150,29 @@ struct EdgeCase {
     std::string arc;
     std::string input;
     std::string output;
+    std::string type;                  // timing_type
     bool output_rises = false;
     TimingTable delay;                 // s and F
-    TimingTable transition;
+    TimingTable transition;            // empty for a disable edge
     std::vector<TablePoint> points;
     double pin_capacitance = 0.0;      // F, subtracted from three-state loads
     std::vector<SideState> states;
+    std::vector<std::string> transistors;   // enable-gated, one per state of a disable edge
     size_t first_job = 0;              // job index of point 0, state 0
+
+    bool enable() const { return type == "three_state_enable"; }
+    bool disable() const { return type == "three_state_disable"; }
 };
 
 struct Job {
     std::string cell;
+    bool hold = false;   // three_state_enable: output starts at the rail it leaves
     ArcPoint point;
+};
+
+struct DisableJob {
+    std::string cell;
+    DisablePoint point;
 };
 
 std::string format_ps(double seconds) {
@@ -155,6 +187,31 @@ std::string format_value(double value, const char* format) {
     return buffer;
 }
 
+// Step check on a set of points: the divisor doubles by count until halving
+// the step moves no delay by over 0.2%, because at 0.4 V one 200th of a
+// settled run still moves delays by 0.4%
+struct StepResult {
+    int divisor = 200;
+    double move = 0.0;
+    bool pass = false;
+};
+
+StepResult step_check(const std::function<double(int)>& move_at) {
+    StepResult result;
+    for (int doubling = 0; doubling <= kStepDoublings && !result.pass; ++doubling) {
+        if (doubling > 0) result.divisor *= 2;
+        result.move = move_at(result.divisor);
+        result.pass = result.move <= kStepMove;
+    }
+    return result;
+}
+
+std::string step_line(const std::string& name, const StepResult& step) {
+    return name + ": step of run length / " + std::to_string(step.divisor) +
+           ", halving it moves the delay by at most " + format_value(100.0 * step.move, "%.4f") + "% (limit 0.2%) " +
+           (step.pass ? "pass" : "FAIL") + "\n";
+}
+
 }  // namespace
 
 int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
@@ -164,41 +221,65 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
 
     // Edges and their candidate side states, with tables in SI from here on
     std::vector<EdgeCase> edges;
+    std::map<std::string, CellLogic> logics;
     for (const auto& cell : library.cells) {
         for (const auto& pin : cell.pins) {
             for (const auto& timing : pin.timing) {
                 std::string arc = timing.related_pin + " -> " + pin.name +
+                                  (timing.timing_type == "combinational" ? "" : " " + timing.timing_type) +
                                   (timing.when.empty() ? "" : " when " + timing.when);
-                if (timing.timing_type != "combinational") {
-                    throw Error(cell.name + " " + arc + ": timing_type " + timing.timing_type +
-                                " has no unseen-point bench in this release");
-                }
+                const bool disable = timing.timing_type == "three_state_disable";
                 for (bool output_rises : {true, false}) {
                     std::string delay_kind = output_rises ? "cell_rise" : "cell_fall";
                     std::string transition_kind = output_rises ? "rise_transition" : "fall_transition";
                     const auto& delay = output_rises ? timing.cell_rise : timing.cell_fall;
                     const auto& transition = output_rises ? timing.rise_transition : timing.fall_transition;
-                    if (!delay && !transition) continue;
-                    if (!delay || !transition) {
-                        const std::string& present = delay ? delay_kind : transition_kind;
-                        TableKey key{cell.name, pin.name, timing.related_pin, timing.timing_type,
-                                     timing.when, present};
-                        throw Error(liberty.string(), library.lines.at(key),
-                                    cell.name + " " + arc + " has " + present + " alone");
+                    TableKey key{cell.name, pin.name, timing.related_pin, timing.timing_type, timing.when, ""};
+                    if (disable) {
+                        if (!delay) throw Error(liberty.string() + ": " + cell.name + " " + arc + " has no " + delay_kind);
+                        if (transition) {
+                            key.kind = transition_kind;
+                            throw Error(liberty.string(), library.lines.at(key),
+                                        cell.name + " " + arc + " has " + transition_kind);
+                        }
+                    } else {
+                        if (!delay && !transition) continue;
+                        if (!delay || !transition) {
+                            key.kind = delay ? delay_kind : transition_kind;
+                            throw Error(liberty.string(), library.lines.at(key),
+                                        cell.name + " " + arc + " has " + key.kind + " alone");
+                        }
                     }
                     EdgeCase edge;
                     edge.cell = cell.name;
                     edge.arc = arc;
                     edge.input = timing.related_pin;
                     edge.output = pin.name;
+                    edge.type = timing.timing_type;
                     edge.output_rises = output_rises;
                     edge.delay = units.in_si(*delay);
-                    edge.transition = units.in_si(*transition);
+                    if (!disable) edge.transition = units.in_si(*transition);
                     edge.points = unseen_points(edge.delay);
+
+                    // Three-state tables are indexed by external load plus the pin's own capacitance of that edge
                     if (!pin.three_state.empty()) {
-                        edge.pin_capacitance = library.pin_capacitance(cell.name, pin.name) * units.capacitance;
+                        edge.pin_capacitance =
+                            (output_rises ? pin.rise_capacitance : pin.fall_capacitance) * units.capacitance;
+                        for (const auto& point : edge.points) {
+                            external_load(point.load, edge.pin_capacitance, cell.name + " " + arc + " " + delay_kind);
+                        }
                     }
-                    edge.states = sensitising_states(cell, pin, timing, output_rises);
+                    if (disable) {
+                        if (logics.count(cell.name) == 0) {
+                            logics.emplace(cell.name, analyse(read_spice_cell(kit::stdcell_spice(), cell.name)));
+                        }
+                        for (const auto& state : disable_states(cell, pin, timing, output_rises, logics.at(cell.name))) {
+                            edge.states.push_back({state.side, state.input_rises});
+                            edge.transistors.push_back(state.transistor);
+                        }
+                    } else {
+                        edge.states = sensitising_states(cell, pin, timing, output_rises);
+                    }
                     edges.push_back(std::move(edge));
                 }
             }
@@ -208,73 +289,122 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
 
     // One ngspice point per edge, table point and side state
     std::vector<Job> jobs;
+    std::vector<DisableJob> disable_jobs;
     for (auto& edge : edges) {
-        edge.first_job = jobs.size();
+        edge.first_job = edge.disable() ? disable_jobs.size() : jobs.size();
         for (const auto& point : edge.points) {
-            for (const auto& state : edge.states) {
+            const double load = point.load - edge.pin_capacitance;
+            for (size_t s = 0; s < edge.states.size(); ++s) {
+                const SideState& state = edge.states[s];
+                if (edge.disable()) {
+                    const DisableStimulus stimulus{edge.input, state.input_rises, edge.output, !edge.output_rises,
+                                                   state.side, edge.transistors[s]};
+                    disable_jobs.push_back({edge.cell, {stimulus, point.slew, load}});
+                    continue;
+                }
                 ArcPoint arc;
                 arc.stimulus = {edge.input, state.input_rises, edge.output, edge.output_rises, state.side};
                 arc.slew = point.slew;
-                arc.load = point.load - edge.pin_capacitance;
-                if (!(arc.load > 0.0)) throw Error(edge.cell + " " + edge.arc + ": load below the pin capacitance");
-                jobs.push_back({edge.cell, arc});
+                arc.load = load;
+                jobs.push_back({edge.cell, edge.enable(), arc});
             }
         }
     }
 
-    // Step check, once per corner, on both edges of the first arc. The divisor
-    // doubles by count until halving the step moves no delay by over 0.2%,
-    // because at 0.4 V one 200th of a settled run still moves delays by 0.4%.
-    std::vector<ArcPoint> step_points;
-    for (const auto& job : jobs) {
-        if (job.cell == edges.front().cell && job.point.stimulus.input == edges.front().input &&
-            job.point.stimulus.output == edges.front().output) {
-            step_points.push_back(job.point);
-        }
-    }
+    // Step checks, once per corner: arcs on both edges of the first timed
+    // arc, disable benches on both edges of the first disable group
     fs::path run_root = kit::run_root() / "unseen" / corner.name / liberty.stem();
-    RefSettings settings;
-    double move = 0.0;
-    bool step_pass = false;
-    for (int doubling = 0; doubling <= kStepDoublings && !step_pass; ++doubling) {
-        if (doubling > 0) settings.step_divisor *= 2;
-        move = step_halving_move(edges.front().cell, step_points, corner, thresholds, run_root / "step",
-                                 settings.step_divisor);
-        step_pass = move <= kStepMove;
+    StepResult arc_step;
+    arc_step.pass = true;
+    auto arc_front = std::find_if(edges.begin(), edges.end(), [](const EdgeCase& edge) { return !edge.disable(); });
+    if (arc_front != edges.end()) {
+        std::vector<ArcPoint> step_points;
+        for (const auto& job : jobs) {
+            if (job.cell == arc_front->cell && job.hold == arc_front->enable() &&
+                job.point.stimulus.input == arc_front->input && job.point.stimulus.output == arc_front->output) {
+                step_points.push_back(job.point);
+            }
+        }
+        arc_step = step_check([&](int divisor) {
+            return step_halving_move(arc_front->cell, step_points, corner, thresholds, run_root / "step", divisor,
+                                     arc_front->enable());
+        });
+    }
+    StepResult disable_step;
+    disable_step.pass = true;
+    auto disable_front = std::find_if(edges.begin(), edges.end(), [](const EdgeCase& edge) { return edge.disable(); });
+    if (disable_front != edges.end()) {
+        std::vector<DisablePoint> step_points;
+        for (const auto& job : disable_jobs) {
+            if (job.cell == disable_front->cell && job.point.stimulus.input == disable_front->input &&
+                job.point.stimulus.output == disable_front->output) {
+                step_points.push_back(job.point);
+            }
+        }
+        disable_step = step_check([&](int divisor) {
+            return disable_step_move(disable_front->cell, step_points, corner, thresholds, run_root / "disable_step",
+                                     divisor);
+        });
     }
 
-    // Decks of one cell each, spread over the workers
+    // Decks of one cell and start each, spread over the workers
     std::vector<size_t> order(jobs.size());
     for (size_t n = 0; n < order.size(); ++n) order[n] = n;
     auto length = [&](size_t n) { return first_run_length(corner, jobs[n].point.slew, jobs[n].point.load); };
     std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
         if (jobs[a].cell != jobs[b].cell) return jobs[a].cell < jobs[b].cell;
+        if (jobs[a].hold != jobs[b].hold) return jobs[b].hold;
         return length(a) < length(b);
     });
     std::vector<std::vector<size_t>> decks;
     for (size_t n : order) {
         if (decks.empty() || jobs[decks.back().front()].cell != jobs[n].cell ||
-            decks.back().size() >= static_cast<size_t>(settings.benches_per_run) ||
+            jobs[decks.back().front()].hold != jobs[n].hold ||
+            decks.back().size() >= static_cast<size_t>(RefSettings{}.benches_per_run) ||
             length(n) > 2.0 * length(decks.back().front())) {
             decks.emplace_back();
         }
         decks.back().push_back(n);
     }
+    std::vector<std::vector<size_t>> disable_decks;
+    for (size_t n = 0; n < disable_jobs.size(); ++n) {
+        if (disable_decks.empty() || disable_jobs[disable_decks.back().front()].cell != disable_jobs[n].cell ||
+            disable_decks.back().size() >= static_cast<size_t>(RefSettings{}.benches_per_run)) {
+            disable_decks.emplace_back();
+        }
+        disable_decks.back().push_back(n);
+    }
+
     std::vector<ArcTiming> timings(jobs.size());
-    run_jobs(decks.size(), worker_count(), [&](size_t index, int worker) {
-        std::vector<ArcPoint> points;
-        for (size_t job : decks[index]) points.push_back(jobs[job].point);
-        RefSettings deck_settings = settings;
-        deck_settings.deck_name = "deck" + std::to_string(index);
+    std::vector<double> disable_delays(disable_jobs.size(), 0.0);
+    run_jobs(decks.size() + disable_decks.size(), worker_count(), [&](size_t index, int worker) {
         fs::path folder = run_root / ("worker" + std::to_string(worker));
-        std::vector<ArcTiming> result =
-            ngspice_arcs(jobs[decks[index].front()].cell, points, corner, thresholds, folder, deck_settings);
-        for (size_t n = 0; n < result.size(); ++n) timings[decks[index][n]] = result[n];
+        if (index < decks.size()) {
+            std::vector<ArcPoint> points;
+            for (size_t job : decks[index]) points.push_back(jobs[job].point);
+            RefSettings deck_settings;
+            deck_settings.step_divisor = arc_step.divisor;
+            deck_settings.hold_output = jobs[decks[index].front()].hold;
+            deck_settings.deck_name = "deck" + std::to_string(index);
+            std::vector<ArcTiming> result =
+                ngspice_arcs(jobs[decks[index].front()].cell, points, corner, thresholds, folder, deck_settings);
+            for (size_t n = 0; n < result.size(); ++n) timings[decks[index][n]] = result[n];
+            return;
+        }
+        const std::vector<size_t>& deck = disable_decks[index - decks.size()];
+        std::vector<DisablePoint> points;
+        for (size_t job : deck) points.push_back(disable_jobs[job].point);
+        RefSettings deck_settings;
+        deck_settings.step_divisor = disable_step.divisor;
+        deck_settings.deck_name = "deck" + std::to_string(index);
+        std::vector<double> result =
+            ngspice_disables(disable_jobs[deck.front()].cell, points, corner, thresholds, folder, deck_settings);
+        for (size_t n = 0; n < result.size(); ++n) disable_delays[deck[n]] = result[n];
     });
 
     // Compare, slowest side state per point
     out << "unseen-point check " << liberty.filename().string() << " corner " << corner.name << "\n";
-    out << "cell              arc                      edge  slew_ns   load_pF   side           kind"
+    out << "cell              arc                                  edge  slew_ns   load_pF   side           kind"
            "        lib_ps   spice_ps   error_ps allowed_ps\n";
     std::vector<PointError> errors;
     std::vector<std::string> labels;
@@ -282,23 +412,29 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     for (const auto& edge : edges) {
         for (size_t p = 0; p < edge.points.size(); ++p) {
             size_t base = edge.first_job + p * edge.states.size();
+            auto delay_of = [&](size_t s) {
+                return edge.disable() ? disable_delays[base + s] : timings[base + s].delay;
+            };
             size_t slowest = 0;
             for (size_t s = 1; s < edge.states.size(); ++s) {
-                if (timings[base + s].delay > timings[base + slowest].delay) slowest = s;
-            }
-            const ArcTiming& spice = timings[base + slowest];
-            if (spice.output_rises != edge.output_rises) {
-                throw Error(edge.cell + " " + edge.arc + ": ngspice output moved the other way");
+                if (delay_of(s) > delay_of(slowest)) slowest = s;
             }
 
             const TablePoint& point = edge.points[p];
             std::vector<std::pair<std::string, PointError>> compared = {
-                {"delay", judge_point(table_value(edge.delay, point.slew, point.load), spice.delay)},
-                {"transition", judge_point(table_value(edge.transition, point.slew, point.load), spice.transition)},
+                {"delay", judge_point(table_value(edge.delay, point.slew, point.load), delay_of(slowest))},
             };
+            if (!edge.disable()) {
+                const ArcTiming& spice = timings[base + slowest];
+                if (spice.output_rises != edge.output_rises) {
+                    throw Error(edge.cell + " " + edge.arc + ": ngspice output moved the other way");
+                }
+                compared.push_back(
+                    {"transition", judge_point(table_value(edge.transition, point.slew, point.load), spice.transition)});
+            }
             for (const auto& [kind, error] : compared) {
                 char line[512];
-                std::snprintf(line, sizeof line, "%-17s %-24s %-5s %8.5f %9.6f   %-14s %-10s %s %s %s %s  %s\n",
+                std::snprintf(line, sizeof line, "%-17s %-36s %-5s %8.5f %9.6f   %-14s %-10s %s %s %s %s  %s\n",
                               edge.cell.c_str(), edge.arc.c_str(), edge.output_rises ? "rise" : "fall",
                               point.slew * 1e9, point.load * 1e12, assignment_text(edge.states[slowest].side).c_str(),
                               kind.c_str(), format_ps(error.library).c_str(), format_ps(error.spice).c_str(),
@@ -318,11 +454,10 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     out << "worst: " << labels[worst] << ", error " << format_value(errors[worst].error * 1e12, "%.3f")
         << " ps of " << format_value(errors[worst].allowed * 1e12, "%.3f") << " ps allowed ("
         << format_value(100.0 * errors[worst].error / std::abs(errors[worst].spice), "%.2f") << "% of ngspice)\n";
+    if (arc_front != edges.end()) out << step_line("step check", arc_step);
+    if (disable_front != edges.end()) out << step_line("disable step check", disable_step);
 
-    out << "step check: step of run length / " << settings.step_divisor << ", halving it moves the delay by at most "
-        << format_value(100.0 * move, "%.4f") << "% (limit 0.2%) " << (step_pass ? "pass" : "FAIL") << "\n";
-
-    bool pass = all_pass && step_pass;
+    bool pass = all_pass && arc_step.pass && disable_step.pass;
     out << "unseen-point check " << (pass ? "PASS" : "FAIL") << "\n";
     return pass ? 0 : 1;
 }

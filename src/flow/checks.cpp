@@ -4,6 +4,7 @@
 #include "flow/checks.hpp"
 
 #include "checks/capacitance.hpp"
+#include "checks/disable.hpp"
 #include "checks/logic_check.hpp"
 #include "checks/path_check.hpp"
 #include "checks/unseen.hpp"
@@ -69,6 +70,15 @@ int run_unseen(const BuildPlan& plan, const std::filesystem::path& lib_folder, s
     int status = 0;
     for (const auto& corner : plan.corners) {
         status |= checks::run_unseen_check(corner_liberty(lib_folder, corner), corner, out);
+    }
+    return status;
+}
+
+int run_disable(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out) {
+    if (plan.corners.empty()) throw Error("no corner to check");
+    int status = 0;
+    for (const auto& corner : plan.corners) {
+        status |= checks::run_disable_check(corner_liberty(lib_folder, corner), corner, out);
     }
     return status;
 }

@@ -14,6 +14,7 @@ namespace oa {
 // worst figure of every corner
 int run_tables(const BuildPlan& plan, std::ostream& out);
 int run_unseen(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out);
+int run_disable(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out);
 int run_paths(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out);
 int run_capacitance(const BuildPlan& plan, const std::filesystem::path& lib_folder,
                     std::ostream& out);

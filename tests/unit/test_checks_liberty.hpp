@@ -175,6 +175,36 @@ inline std::string buffer_cell() {
     return text;
 }
 
+// Three-state buffer Z = A, three_state TE_B: A to Z, TE_B enable and TE_B
+// disable with cell_rise and cell_fall only
+constexpr double kBufferZRiseCapacitance = 0.0048;   // pF
+constexpr double kBufferZFallCapacitance = 0.0052;   // pF
+
+inline std::string three_state_timing(const std::string& type, const std::string& sense, const ArcPlanes& planes) {
+    std::string text = "      timing () {\n        related_pin : \"TE_B\";\n";
+    text += "        timing_sense : " + sense + ";\n        timing_type : " + type + ";\n";
+    text += table("cell_rise", planes.cell_rise);
+    if (type != "three_state_disable") text += table("rise_transition", planes.rise_transition);
+    text += table("cell_fall", planes.cell_fall);
+    if (type != "three_state_disable") text += table("fall_transition", planes.fall_transition);
+    text += "      }\n";
+    return text;
+}
+
+inline std::string ebufn_cell() {
+    std::string text = "  cell (sg13g2_ebufn_2) {\n    area : 15;\n";
+    text += input_pin("A", kBufferInputCapacitance) + input_pin("TE_B", kBufferInputCapacitance);
+    text += "    pin (Z) {\n      direction : output;\n      function : \"A\";\n      three_state : \"TE_B\";\n";
+    text += "      capacitance : " + number(0.5 * (kBufferZRiseCapacitance + kBufferZFallCapacitance)) + ";\n";
+    text += "      rise_capacitance : " + number(kBufferZRiseCapacitance) + ";\n";
+    text += "      fall_capacitance : " + number(kBufferZFallCapacitance) + ";\n";
+    text += timing("A", "positive_unate", buffer_planes());
+    text += three_state_timing("three_state_enable", "negative_unate", buffer_planes());
+    text += three_state_timing("three_state_disable", "positive_unate", buffer_planes());
+    text += "    }\n  }\n";
+    return text;
+}
+
 inline std::string path_library(double voltage = 1.2, double temperature = 25.0) {
     return header("made_up_checks", voltage, temperature) + nor_cell(true) + buffer_cell() + "}\n";
 }

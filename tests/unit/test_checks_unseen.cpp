@@ -55,9 +55,43 @@ TEST(UnseenCheck, OtherCornerFails) {
 }
 
 TEST(UnseenCheck, UncheckedTimingTypeFails) {
+    std::string text = replaced(nor_only_library(), "timing_type : combinational;", "timing_type : setup_rising;");
+    std::ostringstream out;
+    EXPECT_THROW(run_unseen_check(library_path("unseen_setup.lib", text), kTypical, out), Error);
+}
+
+TEST(UnseenCheck, ThreeStateTypeWithoutThreeStatePinFails) {
     std::string text = replaced(nor_only_library(), "timing_type : combinational;", "timing_type : three_state_enable;");
     std::ostringstream out;
     EXPECT_THROW(run_unseen_check(library_path("unseen_three_state.lib", text), kTypical, out), Error);
+}
+
+// The first unseen load point of the 4x4 index is 5.5 fF, below a 30 fF pin
+TEST(UnseenCheck, ThreeStateLoadBelowPinCapacitanceFails) {
+    std::string text = made_up::header("made_up_ebufn", 1.2, 25.0) + made_up::ebufn_cell() + "}\n";
+    text = replaced(text, "rise_capacitance : " + made_up::number(made_up::kBufferZRiseCapacitance),
+                    "rise_capacitance : 0.03");
+    std::ostringstream out;
+    try {
+        run_unseen_check(library_path("unseen_below_pin.lib", text), kTypical, out);
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("is not above the pin capacitance"), std::string::npos) << error.what();
+    }
+}
+
+TEST(UnseenCheck, DisableWithTransitionFails) {
+    std::string text = made_up::header("made_up_ebufn", 1.2, 25.0) + made_up::ebufn_cell() + "}\n";
+    text = replaced(text, "timing_type : three_state_disable;\n",
+                    "timing_type : three_state_disable;\n" +
+                        made_up::table("rise_transition", made_up::buffer_planes().rise_transition));
+    std::ostringstream out;
+    try {
+        run_unseen_check(library_path("unseen_disable_slew.lib", text), kTypical, out);
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("has rise_transition"), std::string::npos) << error.what();
+    }
 }
 
 TEST(UnseenCheck, DelayWithoutTransitionFails) {
@@ -70,6 +104,52 @@ TEST(UnseenCheck, NoTimingFails) {
     std::string text = made_up::header("made_up_empty", 1.2, 25.0) + "}\n";
     std::ostringstream out;
     EXPECT_THROW(run_unseen_check(library_path("unseen_empty.lib", text), kTypical, out), Error);
+}
+
+// ------------------------------------------------------------------
+// Side states of three-state edges
+// ------------------------------------------------------------------
+
+TEST(UnseenStates, EbufnEnableAndDisableEdges) {
+    const std::string text = made_up::header("made_up_ebufn", 1.2, 25.0) + made_up::ebufn_cell() + "}\n";
+    const LibraryTables library = parse_library_tables(text, "made up");
+    const CellData& cell = library.cell("sg13g2_ebufn_2");
+    const PinData& z = find_pin(cell, "Z");
+    ASSERT_EQ(z.timing.size(), 3u);
+    const TimingGroup& enable = z.timing[1];
+    const TimingGroup& disable = z.timing[2];
+
+    // Enable: TE_B falls and Z leaves Z for the level of A
+    for (bool output_rises : {true, false}) {
+        const std::vector<SideState> states = sensitising_states(cell, z, enable, output_rises);
+        ASSERT_EQ(states.size(), 1u);
+        EXPECT_EQ(states[0].side, (Assignment{{"A", output_rises}}));
+        EXPECT_FALSE(states[0].input_rises);
+    }
+
+    // Disable: TE_B rises, cell_rise leaves 0 and cell_fall leaves 1
+    for (bool output_rises : {true, false}) {
+        const std::vector<SideState> states = sensitising_states(cell, z, disable, output_rises);
+        ASSERT_EQ(states.size(), 1u);
+        EXPECT_EQ(states[0].side, (Assignment{{"A", !output_rises}}));
+        EXPECT_TRUE(states[0].input_rises);
+    }
+
+    // Data arc with the buffer enabled
+    const std::vector<SideState> data = sensitising_states(cell, z, z.timing[0], true);
+    ASSERT_EQ(data.size(), 1u);
+    EXPECT_EQ(data[0].side, (Assignment{{"TE_B", false}}));
+    EXPECT_TRUE(data[0].input_rises);
+}
+
+TEST(UnseenStates, DisableSenseAgainstThreeStateFails) {
+    std::string text = made_up::header("made_up_ebufn", 1.2, 25.0) + made_up::ebufn_cell() + "}\n";
+    text = replaced(text, "timing_sense : positive_unate;\n        timing_type : three_state_disable;",
+                    "timing_sense : negative_unate;\n        timing_type : three_state_disable;");
+    const LibraryTables library = parse_library_tables(text, "made up");
+    const CellData& cell = library.cell("sg13g2_ebufn_2");
+    const PinData& z = find_pin(cell, "Z");
+    EXPECT_THROW(sensitising_states(cell, z, z.timing[2], true), Error);
 }
 
 // ------------------------------------------------------------------

@@ -1,0 +1,28 @@
+* disable_reference.sp  Disable delay of one kit cell by channel conductance
+* ------------------------------------------------------------------
+
+.lib cornerMOSlv.lib {{section}}
+.include '{{netlist}}'
+
+.temp {{temp}}
+.options temp={{temp}}
+
+vdd vdd 0 {{vdd}}
+
+* ------------------------------------------------------------------
+* Testbenches
+* ------------------------------------------------------------------
+* bench begin
+* bench {{bench}}
+vb{{bench}} b{{bench}}_in 0 pwl(0 {{start_level}} {{ramp_start}} {{start_level}} {{ramp_end}} {{end_level}})
+xb{{bench}} {{nodes}} {{cell}}
+cb{{bench}} b{{bench}}_out 0 {{load}}
+.save v(b{{bench}}_in) v(b{{bench}}_out) {{conductance}}
+
+* bench end
+.control
+tran {{step}} {{stop}}
+write disable.raw
+.endc
+
+.end
