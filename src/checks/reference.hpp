@@ -24,7 +24,7 @@ struct RefSettings {
     int longer_runs     = 6;     // reruns, each twice as long, before a point fails
     int benches_per_run = 12;
     std::string deck_name;       // deck file stem; the cell name when empty
-    bool hold_output    = false; // output held at the rail it leaves until t = 0
+    bool hold_output    = false;   // output held at the rail it leaves until t = 0
 };
 
 // ------------------------------------------------------------------

@@ -61,7 +61,10 @@ struct SideState {
 };
 
 // Side states and input edges that move the output to the given edge, inside
-// the when condition and the timing sense. None is an error naming the arc.
+// the when condition and the timing sense. A three_state_enable edge goes
+// from Z to the output's level and a three_state_disable edge leaves it
+// (cell_rise leaves 0); both tables of such a group share one input edge,
+// rising when positive_unate. None is an error naming the arc.
 std::vector<SideState> sensitising_states(const CellData& cell, const PinData& output,
                                           const TimingGroup& timing, bool output_rises);
 
@@ -70,7 +73,9 @@ std::vector<SideState> sensitising_states(const CellData& cell, const PinData& o
 // ------------------------------------------------------------------
 
 // Prints every point and the worst figure; 0 when every point passes and the
-// step check holds, 1 otherwise. An unreadable Liberty or a failed run throws.
+// step checks hold, 1 otherwise. Three-state loads are the index less the
+// pin's rise or fall capacitance, and disable edges compare the delay alone.
+// An unreadable Liberty or a failed run throws.
 int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream& out);
 
 }  // namespace oa::checks
