@@ -167,11 +167,15 @@ DisableMeasure measure_disable(const RawPlot& plot, size_t bench, const Cell& ce
 
     // The conductance can fall before the input reaches its threshold, so
     // both crossings are searched from the start of the run
-    const double target = kDisableConductanceShare * measure.before;
-    const bool below = std::any_of(conductance.begin(), conductance.end(), [&](double g) { return g <= target; });
+    const double lowest = std::min(kDisableConductanceShare, thresholds.slew_low) * measure.before;
+    const bool below = std::any_of(conductance.begin(), conductance.end(), [&](double g) { return g <= lowest; });
     if (!below) return measure;
     measure.crossed = true;
-    measure.off_time = crossing_time(time, conductance, target, false, 0.0, label + " conductance");
+    auto fall_time = [&](double share) {
+        return crossing_time(time, conductance, share * measure.before, false, 0.0, label + " conductance");
+    };
+    measure.off_time = fall_time(kDisableConductanceShare);
+    measure.transition = fall_time(thresholds.slew_low) - fall_time(thresholds.slew_high);
     const double input_time =
         crossing_time(time, input, thresholds.input * vdd, point.stimulus.input_rises, 0.0, label + " input");
     measure.delay = measure.off_time - input_time;
@@ -183,7 +187,7 @@ namespace {
 // One deck of benches, rerun longer while a conductance has not fallen and
 // once shorter when the crossing lies well inside a long run, because the
 // step follows the run length
-std::vector<double> run_disable_group(const std::string& cell_name, const std::vector<DisablePoint>& points,
+std::vector<ArcTiming> run_disable_group(const std::string& cell_name, const std::vector<DisablePoint>& points,
                                       const Corner& corner, const SwitchThresholds& thresholds,
                                       const fs::path& folder, const RefSettings& settings,
                                       const std::string& deck_stem) {
@@ -193,7 +197,7 @@ std::vector<double> run_disable_group(const std::string& cell_name, const std::v
     std::vector<int> extensions(points.size(), 0);
     std::vector<bool> tightened(points.size(), false);
 
-    std::vector<double> delays(points.size(), 0.0);
+    std::vector<ArcTiming> timings(points.size());
     std::vector<size_t> pending(points.size());
     for (size_t n = 0; n < points.size(); ++n) pending[n] = n;
 
@@ -242,16 +246,18 @@ std::vector<double> run_disable_group(const std::string& cell_name, const std::v
                 still_pending.push_back(index);
                 continue;
             }
-            delays[index] = measure.delay;
+            timings[index].delay = measure.delay;
+            timings[index].transition = measure.transition;
+            timings[index].output_rises = !point.stimulus.output_high;
         }
         pending = still_pending;
     }
-    return delays;
+    return timings;
 }
 
 }  // namespace
 
-std::vector<double> ngspice_disables(const std::string& cell, const std::vector<DisablePoint>& points,
+std::vector<ArcTiming> ngspice_disables(const std::string& cell, const std::vector<DisablePoint>& points,
                                      const Corner& corner, const SwitchThresholds& thresholds,
                                      const fs::path& folder, const RefSettings& settings) {
     if (settings.benches_per_run < 1) throw Error("benches_per_run must be positive");
@@ -274,15 +280,15 @@ std::vector<double> ngspice_disables(const std::string& cell, const std::vector<
     }
 
     const std::string stem = "disable_" + (settings.deck_name.empty() ? cell : settings.deck_name);
-    std::vector<double> delays(points.size(), 0.0);
+    std::vector<ArcTiming> timings(points.size());
     for (size_t group = 0; group < groups.size(); ++group) {
         std::vector<DisablePoint> batch;
         for (size_t index : groups[group]) batch.push_back(points[index]);
-        const std::vector<double> result = run_disable_group(cell, batch, corner, thresholds, folder, settings,
-                                                             stem + "_" + std::to_string(group));
-        for (size_t n = 0; n < result.size(); ++n) delays[groups[group][n]] = result[n];
+        const std::vector<ArcTiming> result = run_disable_group(cell, batch, corner, thresholds, folder, settings,
+                                                                stem + "_" + std::to_string(group));
+        for (size_t n = 0; n < result.size(); ++n) timings[groups[group][n]] = result[n];
     }
-    return delays;
+    return timings;
 }
 
 double disable_step_move(const std::string& cell, const std::vector<DisablePoint>& points,
@@ -293,14 +299,14 @@ double disable_step_move(const std::string& cell, const std::vector<DisablePoint
     RefSettings halved;
     halved.step_divisor = 2 * step_divisor;
     const std::string name = "divisor" + std::to_string(step_divisor);
-    const std::vector<double> first = ngspice_disables(cell, points, corner, thresholds, folder / name, normal);
-    const std::vector<double> second =
+    const std::vector<ArcTiming> first = ngspice_disables(cell, points, corner, thresholds, folder / name, normal);
+    const std::vector<ArcTiming> second =
         ngspice_disables(cell, points, corner, thresholds, folder / (name + "_half"), halved);
 
     double worst = 0.0;
     for (size_t n = 0; n < points.size(); ++n) {
-        if (first[n] == 0.0) throw Error(describe(cell, points[n]) + ": zero delay in the step check");
-        worst = std::max(worst, std::abs(second[n] - first[n]) / std::abs(first[n]));
+        if (first[n].delay == 0.0) throw Error(describe(cell, points[n]) + ": zero delay in the step check");
+        worst = std::max(worst, std::abs(second[n].delay - first[n].delay) / std::abs(first[n].delay));
     }
     return worst;
 }
@@ -351,9 +357,10 @@ struct DisableEdge {
     std::string arc;
     bool output_rises = false;   // cell_rise, 0 to Z
     TimingTable delay;           // s and F
+    TimingTable transition;
     TablePoint point;            // index values
     std::vector<DisablePoint> points;   // one per side state
-    std::vector<double> delays;
+    std::vector<ArcTiming> timings;
 };
 
 }  // namespace
@@ -378,15 +385,17 @@ int run_disable_check(const fs::path& liberty, const Corner& corner, std::ostrea
                 for (bool output_rises : {true, false}) {
                     const std::string kind = output_rises ? "cell_rise" : "cell_fall";
                     const auto& table = output_rises ? timing.cell_rise : timing.cell_fall;
-                    if (!table) {
+                    const auto& transition = output_rises ? timing.rise_transition : timing.fall_transition;
+                    if (!table || !transition) {
                         throw Error(liberty.string() + ": " + cell.name + " " + arc + " three_state_disable has no " +
-                                    kind);
+                                    (table ? (output_rises ? "rise_transition" : "fall_transition") : kind));
                     }
                     DisableEdge edge;
                     edge.cell = cell.name;
                     edge.arc = arc;
                     edge.output_rises = output_rises;
                     edge.delay = units.in_si(*table);
+                    edge.transition = units.in_si(*transition);
                     edge.point = middle_point(edge.delay);
                     const double pin_capacitance =
                         (output_rises ? pin.rise_capacitance : pin.fall_capacitance) * units.capacitance;
@@ -427,40 +436,46 @@ int run_disable_check(const fs::path& liberty, const Corner& corner, std::ostrea
         RefSettings deck_settings = settings;
         deck_settings.deck_name = "edge" + std::to_string(index);
         const fs::path folder = run_root / ("worker" + std::to_string(worker));
-        edges[index].delays =
+        edges[index].timings =
             ngspice_disables(edges[index].cell, edges[index].points, corner, thresholds, folder, deck_settings);
     });
 
     // Compare, slowest side state per edge
     out << "disable check " << liberty.filename().string() << " corner " << corner.name << "\n";
     out << "cell              arc                      table      slew_ns  index_pF  load_pF  side        "
-           "transistor    lib_ps   spice_ps   error_ps allowed_ps\n";
+           "transistor kind           lib_ps   spice_ps   error_ps allowed_ps\n";
     std::vector<PointError> errors;
     std::vector<std::string> labels;
     bool all_pass = true;
     for (const auto& edge : edges) {
-        if (edge.delays.size() != edge.points.size()) throw Error(edge.cell + " " + edge.arc + ": delays missing");
+        if (edge.timings.size() != edge.points.size()) throw Error(edge.cell + " " + edge.arc + ": delays missing");
         size_t slowest = 0;
-        for (size_t s = 1; s < edge.delays.size(); ++s) {
-            if (edge.delays[s] > edge.delays[slowest]) slowest = s;
+        for (size_t s = 1; s < edge.timings.size(); ++s) {
+            if (edge.timings[s].delay > edge.timings[slowest].delay) slowest = s;
         }
         const DisablePoint& point = edge.points[slowest];
-        const PointError error = judge_point(table_value(edge.delay, edge.point.slew, edge.point.load),
-                                             edge.delays[slowest]);
+        const ArcTiming& spice = edge.timings[slowest];
         const std::string kind = edge.output_rises ? "cell_rise" : "cell_fall";
-        char line[512];
-        std::snprintf(line, sizeof line, "%-17s %-24s %-9s %8.5f %9.6f %8.6f  %-11s %-8s %s %s %s %s  %s\n",
-                      edge.cell.c_str(), edge.arc.c_str(), kind.c_str(), edge.point.slew * 1e9,
-                      edge.point.load * 1e12, point.load * 1e12, assignment_text(point.stimulus.side).c_str(),
-                      point.stimulus.transistor.c_str(), format_ps(error.library).c_str(),
-                      format_ps(error.spice).c_str(), format_ps(error.error).c_str(),
-                      format_ps(error.allowed).c_str(), error.pass ? "pass" : "FAIL");
-        out << line;
-        errors.push_back(error);
-        labels.push_back(edge.cell + " " + edge.arc + " " + kind + " at slew " +
-                         format_value(edge.point.slew * 1e9, "%.5f") + " ns index " +
-                         format_value(edge.point.load * 1e12, "%.6f") + " pF");
-        all_pass = all_pass && error.pass;
+        const std::pair<std::string, PointError> compared[] = {
+            {"delay", judge_point(table_value(edge.delay, edge.point.slew, edge.point.load), spice.delay)},
+            {"transition", judge_point(table_value(edge.transition, edge.point.slew, edge.point.load),
+                                       spice.transition)},
+        };
+        for (const auto& [figure, error] : compared) {
+            char line[512];
+            std::snprintf(line, sizeof line, "%-17s %-24s %-9s %8.5f %9.6f %8.6f  %-11s %-10s %-10s %s %s %s %s  %s\n",
+                          edge.cell.c_str(), edge.arc.c_str(), kind.c_str(), edge.point.slew * 1e9,
+                          edge.point.load * 1e12, point.load * 1e12, assignment_text(point.stimulus.side).c_str(),
+                          point.stimulus.transistor.c_str(), figure.c_str(), format_ps(error.library).c_str(),
+                          format_ps(error.spice).c_str(), format_ps(error.error).c_str(),
+                          format_ps(error.allowed).c_str(), error.pass ? "pass" : "FAIL");
+            out << line;
+            errors.push_back(error);
+            labels.push_back(edge.cell + " " + edge.arc + " " + kind + " " + figure + " at slew " +
+                             format_value(edge.point.slew * 1e9, "%.5f") + " ns index " +
+                             format_value(edge.point.load * 1e12, "%.6f") + " pF");
+            all_pass = all_pass && error.pass;
+        }
     }
 
     const size_t worst = worst_point(errors);

@@ -48,6 +48,7 @@ struct DisableMeasure {
     double before = 0.0;    // S, conductance before the edge
     double off_time = 0.0;  // s from the start, when crossed
     double delay = 0.0;     // s, input threshold to off_time; negative when the gate leads
+    double transition = 0.0;  // s, conductance from the upper to the lower slew share
 };
 
 // One bench of a transient plot. A missing vector, an output that does not
@@ -56,10 +57,10 @@ struct DisableMeasure {
 DisableMeasure measure_disable(const RawPlot& plot, size_t bench, const Cell& cell, const DisablePoint& point,
                                double vdd, const SwitchThresholds& thresholds, const std::string& label);
 
-// Delays of the points, in decks of settings.benches_per_run testbenches run
+// Delays and transitions of the points, in decks of settings.benches_per_run testbenches run
 // in order inside one folder. A conductance that has not fallen after
 // settings.longer_runs doublings of the run fails by name.
-std::vector<double> ngspice_disables(const std::string& cell, const std::vector<DisablePoint>& points,
+std::vector<ArcTiming> ngspice_disables(const std::string& cell, const std::vector<DisablePoint>& points,
                                      const Corner& corner, const SwitchThresholds& thresholds,
                                      const fs::path& folder, const RefSettings& settings = {});
 

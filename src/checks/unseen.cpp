@@ -153,7 +153,7 @@ struct EdgeCase {
     std::string type;                  // timing_type
     bool output_rises = false;
     TimingTable delay;                 // s and F
-    TimingTable transition;            // empty for a disable edge
+    TimingTable transition;
     std::vector<TablePoint> points;
     double pin_capacitance = 0.0;      // F, subtracted from three-state loads
     std::vector<SideState> states;
@@ -235,20 +235,14 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
                     const auto& delay = output_rises ? timing.cell_rise : timing.cell_fall;
                     const auto& transition = output_rises ? timing.rise_transition : timing.fall_transition;
                     TableKey key{cell.name, pin.name, timing.related_pin, timing.timing_type, timing.when, ""};
-                    if (disable) {
-                        if (!delay) throw Error(liberty.string() + ": " + cell.name + " " + arc + " has no " + delay_kind);
-                        if (transition) {
-                            key.kind = transition_kind;
-                            throw Error(liberty.string(), library.lines.at(key),
-                                        cell.name + " " + arc + " has " + transition_kind);
-                        }
-                    } else {
-                        if (!delay && !transition) continue;
-                        if (!delay || !transition) {
-                            key.kind = delay ? delay_kind : transition_kind;
-                            throw Error(liberty.string(), library.lines.at(key),
-                                        cell.name + " " + arc + " has " + key.kind + " alone");
-                        }
+                    if (!delay && !transition) {
+                        if (disable) throw Error(liberty.string() + ": " + cell.name + " " + arc + " has no " + delay_kind);
+                        continue;
+                    }
+                    if (!delay || !transition) {
+                        key.kind = delay ? delay_kind : transition_kind;
+                        throw Error(liberty.string(), library.lines.at(key),
+                                    cell.name + " " + arc + " has " + key.kind + " alone");
                     }
                     EdgeCase edge;
                     edge.cell = cell.name;
@@ -258,7 +252,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
                     edge.type = timing.timing_type;
                     edge.output_rises = output_rises;
                     edge.delay = units.in_si(*delay);
-                    if (!disable) edge.transition = units.in_si(*transition);
+                    edge.transition = units.in_si(*transition);
                     edge.points = unseen_points(edge.delay);
 
                     // Three-state tables are indexed by external load plus the pin's own capacitance of that edge
@@ -376,7 +370,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     }
 
     std::vector<ArcTiming> timings(jobs.size());
-    std::vector<double> disable_delays(disable_jobs.size(), 0.0);
+    std::vector<ArcTiming> disable_timings(disable_jobs.size());
     run_jobs(decks.size() + disable_decks.size(), worker_count(), [&](size_t index, int worker) {
         fs::path folder = run_root / ("worker" + std::to_string(worker));
         if (index < decks.size()) {
@@ -397,9 +391,9 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         RefSettings deck_settings;
         deck_settings.step_divisor = disable_step.divisor;
         deck_settings.deck_name = "deck" + std::to_string(index);
-        std::vector<double> result =
+        std::vector<ArcTiming> result =
             ngspice_disables(disable_jobs[deck.front()].cell, points, corner, thresholds, folder, deck_settings);
-        for (size_t n = 0; n < result.size(); ++n) disable_delays[deck[n]] = result[n];
+        for (size_t n = 0; n < result.size(); ++n) disable_timings[deck[n]] = result[n];
     });
 
     // Compare, slowest side state per point
@@ -412,26 +406,24 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     for (const auto& edge : edges) {
         for (size_t p = 0; p < edge.points.size(); ++p) {
             size_t base = edge.first_job + p * edge.states.size();
-            auto delay_of = [&](size_t s) {
-                return edge.disable() ? disable_delays[base + s] : timings[base + s].delay;
+            auto timing_of = [&](size_t s) -> const ArcTiming& {
+                return edge.disable() ? disable_timings[base + s] : timings[base + s];
             };
+            auto delay_of = [&](size_t s) { return timing_of(s).delay; };
             size_t slowest = 0;
             for (size_t s = 1; s < edge.states.size(); ++s) {
                 if (delay_of(s) > delay_of(slowest)) slowest = s;
             }
 
             const TablePoint& point = edge.points[p];
-            std::vector<std::pair<std::string, PointError>> compared = {
-                {"delay", judge_point(table_value(edge.delay, point.slew, point.load), delay_of(slowest))},
-            };
-            if (!edge.disable()) {
-                const ArcTiming& spice = timings[base + slowest];
-                if (spice.output_rises != edge.output_rises) {
-                    throw Error(edge.cell + " " + edge.arc + ": ngspice output moved the other way");
-                }
-                compared.push_back(
-                    {"transition", judge_point(table_value(edge.transition, point.slew, point.load), spice.transition)});
+            const ArcTiming& spice = timing_of(slowest);
+            if (!edge.disable() && spice.output_rises != edge.output_rises) {
+                throw Error(edge.cell + " " + edge.arc + ": ngspice output moved the other way");
             }
+            const std::pair<std::string, PointError> compared[] = {
+                {"delay", judge_point(table_value(edge.delay, point.slew, point.load), spice.delay)},
+                {"transition", judge_point(table_value(edge.transition, point.slew, point.load), spice.transition)},
+            };
             for (const auto& [kind, error] : compared) {
                 char line[512];
                 std::snprintf(line, sizeof line, "%-17s %-36s %-5s %8.5f %9.6f   %-14s %-10s %s %s %s %s  %s\n",

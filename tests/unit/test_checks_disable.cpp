@@ -109,6 +109,9 @@ TEST(DisableMeasure, CrossingAfterTheInputThreshold) {
     // Target 0.1 mS at 170 ps; input threshold at 60 ps
     EXPECT_NEAR(measure.off_time, 170e-12, 0.01e-12);
     EXPECT_NEAR(measure.delay, 110e-12, 0.01e-12);
+
+    // 80% of the conductance at 100 ps, 20% at 160 ps
+    EXPECT_NEAR(measure.transition, 60e-12, 0.01e-12);
 }
 
 TEST(DisableMeasure, CrossingBeforeTheInputThresholdIsNegative) {
@@ -258,7 +261,7 @@ TEST(DisableKitRun, NgspiceAgainstSolver) {
         {{"TE_B", true, "Z", true, {{"A", true}}, "XP2"}, slew, load},
         {{"TE_B", true, "Z", false, {{"A", false}}, "XN3"}, slew, load},
     };
-    const std::vector<double> spice =
+    const std::vector<ArcTiming> spice =
         ngspice_disables("sg13g2_ebufn_2", points, kTypical, thresholds, scratch_folder("test_checks", "disable"));
 
     DeviceLibrary library;
@@ -272,10 +275,11 @@ TEST(DisableKitRun, NgspiceAgainstSolver) {
     for (size_t n = 0; n < points.size(); ++n) {
         const ArcTiming solver =
             simulate_disable(cell, lookup, settings, points[n].stimulus, slew, load, "ebufn_2 disable");
-        const PointError error = judge_point(solver.delay, spice[n]);
-        std::cout << points[n].stimulus.transistor << ": solver " << solver.delay * 1e12 << " ps, ngspice "
-                  << spice[n] * 1e12 << " ps\n";
-        EXPECT_TRUE(error.pass);
+        std::cout << points[n].stimulus.transistor << ": solver " << solver.delay * 1e12 << " ps, "
+                  << solver.transition * 1e12 << " ps, ngspice " << spice[n].delay * 1e12 << " ps, "
+                  << spice[n].transition * 1e12 << " ps\n";
+        EXPECT_TRUE(judge_point(solver.delay, spice[n].delay).pass);
+        EXPECT_TRUE(judge_point(solver.transition, spice[n].transition).pass);
     }
 }
 

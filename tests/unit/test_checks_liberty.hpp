@@ -184,9 +184,9 @@ inline std::string three_state_timing(const std::string& type, const std::string
     std::string text = "      timing () {\n        related_pin : \"TE_B\";\n";
     text += "        timing_sense : " + sense + ";\n        timing_type : " + type + ";\n";
     text += table("cell_rise", planes.cell_rise);
-    if (type != "three_state_disable") text += table("rise_transition", planes.rise_transition);
+    text += table("rise_transition", planes.rise_transition);
     text += table("cell_fall", planes.cell_fall);
-    if (type != "three_state_disable") text += table("fall_transition", planes.fall_transition);
+    text += table("fall_transition", planes.fall_transition);
     text += "      }\n";
     return text;
 }

@@ -80,17 +80,20 @@ TEST(UnseenCheck, ThreeStateLoadBelowPinCapacitanceFails) {
     }
 }
 
-TEST(UnseenCheck, DisableWithTransitionFails) {
+TEST(UnseenCheck, DisableWithoutTransitionFails) {
     std::string text = made_up::header("made_up_ebufn", 1.2, 25.0) + made_up::ebufn_cell() + "}\n";
-    text = replaced(text, "timing_type : three_state_disable;\n",
-                    "timing_type : three_state_disable;\n" +
-                        made_up::table("rise_transition", made_up::buffer_planes().rise_transition));
+    const std::string disable = made_up::three_state_timing("three_state_disable", "positive_unate",
+                                                            made_up::buffer_planes());
+    const std::string transition = made_up::table("rise_transition", made_up::buffer_planes().rise_transition);
+    std::string bare = disable;
+    bare.erase(bare.find(transition), transition.size());
+    text = replaced(text, disable, bare);
     std::ostringstream out;
     try {
         run_unseen_check(library_path("unseen_disable_slew.lib", text), kTypical, out);
         ADD_FAILURE() << "no error";
     } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find("has rise_transition"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("has cell_rise alone"), std::string::npos) << error.what();
     }
 }
 
