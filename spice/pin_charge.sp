@@ -1,4 +1,4 @@
-* pin_charge.sp  Charge into a kit cell input over its swing
+* pin_charge.sp  Charge into a kit cell pin over its swing
 * ------------------------------------------------------------------
 
 .lib cornerMOSlv.lib {{section}}

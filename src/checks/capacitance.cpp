@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// capacitance.cpp  Input pin capacitance against ngspice charge
+// capacitance.cpp  Pin capacitance against ngspice charge
 // ------------------------------------------------------------------
 #include "checks/capacitance.hpp"
 
@@ -14,6 +14,7 @@
 #include "common/kit.hpp"
 #include "common/workers.hpp"
 #include "deck/deck.hpp"
+#include "flow/characterise.hpp"
 
 namespace oa::checks {
 
@@ -46,20 +47,18 @@ bool contains(const std::vector<std::string>& names, const std::string& name) {
     return std::find(names.begin(), names.end(), name) != names.end();
 }
 
-// Deck node of a cell net in bench n
-std::string bench_node(const Cell& cell, const std::string& net, const std::string& bench) {
-    if (contains(cell.ports, net)) return "b" + bench + "_" + net;
-    return "xb" + bench + "." + net;
+// Deck node of a cell net in bench n; the bench pin is the source node
+std::string bench_node(const Cell& cell, const std::string& net, const ChargeBench& bench,
+                       const std::string& index) {
+    if (net == bench.pin) return "b" + index + "_pin";
+    if (contains(cell.ports, net)) return "b" + index + "_" + net;
+    return "xb" + index + "." + net;
 }
-
 
 std::string charge_nodes(const Cell& cell, const std::vector<std::string>& outputs,
                          const ChargeBench& bench, const std::string& index) {
-    if (contains(outputs, bench.pin)) {
-        throw Error(bench_label(cell.name, bench) + ": " + bench.pin + " is not an input");
-    }
-    std::map<std::string, std::string> named = {{bench.pin, "b" + index + "_pin"}};
-    for (const auto& output : outputs) named[output] = bench_node(cell, output, index);
+    std::map<std::string, std::string> named = {{bench.pin, bench_node(cell, bench.pin, bench, index)}};
+    for (const auto& output : outputs) named[output] = bench_node(cell, output, bench, index);
     return bench_instance_nodes(cell, outputs, named, bench.side, index,
                                 bench_label(cell.name, bench));
 }
@@ -71,6 +70,13 @@ std::vector<ChargeBench> cell_benches(const CellLogic& logic) {
         for (bool rises : {true, false}) benches.push_back({pin, rises, side});
     }
     if (benches.empty()) throw Error(logic.cell + ": no input pins to measure");
+
+    // Three-state outputs with the driver off
+    for (const auto& output : logic.outputs) {
+        if (!logic.three_state.count(output)) continue;
+        Assignment side = driver_off_state(logic, output);
+        for (bool rises : {true, false}) benches.push_back({output, rises, side});
+    }
     return benches;
 }
 
@@ -185,13 +191,14 @@ std::string pin_charge_deck(const Cell& cell, const std::vector<std::string>& ou
 
         std::string loads;
         for (const auto& output : outputs) {
-            loads += "cb" + index + "_" + output + " " + bench_node(cell, output, index) + " 0 " +
+            if (output == bench.pin) continue;
+            loads += "cb" + index + "_" + output + " " + bench_node(cell, output, bench, index) + " 0 " +
                      spice_number(point.load) + "\n";
         }
         std::string settle;
         for (size_t k = 0; k < nets.size(); ++k) {
             std::string name = "b" + index + "_s" + std::to_string(k);
-            std::string node = bench_node(cell, nets[k], index);
+            std::string node = bench_node(cell, nets[k], bench, index);
             settle += ".meas tran " + name + "_end find v(" + node + ") at=" + spice_number(final_time) + "\n";
             settle += ".meas tran " + name + "_early find v(" + node + ") at=" + spice_number(early_time) + "\n";
         }
@@ -335,29 +342,46 @@ double charge_step_move(const std::string& cell_name, const Corner& corner,
 // Comparison
 // ------------------------------------------------------------------
 
-void match_input_pins(const LibraryTables& library, const CellData& cell,
-                      const std::vector<std::string>& netlist_inputs) {
+void match_pins(const LibraryTables& library, const CellData& cell, const CellLogic& logic) {
     const std::string where = library.origin + ": " + cell.name;
-    for (const auto& pin : netlist_inputs) {
+    for (const auto& pin : logic.inputs) {
         bool found = false;
         for (const auto& candidate : cell.pins) {
             found = found || (candidate.name == pin && candidate.direction == "input");
         }
         if (!found) throw Error(where + " lacks input pin " + pin + " of the kit netlist");
     }
+    for (const auto& [output, expression] : logic.three_state) {
+        bool found = false;
+        for (const auto& candidate : cell.pins) {
+            found = found || (candidate.name == output && !candidate.three_state.empty());
+        }
+        if (!found) throw Error(where + " lacks three_state on output " + output + " of the kit netlist");
+    }
+
     for (const auto& pin : cell.pins) {
         const std::string label = where + " pin " + pin.name;
-        if (pin.direction != "input") {
-            if (library.capacitance.count({cell.name, pin.name})) {
-                throw Error(label + " is an output with a capacitance, which this check has no bench for");
-            }
+        const bool charged = library.capacitance.count({cell.name, pin.name}) != 0;
+        if (pin.direction == "input") {
+            if (!contains(logic.inputs, pin.name)) throw Error(label + " is not an input of the kit netlist");
+        } else if (pin.three_state.empty()) {
+            if (charged) throw Error(label + " is an output with a capacitance but no three_state");
             continue;
+        } else if (!logic.three_state.count(pin.name)) {
+            throw Error(label + " has a three_state but is no three-state output of the kit netlist");
         }
-        if (!contains(netlist_inputs, pin.name)) throw Error(label + " is not an input of the kit netlist");
-        if (!library.capacitance.count({cell.name, pin.name})) throw Error(label + " has no capacitance");
+        if (!charged) throw Error(label + " has no capacitance");
         if (!(pin.rise_capacitance > 0.0)) throw Error(label + " has no positive rise_capacitance");
         if (!(pin.fall_capacitance > 0.0)) throw Error(label + " has no positive fall_capacitance");
     }
+}
+
+std::vector<std::string> charged_pins(const CellData& cell) {
+    std::vector<std::string> pins = input_pins(cell);
+    for (const auto& pin : cell.pins) {
+        if (pin.direction != "input" && !pin.three_state.empty()) pins.push_back(pin.name);
+    }
+    return pins;
 }
 
 CapacitanceReport compare_capacitances(const LibraryTables& library,
@@ -369,7 +393,7 @@ CapacitanceReport compare_capacitances(const LibraryTables& library,
     std::set<PinKey> compared;
     std::vector<CapacitanceError> errors;
     for (const auto& cell : library.cells) {
-        for (const auto& pin : input_pins(cell)) {
+        for (const auto& pin : charged_pins(cell)) {
             PinKey key{cell.name, pin};
             auto found = spice.find(key);
             if (found == spice.end()) {
@@ -416,7 +440,7 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     if (library.cells.empty()) throw Error(liberty.string() + ": no cells to check");
     for (const auto& cell : library.cells) {
         CellLogic logic = analyse(read_spice_cell(kit::stdcell_spice(), cell.name));
-        match_input_pins(library, cell, logic.inputs);
+        match_pins(library, cell, logic);
     }
 
     // Step check, once per corner on the first cell. The divisor doubles by

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// capacitance.hpp  Input pin capacitance against ngspice charge
+// capacitance.hpp  Pin capacitance against ngspice charge
 // ------------------------------------------------------------------
 #pragma once
 
@@ -75,7 +75,8 @@ struct ChargeSettings {
 // and every inner channel net, in a fixed order
 std::vector<std::string> settle_nets(const Cell& cell);
 
-// Deck text rendered from spice/pin_charge.sp, one testbench per bench.
+// Deck text rendered from spice/pin_charge.sp, one testbench per bench. A
+// bench pin that is an output is driven by the source and carries no load.
 // Bench n prints bN_charge, the integrator voltage (charge over 1 fF), and
 // bN_sK_end and bN_sK_early, the level of settle net K at the end of the run
 // and one settle window before.
@@ -102,8 +103,9 @@ struct CellCharges {
     double longest_run = 0.0;             // s
 };
 
-// Charge over swing of every input of a kit cell, each at its
-// capacitance_side_state, run until every settle net moves by less than
+// Charge over swing of every input of a kit cell at its
+// capacitance_side_state and of every three-state output at its
+// driver_off_state, run until every settle net moves by less than
 // 0.1% of VDD per ramp time. A bench still moving after the longer runs
 // fails by name.
 CellCharges ngspice_pin_charges(const std::string& cell, const Corner& corner,
@@ -140,14 +142,17 @@ struct CapacitanceReport {
     bool pass = false;
 };
 
-// Input pins of a Liberty cell against the netlist's inputs. A pin on one
-// side only, an input without capacitance, rise_capacitance or
-// fall_capacitance, or an output with a capacitance is an error.
-void match_input_pins(const LibraryTables& library, const CellData& cell,
-                      const std::vector<std::string>& netlist_inputs);
+// Pins of a Liberty cell against the kit netlist's logic. An input on one
+// side only, a three_state on one side only, an input or three-state output
+// without capacitance, rise_capacitance or fall_capacitance, or another
+// output with a capacitance is an error.
+void match_pins(const LibraryTables& library, const CellData& cell, const CellLogic& logic);
+
+// Inputs in file order, then the outputs that carry three_state
+std::vector<std::string> charged_pins(const CellData& cell);
 
 // Rise against the rising swing, fall against the falling swing and
-// capacitance against their mean, for every input of every cell
+// capacitance against their mean, for every charged pin of every cell
 CapacitanceReport compare_capacitances(const LibraryTables& library,
                                        const std::map<PinKey, SpiceCapacitance>& spice);
 

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// test_checks_capacitance.cpp  Input capacitance check
+// test_checks_capacitance.cpp  Pin capacitance check
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
@@ -16,6 +16,8 @@
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
+#include "deck/deck.hpp"
+#include "flow/characterise.hpp"
 #include "liberty/header.hpp"
 #include "test_checks_liberty.hpp"
 #include "test_liberty_text.hpp"
@@ -69,6 +71,35 @@ std::map<std::string, PinFigures> exact_pins(const std::map<PinKey, SpiceCapacit
         pins[key.second] = {figure.rise * 1e12, figure.fall * 1e12, 0.5 * (figure.rise + figure.fall) * 1e12};
     }
     return pins;
+}
+
+// ebufn_2 pins, Z with the driver off
+const std::map<PinKey, SpiceCapacitance>& made_up_buffer_figures() {
+    static const std::map<PinKey, SpiceCapacitance> figures = {
+        {{"sg13g2_ebufn_2", "A"},    {2.6e-15, 2.8e-15}},
+        {{"sg13g2_ebufn_2", "TE_B"}, {6.7e-15, 6.1e-15}},
+        {{"sg13g2_ebufn_2", "Z"},    {4.4e-15, 7.2e-15}},
+    };
+    return figures;
+}
+
+// ebufn_2 with pins written from figures in F; Z's figures go on the output
+std::string buffer_library(const std::map<std::string, PinFigures>& pins, const std::string& three_state = "TE_B") {
+    std::string text = made_up::header("made_up_capacitance", 1.2, 25.0);
+    text += "  cell (sg13g2_ebufn_2) {\n    area : 12;\n";
+    for (const auto& [name, figures] : pins) {
+        if (name != "Z") text += charged_pin(name, figures);
+    }
+    text += "    pin (Z) {\n      direction : output;\n      function : \"A\";\n";
+    if (!three_state.empty()) text += "      three_state : \"" + three_state + "\";\n";
+    if (pins.count("Z")) {
+        const PinFigures& own = pins.at("Z");
+        text += "      capacitance : " + made_up::number(own.capacitance) + ";\n      rise_capacitance : " +
+                made_up::number(own.rise) + ";\n      fall_capacitance : " + made_up::number(own.fall) + ";\n";
+    }
+    text += made_up::timing("A", "positive_unate", made_up::buffer_planes());
+    text += "    }\n  }\n}\n";
+    return text;
 }
 
 LibraryTables parsed(const std::string& text) { return parse_library_tables(text, "made_up_capacitance.lib"); }
@@ -192,6 +223,68 @@ TEST(CapacitanceCompare, PinOnOneSideFails) {
     EXPECT_THROW(compare_capacitances(parsed(nor_library(exact_pins(made_up_figures()))), figures), Error);
 }
 
+TEST(CapacitanceCompare, ThreeStateExactFiguresPass) {
+    CapacitanceReport report = compare_capacitances(parsed(buffer_library(exact_pins(made_up_buffer_figures()))),
+                                                    made_up_buffer_figures());
+    EXPECT_TRUE(report.pass);
+    ASSERT_EQ(report.rows.size(), 9u);
+    EXPECT_EQ(report.rows.back().pin, "Z");
+    EXPECT_NEAR(report.rows.back().error.spice, 5.8e-15, 1e-21);
+}
+
+TEST(CapacitanceCompare, ThreeStateJustInsideAndPastLimit) {
+    for (const char* kind : {"rise_capacitance", "fall_capacitance", "capacitance"}) {
+        for (double factor : {1.049, 1.051, 0.951, 0.949}) {
+            auto pins = exact_pins(made_up_buffer_figures());
+            PinFigures& own = pins["Z"];
+            double& figure = std::string(kind) == "rise_capacitance"   ? own.rise
+                             : std::string(kind) == "fall_capacitance" ? own.fall
+                                                                       : own.capacitance;
+            figure *= factor;
+            CapacitanceReport report = compare_capacitances(parsed(buffer_library(pins)), made_up_buffer_figures());
+            EXPECT_EQ(report.pass, std::abs(factor - 1.0) < 0.05) << kind << " " << factor;
+            EXPECT_EQ(report.rows[report.worst].pin, "Z");
+            EXPECT_EQ(report.rows[report.worst].kind, kind);
+        }
+    }
+}
+
+// Rise and fall of Z differ by half, so a swapped edge fails
+TEST(CapacitanceCompare, ThreeStateSwappedEdgesFail) {
+    auto pins = exact_pins(made_up_buffer_figures());
+    std::swap(pins["Z"].rise, pins["Z"].fall);
+    CapacitanceReport report = compare_capacitances(parsed(buffer_library(pins)), made_up_buffer_figures());
+    EXPECT_FALSE(report.pass);
+    EXPECT_EQ(report.rows[report.worst].pin, "Z");
+}
+
+TEST(CapacitanceCompare, WorstOfInputAndThreeStateInBothOrders) {
+    auto pins = exact_pins(made_up_buffer_figures());
+    pins["A"].rise *= 1.03;
+    pins["Z"].fall *= 0.96;
+    CapacitanceReport report = compare_capacitances(parsed(buffer_library(pins)), made_up_buffer_figures());
+    EXPECT_EQ(report.rows[report.worst].pin, "Z");
+    EXPECT_EQ(report.rows[report.worst].kind, "fall_capacitance");
+
+    pins = exact_pins(made_up_buffer_figures());
+    pins["A"].rise *= 1.04;
+    pins["Z"].fall *= 0.97;
+    report = compare_capacitances(parsed(buffer_library(pins)), made_up_buffer_figures());
+    EXPECT_EQ(report.rows[report.worst].pin, "A");
+    EXPECT_EQ(report.rows[report.worst].kind, "rise_capacitance");
+    EXPECT_TRUE(report.pass);
+}
+
+TEST(CapacitanceCompare, ThreeStateOnOneSideFails) {
+    auto figures = made_up_buffer_figures();
+    figures.erase({"sg13g2_ebufn_2", "Z"});
+    EXPECT_THROW(compare_capacitances(parsed(buffer_library(exact_pins(made_up_buffer_figures()))), figures), Error);
+
+    auto pins = exact_pins(made_up_buffer_figures());
+    pins.erase("Z");
+    EXPECT_THROW(compare_capacitances(parsed(buffer_library(pins, "")), made_up_buffer_figures()), Error);
+}
+
 // ------------------------------------------------------------------
 // Libraries that must fail before any run
 // ------------------------------------------------------------------
@@ -242,6 +335,27 @@ TEST(CapacitanceCheck, OutputCapacitanceFails) {
     std::string text = replaced(nor_library(exact_pins(made_up_figures())), "      function : \"!(A|B|C)\";\n",
                                 "      function : \"!(A|B|C)\";\n      capacitance : 0.004;\n");
     expect_check_error("capacitance_output.lib", text, kTypical, "pin Y is an output with a capacitance");
+}
+
+TEST(CapacitanceCheck, ThreeStateWithoutCapacitanceFails) {
+    std::string text = buffer_library(exact_pins(made_up_buffer_figures()));
+    text = replaced(text, "      capacitance : " + made_up::number(5.8e-3) + ";\n", "");
+    expect_check_error("capacitance_z_none.lib", text, kTypical, "pin Z has no capacitance");
+
+    auto pins = exact_pins(made_up_buffer_figures());
+    pins.erase("Z");
+    expect_check_error("capacitance_z_bare.lib", buffer_library(pins), kTypical, "pin Z has no capacitance");
+}
+
+TEST(CapacitanceCheck, ThreeStateWithoutFallCapacitanceFails) {
+    std::string text = buffer_library(exact_pins(made_up_buffer_figures()));
+    text = replaced(text, "      fall_capacitance : " + made_up::number(7.2e-3) + ";\n", "");
+    expect_check_error("capacitance_z_no_fall.lib", text, kTypical, "pin Z has no positive fall_capacitance");
+}
+
+TEST(CapacitanceCheck, ThreeStateAttributeMissingFails) {
+    expect_check_error("capacitance_z_combinational.lib", buffer_library(exact_pins(made_up_buffer_figures()), ""),
+                       kTypical, "lacks three_state on output Z");
 }
 
 TEST(CapacitanceCheck, CellNotInKitFails) {
@@ -298,6 +412,24 @@ TEST(ChargeDeck, WrongSideInputsFail) {
     EXPECT_THROW(pin_charge_deck(cell, {"Y"}, {output}, kTypical, made_up::fractions(), point, 1e-9, 200), Error);
 }
 
+// sg13g2_ebufn_2 ports are Z A TE_B VDD VSS
+TEST(ChargeDeck, DrivenThreeStateOutputHasNoLoad) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2");
+    ChargeBench bench{"Z", false, {{"A", false}, {"TE_B", true}}};
+    ChargePoint point{60e-12, 2e-15};
+    std::string deck = pin_charge_deck(cell, {"Z"}, {bench}, kTypical, made_up::fractions(), point, 1e-9, 200);
+    EXPECT_NE(deck.find("xb0 b0_pin 0 vdd vdd 0 sg13g2_ebufn_2"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("vb0 b0_pin 0 pwl(0 1.2 5e-12 1.2 1.05e-10 0)"), std::string::npos) << deck;
+    EXPECT_NE(deck.find(".meas tran b0_s0_end find v(b0_pin) at=9.99e-10"), std::string::npos) << deck;
+    EXPECT_EQ(deck.find("cb0_Z"), std::string::npos) << deck;
+    EXPECT_EQ(deck.find("b0_Z"), std::string::npos) << deck;
+}
+
+TEST(ChargeDeck, ThreeStateSideFromDriverOffState) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2");
+    EXPECT_EQ(driver_off_state(analyse(cell), "Z"), (Assignment{{"A", false}, {"TE_B", true}}));
+}
+
 TEST(ChargeDeck, SettleNetsOutputFirst) {
     Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
     EXPECT_EQ(settle_nets(cell), (std::vector<std::string>{"Y", "net2", "net3"}));
@@ -320,6 +452,21 @@ TEST(ChargeReadings, FailedOrMissingValueFails) {
     EXPECT_THROW(read_bench_readings(missing, 1, {"Y"}, 1e-9), Error);
     SpiceResult garbled{"b0_charge = 4.5.1\nb0_s0_end = 1.2\nb0_s0_early = 1.2\n", run_folder("readings_garbled")};
     EXPECT_THROW(read_bench_readings(garbled, 1, {"Y"}, 1e-9), Error);
+}
+
+// The Z benches of ebufn_2 follow its four input benches
+TEST(ChargeReadings, MissingThreeStateValueFails) {
+    std::string text;
+    for (int bench = 0; bench < 6; ++bench) {
+        std::string name = "b" + std::to_string(bench);
+        text += name + "_charge = 4.5\n" + name + "_s0_end = 1.2\n" + name + "_s0_early = 1.2\n";
+    }
+    SpiceResult whole{text, run_folder("readings_z")};
+    EXPECT_EQ(read_bench_readings(whole, 6, {"Z"}, 1e-9).size(), 6u);
+    SpiceResult missing{replaced(text, "b5_s0_early = 1.2\n", ""), run_folder("readings_z_missing")};
+    EXPECT_THROW(read_bench_readings(missing, 6, {"Z"}, 1e-9), Error);
+    SpiceResult failed{replaced(text, "b4_charge = 4.5", "b4_charge failed!"), run_folder("readings_z_failed")};
+    EXPECT_THROW(read_bench_readings(failed, 6, {"Z"}, 1e-9), Error);
 }
 
 // ------------------------------------------------------------------
@@ -421,6 +568,90 @@ TEST(ChargeRun, InverterAgainstHandCalculation) {
               << charges.fall.at("A") * 1e15 << ")\n";
     EXPECT_NEAR(measured, hand, 0.25 * hand);
     EXPECT_GT(measured, plain);
+}
+
+// The second figure of Z is the capacitance of an ngspice AC analysis with the
+// driver off, taken at 25 bias points across the swing and integrated by the
+// trapezoid rule. On the rising swing the series node net4 follows Z only while
+// XN2 conducts, which the 100 MHz analysis also sees. The falling swing starts
+// from the operating point, where net4 sits near 1 V and then discharges with
+// Z, so it is compared with the 1 kHz analysis, where net4 follows at every
+// bias. The two AC figures are about 10% apart, so 5% catches a swapped edge.
+TEST(ChargeRun, ThreeStateAgainstAcAnalysis) {
+    const std::string cell_name = "sg13g2_ebufn_2";
+    const int points = 25;
+    const double vdd = kTypical.vdd;
+
+    std::string deck = "* capacitance of sg13g2_ebufn_2 Z by AC analysis with the driver off\n"
+                       ".lib cornerMOSlv.lib mos_tt\n"
+                       ".include '" + kit::stdcell_spice().string() + "'\n"
+                       ".temp 25\n"
+                       ".options temp=25\n"
+                       "vdd vdd 0 1.2\n"
+                       "vz z 0 dc 0 ac 1\n"
+                       "x1 z 0 vdd vdd 0 " + cell_name + "\n"
+                       ".control\n";
+    const std::vector<std::pair<std::string, double>> analyses = {{"slow", 1e3}, {"fast", 1e8}};
+    for (const auto& [label, frequency] : analyses) {
+        for (int k = 0; k < points; ++k) {
+            std::string name = label + std::to_string(k);
+            deck += "alter vz dc=" + spice_number(vdd * k / (points - 1)) + "\n";
+            deck += "ac lin 1 " + spice_number(frequency) + " " + spice_number(frequency) + "\n";
+            deck += "let " + name + " = -imag(i(vz)) / (2 * pi * " + spice_number(frequency) + ")\n";
+            deck += "print " + name + "\n";
+        }
+    }
+    deck += ".endc\n.end\n";
+    SpiceResult result = run_ngspice(run_folder("ebufn_ac"), "z_ac.sp", deck);
+
+    std::map<std::string, double> swing;
+    for (const auto& [label, frequency] : analyses) {
+        double sum = 0.0;
+        for (int k = 0; k < points; ++k) {
+            double weight = (k == 0 || k == points - 1) ? 0.5 : 1.0;
+            sum += weight * spice_value(result, label + std::to_string(k));
+        }
+        swing[label] = sum / (points - 1);
+    }
+
+    CellCharges charges = ngspice_pin_charges(cell_name, kTypical, made_up::fractions(), kit_point(),
+                                              run_folder("ebufn_charge"));
+    const double rise = charges.rise.at("Z");
+    const double fall = charges.fall.at("Z");
+    std::cout << "ebufn_2 Z driver off: charge over swing rise " << rise * 1e15 << " fF, fall " << fall * 1e15
+              << " fF; AC 100 MHz " << swing["fast"] * 1e15 << " fF, AC 1 kHz " << swing["slow"] * 1e15 << " fF\n";
+    EXPECT_EQ(charges.side.at("Z"), (Assignment{{"A", false}, {"TE_B", true}}));
+    EXPECT_NEAR(rise, swing["fast"], 0.05 * swing["fast"]);
+    EXPECT_NEAR(fall, swing["slow"], 0.05 * swing["slow"]);
+}
+
+// ebufn_2 from its own ngspice figures passes, and Z 10% off fails by name
+TEST(CapacitanceCheck, ThreeStateOwnFiguresPassAndTenPercentOffFails) {
+    LibraryTables header = parsed(buffer_library(exact_pins(made_up_buffer_figures())));
+    CellCharges charges =
+        ngspice_pin_charges("sg13g2_ebufn_2", kTypical, bench_thresholds(header.thresholds, header.origin),
+                            kit_point(), run_folder("ebufn_figures"));
+    std::map<PinKey, SpiceCapacitance> figures;
+    for (const char* pin : {"A", "TE_B", "Z"}) {
+        figures[{"sg13g2_ebufn_2", pin}] = {charges.rise.at(pin), charges.fall.at(pin)};
+    }
+
+    std::ostringstream out;
+    int status = run_capacitance_check(library_path("capacitance_z_own.lib", buffer_library(exact_pins(figures))),
+                                       kTypical, out);
+    std::cout << out.str();
+    EXPECT_EQ(status, 0);
+    EXPECT_NE(out.str().find("sg13g2_ebufn_2    Z      A=0 TE_B=1"), std::string::npos);
+    EXPECT_NE(out.str().find("capacitance check PASS"), std::string::npos);
+
+    auto pins = exact_pins(figures);
+    pins["Z"].rise *= 1.10;
+    std::ostringstream off;
+    status = run_capacitance_check(library_path("capacitance_z_off.lib", buffer_library(pins)), kTypical, off);
+    std::cout << off.str();
+    EXPECT_EQ(status, 1);
+    EXPECT_NE(off.str().find("worst: sg13g2_ebufn_2 Z rise_capacitance"), std::string::npos);
+    EXPECT_NE(off.str().find("capacitance check FAIL"), std::string::npos);
 }
 
 // A library written from this test's own ngspice figures passes, and one with

@@ -141,6 +141,18 @@ TEST(BenchNodes, PortOrderWithRailsAndSideLevels) {
               "b3_open_Y 0 b3_in 0 vdd 0");
 }
 
+// sg13g2_ebufn_2 ports are Z A TE_B VDD VSS. Its output is driven by the bench
+// source with the driver off, so the enable and the data input are side inputs.
+TEST(BenchNodes, DrivenThreeStateOutput) {
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2");
+    EXPECT_EQ(bench_instance_nodes(cell, {"Z"}, {{"Z", "b2_pin"}}, {{"A", false}, {"TE_B", true}}, "2", "label"),
+              "b2_pin 0 vdd vdd 0");
+    EXPECT_THROW(bench_instance_nodes(cell, {"Z"}, {{"Z", "b2_pin"}}, {{"A", false}, {"TE_B", true}, {"Z", false}},
+                                      "2", "label"),
+                 Error);
+    EXPECT_THROW(bench_instance_nodes(cell, {"Z"}, {{"Z", "b2_pin"}}, {{"A", false}}, "2", "label"), Error);
+}
+
 TEST(BenchNodes, WrongPinsFailByLabel) {
     const Cell cell = nor3();
     const std::map<std::string, std::string> named = {{"A", "in"}, {"Y", "out"}};
