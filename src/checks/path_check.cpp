@@ -34,7 +34,19 @@ std::vector<PathCase> path_cases() {
     nor_buffer.output_port = "out";
     nor_buffer.input_slew  = 120e-12;
     nor_buffer.output_load = 50e-15;
-    return {nor_buffer};
+
+    // OpenSTA puts Z's own pin capacitance on the Z net. The deck needs no
+    // capacitor for it, because the transistors of ebufn_2 carry that charge.
+    PathCase three_state;
+    three_state.name        = "ebufn_inv";
+    three_state.top_module  = "path_ebufn_inv";
+    three_state.netlist     = fs::path("tests") / "cases" / "path_ebufn_inv.v";
+    three_state.deck        = "path_ebufn_inv.sp";
+    three_state.input_port  = "in";
+    three_state.output_port = "out";
+    three_state.input_slew  = 120e-12;
+    three_state.output_load = 10e-15;
+    return {nor_buffer, three_state};
 }
 
 double path_error(double sta, double spice) {

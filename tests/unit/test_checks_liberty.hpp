@@ -96,8 +96,21 @@ inline const ArcPlanes& buffer_planes() {
     return planes;
 }
 
-constexpr double kNorInputCapacitance = 0.004;      // pF
-constexpr double kBufferInputCapacitance = 0.006;   // pF
+inline const ArcPlanes& three_state_planes() {
+    static const ArcPlanes planes = {{0.05, 0.2, 3.0}, {0.02, 0.1, 6.0}, {0.06, 0.15, 2.5}, {0.015, 0.08, 5.0}};
+    return planes;
+}
+
+inline const ArcPlanes& inverter_planes() {
+    static const ArcPlanes planes = {{0.03, 0.3, 4.0}, {0.01, 0.12, 7.0}, {0.025, 0.25, 3.0}, {0.008, 0.1, 5.0}};
+    return planes;
+}
+
+constexpr double kNorInputCapacitance      = 0.004;    // pF
+constexpr double kBufferInputCapacitance   = 0.006;    // pF
+constexpr double kInverterInputCapacitance = 0.003;    // pF
+constexpr double kThreeStateRise           = 0.004;    // pF, Z of ebufn_2
+constexpr double kThreeStateFall           = 0.005;    // pF
 
 // The thresholds header() writes
 inline Thresholds thresholds() {
@@ -175,8 +188,31 @@ inline std::string buffer_cell() {
     return text;
 }
 
+inline std::string three_state_cell() {
+    std::string text = "  cell (sg13g2_ebufn_2) {\n    area : 12;\n";
+    text += input_pin("A", kBufferInputCapacitance);
+    text += input_pin("TE_B", kNorInputCapacitance);
+    text += "    pin (Z) {\n      direction : output;\n      function : \"A\";\n      three_state : \"TE_B\";\n";
+    text += "      capacitance : " + number(0.5 * (kThreeStateRise + kThreeStateFall)) + ";\n";
+    text += "      rise_capacitance : " + number(kThreeStateRise) + ";\n";
+    text += "      fall_capacitance : " + number(kThreeStateFall) + ";\n";
+    text += timing("A", "positive_unate", three_state_planes());
+    text += "    }\n  }\n";
+    return text;
+}
+
+inline std::string inverter_cell() {
+    std::string text = "  cell (sg13g2_inv_1) {\n    area : 5;\n";
+    text += input_pin("A", kInverterInputCapacitance);
+    text += "    pin (Y) {\n      direction : output;\n      function : \"!A\";\n";
+    text += timing("A", "negative_unate", inverter_planes());
+    text += "    }\n  }\n";
+    return text;
+}
+
 inline std::string path_library(double voltage = 1.2, double temperature = 25.0) {
-    return header("made_up_checks", voltage, temperature) + nor_cell(true) + buffer_cell() + "}\n";
+    return header("made_up_checks", voltage, temperature) + nor_cell(true) + buffer_cell() + three_state_cell() +
+           inverter_cell() + "}\n";
 }
 
 inline void write(const std::string& path, const std::string& text) { std::ofstream(path) << text; }

@@ -11,6 +11,7 @@
 #include "checks/path_check.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "deck/deck.hpp"
 #include "test_checks_liberty.hpp"
 
 namespace oa::checks {
@@ -83,6 +84,20 @@ TEST(PathSta, BrokenOutputFails) {
     EXPECT_THROW(parse_sta_paths("operandarcs_path fall in -1.0e-10\n" + without("operandarcs_path fall in 1.402000000e-10\n"), "in"), Error);
 }
 
+TEST(PathCases, BothPathsWithTheirFiles) {
+    std::vector<PathCase> paths = path_cases();
+    ASSERT_EQ(paths.size(), 2u);
+    EXPECT_EQ(paths[0].name, "nor3_buf8");
+    EXPECT_EQ(paths[1].name, "ebufn_inv");
+    EXPECT_EQ(paths[1].top_module, "path_ebufn_inv");
+    for (const auto& path : paths) {
+        EXPECT_TRUE(fs::exists(kit::source_dir() / path.netlist)) << path.netlist;
+        EXPECT_NO_THROW(spice_template(path.deck)) << path.deck;
+        EXPECT_GT(path.input_slew, 0.0);
+        EXPECT_GT(path.output_load, 0.0);
+    }
+}
+
 // The made-up tables are planes, so OpenSTA's delays follow from this arithmetic:
 // rise: nor Y rises 0.13+0.3*0.12+5*0.006 = 0.196 with slew 0.086, then buf X
 // rises 0.04+0.25*0.086+1*0.05 = 0.1115, total 0.3075 ns. fall: 0.156 with
@@ -93,6 +108,21 @@ TEST(PathSta, MadeUpLibraryByHand) {
     PathDelays delays = sta_path_delays(liberty, units, path_cases().front(), run_folder("path_by_hand"));
     EXPECT_NEAR(delays.rise, 0.3075e-9, 1e-15);
     EXPECT_NEAR(delays.fall, 0.2402e-9, 1e-15);
+}
+
+// Z carries its own pin capacitance on the net besides inv_1 A (3 fF), rise
+// 4 fF on a rising Z and fall 5 fF on a falling one. rise: Z falls into 8 fF,
+// 0.06+0.15*0.12+2.5*0.008 = 0.098 with slew 0.015+0.08*0.12+5*0.008 = 0.0646,
+// then inv Y rises 0.03+0.3*0.0646+4*0.01 = 0.08938, total 0.18738 ns. fall: Z
+// rises into 7 fF, 0.095 with slew 0.074, then 0.025+0.25*0.074+3*0.01 =
+// 0.0735, total 0.1685 ns. Without the pin capacitance the rise would be
+// 0.16738 ns, and with the edges swapped 0.18338 ns.
+TEST(PathSta, ThreeStatePinCapacitanceOnItsNet) {
+    fs::path liberty = made_up_library("path_three_state.lib");
+    LibraryUnits units = read_library_tables(liberty).units;
+    PathDelays delays = sta_path_delays(liberty, units, path_cases().at(1), run_folder("path_three_state"));
+    EXPECT_NEAR(delays.rise, 0.18738e-9, 1e-15);
+    EXPECT_NEAR(delays.fall, 0.1685e-9, 1e-15);
 }
 
 TEST(PathSta, MissingToolFails) {
@@ -126,6 +156,8 @@ TEST(PathCheck, MadeUpLibraryFailsAgainstNgspice) {
     EXPECT_EQ(status, 1);
     EXPECT_NE(out.str().find("nor3_buf8    rise"), std::string::npos);
     EXPECT_NE(out.str().find("nor3_buf8    fall"), std::string::npos);
+    EXPECT_NE(out.str().find("ebufn_inv    rise"), std::string::npos);
+    EXPECT_NE(out.str().find("ebufn_inv    fall"), std::string::npos);
     EXPECT_NE(out.str().find("timed-path check FAIL"), std::string::npos);
 }
 
