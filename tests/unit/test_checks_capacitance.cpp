@@ -358,6 +358,15 @@ TEST(CapacitanceCheck, ThreeStateAttributeMissingFails) {
                        kTypical, "lacks three_state on output Z");
 }
 
+TEST(CapacitanceCheck, ThreeStateNotInNetlistFails) {
+    std::string text = replaced(nor_library(exact_pins(made_up_figures())), "      function : \"!(A|B|C)\";\n",
+                                "      function : \"!(A|B|C)\";\n      three_state : \"A\";\n"
+                                "      capacitance : 0.004;\n      rise_capacitance : 0.004;\n"
+                                "      fall_capacitance : 0.004;\n");
+    expect_check_error("capacitance_y_three_state.lib", text, kTypical,
+                       "pin Y has a three_state but is no three-state output of the kit netlist");
+}
+
 TEST(CapacitanceCheck, CellNotInKitFails) {
     std::string text = replaced(nor_library(exact_pins(made_up_figures())), "cell (sg13g2_nor3_2)",
                                 "cell (sg13g2_nokit_1)");
