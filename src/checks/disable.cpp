@@ -167,15 +167,18 @@ DisableMeasure measure_disable(const RawPlot& plot, size_t bench, const Cell& ce
 
     // The conductance can fall before the input reaches its threshold, so
     // both crossings are searched from the start of the run
-    const double lowest = std::min(kDisableConductanceShare, thresholds.slew_low) * measure.before;
-    const bool below = std::any_of(conductance.begin(), conductance.end(), [&](double g) { return g <= lowest; });
+    const double target = kDisableConductanceShare * measure.before;
+    const bool below = std::any_of(conductance.begin(), conductance.end(), [&](double g) { return g <= target; });
     if (!below) return measure;
     measure.crossed = true;
-    auto fall_time = [&](double share) {
-        return crossing_time(time, conductance, share * measure.before, false, 0.0, label + " conductance");
-    };
-    measure.off_time = fall_time(kDisableConductanceShare);
-    measure.transition = fall_time(thresholds.slew_low) - fall_time(thresholds.slew_high);
+    measure.off_time = crossing_time(time, conductance, target, false, 0.0, label + " conductance");
+
+    // The output holds its level, so the edge launches no slew
+    BenchSettings levels;
+    levels.vdd = vdd;
+    levels.thresholds = thresholds;
+    check_output_holds(output, point.stimulus.output_high, levels, label);
+    measure.transition = 0.0;
     const double input_time =
         crossing_time(time, input, thresholds.input * vdd, point.stimulus.input_rises, 0.0, label + " input");
     measure.delay = measure.off_time - input_time;

@@ -48,12 +48,13 @@ struct DisableMeasure {
     double before = 0.0;    // S, conductance before the edge
     double off_time = 0.0;  // s from the start, when crossed
     double delay = 0.0;     // s, input threshold to off_time; negative when the gate leads
-    double transition = 0.0;  // s, conductance from the upper to the lower slew share
+    double transition = 0.0;  // s, zero once the output is seen to hold its level
 };
 
 // One bench of a transient plot. A missing vector, an output that does not
-// start at the level the stimulus names or a conductance that is not
-// positive before the edge fails by label.
+// start at the level the stimulus names, a conductance that is not positive
+// before the edge, or an output that passes its first slew threshold fails
+// by label.
 DisableMeasure measure_disable(const RawPlot& plot, size_t bench, const Cell& cell, const DisablePoint& point,
                                double vdd, const SwitchThresholds& thresholds, const std::string& label);
 

@@ -204,10 +204,13 @@ private:
             if ((*table)->index_1.front() <= 0.0 || (*table)->index_2.front() < 0.0) {
                 throw Error(what + ": index starts below its range");
             }
-            bool transition = std::string(kind).find("transition") != std::string::npos;
+            // A disable edge launches no slew, so its transitions are zero
+            const bool transition = std::string(kind).find("transition") != std::string::npos;
+            const bool disable = group.timing_type == "three_state_disable";
             for (const auto& row : (*table)->values) {
                 for (double value : row) {
-                    if (transition && !(value > 0.0)) throw Error(what + ": transition is not positive");
+                    if (transition && !disable && !(value > 0.0)) throw Error(what + ": transition is not positive");
+                    if (transition && disable && value != 0.0) throw Error(what + ": a disable transition is not zero");
                 }
             }
         }

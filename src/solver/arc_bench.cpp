@@ -215,6 +215,17 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
     return timing;
 }
 
+void check_output_holds(const std::vector<double>& output, bool high, const BenchSettings& settings,
+                        const std::string& label) {
+    const double level = (high ? settings.thresholds.slew_high : settings.thresholds.slew_low) * settings.vdd;
+    for (double value : output) {
+        if (high ? value < level : value > level) {
+            throw Error(label + ": the output passes " + format(level) + " V on a disable edge (" + format(value) +
+                        " V), so its transition is not zero");
+        }
+    }
+}
+
 double channel_conductance(const Circuit::Mos& mos, double vg, double vd, double vs, double vb) {
     if (mos.model == nullptr) throw Error("transistor " + mos.name + " has no model");
     const double gate = vg + (mos.pmos ? mos.gate_shift : -mos.gate_shift);
@@ -274,9 +285,7 @@ ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const B
     if (!(before > 0.0) || !std::isfinite(before)) {
         throw Error(label + ": conductance of " + mos->name + " before the edge is " + format(before) + " S");
     }
-    const double lowest = std::min(kDisableConductanceShare, settings.thresholds.slew_low);
-
-    // Run until a recorded point lies below every share taken
+    // Run until a recorded point lies below the target
     auto first_below = [&](double share) -> size_t {
         for (size_t k = 1; k < waves.time.size(); ++k) {
             if (conductance(k, waves.time[k]) <= share * before) return k;
@@ -286,35 +295,33 @@ ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const B
     double stop = 2.0 * ramp_time(slew, settings.thresholds);
     for (int used = 0;; ++used) {
         if (stop > run.now()) run.run_until(stop);
-        if (first_below(lowest) > 0) break;
+        if (first_below(kDisableConductanceShare) > 0) break;
         if (used >= settings.extensions) {
             throw Error(label + ": conductance of " + mos->name + " did not fall to " +
-                        format(lowest * 100.0) + "% by " + format(run.now()) + " s after " +
+                        format(kDisableConductanceShare * 100.0) + "% by " + format(run.now()) + " s after " +
                         std::to_string(settings.extensions) + " extensions");
         }
         stop *= 2.0;
     }
 
-    // Bisection inside the interval of the first point below a share
-    auto fall_time = [&](double share) {
-        const size_t below = first_below(share);
-        double low = waves.time[below - 1];
-        double high = waves.time[below];
-        const double span = high - low;
-        for (int iteration = 0; iteration < 60 && high - low > 1e-6 * span; ++iteration) {
-            const double middle = 0.5 * (low + high);
-            (conductance(below, middle) <= share * before ? high : low) = middle;
-        }
-        return 0.5 * (low + high);
-    };
-    const double crossed = fall_time(kDisableConductanceShare);
+    // Bisection inside the interval of the first point below the target
+    const size_t below = first_below(kDisableConductanceShare);
+    double low = waves.time[below - 1];
+    double high = waves.time[below];
+    const double span = high - low;
+    for (int iteration = 0; iteration < 60 && high - low > 1e-6 * span; ++iteration) {
+        const double middle = 0.5 * (low + high);
+        (conductance(below, middle) <= kDisableConductanceShare * before ? high : low) = middle;
+    }
+    const double crossed = 0.5 * (low + high);
+    check_output_holds(waves.net(stimulus.output), stimulus.output_high, settings, label);
 
     const double threshold = settings.thresholds.input * settings.vdd;
     const double input_time = crossing_time(waves.time, waves.net(stimulus.input), threshold,
                                             stimulus.input_rises, 0.0, label + " input");
     ArcTiming timing;
     timing.delay = crossed - input_time;
-    timing.transition = fall_time(settings.thresholds.slew_low) - fall_time(settings.thresholds.slew_high);
+    timing.transition = 0.0;
     timing.output_rises = !stimulus.output_high;
     return timing;
 }

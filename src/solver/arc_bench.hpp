@@ -90,16 +90,21 @@ struct DisableStimulus {
 
 constexpr double kDisableConductanceShare = 0.1;
 
+// Fails unless a disable edge's output stays on the rail side of its first
+// slew threshold (the upper one when it starts high) throughout the run
+void check_output_holds(const std::vector<double>& output, bool high, const BenchSettings& settings,
+                        const std::string& label);
+
 // gds of one transistor of a circuit at the given net voltages, with its
 // series gate shift applied. The effective drain is the higher terminal of
 // an NMOS and the lower of a PMOS.
 double channel_conductance(const Circuit::Mos& mos, double vg, double vd, double vs, double vb);
 
-// Delay of one disable edge. Its transition is the time in which the same
-// conductance falls from the upper to the lower slew threshold share of its
-// pre-edge value, because the output itself does not move. A conductance that
-// does not fall that far within the run's extensions, or an output that does
-// not start at the level named, fails by name.
+// Delay of one disable edge. The output holds its level on the load, so the
+// edge launches no slew and its transition is written as zero. A conductance
+// that does not fall that far within the run's extensions, an output that
+// does not start at the level named, or one that passes its first slew
+// threshold during the run, fails by name.
 ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
                            const DisableStimulus& stimulus, double slew, double load,
                            const std::string& label, const GateShifts& shifts = {});

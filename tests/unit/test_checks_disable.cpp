@@ -110,8 +110,7 @@ TEST(DisableMeasure, CrossingAfterTheInputThreshold) {
     EXPECT_NEAR(measure.off_time, 170e-12, 0.01e-12);
     EXPECT_NEAR(measure.delay, 110e-12, 0.01e-12);
 
-    // 80% of the conductance at 100 ps, 20% at 160 ps
-    EXPECT_NEAR(measure.transition, 60e-12, 0.01e-12);
+    EXPECT_EQ(measure.transition, 0.0);
 }
 
 TEST(DisableMeasure, CrossingBeforeTheInputThresholdIsNegative) {
@@ -160,6 +159,24 @@ TEST(DisableMeasure, OutputAtTheOtherRailFails) {
         measure_disable(made_up_plot(80e-12, 180e-12), 0, cell, point, 1.2, made_up::fractions(), "made up");
     });
     EXPECT_NE(message.find("not at the rail it leaves"), std::string::npos) << message;
+}
+
+// The 1 to Z output may sag to just above 80% of the supply, the upper slew
+// threshold, and no further
+TEST(DisableMeasure, OutputPassingItsSlewThresholdFails) {
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2");
+    auto sagged = [](double level) {
+        RawPlot plot = made_up_plot(80e-12, 180e-12);
+        plot.real[300 * 4 + 2] = level;
+        return plot;
+    };
+    const DisableMeasure inside = measure_disable(sagged(0.961), 0, cell, one_to_z(kMadeUpSlew, 10e-15), 1.2,
+                                                  made_up::fractions(), "made up");
+    EXPECT_EQ(inside.transition, 0.0);
+    const std::string message = message_of([&] {
+        measure_disable(sagged(0.959), 0, cell, one_to_z(kMadeUpSlew, 10e-15), 1.2, made_up::fractions(), "made up");
+    });
+    EXPECT_NE(message.find("transition is not zero"), std::string::npos) << message;
 }
 
 TEST(DisableBench, DeckSavesTheGatedConductance) {

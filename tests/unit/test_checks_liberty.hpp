@@ -189,17 +189,19 @@ inline std::string buffer_cell() {
 }
 
 // Three-state buffer Z = A, three_state TE_B: A to Z, TE_B enable and TE_B
-// disable with cell_rise and cell_fall only
+// disable, whose transitions are zero
 constexpr double kBufferZRiseCapacitance = 0.0048;   // pF
 constexpr double kBufferZFallCapacitance = 0.0052;   // pF
 
 inline std::string three_state_timing(const std::string& type, const std::string& sense, const ArcPlanes& planes) {
     std::string text = "      timing () {\n        related_pin : \"TE_B\";\n";
     text += "        timing_sense : " + sense + ";\n        timing_type : " + type + ";\n";
+    const bool disable = type == "three_state_disable";
+    const Plane zero{0.0, 0.0, 0.0};
     text += table("cell_rise", planes.cell_rise);
-    text += table("rise_transition", planes.rise_transition);
+    text += table("rise_transition", disable ? zero : planes.rise_transition);
     text += table("cell_fall", planes.cell_fall);
-    text += table("fall_transition", planes.fall_transition);
+    text += table("fall_transition", disable ? zero : planes.fall_transition);
     text += "      }\n";
     return text;
 }

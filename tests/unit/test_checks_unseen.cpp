@@ -84,7 +84,7 @@ TEST(UnseenCheck, DisableWithoutTransitionFails) {
     std::string text = made_up::header("made_up_ebufn", 1.2, 25.0) + made_up::ebufn_cell() + "}\n";
     const std::string disable = made_up::three_state_timing("three_state_disable", "positive_unate",
                                                             made_up::buffer_planes());
-    const std::string transition = made_up::table("rise_transition", made_up::buffer_planes().rise_transition);
+    const std::string transition = made_up::table("rise_transition", made_up::Plane{0.0, 0.0, 0.0});
     std::string bare = disable;
     bare.erase(bare.find(transition), transition.size());
     text = replaced(text, disable, bare);

@@ -69,6 +69,13 @@ TimingGroup group(const std::string& related_pin, const std::string& sense, cons
     result.rise_transition = analytic(slews, rise_loads, 0.017, 0.12, 6.2);
     result.cell_fall       = analytic(slews, fall_loads, 0.018, 0.27, 2.8);
     result.fall_transition = analytic(slews, fall_loads, 0.013, 0.09, 4.4);
+
+    // A disable edge launches no slew
+    if (type == "three_state_disable") {
+        for (auto* table : {&result.rise_transition, &result.fall_transition}) {
+            for (auto& row : (*table)->values) std::fill(row.begin(), row.end(), 0.0);
+        }
+    }
     return result;
 }
 
@@ -456,6 +463,15 @@ TEST(LibertyWriter, TransitionJustAtZeroFails) {
     expect_rejected({cell}, "not positive");
     cell.pins[1].timing[0].rise_transition->values[2][3] = 1e-6;
     EXPECT_NO_THROW(format_library(kit_header(), corner("tt_1p20V_25C"), {cell}));
+}
+
+TEST(LibertyWriter, DisableTransitionJustOffZeroFails) {
+    CellData cell = made_three_state();
+    TimingGroup& disable = cell.pins.back().timing.back();
+    ASSERT_EQ(disable.timing_type, "three_state_disable");
+    EXPECT_NO_THROW(format_library(kit_header(), corner("tt_1p20V_25C"), {cell}));
+    disable.fall_transition->values[1][2] = 1e-6;
+    expect_rejected({cell}, "disable transition is not zero");
 }
 
 TEST(LibertyWriter, NonFiniteValueFails) {
