@@ -42,6 +42,7 @@ step characterise build/operandarcs characterise --limits signoff/ci.limits.toml
 # Own checks
 step tables build/operandarcs check tables --limits signoff/ci.limits.toml
 step unseen build/operandarcs check unseen --limits signoff/ci.limits.toml
+step disable build/operandarcs check disable --limits signoff/ci.limits.toml
 step paths build/operandarcs check paths --limits signoff/ci.limits.toml
 step capacitance build/operandarcs check capacitance --limits signoff/ci.limits.toml
 

@@ -218,6 +218,82 @@ void check_arc_rows(const BuildPlan& plan) {
     }
 }
 
+// ------------------------------------------------------------------
+// Steps of a slowest-state table
+// ------------------------------------------------------------------
+
+std::string TransitionStep::text() const {
+    char line[160];
+    const double jump = std::abs(after - before);
+    std::snprintf(line, sizeof line, "%s transition steps by %.2f ps (%.2f%%) at slew %.6g ns, load %.6g pF",
+                  output_rises ? "rise" : "fall", jump * 1e3, 100.0 * jump / std::max(before, after), slew, load);
+    return std::string(line) + " where the slowest side state changes from " + from + " to " + to +
+           ", which no grid resolves";
+}
+
+bool step_beyond_bound(double before, double after, const AccuracyBound& bound) {
+    const double allowed = std::max(bound.relative * std::max(std::abs(before), std::abs(after)), bound.absolute);
+    return std::abs(after - before) > allowed;
+}
+
+std::optional<TransitionStep> find_transition_step(const StateTable& table, bool output_rises,
+                                                   const std::vector<double>& slews,
+                                                   const std::vector<double>& loads) {
+    auto search = [&](double slew_0, double load_0, double slew_1, double load_1) -> std::optional<TransitionStep> {
+        auto at = [&](double share) {
+            return std::pair{slew_0 + share * (slew_1 - slew_0), load_0 + share * (load_1 - load_0)};
+        };
+        const std::size_t low_state = table.slowest(slew_0, load_0);
+        std::size_t high_state = table.slowest(slew_1, load_1);
+        if (low_state == high_state) return std::nullopt;
+
+        // Near-equal states, as those differing only in inputs off the path,
+        // swap often and are not searched
+        const AccuracyBound half{0.5 * AccuracyBound{}.relative, 0.5 * AccuracyBound{}.absolute};
+        if (!step_beyond_bound(table.transition(low_state, slew_0, load_0),
+                               table.transition(high_state, slew_0, load_0), half) &&
+            !step_beyond_bound(table.transition(low_state, slew_1, load_1),
+                               table.transition(high_state, slew_1, load_1), half)) {
+            return std::nullopt;
+        }
+        double low = 0.0;
+        double high = 1.0;
+        for (int bisection = 0; bisection < kStepBisections; ++bisection) {
+            const double middle = 0.5 * (low + high);
+            const auto [slew, load] = at(middle);
+            const std::size_t state = table.slowest(slew, load);
+            if (state == low_state) {
+                low = middle;
+            } else {
+                high = middle;
+                high_state = state;
+            }
+        }
+        const auto [slew, load] = at(high);
+        TransitionStep step;
+        step.output_rises = output_rises;
+        step.slew = slew;
+        step.load = load;
+        step.from = table.name(low_state);
+        step.to = table.name(high_state);
+        step.before = table.transition(low_state, slew, load);
+        step.after = table.transition(high_state, slew, load);
+        if (!step_beyond_bound(step.before, step.after)) return std::nullopt;
+        return step;
+    };
+    for (std::size_t i = 0; i < slews.size(); ++i) {
+        for (std::size_t j = 0; j < loads.size(); ++j) {
+            if (i + 1 < slews.size()) {
+                if (auto step = search(slews[i], loads[j], slews[i + 1], loads[j])) return step;
+            }
+            if (j + 1 < loads.size()) {
+                if (auto step = search(slews[i], loads[j], slews[i], loads[j + 1])) return step;
+            }
+        }
+    }
+    return std::nullopt;
+}
+
 namespace {
 
 // ------------------------------------------------------------------
@@ -286,79 +362,109 @@ std::string group_label(const Cell& cell, const GroupPlan& group, const Corner& 
            (group.when.empty() ? "" : " when " + group.when) + " at " + corner.name;
 }
 
-// Values of one group's tables at a grid point, each the slowest of its side
-// states. The loads are external.
-PointEvaluator group_evaluator(const Cell& cell, const CellLogic& logic, const GroupPlan& group,
-                               const CornerBench& bench) {
-    const std::string label_base = cell.name + " " + group.related_pin + "->" + group.output +
-        group_label(cell, group, bench.corner);
-    const bool disable = group.type == TimingType::ThreeStateDisable;
-    const bool enable = group.type == TimingType::ThreeStateEnable;
-
-    // Side states of each table, and for a disable table each state's enable-gated transistor
-    struct TableState {
-        Assignment side;
-        bool input_rises = true;
-        std::string transistor;
-    };
-    std::map<bool, std::vector<TableState>> states;
-    for (bool output_rises : {true, false}) {
-        for (const auto& [side, sense] : table_states(logic, group, output_rises)) {
-            TableState state;
-            state.side = side;
-            if (group.type == TimingType::Combinational) {
-                state.input_rises = input_rises_for(sense, output_rises);
-            } else {
-                const bool level = enabling_level(group);
-                state.input_rises = enable ? level : !level;
+// Side states of one group's tables, each solved once per point and edge
+class GroupBench {
+public:
+    GroupBench(const Cell& cell, const CellLogic& logic, const GroupPlan& group, const CornerBench& bench)
+        : cell_(cell), group_(group), bench_(bench), label_(group_label(cell, group, bench.corner)) {
+        for (bool output_rises : {true, false}) {
+            for (const auto& [side, sense] : table_states(logic, group, output_rises)) {
+                State state;
+                state.side = side;
+                if (group.type == TimingType::Combinational) {
+                    state.input_rises = input_rises_for(sense, output_rises);
+                } else {
+                    const bool level = enabling_level(group);
+                    state.input_rises = group.type == TimingType::ThreeStateEnable ? level : !level;
+                }
+                if (group.type == TimingType::ThreeStateDisable) {
+                    state.transistor = enable_gated_transistor(logic, group.related_pin, group.output, side,
+                                                               enabling_level(group));
+                }
+                states_[output_rises].push_back(state);
             }
-            if (disable) {
-                state.transistor = enable_gated_transistor(logic, group.related_pin, group.output, side,
-                                                           enabling_level(group));
-            }
-            states[output_rises].push_back(state);
         }
     }
 
-    return [&cell, &bench, group, disable, enable, states, label_base](const GridSample& sample, int) {
+    std::size_t count(bool output_rises) const { return states_.at(output_rises).size(); }
+    std::string side_text(bool output_rises, std::size_t index) const {
+        return assignment_text(states_.at(output_rises)[index].side);
+    }
+
+    // One side state at one point, in s
+    EdgeValue solve(bool output_rises, std::size_t index, double slew, double load) const {
+        const State& state = states_.at(output_rises)[index];
+        char point_text[64];
+        std::snprintf(point_text, sizeof point_text, " %.17g %.17g", slew, load);
+        const std::string key = cell_.name + " " + liberty_name(group_.type) + " " + group_.related_pin + " " +
+                                group_.output + " " + assignment_text(state.side) +
+                                (state.input_rises ? " r" : " f") + (output_rises ? "r" : "f") + point_text;
+        return bench_.cache->get(key, [&]() -> EdgeValue {
+            const std::string label = label_ + " " + edge_name(output_rises) + " slew " + std::to_string(slew) +
+                                      " ns load " + std::to_string(load) + " pF from " +
+                                      assignment_text(state.side) + ", sample 0";
+            if (group_.type == TimingType::ThreeStateDisable) {
+                const DisableStimulus stimulus{group_.related_pin, state.input_rises, group_.output, !output_rises,
+                                               state.side, state.transistor};
+                const ArcTiming timing = simulate_disable(cell_, bench_.lookup, bench_.settings, stimulus,
+                                                          slew * 1e-9, load * 1e-12, label);
+                return {timing.delay, timing.transition};
+            }
+            const ArcStimulus stimulus{group_.related_pin, state.input_rises, group_.output, output_rises,
+                                       state.side};
+            // An enable edge starts with the output held at the other rail
+            std::map<std::string, double> initial;
+            if (group_.type == TimingType::ThreeStateEnable) {
+                initial[group_.output] = output_rises ? 0.0 : bench_.settings.vdd;
+            }
+            const ArcTiming timing = simulate_arc(cell_, bench_.lookup, bench_.settings, stimulus, slew * 1e-9,
+                                                  load * 1e-12, label, {}, initial);
+            return {timing.delay, timing.transition};
+        });
+    }
+
+    // Index of the slowest side state; the first on a tie
+    std::size_t slowest_state(bool output_rises, double slew, double load) const {
+        std::size_t worst = 0;
+        double delay = solve(output_rises, 0, slew, load).delay;
+        for (std::size_t index = 1; index < count(output_rises); ++index) {
+            const double other = solve(output_rises, index, slew, load).delay;
+            if (other > delay) {
+                worst = index;
+                delay = other;
+            }
+        }
+        return worst;
+    }
+
+    // Table values at a grid point in ns, each edge the slowest side state
+    GridValues values(const GridSample& sample) const {
         GridValues values(4, 0.0);
         for (bool output_rises : {true, false}) {
-            std::vector<EdgeValue> edges;
-            for (const auto& state : states.at(output_rises)) {
-                const std::string label = label_base + " " + edge_name(output_rises) + " slew " +
-                                          std::to_string(sample.slew) + " ns load " +
-                                          std::to_string(sample.load) + " pF from " +
-                                          assignment_text(state.side) + ", sample 0";
-                char point_text[64];
-                std::snprintf(point_text, sizeof point_text, " %.17g %.17g", sample.slew, sample.load);
-                const std::string key = liberty_name(group.type) + " " + group.related_pin + " " + group.output +
-                                        " " + assignment_text(state.side) + (state.input_rises ? " r" : " f") +
-                                        (output_rises ? "r" : "f") + point_text;
-                edges.push_back(bench.cache->get(cell.name + " " + key, [&]() -> EdgeValue {
-                    if (disable) {
-                        const DisableStimulus stimulus{group.related_pin, state.input_rises, group.output,
-                                                       !output_rises, state.side, state.transistor};
-                        const ArcTiming timing = simulate_disable(cell, bench.lookup, bench.settings, stimulus,
-                                                                  sample.slew * 1e-9, sample.load * 1e-12, label);
-                        return {timing.delay, timing.transition};
-                    }
-                    const ArcStimulus stimulus{group.related_pin, state.input_rises, group.output, output_rises,
-                                               state.side};
-                    // An enable edge starts with the output held at the other rail
-                    std::map<std::string, double> initial;
-                    if (enable) initial[group.output] = output_rises ? 0.0 : bench.settings.vdd;
-                    const ArcTiming timing = simulate_arc(cell, bench.lookup, bench.settings, stimulus,
-                                                          sample.slew * 1e-9, sample.load * 1e-12, label, {},
-                                                          initial);
-                    return {timing.delay, timing.transition};
-                }));
-            }
-            const EdgeValue worst = slowest(edges);
+            const EdgeValue worst =
+                solve(output_rises, slowest_state(output_rises, sample.slew, sample.load), sample.slew, sample.load);
             values[output_rises ? kCellRise : kCellFall] = worst.delay * 1e9;
             values[output_rises ? kRiseTransition : kFallTransition] = worst.transition * 1e9;
         }
         return values;
+    }
+
+private:
+    struct State {
+        Assignment side;
+        bool input_rises = true;
+        std::string transistor;   // enable-gated, disable tables only
     };
+
+    const Cell& cell_;
+    GroupPlan group_;
+    const CornerBench& bench_;
+    std::string label_;
+    std::map<bool, std::vector<State>> states_;
+};
+
+PointEvaluator group_evaluator(const std::shared_ptr<const GroupBench>& states) {
+    return [states](const GridSample& sample, int) { return states->values(sample); };
 }
 
 // Refined NLDM tables of one group. A group that misses beyond the bound is
@@ -368,7 +474,44 @@ std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic
                                         const CornerBench& bench, const BuildPlan& plan,
                                         CharacteriseResult& result) {
     const std::string label = group_label(cell, group, bench.corner);
-    const PointEvaluator point = group_evaluator(cell, logic, group, bench);
+    const auto states = std::make_shared<const GroupBench>(cell, logic, group, bench);
+    const PointEvaluator point = group_evaluator(states);
+    const std::string key =
+        arc_key(cell.name, bench.corner.name, group.related_pin, group.output, group.when, liberty_name(group.type));
+
+    // A jump where the slowest side state changes
+    if (states->count(true) > 1 || states->count(false) > 1) {
+        std::vector<GridSample> base;
+        for (double slew : bench.slews) {
+            for (double load : bench.loads) base.push_back({slew, load});
+        }
+        parallel_evaluator(point, bench.workers)(base);
+        std::optional<TransitionStep> step;
+        for (bool output_rises : {true, false}) {
+            if (step || states->count(output_rises) < 2) continue;
+            StateTable table;
+            table.slowest = [&](double slew, double load) { return states->slowest_state(output_rises, slew, load); };
+            table.transition = [&](std::size_t state, double slew, double load) {
+                return states->solve(output_rises, state, slew, load).transition * 1e9;
+            };
+            table.name = [&](std::size_t state) { return states->side_text(output_rises, state); };
+            step = find_transition_step(table, output_rises, bench.slews, bench.loads);
+        }
+        if (step) {
+            const std::string miss = step->text();
+            progress(label + ": " + miss);
+            if (plan.arc_row(key) != nullptr) {
+                progress("left out: arc " + key + " " + miss);
+                result.left_out.push_back(key);
+            } else {
+                const std::string row = "arc:" + key + "   " + miss;
+                progress("no pending row, add: " + row);
+                result.rows_to_add.push_back(row);
+            }
+            return std::nullopt;
+        }
+    }
+
     GridLimits limits;
     limits.max_points = kGridPoints;
     const RefinedGrid grid = refine_grid(bench.slews, bench.loads, parallel_evaluator(point, bench.workers), limits);
@@ -377,8 +520,6 @@ std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic
     progress(label + ": " + std::to_string(grid.index_1.size()) + " by " +
              std::to_string(grid.index_2.size()) + " points, " + std::to_string(grid.evaluations) +
              " evaluations, " + std::to_string(grid.open.size()) + " intervals open");
-    const std::string key =
-        arc_key(cell.name, bench.corner.name, group.related_pin, group.output, group.when, liberty_name(group.type));
     GroupOutcome outcome = judge_group(group, key, grid, plan);
     for (const auto& open : outcome.open) {
         progress("open: " + label + ": " + open);
@@ -441,7 +582,7 @@ std::vector<double> covering_slew_index(const std::vector<Cell>& cells, const st
     std::vector<PointEvaluator> probes;
     for (std::size_t index = 0; index < cells.size(); ++index) {
         for (const auto& group : plan_groups(logics[index])) {
-            probes.push_back(group_evaluator(cells[index], logics[index], group, bench));
+            probes.push_back(group_evaluator(std::make_shared<const GroupBench>(cells[index], logics[index], group, bench)));
         }
     }
 

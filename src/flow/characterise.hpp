@@ -3,7 +3,9 @@
 // ------------------------------------------------------------------
 #pragma once
 
+#include <cstddef>
 #include <filesystem>
+#include <functional>
 #include <optional>
 #include <string>
 #include <vector>
@@ -70,6 +72,48 @@ EdgeValue slowest(const std::vector<EdgeValue>& candidates);
 
 // Largest transition of any table at its largest load
 double largest_transition_at_largest_load(const std::vector<CellData>& cells);
+
+// ------------------------------------------------------------------
+// Steps of a slowest-state table
+// ------------------------------------------------------------------
+
+// A table that takes the slowest of several side states jumps where the
+// slowest state changes, by the difference of the two states' transitions
+// there. Bilinear interpolation misses such a jump by up to its full size on
+// any grid, so a jump beyond the bound leaves the group out without
+// refinement.
+constexpr int kStepBisections = 24;
+
+// One edge of a table over its side states, values in ns
+struct StateTable {
+    std::function<std::size_t(double slew, double load)> slowest;   // index of the slowest state
+    std::function<double(std::size_t state, double slew, double load)> transition;
+    std::function<std::string(std::size_t state)> name;
+};
+
+struct TransitionStep {
+    bool output_rises = false;
+    double slew = 0.0;     // ns
+    double load = 0.0;     // pF
+    std::string from;      // slowest side state on the lower side
+    std::string to;
+    double before = 0.0;   // ns, transition of `from` at the step
+    double after = 0.0;    // ns, transition of `to`
+
+    // "fall transition steps by 217.38 ps (70.35%) at slew ..."
+    std::string text() const;
+};
+
+// The jump is larger than 5% of the larger transition and larger than 2 ps
+bool step_beyond_bound(double before, double after, const AccuracyBound& bound = {});
+
+// Each grid line of the base grid whose slowest state changes is bisected
+// kStepBisections times to the change, unless the two states' transitions
+// lie within half the bound at both ends. The first change whose jump is
+// beyond the bound is returned.
+std::optional<TransitionStep> find_transition_step(const StateTable& table, bool output_rises,
+                                                   const std::vector<double>& slews,
+                                                   const std::vector<double>& loads);
 
 // ------------------------------------------------------------------
 // Open intervals and pending arc rows
