@@ -426,15 +426,37 @@ slew_derate_from_library must be 1. Output crossings are searched from the
 start of the run, so a slow input edge can give a negative delay.
 
 A three_state_disable delay runs from the input threshold until the
-conductance ids/(Vd − Vs) of the enable-gated transistor in the output
-stack has fallen to 10% of its value before the edge, in the solver and in
-ngspice alike. The output carries its load capacitance only, because with a
-pull resistor the delay follows the pull and not the driver (OperandArcs
-Design Review Table, Section 3.1). A negative disable delay, which occurs
-on slow input edges at 0.4 V, is written as it is and checked as usual.
-Three-state arcs are not timed yet (``unbuilt:three-state``), and sign-off
-has not been run on a negative disable delay
+conductance of the enable-gated transistor has fallen to 10% of its value
+before the edge, in the solver and in ngspice alike. The enable-gated
+transistor is the one transistor that conducts between the output and its
+rail while the enable input is at its enabling level and is off at the
+other level (XP2 on the 1 to Z edge of sg13g2_ebufn_2, XN3 on the 0 to Z
+edge). More than one, or none, is an error. The conductance is gds, the
+derivative of the channel current against the effective drain with gate
+and effective source held, which ngspice reports as the op variable gds of
+the PSP instance. The effective drain matters because the enable edge lifts
+net2 of sg13g2_ebufn_2 above VDD, so XP2 runs reversed near its 10% point,
+and the derivative at its drain terminal would add gm (OperandArcs Design
+Review Table, row U2).
+
+The output carries its load capacitance only, because with a pull resistor
+the delay follows the pull and not the driver (OperandArcs Design Review
+Table, Section 3.1). The output then holds its level, so a disable edge
+launches no slew and its transition tables are written as zero. OpenSTA
+requires them and takes the largest slew of all arcs into a pin, so any
+other figure would slow the gates behind the pin (row U1). A run whose
+output passes its first slew threshold fails by name, in the solver and in
+the ngspice bench. A negative disable delay, which occurs on slow input
+edges at 0.4 V, is written as it is and checked as usual. The disable
+delays at tt_1p20V_25C are all positive (the smallest is 2.2 ps), so
+sign-off has not yet read a negative disable delay
 (``miss:review-negative-disable-delay``).
+
+A three_state_enable table takes the data states whose enabled level the
+output rises or falls to, and a three_state_disable table the data states
+whose level it leaves (cell_rise 0 to Z, cell_fall 1 to Z, as OpenSTA maps
+them). The input edge follows from the group's sense, the enabling edge for
+an enable group and the other for a disable group.
 
 7. Mismatch and Monte Carlo
 ===========================
@@ -501,31 +523,50 @@ Units, thresholds and the 7 by 7 delay template TIMING_DELAY_7x7ds1 are
 taken from the header of the shipped typical Liberty
 (sg13g2_stdcell_typ_1p20V_25C.lib). The load index is the header's.
 
-At low supply the slew index is to be extended above its last entry by the
-header's own last ratio (1.985) until it covers the largest output
-transition that any cell of the corner produces at the largest load, so
-that STA does not extrapolate a slew. The extension function
-(extend_slew_index) exists and has unit tests, but the flow does not call
-it yet. A corner whose largest transition passes the last slew entry is
-refused with an error that names the corner.
+The slew index is extended above its last entry by the header's own last
+ratio (1.985) until it covers the largest output transition that any
+timing group of the corner gives at the last slew and load entry, so that
+STA does not extrapolate a slew. A longer input slew lengthens that
+transition, so the probe is repeated at each new last entry, at most eight
+times. This is needed at 1.2 V too: sg13g2_a221oi_1 C1 rising with three
+PMOS in series gives 3.69 ns at 0.3 pF against the header's last entry of
+2.5074 ns, and the index gains one entry, 4.978 ns. A written table whose
+largest transition still passes the last entry is refused with an error
+that names the corner.
 
 A grid gains a point in any interval where bilinear interpolation misses
 the solver by more than 2.5% (half of the 5% limit) and by more than 1 ps,
-tested at interval midpoints and grid cell centres. Refinement stops at 16
+tested at interval midpoints and grid cell centres. Refinement stops at 24
 entries per axis, and an interval still open then is judged at its worst
-test point against the limit of Section 2. An interval within that limit
+test point against the limit of Section 2. At 16 entries the enable arc of
+sg13g2_ebufn_2 kept intervals open beyond 2 ps at slow TE_B edges and small
+loads, where its delay turns negative. An interval within that limit
 keeps its timing group and is printed with its relative and absolute miss.
 A timing group (arc and when condition) with any interval beyond it is left
 out of the written library.
 
+A table that takes the slowest of several side states, as a default group
+does, jumps where the slowest state changes, by the difference of the two
+states' transitions there. No grid resolves such a jump. Before refinement,
+each line of the base grid whose slowest state changes is therefore
+bisected 24 times to the change, unless the two states' transitions lie
+within half the bound at both ends, and a jump beyond the bound (5% of the
+larger transition and 2 ps) leaves the group out without refinement. At
+tt_1p20V_25C this leaves out the default groups of sg13g2_xnor2_1 A and B,
+sg13g2_mux4_1 S0 and S1 and sg13g2_a221oi_1 B1, B2 and C1. Their when
+groups are written, and OpenSTA times every when group when no condition is
+set.
+
 A group left out must be named by a row of signoff/pending whose reason
-carries the measured miss.
+carries the measured miss or jump.
 
 ::
 
-   arc:CELL/CORNER/RELATED/OUTPUT[/when=WHEN]   misses by X% (Y ps) at slew S ns, load L pF
+   arc:CELL/CORNER/RELATED/OUTPUT[/TYPE][/when=WHEN]   misses by X% (Y ps) at slew S ns, load L pF
 
-WHEN is the Liberty when text with its spaces removed. characterise prints
+TYPE is three_state_enable or three_state_disable for a three-state group,
+because the two share related pin and output, and WHEN is the Liberty when
+text with its spaces removed. characterise prints
 each group left out with its figure. A group beyond the limit that no row
 names is printed with the row to add, and the run fails without publishing
 any library. A row that names a group of a built cell and corner that
@@ -551,18 +592,22 @@ Cell area is the SIZE of the cell's macro in the kit LEF. Input capacitance
 is charge over swing from the solver at the first slew and load of the
 template. rise_capacitance and fall_capacitance come from the rising and
 falling swing, and capacitance is their mean. The three-state output
-capacitance is taken the same way with the driver off (TE_B high) and is
-not built yet (``unbuilt:tristate-capacitance``). Outputs carry
-max_capacitance at the last load entry. No power groups are written in this
-release.
+capacitance is taken the same way with the driver off, the enable input at
+its disabling level and every other input low (TE_B high and A low on
+sg13g2_ebufn_2). Outputs carry max_capacitance at the last load entry. No
+power groups are written in this release.
 
 OpenSTA adds a three-state output's own pin capacitance to the load of its
 net, so the tables of such a pin are indexed by the external load plus the
-pin's capacitance, as the kit does for sg13g2_ebufn_2. The sign-off command
-loads an index value as external capacitance, and that offset is listed as
-a 'tool:' row in signoff/pending with its measured size. The unseen check,
-which subtracts the pin's capacitance, and a timed path from sg13g2_ebufn_2
-into sg13g2_inv_1 stand in (``unbuilt:three-state``).
+pin's capacitance, as the kit does for sg13g2_ebufn_2. Rise tables
+(cell_rise, rise_transition) take the rise capacitance and fall tables the
+fall capacitance, as OpenSTA loads the net for each edge. The solver runs
+on the header's loads as external loads, and the pin's capacitance is added
+to the written index. The sign-off command loads an index value as external
+capacitance, so every sign-off item of Z that this moves beyond its limit
+is listed as a 'tool:' row in signoff/pending with its measured size. The
+unseen check, which subtracts the pin's capacitance, and a timed path from
+sg13g2_ebufn_2 into sg13g2_inv_1 stand in.
 
 Each file must be read by OpenSTA with no error or warning and by Yosys.
 characterise writes every corner of the run to a temporary file in the
@@ -610,7 +655,6 @@ is not built yet names its pending row.
      - Section 2
    * - capacitance
      - ngspice charge over swing, three-state outputs with the driver off
-       (``unbuilt:tristate-capacitance``)
      - Section 2
    * - sigma (``unbuilt:sigma-check``)
      - sample decks with the same 128 draws, one unseen point per edge of
@@ -635,13 +679,20 @@ is not built yet names its pending row.
    * - chain (``unbuilt:chain-100``)
      - per stage index and edge in the same chain
      - Section 12
-   * - disable (``unbuilt:three-state``)
-     - direct ngspice with the same load, by the definition of Section 6
+   * - disable
+     - direct ngspice with the same load, by the definition of Section 6,
+       at the middle entry of both indexes of each disable table
      - Section 2
 
-The function, arcs, tables, unseen, paths and capacitance checks are
-built and run in CI. The function and arcs checks cover the eight cells of
-the limits file, and the paths check runs sg13g2_nor3_2 into sg13g2_buf_8.
+The function, arcs, tables, unseen, disable, paths and capacitance checks
+are built and run in CI on the eight cells of the limits file. The unseen
+check covers every timing group: combinational and three_state_enable
+groups on the arc bench, with an enable edge's output held at the rail it
+leaves, and three_state_disable groups on the disable bench of the disable
+check. The paths check runs sg13g2_nor3_2 into sg13g2_buf_8 and
+sg13g2_ebufn_2, with TE_B tied low, into sg13g2_inv_1. The sign-off command
+simulates no disable arc, so the disable check is the one comparison of
+those tables with ngspice besides the unseen check.
 
 Each check has unit tests with a case just past its limit, unequal values
 in both orders wherever it picks a worst, and a missing or garbled input

@@ -26,13 +26,20 @@ and stale tables (OperandArcs Reliability). That reviewer read no code and
 ran nothing. Rows T1 to T9 are the findings of one reviewer who was given
 only the requirements and the plan of the CDL reader and the own function
 and arcs checks. That reviewer read no project code, ran short scripts on
-the kit's SPICE, CDL, Liberty and model card, and ran no ngspice.
+the kit's SPICE, CDL, Liberty and model card, and ran no ngspice. Row M3 is the finding of that number in Design Review
+of the Architecture, Section 3. Rows U1 to U8 are the findings of one
+reviewer who was given only the requirements and the plan of the
+three-state timing and the six added cells at tt_1p20V_25C. That reviewer
+read no project code and ran ngspice decks and OpenSTA scripts of its own.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
 and by the unit tests of the device module (tests/unit/test_device_*.cpp).
-R7 and R11 are covered by the own ``arcs`` check, run in CI. Every other
-row is not built yet and names the part that will build its coverage.
+R7 and R11 are covered by the own ``arcs`` check, run in CI. R1, R8, M3 and
+S1 are covered by the three-state timing of the eight cells and the own
+``disable``, ``unseen``, ``capacitance`` and ``paths`` checks, run in CI.
+Every other row is not built yet and names the part that will build its
+coverage.
 
 A finding is rated high when it ships a wrong figure or leaves a check that
 cannot fail, and medium when the error is bounded or caught elsewhere.
@@ -65,9 +72,11 @@ document is named.
        The move is taken from the pre-edge level, and a level more than 1%
        off the rail fails by name (Section 6). S1 shows that the delay then
        follows the chosen decade.
-     - Not built yet. Three-state arcs and capacitance part: own
-       ``disable`` check against direct ngspice with the same load and pull
-       (5% or 2 ps).
+     - Superseded by the fix of S1 and M3: no pull is used, and the
+       disable delay runs to a 10% fall of the enable-gated transistor's
+       conductance. Own ``disable`` check in CI against direct ngspice with
+       the same load (5% or 2 ps), DisableKitRun.NgspiceAgainstSolver and
+       FlowThreeState.EnableGatedTransistorOfEachEdge.
    * - R2
      - The PSP operating-point capacitance matrix leaves out overlap and
        junction charge. For a 0.74/0.13 µm NMOS at 0.6 V, cgg is 0.267 fF
@@ -163,10 +172,12 @@ document is named.
        capacitance, as the kit does. The sign-off command's offset is
        listed as a 'tool:' row, and an ebufn_2 to inv_1 timed path is added
        (Section 9).
-     - Not built yet. Three-state arcs and capacitance part: own
-       ``unseen`` check with the pin's capacitance subtracted, own
-       ``paths`` check through sg13g2_ebufn_2 (10%) and own
-       ``capacitance`` check (5%).
+     - Own ``unseen`` check in CI with the pin's rise or fall capacitance
+       subtracted, own ``paths`` check through sg13g2_ebufn_2 into
+       sg13g2_inv_1 (10%), own ``capacitance`` check with the driver off
+       (5%), FlowThreeState.PinCapacitanceAddsToEachEdgeInBothOrders and
+       PathSta.ThreeStatePinCapacitanceOnItsNet. The sign-off offset stands
+       as 'tool:' rows of signoff/pending.
    * - R9
      - Monte Carlo at every table point overruns both budgets. 94 edge
        tables at 49 and 126 points with 129 runs each make 1.9 million
@@ -202,6 +213,19 @@ document is named.
        (ArcsCheck.LibraryCellsFindEveryShippedGroup, OperandArcs Timing
        Arcs Against the Kit, Section 2.2), with
        KitLogic.Mux4DropsInputsBehindOffGates.
+   * - M3
+     - A disable pull sized at nominal leaves the output 0.1% to 1% off its
+       rail. At 0.4 V and -40 C the worst of 128 samples has about 2.1 times
+       the nominal on-resistance, so a nominal offset above 0.47% fails the
+       1% test and the arc leaves the library.
+     - high
+     - The disable delay is defined by the conductance of the enable-gated
+       output transistor falling to 10%, in the solver and in ngspice, with
+       no pull (Section 6).
+     - Own ``disable`` check in CI, DisableKitRun.NgspiceAgainstSolver and
+       DisableMeasure.CrossingBeforeTheInputThresholdIsNegative. The
+       Monte Carlo samples of the disable arc are not built yet
+       (``unbuilt:monte-carlo``).
    * - S1
      - Holds. On sg13g2_ebufn_2 at 1.2 V and 25 C the 0 to Z edge takes a
        100 kΩ pull, at which the enabled output sits 0.97% of the supply
@@ -213,9 +237,9 @@ document is named.
      - The disable delay runs from the input threshold until the channel
        conductance ids/(Vd − Vs) of the enable-gated transistor in the
        output stack falls to 10% of its pre-edge value, in the solver and
-       in ngspice. Pending row ``miss:review-disable-delay-definition``.
-     - Not built yet. Three-state arcs and capacitance part: own
-       ``disable`` check on the new definition. Run:
+       in ngspice.
+     - Own ``disable`` check in CI on the new definition, and the disable
+       points of the own ``unseen`` check. Run:
        doc/review_cases/disable_delay.py.
    * - S2
      - Holds. The plan draws the threshold term only, and its ngspice
@@ -528,6 +552,91 @@ document is named.
      - low
      - Such a when is an error.
      - ArcsCheck.GarbledOrMisplacedKitWhenFails
+   * - U1
+     - A disable transition taken as the time for the conductance to fall
+       from 80% to 20% reaches 1.48 ns at a 2.5 ns TE_B slew. OpenSTA keeps
+       the largest slew of all arcs into a pin, so the Z slew became
+       1.48 ns and the sg13g2_inv_1 delay behind it rose from 0.105 ns to
+       0.219 ns in the reviewer's run.
+     - high
+     - The output holds its level on its load when the driver turns off, so
+       a disable edge launches no slew and its transitions are written as
+       zero. OpenSTA requires the tables (Warning 1210 without them). The
+       solver and the ngspice bench fail by name when the output passes its
+       first slew threshold during the run (Section 6).
+     - DisableMeasure.OutputPassingItsSlewThresholdFails,
+       LibertyWriter.DisableTransitionJustOffZeroFails, own ``disable``
+       check in CI.
+   * - U2
+     - Once the enable edge lifts net2 above VDD, XP2 of sg13g2_ebufn_2 runs
+       reversed. A derivative taken at the drain terminal then adds gm, and
+       the first run of the own ``disable`` check found the 1 to Z delay
+       10.6% long (45.3 ps against 40.9 ps). The reviewer also warned that
+       a one-sided slope over a table step misses by up to 30% at the 10%
+       point.
+     - medium
+     - gds is taken at the effective drain, as the PSP model reports it. A
+       finite-difference run on a reversed PMOS gave gds 5.397e-5 S against
+       dI/dVs 5.40e-5 S and dI/dVd 7.29e-5 S. The solver takes the
+       derivative from the Hermite tables, not from a one-sided step.
+     - DisableKitRun.NgspiceAgainstSolver (XP2 12.29 ps against 12.28 ps,
+       XN3 51.12 ps against 51.51 ps), own ``disable`` and ``unseen``
+       checks in CI.
+   * - U3
+     - sg13g2_a221oi_1 C1 rising with three PMOS in series gives a 7.29 ns
+       transition at 0.6 pF, which needs 9 slew entries, not 8.
+     - medium
+     - The load index of the delay template ends at 0.3 pF, where the same
+       side state gives 3.69 ns in the solver, so 8 entries cover it. At
+       0.6 pF the solver gives 7.283 ns against 7.286 ns from ngspice. The
+       probe takes every when group at the last slew and load and repeats
+       at each new last entry, so no entry count is fixed.
+     - The final slew check of characterise, which refuses a written
+       transition past the last entry.
+   * - U4
+     - With 16 points per axis the enable arc of sg13g2_ebufn_2 kept
+       intervals open beyond 2 ps (3.66 ps at 2.20 ns slew and 5.2 fF
+       external load). The reviewer read the bend as smooth and asked for
+       refinement on both the 2.5% and the 1 ps limit.
+     - medium
+     - Refinement already requires both limits. The axes take up to 24
+       points, at which one interval stays open within the bound
+       (1.04 ps). Loads in the figures are external, and the written index
+       adds the pin capacitance.
+     - characterise in CI prints every open interval.
+   * - U5
+     - Default groups whose slowest condition changes across the table
+       carry a jump in their transition table (sg13g2_xnor2_1 A rise steps
+       by 46 ps at 0.0186 ns slew). No grid resolves it, and with such
+       groups refined to 24 points characterise took 53 CPU minutes, against
+       13 without them.
+     - medium
+     - The jump is found by bisection where the slowest state changes, and
+       a jump beyond the bound leaves the group out without refinement,
+       listed with its size. The reviewer removed the default groups of the
+       kit's xnor2 and found the same worst path and slew in OpenSTA, which
+       uses every when group.
+     - FlowSteps tests, and seven arc rows of signoff/pending.
+   * - U6
+     - OpenSTA times TE_B through the disable arc into sg13g2_inv_1, a path
+       that ngspice cannot match.
+     - medium
+     - The timed path ties TE_B low in its netlist, so only A to Z to Y is
+       timed.
+     - tests/cases/path_ebufn_inv.v, own ``paths`` check in CI.
+   * - U7
+     - Negative delays in a TE_B group could upset OpenSTA or Yosys.
+     - low
+     - None needed. A library with -0.05 ns on every TE_B delay was read
+       with no warning by both, and OpenSTA showed an arrival of -0.05 ns.
+     - The readers in characterise, run in CI.
+   * - U8
+     - Keys of pending arc rows could not tell the enable and disable
+       groups of one pin apart.
+     - low
+     - A three-state group's key carries its timing type. The when text is
+       part of every key, and a row names a whole group.
+     - BuildPlan.ThreeStateKeysCarryTheirType.
 
 3. Second Review Cases
 ======================

@@ -2,7 +2,7 @@
 
 OperandArcs reads a standard cell's transistor netlist from the IHP SG13G2 kit (sg13g2_stdcell) and writes its timing arcs and NLDM tables as Liberty files. Functions and arcs are derived from the netlist at switch level. Timing comes from the project's own solver, which runs on device tables swept with ngspice, so no table is taken from a shipped library. The shipped typical Liberty is read only for its header (units, thresholds, index grids and wire loads).
 
-Today the tool writes one corner, tt_1p20V_25C, with two cells, sg13g2_nor3_2 and sg13g2_buf_8, and their combinational arcs. The functions and arcs of all eight cells are derived from the kit's SPICE and CDL netlists and proven against the kit. The library is specified for eight cells and twelve corners down to 0.4 V, with three-state arcs and LVF tables. The other six cells, the other corners and every other part not built yet stand as rows of signoff/pending, the one list of what is not met. The design, the specification and every own check are described in OperandArcs Design.
+Today the tool writes one corner, tt_1p20V_25C, with all eight cells and their combinational and three-state arcs, the disable delay of sg13g2_ebufn_2 being timed by the conductance of its enable-gated transistor. The functions and arcs of the eight cells are derived from the kit's SPICE and CDL netlists and proven against the kit. The library is specified for twelve corners down to 0.4 V, with LVF tables. Seven default timing groups whose transition table jumps where the slowest when condition changes are left out, and they, the other corners and every other part not built yet stand as rows of signoff/pending, the one list of what is not met. The design, the specification and every own check are described in OperandArcs Design.
 
 ## 1. Commands
 
@@ -12,7 +12,7 @@ The main job builds the default cells and corners on the kit at `$PDK_ROOT/ihp-s
 cmake -S . -B build && cmake --build build -j && build/operandarcs characterise
 ```
 
-Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen`, `check paths`, `check capacitance`, `check function` and `check arcs`. The last two derive the logic of every cell of the limits file from both the kit's SPICE and its CDL and prove it against the kit's typical Liberty. `check arcs --write-doc doc/arcs_vs_kit.rst` writes OperandArcs Timing Arcs Against the Kit, and CI fails while the committed copy differs from it. `build/operandarcs --help` shows every option with its default, and names the variables PDK_ROOT and OPERANDARCS_WORKERS.
+Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen`, `check disable`, `check paths`, `check capacitance`, `check function` and `check arcs`. The last two derive the logic of every cell of the limits file from both the kit's SPICE and its CDL and prove it against the kit's typical Liberty. `check arcs --write-doc doc/arcs_vs_kit.rst` writes OperandArcs Timing Arcs Against the Kit, and CI fails while the committed copy differs from it. `build/operandarcs --help` shows every option with its default, and names the variables PDK_ROOT and OPERANDARCS_WORKERS.
 
 A first `characterise` sweeps the device tables, six for the two cells built today at 63 to 71 CPU s each in the run named below, and then solves the arcs. It took 212 s on two cores in the CI run at 1e1c294 (`.ci/run` on a fresh clone, which prints the time of each step). A later run reuses the tables and takes seconds. After that CI run build/ held 205 MB: 174 MB of device tables in build/device/ (seven files of 26 MB, one of them the inverter NMOS swept by the unit test TablesCheckRun.InverterNmosAgainstNgspice), 4.6 MB of run folders in build/runs/ and the compiled tool and tests. Run folders of ended processes may be deleted at any time.
 
