@@ -59,17 +59,6 @@ std::vector<double> column(const RawPlot& plot, const std::string& vector, const
     return values;
 }
 
-std::string format_ps(double seconds) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%10.3f", seconds * 1e12);
-    return buffer;
-}
-
-std::string format_value(double value, const char* format) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, format, value);
-    return buffer;
-}
 
 }  // namespace
 

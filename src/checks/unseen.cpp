@@ -34,6 +34,18 @@ PointError judge_point(double library, double spice) {
     return point;
 }
 
+std::string format_ps(double seconds) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%10.3f", seconds * 1e12);
+    return buffer;
+}
+
+std::string format_value(double value, const char* format) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, format, value);
+    return buffer;
+}
+
 size_t worst_point(const std::vector<PointError>& errors) {
     if (errors.empty()) throw Error("no points to pick the worst from");
     size_t worst = 0;
@@ -175,17 +187,6 @@ struct DisableJob {
     DisablePoint point;
 };
 
-std::string format_ps(double seconds) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%10.3f", seconds * 1e12);
-    return buffer;
-}
-
-std::string format_value(double value, const char* format) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, format, value);
-    return buffer;
-}
 
 // Step check on a set of points: the divisor doubles by count until halving
 // the step moves no delay by over 0.2%, because at 0.4 V one 200th of a

@@ -38,6 +38,10 @@ struct PointError {
 
 PointError judge_point(double library, double spice);
 
+// "   123.456" picoseconds, and a value in a printf format, for report lines
+std::string format_ps(double seconds);
+std::string format_value(double value, const char* format);
+
 // Index of the point with the largest error over its allowance; the first on a tie
 size_t worst_point(const std::vector<PointError>& errors);
 

@@ -72,6 +72,18 @@ void check_shifts(const GateShifts& shifts, const std::set<std::string>& shifted
     }
 }
 
+void check_arc_pins(const Cell& cell, const std::string& input, const std::string& output,
+                    const std::string& label) {
+    const std::vector<std::string> inputs = cell_inputs(cell);
+    if (std::find(inputs.begin(), inputs.end(), input) == inputs.end()) {
+        throw Error(label + ": " + input + " is not an input of " + cell.name);
+    }
+    const std::vector<std::string> outputs = cell_outputs(cell);
+    if (std::find(outputs.begin(), outputs.end(), output) == outputs.end()) {
+        throw Error(label + ": " + output + " is not an output of " + cell.name);
+    }
+}
+
 // Cell with supplies, held side inputs, a ramp on the driven pin and the load
 // on the chosen outputs. The driven pin is an input or, for a pin
 // capacitance, an output whose driver the side inputs turn off.
@@ -182,14 +194,7 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
                        const ArcStimulus& stimulus, double slew, double load,
                        const std::string& label, const GateShifts& shifts,
                        const std::map<std::string, double>& initial) {
-    const std::vector<std::string> inputs = cell_inputs(cell);
-    if (std::find(inputs.begin(), inputs.end(), stimulus.input) == inputs.end()) {
-        throw Error(label + ": " + stimulus.input + " is not an input of " + cell.name);
-    }
-    const std::vector<std::string> outputs = cell_outputs(cell);
-    if (std::find(outputs.begin(), outputs.end(), stimulus.output) == outputs.end()) {
-        throw Error(label + ": " + stimulus.output + " is not an output of " + cell.name);
-    }
+    check_arc_pins(cell, stimulus.input, stimulus.output, label);
     const Circuit circuit = bench_circuit(cell, lookup, settings, stimulus.input,
                                           stimulus.input_rises, stimulus.side, {stimulus.output},
                                           slew, load, label, shifts);
@@ -241,14 +246,7 @@ double channel_conductance(const Circuit::Mos& mos, double vg, double vd, double
 ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
                            const DisableStimulus& stimulus, double slew, double load,
                            const std::string& label, const GateShifts& shifts) {
-    const std::vector<std::string> inputs = cell_inputs(cell);
-    if (std::find(inputs.begin(), inputs.end(), stimulus.input) == inputs.end()) {
-        throw Error(label + ": " + stimulus.input + " is not an input of " + cell.name);
-    }
-    const std::vector<std::string> outputs = cell_outputs(cell);
-    if (std::find(outputs.begin(), outputs.end(), stimulus.output) == outputs.end()) {
-        throw Error(label + ": " + stimulus.output + " is not an output of " + cell.name);
-    }
+    check_arc_pins(cell, stimulus.input, stimulus.output, label);
     const Circuit circuit = bench_circuit(cell, lookup, settings, stimulus.input, stimulus.input_rises,
                                           stimulus.side, {stimulus.output}, slew, load, label, shifts);
     const Circuit::Mos* mos = nullptr;
