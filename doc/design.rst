@@ -783,19 +783,26 @@ are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.
 
 The measured CI wall time is given below with the run that made it. The
-test command prints the time of each step. In the run at fa78f43 the unit
-and command tests took 62 s, the function and arcs checks 1 s together and
-characterise 194 s, most of it the first sweep of six device tables. The
-sign-off took 279 s, of which 275 s went to the tie-off fault, whose
-command builds the tool twice (once in a clean copy and once patched).
+test command prints the time of each step. In the run at f8828dc, the first
+with all eight cells, the unit and command tests took 218 s, within which
+DisableKitRun.NgspiceAgainstSolver ran 199 s, most of it the first sweep of
+the four device tables of sg13g2_ebufn_2. characterise took 498 s,
+sweeping six more tables and solving the eight cells with an eight-entry
+slew index. The unseen check took 121 s, the disable, paths and
+capacitance checks 14 s together, and the sign-off 234 s, of which 201 s
+went to the tie-off fault, whose command builds the tool twice (once in a
+clean copy and once patched). The build folder then held 321 MB, 273 MB of
+it device tables.
 
 .. list-table:: CI wall time
    :header-rows: 1
 
    * - Run
      - Wall time
-   * - ``.ci/run`` on a fresh clone of main at fa78f43, empty HOME, pinned
+   * - ``.ci/run`` on a fresh clone of main at f8828dc, empty HOME, pinned
        to two cores
+     - 1372 s
+   * - The same at fa78f43, with two cells
      - 778 s
    * - The same at 1e1c294, before the logic checks and the tie-off fault
      - 511 s
