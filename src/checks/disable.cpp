@@ -176,30 +176,22 @@ DisableMeasure measure_disable(const RawPlot& plot, size_t bench, const Cell& ce
 
 namespace {
 
-// One deck of benches, rerun longer while a conductance has not fallen and
-// once shorter when the crossing lies well inside a long run, because the
-// step follows the run length
+// One deck of disable benches, run until each conductance has fallen
 std::vector<ArcTiming> run_disable_group(const std::string& cell_name, const std::vector<DisablePoint>& points,
-                                      const Corner& corner, const SwitchThresholds& thresholds,
-                                      const fs::path& folder, const RefSettings& settings,
-                                      const std::string& deck_stem) {
+                                         const Corner& corner, const SwitchThresholds& thresholds,
+                                         const fs::path& folder, const RefSettings& settings,
+                                         const std::string& deck_stem) {
     const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
     std::vector<double> lengths;
-    for (const auto& point : points) lengths.push_back(first_run_length(corner, point.slew, point.load));
-    std::vector<int> extensions(points.size(), 0);
-    std::vector<bool> tightened(points.size(), false);
+    std::vector<double> ramps;
+    for (const auto& point : points) {
+        lengths.push_back(first_run_length(corner, point.slew, point.load));
+        ramps.push_back(ramp_time(point.slew, thresholds));
+    }
 
-    std::vector<ArcTiming> timings(points.size());
-    std::vector<size_t> pending(points.size());
-    for (size_t n = 0; n < points.size(); ++n) pending[n] = n;
-
-    for (int attempt = 0; !pending.empty(); ++attempt) {
+    auto run_batch = [&](const std::vector<size_t>& indexes, const std::vector<double>& batch_lengths, int attempt) {
         std::vector<DisablePoint> batch;
-        std::vector<double> batch_lengths;
-        for (size_t index : pending) {
-            batch.push_back(points[index]);
-            batch_lengths.push_back(lengths[index]);
-        }
+        for (size_t index : indexes) batch.push_back(points[index]);
         const std::string deck = disable_deck(cell_name, batch, corner, thresholds, batch_lengths,
                                               settings.step_divisor);
         fs::create_directories(folder);
@@ -211,40 +203,24 @@ std::vector<ArcTiming> run_disable_group(const std::string& cell_name, const std
                         " plots in " + kDisableRaw + ", one expected");
         }
 
-        std::vector<size_t> still_pending;
-        for (size_t n = 0; n < pending.size(); ++n) {
-            const size_t index = pending[n];
-            const DisablePoint& point = points[index];
-            const std::string label = describe(cell_name, point);
+        std::vector<BenchOutcome> outcomes;
+        for (size_t n = 0; n < batch.size(); ++n) {
+            const DisablePoint& point = batch[n];
             const DisableMeasure measure =
-                measure_disable(plots.front(), n, cell, point, corner.vdd, thresholds, label);
-
-            if (!measure.crossed) {
-                if (++extensions[index] > settings.longer_runs) {
-                    throw Error(label + ": conductance did not fall to " +
-                                spice_number(100.0 * kDisableConductanceShare) + "% after " +
-                                std::to_string(settings.longer_runs) + " longer runs");
-                }
-                lengths[index] *= 2.0;
-                still_pending.push_back(index);
-                continue;
-            }
-
-            const double ramp = ramp_time(point.slew, thresholds);
-            const double tight = std::max(2.0 * measure.off_time, 1.1 * (ramp + ramp / 20.0));
-            if (!tightened[index] && lengths[index] > 1.25 * tight) {
-                tightened[index] = true;
-                lengths[index] = tight;
-                still_pending.push_back(index);
-                continue;
-            }
-            timings[index].delay = measure.delay;
-            timings[index].transition = measure.transition;
-            timings[index].output_rises = !point.stimulus.output_high;
+                measure_disable(plots.front(), n, cell, point, corner.vdd, thresholds, describe(cell_name, point));
+            BenchOutcome outcome;
+            outcome.settled = measure.crossed;
+            outcome.last = measure.off_time;
+            outcome.timing.delay = measure.delay;
+            outcome.timing.transition = measure.transition;
+            outcome.timing.output_rises = !point.stimulus.output_high;
+            outcomes.push_back(outcome);
         }
-        pending = still_pending;
-    }
-    return timings;
+        return outcomes;
+    };
+    return run_until_settled(lengths, ramps, settings, run_batch,
+                             [&](size_t index) { return describe(cell_name, points[index]); },
+                             "conductance did not fall to " + spice_number(100.0 * kDisableConductanceShare) + "%");
 }
 
 }  // namespace

@@ -122,62 +122,33 @@ std::string reference_deck(const std::string& cell_name, const std::vector<ArcPo
 // Runs
 // ------------------------------------------------------------------
 
-namespace {
-
-// One deck of benches. A bench whose output has not settled is rerun twice as
-// long. A bench that settled well inside a long run is rerun once at twice its
-// last threshold time, because the step follows the run length and a loose run
-// leaves too few steps on the edge (0.3% on a 1.2 V fall edge in a 3 ns run).
-std::vector<ArcTiming> run_group(const std::string& cell, const std::vector<ArcPoint>& points,
-                                 const Corner& corner, const SwitchThresholds& thresholds,
-                                 const fs::path& folder, const RefSettings& settings,
-                                 const std::string& deck_stem) {
-    std::vector<double> lengths;
-    for (const auto& point : points) lengths.push_back(first_run_length(corner, point.slew, point.load));
-    std::vector<int> extensions(points.size(), 0);
-    std::vector<bool> tightened(points.size(), false);
-
-    std::vector<ArcTiming> timings(points.size());
-    std::vector<size_t> pending(points.size());
-    for (size_t n = 0; n < points.size(); ++n) pending[n] = n;
+std::vector<ArcTiming> run_until_settled(std::vector<double> lengths, const std::vector<double>& ramps,
+                                         const RefSettings& settings, const BatchRun& run_batch,
+                                         const std::function<std::string(size_t)>& label,
+                                         const std::string& unsettled) {
+    if (ramps.size() != lengths.size()) throw Error("run lengths and ramps differ in count");
+    std::vector<int> extensions(lengths.size(), 0);
+    std::vector<bool> tightened(lengths.size(), false);
+    std::vector<ArcTiming> timings(lengths.size());
+    std::vector<size_t> pending(lengths.size());
+    for (size_t n = 0; n < pending.size(); ++n) pending[n] = n;
 
     for (int attempt = 0; !pending.empty(); ++attempt) {
-        std::vector<ArcPoint> batch;
         std::vector<double> batch_lengths;
-        for (size_t index : pending) {
-            batch.push_back(points[index]);
-            batch_lengths.push_back(lengths[index]);
-        }
-        std::string deck = reference_deck(cell, batch, corner, thresholds, batch_lengths,
-                                          settings.step_divisor, settings.hold_output);
-        std::string deck_name = deck_stem + "_" + std::to_string(attempt) + ".sp";
-
-        std::set<std::string> failed;
-        SpiceResult result = run_measures(folder, deck_name, deck, failed);
+        for (size_t index : pending) batch_lengths.push_back(lengths[index]);
+        const std::vector<BenchOutcome> outcomes = run_batch(pending, batch_lengths, attempt);
+        if (outcomes.size() != pending.size()) throw Error(label(pending.front()) + ": benches missing from a run");
 
         std::vector<size_t> still_pending;
         for (size_t n = 0; n < pending.size(); ++n) {
-            size_t index = pending[n];
-            const ArcPoint& point = points[index];
-            std::string bench = "b" + std::to_string(n);
-            double before = spice_value(result, bench + "_before");
-            double after = spice_value(result, bench + "_after");
-
-            // Wrong start level
-            double start_rail = point.stimulus.output_rises ? 0.0 : corner.vdd;
-            if (std::abs(before - start_rail) > 0.1 * corner.vdd) {
-                throw Error(describe(cell, point) + ": output starts at " + spice_number(before) +
-                            " V, not at the rail the arc leaves");
-            }
+            const size_t index = pending[n];
+            const BenchOutcome& outcome = outcomes[n];
 
             // Not settled
-            double end_rail = point.stimulus.output_rises ? corner.vdd : 0.0;
-            bool crossed = !failed.count(bench + "_delay") && !failed.count(bench + "_transition") &&
-                           !failed.count(bench + "_last");
-            if (!crossed || std::abs(after - end_rail) > 0.05 * corner.vdd) {
+            if (!outcome.settled) {
                 if (++extensions[index] > settings.longer_runs) {
-                    throw Error(describe(cell, point) + ": output did not settle after " +
-                                std::to_string(settings.longer_runs) + " longer runs");
+                    throw Error(label(index) + ": " + unsettled + " after " + std::to_string(settings.longer_runs) +
+                                " longer runs");
                 }
                 lengths[index] *= 2.0;
                 still_pending.push_back(index);
@@ -185,22 +156,75 @@ std::vector<ArcTiming> run_group(const std::string& cell, const std::vector<ArcP
             }
 
             // Loose run
-            double ramp = ramp_time(point.slew, thresholds);
-            double tight = std::max(2.0 * spice_value(result, bench + "_last"), 1.1 * (ramp + ramp / 20.0));
+            const double ramp = ramps[index];
+            const double tight = std::max(2.0 * outcome.last, 1.1 * (ramp + ramp / 20.0));
             if (!tightened[index] && lengths[index] > 1.25 * tight) {
                 tightened[index] = true;
                 lengths[index] = tight;
                 still_pending.push_back(index);
                 continue;
             }
-
-            timings[index].delay = spice_value(result, bench + "_delay");
-            timings[index].transition = spice_value(result, bench + "_transition");
-            timings[index].output_rises = after > before;
+            timings[index] = outcome.timing;
         }
         pending = still_pending;
     }
     return timings;
+}
+
+namespace {
+
+// One deck of arc benches, run until each output has settled
+std::vector<ArcTiming> run_group(const std::string& cell, const std::vector<ArcPoint>& points,
+                                 const Corner& corner, const SwitchThresholds& thresholds,
+                                 const fs::path& folder, const RefSettings& settings,
+                                 const std::string& deck_stem) {
+    std::vector<double> lengths;
+    std::vector<double> ramps;
+    for (const auto& point : points) {
+        lengths.push_back(first_run_length(corner, point.slew, point.load));
+        ramps.push_back(ramp_time(point.slew, thresholds));
+    }
+
+    auto run_batch = [&](const std::vector<size_t>& indexes, const std::vector<double>& batch_lengths, int attempt) {
+        std::vector<ArcPoint> batch;
+        for (size_t index : indexes) batch.push_back(points[index]);
+        const std::string deck = reference_deck(cell, batch, corner, thresholds, batch_lengths,
+                                                settings.step_divisor, settings.hold_output);
+        std::set<std::string> failed;
+        const SpiceResult result =
+            run_measures(folder, deck_stem + "_" + std::to_string(attempt) + ".sp", deck, failed);
+
+        std::vector<BenchOutcome> outcomes;
+        for (size_t n = 0; n < batch.size(); ++n) {
+            const ArcPoint& point = batch[n];
+            const std::string bench = "b" + std::to_string(n);
+            const double before = spice_value(result, bench + "_before");
+            const double after = spice_value(result, bench + "_after");
+
+            // Wrong start level
+            const double start_rail = point.stimulus.output_rises ? 0.0 : corner.vdd;
+            if (std::abs(before - start_rail) > 0.1 * corner.vdd) {
+                throw Error(describe(cell, point) + ": output starts at " + spice_number(before) +
+                            " V, not at the rail the arc leaves");
+            }
+
+            BenchOutcome outcome;
+            const double end_rail = point.stimulus.output_rises ? corner.vdd : 0.0;
+            outcome.settled = !failed.count(bench + "_delay") && !failed.count(bench + "_transition") &&
+                              !failed.count(bench + "_last") && std::abs(after - end_rail) <= 0.05 * corner.vdd;
+            if (outcome.settled) {
+                outcome.last = spice_value(result, bench + "_last");
+                outcome.timing.delay = spice_value(result, bench + "_delay");
+                outcome.timing.transition = spice_value(result, bench + "_transition");
+                outcome.timing.output_rises = after > before;
+            }
+            outcomes.push_back(outcome);
+        }
+        return outcomes;
+    };
+    return run_until_settled(lengths, ramps, settings, run_batch,
+                             [&](size_t index) { return describe(cell, points[index]); },
+                             "output did not settle");
 }
 
 }  // namespace

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -51,6 +52,28 @@ std::string reference_deck(const std::string& cell, const std::vector<ArcPoint>&
 // ------------------------------------------------------------------
 // Runs
 // ------------------------------------------------------------------
+
+// One bench of a deck run
+struct BenchOutcome {
+    bool settled = false;   // the bench saw its last crossing; else it is rerun twice as long
+    double last = 0.0;      // s, time of that crossing
+    ArcTiming timing;
+};
+
+// Runs one set of benches until each has settled. A bench that has not is
+// rerun twice as long, and fails after settings.longer_runs such runs with
+// `unsettled` in its message. A bench that settled well inside a long run is
+// rerun once at twice its last crossing, because the step follows the run
+// length and a loose run leaves too few steps on the edge (0.3% on a 1.2 V
+// fall edge in a 3 ns run). run_batch takes the indexes of the benches still
+// to run, their run lengths and the attempt number, and returns their
+// outcomes in that order.
+using BatchRun = std::function<std::vector<BenchOutcome>(const std::vector<size_t>& indexes,
+                                                         const std::vector<double>& lengths, int attempt)>;
+std::vector<ArcTiming> run_until_settled(std::vector<double> lengths, const std::vector<double>& ramps,
+                                         const RefSettings& settings, const BatchRun& run_batch,
+                                         const std::function<std::string(size_t)>& label,
+                                         const std::string& unsettled);
 
 ArcTiming ngspice_arc(const std::string& cell, const ArcStimulus& stimulus, const Corner& corner,
                       const SwitchThresholds& thresholds, double slew_s, double load_f,

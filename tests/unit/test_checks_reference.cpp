@@ -82,6 +82,73 @@ TEST(ReferenceDeck, UnknownCellFails) {
 // ngspice runs
 // ------------------------------------------------------------------
 
+// ------------------------------------------------------------------
+// Reruns
+// ------------------------------------------------------------------
+
+// Made-up benches: bench n settles once its run reaches settle_at[n] s, with
+// its last crossing at last[n] s and a delay equal to the run length
+BatchRun made_up_benches(const std::vector<double>& settle_at, const std::vector<double>& last,
+                         std::vector<std::vector<double>>& runs) {
+    return [&settle_at, &last, &runs](const std::vector<size_t>& indexes, const std::vector<double>& lengths, int) {
+        runs.push_back(lengths);
+        std::vector<BenchOutcome> outcomes;
+        for (size_t n = 0; n < indexes.size(); ++n) {
+            BenchOutcome outcome;
+            outcome.settled = lengths[n] >= settle_at[indexes[n]];
+            outcome.last = last[indexes[n]];
+            outcome.timing.delay = lengths[n];
+            outcomes.push_back(outcome);
+        }
+        return outcomes;
+    };
+}
+
+TEST(ReferenceReruns, LongerAndTighterRuns) {
+    RefSettings settings;
+    settings.longer_runs = 2;
+    const std::vector<double> settle_at = {4e-9, 0.3e-9};
+    const std::vector<double> last = {1.9e-9, 0.2e-9};
+    std::vector<std::vector<double>> runs;
+    const auto timings = run_until_settled({1e-9, 1e-9}, {0.1e-9, 0.1e-9}, settings,
+                                           made_up_benches(settle_at, last, runs),
+                                           [](size_t index) { return "bench " + std::to_string(index); },
+                                           "output did not settle");
+
+    // Bench 0 doubles twice, just inside the limit; bench 1 settles loosely
+    // and is rerun once at twice its last crossing
+    ASSERT_EQ(timings.size(), 2u);
+    EXPECT_DOUBLE_EQ(timings[0].delay, 4e-9);
+    EXPECT_DOUBLE_EQ(timings[1].delay, 0.4e-9);
+    ASSERT_EQ(runs.size(), 3u);
+    EXPECT_EQ(runs[1], (std::vector<double>{2e-9, 0.4e-9}));
+    EXPECT_EQ(runs[2], (std::vector<double>{4e-9}));
+}
+
+TEST(ReferenceReruns, OneLongerRunPastTheLimitFails) {
+    RefSettings settings;
+    settings.longer_runs = 2;
+    const std::vector<double> settle_at = {8e-9};
+    const std::vector<double> last = {1e-9};
+    std::vector<std::vector<double>> runs;
+    try {
+        run_until_settled({1e-9}, {0.1e-9}, settings, made_up_benches(settle_at, last, runs),
+                          [](size_t index) { return "bench " + std::to_string(index); }, "output did not settle");
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        EXPECT_EQ(std::string(error.what()), "bench 0: output did not settle after 2 longer runs");
+    }
+}
+
+TEST(ReferenceReruns, MissingOutcomeFails) {
+    BatchRun none = [](const std::vector<size_t>&, const std::vector<double>&, int) {
+        return std::vector<BenchOutcome>{};
+    };
+    EXPECT_THROW(run_until_settled({1e-9}, {0.1e-9}, RefSettings{}, none,
+                                   [](size_t) { return std::string("bench"); }, "output did not settle"),
+                 Error);
+}
+
 TEST(ReferenceRun, NorArcBothEdges) {
     std::vector<ArcPoint> points = {{nor_a_rise(), 100e-12, 20e-15}, {nor_a_fall(), 100e-12, 20e-15}};
     std::vector<ArcTiming> timings =
