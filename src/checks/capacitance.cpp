@@ -14,7 +14,6 @@
 #include "common/kit.hpp"
 #include "common/workers.hpp"
 #include "deck/deck.hpp"
-#include "flow/characterise.hpp"
 
 namespace oa::checks {
 

@@ -63,12 +63,7 @@ bool input_rises_for(Sense sense, bool output_rises) {
     return sense == Sense::PositiveUnate ? output_rises : !output_rises;
 }
 
-bool enabling_level(const GroupPlan& group) {
-    if (group.sense == Sense::NonUnate) throw Error("a three-state group needs a unate sense");
-    if (group.type == TimingType::ThreeStateEnable) return group.sense == Sense::PositiveUnate;
-    if (group.type == TimingType::ThreeStateDisable) return group.sense != Sense::PositiveUnate;
-    throw Error("a combinational group has no enabling level");
-}
+bool enabling_level(const GroupPlan& group) { return enabling_level(group.type, group.sense); }
 
 std::vector<std::pair<Assignment, Sense>> table_states(const CellLogic& logic, const GroupPlan& group,
                                                       bool output_rises) {
@@ -97,21 +92,6 @@ std::vector<std::pair<Assignment, Sense>> table_states(const CellLogic& logic, c
                     liberty_name(group.type) + (output_rises ? " rise" : " fall") + " has no side state");
     }
     return states;
-}
-
-Assignment driver_off_state(const CellLogic& logic, const std::string& output) {
-    for (const auto& arc : logic.arcs) {
-        if (arc.output != output || arc.type == TimingType::Combinational) continue;
-        GroupPlan probe{arc.input, arc.output, arc.type, arc.sense, "", "", {}};
-        Assignment side;
-        for (const auto& input : logic.inputs) side[input] = false;
-        side[arc.input] = !enabling_level(probe);
-        if (logic.evaluate(side).at(output) != Level::Z) {
-            throw Error(logic.cell + ": " + output + " is not Z at " + assignment_text(side));
-        }
-        return side;
-    }
-    throw Error(logic.cell + ": " + output + " has no three-state arc");
 }
 
 void add_pin_capacitance(TimingGroup& group, double rise_capacitance, double fall_capacitance) {

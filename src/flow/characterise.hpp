@@ -52,11 +52,6 @@ bool enabling_level(const GroupPlan& group);
 std::vector<std::pair<Assignment, Sense>> table_states(const CellLogic& logic, const GroupPlan& group,
                                                       bool output_rises);
 
-// Side state at which a three-state output's capacitance is taken: the
-// enable input of its first three-state arc at its disabling level, every
-// other input low. The output must be Z there.
-Assignment driver_off_state(const CellLogic& logic, const std::string& output);
-
 // Adds a three-state output's own capacitance to the load index of each of
 // its tables, rise capacitance to cell_rise and rise_transition, fall
 // capacitance to the others, so that the index is external load plus pin

@@ -299,6 +299,27 @@ void find_arcs(CellLogic& logic, const std::vector<Levels>& rows) {
     }
 }
 
+bool enabling_level(TimingType type, Sense sense) {
+    if (sense == Sense::NonUnate) throw Error("a three-state arc needs a unate sense");
+    if (type == TimingType::ThreeStateEnable) return sense == Sense::PositiveUnate;
+    if (type == TimingType::ThreeStateDisable) return sense != Sense::PositiveUnate;
+    throw Error("a combinational arc has no enabling level");
+}
+
+Assignment driver_off_state(const CellLogic& logic, const std::string& output) {
+    for (const auto& arc : logic.arcs) {
+        if (arc.output != output || arc.type == TimingType::Combinational) continue;
+        Assignment side;
+        for (const auto& input : logic.inputs) side[input] = false;
+        side[arc.input] = !enabling_level(arc.type, arc.sense);
+        if (logic.evaluate(side).at(output) != Level::Z) {
+            throw Error(logic.cell + ": " + output + " is not Z at " + assignment_text(side));
+        }
+        return side;
+    }
+    throw Error(logic.cell + ": " + output + " has no three-state arc");
+}
+
 std::string enable_gated_transistor(const CellLogic& logic, const std::string& input,
                                     const std::string& output, const Assignment& side,
                                     bool enabling_level) {

@@ -51,6 +51,16 @@ std::set<std::string> path_nodes(const CellLogic& logic, const std::string& inpu
 // Arcs from the truth table
 void find_arcs(CellLogic& logic, const std::vector<Levels>& rows);
 
+// Level of a three-state arc's input that drives the output: from the sense
+// of an enable arc, and the opposite of a disable arc's. A combinational arc
+// or a non_unate sense is an error.
+bool enabling_level(TimingType type, Sense sense);
+
+// Side state at which a three-state output's capacitance is taken: the
+// enable input of its first three-state arc at its disabling level, every
+// other input low. The output must be Z there.
+Assignment driver_off_state(const CellLogic& logic, const std::string& output);
+
 // The enable-gated output transistor of a three-state arc at one data side
 // state: the one transistor that conducts on a path between the output and a
 // rail while `input` is at its enabling level and is off at the other level.
