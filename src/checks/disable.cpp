@@ -85,43 +85,20 @@ std::string disable_deck(const std::string& cell_name, const std::vector<Disable
     const fs::path template_path = spice_template("disable_reference.sp");
     const DeckParts parts = split_template(template_path);
     const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
-    const std::vector<std::string> outputs = cell_outputs(cell);
-    const double vdd = corner.vdd;
-
-    // The step follows the shortest bench
-    double stop = 0.0;
-    double step = 0.0;
-    for (size_t n = 0; n < points.size(); ++n) {
-        const double ramp = ramp_time(points[n].slew, thresholds);
-        const double length = std::max(run_lengths[n], 1.1 * (ramp + ramp / 20.0));
-        stop = std::max(stop, length);
-        step = n == 0 ? length / step_divisor : std::min(step, length / step_divisor);
-    }
+    std::vector<double> slews;
+    for (const auto& point : points) slews.push_back(point.slew);
+    const DeckTiming timing = deck_timing(slews, run_lengths, thresholds, step_divisor);
 
     std::string benches;
     for (size_t n = 0; n < points.size(); ++n) {
-        const DisablePoint& point = points[n];
-        const DisableStimulus& stimulus = point.stimulus;
-        const std::string bench = std::to_string(n);
-        const double ramp = ramp_time(point.slew, thresholds);
-        const double ramp_start = ramp / 20.0;
-        const std::map<std::string, std::string> values = {
-            {"bench",       bench},
-            {"start_level", spice_number(stimulus.input_rises ? 0.0 : vdd)},
-            {"end_level",   spice_number(stimulus.input_rises ? vdd : 0.0)},
-            {"ramp_start",  spice_number(ramp_start)},
-            {"ramp_end",    spice_number(ramp_start + ramp)},
-            {"nodes",       bench_instance_nodes(cell, outputs,
-                                                 {{stimulus.input, "b" + bench + "_in"},
-                                                  {stimulus.output, "b" + bench + "_out"}},
-                                                 stimulus.side, bench, describe(cell_name, point))},
-            {"cell",        cell_name},
-            {"load",        spice_number(point.load)},
-            {"conductance", conductance_vector(cell, stimulus.transistor, n)},
-        };
+        const DisableStimulus& stimulus = points[n].stimulus;
+        std::map<std::string, std::string> values =
+            bench_values(cell, n, stimulus.input, stimulus.input_rises, stimulus.output, stimulus.side,
+                         points[n].slew, points[n].load, corner.vdd, thresholds, describe(cell_name, points[n]));
+        values["conductance"] = conductance_vector(cell, stimulus.transistor, n);
         benches += render_text(parts.bench, template_path.string(), values);
     }
-    return assemble_deck(parts, template_path, corner, benches, step, stop);
+    return assemble_deck(parts, template_path, corner, benches, timing.step, timing.stop);
 }
 
 DisableMeasure measure_disable(const RawPlot& plot, size_t bench, const Cell& cell, const DisablePoint& point,

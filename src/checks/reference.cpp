@@ -55,6 +55,41 @@ double first_run_length(const Corner& corner, double slew_s, double load_f) {
 // Deck
 // ------------------------------------------------------------------
 
+DeckTiming deck_timing(const std::vector<double>& slews, const std::vector<double>& run_lengths,
+                       const SwitchThresholds& thresholds, int step_divisor) {
+    if (slews.empty() || run_lengths.size() != slews.size()) throw Error("one run length per bench is needed");
+    if (step_divisor < 1) throw Error("step divisor must be positive");
+    DeckTiming timing;
+    for (size_t n = 0; n < slews.size(); ++n) {
+        const double ramp = ramp_time(slews[n], thresholds);
+        const double length = std::max(run_lengths[n], 1.1 * (ramp + ramp / 20.0));
+        timing.stop = std::max(timing.stop, length);
+        timing.step = n == 0 ? length / step_divisor : std::min(timing.step, length / step_divisor);
+    }
+    return timing;
+}
+
+std::map<std::string, std::string> bench_values(const Cell& cell, size_t bench, const std::string& input,
+                                                bool input_rises, const std::string& output,
+                                                const Assignment& side, double slew, double load, double vdd,
+                                                const SwitchThresholds& thresholds, const std::string& label) {
+    const std::string index = std::to_string(bench);
+    const double ramp = ramp_time(slew, thresholds);
+    const double ramp_start = ramp / 20.0;
+    return {
+        {"bench",       index},
+        {"start_level", spice_number(input_rises ? 0.0 : vdd)},
+        {"end_level",   spice_number(input_rises ? vdd : 0.0)},
+        {"ramp_start",  spice_number(ramp_start)},
+        {"ramp_end",    spice_number(ramp_start + ramp)},
+        {"nodes",       bench_instance_nodes(cell, cell_outputs(cell),
+                                             {{input, "b" + index + "_in"}, {output, "b" + index + "_out"}},
+                                             side, index, label)},
+        {"cell",        cell.name},
+        {"load",        spice_number(load)},
+    };
+}
+
 std::string reference_deck(const std::string& cell_name, const std::vector<ArcPoint>& points,
                            const Corner& corner, const SwitchThresholds& thresholds,
                            const std::vector<double>& run_lengths, int step_divisor,
@@ -66,56 +101,39 @@ std::string reference_deck(const std::string& cell_name, const std::vector<ArcPo
     fs::path template_path = spice_template("arc_reference.sp");
     DeckParts parts = split_template(template_path);
     Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
-    const std::vector<std::string> outputs = cell_outputs(cell);
-    double vdd = corner.vdd;
+    const double vdd = corner.vdd;
 
-    // The step follows the shortest bench, so no bench gets fewer than the divisor's steps
-    double stop = 0.0;
-    double step = 0.0;
-    for (size_t n = 0; n < points.size(); ++n) {
-        double ramp = ramp_time(points[n].slew, thresholds);
-        double length = std::max(run_lengths[n], 1.1 * (ramp + ramp / 20.0));
-        stop = std::max(stop, length);
-        step = n == 0 ? length / step_divisor : std::min(step, length / step_divisor);
-    }
+    std::vector<double> slews;
+    for (const auto& point : points) slews.push_back(point.slew);
+    const DeckTiming timing = deck_timing(slews, run_lengths, thresholds, step_divisor);
 
     std::string benches;
     for (size_t n = 0; n < points.size(); ++n) {
         const ArcPoint& point = points[n];
         const ArcStimulus& stimulus = point.stimulus;
-        std::string bench = std::to_string(n);
-        double ramp = ramp_time(point.slew, thresholds);
-        double ramp_start = ramp / 20.0;
-        double first = stimulus.output_rises ? thresholds.slew_low : thresholds.slew_high;
-        double second = stimulus.output_rises ? thresholds.slew_high : thresholds.slew_low;
+        const std::string bench = std::to_string(n);
+        const double first = stimulus.output_rises ? thresholds.slew_low : thresholds.slew_high;
+        const double second = stimulus.output_rises ? thresholds.slew_high : thresholds.slew_low;
 
-        std::map<std::string, std::string> values = {
-            {"bench",        bench},
-            {"start_level",  spice_number(stimulus.input_rises ? 0.0 : vdd)},
-            {"end_level",    spice_number(stimulus.input_rises ? vdd : 0.0)},
-            {"ramp_start",   spice_number(ramp_start)},
-            {"ramp_end",     spice_number(ramp_start + ramp)},
-            {"nodes",        bench_instance_nodes(cell, outputs,
-                                                  {{stimulus.input, "b" + bench + "_in"},
-                                                   {stimulus.output, "b" + bench + "_out"}},
-                                                  stimulus.side, bench, describe(cell_name, point))},
-            {"cell",         cell_name},
-            {"load",         spice_number(point.load)},
+        std::map<std::string, std::string> values =
+            bench_values(cell, n, stimulus.input, stimulus.input_rises, stimulus.output, stimulus.side, point.slew,
+                         point.load, vdd, thresholds, describe(cell_name, point));
+        values.insert({
             {"input_level",  spice_number(thresholds.input * vdd)},
             {"input_edge",   stimulus.input_rises ? "rise" : "fall"},
             {"output_level", spice_number(thresholds.output * vdd)},
             {"output_edge",  stimulus.output_rises ? "rise" : "fall"},
             {"first_level",  spice_number(first * vdd)},
             {"second_level", spice_number(second * vdd)},
-            {"final_time",   spice_number(0.999 * stop)},
+            {"final_time",   spice_number(0.999 * timing.stop)},
             {"initial",      hold_output ? ".ic v(b" + bench + "_out)=" +
                                                spice_number(stimulus.output_rises ? 0.0 : vdd)
                                          : ""},
-        };
+        });
         benches += render_text(parts.bench, template_path.string(), values);
     }
 
-    return assemble_deck(parts, template_path, corner, benches, step, stop);
+    return assemble_deck(parts, template_path, corner, benches, timing.step, timing.stop);
 }
 
 // ------------------------------------------------------------------

@@ -5,11 +5,13 @@
 
 #include <filesystem>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
 #include "common/corners.hpp"
 #include "liberty/reader.hpp"
+#include "netlist/netlist.hpp"
 #include "solver/stimulus.hpp"
 
 namespace oa::checks {
@@ -38,6 +40,24 @@ LibraryTables read_corner_library(const fs::path& liberty, const Corner& corner)
 
 // First run length tried for a point; reruns extend it
 double first_run_length(const Corner& corner, double slew_s, double load_f);
+
+// Transient step and stop of a deck of benches. Each run is at least 1.1
+// times its ramp and delay, and the step follows the shortest bench, so no
+// bench gets fewer than the divisor's steps.
+struct DeckTiming {
+    double step = 0.0;   // s
+    double stop = 0.0;   // s
+};
+DeckTiming deck_timing(const std::vector<double>& slews, const std::vector<double>& run_lengths,
+                       const SwitchThresholds& thresholds, int step_divisor);
+
+// Template values that every bench of a reference or disable deck carries:
+// bench, the input ramp, instance nodes with the driven input on bN_in and
+// the output on bN_out, cell and load
+std::map<std::string, std::string> bench_values(const Cell& cell, size_t bench, const std::string& input,
+                                                bool input_rises, const std::string& output,
+                                                const Assignment& side, double slew, double load, double vdd,
+                                                const SwitchThresholds& thresholds, const std::string& label);
 
 // Deck text for a set of points, one testbench each, rendered from
 // spice/arc_reference.sp. Bench n measures bN_delay, bN_transition, the time

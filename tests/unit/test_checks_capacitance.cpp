@@ -25,6 +25,7 @@
 namespace oa::checks {
 
 namespace made_up = testing_liberty;
+using testing_liberty::library_path;
 
 namespace {
 
@@ -103,13 +104,6 @@ std::string buffer_library(const std::map<std::string, PinFigures>& pins, const 
 }
 
 LibraryTables parsed(const std::string& text) { return parse_library_tables(text, "made_up_capacitance.lib"); }
-
-fs::path library_path(const std::string& name, const std::string& text) {
-    fs::path folder = scratch_folder("test_checks", "libraries");
-    fs::create_directories(folder);
-    made_up::write((folder / name).string(), text);
-    return folder / name;
-}
 
 fs::path run_folder(const std::string& name) { return scratch_folder("test_checks", name); }
 

@@ -10,6 +10,7 @@
 
 #include "liberty/header.hpp"
 #include "solver/stimulus.hpp"
+#include "test_paths.hpp"
 
 namespace oa::checks::testing_liberty {
 
@@ -248,5 +249,13 @@ inline std::string path_library(double voltage = 1.2, double temperature = 25.0)
 }
 
 inline void write(const std::string& path, const std::string& text) { std::ofstream(path) << text; }
+
+// A made-up library written to the test's scratch folder
+inline std::filesystem::path library_path(const std::string& name, const std::string& text) {
+    const std::filesystem::path folder = scratch_folder("test_checks", "libraries");
+    std::filesystem::create_directories(folder);
+    write((folder / name).string(), text);
+    return folder / name;
+}
 
 }  // namespace oa::checks::testing_liberty

@@ -83,6 +83,30 @@ TEST(ReferenceDeck, UnknownCellFails) {
 // ------------------------------------------------------------------
 
 // ------------------------------------------------------------------
+// Deck timing
+// ------------------------------------------------------------------
+
+// fractions() has 20-80% slew thresholds, so a 60 ps slew is a 100 ps ramp
+TEST(ReferenceDeckTiming, StepFollowsTheShortestBenchInBothOrders) {
+    for (bool swapped : {false, true}) {
+        std::vector<double> slews = {60e-12, 60e-12};
+        std::vector<double> lengths = {2e-9, 1e-9};
+        if (swapped) std::swap(lengths[0], lengths[1]);
+        const DeckTiming timing = deck_timing(slews, lengths, fractions(), 200);
+        EXPECT_DOUBLE_EQ(timing.stop, 2e-9);
+        EXPECT_DOUBLE_EQ(timing.step, 1e-9 / 200);
+    }
+}
+
+TEST(ReferenceDeckTiming, RunShorterThanItsRampIsLengthened) {
+    // 1.1 times the 105 ps of ramp and ramp delay
+    const DeckTiming timing = deck_timing({60e-12}, {50e-12}, fractions(), 100);
+    EXPECT_NEAR(timing.stop, 115.5e-12, 1e-18);
+    EXPECT_THROW(deck_timing({60e-12}, {}, fractions(), 100), Error);
+    EXPECT_THROW(deck_timing({60e-12}, {1e-9}, fractions(), 0), Error);
+}
+
+// ------------------------------------------------------------------
 // Reruns
 // ------------------------------------------------------------------
 

@@ -18,17 +18,11 @@
 namespace oa::checks {
 
 namespace made_up = testing_liberty;
+using testing_liberty::library_path;
 
 namespace {
 
 const Corner kTypical{"tt_1p20V_25C", "tt", 1.2, 25.0};
-
-fs::path library_path(const std::string& name, const std::string& text) {
-    fs::path folder = scratch_folder("test_checks", "libraries");
-    fs::create_directories(folder);
-    made_up::write((folder / name).string(), text);
-    return folder / name;
-}
 
 std::string nor_only_library() {
     return made_up::header("made_up_unseen", 1.2, 25.0) + made_up::nor_cell(false) + "}\n";
