@@ -448,7 +448,8 @@ other figure would slow the gates behind the pin (row U1). A run whose
 output passes its first slew threshold fails by name, in the solver and in
 the ngspice bench. A negative disable delay, which occurs on slow input
 edges at 0.4 V, is written as it is and checked as usual. The disable
-delays at tt_1p20V_25C are all positive (the smallest is 2.2 ps), so
+delays at tt_1p20V_25C are all positive (the smallest is 2.2 ps in the
+library of the CI run at f8828dc), so
 sign-off has not yet read a negative disable delay
 (``miss:review-negative-disable-delay``).
 
@@ -529,8 +530,9 @@ timing group of the corner gives at the last slew and load entry, so that
 STA does not extrapolate a slew. A longer input slew lengthens that
 transition, so the probe is repeated at each new last entry, at most eight
 times. This is needed at 1.2 V too: sg13g2_a221oi_1 C1 rising with three
-PMOS in series gives 3.69 ns at 0.3 pF against the header's last entry of
-2.5074 ns, and the index gains one entry, 4.978 ns. A written table whose
+PMOS in series gives a 3.686 ns transition at 0.3 pF and 2.5074 ns, the
+header's last entry, so the index gains one entry, 4.978 ns, where the
+transition is 3.958 ns (library of the CI run at f8828dc). A written table whose
 largest transition still passes the last entry is refused with an error
 that names the corner.
 
@@ -540,7 +542,8 @@ tested at interval midpoints and grid cell centres. Refinement stops at 24
 entries per axis, and an interval still open then is judged at its worst
 test point against the limit of Section 2. At 16 entries the enable arc of
 sg13g2_ebufn_2 kept intervals open beyond 2 ps at slow TE_B edges and small
-loads, where its delay turns negative. An interval within that limit
+loads, where its delay turns negative (OperandArcs Design Review Table, row
+U4). An interval within that limit
 keeps its timing group and is printed with its relative and absolute miss.
 A timing group (arc and when condition) with any interval beyond it is left
 out of the written library.

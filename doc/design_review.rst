@@ -570,8 +570,8 @@ document is named.
    * - U2
      - Once the enable edge lifts net2 above VDD, XP2 of sg13g2_ebufn_2 runs
        reversed. A derivative taken at the drain terminal then adds gm, and
-       the first run of the own ``disable`` check found the 1 to Z delay
-       10.6% long (45.3 ps against 40.9 ps). The reviewer also warned that
+       the first run of the own ``disable`` check, at 9a924de, found the
+       1 to Z delay 10.6% long (45.3 ps against 40.9 ps). The reviewer also warned that
        a one-sided slope over a table step misses by up to 30% at the 10%
        point.
      - medium
@@ -580,15 +580,16 @@ document is named.
        dI/dVs 5.40e-5 S and dI/dVd 7.29e-5 S. The solver takes the
        derivative from the Hermite tables, not from a one-sided step.
      - DisableKitRun.NgspiceAgainstSolver (XP2 12.29 ps against 12.28 ps,
-       XN3 51.12 ps against 51.51 ps), own ``disable`` and ``unseen``
-       checks in CI.
+       XN3 51.12 ps against 51.51 ps in its run at 93d44b9), own
+       ``disable`` and ``unseen`` checks in CI.
    * - U3
      - sg13g2_a221oi_1 C1 rising with three PMOS in series gives a 7.29 ns
        transition at 0.6 pF, which needs 9 slew entries, not 8.
      - medium
      - The load index of the delay template ends at 0.3 pF, where the same
-       side state gives 3.69 ns in the solver, so 8 entries cover it. At
-       0.6 pF the solver gives 7.283 ns against 7.286 ns from ngspice. The
+       side state gives 3.686 ns in the library of the CI run at f8828dc,
+       so 8 entries cover it. At 0.6 pF a solver run at 102a976 gives
+       7.283 ns against 7.286 ns from ngspice. The
        probe takes every when group at the last slew and load and repeats
        at each new last entry, so no entry count is fixed.
      - The final slew check of characterise, which refuses a written
@@ -596,20 +597,21 @@ document is named.
    * - U4
      - With 16 points per axis the enable arc of sg13g2_ebufn_2 kept
        intervals open beyond 2 ps (3.66 ps at 2.20 ns slew and 5.2 fF
-       external load). The reviewer read the bend as smooth and asked for
+       external load, in a characterise run on the tree before 102a976). The reviewer read the bend as smooth and asked for
        refinement on both the 2.5% and the 1 ps limit.
      - medium
      - Refinement already requires both limits. The axes take up to 24
        points, at which one interval stays open within the bound
-       (1.04 ps). Loads in the figures are external, and the written index
+       (1.04 ps in the CI run at f8828dc). Loads in the figures are external, and the written index
        adds the pin capacitance.
      - characterise in CI prints every open interval.
    * - U5
      - Default groups whose slowest condition changes across the table
        carry a jump in their transition table (sg13g2_xnor2_1 A rise steps
-       by 46 ps at 0.0186 ns slew). No grid resolves it, and with such
-       groups refined to 24 points characterise took 53 CPU minutes, against
-       13 without them.
+       by 46 ps at 0.0186 ns slew in the CI run at f8828dc). No grid
+       resolves it, and with such groups refined to 24 points characterise
+       took 53 CPU minutes at d5f88a0, against 13 with the jump search at
+       01fd258.
      - medium
      - The jump is found by bisection where the slowest state changes, and
        a jump beyond the bound leaves the group out without refinement,
