@@ -594,7 +594,14 @@ its corner.
 Cell area is the SIZE of the cell's macro in the kit LEF. Input capacitance
 is charge over swing from the solver at the first slew and load of the
 template. rise_capacitance and fall_capacitance come from the rising and
-falling swing, and capacitance is their mean. The three-state output
+falling swing, and capacitance is their mean. A run ends when no node moves
+faster than 0.1% of VDD per ramp time and every stage output that the
+switch-level logic drives after the edge lies within 2% of VDD of its rail.
+The second rule matters at low supply. At 0.4 V and -40 C the inner stage of
+sg13g2_ebufn_2 still switches long after an 18.6 ps edge on A, and a run
+stopped by the node rate alone gave 2.06 fF for A rising where the sign-off
+measured 2.82 fF. Stack nodes are not held to a rail, because they creep
+with the log of time. The three-state output
 capacitance is taken the same way with the driver off, the enable input at
 its disabling level and every other input low (TE_B high and A low on
 sg13g2_ebufn_2). Outputs carry max_capacitance at the last load entry. No

@@ -14,13 +14,15 @@
 #include "common/kit.hpp"
 #include "common/workers.hpp"
 #include "deck/deck.hpp"
+#include "solver/arc_bench.hpp"
 
 namespace oa::checks {
 
 namespace {
 
 // A bench has settled when no settle net moves faster than this share of VDD
-// per ramp time, the rule the solver's pin bench stops on. A fixed charge
+// per ramp time and its stage outputs are on their rails, the rules the
+// solver's pin bench stops on. A fixed charge
 // step would never be met, because the inner nodes of a series stack creep
 // with the log of time (nor3_2 A rise gains 0.25% per doubling at 1.2 V).
 constexpr double kSettleFraction = 1e-3;
@@ -241,6 +243,7 @@ std::vector<BenchReading> read_bench_readings(const SpiceResult& result, size_t 
             double end = spice_value(result, name + "_end");
             double early = spice_value(result, name + "_early");
             double slope = std::abs(end - early) / window_s;
+            readings[n].end_levels[nets[k]] = end;
             if (k == 0 || slope > readings[n].fastest) {
                 readings[n].fastest = slope;
                 readings[n].fastest_net = nets[k];
@@ -248,6 +251,15 @@ std::vector<BenchReading> read_bench_readings(const SpiceResult& result, size_t 
         }
     }
     return readings;
+}
+
+std::string net_off_rail(const BenchReading& reading, const Assignment& rails, double vdd) {
+    for (const auto& [net, high] : rails) {
+        const auto level = reading.end_levels.find(net);
+        if (level == reading.end_levels.end()) throw Error("no end level of rail net " + net);
+        if (std::abs(level->second - (high ? vdd : 0.0)) > kRailShare * vdd) return net;
+    }
+    return "";
 }
 
 CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corner,
@@ -281,13 +293,17 @@ CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corn
         for (size_t n = 0; n < batch.size(); ++n) {
             const ChargeBench& bench = batch[n];
             const BenchReading& reading = readings[n];
-            double ramp = ramp_time(point.slew, thresholds);
-
-            if (reading.fastest * ramp > kSettleFraction * corner.vdd) {
+            const double ramp = ramp_time(point.slew, thresholds);
+            const std::string off_rail =
+                net_off_rail(reading, rails_after_edge(logic, bench.pin, bench.rises, bench.side), corner.vdd);
+            if (reading.fastest * ramp > kSettleFraction * corner.vdd || !off_rail.empty()) {
                 if (attempt >= settings.longer_runs) {
-                    throw Error(bench_label(cell_name, bench) + ": net " + reading.fastest_net + " still moves " +
-                                format_value(reading.fastest, "%.4g") + " V/s at " + format_value(stop, "%.4g") +
-                                " s after " + std::to_string(settings.longer_runs) + " longer runs");
+                    throw Error(bench_label(cell_name, bench) + ": net " +
+                                (off_rail.empty() ? reading.fastest_net + " still moves " +
+                                                        format_value(reading.fastest, "%.4g") + " V/s"
+                                                  : off_rail + " is still off its rail") +
+                                " at " + format_value(stop, "%.4g") + " s after " +
+                                std::to_string(settings.longer_runs) + " longer runs");
                 }
                 still_moving.push_back(pending[n]);
                 continue;

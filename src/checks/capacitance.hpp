@@ -89,7 +89,14 @@ struct BenchReading {
     double charge  = 0.0;   // C delivered into the pin, negative on a falling edge
     double fastest = 0.0;   // V/s, largest end slope of the settle nets
     std::string fastest_net;
+    std::map<std::string, double> end_levels;   // V, each settle net at the end
 };
+
+// First net of a bench's rails whose end level lies further than kRailShare
+// of VDD from its rail, or empty when none does. A bench whose stage outputs
+// are still off their rails is rerun longer, as the solver's pin bench is. A
+// rail net that the reading lacks is an error.
+std::string net_off_rail(const BenchReading& reading, const Assignment& rails, double vdd);
 
 // Readings of bench_count benches with net_count settle nets each over a
 // window of window_s. A missing or failed value is an error.

@@ -315,13 +315,17 @@ struct CornerBench {
     std::shared_ptr<EdgeCache> cache = std::make_shared<EdgeCache>();
 };
 
+EdgeRails pin_rails(const CellLogic& logic, const std::string& pin, const Assignment& side) {
+    return {rails_after_edge(logic, pin, true, side), rails_after_edge(logic, pin, false, side)};
+}
+
 // Charge over swing at the first sensitising state, first slew and load entry
 PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& name,
                   const CornerBench& bench) {
     const Assignment side = capacitance_side_state(logic, name);
     const std::string label = cell.name + "/" + name + " at " + bench.corner.name;
     const PinCapacitance swing =
-        pin_capacitance_edges(cell, bench.lookup, bench.settings, name, side,
+        pin_capacitance_edges(cell, bench.lookup, bench.settings, name, side, pin_rails(logic, name, side),
                               bench.slews.front() * 1e-9, bench.loads.front() * 1e-12, label);
     PinData pin;
     pin.name = name;
@@ -530,7 +534,8 @@ PinData output_pin(const Cell& cell, const CellLogic& logic, const std::string& 
         // Charge over swing with the driver off
         const Assignment side = driver_off_state(logic, name);
         const PinCapacitance swing = pin_capacitance_edges(
-            cell, bench.lookup, bench.settings, name, side, bench.slews.front() * 1e-9,
+            cell, bench.lookup, bench.settings, name, side, pin_rails(logic, name, side),
+            bench.slews.front() * 1e-9,
             bench.loads.front() * 1e-12, cell.name + "/" + name + " driver off at " + bench.corner.name);
         pin.rise_capacitance = swing.rise * 1e12;
         pin.fall_capacitance = swing.fall * 1e12;

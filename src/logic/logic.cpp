@@ -27,6 +27,23 @@ std::map<std::string, Level> CellLogic::evaluate(const Assignment& inputs) const
     return settle(netlist, stages, input_levels(*this, inputs));
 }
 
+Assignment rails_after_edge(const CellLogic& logic, const std::string& pin, bool rises,
+                            const Assignment& side) {
+    const bool input = std::find(logic.inputs.begin(), logic.inputs.end(), pin) != logic.inputs.end();
+    Assignment inputs = side;
+    if (input) inputs[pin] = rises;
+    const Levels levels = logic.evaluate(inputs);
+
+    Assignment rails;
+    for (const auto& stage : logic.stages) {
+        for (const auto& node : stage.outputs) {
+            const Level level = levels.at(node);
+            if (node != pin && (level == Level::One || level == Level::Zero)) rails[node] = level == Level::One;
+        }
+    }
+    return rails;
+}
+
 CellLogic analyse(const Cell& cell) {
     if (cell.transistors.empty()) throw Error(cell.file, cell.line, cell.name + " has no transistors");
 

@@ -37,4 +37,10 @@ CellLogic analyse(const Cell& cell);
 // Input pin levels, shared with the arcs
 Levels input_levels(const CellLogic& logic, const Assignment& inputs);
 
+// Rail of every stage output once a capacitance bench's pin has made its
+// edge at one side state (true for VDD). Nodes at Z or X are left out, and so
+// is an output pin, which the bench drives.
+Assignment rails_after_edge(const CellLogic& logic, const std::string& pin, bool rises,
+                            const Assignment& side);
+
 }  // namespace oa

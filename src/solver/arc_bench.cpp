@@ -326,17 +326,18 @@ ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const B
 
 PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& lookup,
                                      const BenchSettings& settings, const std::string& pin,
-                                     const Assignment& side, double slew,
+                                     const Assignment& side, const EdgeRails& rails, double slew,
                                      double load, const std::string& label,
                                      const GateShifts& shifts) {
     PinCapacitance result;
     for (bool rises : {true, false}) {
+        const Assignment& ends = rises ? rails.after_rise : rails.after_fall;
         const std::string edge_label = label + (rises ? ", rising " : ", falling ") + pin;
         const Circuit circuit = bench_circuit(cell, lookup, settings, pin, rises, side,
                                               cell_outputs(cell), slew, load, edge_label, shifts);
         const double length = ramp_time(slew, settings.thresholds);
 
-        // Run until every node has settled
+        // Run until every node has settled and every stage output is on its rail
         Transient run(circuit, settings.solver, edge_label);
         double stop = 2.0 * length;
         for (int used = 0;; ++used) {
@@ -348,10 +349,18 @@ PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& looku
             for (const auto& [net, trace] : waves.voltage) {
                 fastest = std::max(fastest, std::abs(trace[last] - trace[last - 1]) / span);
             }
-            if (fastest * length <= kSettleFraction * settings.vdd) break;
+            std::string off_rail;
+            for (const auto& [net, high] : ends) {
+                if (net == pin) continue;
+                const double level = waves.net(net).back();
+                if (std::abs(level - (high ? settings.vdd : 0.0)) > kRailShare * settings.vdd) off_rail = net;
+            }
+            if (fastest * length <= kSettleFraction * settings.vdd && off_rail.empty()) break;
             if (used >= settings.extensions) {
-                throw Error(edge_label + ": nodes still move " + format(fastest) + " V/s at " +
-                            format(run.now()) + " s after " + std::to_string(settings.extensions) +
+                throw Error(edge_label + ": " +
+                            (off_rail.empty() ? "nodes still move " + format(fastest) + " V/s"
+                                              : "net " + off_rail + " is still off its rail") +
+                            " at " + format(run.now()) + " s after " + std::to_string(settings.extensions) +
                             " extensions");
             }
             stop *= 2.0;
@@ -365,10 +374,10 @@ PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& looku
 
 double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
                        const BenchSettings& settings, const std::string& pin,
-                       const Assignment& side, double slew, double load,
+                       const Assignment& side, const EdgeRails& rails, double slew, double load,
                        const std::string& label, const GateShifts& shifts) {
     PinCapacitance edges =
-        pin_capacitance_edges(cell, lookup, settings, pin, side, slew, load, label, shifts);
+        pin_capacitance_edges(cell, lookup, settings, pin, side, rails, slew, load, label, shifts);
     return 0.5 * (edges.rise + edges.fall);
 }
 

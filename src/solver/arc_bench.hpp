@@ -112,6 +112,20 @@ ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const B
 // Charge delivered through `pin` over its swing, the mean of the rising and
 // falling edge, with `load` on every other output. The pin is an input, or a
 // three-state output whose driver the side inputs turn off.
+//
+// A run ends once no node moves faster than a small share of VDD per ramp
+// time and every stage output named in the edge's rails lies within
+// kRailShare of VDD of its rail. The rails are needed at low supply, where
+// an inner stage still switches for hundreds of nanoseconds after a fast
+// edge has ended, and its Miller charge belongs to the pin. Stack nodes are
+// not named, because they creep with the log of time and never settle.
+struct EdgeRails {
+    Assignment after_rise;   // net -> ends at VDD
+    Assignment after_fall;
+};
+
+constexpr double kRailShare = 0.02;
+
 struct PinCapacitance {
     double rise = 0.0;   // F, charge over swing of the rising edge
     double fall = 0.0;   // F
@@ -119,13 +133,13 @@ struct PinCapacitance {
 
 PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& lookup,
                                      const BenchSettings& settings, const std::string& pin,
-                                     const Assignment& side, double slew,
+                                     const Assignment& side, const EdgeRails& rails, double slew,
                                      double load, const std::string& label,
                                      const GateShifts& shifts = {});
 
 double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
                        const BenchSettings& settings, const std::string& pin,
-                       const Assignment& side, double slew, double load,
+                       const Assignment& side, const EdgeRails& rails, double slew, double load,
                        const std::string& label, const GateShifts& shifts = {});
 
 }  // namespace oa

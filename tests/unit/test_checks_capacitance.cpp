@@ -446,6 +446,19 @@ TEST(ChargeReadings, FastestNetAndCharge) {
     EXPECT_DOUBLE_EQ(readings[0].charge, 4.5e-15);
     EXPECT_NEAR(readings[0].fastest, 2e8, 1e-3);
     EXPECT_EQ(readings[0].fastest_net, "net2");
+    EXPECT_DOUBLE_EQ(readings[0].end_levels.at("net2"), 0.3);
+}
+
+TEST(ChargeReadings, StageOutputOffItsRail) {
+    BenchReading reading;
+    reading.end_levels = {{"Y", 0.0}, {"net1", 0.4 - 0.0079}};
+    EXPECT_EQ(net_off_rail(reading, {{"Y", false}, {"net1", true}}, 0.4), "");
+    reading.end_levels["net1"] = 0.4 - 0.0081;
+    EXPECT_EQ(net_off_rail(reading, {{"Y", false}, {"net1", true}}, 0.4), "net1");
+    reading.end_levels["net1"] = 0.4;
+    reading.end_levels["Y"] = 0.0081;
+    EXPECT_EQ(net_off_rail(reading, {{"Y", false}, {"net1", true}}, 0.4), "Y");
+    EXPECT_THROW(net_off_rail(reading, {{"net9", true}}, 0.4), Error);
 }
 
 TEST(ChargeReadings, FailedOrMissingValueFails) {

@@ -243,6 +243,21 @@ TEST(KitLogic, Ebufn2ThreeStateArcs) {
     EXPECT_EQ(arc_differences(logic), Differences{});
 }
 
+// Stage outputs carry their rail, the stack nodes net2 and net4 do not, and
+// a driven output pin is left out
+TEST(KitLogic, Ebufn2RailsAfterEdge) {
+    const CellLogic logic = kit_logic("sg13g2_ebufn_2");
+    EXPECT_EQ(rails_after_edge(logic, "A", true, {{"TE_B", false}}),
+              (Assignment{{"Z", true}, {"net1", false}, {"net3", true}}));
+    EXPECT_EQ(rails_after_edge(logic, "A", false, {{"TE_B", false}}),
+              (Assignment{{"Z", false}, {"net1", true}, {"net3", true}}));
+    EXPECT_EQ(rails_after_edge(logic, "TE_B", true, {{"A", true}}),
+              (Assignment{{"net1", false}, {"net3", false}}));
+    EXPECT_EQ(rails_after_edge(logic, "Z", true, {{"A", false}, {"TE_B", true}}),
+              (Assignment{{"net1", true}, {"net3", false}}));
+    EXPECT_THROW(rails_after_edge(logic, "A", true, {}), Error);
+}
+
 TEST(KitLogic, DlhqRefusedAsSequential) {
     for (const Cell& cell : {read_spice_cell(kit::stdcell_spice(), "sg13g2_dlhq_1"),
                              read_cdl_cell(kit::stdcell_cdl(), "sg13g2_dlhq_1")}) {

@@ -269,8 +269,39 @@ TEST(SolverBench, InverterInputCapacitanceIsExact) {
     }
     for (double load : {0.0, 10e-15}) {
         const double measured = pin_capacitance(inverter, library.lookup(), BenchSettings{}, "A",
-                                                  {}, 30e-12, load, "inv A");
+                                                  {}, {}, 30e-12, load, "inv A");
         EXPECT_NEAR(measured / expected, 1.0, 1e-4) << "load " << load;
+    }
+}
+
+// Behind 100 pF the output has hardly moved when the fast edge ends, so the
+// node rate alone ends the run early and misses the Miller charge of cgd. The
+// output's rail keeps the run going until the whole charge is in.
+TEST(SolverBench, InputCapacitanceWaitsForStageOutputRails) {
+    AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    double expected = 0.0;
+    for (const auto& transistor : inverter.transistors) {
+        const auto p = AnalyticLibrary::scaled(transistor.geometry);
+        expected += p.gate_source + p.gate_bulk + 2.0 * p.gate_drain;
+    }
+    const EdgeRails rails{{{"Y", false}}, {{"Y", true}}};
+    const double early = pin_capacitance(inverter, library.lookup(), BenchSettings{}, "A", {}, {},
+                                         30e-12, 100e-12, "inv A");
+    const double settled = pin_capacitance(inverter, library.lookup(), BenchSettings{}, "A", {}, rails,
+                                           30e-12, 100e-12, "inv A");
+    EXPECT_LT(early / expected, 0.9);
+    EXPECT_NEAR(settled / expected, 1.0, 1e-3);
+
+    // A rail the output never reaches fails by name
+    const EdgeRails wrong{{{"Y", true}}, {{"Y", true}}};
+    try {
+        pin_capacitance(inverter, library.lookup(), BenchSettings{}, "A", {}, wrong, 30e-12, 1e-15,
+                        "inv A");
+        FAIL() << "a rail never reached must fail";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("net Y is still off its rail"), std::string::npos)
+            << error.what();
     }
 }
 
@@ -278,9 +309,9 @@ TEST(SolverBench, SideStateChangesInputCapacitance) {
     AnalyticLibrary library;
     const Cell nand2 = testing_models::nand2_cell();
     const double switching = pin_capacitance(nand2, library.lookup(), BenchSettings{}, "A",
-                                               {{"B", true}}, 30e-12, 5e-15, "nand2 A");
+                                               {{"B", true}}, {}, 30e-12, 5e-15, "nand2 A");
     const double blocked = pin_capacitance(nand2, library.lookup(), BenchSettings{}, "A",
-                                             {{"B", false}}, 30e-12, 5e-15, "nand2 A");
+                                             {{"B", false}}, {}, 30e-12, 5e-15, "nand2 A");
     EXPECT_GT(switching, 0.0);
     EXPECT_GT(blocked, 0.0);
     EXPECT_NE(switching, blocked);
@@ -304,12 +335,12 @@ TEST(SolverBench, ThreeStateOutputCapacitanceDriverOff) {
     }
     for (bool data : {false, true}) {
         const double measured = pin_capacitance(ebufn, library.lookup(), BenchSettings{}, "Z",
-                                                {{"A", data}, {"TE_B", true}}, 30e-12, 0.0, "ebufn Z");
+                                                {{"A", data}, {"TE_B", true}}, {}, 30e-12, 0.0, "ebufn Z");
         EXPECT_GT(measured, own) << "A " << data;
         EXPECT_LT(measured, reachable) << "A " << data;
     }
     EXPECT_THROW(pin_capacitance(ebufn, library.lookup(), BenchSettings{}, "Z", {{"A", true}},
-                                 30e-12, 0.0, "ebufn Z"),
+                                 {}, 30e-12, 0.0, "ebufn Z"),
                  Error);
 }
 
