@@ -16,9 +16,7 @@
 
 namespace oa::checks {
 
-namespace {
-
-std::string describe(const std::string& cell, const ArcPoint& point) {
+std::string describe_point(const std::string& cell, const ArcPoint& point) {
     std::ostringstream text;
     text << cell << " " << point.stimulus.input << (point.stimulus.input_rises ? " rise" : " fall")
          << " -> " << point.stimulus.output << (point.stimulus.output_rises ? " rise" : " fall")
@@ -26,8 +24,6 @@ std::string describe(const std::string& cell, const ArcPoint& point) {
          << assignment_text(point.stimulus.side);
     return text.str();
 }
-
-}  // namespace
 
 // ------------------------------------------------------------------
 // Library and run length
@@ -117,7 +113,7 @@ std::string reference_deck(const std::string& cell_name, const std::vector<ArcPo
 
         std::map<std::string, std::string> values =
             bench_values(cell, n, stimulus.input, stimulus.input_rises, stimulus.output, stimulus.side, point.slew,
-                         point.load, vdd, thresholds, describe(cell_name, point));
+                         point.load, vdd, thresholds, describe_point(cell_name, point));
         values.insert({
             {"input_level",  spice_number(thresholds.input * vdd)},
             {"input_edge",   stimulus.input_rises ? "rise" : "fall"},
@@ -189,6 +185,32 @@ std::vector<ArcTiming> run_until_settled(std::vector<double> lengths, const std:
     return timings;
 }
 
+BenchOutcome read_outcome(const SpiceResult& result, const std::set<std::string>& failed, size_t bench_index,
+                          const std::string& cell, const ArcPoint& point, const Corner& corner) {
+    const std::string bench = "b" + std::to_string(bench_index);
+    const double before = spice_value(result, bench + "_before");
+    const double after = spice_value(result, bench + "_after");
+
+    // Wrong start level
+    const double start_rail = point.stimulus.output_rises ? 0.0 : corner.vdd;
+    if (std::abs(before - start_rail) > 0.1 * corner.vdd) {
+        throw Error(describe_point(cell, point) + ": output starts at " + spice_number(before) +
+                    " V, not at the rail the arc leaves");
+    }
+
+    BenchOutcome outcome;
+    const double end_rail = point.stimulus.output_rises ? corner.vdd : 0.0;
+    outcome.settled = !failed.count(bench + "_delay") && !failed.count(bench + "_transition") &&
+                      !failed.count(bench + "_last") && std::abs(after - end_rail) <= 0.05 * corner.vdd;
+    if (outcome.settled) {
+        outcome.last = spice_value(result, bench + "_last");
+        outcome.timing.delay = spice_value(result, bench + "_delay");
+        outcome.timing.transition = spice_value(result, bench + "_transition");
+        outcome.timing.output_rises = after > before;
+    }
+    return outcome;
+}
+
 namespace {
 
 // One deck of arc benches, run until each output has settled
@@ -214,34 +236,12 @@ std::vector<ArcTiming> run_group(const std::string& cell, const std::vector<ArcP
 
         std::vector<BenchOutcome> outcomes;
         for (size_t n = 0; n < batch.size(); ++n) {
-            const ArcPoint& point = batch[n];
-            const std::string bench = "b" + std::to_string(n);
-            const double before = spice_value(result, bench + "_before");
-            const double after = spice_value(result, bench + "_after");
-
-            // Wrong start level
-            const double start_rail = point.stimulus.output_rises ? 0.0 : corner.vdd;
-            if (std::abs(before - start_rail) > 0.1 * corner.vdd) {
-                throw Error(describe(cell, point) + ": output starts at " + spice_number(before) +
-                            " V, not at the rail the arc leaves");
-            }
-
-            BenchOutcome outcome;
-            const double end_rail = point.stimulus.output_rises ? corner.vdd : 0.0;
-            outcome.settled = !failed.count(bench + "_delay") && !failed.count(bench + "_transition") &&
-                              !failed.count(bench + "_last") && std::abs(after - end_rail) <= 0.05 * corner.vdd;
-            if (outcome.settled) {
-                outcome.last = spice_value(result, bench + "_last");
-                outcome.timing.delay = spice_value(result, bench + "_delay");
-                outcome.timing.transition = spice_value(result, bench + "_transition");
-                outcome.timing.output_rises = after > before;
-            }
-            outcomes.push_back(outcome);
+            outcomes.push_back(read_outcome(result, failed, n, cell, batch[n], corner));
         }
         return outcomes;
     };
     return run_until_settled(lengths, ramps, settings, run_batch,
-                             [&](size_t index) { return describe(cell, points[index]); },
+                             [&](size_t index) { return describe_point(cell, points[index]); },
                              "output did not settle");
 }
 
@@ -305,7 +305,7 @@ double step_halving_move(const std::string& cell, const std::vector<ArcPoint>& p
 
     double worst = 0.0;
     for (size_t n = 0; n < points.size(); ++n) {
-        if (first[n].delay == 0.0) throw Error(describe(cell, points[n]) + ": zero delay in the step check");
+        if (first[n].delay == 0.0) throw Error(describe_point(cell, points[n]) + ": zero delay in the step check");
         worst = std::max(worst, std::abs(second[n].delay - first[n].delay) / std::abs(first[n].delay));
     }
     return worst;

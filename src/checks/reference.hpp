@@ -6,10 +6,12 @@
 #include <filesystem>
 #include <functional>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
 #include "common/corners.hpp"
+#include "common/spice_run.hpp"
 #include "liberty/reader.hpp"
 #include "netlist/netlist.hpp"
 #include "solver/stimulus.hpp"
@@ -29,6 +31,9 @@ struct RefSettings {
     std::string deck_name;       // deck file stem; the cell name when empty
     bool hold_output    = false;   // output held at the rail it leaves until t = 0
 };
+
+// "CELL A rise -> Y fall slew S s load L F side B=0 C=0", for messages
+std::string describe_point(const std::string& cell, const ArcPoint& point);
 
 // ------------------------------------------------------------------
 // Library and run length
@@ -79,6 +84,12 @@ struct BenchOutcome {
     double last = 0.0;      // s, time of that crossing
     ArcTiming timing;
 };
+
+// Outcome of bench bN of a finished deck from its measures bN_delay,
+// bN_transition, bN_last, bN_before and bN_after. An output that does not
+// start at the rail its edge leaves is an error naming the point.
+BenchOutcome read_outcome(const SpiceResult& result, const std::set<std::string>& failed, size_t bench,
+                          const std::string& cell, const ArcPoint& point, const Corner& corner);
 
 // Runs one set of benches until each has settled. A bench that has not is
 // rerun twice as long, and fails after settings.longer_runs such runs with

@@ -74,7 +74,7 @@ Launch launch_ngspice(const fs::path& folder, const std::string& deck_name,
         if (!out) throw Error("cannot write deck " + run.deck.string());
         out << deck_text;
     }
-    run.output_path = folder / (run.deck.stem().string() + ".out");
+    run.output_path = spice_output(folder, deck_name);
     fs::remove(run.output_path);
     const std::string command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 " +
                                 "ngspice -b '" + deck_name + "' > '" +
@@ -139,6 +139,10 @@ void require_program(const std::string& program) {
     }
     std::string probe = "command -v '" + program + "' > /dev/null 2>&1";
     if (std::system(probe.c_str()) != 0) throw Error(program + " was not found on PATH");
+}
+
+fs::path spice_output(const fs::path& folder, const std::string& deck_name) {
+    return folder / (fs::path(deck_name).stem().string() + ".out");
 }
 
 SpiceResult run_ngspice(const fs::path& folder, const std::string& deck_name,

@@ -27,6 +27,9 @@ void require_program(const std::string& program);
 SpiceResult run_ngspice(const fs::path& folder, const std::string& deck_name,
                         const std::string& deck_text);
 
+// File that holds the printed output of a deck's run: the deck's stem with .out
+fs::path spice_output(const fs::path& folder, const std::string& deck_name);
+
 // run_ngspice that keeps going when only measures failed: their names go to
 // failed and the output is returned. Any other error is rethrown.
 SpiceResult run_measures(const fs::path& folder, const std::string& deck_name,

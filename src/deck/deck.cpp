@@ -15,8 +15,6 @@
 
 namespace oa {
 
-namespace {
-
 std::map<std::string, std::string> corner_values(const Corner& corner) {
     if (!(corner.vdd > 0.0)) throw Error("corner " + corner.name + " has no supply");
     return {
@@ -26,8 +24,6 @@ std::map<std::string, std::string> corner_values(const Corner& corner) {
         {"vdd",     spice_number(corner.vdd)},
     };
 }
-
-}  // namespace
 
 // ------------------------------------------------------------------
 // Template filling
@@ -81,14 +77,17 @@ std::string spice_number(double value) {
 // Bench assembly
 // ------------------------------------------------------------------
 
-DeckParts split_template(const fs::path& path) {
-    const std::string whole = read_whole_file(path, "template");
-    const std::string begin_marker = "* bench begin\n";
-    const std::string end_marker = "* bench end\n";
+DeckParts split_template(const fs::path& path, const std::string& section) {
+    return split_text(read_whole_file(path, "template"), path.string(), section);
+}
+
+DeckParts split_text(const std::string& whole, const std::string& origin, const std::string& section) {
+    const std::string begin_marker = "* " + section + " begin\n";
+    const std::string end_marker = "* " + section + " end\n";
     size_t begin = whole.find(begin_marker);
     size_t end = whole.find(end_marker);
     if (begin == std::string::npos || end == std::string::npos || end < begin) {
-        throw Error(path.string() + ": bench markers missing");
+        throw Error(origin + ": " + section + " markers missing");
     }
     DeckParts parts;
     parts.head = whole.substr(0, begin);

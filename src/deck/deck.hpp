@@ -37,14 +37,15 @@ std::string spice_number(double value);
 // ------------------------------------------------------------------
 
 // Head, one testbench and tail of a deck template, cut at the lines
-// "* bench begin" and "* bench end"
+// "* bench begin" and "* bench end", or at those of another section name
 struct DeckParts {
     std::string head;
     std::string bench;
     std::string tail;
 };
 
-DeckParts split_template(const fs::path& path);
+DeckParts split_template(const fs::path& path, const std::string& section = "bench");
+DeckParts split_text(const std::string& text, const std::string& origin, const std::string& section);
 
 // Instance nodes in subcircuit port order. Supplies go to their rails, the
 // named ports to their bench nodes and side inputs to a rail; an output not
@@ -53,6 +54,10 @@ std::string bench_instance_nodes(const Cell& cell, const std::vector<std::string
                                  const std::map<std::string, std::string>& named,
                                  const Assignment& side, const std::string& bench,
                                  const std::string& label);
+
+// Head keys that every deck takes from its corner: section, netlist, temp
+// and vdd
+std::map<std::string, std::string> corner_values(const Corner& corner);
 
 // Head with the corner's model section, the kit netlist, temperature and
 // supply, then the benches, then the tail's transient step and stop

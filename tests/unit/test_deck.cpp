@@ -89,6 +89,14 @@ TEST(DeckParts, MissingOrSwappedMarkersFail) {
     EXPECT_THROW(split_template(scratch_path("absent.sp")), Error);
 }
 
+TEST(DeckParts, SplitAtNamedSection) {
+    const DeckParts parts = split_text("v1\n* source begin\nv{{pin}}\n* source end\n.end\n", "t", "source");
+    EXPECT_EQ(parts.head, "v1\n");
+    EXPECT_EQ(parts.bench, "v{{pin}}\n");
+    EXPECT_EQ(parts.tail, ".end\n");
+    EXPECT_THROW(split_text("* bench begin\n* bench end\n", "t", "source"), Error);
+}
+
 TEST(DeckAssembly, HeadFromTheCorner) {
     fs::path path = write_template("bench.sp", kBenchTemplate);
     DeckParts parts = split_template(path);
