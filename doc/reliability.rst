@@ -281,6 +281,17 @@ clear.
      - clear error
      - ``A subcommand is required``
      - BadInput.no_subcommand
+   * - 34
+     - ``benchmark --cell`` naming no kit cell
+     - no benchmark command
+     - ``.../sg13g2_stdcell.spice: no cell sg13g2_nokit_1``
+     - BadInput.benchmark_cell_unknown
+   * - 35
+     - ``benchmark --cell sg13g2_ebufn_2``, a cell with three-state arcs
+     - no benchmark command
+     - ``sg13g2_ebufn_2: TE_B to Z three_state_enable has no batched ngspice
+       bench``
+     - BadInput.benchmark_three_state, FlowBenchmark.ThreeStateGroupFails
 
 3. Runs
 =======

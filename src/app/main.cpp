@@ -9,6 +9,7 @@
 #include "common/kit.hpp"
 #include "common/plan.hpp"
 #include "common/workers.hpp"
+#include "flow/benchmark.hpp"
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
 #include "device/device_sweep.hpp"
@@ -82,6 +83,15 @@ int main(int argc, char** argv) {
         command->add_option("--lib", lib_folder, "folder of the Liberty files [default: BUILD/lib]");
     }
 
+    // Speed benchmark, run by hand
+    auto* benchmark = app.add_subcommand("benchmark", "time the solver against one batched ngspice run per corner");
+    std::string benchmark_cell = "sg13g2_nor3_2";
+    benchmark->add_option("--cell", benchmark_cell, "kit cell whose arcs are timed")->capture_default_str();
+    int benchmark_repeats = oa::kBenchmarkRepeats;
+    benchmark->add_option("--repeats", benchmark_repeats, "timed passes of each tool; the fastest counts")
+        ->check(CLI::Range(1, 100))
+        ->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -142,6 +152,7 @@ int main(int argc, char** argv) {
             }
             return 0;
         }
+        if (benchmark->parsed()) return oa::run_benchmark(plan, benchmark_cell, benchmark_repeats, workers, std::cout);
         if (tables->parsed()) return oa::run_tables(plan, std::cout);
         if (unseen->parsed()) return oa::run_unseen(plan, lib_folder, std::cout);
         if (disable->parsed()) return oa::run_disable(plan, lib_folder, std::cout);

@@ -108,6 +108,12 @@ case_cell_unknown() {
   expect_error 'no cell sg13g2_nokit_1' -- \
     run --limits "$(limits_with '"sg13g2_inv_1",' '"sg13g2_nokit_1",')" characterise --out "$out"
 }
+case_benchmark_cell_unknown() {
+  expect_error 'no cell sg13g2_nokit_1' -- run benchmark --cell sg13g2_nokit_1
+}
+case_benchmark_three_state() {
+  expect_error 'sg13g2_ebufn_2' 'three_state' 'no batched ngspice bench' -- run benchmark --cell sg13g2_ebufn_2
+}
 case_pending_missing() {
   expect_error "$work/none.pending" -- run --pending "$work/none.pending" characterise --out "$out"
 }

@@ -13,6 +13,7 @@
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "flow/benchmark.hpp"
 #include "flow/characterise.hpp"
 #include "liberty/grid.hpp"
 #include "liberty/header.hpp"
@@ -444,6 +445,33 @@ TEST(FlowArcRows, RowNamingNoGroupFails) {
                 << message;
         }
     }
+}
+
+// ------------------------------------------------------------------
+// Benchmark points
+// ------------------------------------------------------------------
+
+TEST(FlowBenchmark, EveryEdgeOfEachGroupAtEveryPoint) {
+    const std::vector<checks::TablePoint> points = {{20e-12, 1e-15}, {300e-12, 60e-15}};
+    const std::vector<ArcPoint> arcs = benchmark_arc_points(kit_logic("sg13g2_nor3_2"), points);
+    ASSERT_EQ(arcs.size(), 12u);
+    EXPECT_EQ(arcs[0].stimulus.input, "A");
+    EXPECT_TRUE(arcs[0].stimulus.output_rises);
+    EXPECT_FALSE(arcs[0].stimulus.input_rises);
+    EXPECT_EQ(arcs[1].load, 60e-15);
+    EXPECT_EQ(arcs[2].stimulus.input, "A");
+    EXPECT_FALSE(arcs[2].stimulus.output_rises);
+    EXPECT_EQ(arcs[11].stimulus.input, "C");
+}
+
+// The default group of an arc with when conditions repeats their side states
+TEST(FlowBenchmark, SharedSideStatesOnce) {
+    const std::vector<ArcPoint> arcs = benchmark_arc_points(kit_logic("sg13g2_xnor2_1"), {{20e-12, 1e-15}});
+    EXPECT_EQ(arcs.size(), 8u);
+}
+
+TEST(FlowBenchmark, ThreeStateGroupFails) {
+    EXPECT_THROW(benchmark_arc_points(kit_logic("sg13g2_ebufn_2"), {{20e-12, 1e-15}}), Error);
 }
 
 // ------------------------------------------------------------------
