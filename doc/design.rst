@@ -780,8 +780,9 @@ count changes, and are given below.
    * - Memory
      - under 4 GB
 
-The speed comparison is not built yet (``unbuilt:speed-benchmark``). Where
-an estimate passes a budget, the solver's sample runs and the device sweeps
+The speed budget is measured by hand with ``operandarcs benchmark``
+(Section 13.1), and is not met yet (``unbuilt:speed-benchmark``). Where an
+estimate passes a budget, the solver's sample runs and the device sweeps
 are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.
 
@@ -815,6 +816,105 @@ it device tables.
    * - The same at f127243
      - 497 s
 
+13.1 Speed Benchmark
+--------------------
+
+``operandarcs benchmark`` times the solver and ngspice on the same arc
+points of one cell (``--cell``, sg13g2_nor3_2 by default) at each corner of
+the build plan. It is run by hand and never by CI or CTest, and it returns
+0 whether or not the budget is met. The points are every side state of each
+timing group's rise and fall edge, as characterise solves them, at the four
+corners and the middle entry of the header's 7 by 7 delay template. These
+five slew and load pairs are listed below. sg13g2_nor3_2 has six edges, so
+each corner holds 30 points. Cells with three-state groups are refused,
+because the batched deck cannot hold an output at the rail it leaves.
+
+.. list-table:: Benchmark points
+   :header-rows: 1
+
+   * - Point
+     - Slew (ns)
+     - Load (pF)
+   * - 1
+     - 0.0186
+     - 0.001
+   * - 2
+     - 0.0186
+     - 0.3
+   * - 3
+     - 2.5074
+     - 0.001
+   * - 4
+     - 2.5074
+     - 0.3
+   * - 5
+     - 0.3294
+     - 0.0648
+
+The solver's figure is the CPU time of its analyses summed over the points,
+taken on each worker's thread once the device tables are read. The ngspice
+figure comes from one process that runs every point.
+spice/arc_benchmark.sp places the cell once with each input on a source of
+its own, and its .control block sets the sources and the load of each point
+and runs a transient of its own. ``rusage time`` then prints the total
+analysis time of all of them, which leaves out start-up and model loading.
+Run lengths are settled beforehand in untimed rounds, as in the reference
+decks, and the step is the run length over 200. A missing, repeated or
+garbled time line is an error, and so is a point that does not converge or
+settle in either tool, named by its point.
+
+ngspice 45 reports its analysis time as elapsed time. Two copies of a
+two-point sg13g2_nor3_2 deck run together on one core reported 0.43 to
+0.45 s each, against 0.23 to 0.27 s for a copy run alone, while their CPU
+time did not grow. A timed run whose analysis time passes the CPU time of
+its whole process is therefore refused, and each tool runs three passes
+(``--repeats``), of which the fastest counts. The ratio is ngspice's time
+over the solver's.
+
+The figures below were measured at 20319e2 by two runs of
+``taskset -c 6,7 BUILD/operandarcs --build BUILD --workers 2 --pending
+PENDING benchmark``. BUILD was a Release build of that commit whose device
+tables were already swept, and PENDING a copy of signoff/pending without
+the row ``ci:liberty:tt_0p40V_m40C/present``, because the build plan
+otherwise leaves that corner out. Other processes shared the machine's
+eight cores during both runs. In both runs the worst delay difference was
+0.254 ps (1.18%) at tt_1p20V_25C, on the A rise at the smallest slew and
+load, and 248 ps (0.61%) at tt_0p40V_m40C, on the A fall at the largest
+slew and smallest load.
+
+.. list-table:: Solver against batched ngspice, sg13g2_nor3_2, 30 points
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Solver CPU (s)
+     - ngspice analysis (s)
+     - Ratio
+   * - 1
+     - tt_1p20V_25C
+     - 0.066
+     - 0.976
+     - 14.75
+   * - 1
+     - tt_0p40V_m40C
+     - 0.037
+     - 0.858
+     - 22.97
+   * - 2
+     - tt_1p20V_25C
+     - 0.067
+     - 0.935
+     - 13.97
+   * - 2
+     - tt_0p40V_m40C
+     - 0.040
+     - 0.790
+     - 19.62
+
+The budget of 20 is missed at tt_1p20V_25C in both runs and met at
+tt_0p40V_m40C in one of them. In run 2 the solver took 2.2 ms a point at
+tt_1p20V_25C and 1.3 ms at tt_0p40V_m40C, and ngspice 31 ms and 26 ms.
+
 14. Folders
 ===========
 
@@ -836,7 +936,7 @@ folder whose process has ended may be deleted.
      - C++ modules of Section 1, one folder each
    * - spice/
      - deck templates for device sweeps, the device check, reference arcs,
-       pin charge and paths
+       pin charge, paths and the speed benchmark
    * - sta/
      - Tcl for OpenSTA (library read and path delay)
    * - synth/
@@ -878,6 +978,7 @@ build and the commands are these.
    build/operandarcs check capacitance
    build/operandarcs check function
    build/operandarcs check arcs --doc doc/arcs_vs_kit.rst
+   build/operandarcs benchmark
 
 characterise writes the Liberty of each corner of the build plan and
 prints each timing group as it ends, the intervals left open, the groups
@@ -887,7 +988,8 @@ worst figure of each corner and return 0 when all corners pass. The
 function and arcs checks read the kit's SPICE, CDL and typical Liberty for
 every cell of the limits file, run no program, print each difference and
 return 0 when there is none. ``check arcs --write-doc FILE`` writes the
-arcs document, and ``--doc FILE`` fails unless FILE equals it. Every input is checked before the first
+arcs document, and ``--doc FILE`` fails unless FILE equals it. benchmark
+prints the speed figures of Section 13.1 for each corner. Every input is checked before the first
 sweep or solve, and each bad input gives one line naming it
 (OperandArcs Reliability, Section 2). The options are given below with
 their defaults, which ``--help`` shows as well.
@@ -915,6 +1017,10 @@ their defaults, which ``--help`` shows as well.
      - Liberty folder written by characterise (BUILD/lib)
    * - --lib
      - Liberty folder read by check unseen, paths and capacitance (BUILD/lib)
+   * - --cell
+     - cell timed by benchmark (sg13g2_nor3_2)
+   * - --repeats
+     - timed passes of each tool in benchmark, the fastest counting (3)
 
 PDK_ROOT names the folder of the kits. OPERANDARCS_SOURCE_DIR moves the
 source tree, for a tool run from a copy.

@@ -198,8 +198,11 @@ document is named.
      - Budgets are counts times measured costs, the speed ratio is taken
        against ngspice analysis time in one batch, and CI runs the chain
        bare at the two CI corners only (Sections 12 and 13).
-     - Not built yet. Speed benchmark part: the same arc points in one
-       batch, at least 20 times faster in analysis time.
+     - Speed benchmark part: ``operandarcs benchmark``, run by hand
+       (Section 13.1 of OperandArcs Design), with BenchmarkTime,
+       BenchmarkRatio and BenchmarkKitRun.DelayAsInTheReferenceDeck. It
+       misses the budget of 20 at tt_1p20V_25C
+       (``unbuilt:speed-benchmark``). Chain part: not built yet.
    * - R11
      - The side-input rule kept inputs behind an off transmission gate. For
        sg13g2_mux4_1 S0 with S1 low, an internal node switches whenever A2
