@@ -337,8 +337,10 @@ PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& n
 }
 
 // Points per table axis. The enable arc of sg13g2_ebufn_2 bends sharply at
-// small loads and slow edges, where 16 points left 3.7 ps open.
-constexpr std::size_t kGridPoints = 24;
+// small loads and slow edges, where 16 points left 3.7 ps open. At 0.4 V the
+// slew index starts with 18 entries, and 24 left fifteen groups with slew
+// intervals between 2.5% and 4.8% open.
+constexpr std::size_t kGridPoints = 32;
 
 std::string group_label(const Cell& cell, const GroupPlan& group, const Corner& corner) {
     return cell.name + " " + group.related_pin + "->" + group.output +
