@@ -538,12 +538,16 @@ that names the corner.
 
 A grid gains a point in any interval where bilinear interpolation misses
 the solver by more than 2.5% (half of the 5% limit) and by more than 1 ps,
-tested at interval midpoints and grid cell centres. Refinement stops at 24
+tested at interval midpoints and grid cell centres. Refinement stops at 32
 entries per axis, and an interval still open then is judged at its worst
 test point against the limit of Section 2. At 16 entries the enable arc of
 sg13g2_ebufn_2 kept intervals open beyond 2 ps at slow TE_B edges and small
 loads, where its delay turns negative (OperandArcs Design Review Table, row
-U4). An interval within that limit
+U4). At 0.4 V and -40 C the slew index starts with 18 entries, and a limit
+of 24 left fifteen groups with intervals between 2.5% and 4.8% open at slews
+of 77 ns to 455 ns, too close to the limit for a point between entries. At
+32 only the left-out group of sg13g2_xnor2_1 B with A high stays open (run on
+the source of f7efc8c with the limit raised). An interval within the limit
 keeps its timing group and is printed with its relative and absolute miss.
 A timing group (arc and when condition) with any interval beyond it is left
 out of the written library.
@@ -788,7 +792,7 @@ count changes, and are given below.
      - under 4 GB
 
 The speed budget is measured by hand with ``operandarcs benchmark``
-(Section 13.1), and is not met yet (``unbuilt:speed-benchmark``). Where an
+(Section 13.1), and is not met yet (``miss:speed-benchmark``). Where an
 estimate passes a budget, the solver's sample runs and the device sweeps
 are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.

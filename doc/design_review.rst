@@ -31,6 +31,8 @@ of the Architecture, Section 3. Rows U1 to U8 are the findings of one
 reviewer who was given only the requirements and the plan of the
 three-state timing and the six added cells at tt_1p20V_25C. That reviewer
 read no project code and ran ngspice decks and OpenSTA scripts of its own.
+Rows V1 to V3 are failing cases that the first sign-off and own-check runs
+of tt_0p40V_m40C found.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -202,7 +204,7 @@ document is named.
        (Section 13.1 of OperandArcs Design), with BenchmarkTime,
        BenchmarkRatio and BenchmarkKitRun.DelayAsInTheReferenceDeck. It
        misses the budget of 20 at tt_1p20V_25C
-       (``unbuilt:speed-benchmark``). Chain part: not built yet.
+       (``miss:speed-benchmark``). Chain part: not built yet.
    * - R11
      - The side-input rule kept inputs behind an off transmission gate. For
        sg13g2_mux4_1 S0 with S1 low, an internal node switches whenever A2
@@ -642,6 +644,43 @@ document is named.
      - A three-state group's key carries its timing type. The when text is
        part of every key, and a row names a whole group.
      - BuildPlan.ThreeStateKeysCarryTheirType.
+   * - V1
+     - At 0.4 V and -40 C the pin-charge run ended on the node rate per
+       ramp time while the inner stage of sg13g2_ebufn_2 was still
+       switching after an 18.6 ps edge on A. The library gave 2.06 fF for
+       A rising where the sign-off measured 2.82 fF, beyond its factor of
+       1.35. The own capacitance check stopped by the same rule and could
+       not see it.
+     - high
+     - A charge run, in the solver and in the check's ngspice benches, also
+       waits until every stage output that the switch-level logic drives
+       after the edge lies within 2% of VDD of its rail (Section 9). A rate
+       rule over the whole run was tried and never ended on sg13g2_nor3_2,
+       whose stack nodes creep with the log of time.
+     - SolverBench.InputCapacitanceWaitsForStageOutputRails,
+       ChargeReadings.StageOutputOffItsRail, KitLogic.Ebufn2RailsAfterEdge,
+       and the sign-off and own capacitance checks at tt_0p40V_m40C in CI.
+   * - V2
+     - At 0.4 V and -40 C a rising B on sg13g2_xnor2_1 with A high couples
+       Y above its 20% slew threshold on edges faster than 1.93 ns at 1 fF,
+       so the rise transition jumps from 130 ns to 24.6 ns there. An
+       ngspice run of the kit netlist shows the same bump (80 mV 13.1 ns
+       after a 1.9 ns edge).
+     - medium
+     - None in the table, because the measured quantity itself jumps. The
+       group is left out with its miss, and its row in signoff/pending
+       names the cause. The group with A low is written.
+     - The refinement of characterise, which finds the miss at every CI
+       run.
+   * - V3
+     - At 0.4 V the slew index starts with 18 entries, and a limit of 24
+       points per axis left fifteen groups with slew intervals between
+       2.5% and 4.8% open at slews of 77 ns to 455 ns.
+     - medium
+     - The limit is 32 points per axis (Section 8). Only the left-out group
+       of V2 then stays open.
+     - The open-interval lines of characterise and the sign-off's points
+       between entries at both CI corners.
 
 3. Second Review Cases
 ======================
