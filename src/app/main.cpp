@@ -13,6 +13,7 @@
 #include "flow/checks.hpp"
 #include "device/device_sweep.hpp"
 #include "flow/preflight.hpp"
+#include "flow/release_doc.hpp"
 
 namespace {
 
@@ -82,6 +83,16 @@ int main(int argc, char** argv) {
         command->add_option("--lib", lib_folder, "folder of the Liberty files [default: BUILD/lib]");
     }
 
+    // Release datasheet
+    auto* release_doc = app.add_subcommand("release-doc", "write the release datasheet from a release run");
+    oa::ReleaseInputs release;
+    std::string release_out;
+    release_doc->add_option("--report", release.report, "signoff's report.json of the release run")->required();
+    release_doc->add_option("--unseen", release.unseen_log, "printed output of check unseen")->required();
+    release_doc->add_option("--paths", release.paths_log, "printed output of check paths")->required();
+    release_doc->add_option("--run", release.run, "command and commit of the release run")->required();
+    release_doc->add_option("--out", release_out, "document to write (doc/release.rst)")->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -95,6 +106,14 @@ int main(int argc, char** argv) {
         if (out.empty()) out = default_lib.string();
         if (lib_folder.empty()) lib_folder = default_lib.string();
         oa::BuildPlan plan = oa::build_plan(limits, pending);
+
+        // The datasheet reads the run's files only, so it needs no kit
+        if (release_doc->parsed()) {
+            oa::write_release_document(plan, release, release_out);
+            std::cout << "wrote " << release_out << "\n";
+            return 0;
+        }
+
         oa::kit::root();
         oa::check_corner_sections(plan);
         oa::check_corner_supplies(plan, oa::device_current_axis().stop(), kSupplyMargin);
