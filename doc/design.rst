@@ -89,8 +89,9 @@ The support modules below serve the flow steps.
        Each ngspice run has its own folder, the kit's .spiceinit and one
        thread, and a non-zero exit or a value not printed fails it.
    * - src/flow
-     - characterise, checks
-     - One corner from netlists to Liberty, and the own checks of a plan.
+     - characterise, checks, release_doc
+     - One corner from netlists to Liberty, the own checks of a plan, and
+       the release datasheet from a release run's report and logs.
    * - src/app
      - main
      - The command line (Section 15).
@@ -849,8 +850,8 @@ folder whose process has ended may be deleted.
      - command tests of bad inputs and of the logic checks, one CTest test
        per case
    * - tests/cases/
-     - inputs written for the project, such as path netlists and the limits
-       file of the ff run
+     - inputs written for the project, such as path netlists, the limits
+       file of the ff run and the made-up release run files of release/
    * - tests/fixtures/
      - files taken from elsewhere
    * - tests/faults/
@@ -878,6 +879,10 @@ build and the commands are these.
    build/operandarcs check capacitance
    build/operandarcs check function
    build/operandarcs check arcs --doc doc/arcs_vs_kit.rst
+   build/operandarcs --limits signoff/operandarcs.limits.toml release-doc \
+       --report build/signoff/operandarcs/report.json \
+       --unseen build/release/unseen.log --paths build/release/paths.log \
+       --run TEXT --out doc/release.rst
 
 characterise writes the Liberty of each corner of the build plan and
 prints each timing group as it ends, the intervals left open, the groups
@@ -889,8 +894,24 @@ every cell of the limits file, run no program, print each difference and
 return 0 when there is none. ``check arcs --write-doc FILE`` writes the
 arcs document, and ``--doc FILE`` fails unless FILE equals it. Every input is checked before the first
 sweep or solve, and each bad input gives one line naming it
-(OperandArcs Reliability, Section 2). The options are given below with
-their defaults, which ``--help`` shows as well.
+(OperandArcs Reliability, Section 2).
+
+release-doc writes the release datasheet doc/release.rst after a release
+run, which saves the printed output of the unseen and paths checks and
+leaves signoff's report.json. The document gives the run text (the command
+and commit), signoff's verdict and version, the checks not run, one row per
+corner of the limits file with its sign-off verdict, item counts, worst
+unseen point, worst timed path and kit median error, and the rows of the
+pending list that concern the release. Every corner must have a block in
+both logs and items in the report, unless a row NAME:liberty:CORNER/present
+leaves it out, and the report must then say that the corner has no lib.
+The report must carry the limits file's name. A missing file, block, worst or
+verdict line, or a figure that does not parse fails with the file and what
+is missing, and nothing is written. The document is written under a
+temporary name and renamed into place, and it needs no kit.
+
+The options are given below with their defaults, which ``--help`` shows
+as well.
 
 .. list-table:: Options
    :header-rows: 1
@@ -912,9 +933,16 @@ their defaults, which ``--help`` shows as well.
      - workers of every command (OPERANDARCS_WORKERS, else the core count),
        a whole number from 1 to 4096
    * - --out
-     - Liberty folder written by characterise (BUILD/lib)
+     - Liberty folder written by characterise (BUILD/lib), or the document
+       written by release-doc (no default)
    * - --lib
      - Liberty folder read by check unseen, paths and capacitance (BUILD/lib)
+   * - --report, --unseen, --paths
+     - signoff's report.json and the saved output of check unseen and check
+       paths of the release run, read by release-doc (no default)
+   * - --run
+     - text naming the release run's command and commit, written into the
+       document by release-doc (no default)
 
 PDK_ROOT names the folder of the kits. OPERANDARCS_SOURCE_DIR moves the
 source tree, for a tool run from a copy.

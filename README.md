@@ -14,6 +14,8 @@ cmake -S . -B build && cmake --build build -j && build/operandarcs characterise
 
 Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen`, `check disable`, `check paths`, `check capacitance`, `check function` and `check arcs`. The last two derive the logic of every cell of the limits file from both the kit's SPICE and its CDL and prove it against the kit's typical Liberty. `check arcs --write-doc doc/arcs_vs_kit.rst` writes OperandArcs Timing Arcs Against the Kit, and CI fails while the committed copy differs from it. `build/operandarcs --help` shows every option with its default, and names the variables PDK_ROOT and OPERANDARCS_WORKERS.
 
+After a release run, `build/operandarcs --limits signoff/operandarcs.limits.toml release-doc --report build/signoff/operandarcs/report.json --unseen build/release/unseen.log --paths build/release/paths.log --run TEXT --out doc/release.rst` writes the release datasheet doc/release.rst from the run's sign-off report and check logs.
+
 A first `characterise` sweeps the device tables, eleven for the eight cells, and then solves the arcs. In the CI run at f8828dc (`.ci/run` on a fresh clone pinned to two cores, which prints the time of each step) the unit tests swept five of the tables, and characterise swept the other six at 51 to 69 CPU s each and took 498 s in all. A later run reuses the tables and solves the eight cells in about 11 CPU minutes (a run on the source of f8828dc). After that CI run build/ held 321 MB, 273 MB of it device tables in build/device/ (26 MB a file), with run folders in build/runs/ and the compiled tool and tests. Run folders of ended processes may be deleted at any time.
 
 The folder lib/ of the source tree holds the committed sample `operandarcs_sg13g2_tt_1p20V_25C.lib`. The sign-off compares the library that each landing builds with it, so a change that moves a figure must commit the new sample with it. The tool refuses the source tree as its build folder, so a run never writes into lib/.
