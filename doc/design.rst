@@ -700,7 +700,8 @@ is not built yet names its pending row.
      - Section 2
 
 The function, arcs, tables, unseen, disable, paths and capacitance checks
-are built and run in CI on the eight cells of the limits file. The unseen
+are built and run in CI on the eight cells of the limits file, at both CI
+corners. The unseen
 check covers every timing group: combinational and three_state_enable
 groups on the arc bench, with an enable edge's output held at the rail it
 leaves, and three_state_disable groups on the disable bench of the disable
@@ -708,6 +709,16 @@ check. The paths check runs sg13g2_nor3_2 into sg13g2_buf_8 and
 sg13g2_ebufn_2, with TE_B tied low, into sg13g2_inv_1. The sign-off command
 simulates no disable arc, so the disable check is the one comparison of
 those tables with ngspice besides the unseen check.
+
+The capacitance check ends its ngspice runs where the solver's pin bench
+may end, twice the ramp after the ramp starts and at each doubling of that,
+by the same two settle rules (Section 9). The stack node net4 behind Z of
+sg13g2_ebufn_2 charges through XN2 in subthreshold at 0.4 V and creeps with
+the log of time, so a charge is only comparable at the same stop. Runs that
+started at an arc's run length (39 ns at 0.4 V) gave 3.18 fF for Z rising
+against the library's 2.88 fF. The written figure therefore holds for the
+first slew of the template, and Z's charge keeps growing for slower edges
+(``miss:three-state-capacitance-window``).
 
 Each check has unit tests with a case just past its limit, unequal values
 in both orders wherever it picks a worst, and a missing or garbled input

@@ -277,11 +277,17 @@ CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corn
     // Benches share one run length, so the ones still moving are rerun together
     std::vector<size_t> pending(benches.size());
     for (size_t n = 0; n < pending.size(); ++n) pending[n] = n;
-    double length = first_run_length(corner, point.slew, point.load);
+    // Runs end where the solver's pin bench may end, twice the ramp after it
+    // starts and each doubling of that. The stack node behind a three-state
+    // output charges through a weak device and creeps with the log of time, so
+    // a charge is only comparable at the same stop.
+    const double ramp = ramp_time(point.slew, thresholds);
+    double after_ramp_start = 2.0 * ramp;
 
     for (int attempt = 0; !pending.empty(); ++attempt) {
         std::vector<ChargeBench> batch;
         for (size_t index : pending) batch.push_back(benches[index]);
+        const double length = ramp / 20.0 + after_ramp_start;
         const double stop = deck_length(thresholds, point, length);
         std::string deck = pin_charge_deck(cell, logic.outputs, batch, corner, thresholds, point, length,
                                            settings.step_divisor);
@@ -293,7 +299,6 @@ CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corn
         for (size_t n = 0; n < batch.size(); ++n) {
             const ChargeBench& bench = batch[n];
             const BenchReading& reading = readings[n];
-            const double ramp = ramp_time(point.slew, thresholds);
             const std::string off_rail =
                 net_off_rail(reading, rails_after_edge(logic, bench.pin, bench.rises, bench.side), corner.vdd);
             if (reading.fastest * ramp > kSettleFraction * corner.vdd || !off_rail.empty()) {
@@ -317,7 +322,7 @@ CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corn
             (bench.rises ? charges.rise : charges.fall)[bench.pin] = capacitance;
         }
         pending = still_moving;
-        length *= 2.0;
+        after_ramp_start *= 2.0;
     }
     return charges;
 }

@@ -67,7 +67,7 @@ struct ChargeBench {
 
 struct ChargeSettings {
     int step_divisor = 200;   // transient step is the run length over this
-    int longer_runs  = 10;    // doublings of the run before a bench fails
+    int longer_runs  = 24;    // doublings of the run before a bench fails
     std::string deck_name;    // deck file stem; the cell name when empty
 };
 
