@@ -450,9 +450,11 @@ output passes its first slew threshold fails by name, in the solver and in
 the ngspice bench. A negative disable delay, which occurs on slow input
 edges at 0.4 V, is written as it is and checked as usual. The disable
 delays at tt_1p20V_25C are all positive (the smallest is 2.2 ps in the
-library of the CI run at f8828dc), so
-sign-off has not yet read a negative disable delay
-(``miss:review-negative-disable-delay``).
+library of the CI run at f8828dc). At tt_0p40V_m40C the 1 to Z table of
+sg13g2_ebufn_2 is negative throughout, down to -2.474 µs at the slowest
+edge (library built on the source of 33037a6). The sign-off's liberty
+check and OpenSTA read it with no complaint, and the disable check found
+-10.253 ns against ngspice's -10.237 ns at its middle entry.
 
 A three_state_enable table takes the data states whose enabled level the
 output rises or falls to, and a three_state_disable table the data states
@@ -533,7 +535,9 @@ transition, so the probe is repeated at each new last entry, at most eight
 times. This is needed at 1.2 V too: sg13g2_a221oi_1 C1 rising with three
 PMOS in series gives a 3.686 ns transition at 0.3 pF and 2.5074 ns, the
 header's last entry, so the index gains one entry, 4.978 ns, where the
-transition is 3.958 ns (library of the CI run at f8828dc). A written table whose
+transition is 3.958 ns (library of the CI run at f8828dc). At tt_0p40V_m40C
+the index grows to 18 entries, the last 4.734 µs (library built on the
+source of 33037a6). A written table whose
 largest transition still passes the last entry is refused with an error
 that names the corner.
 
@@ -732,19 +736,20 @@ simulation.
 Reference decks set the transient step to about 1/200 of the run length,
 and once per corner the check confirms that halving it moves no delay by
 more than 0.2%. Otherwise the divisor is doubled, up to three times, before
-the check fails. This step check samples only the first arc of a corner
-(``miss:ngspice-step-at-0p4V``).
+the check fails. The step check takes the unseen points of the first timed
+arc of every cell, and the corner's decks use the largest divisor that any
+of them needs.
 
 10.3 Sign-off
 -------------
 
 The sign-off command runs whole on each landing as
-``signoff run signoff/ci.toml`` and at release on signoff/operandarcs.toml,
-which comes with the release run (``unbuilt:release-run``). Only a run
-whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN
-means that all that failed stands on signoff/pending. signoff/ci.toml also
-requires the committed sample lib/operandarcs_sg13g2_tt_1p20V_25C.lib to
-equal the library just built.
+``signoff run signoff/ci.toml`` and at release on signoff/operandarcs.toml
+through the release command of Section 15. Only a run whose last line is
+SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that all that
+failed stands on signoff/pending. signoff/ci.toml also requires the
+committed samples lib/operandarcs_sg13g2_tt_1p20V_25C.lib and
+lib/operandarcs_sg13g2_tt_0p40V_m40C.lib to equal the libraries just built.
 
 signoff/pending is the one list of unmet figures, one row each, keyed by
 its first word. Its locked copy may only be narrowed, and CI prints it. An
@@ -1019,6 +1024,15 @@ arcs document, and ``--doc FILE`` fails unless FILE equals it. benchmark
 prints the speed figures of Section 13.1 for each corner. Every input is checked before the first
 sweep or solve, and each bad input gives one line naming it
 (OperandArcs Reliability, Section 2).
+
+The release command is ``bash tests/release.sh``. It builds the tool,
+characterises the twelve corners of signoff/operandarcs.limits.toml, runs
+the tables, unseen, disable, paths and capacitance checks at each of them
+with their printed output in build/release/, runs
+``signoff run signoff/operandarcs.toml`` and then release-doc with the
+commit, the date and the command as the run text. It writes the document
+even when a check failed, so the failure stands in it, and returns non-zero
+then. A characterise that fails stops it before any check.
 
 release-doc writes the release datasheet doc/release.rst after a release
 run, which saves the printed output of the unseen and paths checks and

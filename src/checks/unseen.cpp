@@ -307,24 +307,40 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     }
 
     // Step checks, once per corner: arcs on both edges of the first timed
-    // arc, disable benches on both edges of the first disable group
+    // arc of every cell, disable benches on both edges of the first disable
+    // group. One divisor serves the corner, the largest that any cell needs.
     fs::path run_root = kit::run_root() / "unseen" / corner.name / liberty.stem();
     StepResult arc_step;
     arc_step.pass = true;
-    auto arc_front = std::find_if(edges.begin(), edges.end(), [](const EdgeCase& edge) { return !edge.disable(); });
-    if (arc_front != edges.end()) {
-        std::vector<ArcPoint> step_points;
-        for (const auto& job : jobs) {
-            if (job.cell == arc_front->cell && job.hold == arc_front->enable() &&
-                job.point.stimulus.input == arc_front->input && job.point.stimulus.output == arc_front->output) {
-                step_points.push_back(job.point);
+    std::vector<const EdgeCase*> arc_fronts;
+    for (const auto& edge : edges) {
+        if (edge.disable()) continue;
+        bool seen = false;
+        for (const EdgeCase* front : arc_fronts) seen = seen || front->cell == edge.cell;
+        if (!seen) arc_fronts.push_back(&edge);
+    }
+    if (!arc_fronts.empty()) {
+        std::vector<std::vector<ArcPoint>> step_points(arc_fronts.size());
+        for (size_t n = 0; n < arc_fronts.size(); ++n) {
+            const EdgeCase& front = *arc_fronts[n];
+            for (const auto& job : jobs) {
+                if (job.cell == front.cell && job.hold == front.enable() &&
+                    job.point.stimulus.input == front.input && job.point.stimulus.output == front.output) {
+                    step_points[n].push_back(job.point);
+                }
             }
         }
         arc_step = step_check([&](int divisor) {
-            return step_halving_move(arc_front->cell, step_points, corner, thresholds, run_root / "step", divisor,
-                                     arc_front->enable());
+            double move = 0.0;
+            for (size_t n = 0; n < arc_fronts.size(); ++n) {
+                const EdgeCase& front = *arc_fronts[n];
+                move = std::max(move, step_halving_move(front.cell, step_points[n], corner, thresholds,
+                                                        run_root / "step" / front.cell, divisor, front.enable()));
+            }
+            return move;
         });
     }
+    const bool any_arc = !arc_fronts.empty();
     StepResult disable_step;
     disable_step.pass = true;
     auto disable_front = std::find_if(edges.begin(), edges.end(), [](const EdgeCase& edge) { return edge.disable(); });
@@ -447,7 +463,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     out << "worst: " << labels[worst] << ", error " << format_value(errors[worst].error * 1e12, "%.3f")
         << " ps of " << format_value(errors[worst].allowed * 1e12, "%.3f") << " ps allowed ("
         << format_value(100.0 * errors[worst].error / std::abs(errors[worst].spice), "%.2f") << "% of ngspice)\n";
-    if (arc_front != edges.end()) out << step_line("step check", arc_step);
+    if (any_arc) out << step_line("step check", arc_step);
     if (disable_front != edges.end()) out << step_line("disable step check", disable_step);
 
     bool pass = all_pass && arc_step.pass && disable_step.pass;

@@ -24,6 +24,9 @@ namespace oa {
 
 namespace {
 
+// Channel current above which the drain current must follow its sign (A)
+constexpr double kSignCheckCurrent = 1e-7;
+
 // ngspice holds about 0.5 MB per PSP instance (500 MB for 961 devices), so a
 // charge deck stays near 1000 devices
 constexpr int    kChargeDevices = 1000;
@@ -292,11 +295,16 @@ void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepDa
                 sweep.channel_ratio[at] = magnitude / std::abs(vds);
                 channel_current = vds > 0 ? magnitude : -magnitude;
             }
+            // A reversed channel sign shows at every strong point, so only those
+            // are compared. At 125 C the drain junction of the 8.96 um PMOS leaks
+            // 1.05 nA beside a 2.09 nA channel, which is no sign error.
             const double drain_rest = drain - channel_current;
-            if (std::abs(channel_current) > 1e-9 && std::abs(drain_rest) > 0.5 * std::abs(channel_current)) {
-                throw Error("channel current " + std::to_string(channel_current) +
-                            " disagrees with drain current " + std::to_string(drain) +
-                            " at sweep point " + std::to_string(point) + " of plane " +
+            if (std::abs(channel_current) > kSignCheckCurrent &&
+                std::abs(drain_rest) > 0.5 * std::abs(channel_current)) {
+                char text[160];
+                std::snprintf(text, sizeof text, "channel current %.4g A disagrees with drain current %.4g A",
+                              channel_current, drain);
+                throw Error(std::string(text) + " at sweep point " + std::to_string(point) + " of plane " +
                             std::to_string(s));
             }
             sweep.gate_current[at] = gate;

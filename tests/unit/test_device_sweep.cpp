@@ -197,6 +197,23 @@ TEST(CurrentSweep, ChannelAgainstDrainCurrentFails) {
     EXPECT_THROW(read_current_sweep(plots, MosType::Nmos, sweep), Error);
 }
 
+// A drain leaking half the channel current is junction leakage below the
+// sign check's floor, and the same share at 1 uA is not
+TEST(CurrentSweep, LeakageBesideWeakChannelPasses) {
+    const std::size_t row = (3 * kAxis.count + 4) * 8;   // vg 0, vd 0.05, plane vs -0.1
+    for (double channel : {2.09e-9, 1e-6}) {
+        auto plots = current_planes(MosType::Nmos);
+        plots[1].real[row + 7] = channel;
+        plots[1].real[row + 4] = -(channel + 0.5 * channel);
+        SweepData sweep = empty_sweep();
+        if (channel < 1e-7) {
+            EXPECT_NO_THROW(read_current_sweep(plots, MosType::Nmos, sweep));
+        } else {
+            EXPECT_THROW(read_current_sweep(plots, MosType::Nmos, sweep), Error);
+        }
+    }
+}
+
 TEST(CurrentSweep, NonFiniteValueFails) {
     auto plots = current_planes(MosType::Nmos);
     plots[1].real[3 * plots[1].variables.size() + 5] = std::nan("");
