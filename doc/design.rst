@@ -738,7 +738,9 @@ and once per corner the check confirms that halving it moves no delay by
 more than 0.2%. Otherwise the divisor is doubled, up to three times, before
 the check fails. The step check takes the unseen points of the first timed
 arc of every cell, and the corner's decks use the largest divisor that any
-of them needs.
+of them needs. At tt_0p40V_m40C these points move 0.15% at most, so 1/200
+stays, while sg13g2_nor3_2 with A rising at 1 ns and 10 fF, a point outside
+the sample, moves 0.39% (``miss:ngspice-step-at-0p4V``).
 
 10.3 Sign-off
 -------------
