@@ -186,7 +186,9 @@ twelve corners below, one Liberty file for each supply and temperature.
      - tt_0p40V_m40C, tt_0p40V_25C, tt_0p40V_125C
 
 CI rebuilds tt_1p20V_25C, the only corner for which the kit ships a
-Liberty, and tt_0p40V_m40C, the slowest.
+Liberty, and tt_0p40V_m40C, the slowest. The release command of Section 15
+builds all twelve, and OperandArcs Release (doc/release.rst), which it
+writes, gives each corner's sign-off verdict and worst figures.
 
 The corners, cells and limits are locked in signoff/ci.limits.toml and
 signoff/operandarcs.limits.toml ([[corner]] with name, process, vdd and
