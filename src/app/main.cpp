@@ -11,13 +11,9 @@
 #include "common/workers.hpp"
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
-#include "device/device_sweep.hpp"
 #include "flow/preflight.hpp"
 
 namespace {
-
-// Overshoot above the supply that the device tables must cover
-constexpr double kSupplyMargin = 0.15;   // V
 
 std::string environment_help() {
     const char* pdk_root = std::getenv("PDK_ROOT");
@@ -97,7 +93,7 @@ int main(int argc, char** argv) {
         oa::BuildPlan plan = oa::build_plan(limits, pending);
         oa::kit::root();
         oa::check_corner_sections(plan);
-        oa::check_corner_supplies(plan, oa::device_current_axis().stop(), kSupplyMargin);
+        oa::check_corner_supplies(plan);
         oa::check_cells(plan);
         if (characterise->parsed()) oa::check_arc_rows(plan);
 

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 #include "device/device_library.hpp"
 
+#include <cmath>
 #include <cstdio>
 
 #include "common/error.hpp"
@@ -47,13 +48,15 @@ DeviceLibrary::DeviceLibrary(std::filesystem::path cache_folder, const std::stri
 }
 
 std::string DeviceLibrary::entry_key(const Geometry& geometry, const std::string& process,
-                                     double temp_c) {
-    return geometry.key() + "_" + process + "_t" + temperature_text(temp_c);
+                                     double temp_c, double vdd) {
+    return geometry.key() + "_" + process + "_t" + temperature_text(temp_c) + "_" +
+           range_text(sweep_top(vdd));
 }
 
 std::filesystem::path DeviceLibrary::cache_path(const Geometry& geometry,
-                                                const std::string& process, double temp_c) const {
-    return cache_folder_ / (entry_key(geometry, process, temp_c) + ".table");
+                                                const std::string& process, double temp_c,
+                                                double vdd) const {
+    return cache_folder_ / (entry_key(geometry, process, temp_c, vdd) + ".table");
 }
 
 int DeviceLibrary::built() const {
@@ -69,36 +72,37 @@ std::shared_ptr<const DeviceTable> DeviceLibrary::find(const std::string& key) c
 
 std::shared_ptr<const DeviceTable> DeviceLibrary::table(const Geometry& geometry,
                                                         const std::string& process,
-                                                        double temp_c) {
-    const std::string key = entry_key(geometry, process, temp_c);
+                                                        double temp_c, double vdd) {
+    const std::string key = entry_key(geometry, process, temp_c, vdd);
     if (auto ready = find(key)) return ready;
-    prepare({geometry}, process, temp_c);
+    prepare({geometry}, process, temp_c, vdd);
     auto ready = find(key);
     if (!ready) throw Error("device table " + key + " was not built");
     return ready;
 }
 
 void DeviceLibrary::prepare(const std::vector<Geometry>& geometries, const std::string& process,
-                            double temp_c) {
+                            double temp_c, double vdd) {
     kit::mos_section(process);
+    const double top = sweep_top(vdd);
     std::lock_guard<std::mutex> build_lock(build_mutex_);
 
     // Memory, then cache files
     std::vector<TableRequest> missing;
     std::vector<std::string> missing_keys;
     for (const auto& geometry : geometries) {
-        const std::string key = entry_key(geometry, process, temp_c);
+        const std::string key = entry_key(geometry, process, temp_c, vdd);
         if (find(key)) continue;
         bool duplicate = false;
         for (const auto& request : missing) duplicate |= request.geometry == geometry;
         if (duplicate) continue;
 
-        const TableRequest request{geometry, process, temp_c};
+        const TableRequest request{geometry, process, temp_c, vdd};
         const std::string deck_key = deck_key_(request);
-        const auto path = cache_path(geometry, process, temp_c);
+        const auto path = cache_path(geometry, process, temp_c, vdd);
         if (std::filesystem::exists(path)) {
             try {
-                auto cached = read_table(path, deck_key, geometry, process, temp_c);
+                auto cached = read_table(path, deck_key, geometry, process, temp_c, top);
                 std::lock_guard<std::mutex> lock(tables_mutex_);
                 tables_[key] = cached;
                 continue;
@@ -116,13 +120,14 @@ void DeviceLibrary::prepare(const std::vector<Geometry>& geometries, const std::
     for (std::size_t k = 0; k < missing.size(); ++k) {
         const TableRequest& request = missing[k];
         if (!fresh[k] || !(fresh[k]->geometry() == request.geometry) ||
-            fresh[k]->process() != request.process || fresh[k]->temperature() != request.temp_c) {
+            fresh[k]->process() != request.process || fresh[k]->temperature() != request.temp_c ||
+            std::abs(fresh[k]->top() - top) > DeviceTable::kTopTolerance) {
             throw Error("device table builder returned the wrong table for " +
-                        entry_key(request.geometry, request.process, request.temp_c));
+                        entry_key(request.geometry, request.process, request.temp_c, vdd));
         }
-        write_table(*fresh[k], missing_keys[k], cache_path(request.geometry, process, temp_c));
+        write_table(*fresh[k], missing_keys[k], cache_path(request.geometry, process, temp_c, vdd));
         std::lock_guard<std::mutex> lock(tables_mutex_);
-        tables_[entry_key(request.geometry, process, temp_c)] = fresh[k];
+        tables_[entry_key(request.geometry, process, temp_c, vdd)] = fresh[k];
         ++built_;
     }
 }

@@ -22,10 +22,12 @@ using TableBuilder = std::function<std::vector<std::shared_ptr<DeviceTable>>(
 // Deck key that a table file must carry to be used
 using DeckKey = std::function<std::string(const TableRequest& request)>;
 
-// Tables are keyed by geometry, process and temperature. They are looked up
-// in memory, then in the cache folder, and built when missing. A cache file
-// that cannot be used is named on a progress line and swept again. Every
-// member may be called from several threads at once.
+// Tables are keyed by geometry, process, temperature and the top of the
+// sweep grids, which follows the supply (sweep_top). Supplies with the same
+// top share a table. Tables are looked up in memory, then in the cache
+// folder, and built when missing. A cache file that cannot be used is named
+// on a progress line and swept again. Every member may be called from
+// several threads at once.
 class DeviceLibrary {
 public:
     // build/device, deck keys over sweep_key() and ngspice sweeps on
@@ -38,22 +40,24 @@ public:
                   TableBuilder builder);
 
     std::shared_ptr<const DeviceTable> table(const Geometry& geometry, const std::string& process,
-                                             double temp_c);
+                                             double temp_c, double vdd);
 
     // Builds every missing table of a set in one parallel batch. A process
-    // whose section cornerMOSlv.lib lacks is an error.
+    // whose section cornerMOSlv.lib lacks, or a supply without a sweep top,
+    // is an error.
     void prepare(const std::vector<Geometry>& geometries, const std::string& process,
-                 double temp_c);
+                 double temp_c, double vdd);
 
-    // <geometry>_<process>_t<temperature>.table, a minus sign written as m
+    // <geometry>_<process>_t<temperature>_v<top>.table, a minus sign written
+    // as m and the point of the top as p (..._tt_tm40_v0p55.table)
     std::filesystem::path cache_path(const Geometry& geometry, const std::string& process,
-                                     double temp_c) const;
+                                     double temp_c, double vdd) const;
     int built() const;   // tables built since construction
 
 private:
     std::shared_ptr<const DeviceTable> find(const std::string& key) const;
     static std::string entry_key(const Geometry& geometry, const std::string& process,
-                                 double temp_c);
+                                 double temp_c, double vdd);
 
     std::filesystem::path cache_folder_;
     DeckKey deck_key_;

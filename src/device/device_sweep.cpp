@@ -29,6 +29,7 @@ namespace {
 constexpr int    kChargeDevices = 1000;
 constexpr int    kChargeSources = 8;      // source levels per charge deck
 constexpr double kGridTolerance = 1e-6;   // V, sweep point against its grid node
+constexpr double kStepTolerance = 1e-6;   // steps, so a supply on a node keeps that node
 
 const char kCurrentRaw[] = "current.raw";
 const char kChargeRaw[]  = "charge.raw";
@@ -79,9 +80,9 @@ double run_charge_sweep(const TableRequest& request, const ChargeBlock& block,
     return result.cpu_seconds;
 }
 
-std::string temperature_text(double temp_c) {
+std::string number_text(double value) {
     char text[32];
-    std::snprintf(text, sizeof text, "%g", temp_c);
+    std::snprintf(text, sizeof text, "%g", value);
     return text;
 }
 
@@ -91,8 +92,44 @@ std::string temperature_text(double temp_c) {
 // Public entry points
 // ------------------------------------------------------------------
 
-GridAxis device_current_axis() { return GridAxis{-0.15, 0.025, 61}; }
-GridAxis device_charge_axis() { return GridAxis{-0.15, 0.05, 31}; }
+double sweep_top(double vdd) {
+    char text[160];
+    if (!(vdd > 0.0) || !std::isfinite(vdd)) {
+        std::snprintf(text, sizeof text, "vdd %g V is not a supply", vdd);
+        throw Error(text);
+    }
+
+    const double reach = (vdd + kSweepMargin - kSweepStart) / kChargeStep;
+    const double top = kSweepStart + std::ceil(reach - kStepTolerance) * kChargeStep;
+    if (top > kSweepCeiling + kGridTolerance) {
+        std::snprintf(text, sizeof text,
+                      "vdd %g V is above the device tables, which end at %g V at most and must "
+                      "reach %g V above the supply",
+                      vdd, kSweepCeiling, kSweepMargin);
+        throw Error(text);
+    }
+    return top;
+}
+
+GridAxis device_current_axis(double vdd) {
+    const int steps = static_cast<int>(std::lround((sweep_top(vdd) - kSweepStart) / kCurrentStep));
+    return GridAxis{kSweepStart, kCurrentStep, steps + 1};
+}
+
+GridAxis device_charge_axis(double vdd) {
+    const int steps = static_cast<int>(std::lround((sweep_top(vdd) - kSweepStart) / kChargeStep));
+    return GridAxis{kSweepStart, kChargeStep, steps + 1};
+}
+
+std::string range_text(double top) {
+    char text[32];
+    std::snprintf(text, sizeof text, "v%.2f", top);
+    std::string result = text;
+    for (auto& character : result) {
+        if (character == '.') character = 'p';
+    }
+    return result;
+}
 
 // ------------------------------------------------------------------
 // Current sweep deck
@@ -214,8 +251,8 @@ std::string table_deck_key(const std::string& sweep_key, const TableRequest& req
         hash = fnv1a(hash, "deck " + std::to_string(deck.size()) + "\n");
         hash = fnv1a(hash, deck);
     };
-    add(render_current_deck(request, device_current_axis()));
-    const GridAxis charge_axis = device_charge_axis();
+    add(render_current_deck(request, device_current_axis(request.vdd)));
+    const GridAxis charge_axis = device_charge_axis(request.vdd);
     for (const auto& block : charge_blocks(charge_axis)) {
         add(render_charge_deck(request, charge_axis, block));
     }
@@ -356,10 +393,10 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
     std::lock_guard<std::mutex> batch_lock(batch_mutex);
 
     std::vector<SweepData> sweeps(requests.size());
-    for (auto& sweep : sweeps) {
-        sweep.current_axis = device_current_axis();
-        sweep.charge_axis = device_charge_axis();
-        sweep.allocate();
+    for (std::size_t r = 0; r < requests.size(); ++r) {
+        sweeps[r].current_axis = device_current_axis(requests[r].vdd);
+        sweeps[r].charge_axis = device_charge_axis(requests[r].vdd);
+        sweeps[r].allocate();
     }
 
     // Jobs: one current sweep and several charge blocks per table
@@ -369,9 +406,10 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
         ChargeBlock block;
     };
     std::vector<Job> jobs;
-    const std::vector<ChargeBlock> blocks = charge_blocks(device_charge_axis());
     for (std::size_t r = 0; r < requests.size(); ++r) {
-        for (const auto& block : blocks) jobs.push_back({r, true, block});
+        for (const auto& block : charge_blocks(sweeps[r].charge_axis)) {
+            jobs.push_back({r, true, block});
+        }
         jobs.push_back({r, false, {}});
     }
 
@@ -387,7 +425,8 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
     auto label = [&](std::size_t r) {
         return "device sweep " + std::to_string(r + 1) + " of " + std::to_string(requests.size()) +
                ": " + requests[r].geometry.key() + " at " + requests[r].process + ", " +
-               temperature_text(requests[r].temp_c) + " C";
+               number_text(requests[r].temp_c) + " C, to " +
+               number_text(sweeps[r].current_axis.stop()) + " V";
     };
 
     const fs::path device_runs = kit::run_root() / "device";

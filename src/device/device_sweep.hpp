@@ -14,10 +14,29 @@
 
 namespace oa {
 
-// Table grids, -0.15 V to 1.35 V against the bulk. The channel takes the
+// ------------------------------------------------------------------
+// Sweep grids
+// ------------------------------------------------------------------
+// Both grids start at -0.15 V against the bulk and end on the first 50 mV
+// node at or above the supply plus 0.15 V. The current grid ends there too,
+// 25 mV past its own step for some supplies, because the small currents of
+// the charge grid are read from the current sweep. The channel takes the
 // finer step, chosen by the tables check.
-GridAxis device_current_axis();
-GridAxis device_charge_axis();
+constexpr double kSweepStart   = -0.15;   // V
+constexpr double kSweepMargin  = 0.15;    // V above the supply
+constexpr double kSweepCeiling = 1.35;    // V, highest top, that of 1.2 V
+constexpr double kCurrentStep  = 0.025;   // V
+constexpr double kChargeStep   = 0.05;    // V
+
+// Top of the grids of a supply. A supply that is not positive, or whose
+// top would lie above the ceiling, is an error.
+double sweep_top(double vdd);
+
+GridAxis device_current_axis(double vdd);
+GridAxis device_charge_axis(double vdd);
+
+// Top in a file name, 0.55 V as v0p55
+std::string range_text(double top);
 
 // AC frequency of the charge decks and the table check (Hz)
 constexpr double kChargeFrequency = 1e6;
@@ -26,6 +45,7 @@ struct TableRequest {
     Geometry geometry;
     std::string process;   // section mos_<process> of cornerMOSlv.lib
     double temp_c = 25.0;
+    double vdd = 0.0;      // V, supply whose range is swept
 };
 
 struct ChargeBlock {

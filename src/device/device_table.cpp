@@ -363,7 +363,7 @@ void write_table(const DeviceTable& table, const std::string& deck_key,
 
 std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
                                         const std::string& deck_key, const Geometry& geometry,
-                                        const std::string& process, double temp_c) {
+                                        const std::string& process, double temp_c, double top) {
     std::string bytes;
     {
         std::ifstream in(path, std::ios::binary);
@@ -400,6 +400,16 @@ std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
     if (file_geometry != geometry.key()) reader.fail("geometry differs");
     if (file_process != process) reader.fail("process differs");
     if (file_temp != temp_c) reader.fail("temperature differs");
+    for (const HermiteGrid* grid : {&channel, &terminals}) {
+        for (const auto& axis : grid->axes()) {
+            if (std::abs(axis.stop() - top) > DeviceTable::kTopTolerance) {
+                char reason[96];
+                std::snprintf(reason, sizeof reason,
+                              "voltage range differs (grid ends at %g V, not %g V)", axis.stop(), top);
+                reader.fail(reason);
+            }
+        }
+    }
     return std::make_shared<DeviceTable>(geometry, process, temp_c, std::move(channel),
                                          std::move(terminals));
 }

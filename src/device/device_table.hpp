@@ -57,7 +57,8 @@ struct SweepData {
 
 class DeviceTable : public DeviceModel {
 public:
-    static constexpr double kExcursionLimit = 0.1;   // V beyond the grid
+    static constexpr double kExcursionLimit = 0.1;    // V beyond the grid
+    static constexpr double kTopTolerance   = 1e-9;   // V, grid end against a requested top
 
     DeviceTable(const Geometry& geometry, std::string process, double temp_c,
                 HermiteGrid channel, HermiteGrid terminals);
@@ -67,6 +68,7 @@ public:
     const Geometry& geometry() const { return geometry_; }
     const std::string& process() const { return process_; }
     double temperature() const { return temp_c_; }
+    double top() const { return channel_.axes()[0].stop(); }   // V, end of the grids
     const HermiteGrid& channel() const { return channel_; }
     const HermiteGrid& terminals() const { return terminals_; }
 
@@ -95,10 +97,11 @@ void write_table(const DeviceTable& table, const std::string& deck_key,
                  const std::filesystem::path& path);
 
 // A file that is short, garbled or has trailing bytes, whose checksum or deck
-// key differs, or that holds another geometry, process or temperature, is an
-// error whose text starts "device table PATH: " and gives the reason.
+// key differs, or that holds another geometry, process, temperature or grid
+// top, is an error whose text starts "device table PATH: " and gives the
+// reason.
 std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
                                         const std::string& deck_key, const Geometry& geometry,
-                                        const std::string& process, double temp_c);
+                                        const std::string& process, double temp_c, double top);
 
 }  // namespace oa

@@ -22,6 +22,7 @@ namespace {
 
 constexpr double kPmosBulk = 1.2;           // V, rail of the PMOS bulk in the lookup
 constexpr double kOffGridMargin = 0.003;    // V, least distance of a point from a grid plane
+constexpr double kNearDiagonal  = 0.05;     // V, |vd - vs| of a near-diagonal point
 
 const char* kTerminalName[3] = {"g", "d", "s"};
 const char  kCheckRaw[]      = "check.raw";
@@ -70,16 +71,25 @@ void Worst::offer(double candidate, const std::string& label) {
 // ------------------------------------------------------------------
 
 std::vector<CheckPoint> check_points(const std::vector<GridAxis>& axes) {
-    const double gates[] = {0.117, 0.283, 0.438, 0.588, 0.761, 0.937, 1.163, 1.187};
+    const double gates[] = {0.117, 0.283, 0.363, 0.438, 0.588, 0.761, 0.937, 1.163, 1.187};
     const double sources[] = {0.013, 0.163, 0.413};
     const double drains[] = {0.021, -0.033, 0.007, -0.043, 0.157, 0.366, 0.717};
+    if (axes.empty()) throw Error("check points need a grid");
+
+    // Points inside every axis only, so a low supply keeps the points of its own range
+    auto inside = [&axes](double value) {
+        for (const auto& axis : axes) {
+            if (value <= axis.start || value >= axis.stop()) return false;
+        }
+        return true;
+    };
 
     std::vector<CheckPoint> points;
     for (double vg : gates) {
         for (double vs : sources) {
             for (double vds : drains) {
                 CheckPoint point{vg, vs + vds, vs, ""};
-                if (point.vd > 1.2) continue;
+                if (!inside(point.vg) || !inside(point.vd) || !inside(point.vs)) continue;
                 const double vgs = vg - vs;
                 if (vgs < 0.4) {
                     point.region = "subthreshold";
@@ -94,7 +104,6 @@ std::vector<CheckPoint> check_points(const std::vector<GridAxis>& axes) {
     }
 
     // Every point must sit between grid planes on every axis
-    if (axes.empty()) throw Error("check points need a grid");
     for (const auto& point : points) {
         for (double value : {point.vg, point.vd, point.vs}) {
             for (const auto& axis : axes) {
@@ -106,6 +115,17 @@ std::vector<CheckPoint> check_points(const std::vector<GridAxis>& axes) {
                 }
             }
         }
+    }
+
+    // Subthreshold and near-diagonal points in every range
+    int subthreshold = 0, near_diagonal = 0;
+    for (const auto& point : points) {
+        subthreshold += point.region == "subthreshold";
+        near_diagonal += std::abs(point.vd - point.vs) < kNearDiagonal;
+    }
+    if (subthreshold == 0 || near_diagonal == 0) {
+        throw Error("device grid to " + format("%.3f", axes.front().stop()) +
+                    " V holds no subthreshold or near-diagonal check point");
     }
     return points;
 }
@@ -214,7 +234,8 @@ bool compare_table(const DeviceTable& table, const std::vector<CheckPoint>& poin
     const double sign = pmos ? -1.0 : 1.0;
 
     Worst current_worst[3], capacitance_worst[3];
-    out << "table " << table.geometry().key() << " at " << table.temperature() << " C\n";
+    out << "table " << table.geometry().key() << " at " << table.temperature() << " C, grid to "
+        << format("%.2f", table.top()) << " V, " << points.size() << " points\n";
     out << "  point  region        vg      vd      vs    "
            " Ig err  Id err  Is err   Cgg err Cdd err Css err\n";
     for (std::size_t k = 0; k < points.size(); ++k) {
@@ -259,12 +280,12 @@ bool compare_table(const DeviceTable& table, const std::vector<CheckPoint>& poin
 }
 
 int run_tables_check(const std::vector<Geometry>& geometries, const std::string& process,
-                     double temp_c, std::ostream& out) {
+                     double temp_c, double vdd, std::ostream& out) {
     try {
         if (geometries.empty()) throw Error("tables check has no geometry");
         DeviceLibrary library;
-        library.prepare(geometries, process, temp_c);
-        const auto points = check_points({device_current_axis(), device_charge_axis()});
+        library.prepare(geometries, process, temp_c, vdd);
+        const auto points = check_points({device_current_axis(vdd), device_charge_axis(vdd)});
 
         std::vector<std::vector<Reference>> references(geometries.size());
         run_jobs(geometries.size(), worker_count(), [&](std::size_t index, int worker) {
@@ -276,7 +297,7 @@ int run_tables_check(const std::vector<Geometry>& geometries, const std::string&
 
         bool pass = true;
         for (std::size_t index = 0; index < geometries.size(); ++index) {
-            pass &= compare_table(*library.table(geometries[index], process, temp_c), points,
+            pass &= compare_table(*library.table(geometries[index], process, temp_c, vdd), points,
                                   references[index], out);
         }
         out << "tables check " << (pass ? "PASS" : "FAIL") << "\n";

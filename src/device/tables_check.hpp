@@ -50,8 +50,9 @@ struct Reference {
     std::array<double, 3> capacitance{};   // d charge[i] / d v[i] from AC (F)
 };
 
-// Points off every grid plane of the given axes, in subthreshold, linear and
-// saturation, some with |vd - vs| under 50 mV
+// Points inside the given axes and off every grid plane, in subthreshold,
+// linear and saturation as the range allows, some with |vd - vs| under
+// 50 mV. A range without a subthreshold or near-diagonal point is an error.
 std::vector<CheckPoint> check_points(const std::vector<GridAxis>& axes);
 
 // Deck of the reference run, which names its raw file check.raw without a
@@ -69,8 +70,9 @@ std::vector<Reference> reference_points(const Geometry& geometry, const std::str
 bool compare_table(const DeviceTable& table, const std::vector<CheckPoint>& points,
                    const std::vector<Reference>& references, std::ostream& out);
 
-// The own tables check: 0 pass, 1 fail. A run that cannot complete fails.
+// The own tables check on the grids of a supply: 0 pass, 1 fail. A run
+// that cannot complete fails.
 int run_tables_check(const std::vector<Geometry>& geometries, const std::string& process,
-                     double temp_c, std::ostream& out);
+                     double temp_c, double vdd, std::ostream& out);
 
 }  // namespace oa

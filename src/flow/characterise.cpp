@@ -599,6 +599,26 @@ void check_slew_index(const Corner& corner, const std::vector<CellData>& cells,
     }
 }
 
+// Lookups of the corner's solves that left a table's grid by more than
+// DeviceTable::kExcursionLimit, per table and in all
+void report_excursions(const Corner& corner, const std::vector<Cell>& cells,
+                       DeviceLibrary& library) {
+    std::uint64_t total = 0;
+    for (const auto& geometry : geometries(cells)) {
+        const auto table = library.table(geometry, corner.process, corner.temp, corner.vdd);
+        total += table->excursions();
+        if (table->excursions() > 0) {
+            progress(corner.name + ": " + std::to_string(table->excursions()) +
+                     " lookups outside the grid of " + geometry.key());
+        }
+    }
+    char text[128];
+    std::snprintf(text, sizeof text, ": %llu device lookups more than %g V outside the grids to %.2f V",
+                  static_cast<unsigned long long>(total), DeviceTable::kExcursionLimit,
+                  sweep_top(corner.vdd));
+    progress(corner.name + text);
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------
@@ -632,12 +652,12 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
 
     // Device tables
     DeviceLibrary library;
-    library.prepare(geometries(cells), corner.process, corner.temp);
+    library.prepare(geometries(cells), corner.process, corner.temp, corner.vdd);
 
     CornerBench bench{corner, {}, {}, header.delay_template.index_1, header.delay_template.index_2,
                       workers};
     bench.lookup = [&library, &corner](const Geometry& geometry) -> const DeviceModel* {
-        return library.table(geometry, corner.process, corner.temp).get();
+        return library.table(geometry, corner.process, corner.temp, corner.vdd).get();
     };
     bench.settings.vdd = corner.vdd;
     bench.settings.thresholds = bench_thresholds(header.thresholds, header.source);
@@ -660,6 +680,7 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
         result.cells.push_back(data);
     }
     check_slew_index(corner, result.cells, bench.slews);
+    report_excursions(corner, cells, library);
 
     result.staged = stage_library(stage, header, corner, result.cells);
     return result;

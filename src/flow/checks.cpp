@@ -59,8 +59,8 @@ int run_tables(const BuildPlan& plan, std::ostream& out) {
         for (const auto& name : plan.cells_at(corner.name)) {
             cells.push_back(read_spice_cell(kit::stdcell_spice(), name));
         }
-        out << "tables at " << corner.name << " (" << corner.temp << " C)\n";
-        status |= run_tables_check(geometries(cells), corner.process, corner.temp, out);
+        out << "tables at " << corner.name << " (" << corner.vdd << " V, " << corner.temp << " C)\n";
+        status |= run_tables_check(geometries(cells), corner.process, corner.temp, corner.vdd, out);
     }
     return status;
 }

@@ -6,6 +6,7 @@
 #include <unistd.h>
 
 #include <cerrno>
+#include <cmath>
 #include <cstdio>
 #include <cstring>
 #include <fstream>
@@ -13,6 +14,7 @@
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
+#include "device/device_sweep.hpp"
 #include "netlist/netlist.hpp"
 
 namespace oa {
@@ -29,25 +31,23 @@ void check_corner_sections(const BuildPlan& plan) {
     }
 }
 
-namespace {
-
-std::string volts(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%g V", value);
-    return text;
-}
-
-}  // namespace
-
-void check_corner_supplies(const BuildPlan& plan, double range_top, double margin) {
+void check_corner_supplies(const BuildPlan& plan) {
     for (const auto& corner : plan.all_corners) {
-        if (!(corner.vdd > 0.0)) {
-            throw Error("corner " + corner.name + ": vdd " + volts(corner.vdd) + " is not a supply");
-        }
-        if (corner.vdd + margin > range_top + 1e-9) {
-            throw Error("corner " + corner.name + ": vdd " + volts(corner.vdd) +
-                        " is above the device tables, which end at " + volts(range_top) +
-                        " and must reach " + volts(margin) + " above the supply");
+        try {
+            const double top = sweep_top(corner.vdd);
+            const double tolerance = DeviceTable::kTopTolerance;
+            for (const GridAxis& axis :
+                 {device_current_axis(corner.vdd), device_charge_axis(corner.vdd)}) {
+                if (axis.stop() < corner.vdd + kSweepMargin - tolerance ||
+                    std::abs(axis.stop() - top) > tolerance) {
+                    char text[96];
+                    std::snprintf(text, sizeof text, "a device grid of vdd %g V ends at %g V, not at %g V",
+                                  corner.vdd, axis.stop(), top);
+                    throw Error(text);
+                }
+            }
+        } catch (const Error& error) {
+            throw Error("corner " + corner.name + ": " + error.what());
         }
     }
 }

@@ -14,9 +14,10 @@ namespace oa {
 // Model section of every corner of the plan, left-out corners included
 void check_corner_sections(const BuildPlan& plan);
 
-// Supply of every corner within the device tables' range, which must reach
-// margin above it for the edges' overshoot
-void check_corner_supplies(const BuildPlan& plan, double range_top, double margin);
+// Supply of every corner, left-out corners included, against the sweep
+// rule: positive, with grids that reach kSweepMargin above it for the edges'
+// overshoot and end no higher than kSweepCeiling
+void check_corner_supplies(const BuildPlan& plan);
 
 // Every cell of the plan in the kit's SPICE netlist
 void check_cells(const BuildPlan& plan);

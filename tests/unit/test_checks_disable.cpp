@@ -276,9 +276,9 @@ TEST(DisableKitRun, NgspiceAgainstSolver) {
         ngspice_disables("sg13g2_ebufn_2", points, kTypical, thresholds, scratch_folder("test_checks", "disable"));
 
     DeviceLibrary library;
-    library.prepare(geometries({cell}), kTypical.process, kTypical.temp);
+    library.prepare(geometries({cell}), kTypical.process, kTypical.temp, kTypical.vdd);
     const DeviceLookup lookup = [&library](const Geometry& geometry) -> const DeviceModel* {
-        return library.table(geometry, kTypical.process, kTypical.temp).get();
+        return library.table(geometry, kTypical.process, kTypical.temp, kTypical.vdd).get();
     };
     BenchSettings settings;
     settings.vdd = kTypical.vdd;

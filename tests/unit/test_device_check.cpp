@@ -103,7 +103,7 @@ TEST(TablesCheckLimit, WorstPickedInBothOrders) {
 // ------------------------------------------------------------------
 
 TEST(TablesCheckPoints, OffGridInEveryRegion) {
-    const auto points = check_points({device_current_axis(), device_charge_axis()});
+    const auto points = check_points({device_current_axis(1.2), device_charge_axis(1.2)});
     int subthreshold = 0, linear = 0, saturation = 0, near_diagonal = 0;
     for (const auto& point : points) {
         subthreshold += point.region == "subthreshold";
@@ -117,8 +117,29 @@ TEST(TablesCheckPoints, OffGridInEveryRegion) {
     EXPECT_GT(near_diagonal, 0);
 }
 
+TEST(TablesCheckPoints, PointFourVoltPointsInsideTheirGrid) {
+    const GridAxis current = device_current_axis(0.4);
+    const auto points = check_points({current, device_charge_axis(0.4)});
+    int subthreshold = 0, near_diagonal = 0;
+    for (const auto& point : points) {
+        for (double value : {point.vg, point.vd, point.vs}) {
+            EXPECT_GT(value, current.start);
+            EXPECT_LT(value, current.stop());
+        }
+        subthreshold += point.region == "subthreshold";
+        near_diagonal += std::abs(point.vd - point.vs) < 0.05;
+    }
+    EXPECT_GT(subthreshold, 0);
+    EXPECT_GT(near_diagonal, 0);
+    EXPECT_LT(points.size(), check_points({device_current_axis(1.2), device_charge_axis(1.2)}).size());
+}
+
+TEST(TablesCheckPoints, GridWithoutPointsInsideFails) {
+    EXPECT_THROW(check_points({GridAxis{-0.15, 0.025, 7}}), Error);
+}
+
 TEST(TablesCheckPoints, PointOnGridPlaneFails) {
-    EXPECT_THROW(check_points({GridAxis{0.117, 0.025, 61}}), Error);
+    EXPECT_THROW(check_points({GridAxis{-0.158, 0.025, 61}}), Error);
     EXPECT_THROW(check_points({}), Error);
 }
 
@@ -176,7 +197,7 @@ TEST(TablesCheckCompare, FailsJustPastEachLimit) {
 
 TEST(TablesCheckDeck, ProcessSection) {
     const Geometry geometry = test_geometry(MosType::Nmos);
-    const auto points = check_points({device_current_axis(), device_charge_axis()});
+    const auto points = check_points({device_current_axis(1.2), device_charge_axis(1.2)});
     const std::string fast = render_check_deck(geometry, "ff", 25.0, points);
     EXPECT_NE(fast.find("\n.lib cornerMOSlv.lib mos_ff\n"), std::string::npos);
     EXPECT_EQ(fast.find("mos_tt"), std::string::npos);
@@ -188,7 +209,7 @@ TEST(TablesCheckDeck, ProcessSection) {
 
 TEST(TablesCheckRun, ProcessMissingFromKitFails) {
     std::ostringstream out;
-    EXPECT_EQ(run_tables_check({test_geometry(MosType::Nmos)}, "nokit", 25.0, out), 1);
+    EXPECT_EQ(run_tables_check({test_geometry(MosType::Nmos)}, "nokit", 25.0, 1.2, out), 1);
     EXPECT_NE(out.str().find("mos_nokit"), std::string::npos) << out.str();
 }
 
@@ -198,14 +219,14 @@ TEST(TablesCheckRun, MissingKitFails) {
     setenv("PDK_ROOT", (std::filesystem::path(testing::TempDir()) / "nokit").c_str(), 1);
     std::ostringstream out;
     Geometry geometry = test_geometry(MosType::Nmos);
-    EXPECT_EQ(run_tables_check({geometry}, "tt", 25.0, out), 1);
+    EXPECT_EQ(run_tables_check({geometry}, "tt", 25.0, 1.2, out), 1);
     EXPECT_NE(out.str().find("FAIL"), std::string::npos);
     if (saved) {
         setenv("PDK_ROOT", previous.c_str(), 1);
     } else {
         unsetenv("PDK_ROOT");
     }
-    EXPECT_EQ(run_tables_check({}, "tt", 25.0, out), 1);
+    EXPECT_EQ(run_tables_check({}, "tt", 25.0, 1.2, out), 1);
 }
 
 // One small kit geometry against fresh ngspice, table built or read from build/device
@@ -217,7 +238,7 @@ TEST(TablesCheckRun, InverterNmosAgainstNgspice) {
     }
     ASSERT_EQ(nmos.size(), 1u);
     std::ostringstream out;
-    const int status = run_tables_check(nmos, "tt", 25.0, out);
+    const int status = run_tables_check(nmos, "tt", 25.0, 1.2, out);
     const std::string text = out.str();
     const size_t summary = text.find("  worst");
     std::cout << (summary == std::string::npos ? text : text.substr(summary));

@@ -78,7 +78,9 @@ inline SweepData analytic_sweep(const GridAxis& current_axis, const GridAxis& ch
     return sweep;
 }
 
-// Small grids that hold 0 V: -0.15 V to 0.25 V
+// Small grids that hold 0 V: -0.15 V to 0.25 V, the grids of a 0.1 V supply
+constexpr double kSmallVdd = 0.1;    // V
+constexpr double kSmallTop = 0.25;   // V
 inline GridAxis small_current_axis() { return GridAxis{-0.15, 0.025, 17}; }
 inline GridAxis small_charge_axis() { return GridAxis{-0.15, 0.05, 9}; }
 

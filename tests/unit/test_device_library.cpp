@@ -32,7 +32,8 @@ struct CountingBuilder {
             for (const auto& request : requests) {
                 ++tables;
                 built.push_back(make_table(request.geometry, request.process, request.temp_c,
-                                           analytic_sweep(small_current_axis(), small_charge_axis())));
+                                           analytic_sweep(device_current_axis(request.vdd),
+                                                          device_charge_axis(request.vdd))));
             }
             return built;
         };
@@ -79,42 +80,92 @@ TEST(DeviceLibrary, CachesAndReloads) {
     CountingBuilder first;
     {
         DeviceLibrary library(folder, "key1", first.builder());
-        auto table = library.table(test_geometry(MosType::Nmos), "tt", 25.0);
-        EXPECT_EQ(library.table(test_geometry(MosType::Nmos), "tt", 25.0), table);
+        auto table = library.table(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd);
+        EXPECT_EQ(library.table(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd), table);
         EXPECT_EQ(library.built(), 1);
         EXPECT_TRUE(std::filesystem::exists(
-            library.cache_path(test_geometry(MosType::Nmos), "tt", 25.0)));
+            library.cache_path(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd)));
     }
     CountingBuilder second;
     DeviceLibrary again(folder, "key1", second.builder());
-    again.table(test_geometry(MosType::Nmos), "tt", 25.0);
+    again.table(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd);
     EXPECT_EQ(second.calls.load(), 0);
     EXPECT_EQ(again.built(), 0);
 
     // Another temperature or process is another table
-    again.table(test_geometry(MosType::Nmos), "tt", -40.0);
+    again.table(test_geometry(MosType::Nmos), "tt", -40.0, kSmallVdd);
     EXPECT_EQ(again.built(), 1);
-    auto fast = again.table(test_geometry(MosType::Nmos), "ff", 25.0);
+    auto fast = again.table(test_geometry(MosType::Nmos), "ff", 25.0, kSmallVdd);
     EXPECT_EQ(again.built(), 2);
     EXPECT_EQ(fast->process(), "ff");
 }
 
-TEST(DeviceLibrary, CacheNameCarriesProcessAndTemperature) {
+TEST(DeviceLibrary, CacheNameCarriesProcessTemperatureAndRange) {
     CountingBuilder builder;
     DeviceLibrary library(fresh_folder("library_names"), "key1", builder.builder());
     const std::string geometry = test_geometry(MosType::Nmos).key();
-    EXPECT_EQ(library.cache_path(test_geometry(MosType::Nmos), "tt", 25.0).filename(),
-              geometry + "_tt_t25.table");
-    EXPECT_EQ(library.cache_path(test_geometry(MosType::Nmos), "ff", -40.0).filename(),
-              geometry + "_ff_tm40.table");
+    EXPECT_EQ(library.cache_path(test_geometry(MosType::Nmos), "tt", 25.0, 1.2).filename(),
+              geometry + "_tt_t25_v1p35.table");
+    EXPECT_EQ(library.cache_path(test_geometry(MosType::Nmos), "ff", -40.0, 0.4).filename(),
+              geometry + "_ff_tm40_v0p55.table");
+    EXPECT_EQ(library.cache_path(test_geometry(MosType::Nmos), "tt", -40.0, 0.62).filename(),
+              geometry + "_tt_tm40_v0p80.table");
+    EXPECT_THROW(library.cache_path(test_geometry(MosType::Nmos), "tt", 25.0, 2.5), Error);
+}
+
+// A table of one range never serves a request of another, from memory or
+// from a cache file, and supplies that share a top share its table
+TEST(DeviceLibrary, OtherRangeIsAnotherTable) {
+    const auto folder = fresh_folder("library_range");
+    const Geometry nmos = test_geometry(MosType::Nmos);
+    CountingBuilder builder;
+    DeviceLibrary library(folder, "key1", builder.builder());
+    auto low = library.table(nmos, "tt", 25.0, kSmallVdd);
+    auto higher = library.table(nmos, "tt", 25.0, 0.2);
+    EXPECT_EQ(builder.tables.load(), 2);
+    EXPECT_NE(low, higher);
+    EXPECT_NEAR(low->top(), kSmallTop, 1e-12);
+    EXPECT_NEAR(higher->top(), 0.35, 1e-12);
+    EXPECT_EQ(library.table(nmos, "tt", 25.0, 0.09), low);
+    EXPECT_EQ(builder.tables.load(), 2);
+
+    // A file of the low range put in the place of the higher one
+    const auto higher_path = library.cache_path(nmos, "tt", 25.0, 0.2);
+    std::filesystem::copy_file(library.cache_path(nmos, "tt", 25.0, kSmallVdd), higher_path,
+                               std::filesystem::copy_options::overwrite_existing);
+    CapturedProgress progress;
+    CountingBuilder second;
+    DeviceLibrary again(folder, "key1", second.builder());
+    again.table(nmos, "tt", 25.0, kSmallVdd);
+    EXPECT_EQ(second.tables.load(), 0);
+    auto rebuilt = again.table(nmos, "tt", 25.0, 0.2);
+    EXPECT_EQ(second.tables.load(), 1);
+    EXPECT_NEAR(rebuilt->top(), 0.35, 1e-12);
+    EXPECT_EQ(progress.text.str(), "device table " + higher_path.string() +
+                                       ": voltage range differs (grid ends at 0.25 V, not 0.35 V)"
+                                       "; sweeping it again\n");
+}
+
+// The builder sees the supply, so it sweeps the grids of that supply
+TEST(DeviceLibrary, RequestCarriesTheSupply) {
+    const auto folder = fresh_folder("library_request");
+    std::vector<double> supplies;
+    CountingBuilder inner;
+    TableBuilder counting = inner.builder();
+    DeviceLibrary library(folder, "key1", [&](const std::vector<TableRequest>& requests) {
+        for (const auto& request : requests) supplies.push_back(request.vdd);
+        return counting(requests);
+    });
+    library.prepare({test_geometry(MosType::Nmos), test_geometry(MosType::Pmos)}, "tt", -40.0, 0.2);
+    EXPECT_EQ(supplies, std::vector<double>({0.2, 0.2}));
 }
 
 TEST(DeviceLibrary, ProcessMissingFromKitFails) {
     const auto folder = fresh_folder("library_nokit");
     CountingBuilder builder;
     DeviceLibrary library(folder, "key1", builder.builder());
-    EXPECT_THROW(library.prepare({test_geometry(MosType::Nmos)}, "nokit", 25.0), Error);
-    EXPECT_THROW(library.table(test_geometry(MosType::Nmos), "nokit", 25.0), Error);
+    EXPECT_THROW(library.prepare({test_geometry(MosType::Nmos)}, "nokit", 25.0, kSmallVdd), Error);
+    EXPECT_THROW(library.table(test_geometry(MosType::Nmos), "nokit", 25.0, kSmallVdd), Error);
     EXPECT_EQ(builder.calls.load(), 0);
     EXPECT_FALSE(std::filesystem::exists(folder));
 }
@@ -123,13 +174,13 @@ TEST(DeviceLibrary, ChangedDeckKeyIsReportedAndRebuilt) {
     const auto folder = fresh_folder("library_stale");
     CountingBuilder first;
     DeviceLibrary old_key(folder, "key1", first.builder());
-    old_key.table(test_geometry(MosType::Pmos), "tt", 25.0);
-    const auto path = old_key.cache_path(test_geometry(MosType::Pmos), "tt", 25.0);
+    old_key.table(test_geometry(MosType::Pmos), "tt", 25.0, kSmallVdd);
+    const auto path = old_key.cache_path(test_geometry(MosType::Pmos), "tt", 25.0, kSmallVdd);
 
     CapturedProgress progress;
     CountingBuilder second;
     DeviceLibrary new_key(folder, "key2", second.builder());
-    new_key.table(test_geometry(MosType::Pmos), "tt", 25.0);
+    new_key.table(test_geometry(MosType::Pmos), "tt", 25.0, kSmallVdd);
     EXPECT_EQ(second.tables.load(), 1);
     EXPECT_EQ(new_key.built(), 1);
     EXPECT_EQ(progress.text.str(),
@@ -137,7 +188,7 @@ TEST(DeviceLibrary, ChangedDeckKeyIsReportedAndRebuilt) {
 
     CountingBuilder third;
     DeviceLibrary reread(folder, "key2", third.builder());
-    reread.table(test_geometry(MosType::Pmos), "tt", 25.0);
+    reread.table(test_geometry(MosType::Pmos), "tt", 25.0, kSmallVdd);
     EXPECT_EQ(third.calls.load(), 0);
 }
 
@@ -151,8 +202,8 @@ TEST(DeviceLibrary, DamagedFilesAreReportedAndRebuilt) {
     {
         CountingBuilder builder;
         DeviceLibrary library(folder, "key1", builder.builder());
-        library.table(geometry, "tt", 25.0);
-        path = library.cache_path(geometry, "tt", 25.0);
+        library.table(geometry, "tt", 25.0, kSmallVdd);
+        path = library.cache_path(geometry, "tt", 25.0, kSmallVdd);
         intact = file_bytes(path);
     }
     const std::size_t size = intact.size();
@@ -183,7 +234,7 @@ TEST(DeviceLibrary, DamagedFilesAreReportedAndRebuilt) {
         CapturedProgress progress;
         CountingBuilder builder;
         DeviceLibrary library(folder, "key1", builder.builder());
-        library.table(geometry, "tt", 25.0);
+        library.table(geometry, "tt", 25.0, kSmallVdd);
         EXPECT_EQ(builder.tables.load(), 1);
         const std::string text = progress.text.str();
         EXPECT_EQ(text.rfind("device table " + path.string() + ": ", 0), 0u) << text;
@@ -197,11 +248,11 @@ TEST(DeviceLibrary, GarbledCacheRebuilds) {
     const auto folder = fresh_folder("library_garbled");
     CountingBuilder builder;
     DeviceLibrary probe(folder, "key1", builder.builder());
-    const auto path = probe.cache_path(test_geometry(MosType::Nmos), "tt", 25.0);
+    const auto path = probe.cache_path(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd);
     std::filesystem::create_directories(folder);
     std::ofstream(path) << "garbled";
     CapturedProgress progress;
-    probe.table(test_geometry(MosType::Nmos), "tt", 25.0);
+    probe.table(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd);
     EXPECT_EQ(builder.tables.load(), 1);
     EXPECT_NE(progress.text.str().find(path.string()), std::string::npos);
 }
@@ -210,10 +261,10 @@ TEST(DeviceLibrary, PrepareBuildsMissingOnesInOneBatch) {
     const auto folder = fresh_folder("library_batch");
     CountingBuilder builder;
     DeviceLibrary library(folder, "key1", builder.builder());
-    library.table(test_geometry(MosType::Nmos), "tt", 25.0);
+    library.table(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd);
     library.prepare({test_geometry(MosType::Nmos), test_geometry(MosType::Pmos),
                      test_geometry(MosType::Pmos)},
-                    "tt", 25.0);
+                    "tt", 25.0, kSmallVdd);
     EXPECT_EQ(builder.calls.load(), 2);
     EXPECT_EQ(builder.tables.load(), 2);
 }
@@ -226,7 +277,8 @@ TEST(DeviceLibrary, ThreadsShareOneBuild) {
     std::vector<std::thread> threads;
     for (int k = 0; k < 8; ++k) {
         threads.emplace_back([&, k] {
-            seen[k] = library.table(test_geometry(k % 2 ? MosType::Pmos : MosType::Nmos), "tt", 25.0);
+            seen[k] = library.table(test_geometry(k % 2 ? MosType::Pmos : MosType::Nmos), "tt", 25.0,
+                                    kSmallVdd);
             seen[k]->evaluate(0.6, 0.1, 0.0, 0.0);
         });
     }
@@ -260,7 +312,7 @@ TEST(DeviceLibrary, TwoLibrariesPublishTheSameTables) {
     for (int k = 0; k < 2; ++k) {
         threads[k] = std::thread([&, k] {
             try {
-                libraries[k]->prepare(geometries, "tt", 25.0);
+                libraries[k]->prepare(geometries, "tt", 25.0, kSmallVdd);
             } catch (...) {
                 failure[k] = std::current_exception();
             }
@@ -273,13 +325,13 @@ TEST(DeviceLibrary, TwoLibrariesPublishTheSameTables) {
 
     std::set<std::string> expected;
     for (const auto& geometry : geometries) {
-        expected.insert(first.cache_path(geometry, "tt", 25.0).filename().string());
+        expected.insert(first.cache_path(geometry, "tt", 25.0, kSmallVdd).filename().string());
     }
     EXPECT_EQ(folder_names(folder), expected);
 
     CountingBuilder unused;
     DeviceLibrary reader(folder, "key1", unused.builder());
-    reader.prepare(geometries, "tt", 25.0);
+    reader.prepare(geometries, "tt", 25.0, kSmallVdd);
     EXPECT_EQ(unused.calls.load(), 0);
 }
 
@@ -290,8 +342,9 @@ TEST(DeviceLibrary, BuilderFailurePropagates) {
                               -> std::vector<std::shared_ptr<DeviceTable>> {
                               throw Error("sweep failed");
                           });
-    EXPECT_THROW(library.table(test_geometry(MosType::Nmos), "tt", 25.0), Error);
-    EXPECT_FALSE(std::filesystem::exists(library.cache_path(test_geometry(MosType::Nmos), "tt", 25.0)));
+    EXPECT_THROW(library.table(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd), Error);
+    EXPECT_FALSE(std::filesystem::exists(
+        library.cache_path(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd)));
 }
 
 TEST(DeviceLibrary, WrongTableFromBuilderFails) {
@@ -307,9 +360,11 @@ TEST(DeviceLibrary, WrongTableFromBuilderFails) {
         };
     };
     DeviceLibrary wrong_geometry(folder, "key1", returning(test_geometry(MosType::Pmos), "tt"));
-    EXPECT_THROW(wrong_geometry.table(test_geometry(MosType::Nmos), "tt", 25.0), Error);
+    EXPECT_THROW(wrong_geometry.table(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd), Error);
     DeviceLibrary wrong_process(folder, "key1", returning(test_geometry(MosType::Nmos), "ff"));
-    EXPECT_THROW(wrong_process.table(test_geometry(MosType::Nmos), "tt", 25.0), Error);
+    EXPECT_THROW(wrong_process.table(test_geometry(MosType::Nmos), "tt", 25.0, kSmallVdd), Error);
+    DeviceLibrary wrong_range(folder, "key1", returning(test_geometry(MosType::Nmos), "tt"));
+    EXPECT_THROW(wrong_range.table(test_geometry(MosType::Nmos), "tt", 25.0, 0.2), Error);
 }
 
 }  // namespace oa

@@ -238,14 +238,84 @@ TEST(ChargeSweep, ReadsMatrixPerExcitation) {
 }
 
 // ------------------------------------------------------------------
+// Sweep grids
+// ------------------------------------------------------------------
+
+TEST(SweepGrids, FullRangeAtOnePointTwoVolts) {
+    const GridAxis current = device_current_axis(1.2);
+    const GridAxis charge = device_charge_axis(1.2);
+    EXPECT_EQ(current.start, -0.15);
+    EXPECT_EQ(current.step, 0.025);
+    EXPECT_EQ(current.count, 61);
+    EXPECT_EQ(charge.start, -0.15);
+    EXPECT_EQ(charge.step, 0.05);
+    EXPECT_EQ(charge.count, 31);
+    EXPECT_NEAR(current.stop(), 1.35, 1e-12);
+    EXPECT_NEAR(charge.stop(), 1.35, 1e-12);
+    EXPECT_NEAR(sweep_top(1.2), 1.35, 1e-12);
+}
+
+TEST(SweepGrids, PointFourVoltsEndsAtPointFiveFive) {
+    EXPECT_EQ(device_current_axis(0.4).count, 29);
+    EXPECT_EQ(device_charge_axis(0.4).count, 15);
+    EXPECT_NEAR(device_current_axis(0.4).stop(), 0.55, 1e-12);
+    EXPECT_NEAR(device_charge_axis(0.4).stop(), 0.55, 1e-12);
+    EXPECT_EQ(range_text(sweep_top(0.4)), "v0p55");
+    EXPECT_EQ(range_text(sweep_top(1.2)), "v1p35");
+}
+
+// 0.62 V plus the margin is 0.77 V: the charge grid ends at 0.80 V, and the
+// current grid with it rather than at 0.775 V
+TEST(SweepGrids, SupplyBetweenNodesRoundsUpToChargeNode) {
+    EXPECT_EQ(device_charge_axis(0.62).count, 20);
+    EXPECT_EQ(device_current_axis(0.62).count, 39);
+    EXPECT_NEAR(device_current_axis(0.62).stop(), 0.80, 1e-12);
+    EXPECT_NEAR(device_charge_axis(0.62).stop(), 0.80, 1e-12);
+    EXPECT_EQ(device_current_axis(0.61).count, 39);
+    EXPECT_EQ(device_current_axis(0.65).count, 39);
+    EXPECT_EQ(device_current_axis(0.6501).count, 41);
+    EXPECT_EQ(device_charge_axis(0.6501).count, 21);
+}
+
+TEST(SweepGrids, SmallFixtureGridsAreThoseOfTheirSupply) {
+    using namespace testing_device;
+    EXPECT_EQ(device_current_axis(kSmallVdd).count, small_current_axis().count);
+    EXPECT_EQ(device_charge_axis(kSmallVdd).count, small_charge_axis().count);
+    EXPECT_NEAR(sweep_top(kSmallVdd), kSmallTop, 1e-12);
+}
+
+TEST(SweepGrids, SupplyOutsideTheTablesFails) {
+    EXPECT_THROW(sweep_top(0.0), Error);
+    EXPECT_THROW(sweep_top(-0.4), Error);
+    EXPECT_THROW(sweep_top(std::nan("")), Error);
+    EXPECT_THROW(device_current_axis(1.21), Error);
+    EXPECT_THROW(device_charge_axis(2.5), Error);
+    try {
+        sweep_top(2.5);
+        ADD_FAILURE() << "a 2.5 V supply has a sweep top";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("above the device tables"), std::string::npos);
+    }
+}
+
+TEST(SweepGrids, PointFourVoltDecksSweepTheirOwnGrid) {
+    const TableRequest request{testing_device::test_geometry(MosType::Nmos), "tt", -40.0, 0.4};
+    const std::string current = render_current_deck(request, device_current_axis(0.4));
+    EXPECT_NE(current.find("while index < 29\n"), std::string::npos);
+    EXPECT_EQ(current.find("1.35"), std::string::npos);
+    EXPECT_EQ(charge_blocks(device_charge_axis(0.4)).size(), 2u);
+    EXPECT_EQ(charge_blocks(device_charge_axis(1.2)).size(), 4u);
+}
+
+// ------------------------------------------------------------------
 // Decks and keys
 // ------------------------------------------------------------------
 
 TEST(DeviceDecks, FfDecksUseFfSection) {
-    const TableRequest request{testing_device::test_geometry(MosType::Pmos), "ff", 25.0};
-    std::vector<std::string> decks = {render_current_deck(request, device_current_axis())};
-    for (const auto& block : charge_blocks(device_charge_axis())) {
-        decks.push_back(render_charge_deck(request, device_charge_axis(), block));
+    const TableRequest request{testing_device::test_geometry(MosType::Pmos), "ff", 25.0, 1.2};
+    std::vector<std::string> decks = {render_current_deck(request, device_current_axis(1.2))};
+    for (const auto& block : charge_blocks(device_charge_axis(1.2))) {
+        decks.push_back(render_charge_deck(request, device_charge_axis(1.2), block));
     }
     ASSERT_EQ(decks.size(), 5u);
     for (const auto& deck : decks) {
@@ -255,10 +325,11 @@ TEST(DeviceDecks, FfDecksUseFfSection) {
 }
 
 TEST(DeviceDecks, FolderFreeAndTtSection) {
-    const TableRequest request{testing_device::test_geometry(MosType::Nmos), "tt", 25.0};
-    const std::string current = render_current_deck(request, device_current_axis());
+    const TableRequest request{testing_device::test_geometry(MosType::Nmos), "tt", 25.0, 1.2};
+    const std::string current = render_current_deck(request, device_current_axis(1.2));
     const std::string charge =
-        render_charge_deck(request, device_charge_axis(), charge_blocks(device_charge_axis()).front());
+        render_charge_deck(request, device_charge_axis(1.2),
+                           charge_blocks(device_charge_axis(1.2)).front());
     for (const auto& deck : {current, charge}) {
         EXPECT_NE(deck.find("\n.lib cornerMOSlv.lib mos_tt\n"), std::string::npos);
         EXPECT_EQ(deck.find(kit::build_dir().string()), std::string::npos);
@@ -269,7 +340,7 @@ TEST(DeviceDecks, FolderFreeAndTtSection) {
 }
 
 TEST(DeviceDecks, ChargeBlocksCoverTheGrid) {
-    const GridAxis axis = device_charge_axis();
+    const GridAxis axis = device_charge_axis(1.2);
     std::vector<int> seen(static_cast<std::size_t>(axis.count) * axis.count, 0);
     for (const auto& block : charge_blocks(axis)) {
         EXPECT_LE(block.gates * axis.count, 1000);
@@ -283,24 +354,26 @@ TEST(DeviceDecks, ChargeBlocksCoverTheGrid) {
 }
 
 TEST(DeviceDecks, ProcessMissingFromKitFails) {
-    const TableRequest request{testing_device::test_geometry(MosType::Nmos), "nokit", 25.0};
-    EXPECT_THROW(render_current_deck(request, device_current_axis()), Error);
-    EXPECT_THROW(render_charge_deck(request, device_charge_axis(),
-                                    charge_blocks(device_charge_axis()).front()),
+    const TableRequest request{testing_device::test_geometry(MosType::Nmos), "nokit", 25.0, 1.2};
+    EXPECT_THROW(render_current_deck(request, device_current_axis(1.2)), Error);
+    EXPECT_THROW(render_charge_deck(request, device_charge_axis(1.2),
+                                    charge_blocks(device_charge_axis(1.2)).front()),
                  Error);
     EXPECT_THROW(table_deck_key("key1", request), Error);
 }
 
 TEST(DeviceDecks, DeckKeyFollowsEveryInput) {
     const Geometry nmos = testing_device::test_geometry(MosType::Nmos);
-    const std::string tt = table_deck_key("key1", {nmos, "tt", 25.0});
+    const std::string tt = table_deck_key("key1", {nmos, "tt", 25.0, 1.2});
     EXPECT_EQ(tt.size(), 16u);
-    EXPECT_EQ(table_deck_key("key1", {nmos, "tt", 25.0}), tt);
-    EXPECT_NE(table_deck_key("key2", {nmos, "tt", 25.0}), tt);
-    EXPECT_NE(table_deck_key("key1", {nmos, "ff", 25.0}), tt);
-    EXPECT_NE(table_deck_key("key1", {nmos, "tt", -40.0}), tt);
-    EXPECT_NE(table_deck_key("key1", {testing_device::test_geometry(MosType::Pmos), "tt", 25.0}),
+    EXPECT_EQ(table_deck_key("key1", {nmos, "tt", 25.0, 1.2}), tt);
+    EXPECT_NE(table_deck_key("key2", {nmos, "tt", 25.0, 1.2}), tt);
+    EXPECT_NE(table_deck_key("key1", {nmos, "ff", 25.0, 1.2}), tt);
+    EXPECT_NE(table_deck_key("key1", {nmos, "tt", -40.0, 1.2}), tt);
+    EXPECT_NE(table_deck_key("key1", {testing_device::test_geometry(MosType::Pmos), "tt", 25.0, 1.2}),
               tt);
+    EXPECT_NE(table_deck_key("key1", {nmos, "tt", 25.0, 0.4}), tt);
+    EXPECT_EQ(table_deck_key("key1", {nmos, "tt", 25.0, 1.19}), tt);
 
     const std::string sweep = sweep_key();
     EXPECT_EQ(sweep.size(), 16u);

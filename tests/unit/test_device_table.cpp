@@ -140,7 +140,7 @@ TEST(DeviceTable, GridWithoutZeroFails) {
 // reported, not judged
 TEST(DeviceTable, LookupCost) {
     auto table = make_table(test_geometry(MosType::Nmos), "tt", 25.0,
-                            analytic_sweep(device_current_axis(), device_charge_axis()));
+                            analytic_sweep(device_current_axis(1.2), device_charge_axis(1.2)));
     std::mt19937 generator(7);
     std::uniform_real_distribution<double> level(0.0, 1.2);
     std::uniform_real_distribution<double> nudge(-0.005, 0.005);
@@ -180,7 +180,7 @@ TEST(DeviceTableFile, RoundTrip) {
     auto table = analytic_table(MosType::Pmos);
     const auto path = std::filesystem::path(testing::TempDir()) / "round_trip.table";
     write_table(*table, "key1", path);
-    auto back = read_table(path, "key1", table->geometry(), "tt", 25.0);
+    auto back = read_table(path, "key1", table->geometry(), "tt", 25.0, kSmallTop);
     EXPECT_EQ(back->process(), "tt");
     const TerminalEval a = table->evaluate(1.1, 1.05, 0.98, 1.2);
     const TerminalEval b = back->evaluate(1.1, 1.05, 0.98, 1.2);
@@ -194,10 +194,11 @@ TEST(DeviceTableFile, MismatchFails) {
     auto table = analytic_table(MosType::Nmos);
     const auto path = std::filesystem::path(testing::TempDir()) / "mismatch.table";
     write_table(*table, "key1", path);
-    EXPECT_THROW(read_table(path, "key2", table->geometry(), "tt", 25.0), Error);
-    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", -40.0), Error);
-    EXPECT_THROW(read_table(path, "key1", table->geometry(), "ff", 25.0), Error);
-    EXPECT_THROW(read_table(path, "key1", test_geometry(MosType::Pmos), "tt", 25.0), Error);
+    EXPECT_THROW(read_table(path, "key2", table->geometry(), "tt", 25.0, kSmallTop), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", -40.0, kSmallTop), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "ff", 25.0, kSmallTop), Error);
+    EXPECT_THROW(read_table(path, "key1", test_geometry(MosType::Pmos), "tt", 25.0, kSmallTop), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0, kSmallTop + 0.05), Error);
 }
 
 TEST(DeviceTableFile, PublishedWithModeLessUmask) {
@@ -223,7 +224,7 @@ TEST(DeviceTableFile, GarbledOrShortFileFails) {
     const auto path = std::filesystem::path(testing::TempDir()) / "short.table";
     write_table(*table, "key1", path);
     std::filesystem::resize_file(path, std::filesystem::file_size(path) - 8);
-    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0, kSmallTop), Error);
 
     // A count of 999 nodes per axis must fail on the length, not allocate
     write_table(*table, "key1", path);
@@ -235,12 +236,12 @@ TEST(DeviceTableFile, GarbledOrShortFileFails) {
         const std::int32_t count = 999;
         file.write(reinterpret_cast<const char*>(&count), sizeof count);
     }
-    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0, kSmallTop), Error);
 
     std::ofstream(path, std::ios::trunc) << "not a table";
-    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0), Error);
+    EXPECT_THROW(read_table(path, "key1", table->geometry(), "tt", 25.0, kSmallTop), Error);
     EXPECT_THROW(read_table(std::filesystem::path(testing::TempDir()) / "missing.table", "key1",
-                            table->geometry(), "tt", 25.0),
+                            table->geometry(), "tt", 25.0, kSmallTop),
                  Error);
 }
 
@@ -249,7 +250,7 @@ TEST(DeviceTableFile, ReasonNamesFile) {
     const auto path = std::filesystem::path(testing::TempDir()) / "reason.table";
     auto reason = [&](const std::string& key) {
         try {
-            read_table(path, key, table->geometry(), "tt", 25.0);
+            read_table(path, key, table->geometry(), "tt", 25.0, kSmallTop);
         } catch (const Error& error) {
             return std::string(error.what());
         }
@@ -259,6 +260,13 @@ TEST(DeviceTableFile, ReasonNamesFile) {
 
     write_table(*table, "key1", path);
     EXPECT_EQ(reason("key2"), prefix + "deck key differs");
+    try {
+        read_table(path, "key1", table->geometry(), "tt", 25.0, 0.55);
+        ADD_FAILURE() << "a table to 0.25 V was read for a 0.55 V top";
+    } catch (const Error& error) {
+        EXPECT_EQ(std::string(error.what()),
+                  prefix + "voltage range differs (grid ends at 0.25 V, not 0.55 V)");
+    }
 
     // One flipped bit in the last grid value
     {
