@@ -40,7 +40,7 @@ so a step can be rerun and tested alone. The steps are listed below.
    * - 3 src/device
      - device_sweep, device_table, hermite_grid, device_library,
        tables_check, raw_file
-     - geometries, temperature
+     - geometries, temperature, supply
      - current and charge tables from ngspice sweeps
    * - 4 src/solver
      - circuit, transient, measure, thresholds, stimulus, arc_bench
@@ -301,12 +301,54 @@ enable arcs carry the kit's _rise suffix
 5. Device Tables
 ================
 
-ngspice sweeps each distinct geometry once per temperature, with one
-transistor of the kit's subcircuit, its bulk at 0 V, and gate, drain and
-source from -0.15 V to 1.35 V at all corners. The channel current uses a
-25 mV grid (61 points per axis) and the other fields a 50 mV grid (31
-points). A PMOS table is stored mirrored about the bulk, with currents and
+ngspice sweeps each distinct geometry once per temperature and voltage
+range, with one transistor of the kit's subcircuit and its bulk at 0 V.
+Gate, drain and source are swept from -0.15 V to the corner's supply plus
+0.15 V. The channel current uses a 25 mV grid and the other fields a 50 mV
+grid. Both grids end on the first 50 mV point at or above vdd + 0.15 V,
+because the small currents of the 50 mV grid are read from the channel
+sweep at its points. Where the first 25 mV point at or above
+vdd + 0.15 V is not a 50 mV point, the channel grid ends 25 mV past it (a
+0.62 V supply ends at 0.80 V, not 0.775 V). A supply that is not positive,
+or one above 1.2 V whose grid would end above 1.35 V, is refused before any
+sweep. A PMOS table is stored mirrored about the bulk, with currents and
 charges negated.
+
+The grids of the release supplies are given below. A 0.4 V table holds
+about a tenth of the points of a 1.2 V table (24,389 against 226,981 on the
+channel grid).
+
+.. list-table:: Sweep grids per supply
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Supply (V)
+     - Top (V)
+     - Channel points per axis
+     - Other points per axis
+   * - 1.2
+     - 1.35
+     - 61
+     - 31
+   * - 0.8
+     - 0.95
+     - 45
+     - 23
+   * - 0.6
+     - 0.75
+     - 37
+     - 19
+   * - 0.4
+     - 0.55
+     - 29
+     - 15
+
+In the characterise run of tt_0p40V_m40C alone at f58f948, with two
+workers on two cores, the 0.74 µm NMOS table
+(``nmos_w0.74u_l130n_ng1_m1_...``) took 6.0 CPU s to sweep, and each of the
+eleven tables of the CI cells took 5.0 to 6.4 CPU s. The six 1.2 V, 25 C
+tables that ``check tables`` swept at the same commit took 54.6 to
+73.6 CPU s each.
 
 The channel current ids of the PSP instance is stored as
 G = ln(ids/(Vd − Vs)), which stays smooth through Vd = Vs (filled there from
@@ -326,20 +368,27 @@ and miss the drain and source cross terms slightly
 
 Lookup is tricubic Hermite interpolation, and its derivatives feed the
 Newton Jacobian. Outside its grid a field extends linearly, and the table
-counts lookups more than 0.1 V outside.
+counts lookups more than 0.1 V outside. The count includes Newton iterates
+and rejected steps, and characterise prints it for each corner, per table
+and in all.
 
 The tables check compares each table with fresh ngspice operating points
-and AC analyses at bias points off the grid planes, in subthreshold, linear
-and saturation, including points with \|Vd − Vs\| under 50 mV, to the
-limits of Section 2.
+and AC analyses at bias points off the grid planes and inside the table's
+own range, in subthreshold, linear and saturation, including points with
+\|Vd − Vs\| under 50 mV, to the limits of Section 2. A 1.2 V table is
+checked at 189 points and a 0.4 V table at 64. A range without a
+subthreshold point or a point near Vd = Vs fails the check.
 
-Tables are cached in build/device/, one file per geometry, process and
-temperature (for example ``<geometry>_tt_t25.table``, with -40 C written as
-``tm40``). The sweep and check decks load section mos_<process> of
-cornerMOSlv.lib, and a process whose section the file lacks is refused
-before any sweep. The layout of a table file is given below. Numbers are
-stored little-endian and each text is preceded by its length as a 32-bit
-count.
+A table is keyed by geometry, process section, temperature and grid top,
+and its file carries the deck key described below. Supplies that share a
+top share a table. Tables are cached in build/device/, one file per key,
+named ``<geometry>_<process>_t<temperature>_v<top>.table`` (for example
+``<geometry>_tt_tm40_v0p55.table`` for 0.4 V at -40 C, with -40 C written
+as ``tm40`` and 0.55 V as ``v0p55``). The sweep and check decks load
+section mos_<process> of cornerMOSlv.lib, and a process whose section the
+file lacks is refused before any sweep. The layout of a table file is
+given below. Numbers are stored little-endian and each text is preceded by
+its length as a 32-bit count.
 
 .. list-table:: Device table file
    :header-rows: 1
@@ -362,7 +411,8 @@ count.
      - C
    * - Channel grid
      - axes, data
-     - three axes (start, step, count), field count, value count, values
+     - three axes (start, step, count), which hold the range, field count,
+       value count, values
    * - Terminal grid
      - axes, data
      - as the channel grid, six fields
@@ -379,8 +429,8 @@ taken by CMake at configure time) and every sweep deck of the table as
 rendered. An edit to one of those sources reconfigures the build, so the
 tables are swept again. A file whose deck key or checksum differs, that is
 short, garbled or has trailing bytes, or that holds another geometry,
-process or temperature is never reused. It is named on a progress line
-with the reason and swept again.
+process, temperature or grid top is never reused. It is named on a
+progress line with the reason and swept again.
 
 A table is written under a temporary name made by mkstemp in build/device/,
 given mode 0644 less the umask and renamed into place. Two runs that build
@@ -880,8 +930,9 @@ build and the commands are these.
    build/operandarcs check arcs --doc doc/arcs_vs_kit.rst
 
 characterise writes the Liberty of each corner of the build plan and
-prints each timing group as it ends, the intervals left open, the groups
-and cells left out and the files written.
+prints each timing group as it ends, the intervals left open, the device
+lookups outside the grids, the groups and cells left out and the files
+written.
 The tables, unseen, paths and capacitance checks of Section 10.1 print the
 worst figure of each corner and return 0 when all corners pass. The
 function and arcs checks read the kit's SPICE, CDL and typical Liberty for

@@ -174,7 +174,7 @@ clear.
      - a corner with ``vdd = 2.5``, above the device tables
      - started sweeps, stopped after 30 s
      - ``corner NAME: vdd 2.5 V is above the device tables, which end at
-       1.35 V and must reach 0.15 V above the supply``
+       1.35 V at most and must reach 0.15 V above the supply``
      - BadInput.corner_vdd_above_tables
    * - 14
      - ``--workers 0``
