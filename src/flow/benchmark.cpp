@@ -87,10 +87,10 @@ int run_benchmark(const BuildPlan& plan, const std::string& cell_name, int repea
         // Device tables, all read before the clock starts
         DeviceLibrary library;
         const std::vector<Geometry> shapes = geometries({cell});
-        library.prepare(shapes, corner.process, corner.temp);
-        for (const auto& shape : shapes) library.table(shape, corner.process, corner.temp);
+        library.prepare(shapes, corner.process, corner.temp, corner.vdd);
+        for (const auto& shape : shapes) library.table(shape, corner.process, corner.temp, corner.vdd);
         const DeviceLookup lookup = [&library, &corner](const Geometry& geometry) -> const DeviceModel* {
-            return library.table(geometry, corner.process, corner.temp).get();
+            return library.table(geometry, corner.process, corner.temp, corner.vdd).get();
         };
         BenchSettings bench;
         bench.vdd = corner.vdd;
