@@ -17,6 +17,10 @@ out="$work/out"
 limits="$source_dir/signoff/ci.limits.toml"
 pending="$source_dir/signoff/pending"
 
+# Rows of the pending list at release corners are left to the release limits
+# file, which must lie beside any edited limits file
+cp "$source_dir/signoff/operandarcs.limits.toml" "$work/"
+
 fail() {
   echo "FAIL $name: $*"
   exit 1
