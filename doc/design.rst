@@ -862,6 +862,13 @@ count changes, and are given below.
    * - Memory
      - under 4 GB
 
+The release run at af9ea27 (``tests/release.sh`` with six workers pinned
+to six cores, while CI runs used the other two) took 5400 s without Monte
+Carlo. characterise took 2282 s for the twelve corners, reusing tables
+swept at -40 C, 25 C and 125 C over the full range by earlier runs of the
+same source, the unseen check 2231 s, the capacitance check 512 s, the
+tables, disable and paths checks 99 s and the sign-off 162 s.
+
 The speed budget is measured by hand with ``operandarcs benchmark``
 (Section 13.1), and is not met yet (``miss:speed-benchmark``). Where an
 estimate passes a budget, the solver's sample runs and the device sweeps
@@ -869,7 +876,17 @@ are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.
 
 The measured CI wall time is given below with the run that made it. The
-test command prints the time of each step. In the run at f8828dc, the first
+test command prints the time of each step. In the run at 36cb7f7, the first
+with both CI corners, the unit and command tests took 200 s, characterise
+1185 s (sweeping the tables at 25 C to 1.35 V and at -40 C to 0.55 V and
+solving both corners, tt_0p40V_m40C with an 18-entry slew index), the
+unseen check 548 s, the capacitance check 132 s, the tables, disable and
+paths checks 20 s together and the sign-off 402 s, of which 314 s went to
+the tie-off fault. A release run used the machine's other six cores
+throughout. Four command tests failed in that run, because rows of the
+release corners stood in the pending list with no release limits file
+beside the edited one, and they were mended at 449a822. The build folder
+then held 369 MB, 303 MB of it device tables. In the run at f8828dc, the first
 with all eight cells, the unit and command tests took 218 s, within which
 DisableKitRun.NgspiceAgainstSolver ran 199 s, most of it the first sweep of
 the four device tables of sg13g2_ebufn_2. characterise took 498 s,
@@ -885,6 +902,9 @@ it device tables.
 
    * - Run
      - Wall time
+   * - ``.ci/run`` on a fresh clone of 36cb7f7, empty HOME, pinned to two
+       cores, with both CI corners
+     - 2768 s
    * - ``.ci/run`` on a fresh clone of main at f8828dc, empty HOME, pinned
        to two cores
      - 1372 s
