@@ -32,7 +32,7 @@ reviewer who was given only the requirements and the plan of the
 three-state timing and the six added cells at tt_1p20V_25C. That reviewer
 read no project code and ran ngspice decks and OpenSTA scripts of its own.
 Rows V1 to V3 are failing cases that the first sign-off and own-check runs
-of tt_0p40V_m40C found.
+of tt_0p40V_m40C found, and rows V4 and V5 those of the first release run.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -681,6 +681,30 @@ document is named.
        of V2 then stays open.
      - The open-interval lines of characterise and the sign-off's points
        between entries at both CI corners.
+   * - V4
+     - At 125 C the sweep refused the 8.96 um PMOS of sg13g2_buf_8, because
+       its drain junction leaks 1.05 nA beside a 2.09 nA channel and the
+       sign check on the channel current started at 1 nA. Once swept, the
+       table misses the source current by 1.18 times the limit at 7 mV
+       across the channel in subthreshold, where channel and junction
+       currents nearly cancel.
+     - medium
+     - The sign check starts at 100 nA, where a reversed sign still shows
+       at every strong point. The table miss stands as
+       ``miss:device-tables-125C``.
+     - CurrentSweep.LeakageBesideWeakChannelPasses, and the tables check
+       of the release run.
+   * - V5
+     - The sign-off loads a three-state pin's index as external load at
+       every release corner, and on nine TE_B rise items the enable delay
+       bends too sharply in load for the table at the index plus Z's
+       capacitance to show the cause.
+     - low
+     - None in the library. Each item stands as a 'tool:' row, and the
+       nine were run again in the own reference deck at the same slew
+       with the external load less Z's capacitance, where each passes.
+     - The release run and its sign-off, and the unseen check at every
+       release corner.
 
 3. Second Review Cases
 ======================
