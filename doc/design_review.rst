@@ -685,9 +685,10 @@ document is named.
      - At 125 C the sweep refused the 8.96 um PMOS of sg13g2_buf_8, because
        its drain junction leaks 1.05 nA beside a 2.09 nA channel and the
        sign check on the channel current started at 1 nA. Once swept, the
-       table misses the source current by 1.18 times the limit at 7 mV
-       across the channel in subthreshold, where channel and junction
-       currents nearly cancel.
+       table misses the source current by 1.18 pA, 1.18 times the limit, at
+       7 mV across the channel in subthreshold, where the source junction
+       leakage balances the channel and the source current crosses zero
+       (68.4 pA against 67.2 pA, beside 0.86 nA in the drain).
      - medium
      - The sign check starts at 100 nA, where a reversed sign still shows
        at every strong point. The table miss stands as
