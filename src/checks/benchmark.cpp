@@ -163,24 +163,16 @@ std::string benchmark_deck(const std::string& cell_name, const std::vector<ArcPo
                                    {"ramp_start", ramp.at("ramp_start")}, {"ramp_end", ramp.at("ramp_end")}});
         }
 
-        const double first = stimulus.output_rises ? thresholds.slew_low : thresholds.slew_high;
-        const double second = stimulus.output_rises ? thresholds.slew_high : thresholds.slew_low;
-        const std::map<std::string, std::string> values = {
-            {"bench",        ramp.at("bench")},
-            {"load",         ramp.at("load")},
-            {"step",         spice_number(timing.step)},
-            {"stop",         spice_number(timing.stop)},
-            {"input",        named.at(stimulus.input)},
-            {"output",       output_node},
-            {"input_level",  spice_number(thresholds.input * vdd)},
-            {"input_edge",   stimulus.input_rises ? "rise" : "fall"},
-            {"output_level", spice_number(thresholds.output * vdd)},
-            {"output_edge",  stimulus.output_rises ? "rise" : "fall"},
-            {"first_level",  spice_number(first * vdd)},
-            {"second_level", spice_number(second * vdd)},
-            {"ramp_start",   ramp.at("ramp_start")},
-            {"final_time",   spice_number(0.999 * timing.stop)},
-        };
+        std::map<std::string, std::string> values = measure_values(stimulus, vdd, thresholds, timing.stop);
+        values.insert({
+            {"bench",      ramp.at("bench")},
+            {"load",       ramp.at("load")},
+            {"step",       spice_number(timing.step)},
+            {"stop",       spice_number(timing.stop)},
+            {"input",      named.at(stimulus.input)},
+            {"output",     output_node},
+            {"ramp_start", ramp.at("ramp_start")},
+        });
         deck += render_text(bench.head, origin, {{"bench", ramp.at("bench")}}) + levels +
                 render_text(bench.tail, origin, values);
     }

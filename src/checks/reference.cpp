@@ -86,6 +86,21 @@ std::map<std::string, std::string> bench_values(const Cell& cell, size_t bench, 
     };
 }
 
+std::map<std::string, std::string> measure_values(const ArcStimulus& stimulus, double vdd,
+                                                  const SwitchThresholds& thresholds, double stop) {
+    const double first = stimulus.output_rises ? thresholds.slew_low : thresholds.slew_high;
+    const double second = stimulus.output_rises ? thresholds.slew_high : thresholds.slew_low;
+    return {
+        {"input_level",  spice_number(thresholds.input * vdd)},
+        {"input_edge",   stimulus.input_rises ? "rise" : "fall"},
+        {"output_level", spice_number(thresholds.output * vdd)},
+        {"output_edge",  stimulus.output_rises ? "rise" : "fall"},
+        {"first_level",  spice_number(first * vdd)},
+        {"second_level", spice_number(second * vdd)},
+        {"final_time",   spice_number(0.999 * stop)},
+    };
+}
+
 std::string reference_deck(const std::string& cell_name, const std::vector<ArcPoint>& points,
                            const Corner& corner, const SwitchThresholds& thresholds,
                            const std::vector<double>& run_lengths, int step_divisor,
@@ -108,24 +123,13 @@ std::string reference_deck(const std::string& cell_name, const std::vector<ArcPo
         const ArcPoint& point = points[n];
         const ArcStimulus& stimulus = point.stimulus;
         const std::string bench = std::to_string(n);
-        const double first = stimulus.output_rises ? thresholds.slew_low : thresholds.slew_high;
-        const double second = stimulus.output_rises ? thresholds.slew_high : thresholds.slew_low;
 
         std::map<std::string, std::string> values =
             bench_values(cell, n, stimulus.input, stimulus.input_rises, stimulus.output, stimulus.side, point.slew,
                          point.load, vdd, thresholds, describe_point(cell_name, point));
-        values.insert({
-            {"input_level",  spice_number(thresholds.input * vdd)},
-            {"input_edge",   stimulus.input_rises ? "rise" : "fall"},
-            {"output_level", spice_number(thresholds.output * vdd)},
-            {"output_edge",  stimulus.output_rises ? "rise" : "fall"},
-            {"first_level",  spice_number(first * vdd)},
-            {"second_level", spice_number(second * vdd)},
-            {"final_time",   spice_number(0.999 * timing.stop)},
-            {"initial",      hold_output ? ".ic v(b" + bench + "_out)=" +
-                                               spice_number(stimulus.output_rises ? 0.0 : vdd)
-                                         : ""},
-        });
+        values.merge(measure_values(stimulus, vdd, thresholds, timing.stop));
+        values["initial"] = hold_output ? ".ic v(b" + bench + "_out)=" + spice_number(stimulus.output_rises ? 0.0 : vdd)
+                                        : "";
         benches += render_text(parts.bench, template_path.string(), values);
     }
 

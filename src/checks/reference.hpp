@@ -64,6 +64,11 @@ std::map<std::string, std::string> bench_values(const Cell& cell, size_t bench, 
                                                 const Assignment& side, double slew, double load, double vdd,
                                                 const SwitchThresholds& thresholds, const std::string& label);
 
+// Template values of a bench's delay and transition measures: input and
+// output thresholds and edges, the two slew levels and the final time
+std::map<std::string, std::string> measure_values(const ArcStimulus& stimulus, double vdd,
+                                                  const SwitchThresholds& thresholds, double stop);
+
 // Deck text for a set of points, one testbench each, rendered from
 // spice/arc_reference.sp. Bench n measures bN_delay, bN_transition, the time
 // of its last slew threshold bN_last and the output level before and after.
