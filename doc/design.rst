@@ -661,7 +661,7 @@ switch-level logic drives after the edge lies within 2% of VDD of its rail.
 The second rule matters at low supply. At 0.4 V and -40 C the inner stage of
 sg13g2_ebufn_2 still switches long after an 18.6 ps edge on A, and a run
 stopped by the node rate alone gave 2.06 fF for A rising where the sign-off
-measured 2.82 fF. Stack nodes are not held to a rail, because they creep
+measured 2.82 fF (library built and signed off on the source of f7efc8c). Stack nodes are not held to a rail, because they creep
 with the log of time. The three-state output
 capacitance is taken the same way with the driver off, the enable input at
 its disabling level and every other input low (TE_B high and A low on
@@ -772,7 +772,7 @@ by the same two settle rules (Section 9). The stack node net4 behind Z of
 sg13g2_ebufn_2 charges through XN2 in subthreshold at 0.4 V and creeps with
 the log of time, so a charge is only comparable at the same stop. Runs that
 started at an arc's run length (39 ns at 0.4 V) gave 3.18 fF for Z rising
-against the library's 2.88 fF. The written figure therefore holds for the
+against the library's 2.88 fF (capacitance check on the source of 5ee8787). The written figure therefore holds for the
 first slew of the template, and Z's charge keeps growing for slower edges
 (``miss:three-state-capacitance-window``).
 
@@ -791,8 +791,9 @@ more than 0.2%. Otherwise the divisor is doubled, up to three times, before
 the check fails. The step check takes the unseen points of the first timed
 arc of every cell, and the corner's decks use the largest divisor that any
 of them needs. At tt_0p40V_m40C these points move 0.15% at most, so 1/200
-stays, while sg13g2_nor3_2 with A rising at 1 ns and 10 fF, a point outside
-the sample, moves 0.39% (``miss:ngspice-step-at-0p4V``).
+stays (unseen check on the source of 5352aea), while sg13g2_nor3_2 with A
+rising at 1 ns and 10 fF, a point outside the sample, moves 0.39% (a
+step_halving_move run on the same source) (``miss:ngspice-step-at-0p4V``).
 
 10.3 Sign-off
 -------------
