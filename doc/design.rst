@@ -359,6 +359,32 @@ the neighbouring points), in subthreshold and in saturation. ln(ids) itself
 has a singularity along Vd = Vs that no grid removes. Junction and gate
 currents are stored in fields of their own.
 
+Close to Vd = Vs the kit's PSP model departs from that smooth G. Its
+ids/(Vd − Vs) has a kink on the diagonal and bends within about 15 mV of
+it. For the 8.96 µm PMOS at 125 C, with the gate 50 mV above the source in
+the mirrored frame, ln G lies 0.99% below the polynomial through the six
+channel grid nodes beside the diagonal at 0.5 mV across the channel,
+0.47% at 4 mV and 0.04% at 15 mV, on both sides. The slope of G against
+Vd is -1.75e-6 S/V below the diagonal and -1.30e-6 S/V above it. These
+figures come from doc/review_cases/diagonal_band.py (design review row
+W1). In subthreshold at 125 C the channel there nearly balances the source
+junction leakage, so the channel grid alone missed the source current by
+1.18 pA, more than the 1 pA limit.
+
+A band table therefore corrects ln G where \|Vd − Vs\| is under 25 mV. It
+is a second tricubic Hermite grid over gate, source and \|Vd − Vs\|, with
+the channel grid's gate and source axes and a 2.5 mV step on the last
+axis. It holds one field for each sign of Vd − Vs, so the kink falls on
+its first node. Its nodes hold ln(ids/(Vd − Vs)) from a band sweep less
+the channel interpolant at the same bias. The first node of each field is
+extrapolated from the six nodes beyond it, and both fields take the mean
+of the two values, so G stays continuous on the diagonal. The last node
+lies on channel grid nodes, where the band and all its slopes are set to
+zero, so G stays smooth where a lookup leaves the band. The band sweep
+(spice/device_band.sp) is one DC deck per table that holds the drain from
+22.5 mV below to 22.5 mV above the source in 2.5 mV steps at every gate
+and source node of the channel grid.
+
 The capacitance matrix comes from ngspice AC runs at 1 MHz with each
 terminal excited in turn, so intrinsic, overlap and junction charge are
 included. The PSP operating-point capacitances are not used, because they
@@ -378,8 +404,9 @@ and in all.
 The tables check compares each table with fresh ngspice operating points
 and AC analyses at bias points off the grid planes and inside the table's
 own range, in subthreshold, linear and saturation, including points with
-\|Vd − Vs\| under 50 mV, to the limits of Section 2. A 1.2 V table is
-checked at 189 points and a 0.4 V table at 64. A range without a
+\|Vd − Vs\| under 50 mV and three inside the band (1.0 mV, -3.5 mV and
+8.5 mV across the channel), to the limits of Section 2. A 1.2 V table is
+checked at 270 points and a 0.4 V table at 100. A range without a
 subthreshold point or a point near Vd = Vs fails the check.
 
 A table is keyed by geometry, process section, temperature and grid top,
@@ -402,7 +429,7 @@ its length as a 32-bit count.
      - Contents
    * - Magic
      - 8 bytes
-     - ``OADEVTB4``, the last character being the layout version
+     - ``OADEVTB5``, the last character being the layout version
    * - Deck key
      - text
      - 16 hex digits, see below
@@ -419,6 +446,10 @@ its length as a 32-bit count.
    * - Terminal grid
      - axes, data
      - as the channel grid, six fields
+   * - Band grid
+     - axes, data
+     - as the channel grid, two fields, the last axis \|Vd − Vs\| from 0 to
+       25 mV
    * - Checksum
      - 8 bytes
      - FNV-1a 64 over every byte before it

@@ -33,6 +33,14 @@ three-state timing and the six added cells at tt_1p20V_25C. That reviewer
 read no project code and ran ngspice decks and OpenSTA scripts of its own.
 Rows V1 to V3 are failing cases that the first sign-off and own-check runs
 of tt_0p40V_m40C found, and rows V4 and V5 those of the first release run.
+Row W1 is the cause of the table miss in V4, found by the ngspice sweep of
+doc/review_cases/diagonal_band.py. Rows W2 to W9 are the findings of one
+reviewer who was given only the requirements and the plan of the band
+table that answers it. That reviewer read no project code and ran a
+numerical model of the bend and one small ngspice deck of its own. The
+plan it read took the band's first node from a symmetric extrapolation
+across the diagonal. The kink of W1 was found after the review was asked
+for, so the band was built with one field for each side instead.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -685,16 +693,18 @@ document is named.
      - At 125 C the sweep refused the 8.96 um PMOS of sg13g2_buf_8, because
        its drain junction leaks 1.05 nA beside a 2.09 nA channel and the
        sign check on the channel current started at 1 nA. Once swept, the
-       table misses the source current by 1.18 pA, 1.18 times the limit, at
+       table missed the source current by 1.18 pA, 1.18 times the limit, at
        7 mV across the channel in subthreshold, where the source junction
        leakage balances the channel and the source current crosses zero
        (68.4 pA against 67.2 pA, beside 0.86 nA in the drain).
      - medium
      - The sign check starts at 100 nA, where a reversed sign still shows
-       at every strong point. The table miss stands as
-       ``miss:device-tables-125C``.
+       at every strong point. The table miss is mended by the band of W1.
+       With it the tables check of tt_1p20V_125C gives 0.039 of the limit
+       as the worst drain current of that PMOS and 0.021 as its worst
+       source current.
      - CurrentSweep.LeakageBesideWeakChannelPasses, and the tables check
-       of the release run.
+       at every release corner.
    * - V5
      - The sign-off loads a three-state pin's index as external load at
        every release corner, and on nine TE_B rise items the enable delay
@@ -706,6 +716,101 @@ document is named.
        with the external load less Z's capacitance, where each passes.
      - The release run and its sign-off, and the unseen check at every
        release corner.
+   * - W1
+     - The kit's PSP ids/(Vd − Vs) has a kink on Vd = Vs and bends within
+       about 15 mV of it, which a 25 mV grid cannot follow. For the 8.96 µm
+       PMOS at 125 C, mirrored vg 0.45 V and vs 0.40 V, ln G lies 0.99%
+       below the smooth polynomial through the grid nodes at 0.5 mV and
+       0.47% at 4 mV, and the slope of G against Vd changes from
+       -1.75e-6 S/V to -1.30e-6 S/V across the diagonal.
+     - high
+     - A band table over gate, source and \|Vd − Vs\| up to 25 mV with a
+       2.5 mV step corrects ln G, one field for each sign of Vd − Vs
+       (Section 5). Its nodes come from a band sweep deck of each table.
+     - DeviceTable.BandFollowsBendOffGrid,
+       DeviceTable.BandSlopesMatchDifferencesAcrossItsEdge, and the three
+       band points of the tables check (1.0 mV, -3.5 mV and 8.5 mV across
+       the channel) at every corner. Run:
+       doc/review_cases/diagonal_band.py.
+   * - W2
+     - The band's value on the diagonal, taken by extrapolation from both
+       sides at once, misses the true limit by 0.24% at 125 C in the
+       reviewer's model of the bend, where the channel current below
+       2.5 mV is largest for its size.
+     - high
+     - Each side is extrapolated on its own from its six nodes, which are
+       smooth on that side of the kink, and the two values are averaged.
+       The reviewer's model was a smooth bend without the kink of W1, and
+       its 0.24% does not apply to the band as built.
+     - The tables check point at 1.0 mV across the channel, and
+       DeviceTable.BandFollowsBendOffGrid, whose two sides have different
+       shapes.
+   * - W3
+     - PSP's ids output is a magnitude, so a band read as a signed current
+       would hold no logarithm below the diagonal, and a sign slip in a
+       PMOS table could pass a check that is even in Vd − Vs.
+     - medium
+     - The band takes ids over \|Vd − Vs\| exactly as the channel sweep
+       does, in the mirrored frame.
+     - BandSweep.ReadsRatioBesideTheDiagonal for both types, and
+       DeviceTable.BandFollowsBendOffGrid on an NMOS and a PMOS table
+       with a bend that differs between the sides.
+   * - W4
+     - On the first and last source planes the band reaches drain
+       voltages up to 25 mV outside the channel grid, where the channel
+       extends linearly. The band is zero at 25 mV by construction, which
+       is exact only where the drain lies on a channel node.
+     - low
+     - None. Both cases lie beyond the grid's own ends, 0.15 V outside
+       the supply rails, and the band nodes inside 25 mV are measured
+       against the same linear extension that the lookup uses.
+     - No test. This is a listed weakness of the band, not a miss of any
+       check.
+   * - W5
+     - A band stored as a difference from the channel interpolant goes
+       stale if the interpolation changes without a new sweep, and a band
+       formed before the channel sweep ends would read a half-filled
+       grid.
+     - medium
+     - None needed. The table key hashes the sources that build tables
+       (device_table.cpp and hermite_grid.cpp among them), and the band is
+       formed in make_table after every sweep of the batch has ended.
+     - DeviceDecks.DeckKeyFollowsEveryInput for the decks, and the table
+       sources hash of CMakeLists.txt.
+   * - W6
+     - The new deck and layout version sweep every table again, which might
+       push CI on two cores past 60 minutes.
+     - medium
+     - None needed. CI starts from an empty build and sweeps every table
+       in any case, and the band deck of a 1.2 V table sweeps 70,699
+       points beside the 226,981 of its current deck and the AC decks of
+       its charges.
+     - The time that .ci/run prints.
+   * - W7
+     - ngspice gives the middle point of the offset sweep as -2.6e-18 V,
+       not 0, so a reader that tested for zero would take a ratio there.
+     - low
+     - The middle point is dropped by its index.
+     - BandSweep.ReadsRatioBesideTheDiagonal.
+   * - W8
+     - One band check point at -3.5 mV would miss an error on the
+       diagonal's first interval and a slip on one side.
+     - low
+     - The tables check has band points at 1.0 mV, -3.5 mV and 8.5 mV,
+       and the point of V4 (vd 0.420 V, vs 0.413 V) stays among its
+       points.
+     - TablesCheckPoints.OffGridInEveryRegion.
+   * - W9
+     - The plan's unit tests covered neither the diagonal value against
+       an analytic limit, nor a bend that differs between the sides, nor
+       a PMOS table.
+     - low
+     - The analytic bend of the tests has a different polynomial on each
+       side with one value on the diagonal, and runs through NMOS and PMOS
+       tables.
+     - DeviceTable.BandFollowsBendOffGrid,
+       DeviceTable.BandSlopesMatchDifferencesAcrossItsEdge,
+       DeviceTable.BandWithoutLogarithmFails, BandSweep.*.
 
 3. Second Review Cases
 ======================
@@ -1144,6 +1249,11 @@ time of their last run, taken while other builds shared the machine.
      - none
      - ``python3 lognormal_moments.py``
      - 8 s
+   * - W1
+     - diagonal_band.py
+     - pmos_band.sp
+     - ``python3 diagonal_band.py SCRATCH`` and ``--temp 25``
+     - 2 s each
 
 spice_case.py holds the template filling and the ngspice runner that the
 two simulation scripts share. A template key without a value, a value that

@@ -35,6 +35,7 @@ constexpr double kGridTolerance = 1e-6;   // V, sweep point against its grid nod
 constexpr double kStepTolerance = 1e-6;   // steps, so a supply on a node keeps that node
 
 const char kCurrentRaw[] = "current.raw";
+const char kBandRaw[]    = "band.raw";
 const char kChargeRaw[]  = "charge.raw";
 
 double type_sign(MosType type) { return type == MosType::Pmos ? -1.0 : 1.0; }
@@ -70,6 +71,15 @@ double run_current_sweep(const TableRequest& request, const fs::path& folder, Sw
     const SpiceResult result =
         run_ngspice(folder, "current.sp", render_current_deck(request, sweep.current_axis));
     read_current_sweep(read_raw(raw), request.geometry.type, sweep);
+    return result.cpu_seconds;
+}
+
+double run_band_sweep(const TableRequest& request, const fs::path& folder, SweepData& sweep) {
+    const fs::path raw = folder / kBandRaw;
+    fs::remove(raw);
+    const SpiceResult result =
+        run_ngspice(folder, "band.sp", render_band_deck(request, sweep.current_axis));
+    read_band_sweep(read_raw(raw), request.geometry.type, sweep);
     return result.cpu_seconds;
 }
 
@@ -153,6 +163,28 @@ std::string render_current_deck(const TableRequest& request, const GridAxis& axi
                             {"stop", spice_number(sign * (axis.stop() + 1e-3 * axis.step))},
                             {"step", spice_number(sign * axis.step)},
                             {"raw", kCurrentRaw}});
+}
+
+std::string render_band_deck(const TableRequest& request, const GridAxis& axis) {
+    const double sign = type_sign(request.geometry.type);
+    std::string instance = psp_instance(request.geometry, "x1");
+    instance = instance.substr(instance.rfind('.') + 1);
+    const double first = SweepData::band_offset(0);
+    const double last = SweepData::band_offset(kBandOffsets - 1);
+    return render_template(spice_template("device_band.sp"),
+                           {{"section", kit::mos_section(request.process)},
+                            {"temp", spice_number(request.temp_c)},
+                            {"model", request.geometry.model()},
+                            {"geometry", request.geometry.spice_parameters()},
+                            {"instance", instance},
+                            {"count", std::to_string(axis.count)},
+                            {"start", spice_number(sign * axis.start)},
+                            {"stop", spice_number(sign * (axis.stop() + 1e-3 * axis.step))},
+                            {"step", spice_number(sign * axis.step)},
+                            {"offset_start", spice_number(sign * first)},
+                            {"offset_stop", spice_number(sign * (last + 1e-3 * kBandStep))},
+                            {"offset_step", spice_number(sign * kBandStep)},
+                            {"raw", kBandRaw}});
 }
 
 // ------------------------------------------------------------------
@@ -255,6 +287,7 @@ std::string table_deck_key(const std::string& sweep_key, const TableRequest& req
         hash = fnv1a(hash, deck);
     };
     add(render_current_deck(request, device_current_axis(request.vdd)));
+    add(render_band_deck(request, device_current_axis(request.vdd)));
     const GridAxis charge_axis = device_charge_axis(request.vdd);
     for (const auto& block : charge_blocks(charge_axis)) {
         add(render_charge_deck(request, charge_axis, block));
@@ -351,6 +384,52 @@ void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepDa
     }
 }
 
+void read_band_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep) {
+    const GridAxis& axis = sweep.current_axis;
+    const int n = axis.count;
+    const double sign = type_sign(type);
+    const std::size_t expected = static_cast<std::size_t>(n) * kBandOffsets;
+    if (plots.size() != static_cast<std::size_t>(n)) {
+        throw Error("band sweep has " + std::to_string(plots.size()) + " source levels, expected " +
+                    std::to_string(n));
+    }
+    const std::string instance = type == MosType::Pmos ? "nsg13_lv_pmos" : "nsg13_lv_nmos";
+
+    for (int s = 0; s < n; ++s) {
+        const RawPlot& plot = plots[s];
+        if (plot.is_complex || plot.points != expected) {
+            throw Error("band sweep plane " + std::to_string(s) + " has " +
+                        std::to_string(plot.points) + " points, expected " + std::to_string(expected));
+        }
+        const auto index = vector_index(plot);
+        const std::size_t gate_voltage = find_vector(index, plot, "v(g)");
+        const std::size_t drain_voltage = find_vector(index, plot, "v(d)");
+        const std::size_t source_voltage = find_vector(index, plot, "v(s)");
+        const std::size_t channel = find_vector(index, plot, "i(@n.x1." + instance + "[ids])");
+
+        for (std::size_t point = 0; point < expected; ++point) {
+            const int g = static_cast<int>(point / kBandOffsets);
+            const int k = static_cast<int>(point % kBandOffsets);
+            const double offset = SweepData::band_offset(k);
+            const double x[3] = {axis.at(g), axis.at(s) + offset, axis.at(s)};
+            const double seen[3] = {sign * plot.value(point, gate_voltage),
+                                    sign * plot.value(point, drain_voltage),
+                                    sign * plot.value(point, source_voltage)};
+            for (int t = 0; t < 3; ++t) {
+                if (std::abs(seen[t] - x[t]) > kGridTolerance) {
+                    throw Error("band sweep point " + std::to_string(point) + " of plane " +
+                                std::to_string(s) + " is off the grid");
+                }
+            }
+            const double magnitude = plot.value(point, channel);
+            if (!std::isfinite(magnitude)) throw Error("band sweep holds a non-finite value");
+            sweep.band_ratio[SweepData::band_index(axis, g, s, k)] =
+                k == kBandNodes - 2 ? std::numeric_limits<double>::quiet_NaN()
+                                    : magnitude / std::abs(offset);
+        }
+    }
+}
+
 void read_charge_sweep(const std::vector<RawPlot>& plots, const ChargeBlock& block,
                        SweepData& sweep) {
     const GridAxis& axis = sweep.charge_axis;
@@ -408,17 +487,19 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
     }
 
     // Jobs: one current sweep and several charge blocks per table
+    enum class Sweep { Charge, Current, Band };
     struct Job {
         std::size_t request;
-        bool charge;
+        Sweep kind;
         ChargeBlock block;
     };
     std::vector<Job> jobs;
     for (std::size_t r = 0; r < requests.size(); ++r) {
         for (const auto& block : charge_blocks(sweeps[r].charge_axis)) {
-            jobs.push_back({r, true, block});
+            jobs.push_back({r, Sweep::Charge, block});
         }
-        jobs.push_back({r, false, {}});
+        jobs.push_back({r, Sweep::Current, {}});
+        jobs.push_back({r, Sweep::Band, {}});
     }
 
     // Progress per table
@@ -449,9 +530,14 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
         }
 
         const fs::path folder = device_runs / ("w" + std::to_string(worker));
-        const double cpu_seconds =
-            job.charge ? run_charge_sweep(requests[job.request], job.block, folder, sweeps[job.request])
-                       : run_current_sweep(requests[job.request], folder, sweeps[job.request]);
+        const TableRequest& request = requests[job.request];
+        SweepData& sweep = sweeps[job.request];
+        double cpu_seconds = 0.0;
+        switch (job.kind) {
+            case Sweep::Charge: cpu_seconds = run_charge_sweep(request, job.block, folder, sweep); break;
+            case Sweep::Current: cpu_seconds = run_current_sweep(request, folder, sweep); break;
+            case Sweep::Band: cpu_seconds = run_band_sweep(request, folder, sweep); break;
+        }
 
         std::lock_guard<std::mutex> lock(tally_mutex);
         Tally& tally = tallies[job.request];

@@ -60,9 +60,11 @@ struct ChargeBlock {
 // ------------------------------------------------------------------
 
 // Decks of one table as they are written to a run folder. They name their
-// raw files current.raw and charge.raw, without a folder, and use the section
-// of the request's process, so a process that the kit lacks is an error.
+// raw files current.raw, band.raw and charge.raw, without a folder, and use
+// the section of the request's process, so a process that the kit lacks is
+// an error.
 std::string render_current_deck(const TableRequest& request, const GridAxis& axis);
+std::string render_band_deck(const TableRequest& request, const GridAxis& axis);
 std::string render_charge_deck(const TableRequest& request, const GridAxis& axis,
                                const ChargeBlock& block);
 
@@ -90,6 +92,7 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
 
 // Parsers of the sweep outputs, exposed for tests
 void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep);
+void read_band_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep);
 void read_charge_sweep(const std::vector<RawPlot>& plots, const ChargeBlock& block,
                        SweepData& sweep);
 

@@ -21,7 +21,7 @@ namespace oa {
 namespace {
 
 // The last character is the layout version
-const char kMagic[8] = {'O', 'A', 'D', 'E', 'V', 'T', 'B', '4'};
+const char kMagic[8] = {'O', 'A', 'D', 'E', 'V', 'T', 'B', '5'};
 
 int zero_index(const GridAxis& axis) {
     int index = static_cast<int>(std::lround(-axis.start / axis.step));
@@ -112,6 +112,71 @@ void fill_diagonal(HermiteGrid& grid) {
             grid.slot(grid.node(g, s, s), kChannelLog, 0) = value;
         }
     }
+}
+
+// Value at the band's first node by polynomial extrapolation from the six
+// nodes beyond it, each side of the kink on its own
+double extrapolate_to_edge(const double* beyond) {
+    double value = 0.0;
+    for (int k = 0; k < 6; ++k) {
+        double weight = 1.0;
+        for (int j = 0; j < 6; ++j) {
+            if (j != k) weight *= -static_cast<double>(j + 1) / (k - j);
+        }
+        value += weight * beyond[k];
+    }
+    return value;
+}
+
+HermiteGrid make_band(const HermiteGrid& channel, const SweepData& sweep) {
+    const GridAxis& axis = sweep.current_axis;
+    const GridAxis width = band_width_axis();
+    const int n = axis.count;
+    HermiteGrid band({axis, axis, width}, kBandFields);
+    for (int g = 0; g < n; ++g) {
+        for (int s = 0; s < n; ++s) {
+            double side[kBandFields][kBandNodes] = {};
+            for (int k = 0; k < kBandOffsets; ++k) {
+                const double offset = SweepData::band_offset(k);
+                if (k == kBandNodes - 2) continue;
+                const double ratio = sweep.band_ratio[SweepData::band_index(axis, g, s, k)];
+                if (!(ratio > 0.0) || !std::isfinite(ratio)) {
+                    throw Error("band conductance " + std::to_string(ratio) + " at vg " +
+                                std::to_string(axis.at(g)) + " vs " + std::to_string(axis.at(s)) +
+                                " offset " + std::to_string(offset) + " has no logarithm");
+                }
+                double smooth;
+                std::array<double, 3> unused;
+                channel.evaluate({axis.at(g), axis.at(s) + offset, axis.at(s)}, &smooth, &unused);
+                const int node = static_cast<int>(std::lround(std::abs(offset) / kBandStep));
+                side[offset > 0.0 ? kBandAbove : kBandBelow][node] = std::log(ratio) - smooth;
+            }
+
+            // Both sides meet on the diagonal, so G stays continuous there
+            const double edge = 0.5 * (extrapolate_to_edge(&side[kBandAbove][1]) +
+                                       extrapolate_to_edge(&side[kBandBelow][1]));
+            for (int field = 0; field < kBandFields; ++field) {
+                side[field][0] = edge;
+                for (int w = 0; w < kBandNodes; ++w) {
+                    band.slot(band.node(g, s, w), field, 0) = side[field][w];
+                }
+            }
+        }
+    }
+
+    // The band ends on channel nodes, where it must vanish with its slope
+    // across the edge, so G stays smooth when a lookup leaves the band.
+    for (int field = 0; field < kBandFields; ++field) {
+        band.differentiate(field);
+        for (int g = 0; g < n; ++g) {
+            for (int s = 0; s < n; ++s) {
+                for (int slot = 0; slot < HermiteGrid::kSlots; ++slot) {
+                    band.slot(band.node(g, s, kBandNodes - 1), field, slot) = 0.0;
+                }
+            }
+        }
+    }
+    return band;
 }
 
 // ------------------------------------------------------------------
@@ -216,13 +281,15 @@ void SweepData::allocate() {
     drain_rest.assign(current_points, 0.0);
     source_rest.assign(current_points, 0.0);
     capacitance.assign(points(charge_axis), {});
+    band_ratio.assign(band_points(current_axis), 0.0);
 }
 
 DeviceTable::DeviceTable(const Geometry& geometry, std::string process, double temp_c,
-                         HermiteGrid channel, HermiteGrid terminals)
+                         HermiteGrid channel, HermiteGrid terminals, HermiteGrid band)
     : geometry_(geometry), process_(std::move(process)), temp_c_(temp_c),
-      channel_(std::move(channel)), terminals_(std::move(terminals)) {
-    if (channel_.fields() != kChannelFields || terminals_.fields() != kTerminalFields) {
+      channel_(std::move(channel)), terminals_(std::move(terminals)), band_(std::move(band)) {
+    if (channel_.fields() != kChannelFields || terminals_.fields() != kTerminalFields ||
+        band_.fields() != kBandFields) {
         throw Error("device table has the wrong field count");
     }
 }
@@ -236,8 +303,22 @@ TerminalEval DeviceTable::evaluate(double vg, double vd, double vs, double vb) c
                                     terminals_.evaluate(point, value, slope));
     if (outside > kExcursionLimit) ++excursions_;
 
-    // Channel current from its log conductance
+    // Band along the diagonal
     const double vds = point[1] - point[2];
+    const double width = std::abs(vds);
+    if (width < band_.axes()[2].stop()) {
+        double correction[kBandFields];
+        std::array<double, 3> correction_slope[kBandFields];
+        band_.evaluate({point[0], point[2], width}, correction, correction_slope);
+        const int side = vds >= 0.0 ? kBandAbove : kBandBelow;
+        const double sense = vds >= 0.0 ? 1.0 : -1.0;
+        log_conductance += correction[side];
+        log_slope[0] += correction_slope[side][0];
+        log_slope[1] += sense * correction_slope[side][2];
+        log_slope[2] += correction_slope[side][1] - sense * correction_slope[side][2];
+    }
+
+    // Channel current from its log conductance
     const double conductance = std::exp(log_conductance);
     const double channel = vds * conductance;
     std::array<double, 3> channel_slope;
@@ -305,6 +386,10 @@ std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, const std::str
     }
     fill_diagonal(channel);
     channel.differentiate(kChannelLog);
+    if (sweep.band_ratio.size() != SweepData::band_points(fine)) {
+        throw Error("sweep band has the wrong size");
+    }
+    HermiteGrid band = make_band(channel, sweep);
 
     // Small currents and charges on the coarse grid
     HermiteGrid terminals({coarse, coarse, coarse}, kTerminalFields);
@@ -334,7 +419,7 @@ std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, const std::str
         terminals.differentiate_cross(kGateCharge + i);
     }
     return std::make_shared<DeviceTable>(geometry, process, temp_c, std::move(channel),
-                                         std::move(terminals));
+                                         std::move(terminals), std::move(band));
 }
 
 // ------------------------------------------------------------------
@@ -350,6 +435,7 @@ void write_table(const DeviceTable& table, const std::string& deck_key,
     put(bytes, table.temperature());
     put_grid(bytes, table.channel());
     put_grid(bytes, table.terminals());
+    put_grid(bytes, table.band());
     put(bytes, fnv1a(kFnvOffset, bytes));
 
     const std::string temporary =
@@ -388,6 +474,7 @@ std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
     const double file_temp = reader.take<double>();
     HermiteGrid channel = reader.take_grid(kChannelFields);
     HermiteGrid terminals = reader.take_grid(kTerminalFields);
+    HermiteGrid band = reader.take_grid(kBandFields);
     if (reader.remaining() < sizeof(std::uint64_t)) reader.fail("file is short");
     if (reader.remaining() > sizeof(std::uint64_t)) reader.fail("trailing bytes");
 
@@ -410,8 +497,21 @@ std::shared_ptr<DeviceTable> read_table(const std::filesystem::path& path,
             }
         }
     }
+    const GridAxis width = band_width_axis();
+    const auto& band_axes = band.axes();
+    for (int a = 0; a < 2; ++a) {
+        if (band_axes[a].start != channel.axes()[a].start ||
+            band_axes[a].step != channel.axes()[a].step ||
+            band_axes[a].count != channel.axes()[a].count) {
+            reader.fail("band grid differs from the channel grid");
+        }
+    }
+    if (band_axes[2].start != width.start || band_axes[2].step != width.step ||
+        band_axes[2].count != width.count) {
+        reader.fail("band width axis differs");
+    }
     return std::make_shared<DeviceTable>(geometry, process, temp_c, std::move(channel),
-                                         std::move(terminals));
+                                         std::move(terminals), std::move(band));
 }
 
 }  // namespace oa

@@ -23,6 +23,18 @@ namespace oa {
 // coarse one whose nodes are every other fine node.
 enum ChannelField { kChannelLog = 0, kChannelFields };   // G = ln(ids / (vd - vs))
 
+// Band along vd = vs. PSP's ids / (vd - vs) has a kink on the diagonal and
+// bends within about 10 mV of it (0.98% at 0.5 mV, 0.04% at 15 mV for the
+// 8.96 um PMOS at 125 C), which the 25 mV channel grid cannot follow. The
+// band holds ln G less the channel interpolant over (vg, vs, |vd - vs|),
+// one field per sign of vd - vs, so the kink falls on the band's first node.
+enum BandField { kBandAbove = 0, kBandBelow, kBandFields };   // vd above or below vs
+
+constexpr double kBandStep    = 0.0025;   // V
+constexpr int    kBandNodes   = 11;       // |vd - vs| from 0 to 25 mV
+constexpr int    kBandOffsets = 2 * kBandNodes - 3;   // swept vd - vs, -22.5 mV to 22.5 mV
+inline GridAxis band_width_axis() { return GridAxis{0.0, kBandStep, kBandNodes}; }
+
 enum TerminalField {
     kGateCurrent = 0,
     kDrainRest,          // drain terminal current less the channel current
@@ -36,11 +48,15 @@ enum TerminalField {
 // Swept operating points on cubic grids over (vg, vd, vs) against the bulk,
 // indexed (g * count + d) * count + s. Currents sit on current_axis, the
 // capacitances on charge_axis. capacitance[n][i * 3 + j] is
-// d charge[i] / d v[j] with i, j in gate, drain, source order.
+// d charge[i] / d v[j] with i, j in gate, drain, source order. band_ratio
+// holds ids / (vd - vs) at vd = vs + (k - kBandNodes + 2) * kBandStep on
+// the current axis in vg and vs, indexed band_index(axis, g, s, k); its
+// middle entry, vd = vs, is not used.
 struct SweepData {
     GridAxis current_axis;
     GridAxis charge_axis;
     std::vector<double> channel_ratio;
+    std::vector<double> band_ratio;
     std::vector<double> gate_current;
     std::vector<double> drain_rest;
     std::vector<double> source_rest;
@@ -52,6 +68,13 @@ struct SweepData {
     static std::size_t index(const GridAxis& axis, int g, int d, int s) {
         return (static_cast<std::size_t>(g) * axis.count + d) * axis.count + s;
     }
+    static std::size_t band_points(const GridAxis& axis) {
+        return static_cast<std::size_t>(axis.count) * axis.count * kBandOffsets;
+    }
+    static std::size_t band_index(const GridAxis& axis, int g, int s, int k) {
+        return (static_cast<std::size_t>(g) * axis.count + s) * kBandOffsets + k;
+    }
+    static double band_offset(int k) { return (k - (kBandNodes - 2)) * kBandStep; }
     void allocate();
 };
 
@@ -61,7 +84,7 @@ public:
     static constexpr double kTopTolerance   = 1e-9;   // V, grid end against a requested top
 
     DeviceTable(const Geometry& geometry, std::string process, double temp_c,
-                HermiteGrid channel, HermiteGrid terminals);
+                HermiteGrid channel, HermiteGrid terminals, HermiteGrid band);
 
     TerminalEval evaluate(double vg, double vd, double vs, double vb) const override;
 
@@ -71,6 +94,7 @@ public:
     double top() const { return channel_.axes()[0].stop(); }   // V, end of the grids
     const HermiteGrid& channel() const { return channel_; }
     const HermiteGrid& terminals() const { return terminals_; }
+    const HermiteGrid& band() const { return band_; }
 
     // Lookups that left the grid by more than kExcursionLimit
     std::uint64_t excursions() const { return excursions_.load(); }
@@ -82,6 +106,7 @@ private:
     double temp_c_;
     HermiteGrid channel_;
     HermiteGrid terminals_;
+    HermiteGrid band_;
     mutable std::atomic<std::uint64_t> excursions_{0};
 };
 

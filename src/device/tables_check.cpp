@@ -73,7 +73,9 @@ void Worst::offer(double candidate, const std::string& label) {
 std::vector<CheckPoint> check_points(const std::vector<GridAxis>& axes) {
     const double gates[] = {0.117, 0.283, 0.363, 0.438, 0.588, 0.761, 0.937, 1.163, 1.187};
     const double sources[] = {0.013, 0.163, 0.413};
-    const double drains[] = {0.021, -0.033, 0.007, -0.043, 0.157, 0.366, 0.717};
+    // The last three sit inside the diagonal band, one under its first node
+    const double drains[] = {0.021, -0.033, 0.007, -0.043, 0.157, 0.366, 0.717,
+                             0.001, -0.0035, 0.0085};
     if (axes.empty()) throw Error("check points need a grid");
 
     // Points inside every axis only, so a low supply keeps the points of its own range

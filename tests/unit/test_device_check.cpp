@@ -105,16 +105,24 @@ TEST(TablesCheckLimit, WorstPickedInBothOrders) {
 TEST(TablesCheckPoints, OffGridInEveryRegion) {
     const auto points = check_points({device_current_axis(1.2), device_charge_axis(1.2)});
     int subthreshold = 0, linear = 0, saturation = 0, near_diagonal = 0;
+    int band_above = 0, band_below = 0, first_band_node = 0;
     for (const auto& point : points) {
         subthreshold += point.region == "subthreshold";
         linear += point.region == "linear";
         saturation += point.region == "saturation";
-        near_diagonal += std::abs(point.vd - point.vs) < 0.05;
+        const double vds = point.vd - point.vs;
+        near_diagonal += std::abs(vds) < 0.05;
+        band_above += vds > 0.0 && vds < kBandStep * (kBandNodes - 1);
+        band_below += vds < 0.0 && -vds < kBandStep * (kBandNodes - 1);
+        first_band_node += std::abs(vds) < kBandStep;
     }
     EXPECT_GT(subthreshold, 0);
     EXPECT_GT(linear, 0);
     EXPECT_GT(saturation, 0);
     EXPECT_GT(near_diagonal, 0);
+    EXPECT_GT(band_above, 0);
+    EXPECT_GT(band_below, 0);
+    EXPECT_GT(first_band_node, 0);
 }
 
 TEST(TablesCheckPoints, PointFourVoltPointsInsideTheirGrid) {

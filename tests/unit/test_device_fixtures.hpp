@@ -41,14 +41,29 @@ inline std::array<double, 9> capacitance(double vg, double vd, double vs) {
             -0.3e-15 * vs, 0.3e-15 * vd * vd, 1e-15 * (0.7 - 0.3 * vg)};
 }
 
+// Bend of ln G along vd = vs, like PSP's but polynomial in |vd - vs| on each
+// side, so a band of 2.5 mV steps must reproduce it. Both sides meet on the
+// diagonal, differ in shape and vanish with their slope at 25 mV.
+inline double kink(double vg, double vd, double vs) {
+    const double width = 0.025;
+    const double u = std::abs(vd - vs) / width;
+    if (u >= 1.0) return 0.0;
+    const double amplitude = 0.01 * (1.0 + vg - 0.5 * vs);
+    return vd > vs ? amplitude * (1.0 - u) * (1.0 - u)
+                   : amplitude * (1.0 - u) * (1.0 - u) * (1.0 + 2.0 * u);
+}
+
 // Terminal currents into gate, drain and source in the mirrored frame
-inline std::array<double, 3> currents(double vg, double vd, double vs) {
-    const double channel = (vd - vs) * std::exp(channel_log(vg, vd, vs));
+inline std::array<double, 3> currents(double vg, double vd, double vs, double bend = 0.0) {
+    const double channel =
+        (vd - vs) * std::exp(channel_log(vg, vd, vs) + bend * kink(vg, vd, vs));
     return {gate_current(vg, vd, vs), channel + drain_rest(vg, vd, vs),
             -channel + source_rest(vg, vd, vs)};
 }
 
-inline SweepData analytic_sweep(const GridAxis& current_axis, const GridAxis& charge_axis) {
+// bend scales the kink along the diagonal, 0 for none
+inline SweepData analytic_sweep(const GridAxis& current_axis, const GridAxis& charge_axis,
+                                double bend = 0.0) {
     SweepData sweep;
     sweep.current_axis = current_axis;
     sweep.charge_axis = charge_axis;
@@ -63,6 +78,18 @@ inline SweepData analytic_sweep(const GridAxis& current_axis, const GridAxis& ch
                 sweep.gate_current[at] = gate_current(vg, vd, vs);
                 sweep.drain_rest[at] = drain_rest(vg, vd, vs);
                 sweep.source_rest[at] = source_rest(vg, vd, vs);
+            }
+        }
+    }
+    for (int g = 0; g < n; ++g) {
+        for (int s = 0; s < n; ++s) {
+            for (int k = 0; k < kBandOffsets; ++k) {
+                const double vg = current_axis.at(g), vs = current_axis.at(s);
+                const double vd = vs + SweepData::band_offset(k);
+                sweep.band_ratio[SweepData::band_index(current_axis, g, s, k)] =
+                    k == kBandNodes - 2
+                        ? std::nan("")
+                        : std::exp(channel_log(vg, vd, vs) + bend * kink(vg, vd, vs));
             }
         }
     }

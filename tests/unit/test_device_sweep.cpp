@@ -95,6 +95,33 @@ std::vector<RawPlot> current_planes(MosType type) {
     return plots;
 }
 
+// One offset-gate plane per source level, ids a magnitude as PSP reports it
+std::vector<RawPlot> band_planes(MosType type) {
+    const double sign = type == MosType::Pmos ? -1.0 : 1.0;
+    const std::string instance = type == MosType::Pmos ? "nsg13_lv_pmos" : "nsg13_lv_nmos";
+    const std::vector<std::string> names = {"v(v-sweep)", "v(d)", "v(g)", "v(s)",
+                                            "i(@n.x1." + instance + "[ids])"};
+    std::vector<RawPlot> plots;
+    const int n = kAxis.count;
+    for (int s = 0; s < n; ++s) {
+        RawPlot plot = real_plot(names, n * kBandOffsets);
+        for (int g = 0; g < n; ++g) {
+            for (int k = 0; k < kBandOffsets; ++k) {
+                const std::size_t row = (g * kBandOffsets + k) * names.size();
+                const double offset = SweepData::band_offset(k);
+                const double vg = kAxis.at(g), vs = kAxis.at(s);
+                plot.real[row + 0] = sign * offset;
+                plot.real[row + 1] = sign * (vs + offset);
+                plot.real[row + 2] = sign * vg;
+                plot.real[row + 3] = sign * vs;
+                plot.real[row + 4] = std::abs(1e-4 * (vg + 0.5) * offset);
+            }
+        }
+        plots.push_back(plot);
+    }
+    return plots;
+}
+
 SweepData empty_sweep() {
     SweepData sweep;
     sweep.current_axis = kAxis;
@@ -222,6 +249,56 @@ TEST(CurrentSweep, NonFiniteValueFails) {
 }
 
 // ------------------------------------------------------------------
+// Band sweep
+// ------------------------------------------------------------------
+
+TEST(BandSweep, ReadsRatioBesideTheDiagonal) {
+    for (MosType type : {MosType::Nmos, MosType::Pmos}) {
+        SweepData sweep = empty_sweep();
+        read_band_sweep(band_planes(type), type, sweep);
+        for (int k : {0, 3, 8, 10, kBandOffsets - 1}) {
+            EXPECT_NEAR(sweep.band_ratio[SweepData::band_index(kAxis, 3, 1, k)], 1e-4 * 0.5, 1e-15);
+        }
+        EXPECT_TRUE(std::isnan(sweep.band_ratio[SweepData::band_index(kAxis, 3, 1, kBandNodes - 2)]));
+    }
+    EXPECT_DOUBLE_EQ(SweepData::band_offset(0), -0.0225);
+    EXPECT_DOUBLE_EQ(SweepData::band_offset(kBandOffsets - 1), 0.0225);
+}
+
+TEST(BandSweep, WrongPlaneOrPointCountFails) {
+    auto plots = band_planes(MosType::Nmos);
+    plots.pop_back();
+    SweepData sweep = empty_sweep();
+    EXPECT_THROW(read_band_sweep(plots, MosType::Nmos, sweep), Error);
+
+    plots = band_planes(MosType::Nmos);
+    plots[2].points -= 1;
+    plots[2].real.resize(plots[2].points * plots[2].variables.size());
+    EXPECT_THROW(read_band_sweep(plots, MosType::Nmos, sweep), Error);
+}
+
+TEST(BandSweep, OffGridPointFails) {
+    auto plots = band_planes(MosType::Nmos);
+    plots[2].real[7 * plots[2].variables.size() + 1] += 1e-4;
+    SweepData sweep = empty_sweep();
+    EXPECT_THROW(read_band_sweep(plots, MosType::Nmos, sweep), Error);
+}
+
+TEST(BandSweep, MissingVectorFails) {
+    auto plots = band_planes(MosType::Nmos);
+    plots[0].variables[4] = "i(@n.x1.nsg13_lv_pmos[ids])";
+    SweepData sweep = empty_sweep();
+    EXPECT_THROW(read_band_sweep(plots, MosType::Nmos, sweep), Error);
+}
+
+TEST(BandSweep, NonFiniteValueFails) {
+    auto plots = band_planes(MosType::Pmos);
+    plots[1].real[3 * plots[1].variables.size() + 4] = std::nan("");
+    SweepData sweep = empty_sweep();
+    EXPECT_THROW(read_band_sweep(plots, MosType::Pmos, sweep), Error);
+}
+
+// ------------------------------------------------------------------
 // Charge sweep
 // ------------------------------------------------------------------
 
@@ -320,6 +397,9 @@ TEST(SweepGrids, PointFourVoltDecksSweepTheirOwnGrid) {
     const std::string current = render_current_deck(request, device_current_axis(0.4));
     EXPECT_NE(current.find("while index < 29\n"), std::string::npos);
     EXPECT_EQ(current.find("1.35"), std::string::npos);
+    const std::string band = render_band_deck(request, device_current_axis(0.4));
+    EXPECT_NE(band.find("while index < 29\n"), std::string::npos);
+    EXPECT_EQ(band.find("1.35"), std::string::npos);
     EXPECT_EQ(charge_blocks(device_charge_axis(0.4)).size(), 2u);
     EXPECT_EQ(charge_blocks(device_charge_axis(1.2)).size(), 4u);
 }
@@ -330,11 +410,12 @@ TEST(SweepGrids, PointFourVoltDecksSweepTheirOwnGrid) {
 
 TEST(DeviceDecks, FfDecksUseFfSection) {
     const TableRequest request{testing_device::test_geometry(MosType::Pmos), "ff", 25.0, 1.2};
-    std::vector<std::string> decks = {render_current_deck(request, device_current_axis(1.2))};
+    std::vector<std::string> decks = {render_current_deck(request, device_current_axis(1.2)),
+                                      render_band_deck(request, device_current_axis(1.2))};
     for (const auto& block : charge_blocks(device_charge_axis(1.2))) {
         decks.push_back(render_charge_deck(request, device_charge_axis(1.2), block));
     }
-    ASSERT_EQ(decks.size(), 5u);
+    ASSERT_EQ(decks.size(), 6u);
     for (const auto& deck : decks) {
         EXPECT_NE(deck.find("\n.lib cornerMOSlv.lib mos_ff\n"), std::string::npos);
         EXPECT_EQ(deck.find("mos_tt"), std::string::npos);
@@ -344,15 +425,18 @@ TEST(DeviceDecks, FfDecksUseFfSection) {
 TEST(DeviceDecks, FolderFreeAndTtSection) {
     const TableRequest request{testing_device::test_geometry(MosType::Nmos), "tt", 25.0, 1.2};
     const std::string current = render_current_deck(request, device_current_axis(1.2));
+    const std::string band = render_band_deck(request, device_current_axis(1.2));
     const std::string charge =
         render_charge_deck(request, device_charge_axis(1.2),
                            charge_blocks(device_charge_axis(1.2)).front());
-    for (const auto& deck : {current, charge}) {
+    for (const auto& deck : {current, band, charge}) {
         EXPECT_NE(deck.find("\n.lib cornerMOSlv.lib mos_tt\n"), std::string::npos);
         EXPECT_EQ(deck.find(kit::build_dir().string()), std::string::npos);
         EXPECT_EQ(deck.find("{{"), std::string::npos);
     }
     EXPECT_NE(current.find("write current.raw\n"), std::string::npos);
+    EXPECT_NE(band.find("write band.raw\n"), std::string::npos);
+    EXPECT_NE(band.find("dc voff -0.0225 0.0225025 0.0025 vg"), std::string::npos);
     EXPECT_NE(charge.find("write charge.raw\n"), std::string::npos);
 }
 
@@ -373,6 +457,7 @@ TEST(DeviceDecks, ChargeBlocksCoverTheGrid) {
 TEST(DeviceDecks, ProcessMissingFromKitFails) {
     const TableRequest request{testing_device::test_geometry(MosType::Nmos), "nokit", 25.0, 1.2};
     EXPECT_THROW(render_current_deck(request, device_current_axis(1.2)), Error);
+    EXPECT_THROW(render_band_deck(request, device_current_axis(1.2)), Error);
     EXPECT_THROW(render_charge_deck(request, device_charge_axis(1.2),
                                     charge_blocks(device_charge_axis(1.2)).front()),
                  Error);

@@ -77,6 +77,75 @@ TEST(DeviceTable, DerivativesMatchDifferencesOfLookup) {
     }
 }
 
+// Off the band's nodes on all three axes, on both sides of the diagonal,
+// in the band's last interval and just past it
+const std::array<std::array<double, 3>, 7> kBandPoints = {{{0.113, 0.0592, 0.058},
+                                                           {0.187, 0.0023, 0.006},
+                                                           {-0.066, -0.1323, -0.121},
+                                                           {0.244, 0.2201, 0.237},
+                                                           {0.021, 0.1866, 0.163},
+                                                           {0.139, 0.0328, 0.0088},
+                                                           {0.071, 0.0349, 0.0611}}};
+
+std::shared_ptr<DeviceTable> bent_table(MosType type) {
+    return make_table(test_geometry(type), "tt", 25.0,
+                      analytic_sweep(small_current_axis(), small_charge_axis(), 1.0));
+}
+
+TEST(DeviceTable, BandFollowsBendOffGrid) {
+    for (MosType type : {MosType::Nmos, MosType::Pmos}) {
+        auto table = bent_table(type);
+        const double bulk = type == MosType::Pmos ? 1.2 : 0.0;
+        const double sign = type == MosType::Pmos ? -1.0 : 1.0;
+        for (const auto& p : kBandPoints) {
+            const TerminalEval eval =
+                table->evaluate(bulk + sign * p[0], bulk + sign * p[1], bulk + sign * p[2], bulk);
+            const auto bent = currents(p[0], p[1], p[2], 1.0);
+            const auto straight = currents(p[0], p[1], p[2]);
+            for (int i = 1; i < 3; ++i) {
+                EXPECT_NEAR(sign * eval.current[i], bent[i], 1e-9 * std::abs(bent[i]) + 1e-20)
+                    << "at " << p[0] << " " << p[1] << " " << p[2];
+            }
+            // The bend must show, or the points test nothing
+            if (std::abs(p[1] - p[2]) < 0.0245) {
+                EXPECT_GT(std::abs(bent[kDrain] - straight[kDrain]), 1e-5 * std::abs(bent[kDrain]));
+            }
+        }
+    }
+}
+
+TEST(DeviceTable, BandSlopesMatchDifferencesAcrossItsEdge) {
+    auto table = bent_table(MosType::Pmos);
+    const double bulk = 1.2, delta = 1e-6;
+    std::vector<std::array<double, 3>> points(kBandPoints.begin(), kBandPoints.end());
+    points.push_back({0.113, 0.0580 + 0.025 + 3e-7, 0.058});
+    points.push_back({0.113, 0.0580 - 0.025 - 3e-7, 0.058});
+    for (const auto& p : points) {
+        std::array<double, 3> v = {bulk - p[0], bulk - p[1], bulk - p[2]};
+        const TerminalEval eval = table->evaluate(v[0], v[1], v[2], bulk);
+        for (int j = 0; j < 3; ++j) {
+            auto up = v, down = v;
+            up[j] += delta;
+            down[j] -= delta;
+            const TerminalEval high = table->evaluate(up[0], up[1], up[2], bulk);
+            const TerminalEval low = table->evaluate(down[0], down[1], down[2], bulk);
+            for (int i = 1; i < 3; ++i) {
+                const double slope = (high.current[i] - low.current[i]) / (2 * delta);
+                EXPECT_NEAR(eval.dcurrent[i][j], slope, 1e-6 * std::abs(slope) + 1e-15)
+                    << "at " << p[0] << " " << p[1] << " " << p[2];
+            }
+        }
+    }
+}
+
+TEST(DeviceTable, BandWithoutLogarithmFails) {
+    SweepData sweep = analytic_sweep(small_current_axis(), small_charge_axis(), 1.0);
+    sweep.band_ratio[SweepData::band_index(sweep.current_axis, 3, 5, 2)] = 0.0;
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0, sweep), Error);
+    sweep.band_ratio[SweepData::band_index(sweep.current_axis, 3, 5, 2)] = std::nan("");
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0, sweep), Error);
+}
+
 TEST(DeviceTable, PmosIsMirroredAboutItsBulk) {
     auto nmos = analytic_table(MosType::Nmos);
     auto pmos = analytic_table(MosType::Pmos);
@@ -125,6 +194,9 @@ TEST(DeviceTable, ShortSweepFails) {
     EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0, sweep), Error);
     sweep = analytic_sweep(small_current_axis(), small_charge_axis());
     sweep.capacitance.pop_back();
+    EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0, sweep), Error);
+    sweep = analytic_sweep(small_current_axis(), small_charge_axis());
+    sweep.band_ratio.pop_back();
     EXPECT_THROW(make_table(test_geometry(MosType::Nmos), "tt", 25.0, sweep), Error);
 }
 
@@ -295,7 +367,7 @@ TEST(DeviceTableFile, ReasonNamesFile) {
         file.seekp(7);
         file.put('3');
     }
-    EXPECT_EQ(reason("key1"), prefix + "layout version 3, expected 4");
+    EXPECT_EQ(reason("key1"), prefix + "layout version 3, expected 5");
 }
 
 }  // namespace oa
