@@ -700,9 +700,10 @@ document is named.
      - medium
      - The sign check starts at 100 nA, where a reversed sign still shows
        at every strong point. The table miss is mended by the band of W1.
-       With it the tables check of tt_1p20V_125C gives 0.039 of the limit
-       as the worst drain current of that PMOS and 0.021 as its worst
-       source current.
+       With the code of b26ca94 the tables check passes at all twelve
+       release corners (132 tables). That PMOS at tt_1p20V_125C reaches
+       0.039 of the current limit at worst, and the worst current of any
+       table is 0.139 of the limit.
      - CurrentSweep.LeakageBesideWeakChannelPasses, and the tables check
        at every release corner.
    * - V5
@@ -742,7 +743,9 @@ document is named.
        smooth on that side of the kink, and the two values are averaged.
        The reviewer's model was a smooth bend without the kink of W1, and
        its 0.24% does not apply to the band as built.
-     - The tables check point at 1.0 mV across the channel, and
+     - The tables check points at 1.0 mV, -3.5 mV and 8.5 mV across the
+       channel, at worst 0.054 of the current limit over the twelve
+       release corners with the code of b26ca94, and
        DeviceTable.BandFollowsBendOffGrid, whose two sides have different
        shapes.
    * - W3
