@@ -548,13 +548,16 @@ an enable group and the other for a disable group.
 7. Mismatch and Monte Carlo
 ===========================
 
-Mismatch and Monte Carlo are not built yet (``unbuilt:monte-carlo``,
-``unbuilt:kit-mismatch-terms``, ``unbuilt:ocv-sigma``,
-``unbuilt:lvf-moments``), although the solver already takes a threshold
-shift per transistor as a series voltage source on the device gate. The
-mos_*_mismatch sections of cornerMOSlv.lib draw the four terms below
-with agauss on each transistor instance. The spreads are parsed from
-sg13g2_moslv_mismatch.lib at run time.
+The draw table, the ngspice sample decks and the two checks on them are
+built and described in OperandArcs Mismatch (doc/mismatch.rst). The
+solver's samples and the LVF tables are not built yet
+(``unbuilt:monte-carlo``, ``unbuilt:ocv-sigma``, ``unbuilt:lvf-moments``),
+although the solver already takes a threshold shift per transistor as a
+series voltage source on the device gate. The mos_*_mismatch sections of
+cornerMOSlv.lib draw the four terms below with agauss on each transistor
+instance. The spreads and their scaling are parsed from the files that
+the section includes at run time, and the table gives them as read on this
+machine.
 
 .. list-table:: Kit mismatch terms
    :header-rows: 1
@@ -762,15 +765,16 @@ is not built yet names its pending row.
      - sample decks with the same 128 draws, one unseen point per edge of
        a fixed list of arcs
      - each sample, and the class bound, as in Section 2
-   * - decks (``unbuilt:monte-carlo``)
-     - the sample decks
+   * - decks
+     - the kit's spreads, parsed from the corner's mismatch section
      - four alter lines per transistor, each term inside the chi-square
        interval of the kit's spread at the corrected level
-   * - kit draws (``unbuilt:kit-mismatch-terms``)
-     - ngspice with mos_tt_mismatch and mc_source, 128 samples at one point
-       per corner, printing the drawn terms
-     - those draws replayed through the sample decks and the solver, each
-       sample as in Section 2
+   * - replay
+     - ngspice with the corner's mismatch section and mc_source, 128 runs
+       of sg13g2_nor3_2 A to Y fall at one unseen point per corner,
+       printing the drawn terms
+     - those draws replayed through the sample decks, each sample within
+       5% or 2 ps (the solver's replay waits for ``unbuilt:sigma-check``)
    * - written figures (``unbuilt:lvf-moments``)
      - the solver's samples, refitted by a second implementation
      - early and late sigma and moments equal to print precision
@@ -786,9 +790,9 @@ is not built yet names its pending row.
        at the middle entry of both indexes of each disable table
      - Section 2
 
-The function, arcs, tables, unseen, disable, paths and capacitance checks
-are built and run in CI on the eight cells of the limits file, at both CI
-corners. The unseen
+The function, arcs, tables, unseen, disable, paths, capacitance, decks and
+replay checks are built and run in CI on the eight cells of the limits
+file, at both CI corners. The unseen
 check covers every timing group: combinational and three_state_enable
 groups on the arc bench, with an enable edge's output held at the rail it
 leaves, and three_state_disable groups on the disable bench of the disable
@@ -1054,8 +1058,9 @@ tt_1p20V_25C and 1.3 ms at tt_0p40V_m40C, and ngspice 31 ms and 26 ms.
 
 The repository folders are listed below. Built files go to the CMake build
 folder, build/ in the test command, which git ignores. It holds the Liberty
-files in lib/, the device tables in device/ and one scratch folder per
-process in runs/PID-XXXXXX/. The files of a run folder (decks, ngspice
+files in lib/, the device tables in device/, the Monte Carlo sample decks
+of the last decks check in decks/ and one scratch folder per process in
+runs/PID-XXXXXX/. The files of a run folder (decks, ngspice
 output, OpenSTA and Yosys logs) are kept for inspection, except the device
 sweep folders, which are removed once their tables are built. Any run
 folder whose process has ended may be deleted.
@@ -1070,7 +1075,10 @@ folder whose process has ended may be deleted.
      - C++ modules of Section 1, one folder each
    * - spice/
      - deck templates for device sweeps, the device check, reference arcs,
-       pin charge, paths and the speed benchmark
+       Monte Carlo samples and the kit's draws, pin charge, paths and the
+       speed benchmark
+   * - config/
+     - variation.toml, the seed of the draw table
    * - sta/
      - Tcl for OpenSTA (library read and path delay)
    * - synth/

@@ -26,8 +26,8 @@ and stale tables (OperandArcs Reliability). That reviewer read no code and
 ran nothing. Rows T1 to T9 are the findings of one reviewer who was given
 only the requirements and the plan of the CDL reader and the own function
 and arcs checks. That reviewer read no project code, ran short scripts on
-the kit's SPICE, CDL, Liberty and model card, and ran no ngspice. Row M3 is the finding of that number in Design Review
-of the Architecture, Section 3. Rows U1 to U8 are the findings of one
+the kit's SPICE, CDL, Liberty and model card, and ran no ngspice. Rows M1 to M6 are the findings of those numbers in Design
+Review of the Architecture, Section 3. Rows U1 to U8 are the findings of one
 reviewer who was given only the requirements and the plan of the
 three-state timing and the six added cells at tt_1p20V_25C. That reviewer
 read no project code and ran ngspice decks and OpenSTA scripts of its own.
@@ -132,9 +132,11 @@ document is named.
        sigma check compares every sample (5% or 2 ps), a deck audit checks
        one source per transistor against A/sqrt(W·L·m), and the planted
        fault lands in one consumer only (Sections 7 and 10).
-     - Not built yet. Monte Carlo and LVF part: own ``sigma`` and
-       ``decks`` checks and the planted fault that drops one transistor's
-       source.
+     - The deck audit half: the own ``decks`` check in CI, with
+       DeckAudit.MissingAlterLineFails, DeckAudit.SpreadJustInsideAndJustOutside
+       and DeckAudit.GarbledDeckFails. The per-sample half and the planted
+       fault wait for the solver's samples (``unbuilt:sigma-check``,
+       ``unbuilt:fault-dropped-mismatch-source``).
    * - R5
      - The chain study pools rising and falling stages. At 0.4 V and
        -40 C the nor3_2 fall is 29.5 ns with sigma 8.9 ns and the rise
@@ -226,6 +228,29 @@ document is named.
        (ArcsCheck.LibraryCellsFindEveryShippedGroup, OperandArcs Timing
        Arcs Against the Kit, Section 2.2), with
        KitLogic.Mux4DropsInputsBehindOffGates.
+   * - M1
+     - Two CI corners with ten to twelve classes and five figures each make
+       100 to 120 tests at 99%, which a correct library passes together
+       with a probability of 0.30 to 0.37. At 1.2 V a flipped mean shift
+       of 0.012 ps passes inside its ±0.30 ps interval.
+     - high
+     - Every statistical check sets its level for the number of tests in
+       its run. Each written LVF figure is recomputed from the same
+       samples by a second implementation, and a 4096-sample run tests
+       the tail at one point per corner (Sections 2 and 10).
+     - The decks check's level: DeckStatistics.CorrectedLevel, and 50 of
+       50 other seeds pass (OperandArcs Mismatch, Section 3). The written
+       figures and the tail are not built yet (``unbuilt:lvf-moments``,
+       ``unbuilt:tail-check``).
+   * - M2
+     - One absolute sigma bound cannot serve a class whose sigmas differ
+       twentyfold. At tt_0p40V_m40C, nor3_2 A to Y fall has sigma 9.89 ns
+       at 10 fF and near 200 ns near the largest load.
+     - high
+     - A class is one arc, edge and table kind at one corner, checked at
+       points whose sigmas lie within a factor of 1.5 (Section 2).
+     - Not built yet. Monte Carlo and LVF part: own ``sigma`` check
+       (``unbuilt:sigma-check``).
    * - M3
      - A disable pull sized at nominal leaves the output 0.1% to 1% off its
        rail. At 0.4 V and -40 C the worst of 128 samples has about 2.1 times
@@ -239,6 +264,34 @@ document is named.
        DisableMeasure.CrossingBeforeTheInputThresholdIsNegative. The
        Monte Carlo samples of the disable arc are not built yet
        (``unbuilt:monte-carlo``).
+   * - M4
+     - CI cannot finish within the hour when Monte Carlo runs on sweeps of
+       the full bias range at every corner.
+     - high, then medium
+     - Each corner sweeps only its own bias range, the w offset is a width
+       scale, and Section 13 carries the CI arithmetic. The solver's sample
+       runs and the sweeps are cut first where an estimate passes a budget.
+     - The wall time that .ci/run prints. The solver's samples are not
+       built yet (``unbuilt:monte-carlo``).
+   * - M5
+     - The kit-draws F test cannot resolve the error it guards. Its 99%
+       interval for 127 and 127 degrees of freedom accepts sigma ratios
+       from 0.795 to 1.254, wider than the 14% class bound.
+     - medium
+     - A paired replay. The kit's own run prints each instance's drawn
+       delvto, factuo, w and l, and those values are replayed through the
+       sample decks (and later the solver), each sample within 5% or 2 ps.
+     - The own ``replay`` check in CI at both corners, KitReplay.* and
+       SampleDeck.AltersEveryTransistorOfEveryBench. The solver's replay
+       waits for ``unbuilt:sigma-check``.
+   * - M6
+     - Every stage of the chain got the same draw, because the draw key held
+       the cell and the transistor name but not the instance.
+     - high
+     - The key holds the instance path, empty for a cell characterised
+       alone, so no existing draw changes (Section 7).
+     - Draws.TwoInstancePathsNeverShareADraw and
+       Draws.AddingTransistorOrCellChangesNoOtherDraw.
    * - S1
      - Holds. On sg13g2_ebufn_2 at 1.2 V and 25 C the 0 to Z edge takes a
        100 kΩ pull, at which the enabled output sits 0.97% of the supply
@@ -263,10 +316,12 @@ document is named.
      - medium
      - The draw table and the ngspice reference carry all four mismatch
        terms of the kit's mos_tt_mismatch section (delvto, factuo, dw and
-       dl) with the kit's own spreads. Pending row
-       ``miss:review-kit-mismatch-terms-in-sigma``.
-     - Not built yet. Monte Carlo and LVF part: own ``sigma`` check against
-       the full kit section. Run: doc/review_cases/mismatch_sigma.py.
+       dl) with the kit's own spreads, and the replay ties the sample decks
+       to the kit's own agauss draws of all four (M5).
+     - The own ``replay`` check in CI, which prints the share of sigma that
+       factuo, w and l carry at each CI corner (OperandArcs Mismatch,
+       Section 4). The solver's half waits for ``unbuilt:sigma-check``.
+       Run: doc/review_cases/mismatch_sigma.py.
    * - S3
      - Holds. For sigma of ln(delay) 0.29 the late sigma is 0.462 and the
        early 0.194 of nominal, the mean shift 0.043 and the skewness 0.915.

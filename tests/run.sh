@@ -45,6 +45,8 @@ step unseen build/operandarcs check unseen --limits signoff/ci.limits.toml
 step disable build/operandarcs check disable --limits signoff/ci.limits.toml
 step paths build/operandarcs check paths --limits signoff/ci.limits.toml
 step capacitance build/operandarcs check capacitance --limits signoff/ci.limits.toml
+step decks build/operandarcs check decks --limits signoff/ci.limits.toml
+step replay build/operandarcs check replay --limits signoff/ci.limits.toml
 
 # Sign-off
 step signoff signoff run signoff/ci.toml

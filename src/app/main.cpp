@@ -71,12 +71,17 @@ int main(int argc, char** argv) {
     auto* capacitance = check->add_subcommand("capacitance", "input capacitance against ngspice");
     auto* function = check->add_subcommand("function", "derived functions against the kit's, SPICE and CDL");
     auto* arcs = check->add_subcommand("arcs", "derived arcs and when conditions against the kit's");
+    auto* decks = check->add_subcommand("decks", "Monte Carlo sample decks against the kit's spreads");
+    auto* replay = check->add_subcommand("replay", "the kit's own mismatch draws replayed in sample decks");
+    int other_seeds = 0;
+    decks->add_option("--other-seeds", other_seeds, "also audit this many seeds after the configured one")
+        ->check(CLI::Range(0, 1000));
     std::string write_doc;
     std::string compare_doc;
     arcs->add_option("--write-doc", write_doc, "write the arcs document (doc/arcs_vs_kit.rst) here");
     arcs->add_option("--doc", compare_doc, "fail unless this arcs document equals the tool's output");
     std::string lib_folder;
-    for (auto* command : {unseen, disable, paths, capacitance}) {
+    for (auto* command : {unseen, disable, paths, capacitance, decks, replay}) {
         command->add_option("--lib", lib_folder, "folder of the Liberty files [default: BUILD/lib]");
     }
 
@@ -173,6 +178,8 @@ int main(int argc, char** argv) {
         if (disable->parsed()) return oa::run_disable(plan, lib_folder, std::cout);
         if (paths->parsed()) return oa::run_paths(plan, lib_folder, std::cout);
         if (capacitance->parsed()) return oa::run_capacitance(plan, lib_folder, std::cout);
+        if (decks->parsed()) return oa::run_decks(plan, lib_folder, other_seeds, std::cout);
+        if (replay->parsed()) return oa::run_replay(plan, lib_folder, std::cout);
     } catch (const std::exception& error) {
         std::cerr << "operandarcs: " << error.what() << "\n";
         return 1;

@@ -101,24 +101,23 @@ std::map<std::string, std::string> measure_values(const ArcStimulus& stimulus, d
     };
 }
 
-std::string reference_deck(const std::string& cell_name, const std::vector<ArcPoint>& points,
-                           const Corner& corner, const SwitchThresholds& thresholds,
-                           const std::vector<double>& run_lengths, int step_divisor,
-                           bool hold_output) {
-    if (points.empty()) throw Error("reference deck for " + cell_name + " has no points");
+ReferenceBenches reference_benches(const Cell& cell, const std::vector<ArcPoint>& points,
+                                   const Corner& corner, const SwitchThresholds& thresholds,
+                                   const std::vector<double>& run_lengths, int step_divisor,
+                                   bool hold_output) {
+    if (points.empty()) throw Error("reference deck for " + cell.name + " has no points");
     if (run_lengths.size() != points.size()) throw Error("one run length per point is needed");
     if (step_divisor < 1) throw Error("step divisor must be positive");
 
     fs::path template_path = spice_template("arc_reference.sp");
     DeckParts parts = split_template(template_path);
-    Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
     const double vdd = corner.vdd;
 
     std::vector<double> slews;
     for (const auto& point : points) slews.push_back(point.slew);
-    const DeckTiming timing = deck_timing(slews, run_lengths, thresholds, step_divisor);
+    ReferenceBenches benches;
+    benches.timing = deck_timing(slews, run_lengths, thresholds, step_divisor);
 
-    std::string benches;
     for (size_t n = 0; n < points.size(); ++n) {
         const ArcPoint& point = points[n];
         const ArcStimulus& stimulus = point.stimulus;
@@ -126,14 +125,25 @@ std::string reference_deck(const std::string& cell_name, const std::vector<ArcPo
 
         std::map<std::string, std::string> values =
             bench_values(cell, n, stimulus.input, stimulus.input_rises, stimulus.output, stimulus.side, point.slew,
-                         point.load, vdd, thresholds, describe_point(cell_name, point));
-        values.merge(measure_values(stimulus, vdd, thresholds, timing.stop));
+                         point.load, vdd, thresholds, describe_point(cell.name, point));
+        values.merge(measure_values(stimulus, vdd, thresholds, benches.timing.stop));
         values["initial"] = hold_output ? ".ic v(b" + bench + "_out)=" + spice_number(stimulus.output_rises ? 0.0 : vdd)
                                         : "";
-        benches += render_text(parts.bench, template_path.string(), values);
+        benches.text += render_text(parts.bench, template_path.string(), values);
     }
+    return benches;
+}
 
-    return assemble_deck(parts, template_path, corner, benches, timing.step, timing.stop);
+std::string reference_deck(const std::string& cell_name, const std::vector<ArcPoint>& points,
+                           const Corner& corner, const SwitchThresholds& thresholds,
+                           const std::vector<double>& run_lengths, int step_divisor,
+                           bool hold_output) {
+    fs::path template_path = spice_template("arc_reference.sp");
+    DeckParts parts = split_template(template_path);
+    Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+    const ReferenceBenches benches =
+        reference_benches(cell, points, corner, thresholds, run_lengths, step_divisor, hold_output);
+    return assemble_deck(parts, template_path, corner, benches.text, benches.timing.step, benches.timing.stop);
 }
 
 // ------------------------------------------------------------------
@@ -232,8 +242,9 @@ std::vector<ArcTiming> run_group(const std::string& cell, const std::vector<ArcP
     auto run_batch = [&](const std::vector<size_t>& indexes, const std::vector<double>& batch_lengths, int attempt) {
         std::vector<ArcPoint> batch;
         for (size_t index : indexes) batch.push_back(points[index]);
-        const std::string deck = reference_deck(cell, batch, corner, thresholds, batch_lengths,
-                                                settings.step_divisor, settings.hold_output);
+        const std::string deck = settings.deck ? settings.deck(batch, batch_lengths)
+                                               : reference_deck(cell, batch, corner, thresholds, batch_lengths,
+                                                                settings.step_divisor, settings.hold_output);
         std::set<std::string> failed;
         const SpiceResult result =
             run_measures(folder, deck_stem + "_" + std::to_string(attempt) + ".sp", deck, failed);

@@ -30,6 +30,9 @@ struct RefSettings {
     int benches_per_run = 12;
     std::string deck_name;       // deck file stem; the cell name when empty
     bool hold_output    = false;   // output held at the rail it leaves until t = 0
+
+    // Deck of a batch of points and their run lengths; reference_deck when empty
+    std::function<std::string(const std::vector<ArcPoint>&, const std::vector<double>&)> deck;
 };
 
 // "CELL A rise -> Y fall slew S s load L F side B=0 C=0", for messages
@@ -78,6 +81,17 @@ std::string reference_deck(const std::string& cell, const std::vector<ArcPoint>&
                            const Corner& corner, const SwitchThresholds& thresholds,
                            const std::vector<double>& run_lengths, int step_divisor,
                            bool hold_output = false);
+
+// The benches of reference_deck and the step and stop of their deck, for a
+// deck template of another head and tail
+struct ReferenceBenches {
+    std::string text;
+    DeckTiming timing;
+};
+ReferenceBenches reference_benches(const Cell& cell, const std::vector<ArcPoint>& points,
+                                   const Corner& corner, const SwitchThresholds& thresholds,
+                                   const std::vector<double>& run_lengths, int step_divisor,
+                                   bool hold_output = false);
 
 // ------------------------------------------------------------------
 // Runs

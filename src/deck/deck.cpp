@@ -139,12 +139,30 @@ std::string bench_instance_nodes(const Cell& cell, const std::vector<std::string
 
 std::string assemble_deck(const DeckParts& parts, const fs::path& template_path,
                           const Corner& corner, const std::string& benches, double step,
-                          double stop) {
-    std::string deck = render_text(parts.head, template_path.string(), corner_values(corner));
+                          double stop, const std::map<std::string, std::string>& head_values,
+                          const std::map<std::string, std::string>& tail_values) {
+    std::map<std::string, std::string> head = corner_values(corner);
+    for (const auto& [key, value] : head_values) {
+        if (!head.emplace(key, value).second) {
+            throw Error(template_path.string() + ": value " + key + " is set by the corner");
+        }
+    }
+    std::map<std::string, std::string> tail = {{"step", spice_number(step)}, {"stop", spice_number(stop)}};
+    for (const auto& [key, value] : tail_values) {
+        if (!tail.emplace(key, value).second) {
+            throw Error(template_path.string() + ": value " + key + " is set by the run length");
+        }
+    }
+    std::string deck = render_text(parts.head, template_path.string(), head);
     deck += benches;
-    deck += render_text(parts.tail, template_path.string(),
-                        {{"step", spice_number(step)}, {"stop", spice_number(stop)}});
+    deck += render_text(parts.tail, template_path.string(), tail);
     return deck;
+}
+
+std::string transistor_instance(const std::string& cell_instance, const Transistor& transistor) {
+    std::string path = "n." + cell_instance + "." + transistor.name + ".n" + transistor.geometry.model();
+    for (auto& character : path) character = static_cast<char>(std::tolower(character));
+    return path;
 }
 
 std::string render_corner_deck(const fs::path& template_path, const Corner& corner,

@@ -60,10 +60,17 @@ std::string bench_instance_nodes(const Cell& cell, const std::vector<std::string
 std::map<std::string, std::string> corner_values(const Corner& corner);
 
 // Head with the corner's model section, the kit netlist, temperature and
-// supply, then the benches, then the tail's transient step and stop
+// supply, then the benches, then the tail's transient step and stop. A
+// template may take more head and tail keys, such as a sample's number and
+// its alter lines.
 std::string assemble_deck(const DeckParts& parts, const fs::path& template_path,
                           const Corner& corner, const std::string& benches, double step,
-                          double stop);
+                          double stop, const std::map<std::string, std::string>& head_values = {},
+                          const std::map<std::string, std::string>& tail_values = {});
+
+// ngspice path of the PSP instance of one kit transistor inside a cell
+// instance, e.g. n.xb0.xn0.nsg13_lv_nmos, as alter and print take it
+std::string transistor_instance(const std::string& cell_instance, const Transistor& transistor);
 
 // A whole-file deck with the same head keys as assemble_deck besides its own
 std::string render_corner_deck(const fs::path& template_path, const Corner& corner,

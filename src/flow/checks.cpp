@@ -4,6 +4,8 @@
 #include "flow/checks.hpp"
 
 #include "checks/capacitance.hpp"
+#include "checks/decks.hpp"
+#include "checks/replay.hpp"
 #include "checks/disable.hpp"
 #include "checks/logic_check.hpp"
 #include "checks/path_check.hpp"
@@ -98,6 +100,27 @@ int run_capacitance(const BuildPlan& plan, const std::filesystem::path& lib_fold
     int status = 0;
     for (const auto& corner : plan.corners) {
         status |= checks::run_capacitance_check(corner_liberty(lib_folder, corner), corner, out);
+    }
+    return status;
+}
+
+int run_decks(const BuildPlan& plan, const std::filesystem::path& lib_folder, int other_seeds,
+              std::ostream& out) {
+    if (plan.corners.empty()) throw Error("no corner to check");
+    std::vector<std::vector<std::string>> cells;
+    std::vector<std::filesystem::path> libraries;
+    for (const auto& corner : plan.corners) {
+        cells.push_back(plan.cells_at(corner.name));
+        libraries.push_back(corner_liberty(lib_folder, corner));
+    }
+    return checks::run_decks_check(plan.corners, cells, libraries, other_seeds, out);
+}
+
+int run_replay(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out) {
+    if (plan.corners.empty()) throw Error("no corner to check");
+    int status = 0;
+    for (const auto& corner : plan.corners) {
+        status |= checks::run_replay_check(corner_liberty(lib_folder, corner), corner, out);
     }
     return status;
 }

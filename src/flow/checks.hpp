@@ -19,6 +19,12 @@ int run_paths(const BuildPlan& plan, const std::filesystem::path& lib_folder, st
 int run_capacitance(const BuildPlan& plan, const std::filesystem::path& lib_folder,
                     std::ostream& out);
 
+// Monte Carlo sample decks of every cell audited against the kit's spreads,
+// and the kit's own draws replayed through them
+int run_decks(const BuildPlan& plan, const std::filesystem::path& lib_folder, int other_seeds,
+              std::ostream& out);
+int run_replay(const BuildPlan& plan, const std::filesystem::path& lib_folder, std::ostream& out);
+
 // Logic of every cell of the limits file, from the kit's SPICE and CDL forms,
 // against the kit's typical Liberty. run_arcs writes the arcs document to
 // write_doc and compares it with compare_doc, each when not empty.

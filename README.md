@@ -12,7 +12,7 @@ The main job builds the default cells and corners on the kit at `$PDK_ROOT/ihp-s
 cmake -S . -B build && cmake --build build -j && build/operandarcs characterise
 ```
 
-Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen`, `check disable`, `check paths`, `check capacitance`, `check function` and `check arcs`. The last two derive the logic of every cell of the limits file from both the kit's SPICE and its CDL and prove it against the kit's typical Liberty. `check arcs --write-doc doc/arcs_vs_kit.rst` writes OperandArcs Timing Arcs Against the Kit, and CI fails while the committed copy differs from it. `build/operandarcs --help` shows every option with its default, and names the variables PDK_ROOT and OPERANDARCS_WORKERS. `build/operandarcs benchmark`, run by hand and never in CI, times the solver against one batched ngspice run on the same arc points of one cell (`--cell`, sg13g2_nor3_2 by default) at each corner and prints the ratio beside the budget of 20 (OperandArcs Design, Section 13.1).
+Device tables are swept with ngspice on first use and kept in build/device/. The own checks run as `build/operandarcs check tables`, `check unseen`, `check disable`, `check paths`, `check capacitance`, `check decks`, `check replay`, `check function` and `check arcs`. `check decks` writes the 128 Monte Carlo sample decks of every cell and corner under build/decks/ with the draw table of the seed in config/variation.toml, and audits them against the kit's mismatch spreads (`--other-seeds N` repeats the audit on N more seeds). `check replay` replays the kit's own mismatch draws through those decks. OperandArcs Mismatch (doc/mismatch.rst) describes both. The last two derive the logic of every cell of the limits file from both the kit's SPICE and its CDL and prove it against the kit's typical Liberty. `check arcs --write-doc doc/arcs_vs_kit.rst` writes OperandArcs Timing Arcs Against the Kit, and CI fails while the committed copy differs from it. `build/operandarcs --help` shows every option with its default, and names the variables PDK_ROOT and OPERANDARCS_WORKERS. `build/operandarcs benchmark`, run by hand and never in CI, times the solver against one batched ngspice run on the same arc points of one cell (`--cell`, sg13g2_nor3_2 by default) at each corner and prints the ratio beside the budget of 20 (OperandArcs Design, Section 13.1).
 
 After a release run, `build/operandarcs --limits signoff/operandarcs.limits.toml release-doc --report build/signoff/operandarcs/report.json --unseen build/release/unseen.log --paths build/release/paths.log --run TEXT --out doc/release.rst` writes the release datasheet doc/release.rst from the run's sign-off report and check logs.
 
