@@ -1,6 +1,6 @@
 * mc_kit.sp  The kit's own Monte Carlo draws at one arc point
 * ------------------------------------------------------------------
-* rndseed {{seed}}, {{count}} runs, each printing every instance's drawn terms
+* seed {{seed}}, {{count}} runs, each printing every instance's drawn terms
 
 .lib cornerMOSlv.lib {{section}}
 .include '{{netlist}}'
@@ -19,15 +19,15 @@ vdd vdd 0 {{vdd}}
 * ------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------
-* The section draws every agauss term when the deck is read, and mc_source
-* draws them again before each later run.
+* The section draws every agauss term when the deck is read, from a
+* generator that no seed reaches yet, and .options seed would give every
+* mc_source the same draws. Each run therefore draws again by mc_source
+* after setseed, which repeats from run to run.
 .control
-set rndseed={{seed}}
+setseed {{seed}}
 let run = 0
 while run < {{count}}
-  if run > 0
-    mc_source
-  end
+  mc_source
   tran {{step}} {{stop}}
   echo kit run $&run
 {{prints}}

@@ -215,9 +215,9 @@ int run_replay_check(const fs::path& liberty, const Corner& corner, std::ostream
     if (!found) throw Error(liberty.string() + ": " + kReplayCell + " has no " + kReplayInput + " fall table");
     const double length = kRunMargin * first_run_length(corner, point.slew, point.load);
     out << "replay at " << corner.name << ": " << describe_point(kReplayCell, point) << ", "
-        << kSamples << " kit runs of " << kit.section << " under rndseed " << seed << " and on\n";
+        << kSamples << " kit runs of " << kit.section << " from setseed " << seed << " on\n";
 
-    // The kit's runs, split over decks of consecutive rndseeds
+    // The kit's runs, split over decks of consecutive seeds
     const fs::path root = kit::run_root() / "replay" / corner.name;
     const int per_deck = kSamples / kKitDecks;
     std::vector<std::vector<KitRun>> parts(kKitDecks);

@@ -22,8 +22,8 @@ struct KitRun {
     std::vector<std::array<double, kMismatchTerms>> draws;
 };
 
-// Deck of `count` runs of one point on the corner's mismatch section under
-// one rndseed, printing each instance's drawn terms after each run
+// Deck of `count` runs of one point on the corner's mismatch section from
+// one setseed, printing each instance's drawn terms after each run
 std::string kit_draws_deck(const Cell& cell, const ArcPoint& point, const Corner& corner,
                            const SwitchThresholds& thresholds, double run_length, int step_divisor,
                            const std::string& section, std::uint64_t seed, int count);

@@ -298,7 +298,7 @@ TEST(KitReplay, KitDeckUsesTheMismatchSection) {
                                             1e-9, 200, "mos_tt_mismatch", 42, 16);
     EXPECT_NE(deck.find(".lib cornerMOSlv.lib mos_tt_mismatch\n"), std::string::npos);
     EXPECT_EQ(deck.find(".lib cornerMOSlv.lib mos_tt\n"), std::string::npos);
-    EXPECT_NE(deck.find("set rndseed=42\n"), std::string::npos);
+    EXPECT_NE(deck.find("setseed 42\n"), std::string::npos);
     EXPECT_NE(deck.find("while run < 16\n"), std::string::npos);
     EXPECT_NE(deck.find("  print @n.xb0.xn0.nsg13_lv_nmos[factuo]\n"), std::string::npos);
     EXPECT_THROW(kit_draws_deck(fixture.cell, inverter_fall(), fixture.corner, SwitchThresholds{}, 1e-9, 200,
