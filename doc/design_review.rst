@@ -41,6 +41,7 @@ numerical model of the bend and one small ngspice deck of its own. The
 plan it read took the band's first node from a symmetric extrapolation
 across the diagonal. The kink of W1 was found after the review was asked
 for, so the band was built with one field for each side instead.
+Row X1 is a failing case found while the kit-draws replay was built.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -869,6 +870,18 @@ document is named.
      - DeviceTable.BandFollowsBendOffGrid,
        DeviceTable.BandSlopesMatchDifferencesAcrossItsEdge,
        DeviceTable.BandWithoutLogarithmFails, BandSweep.*.
+   * - X1
+     - The kit's own Monte Carlo draws changed from one ngspice process to
+       the next. ``set rndseed`` in the control section comes after the
+       deck's agauss draws and did not fix the later mc_source draws
+       either, and ``.options seed`` gave every mc_source the same draws,
+       so 128 runs would have been one sample.
+     - medium
+     - Each kit deck calls ``setseed`` once and mc_source before every run,
+       from seeds fixed by the configuration (OperandArcs Mismatch,
+       Section 1).
+     - KitReplay.KitDeckUsesTheMismatchSection, and two runs of
+       ``operandarcs check replay`` at 474d2a4 with identical output.
 
 3. Second Review Cases
 ======================
