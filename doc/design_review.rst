@@ -429,10 +429,16 @@ document is named.
        no function gives the path of a transistor inside a bench, and the
        two templates take their step by different rules.
      - medium
-     - None yet. The sample decks are not built, and the deck module gains
-       extra head keys, a first bench index, several bench templates per
-       deck and transistor paths with them (``unbuilt:monte-carlo``).
-     - Not built yet. Monte Carlo and LVF part: own ``decks`` check.
+     - assemble_deck takes more head and tail keys (a sample's number and
+       seed, its alter lines), and transistor_instance gives the ngspice
+       path of a transistor inside a bench. A sample deck holds arc benches
+       of one template, numbered from 0 in each sample. No sample deck
+       holds pin-charge benches yet, so the two numberings and step rules
+       never meet in one deck.
+     - DeckAssembly.SampleHeadAndTailKeys,
+       DeckAssembly.TransistorInstancePath,
+       SampleDeck.AltersEveryTransistorOfEveryBench and the own ``decks``
+       check.
    * - Q1
      - A failed run still publishes a Liberty. With corners renamed one by
        one, a reader failure at the second corner leaves a new first corner

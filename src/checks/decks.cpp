@@ -39,11 +39,6 @@ void write_file(const fs::path& path, const std::string& text) {
     if (!out.flush()) throw Error("cannot write " + path.string());
 }
 
-std::string format(const char* pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 }  // namespace
 
@@ -182,9 +177,9 @@ DeckAudit audit_sample_decks(const Cell& cell, const std::vector<std::string>& d
             audit.terms.push_back({transistor.name, term, ratio});
             if (ratio < audit.interval.first || ratio > audit.interval.second) {
                 audit.problems.push_back(cell.name + " " + transistor.name + " " + term_parameter(term) +
-                                         ": spread " + format("%.4f", ratio) + " of the kit's, outside " +
-                                         format("%.4f", audit.interval.first) + " to " +
-                                         format("%.4f", audit.interval.second));
+                                         ": spread " + format_value(ratio, "%.4f") + " of the kit's, outside " +
+                                         format_value(audit.interval.first, "%.4f") + " to " +
+                                         format_value(audit.interval.second, "%.4f"));
             }
         }
     }
@@ -262,8 +257,8 @@ int run_decks_check(const std::vector<Corner>& corners,
     const double level = corrected_level(kWholeRun, static_cast<int>(tests.size()));
     const auto interval = spread_interval(kSamples, level);
     out << "decks check: seed " << seed << ", " << kSamples << " samples, " << tests.size()
-        << " distinct transistor terms, each at level " << format("%.6f", level) << ", spread interval "
-        << format("%.4f", interval.first) << " to " << format("%.4f", interval.second) << "\n";
+        << " distinct transistor terms, each at level " << format_value(level, "%.6f") << ", spread interval "
+        << format_value(interval.first, "%.4f") << " to " << format_value(interval.second, "%.4f") << "\n";
 
     int status = 0;
     for (size_t c = 0; c < corners.size(); ++c) {
@@ -305,7 +300,7 @@ int run_decks_check(const std::vector<Corner>& corners,
                 << audit.terms.size() << " terms";
             if (worst != nullptr) {
                 out << ", furthest " << worst->transistor << " " << term_parameter(worst->term) << " at "
-                    << format("%.4f", worst->ratio) << " of the kit's spread";
+                    << format_value(worst->ratio, "%.4f") << " of the kit's spread";
             }
             out << (audit.problems.empty() ? ", pass\n" : ", FAIL\n");
             for (const auto& problem : audit.problems) out << "  " << problem << "\n";

@@ -31,11 +31,6 @@ constexpr int    kStepDivisor   = 200;
 
 const char* kMeasures[] = {"_delay", "_transition", "_last", "_before", "_after"};
 
-std::string format(const char* pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 double sample_sigma(const std::vector<double>& values) {
     double mean = 0.0;
@@ -257,19 +252,19 @@ int run_replay_check(const fs::path& liberty, const Corner& corner, std::ostream
     for (int k = 0; k < kSamples; ++k) {
         const double error = replay_error(replayed[k], kit_delays[k]);
         pass = pass && error <= 1.0;
-        out << "  sample " << format("%3.0f", k + 1.0) << ": kit " << format_ps(kit_delays[k]) << " ps, replay "
-            << format_ps(replayed[k]) << " ps, " << format("%.3f", error) << " of the limit"
+        out << "  sample " << format_value(k + 1.0, "%3.0f") << ": kit " << format_ps(kit_delays[k]) << " ps, replay "
+            << format_ps(replayed[k]) << " ps, " << format_value(error, "%.3f") << " of the limit"
             << (error <= 1.0 ? "" : "  FAIL") << "\n";
     }
     const size_t worst = worst_sample(kit_delays, replayed);
     const double sigma_all = sample_sigma(replayed);
     const double sigma_delvto = sample_sigma(delvto_delays);
-    out << "  worst sample " << worst + 1 << ": " << format("%.3f", replay_error(replayed[worst], kit_delays[worst]))
-        << " of the limit (5% or 2 ps), " << format("%+.2f", 100.0 * (replayed[worst] / kit_delays[worst] - 1.0))
+    out << "  worst sample " << worst + 1 << ": " << format_value(replay_error(replayed[worst], kit_delays[worst]), "%.3f")
+        << " of the limit (5% or 2 ps), " << format_value(100.0 * (replayed[worst] / kit_delays[worst] - 1.0), "%+.2f")
         << "%\n";
     out << "  sigma of the kit runs " << format_ps(sample_sigma(kit_delays)) << " ps, of the replay "
         << format_ps(sigma_all) << " ps, with delvto alone " << format_ps(sigma_delvto)
-        << " ps: factuo, w and l add " << format("%.1f", 100.0 * (sigma_all / sigma_delvto - 1.0))
+        << " ps: factuo, w and l add " << format_value(100.0 * (sigma_all / sigma_delvto - 1.0), "%.1f")
         << "% to sigma\n";
     out << (pass ? "replay check PASS\n" : "replay check FAIL\n");
     return pass ? 0 : 1;

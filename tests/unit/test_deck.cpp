@@ -126,6 +126,37 @@ TEST(DeckAssembly, CornerProcessPicksItsSection) {
     EXPECT_THROW(assemble_deck(parts, path, unknown, "", 1e-11, 2e-9), Error);
 }
 
+TEST(DeckAssembly, SampleHeadAndTailKeys) {
+    fs::path path = write_template("sample.sp", ".lib x {{section}}\n* sample {{sample}}\n.temp {{temp}}\n"
+                                                "v1 a 0 {{vdd}}\n.include '{{netlist}}'\n* bench begin\n"
+                                                "* bench end\n{{alters}}\ntran {{step}} {{stop}}\n");
+    DeckParts parts = split_template(path);
+    std::string deck = assemble_deck(parts, path, kTypical, "xb0 a b\n", 1e-11, 2e-9, {{"sample", "7"}},
+                                     {{"alters", "alter @n.xb0.xn0.nsg13_lv_nmos[l] = 1.3e-07"}});
+    EXPECT_NE(deck.find("* sample 7\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("xb0 a b\nalter @n.xb0.xn0.nsg13_lv_nmos[l] = 1.3e-07\ntran 1e-11 2e-09\n"),
+              std::string::npos)
+        << deck;
+    EXPECT_THROW(assemble_deck(parts, path, kTypical, "", 1e-11, 2e-9, {{"sample", "7"}, {"vdd", "1"}},
+                               {{"alters", ""}}),
+                 Error);
+    EXPECT_THROW(assemble_deck(parts, path, kTypical, "", 1e-11, 2e-9, {{"sample", "7"}},
+                               {{"alters", ""}, {"step", "1"}}),
+                 Error);
+    EXPECT_THROW(assemble_deck(parts, path, kTypical, "", 1e-11, 2e-9, {{"sample", "7"}}), Error);
+}
+
+TEST(DeckAssembly, TransistorInstancePath) {
+    Transistor nmos;
+    nmos.name = "XN0";
+    nmos.geometry.type = MosType::Nmos;
+    Transistor pmos;
+    pmos.name = "XP10";
+    pmos.geometry.type = MosType::Pmos;
+    EXPECT_EQ(transistor_instance("xb3", nmos), "n.xb3.xn0.nsg13_lv_nmos");
+    EXPECT_EQ(transistor_instance("xb0", pmos), "n.xb0.xp10.nsg13_lv_pmos");
+}
+
 TEST(DeckAssembly, WholeFileDeckKeepsCornerKeys) {
     fs::path path = write_template("whole.sp", ".lib x {{section}}\n.temp {{temp}}\nv1 a 0 {{vdd}}\n"
                                                ".include '{{netlist}}'\nc1 a 0 {{load}}\n");
