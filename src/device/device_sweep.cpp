@@ -305,51 +305,77 @@ std::string psp_instance(const Geometry& geometry, const std::string& subcircuit
     return name;
 }
 
+namespace {
+
+// Vectors of one sweep plane, after its kind and size are checked
+struct PlaneVectors {
+    std::size_t gate = 0, drain = 0, source = 0, channel = 0;
+};
+
+void check_plane_count(const std::vector<RawPlot>& plots, const char* kind, int count) {
+    if (plots.size() != static_cast<std::size_t>(count)) {
+        throw Error(std::string(kind) + " sweep has " + std::to_string(plots.size()) +
+                    " source levels, expected " + std::to_string(count));
+    }
+}
+
+PlaneVectors plane_vectors(const RawPlot& plot, const char* kind, int plane, std::size_t expected,
+                           MosType type) {
+    if (plot.is_complex || plot.points != expected) {
+        throw Error(std::string(kind) + " sweep plane " + std::to_string(plane) + " has " +
+                    std::to_string(plot.points) + " points, expected " + std::to_string(expected));
+    }
+    const std::string instance = type == MosType::Pmos ? "nsg13_lv_pmos" : "nsg13_lv_nmos";
+    const auto index = vector_index(plot);
+    PlaneVectors vectors;
+    vectors.gate = find_vector(index, plot, "v(g)");
+    vectors.drain = find_vector(index, plot, "v(d)");
+    vectors.source = find_vector(index, plot, "v(s)");
+    vectors.channel = find_vector(index, plot, "i(@n.x1." + instance + "[ids])");
+    return vectors;
+}
+
+// Node voltages of a point, in the mirrored frame, against the grid bias
+void check_on_grid(const RawPlot& plot, const PlaneVectors& vectors, std::size_t point, double sign,
+                   const double (&bias)[3], const char* kind, int plane) {
+    const double seen[3] = {sign * plot.value(point, vectors.gate), sign * plot.value(point, vectors.drain),
+                            sign * plot.value(point, vectors.source)};
+    for (int t = 0; t < 3; ++t) {
+        if (std::abs(seen[t] - bias[t]) > kGridTolerance) {
+            throw Error(std::string(kind) + " sweep point " + std::to_string(point) + " of plane " +
+                        std::to_string(plane) + " is off the grid");
+        }
+    }
+}
+
+}  // namespace
+
 void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep) {
     const GridAxis& axis = sweep.current_axis;
     const int n = axis.count;
     const double sign = type_sign(type);
     const std::size_t expected = static_cast<std::size_t>(n) * n;
-    if (plots.size() != static_cast<std::size_t>(n)) {
-        throw Error("current sweep has " + std::to_string(plots.size()) + " source levels, expected " +
-                    std::to_string(n));
-    }
-    const std::string instance = type == MosType::Pmos ? "nsg13_lv_pmos" : "nsg13_lv_nmos";
+    check_plane_count(plots, "current", n);
 
     for (int s = 0; s < n; ++s) {
         const RawPlot& plot = plots[s];
-        if (plot.is_complex || plot.points != expected) {
-            throw Error("current sweep plane " + std::to_string(s) + " has " +
-                        std::to_string(plot.points) + " points, expected " + std::to_string(expected));
-        }
+        const PlaneVectors vectors = plane_vectors(plot, "current", s, expected, type);
         const auto index = vector_index(plot);
-        const std::size_t gate_voltage = find_vector(index, plot, "v(g)");
-        const std::size_t drain_voltage = find_vector(index, plot, "v(d)");
-        const std::size_t source_voltage = find_vector(index, plot, "v(s)");
         const std::size_t gate_branch = find_vector(index, plot, "i(vg)");
         const std::size_t drain_branch = find_vector(index, plot, "i(vd)");
         const std::size_t source_branch = find_vector(index, plot, "i(vs)");
-        const std::size_t channel = find_vector(index, plot, "i(@n.x1." + instance + "[ids])");
 
         for (std::size_t point = 0; point < expected; ++point) {
             const int g = static_cast<int>(point / n);
             const int d = static_cast<int>(point % n);
             const double x[3] = {axis.at(g), axis.at(d), axis.at(s)};
-            const double seen[3] = {sign * plot.value(point, gate_voltage),
-                                    sign * plot.value(point, drain_voltage),
-                                    sign * plot.value(point, source_voltage)};
-            for (int t = 0; t < 3; ++t) {
-                if (std::abs(seen[t] - x[t]) > kGridTolerance) {
-                    throw Error("current sweep point " + std::to_string(point) + " of plane " +
-                                std::to_string(s) + " is off the grid");
-                }
-            }
+            check_on_grid(plot, vectors, point, sign, x, "current", s);
 
             // Branch currents flow into the sources, so the device sees their negative
             const double gate = -sign * plot.value(point, gate_branch);
             const double drain = -sign * plot.value(point, drain_branch);
             const double source = -sign * plot.value(point, source_branch);
-            const double magnitude = plot.value(point, channel);
+            const double magnitude = plot.value(point, vectors.channel);
             const double vds = x[1] - x[2];
             const std::size_t at = SweepData::index(axis, g, d, s);
             for (double value : {gate, drain, source, magnitude}) {
@@ -389,39 +415,19 @@ void read_band_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData&
     const int n = axis.count;
     const double sign = type_sign(type);
     const std::size_t expected = static_cast<std::size_t>(n) * kBandOffsets;
-    if (plots.size() != static_cast<std::size_t>(n)) {
-        throw Error("band sweep has " + std::to_string(plots.size()) + " source levels, expected " +
-                    std::to_string(n));
-    }
-    const std::string instance = type == MosType::Pmos ? "nsg13_lv_pmos" : "nsg13_lv_nmos";
+    check_plane_count(plots, "band", n);
 
     for (int s = 0; s < n; ++s) {
         const RawPlot& plot = plots[s];
-        if (plot.is_complex || plot.points != expected) {
-            throw Error("band sweep plane " + std::to_string(s) + " has " +
-                        std::to_string(plot.points) + " points, expected " + std::to_string(expected));
-        }
-        const auto index = vector_index(plot);
-        const std::size_t gate_voltage = find_vector(index, plot, "v(g)");
-        const std::size_t drain_voltage = find_vector(index, plot, "v(d)");
-        const std::size_t source_voltage = find_vector(index, plot, "v(s)");
-        const std::size_t channel = find_vector(index, plot, "i(@n.x1." + instance + "[ids])");
+        const PlaneVectors vectors = plane_vectors(plot, "band", s, expected, type);
 
         for (std::size_t point = 0; point < expected; ++point) {
             const int g = static_cast<int>(point / kBandOffsets);
             const int k = static_cast<int>(point % kBandOffsets);
             const double offset = SweepData::band_offset(k);
             const double x[3] = {axis.at(g), axis.at(s) + offset, axis.at(s)};
-            const double seen[3] = {sign * plot.value(point, gate_voltage),
-                                    sign * plot.value(point, drain_voltage),
-                                    sign * plot.value(point, source_voltage)};
-            for (int t = 0; t < 3; ++t) {
-                if (std::abs(seen[t] - x[t]) > kGridTolerance) {
-                    throw Error("band sweep point " + std::to_string(point) + " of plane " +
-                                std::to_string(s) + " is off the grid");
-                }
-            }
-            const double magnitude = plot.value(point, channel);
+            check_on_grid(plot, vectors, point, sign, x, "band", s);
+            const double magnitude = plot.value(point, vectors.channel);
             if (!std::isfinite(magnitude)) throw Error("band sweep holds a non-finite value");
             sweep.band_ratio[SweepData::band_index(axis, g, s, k)] =
                 k == kBandNodes - 2 ? std::numeric_limits<double>::quiet_NaN()

@@ -50,30 +50,36 @@ TEST(DeviceTable, ReproducesAnalyticDeviceOffGrid) {
     }
 }
 
-TEST(DeviceTable, DerivativesMatchDifferencesOfLookup) {
-    for (MosType type : {MosType::Nmos, MosType::Pmos}) {
-        auto table = analytic_table(type);
-        const double bulk = type == MosType::Pmos ? 1.2 : 0.0;
-        const double sign = type == MosType::Pmos ? -1.0 : 1.0;
-        const double delta = 1e-6;
-        for (const auto& p : kPoints) {
-            std::array<double, 3> v = {bulk + sign * p[0], bulk + sign * p[1], bulk + sign * p[2]};
-            const TerminalEval eval = table->evaluate(v[0], v[1], v[2], bulk);
-            for (int j = 0; j < 3; ++j) {
-                auto up = v, down = v;
-                up[j] += delta;
-                down[j] -= delta;
-                const TerminalEval high = table->evaluate(up[0], up[1], up[2], bulk);
-                const TerminalEval low = table->evaluate(down[0], down[1], down[2], bulk);
-                for (int i = 0; i < 3; ++i) {
-                    const double current_slope = (high.current[i] - low.current[i]) / (2 * delta);
-                    const double charge_slope = (high.charge[i] - low.charge[i]) / (2 * delta);
-                    EXPECT_NEAR(eval.dcurrent[i][j], current_slope,
-                                1e-6 * std::abs(current_slope) + 1e-15);
-                    EXPECT_NEAR(eval.dcharge[i][j], charge_slope, 1e-21);
-                }
+// Analytic slopes of a lookup against central differences, at points given
+// in the mirrored frame
+void expect_slopes_match(const DeviceTable& table, MosType type,
+                         const std::vector<std::array<double, 3>>& points) {
+    const double bulk = type == MosType::Pmos ? 1.2 : 0.0;
+    const double sign = type == MosType::Pmos ? -1.0 : 1.0;
+    const double delta = 1e-6;
+    for (const auto& p : points) {
+        std::array<double, 3> v = {bulk + sign * p[0], bulk + sign * p[1], bulk + sign * p[2]};
+        const TerminalEval eval = table.evaluate(v[0], v[1], v[2], bulk);
+        for (int j = 0; j < 3; ++j) {
+            auto up = v, down = v;
+            up[j] += delta;
+            down[j] -= delta;
+            const TerminalEval high = table.evaluate(up[0], up[1], up[2], bulk);
+            const TerminalEval low = table.evaluate(down[0], down[1], down[2], bulk);
+            for (int i = 0; i < 3; ++i) {
+                const double current_slope = (high.current[i] - low.current[i]) / (2 * delta);
+                const double charge_slope = (high.charge[i] - low.charge[i]) / (2 * delta);
+                EXPECT_NEAR(eval.dcurrent[i][j], current_slope, 1e-6 * std::abs(current_slope) + 1e-15)
+                    << "at " << p[0] << " " << p[1] << " " << p[2];
+                EXPECT_NEAR(eval.dcharge[i][j], charge_slope, 1e-21);
             }
         }
+    }
+}
+
+TEST(DeviceTable, DerivativesMatchDifferencesOfLookup) {
+    for (MosType type : {MosType::Nmos, MosType::Pmos}) {
+        expect_slopes_match(*analytic_table(type), type, {kPoints.begin(), kPoints.end()});
     }
 }
 
@@ -115,27 +121,10 @@ TEST(DeviceTable, BandFollowsBendOffGrid) {
 }
 
 TEST(DeviceTable, BandSlopesMatchDifferencesAcrossItsEdge) {
-    auto table = bent_table(MosType::Pmos);
-    const double bulk = 1.2, delta = 1e-6;
     std::vector<std::array<double, 3>> points(kBandPoints.begin(), kBandPoints.end());
     points.push_back({0.113, 0.0580 + 0.025 + 3e-7, 0.058});
     points.push_back({0.113, 0.0580 - 0.025 - 3e-7, 0.058});
-    for (const auto& p : points) {
-        std::array<double, 3> v = {bulk - p[0], bulk - p[1], bulk - p[2]};
-        const TerminalEval eval = table->evaluate(v[0], v[1], v[2], bulk);
-        for (int j = 0; j < 3; ++j) {
-            auto up = v, down = v;
-            up[j] += delta;
-            down[j] -= delta;
-            const TerminalEval high = table->evaluate(up[0], up[1], up[2], bulk);
-            const TerminalEval low = table->evaluate(down[0], down[1], down[2], bulk);
-            for (int i = 1; i < 3; ++i) {
-                const double slope = (high.current[i] - low.current[i]) / (2 * delta);
-                EXPECT_NEAR(eval.dcurrent[i][j], slope, 1e-6 * std::abs(slope) + 1e-15)
-                    << "at " << p[0] << " " << p[1] << " " << p[2];
-            }
-        }
-    }
+    expect_slopes_match(*bent_table(MosType::Pmos), MosType::Pmos, points);
 }
 
 TEST(DeviceTable, BandWithoutLogarithmFails) {
