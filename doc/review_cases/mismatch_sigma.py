@@ -117,9 +117,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("scratch")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt_1p20V_25C")
+    parser.add_argument("--load", type=float, help="load in fF instead of 10 fF")
+    parser.add_argument("--slew", type=float, help="input slew in ns instead of the corner's")
     arguments = parser.parse_args()
     scratch = arguments.scratch
     corner = dict(CORNERS[arguments.corner], name=arguments.corner)
+    if arguments.slew is not None:
+        corner["slew"] = arguments.slew * 1e-9
+    global LOAD
+    if arguments.load is not None:
+        LOAD = arguments.load * 1e-15
     step = corner["step"]
     print(f"{corner['name']}, sg13g2_nor3_2 A to Y fall, slew {corner['slew'] * 1e9:g} ns,"
           f" load {LOAD * 1e15:g} fF, seed {SEED}")

@@ -26,8 +26,8 @@ namespace {
 const char kReplayCell[]  = "sg13g2_nor3_2";
 const char kReplayInput[] = "A";
 constexpr int    kKitDecks      = 8;      // kit runs are split into this many decks
-constexpr double kRunMargin     = 4.0;    // kit run length over the first length of the point
-constexpr int    kStepDivisor   = 200;
+constexpr double kRunMargin     = 3.0;    // run length over the nominal run's output edge
+constexpr int    kStepDivisor   = 300;    // so the step is that edge over 100
 
 const char* kMeasures[] = {"_delay", "_transition", "_last", "_before", "_after"};
 
@@ -208,12 +208,21 @@ int run_replay_check(const fs::path& liberty, const Corner& corner, std::ostream
         }
     }
     if (!found) throw Error(liberty.string() + ": " + kReplayCell + " has no " + kReplayInput + " fall table");
-    const double length = kRunMargin * first_run_length(corner, point.slew, point.load);
-    out << "replay at " << corner.name << ": " << describe_point(kReplayCell, point) << ", "
-        << kSamples << " kit runs of " << kit.section << " from setseed " << seed << " on\n";
+    // A kit deck runs its samples in sequence with one length and step, and
+    // cannot rerun one sample longer as the reference runner does. The
+    // length is therefore set from a settled nominal run: three times the
+    // time by which its output edge has ended, at a step of a hundredth of
+    // that time, the step of a settled reference run.
+    const fs::path root = kit::run_root() / "replay" / corner.name;
+    const ArcTiming nominal = ngspice_arc(kReplayCell, point.stimulus, corner, thresholds, point.slew, point.load,
+                                          root / "nominal");
+    const double edge_end = ramp_time(point.slew, thresholds) + nominal.delay + nominal.transition;
+    const double length = kRunMargin * edge_end;
+    out << "replay at " << corner.name << ": " << describe_point(kReplayCell, point) << ", nominal delay "
+        << format_ps(nominal.delay) << " ps, runs of " << format_ps(length) << " ps, " << kSamples
+        << " kit runs of " << kit.section << " from setseed " << seed << " on\n";
 
     // The kit's runs, split over decks of consecutive seeds
-    const fs::path root = kit::run_root() / "replay" / corner.name;
     const int per_deck = kSamples / kKitDecks;
     std::vector<std::vector<KitRun>> parts(kKitDecks);
     run_jobs(kKitDecks, worker_count(), [&](size_t part, int) {
