@@ -41,7 +41,7 @@ numerical model of the bend and one small ngspice deck of its own. The
 plan it read took the band's first node from a symmetric extrapolation
 across the diagonal. The kink of W1 was found after the review was asked
 for, so the band was built with one field for each side instead.
-Row X1 is a failing case found while the kit-draws replay was built.
+Rows X1 and X2 are failing cases found while the kit-draws replay was built.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -888,6 +888,20 @@ document is named.
        Section 1).
      - KitReplay.KitDeckUsesTheMismatchSection, and two runs of
        ``operandarcs check replay`` at 474d2a4 with identical output.
+   * - X2
+     - The first replay ran its kit and replay decks at four first run
+       lengths over 200 steps, 85 ps at 1.2 V, because a kit deck cannot
+       rerun one sample longer. Replay sample 1 of the run at 474d2a4 gave
+       101.89 ps at that step, 105.14 ps at 20 ps and 105.64 ps at 1 ps, so
+       every figure of the replay was 3.5% short while the paired
+       comparison still passed.
+     - medium
+     - The replay first settles a nominal run through the reference runner
+       and takes three times its output edge as the run length, at a step
+       of a hundredth of that edge (OperandArcs Mismatch, Section 4).
+     - The nominal delay that the replay check prints, 102.373 ps at
+       31ffc95, against 102.380 ps from doc/review_cases/mismatch_sigma.py
+       at the same point.
 
 3. Second Review Cases
 ======================
@@ -1319,8 +1333,9 @@ time of their last run, taken while other builds shared the machine.
      - mismatch_sigma.py
      - nor3_mismatch.sp
      - ``python3 mismatch_sigma.py SCRATCH`` and
-       ``--corner tt_0p40V_m40C``
-     - 86 s and 71 s
+       ``--corner tt_0p40V_m40C``, and for OperandArcs Mismatch, Section 4,
+       ``--load 46.74 --slew 0.0771``
+     - 86 s and 71 s, the run at 46.74 fF not timed
    * - S3
      - lognormal_moments.py
      - none

@@ -148,29 +148,35 @@ draw in twenty.
 ===================
 
 The decks apply the terms by alter on the nominal section, and the replay
-ties that to the kit's own agauss draws. At each CI corner ngspice runs
-sg13g2_nor3_2 A rise to Y fall at the first unseen point of the corner's
-Liberty on the corner's mismatch section, 128 times in eight decks of 16
-runs from setseed 20261221 to 20261228, and prints every instance's drawn
-delvto, factuo, w and l after each run (spice/mc_kit.sp). Each run's values
-are then written into a sample deck on the nominal section and run again,
-once with all four terms and once with delvto alone and the other three
-at their nominal values. A replayed delay must lie within 5% or 2 ps of
-the kit's run, whichever is larger. A kit run or replay whose output does
-not settle, or a measure or drawn term that was not printed, fails the
-check by name.
+ties that to the kit's own agauss draws. At each CI corner ngspice first
+runs sg13g2_nor3_2 A rise to Y fall at the first unseen point of the
+corner's Liberty on the nominal section, through the reference runner,
+which settles the output and tightens the run. A kit deck runs its
+samples in sequence at one length and step, so every kit and replay run
+then takes three times the time by which that nominal output edge has
+ended, at a step of a hundredth of that time. ngspice runs the point 128
+times on the corner's mismatch section, in eight decks of 16 runs from
+setseed 20261221 to 20261228, and prints every instance's drawn delvto,
+factuo, w and l after each run (spice/mc_kit.sp). Each run's values are
+then written into a sample deck on the nominal section and run again, once
+with all four terms and once with delvto alone and the other three at
+their nominal values. A replayed delay must lie within 5% or 2 ps of the
+kit's run, whichever is larger. A kit run or replay whose output does not
+settle, or a measure or drawn term that was not printed, fails the check
+by name.
 
 The figures below come from ``operandarcs check replay`` on the CI
-libraries at 474d2a4, run twice with the same result. The replay equals
+libraries at 31ffc95, run twice with the same result. The replay equals
 the kit's runs to print precision at every sample.
 
 .. list-table:: Kit-draws replay of sg13g2_nor3_2 A to Y fall
    :header-rows: 1
-   :widths: 20 16 16 12 12 12 12
+   :widths: 16 12 11 13 12 12 12 12
 
    * - Corner
      - Slew
      - Load
+     - Nominal delay
      - Worst sample
      - Sigma, kit runs
      - Sigma, delvto alone
@@ -178,22 +184,31 @@ the kit's runs to print precision at every sample.
    * - tt_1p20V_25C
      - 77.1 ps
      - 46.74 fF
-     - 57, 0.000
-     - 1.896 ps
-     - 1.697 ps
-     - 11.7%
+     - 102.373 ps
+     - 25, 0.000
+     - 1.988 ps
+     - 1.794 ps
+     - 10.9%
    * - tt_0p40V_m40C
      - 1.885 ns
      - 46.74 fF
+     - 84.629 ns
      - 113, 0.000
-     - 27.263 ns
-     - 26.584 ns
-     - 2.6%
+     - 27.266 ns
+     - 26.589 ns
+     - 2.5%
 
 The worst sample is the one with the largest error over the allowance of
-5% or 2 ps, given as its number and that ratio. The second review case of
-OperandArcs Design Review (Section 3.2 there) measured the share on the
-same arc with 10 fF and 128 draws of its own, as 4.9% (3.0% to 7.9%) at
-1.2 V and 1.7% (1.1% to 2.8%) at 0.4 V and -40 C. The figures above, at
-46.7 fF, are larger at both corners. The replay was not run at 10 fF, so
-the difference between the two points is not explained here.
+5% or 2 ps, given as its number and that ratio. The script of the second
+review case (doc/review_cases/mismatch_sigma.py, with ``--load 46.74
+--slew 0.0771`` at 1.2 V) was run at the same point with 128 draws of its
+own. It gave a nominal delay of 102.380 ps, a sigma of 1.870 ps with all
+four terms and 1.762 ps with the threshold term alone, and a share of
+8.7% (5.4% to 13.9%) from its single-term sets, which holds the 10.9%
+above. At its own point, 10 fF, it measured 4.9% (3.0% to 7.9%) at 1.2 V
+and 1.7% (1.1% to 2.8%) at 0.4 V and -40 C.
+
+The decks that the decks check writes take the first run length of each
+point and are audited, not run. The sigma check, which runs them, is not
+built yet (``unbuilt:sigma-check``), and its decks will take their lengths
+from settled nominal runs as the replay does.
