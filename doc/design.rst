@@ -898,12 +898,14 @@ count changes, and are given below.
    * - Memory
      - under 4 GB
 
-The release run at af9ea27 (``tests/release.sh`` with six workers pinned
-to six cores, while CI runs used the other two) took 5400 s without Monte
-Carlo. characterise took 2282 s for the twelve corners, reusing tables
-swept at -40 C, 25 C and 125 C over the full range by earlier runs of the
-same source, the unseen check 2231 s, the capacitance check 512 s, the
-tables, disable and paths checks 99 s and the sign-off 162 s.
+The release run at ab8cc2d (``tests/release.sh`` with six workers pinned
+to six cores, while a CI run used the other two and other runs shared two
+of the six) took 5612 s without Monte Carlo. characterise took 3065 s for
+the twelve corners, sweeping every table at -40 C, 25 C and 125 C anew
+because the band table had changed the table key, the unseen check 1893 s,
+the capacitance check 360 s, the tables, disable and paths checks 76 s and
+the sign-off 133 s. The release run at af9ea27 took 5400 s, its
+characterise 2282 s with tables swept by earlier runs.
 
 The speed budget is measured by hand with ``operandarcs benchmark``
 (Section 13.1), and is not met yet (``miss:speed-benchmark``). Where an
@@ -912,7 +914,11 @@ are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.
 
 The measured CI wall time is given below with the run that made it. The
-test command prints the time of each step. In the run at 36cb7f7, the first
+test command prints the time of each step. In the run at a022bdb, the first
+with the decks and replay checks, the unit and command tests took 176 s,
+characterise 1058 s, the unseen check 418 s, the capacitance check 93 s,
+the decks check 5 s, the replay check 59 s and the sign-off 332 s, while
+the release run at ab8cc2d used the other six cores. In the run at 36cb7f7, the first
 with both CI corners, the unit and command tests took 200 s, characterise
 1185 s (sweeping the tables at 25 C to 1.35 V and at -40 C to 0.55 V and
 solving both corners, tt_0p40V_m40C with an 18-entry slew index), the
@@ -938,6 +944,11 @@ it device tables.
 
    * - Run
      - Wall time
+   * - ``.ci/run`` on a fresh clone of main at a022bdb, empty HOME, pinned
+       to two cores, with the decks and replay checks
+     - 2402 s
+   * - ``.ci/run`` on a fresh clone of main at ab8cc2d, the band tables
+     - 2253 s
    * - ``.ci/run`` on a fresh clone of 36cb7f7, empty HOME, pinned to two
        cores, with both CI corners
      - 2768 s
