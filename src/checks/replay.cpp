@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <cstdio>
 #include <regex>
 #include <set>
@@ -49,11 +50,8 @@ double sample_sigma(const std::vector<double>& values) {
 
 std::string kit_draws_deck(const Cell& cell, const ArcPoint& point, const Corner& corner,
                            const SwitchThresholds& thresholds, double run_length, int step_divisor,
-                           const std::string& section, std::uint64_t seed, int count) {
+                           std::uint64_t seed, int count) {
     if (count < 1) throw Error("a kit deck needs one run or more");
-    if (section.find("mismatch") == std::string::npos) {
-        throw Error("kit draws need a mismatch section, not " + section);
-    }
     const fs::path template_path = spice_template("mc_kit.sp");
     const DeckParts parts = split_template(template_path);
     const ReferenceBenches benches =
@@ -68,15 +66,15 @@ std::string kit_draws_deck(const Cell& cell, const ArcPoint& point, const Corner
     }
     prints.pop_back();
 
-    // The corner's nominal section gives way to its mismatch section
-    std::string deck = assemble_deck(parts, template_path, corner, benches.text, benches.timing.step,
-                                     benches.timing.stop, {{"seed", std::to_string(seed)}, {"count", std::to_string(count)}},
-                                     {{"prints", prints}, {"seed", std::to_string(seed)}, {"count", std::to_string(count)}});
-    const std::string nominal = ".lib cornerMOSlv.lib " + kit::mos_section(corner.process) + "\n";
-    const auto at = deck.find(nominal);
-    if (at == std::string::npos) throw Error(template_path.string() + ": no nominal section line");
-    deck.replace(at, nominal.size(), ".lib cornerMOSlv.lib " + section + "\n");
-    return deck;
+    // Section mos_<process>_mismatch, checked against the kit file like any other
+    Corner mismatch = corner;
+    mismatch.process += "_mismatch";
+    const std::map<std::string, std::string> keys = {{"seed", std::to_string(seed)},
+                                                     {"count", std::to_string(count)}};
+    std::map<std::string, std::string> tail = keys;
+    tail["prints"] = prints;
+    return assemble_deck(parts, template_path, mismatch, benches.text, benches.timing.step,
+                         benches.timing.stop, keys, tail);
 }
 
 std::vector<KitRun> read_kit_runs(const std::string& output, const fs::path& folder, const Cell& cell,
@@ -227,8 +225,8 @@ int run_replay_check(const fs::path& liberty, const Corner& corner, std::ostream
     std::vector<std::vector<KitRun>> parts(kKitDecks);
     run_jobs(kKitDecks, worker_count(), [&](size_t part, int) {
         const fs::path folder = root / ("kit" + std::to_string(part));
-        const std::string deck = kit_draws_deck(cell, point, corner, thresholds, length, kStepDivisor,
-                                                kit.section, seed + part, per_deck);
+        const std::string deck =
+            kit_draws_deck(cell, point, corner, thresholds, length, kStepDivisor, seed + part, per_deck);
         const SpiceResult result = run_ngspice(folder, "kit.sp", deck);
         parts[part] = read_kit_runs(result.output, folder, cell, point, corner, per_deck);
     });

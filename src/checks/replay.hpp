@@ -22,11 +22,12 @@ struct KitRun {
     std::vector<std::array<double, kMismatchTerms>> draws;
 };
 
-// Deck of `count` runs of one point on the corner's mismatch section from
-// one setseed, printing each instance's drawn terms after each run
+// Deck of `count` runs of one point on the corner's mismatch section
+// (mos_<process>_mismatch) from one setseed, printing each instance's drawn
+// terms after each run
 std::string kit_draws_deck(const Cell& cell, const ArcPoint& point, const Corner& corner,
                            const SwitchThresholds& thresholds, double run_length, int step_divisor,
-                           const std::string& section, std::uint64_t seed, int count);
+                           std::uint64_t seed, int count);
 
 // Runs of a finished kit deck, cut at its "kit run N" lines. A run whose
 // output did not settle, a measure or term that was not printed, or a run

@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <fstream>
 #include <limits>
+#include <map>
 #include <mutex>
 #include <sstream>
 #include <unordered_map>
@@ -148,43 +149,39 @@ std::string range_text(double top) {
 // Current sweep deck
 // ------------------------------------------------------------------
 
-std::string render_current_deck(const TableRequest& request, const GridAxis& axis) {
+namespace {
+
+// Keys of a DC sweep deck: the device, and source and gate levels on the axis
+std::map<std::string, std::string> dc_deck_values(const TableRequest& request, const GridAxis& axis,
+                                                  const char* raw) {
     const double sign = type_sign(request.geometry.type);
     std::string instance = psp_instance(request.geometry, "x1");
     instance = instance.substr(instance.rfind('.') + 1);
-    return render_template(spice_template("device_sweep.sp"),
-                           {{"section", kit::mos_section(request.process)},
-                            {"temp", spice_number(request.temp_c)},
-                            {"model", request.geometry.model()},
-                            {"geometry", request.geometry.spice_parameters()},
-                            {"instance", instance},
-                            {"count", std::to_string(axis.count)},
-                            {"start", spice_number(sign * axis.start)},
-                            {"stop", spice_number(sign * (axis.stop() + 1e-3 * axis.step))},
-                            {"step", spice_number(sign * axis.step)},
-                            {"raw", kCurrentRaw}});
+    return {{"section", kit::mos_section(request.process)},
+            {"temp", spice_number(request.temp_c)},
+            {"model", request.geometry.model()},
+            {"geometry", request.geometry.spice_parameters()},
+            {"instance", instance},
+            {"count", std::to_string(axis.count)},
+            {"start", spice_number(sign * axis.start)},
+            {"stop", spice_number(sign * (axis.stop() + 1e-3 * axis.step))},
+            {"step", spice_number(sign * axis.step)},
+            {"raw", raw}};
+}
+
+}  // namespace
+
+std::string render_current_deck(const TableRequest& request, const GridAxis& axis) {
+    return render_template(spice_template("device_sweep.sp"), dc_deck_values(request, axis, kCurrentRaw));
 }
 
 std::string render_band_deck(const TableRequest& request, const GridAxis& axis) {
     const double sign = type_sign(request.geometry.type);
-    std::string instance = psp_instance(request.geometry, "x1");
-    instance = instance.substr(instance.rfind('.') + 1);
-    const double first = SweepData::band_offset(0);
-    const double last = SweepData::band_offset(kBandOffsets - 1);
-    return render_template(spice_template("device_band.sp"),
-                           {{"section", kit::mos_section(request.process)},
-                            {"temp", spice_number(request.temp_c)},
-                            {"model", request.geometry.model()},
-                            {"geometry", request.geometry.spice_parameters()},
-                            {"instance", instance},
-                            {"count", std::to_string(axis.count)},
-                            {"start", spice_number(sign * axis.start)},
-                            {"stop", spice_number(sign * (axis.stop() + 1e-3 * axis.step))},
-                            {"step", spice_number(sign * axis.step)},
-                            {"offset_start", spice_number(sign * first)},
-                            {"offset_stop", spice_number(sign * (last + 1e-3 * kBandStep))},
-                            {"offset_step", spice_number(sign * kBandStep)},
-                            {"raw", kBandRaw}});
+    auto values = dc_deck_values(request, axis, kBandRaw);
+    values["offset_start"] = spice_number(sign * SweepData::band_offset(0));
+    values["offset_stop"] = spice_number(sign * (SweepData::band_offset(kBandOffsets - 1) + 1e-3 * kBandStep));
+    values["offset_step"] = spice_number(sign * kBandStep);
+    return render_template(spice_template("device_band.sp"), values);
 }
 
 // ------------------------------------------------------------------

@@ -294,15 +294,18 @@ TEST(KitReplay, WorstSampleInBothOrders) {
 
 TEST(KitReplay, KitDeckUsesTheMismatchSection) {
     Fixture fixture;
-    const std::string deck = kit_draws_deck(fixture.cell, inverter_fall(), fixture.corner, SwitchThresholds{},
-                                            1e-9, 200, "mos_tt_mismatch", 42, 16);
+    const std::string deck =
+        kit_draws_deck(fixture.cell, inverter_fall(), fixture.corner, SwitchThresholds{}, 1e-9, 200, 42, 16);
     EXPECT_NE(deck.find(".lib cornerMOSlv.lib mos_tt_mismatch\n"), std::string::npos);
     EXPECT_EQ(deck.find(".lib cornerMOSlv.lib mos_tt\n"), std::string::npos);
     EXPECT_NE(deck.find("setseed 42\n"), std::string::npos);
     EXPECT_NE(deck.find("while run < 16\n"), std::string::npos);
     EXPECT_NE(deck.find("  print @n.xb0.xn0.nsg13_lv_nmos[factuo]\n"), std::string::npos);
-    EXPECT_THROW(kit_draws_deck(fixture.cell, inverter_fall(), fixture.corner, SwitchThresholds{}, 1e-9, 200,
-                                "mos_tt", 42, 16),
+    Corner unknown = fixture.corner;
+    unknown.process = "nokit";
+    EXPECT_THROW(kit_draws_deck(fixture.cell, inverter_fall(), unknown, SwitchThresholds{}, 1e-9, 200, 42, 16),
+                 Error);
+    EXPECT_THROW(kit_draws_deck(fixture.cell, inverter_fall(), fixture.corner, SwitchThresholds{}, 1e-9, 200, 42, 0),
                  Error);
 }
 
