@@ -369,7 +369,8 @@ Vd is -1.75e-6 S/V below the diagonal and -1.30e-6 S/V above it. These
 figures come from doc/review_cases/diagonal_band.py (design review row
 W1). In subthreshold at 125 C the channel there nearly balances the source
 junction leakage, so the channel grid alone missed the source current by
-1.18 pA, more than the 1 pA limit.
+1.18 pA, more than the 1 pA limit, in the tables check of the release run
+at af9ea27.
 
 A band table therefore corrects ln G where \|Vd − Vs\| is under 25 mV. It
 is a second tricubic Hermite grid over gate, source and \|Vd − Vs\|, with
