@@ -14,18 +14,20 @@ vs s 0 0
 X1 d g s 0 {{model}} {{geometry}}
 
 * ------------------------------------------------------------------
-* one drain-gate plane per source level
+* one drain-gate plane per source level, the drain from the source up
 * ------------------------------------------------------------------
+* PSP's channel is symmetric in drain and source, so the half below the
+* diagonal is the mirror of this one.
 .control
 * ngspice 45 runs two OpenMP threads unless told, whatever OMP_NUM_THREADS says
 set num_threads=1
 set appendwrite
-save i(vd) i(vg) i(vs) v(d) v(g) v(s) @n.x1.{{instance}}[ids]
+save i(vd) v(d) v(g) v(s) @n.x1.{{instance}}[ids]
 let index = 0
 while index < {{count}}
   let level = {{start}} + index * ({{step}})
   alter vs dc = $&level
-  dc vd {{start}} {{stop}} {{step}} vg {{start}} {{stop}} {{step}}
+  dc vd $&level {{stop}} {{step}} vg {{start}} {{stop}} {{step}}
   write {{raw}}
   destroy all
   let index = index + 1

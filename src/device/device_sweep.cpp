@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 #include "device/device_sweep.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -35,9 +36,15 @@ constexpr int    kChargeSources = 8;      // source levels per charge deck
 constexpr double kGridTolerance = 1e-6;   // V, sweep point against its grid node
 constexpr double kStepTolerance = 1e-6;   // steps, so a supply on a node keeps that node
 
-const char kCurrentRaw[] = "current.raw";
-const char kBandRaw[]    = "band.raw";
-const char kChargeRaw[]  = "charge.raw";
+const char kCurrentRaw[]     = "current.raw";
+const char kBandRaw[]        = "band.raw";
+const char kChargeRaw[]      = "charge.raw";
+const char kCapacitanceRaw[] = "capacitance.raw";
+
+// Operating-point values of the PSP instance, as the capacitance deck saves them
+const char* const kPointNames[] = {"cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg",
+                                   "csd", "css", "cgsol", "cgdol", "cjs", "cjd"};
+constexpr int kPointValues = sizeof kPointNames / sizeof kPointNames[0];
 
 double type_sign(MosType type) { return type == MosType::Pmos ? -1.0 : 1.0; }
 
@@ -89,8 +96,17 @@ double run_charge_sweep(const TableRequest& request, const ChargeBlock& block,
     const fs::path raw = folder / kChargeRaw;
     fs::remove(raw);
     const SpiceResult result =
-        run_ngspice(folder, "charge.sp", render_charge_deck(request, sweep.charge_axis, block));
+        run_ngspice(folder, "charge.sp", render_charge_deck(request, sweep.ac_axis, block));
     read_charge_sweep(read_raw(raw), block, sweep);
+    return result.cpu_seconds;
+}
+
+double run_capacitance_sweep(const TableRequest& request, const fs::path& folder, SweepData& sweep) {
+    const fs::path raw = folder / kCapacitanceRaw;
+    fs::remove(raw);
+    const SpiceResult result = run_ngspice(folder, "capacitance.sp",
+                                           render_capacitance_deck(request, sweep.point_axis));
+    read_capacitance_sweep(read_raw(raw), request.geometry.type, sweep);
     return result.cpu_seconds;
 }
 
@@ -135,6 +151,15 @@ GridAxis device_charge_axis(double vdd) {
     return GridAxis{kSweepStart, kChargeStep, steps + 1};
 }
 
+GridAxis device_ac_axis(double vdd) {
+    const int charge_steps = device_charge_axis(vdd).count - 1;
+    return GridAxis{kSweepStart, kAcRatio * kChargeStep, (charge_steps + kAcRatio - 1) / kAcRatio + 1};
+}
+
+GridAxis device_point_axis(double vdd) {
+    return GridAxis{kSweepStart, kChargeStep, kAcRatio * (device_ac_axis(vdd).count - 1) + 1};
+}
+
 std::string range_text(double top) {
     char text[32];
     std::snprintf(text, sizeof text, "v%.2f", top);
@@ -175,6 +200,11 @@ std::string render_current_deck(const TableRequest& request, const GridAxis& axi
     return render_template(spice_template("device_sweep.sp"), dc_deck_values(request, axis, kCurrentRaw));
 }
 
+std::string render_capacitance_deck(const TableRequest& request, const GridAxis& axis) {
+    return render_template(spice_template("device_capacitance.sp"),
+                           dc_deck_values(request, axis, kCapacitanceRaw));
+}
+
 std::string render_band_deck(const TableRequest& request, const GridAxis& axis) {
     const double sign = type_sign(request.geometry.type);
     auto values = dc_deck_values(request, axis, kBandRaw);
@@ -187,10 +217,11 @@ std::string render_band_deck(const TableRequest& request, const GridAxis& axis) 
 // ------------------------------------------------------------------
 // Charge deck
 // ------------------------------------------------------------------
-// Capacitances come from AC runs, not from the PSP operating-point values.
-// Those split the channel charge between drain and source differently from
-// what AC and transient runs see (cdg 0.285 fF against 0.385 fF from AC for
-// the 1.48 um NMOS at vg 0.9 V, vd 0.6 V, vs 0.1 V).
+// The PSP operating-point values split the channel charge between drain and
+// source differently from what AC and transient runs see (cdg 0.285 fF
+// against 0.385 fF from AC for the 1.48 um NMOS at vg 0.9 V, vd 0.6 V,
+// vs 0.1 V). The difference is smooth, zero at vd = vs and in subthreshold,
+// so AC decks on every third charge node correct the operating-point sweep.
 
 std::vector<ChargeBlock> charge_blocks(const GridAxis& axis) {
     const int n = axis.count;
@@ -285,9 +316,10 @@ std::string table_deck_key(const std::string& sweep_key, const TableRequest& req
     };
     add(render_current_deck(request, device_current_axis(request.vdd)));
     add(render_band_deck(request, device_current_axis(request.vdd)));
-    const GridAxis charge_axis = device_charge_axis(request.vdd);
-    for (const auto& block : charge_blocks(charge_axis)) {
-        add(render_charge_deck(request, charge_axis, block));
+    add(render_capacitance_deck(request, device_point_axis(request.vdd)));
+    const GridAxis ac_axis = device_ac_axis(request.vdd);
+    for (const auto& block : charge_blocks(ac_axis)) {
+        add(render_charge_deck(request, ac_axis, block));
     }
     return hex_text(hash);
 }
@@ -316,19 +348,28 @@ void check_plane_count(const std::vector<RawPlot>& plots, const char* kind, int 
     }
 }
 
-PlaneVectors plane_vectors(const RawPlot& plot, const char* kind, int plane, std::size_t expected,
-                           MosType type) {
+std::string instance_name(MosType type) {
+    return type == MosType::Pmos ? "nsg13_lv_pmos" : "nsg13_lv_nmos";
+}
+
+PlaneVectors node_vectors(const RawPlot& plot, const char* kind, int plane, std::size_t expected) {
     if (plot.is_complex || plot.points != expected) {
         throw Error(std::string(kind) + " sweep plane " + std::to_string(plane) + " has " +
                     std::to_string(plot.points) + " points, expected " + std::to_string(expected));
     }
-    const std::string instance = type == MosType::Pmos ? "nsg13_lv_pmos" : "nsg13_lv_nmos";
     const auto index = vector_index(plot);
     PlaneVectors vectors;
     vectors.gate = find_vector(index, plot, "v(g)");
     vectors.drain = find_vector(index, plot, "v(d)");
     vectors.source = find_vector(index, plot, "v(s)");
-    vectors.channel = find_vector(index, plot, "i(@n.x1." + instance + "[ids])");
+    return vectors;
+}
+
+PlaneVectors plane_vectors(const RawPlot& plot, const char* kind, int plane, std::size_t expected,
+                           MosType type) {
+    PlaneVectors vectors = node_vectors(plot, kind, plane, expected);
+    vectors.channel =
+        find_vector(vector_index(plot), plot, "i(@n.x1." + instance_name(type) + "[ids])");
     return vectors;
 }
 
@@ -345,64 +386,62 @@ void check_on_grid(const RawPlot& plot, const PlaneVectors& vectors, std::size_t
     }
 }
 
+// Channel current with the sign of vds. PSP reports ids as a magnitude in
+// reverse mode. A reversed channel sign shows at every strong point, so only
+// those are compared with the drain current. At 125 C the drain junction of
+// the 8.96 um PMOS leaks 1.05 nA beside a 2.09 nA channel, which is no sign
+// error.
+double check_channel_sign(double magnitude, double vds, double drain, const char* kind,
+                          std::size_t point, int plane) {
+    const double channel_current = vds > 0 ? magnitude : -magnitude;
+    if (std::abs(channel_current) > kSignCheckCurrent &&
+        std::abs(drain - channel_current) > 0.5 * std::abs(channel_current)) {
+        char text[160];
+        std::snprintf(text, sizeof text, "channel current %.4g A disagrees with drain current %.4g A",
+                      channel_current, drain);
+        throw Error(std::string(text) + " at " + kind + " sweep point " + std::to_string(point) +
+                    " of plane " + std::to_string(plane));
+    }
+    return channel_current;
+}
+
 }  // namespace
 
 void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep) {
     const GridAxis& axis = sweep.current_axis;
     const int n = axis.count;
     const double sign = type_sign(type);
-    const std::size_t expected = static_cast<std::size_t>(n) * n;
     check_plane_count(plots, "current", n);
 
+    // Plane s holds the drain from the source up; the mirror fills the rest
     for (int s = 0; s < n; ++s) {
         const RawPlot& plot = plots[s];
+        const int drains = n - s;
+        const std::size_t expected = static_cast<std::size_t>(n) * drains;
         const PlaneVectors vectors = plane_vectors(plot, "current", s, expected, type);
-        const auto index = vector_index(plot);
-        const std::size_t gate_branch = find_vector(index, plot, "i(vg)");
-        const std::size_t drain_branch = find_vector(index, plot, "i(vd)");
-        const std::size_t source_branch = find_vector(index, plot, "i(vs)");
+        const std::size_t drain_branch = find_vector(vector_index(plot), plot, "i(vd)");
 
         for (std::size_t point = 0; point < expected; ++point) {
-            const int g = static_cast<int>(point / n);
-            const int d = static_cast<int>(point % n);
+            const int g = static_cast<int>(point / drains);
+            const int d = s + static_cast<int>(point % drains);
             const double x[3] = {axis.at(g), axis.at(d), axis.at(s)};
             check_on_grid(plot, vectors, point, sign, x, "current", s);
 
-            // Branch currents flow into the sources, so the device sees their negative
-            const double gate = -sign * plot.value(point, gate_branch);
             const double drain = -sign * plot.value(point, drain_branch);
-            const double source = -sign * plot.value(point, source_branch);
             const double magnitude = plot.value(point, vectors.channel);
-            const double vds = x[1] - x[2];
-            const std::size_t at = SweepData::index(axis, g, d, s);
-            for (double value : {gate, drain, source, magnitude}) {
-                if (!std::isfinite(value)) throw Error("current sweep holds a non-finite value");
+            if (!std::isfinite(drain) || !std::isfinite(magnitude)) {
+                throw Error("current sweep holds a non-finite value");
             }
-
-            // PSP reports ids as a magnitude in reverse mode, so it takes the sign of vds.
-            // The diagonal is filled from its neighbours when the table is made.
-            double channel_current = 0.0;
+            const std::size_t at = SweepData::index(axis, g, d, s);
+            const std::size_t mirror = SweepData::index(axis, g, s, d);
             if (d == s) {
                 sweep.channel_ratio[at] = std::numeric_limits<double>::quiet_NaN();
-            } else {
-                sweep.channel_ratio[at] = magnitude / std::abs(vds);
-                channel_current = vds > 0 ? magnitude : -magnitude;
+                continue;
             }
-            // A reversed channel sign shows at every strong point, so only those
-            // are compared. At 125 C the drain junction of the 8.96 um PMOS leaks
-            // 1.05 nA beside a 2.09 nA channel, which is no sign error.
-            const double drain_rest = drain - channel_current;
-            if (std::abs(channel_current) > kSignCheckCurrent &&
-                std::abs(drain_rest) > 0.5 * std::abs(channel_current)) {
-                char text[160];
-                std::snprintf(text, sizeof text, "channel current %.4g A disagrees with drain current %.4g A",
-                              channel_current, drain);
-                throw Error(std::string(text) + " at sweep point " + std::to_string(point) + " of plane " +
-                            std::to_string(s));
-            }
-            sweep.gate_current[at] = gate;
-            sweep.drain_rest[at] = drain_rest;
-            sweep.source_rest[at] = source + channel_current;
+            const double vds = x[1] - x[2];
+            check_channel_sign(magnitude, vds, drain, "current", point, s);
+            sweep.channel_ratio[at] = magnitude / std::abs(vds);
+            sweep.channel_ratio[mirror] = sweep.channel_ratio[at];
         }
     }
 }
@@ -435,7 +474,10 @@ void read_band_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData&
 
 void read_charge_sweep(const std::vector<RawPlot>& plots, const ChargeBlock& block,
                        SweepData& sweep) {
-    const GridAxis& axis = sweep.charge_axis;
+    const GridAxis& axis = sweep.ac_axis;
+    if (sweep.ac_capacitance.size() != SweepData::points(axis)) {
+        throw Error("AC capacitance has the wrong size");
+    }
     const int n = axis.count;
     const std::size_t expected = static_cast<std::size_t>(block.sources) * 3;
     if (plots.size() != expected) {
@@ -456,7 +498,7 @@ void read_charge_sweep(const std::vector<RawPlot>& plots, const ChargeBlock& blo
             for (int row = 0; row < block.gates; ++row) {
                 for (int column = 0; column < n; ++column) {
                     const int k = row * n + column;
-                    auto& entry = sweep.capacitance[SweepData::index(
+                    auto& entry = sweep.ac_capacitance[SweepData::index(
                         axis, block.first_gate + row, column, block.first_source + level)];
                     for (int t = 0; t < 3; ++t) {
                         const std::string meter =
@@ -466,6 +508,201 @@ void read_charge_sweep(const std::vector<RawPlot>& plots, const ChargeBlock& blo
                         if (!std::isfinite(value)) throw Error("charge sweep holds a non-finite value");
                         entry[t * 3 + excited] = value;
                     }
+                }
+            }
+        }
+    }
+}
+
+void read_capacitance_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep) {
+    const GridAxis& axis = sweep.point_axis;
+    const int n = axis.count;
+    const double sign = type_sign(type);
+    const std::size_t expected = static_cast<std::size_t>(n) * n;
+    check_plane_count(plots, "capacitance", n);
+    if (sweep.point_capacitance.size() != SweepData::points(axis)) {
+        throw Error("operating-point capacitance has the wrong size");
+    }
+
+    const GridAxis& charge = sweep.charge_axis;
+    if (charge.start != axis.start || charge.step != axis.step || charge.count > n) {
+        throw Error("charge grid is not part of the operating-point grid");
+    }
+
+    for (int s = 0; s < n; ++s) {
+        const RawPlot& plot = plots[s];
+        const PlaneVectors vectors = plane_vectors(plot, "capacitance", s, expected, type);
+        const auto index = vector_index(plot);
+        const std::size_t gate_branch = find_vector(index, plot, "i(vg)");
+        const std::size_t drain_branch = find_vector(index, plot, "i(vd)");
+        const std::size_t source_branch = find_vector(index, plot, "i(vs)");
+        std::size_t slot[kPointValues];
+        for (int k = 0; k < kPointValues; ++k) {
+            slot[k] = find_vector(index, plot,
+                                  "@n.x1." + instance_name(type) + "[" + kPointNames[k] + "]");
+        }
+
+        for (std::size_t point = 0; point < expected; ++point) {
+            const int g = static_cast<int>(point / n);
+            const int d = static_cast<int>(point % n);
+            const double x[3] = {axis.at(g), axis.at(d), axis.at(s)};
+            check_on_grid(plot, vectors, point, sign, x, "capacitance", s);
+            double v[kPointValues];
+            for (int k = 0; k < kPointValues; ++k) {
+                v[k] = plot.value(point, slot[k]);
+                if (!std::isfinite(v[k])) throw Error("capacitance sweep holds a non-finite value");
+            }
+
+            // Small currents on the charge grid. Branch currents flow into the
+            // sources, so the device sees their negative.
+            const double gate = -sign * plot.value(point, gate_branch);
+            const double drain = -sign * plot.value(point, drain_branch);
+            const double source = -sign * plot.value(point, source_branch);
+            const double magnitude = plot.value(point, vectors.channel);
+            for (double value : {gate, drain, source, magnitude}) {
+                if (!std::isfinite(value)) throw Error("capacitance sweep holds a non-finite value");
+            }
+            const double channel_current =
+                d == s ? 0.0 : check_channel_sign(magnitude, x[1] - x[2], drain, "capacitance", point, s);
+            if (g < charge.count && d < charge.count && s < charge.count) {
+                const std::size_t at = SweepData::index(charge, g, d, s);
+                sweep.gate_current[at] = gate;
+                sweep.drain_rest[at] = drain - channel_current;
+                sweep.source_rest[at] = source + channel_current;
+            }
+            const double cgg = v[0], cgd = v[1], cgs = v[2], cdg = v[3], cdd = v[4], cds = v[5],
+                         csg = v[6], csd = v[7], css = v[8], cgsol = v[9], cgdol = v[10],
+                         cjs = v[11], cjd = v[12];
+
+            // PSP gives cxy as -d charge[x] / d v[y] off the diagonal. Below the
+            // diagonal it reports every value with drain and source swapped.
+            const std::array<double, 9> own = {cgg + cgsol + cgdol, -(cgd + cgdol), -(cgs + cgsol),
+                                               -(cdg + cgdol),      cdd + cgdol + cjd, -cds,
+                                               -(csg + cgsol),      -csd,              css + cgsol + cjs};
+            std::array<double, 9>& entry = sweep.point_capacitance[SweepData::index(axis, g, d, s)];
+            if (d < s) {
+                const int swap[3] = {0, 2, 1};
+                for (int i = 0; i < 3; ++i) {
+                    for (int j = 0; j < 3; ++j) entry[i * 3 + j] = own[swap[i] * 3 + swap[j]];
+                }
+            } else {
+                entry = own;
+            }
+        }
+    }
+}
+
+// ------------------------------------------------------------------
+// Capacitance merge
+// ------------------------------------------------------------------
+
+namespace {
+
+// One axis of a box of values refined by factor
+std::vector<double> refine_axis(const std::vector<double>& values, const int (&size)[3], int axis,
+                                int factor) {
+    int fine[3] = {size[0], size[1], size[2]};
+    const int count = size[axis];
+    fine[axis] = (count - 1) * factor + 1;
+    auto at = [](const int (&dims)[3], int a, int b, int c) {
+        return (static_cast<std::size_t>(a) * dims[1] + b) * dims[2] + c;
+    };
+
+    // Four nodes and their weights for each fine node
+    std::vector<int> first(fine[axis]);
+    std::vector<std::array<double, 4>> weights(fine[axis]);
+    for (int node = 0; node < fine[axis]; ++node) {
+        const double x = static_cast<double>(node) / factor;
+        first[node] = std::clamp(node / factor - 1, 0, count - 4);
+        for (int k = 0; k < 4; ++k) {
+            double weight = 1.0;
+            for (int j = 0; j < 4; ++j) {
+                if (j != k) weight *= (x - first[node] - j) / (k - j);
+            }
+            weights[node][k] = node % factor == 0 ? (first[node] + k == node / factor ? 1.0 : 0.0)
+                                                  : weight;
+        }
+    }
+
+    std::vector<double> result(static_cast<std::size_t>(fine[0]) * fine[1] * fine[2]);
+    for (int a = 0; a < fine[0]; ++a) {
+        for (int b = 0; b < fine[1]; ++b) {
+            for (int c = 0; c < fine[2]; ++c) {
+                int position[3] = {a, b, c};
+                const int node = position[axis];
+                double value = 0.0;
+                for (int k = 0; k < 4; ++k) {
+                    int coarse[3] = {a, b, c};
+                    coarse[axis] = first[node] + k;
+                    value += weights[node][k] * values[at(size, coarse[0], coarse[1], coarse[2])];
+                }
+                result[at(fine, a, b, c)] = value;
+            }
+        }
+    }
+    return result;
+}
+
+}  // namespace
+
+std::vector<double> refine_grid(const std::vector<double>& values, int count, int factor) {
+    if (count < 4 || factor < 1) {
+        throw Error("a grid of " + std::to_string(count) + " nodes per axis cannot be refined by " +
+                    std::to_string(factor));
+    }
+    if (values.size() != static_cast<std::size_t>(count) * count * count) {
+        throw Error("refined grid holds " + std::to_string(values.size()) + " values, expected " +
+                    std::to_string(count) + " cubed");
+    }
+    std::vector<double> result = values;
+    int size[3] = {count, count, count};
+    for (int axis = 0; axis < 3; ++axis) {
+        result = refine_axis(result, size, axis, factor);
+        size[axis] = (count - 1) * factor + 1;
+    }
+    return result;
+}
+
+void merge_capacitance(SweepData& sweep) {
+    const GridAxis& ac = sweep.ac_axis;
+    const GridAxis& point = sweep.point_axis;
+    const GridAxis& charge = sweep.charge_axis;
+    if (point.count != kAcRatio * (ac.count - 1) + 1 || point.start != ac.start ||
+        charge.start != point.start || std::abs(kAcRatio * point.step - ac.step) > 1e-12 ||
+        std::abs(charge.step - point.step) > 1e-12 || charge.count > point.count) {
+        throw Error("AC, operating-point and charge grids do not nest");
+    }
+    if (sweep.ac_capacitance.size() != SweepData::points(ac) ||
+        sweep.point_capacitance.size() != SweepData::points(point) ||
+        sweep.capacitance.size() != SweepData::points(charge)) {
+        throw Error("capacitance sweeps have the wrong size");
+    }
+
+    // AC less operating point on the AC nodes, refined to the charge step
+    const int m = ac.count;
+    std::array<std::vector<double>, 9> correction;
+    for (int entry = 0; entry < 9; ++entry) {
+        std::vector<double> coarse(SweepData::points(ac));
+        for (int g = 0; g < m; ++g) {
+            for (int d = 0; d < m; ++d) {
+                for (int s = 0; s < m; ++s) {
+                    const std::size_t at = SweepData::index(ac, g, d, s);
+                    const std::size_t below = SweepData::index(point, kAcRatio * g, kAcRatio * d, kAcRatio * s);
+                    coarse[at] = sweep.ac_capacitance[at][entry] - sweep.point_capacitance[below][entry];
+                }
+            }
+        }
+        correction[entry] = refine_grid(coarse, m, kAcRatio);
+    }
+
+    const int n = charge.count;
+    for (int g = 0; g < n; ++g) {
+        for (int d = 0; d < n; ++d) {
+            for (int s = 0; s < n; ++s) {
+                const std::size_t from = SweepData::index(point, g, d, s);
+                auto& entry = sweep.capacitance[SweepData::index(charge, g, d, s)];
+                for (int k = 0; k < 9; ++k) {
+                    entry[k] = sweep.point_capacitance[from][k] + correction[k][from];
                 }
             }
         }
@@ -486,11 +723,13 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
     for (std::size_t r = 0; r < requests.size(); ++r) {
         sweeps[r].current_axis = device_current_axis(requests[r].vdd);
         sweeps[r].charge_axis = device_charge_axis(requests[r].vdd);
+        sweeps[r].point_axis = device_point_axis(requests[r].vdd);
+        sweeps[r].ac_axis = device_ac_axis(requests[r].vdd);
         sweeps[r].allocate();
     }
 
-    // Jobs: one current sweep and several charge blocks per table
-    enum class Sweep { Charge, Current, Band };
+    // Jobs: current, band and capacitance sweeps and AC charge blocks per table
+    enum class Sweep { Charge, Current, Band, Capacitance };
     struct Job {
         std::size_t request;
         Sweep kind;
@@ -498,11 +737,12 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
     };
     std::vector<Job> jobs;
     for (std::size_t r = 0; r < requests.size(); ++r) {
-        for (const auto& block : charge_blocks(sweeps[r].charge_axis)) {
+        for (const auto& block : charge_blocks(sweeps[r].ac_axis)) {
             jobs.push_back({r, Sweep::Charge, block});
         }
         jobs.push_back({r, Sweep::Current, {}});
         jobs.push_back({r, Sweep::Band, {}});
+        jobs.push_back({r, Sweep::Capacitance, {}});
     }
 
     // Progress per table
@@ -540,6 +780,7 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
             case Sweep::Charge: cpu_seconds = run_charge_sweep(request, job.block, folder, sweep); break;
             case Sweep::Current: cpu_seconds = run_current_sweep(request, folder, sweep); break;
             case Sweep::Band: cpu_seconds = run_band_sweep(request, folder, sweep); break;
+            case Sweep::Capacitance: cpu_seconds = run_capacitance_sweep(request, folder, sweep); break;
         }
 
         std::lock_guard<std::mutex> lock(tally_mutex);
@@ -554,6 +795,7 @@ std::vector<std::shared_ptr<DeviceTable>> sweep_tables(const std::vector<TableRe
 
     std::vector<std::shared_ptr<DeviceTable>> tables;
     for (std::size_t r = 0; r < requests.size(); ++r) {
+        merge_capacitance(sweeps[r]);
         tables.push_back(make_table(requests[r].geometry, requests[r].process, requests[r].temp_c,
                                     sweeps[r]));
     }

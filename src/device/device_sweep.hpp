@@ -27,6 +27,7 @@ constexpr double kSweepMargin  = 0.15;    // V above the supply
 constexpr double kSweepCeiling = 1.35;    // V, highest top, that of 1.2 V
 constexpr double kCurrentStep  = 0.025;   // V
 constexpr double kChargeStep   = 0.05;    // V
+constexpr int    kAcRatio      = 3;       // charge steps per AC step
 
 // Top of the grids of a supply. A supply that is not positive, or whose
 // top would lie above the ceiling, is an error.
@@ -34,6 +35,12 @@ double sweep_top(double vdd);
 
 GridAxis device_current_axis(double vdd);
 GridAxis device_charge_axis(double vdd);
+
+// The AC decks sweep every third charge node. Where the charge grid's steps
+// are no multiple of three, the AC grid reaches past its top, and the
+// operating-point sweep, on the charge step, ends there too.
+GridAxis device_ac_axis(double vdd);
+GridAxis device_point_axis(double vdd);
 
 // Top in a file name, 0.55 V as v0p55
 std::string range_text(double top);
@@ -67,6 +74,7 @@ std::string render_current_deck(const TableRequest& request, const GridAxis& axi
 std::string render_band_deck(const TableRequest& request, const GridAxis& axis);
 std::string render_charge_deck(const TableRequest& request, const GridAxis& axis,
                                const ChargeBlock& block);
+std::string render_capacitance_deck(const TableRequest& request, const GridAxis& axis);
 
 // Charge blocks of one table, gate rows outside and source levels inside
 std::vector<ChargeBlock> charge_blocks(const GridAxis& axis);
@@ -95,6 +103,17 @@ void read_current_sweep(const std::vector<RawPlot>& plots, MosType type, SweepDa
 void read_band_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep);
 void read_charge_sweep(const std::vector<RawPlot>& plots, const ChargeBlock& block,
                        SweepData& sweep);
+void read_capacitance_sweep(const std::vector<RawPlot>& plots, MosType type, SweepData& sweep);
+
+// Capacitance matrices at every charge node: the operating-point matrix plus
+// the AC correction, which is exact on AC nodes and interpolated between them
+void merge_capacitance(SweepData& sweep);
+
+// Values on a cubic grid of count nodes per axis, refined by factor to
+// (count - 1) * factor + 1 nodes per axis with cubic Lagrange interpolation
+// along each axis in turn (one-sided in the first and last interval). At
+// least four nodes per axis.
+std::vector<double> refine_grid(const std::vector<double>& values, int count, int factor);
 
 // Instance of the PSP model inside the kit subcircuit, e.g. n.x1.nsg13_lv_nmos
 std::string psp_instance(const Geometry& geometry, const std::string& subcircuit);

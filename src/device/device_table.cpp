@@ -277,10 +277,12 @@ private:
 void SweepData::allocate() {
     const std::size_t current_points = points(current_axis);
     channel_ratio.assign(current_points, 0.0);
-    gate_current.assign(current_points, 0.0);
-    drain_rest.assign(current_points, 0.0);
-    source_rest.assign(current_points, 0.0);
+    gate_current.assign(points(charge_axis), 0.0);
+    drain_rest.assign(points(charge_axis), 0.0);
+    source_rest.assign(points(charge_axis), 0.0);
     capacitance.assign(points(charge_axis), {});
+    point_capacitance.assign(point_axis.count > 0 ? points(point_axis) : 0, {});
+    ac_capacitance.assign(ac_axis.count > 0 ? points(ac_axis) : 0, {});
     band_ratio.assign(band_points(current_axis), 0.0);
 }
 
@@ -353,9 +355,9 @@ std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, const std::str
     const GridAxis& coarse = sweep.charge_axis;
     const std::size_t fine_points = SweepData::points(fine);
     check_size(sweep.channel_ratio, fine_points, "channel");
-    check_size(sweep.gate_current, fine_points, "gate current");
-    check_size(sweep.drain_rest, fine_points, "drain rest");
-    check_size(sweep.source_rest, fine_points, "source rest");
+    check_size(sweep.gate_current, SweepData::points(coarse), "gate current");
+    check_size(sweep.drain_rest, SweepData::points(coarse), "drain rest");
+    check_size(sweep.source_rest, SweepData::points(coarse), "source rest");
     if (sweep.capacitance.size() != SweepData::points(coarse)) {
         throw Error("sweep capacitance has the wrong size");
     }
@@ -398,8 +400,7 @@ std::shared_ptr<DeviceTable> make_table(const Geometry& geometry, const std::str
         for (int d = 0; d < m; ++d) {
             for (int s = 0; s < m; ++s) {
                 const std::size_t to = terminals.node(g, d, s);
-                const std::size_t from = SweepData::index(fine, g * ratio_of_steps,
-                                                          d * ratio_of_steps, s * ratio_of_steps);
+                const std::size_t from = SweepData::index(coarse, g, d, s);
                 terminals.slot(to, kGateCurrent, 0) = sweep.gate_current[from];
                 terminals.slot(to, kDrainRest, 0) = sweep.drain_rest[from];
                 terminals.slot(to, kSourceRest, 0) = sweep.source_rest[from];

@@ -46,21 +46,27 @@ enum TerminalField {
 };
 
 // Swept operating points on cubic grids over (vg, vd, vs) against the bulk,
-// indexed (g * count + d) * count + s. Currents sit on current_axis, the
-// capacitances on charge_axis. capacitance[n][i * 3 + j] is
-// d charge[i] / d v[j] with i, j in gate, drain, source order. band_ratio
+// indexed (g * count + d) * count + s. The channel sits on current_axis,
+// the small currents and the capacitances on charge_axis. capacitance[n][i * 3 + j] is
+// d charge[i] / d v[j] with i, j in gate, drain, source order. It is merged
+// from point_capacitance, the PSP operating-point values on point_axis, and
+// ac_capacitance, the AC decks on ac_axis. band_ratio
 // holds ids / (vd - vs) at vd = vs + (k - kBandNodes + 2) * kBandStep on
 // the current axis in vg and vs, indexed band_index(axis, g, s, k); its
 // middle entry, vd = vs, is not used.
 struct SweepData {
     GridAxis current_axis;
     GridAxis charge_axis;
+    GridAxis point_axis;
+    GridAxis ac_axis;
     std::vector<double> channel_ratio;
     std::vector<double> band_ratio;
     std::vector<double> gate_current;
     std::vector<double> drain_rest;
     std::vector<double> source_rest;
     std::vector<std::array<double, 9>> capacitance;
+    std::vector<std::array<double, 9>> point_capacitance;
+    std::vector<std::array<double, 9>> ac_capacitance;
 
     static std::size_t points(const GridAxis& axis) {
         return static_cast<std::size_t>(axis.count) * axis.count * axis.count;

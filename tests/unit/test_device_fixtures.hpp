@@ -75,9 +75,6 @@ inline SweepData analytic_sweep(const GridAxis& current_axis, const GridAxis& ch
                 const double vg = current_axis.at(g), vd = current_axis.at(d), vs = current_axis.at(s);
                 const std::size_t at = SweepData::index(current_axis, g, d, s);
                 sweep.channel_ratio[at] = d == s ? std::nan("") : std::exp(channel_log(vg, vd, vs));
-                sweep.gate_current[at] = gate_current(vg, vd, vs);
-                sweep.drain_rest[at] = drain_rest(vg, vd, vs);
-                sweep.source_rest[at] = source_rest(vg, vd, vs);
             }
         }
     }
@@ -97,8 +94,12 @@ inline SweepData analytic_sweep(const GridAxis& current_axis, const GridAxis& ch
     for (int g = 0; g < m; ++g) {
         for (int d = 0; d < m; ++d) {
             for (int s = 0; s < m; ++s) {
-                sweep.capacitance[SweepData::index(charge_axis, g, d, s)] =
-                    capacitance(charge_axis.at(g), charge_axis.at(d), charge_axis.at(s));
+                const double vg = charge_axis.at(g), vd = charge_axis.at(d), vs = charge_axis.at(s);
+                const std::size_t at = SweepData::index(charge_axis, g, d, s);
+                sweep.capacitance[at] = capacitance(vg, vd, vs);
+                sweep.gate_current[at] = gate_current(vg, vd, vs);
+                sweep.drain_rest[at] = drain_rest(vg, vd, vs);
+                sweep.source_rest[at] = source_rest(vg, vd, vs);
             }
         }
     }
