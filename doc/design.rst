@@ -198,6 +198,13 @@ NAME:liberty:CELL/CORNER/present and NAME:liberty:CORNER/present of
 signoff/pending, with NAME the stem of the limits file (ci or operandarcs).
 Rows keyed arc: leave out single timing groups (Section 8).
 
+A corner is named PROCESS_SUPPLYV_TEMPC from its own process, vdd and temp,
+with the supply in hundredths of a volt, p for the decimal point and m for
+a minus sign (tt_0p40V_m40C). A limits file whose corner name differs from
+its values is refused with the name, the values that differ and the name
+they give, because the name becomes the Liberty file name and the key of
+the pending rows.
+
 The library holds eight cells: sg13g2_a221oi_1, sg13g2_mux4_1,
 sg13g2_xnor2_1, sg13g2_nor3_2, sg13g2_ebufn_2, sg13g2_buf_8, sg13g2_inv_1
 and sg13g2_nand2_1. The last two are included because Yosys's ABC cannot

@@ -6,11 +6,72 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cmath>
+#include <cstdio>
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
 
 namespace oa {
+
+namespace {
+
+// Whole count as name text, m for minus
+std::string signed_text(double count, int decimals) {
+    char text[400];
+    std::snprintf(text, sizeof text, "%.0f", std::abs(count));
+    std::string digits = text;
+    if (decimals > 0) {
+        while (digits.size() < static_cast<std::size_t>(decimals) + 1) digits.insert(0, "0");
+        digits.insert(digits.size() - decimals, "p");
+    }
+    return (count < 0.0 ? "m" : "") + digits;
+}
+
+std::string number_text(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
+// Fields of NAME that differ from PROCESS_SUPPLYV_TEMPC, all three when the
+// name is not of that shape
+std::vector<std::string> name_disagreements(const Corner& corner, const std::string& expected) {
+    const std::size_t expected_temp = expected.rfind('_');
+    const std::size_t expected_supply = expected.rfind('_', expected_temp - 1);
+    const std::size_t temp_start = corner.name.rfind('_');
+    const std::size_t supply_start = temp_start == std::string::npos || temp_start == 0
+                                         ? std::string::npos
+                                         : corner.name.rfind('_', temp_start - 1);
+
+    const std::vector<std::string> all = {"process = \"" + corner.process + "\"",
+                                          "vdd = " + number_text(corner.vdd),
+                                          "temp = " + number_text(corner.temp)};
+    if (supply_start == std::string::npos) return all;
+
+    std::vector<std::string> differing;
+    if (corner.name.substr(0, supply_start) != expected.substr(0, expected_supply)) differing.push_back(all[0]);
+    if (corner.name.substr(supply_start, temp_start - supply_start) !=
+        expected.substr(expected_supply, expected_temp - expected_supply)) {
+        differing.push_back(all[1]);
+    }
+    if (corner.name.substr(temp_start) != expected.substr(expected_temp)) differing.push_back(all[2]);
+    return differing;
+}
+
+}  // namespace
+
+std::string corner_name(const std::string& process, double vdd, double temp) {
+    const double hundredths = std::round(vdd * 100.0);
+    if (!(std::abs(vdd * 100.0 - hundredths) <= 1e-6)) {
+        throw Error("vdd = " + number_text(vdd) + " is not in hundredths of a volt, which a corner name gives");
+    }
+    const double degrees = std::round(temp);
+    if (!(std::abs(temp - degrees) <= 1e-6)) {
+        throw Error("temp = " + number_text(temp) + " is not in whole degrees, which a corner name gives");
+    }
+    return process + "_" + signed_text(hundredths, 2) + "V_" + signed_text(degrees, 0) + "C";
+}
 
 LibraryPlan read_limits(const std::filesystem::path& path) {
     toml::table table;
@@ -52,6 +113,23 @@ LibraryPlan read_limits(const std::filesystem::path& path) {
         corner.process = *process;
         corner.vdd = *vdd;
         corner.temp = *temp;
+
+        // Name against process, vdd and temp
+        std::string expected;
+        try {
+            expected = corner_name(corner.process, corner.vdd, corner.temp);
+        } catch (const Error& error) {
+            throw Error(path.string() + ": corner " + corner.name + ": " + error.what());
+        }
+        if (corner.name != expected) {
+            const std::vector<std::string> differing = name_disagreements(corner, expected);
+            std::string fields;
+            for (std::size_t k = 0; k < differing.size(); ++k) {
+                fields += (k == 0 ? "" : k + 1 == differing.size() ? " and " : ", ") + differing[k];
+            }
+            throw Error(path.string() + ": corner " + corner.name + " disagrees with " + fields +
+                        "; the name must be " + expected);
+        }
         plan.corners.push_back(corner);
     }
 

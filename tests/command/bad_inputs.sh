@@ -48,10 +48,15 @@ expect_error() {
   if compgen -G "$out/*.lib*" > /dev/null; then fail "a Liberty was written to $out"; fi
 }
 
-# Limits file with one line replaced
+# Limits file with text replaced, given as FROM TO pairs
 limits_with() {
-  sed "s|$1|$2|" "$limits" > "$work/bad.limits.toml"
-  cmp -s "$limits" "$work/bad.limits.toml" && fail "limits edit '$1' did not apply"
+  local edits=()
+  while [ "$#" -ge 2 ]; do
+    grep -qF -- "$1" "$limits" || fail "limits edit '$1' did not apply"
+    edits+=(-e "s|$1|$2|")
+    shift 2
+  done
+  sed "${edits[@]}" "$limits" > "$work/bad.limits.toml"
   echo "$work/bad.limits.toml"
 }
 
@@ -80,9 +85,10 @@ case_kit_missing() {
     run --limits "$(limits_with 'kit  = "ihp-sg13g2"' '')" characterise --out "$out"
 }
 case_process_nokit() {
-  sed '/tt_0p40V_m40C/,/temp/ s/process = "tt"/process = "nokit"/' "$limits" > "$work/bad.limits.toml"
+  sed -e '/tt_0p40V_m40C/,/temp/ s/process = "tt"/process = "nokit"/' \
+      -e 's/"tt_0p40V_m40C"/"nokit_0p40V_m40C"/' "$limits" > "$work/bad.limits.toml"
   grep -q '"nokit"' "$work/bad.limits.toml" || fail "limits edit did not apply"
-  expect_error 'tt_0p40V_m40C' 'mos_nokit' 'mos_ff' -- \
+  expect_error 'nokit_0p40V_m40C' 'mos_nokit' 'mos_ff' -- \
     run --limits "$work/bad.limits.toml" characterise --out "$out"
 }
 case_limits_missing() {
@@ -101,12 +107,38 @@ case_corner_without_vdd() {
     run --limits "$(limits_with 'vdd     = 0.4' '')" characterise --out "$out"
 }
 case_corner_zero_vdd() {
-  expect_error 'tt_0p40V_m40C' 'not a supply' -- \
-    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 0.0')" characterise --out "$out"
+  expect_error 'tt_0p00V_m40C' 'not a supply' -- \
+    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 0.0' 'tt_0p40V_m40C' 'tt_0p00V_m40C')" \
+    characterise --out "$out"
 }
 case_corner_vdd_above_tables() {
-  expect_error 'tt_0p40V_m40C' 'above the device tables' -- \
-    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 2.5')" characterise --out "$out"
+  expect_error 'tt_2p50V_m40C' 'above the device tables' -- \
+    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 2.5' 'tt_0p40V_m40C' 'tt_2p50V_m40C')" \
+    characterise --out "$out"
+}
+case_corner_name_vdd() {
+  expect_error 'bad.limits.toml: corner tt_0p40V_m40C' 'vdd = 0.3;' 'tt_0p30V_m40C' -- \
+    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 0.3')" characterise --out "$out"
+}
+case_corner_name_vdd_last_digit() {
+  expect_error 'corner tt_0p40V_m40C' 'vdd = 0.41;' 'tt_0p41V_m40C' -- \
+    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 0.41')" characterise --out "$out"
+}
+case_corner_name_temp_sign() {
+  expect_error 'corner tt_0p40V_m40C' 'temp = 40;' 'tt_0p40V_40C' -- \
+    run --limits "$(limits_with 'temp    = -40' 'temp    = 40')" characterise --out "$out"
+}
+case_corner_name_sign_dropped() {
+  expect_error 'corner tt_0p40V_40C' 'temp = -40;' 'tt_0p40V_m40C' -- \
+    run --limits "$(limits_with 'tt_0p40V_m40C' 'tt_0p40V_40C')" characterise --out "$out"
+}
+case_corner_name_garbled() {
+  expect_error 'corner tt_low' 'vdd = 0.4 and temp = -40' 'tt_0p40V_m40C' -- \
+    run --limits "$(limits_with 'tt_0p40V_m40C' 'tt_low')" characterise --out "$out"
+}
+case_corner_name_missing() {
+  expect_error 'lacks name, process, vdd or temp' -- \
+    run --limits "$(limits_with 'name    = "tt_0p40V_m40C"' '')" characterise --out "$out"
 }
 case_cell_unknown() {
   expect_error 'no cell sg13g2_nokit_1' -- \

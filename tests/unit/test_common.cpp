@@ -11,6 +11,7 @@
 
 #include <atomic>
 #include <chrono>
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -70,6 +71,94 @@ TEST(Limits, MissingKitFails) {
     std::ofstream(path) << "[[corner]]\nname = \"x\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n"
                            "[library]\ncells = [\"a\"]\n";
     EXPECT_THROW(read_limits(path), Error);
+}
+
+// ------------------------------------------------------------------
+// Corner names
+// ------------------------------------------------------------------
+
+namespace {
+
+// Limits file of one corner, read back; the error message if it is refused
+std::string corner_message(const std::string& name, const std::string& process, const std::string& vdd,
+                           const std::string& temp) {
+    const std::string path = scratch_path("corner.limits.toml");
+    std::ofstream(path) << "kit = \"ihp-sg13g2\"\n[[corner]]\nname = \"" << name << "\"\nprocess = \"" << process
+                        << "\"\nvdd = " << vdd << "\ntemp = " << temp << "\n[library]\ncells = [\"a\"]\n";
+    try {
+        read_limits(path);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+TEST(CornerName, FromProcessSupplyAndTemperature) {
+    EXPECT_EQ(corner_name("tt", 1.2, 25), "tt_1p20V_25C");
+    EXPECT_EQ(corner_name("tt", 0.4, -40), "tt_0p40V_m40C");
+    EXPECT_EQ(corner_name("tt", 0.8, 125), "tt_0p80V_125C");
+    EXPECT_EQ(corner_name("ff", 1.2, 25), "ff_1p20V_25C");
+    EXPECT_EQ(corner_name("tt", 0.05, 0), "tt_0p05V_0C");
+    EXPECT_EQ(corner_name("tt", 0.0, -0.0), "tt_0p00V_0C");
+    EXPECT_THROW(corner_name("tt", 0.405, 25), Error);
+    EXPECT_THROW(corner_name("tt", 1.2, 25.5), Error);
+    EXPECT_THROW(corner_name("tt", std::nan(""), 25), Error);
+}
+
+TEST(CornerName, EveryLimitsFileOfTheTreePasses) {
+    const LibraryPlan release = read_limits("signoff/operandarcs.limits.toml");
+    EXPECT_EQ(release.corners.size(), 12u);
+    for (const char* path : {"signoff/operandarcs.limits.toml", "signoff/ci.limits.toml",
+                             "tests/cases/ff.limits.toml", "tests/cases/release/operandarcs.limits.toml"}) {
+        for (const auto& corner : read_limits(path).corners) {
+            EXPECT_EQ(corner.name, corner_name(corner.process, corner.vdd, corner.temp)) << path;
+        }
+    }
+    EXPECT_EQ(corner_message("tt_0p40V_m40C", "tt", "0.4", "-40"), "");
+    EXPECT_EQ(corner_message("tt_0p40V_m40C", "tt", "0.40", "-40.0"), "");
+}
+
+TEST(CornerName, SupplyOtherThanTheNameFailsNamingBoth) {
+    const std::string message = corner_message("tt_0p40V_m40C", "tt", "0.3", "-40");
+    EXPECT_NE(message.find("corner.limits.toml: corner tt_0p40V_m40C disagrees with vdd = 0.3;"), std::string::npos)
+        << message;
+    EXPECT_NE(message.find("tt_0p30V_m40C"), std::string::npos) << message;
+    EXPECT_EQ(message.find("temp"), std::string::npos) << message;
+
+    EXPECT_NE(corner_message("tt_0p40V_m40C", "tt", "0.41", "-40").find("vdd = 0.41"), std::string::npos);
+    EXPECT_NE(corner_message("tt_0p4V_m40C", "tt", "0.4", "-40").find("tt_0p40V_m40C"), std::string::npos);
+    EXPECT_NE(corner_message("tt_0p40V_m40C", "tt", "0.405", "-40").find("vdd = 0.405 is not in hundredths"),
+              std::string::npos);
+}
+
+TEST(CornerName, TemperatureOtherThanTheNameFailsNamingBoth) {
+    const std::string message = corner_message("tt_0p40V_m40C", "tt", "0.4", "40");
+    EXPECT_NE(message.find("corner tt_0p40V_m40C disagrees with temp = 40;"), std::string::npos) << message;
+    EXPECT_NE(message.find("tt_0p40V_40C"), std::string::npos) << message;
+
+    EXPECT_NE(corner_message("tt_0p40V_40C", "tt", "0.4", "-40").find("tt_0p40V_m40C"), std::string::npos);
+    EXPECT_NE(corner_message("tt_0p40V_m40C", "tt", "0.3", "25").find("vdd = 0.3 and temp = 25"),
+              std::string::npos);
+    EXPECT_NE(corner_message("tt_0p40V_m40C", "tt", "0.4", "-40.5").find("temp = -40.5 is not in whole degrees"),
+              std::string::npos);
+}
+
+TEST(CornerName, ProcessOtherThanTheNameFails) {
+    const std::string message = corner_message("tt_1p20V_25C", "ff", "1.2", "25");
+    EXPECT_NE(message.find("disagrees with process = \"ff\";"), std::string::npos) << message;
+    EXPECT_NE(message.find("ff_1p20V_25C"), std::string::npos) << message;
+}
+
+TEST(CornerName, GarbledOrEmptyNameFails) {
+    for (const char* name : {"tt_low", "", "tt0p40Vm40C", "tt_0p40V_m40C_"}) {
+        const std::string message = corner_message(name, "tt", "0.4", "-40");
+        EXPECT_NE(message.find("the name must be tt_0p40V_m40C"), std::string::npos) << message;
+    }
+    EXPECT_NE(corner_message("tt_low", "tt", "0.4", "-40")
+                  .find("disagrees with process = \"tt\", vdd = 0.4 and temp = -40"),
+              std::string::npos);
 }
 
 TEST(KitRunRoot, OneFolderPerProcessNamedByItsId) {
