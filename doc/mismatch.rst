@@ -96,7 +96,9 @@ name (XN0, say) draws the same normal values in each of them, which never
 meet in one circuit.
 
 The seed is 20261221, set in config/variation.toml. There are 128 samples
-numbered 1 to 128, and sample 0 holds the nominal values. A term's value
+numbered 1 to 128, and sample 0 holds the nominal values. The file holds
+the seed alone, and any other key is an error, because a key such as
+``samples`` would otherwise be ignored while the count stays at 128. A term's value
 is its agauss nominal plus the kit's sigma for that transistor times the
 draw: delvto in volts, factuo as a factor, w and l in metres. The decks
 check writes the table of each corner to build/decks/<corner>/draws.txt,

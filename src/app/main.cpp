@@ -130,6 +130,7 @@ int main(int argc, char** argv) {
         oa::check_corner_supplies(plan);
         oa::check_cells(plan);
         if (characterise->parsed()) oa::check_arc_rows(plan);
+        if (decks->parsed() || replay->parsed()) oa::check_variation();
 
         // The logic checks read the kit and run no program
         if (function->parsed()) return oa::run_function(plan, std::cout);

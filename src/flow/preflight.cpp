@@ -16,6 +16,7 @@
 #include "common/spice_run.hpp"
 #include "device/device_sweep.hpp"
 #include "netlist/netlist.hpp"
+#include "variation/draws.hpp"
 
 namespace oa {
 
@@ -56,6 +57,8 @@ void check_cells(const BuildPlan& plan) {
     const fs::path spice = kit::stdcell_spice();
     for (const auto& cell : plan.cells) read_spice_cell(spice, cell);
 }
+
+void check_variation() { configured_seed(variation_config()); }
 
 void check_programs(const std::vector<std::string>& programs) {
     for (const auto& program : programs) require_program(program);

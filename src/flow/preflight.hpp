@@ -22,6 +22,9 @@ void check_corner_supplies(const BuildPlan& plan);
 // Every cell of the plan in the kit's SPICE netlist
 void check_cells(const BuildPlan& plan);
 
+// Mismatch seed file of the decks and replay checks
+void check_variation();
+
 // Each program on PATH
 void check_programs(const std::vector<std::string>& programs);
 

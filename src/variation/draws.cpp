@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <set>
+#include <sstream>
 
 #include <toml++/toml.hpp>
 
@@ -153,6 +154,20 @@ std::uint64_t configured_seed(const std::filesystem::path& config) {
     } catch (const toml::parse_error& error) {
         throw Error(config.string() + ": " + std::string(error.description()));
     }
+
+    // Known keys only
+    for (const auto& [key, node] : file) {
+        if (key.str() == "seed") continue;
+        std::ostringstream entry;
+        entry << key.str();
+        if (node.is_value()) {
+            entry << " = ";
+            node.visit([&](const auto& value) { entry << value; });
+        }
+        throw Error(config.string() + ": " + entry.str() +
+                    " is not a key of the variation file, which takes seed only");
+    }
+
     const auto seed = file["seed"].value<std::int64_t>();
     if (!seed) throw Error(config.string() + ": seed is missing or not a whole number");
     if (*seed < 0) throw Error(config.string() + ": seed is negative");

@@ -66,7 +66,8 @@ DrawTable make_draw_table(std::uint64_t seed, const std::vector<DrawRequest>& re
 std::string draw_table_text(const DrawTable& table);
 
 // Seed of the committed configuration config/variation.toml. A missing
-// file, key or a value that is not a whole number is an error.
+// file, a missing or unknown key, or a seed that is not a whole number is an
+// error.
 std::uint64_t configured_seed(const std::filesystem::path& config);
 std::filesystem::path variation_config();
 

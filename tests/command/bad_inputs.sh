@@ -60,6 +60,17 @@ limits_with() {
   echo "$work/bad.limits.toml"
 }
 
+# Source tree whose config/variation.toml holds the given text, or none
+# without one
+source_with_variation() {
+  mkdir -p "$work/source/config"
+  for entry in "$source_dir"/*; do
+    [ "$(basename "$entry")" = config ] || ln -s "$entry" "$work/source/"
+  done
+  [ "$#" -eq 0 ] || printf '%b' "$1" > "$work/source/config/variation.toml"
+  echo "$work/source"
+}
+
 # PATH holding only the named programs
 path_with() {
   mkdir -p "$work/bin"
@@ -149,6 +160,31 @@ case_benchmark_cell_unknown() {
 }
 case_benchmark_three_state() {
   expect_error 'sg13g2_ebufn_2' 'three_state' 'no batched ngspice bench' -- run benchmark --cell sg13g2_ebufn_2
+}
+case_variation_unknown_key() {
+  expect_error 'config/variation.toml: samples = 0 is not a key' 'seed only' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation 'seed = 20261221\nsamples = 0\n')" \
+    "$tool" --build "$build" check decks
+}
+case_variation_unknown_key_replay() {
+  expect_error 'config/variation.toml: samples = 0 is not a key' 'seed only' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation 'seed = 20261221\nsamples = 0\n')" \
+    "$tool" --build "$build" check replay
+}
+case_variation_seed_alone() {
+  # The seed alone passes, so the check stops at the Liberty folder next
+  mkdir -p "$work/empty"
+  expect_error 'no Liberty for tt_1p20V_25C' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation 'seed = 20261221\n')" \
+    "$tool" --build "$build" check decks --lib "$work/empty"
+}
+case_variation_garbled() {
+  expect_error 'config/variation.toml' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation 'seed = \n')" "$tool" --build "$build" check decks
+}
+case_variation_missing() {
+  expect_error 'config/variation.toml' 'could not be opened' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation)" "$tool" --build "$build" check decks
 }
 case_pending_missing() {
   expect_error "$work/none.pending" -- run --pending "$work/none.pending" characterise --out "$out"

@@ -228,4 +228,38 @@ TEST(Draws, ConfiguredSeed) {
     EXPECT_THROW(configured_seed(path + ".missing"), Error);
 }
 
+TEST(Draws, SeedAloneIsRead) {
+    const std::string path = scratch_path("variation.toml");
+    std::ofstream(path) << "# seed only\nseed = 20261221\n";
+    EXPECT_EQ(configured_seed(path), 20261221u);
+}
+
+TEST(Draws, UnknownVariationKeyFailsNamingIt) {
+    const std::string path = scratch_path("variation.toml");
+    for (const char* text : {"seed = 20261221\nsamples = 0\n", "samples = 0\nseed = 20261221\n"}) {
+        std::ofstream(path) << text;
+        try {
+            configured_seed(path);
+            FAIL() << "an unknown key was read: " << text;
+        } catch (const Error& error) {
+            const std::string message = error.what();
+            EXPECT_NE(message.find(path + ": samples = 0 is not a key"), std::string::npos) << message;
+            EXPECT_NE(message.find("seed only"), std::string::npos) << message;
+        }
+    }
+    std::ofstream(path) << "seed = 20261221\n[samples]\ncount = 0\n";
+    EXPECT_THROW(configured_seed(path), Error);
+    std::ofstream(path) << "seed = 20261221\nSeed = 1\n";
+    EXPECT_THROW(configured_seed(path), Error);
+}
+
+TEST(Draws, GarbledVariationFileFails) {
+    const std::string path = scratch_path("variation.toml");
+    for (const char* text : {"seed = \n", "seed = 20261221\nsamples = \n", "seed = 1\nseed = 2\n", "",
+                             "seed = -1\n", "seed = \"20261221\"\n"}) {
+        std::ofstream(path) << text;
+        EXPECT_THROW(configured_seed(path), Error) << text;
+    }
+}
+
 }  // namespace oa
