@@ -12,9 +12,10 @@ OperandArcs Reliability
 
 Every input that the tool reads is checked before the first sweep or solve,
 in this order: the worker count, the build folder against the source tree,
-the limits file with its kit key, the pending list, PDK_ROOT, the model
-section and supply of each corner, the cells, the arc rows of the pending
-list, the programs that the command runs and the folders that it writes. A bad input stops the command with exit
+the limits file with its kit key and corner names, the pending list,
+PDK_ROOT, the model section and supply of each corner, the cells, the arc
+rows of the pending list, the seed file of the decks and replay checks, the
+programs that the command runs and the folders that it writes. A bad input stops the command with exit
 status 1 and one line on standard error that names the input, its value and
 what is accepted. Nothing is written to the build or output folder first.
 
@@ -52,7 +53,8 @@ Unit tests are named as ``Suite.Test``. They call functions or arguments
 that f127243 lacks (such as the process of a device table or the staged
 Liberty), so they do not build against it. Where a row has only unit tests,
 its f127243 column gives what the issue reported, and that was not run again
-here.
+here. The third table holds two inputs found at review of 2367c03, and its
+column 2367c03 was made in the same way with the binary of 2367c03.
 
 2.1 Defects Filed Against f127243
 ---------------------------------
@@ -292,6 +294,57 @@ clear.
      - ``sg13g2_ebufn_2: TE_B to Z three_state_enable has no batched ngspice
        bench``
      - BadInput.benchmark_three_state, FlowBenchmark.ThreeStateGroupFails
+
+2.3 Inputs Found Against 2367c03
+--------------------------------
+
+A corner is named from its own process, vdd and temp, as in tt_0p40V_m40C
+(OperandArcs Design, Section 3), and config/variation.toml holds the seed
+alone. Both inputs below had been taken without a word. The cases of rows
+11 to 13 now rename their corner to agree with the edited process or
+supply, so that each still reaches its own check.
+
+The two inputs, what 2367c03 gave and what the tool gives now are listed
+below.
+
+.. list-table:: Inputs found against 2367c03
+   :header-rows: 1
+   :widths: 4 18 18 32 28
+
+   * - No.
+     - Input
+     - 2367c03
+     - Now
+     - Test
+   * - 36
+     - ``samples = 0`` added to config/variation.toml
+     - ignored. ``check decks`` with the committed Liberty files printed
+       seed 20261221 and 128 samples and passed (exit 0). The command tests
+       stop later, at ``no Liberty for tt_1p20V_25C``.
+     - ``FILE: samples = 0 is not a key of the variation file, which takes
+       seed only``, from ``check decks`` and ``check replay``. A missing or
+       garbled file gives ``FILE:`` and its TOML error. The seed alone
+       passes.
+     - BadInput.variation_unknown_key,
+       BadInput.variation_unknown_key_replay,
+       BadInput.variation_seed_alone, BadInput.variation_garbled,
+       BadInput.variation_missing, Draws.UnknownVariationKeyFailsNamingIt,
+       Draws.SeedAloneIsRead, Draws.GarbledVariationFileFails
+   * - 37
+     - corner tt_0p40V_m40C with ``vdd = 0.3``, with 0.41, with
+       ``temp = 40``, named tt_0p40V_40C at -40 C, or named tt_low
+     - accepted under the old name. Each ``characterise`` case gave no
+       error in 30 s and was stopped. ``check decks`` read
+       lib/operandarcs_sg13g2_tt_0p40V_m40C.lib as the 0.3 V corner and
+       failed only on its nom_voltage.
+     - ``FILE: corner tt_0p40V_m40C disagrees with vdd = 0.3; the name must
+       be tt_0p30V_m40C``, and the same for temp and process. A supply that
+       is not in hundredths of a volt or a temperature that is not whole
+       cannot be named and is refused.
+     - BadInput.corner_name_vdd, BadInput.corner_name_vdd_last_digit,
+       BadInput.corner_name_temp_sign, BadInput.corner_name_sign_dropped,
+       BadInput.corner_name_garbled, BadInput.corner_name_missing,
+       CornerName.*
 
 3. Runs
 =======
