@@ -48,11 +48,27 @@ expect_error() {
   if compgen -G "$out/*.lib*" > /dev/null; then fail "a Liberty was written to $out"; fi
 }
 
-# Limits file with one line replaced
+# Limits file with text replaced, given as FROM TO pairs
 limits_with() {
-  sed "s|$1|$2|" "$limits" > "$work/bad.limits.toml"
-  cmp -s "$limits" "$work/bad.limits.toml" && fail "limits edit '$1' did not apply"
+  local edits=()
+  while [ "$#" -ge 2 ]; do
+    grep -qF -- "$1" "$limits" || fail "limits edit '$1' did not apply"
+    edits+=(-e "s|$1|$2|")
+    shift 2
+  done
+  sed "${edits[@]}" "$limits" > "$work/bad.limits.toml"
   echo "$work/bad.limits.toml"
+}
+
+# Source tree whose config/variation.toml holds the given text, or none
+# without one
+source_with_variation() {
+  mkdir -p "$work/source/config"
+  for entry in "$source_dir"/*; do
+    [ "$(basename "$entry")" = config ] || ln -s "$entry" "$work/source/"
+  done
+  [ "$#" -eq 0 ] || printf '%b' "$1" > "$work/source/config/variation.toml"
+  echo "$work/source"
 }
 
 # PATH holding only the named programs
@@ -80,9 +96,10 @@ case_kit_missing() {
     run --limits "$(limits_with 'kit  = "ihp-sg13g2"' '')" characterise --out "$out"
 }
 case_process_nokit() {
-  sed '/tt_0p40V_m40C/,/temp/ s/process = "tt"/process = "nokit"/' "$limits" > "$work/bad.limits.toml"
+  sed -e '/tt_0p40V_m40C/,/temp/ s/process = "tt"/process = "nokit"/' \
+      -e 's/"tt_0p40V_m40C"/"nokit_0p40V_m40C"/' "$limits" > "$work/bad.limits.toml"
   grep -q '"nokit"' "$work/bad.limits.toml" || fail "limits edit did not apply"
-  expect_error 'tt_0p40V_m40C' 'mos_nokit' 'mos_ff' -- \
+  expect_error 'nokit_0p40V_m40C' 'mos_nokit' 'mos_ff' -- \
     run --limits "$work/bad.limits.toml" characterise --out "$out"
 }
 case_limits_missing() {
@@ -101,12 +118,38 @@ case_corner_without_vdd() {
     run --limits "$(limits_with 'vdd     = 0.4' '')" characterise --out "$out"
 }
 case_corner_zero_vdd() {
-  expect_error 'tt_0p40V_m40C' 'not a supply' -- \
-    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 0.0')" characterise --out "$out"
+  expect_error 'tt_0p00V_m40C' 'not a supply' -- \
+    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 0.0' 'tt_0p40V_m40C' 'tt_0p00V_m40C')" \
+    characterise --out "$out"
 }
 case_corner_vdd_above_tables() {
-  expect_error 'tt_0p40V_m40C' 'above the device tables' -- \
-    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 2.5')" characterise --out "$out"
+  expect_error 'tt_2p50V_m40C' 'above the device tables' -- \
+    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 2.5' 'tt_0p40V_m40C' 'tt_2p50V_m40C')" \
+    characterise --out "$out"
+}
+case_corner_name_vdd() {
+  expect_error 'bad.limits.toml: corner tt_0p40V_m40C' 'vdd = 0.3;' 'tt_0p30V_m40C' -- \
+    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 0.3')" characterise --out "$out"
+}
+case_corner_name_vdd_last_digit() {
+  expect_error 'corner tt_0p40V_m40C' 'vdd = 0.41;' 'tt_0p41V_m40C' -- \
+    run --limits "$(limits_with 'vdd     = 0.4' 'vdd     = 0.41')" characterise --out "$out"
+}
+case_corner_name_temp_sign() {
+  expect_error 'corner tt_0p40V_m40C' 'temp = 40;' 'tt_0p40V_40C' -- \
+    run --limits "$(limits_with 'temp    = -40' 'temp    = 40')" characterise --out "$out"
+}
+case_corner_name_sign_dropped() {
+  expect_error 'corner tt_0p40V_40C' 'temp = -40;' 'tt_0p40V_m40C' -- \
+    run --limits "$(limits_with 'tt_0p40V_m40C' 'tt_0p40V_40C')" characterise --out "$out"
+}
+case_corner_name_garbled() {
+  expect_error 'corner tt_low' 'vdd = 0.4 and temp = -40' 'tt_0p40V_m40C' -- \
+    run --limits "$(limits_with 'tt_0p40V_m40C' 'tt_low')" characterise --out "$out"
+}
+case_corner_name_missing() {
+  expect_error 'lacks name, process, vdd or temp' -- \
+    run --limits "$(limits_with 'name    = "tt_0p40V_m40C"' '')" characterise --out "$out"
 }
 case_cell_unknown() {
   expect_error 'no cell sg13g2_nokit_1' -- \
@@ -117,6 +160,31 @@ case_benchmark_cell_unknown() {
 }
 case_benchmark_three_state() {
   expect_error 'sg13g2_ebufn_2' 'three_state' 'no batched ngspice bench' -- run benchmark --cell sg13g2_ebufn_2
+}
+case_variation_unknown_key() {
+  expect_error 'config/variation.toml: samples = 0 is not a key' 'seed only' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation 'seed = 20261221\nsamples = 0\n')" \
+    "$tool" --build "$build" check decks
+}
+case_variation_unknown_key_replay() {
+  expect_error 'config/variation.toml: samples = 0 is not a key' 'seed only' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation 'seed = 20261221\nsamples = 0\n')" \
+    "$tool" --build "$build" check replay
+}
+case_variation_seed_alone() {
+  # The seed alone passes, so the check stops at the Liberty folder next
+  mkdir -p "$work/empty"
+  expect_error 'no Liberty for tt_1p20V_25C' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation 'seed = 20261221\n')" \
+    "$tool" --build "$build" check decks --lib "$work/empty"
+}
+case_variation_garbled() {
+  expect_error 'config/variation.toml' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation 'seed = \n')" "$tool" --build "$build" check decks
+}
+case_variation_missing() {
+  expect_error 'config/variation.toml' 'could not be opened' -- \
+    env OPERANDARCS_SOURCE_DIR="$(source_with_variation)" "$tool" --build "$build" check decks
 }
 case_pending_missing() {
   expect_error "$work/none.pending" -- run --pending "$work/none.pending" characterise --out "$out"
