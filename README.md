@@ -49,4 +49,4 @@ The project needs these tools on the machine, used where they are installed.
 
 ## 3. Build Dependencies
 
-The tool is C++17, built with CMake and g++ 12 without -march=native. It uses Eigen 3.4, Boost.Math, CLI11, toml++ and GoogleTest from Debian's packages, which `.ci/run` installs.
+The tool is C++17, built with CMake and g++ 12 without -march=native. It uses Eigen 3.4, Boost.Math, CLI11, toml++ and GoogleTest from Debian's packages, and compiles through Debian's ccache (4.8 or later) when it is found. `.ci/run` installs them all. The compiler cache is kept in build/ccache, never under HOME, and `-DOPERANDARCS_CCACHE_DIR` can name another folder.
