@@ -852,10 +852,15 @@ applies to a copy, each a [[fault]] entry added with the part it tests.
 tie_off_side_input.patch ties side input B low while A toggles in the arc
 enumeration. sg13g2_xnor2_1 then loses its A condition at B = 1 and its A
 arc turns negative_unate, and sg13g2_nand2_1 loses its A arc. The entry's
-command builds the patched tool in build/fault of the copy and runs the own
+command builds the patched tool in build-fault of the copy and runs the own
 arcs check, which must fail and print "kit when B of A to Y combinational
-not derived". It builds afresh because the copied build folder's CMake
-cache names the original source tree. The second fault drops one
+not derived". It configures a new build folder because the copied build
+folder's CMake cache names the original source tree, but it compiles
+through the copy's build/ccache. ccache hashes paths below the source tree
+relative to the build folder, so build-fault is placed at the top of the
+copy, at the depth of build/. Only src/common/kit.cpp, which alone is given
+the absolute folders, and the patched file are then compiled (Section 13).
+The second fault drops one
 transistor's series mismatch source in the solver, not in the draw table,
 and must fail the sigma check (``unbuilt:fault-dropped-mismatch-source``).
 It does not exist yet.
@@ -966,6 +971,40 @@ it device tables.
    * - The same at f127243
      - 497 s
 
+Every build compiles through ccache, where it is installed, with its cache
+in build/ccache. A fresh clone starts with an empty cache, so the main
+build of CI is not shortened, but the sign-off's copies of the tree reuse
+its objects. The time of the faults check, which runs the tie-off command on a clean copy and on the
+patched copy, is given below with the run that made it. Both runs followed
+``cmake --build build -j 2`` and ran ``signoff run signoff/ci.toml --only
+faults``, each pinned to cores 6 and 7 with ``taskset -c 6,7``. The split
+between the copies is taken from the times of the check's logs.
+
+.. list-table:: Tie-off fault time on 2 cores
+   :header-rows: 1
+   :widths: 50 16 17 17
+
+   * - Run
+     - Faults check
+     - Clean copy
+     - Patched copy
+   * - 2367c03, the tool built afresh in build/fault
+     - 333 s
+     - 165 s
+     - 167 s
+   * - afe45f8, through the copy's build/ccache
+     - 22.5 s
+     - 8 s
+     - 13 s
+
+A second run at afe45f8 took 20 s. The fault command was also run by hand
+at afe45f8 on a copy of the tree and build/ at another absolute path,
+pinned to the same cores, with the statistics of the copy's cache cleared
+first. Without the patch it exited 0 with no arcs failure in 7.5 s, and 51
+of its 52 compiles were cache hits, kit.cpp being compiled. With the patch
+it exited 1 and printed the expected line in 12.2 s, and 50 of 52 were
+hits, kit.cpp and src/logic/arcs.cpp being compiled.
+
 13.1 Speed Benchmark
 --------------------
 
@@ -1070,9 +1109,9 @@ tt_1p20V_25C and 1.3 ms at tt_0p40V_m40C, and ngspice 31 ms and 26 ms.
 
 The repository folders are listed below. Built files go to the CMake build
 folder, build/ in the test command, which git ignores. It holds the Liberty
-files in lib/, the device tables in device/, the Monte Carlo sample decks
-of the last decks check in decks/ and one scratch folder per process in
-runs/PID-XXXXXX/. The files of a run folder (decks, ngspice
+files in lib/, the device tables in device/, the compiler cache in ccache/,
+the Monte Carlo sample decks of the last decks check in decks/ and one
+scratch folder per process in runs/PID-XXXXXX/. The files of a run folder (decks, ngspice
 output, OpenSTA and Yosys logs) are kept for inspection, except the device
 sweep folders, which are removed once their tables are built. Any run
 folder whose process has ended may be deleted.
