@@ -574,13 +574,18 @@ void read_capacitance_sweep(const std::vector<RawPlot>& plots, MosType type, Swe
                          csg = v[6], csd = v[7], css = v[8], cgsol = v[9], cgdol = v[10],
                          cjs = v[11], cjd = v[12];
 
-            // PSP gives cxy as -d charge[x] / d v[y] off the diagonal. Below the
-            // diagonal it reports every value with drain and source swapped.
+            // PSP gives cxy as -d charge[x] / d v[y] off the diagonal. Where vd
+            // lies below vs it reports every value with drain and source
+            // swapped. On the diagonal the sweep's rounding decides (vd - vs of
+            // -1.4e-17 V swaps the junctions of a 1.48 um NMOS of two fingers),
+            // so the node voltages as swept are compared, not the grid indices.
+            const double drain_above =
+                sign * (plot.value(point, vectors.drain) - plot.value(point, vectors.source));
             const std::array<double, 9> own = {cgg + cgsol + cgdol, -(cgd + cgdol), -(cgs + cgsol),
                                                -(cdg + cgdol),      cdd + cgdol + cjd, -cds,
                                                -(csg + cgsol),      -csd,              css + cgsol + cjs};
             std::array<double, 9>& entry = sweep.point_capacitance[SweepData::index(axis, g, d, s)];
-            if (d < s) {
+            if (drain_above < 0.0) {
                 const int swap[3] = {0, 2, 1};
                 for (int i = 0; i < 3; ++i) {
                     for (int j = 0; j < 3; ++j) entry[i * 3 + j] = own[swap[i] * 3 + swap[j]];

@@ -4,8 +4,10 @@
 #include "flow/characterise.hpp"
 
 #include <algorithm>
-#include <map>
+#include <atomic>
 #include <cstdio>
+#include <ctime>
+#include <map>
 #include <memory>
 #include <mutex>
 
@@ -304,6 +306,18 @@ private:
     std::map<std::string, EdgeValue> values_;
 };
 
+// Transients of one cell and the CPU time of their threads
+struct SolveTally {
+    std::atomic<long> transients{0};
+    std::atomic<long long> cpu_ns{0};
+};
+
+long long thread_cpu_ns() {
+    timespec now{};
+    clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
+    return static_cast<long long>(now.tv_sec) * 1000000000LL + now.tv_nsec;
+}
+
 // What every bench of one corner shares
 struct CornerBench {
     const Corner& corner;
@@ -313,6 +327,7 @@ struct CornerBench {
     std::vector<double> loads;   // pF
     int workers = 1;
     std::shared_ptr<EdgeCache> cache = std::make_shared<EdgeCache>();
+    std::shared_ptr<SolveTally> tally = std::make_shared<SolveTally>();
 };
 
 EdgeRails pin_rails(const CellLogic& logic, const std::string& pin, const Assignment& side) {
@@ -386,6 +401,15 @@ public:
                                 group_.output + " " + assignment_text(state.side) +
                                 (state.input_rises ? " r" : " f") + (output_rises ? "r" : "f") + point_text;
         return bench_.cache->get(key, [&]() -> EdgeValue {
+            const long long start = thread_cpu_ns();
+            struct Count {
+                SolveTally& tally;
+                long long start;
+                ~Count() {
+                    tally.transients += 1;
+                    tally.cpu_ns += thread_cpu_ns() - start;
+                }
+            } count{*bench_.tally, start};
             const std::string label = label_ + " " + edge_name(output_rises) + " slew " + std::to_string(slew) +
                                       " ns load " + std::to_string(load) + " pF from " +
                                       assignment_text(state.side) + ", sample 0";
@@ -681,10 +705,20 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
         data.area = read_cell_size(kit::stdcell_lef(), cell.name).area();
         for (const auto& pin : logic.inputs) data.pins.push_back(input_pin(cell, logic, pin, bench));
         const std::vector<GroupPlan> groups = plan_groups(logic);
+        bench.tally->transients = 0;
+        bench.tally->cpu_ns = 0;
         for (const auto& output : logic.outputs) {
             data.pins.push_back(output_pin(cell, logic, output, groups, bench, plan, result));
         }
         result.cells.push_back(data);
+
+        // Cost of the cell's table transients, pin benches left out
+        const long transients = bench.tally->transients;
+        const double cpu = 1e-9 * static_cast<double>(bench.tally->cpu_ns);
+        char text[160];
+        std::snprintf(text, sizeof text, ": %ld transients, %.1f CPU s, %.2f ms each", transients, cpu,
+                      transients > 0 ? 1e3 * cpu / transients : 0.0);
+        progress(cell.name + " at " + corner.name + text);
     }
     check_slew_index(corner, result.cells, bench.slews);
     report_excursions(corner, cells, library);

@@ -440,6 +440,30 @@ TEST(CapacitanceSweep, BuildsMatrixAndSwapsBelowTheDiagonal) {
     }
 }
 
+// On the diagonal the sign of vd - vs as swept decides, as it does in PSP
+TEST(CapacitanceSweep, DiagonalSwapsByTheSweptVoltages) {
+    for (MosType type : {MosType::Nmos, MosType::Pmos}) {
+        const double sign = type == MosType::Pmos ? -1.0 : 1.0;
+        auto plots = capacitance_planes(type);
+        const std::size_t width = plots[2].variables.size();
+        const std::size_t below = (3 * kAxis.count + 2) * width;   // vg 0, vd = vs = -0.05
+        const std::size_t level = (1 * kAxis.count + 2) * width;   // vg -0.1, vd = vs = -0.05
+        plots[2].real[below + 1] = plots[2].real[below + 3] - sign * 1.4e-17;
+        plots[2].real[level + 1] = plots[2].real[level + 3];
+        SweepData sweep = empty_sweep();
+        read_capacitance_sweep(plots, type, sweep);
+
+        const auto& swapped = sweep.point_capacitance[SweepData::index(kAxis, 3, 2, 2)];
+        const double v = kAxis.at(2);
+        EXPECT_DOUBLE_EQ(swapped[4], point_value(8, 0.0, v, v) + point_value(9, 0.0, v, v) +
+                                         point_value(11, 0.0, v, v));   // css + cgsol + cjs
+        const auto& kept = sweep.point_capacitance[SweepData::index(kAxis, 1, 2, 2)];
+        const double g = kAxis.at(1);
+        EXPECT_DOUBLE_EQ(kept[4], point_value(4, g, v, v) + point_value(10, g, v, v) +
+                                      point_value(12, g, v, v));   // cdd + cgdol + cjd
+    }
+}
+
 TEST(CapacitanceSweep, SplitsChannelFromRestOnBothSides) {
     for (MosType type : {MosType::Nmos, MosType::Pmos}) {
         SweepData sweep = empty_sweep();
