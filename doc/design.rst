@@ -315,7 +315,7 @@ ngspice sweeps each distinct geometry once per temperature and voltage
 range, with one transistor of the kit's subcircuit and its bulk at 0 V.
 Gate, drain and source are swept from -0.15 V to the corner's supply plus
 0.15 V. The channel current uses a 25 mV grid and the other fields a 50 mV
-grid. Both grids end on the first 50 mV point at or above vdd + 0.15 V,
+grid, whose capacitances are corrected by AC runs on a 150 mV grid. Both grids end on the first 50 mV point at or above vdd + 0.15 V,
 because the small currents of the 50 mV grid are read from the channel
 sweep at its points. Where the first 25 mV point at or above
 vdd + 0.15 V is not a 50 mV point, the channel grid ends 25 mV past it (a
@@ -353,11 +353,12 @@ channel grid).
      - 29
      - 15
 
-In the characterise run of tt_0p40V_m40C alone at f58f948, with two
-workers on two cores, the 0.74 µm NMOS table
-(``nmos_w0.74u_l130n_ng1_m1_...``) took 6.0 CPU s to sweep, and each of the
-eleven tables of the CI cells took 5.0 to 6.4 CPU s. The six 1.2 V, 25 C
-tables that ``check tables`` swept at the same commit took 54.6 to
+The characterise run of both CI corners at 2949e44, with six workers
+pinned to six cores while builds used the other two, swept the eleven
+0.4 V tables at -40 C in 2.6 to 3.0 CPU s each and the eleven 1.2 V
+tables at 25 C in 13.0 to 14.9 CPU s each. With the sweep of f58f948,
+which ran AC decks at every charge node and the whole channel cube, the
+0.4 V tables took 5.0 to 6.4 CPU s each and six 1.2 V tables 54.6 to
 73.6 CPU s each.
 
 The channel current ids of the PSP instance is stored as
@@ -393,15 +394,72 @@ zero, so G stays smooth where a lookup leaves the band. The band sweep
 22.5 mV below to 22.5 mV above the source in 2.5 mV steps at every gate
 and source node of the channel grid.
 
-The capacitance matrix comes from ngspice AC runs at 1 MHz with each
-terminal excited in turn, so intrinsic, overlap and junction charge are
-included. The PSP operating-point capacitances are not used, because they
-split the channel charge between drain and source differently from AC and
-transient runs. Terminal charges are integrated from the matrix along the
-grid axes, from zero charge at zero bias. The kit's drain and source charge
-is not a state function, so the tables keep the gate row and the diagonal
-and miss the drain and source cross terms slightly
-(``miss:device-nonconservative-charge``).
+The channel sweep covers the half of the cube where the drain lies at or
+above the source, and the other half is its mirror, because PSP's channel
+is symmetric in drain and source. Exchanging vd and vs at 40 random biases
+gave the same ids to every digit that ngspice printed for the 1.48 µm NMOS
+and the 8.96 µm PMOS, whose junctions are not symmetric (ng of 2 and 8,
+doc/review_cases/capacitance_correction.py). The small
+currents, which hold those junctions, are not mirrored. They come from the
+operating-point sweep below, over the whole cube on the 50 mV grid.
+
+The capacitance matrix holds intrinsic, overlap and junction charge. It is
+the PSP operating-point capacitances (cgg to css, cgsol, cgdol, cjs and
+cjd), saved by one DC sweep on the 50 mV grid (spice/device_capacitance.sp),
+corrected by ngspice AC runs at 1 MHz on every third node of that grid
+(150 mV), each terminal excited in turn. Below the diagonal PSP reports
+every operating-point value with drain and source exchanged, and the sweep
+reader exchanges them back. The gate row then equals AC. The drain and
+source rows do not, because PSP's operating-point values split the channel
+charge between drain and source differently from what AC and transient
+runs see. For a 2.22 µm NMOS of one finger at vg 0.8 V, vd 0.6 V and
+vs 0.1 V, dQd/dVg
+is -1.857 fF by AC and -1.730 fF from the operating point. The difference
+is zero at vd = vs and in subthreshold, grows with the inversion charge up
+to 0.38 fF and is smooth, so it is taken on the AC nodes and interpolated
+between them by cubic Lagrange interpolation along each axis in turn.
+Where a supply's charge grid is no whole number of AC steps, both the AC
+grid and the operating-point sweep reach one AC step past its top.
+
+The method was chosen by measurement. Over two planes of the same NMOS
+(vs 0 V and 0.3 V, 961 bias points each, doc/review_cases/capacitance_correction.py),
+the correction interpolated from 150 mV nodes missed AC by at most
+0.0072 fF, 0.28% of the terminal's own capacitance, and from 100 mV nodes
+by 0.06%. The whole AC matrix interpolated from the same coarser grids
+missed by 2.73% and 1.43%, and the operating-point values alone miss by the
+full correction, up to 0.38 fF. Both break the 2% limit of the tables check.
+
+The cost of a 1.2 V table at 25 C is given below per deck for the 2.22 µm
+NMOS of three fingers, from the characterise run of both CI corners at bf4ccce (six workers
+pinned to six cores while builds used the other two). The nine tables that
+run swept at 25 C took 14.0 to 15.4 CPU s each. In ``check tables`` of
+sg13g2_inv_1 at 1.2 V, run with four workers on four cores under the same
+load, the 0.74 µm NMOS and the 1.12 µm PMOS took 15.0 and 13.6 CPU s at
+bf4ccce, against 76.9 and 79.2 CPU s at 2367c03, and the worst figures of
+the tables check moved by at most 0.004 of its limit.
+
+.. list-table:: Sweep cost of the 2.22 µm NMOS table (ng = 3) at 1.2 V, 25 C
+   :header-rows: 1
+   :widths: 46 26 28
+
+   * - Deck
+     - Points
+     - CPU s
+   * - channel, half cube at 25 mV
+     - 115,351
+     - 6.1
+   * - band
+     - 70,699
+     - 3.9
+   * - operating-point capacitances and small currents at 50 mV
+     - 29,791
+     - 2.4
+   * - AC at 150 mV, two decks
+     - 1,331, three runs each
+     - 2.3
+   * - table
+     -
+     - 14.8
 
 Lookup is tricubic Hermite interpolation, and its derivatives feed the
 Newton Jacobian. Outside its grid a field extends linearly, and the table

@@ -42,6 +42,9 @@ plan it read took the band's first node from a symmetric extrapolation
 across the diagonal. The kink of W1 was found after the review was asked
 for, so the band was built with one field for each side instead.
 Rows X1 and X2 are failing cases found while the kit-draws replay was built.
+Row D4 is finding D4 of Design Review of the Architecture, Section 4. Rows
+Y1 and Y2 are failing cases found while the device sweeps were cut to a
+fifth of their cost.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -902,6 +905,42 @@ document is named.
      - The nominal delay that the replay check prints, 102.373 ps at
        31ffc95, against 102.380 ps from doc/review_cases/mismatch_sigma.py
        at the same point.
+
+   * - D4
+     - The order of budget cuts rested on a share that the measured times
+       contradict. The plan named the solver's samples and the sweeps as
+       nine tenths of CI, while the two fault compiles were as large.
+     - medium
+     - Section 13 ranks the cuts by the shares of a CI run pinned to two
+       cores and builds the Monte Carlo estimate from each cell's measured
+       cost per transient at each CI corner, with the counts behind each
+       row. The fault compile goes through ccache and the sweep through
+       operating-point values (Section 5).
+     - The CI run named in Section 13, and
+       doc/review_cases/monte_carlo_budget.py on its characterise log.
+   * - Y1
+     - Below the diagonal (vd under vs) PSP reports every operating-point
+       capacitance with drain and source exchanged. Read as named, a
+       2.22 µm NMOS of one finger at vs 0.6 V, vg 0.8 V, vd 0.1 V has a
+       drain capacitance of 2.12 fF where AC gives 2.76 fF
+       (doc/review_cases/capacitance_correction.py).
+     - high
+     - The sweep reader exchanges drain and source of every value where vd
+       lies below vs (Section 5).
+     - CapacitanceSweep.BuildsMatrixAndSwapsBelowTheDiagonal, and the
+       tables check in CI at both corners.
+   * - Y2
+     - On the diagonal, PSP's orientation follows the sign of vd - vs as
+       the DC sweep rounds it. The plane at vs = 0 reaches vd = vs as
+       -1.4e-17 V and reports the junctions exchanged, so the tables of the
+       four devices with unequal drain and source junctions (ng of 2 and 8)
+       missed the tables check's capacitance limit by up to 8.2 times near
+       the diagonal in the first run of the new sweep.
+     - high
+     - The reader decides the exchange by the swept node voltages instead
+       of the grid indices (Section 5).
+     - CapacitanceSweep.DiagonalSwapsByTheSweptVoltages, and the tables
+       check in CI at both corners.
 
 3. Second Review Cases
 ======================
