@@ -26,8 +26,11 @@ step() {
 }
 
 # Build
+echo "=== build"
+build_start=$(date +%s)
 cmake -S . -B build -G "Unix Makefiles" -DCMAKE_BUILD_TYPE=Release >/dev/null || exit 1
 cmake --build build -j "$jobs" || exit 1
+echo "--- build: $(( $(date +%s) - build_start )) s"
 
 # Unit tests
 step unit ctest --test-dir build --output-on-failure -j "$jobs"
