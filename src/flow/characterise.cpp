@@ -39,6 +39,16 @@ EdgeValue slowest(const std::vector<EdgeValue>& candidates) {
     return worst;
 }
 
+EdgeValue slowest_and_largest(const std::vector<EdgeValue>& candidates) {
+    EdgeValue value = slowest(candidates);
+    for (const auto& candidate : candidates) value.transition = std::max(value.transition, candidate.transition);
+    return value;
+}
+
+EdgeValue group_edge(const GroupPlan& group, const std::vector<EdgeValue>& candidates) {
+    return group.when.empty() ? slowest_and_largest(candidates) : slowest(candidates);
+}
+
 double largest_transition_at_largest_load(const std::vector<CellData>& cells) {
     double largest = 0.0;
     bool found = false;
@@ -200,82 +210,6 @@ void check_arc_rows(const BuildPlan& plan) {
     }
 }
 
-// ------------------------------------------------------------------
-// Steps of a slowest-state table
-// ------------------------------------------------------------------
-
-std::string TransitionStep::text() const {
-    char line[160];
-    const double jump = std::abs(after - before);
-    std::snprintf(line, sizeof line, "%s transition steps by %.2f ps (%.2f%%) at slew %.6g ns, load %.6g pF",
-                  output_rises ? "rise" : "fall", jump * 1e3, 100.0 * jump / std::max(before, after), slew, load);
-    return std::string(line) + " where the slowest side state changes from " + from + " to " + to +
-           ", which no grid resolves";
-}
-
-bool step_beyond_bound(double before, double after, const AccuracyBound& bound) {
-    const double allowed = std::max(bound.relative * std::max(std::abs(before), std::abs(after)), bound.absolute);
-    return std::abs(after - before) > allowed;
-}
-
-std::optional<TransitionStep> find_transition_step(const StateTable& table, bool output_rises,
-                                                   const std::vector<double>& slews,
-                                                   const std::vector<double>& loads) {
-    auto search = [&](double slew_0, double load_0, double slew_1, double load_1) -> std::optional<TransitionStep> {
-        auto at = [&](double share) {
-            return std::pair{slew_0 + share * (slew_1 - slew_0), load_0 + share * (load_1 - load_0)};
-        };
-        const std::size_t low_state = table.slowest(slew_0, load_0);
-        std::size_t high_state = table.slowest(slew_1, load_1);
-        if (low_state == high_state) return std::nullopt;
-
-        // Near-equal states, as those differing only in inputs off the path,
-        // swap often and are not searched
-        const AccuracyBound half{0.5 * AccuracyBound{}.relative, 0.5 * AccuracyBound{}.absolute};
-        if (!step_beyond_bound(table.transition(low_state, slew_0, load_0),
-                               table.transition(high_state, slew_0, load_0), half) &&
-            !step_beyond_bound(table.transition(low_state, slew_1, load_1),
-                               table.transition(high_state, slew_1, load_1), half)) {
-            return std::nullopt;
-        }
-        double low = 0.0;
-        double high = 1.0;
-        for (int bisection = 0; bisection < kStepBisections; ++bisection) {
-            const double middle = 0.5 * (low + high);
-            const auto [slew, load] = at(middle);
-            const std::size_t state = table.slowest(slew, load);
-            if (state == low_state) {
-                low = middle;
-            } else {
-                high = middle;
-                high_state = state;
-            }
-        }
-        const auto [slew, load] = at(high);
-        TransitionStep step;
-        step.output_rises = output_rises;
-        step.slew = slew;
-        step.load = load;
-        step.from = table.name(low_state);
-        step.to = table.name(high_state);
-        step.before = table.transition(low_state, slew, load);
-        step.after = table.transition(high_state, slew, load);
-        if (!step_beyond_bound(step.before, step.after)) return std::nullopt;
-        return step;
-    };
-    for (std::size_t i = 0; i < slews.size(); ++i) {
-        for (std::size_t j = 0; j < loads.size(); ++j) {
-            if (i + 1 < slews.size()) {
-                if (auto step = search(slews[i], loads[j], slews[i + 1], loads[j])) return step;
-            }
-            if (j + 1 < loads.size()) {
-                if (auto step = search(slews[i], loads[j], slews[i], loads[j + 1])) return step;
-            }
-        }
-    }
-    return std::nullopt;
-}
-
 namespace {
 
 // ------------------------------------------------------------------
@@ -388,9 +322,6 @@ public:
     }
 
     std::size_t count(bool output_rises) const { return states_.at(output_rises).size(); }
-    std::string side_text(bool output_rises, std::size_t index) const {
-        return assignment_text(states_.at(output_rises)[index].side);
-    }
 
     // One side state at one point, in s
     EdgeValue solve(bool output_rises, std::size_t index, double slew, double load) const {
@@ -433,28 +364,17 @@ public:
         });
     }
 
-    // Index of the slowest side state; the first on a tie
-    std::size_t slowest_state(bool output_rises, double slew, double load) const {
-        std::size_t worst = 0;
-        double delay = solve(output_rises, 0, slew, load).delay;
-        for (std::size_t index = 1; index < count(output_rises); ++index) {
-            const double other = solve(output_rises, index, slew, load).delay;
-            if (other > delay) {
-                worst = index;
-                delay = other;
-            }
-        }
-        return worst;
-    }
-
-    // Table values at a grid point in ns, each edge the slowest side state
+    // Table values at a grid point in ns
     GridValues values(const GridSample& sample) const {
         GridValues values(4, 0.0);
         for (bool output_rises : {true, false}) {
-            const EdgeValue worst =
-                solve(output_rises, slowest_state(output_rises, sample.slew, sample.load), sample.slew, sample.load);
-            values[output_rises ? kCellRise : kCellFall] = worst.delay * 1e9;
-            values[output_rises ? kRiseTransition : kFallTransition] = worst.transition * 1e9;
+            std::vector<EdgeValue> candidates;
+            for (std::size_t index = 0; index < count(output_rises); ++index) {
+                candidates.push_back(solve(output_rises, index, sample.slew, sample.load));
+            }
+            const EdgeValue edge = group_edge(group_, candidates);
+            values[output_rises ? kCellRise : kCellFall] = edge.delay * 1e9;
+            values[output_rises ? kRiseTransition : kFallTransition] = edge.transition * 1e9;
         }
         return values;
     }
@@ -488,39 +408,6 @@ std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic
     const PointEvaluator point = group_evaluator(states);
     const std::string key =
         arc_key(cell.name, bench.corner.name, group.related_pin, group.output, group.when, liberty_name(group.type));
-
-    // A jump where the slowest side state changes
-    if (states->count(true) > 1 || states->count(false) > 1) {
-        std::vector<GridSample> base;
-        for (double slew : bench.slews) {
-            for (double load : bench.loads) base.push_back({slew, load});
-        }
-        parallel_evaluator(point, bench.workers)(base);
-        std::optional<TransitionStep> step;
-        for (bool output_rises : {true, false}) {
-            if (step || states->count(output_rises) < 2) continue;
-            StateTable table;
-            table.slowest = [&](double slew, double load) { return states->slowest_state(output_rises, slew, load); };
-            table.transition = [&](std::size_t state, double slew, double load) {
-                return states->solve(output_rises, state, slew, load).transition * 1e9;
-            };
-            table.name = [&](std::size_t state) { return states->side_text(output_rises, state); };
-            step = find_transition_step(table, output_rises, bench.slews, bench.loads);
-        }
-        if (step) {
-            const std::string miss = step->text();
-            progress(label + ": " + miss);
-            if (plan.arc_row(key) != nullptr) {
-                progress("left out: arc " + key + " " + miss);
-                result.left_out.push_back(key);
-            } else {
-                const std::string row = "arc:" + key + "   " + miss;
-                progress("no pending row, add: " + row);
-                result.rows_to_add.push_back(row);
-            }
-            return std::nullopt;
-        }
-    }
 
     GridLimits limits;
     limits.max_points = kGridPoints;

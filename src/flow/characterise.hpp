@@ -5,7 +5,6 @@
 
 #include <cstddef>
 #include <filesystem>
-#include <functional>
 #include <optional>
 #include <string>
 #include <vector>
@@ -34,7 +33,7 @@ struct GroupPlan {
 };
 
 // Groups of a cell's arcs: one per when condition, and for an arc with several
-// conditions one more without when that carries the slowest of them
+// conditions one more without when, the default group
 std::vector<GroupPlan> plan_groups(const CellLogic& logic);
 
 // Input edge that makes the output move in the given direction
@@ -58,57 +57,25 @@ std::vector<std::pair<Assignment, Sense>> table_states(const CellLogic& logic, c
 // capacitance as OpenSTA loads the net (Architecture, Section 9)
 void add_pin_capacitance(TimingGroup& group, double rise_capacitance, double fall_capacitance);
 
-// The slowest of several side states, with that state's own transition
+// Delay and transition of one edge at one point
 struct EdgeValue {
     double delay = 0.0;
     double transition = 0.0;
 };
+
+// A group with when: the slowest side state, with that state's own transition
 EdgeValue slowest(const std::vector<EdgeValue>& candidates);
+
+// A default group: the delay of the slowest side state and the largest
+// transition of them all. The slowest state's own transition would jump
+// where the slowest state changes, which no grid resolves.
+EdgeValue slowest_and_largest(const std::vector<EdgeValue>& candidates);
+
+// The rule of the group: slowest_and_largest without when, else slowest
+EdgeValue group_edge(const GroupPlan& group, const std::vector<EdgeValue>& candidates);
 
 // Largest transition of any table at its largest load
 double largest_transition_at_largest_load(const std::vector<CellData>& cells);
-
-// ------------------------------------------------------------------
-// Steps of a slowest-state table
-// ------------------------------------------------------------------
-
-// A table that takes the slowest of several side states jumps where the
-// slowest state changes, by the difference of the two states' transitions
-// there. Bilinear interpolation misses such a jump by up to its full size on
-// any grid, so a jump beyond the bound leaves the group out without
-// refinement.
-constexpr int kStepBisections = 24;
-
-// One edge of a table over its side states, values in ns
-struct StateTable {
-    std::function<std::size_t(double slew, double load)> slowest;   // index of the slowest state
-    std::function<double(std::size_t state, double slew, double load)> transition;
-    std::function<std::string(std::size_t state)> name;
-};
-
-struct TransitionStep {
-    bool output_rises = false;
-    double slew = 0.0;     // ns
-    double load = 0.0;     // pF
-    std::string from;      // slowest side state on the lower side
-    std::string to;
-    double before = 0.0;   // ns, transition of `from` at the step
-    double after = 0.0;    // ns, transition of `to`
-
-    // "fall transition steps by 217.38 ps (70.35%) at slew ..."
-    std::string text() const;
-};
-
-// The jump is larger than 5% of the larger transition and larger than 2 ps
-bool step_beyond_bound(double before, double after, const AccuracyBound& bound = {});
-
-// Each grid line of the base grid whose slowest state changes is bisected
-// kStepBisections times to the change, unless the two states' transitions
-// lie within half the bound at both ends. The first change whose jump is
-// beyond the bound is returned.
-std::optional<TransitionStep> find_transition_step(const StateTable& table, bool output_rises,
-                                                   const std::vector<double>& slews,
-                                                   const std::vector<double>& loads);
 
 // ------------------------------------------------------------------
 // Open intervals and pending arc rows

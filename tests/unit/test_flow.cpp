@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// test_flow.cpp  Timing groups, edges and slowest side state
+// test_flow.cpp  Timing groups, edges and side-state rules
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
@@ -242,75 +242,6 @@ TEST(FlowThreeState, PinCapacitanceAddsToEachEdgeInBothOrders) {
     EXPECT_THROW(add_pin_capacitance(group, 0.0045, -1e-3), Error);
 }
 
-// ------------------------------------------------------------------
-// Steps of a slowest-state table
-// ------------------------------------------------------------------
-
-// Two side states whose delays cross at a slew of 1.5 ns, with transitions
-// 0.1 ns and `other` ns; `first` picks which state is slower below 1.5 ns
-StateTable crossing_states(double other, std::size_t first) {
-    StateTable table;
-    table.slowest = [first](double slew, double) { return slew < 1.5 ? first : 1 - first; };
-    table.transition = [other](std::size_t state, double, double) { return state == 0 ? 0.1 : other; };
-    table.name = [](std::size_t state) { return std::string(state == 0 ? "B=0" : "B=1"); };
-    return table;
-}
-
-const std::vector<double> step_slews = {0.5, 1.0, 2.0, 4.0};
-const std::vector<double> step_loads = {0.001, 0.1, 0.3};
-
-TEST(FlowSteps, JumpIsFoundWhereTheSlowestStateChanges) {
-    for (std::size_t first : {0u, 1u}) {
-        const auto step = find_transition_step(crossing_states(0.3, first), false, step_slews, step_loads);
-        ASSERT_TRUE(step.has_value());
-        EXPECT_NEAR(step->slew, 1.5, 1e-6);
-        EXPECT_DOUBLE_EQ(step->load, 0.001);
-        EXPECT_DOUBLE_EQ(step->before, first == 0 ? 0.1 : 0.3);
-        EXPECT_DOUBLE_EQ(step->after, first == 0 ? 0.3 : 0.1);
-        EXPECT_EQ(step->from, first == 0 ? "B=0" : "B=1");
-        EXPECT_NE(step->text().find("fall transition steps by 200.00 ps"), std::string::npos) << step->text();
-    }
-}
-
-TEST(FlowSteps, JumpJustPastFivePercent) {
-    // 5% of 0.1053 ns is 5.265 ps against a 5.3 ps jump; 5% of 0.1052 ns is 5.26 ps against 5.2 ps
-    EXPECT_TRUE(find_transition_step(crossing_states(0.1053, 0), true, step_slews, step_loads).has_value());
-    EXPECT_FALSE(find_transition_step(crossing_states(0.1052, 0), true, step_slews, step_loads).has_value());
-    EXPECT_TRUE(step_beyond_bound(0.1053, 0.1));
-    EXPECT_FALSE(step_beyond_bound(0.1052, 0.1));
-}
-
-TEST(FlowSteps, JumpJustPastTwoPicoseconds) {
-    EXPECT_TRUE(step_beyond_bound(0.010, 0.01201));
-    EXPECT_TRUE(step_beyond_bound(0.01201, 0.010));
-    EXPECT_FALSE(step_beyond_bound(0.010, 0.01199));
-    EXPECT_FALSE(step_beyond_bound(0.01199, 0.010));
-}
-
-TEST(FlowSteps, NearEqualTransitionsAreNotBisected) {
-    // 2.5 ps apart, just inside half the bound (2.56 ps at 0.1025 ns)
-    int calls = 0;
-    StateTable table = crossing_states(0.1025, 0);
-    const auto slowest = table.slowest;
-    table.slowest = [&](double slew, double load) {
-        ++calls;
-        return slowest(slew, load);
-    };
-    EXPECT_FALSE(find_transition_step(table, true, step_slews, step_loads).has_value());
-    EXPECT_EQ(calls, 2 * (3 * 3 + 4 * 2));
-
-    calls = 0;
-    table.transition = [](std::size_t state, double, double) { return state == 0 ? 0.1 : 0.1028; };
-    EXPECT_FALSE(find_transition_step(table, true, step_slews, step_loads).has_value());
-    EXPECT_GT(calls, 2 * (3 * 3 + 4 * 2));
-}
-
-TEST(FlowSteps, OneSlowestStateHasNoStep) {
-    StateTable table = crossing_states(0.3, 0);
-    table.slowest = [](double, double) { return std::size_t{1}; };
-    EXPECT_FALSE(find_transition_step(table, true, step_slews, step_loads).has_value());
-}
-
 TEST(FlowEdges, InputEdgeFollowsSense) {
     EXPECT_TRUE(input_rises_for(Sense::PositiveUnate, true));
     EXPECT_FALSE(input_rises_for(Sense::PositiveUnate, false));
@@ -329,6 +260,42 @@ TEST(FlowEdges, SlowestKeepsItsOwnTransitionInBothOrders) {
     EXPECT_DOUBLE_EQ(second.delay, 1.2e-10);
     EXPECT_DOUBLE_EQ(second.transition, 3.0e-11);
     EXPECT_THROW(slowest({}), Error);
+}
+
+// sg13g2_xnor2_1 A to Y rise at 174 ps and 10 fF: B=0 is the slower and has
+// the larger transition, so a second pair swaps which state gives which
+TEST(FlowEdges, DefaultTakesSlowestDelayAndLargestTransitionInBothOrders) {
+    const EdgeValue fast{155.2e-12, 56.3e-12};
+    const EdgeValue slow{161.9e-12, 119.6e-12};
+    for (const auto& candidates : {std::vector<EdgeValue>{fast, slow}, std::vector<EdgeValue>{slow, fast}}) {
+        const EdgeValue value = slowest_and_largest(candidates);
+        EXPECT_DOUBLE_EQ(value.delay, 161.9e-12);
+        EXPECT_DOUBLE_EQ(value.transition, 119.6e-12);
+    }
+
+    const EdgeValue slow_sharp{1.2e-10, 3.0e-11};
+    const EdgeValue fast_soft{1.0e-10, 5.0e-11};
+    for (const auto& candidates :
+         {std::vector<EdgeValue>{fast_soft, slow_sharp}, std::vector<EdgeValue>{slow_sharp, fast_soft}}) {
+        const EdgeValue value = slowest_and_largest(candidates);
+        EXPECT_DOUBLE_EQ(value.delay, 1.2e-10);
+        EXPECT_DOUBLE_EQ(value.transition, 5.0e-11);
+    }
+    EXPECT_THROW(slowest_and_largest({}), Error);
+}
+
+TEST(FlowEdges, GroupRuleFollowsWhen) {
+    const EdgeValue fast{155.2e-12, 56.3e-12};
+    const EdgeValue slow{161.9e-12, 60.0e-12};
+    const EdgeValue soft{150.0e-12, 119.6e-12};
+    int defaults = 0;
+    for (const auto& group : plan_groups(kit_logic("sg13g2_xnor2_1"))) {
+        const EdgeValue value = group_edge(group, {fast, soft, slow});
+        EXPECT_DOUBLE_EQ(value.delay, 161.9e-12);
+        EXPECT_DOUBLE_EQ(value.transition, group.when.empty() ? 119.6e-12 : 60.0e-12) << group.when;
+        defaults += group.when.empty();
+    }
+    EXPECT_EQ(defaults, 2);
 }
 
 TEST(FlowSlewCover, LargestTransitionInBothOrders) {
