@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <tuple>
 
 #include "checks/disable.hpp"
 #include "checks/reference.hpp"
@@ -53,6 +54,35 @@ size_t worst_point(const std::vector<PointError>& errors) {
         if (errors[n].ratio() > errors[worst].ratio()) worst = n;
     }
     return worst;
+}
+
+// ------------------------------------------------------------------
+// Reference of one table point
+// ------------------------------------------------------------------
+
+PointComparison compare_point(double library_delay, double library_transition, const StateTimings& states,
+                              bool default_group) {
+    if (states.empty()) throw Error("no side state to compare a table point with");
+    for (size_t s = 0; s < states.size(); ++s) {
+        if (!states[s]) throw Error("side state " + std::to_string(s) + " has no ngspice result");
+        if (!std::isfinite(states[s]->delay) || !std::isfinite(states[s]->transition)) {
+            throw Error("side state " + std::to_string(s) + " has a result that is not finite");
+        }
+    }
+
+    PointComparison compared;
+    for (size_t s = 1; s < states.size(); ++s) {
+        if (states[s]->delay > states[compared.delay_state]->delay) compared.delay_state = s;
+    }
+    compared.transition_state = compared.delay_state;
+    if (default_group) {
+        for (size_t s = 0; s < states.size(); ++s) {
+            if (states[s]->transition > states[compared.transition_state]->transition) compared.transition_state = s;
+        }
+    }
+    compared.delay = judge_point(library_delay, states[compared.delay_state]->delay);
+    compared.transition = judge_point(library_transition, states[compared.transition_state]->transition);
+    return compared;
 }
 
 // ------------------------------------------------------------------
@@ -163,6 +193,7 @@ struct EdgeCase {
     std::string input;
     std::string output;
     std::string type;                  // timing_type
+    bool default_group = false;        // no when
     bool output_rises = false;
     TimingTable delay;                 // s and F
     TimingTable transition;
@@ -251,6 +282,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
                     edge.input = timing.related_pin;
                     edge.output = pin.name;
                     edge.type = timing.timing_type;
+                    edge.default_group = timing.when.empty();
                     edge.output_rises = output_rises;
                     edge.delay = units.in_si(*delay);
                     edge.transition = units.in_si(*transition);
@@ -386,8 +418,8 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         disable_decks.back().push_back(n);
     }
 
-    std::vector<ArcTiming> timings(jobs.size());
-    std::vector<ArcTiming> disable_timings(disable_jobs.size());
+    StateTimings timings(jobs.size());
+    StateTimings disable_timings(disable_jobs.size());
     run_jobs(decks.size() + disable_decks.size(), worker_count(), [&](size_t index, int worker) {
         fs::path folder = run_root / ("worker" + std::to_string(worker));
         if (index < decks.size()) {
@@ -399,7 +431,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
             deck_settings.deck_name = "deck" + std::to_string(index);
             std::vector<ArcTiming> result =
                 ngspice_arcs(jobs[decks[index].front()].cell, points, corner, thresholds, folder, deck_settings);
-            for (size_t n = 0; n < result.size(); ++n) timings[decks[index][n]] = result[n];
+            for (size_t n = 0; n < result.size() && n < points.size(); ++n) timings[decks[index][n]] = result[n];
             return;
         }
         const std::vector<size_t>& deck = disable_decks[index - decks.size()];
@@ -410,10 +442,10 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         deck_settings.deck_name = "deck" + std::to_string(index);
         std::vector<ArcTiming> result =
             ngspice_disables(disable_jobs[deck.front()].cell, points, corner, thresholds, folder, deck_settings);
-        for (size_t n = 0; n < result.size(); ++n) disable_timings[deck[n]] = result[n];
+        for (size_t n = 0; n < result.size() && n < points.size(); ++n) disable_timings[deck[n]] = result[n];
     });
 
-    // Compare, slowest side state per point
+    // Compare each point with its reference states
     out << "unseen-point check " << liberty.filename().string() << " corner " << corner.name << "\n";
     out << "cell              arc                                  edge  slew_ns   load_pF   side           kind"
            "        lib_ps   spice_ps   error_ps allowed_ps\n";
@@ -422,30 +454,35 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     bool all_pass = true;
     for (const auto& edge : edges) {
         for (size_t p = 0; p < edge.points.size(); ++p) {
-            size_t base = edge.first_job + p * edge.states.size();
-            auto timing_of = [&](size_t s) -> const ArcTiming& {
-                return edge.disable() ? disable_timings[base + s] : timings[base + s];
-            };
-            auto delay_of = [&](size_t s) { return timing_of(s).delay; };
-            size_t slowest = 0;
-            for (size_t s = 1; s < edge.states.size(); ++s) {
-                if (delay_of(s) > delay_of(slowest)) slowest = s;
+            const size_t base = edge.first_job + p * edge.states.size();
+            const StateTimings& results = edge.disable() ? disable_timings : timings;
+            const StateTimings states(results.begin() + static_cast<std::ptrdiff_t>(base),
+                                      results.begin() + static_cast<std::ptrdiff_t>(base + edge.states.size()));
+            const std::string where = edge.cell + " " + edge.arc + (edge.output_rises ? " rise" : " fall");
+            for (const auto& state : states) {
+                if (state && !edge.disable() && state->output_rises != edge.output_rises) {
+                    throw Error(where + ": ngspice output moved the other way");
+                }
             }
 
             const TablePoint& point = edge.points[p];
-            const ArcTiming& spice = timing_of(slowest);
-            if (!edge.disable() && spice.output_rises != edge.output_rises) {
-                throw Error(edge.cell + " " + edge.arc + ": ngspice output moved the other way");
+            PointComparison compared;
+            try {
+                compared = compare_point(table_value(edge.delay, point.slew, point.load),
+                                         table_value(edge.transition, point.slew, point.load), states,
+                                         edge.default_group);
+            } catch (const Error& error) {
+                throw Error(where + " at slew " + format_value(point.slew * 1e9, "%.5f") + " ns: " + error.what());
             }
-            const std::pair<std::string, PointError> compared[] = {
-                {"delay", judge_point(table_value(edge.delay, point.slew, point.load), spice.delay)},
-                {"transition", judge_point(table_value(edge.transition, point.slew, point.load), spice.transition)},
+            const std::tuple<std::string, PointError, size_t> rows[] = {
+                {"delay", compared.delay, compared.delay_state},
+                {"transition", compared.transition, compared.transition_state},
             };
-            for (const auto& [kind, error] : compared) {
+            for (const auto& [kind, error, state] : rows) {
                 char line[512];
                 std::snprintf(line, sizeof line, "%-17s %-36s %-5s %8.5f %9.6f   %-14s %-10s %s %s %s %s  %s\n",
                               edge.cell.c_str(), edge.arc.c_str(), edge.output_rises ? "rise" : "fall",
-                              point.slew * 1e9, point.load * 1e12, assignment_text(edge.states[slowest].side).c_str(),
+                              point.slew * 1e9, point.load * 1e12, assignment_text(edge.states[state].side).c_str(),
                               kind.c_str(), format_ps(error.library).c_str(), format_ps(error.spice).c_str(),
                               format_ps(error.error).c_str(), format_ps(error.allowed).c_str(),
                               error.pass ? "pass" : "FAIL");

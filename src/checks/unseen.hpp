@@ -5,6 +5,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -12,6 +13,7 @@
 #include "common/corners.hpp"
 #include "liberty/reader.hpp"
 #include "netlist/netlist.hpp"
+#include "solver/stimulus.hpp"
 
 namespace oa::checks {
 
@@ -46,6 +48,28 @@ std::string format_value(double value, const char* format);
 size_t worst_point(const std::vector<PointError>& errors);
 
 // ------------------------------------------------------------------
+// Reference of one table point
+// ------------------------------------------------------------------
+
+// ngspice result of each side state of an edge at one point, in the order of
+// its states; none where a state has no result
+using StateTimings = std::vector<std::optional<ArcTiming>>;
+
+struct PointComparison {
+    PointError delay;
+    PointError transition;
+    size_t delay_state = 0;        // slowest side state, the first on a tie
+    size_t transition_state = 0;   // state whose transition is compared
+};
+
+// A group with when is compared with its slowest side state, delay and
+// transition alike. A default group (no when) is compared with the delay of
+// its slowest state and the largest transition of all its states, as it is
+// written. A state without a result is an error.
+PointComparison compare_point(double library_delay, double library_transition, const StateTimings& states,
+                              bool default_group);
+
+// ------------------------------------------------------------------
 // Points and side states
 // ------------------------------------------------------------------
 
@@ -77,9 +101,10 @@ std::vector<SideState> sensitising_states(const CellData& cell, const PinData& o
 // ------------------------------------------------------------------
 
 // Prints every point and the worst figure; 0 when every point passes and the
-// step checks hold, 1 otherwise. Three-state loads are the index less the
-// pin's rise or fall capacitance, and disable edges compare the delay alone.
-// An unreadable Liberty or a failed run throws.
+// step checks hold, 1 otherwise. Each point is judged by compare_point.
+// Three-state loads are the index less the pin's rise or fall capacitance,
+// and disable edges compare the delay alone. An unreadable Liberty, a failed
+// run or a state without a result throws.
 int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream& out);
 
 }  // namespace oa::checks

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// test_checks_rule.cpp  Error rule, unseen points and side states
+// test_checks_rule.cpp  Error rule, point references, points and states
 // ------------------------------------------------------------------
 #include <gtest/gtest.h>
 
@@ -8,6 +8,7 @@
 
 #include "checks/unseen.hpp"
 #include "common/error.hpp"
+#include "liberty/table.hpp"
 
 namespace oa::checks {
 
@@ -55,6 +56,127 @@ TEST(UnseenRule, WorstPickedInBothOrders) {
 
 TEST(UnseenRule, WorstOfNothingFails) {
     EXPECT_THROW(worst_point({}), Error);
+}
+
+// ------------------------------------------------------------------
+// Reference of one table point
+// ------------------------------------------------------------------
+
+namespace {
+
+std::optional<ArcTiming> timing(double delay_ps, double transition_ps) {
+    return ArcTiming{delay_ps * 1e-12, transition_ps * 1e-12, true};
+}
+
+// sg13g2_xnor2_1 A to Y at tt_1p20V_25C, 174 ps slew and 10 fF
+const std::optional<ArcTiming> kXnorB1 = timing(155.2, 56.3);
+const std::optional<ArcTiming> kXnorB0 = timing(161.9, 119.6);
+
+const std::vector<StateTimings> kXnorOrders = {{kXnorB1, kXnorB0}, {kXnorB0, kXnorB1}};
+
+// Transition table over one interval of slew, flat in load
+TimingTable slew_table(double first, double last) {
+    return TimingTable{{0.1e-9, 0.3e-9}, {1e-15, 10e-15}, {{first, first}, {last, last}}};
+}
+
+}  // namespace
+
+TEST(UnseenReference, DefaultBuiltFromFasterConditionFails) {
+    for (const auto& states : kXnorOrders) {
+        const PointComparison faster = compare_point(155.2e-12, 56.3e-12, states, true);
+        EXPECT_TRUE(faster.delay.pass);
+        EXPECT_FALSE(faster.transition.pass);
+        EXPECT_DOUBLE_EQ(faster.delay.spice, 161.9e-12);
+        EXPECT_DOUBLE_EQ(faster.transition.spice, 119.6e-12);
+
+        const PointComparison right = compare_point(161.9e-12, 119.6e-12, states, true);
+        EXPECT_TRUE(right.delay.pass);
+        EXPECT_TRUE(right.transition.pass);
+        EXPECT_EQ(right.delay_state, right.transition_state);
+        EXPECT_DOUBLE_EQ(states[right.transition_state]->transition, 119.6e-12);
+    }
+}
+
+// State 0 is the slower throughout. Its transition is the larger below the
+// middle of the slew interval and state 1's above it, and the default table
+// holds the larger at both ends.
+TEST(UnseenReference, TransitionsCrossingInsideOneIntervalInBothOrders) {
+    const TimingTable delay = slew_table(120e-12, 120e-12);
+    const TimingTable transition = slew_table(104e-12, 104e-12);
+    auto states_at = [](double share, bool swapped) {
+        const std::optional<ArcTiming> slower = timing(120.0, 104.0 - 8.0 * share);
+        const std::optional<ArcTiming> faster = timing(100.0, 96.0 + 8.0 * share);
+        return swapped ? StateTimings{faster, slower} : StateTimings{slower, faster};
+    };
+    for (bool swapped : {false, true}) {
+        const size_t slower = swapped ? 1 : 0;
+        for (double share : {0.25, 0.75}) {
+            const double slew = 0.1e-9 + share * 0.2e-9;
+            const StateTimings states = states_at(share, swapped);
+            const double library_delay = table_value(delay, slew, 5e-15);
+            const double library_transition = table_value(transition, slew, 5e-15);
+
+            const PointComparison whole = compare_point(library_delay, library_transition, states, true);
+            EXPECT_EQ(whole.delay_state, slower);
+            EXPECT_EQ(whole.transition_state, share < 0.5 ? slower : 1 - slower);
+            EXPECT_NEAR(whole.transition.spice, 102e-12, 1e-18);
+            EXPECT_TRUE(whole.delay.pass);
+            EXPECT_TRUE(whole.transition.pass);
+
+            // A group with when takes the slower state's own 98 ps above the middle
+            const PointComparison conditioned = compare_point(library_delay, library_transition, states, false);
+            EXPECT_EQ(conditioned.transition_state, slower);
+            EXPECT_EQ(conditioned.transition.pass, share < 0.5);
+        }
+    }
+}
+
+TEST(UnseenReference, DefaultJustPastFivePercentOnEachSide) {
+    // 5% of 161.9 ps is 8.095 ps, of 119.6 ps 5.98 ps
+    for (const auto& states : kXnorOrders) {
+        for (double sign : {1.0, -1.0}) {
+            EXPECT_TRUE(compare_point((161.9 + sign * 8.09) * 1e-12, 119.6e-12, states, true).delay.pass);
+            EXPECT_FALSE(compare_point((161.9 + sign * 8.10) * 1e-12, 119.6e-12, states, true).delay.pass);
+            EXPECT_TRUE(compare_point(161.9e-12, (119.6 + sign * 5.97) * 1e-12, states, true).transition.pass);
+            EXPECT_FALSE(compare_point(161.9e-12, (119.6 + sign * 5.99) * 1e-12, states, true).transition.pass);
+        }
+    }
+}
+
+TEST(UnseenReference, DefaultJustPastTwoPicosecondsOnEachSide) {
+    // Slowest delay 25 ps from one state, largest transition 30 ps from the other
+    const std::optional<ArcTiming> slow = timing(25.0, 12.0);
+    const std::optional<ArcTiming> soft = timing(20.0, 30.0);
+    for (const StateTimings& states : {StateTimings{slow, soft}, StateTimings{soft, slow}}) {
+        for (double sign : {1.0, -1.0}) {
+            EXPECT_TRUE(compare_point((25.0 + sign * 1.99) * 1e-12, 30e-12, states, true).delay.pass);
+            EXPECT_FALSE(compare_point((25.0 + sign * 2.01) * 1e-12, 30e-12, states, true).delay.pass);
+            EXPECT_TRUE(compare_point(25e-12, (30.0 + sign * 1.99) * 1e-12, states, true).transition.pass);
+            EXPECT_FALSE(compare_point(25e-12, (30.0 + sign * 2.01) * 1e-12, states, true).transition.pass);
+        }
+        EXPECT_DOUBLE_EQ(compare_point(25e-12, 30e-12, states, true).transition.allowed, 2e-12);
+    }
+}
+
+TEST(UnseenReference, WhenGroupKeepsSlowestStatesTransition) {
+    const std::optional<ArcTiming> slow = timing(161.9, 56.3);
+    const std::optional<ArcTiming> soft = timing(155.2, 119.6);
+    for (const StateTimings& states : {StateTimings{slow, soft}, StateTimings{soft, slow}}) {
+        EXPECT_TRUE(compare_point(161.9e-12, 56.3e-12, states, false).transition.pass);
+        EXPECT_FALSE(compare_point(161.9e-12, 119.6e-12, states, false).transition.pass);
+        EXPECT_FALSE(compare_point(161.9e-12, 56.3e-12, states, true).transition.pass);
+        EXPECT_TRUE(compare_point(161.9e-12, 119.6e-12, states, true).transition.pass);
+    }
+}
+
+TEST(UnseenReference, StateWithoutResultFails) {
+    for (bool default_group : {true, false}) {
+        EXPECT_THROW(compare_point(161.9e-12, 119.6e-12, {kXnorB1, std::nullopt}, default_group), Error);
+        EXPECT_THROW(compare_point(161.9e-12, 119.6e-12, {std::nullopt, kXnorB0}, default_group), Error);
+        EXPECT_THROW(compare_point(161.9e-12, 119.6e-12, {}, default_group), Error);
+    }
+    const std::optional<ArcTiming> garbled = timing(std::numeric_limits<double>::quiet_NaN(), 119.6);
+    EXPECT_THROW(compare_point(161.9e-12, 119.6e-12, {kXnorB1, garbled}, true), Error);
 }
 
 // ------------------------------------------------------------------
