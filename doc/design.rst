@@ -267,11 +267,15 @@ path node. Side states of the same sense that then agree on the remaining
 inputs merge into one when condition.
 
 An arc with one when condition is written once without when. An arc with
-several is written once per condition and once more without when. That
-default group carries, at each table point, the delay of the slowest
-condition and that condition's transition, with the union of the senses
-(non_unate where they differ). sdf_cond repeats each when condition in
-Verilog syntax (for example "B == 1'b0 && C == 1'b1").
+several is written once per condition and once more without when, with the
+union of the senses (non_unate where they differ). A group with when
+carries, at each table point and edge, the delay of its slowest side state
+and that state's own transition. The default group carries the delay of its
+slowest side state and the largest transition of all its side states. Both
+are continuous where the slowest condition changes. The slowest condition's
+own transition jumps there, by up to 51% on sg13g2_xnor2_1 at 1.2 V, which
+no grid resolves. sdf_cond repeats each when condition in Verilog syntax
+(for example "B == 1'b0 && C == 1'b1").
 
 An input's capacitance is taken at the first side state of its first arc,
 other inputs low.
@@ -651,20 +655,21 @@ keeps its timing group and is printed with its relative and absolute miss.
 A timing group (arc and when condition) with any interval beyond it is left
 out of the written library.
 
-A table that takes the slowest of several side states, as a default group
-does, jumps where the slowest state changes, by the difference of the two
-states' transitions there. No grid resolves such a jump. Before refinement,
-each line of the base grid whose slowest state changes is therefore
-bisected 24 times to the change, unless the two states' transitions lie
-within half the bound at both ends, and a jump beyond the bound (5% of the
-larger transition and 2 ps) leaves the group out without refinement. At
-tt_1p20V_25C this leaves out the default groups of sg13g2_xnor2_1 A and B,
-sg13g2_mux4_1 S0 and S1 and sg13g2_a221oi_1 B1, B2 and C1. Their when
-groups are written, and OpenSTA times every when group when no condition is
-set.
+A default group takes the largest transition of its side states (Section
+4), which stays continuous where its slowest state changes, so it is
+refined like any other group. At tt_1p20V_25C every default group is
+written with no interval open, among them those of sg13g2_xnor2_1 A and B,
+sg13g2_mux4_1 S0 and S1 and sg13g2_a221oi_1 B1, B2 and C1, at 8 to 14 slew
+entries. At tt_0p40V_m40C the default groups of sg13g2_mux4_1 and
+sg13g2_a221oi_1 and of sg13g2_xnor2_1 A are written with no interval open.
+The default group of sg13g2_xnor2_1 B takes the larger transition of A low
+and A high. It misses by 214.56% at 32 points per axis, near the point
+where the group with A high misses through its coupling bump (OperandArcs
+Design Review Table, row V2), and is left out (characterise on the source
+of 61e28c0).
 
 A group left out must be named by a row of signoff/pending whose reason
-carries the measured miss or jump.
+carries the measured miss.
 
 ::
 
@@ -760,7 +765,9 @@ is not built yet names its pending row.
      - Section 2
    * - unseen
      - direct ngspice at three fixed points per edge of each arc and
-       corner, off the grid in both axes, one in the last interval
+       corner, off the grid in both axes, one in the last interval. A
+       default group's delay is compared with its slowest side state and
+       its transition with the largest of its side states.
      - Section 2
    * - paths
      - ngspice on transistor-level paths, one of the mapped design
@@ -800,14 +807,14 @@ is not built yet names its pending row.
 
 The function, arcs, tables, unseen, disable, paths, capacitance, decks and
 replay checks are built and run in CI on the eight cells of the limits
-file, at both CI corners. The unseen
-check covers every timing group: combinational and three_state_enable
-groups on the arc bench, with an enable edge's output held at the rail it
-leaves, and three_state_disable groups on the disable bench of the disable
-check. The paths check runs sg13g2_nor3_2 into sg13g2_buf_8 and
-sg13g2_ebufn_2, with TE_B tied low, into sg13g2_inv_1. The sign-off command
-simulates no disable arc, so the disable check is the one comparison of
-those tables with ngspice besides the unseen check.
+file, at both CI corners. The unseen check covers every timing group:
+combinational and three_state_enable groups on the arc bench, with an
+enable edge's output held at the rail it leaves, and three_state_disable
+groups on the disable bench of the disable check. A side state without an
+ngspice result fails the check. The paths check runs sg13g2_nor3_2 into
+sg13g2_buf_8 and sg13g2_ebufn_2, with TE_B tied low, into sg13g2_inv_1.
+The sign-off command simulates no disable arc, so the disable check is the
+one comparison of those tables with ngspice besides the unseen check.
 
 The capacitance check ends its ngspice runs where the solver's pin bench
 may end, twice the ramp after the ramp starts and at each doubling of that,
@@ -950,7 +957,10 @@ slew index. The unseen check took 121 s, the disable, paths and
 capacitance checks 14 s together, and the sign-off 234 s, of which 201 s
 went to the tie-off fault, whose command builds the tool twice (once in a
 clean copy and once patched). The build folder then held 321 MB, 273 MB of
-it device tables.
+it device tables. With every default group refined, characterise of
+both CI corners took 1264 s and 1132 s in two runs on the source of
+61e28c0, pinned to two cores with the device tables of an earlier run, and
+the unseen check of both corners 821 s.
 
 .. list-table:: CI wall time
    :header-rows: 1

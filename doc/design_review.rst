@@ -42,6 +42,10 @@ plan it read took the band's first node from a symmetric extrapolation
 across the diagonal. The kink of W1 was found after the review was asked
 for, so the band was built with one field for each side instead.
 Rows X1 and X2 are failing cases found while the kit-draws replay was built.
+Row D5 is a finding of Design Review of the Architecture, Section 4, made
+by one reviewer who was given the requirements and the whole plan after the
+default timing group was redefined. That reviewer ran OpenSTA 3.1 on small
+libraries of its own and ngspice on the kit's netlists.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -49,6 +53,7 @@ and by the unit tests of the device module (tests/unit/test_device_*.cpp).
 R7 and R11 are covered by the own ``arcs`` check, run in CI. R1, R8, M3 and
 S1 are covered by the three-state timing of the eight cells and the own
 ``disable``, ``unseen``, ``capacitance`` and ``paths`` checks, run in CI.
+D5 is covered by the own ``unseen`` check, run in CI.
 Every other row is not built yet and names the part that will build its
 coverage.
 
@@ -693,7 +698,12 @@ document is named.
        listed with its size. The reviewer removed the default groups of the
        kit's xnor2 and found the same worst path and slew in OpenSTA, which
        uses every when group.
-     - FlowSteps tests, and seven arc rows of signoff/pending.
+     - Superseded by the rule of Section 4: a default group carries the
+       largest transition of its side states, which does not jump where the
+       slowest state changes. The jump search and its tests were removed,
+       and the default groups are refined like any other group.
+       FlowEdges.DefaultTakesSlowestDelayAndLargestTransitionInBothOrders,
+       FlowEdges.GroupRuleFollowsWhen and row D5.
    * - U6
      - OpenSTA times TE_B through the disable arc into sg13g2_inv_1, a path
        that ngspice cannot match.
@@ -739,7 +749,9 @@ document is named.
      - medium
      - None in the table, because the measured quantity itself jumps. The
        group is left out with its miss, and its row in signoff/pending
-       names the cause. The group with A low is written.
+       names the cause. The group with A low is written. The default group
+       of B takes the larger transition of A low and A high, misses near
+       the same point and is left out with a row of its own.
      - The refinement of characterise, which finds the miss at every CI
        run.
    * - V3
@@ -902,6 +914,25 @@ document is named.
      - The nominal delay that the replay check prints, 102.373 ps at
        31ffc95, against 102.380 ps from doc/review_cases/mismatch_sigma.py
        at the same point.
+   * - D5
+     - No check failed a default group built from the wrong condition. On
+       sg13g2_xnor2_1 A to Y at 1.2 V, with a 174 ps slew and 10 fF,
+       ngspice gives 155.2 ps delay and 56.3 ps transition with B = 1, and
+       161.9 ps and 119.6 ps with B = 0. The sign-off command accepts any
+       default slew between the two, so a default group built from B = 1
+       passes with less than half the right transition.
+     - medium
+     - The own unseen check compares a default group's delay with the
+       slowest of its side states and its transition with the largest, as
+       characterise writes it (Sections 4 and 10.1). A group with when is
+       still compared with its slowest side state alone.
+     - UnseenReference.DefaultBuiltFromFasterConditionFails,
+       UnseenReference.TransitionsCrossingInsideOneIntervalInBothOrders,
+       UnseenReference.DefaultJustPastFivePercentOnEachSide,
+       UnseenReference.DefaultJustPastTwoPicosecondsOnEachSide,
+       UnseenReference.WhenGroupKeepsSlowestStatesTransition,
+       UnseenReference.StateWithoutResultFails, and the own ``unseen``
+       check in CI at both corners.
 
 3. Second Review Cases
 ======================
