@@ -277,6 +277,63 @@ own transition jumps there, by up to 51% on sg13g2_xnor2_1 at 1.2 V, which
 no grid resolves. sdf_cond repeats each when condition in Verilog syntax
 (for example "B == 1'b0 && C == 1'b1").
 
+The default group of sg13g2_xnor2_1 A to Y at tt_1p20V_25C was compared
+with ngspice runs of both conditions at the two base grid points on either
+side of the change of slowest condition of the Y rise, a 18.6 ps slew with
+1 fF and with 23.4 fF (doc/review_cases/xnor2_default.py on the committed
+sample of dd87a30). The figures are given below in ps. At 1 fF the slowest
+condition (B = 1) is not the one with the largest transition (B = 0), so
+the default group pairs the delay of one with the transition of the other.
+
+.. list-table:: sg13g2_xnor2_1 A to Y default group against both conditions
+   :header-rows: 1
+   :widths: 14 10 13 13 13 13 12 12
+
+   * - Load
+     - Y edge
+     - Delay B = 0
+     - Delay B = 1
+     - Transition B = 0
+     - Transition B = 1
+     - Table delay
+     - Table transition
+   * - 1 fF
+     - rise
+     - 56.3
+     - 72.7
+     - 42.2
+     - 21.5
+     - 71.6
+     - 41.3
+   * - 1 fF
+     - fall
+     - 47.3
+     - 71.2
+     - 29.9
+     - 24.4
+     - 70.6
+     - 29.8
+   * - 23.4 fF
+     - rise
+     - 187.9
+     - 139.8
+     - 222.1
+     - 107.4
+     - 187.2
+     - 221.3
+   * - 23.4 fF
+     - fall
+     - 141.3
+     - 167.0
+     - 152.0
+     - 144.1
+     - 166.3
+     - 151.9
+
+Every table figure lies within the bound of Section 2 of the slowest delay
+and the largest transition. The farthest is the rise transition at 1 fF,
+0.9 ps (2.1%) below the largest.
+
 An input's capacitance is taken at the first side state of its first arc,
 other inputs low.
 

@@ -21,7 +21,12 @@ def simulate(scratch, slew, load):
     text = render("xnor2_default.sp", {"start": f"{start:g}", "end": f"{start + ramp:g}",
                                        "load": f"{load * 1e-12:g}", "step": f"{stop / 4000:g}",
                                        "stop": f"{stop:g}"})
-    output = run_deck(folder, "xnor2_default.sp", text)
+    # A run of the same deck in the scratch folder is read again, not repeated
+    deck, log = folder / "xnor2_default.sp", folder / "xnor2_default.out"
+    if deck.is_file() and log.is_file() and deck.read_text() == text:
+        output = log.read_text()
+    else:
+        output = run_deck(folder, "xnor2_default.sp", text)
     origin = str(folder)
     result = {}
     for a_edge in ("rise", "fall"):
@@ -71,16 +76,21 @@ def main():
     arguments = parser.parse_args()
     tables = default_tables(arguments.liberty)
 
-    # Slowest condition of the Y rise over the base grid
+    # Slowest condition of the Y rise over the base grid, and the first
+    # neighbours along either axis where it changes
     slowest = {}
     for slew in SLEWS:
         for load in LOADS:
             result = simulate(arguments.scratch, slew, load)
             slowest[(slew, load)] = (result, max(("b0", "b1"), key=lambda b: result[("rise", b)][0]))
+    def neighbours(a, b):
+        along_slew = a[1] == b[1] and SLEWS.index(b[0]) == SLEWS.index(a[0]) + 1
+        along_load = a[0] == b[0] and LOADS.index(b[1]) == LOADS.index(a[1]) + 1
+        return along_slew or along_load
     changes = [(a, b) for a in slowest for b in slowest
-               if a[1] == b[1] and SLEWS.index(b[0]) == SLEWS.index(a[0]) + 1 and slowest[a][1] != slowest[b][1]]
+               if neighbours(a, b) and slowest[a][1] != slowest[b][1]]
     if not changes:
-        raise CaseError("the slowest condition of the Y rise never changes along a slew line")
+        raise CaseError("the slowest condition of the Y rise never changes on the base grid")
     for point in changes[0]:
         result, worst = slowest[point]
         slew, load = point
