@@ -4,6 +4,7 @@
 #include "flow/characterise.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <atomic>
 #include <cstdio>
 #include <ctime>
@@ -47,6 +48,57 @@ EdgeValue slowest_and_largest(const std::vector<EdgeValue>& candidates) {
 
 EdgeValue group_edge(const GroupPlan& group, const std::vector<EdgeValue>& candidates) {
     return group.when.empty() ? slowest_and_largest(candidates) : slowest(candidates);
+}
+
+std::vector<std::size_t> merged_states_kept(
+    const std::vector<std::vector<std::vector<EdgeValue>>>& values) {
+    // A tenth of the table bound, in s
+    const double relative = 0.1 * AccuracyBound{}.relative;
+    const double absolute = 0.1 * AccuracyBound{}.absolute * 1e-9;
+    auto near = [&](double slowest, double other) {
+        return std::abs(slowest - other) <= std::max(relative * std::abs(slowest), absolute);
+    };
+
+    std::size_t states = 0;
+    if (!values.empty() && !values.front().empty()) states = values.front().front().size();
+    if (states == 0) throw Error("merged side states: no result");
+    std::vector<int> wins(states, 0);
+    bool close = true;
+    for (const auto& edge : values) {
+        if (edge.empty()) throw Error("merged side states: an edge has no result");
+        for (const auto& point : edge) {
+            if (point.size() != states) {
+                throw Error("merged side states: " + std::to_string(point.size()) + " results, expected " +
+                            std::to_string(states));
+            }
+            for (const auto& value : point) {
+                if (!std::isfinite(value.delay) || !std::isfinite(value.transition)) {
+                    throw Error("merged side states: a result is not finite");
+                }
+            }
+            std::size_t worst = 0;
+            for (std::size_t k = 1; k < states; ++k) {
+                if (point[k].delay > point[worst].delay) worst = k;
+            }
+            ++wins[worst];
+            for (const auto& value : point) {
+                close = close && near(point[worst].delay, value.delay) &&
+                        near(point[worst].transition, value.transition);
+            }
+        }
+    }
+
+    std::vector<std::size_t> kept;
+    if (!close) {
+        for (std::size_t k = 0; k < states; ++k) kept.push_back(k);
+        return kept;
+    }
+    std::size_t most = 0;
+    for (std::size_t k = 1; k < states; ++k) {
+        if (wins[k] > wins[most]) most = k;
+    }
+    kept.push_back(most);
+    return kept;
 }
 
 double largest_transition_at_largest_load(const std::vector<CellData>& cells) {
@@ -125,13 +177,16 @@ void add_pin_capacitance(TimingGroup& group, double rise_capacitance, double fal
 std::vector<GroupPlan> plan_groups(const CellLogic& logic) {
     std::vector<GroupPlan> groups;
     for (const auto& arc : logic.arcs) {
-        GroupPlan whole{arc.input, arc.output, arc.type, arc.sense, "", "", {}};
-        for (const auto& condition : arc.conditions) {
+        GroupPlan whole{arc.input, arc.output, arc.type, arc.sense, "", "", {}, {}};
+        for (std::size_t index = 0; index < arc.conditions.size(); ++index) {
+            const auto& condition = arc.conditions[index];
             GroupPlan group{arc.input, arc.output, arc.type, condition.sense,
-                            condition.liberty, condition.sdf, {}};
+                            condition.liberty, condition.sdf, {}, {}};
             for (const auto& side : condition.side_states) {
                 group.side_states.emplace_back(side, condition.sense);
+                group.conditions.push_back(0);
                 whole.side_states.emplace_back(side, condition.sense);
+                whole.conditions.push_back(static_cast<int>(index));
             }
             if (group.side_states.empty()) {
                 throw Error(logic.cell + ": arc " + arc.input + " to " + arc.output +
@@ -318,10 +373,56 @@ public:
                 }
                 states_[output_rises].push_back(state);
             }
+            kept_[output_rises].assign(states_[output_rises].size(), true);
         }
     }
 
     std::size_t count(bool output_rises) const { return states_.at(output_rises).size(); }
+
+    // Side states solved in refinement, per edge
+    std::size_t kept(bool output_rises) const {
+        const auto& kept = kept_.at(output_rises);
+        return static_cast<std::size_t>(std::count(kept.begin(), kept.end(), true));
+    }
+
+    // Merged states of each when condition at the four corners of the base
+    // grid. Both edges of a combinational group hold the same side states in
+    // the same order, so a state is kept or dropped on both. Three-state
+    // groups keep every state.
+    void drop_merged_states() {
+        if (group_.type != TimingType::Combinational) return;
+        if (group_.conditions.size() != count(true) || count(true) != count(false)) {
+            throw Error(label_ + ": side states and conditions do not pair up");
+        }
+        const double corners[4][2] = {{bench_.slews.front(), bench_.loads.front()},
+                                      {bench_.slews.front(), bench_.loads.back()},
+                                      {bench_.slews.back(), bench_.loads.front()},
+                                      {bench_.slews.back(), bench_.loads.back()}};
+        std::map<int, std::vector<std::size_t>> members;
+        for (std::size_t index = 0; index < group_.conditions.size(); ++index) {
+            members[group_.conditions[index]].push_back(index);
+        }
+        for (const auto& [condition, states] : members) {
+            if (states.size() < 2) continue;
+            std::vector<std::vector<std::vector<EdgeValue>>> values;
+            for (bool output_rises : {true, false}) {
+                std::vector<std::vector<EdgeValue>> points;
+                for (const auto& corner : corners) {
+                    std::vector<EdgeValue> results;
+                    for (std::size_t index : states) {
+                        results.push_back(solve(output_rises, index, corner[0], corner[1]));
+                    }
+                    points.push_back(results);
+                }
+                values.push_back(points);
+            }
+            const std::vector<std::size_t> kept = merged_states_kept(values);
+            for (bool output_rises : {true, false}) {
+                for (std::size_t index : states) kept_[output_rises][index] = false;
+                for (std::size_t k : kept) kept_[output_rises][states[k]] = true;
+            }
+        }
+    }
 
     // One side state at one point, in s
     EdgeValue solve(bool output_rises, std::size_t index, double slew, double load) const {
@@ -370,6 +471,7 @@ public:
         for (bool output_rises : {true, false}) {
             std::vector<EdgeValue> candidates;
             for (std::size_t index = 0; index < count(output_rises); ++index) {
+                if (!kept_.at(output_rises)[index]) continue;
                 candidates.push_back(solve(output_rises, index, sample.slew, sample.load));
             }
             const EdgeValue edge = group_edge(group_, candidates);
@@ -391,6 +493,7 @@ private:
     const CornerBench& bench_;
     std::string label_;
     std::map<bool, std::vector<State>> states_;
+    std::map<bool, std::vector<bool>> kept_;
 };
 
 PointEvaluator group_evaluator(const std::shared_ptr<const GroupBench>& states) {
@@ -404,7 +507,9 @@ std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic
                                         const CornerBench& bench, const BuildPlan& plan,
                                         CharacteriseResult& result) {
     const std::string label = group_label(cell, group, bench.corner);
-    const auto states = std::make_shared<const GroupBench>(cell, logic, group, bench);
+    auto bench_states = std::make_shared<GroupBench>(cell, logic, group, bench);
+    bench_states->drop_merged_states();
+    const std::shared_ptr<const GroupBench> states = bench_states;
     const PointEvaluator point = group_evaluator(states);
     const std::string key =
         arc_key(cell.name, bench.corner.name, group.related_pin, group.output, group.when, liberty_name(group.type));
@@ -416,7 +521,9 @@ std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic
     // Summary and verdict
     progress(label + ": " + std::to_string(grid.index_1.size()) + " by " +
              std::to_string(grid.index_2.size()) + " points, " + std::to_string(grid.evaluations) +
-             " evaluations, " + std::to_string(grid.open.size()) + " intervals open");
+             " evaluations, " + std::to_string(grid.open.size()) + " intervals open, " +
+             std::to_string(states->kept(true)) + " of " + std::to_string(states->count(true)) +
+             " side states kept");
     GroupOutcome outcome = judge_group(group, key, grid, plan);
     for (const auto& open : outcome.open) {
         progress("open: " + label + ": " + open);

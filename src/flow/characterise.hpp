@@ -30,6 +30,7 @@ struct GroupPlan {
     std::string when;
     std::string sdf;
     std::vector<std::pair<Assignment, Sense>> side_states;
+    std::vector<int> conditions;   // when condition of each side state, 0 in a group with when
 };
 
 // Groups of a cell's arcs: one per when condition, and for an arc with several
@@ -73,6 +74,20 @@ EdgeValue slowest_and_largest(const std::vector<EdgeValue>& candidates);
 
 // The rule of the group: slowest_and_largest without when, else slowest
 EdgeValue group_edge(const GroupPlan& group, const std::vector<EdgeValue>& candidates);
+
+// ------------------------------------------------------------------
+// Merged side states
+// ------------------------------------------------------------------
+
+// The side states merged into one when condition differ only in inputs that
+// touch no path node. values[edge][point][state] holds each state's delay and
+// transition in s at the four corners of the base grid, on both edges. Where
+// every state lies within a tenth of the bound (0.5% or 0.2 ps) of the
+// slowest in delay and transition at every point of both edges, only the
+// state that is slowest at most points is kept (the first on a tie);
+// otherwise every state is kept. A missing or non-finite result is an error.
+std::vector<std::size_t> merged_states_kept(
+    const std::vector<std::vector<std::vector<EdgeValue>>>& values);
 
 // Largest transition of any table at its largest load
 double largest_transition_at_largest_load(const std::vector<CellData>& cells);

@@ -6,7 +6,9 @@
 #include "test_grid_evaluator.hpp"
 #include "test_paths.hpp"
 
+#include <cmath>
 #include <fstream>
+#include <set>
 #include <sstream>
 
 #include <sys/stat.h>
@@ -296,6 +298,80 @@ TEST(FlowEdges, GroupRuleFollowsWhen) {
         defaults += group.when.empty();
     }
     EXPECT_EQ(defaults, 2);
+}
+
+// ------------------------------------------------------------------
+// Merged side states
+// ------------------------------------------------------------------
+
+// Two merged states at four corners on two edges, whose delays stand in the
+// same ratio at every point, or the same delays at every point
+std::vector<std::vector<std::vector<EdgeValue>>> two_states(double first, double second, bool scaled = true) {
+    std::vector<std::vector<std::vector<EdgeValue>>> values(2);
+    for (auto& edge : values) {
+        for (int corner = 0; corner < 4; ++corner) {
+            const double scale = scaled ? 1.0 + corner : 1.0;
+            edge.push_back({{first * scale, 50e-12 * scale}, {second * scale, 50e-12 * scale}});
+        }
+    }
+    return values;
+}
+
+TEST(FlowMergedStates, JustInsideATenthOfTheBoundKeepsTheSlowest) {
+    // 0.5% of 100 ps is 0.5 ps, above the 0.2 ps floor
+    EXPECT_EQ(merged_states_kept(two_states(100e-12, 100.49e-12)), std::vector<std::size_t>{1});
+    EXPECT_EQ(merged_states_kept(two_states(100.49e-12, 100e-12)), std::vector<std::size_t>{0});
+}
+
+TEST(FlowMergedStates, JustOutsideATenthOfTheBoundKeepsAll) {
+    const std::vector<std::size_t> both{0, 1};
+    EXPECT_EQ(merged_states_kept(two_states(100e-12, 100.51e-12)), both);
+    EXPECT_EQ(merged_states_kept(two_states(100.51e-12, 100e-12)), both);
+
+    // Small delays: the floor of 0.2 ps
+    EXPECT_EQ(merged_states_kept(two_states(10e-12, 10.19e-12, false)), std::vector<std::size_t>{1});
+    EXPECT_EQ(merged_states_kept(two_states(10.19e-12, 10e-12, false)), std::vector<std::size_t>{0});
+    EXPECT_EQ(merged_states_kept(two_states(10e-12, 10.21e-12, false)), both);
+    EXPECT_EQ(merged_states_kept(two_states(10.21e-12, 10e-12, false)), both);
+}
+
+TEST(FlowMergedStates, TransitionAndOneEdgeCount) {
+    auto values = two_states(100e-12, 100.1e-12);
+    values[1][3][0].transition *= 1.006;
+    EXPECT_EQ(merged_states_kept(values), (std::vector<std::size_t>{0, 1}));
+    values = two_states(100e-12, 100.1e-12);
+    values[0][2][1].delay *= 1.01;
+    EXPECT_EQ(merged_states_kept(values), (std::vector<std::size_t>{0, 1}));
+}
+
+TEST(FlowMergedStates, OneStateIsKept) {
+    std::vector<std::vector<std::vector<EdgeValue>>> values(2);
+    for (auto& edge : values) edge.assign(4, {{80e-12, 40e-12}});
+    EXPECT_EQ(merged_states_kept(values), std::vector<std::size_t>{0});
+}
+
+TEST(FlowMergedStates, MissingOrGarbledResultFails) {
+    auto values = two_states(100e-12, 100.1e-12);
+    values[1][2].pop_back();
+    EXPECT_THROW(merged_states_kept(values), Error);
+    values = two_states(100e-12, 100.1e-12);
+    values[0][1][1].delay = std::nan("");
+    EXPECT_THROW(merged_states_kept(values), Error);
+    values = two_states(100e-12, 100.1e-12);
+    values[1].clear();
+    EXPECT_THROW(merged_states_kept(values), Error);
+    EXPECT_THROW(merged_states_kept({}), Error);
+}
+
+TEST(FlowMergedStates, DefaultGroupKnowsEachStatesCondition) {
+    for (const auto& group : plan_groups(kit_logic("sg13g2_xnor2_1"))) {
+        ASSERT_EQ(group.conditions.size(), group.side_states.size());
+        if (!group.when.empty()) {
+            for (int condition : group.conditions) EXPECT_EQ(condition, 0);
+        } else {
+            EXPECT_EQ(std::set<int>(group.conditions.begin(), group.conditions.end()), (std::set<int>{0, 1}));
+        }
+    }
 }
 
 TEST(FlowSlewCover, LargestTransitionInBothOrders) {
