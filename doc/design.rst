@@ -770,6 +770,25 @@ keeps its timing group and is printed with its relative and absolute miss.
 A timing group (arc and when condition) with any interval beyond it is left
 out of the written library.
 
+Every side state that a group's condition allows is solved at each point
+of its refinement, except merged states that cannot be the slowest. The
+states merged into one when condition differ only in side inputs that
+touch no path node. Before refinement they are solved at the four corners
+of the base grid on both edges. Where every one of them lies within a tenth
+of the bound of Section 2 (0.5% or 0.2 ps) of the slowest, in delay and in
+transition, at all eight of those points, the group keeps only the state
+that is slowest at most of them (the first on a tie) and solves it alone.
+Otherwise it keeps them all. A default group applies the rule to each of
+its conditions, and three-state groups keep every state. Characterise
+prints the states each group keeps. The own unseen check still compares
+every table with the slowest of all allowed states in ngspice, so a wrong
+drop fails there. In the characterise run of both CI corners at f9d1856,
+sg13g2_mux4_1 A0 to A3 kept 1 of 8 states and its S1 groups 1 of 4 per
+condition at both corners, while its S0 groups kept all four. Its
+transients fell from 37,440 to 14,128 at tt_1p20V_25C and from 69,696 to
+24,912 at tt_0p40V_m40C, against the run at 37a25d4, which solved every
+state. The written tables moved by at most 0.032% at tt_1p20V_25C.
+
 A default group takes the largest transition of its side states (Section
 4), which stays continuous where its slowest state changes, so it is
 refined like any other group. At tt_1p20V_25C every default group is
@@ -1048,40 +1067,156 @@ estimate passes a budget, the solver's sample runs and the device sweeps
 are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.
 
-The measured CI wall time is given below with the run that made it. The
-test command prints the time of each step. In the run at a022bdb, the first
-with the decks and replay checks, the unit and command tests took 176 s,
-characterise 1058 s, the unseen check 418 s, the capacitance check 93 s,
-the decks check 5 s, the replay check 59 s and the sign-off 332 s, while
-the release run at ab8cc2d used the other six cores. In the run at 36cb7f7, the first
-with both CI corners, the unit and command tests took 200 s, characterise
-1185 s (sweeping the tables at 25 C to 1.35 V and at -40 C to 0.55 V and
-solving both corners, tt_0p40V_m40C with an 18-entry slew index), the
-unseen check 548 s, the capacitance check 132 s, the tables, disable and
-paths checks 20 s together and the sign-off 402 s, of which 314 s went to
-the tie-off fault. A release run used the machine's other six cores
-throughout. Four command tests failed in that run, because rows of the
-release corners stood in the pending list with no release limits file
-beside the edited one, and they were mended at 449a822. The build folder
-then held 369 MB, 303 MB of it device tables. In the run at f8828dc, the first
-with all eight cells, the unit and command tests took 218 s, within which
-DisableKitRun.NgspiceAgainstSolver ran 199 s, most of it the first sweep of
-the four device tables of sg13g2_ebufn_2. characterise took 498 s,
-sweeping six more tables and solving the eight cells with an eight-entry
-slew index. The unseen check took 121 s, the disable, paths and
-capacitance checks 14 s together, and the sign-off 234 s, of which 201 s
-went to the tie-off fault, whose command builds the tool twice (once in a
-clean copy and once patched). The build folder then held 321 MB, 273 MB of
-it device tables. With every default group refined, characterise of
-both CI corners took 1264 s and 1132 s in two runs on the source of
-61e28c0, pinned to two cores with the device tables of an earlier run, and
-the unseen check of both corners 821 s.
+The CI run of f9d1856 (``.ci/run`` on a fresh clone with an empty HOME,
+pinned to two cores with ``taskset -c 6,7``, while own checks of the same
+commit used four of the other cores during its build and characterise
+steps) passed in 2220 s. Its steps are given below, as the test command
+prints them. Characterise swept ten tables at 25 C to 1.35 V and eleven at
+-40 C to 0.55 V and solved both CI corners with the merged-state rule of
+Section 8.
+
+.. list-table:: CI steps on two cores, run of f9d1856
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Step
+     - Time (s)
+     - Share
+     - Counts
+   * - install
+     - 5
+     - 0.2%
+     - Debian packages, already present
+   * - build
+     - 363
+     - 16.4%
+     - 85 objects compiled, ccache empty
+   * - unit and command tests
+     - 88
+     - 4.0%
+     - 706 tests
+   * - characterise
+     - 673
+     - 30.3%
+     - 21 device tables, 2 corners, 8 cells
+   * - tables check
+     - 15
+     - 0.7%
+     - 22 tables
+   * - unseen check
+     - 715
+     - 32.2%
+     - 3 points per edge and state of every group, both corners
+   * - disable, paths
+     - 10
+     - 0.5%
+     - 
+   * - capacitance check
+     - 137
+     - 6.2%
+     - every input pin and Z, both corners
+   * - decks, replay
+     - 93
+     - 4.2%
+     - 128 samples per cell and corner
+   * - sign-off
+     - 121
+     - 5.5%
+     - of which 20 s the tie-off fault
+   * - total
+     - 2220
+     - 100%
+     - 
+
+The same command at 9b02f26, which solved every merged side state, took
+291 s to build and 1206 s to characterise, and was stopped during its
+unseen check. Against the run of 2367c03 (2364 s, characterise 1013 s, the
+unseen check 399 s, the sign-off 352 s), the sweeps and the fault compile
+gave back what the default groups of Section 4 added. Those groups are
+written at both corners since 37a25d4, and they nearly doubled the unseen
+check, whose reference runs cover every state of every condition.
+
+The Monte Carlo issues add the runs below. Each row gives the counts it is
+built from. The solver's cost per transient is that of each cell and
+corner in the characterise step of the run of f9d1856
+(doc/review_cases/monte_carlo_budget.py on its log), from 0.82 ms for
+sg13g2_inv_1 at tt_0p40V_m40C to 21.90 ms for sg13g2_mux4_1 at
+tt_1p20V_25C. The ocv template holds 5 by 4 points at tt_1p20V_25C, whose
+slew index has 8 entries, and 10 by 4 at tt_0p40V_m40C. The groups sampled
+are every group with when and the one group of an arc without conditions,
+47 per corner (21 of sg13g2_a221oi_1 and 12 of sg13g2_mux4_1 among them).
+
+.. list-table:: Monte Carlo estimate for CI on two cores
+   :header-rows: 1
+   :widths: 36 40 12 12
+
+   * - Run
+     - Counts
+     - CPU s
+     - Minutes
+   * - solver samples on the ocv templates
+     - 47 groups, 2 edges, 20 or 40 points, 128 samples, at each cell's
+       cost per transient (sg13g2_mux4_1 3040 CPU s, sg13g2_a221oi_1
+       1462 CPU s)
+     - 5400
+     - 45.0
+   * - sample decks in ngspice at the sigma points
+     - 128 samples of 5 cells at 2 corners, 1280 decks, at the CPU time of
+       one deck of each as the decks check writes them at 2949e44 (5.69 s
+       a sample at tt_1p20V_25C, 7.30 s at tt_0p40V_m40C), which carry every
+       reference bench of the cell
+     - 1663
+     - 13.9
+   * - solver samples of the sigma check
+     - 6 arcs, 2 edges, 2 corners, 128 samples
+     - 18
+     - 0.2
+   * - dropped-source fault
+     - compile of one file and kit.cpp through the copy's cache (8 s and
+       13 s for the two copies of the tie-off fault) and the sigma check's
+       solver samples in both copies, the deck results being read from the
+       copied build folder
+     - 57
+     - 0.5
+   * - tail run
+     - 4096 samples of sg13g2_nor3_2 at one point per corner
+     - 28
+     - 0.2
+   * - 100-stage chain and contribution runs
+     - 100 stages and 5-stage runs on both edges, 128 samples, 2 corners,
+       scaled from one sg13g2_nor3_2 transient (the sparse solve of the
+       chain is not measured)
+     - 95
+     - 0.8
+   * - mapped design in Yosys, OpenSTA and ngspice
+     - one design per corner, as the paths check (4 s) with a mapping
+     - 30
+     - 0.3
+   * - total added
+     -
+     - 7291
+     - 60.8
+
+CI would then take about 98 minutes on two cores, over the budget of 60.
+The cuts are ranked by these shares. The solver's samples are three
+quarters of what the Monte Carlo issues add, and sg13g2_mux4_1 alone is
+3040 CPU s of them at 13.79 ms and 21.90 ms a transient, so the next cut
+is the solver's cost per transient on sg13g2_mux4_1 and sg13g2_a221oi_1.
+The sample decks come second, cut by decks that hold only the benches of
+the sigma points (2 of the 12 benches of a sg13g2_mux4_1 deck). Of the
+measured steps the unseen check and characterise are the largest, then
+the build.
 
 .. list-table:: CI wall time
    :header-rows: 1
 
    * - Run
      - Wall time
+   * - ``.ci/run`` on a fresh clone of f9d1856, empty HOME, pinned to two
+       cores, every default group written
+     - 2220 s
+   * - ``.ci/run`` on a fresh clone of main at 2367c03, pinned to two cores
+     - 2364 s
    * - ``.ci/run`` on a fresh clone of main at a022bdb, empty HOME, pinned
        to two cores, with the decks and replay checks
      - 2402 s
