@@ -1264,8 +1264,8 @@ between the copies is taken from the times of the check's logs.
      - 8 s
      - 13 s
 
-A second run at afe45f8 took 20 s. The fault command was also run by hand
-at afe45f8 on a copy of the tree and build/ at another absolute path,
+A second run at afe45f8 took 20 s. The fault command was also run outside
+the sign-off at afe45f8 on a copy of the tree and build/ at another absolute path,
 pinned to the same cores, with the statistics of the copy's cache cleared
 first. Without the patch it exited 0 with no arcs failure in 7.5 s, and 51
 of its 52 compiles were cache hits, kit.cpp being compiled. With the patch
