@@ -13,7 +13,7 @@ vdd vdd 0 {{vdd}}
 * Rising input, falling output
 * ------------------------------------------------------------------
 * TE_B is tied low, so the buffer drives its output throughout.
-vrise rise_in 0 pwl(0 0 {{ramp_start}} 0 {{ramp_end}} {{vdd}})
+vrise rise_in 0 pwl({{rise_input}})
 xrise_buf rise_mid rise_in 0 vdd 0 sg13g2_ebufn_2
 xrise_inv rise_out rise_mid vdd 0 sg13g2_inv_1
 crise rise_out 0 {{load}}
@@ -21,7 +21,7 @@ crise rise_out 0 {{load}}
 * ------------------------------------------------------------------
 * Falling input, rising output
 * ------------------------------------------------------------------
-vfall fall_in 0 pwl(0 {{vdd}} {{ramp_start}} {{vdd}} {{ramp_end}} 0)
+vfall fall_in 0 pwl({{fall_input}})
 xfall_buf fall_mid fall_in 0 vdd 0 sg13g2_ebufn_2
 xfall_inv fall_out fall_mid vdd 0 sg13g2_inv_1
 cfall fall_out 0 {{load}}

@@ -12,7 +12,7 @@ vdd vdd 0 {{vdd}}
 * ------------------------------------------------------------------
 * Rising input, falling output
 * ------------------------------------------------------------------
-vrise rise_in 0 pwl(0 0 {{ramp_start}} 0 {{ramp_end}} {{vdd}})
+vrise rise_in 0 pwl({{rise_input}})
 xrise_nor rise_mid rise_in 0 0 vdd 0 sg13g2_nor3_2
 xrise_buf rise_out rise_mid vdd 0 sg13g2_buf_8
 crise rise_out 0 {{load}}
@@ -20,7 +20,7 @@ crise rise_out 0 {{load}}
 * ------------------------------------------------------------------
 * Falling input, rising output
 * ------------------------------------------------------------------
-vfall fall_in 0 pwl(0 {{vdd}} {{ramp_start}} {{vdd}} {{ramp_end}} 0)
+vfall fall_in 0 pwl({{fall_input}})
 xfall_nor fall_mid fall_in 0 0 vdd 0 sg13g2_nor3_2
 xfall_buf fall_out fall_mid vdd 0 sg13g2_buf_8
 cfall fall_out 0 {{load}}

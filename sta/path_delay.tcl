@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # path_delay.tcl  Path delay of one port-to-port path
 # ------------------------------------------------------------------
-foreach name {liberty_file netlist_file top_module input_port output_port input_slew output_load} {
+foreach name {liberty_file netlist_file top_module input_port output_port input_slew output_load net_loads} {
   if {![info exists $name]} {
     puts "operandarcs_path_error $name is not set"
     exit 1
@@ -21,6 +21,24 @@ set_input_delay       0 -clock reference [get_ports $input_port]
 set_output_delay      0 -clock reference [get_ports $output_port]
 set_input_transition  $input_slew        [get_ports $input_port]
 set_load              $output_load       [get_ports $output_port]
+
+# net_loads holds pairs of a capacitance and its nets, such as wire. A net
+# that is not in the design stops the script, so a renamed net cannot drop
+# its load without notice.
+foreach {capacitance nets} $net_loads {
+  if {[llength $nets] == 0} {
+    puts "operandarcs_path_error net load $capacitance names no net"
+    exit 1
+  }
+  foreach net $nets {
+    set found [get_nets -quiet $net]
+    if {[llength $found] != 1} {
+      puts "operandarcs_path_error net $net not found"
+      exit 1
+    }
+    set_load $capacitance $found
+  }
+}
 
 # ------------------------------------------------------------------
 # Report

@@ -24,6 +24,43 @@ namespace oa::checks {
 // Paths
 // ------------------------------------------------------------------
 
+namespace {
+
+PathCase chain_case(const std::string& name, int stages, double output_load) {
+    PathCase path;
+    path.name        = name;
+    path.top_module  = "path_" + name;
+    path.netlist     = fs::path("tests") / "cases" / ("path_" + name + ".v");
+    path.deck        = "path_" + name + ".sp";
+    path.input_port  = "in";
+    path.output_port = "out";
+    path.input_slew  = 120e-12;
+    path.output_load = output_load;
+    path.stages      = stages;
+    return path;
+}
+
+// Stage outputs node_1 to node_7 and out, extra inverters' outputs
+// extra_out_STAGE_INDEX, as spice/path_chains.py writes them
+std::vector<std::string> stage_nets(int stages) {
+    std::vector<std::string> nets;
+    for (int stage = 1; stage < stages; ++stage) nets.push_back("node_" + std::to_string(stage));
+    nets.push_back("out");
+    return nets;
+}
+
+std::vector<std::string> extra_nets(int stages, int extras) {
+    std::vector<std::string> nets;
+    for (int stage = 1; stage <= stages; ++stage) {
+        for (int extra = 1; extra <= extras; ++extra) {
+            nets.push_back("extra_out_" + std::to_string(stage) + "_" + std::to_string(extra));
+        }
+    }
+    return nets;
+}
+
+}  // namespace
+
 std::vector<PathCase> path_cases() {
     PathCase nor_buffer;
     nor_buffer.name        = "nor3_buf8";
@@ -34,6 +71,7 @@ std::vector<PathCase> path_cases() {
     nor_buffer.output_port = "out";
     nor_buffer.input_slew  = 120e-12;
     nor_buffer.output_load = 50e-15;
+    nor_buffer.stages      = 2;
 
     // OpenSTA puts Z's own pin capacitance on the Z net. The deck needs no
     // capacitor for it, because the transistors of ebufn_2 carry that charge.
@@ -46,7 +84,23 @@ std::vector<PathCase> path_cases() {
     three_state.output_port = "out";
     three_state.input_slew  = 120e-12;
     three_state.output_load = 10e-15;
-    return {nor_buffer, three_state};
+    three_state.stages      = 2;
+
+    // Chains of eight stages
+    PathCase inverter_chain = chain_case("inv8_chain", 8, 10e-15);
+
+    PathCase inverter_fanout = chain_case("inv8_fanout", 8, 20e-15);
+    inverter_fanout.net_loads = {
+        {"wire",  3e-15, stage_nets(8)},
+        {"extra", 1e-15, extra_nets(8, 3)},
+    };
+
+    PathCase gate_chain = chain_case("nand2_nor3_chain", 8, 20e-15);
+    gate_chain.net_loads = {
+        {"wire",  3e-15, stage_nets(8)},
+        {"extra", 1e-15, extra_nets(8, 2)},
+    };
+    return {nor_buffer, three_state, inverter_chain, inverter_fanout, gate_chain};
 }
 
 double path_error(double sta, double spice) {
@@ -112,7 +166,47 @@ std::string tcl_word(const std::string& text) {
     return "{" + text + "}";
 }
 
+std::string tcl_number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
 }  // namespace
+
+std::string path_sta_script(const fs::path& liberty, const LibraryUnits& units, const PathCase& path,
+                            const fs::path& netlist, const fs::path& script) {
+    static const std::regex net_name(R"([A-Za-z_][A-Za-z0-9_]*)");
+
+    // One line per net load, capacitance then its nets
+    std::string net_loads;
+    for (const auto& load : path.net_loads) {
+        if (load.nets.empty()) throw Error("path " + path.name + ": net load " + load.name + " names no net");
+        if (!std::isfinite(load.capacitance) || !(load.capacitance > 0.0)) {
+            throw Error("path " + path.name + ": net load " + load.name + " is not a positive capacitance");
+        }
+        std::string nets;
+        for (const auto& net : load.nets) {
+            if (!std::regex_match(net, net_name)) {
+                throw Error("path " + path.name + ": net name unfit for Tcl: " + net);
+            }
+            nets += (nets.empty() ? "" : " ") + net;
+        }
+        net_loads += "  " + tcl_number(load.capacitance / units.capacitance) + " {" + nets + "}\n";
+    }
+
+    std::ostringstream out;
+    out << "set liberty_file " << tcl_word(fs::absolute(liberty).string()) << "\n"
+        << "set netlist_file " << tcl_word(netlist.string()) << "\n"
+        << "set top_module   " << path.top_module << "\n"
+        << "set input_port   " << path.input_port << "\n"
+        << "set output_port  " << path.output_port << "\n"
+        << "set input_slew   " << tcl_number(path.input_slew / units.time) << "\n"
+        << "set output_load  " << tcl_number(path.output_load / units.capacitance) << "\n"
+        << "set net_loads    {" << (net_loads.empty() ? "" : "\n" + net_loads) << "}\n"
+        << "source " << tcl_word(script.string()) << "\n";
+    return out.str();
+}
 
 PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, const PathCase& path,
                            const fs::path& folder) {
@@ -121,24 +215,14 @@ PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, c
     for (const auto& needed : {netlist, script}) {
         if (!fs::exists(needed)) throw Error("path check input not found: " + needed.string());
     }
+    std::string script_text = path_sta_script(liberty, units, path, netlist, script);
 
     fs::create_directories(folder);
     fs::path run_script = folder / (path.name + ".tcl");
     {
         std::ofstream out(run_script);
         if (!out) throw Error("cannot write " + run_script.string());
-        char slew[32];
-        char load[32];
-        std::snprintf(slew, sizeof slew, "%.9g", path.input_slew / units.time);
-        std::snprintf(load, sizeof load, "%.9g", path.output_load / units.capacitance);
-        out << "set liberty_file " << tcl_word(fs::absolute(liberty).string()) << "\n"
-            << "set netlist_file " << tcl_word(netlist.string()) << "\n"
-            << "set top_module   " << path.top_module << "\n"
-            << "set input_port   " << path.input_port << "\n"
-            << "set output_port  " << path.output_port << "\n"
-            << "set input_slew   " << slew << "\n"
-            << "set output_load  " << load << "\n"
-            << "source " << tcl_word(script.string()) << "\n";
+        out << script_text;
     }
 
     fs::path output_path = folder / (path.name + ".sta.out");
@@ -157,24 +241,33 @@ PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, c
 // ngspice
 // ------------------------------------------------------------------
 
+std::string path_input_points(bool rising, double vdd, double slew, const SwitchThresholds& thresholds) {
+    double ramp = ramp_time(slew, thresholds);
+    double start = ramp / 20.0;
+    std::string from = rising ? "0" : spice_number(vdd);
+    std::string to = rising ? spice_number(vdd) : "0";
+    return "0 " + from + " " + spice_number(start) + " " + from + " " + spice_number(start + ramp) + " " + to;
+}
+
 PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const SwitchThresholds& thresholds,
                              const fs::path& folder) {
+    if (path.stages < 1) throw Error("path " + path.name + " has no stage count");
     fs::path template_path = spice_template(path.deck);
     double vdd = corner.vdd;
     double ramp = ramp_time(path.input_slew, thresholds);
     double ramp_start = ramp / 20.0;
 
-    // Two stages, so twice the settling allowance of one arc. A run much longer
-    // than twice the last threshold time is repeated once at that length, as
-    // the arc decks do, so the step stays small against the edges.
-    double stop = 2.0 * first_run_length(corner, path.input_slew, path.output_load);
+    // The first run allows each stage the settling time of one arc. A run much
+    // longer than twice the last threshold time is repeated once at that
+    // length, as the arc decks do, so the step stays small against the edges.
+    double stop = path.stages * first_run_length(corner, path.input_slew, path.output_load);
     const int longer_runs = 6;
     int extensions = 0;
     bool tightened = false;
     for (int attempt = 0;; ++attempt) {
         std::map<std::string, std::string> values = {
-            {"ramp_start",      spice_number(ramp_start)},
-            {"ramp_end",        spice_number(ramp_start + ramp)},
+            {"rise_input",      path_input_points(true, vdd, path.input_slew, thresholds)},
+            {"fall_input",      path_input_points(false, vdd, path.input_slew, thresholds)},
             {"load",            spice_number(path.output_load)},
             {"input_level",     spice_number(thresholds.input * vdd)},
             {"output_level",    spice_number(thresholds.output * vdd)},
@@ -183,6 +276,11 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const S
             {"step",            spice_number(stop / 200.0)},
             {"stop",            spice_number(stop)},
         };
+        for (const auto& load : path.net_loads) {
+            if (!values.emplace(load.name, spice_number(load.capacitance)).second) {
+                throw Error("path " + path.name + ": net load " + load.name + " clashes with a deck value");
+            }
+        }
         std::string deck = render_corner_deck(template_path, corner, values);
         std::set<std::string> failed;
         SpiceResult result =
@@ -219,7 +317,10 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
 
     fs::path run_root = kit::run_root() / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
-    out << "path         edge   slew_ps  load_fF     sta_ps   spice_ps   error_%\n";
+    char header[128];
+    std::snprintf(header, sizeof header, "%-16s %-5s %8s %8s %12s %12s %9s\n", "path", "edge", "slew_ps", "load_fF",
+                  "sta_ps", "spice_ps", "error_%");
+    out << header;
     bool pass = true;
     double worst = 0.0;
     for (const auto& path : path_cases()) {
@@ -231,7 +332,7 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
             double error = path_error(sta_delay, spice_delay);
             bool edge_pass = error <= kPathLimit;
             char line[256];
-            std::snprintf(line, sizeof line, "%-12s %-5s %8.2f %8.2f %10.3f %10.3f %9.2f  %s\n", path.name.c_str(),
+            std::snprintf(line, sizeof line, "%-16s %-5s %8.2f %8.2f %12.3f %12.3f %9.2f  %s\n", path.name.c_str(),
                           rise ? "rise" : "fall", path.input_slew * 1e12, path.output_load * 1e15, sta_delay * 1e12,
                           spice_delay * 1e12, 100.0 * error, edge_pass ? "pass" : "FAIL");
             out << line;

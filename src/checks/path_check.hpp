@@ -18,6 +18,14 @@ namespace fs = std::filesystem;
 
 constexpr double kPathLimit = 0.10;
 
+// Capacitance on named nets besides their pin loads, such as wire. The name is
+// the deck's placeholder for the same capacitors on the ngspice side.
+struct NetLoad {
+    std::string name;
+    double capacitance = 0.0;  // F, on every net of the list
+    std::vector<std::string> nets;
+};
+
 struct PathCase {
     std::string name;
     std::string top_module;
@@ -27,6 +35,8 @@ struct PathCase {
     std::string output_port;
     double input_slew = 0.0;   // s
     double output_load = 0.0;  // F
+    int stages = 0;
+    std::vector<NetLoad> net_loads;
 };
 
 // Delays from the input port edge to the output port edge, by output edge
@@ -45,9 +55,17 @@ double path_error(double sta, double spice);
 // other than the input port, or any Error or Warning line is an error.
 PathDelays parse_sta_paths(const std::string& output, const std::string& input_port);
 
-// The path slew and load are handed to OpenSTA in the library's units
+// Run script of sta/path_delay.tcl with the path slew and loads in the
+// library's units. A net list that names no net, or a net name unfit for Tcl,
+// is an error. OpenSTA itself fails on a net that is not in the design.
+std::string path_sta_script(const fs::path& liberty, const LibraryUnits& units, const PathCase& path,
+                            const fs::path& netlist, const fs::path& script);
+
 PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, const PathCase& path,
                            const fs::path& folder);
+
+// PWL points of the input source of a path deck
+std::string path_input_points(bool rising, double vdd, double slew, const SwitchThresholds& thresholds);
 
 PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const SwitchThresholds& thresholds,
                              const fs::path& folder);

@@ -102,6 +102,11 @@ inline const ArcPlanes& three_state_planes() {
     return planes;
 }
 
+inline const ArcPlanes& nand_planes() {
+    static const ArcPlanes planes = {{0.05, 0.2, 3.5}, {0.015, 0.11, 6.5}, {0.045, 0.22, 3.2}, {0.012, 0.09, 5.5}};
+    return planes;
+}
+
 inline const ArcPlanes& inverter_planes() {
     static const ArcPlanes planes = {{0.03, 0.3, 4.0}, {0.01, 0.12, 7.0}, {0.025, 0.25, 3.0}, {0.008, 0.1, 5.0}};
     return planes;
@@ -110,6 +115,7 @@ inline const ArcPlanes& inverter_planes() {
 constexpr double kNorInputCapacitance      = 0.004;    // pF
 constexpr double kBufferInputCapacitance   = 0.006;    // pF
 constexpr double kInverterInputCapacitance = 0.003;    // pF
+constexpr double kNandInputCapacitance     = 0.0035;   // pF
 constexpr double kThreeStateRise           = 0.004;    // pF, Z of ebufn_2
 constexpr double kThreeStateFall           = 0.005;    // pF
 
@@ -243,9 +249,19 @@ inline std::string inverter_cell() {
     return text;
 }
 
+inline std::string nand_cell() {
+    std::string text = "  cell (sg13g2_nand2_1) {\n    area : 7;\n";
+    for (const char* pin : {"A", "B"}) text += input_pin(pin, kNandInputCapacitance);
+    text += "    pin (Y) {\n      direction : output;\n      function : \"!(A&B)\";\n";
+    text += timing("A", "negative_unate", nand_planes());
+    text += timing("B", "negative_unate", nand_planes());
+    text += "    }\n  }\n";
+    return text;
+}
+
 inline std::string path_library(double voltage = 1.2, double temperature = 25.0) {
     return header("made_up_checks", voltage, temperature) + nor_cell(true) + buffer_cell() + three_state_cell() +
-           inverter_cell() + "}\n";
+           inverter_cell() + nand_cell() + "}\n";
 }
 
 inline void write(const std::string& path, const std::string& text) { std::ofstream(path) << text; }

@@ -31,6 +31,32 @@ fs::path made_up_library(const std::string& name, double voltage = 1.2) {
     return path;
 }
 
+// The nor3_buf8 path with extra capacitance on named nets
+PathCase loaded_nor_buffer(const std::vector<NetLoad>& net_loads) {
+    PathCase path = path_cases().front();
+    path.name += "_loaded";
+    path.net_loads = net_loads;
+    return path;
+}
+
+// Arrival at the end of a chain of made-up inverters from a 120 ps input,
+// one load per stage in pF, in ns
+double inverter_chain_arrival(const std::vector<double>& loads, bool last_rises) {
+    const auto& planes = made_up::inverter_planes();
+    auto value = [](const made_up::Plane& plane, double slew, double load) {
+        return plane.intercept + plane.per_slew * slew + plane.per_load * load;
+    };
+    bool rises = loads.size() % 2 == 1 ? last_rises : !last_rises;
+    double slew = 0.12;
+    double arrival = 0.0;
+    for (double load : loads) {
+        arrival += value(rises ? planes.cell_rise : planes.cell_fall, slew, load);
+        slew = value(rises ? planes.rise_transition : planes.fall_transition, slew, load);
+        rises = !rises;
+    }
+    return arrival;
+}
+
 const char* kGoodOutput =
     "operandarcs_path rise in 2.075000000e-10\n"
     "operandarcs_path fall in 1.402000000e-10\n"
@@ -84,17 +110,46 @@ TEST(PathSta, BrokenOutputFails) {
     EXPECT_THROW(parse_sta_paths("operandarcs_path fall in -1.0e-10\n" + without("operandarcs_path fall in 1.402000000e-10\n"), "in"), Error);
 }
 
-TEST(PathCases, BothPathsWithTheirFiles) {
+TEST(PathCases, FivePathsWithTheirFiles) {
     std::vector<PathCase> paths = path_cases();
-    ASSERT_EQ(paths.size(), 2u);
-    EXPECT_EQ(paths[0].name, "nor3_buf8");
-    EXPECT_EQ(paths[1].name, "ebufn_inv");
-    EXPECT_EQ(paths[1].top_module, "path_ebufn_inv");
+    ASSERT_EQ(paths.size(), 5u);
+    const std::vector<std::string> names = {"nor3_buf8", "ebufn_inv", "inv8_chain", "inv8_fanout", "nand2_nor3_chain"};
+    const std::vector<int> stages = {2, 2, 8, 8, 8};
+    for (size_t n = 0; n < paths.size(); ++n) {
+        EXPECT_EQ(paths[n].name, names[n]);
+        EXPECT_EQ(paths[n].top_module, "path_" + names[n]);
+        EXPECT_EQ(paths[n].stages, stages[n]) << names[n];
+    }
     for (const auto& path : paths) {
         EXPECT_TRUE(fs::exists(kit::source_dir() / path.netlist)) << path.netlist;
         EXPECT_NO_THROW(spice_template(path.deck)) << path.deck;
-        EXPECT_GT(path.input_slew, 0.0);
+        EXPECT_DOUBLE_EQ(path.input_slew, 120e-12);
         EXPECT_GT(path.output_load, 0.0);
+    }
+    EXPECT_DOUBLE_EQ(paths[2].output_load, 10e-15);
+    EXPECT_DOUBLE_EQ(paths[3].output_load, 20e-15);
+    EXPECT_DOUBLE_EQ(paths[4].output_load, 20e-15);
+}
+
+TEST(PathCases, WireAndExtraLoads) {
+    std::vector<PathCase> paths = path_cases();
+    ASSERT_EQ(paths.size(), 5u);
+    for (size_t n = 0; n < 3; ++n) EXPECT_TRUE(paths[n].net_loads.empty()) << paths[n].name;
+
+    const std::vector<std::string> stage_nets = {"node_1", "node_2", "node_3", "node_4",
+                                                 "node_5", "node_6", "node_7", "out"};
+    for (size_t n : {3u, 4u}) {
+        const PathCase& path = paths[n];
+        const size_t extras = n == 3 ? 3 : 2;
+        ASSERT_EQ(path.net_loads.size(), 2u) << path.name;
+        EXPECT_EQ(path.net_loads[0].name, "wire");
+        EXPECT_DOUBLE_EQ(path.net_loads[0].capacitance, 3e-15);
+        EXPECT_EQ(path.net_loads[0].nets, stage_nets);
+        EXPECT_EQ(path.net_loads[1].name, "extra");
+        EXPECT_DOUBLE_EQ(path.net_loads[1].capacitance, 1e-15);
+        ASSERT_EQ(path.net_loads[1].nets.size(), 8 * extras) << path.name;
+        EXPECT_EQ(path.net_loads[1].nets.front(), "extra_out_1_1");
+        EXPECT_EQ(path.net_loads[1].nets.back(), "extra_out_8_" + std::to_string(extras));
     }
 }
 
@@ -123,6 +178,90 @@ TEST(PathSta, ThreeStatePinCapacitanceOnItsNet) {
     PathDelays delays = sta_path_delays(liberty, units, path_cases().at(1), run_folder("path_three_state"));
     EXPECT_NEAR(delays.rise, 0.18738e-9, 1e-15);
     EXPECT_NEAR(delays.fall, 0.1685e-9, 1e-15);
+}
+
+// ------------------------------------------------------------------
+// Net loads
+// ------------------------------------------------------------------
+
+TEST(PathSta, NetLoadsInRunScript) {
+    fs::path liberty = made_up_library("path_script.lib");
+    LibraryUnits units = read_library_tables(liberty).units;
+    PathCase path = loaded_nor_buffer({{"wire", 3e-15, {"mid", "out"}}, {"extra", 1e-15, {"mid"}}});
+    std::string script = path_sta_script(liberty, units, path, "path.v", "path_delay.tcl");
+    EXPECT_NE(script.find("set output_load  0.05\n"), std::string::npos) << script;
+    EXPECT_NE(script.find("set net_loads    {\n  0.003 {mid out}\n  0.001 {mid}\n}\n"), std::string::npos) << script;
+
+    std::string plain = path_sta_script(liberty, units, path_cases().front(), "path.v", "path_delay.tcl");
+    EXPECT_NE(plain.find("set net_loads    {}\n"), std::string::npos) << plain;
+}
+
+TEST(PathSta, NetLoadWithoutNetsFails) {
+    fs::path liberty = made_up_library("path_no_nets.lib");
+    LibraryUnits units = read_library_tables(liberty).units;
+    auto script = [&](const NetLoad& load) {
+        return path_sta_script(liberty, units, loaded_nor_buffer({load}), "path.v", "path_delay.tcl");
+    };
+    EXPECT_THROW(script({"wire", 3e-15, {}}), Error);
+    EXPECT_THROW(script({"wire", 0.0, {"mid"}}), Error);
+    EXPECT_THROW(script({"wire", 3e-15, {"mid out"}}), Error);
+    EXPECT_THROW(script({"wire", 3e-15, {"mid}"}}), Error);
+    EXPECT_THROW(script({"wire", 3e-15, {""}}), Error);
+    EXPECT_THROW(sta_path_delays(liberty, units, loaded_nor_buffer({{"wire", 3e-15, {}}}), run_folder("path_no_nets")),
+                 Error);
+}
+
+TEST(PathSta, MissingNetFails) {
+    fs::path liberty = made_up_library("path_missing_net.lib");
+    LibraryUnits units = read_library_tables(liberty).units;
+    PathCase path = loaded_nor_buffer({{"wire", 3e-15, {"mid", "no_such_net"}}});
+    EXPECT_THROW(sta_path_delays(liberty, units, path, run_folder("path_missing_net")), Error);
+}
+
+// 10 fF on mid besides buf_8 A (6 fF), and 5 fF on out besides the 50 fF
+// port load. rise: nor Y rises 0.13+0.3*0.12+5*0.016 = 0.246 with slew
+// 0.02+0.15*0.12+8*0.016 = 0.166, then buf X rises 0.04+0.25*0.166+1*0.055
+// = 0.1365, total 0.3825 ns. fall: 0.12+0.2*0.12+2*0.016 = 0.176 with slew
+// 0.086, then 0.035+0.2*0.086+0.8*0.055 = 0.0962, total 0.2722 ns.
+TEST(PathSta, NetLoadsByHand) {
+    fs::path liberty = made_up_library("path_net_loads.lib");
+    LibraryUnits units = read_library_tables(liberty).units;
+    PathCase path = loaded_nor_buffer({{"wire", 10e-15, {"mid"}}, {"port", 5e-15, {"out"}}});
+    PathDelays delays = sta_path_delays(liberty, units, path, run_folder("path_net_loads"));
+    EXPECT_NEAR(delays.rise, 0.3825e-9, 1e-15);
+    EXPECT_NEAR(delays.fall, 0.2722e-9, 1e-15);
+}
+
+// Stages 1 to 7 drive the next inv_1 and three extra ones (3 fF each) and
+// 3 fF of wire. The last drives the three extra, its wire and 20 fF.
+TEST(PathSta, InverterFanoutByHand) {
+    fs::path liberty = made_up_library("path_inverter_fanout.lib");
+    LibraryUnits units = read_library_tables(liberty).units;
+    PathCase path = path_cases().at(3);
+    ASSERT_EQ(path.name, "inv8_fanout");
+
+    std::vector<double> loads(7, 4 * made_up::kInverterInputCapacitance + 0.003);
+    loads.push_back(3 * made_up::kInverterInputCapacitance + 0.003 + 0.020);
+    PathDelays delays = sta_path_delays(liberty, units, path, run_folder("path_inverter_fanout"));
+    EXPECT_NEAR(delays.rise, inverter_chain_arrival(loads, true) * 1e-9, 1e-15);
+    EXPECT_NEAR(delays.fall, inverter_chain_arrival(loads, false) * 1e-9, 1e-15);
+}
+
+// ------------------------------------------------------------------
+// ngspice input
+// ------------------------------------------------------------------
+
+// 120 ps from 20% to 80% is a 200 ps ramp, started at a twentieth of it
+TEST(PathSpice, InputRampPoints) {
+    SwitchThresholds thresholds = made_up::fractions();
+    EXPECT_EQ(path_input_points(true, 1.2, 120e-12, thresholds), "0 0 1e-11 0 2.1e-10 1.2");
+    EXPECT_EQ(path_input_points(false, 0.4, 120e-12, thresholds), "0 0.4 1e-11 0.4 2.1e-10 0");
+}
+
+TEST(PathSpice, NoStageCountFails) {
+    PathCase path = path_cases().front();
+    path.stages = 0;
+    EXPECT_THROW(spice_path_delays(path, kTypical, made_up::fractions(), run_folder("path_no_stages")), Error);
 }
 
 TEST(PathSta, MissingToolFails) {
@@ -154,10 +293,12 @@ TEST(PathCheck, MadeUpLibraryFailsAgainstNgspice) {
     int status = run_path_check(made_up_library("path_made_up.lib"), kTypical, out);
     std::cout << out.str();
     EXPECT_EQ(status, 1);
-    EXPECT_NE(out.str().find("nor3_buf8    rise"), std::string::npos);
-    EXPECT_NE(out.str().find("nor3_buf8    fall"), std::string::npos);
-    EXPECT_NE(out.str().find("ebufn_inv    rise"), std::string::npos);
-    EXPECT_NE(out.str().find("ebufn_inv    fall"), std::string::npos);
+    for (const auto& path : path_cases()) {
+        for (const char* edge : {" rise ", " fall "}) {
+            std::string name = path.name + std::string(16 - path.name.size(), ' ');
+            EXPECT_NE(out.str().find(name + edge), std::string::npos) << path.name << edge;
+        }
+    }
     EXPECT_NE(out.str().find("timed-path check FAIL"), std::string::npos);
 }
 
