@@ -27,14 +27,14 @@ vin_{{pin}} in_{{pin}} 0 pwl(0 0 1 0)
 * bench begin
 echo benchmark bench {{bench}}
 * level begin
-alter @vin_{{pin}}[pwl] = [ 0 {{start_level}} {{ramp_start}} {{start_level}} {{ramp_end}} {{end_level}} ]
+alter @vin_{{pin}}[pwl] = [ {{points}} ]
 * level end
 alter cload = {{load}}
 tran {{step}} {{stop}}
 meas tran b{{bench}}_delay trig v({{input}}) val={{input_level}} {{input_edge}}=1 targ v({{output}}) val={{output_level}} {{output_edge}}=1
 meas tran b{{bench}}_transition trig v({{output}}) val={{first_level}} {{output_edge}}=1 targ v({{output}}) val={{second_level}} {{output_edge}}=1
 meas tran b{{bench}}_last when v({{output}})={{second_level}} {{output_edge}}=1
-meas tran b{{bench}}_before find v({{output}}) at={{ramp_start}}
+meas tran b{{bench}}_before find v({{output}}) at={{edge_start}}
 meas tran b{{bench}}_after find v({{output}}) at={{final_time}}
 
 * bench end

@@ -14,7 +14,7 @@ vdd vdd 0 {{vdd}}
 * ------------------------------------------------------------------
 * bench begin
 * bench {{bench}}
-vb{{bench}} b{{bench}}_in 0 pwl(0 {{start_level}} {{ramp_start}} {{start_level}} {{ramp_end}} {{end_level}})
+vb{{bench}} b{{bench}}_in 0 pwl({{input_points}})
 xb{{bench}} {{nodes}} {{cell}}
 cb{{bench}} b{{bench}}_out 0 {{load}}
 {{initial}}
@@ -24,7 +24,7 @@ cb{{bench}} b{{bench}}_out 0 {{load}}
 .meas tran b{{bench}}_transition trig v(b{{bench}}_out) val={{first_level}} {{output_edge}}=1
 + targ v(b{{bench}}_out) val={{second_level}} {{output_edge}}=1
 .meas tran b{{bench}}_last when v(b{{bench}}_out)={{second_level}} {{output_edge}}=1
-.meas tran b{{bench}}_before find v(b{{bench}}_out) at={{ramp_start}}
+.meas tran b{{bench}}_before find v(b{{bench}}_out) at={{edge_start}}
 .meas tran b{{bench}}_after find v(b{{bench}}_out) at={{final_time}}
 
 * bench end

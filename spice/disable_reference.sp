@@ -14,7 +14,7 @@ vdd vdd 0 {{vdd}}
 * ------------------------------------------------------------------
 * bench begin
 * bench {{bench}}
-vb{{bench}} b{{bench}}_in 0 pwl(0 {{start_level}} {{ramp_start}} {{start_level}} {{ramp_end}} {{end_level}})
+vb{{bench}} b{{bench}}_in 0 pwl({{input_points}})
 xb{{bench}} {{nodes}} {{cell}}
 cb{{bench}} b{{bench}}_out 0 {{load}}
 .save v(b{{bench}}_in) v(b{{bench}}_out) {{conductance}}

@@ -148,32 +148,32 @@ std::string benchmark_deck(const std::string& cell_name, const std::vector<ArcPo
         if (stimulus.output != outputs.front()) throw Error(label + ": " + stimulus.output + " is not the output");
         const DeckTiming timing = deck_timing({point.slew}, {run_lengths[n]}, thresholds, step_divisor);
 
-        // Ramp times, and every side input checked to have a level
-        const std::map<std::string, std::string> ramp =
+        // Input edge, and every side input checked to have a level
+        const std::map<std::string, std::string> edge =
             bench_values(cell, n, stimulus.input, stimulus.input_rises, stimulus.output, stimulus.side, point.slew,
                          point.load, vdd, thresholds, label);
 
         std::string levels;
         for (const auto& pin : inputs) {
-            std::string start = ramp.at("start_level");
-            std::string end = ramp.at("end_level");
-            if (pin != stimulus.input) start = end = spice_number(stimulus.side.at(pin) ? vdd : 0.0);
-            levels += render_text(bench.bench, origin,
-                                  {{"pin", pin}, {"start_level", start}, {"end_level", end},
-                                   {"ramp_start", ramp.at("ramp_start")}, {"ramp_end", ramp.at("ramp_end")}});
+            std::string points = edge.at("input_points");
+            if (pin != stimulus.input) {
+                const std::string level = spice_number(stimulus.side.at(pin) ? vdd : 0.0);
+                points = "0 " + level + " 1 " + level;
+            }
+            levels += render_text(bench.bench, origin, {{"pin", pin}, {"points", points}});
         }
 
         std::map<std::string, std::string> values = measure_values(stimulus, vdd, thresholds, timing.stop);
         values.insert({
-            {"bench",      ramp.at("bench")},
-            {"load",       ramp.at("load")},
+            {"bench",      edge.at("bench")},
+            {"load",       edge.at("load")},
             {"step",       spice_number(timing.step)},
             {"stop",       spice_number(timing.stop)},
             {"input",      named.at(stimulus.input)},
             {"output",     output_node},
-            {"ramp_start", ramp.at("ramp_start")},
+            {"edge_start", edge.at("edge_start")},
         });
-        deck += render_text(bench.head, origin, {{"bench", ramp.at("bench")}}) + levels +
+        deck += render_text(bench.head, origin, {{"bench", edge.at("bench")}}) + levels +
                 render_text(bench.tail, origin, values);
     }
     return deck + render_text(whole.tail, origin, {});
@@ -225,7 +225,7 @@ BatchResult ngspice_batch(const std::string& cell, const std::vector<ArcPoint>& 
     std::vector<double> ramps;
     for (const auto& point : points) {
         lengths.push_back(first_run_length(corner, point.slew, point.load));
-        ramps.push_back(ramp_time(point.slew, thresholds));
+        ramps.push_back(edge_time(point.slew, thresholds, point.stimulus.input_rises));
     }
     auto label = [&](size_t index) { return describe_point(cell, points[index]); };
 

@@ -265,7 +265,7 @@ int run_decks_check(const std::vector<Corner>& corners,
         const Corner& corner = corners[c];
         const KitMismatch kit = read_kit_mismatch(kit::mos_corners(), corner.process);
         const LibraryTables library = read_corner_library(libraries[c], corner);
-        const SwitchThresholds thresholds = bench_thresholds(library.thresholds, libraries[c].string());
+        const SwitchThresholds thresholds = library_thresholds(library);
 
         std::vector<DrawRequest> requests;
         for (const auto& name : cells[c]) requests.push_back({"", &netlists.at(name)});
@@ -313,7 +313,7 @@ int run_decks_check(const std::vector<Corner>& corners,
         const Corner& corner = corners.front();
         const KitMismatch kit = read_kit_mismatch(kit::mos_corners(), corner.process);
         const LibraryTables library = read_corner_library(libraries.front(), corner);
-        const SwitchThresholds thresholds = bench_thresholds(library.thresholds, libraries.front().string());
+        const SwitchThresholds thresholds = library_thresholds(library);
         std::map<std::string, std::vector<ArcPoint>> points;
         for (const auto& name : cells.front()) points[name] = sample_points(library, name);
         int passed = 0;

@@ -95,6 +95,7 @@ std::string disable_deck(const std::string& cell_name, const std::vector<Disable
         std::map<std::string, std::string> values =
             bench_values(cell, n, stimulus.input, stimulus.input_rises, stimulus.output, stimulus.side,
                          points[n].slew, points[n].load, corner.vdd, thresholds, describe(cell_name, points[n]));
+        values.erase("edge_start");
         values["conductance"] = conductance_vector(cell, stimulus.transistor, n);
         benches += render_text(parts.bench, template_path.string(), values);
     }
@@ -118,14 +119,14 @@ DisableMeasure measure_disable(const RawPlot& plot, size_t bench, const Cell& ce
     }
 
     // Start level and conductance before the edge
-    const double ramp_start = ramp_time(point.slew, thresholds) / 20.0;
-    const double start = value_at(time, output, ramp_start);
+    const double lead = edge_start(point.slew, thresholds, point.stimulus.input_rises);
+    const double start = value_at(time, output, lead);
     const double rail = point.stimulus.output_high ? vdd : 0.0;
     if (std::abs(start - rail) > 0.1 * vdd) {
         throw Error(label + ": output starts at " + spice_number(start) + " V, not at the rail it leaves");
     }
     DisableMeasure measure;
-    measure.before = value_at(time, conductance, ramp_start);
+    measure.before = value_at(time, conductance, lead);
     if (!(measure.before > 0.0)) {
         throw Error(label + ": conductance of " + point.stimulus.transistor + " before the edge is " +
                     spice_number(measure.before) + " S");
@@ -163,7 +164,7 @@ std::vector<ArcTiming> run_disable_group(const std::string& cell_name, const std
     std::vector<double> ramps;
     for (const auto& point : points) {
         lengths.push_back(first_run_length(corner, point.slew, point.load));
-        ramps.push_back(ramp_time(point.slew, thresholds));
+        ramps.push_back(edge_time(point.slew, thresholds, point.stimulus.input_rises));
     }
 
     auto run_batch = [&](const std::vector<size_t>& indexes, const std::vector<double>& batch_lengths, int attempt) {
@@ -313,7 +314,7 @@ struct DisableEdge {
 int run_disable_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     const LibraryTables library = read_corner_library(liberty, corner);
     const LibraryUnits& units = library.units;
-    const SwitchThresholds thresholds = bench_thresholds(library.thresholds, liberty.string());
+    const SwitchThresholds thresholds = library_thresholds(library);
 
     // Edges, with tables in SI from here on
     std::vector<DisableEdge> edges;

@@ -242,11 +242,7 @@ PathDelays sta_path_delays(const fs::path& liberty, const LibraryUnits& units, c
 // ------------------------------------------------------------------
 
 std::string path_input_points(bool rising, double vdd, double slew, const SwitchThresholds& thresholds) {
-    double ramp = ramp_time(slew, thresholds);
-    double start = ramp / 20.0;
-    std::string from = rising ? "0" : spice_number(vdd);
-    std::string to = rising ? spice_number(vdd) : "0";
-    return "0 " + from + " " + spice_number(start) + " " + from + " " + spice_number(start + ramp) + " " + to;
+    return edge_points(vdd, rising, slew, thresholds, edge_start(slew, thresholds, rising));
 }
 
 PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const SwitchThresholds& thresholds,
@@ -254,8 +250,8 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const S
     if (path.stages < 1) throw Error("path " + path.name + " has no stage count");
     fs::path template_path = spice_template(path.deck);
     double vdd = corner.vdd;
-    double ramp = ramp_time(path.input_slew, thresholds);
-    double ramp_start = ramp / 20.0;
+    // Each edge starts after a twentieth of its length
+    const double edge_end = 1.05 * longest_edge_time(path.input_slew, thresholds);
 
     // The first run allows each stage the settling time of one arc. A run much
     // longer than twice the last threshold time is repeated once at that
@@ -296,7 +292,7 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const S
         }
 
         double last = std::max(spice_value(result, "path_rise_last"), spice_value(result, "path_fall_last"));
-        double tight = std::max(2.0 * last, 1.1 * (ramp_start + ramp));
+        double tight = std::max(2.0 * last, 1.1 * edge_end);
         if (!tightened && stop > 1.25 * tight) {
             tightened = true;
             stop = tight;
@@ -313,7 +309,7 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const S
 int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     if (!fs::exists(liberty)) throw Error("Liberty file not found: " + liberty.string());
     LibraryTables library = read_corner_library(liberty, corner);
-    const SwitchThresholds thresholds = bench_thresholds(library.thresholds, liberty.string());
+    const SwitchThresholds thresholds = library_thresholds(library);
 
     fs::path run_root = kit::run_root() / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";

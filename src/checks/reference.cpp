@@ -57,12 +57,29 @@ DeckTiming deck_timing(const std::vector<double>& slews, const std::vector<doubl
     if (step_divisor < 1) throw Error("step divisor must be positive");
     DeckTiming timing;
     for (size_t n = 0; n < slews.size(); ++n) {
-        const double ramp = ramp_time(slews[n], thresholds);
-        const double length = std::max(run_lengths[n], 1.1 * (ramp + ramp / 20.0));
+        const double edge = longest_edge_time(slews[n], thresholds);
+        const double length = std::max(run_lengths[n], 1.1 * (edge + edge / 20.0));
         timing.stop = std::max(timing.stop, length);
         timing.step = n == 0 ? length / step_divisor : std::min(timing.step, length / step_divisor);
     }
     return timing;
+}
+
+double longest_edge_time(double slew, const SwitchThresholds& thresholds) {
+    return std::max(edge_time(slew, thresholds, true), edge_time(slew, thresholds, false));
+}
+
+double edge_start(double slew, const SwitchThresholds& thresholds, bool rises) {
+    return edge_time(slew, thresholds, rises) / 20.0;
+}
+
+std::string edge_points(double vdd, bool rises, double slew, const SwitchThresholds& thresholds, double start) {
+    const Pwl edge = input_edge(vdd, rises, slew, thresholds);
+    std::string text = "0 " + spice_number(edge.value.front());
+    for (std::size_t k = 0; k < edge.time.size(); ++k) {
+        text += " " + spice_number(start + edge.time[k]) + " " + spice_number(edge.value[k]);
+    }
+    return text;
 }
 
 std::map<std::string, std::string> bench_values(const Cell& cell, size_t bench, const std::string& input,
@@ -70,14 +87,11 @@ std::map<std::string, std::string> bench_values(const Cell& cell, size_t bench, 
                                                 const Assignment& side, double slew, double load, double vdd,
                                                 const SwitchThresholds& thresholds, const std::string& label) {
     const std::string index = std::to_string(bench);
-    const double ramp = ramp_time(slew, thresholds);
-    const double ramp_start = ramp / 20.0;
+    const double start = edge_start(slew, thresholds, input_rises);
     return {
-        {"bench",       index},
-        {"start_level", spice_number(input_rises ? 0.0 : vdd)},
-        {"end_level",   spice_number(input_rises ? vdd : 0.0)},
-        {"ramp_start",  spice_number(ramp_start)},
-        {"ramp_end",    spice_number(ramp_start + ramp)},
+        {"bench",        index},
+        {"edge_start",   spice_number(start)},
+        {"input_points", edge_points(vdd, input_rises, slew, thresholds, start)},
         {"nodes",       bench_instance_nodes(cell, cell_outputs(cell),
                                              {{input, "b" + index + "_in"}, {output, "b" + index + "_out"}},
                                              side, index, label)},
@@ -236,7 +250,7 @@ std::vector<ArcTiming> run_group(const std::string& cell, const std::vector<ArcP
     std::vector<double> ramps;
     for (const auto& point : points) {
         lengths.push_back(first_run_length(corner, point.slew, point.load));
-        ramps.push_back(ramp_time(point.slew, thresholds));
+        ramps.push_back(edge_time(point.slew, thresholds, point.stimulus.input_rises));
     }
 
     auto run_batch = [&](const std::vector<size_t>& indexes, const std::vector<double>& batch_lengths, int attempt) {

@@ -49,9 +49,16 @@ LibraryTables read_corner_library(const fs::path& liberty, const Corner& corner)
 // First run length tried for a point; reruns extend it
 double first_run_length(const Corner& corner, double slew_s, double load_f);
 
+// Input edge of a deck: held at its first level until a twentieth of the
+// edge's length, then the edge's points. The longer of the two edges at a
+// slew sets run lengths.
+double longest_edge_time(double slew, const SwitchThresholds& thresholds);
+double edge_start(double slew, const SwitchThresholds& thresholds, bool rises);
+std::string edge_points(double vdd, bool rises, double slew, const SwitchThresholds& thresholds, double start);
+
 // Transient step and stop of a deck of benches. Each run is at least 1.1
-// times its ramp and delay, and the step follows the shortest bench, so no
-// bench gets fewer than the divisor's steps.
+// times its input edge and lead, and the step follows the shortest bench, so
+// no bench gets fewer than the divisor's steps.
 struct DeckTiming {
     double step = 0.0;   // s
     double stop = 0.0;   // s
@@ -60,7 +67,7 @@ DeckTiming deck_timing(const std::vector<double>& slews, const std::vector<doubl
                        const SwitchThresholds& thresholds, int step_divisor);
 
 // Template values that every bench of a reference or disable deck carries:
-// bench, the input ramp, instance nodes with the driven input on bN_in and
+// bench, the input edge, instance nodes with the driven input on bN_in and
 // the output on bN_out, cell and load
 std::map<std::string, std::string> bench_values(const Cell& cell, size_t bench, const std::string& input,
                                                 bool input_rises, const std::string& output,

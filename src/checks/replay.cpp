@@ -192,7 +192,7 @@ size_t worst_sample(const std::vector<double>& kit, const std::vector<double>& r
 
 int run_replay_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     const LibraryTables library = read_corner_library(liberty, corner);
-    const SwitchThresholds thresholds = bench_thresholds(library.thresholds, liberty.string());
+    const SwitchThresholds thresholds = library_thresholds(library);
     const Cell cell = read_spice_cell(kit::stdcell_spice(), kReplayCell);
     const KitMismatch kit = read_kit_mismatch(kit::mos_corners(), corner.process);
     const std::uint64_t seed = configured_seed(variation_config());
@@ -214,7 +214,8 @@ int run_replay_check(const fs::path& liberty, const Corner& corner, std::ostream
     const fs::path root = kit::run_root() / "replay" / corner.name;
     const ArcTiming nominal = ngspice_arc(kReplayCell, point.stimulus, corner, thresholds, point.slew, point.load,
                                           root / "nominal");
-    const double edge_end = ramp_time(point.slew, thresholds) + nominal.delay + nominal.transition;
+    const double edge_end =
+        edge_time(point.slew, thresholds, point.stimulus.input_rises) + nominal.delay + nominal.transition;
     const double length = kRunMargin * edge_end;
     out << "replay at " << corner.name << ": " << describe_point(kReplayCell, point) << ", nominal delay "
         << format_ps(nominal.delay) << " ps, runs of " << format_ps(length) << " ps, " << kSamples

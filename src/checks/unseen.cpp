@@ -249,7 +249,7 @@ std::string step_line(const std::string& name, const StepResult& step) {
 int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     LibraryTables library = read_corner_library(liberty, corner);
     const LibraryUnits& units = library.units;
-    const SwitchThresholds thresholds = bench_thresholds(library.thresholds, liberty.string());
+    const SwitchThresholds thresholds = library_thresholds(library);
 
     // Edges and their candidate side states, with tables in SI from here on
     std::vector<EdgeCase> edges;

@@ -22,6 +22,7 @@
 #include "liberty/tool_check.hpp"
 #include "liberty/writer.hpp"
 #include "solver/arc_bench.hpp"
+#include "solver/driver_edge.hpp"
 
 namespace oa {
 
@@ -644,6 +645,23 @@ void report_excursions(const Corner& corner, const std::vector<Cell>& cells,
     progress(corner.name + text);
 }
 
+// Every table is timed with the edge that the driver gives into its fanout
+// of four when driven by that same edge, so the input of a table is the
+// output of a library cell into a capacitor, as STA joins them
+InputEdges driver_edges(const Cell& driver, const CornerBench& bench) {
+    const CellLogic logic = analyse(driver);
+    const PinData pin = input_pin(driver, logic, kEdgeDriverInput, bench);
+    const double load = kEdgeFanout * pin.capacitance * 1e-12;
+    const std::string label = driver.name + " edges at " + bench.corner.name;
+    const DriverEdges found = derive_driver_edges(driver, kEdgeDriverInput, kEdgeDriverOutput, bench.lookup,
+                                                  bench.settings, load, bench.slews.front() * 1e-9, label);
+    char text[200];
+    std::snprintf(text, sizeof text, " into %.3g fF: %d rounds, rising %.4g ns, falling %.4g ns", load * 1e15,
+                  found.rounds, found.rise_slew * 1e9, found.fall_slew * 1e9);
+    progress(label + text);
+    return found.edges;
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------
@@ -651,8 +669,9 @@ void report_excursions(const Corner& corner, const std::vector<Cell>& cells,
 // ------------------------------------------------------------------
 
 std::filesystem::path stage_library(LibraryStage& stage, const LibertyHeader& header, const Corner& corner,
-                                    const std::vector<CellData>& cells, const LibraryReaders& readers) {
-    const fs::path staged = stage.write(header, corner, cells);
+                                    const std::vector<CellData>& cells, const InputEdges& edges,
+                                    const LibraryReaders& readers) {
+    const fs::path staged = stage.write(header, corner, cells, edges);
 
     // Readers
     const fs::path scratch = kit::run_root() / "liberty" / corner.name;
@@ -675,9 +694,12 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
         logics.push_back(analyse(cells.back()));
     }
 
-    // Device tables
+    // Device tables, the edge driver's too
+    const Cell driver = read_spice_cell(spice, kEdgeDriver);
+    std::vector<Cell> swept = cells;
+    swept.push_back(driver);
     DeviceLibrary library;
-    library.prepare(geometries(cells), corner.process, corner.temp, corner.vdd);
+    library.prepare(geometries(swept), corner.process, corner.temp, corner.vdd);
 
     CornerBench bench{corner, {}, {}, header.delay_template.index_1, header.delay_template.index_2,
                       workers};
@@ -686,6 +708,7 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
     };
     bench.settings.vdd = corner.vdd;
     bench.settings.thresholds = bench_thresholds(header.thresholds, header.source);
+    bench.settings.thresholds.edges = driver_edges(driver, bench);
 
     if (!cells.empty()) bench.slews = covering_slew_index(cells, logics, bench);
 
@@ -717,7 +740,7 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
     check_slew_index(corner, result.cells, bench.slews);
     report_excursions(corner, cells, library);
 
-    result.staged = stage_library(stage, header, corner, result.cells);
+    result.staged = stage_library(stage, header, corner, result.cells, bench.settings.thresholds.edges);
     return result;
 }
 

@@ -125,10 +125,17 @@ struct LibraryReaders {
     std::string yosys   = "yosys";
 };
 
+// Driver of the input edges, sg13g2_inv_1 into four of its own inputs
+constexpr const char* kEdgeDriver       = "sg13g2_inv_1";
+constexpr const char* kEdgeDriverInput  = "A";
+constexpr const char* kEdgeDriverOutput = "Y";
+constexpr double      kEdgeFanout       = 4.0;
+
 // Writes the corner's library into the stage under its temporary name and has
 // OpenSTA and Yosys read it with no error or warning
 std::filesystem::path stage_library(LibraryStage& stage, const LibertyHeader& header, const Corner& corner,
-                                    const std::vector<CellData>& cells, const LibraryReaders& readers = {});
+                                    const std::vector<CellData>& cells, const InputEdges& edges,
+                                    const LibraryReaders& readers = {});
 
 struct CharacteriseResult {
     std::filesystem::path staged;              // temporary library, renamed when the stage publishes

@@ -39,6 +39,8 @@ struct PinData {
     std::string three_state;    // three-state outputs
     double max_capacitance = 0.0;
     std::vector<TimingGroup> timing;
+    std::string driver_waveform_rise;   // inputs, as read back; the writer names its own
+    std::string driver_waveform_fall;
 };
 
 struct CellData {

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <iterator>
 #include <optional>
 #include <tuple>
@@ -12,6 +13,7 @@
 #include "common/error.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
+#include "solver/stimulus.hpp"
 
 namespace oa {
 
@@ -27,6 +29,9 @@ struct TemplateIndex {
 };
 
 const char* const table_kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+// Rows of a driver waveform written with six digits agree to this, in slews
+constexpr double kShapeRowTolerance = 1e-4;
 
 bool is_slew_variable(const std::string& name) {
     return name == "input_net_transition" || name == "input_transition_time";
@@ -103,6 +108,7 @@ public:
             result.cells.push_back(std::move(cell));
         }
         if (result.tables.empty()) throw Error(origin_ + ": no timing tables");
+        result.edges = input_edges(library, result);
         return result;
     }
 
@@ -172,6 +178,8 @@ private:
         pin.rise_capacitance = optional_number(group, "rise_capacitance").value_or(0.0);
         pin.fall_capacitance = optional_number(group, "fall_capacitance").value_or(0.0);
         pin.max_capacitance  = optional_number(group, "max_capacitance").value_or(0.0);
+        pin.driver_waveform_rise = simple(group, "driver_waveform_rise").value_or("");
+        pin.driver_waveform_fall = simple(group, "driver_waveform_fall").value_or("");
         if (auto capacitance = optional_number(group, "capacitance")) {
             pin.capacitance = *capacitance;
             result.capacitance[{cell, pin.name}] = *capacitance;
@@ -204,6 +212,116 @@ private:
             pin.timing.push_back(std::move(arc));
         }
         return pin;
+    }
+
+    // ------------------------------------------------------------------
+    // Driver waveforms
+    // ------------------------------------------------------------------
+
+    // Shape of the first row in slews from the input threshold. Every other
+    // row must be the same shape, scaled.
+    EdgeShape driver_waveform(const LibertyStatement& group, const SwitchThresholds& thresholds) const {
+        if (group.kind != Kind::Group || group.arguments.size() != 1) {
+            fail(group, "normalized_driver_waveform needs one template name");
+        }
+        auto found = templates_.find(group.arguments[0]);
+        if (found == templates_.end()) fail(group, "no lu_table_template " + group.arguments[0]);
+        if (!is_slew_variable(found->second.variable_1) || found->second.variable_2 != "normalized_voltage") {
+            fail(group, "lu_table_template " + group.arguments[0] +
+                            " is not indexed by input transition and normalized voltage");
+        }
+        auto slews = optional_index(group, "index_1");
+        auto shares = optional_index(group, "index_2");
+        if (!slews) slews = found->second.index_1;
+        if (!shares) shares = found->second.index_2;
+        if (!slews || !shares) fail(group, "normalized_driver_waveform has no index from group or template");
+
+        std::vector<const LibertyStatement*> values = group.find_all("values");
+        if (values.size() != 1 || values[0]->kind != Kind::Complex) {
+            fail(group, "normalized_driver_waveform needs one values attribute");
+        }
+        if (values[0]->arguments.size() != slews->size()) {
+            fail(group, "normalized_driver_waveform has " + std::to_string(values[0]->arguments.size()) +
+                            " rows for " + std::to_string(slews->size()) + " slews");
+        }
+
+        EdgeShape first;
+        for (std::size_t row = 0; row < slews->size(); ++row) {
+            const std::vector<double> times = liberty_list(values[0]->arguments[row], origin_, values[0]->line);
+            if (times.size() != shares->size()) fail(group, "a driver waveform row does not fit its index_2");
+            EdgeShape shape{times, *shares};
+            try {
+                const double middle = shape_time(shape, thresholds.input);
+                const double slew = shape_time(shape, thresholds.slew_high) - shape_time(shape, thresholds.slew_low);
+                if (!(slew > 0.0)) throw Error("its slew thresholds coincide");
+                for (double& time : shape.time) time = (time - middle) / slew;
+                check_edge_shape(shape, thresholds, "driver waveform");
+            } catch (const Error& error) {
+                fail(group, std::string("driver waveform row ") + std::to_string(row + 1) + ": " + error.what());
+            }
+            if (row == 0) {
+                first = shape;
+                continue;
+            }
+            for (std::size_t k = 0; k < shape.time.size(); ++k) {
+                if (std::abs(shape.time[k] - first.time[k]) > kShapeRowTolerance) {
+                    fail(group, "driver waveform row " + std::to_string(row + 1) + " is not the shape of the first");
+                }
+            }
+        }
+        return first;
+    }
+
+    // The edges that every input pin names, none when neither the library
+    // nor any pin gives one
+    InputEdges input_edges(const LibertyStatement& library, const LibraryTables& result) const {
+        std::vector<const LibertyStatement*> groups = library.find_all("normalized_driver_waveform");
+        std::string rise;
+        std::string fall;
+        bool named = false;
+        for (const auto& cell : result.cells) {
+            for (const auto& pin : cell.pins) {
+                named = named || !pin.driver_waveform_rise.empty() || !pin.driver_waveform_fall.empty();
+            }
+        }
+        if (groups.empty() && !named) return {};
+
+        for (const auto& cell : result.cells) {
+            for (const auto& pin : cell.pins) {
+                if (pin.direction != "input") continue;
+                if (pin.driver_waveform_rise.empty() || pin.driver_waveform_fall.empty()) {
+                    throw Error(origin_ + ": input pin " + cell.name + "/" + pin.name +
+                                " names no driver_waveform_rise and driver_waveform_fall");
+                }
+                if (rise.empty()) {
+                    rise = pin.driver_waveform_rise;
+                    fall = pin.driver_waveform_fall;
+                }
+                if (pin.driver_waveform_rise != rise || pin.driver_waveform_fall != fall) {
+                    throw Error(origin_ + ": " + cell.name + "/" + pin.name +
+                                " names other driver waveforms than the first input pin, and the checks take one "
+                                "edge per direction");
+                }
+            }
+        }
+        if (rise.empty()) throw Error(origin_ + ": no input pin names a driver waveform");
+
+        const SwitchThresholds thresholds = bench_thresholds(result.thresholds, origin_);
+        std::map<std::string, EdgeShape> shapes;
+        for (const LibertyStatement* group : groups) {
+            const auto name = simple(*group, "driver_waveform_name");
+            if (!name) fail(*group, "normalized_driver_waveform has no driver_waveform_name");
+            if (!shapes.emplace(*name, driver_waveform(*group, thresholds)).second) {
+                fail(*group, "driver waveform " + *name + " is given twice");
+            }
+        }
+        InputEdges edges;
+        for (const auto& [name, shape] : {std::pair{rise, &edges.rise}, std::pair{fall, &edges.fall}}) {
+            auto found = shapes.find(name);
+            if (found == shapes.end()) throw Error(origin_ + ": no normalized_driver_waveform " + name);
+            *shape = found->second;
+        }
+        return edges;
     }
 
     // ------------------------------------------------------------------
@@ -328,6 +446,15 @@ const PinData& find_pin(const CellData& cell, const std::string& name) {
 // ------------------------------------------------------------------
 // Entry points
 // ------------------------------------------------------------------
+
+SwitchThresholds library_thresholds(const LibraryTables& library) {
+    if (library.edges.rise.empty() || library.edges.fall.empty()) {
+        throw Error(library.origin + ": no normalized driver waveform, so the input edge of its tables is unknown");
+    }
+    SwitchThresholds thresholds = bench_thresholds(library.thresholds, library.origin);
+    thresholds.edges = library.edges;
+    return thresholds;
+}
 
 LibraryTables parse_library_tables(const std::string& text, const std::string& origin) {
     LibertyDocument document = parse_liberty(text, origin);

@@ -11,6 +11,7 @@
 
 #include "liberty/header.hpp"
 #include "liberty/model.hpp"
+#include "solver/thresholds.hpp"
 
 namespace oa {
 
@@ -43,6 +44,7 @@ struct LibraryTables {
     double nom_voltage     = 0.0;   // V
     double nom_temperature = 0.0;   // C
     Thresholds thresholds;          // percent, as written
+    InputEdges edges;               // driver waveforms of the input pins, in slews
 
     // Cells in file order, in the form the writer takes. Their timing groups
     // hold the same tables as the map below.
@@ -61,14 +63,22 @@ struct LibraryTables {
 std::vector<std::string> input_pins(const CellData& cell);
 const PinData& find_pin(const CellData& cell, const std::string& name);
 
-// Reads the units, nominal corner and thresholds of the library, every pin
+// Reads the units, nominal corner and thresholds of the library, the
+// normalized driver waveforms that its input pins name (none in a library
+// that gives none), every pin
 // with its direction, function and three_state, and the cell_rise, cell_fall,
 // rise_transition and fall_transition tables of every timing group. The index
 // comes from the table or its template, and a template indexed load first is
 // read back transposed, so index_1 is always the input transition. A missing
-// header attribute, an unknown unit, a repeated key, an unknown template or a
-// table that does not fit its index is an error naming file and line.
+// header attribute, an unknown unit, a repeated key, an unknown template, a
+// table that does not fit its index, an input pin without both driver
+// waveforms, pins that name different ones, or a waveform whose rows are not
+// one shape is an error naming file and line.
 LibraryTables read_library_tables(const std::filesystem::path& path);
 LibraryTables parse_library_tables(const std::string& text, const std::string& origin);
+
+// Bench thresholds of a library read back, with its input edges; a library
+// without driver waveforms is an error
+SwitchThresholds library_thresholds(const LibraryTables& library);
 
 }  // namespace oa

@@ -15,6 +15,7 @@
 #include "common/files.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/table.hpp"
+#include "solver/stimulus.hpp"
 
 namespace oa {
 
@@ -73,11 +74,15 @@ bool is_one_of(const std::string& value, std::initializer_list<const char*> allo
 
 class LibraryFormatter {
 public:
-    LibraryFormatter(const LibertyHeader& header, const Corner& corner) : header_(header), corner_(corner) {}
+    LibraryFormatter(const LibertyHeader& header, const Corner& corner, const InputEdges& edges)
+        : header_(header), corner_(corner), edges_(edges) {}
 
     std::string format(const std::vector<CellData>& cells) {
         check_units();
         check_corner();
+        const SwitchThresholds thresholds = bench_thresholds(header_.thresholds, header_.source);
+        check_edge_shape(edges_.rise, thresholds, "rising driver waveform of " + library_name(corner_));
+        check_edge_shape(edges_.fall, thresholds, "falling driver waveform of " + library_name(corner_));
         if (cells.empty()) throw Error("library " + library_name(corner_) + " has no cells");
 
         std::set<std::string> cell_names;
@@ -228,7 +233,10 @@ private:
                     if (!table->has_value()) continue;
                     const auto& index_1 = (*table)->index_1;
                     const auto& index_2 = (*table)->index_2;
-                    largest_slew_ = std::max(largest_slew_, index_1.back());
+                    if (index_1.back() > largest_slew_) {
+                        largest_slew_ = index_1.back();
+                        largest_index_ = index_1;
+                    }
                     std::string name = template_name(header_, index_1.size(), index_2.size());
                     if (name == header_.delay_template.name || templates_.count(name) != 0) continue;
                     templates_[name] = {index_1, index_2};
@@ -330,6 +338,42 @@ private:
             const auto& [index_1, index_2] = templates_.at(name);
             write_template(out, name, index_1, index_2);
         }
+        write_driver_waveforms(out);
+    }
+
+    // ------------------------------------------------------------------
+    // Driver waveforms
+    // ------------------------------------------------------------------
+
+    // One row per entry of the largest slew index, each the same shape from
+    // time 0, so a reader that interpolates between rows and one that scales
+    // the nearest row see the same edge
+    void write_driver_waveforms(std::ostringstream& out) const {
+        const std::vector<double> slews = largest_index_;
+        out << "  lu_table_template (" << kDriverWaveformTemplate << ") {\n"
+            << "    variable_1 : input_net_transition;\n"
+            << "    variable_2 : normalized_voltage;\n"
+            << "    index_1 (\"" << index_text(slews, "driver waveform index_1") << "\");\n"
+            << "    index_2 (\"" << index_text(edges_.rise.share, "driver waveform index_2") << "\");\n"
+            << "  }\n";
+        for (bool rises : {true, false}) {
+            const EdgeShape& shape = rises ? edges_.rise : edges_.fall;
+            const std::string what = rises ? "rising driver waveform" : "falling driver waveform";
+            out << "  normalized_driver_waveform (" << kDriverWaveformTemplate << ") {\n"
+                << "    driver_waveform_name : " << quoted(rises ? kDriverWaveformRise : kDriverWaveformFall, what)
+                << ";\n"
+                << "    index_1 (\"" << index_text(slews, what + " index_1") << "\");\n"
+                << "    index_2 (\"" << index_text(shape.share, what + " index_2") << "\");\n"
+                << "    values ( \\\n";
+            for (std::size_t i = 0; i < slews.size(); ++i) {
+                std::vector<double> times;
+                for (double time : shape.time) times.push_back((time - shape.time.front()) * slews[i]);
+                out << "      \"" << index_text(times, what + " values") << "\""
+                    << (i + 1 < slews.size() ? ", \\\n" : " \\\n");
+            }
+            out << "    );\n"
+                << "  }\n";
+        }
     }
 
     // ------------------------------------------------------------------
@@ -342,6 +386,10 @@ private:
         for (const auto& pin : cell.pins) {
             out << "    pin (" << pin.name << ") {\n"
                 << "      direction : " << pin.direction << ";\n";
+            if (pin.direction == "input") {
+                out << "      driver_waveform_rise : " << quoted(kDriverWaveformRise, "driver waveform") << ";\n"
+                    << "      driver_waveform_fall : " << quoted(kDriverWaveformFall, "driver waveform") << ";\n";
+            }
             if (pin.direction == "output") {
                 out << "      function : " << quoted(pin.function, "function") << ";\n";
                 if (!pin.three_state.empty()) {
@@ -400,6 +448,8 @@ private:
 
     const LibertyHeader& header_;
     const Corner& corner_;
+    const InputEdges& edges_;
+    std::vector<double> largest_index_;
     std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> templates_;
     std::vector<std::string> template_order_;
     double largest_slew_ = 0.0;
@@ -423,14 +473,14 @@ std::string template_name(const LibertyHeader& header, std::size_t rows, std::si
 }
 
 std::string format_library(const LibertyHeader& header, const Corner& corner,
-                           const std::vector<CellData>& cells) {
-    return LibraryFormatter(header, corner).format(cells);
+                           const std::vector<CellData>& cells, const InputEdges& edges) {
+    return LibraryFormatter(header, corner, edges).format(cells);
 }
 
 std::filesystem::path write_library(const LibertyHeader& header, const Corner& corner,
-                                    const std::vector<CellData>& cells,
+                                    const std::vector<CellData>& cells, const InputEdges& edges,
                                     const std::filesystem::path& folder) {
-    std::string text = format_library(header, corner, cells);
+    std::string text = format_library(header, corner, cells, edges);
     return write_temporary(folder, library_file_name(corner), text);
 }
 
@@ -443,12 +493,12 @@ LibraryStage::LibraryStage(std::filesystem::path folder) : folder_(std::move(fol
 LibraryStage::~LibraryStage() { discard(); }
 
 std::filesystem::path LibraryStage::write(const LibertyHeader& header, const Corner& corner,
-                                          const std::vector<CellData>& cells) {
+                                          const std::vector<CellData>& cells, const InputEdges& edges) {
     const std::filesystem::path final = folder_ / library_file_name(corner);
     for (const auto& entry : staged_) {
         if (entry.final == final) throw Error("library " + final.string() + " is written twice in one run");
     }
-    std::filesystem::path temporary = write_library(header, corner, cells, folder_);
+    std::filesystem::path temporary = write_library(header, corner, cells, edges, folder_);
     staged_.push_back({temporary, final});
     return temporary;
 }

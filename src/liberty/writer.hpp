@@ -10,6 +10,7 @@
 #include "common/corners.hpp"
 #include "liberty/header.hpp"
 #include "liberty/model.hpp"
+#include "solver/thresholds.hpp"
 
 namespace oa {
 
@@ -20,17 +21,23 @@ std::string library_file_name(const Corner& corner);   // operandarcs_sg13g2_<co
 // when the size matches it, delay_template_<n1>x<n2> otherwise
 std::string template_name(const LibertyHeader& header, std::size_t rows, std::size_t columns);
 
+// Names of the driver waveforms that every input pin takes
+constexpr const char* kDriverWaveformTemplate = "driver_waveform_template";
+constexpr const char* kDriverWaveformRise     = "operandarcs_rise";
+constexpr const char* kDriverWaveformFall     = "operandarcs_fall";
+
 // Library text with the header's units, thresholds, defaults, wire loads and
-// delay template, the corner's operating conditions and the cells. Cell data
-// that a reader would reject is an error naming cell, pin and group.
+// delay template, the corner's operating conditions, the input edges that the
+// tables are timed with as normalized driver waveforms, and the cells. Cell
+// data that a reader would reject is an error naming cell, pin and group.
 std::string format_library(const LibertyHeader& header, const Corner& corner,
-                           const std::vector<CellData>& cells);
+                           const std::vector<CellData>& cells, const InputEdges& edges);
 
 // Writes format_library into a new file of folder named after the corner's
 // library file with a mkstemp suffix (operandarcs_sg13g2_<corner>.lib.XXXXXX),
 // with mode 0644 less the umask, and returns its path
 std::filesystem::path write_library(const LibertyHeader& header, const Corner& corner,
-                                    const std::vector<CellData>& cells,
+                                    const std::vector<CellData>& cells, const InputEdges& edges,
                                     const std::filesystem::path& folder);
 
 // ------------------------------------------------------------------
@@ -49,7 +56,7 @@ public:
 
     // write_library into the folder; one library a corner
     std::filesystem::path write(const LibertyHeader& header, const Corner& corner,
-                                const std::vector<CellData>& cells);
+                                const std::vector<CellData>& cells, const InputEdges& edges);
 
     // Renames every temporary file to its final name and returns those names
     std::vector<std::filesystem::path> publish();

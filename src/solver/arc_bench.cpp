@@ -84,7 +84,7 @@ void check_arc_pins(const Cell& cell, const std::string& input, const std::strin
     }
 }
 
-// Cell with supplies, held side inputs, a ramp on the driven pin and the load
+// Cell with supplies, held side inputs, the input edge on the driven pin and the load
 // on the chosen outputs. The driven pin is an input or, for a pin
 // capacitance, an output whose driver the side inputs turn off.
 Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchSettings& settings,
@@ -124,7 +124,7 @@ Circuit bench_circuit(const Cell& cell, const DeviceLookup& lookup, const BenchS
     circuit.sources[cell.power()] = Pwl::constant(settings.vdd);
     circuit.sources[cell.ground()] = Pwl::constant(0.0);
     for (const auto& [pin, level] : side) circuit.sources[pin] = Pwl::constant(level ? settings.vdd : 0.0);
-    circuit.sources[driven] = input_ramp(settings.vdd, driven_rises, slew, settings.thresholds);
+    circuit.sources[driven] = input_edge(settings.vdd, driven_rises, slew, settings.thresholds);
     if (load > 0.0) {
         for (const auto& output : loaded) {
             if (output != driven) circuit.capacitors.push_back({output, "0", load});
@@ -208,7 +208,7 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
     }
 
     const double last = last_threshold(settings.thresholds, timing.output_rises) * settings.vdd;
-    const double first_stop = 2.0 * ramp_time(slew, settings.thresholds);
+    const double first_stop = 2.0 * edge_time(slew, settings.thresholds, stimulus.input_rises);
     run_until_passed(run, {{stimulus.output, last, timing.output_rises}}, first_stop,
                      settings.extensions, label);
 
@@ -290,7 +290,7 @@ ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const B
         }
         return 0;
     };
-    double stop = 2.0 * ramp_time(slew, settings.thresholds);
+    double stop = 2.0 * edge_time(slew, settings.thresholds, stimulus.input_rises);
     for (int used = 0;; ++used) {
         if (stop > run.now()) run.run_until(stop);
         if (first_below(kDisableConductanceShare) > 0) break;
@@ -329,11 +329,16 @@ PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& looku
                                      const Assignment& side, const EdgeRails& rails, double slew,
                                      double load, const std::string& label,
                                      const GateShifts& shifts) {
+    // Charge over the swing does not depend on the edge, so the pin bench
+    // keeps the straight ramp and settle rules of the ngspice capacitance check
+    BenchSettings ramped = settings;
+    ramped.thresholds.edges = {};
+
     PinCapacitance result;
     for (bool rises : {true, false}) {
         const Assignment& ends = rises ? rails.after_rise : rails.after_fall;
         const std::string edge_label = label + (rises ? ", rising " : ", falling ") + pin;
-        const Circuit circuit = bench_circuit(cell, lookup, settings, pin, rises, side,
+        const Circuit circuit = bench_circuit(cell, lookup, ramped, pin, rises, side,
                                               cell_outputs(cell), slew, load, edge_label, shifts);
         const double length = ramp_time(slew, settings.thresholds);
 

@@ -1,9 +1,10 @@
 // ------------------------------------------------------------------
-// stimulus.hpp  Arc stimulus, input ramp and timing result
+// stimulus.hpp  Arc stimulus, input edge and timing result
 // ------------------------------------------------------------------
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "netlist/netlist.hpp"
 #include "solver/circuit.hpp"
@@ -39,5 +40,45 @@ double ramp_time(double slew, const SwitchThresholds& thresholds);
 
 // That ramp from t = 0
 Pwl input_ramp(double vdd, bool rises, double slew, const SwitchThresholds& thresholds);
+
+// ------------------------------------------------------------------
+// Shaped input edges
+// ------------------------------------------------------------------
+
+// The straight ramp as a shape
+EdgeShape ramp_shape(const SwitchThresholds& thresholds);
+
+// The shape of that edge, the straight ramp when none is set
+EdgeShape edge_shape(const SwitchThresholds& thresholds, bool rises);
+
+// Fails unless the shape holds two or more finite points, shares rise
+// strictly from 0 to 1, times rise strictly, the input threshold lies at time
+// 0 and the slew thresholds one slew apart
+void check_edge_shape(const EdgeShape& shape, const SwitchThresholds& thresholds, const std::string& what);
+
+// Time of a share of the swing, linear between points
+double shape_time(const EdgeShape& shape, double share);
+
+// Full 0-100% time of the edge at `slew`
+double edge_time(double slew, const SwitchThresholds& thresholds, bool rises);
+
+// The edge at `slew` from t = 0
+Pwl input_edge(double vdd, bool rises, double slew, const SwitchThresholds& thresholds);
+
+// Shares at which a recorded edge is sampled: the listed ones and the
+// thresholds, in order
+std::vector<double> shape_shares(const SwitchThresholds& thresholds);
+
+// Shape of a recorded edge at the shares of shape_shares. Each share is
+// taken where the running greatest share first reaches it, so an early bump
+// the wrong way or a later bounce moves no point. Shares 0 and 1 are placed
+// one step before the first and after the last inner point. An edge that does
+// not pass every inner share, or whose slew thresholds coincide, is an error.
+EdgeShape recorded_shape(const std::vector<double>& time, const std::vector<double>& volts, double vdd,
+                         bool rises, const SwitchThresholds& thresholds, const std::string& what);
+
+// Slew of a recorded edge between its thresholds, in s
+double recorded_slew(const std::vector<double>& time, const std::vector<double>& volts, double vdd,
+                     bool rises, const SwitchThresholds& thresholds, const std::string& what);
 
 }  // namespace oa

@@ -168,7 +168,7 @@ TEST(BenchmarkDeck, EveryPointSetsEveryInputAndTheLoad) {
     EXPECT_NE(deck.find("xdut out_Y in_A in_B in_C vdd 0 sg13g2_nor3_2"), std::string::npos) << deck;
     EXPECT_NE(deck.find("vin_C in_C 0 pwl(0 0 1 0)"), std::string::npos) << deck;
     EXPECT_NE(deck.find("alter @vin_A[pwl] = [ 0 0 5e-12 0 1.05e-10 1.2 ]"), std::string::npos) << deck;
-    EXPECT_NE(deck.find("alter @vin_C[pwl] = [ 0 1.2 5e-12 1.2 1.05e-10 1.2 ]"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("alter @vin_C[pwl] = [ 0 1.2 1 1.2 ]"), std::string::npos) << deck;
     EXPECT_NE(deck.find("alter cload = 2e-14"), std::string::npos) << deck;
     EXPECT_NE(deck.find("tran 1e-11 2e-09"), std::string::npos) << deck;
     EXPECT_NE(deck.find("tran 5e-12 1e-09"), std::string::npos) << deck;

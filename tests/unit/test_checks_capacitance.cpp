@@ -50,7 +50,9 @@ struct PinFigures {
 };
 
 std::string charged_pin(const std::string& name, const PinFigures& figures) {
-    return "    pin (" + name + ") {\n      direction : input;\n      capacitance : " +
+    return "    pin (" + name + ") {\n      direction : input;\n"
+           "      driver_waveform_rise : \"ramp_rise\";\n      driver_waveform_fall : \"ramp_fall\";\n"
+           "      capacitance : " +
            made_up::number(figures.capacitance) + ";\n      rise_capacitance : " + made_up::number(figures.rise) +
            ";\n      fall_capacitance : " + made_up::number(figures.fall) + ";\n    }\n";
 }

@@ -83,8 +83,9 @@ inline std::string timing(const std::string& related_pin, const std::string& sen
 }
 
 inline std::string input_pin(const std::string& name, double capacitance) {
-    return "    pin (" + name + ") {\n      direction : input;\n      capacitance : " + number(capacitance) +
-           ";\n    }\n";
+    return "    pin (" + name + ") {\n      direction : input;\n"
+           "      driver_waveform_rise : \"ramp_rise\";\n      driver_waveform_fall : \"ramp_fall\";\n"
+           "      capacitance : " + number(capacitance) + ";\n    }\n";
 }
 
 inline const ArcPlanes& nor_planes() {
@@ -137,6 +138,27 @@ inline Thresholds thresholds() {
 // The same thresholds as fractions, as every bench takes them
 inline SwitchThresholds fractions() { return bench_thresholds(thresholds(), "made-up header"); }
 
+// Straight ramps as driver waveforms, 0 to 100% in 1/0.6 slews
+inline std::string ramp_waveforms() {
+    std::string rows;
+    for (double slew : slew_index()) {
+        rows += std::string(rows.empty() ? "" : ", ") + "\"0, " + number(slew / 0.6) + "\"";
+    }
+    std::string text = "  lu_table_template (ramp_template) {\n"
+                       "    variable_1 : input_net_transition;\n"
+                       "    variable_2 : normalized_voltage;\n"
+                       "  }\n";
+    for (const char* name : {"ramp_rise", "ramp_fall"}) {
+        text += "  normalized_driver_waveform (ramp_template) {\n"
+                "    driver_waveform_name : \"" + std::string(name) + "\";\n"
+                "    index_1 (\"" + list(slew_index()) + "\");\n"
+                "    index_2 (\"0, 1\");\n"
+                "    values (" + rows + ");\n"
+                "  }\n";
+    }
+    return text;
+}
+
 inline std::string header(const std::string& name, double voltage, double temperature) {
     return "/* Made-up numbers for OperandArcs check tests */\n"
            "library (" + name + ") {\n"
@@ -170,7 +192,7 @@ inline std::string header(const std::string& name, double voltage, double temper
            "    variable_2 : total_output_net_capacitance;\n"
            "    index_1 (\"" + list(slew_index()) + "\");\n"
            "    index_2 (\"" + list(load_index()) + "\");\n"
-           "  }\n";
+           "  }\n" + ramp_waveforms();
 }
 
 inline std::string nor_cell(bool every_arc) {

@@ -9,6 +9,7 @@
 #include <cstdlib>
 
 #include "checks/reference.hpp"
+#include "solver/stimulus.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
@@ -104,6 +105,22 @@ TEST(ReferenceDeckTiming, RunShorterThanItsRampIsLengthened) {
     EXPECT_NEAR(timing.stop, 115.5e-12, 1e-18);
     EXPECT_THROW(deck_timing({60e-12}, {}, fractions(), 100), Error);
     EXPECT_THROW(deck_timing({60e-12}, {1e-9}, fractions(), 0), Error);
+}
+
+// A shaped edge of 3.6 slews falling at 40 ps starts after a twentieth of
+// its length, and the longer of the two edges sets the run
+TEST(ReferenceDeckTiming, ShapedEdgePointsAndLength) {
+    SwitchThresholds shaped = fractions();
+    shaped.edges.rise = {{-1.2, -0.9, -0.5, 0.0, 0.5, 1.1, 2.4}, {0.0, 0.05, 0.2, 0.5, 0.8, 0.95, 1.0}};
+    shaped.edges.fall = ramp_shape(fractions());
+    EXPECT_NEAR(longest_edge_time(40e-12, shaped), 144e-12, 1e-24);
+    EXPECT_NEAR(edge_start(40e-12, shaped, true), 7.2e-12, 1e-24);
+    EXPECT_NEAR(edge_start(40e-12, shaped, false), 40e-12 / 0.6 / 20.0, 1e-24);
+    EXPECT_EQ(edge_points(1.2, false, 40e-12, shaped, 1e-12), "0 1.2 1e-12 1.2 6.76666667e-11 0");
+    EXPECT_EQ(edge_points(1.2, true, 40e-12, shaped, 7.2e-12),
+              "0 0 7.2e-12 0 1.92e-11 0.06 3.52e-11 0.24 5.52e-11 0.6 7.52e-11 0.96 9.92e-11 1.14 1.512e-10 1.2");
+    const DeckTiming timing = deck_timing({40e-12}, {50e-12}, shaped, 100);
+    EXPECT_NEAR(timing.stop, 1.1 * 1.05 * 144e-12, 1e-18);
 }
 
 // ------------------------------------------------------------------

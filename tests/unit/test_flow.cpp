@@ -19,6 +19,7 @@
 #include "flow/characterise.hpp"
 #include "liberty/grid.hpp"
 #include "liberty/header.hpp"
+#include "test_liberty_text.hpp"
 
 namespace oa {
 
@@ -533,7 +534,7 @@ TEST(FlowPublish, FailedReadKeepsPreviousLibrary) {
     {
         LibraryStage stage(folder);
         try {
-            stage_library(stage, kit_header(), corner("tt_1p20V_25C"), made_inverter(), readers);
+            stage_library(stage, kit_header(), corner("tt_1p20V_25C"), made_inverter(), testing_text::ramp_edges(), readers);
             ADD_FAILURE() << "the failing reader was not run";
         } catch (const Error& error) {
             EXPECT_NE(std::string(error.what()).find("exited with status"), std::string::npos) << error.what();
@@ -557,9 +558,9 @@ TEST(FlowPublish, LaterCornerFailureKeepsEveryPreviousLibrary) {
 
     {
         LibraryStage stage(folder);
-        fs::path staged = stage_library(stage, kit_header(), corner("tt_1p20V_25C"), made_inverter());
+        fs::path staged = stage_library(stage, kit_header(), corner("tt_1p20V_25C"), made_inverter(), testing_text::ramp_edges());
         EXPECT_EQ(staged.parent_path(), folder);
-        EXPECT_THROW(stage_library(stage, kit_header(), corner("tt_0p40V_m40C"), made_inverter(), failing), Error);
+        EXPECT_THROW(stage_library(stage, kit_header(), corner("tt_0p40V_m40C"), made_inverter(), testing_text::ramp_edges(), failing), Error);
     }
     EXPECT_EQ(file_text(typical), typical_bytes);
     EXPECT_EQ(file_text(slow), slow_bytes);
@@ -573,7 +574,7 @@ TEST(FlowPublish, ReadLibrariesArePublished) {
     fs::path previous = previous_library(folder, "tt_1p20V_25C");
 
     LibraryStage stage(folder);
-    fs::path staged = stage_library(stage, kit_header(), corner("tt_1p20V_25C"), made_inverter());
+    fs::path staged = stage_library(stage, kit_header(), corner("tt_1p20V_25C"), made_inverter(), testing_text::ramp_edges());
     const std::string written = file_text(staged);
     EXPECT_EQ(file_text(previous).rfind("/* previous library", 0), 0u);
 

@@ -17,6 +17,7 @@
 #include "liberty/table.hpp"
 #include "liberty/tool_check.hpp"
 #include "liberty/writer.hpp"
+#include "test_liberty_text.hpp"
 
 namespace oa {
 
@@ -160,7 +161,7 @@ TEST(TableLookup, AgreesWithOpenSta) {
     cell.pins.push_back({"Y", "output", 0.0, 0.0, 0.0, "!A", "", 0.3, {group}});
 
     std::filesystem::path folder = scratch_folder("liberty", "lookup");
-    std::filesystem::path library = write_library(header, corner, {cell}, folder);
+    std::filesystem::path library = write_library(header, corner, {cell}, testing_text::ramp_edges(), folder);
     {
         std::ofstream verilog(folder / "lookup_top.v");
         verilog << "module lookup_top (in, out);\n  input in;\n  output out;\n"

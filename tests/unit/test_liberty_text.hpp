@@ -8,8 +8,15 @@
 #include <string>
 
 #include "common/error.hpp"
+#include "solver/stimulus.hpp"
 
 namespace oa::testing_text {
+
+// Straight ramps at the kit's thresholds, as a written library's input edges
+inline InputEdges ramp_edges() {
+    const EdgeShape ramp = ramp_shape(SwitchThresholds{});
+    return {ramp, ramp};
+}
 
 // Text with the first from replaced; a missing from fails the test
 inline std::string replaced(const std::string& text, const std::string& from, const std::string& to) {

@@ -17,6 +17,7 @@
 #include "common/workers.hpp"
 #include "netlist/netlist.hpp"
 #include "solver/arc_bench.hpp"
+#include "solver/driver_edge.hpp"
 #include "test_solver_models.hpp"
 
 namespace oa {
@@ -591,6 +592,54 @@ TEST(SolverBench, InverterTransientCost) {
                 1e3 * seconds / runs, statistics.steps, statistics.rejected,
                 statistics.newton_iterations);
     EXPECT_GT(statistics.steps, 0);
+}
+
+}  // namespace oa
+
+namespace oa {
+
+// ------------------------------------------------------------------
+// Driver edges
+// ------------------------------------------------------------------
+
+// The inverter driven by its own edges settles within the round limit, and
+// each edge is a normalised shape that a heavier load stretches in time
+TEST(DriverEdges, SelfDrivenInverterSettles) {
+    testing_models::AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    const DriverEdges light =
+        derive_driver_edges(inverter, "A", "Y", library.lookup(), BenchSettings{}, 4e-15, 20e-12, "light");
+    const DriverEdges heavy =
+        derive_driver_edges(inverter, "A", "Y", library.lookup(), BenchSettings{}, 40e-15, 20e-12, "heavy");
+    for (const DriverEdges* found : {&light, &heavy}) {
+        EXPECT_GE(found->rounds, 2);
+        EXPECT_LE(found->rounds, kDriverRounds);
+        EXPECT_NO_THROW(check_edge_shape(found->edges.rise, SwitchThresholds{}, "rise"));
+        EXPECT_NO_THROW(check_edge_shape(found->edges.fall, SwitchThresholds{}, "fall"));
+    }
+    EXPECT_GT(heavy.rise_slew, 3.0 * light.rise_slew);
+    EXPECT_GT(heavy.fall_slew, 3.0 * light.fall_slew);
+
+    // A run from a ramp of the settled slew gives the same shape again
+    const DriverEdges again =
+        derive_driver_edges(inverter, "A", "Y", library.lookup(), BenchSettings{}, 4e-15, light.rise_slew, "again");
+    for (std::size_t k = 0; k < again.edges.fall.time.size(); ++k) {
+        EXPECT_NEAR(again.edges.fall.time[k], light.edges.fall.time[k], 2.0 * kDriverShapeTolerance);
+    }
+}
+
+TEST(DriverEdges, DriverOtherThanOneInputToAnOutputFails) {
+    testing_models::AnalyticLibrary library;
+    const Cell inverter = testing_models::inverter_cell();
+    const Cell nand = testing_models::nand2_cell();
+    EXPECT_THROW(derive_driver_edges(nand, "A", "Y", library.lookup(), BenchSettings{}, 4e-15, 20e-12, "nand"),
+                 Error);
+    EXPECT_THROW(derive_driver_edges(inverter, "A", "Z", library.lookup(), BenchSettings{}, 4e-15, 20e-12, "Z"),
+                 Error);
+    EXPECT_THROW(derive_driver_edges(inverter, "B", "Y", library.lookup(), BenchSettings{}, 4e-15, 20e-12, "B"),
+                 Error);
+    EXPECT_THROW(derive_driver_edges(inverter, "A", "Y", library.lookup(), BenchSettings{}, 0.0, 20e-12, "no load"),
+                 Error);
 }
 
 }  // namespace oa
