@@ -144,7 +144,9 @@ DisableMeasure measure_disable(const RawPlot& plot, size_t bench, const Cell& ce
     BenchSettings levels;
     levels.vdd = vdd;
     levels.thresholds = thresholds;
-    check_output_holds(output, point.stimulus.output_high, levels, label);
+    const double edge_end = lead + edge_time(point.slew, thresholds, point.stimulus.input_rises);
+    check_output_holds(time, output, point.stimulus.output_high, std::max(measure.off_time, edge_end), levels,
+                       label);
     measure.transition = 0.0;
     const double input_time =
         crossing_time(time, input, thresholds.input * vdd, point.stimulus.input_rises, 0.0, label + " input");

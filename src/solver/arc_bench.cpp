@@ -220,10 +220,12 @@ ArcTiming simulate_arc(const Cell& cell, const DeviceLookup& lookup, const Bench
     return timing;
 }
 
-void check_output_holds(const std::vector<double>& output, bool high, const BenchSettings& settings,
-                        const std::string& label) {
+void check_output_holds(const std::vector<double>& time, const std::vector<double>& output, bool high,
+                        double until, const BenchSettings& settings, const std::string& label) {
+    if (time.size() != output.size() || time.empty()) throw Error(label + ": output trace and times differ");
     const double level = (high ? settings.thresholds.slew_high : settings.thresholds.slew_low) * settings.vdd;
-    for (double value : output) {
+    for (std::size_t k = 0; k < time.size() && time[k] <= until; ++k) {
+        const double value = output[k];
         if (high ? value < level : value > level) {
             throw Error(label + ": the output passes " + format(level) + " V on a disable edge (" + format(value) +
                         " V), so its transition is not zero");
@@ -312,7 +314,9 @@ ArcTiming simulate_disable(const Cell& cell, const DeviceLookup& lookup, const B
         (conductance(below, middle) <= kDisableConductanceShare * before ? high : low) = middle;
     }
     const double crossed = 0.5 * (low + high);
-    check_output_holds(waves.net(stimulus.output), stimulus.output_high, settings, label);
+    const double edge_end = edge_time(slew, settings.thresholds, stimulus.input_rises);
+    check_output_holds(waves.time, waves.net(stimulus.output), stimulus.output_high, std::max(crossed, edge_end),
+                       settings, label);
 
     const double threshold = settings.thresholds.input * settings.vdd;
     const double input_time = crossing_time(waves.time, waves.net(stimulus.input), threshold,

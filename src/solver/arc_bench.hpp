@@ -91,9 +91,11 @@ struct DisableStimulus {
 constexpr double kDisableConductanceShare = 0.1;
 
 // Fails unless a disable edge's output stays on the rail side of its first
-// slew threshold (the upper one when it starts high) throughout the run
-void check_output_holds(const std::vector<double>& output, bool high, const BenchSettings& settings,
-                        const std::string& label);
+// slew threshold (the upper one when it starts high) until `until`, the
+// later of the end of the input edge and the disable time. Past both the
+// output floats, and its drift is leakage over however long the run lasts.
+void check_output_holds(const std::vector<double>& time, const std::vector<double>& output, bool high,
+                        double until, const BenchSettings& settings, const std::string& label);
 
 // gds of one transistor of a circuit at the given net voltages, with its
 // series gate shift applied. The effective drain is the higher terminal of

@@ -156,21 +156,27 @@ TEST(DisableMeasure, OutputAtTheOtherRailFails) {
 }
 
 // The 1 to Z output may sag to just above 80% of the supply, the upper slew
-// threshold, and no further
+// threshold, and no further, until the later of the input edge's end and the
+// disable time: the conductance falls to 10% at 170 ps, after the 105 ps edge
 TEST(DisableMeasure, OutputPassingItsSlewThresholdFails) {
     const Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2");
-    auto sagged = [](double level) {
+    auto sagged = [](int point, double level) {
         RawPlot plot = made_up_plot(80e-12, 180e-12);
-        plot.real[300 * 4 + 2] = level;
+        plot.real[point * 4 + 2] = level;
         return plot;
     };
-    const DisableMeasure inside = measure_disable(sagged(0.961), 0, cell, one_to_z(kMadeUpSlew, 10e-15), 1.2,
+    const DisableMeasure inside = measure_disable(sagged(169, 0.961), 0, cell, one_to_z(kMadeUpSlew, 10e-15), 1.2,
                                                   made_up::fractions(), "made up");
     EXPECT_EQ(inside.transition, 0.0);
     const std::string message = message_of([&] {
-        measure_disable(sagged(0.959), 0, cell, one_to_z(kMadeUpSlew, 10e-15), 1.2, made_up::fractions(), "made up");
+        measure_disable(sagged(169, 0.959), 0, cell, one_to_z(kMadeUpSlew, 10e-15), 1.2, made_up::fractions(),
+                        "made up");
     });
     EXPECT_NE(message.find("transition is not zero"), std::string::npos) << message;
+
+    // Past both ends the output floats, and its drift is not timed
+    EXPECT_NO_THROW(measure_disable(sagged(172, 0.959), 0, cell, one_to_z(kMadeUpSlew, 10e-15), 1.2,
+                                    made_up::fractions(), "made up"));
 }
 
 TEST(DisableBench, DeckSavesTheGatedConductance) {
