@@ -280,10 +280,11 @@ no grid resolves. sdf_cond repeats each when condition in Verilog syntax
 The default group of sg13g2_xnor2_1 A to Y at tt_1p20V_25C was compared
 with ngspice runs of both conditions at the two base grid points on either
 side of the change of slowest condition of the Y rise, a 18.6 ps slew with
-1 fF and with 23.4 fF (doc/review_cases/xnor2_default.py on the committed
-sample of dd87a30). The figures are given below in ps. At 1 fF the slowest
-condition (B = 1) is not the one with the largest transition (B = 0), so
-the default group pairs the delay of one with the transition of the other.
+1 fF and with 23.4 fF, each input driven by the library's input edge
+(doc/review_cases/xnor2_default.py on the library of 7426fcf). The figures
+are given below in ps. At 1 fF the slowest condition (B = 1) is not the one
+with the largest transition (B = 0), so the default group pairs the delay
+of one with the transition of the other.
 
 .. list-table:: sg13g2_xnor2_1 A to Y default group against both conditions
    :header-rows: 1
@@ -299,40 +300,41 @@ the default group pairs the delay of one with the transition of the other.
      - Table transition
    * - 1 fF
      - rise
-     - 56.3
-     - 72.7
+     - 57.3
+     - 75.0
      - 42.2
      - 21.5
-     - 71.6
+     - 74.0
      - 41.3
    * - 1 fF
      - fall
-     - 47.3
-     - 71.2
-     - 29.9
+     - 49.7
+     - 72.6
+     - 30.0
      - 24.4
-     - 70.6
-     - 29.8
+     - 72.0
+     - 29.9
    * - 23.4 fF
      - rise
-     - 187.9
-     - 139.8
+     - 188.9
+     - 142.1
      - 222.1
      - 107.4
-     - 187.2
+     - 188.2
      - 221.3
    * - 23.4 fF
      - fall
-     - 141.3
-     - 167.0
+     - 143.7
+     - 168.4
      - 152.0
      - 144.1
-     - 166.3
+     - 167.7
      - 151.9
 
 Every table figure lies within the bound of Section 2 of the slowest delay
-and the largest transition. The farthest is the rise transition at 1 fF,
-0.9 ps (2.1%) below the largest.
+and the largest transition. Against its bound the farthest is the rise
+transition at 1 fF, 0.9 ps (2.1%) below the largest, and the rise delay at
+1 fF lies 1.0 ps (1.3%) below the slowest.
 
 An input's capacitance is taken at the first side state of its first arc,
 other inputs low.
@@ -609,14 +611,14 @@ fails.
 
 The solver builds modified nodal equations for one cell or a netlist of
 cells. The unknowns are the voltages of internal nodes and outputs, and
-supplies and input ramps are known sources. Each unknown node carries
+supplies and input edges are known sources. Each unknown node carries
 gmin = 1e-12 S to ground. Charges are the state variables, so charge is
 conserved through stacks and transmission gates.
 
 Time integration is trapezoidal. Each time point is solved by Newton
 iteration on an Eigen matrix, dense up to 40 unknowns (one cell) and sparse
 (SparseLU) above that (chains and paths). Steps are chosen from the charge
-truncation error, with breakpoints at the corners of the input ramps.
+truncation error, with breakpoints at the points of the input edges.
 Solver limits are counts, voltages or fractions of the run length, such as
 the iteration limit (50), the step limit (200000) and the minimum step
 (1e-9 of the run), and never a time in seconds.
@@ -625,10 +627,11 @@ sample, and is not replaced by a default.
 
 The start state is the DC solution at the first input levels. A
 three_state_enable arc holds its output at the other rail for that
-solution, as the sign-off command does. Inputs are straight ramps whose
-time between the header's slew thresholds is the table slew. A run is
-doubled in length until the watched nets have passed their last threshold,
-and fails by name after 24 doublings.
+solution, as the sign-off command does. The driven input follows the
+corner's input edge (Section 6.1), scaled so that its time between the
+header's slew thresholds is the table slew. A run is doubled in length
+until the watched nets have passed their last threshold, and fails by name
+after 24 doublings.
 
 Delay is measured between the input and output thresholds of the header,
 and transition between its slew thresholds. The bench models one threshold
@@ -671,6 +674,102 @@ output rises or falls to, and a three_state_disable table the data states
 whose level it leaves (cell_rise 0 to Z, cell_fall 1 to Z, as OpenSTA maps
 them). The input edge follows from the group's sense, the enabling edge for
 an enable group and the other for a disable group.
+
+6.1 Input Edges
+---------------
+
+Every table is timed with the edge that sg13g2_inv_1 drives into a
+capacitor of four times its own input capacitance when its input is that
+same edge. A table's input is then the output of a library cell into a
+capacitor, which is how STA joins one stage to the next. A straight ramp of
+the same slew is too fast an input at low supply. A cell's output edge ends
+in a subthreshold tail past its upper slew threshold, and the next stage
+draws little current until its input is close to the rail. Ramp tables
+timed OpenSTA 11% to 17% fast on chains of cells at tt_0p40V_m40C (Section
+10.1). The pin capacitance stays the charge over the whole swing (Section
+9), the load that the edge was derived with, although a receiver draws
+part of that charge only after its driver's edge. The timed paths of
+Section 10.1 measure what this leaves, up to 9.1% slow in OpenSTA at
+tt_1p20V_25C.
+
+Before any table of a corner, the solver runs sg13g2_inv_1 from a straight
+ramp at the first slew of the template, and then round after round with its
+input set to the previous round's output edge. An edge is recorded as the
+time of each share of the swing, where the running greatest share first
+reaches it, less the time of the input threshold and over the time between
+the slew thresholds. The inner shares run from 0.001 to 0.999, dense at
+both ends, and shares 0 and 1 are placed one step outside the first and
+last of them. The edges are taken once no point moves by more than 0.005
+slews between rounds, and more than 12 rounds is an error. The rising edge
+comes from the falling input and the falling edge from the rising input.
+Both edges settled in three rounds at both CI corners, and the table below
+gives them as the characterise run wrote them.
+
+.. list-table:: Input edges, time from the input threshold in slews
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Edge
+     - 0.1%
+     - 5%
+     - 95%
+     - 99%
+     - 99.9%
+     - load
+   * - straight ramp
+     - -0.83
+     - -0.75
+     - 0.75
+     - 0.82
+     - 0.83
+     - none
+   * - tt_1p20V_25C rising
+     - -0.94
+     - -0.75
+     - 1.17
+     - 1.84
+     - 2.79
+     - 15.0 fF
+   * - tt_1p20V_25C falling
+     - -1.09
+     - -0.86
+     - 0.95
+     - 1.40
+     - 2.04
+     - 15.0 fF
+   * - tt_0p40V_m40C rising
+     - -1.08
+     - -0.86
+     - 0.84
+     - 1.07
+     - 1.35
+     - 12.8 fF
+   * - tt_0p40V_m40C falling
+     - -0.70
+     - -0.61
+     - 1.00
+     - 1.30
+     - 1.65
+     - 12.8 fF
+
+The edges were compared with a second simulation, an ngspice chain of eight
+sg13g2_inv_1 joined through ideal buffers, each into the same load
+(doc/review_cases/driver_waveform.py on the libraries of 7426fcf). The
+ngspice shapes lie within 0.014 slews of the library's at every share, the
+farthest within 0.2% of either rail, and within 0.0033 slews from 10% to
+90%. The ngspice slews differ from the solver's by 0.3% and 0.8% at
+tt_1p20V_25C (70.47 ps rising, 59.49 ps falling) and by 0.3% and 0.03% at
+tt_0p40V_m40C (37.81 ns, 64.83 ns).
+
+Each library states both edges as normalized_driver_waveform groups
+(operandarcs_rise and operandarcs_fall), which every input pin names with
+driver_waveform_rise and driver_waveform_fall, so the sign-off command
+simulates every table with the same edge. The own checks read the edges
+back from the library they check, and their ngspice decks drive each input
+with them, the timed paths included. A library without them is refused by
+every check that times an edge. Charge over the swing does not depend on
+the edge, so the pin benches and the capacitance check keep a straight
+ramp (Section 9).
 
 7. Mismatch and Monte Carlo
 ===========================
@@ -831,7 +930,13 @@ ocv template is not built yet (``unbuilt:ocv-sigma``).
 One file is written per corner, named operandarcs_sg13g2_<corner>.lib. It
 carries the header's units, thresholds, defaults, wire loads and delay
 template, and the nom_voltage, nom_temperature and operating_conditions of
-its corner.
+its corner. The input edges of Section 6.1 follow the templates as two
+normalized_driver_waveform groups on driver_waveform_template, indexed by
+input_net_transition and normalized_voltage. Each holds one row per entry
+of the corner's longest slew index, every row the same shape from time 0,
+so a reader that interpolates between rows and one that scales the nearest
+row see the same edge. Every input pin names them with driver_waveform_rise
+and driver_waveform_fall.
 
 Cell area is the SIZE of the cell's macro in the kit LEF. Input capacitance
 is charge over swing from the solver at the first slew and load of the
@@ -904,8 +1009,9 @@ is not built yet names its pending row.
        its transition with the largest of its side states.
      - Section 2
    * - paths
-     - ngspice on transistor-level paths, one of the mapped design
-       (``unbuilt:mapping``) and one through sg13g2_ebufn_2
+     - ngspice on five transistor-level paths of two and eight stages,
+       driven by the library's input edge at the path's input slew, one of
+       the mapped design to come (``unbuilt:mapping``)
      - Section 2
    * - capacitance
      - ngspice charge over swing, three-state outputs with the driver off
@@ -945,10 +1051,129 @@ file, at both CI corners. The unseen check covers every timing group:
 combinational and three_state_enable groups on the arc bench, with an
 enable edge's output held at the rail it leaves, and three_state_disable
 groups on the disable bench of the disable check. A side state without an
-ngspice result fails the check. The paths check runs sg13g2_nor3_2 into
-sg13g2_buf_8 and sg13g2_ebufn_2, with TE_B tied low, into sg13g2_inv_1.
-The sign-off command simulates no disable arc, so the disable check is the
-one comparison of those tables with ngspice besides the unseen check.
+ngspice result fails the check. The sign-off command simulates no disable
+arc, so the disable check is the one comparison of those tables with
+ngspice besides the unseen check.
+
+The paths check times the paths below in OpenSTA and in ngspice on the
+kit's netlists, each with a 120 ps input slew and both input edges. Side
+inputs are tied to the rails, and OpenSTA takes the same wire and side
+loads with set_load. On the three chains, ramp tables were 11% to 17% fast
+at tt_0p40V_m40C.
+
+.. list-table:: Timed paths
+   :header-rows: 1
+   :widths: 20 52 14 14
+
+   * - Path
+     - Stages and loads
+     - Load
+     - Stages
+   * - nor3_buf8
+     - sg13g2_nor3_2 (B and C low) into sg13g2_buf_8
+     - 50 fF
+     - 2
+   * - ebufn_inv
+     - sg13g2_ebufn_2 (TE_B low) into sg13g2_inv_1
+     - 10 fF
+     - 2
+   * - inv8_chain
+     - sg13g2_inv_1 in series, each driving the next only, no wire
+     - 10 fF
+     - 8
+   * - inv8_fanout
+     - sg13g2_inv_1 in series, each output also driving three more
+       sg13g2_inv_1 (1 fF on each of their outputs) and 3 fF of wire
+     - 20 fF
+     - 8
+   * - nand2_nor3_chain
+     - sg13g2_nand2_1 (B high) and sg13g2_nor3_2 (B and C low)
+       alternating, each output also driving two sg13g2_inv_1 (1 fF each)
+       and 3 fF of wire
+     - 20 fF
+     - 8
+
+The path's input in ngspice is the library's input edge at the path's
+slew, which is what set_input_transition means for a library that states
+its driver waveform. spice/path_chains.py writes the Verilog and the decks
+of the three chains. The results of the check at both CI corners are given
+below (paths check on the source of 7426fcf), beside the same check on
+ramp tables (on the source of 9237694). A positive error is OpenSTA slow.
+The 1.2 V inverter chain is the closest to the limit. A receiver there
+draws much of its Miller charge while its driver's edge is still under
+way, and a capacitor of the full charge over swing loads the driver more
+than the real input does.
+
+.. list-table:: Timed paths, OpenSTA against ngspice
+   :header-rows: 1
+   :widths: 22 10 17 17 17 17
+
+   * - Path
+     - Output edge
+     - tt_1p20V_25C, ramp tables
+     - tt_1p20V_25C
+     - tt_0p40V_m40C, ramp tables
+     - tt_0p40V_m40C
+   * - nor3_buf8
+     - rise
+     - +0.48%
+     - +2.75%
+     - -2.91%
+     - +0.60%
+   * - nor3_buf8
+     - fall
+     - +2.44%
+     - +4.36%
+     - -8.61%
+     - -0.83%
+   * - ebufn_inv
+     - rise
+     - -0.68%
+     - +0.65%
+     - -0.48%
+     - +8.24%
+   * - ebufn_inv
+     - fall
+     - -2.26%
+     - +0.92%
+     - -1.25%
+     - +0.90%
+   * - inv8_chain
+     - rise
+     - +1.46%
+     - +8.75%
+     - -12.22%
+     - +0.01%
+   * - inv8_chain
+     - fall
+     - +1.09%
+     - +9.07%
+     - -11.36%
+     - -1.03%
+   * - inv8_fanout
+     - rise
+     - -4.39%
+     - +3.96%
+     - -16.83%
+     - -3.21%
+   * - inv8_fanout
+     - fall
+     - -5.56%
+     - +3.82%
+     - -14.53%
+     - -2.55%
+   * - nand2_nor3_chain
+     - rise
+     - -0.21%
+     - +3.91%
+     - -1.94%
+     - +8.14%
+   * - nand2_nor3_chain
+     - fall
+     - -3.69%
+     - +4.48%
+     - -13.48%
+     - -3.20%
 
 The capacitance check ends its ngspice runs where the solver's pin bench
 may end, twice the ramp after the ramp starts and at each doubling of that,
@@ -1067,15 +1292,14 @@ estimate passes a budget, the solver's sample runs and the device sweeps
 are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.
 
-The CI run of f9d1856 (``.ci/run`` on a fresh clone with an empty HOME,
-pinned to two cores with ``taskset -c 6,7``, while own checks of the same
-commit used four of the other cores during its build and characterise
-steps) passed in 2220 s. Its steps are given below, as the test command
-prints them. Characterise swept ten tables at 25 C to 1.35 V and eleven at
--40 C to 0.55 V and solved both CI corners with the merged-state rule of
-Section 8.
+The CI run of 7426fcf (``.ci/run`` on a fresh clone with an empty HOME,
+pinned to two cores with ``taskset -c 6,7``, while a characterise of the
+release corners used six of the other cores) passed in 2663 s. Its steps
+are given below, as the test command prints them. Characterise swept ten
+tables at 25 C to 1.35 V and eleven at -40 C to 0.55 V and solved both CI
+corners with the input edges of Section 6.1.
 
-.. list-table:: CI steps on two cores, run of f9d1856
+.. list-table:: CI steps on two cores, run of 7426fcf
    :header-rows: 1
    :widths: 40 15 15 30
 
@@ -1084,49 +1308,57 @@ Section 8.
      - Share
      - Counts
    * - install
-     - 5
-     - 0.2%
+     - 3
+     - 0.1%
      - Debian packages, already present
    * - build
-     - 363
-     - 16.4%
+     - 391
+     - 14.7%
      - 85 objects compiled, ccache empty
    * - unit and command tests
-     - 88
-     - 4.0%
-     - 706 tests
+     - 67
+     - 2.5%
+     - 727 tests
    * - characterise
-     - 673
-     - 30.3%
+     - 452
+     - 17.0%
      - 21 device tables, 2 corners, 8 cells
    * - tables check
-     - 15
-     - 0.7%
+     - 9
+     - 0.3%
      - 22 tables
    * - unseen check
-     - 715
-     - 32.2%
+     - 997
+     - 37.4%
      - 3 points per edge and state of every group, both corners
    * - disable, paths
-     - 10
-     - 0.5%
-     - 
+     - 30
+     - 1.1%
+     - five paths at each corner
    * - capacitance check
-     - 137
-     - 6.2%
+     - 121
+     - 4.5%
      - every input pin and Z, both corners
    * - decks, replay
-     - 93
-     - 4.2%
+     - 97
+     - 3.6%
      - 128 samples per cell and corner
    * - sign-off
-     - 121
-     - 5.5%
-     - of which 20 s the tie-off fault
+     - 495
+     - 18.6%
+     - of which 386 s the tie-off fault
    * - total
-     - 2220
+     - 2663
      - 100%
      - 
+
+The unseen check grew from 715 s in the run of f9d1856, because its decks
+now run each input edge, about 2.5 to 4 slews long, where a ramp took 1.7,
+through points that the simulator must step on. The tie-off fault compiled
+every file twice (386 s against 20 s at f9d1856). Its copy's compiler
+cache was filled by the build of the same clone, and a compile of the
+copied files hit none of it. A second copy of that copy, whose files kept
+their times, hit 52 of 53 files. The misses were not traced further.
 
 The same command at 9b02f26, which solved every merged side state, took
 291 s to build and 1206 s to characterise, and was stopped during its
@@ -1138,13 +1370,16 @@ check, whose reference runs cover every state of every condition.
 
 The Monte Carlo issues add the runs below. Each row gives the counts it is
 built from. The solver's cost per transient is that of each cell and
-corner in the characterise step of the run of f9d1856
-(doc/review_cases/monte_carlo_budget.py on its log), from 0.82 ms for
-sg13g2_inv_1 at tt_0p40V_m40C to 21.90 ms for sg13g2_mux4_1 at
-tt_1p20V_25C. The ocv template holds 5 by 4 points at tt_1p20V_25C, whose
-slew index has 8 entries, and 10 by 4 at tt_0p40V_m40C. The groups sampled
-are every group with when and the one group of an arc without conditions,
-47 per corner (21 of sg13g2_a221oi_1 and 12 of sg13g2_mux4_1 among them).
+corner in the characterise step of the run of 7426fcf
+(doc/review_cases/monte_carlo_budget.py on its log), from 0.34 ms for
+sg13g2_inv_1 at tt_0p40V_m40C to 18.58 ms for sg13g2_mux4_1 at
+tt_1p20V_25C. These costs are thread CPU time and are lower than in the
+run of f9d1856, in which own checks ran on four other cores beside the
+characterise step. The ocv template holds 5 by 4 points at tt_1p20V_25C,
+whose slew index has 8 entries, and 10 by 4 at tt_0p40V_m40C. The groups
+sampled are every group with when and the one group of an arc without
+conditions, 47 per corner (21 of sg13g2_a221oi_1 and 12 of sg13g2_mux4_1
+among them).
 
 .. list-table:: Monte Carlo estimate for CI on two cores
    :header-rows: 1
@@ -1156,15 +1391,16 @@ are every group with when and the one group of an arc without conditions,
      - Minutes
    * - solver samples on the ocv templates
      - 47 groups, 2 edges, 20 or 40 points, 128 samples, at each cell's
-       cost per transient (sg13g2_mux4_1 3040 CPU s, sg13g2_a221oi_1
-       1462 CPU s)
-     - 5400
-     - 45.0
+       cost per transient (sg13g2_mux4_1 2074 CPU s, sg13g2_a221oi_1
+       1190 CPU s)
+     - 3829
+     - 31.9
    * - sample decks in ngspice at the sigma points
      - 128 samples of 5 cells at 2 corners, 1280 decks, at the CPU time of
        one deck of each as the decks check writes them at 2949e44 (5.69 s
        a sample at tt_1p20V_25C, 7.30 s at tt_0p40V_m40C), which carry every
-       reference bench of the cell
+       reference bench of the cell; not measured again with the input
+       edges of Section 6.1, which lengthen every deck
      - 1663
      - 13.9
    * - solver samples of the sigma check
@@ -1194,24 +1430,27 @@ are every group with when and the one group of an arc without conditions,
      - 0.3
    * - total added
      -
-     - 7291
-     - 60.8
+     - 5720
+     - 47.7
 
-CI would then take about 98 minutes on two cores, over the budget of 60.
-The cuts are ranked by these shares. The solver's samples are three
-quarters of what the Monte Carlo issues add, and sg13g2_mux4_1 alone is
-3040 CPU s of them at 13.79 ms and 21.90 ms a transient, so the next cut
-is the solver's cost per transient on sg13g2_mux4_1 and sg13g2_a221oi_1.
-The sample decks come second, cut by decks that hold only the benches of
-the sigma points (2 of the 12 benches of a sg13g2_mux4_1 deck). Of the
-measured steps the unseen check and characterise are the largest, then
-the build.
+CI would then take about 92 minutes on two cores, over the budget of 60.
+The cuts are ranked by these shares. The solver's samples are two thirds
+of what the Monte Carlo issues add, and sg13g2_mux4_1 alone is 2074 CPU s
+of them at 7.59 ms and 18.58 ms a transient, so the next cut is the
+solver's cost per transient on sg13g2_mux4_1 and sg13g2_a221oi_1. The
+sample decks come second, cut by decks that hold only the benches of the
+sigma points (2 of the 12 benches of a sg13g2_mux4_1 deck). Of the
+measured steps the unseen check is the largest, then the sign-off with its
+fault compile, characterise and the build.
 
 .. list-table:: CI wall time
    :header-rows: 1
 
    * - Run
      - Wall time
+   * - ``.ci/run`` on a fresh clone of 7426fcf, empty HOME, pinned to two
+       cores, tables timed with the input edges of Section 6.1
+     - 2663 s
    * - ``.ci/run`` on a fresh clone of f9d1856, empty HOME, pinned to two
        cores, every default group written
      - 2220 s

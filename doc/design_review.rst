@@ -47,7 +47,8 @@ Section 4, made by one reviewer who was given the requirements and the
 whole plan after the default timing group was redefined and the CI budget
 was rebuilt. That reviewer ran OpenSTA 3.1 on small libraries of its own
 and ngspice on the kit's netlists. Rows Y1 and Y2 are failing cases found
-while the device sweeps were cut to a fifth of their cost.
+while the device sweeps were cut to a fifth of their cost. Row E1 is the
+timed-path miss of ramp tables at tt_0p40V_m40C.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -970,6 +971,12 @@ document is named.
        of the grid indices (Section 5).
      - CapacitanceSweep.DiagonalSwapsByTheSweptVoltages, and the tables
        check in CI at both corners.
+   * - E1
+     - Ramp tables timed OpenSTA 11% to 17% fast on eight-stage chains at
+       tt_0p40V_m40C.
+     - high
+     - Tables take the sg13g2_inv_1 fanout-of-four edge (Section 6.1).
+     - The paths check's three chains, both CI corners.
 
 3. Second Review Cases
 ======================

@@ -6,19 +6,26 @@ import argparse
 import re
 from pathlib import Path
 
+from driver_waveform import attribute, driver_waveform, normalised, thresholds
 from spice_case import CaseError, render, run_deck, value
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)   # ns
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)         # pF
+SUPPLY = 1.2                                                     # V, as in the deck
 
 
 # Delays and transitions in ps at one point: edge of Y, then B level
-def simulate(scratch, slew, load):
+def simulate(scratch, edges, slew, load):
     start = 0.1e-9
-    ramp = slew * 1e-9 / 0.6
-    stop = start + ramp + 40e-12 + 25 * load * 1e-12 / 1e-4
+    length = max(times[-1] for times, _ in edges.values()) * slew * 1e-9
+    stop = start + length + 40e-12 + 25 * load * 1e-12 / 1e-4
     folder = Path(scratch) / f"s{slew:g}_l{load:g}"
-    text = render("xnor2_default.sp", {"start": f"{start:g}", "end": f"{start + ramp:g}",
+    points = {}
+    for edge, (times, shares) in edges.items():
+        levels = shares if edge == "rise" else [1 - share for share in shares]
+        points[edge] = " ".join(f"{start + time * slew * 1e-9:.9g} {SUPPLY * level:.9g}"
+                                for time, level in zip(times, levels))
+    text = render("xnor2_default.sp", {"rise_points": points["rise"], "fall_points": points["fall"],
                                        "load": f"{load * 1e-12:g}", "step": f"{stop / 4000:g}",
                                        "stop": f"{stop:g}"})
     # A run of the same deck in the scratch folder is read again, not repeated
@@ -38,6 +45,22 @@ def simulate(scratch, slew, load):
                              value(output, f"low_{a_edge}_{level}", origin))
             result[("rise" if y_rises else "fall", level)] = (delay * 1e12, transition * 1e12)
     return result
+
+
+# A edges of the library's driver waveforms, first row, in slews from the
+# edge start, with the share of the swing made at each time
+def input_edges(liberty):
+    text = Path(liberty).read_text()
+    supply = attribute(text, "nom_voltage", liberty)
+    if supply != SUPPLY:
+        raise CaseError(f"{liberty}: nom_voltage {supply:g} V, the deck runs at {SUPPLY:g} V")
+    marks = thresholds(text, liberty)
+    edges = {}
+    for edge in ("rise", "fall"):
+        _, shares, rows = driver_waveform(text, f"operandarcs_{edge}", liberty)
+        times, _ = normalised(rows[0], shares, marks, liberty)
+        edges[edge] = ([time - times[0] for time in times], shares)
+    return edges
 
 
 # Default group of xnor2_1 A to Y: the timing group of related pin A without when
@@ -75,13 +98,14 @@ def main():
     parser.add_argument("liberty")
     arguments = parser.parse_args()
     tables = default_tables(arguments.liberty)
+    edges = input_edges(arguments.liberty)
 
     # Slowest condition of the Y rise over the base grid, and the first
     # neighbours along either axis where it changes
     slowest = {}
     for slew in SLEWS:
         for load in LOADS:
-            result = simulate(arguments.scratch, slew, load)
+            result = simulate(arguments.scratch, edges, slew, load)
             slowest[(slew, load)] = (result, max(("b0", "b1"), key=lambda b: result[("rise", b)][0]))
     def neighbours(a, b):
         along_slew = a[1] == b[1] and SLEWS.index(b[0]) == SLEWS.index(a[0]) + 1

@@ -16,9 +16,10 @@ vss vss 0 0
 vlow low 0 0
 vhigh high 0 1.2
 
-* A rising and falling, each with B low and high
-va_rise a_rise 0 pwl(0 0 {{start}} 0 {{end}} 1.2)
-va_fall a_fall 0 pwl(0 1.2 {{start}} 1.2 {{end}} 0)
+* A rising and falling along the library's driver waveforms, each with B
+* low and high
+va_rise a_rise 0 pwl(0 0 {{rise_points}})
+va_fall a_fall 0 pwl(0 1.2 {{fall_points}})
 x_rise_b0 y_rise_b0 a_rise low  vdd vss sg13g2_xnor2_1
 x_rise_b1 y_rise_b1 a_rise high vdd vss sg13g2_xnor2_1
 x_fall_b0 y_fall_b0 a_fall low  vdd vss sg13g2_xnor2_1

@@ -1,6 +1,6 @@
 # OperandArcs
 
-OperandArcs reads a standard cell's transistor netlist from the IHP SG13G2 kit (sg13g2_stdcell) and writes its timing arcs and NLDM tables as Liberty files. Functions and arcs are derived from the netlist at switch level. Timing comes from the project's own solver, which runs on device tables swept with ngspice, so no table is taken from a shipped library. The shipped typical Liberty is read only for its header (units, thresholds, index grids and wire loads).
+OperandArcs reads a standard cell's transistor netlist from the IHP SG13G2 kit (sg13g2_stdcell) and writes its timing arcs and NLDM tables as Liberty files. Functions and arcs are derived from the netlist at switch level. Timing comes from the project's own solver, which runs on device tables swept with ngspice, so no table is taken from a shipped library. The shipped typical Liberty is read only for its header (units, thresholds, index grids and wire loads). Every table is timed with the input edge that sg13g2_inv_1 drives into four times its own input capacitance when driven by that same edge. The solver finds it at each corner, and the library states it as its normalized driver waveform, so OpenSTA, the sign-off and the own checks take the same edge (OperandArcs Design, Section 6.1).
 
 Each landing builds the two CI corners, tt_1p20V_25C and tt_0p40V_m40C, with all eight cells and their combinational and three-state arcs, the disable delay of sg13g2_ebufn_2 being timed by the conductance of its enable-gated transistor. At 0.4 V and -40 C the cells work in subthreshold, transitions reach microseconds and the slew index grows to 18 entries. The release command builds the twelve release corners down to 0.4 V. The functions and arcs of the eight cells are derived from the kit's SPICE and CDL netlists and proven against the kit. A default timing group, written without when beside the groups of an arc's when conditions, carries the delay of its slowest condition and the largest transition of its conditions, so its tables stay continuous where the slowest condition changes. Timing groups that no table can hold (a group whose transition jumps where a coupling bump crosses a slew threshold, as on sg13g2_xnor2_1 B at 0.4 V and -40 C) are left out, and they, the LVF tables and every other part not built yet stand as rows of signoff/pending, the one list of what is not met. The design, the specification and every own check are described in OperandArcs Design.
 
@@ -16,7 +16,7 @@ Device tables are swept with ngspice on first use and kept in build/device/. The
 
 After a release run, `build/operandarcs --limits signoff/operandarcs.limits.toml release-doc --report build/signoff/operandarcs/report.json --unseen build/release/unseen.log --paths build/release/paths.log --run TEXT --out doc/release.rst` writes the release datasheet doc/release.rst from the run's sign-off report and check logs.
 
-A first `characterise` sweeps the device tables, eleven geometries at each temperature of the build plan, and then solves the arcs. Each table covers -0.15 V to its corner's supply plus 0.15 V, so a 0.4 V table takes 2.6 to 3.0 CPU s against 13.0 to 14.9 CPU s at 1.2 V (characterise of both CI corners at 2949e44, OperandArcs Design, Section 5). In the CI run of f9d1856 (`.ci/run` on a fresh clone pinned to two cores, which prints the time of each step) the build took 363 s, characterise swept the tables at 25 C and -40 C and solved both CI corners in 673 s, the unseen check took 715 s and the sign-off 121 s, of 2220 s in all (OperandArcs Design, Section 13). After that run build/ held 512 MB, 370 MB of it device tables in build/device/, with the compiler cache in build/ccache, run folders in build/runs/ and the compiled tool and tests. Run folders of ended processes may be deleted at any time.
+A first `characterise` sweeps the device tables, eleven geometries at each temperature of the build plan, and then solves the arcs. Each table covers -0.15 V to its corner's supply plus 0.15 V, so a 0.4 V table takes 2.6 to 3.0 CPU s against 13.0 to 14.9 CPU s at 1.2 V (characterise of both CI corners at 2949e44, OperandArcs Design, Section 5). In the CI run of 7426fcf (`.ci/run` on a fresh clone pinned to two cores, which prints the time of each step) the build took 391 s, characterise swept the tables at 25 C and -40 C and solved both CI corners in 452 s, the unseen check took 997 s and the sign-off 495 s, of 2663 s in all (OperandArcs Design, Section 13). After that run build/ held 538 MB, 370 MB of it device tables in build/device/, with the compiler cache in build/ccache, run folders in build/runs/ and the compiled tool and tests. Run folders of ended processes may be deleted at any time.
 
 The folder lib/ of the source tree holds the committed sample `operandarcs_sg13g2_tt_1p20V_25C.lib`. The sign-off compares the library that each landing builds with it, so a change that moves a figure must commit the new sample with it. The tool refuses the source tree as its build folder, so a run never writes into lib/.
 
