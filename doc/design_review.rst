@@ -48,7 +48,12 @@ whole plan after the default timing group was redefined and the CI budget
 was rebuilt. That reviewer ran OpenSTA 3.1 on small libraries of its own
 and ngspice on the kit's netlists. Rows Y1 and Y2 are failing cases found
 while the device sweeps were cut to a fifth of their cost. Row E1 is the
-timed-path miss of ramp tables at tt_0p40V_m40C.
+timed-path miss of ramp tables at tt_0p40V_m40C. Rows E2 to E9 are the
+findings of one reviewer who was given only the requirements and the plan
+of the input edges of Section 6.1, after they were built. That reviewer
+read no project code and ran ngspice decks and OpenSTA scripts of its own,
+emulating OpenSTA stage by stage. Where a row gives a measured figure, it
+names the run that measured it.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -977,6 +982,88 @@ document is named.
      - high
      - Tables take the sg13g2_inv_1 fanout-of-four edge (Section 6.1).
      - The paths check's three chains, both CI corners.
+   * - E2
+     - A fanout chain whose side receivers carry their own load times slow
+       at 1.2 V. Eight sg13g2_inv_1, each output also driving three
+       sg13g2_inv_1 with 15 fF each, 20 fF at the end: OpenSTA +11.4% with
+       3 fF of wire and +14.4% with none at tt_1p20V_25C, against +2.3% and
+       +5.3% with ramp tables. At tt_0p40V_m40C the same chain is +2.4% and
+       +4.3%, against -12.1% with ramp tables and 3 fF
+       (doc/review_cases/loaded_fanout.py on the libraries of 7426fcf and
+       9237694). A slow
+       receiver draws its Miller charge after its driver's edge, and the
+       pin capacitance counts all of it.
+     - high
+     - None yet. The reviewer's fix writes the charge drawn until the input
+       passes its upper slew threshold at corners where that lies within
+       the sign-off's factor of 1.35 of the charge over swing (1.2 V, not
+       0.4 V), with edges from receivers of real inputs. It changes the
+       capacitance check and every library, and is left for its own issue.
+     - doc/review_cases/loaded_fanout.py. The paths check does not run
+       this chain.
+   * - E3
+     - The inverter chain at 1.2 V lies close to the limit: +8.75% and
+       +9.07% at tt_1p20V_25C, and the reviewer's emulation gives +9.1% at
+       -40 C and +9.7% at 125 C.
+     - medium
+     - The release run times the five paths at all twelve corners (OperandArcs
+       Release). E2's fix would lower it.
+     - The paths check at both CI corners and in the release run.
+   * - E4
+     - sg13g2_ebufn_2 drives a shorter tail than sg13g2_inv_1, so
+       sg13g2_inv_1 behind it runs up to 7.4% faster than its tables say
+       at tt_0p40V_m40C. The ebufn_inv path is +8.24% there.
+     - medium
+     - None. NLDM carries one edge per direction, and the path stays within
+       the limit.
+     - The paths check, ebufn_inv, at both CI corners.
+   * - E5
+     - One edge serves the whole slew index. In the reviewer's ngspice runs
+       at 0.4 V, the edges of real drivers move the next stage's delay from
+       -12% (strong drivers lightly loaded) to +18% (sg13g2_inv_1 into real
+       inputs) against it, and those of heavily loaded drivers by 0 to
+       +7.6%, at every slew.
+     - low
+     - None. The spread follows the kind of load, not the slew, so rows per
+       slew would not remove it, and the sign-off takes the nearest row.
+     - The paths check.
+   * - E6
+     - The path input is driven with the library's edge, not with the
+       straight ramp of the issue that reported the miss. It moves the
+       inverter chain by +0.4% at tt_1p20V_25C.
+     - medium
+     - None. set_input_transition names the library's edge for a library
+       that states one (Section 10.1).
+     - The paths check.
+   * - E7
+     - The sign-off reads the driver waveform by its nearest row. Rows that
+       lack the slew thresholds as points, with too few digits, negative
+       times or an input pin without the attributes would be simulated
+       with another edge than the tables.
+     - medium
+     - Shares 0.2, 0.5 and 0.8 are points of every shape, rows start at 0
+       with six digits, every input pin names both waveforms, and the
+       reader refuses a library where one does not.
+     - LibertyWriter.DriverWaveformsRoundTrip,
+       LibertyReadBack.DriverWaveformProblemsFail, and the sign-off arcs
+       items of the CI run of 7426fcf, each simulated with "the library's
+       driver waveform".
+   * - E8
+     - The kit median at 1.2 V moves with the edge.
+     - low
+     - None needed. It fell from 3.46% to 1.79% at tt_1p20V_25C.
+     - The sign-off reference check in CI.
+   * - E9
+     - Own checks and decks could disagree with the tables: a capacitance
+       check on another definition, a deck window shorter than the input's
+       last point, or a sample deck with its own edge.
+     - medium
+     - The capacitance check and the pin benches both keep charge over
+       swing with a straight ramp. Every deck runs at least 1.1 times its
+       edge and lead, and the sample decks take the library's edges through
+       the same bench text.
+     - ReferenceDeckTiming.ShapedEdgePointsAndLength and the own checks in
+       CI at both corners.
 
 3. Second Review Cases
 ======================

@@ -346,6 +346,30 @@ below.
        BadInput.corner_name_garbled, BadInput.corner_name_missing,
        CornerName.*
 
+Every check that times an edge reads the input edges from the library it
+checks (OperandArcs Design, Section 6.1). The library input below had been
+timed with straight ramps, whatever edge its tables were made with.
+
+.. list-table:: Input found against 9237694
+   :header-rows: 1
+   :widths: 4 18 18 32 28
+
+   * - No.
+     - Input
+     - 9237694
+     - Now
+     - Test
+   * - 38
+     - ``check unseen --lib`` on the committed samples with their
+       normalized_driver_waveform groups and pin attributes taken out
+     - read, and compared with ngspice runs of straight ramps
+     - ``FILE: no normalized driver waveform, so the input edge of its
+       tables is unknown``. A pin that names no waveform or another one
+       than the first input pin, a waveform that no group gives, and a row
+       of another shape are errors of the reader that name the file.
+     - BadInput.lib_without_driver_waveform,
+       LibertyReadBack.DriverWaveformProblemsFail
+
 3. Runs
 =======
 

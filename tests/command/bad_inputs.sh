@@ -251,6 +251,19 @@ case_lib_without_liberty() {
   expect_error 'no Liberty for tt_1p20V_25C' -- \
     "$tool" --build "$build" check unseen --lib "$work/empty"
 }
+case_lib_without_driver_waveform() {
+  # The committed samples with their waveform groups and pin names taken out
+  mkdir -p "$work/old"
+  for library in "$source_dir"/lib/*.lib; do
+    awk '/^  (lu_table_template \(driver_waveform_template\)|normalized_driver_waveform)/ { skip = 1 }
+         skip { if ($0 == "  }") skip = 0; next }
+         /driver_waveform_(rise|fall)/ { next }
+         { print }' "$library" > "$work/old/$(basename "$library")"
+  done
+  build="$work/checkbuild"
+  expect_error 'no normalized driver waveform' 'input edge of its tables is unknown' -- \
+    "$tool" --build "$build" check unseen --lib "$work/old"
+}
 
 # ------------------------------------------------------------------
 # Command line
