@@ -1003,11 +1003,13 @@ document is named.
        this chain.
    * - E3
      - The inverter chain at 1.2 V lies close to the limit: +8.75% and
-       +9.07% at tt_1p20V_25C, and the reviewer's emulation gives +9.1% at
-       -40 C and +9.7% at 125 C.
+       +9.07% at tt_1p20V_25C, and the reviewer's emulation gave +9.1% at
+       -40 C and +9.7% at 125 C. The paths check on the release libraries
+       of 31c8e63 measured +8.93% at tt_1p20V_m40C and +9.17% at
+       tt_1p20V_125C, the worst of the twelve corners.
      - medium
-     - The release run times the five paths at all twelve corners (OperandArcs
-       Release). E2's fix would lower it.
+     - None beyond the check. The release run times the five paths at all
+       twelve corners (OperandArcs Release), and E2's fix would lower them.
      - The paths check at both CI corners and in the release run.
    * - E4
      - sg13g2_ebufn_2 drives a shorter tail than sg13g2_inv_1, so
