@@ -171,7 +171,7 @@ std::string benchmark_deck(const std::string& cell_name, const std::vector<ArcPo
             {"stop",       spice_number(timing.stop)},
             {"input",      named.at(stimulus.input)},
             {"output",     output_node},
-            {"edge_start", edge.at("edge_start")},
+            {"edge_start", spice_number(edge_start(point.slew, thresholds, stimulus.input_rises))},
         });
         deck += render_text(bench.head, origin, {{"bench", edge.at("bench")}}) + levels +
                 render_text(bench.tail, origin, values);

@@ -95,7 +95,6 @@ std::string disable_deck(const std::string& cell_name, const std::vector<Disable
         std::map<std::string, std::string> values =
             bench_values(cell, n, stimulus.input, stimulus.input_rises, stimulus.output, stimulus.side,
                          points[n].slew, points[n].load, corner.vdd, thresholds, describe(cell_name, points[n]));
-        values.erase("edge_start");
         values["conductance"] = conductance_vector(cell, stimulus.transistor, n);
         benches += render_text(parts.bench, template_path.string(), values);
     }

@@ -90,7 +90,6 @@ std::map<std::string, std::string> bench_values(const Cell& cell, size_t bench, 
     const double start = edge_start(slew, thresholds, input_rises);
     return {
         {"bench",        index},
-        {"edge_start",   spice_number(start)},
         {"input_points", edge_points(vdd, input_rises, slew, thresholds, start)},
         {"nodes",       bench_instance_nodes(cell, cell_outputs(cell),
                                              {{input, "b" + index + "_in"}, {output, "b" + index + "_out"}},
@@ -141,6 +140,7 @@ ReferenceBenches reference_benches(const Cell& cell, const std::vector<ArcPoint>
             bench_values(cell, n, stimulus.input, stimulus.input_rises, stimulus.output, stimulus.side, point.slew,
                          point.load, vdd, thresholds, describe_point(cell.name, point));
         values.merge(measure_values(stimulus, vdd, thresholds, benches.timing.stop));
+        values["edge_start"] = spice_number(edge_start(point.slew, thresholds, stimulus.input_rises));
         values["initial"] = hold_output ? ".ic v(b" + bench + "_out)=" + spice_number(stimulus.output_rises ? 0.0 : vdd)
                                         : "";
         benches.text += render_text(parts.bench, template_path.string(), values);

@@ -18,11 +18,6 @@ double ramp_time(double slew, const SwitchThresholds& thresholds) {
     return slew / (thresholds.slew_high - thresholds.slew_low);
 }
 
-Pwl input_ramp(double vdd, bool rises, double slew, const SwitchThresholds& thresholds) {
-    const double length = ramp_time(slew, thresholds);
-    return rises ? Pwl{{0.0, length}, {0.0, vdd}} : Pwl{{0.0, length}, {vdd, 0.0}};
-}
-
 // ------------------------------------------------------------------
 // Shapes
 // ------------------------------------------------------------------

@@ -38,9 +38,6 @@ struct ArcTiming {
 // is `slew`
 double ramp_time(double slew, const SwitchThresholds& thresholds);
 
-// That ramp from t = 0
-Pwl input_ramp(double vdd, bool rises, double slew, const SwitchThresholds& thresholds);
-
 // ------------------------------------------------------------------
 // Shaped input edges
 // ------------------------------------------------------------------

@@ -62,7 +62,7 @@ Circuit chain(const Cell& cell, int stages, const std::map<std::string, std::str
     add_instances(circuit, instances, lookup);
     circuit.sources["VDD"] = Pwl::constant(kVdd);
     circuit.sources["VSS"] = Pwl::constant(0.0);
-    circuit.sources["n0"] = input_ramp(kVdd, true, 40e-12, SwitchThresholds{});
+    circuit.sources["n0"] = input_edge(kVdd, true, 40e-12, SwitchThresholds{});
     circuit.capacitors.push_back({"n" + std::to_string(stages), "0", 5e-15});
     return circuit;
 }
@@ -136,7 +136,7 @@ TEST(SolverBench, TwoStackConservesCharge) {
     circuit.sources["VDD"] = Pwl::constant(kVdd);
     circuit.sources["VSS"] = Pwl::constant(0.0);
     circuit.sources["B"] = Pwl::constant(kVdd);
-    circuit.sources["A"] = input_ramp(kVdd, true, 50e-12, SwitchThresholds{});
+    circuit.sources["A"] = input_edge(kVdd, true, 50e-12, SwitchThresholds{});
     circuit.capacitors.push_back({"Y", "0", 10e-15});
     const Waveforms waves = simulate(circuit, 1e-9, SolverSettings{}, "nand2");
 
@@ -583,7 +583,7 @@ TEST(SolverBench, InverterTransientCost) {
     Circuit circuit = cell_circuit(inverter, library.lookup());
     circuit.sources["VDD"] = Pwl::constant(kVdd);
     circuit.sources["VSS"] = Pwl::constant(0.0);
-    circuit.sources["A"] = input_ramp(kVdd, true, 100e-12, SwitchThresholds{});
+    circuit.sources["A"] = input_edge(kVdd, true, 100e-12, SwitchThresholds{});
     circuit.capacitors.push_back({"Y", "0", 10e-15});
     Transient run(circuit, SolverSettings{}, "inv");
     run.run_until(500e-12);

@@ -45,7 +45,7 @@ TEST(StimulusRamp, UnorderedThresholdsOrBadSlewFail) {
 TEST(StimulusRamp, SlewThresholdsOneSlewApart) {
     const SwitchThresholds thresholds = fractions(0.5, 0.5, 0.1, 0.9);
     for (bool rises : {true, false}) {
-        const Pwl ramp = input_ramp(0.4, rises, 80e-12, thresholds);
+        const Pwl ramp = input_edge(0.4, rises, 80e-12, thresholds);
         ASSERT_EQ(ramp.time.size(), 2u);
         EXPECT_DOUBLE_EQ(ramp.time.back(), 100e-12);
         EXPECT_DOUBLE_EQ(ramp.value.front(), rises ? 0.0 : 0.4);
