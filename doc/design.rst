@@ -690,7 +690,7 @@ timed OpenSTA 11% to 17% fast on chains of cells at tt_0p40V_m40C (Section
 9), the load that the edge was derived with, although a receiver draws
 part of that charge only after its driver's edge. The timed paths of
 Section 10.1 measure what this leaves, up to 9.1% slow in OpenSTA at
-tt_1p20V_25C.
+tt_1p20V_25C (paths check on the source of 7426fcf).
 
 Before any table of a corner, the solver runs sg13g2_inv_1 from a straight
 ramp at the first slew of the template, and then round after round with its
@@ -703,7 +703,8 @@ last of them. The edges are taken once no point moves by more than 0.005
 slews between rounds, and more than 12 rounds is an error. The rising edge
 comes from the falling input and the falling edge from the rising input.
 Both edges settled in three rounds at both CI corners, and the table below
-gives them as the characterise run wrote them.
+gives them as the characterise run of both CI corners on the source of
+7426fcf wrote them.
 
 .. list-table:: Input edges, time from the input threshold in slews
    :header-rows: 1

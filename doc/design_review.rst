@@ -1003,7 +1003,7 @@ document is named.
        this chain.
    * - E3
      - The inverter chain at 1.2 V lies close to the limit: +8.75% and
-       +9.07% at tt_1p20V_25C, and the reviewer's emulation gave +9.1% at
+       +9.07% at tt_1p20V_25C (paths check on the source of 7426fcf), and the reviewer's emulation gave +9.1% at
        -40 C and +9.7% at 125 C. The paths check on the release libraries
        of 31c8e63 measured +8.93% at tt_1p20V_m40C and +9.17% at
        tt_1p20V_125C, the worst of the twelve corners.
@@ -1014,7 +1014,8 @@ document is named.
    * - E4
      - sg13g2_ebufn_2 drives a shorter tail than sg13g2_inv_1, so
        sg13g2_inv_1 behind it runs up to 7.4% faster than its tables say
-       at tt_0p40V_m40C. The ebufn_inv path is +8.24% there.
+       at tt_0p40V_m40C in the reviewer's emulation. The ebufn_inv path is
+       +8.24% there (paths check on the source of 7426fcf).
      - medium
      - None. NLDM carries one edge per direction, and the path stays within
        the limit.
@@ -1031,8 +1032,8 @@ document is named.
      - The paths check.
    * - E6
      - The path input is driven with the library's edge, not with the
-       straight ramp of the issue that reported the miss. It moves the
-       inverter chain by +0.4% at tt_1p20V_25C.
+       straight ramp of the issue that reported the miss. In the reviewer's
+       emulation it moves the inverter chain by +0.4% at tt_1p20V_25C.
      - medium
      - None. set_input_transition names the library's edge for a library
        that states one (Section 10.1).
@@ -1053,7 +1054,8 @@ document is named.
    * - E8
      - The kit median at 1.2 V moves with the edge.
      - low
-     - None needed. It fell from 3.46% to 1.79% at tt_1p20V_25C.
+     - None needed. It fell from 3.46% (release run of ab8cc2d) to 1.79%
+       (CI run of 7426fcf) at tt_1p20V_25C.
      - The sign-off reference check in CI.
    * - E9
      - Own checks and decks could disagree with the tables: a capacitance
