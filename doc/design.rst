@@ -689,8 +689,7 @@ timed OpenSTA 11% to 17% fast on chains of cells at tt_0p40V_m40C (Section
 10.1). The pin capacitance stays the charge over the whole swing (Section
 9), the load that the edge was derived with, although a receiver draws
 part of that charge only after its driver's edge. The timed paths of
-Section 10.1 measure what this leaves, up to 9.1% slow in OpenSTA at
-tt_1p20V_25C (paths check on the source of 7426fcf).
+Section 10.1 measure what this leaves.
 
 Before any table of a corner, the solver runs sg13g2_inv_1 from a straight
 ramp at the first slew of the template, and then round after round with its
@@ -1093,13 +1092,25 @@ at tt_0p40V_m40C.
        and 3 fF of wire
      - 20 fF
      - 8
+   * - inv8_loaded
+     - sg13g2_inv_1 in series, each output also driving three more
+       sg13g2_inv_1 with 15 fF on each of their outputs, no wire
+     - 20 fF
+     - 8
+   * - inv8_loaded_wire
+     - as inv8_loaded, with 3 fF of wire on each inner net
+     - 20 fF
+     - 8
 
 The path's input in ngspice is the library's input edge at the path's
 slew, which is what set_input_transition means for a library that states
 its driver waveform. spice/path_chains.py writes the Verilog and the decks
 of the three chains. The results of the check at both CI corners are given
-below (paths check on the source of 7426fcf), beside the same check on
+below (paths check on the source of 7426fcf, and for inv8_loaded and
+inv8_loaded_wire on the libraries of 146d419), beside the same check on
 ramp tables (on the source of 9237694). A positive error is OpenSTA slow.
+The two loaded chains miss the 10% limit at tt_1p20V_25C, so the paths
+check fails there.
 The 1.2 V inverter chain is the closest to the limit. A receiver there
 draws much of its Miller charge while its driver's edge is still under
 way, and a capacitor of the full charge over swing loads the driver more
@@ -1175,6 +1186,30 @@ than the real input does.
      - +4.48%
      - -13.48%
      - -3.20%
+   * - inv8_loaded
+     - rise
+     - not in the check
+     - +14.43%
+     - not in the check
+     - +4.28%
+   * - inv8_loaded
+     - fall
+     - not in the check
+     - +14.40%
+     - not in the check
+     - +4.29%
+   * - inv8_loaded_wire
+     - rise
+     - not in the check
+     - +11.32%
+     - not in the check
+     - +2.36%
+   * - inv8_loaded_wire
+     - fall
+     - not in the check
+     - +11.34%
+     - not in the check
+     - +2.17%
 
 The capacitance check ends its ngspice runs where the solver's pin bench
 may end, twice the ramp after the ramp starts and at each doubling of that,

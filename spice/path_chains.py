@@ -23,6 +23,8 @@ CELLS = {
 # ------------------------------------------------------------------
 # Paths
 # ------------------------------------------------------------------
+# "wire" puts the wire capacitor on every stage output (True), on the stage
+# outputs before the last ("inner") or on none (False)
 PATHS = [
     {
         "name":        "inv8_chain",
@@ -48,6 +50,22 @@ PATHS = [
         "extras":      2,
         "wire":        True,
         "note":        "nand2_1 B is tied to vdd, nor3_2 B and C to ground.",
+    },
+    {
+        "name":        "inv8_loaded",
+        "description": "Timed path through eight sg13g2_inv_1 with loaded receivers",
+        "title":       "Path through eight sg13g2_inv_1 whose receivers carry a load",
+        "stages":      ["sg13g2_inv_1"] * 8,
+        "extras":      3,
+        "wire":        False,
+    },
+    {
+        "name":        "inv8_loaded_wire",
+        "description": "Timed path through eight sg13g2_inv_1 with loaded receivers and wire",
+        "title":       "Path through eight sg13g2_inv_1 whose receivers carry a load, with wire",
+        "stages":      ["sg13g2_inv_1"] * 8,
+        "extras":      3,
+        "wire":        "inner",
     },
 ]
 
@@ -123,7 +141,7 @@ def copy(path, edge):
             output = f"{edge}_{extra_output(stage, extra)}"
             lines.append(f"x{edge}_extra_{stage}_{extra} {output} {node} vdd 0 sg13g2_inv_1")
             lines.append(f"c{edge}_extra_{stage}_{extra} {output} 0 {{{{extra}}}}")
-        if path["wire"]:
+        if path["wire"] is True or (path["wire"] == "inner" and stage < len(path["stages"])):
             lines.append(f"c{edge}_wire_{stage} {node} 0 {{{{wire}}}}")
     lines.append(f"c{edge} {edge}_out 0 {{{{load}}}}")
     return lines

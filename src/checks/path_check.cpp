@@ -100,7 +100,22 @@ std::vector<PathCase> path_cases() {
         {"wire",  3e-15, stage_nets(8)},
         {"extra", 1e-15, extra_nets(8, 2)},
     };
-    return {nor_buffer, three_state, inverter_chain, inverter_fanout, gate_chain};
+
+    // Receivers that carry a load of their own, with and without wire on the
+    // inner nets
+    PathCase loaded_receivers = chain_case("inv8_loaded", 8, 20e-15);
+    loaded_receivers.net_loads = {
+        {"extra", 15e-15, extra_nets(8, 3)},
+    };
+
+    std::vector<std::string> inner = stage_nets(8);
+    inner.pop_back();
+    PathCase loaded_wire = chain_case("inv8_loaded_wire", 8, 20e-15);
+    loaded_wire.net_loads = {
+        {"wire",  3e-15, inner},
+        {"extra", 15e-15, extra_nets(8, 3)},
+    };
+    return {nor_buffer, three_state, inverter_chain, inverter_fanout, gate_chain, loaded_receivers, loaded_wire};
 }
 
 double path_error(double sta, double spice) {

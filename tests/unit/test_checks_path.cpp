@@ -110,11 +110,12 @@ TEST(PathSta, BrokenOutputFails) {
     EXPECT_THROW(parse_sta_paths("operandarcs_path fall in -1.0e-10\n" + without("operandarcs_path fall in 1.402000000e-10\n"), "in"), Error);
 }
 
-TEST(PathCases, FivePathsWithTheirFiles) {
+TEST(PathCases, SevenPathsWithTheirFiles) {
     std::vector<PathCase> paths = path_cases();
-    ASSERT_EQ(paths.size(), 5u);
-    const std::vector<std::string> names = {"nor3_buf8", "ebufn_inv", "inv8_chain", "inv8_fanout", "nand2_nor3_chain"};
-    const std::vector<int> stages = {2, 2, 8, 8, 8};
+    ASSERT_EQ(paths.size(), 7u);
+    const std::vector<std::string> names = {"nor3_buf8",        "ebufn_inv",   "inv8_chain",      "inv8_fanout",
+                                            "nand2_nor3_chain", "inv8_loaded", "inv8_loaded_wire"};
+    const std::vector<int> stages = {2, 2, 8, 8, 8, 8, 8};
     for (size_t n = 0; n < paths.size(); ++n) {
         EXPECT_EQ(paths[n].name, names[n]);
         EXPECT_EQ(paths[n].top_module, "path_" + names[n]);
@@ -129,11 +130,13 @@ TEST(PathCases, FivePathsWithTheirFiles) {
     EXPECT_DOUBLE_EQ(paths[2].output_load, 10e-15);
     EXPECT_DOUBLE_EQ(paths[3].output_load, 20e-15);
     EXPECT_DOUBLE_EQ(paths[4].output_load, 20e-15);
+    EXPECT_DOUBLE_EQ(paths[5].output_load, 20e-15);
+    EXPECT_DOUBLE_EQ(paths[6].output_load, 20e-15);
 }
 
 TEST(PathCases, WireAndExtraLoads) {
     std::vector<PathCase> paths = path_cases();
-    ASSERT_EQ(paths.size(), 5u);
+    ASSERT_EQ(paths.size(), 7u);
     for (size_t n = 0; n < 3; ++n) EXPECT_TRUE(paths[n].net_loads.empty()) << paths[n].name;
 
     const std::vector<std::string> stage_nets = {"node_1", "node_2", "node_3", "node_4",
@@ -151,6 +154,20 @@ TEST(PathCases, WireAndExtraLoads) {
         EXPECT_EQ(path.net_loads[1].nets.front(), "extra_out_1_1");
         EXPECT_EQ(path.net_loads[1].nets.back(), "extra_out_8_" + std::to_string(extras));
     }
+
+    // Loaded receivers: 15 fF on each of three, and wire on the inner nets only
+    const std::vector<std::string> inner_nets(stage_nets.begin(), stage_nets.end() - 1);
+    ASSERT_EQ(paths[5].net_loads.size(), 1u);
+    EXPECT_EQ(paths[5].net_loads[0].name, "extra");
+    EXPECT_DOUBLE_EQ(paths[5].net_loads[0].capacitance, 15e-15);
+    EXPECT_EQ(paths[5].net_loads[0].nets.size(), 24u);
+    ASSERT_EQ(paths[6].net_loads.size(), 2u);
+    EXPECT_EQ(paths[6].net_loads[0].name, "wire");
+    EXPECT_DOUBLE_EQ(paths[6].net_loads[0].capacitance, 3e-15);
+    EXPECT_EQ(paths[6].net_loads[0].nets, inner_nets);
+    EXPECT_EQ(paths[6].net_loads[1].name, "extra");
+    EXPECT_DOUBLE_EQ(paths[6].net_loads[1].capacitance, 15e-15);
+    EXPECT_EQ(paths[6].net_loads[1].nets.size(), 24u);
 }
 
 // The made-up tables are planes, so OpenSTA's delays follow from this arithmetic:
