@@ -64,13 +64,14 @@ std::string charge_nodes(const Cell& cell, const std::vector<std::string>& outpu
                                 bench_label(cell.name, bench));
 }
 
-std::vector<ChargeBench> cell_benches(const CellLogic& logic) {
+std::vector<ChargeBench> cell_benches(const CellLogic& logic, bool swing_only = false) {
     std::vector<ChargeBench> benches;
     for (const auto& pin : logic.inputs) {
+        if (swing_only && switching_pin(logic, pin)) continue;
         Assignment side = capacitance_side_state(logic, pin);
         for (bool rises : {true, false}) benches.push_back({pin, rises, side});
     }
-    if (benches.empty()) throw Error(logic.cell + ": no input pins to measure");
+    if (benches.empty() && !swing_only) throw Error(logic.cell + ": no input pins to measure");
 
     // Three-state outputs with the driver off
     for (const auto& output : logic.outputs) {
@@ -267,11 +268,12 @@ CellCharges ngspice_pin_charges(const std::string& cell_name, const Corner& corn
                                 const fs::path& folder, const ChargeSettings& settings) {
     const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
     const CellLogic logic = analyse(cell);
-    const std::vector<ChargeBench> benches = cell_benches(logic);
+    const std::vector<ChargeBench> benches = cell_benches(logic, settings.swing_only);
     const std::vector<std::string> nets = settle_nets(cell);
     const std::string stem = settings.deck_name.empty() ? cell_name : settings.deck_name;
 
     CellCharges charges;
+    if (benches.empty()) return charges;
     for (const auto& bench : benches) charges.side[bench.pin] = bench.side;
 
     // Benches share one run length, so the ones still moving are rerun together
@@ -354,6 +356,267 @@ double charge_step_move(const std::string& cell_name, const Corner& corner,
         double first = readings[0][n].charge;
         if (first == 0.0) throw Error(bench_label(cell_name, benches[n]) + ": zero charge in the step check");
         worst = std::max(worst, std::abs(readings[1][n].charge - first) / std::abs(first));
+    }
+    return worst;
+}
+
+// ------------------------------------------------------------------
+// Charge until the output has switched
+// ------------------------------------------------------------------
+
+ReferenceStage reference_round(const Corner& corner, const SwitchThresholds& thresholds, double input_capacitance,
+                               double rise_input_slew, double fall_input_slew, const fs::path& folder,
+                               const std::string& deck_name) {
+    if (!(input_capacitance > 0.0)) throw Error("reference stage: input capacitance must be positive");
+    if (!(rise_input_slew > 0.0) || !(fall_input_slew > 0.0)) {
+        throw Error("reference stage: input slews must be positive");
+    }
+    const double vdd = corner.vdd;
+    const double load = 4.0 * input_capacitance;
+    const double slowest = std::max(rise_input_slew, fall_input_slew);
+    double stop = 1.1 * longest_edge_time(slowest, thresholds) + first_run_length(corner, slowest, load);
+    const int longer_runs = 6;
+    for (int attempt = 0;; ++attempt) {
+        std::map<std::string, std::string> values = {
+            {"rise_input", edge_points(vdd, true, rise_input_slew, thresholds,
+                                       edge_start(rise_input_slew, thresholds, true))},
+            {"fall_input", edge_points(vdd, false, fall_input_slew, thresholds,
+                                       edge_start(fall_input_slew, thresholds, false))},
+            {"load",       spice_number(load)},
+            {"low_level",  spice_number(thresholds.slew_low * vdd)},
+            {"high_level", spice_number(thresholds.slew_high * vdd)},
+            {"step",       spice_number(stop / 4000.0)},
+            {"stop",       spice_number(stop)},
+        };
+        const std::string deck = render_corner_deck(spice_template("reference_stage.sp"), corner, values);
+        std::set<std::string> failed;
+        const SpiceResult result =
+            run_measures(folder, deck_name + "_" + std::to_string(attempt) + ".sp", deck, failed);
+        if (!failed.empty()) {
+            if (attempt >= longer_runs) {
+                throw Error("reference stage at " + corner.name + ": no output slew after " +
+                            std::to_string(longer_runs) + " longer runs");
+            }
+            stop *= 2.0;
+            continue;
+        }
+        ReferenceStage stage;
+        stage.rise_slew = spice_value(result, "rise_slew");
+        stage.fall_slew = spice_value(result, "fall_slew");
+        stage.load = input_capacitance;
+        if (!(stage.rise_slew > 0.0) || !(stage.fall_slew > 0.0)) {
+            throw Error("reference stage at " + corner.name + ": an output slew is not positive");
+        }
+        return stage;
+    }
+}
+
+ReferenceStage ngspice_reference_stage(const Corner& corner, const SwitchThresholds& thresholds,
+                                       double input_capacitance, double first_slew, const fs::path& folder) {
+    double rise = first_slew;
+    double fall = first_slew;
+    for (int round = 1; round <= kReferenceRounds; ++round) {
+        ReferenceStage stage = reference_round(corner, thresholds, input_capacitance, rise, fall, folder,
+                                               "reference_" + std::to_string(round));
+        const double move = std::max(std::abs(stage.rise_slew - rise) / rise, std::abs(stage.fall_slew - fall) / fall);
+        rise = stage.rise_slew;
+        fall = stage.fall_slew;
+        if (move <= kReferenceSlewMove) {
+            stage.rounds = round;
+            return stage;
+        }
+    }
+    throw Error("reference stage at " + corner.name + ": slews still move after " +
+                std::to_string(kReferenceRounds) + " rounds");
+}
+
+bool switching_pin(const CellLogic& logic, const std::string& pin) {
+    return capacitance_arc(logic, pin).type == TimingType::Combinational;
+}
+
+std::vector<SwitchingBench> switching_benches(const CellLogic& logic, const ReferenceStage& reference) {
+    std::vector<SwitchingBench> benches;
+    for (const auto& pin : logic.inputs) {
+        if (!switching_pin(logic, pin)) continue;
+        const Arc& arc = capacitance_arc(logic, pin);
+        const Assignment side = capacitance_side_state(logic, pin);
+        const Assignment after_rise = rails_after_edge(logic, pin, true, side);
+        const Assignment after_fall = rails_after_edge(logic, pin, false, side);
+        const auto high_after_rise = after_rise.find(arc.output);
+        const auto high_after_fall = after_fall.find(arc.output);
+        if (high_after_rise == after_rise.end() || high_after_fall == after_fall.end() ||
+            high_after_rise->second == high_after_fall->second) {
+            throw Error(logic.cell + ": " + arc.output + " does not switch with " + pin + " at its first side state");
+        }
+        for (bool rises : {true, false}) {
+            SwitchingBench bench;
+            bench.pin = pin;
+            bench.rises = rises;
+            bench.side = side;
+            bench.output = arc.output;
+            bench.output_rises = rises ? high_after_rise->second : high_after_fall->second;
+            bench.slew = rises ? reference.rise_slew : reference.fall_slew;
+            benches.push_back(bench);
+        }
+    }
+    return benches;
+}
+
+namespace {
+
+ChargeBench as_charge_bench(const SwitchingBench& bench) { return {bench.pin, bench.rises, bench.side}; }
+
+double far_level(const SwitchingBench& bench, const SwitchThresholds& thresholds, double vdd) {
+    return (bench.output_rises ? thresholds.slew_high : thresholds.slew_low) * vdd;
+}
+
+double near_level(const SwitchingBench& bench, const SwitchThresholds& thresholds, double vdd) {
+    return (bench.output_rises ? thresholds.slew_low : thresholds.slew_high) * vdd;
+}
+
+double switching_length(const Corner& corner, const SwitchThresholds& thresholds,
+                        const std::vector<SwitchingBench>& benches, double load) {
+    double length = 0.0;
+    for (const auto& bench : benches) {
+        length = std::max(length, 1.1 * longest_edge_time(bench.slew, thresholds) +
+                                      first_run_length(corner, bench.slew, load));
+    }
+    return length;
+}
+
+}  // namespace
+
+std::string pin_switching_deck(const Cell& cell, const std::vector<std::string>& outputs,
+                               const std::vector<SwitchingBench>& benches, const Corner& corner,
+                               const SwitchThresholds& thresholds, double load, double stop, int step_divisor) {
+    if (benches.empty()) throw Error("pin switching deck for " + cell.name + " has no benches");
+    if (step_divisor < 1) throw Error("step divisor must be positive");
+    if (!(corner.vdd > 0.0)) throw Error("corner " + corner.name + " has no supply");
+    if (!(load > 0.0)) throw Error("pin switching load must be positive");
+    if (!(stop > 0.0)) throw Error("pin switching run length must be positive");
+    for (const auto& output : outputs) {
+        if (!contains(cell.ports, output)) throw Error("cell " + cell.name + " has no output " + output);
+    }
+
+    fs::path template_path = spice_template("pin_switching.sp");
+    DeckParts parts = split_template(template_path);
+    const double vdd = corner.vdd;
+    std::string text;
+    for (size_t n = 0; n < benches.size(); ++n) {
+        const SwitchingBench& bench = benches[n];
+        if (!contains(outputs, bench.output)) throw Error(cell.name + ": bench output " + bench.output + " is not loaded");
+        if (!(bench.slew > 0.0)) throw Error(cell.name + " " + bench.pin + ": bench slew must be positive");
+        const std::string index = std::to_string(n);
+        const ChargeBench charge = as_charge_bench(bench);
+        std::string loads;
+        for (const auto& output : outputs) {
+            loads += "cb" + index + "_" + output + " " + bench_node(cell, output, charge, index) + " 0 " +
+                     spice_number(load) + "\n";
+        }
+        if (!loads.empty()) loads.pop_back();
+        std::map<std::string, std::string> values = {
+            {"bench",        index},
+            {"pin",          bench.pin},
+            {"edge",         edge_name(bench.rises)},
+            {"output",       bench.output},
+            {"output_edge",  edge_name(bench.output_rises)},
+            {"output_level", spice_number(far_level(bench, thresholds, vdd))},
+            {"output_node",  bench_node(cell, bench.output, charge, index)},
+            {"input_points", edge_points(vdd, bench.rises, bench.slew, thresholds,
+                                         edge_start(bench.slew, thresholds, bench.rises))},
+            {"nodes",        charge_nodes(cell, outputs, charge, index)},
+            {"cell",         cell.name},
+            {"loads",        loads},
+            {"integrator",   spice_number(kIntegratorCapacitance)},
+        };
+        text += render_text(parts.bench, template_path.string(), values);
+    }
+    return assemble_deck(parts, template_path, corner, text, stop / step_divisor, stop);
+}
+
+CellCharges ngspice_switching_charges(const std::string& cell_name, const Corner& corner,
+                                      const SwitchThresholds& thresholds, const ReferenceStage& reference,
+                                      const fs::path& folder, const ChargeSettings& settings) {
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+    const CellLogic logic = analyse(cell);
+    const std::vector<SwitchingBench> benches = switching_benches(logic, reference);
+    const std::string stem = (settings.deck_name.empty() ? cell_name : settings.deck_name) + "_switching";
+
+    CellCharges charges;
+    if (benches.empty()) return charges;
+    for (const auto& bench : benches) charges.side[bench.pin] = bench.side;
+
+    std::vector<size_t> pending(benches.size());
+    for (size_t n = 0; n < pending.size(); ++n) pending[n] = n;
+    double stop = switching_length(corner, thresholds, benches, reference.load);
+    for (int attempt = 0; !pending.empty(); ++attempt) {
+        std::vector<SwitchingBench> batch;
+        for (size_t index : pending) batch.push_back(benches[index]);
+        const std::string deck = pin_switching_deck(cell, logic.outputs, batch, corner, thresholds, reference.load,
+                                                    stop, settings.step_divisor);
+        std::set<std::string> failed;
+        const SpiceResult result =
+            run_measures(folder, stem + "_" + std::to_string(attempt) + ".sp", deck, failed);
+        charges.longest_run = stop;
+
+        std::vector<size_t> still_pending;
+        for (size_t n = 0; n < batch.size(); ++n) {
+            const SwitchingBench& bench = batch[n];
+            const std::string name = "b" + std::to_string(n);
+            const std::string label = bench_label(cell_name, as_charge_bench(bench));
+            const double start = spice_value(result, name + "_start");
+            const double near = near_level(bench, thresholds, corner.vdd);
+            if (bench.output_rises ? start >= near : start <= near) {
+                throw Error(label + ": " + bench.output + " starts at " + format_value(start, "%.4g") +
+                            " V, past its first slew threshold");
+            }
+            if (failed.count(name + "_charge")) {
+                if (attempt >= settings.longer_runs) {
+                    throw Error(label + ": " + bench.output + " did not pass its far slew threshold by " +
+                                format_value(stop, "%.4g") + " s after " + std::to_string(settings.longer_runs) +
+                                " longer runs");
+                }
+                still_pending.push_back(pending[n]);
+                continue;
+            }
+            const double charge = spice_value(result, name + "_charge") * kIntegratorCapacitance;
+            const double capacitance = (bench.rises ? charge : -charge) / corner.vdd;
+            if (!(capacitance > 0.0)) {
+                throw Error(label + ": charge " + format_value(charge, "%.4g") + " C flows the wrong way");
+            }
+            (bench.rises ? charges.rise : charges.fall)[bench.pin] = capacitance;
+        }
+        pending = still_pending;
+        stop *= 2.0;
+    }
+    return charges;
+}
+
+double switching_step_move(const std::string& cell_name, const Corner& corner, const SwitchThresholds& thresholds,
+                           const ReferenceStage& reference, const fs::path& folder, int step_divisor) {
+    ChargeSettings settings;
+    settings.step_divisor = step_divisor;
+    settings.deck_name = cell_name + "_settle";
+    const CellCharges measured =
+        ngspice_switching_charges(cell_name, corner, thresholds, reference, folder, settings);
+
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+    const CellLogic logic = analyse(cell);
+    const std::vector<SwitchingBench> benches = switching_benches(logic, reference);
+    if (benches.empty()) throw Error(cell_name + ": no switching pins for the step check");
+    std::vector<SpiceResult> results;
+    for (int divisor : {step_divisor, 2 * step_divisor}) {
+        const std::string deck = pin_switching_deck(cell, logic.outputs, benches, corner, thresholds,
+                                                    reference.load, measured.longest_run, divisor);
+        results.push_back(run_ngspice(folder, cell_name + "_switching_divisor" + std::to_string(divisor) + ".sp",
+                                      deck));
+    }
+    double worst = 0.0;
+    for (size_t n = 0; n < benches.size(); ++n) {
+        const std::string name = "b" + std::to_string(n) + "_charge";
+        const double first = spice_value(results[0], name);
+        if (first == 0.0) throw Error(bench_label(cell_name, as_charge_bench(benches[n])) + ": zero charge in the step check");
+        worst = std::max(worst, std::abs(spice_value(results[1], name) - first) / std::abs(first));
     }
     return worst;
 }
@@ -454,6 +717,7 @@ CapacitanceReport compare_capacitances(const LibraryTables& library,
 int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     LibraryTables library = read_corner_library(liberty, corner);
     const SwitchThresholds thresholds = bench_thresholds(library.thresholds, liberty.string());
+    const SwitchThresholds edges = library_thresholds(library);
     ChargePoint point = charge_point(read_liberty_header(kit::typical_liberty()));
 
     // Pins against the kit netlists
@@ -463,9 +727,17 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
         match_pins(library, cell, logic);
     }
 
-    // Step check, once per corner on the first cell. The divisor doubles by
-    // count until halving the step moves no charge by over 0.2%.
+    // The reference stage: sg13g2_inv_1 A's charge over swing, then the slews
     fs::path run_root = kit::run_root() / "capacitance" / corner.name / liberty.stem();
+    const CellCharges reference_charges =
+        ngspice_pin_charges(kReferenceCell, corner, thresholds, point, run_root / "reference");
+    const double reference_input =
+        0.5 * (reference_charges.rise.at(kReferencePin) + reference_charges.fall.at(kReferencePin));
+    const ReferenceStage reference =
+        ngspice_reference_stage(corner, edges, reference_input, point.slew, run_root / "reference");
+
+    // Step checks, once per corner on the first cell. The divisor doubles by
+    // count until halving the step moves no charge by over 0.2%.
     ChargeSettings settings;
     double move = 0.0;
     bool step_pass = false;
@@ -475,36 +747,58 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
                                 settings.step_divisor);
         step_pass = move <= kChargeStepMove;
     }
+    ChargeSettings switching_settings;
+    double switching_move = 0.0;
+    bool switching_step_pass = false;
+    for (int doubling = 0; doubling <= kChargeStepDoublings && !switching_step_pass; ++doubling) {
+        if (doubling > 0) switching_settings.step_divisor *= 2;
+        switching_move = switching_step_move(library.cells.front().name, corner, edges, reference,
+                                             run_root / "step", switching_settings.step_divisor);
+        switching_step_pass = switching_move <= kChargeStepMove;
+    }
 
-    // One cell per job
-    std::vector<CellCharges> charges(library.cells.size());
+    // One cell per job: the charge over swing of the pins that are written so,
+    // and the charge until the output has switched of the others
+    settings.swing_only = true;
+    std::vector<CellCharges> swing(library.cells.size());
+    std::vector<CellCharges> switching(library.cells.size());
     run_jobs(library.cells.size(), worker_count(), [&](size_t index, int worker) {
         fs::path folder = run_root / ("worker" + std::to_string(worker));
-        charges[index] = ngspice_pin_charges(library.cells[index].name, corner, thresholds, point, folder,
-                                             settings);
+        swing[index] = ngspice_pin_charges(library.cells[index].name, corner, thresholds, point, folder, settings);
+        switching[index] = ngspice_switching_charges(library.cells[index].name, corner, edges, reference, folder,
+                                                     switching_settings);
     });
 
     std::map<PinKey, SpiceCapacitance> spice;
     std::map<PinKey, Assignment> sides;
+    std::map<PinKey, std::string> measures;
     for (size_t index = 0; index < library.cells.size(); ++index) {
         const std::string& cell = library.cells[index].name;
-        for (const auto& [pin, rise] : charges[index].rise) {
-            spice[{cell, pin}] = {rise, charges[index].fall.at(pin)};
-            sides[{cell, pin}] = charges[index].side.at(pin);
+        for (const CellCharges* charges : {&swing[index], &switching[index]}) {
+            for (const auto& [pin, rise] : charges->rise) {
+                if (spice.count({cell, pin})) throw Error(cell + " pin " + pin + " is measured twice");
+                spice[{cell, pin}] = {rise, charges->fall.at(pin)};
+                sides[{cell, pin}] = charges->side.at(pin);
+                measures[{cell, pin}] = charges == &swing[index] ? "swing" : "switched";
+            }
         }
     }
     CapacitanceReport report = compare_capacitances(library, spice);
 
-    out << "capacitance check " << liberty.filename().string() << " corner " << corner.name << ", slew "
-        << format_value(point.slew * 1e12, "%.2f") << " ps, load " << format_value(point.load * 1e15, "%.3f")
-        << " fF\n";
-    out << "cell              pin    side            kind                lib_fF  spice_fF   error_%\n";
+    out << "capacitance check " << liberty.filename().string() << " corner " << corner.name << "\n";
+    out << "swing: slew " << format_value(point.slew * 1e12, "%.2f") << " ps, load "
+        << format_value(point.load * 1e15, "%.3f") << " fF\n";
+    out << "switched: " << kReferenceCell << " " << kReferencePin << " "
+        << format_value(reference.load * 1e15, "%.4f") << " fF on each output, rising edge "
+        << format_value(reference.rise_slew * 1e12, "%.2f") << " ps, falling edge "
+        << format_value(reference.fall_slew * 1e12, "%.2f") << " ps (" << reference.rounds << " rounds)\n";
+    out << "cell              pin    side            measure   kind                lib_fF  spice_fF   error_%\n";
     for (const auto& row : report.rows) {
         char line[256];
-        std::snprintf(line, sizeof line, "%-17s %-6s %-15s %-17s %8.4f  %8.4f  %8.3f  %s\n", row.cell.c_str(),
-                      row.pin.c_str(), assignment_text(sides.at({row.cell, row.pin})).c_str(), row.kind.c_str(),
-                      row.error.library * 1e15, row.error.spice * 1e15, 100.0 * row.error.error,
-                      row.error.pass ? "pass" : "FAIL");
+        std::snprintf(line, sizeof line, "%-17s %-6s %-15s %-9s %-17s %8.4f  %8.4f  %8.3f  %s\n",
+                      row.cell.c_str(), row.pin.c_str(), assignment_text(sides.at({row.cell, row.pin})).c_str(),
+                      measures.at({row.cell, row.pin}).c_str(), row.kind.c_str(), row.error.library * 1e15,
+                      row.error.spice * 1e15, 100.0 * row.error.error, row.error.pass ? "pass" : "FAIL");
         out << line;
     }
 
@@ -515,7 +809,11 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     out << "step check: step of run length / " << settings.step_divisor << ", halving it moves the charge by at most "
         << format_value(100.0 * move, "%.4f") << "% (limit 0.2%) " << (step_pass ? "pass" : "FAIL") << "\n";
 
-    bool pass = report.pass && step_pass;
+    out << "switched step check: step of run length / " << switching_settings.step_divisor
+        << ", halving it moves the charge by at most " << format_value(100.0 * switching_move, "%.4f")
+        << "% (limit 0.2%) " << (switching_step_pass ? "pass" : "FAIL") << "\n";
+
+    bool pass = report.pass && step_pass && switching_step_pass;
     out << "capacitance check " << (pass ? "PASS" : "FAIL") << "\n";
     return pass ? 0 : 1;
 }

@@ -69,6 +69,7 @@ struct ChargeSettings {
     int step_divisor = 200;   // transient step is the run length over this
     int longer_runs  = 24;    // doublings of the run before a bench fails
     std::string deck_name;    // deck file stem; the cell name when empty
+    bool swing_only  = false; // only the pins whose written figure is the swing
 };
 
 // Cell nets whose end slope decides that a bench has settled: the outputs
@@ -124,6 +125,76 @@ CellCharges ngspice_pin_charges(const std::string& cell, const Corner& corner,
 double charge_step_move(const std::string& cell, const Corner& corner,
                         const SwitchThresholds& thresholds, const ChargePoint& point,
                         const fs::path& folder, int step_divisor = 200);
+
+// ------------------------------------------------------------------
+// Charge until the output has switched (Design, Section 9)
+// ------------------------------------------------------------------
+
+// The stage of the library's input edges: sg13g2_inv_1 into four times the
+// charge over swing of its input A. Each input follows the library's edge at
+// the slew of the output edge of its own direction in the round before, from
+// the first slew of the template, until neither slew moves by more than
+// kReferenceSlewMove. No settling within kReferenceRounds is an error.
+constexpr double kReferenceSlewMove = 1e-3;
+constexpr int    kReferenceRounds   = 12;
+constexpr const char* kReferenceCell = "sg13g2_inv_1";
+constexpr const char* kReferencePin  = "A";
+
+struct ReferenceStage {
+    double rise_slew = 0.0;   // s, of the rising output edge
+    double fall_slew = 0.0;   // s
+    double load = 0.0;        // F, charge over swing of one input A
+    int rounds = 0;
+};
+
+// Slews of one round of spice/reference_stage.sp: the rising output from the
+// falling input at fall_input_slew, the falling output from the rising input
+ReferenceStage reference_round(const Corner& corner, const SwitchThresholds& thresholds, double input_capacitance,
+                               double rise_input_slew, double fall_input_slew, const fs::path& folder,
+                               const std::string& deck_name);
+
+ReferenceStage ngspice_reference_stage(const Corner& corner, const SwitchThresholds& thresholds,
+                                       double input_capacitance, double first_slew, const fs::path& folder);
+
+// True when a pin's written capacitance is the charge until its first arc's
+// output has switched: an input whose first arc is combinational
+bool switching_pin(const CellLogic& logic, const std::string& pin);
+
+struct SwitchingBench {
+    std::string pin;
+    bool rises = true;
+    Assignment side;            // every other input
+    std::string output;
+    bool output_rises = true;
+    double slew = 0.0;          // s
+};
+
+// Benches of every switching pin of a cell: its capacitance side state, the
+// output of its first arc and that output's direction after each edge, at the
+// reference stage's slew of the pin's edge. An output that the logic does not
+// switch both ways is an error.
+std::vector<SwitchingBench> switching_benches(const CellLogic& logic, const ReferenceStage& reference);
+
+// Deck text rendered from spice/pin_switching.sp. Bench n prints bN_start, the
+// output level at time 0, and bN_charge, the integrator voltage (charge over
+// 1 fF) when the output passes its far slew threshold.
+std::string pin_switching_deck(const Cell& cell, const std::vector<std::string>& outputs,
+                               const std::vector<SwitchingBench>& benches, const Corner& corner,
+                               const SwitchThresholds& thresholds, double load, double stop, int step_divisor);
+
+// Charge until the output has switched, over the swing, of every switching
+// pin of a kit cell, each output loaded with the reference stage's load. A
+// bench whose output does not pass its threshold is rerun at twice the length;
+// past settings.longer_runs, an output that starts past its first slew
+// threshold, or a charge the wrong way fails by name.
+CellCharges ngspice_switching_charges(const std::string& cell, const Corner& corner,
+                                      const SwitchThresholds& thresholds, const ReferenceStage& reference,
+                                      const fs::path& folder, const ChargeSettings& settings = {});
+
+// Largest relative move of any switching bench's charge when the step is
+// halved, both runs at the longest length that ngspice_switching_charges took
+double switching_step_move(const std::string& cell, const Corner& corner, const SwitchThresholds& thresholds,
+                           const ReferenceStage& reference, const fs::path& folder, int step_divisor = 200);
 
 // ------------------------------------------------------------------
 // Comparison

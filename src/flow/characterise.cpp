@@ -316,6 +316,11 @@ struct CornerBench {
     std::vector<double> slews;   // ns, the header's delay template, extended
     std::vector<double> loads;   // pF
     int workers = 1;
+    // The stage of the input edges: their slews, and the charge over swing
+    // of one input of the edge driver, which loads each output of a pin bench
+    double reference_rise_slew = 0.0;   // s
+    double reference_fall_slew = 0.0;   // s
+    double reference_load = 0.0;        // F
     std::shared_ptr<EdgeCache> cache = std::make_shared<EdgeCache>();
     std::shared_ptr<SolveTally> tally = std::make_shared<SolveTally>();
 };
@@ -324,21 +329,51 @@ EdgeRails pin_rails(const CellLogic& logic, const std::string& pin, const Assign
     return {rails_after_edge(logic, pin, true, side), rails_after_edge(logic, pin, false, side)};
 }
 
-// Charge over swing at the first sensitising state, first slew and load entry
-PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& name,
-                  const CornerBench& bench) {
-    const Assignment side = capacitance_side_state(logic, name);
-    const std::string label = cell.name + "/" + name + " at " + bench.corner.name;
-    const PinCapacitance swing =
-        pin_capacitance_edges(cell, bench.lookup, bench.settings, name, side, pin_rails(logic, name, side),
-                              bench.slews.front() * 1e-9, bench.loads.front() * 1e-12, label);
+PinData capacitance_pin(const std::string& name, const PinCapacitance& edges) {
     PinData pin;
     pin.name = name;
     pin.direction = "input";
-    pin.rise_capacitance = swing.rise * 1e12;
-    pin.fall_capacitance = swing.fall * 1e12;
+    pin.rise_capacitance = edges.rise * 1e12;
+    pin.fall_capacitance = edges.fall * 1e12;
     pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
     return pin;
+}
+
+// Charge over swing at the first sensitising state, first slew and load entry
+PinCapacitance swing_capacitance(const Cell& cell, const CellLogic& logic, const std::string& name,
+                                 const CornerBench& bench) {
+    const Assignment side = capacitance_side_state(logic, name);
+    const std::string label = cell.name + "/" + name + " at " + bench.corner.name;
+    return pin_capacitance_edges(cell, bench.lookup, bench.settings, name, side, pin_rails(logic, name, side),
+                                 bench.slews.front() * 1e-9, bench.loads.front() * 1e-12, label);
+}
+
+// Written input capacitance (Design, Section 9): at the first side state of
+// the pin's first arc, the charge drawn until that arc's output has passed
+// its far slew threshold, in the stage of the input edges. A pin whose first
+// arc is a three-state arc keeps the charge over swing.
+PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& name,
+                  const CornerBench& bench) {
+    const Arc& arc = capacitance_arc(logic, name);
+    if (arc.type != TimingType::Combinational) {
+        return capacitance_pin(name, swing_capacitance(cell, logic, name, bench));
+    }
+    const Assignment side = capacitance_side_state(logic, name);
+    const EdgeRails rails = pin_rails(logic, name, side);
+    const std::string label = cell.name + "/" + name + " at " + bench.corner.name;
+    const auto after_rise = rails.after_rise.find(arc.output);
+    const auto after_fall = rails.after_fall.find(arc.output);
+    if (after_rise == rails.after_rise.end() || after_fall == rails.after_fall.end() ||
+        after_rise->second == after_fall->second) {
+        throw Error(label + ": " + arc.output + " does not switch with " + name + " at its first side state");
+    }
+    SwitchingEdges edges;
+    edges.output = arc.output;
+    edges.output_rises_on_rise = after_rise->second;
+    edges.rise_slew = bench.reference_rise_slew;
+    edges.fall_slew = bench.reference_fall_slew;
+    return capacitance_pin(name, pin_capacitance_switching(cell, bench.lookup, bench.settings, name, side, edges,
+                                                           bench.reference_load, label));
 }
 
 // Points per table axis. The enable arc of sg13g2_ebufn_2 bends sharply at
@@ -647,11 +682,12 @@ void report_excursions(const Corner& corner, const std::vector<Cell>& cells,
 
 // Every table is timed with the edge that the driver gives into its fanout
 // of four when driven by that same edge, so the input of a table is the
-// output of a library cell into a capacitor, as STA joins them
-InputEdges driver_edges(const Cell& driver, const CornerBench& bench) {
+// output of a library cell into a capacitor, as STA joins them. The stage's
+// slews and one input's charge over swing are kept for the pin benches.
+InputEdges driver_edges(const Cell& driver, CornerBench& bench) {
     const CellLogic logic = analyse(driver);
-    const PinData pin = input_pin(driver, logic, kEdgeDriverInput, bench);
-    const double load = kEdgeFanout * pin.capacitance * 1e-12;
+    const PinCapacitance swing = swing_capacitance(driver, logic, kEdgeDriverInput, bench);
+    const double load = kEdgeFanout * 0.5 * (swing.rise + swing.fall);
     const std::string label = driver.name + " edges at " + bench.corner.name;
     const DriverEdges found = derive_driver_edges(driver, kEdgeDriverInput, kEdgeDriverOutput, bench.lookup,
                                                   bench.settings, load, bench.slews.front() * 1e-9, label);
@@ -659,6 +695,9 @@ InputEdges driver_edges(const Cell& driver, const CornerBench& bench) {
     std::snprintf(text, sizeof text, " into %.3g fF: %d rounds, rising %.4g ns, falling %.4g ns", load * 1e15,
                   found.rounds, found.rise_slew * 1e9, found.fall_slew * 1e9);
     progress(label + text);
+    bench.reference_rise_slew = found.rise_slew;
+    bench.reference_fall_slew = found.fall_slew;
+    bench.reference_load = load / kEdgeFanout;
     return found.edges;
 }
 

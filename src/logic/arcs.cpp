@@ -390,19 +390,21 @@ std::string enable_gated_transistor(const CellLogic& logic, const std::string& i
     return gated.front();
 }
 
-Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin) {
+const Arc& capacitance_arc(const CellLogic& logic, const std::string& pin) {
     for (const auto& arc : logic.arcs) {
-        if (arc.input != pin || arc.conditions.empty() ||
-            arc.conditions.front().side_states.empty()) {
-            continue;
+        if (arc.input == pin && !arc.conditions.empty() && !arc.conditions.front().side_states.empty()) {
+            return arc;
         }
-        Assignment side = arc.conditions.front().side_states.front();
-        for (const auto& other : logic.inputs) {
-            if (other != pin && !side.count(other)) side[other] = false;
-        }
-        return side;
     }
     throw Error(logic.cell + ": input " + pin + " has no arc to take its capacitance at");
+}
+
+Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin) {
+    Assignment side = capacitance_arc(logic, pin).conditions.front().side_states.front();
+    for (const auto& other : logic.inputs) {
+        if (other != pin && !side.count(other)) side[other] = false;
+    }
+    return side;
 }
 
 }  // namespace oa

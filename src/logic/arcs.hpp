@@ -70,6 +70,10 @@ std::string enable_gated_transistor(const CellLogic& logic, const std::string& i
                                     const std::string& output, const Assignment& side,
                                     bool enabling_level);
 
+// The arc at which an input's capacitance is taken: its first arc that has a
+// side state. An input with no arc is an error.
+const Arc& capacitance_arc(const CellLogic& logic, const std::string& pin);
+
 // Side state at which an input's capacitance is taken: the first side state
 // of its first arc, other inputs low. An input with no arc is an error.
 Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin);
