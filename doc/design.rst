@@ -135,7 +135,8 @@ The library is judged by the figures below. Each limit is given here once.
    * - Relative spread of the 100-stage chain
      - one stage's divided by sqrt(100), inside the chi-square interval
      - chain check
-   * - Input and driver-off three-state output capacitance against ngspice
+   * - Input capacitance (Section 9) and driver-off three-state output
+       capacitance against ngspice
      - 5%
      - capacitance check
    * - Device table currents against ngspice off the grid
@@ -686,10 +687,9 @@ the same slew is too fast an input at low supply. A cell's output edge ends
 in a subthreshold tail past its upper slew threshold, and the next stage
 draws little current until its input is close to the rail. Ramp tables
 timed OpenSTA 11% to 17% fast on chains of cells at tt_0p40V_m40C (Section
-10.1). The pin capacitance stays the charge over the whole swing (Section
-9), the load that the edge was derived with, although a receiver draws
-part of that charge only after its driver's edge. The timed paths of
-Section 10.1 measure what this leaves.
+10.1). The edge is derived into four times the charge over swing of
+sg13g2_inv_1 A, and the written pin capacitance is the smaller charge drawn
+until the cell's output has switched, in that same stage (Section 9).
 
 Before any table of a corner, the solver runs sg13g2_inv_1 from a straight
 ramp at the first slew of the template, and then round after round with its
@@ -768,8 +768,9 @@ simulates every table with the same edge. The own checks read the edges
 back from the library they check, and their ngspice decks drive each input
 with them, the timed paths included. A library without them is refused by
 every check that times an edge. Charge over the swing does not depend on
-the edge, so the pin benches and the capacitance check keep a straight
-ramp (Section 9).
+the edge and is taken on a straight ramp. The charge until the output has
+switched is taken with the corner's edge, in the solver and in the
+capacitance check alike (Section 9).
 
 7. Mismatch and Monte Carlo
 ===========================
@@ -938,10 +939,29 @@ so a reader that interpolates between rows and one that scales the nearest
 row see the same edge. Every input pin names them with driver_waveform_rise
 and driver_waveform_fall.
 
-Cell area is the SIZE of the cell's macro in the kit LEF. Input capacitance
-is charge over swing from the solver at the first slew and load of the
-template. rise_capacitance and fall_capacitance come from the rising and
-falling swing, and capacitance is their mean. A run ends when no node moves
+Cell area is the SIZE of the cell's macro in the kit LEF. An input's
+capacitance is the charge it draws from the start of its edge until the
+output of its first arc has passed its far slew threshold (80% of the
+swing), over the supply, at the first side state of that arc. Charge drawn
+later moves neither the arrival nor the slew of that output, while a
+capacitor of the same size would load the driver with it all through its
+edge. The input follows the corner's input edge at the slew that
+sg13g2_inv_1 gives into four times its charge over swing (Section 6.1), and
+each output carries one sg13g2_inv_1 input, its charge over swing. That is
+3.749 fF at tt_1p20V_25C, where sg13g2_inv_1 A is written as 3.247 fF
+rising and 3.376 fF falling, and 3.209 fF at tt_0p40V_m40C, where it is
+written as 3.015 fF and 2.968 fF (characterise of both CI corners on the
+source of be75ffd). The inputs of the eight CI cells written so state 0.84
+to 0.99 of their charge over swing at tt_1p20V_25C and 0.92 to 1.00 at
+tt_0p40V_m40C, inside the sign-off's factor of 1.35. rise_capacitance and
+fall_capacitance come from the rising and falling edge, and capacitance is
+their mean.
+
+An input whose first arc is a three-state arc (TE_B of sg13g2_ebufn_2),
+whose disabling edge switches no output, states its charge over swing, as
+does the three-state output with the driver off. Charge over swing is
+taken at the first slew and load of the template on a straight ramp, and
+the edge derivation of Section 6.1 loads sg13g2_inv_1 with it. A run ends when no node moves
 faster than 0.1% of VDD per ramp time and every stage output that the
 switch-level logic drives after the edge lies within 2% of VDD of its rail.
 The second rule matters at low supply. At 0.4 V and -40 C the inner stage of
@@ -1014,7 +1034,9 @@ is not built yet names its pending row.
        the mapped design to come (``unbuilt:mapping``)
      - Section 2
    * - capacitance
-     - ngspice charge over swing, three-state outputs with the driver off
+     - ngspice charge until the output has switched in the stage of the
+       input edges, whose slews and load ngspice finds again; charge over
+       swing for TE_B and for three-state outputs with the driver off
      - Section 2
    * - sigma (``unbuilt:sigma-check``)
      - sample decks with the same 128 draws, one unseen point per edge of
@@ -1105,16 +1127,12 @@ at tt_0p40V_m40C.
 The path's input in ngspice is the library's input edge at the path's
 slew, which is what set_input_transition means for a library that states
 its driver waveform. spice/path_chains.py writes the Verilog and the decks
-of the three chains. The results of the check at both CI corners are given
-below (paths check on the source of 7426fcf, and for inv8_loaded and
-inv8_loaded_wire on the libraries of 146d419), beside the same check on
-ramp tables (on the source of 9237694). A positive error is OpenSTA slow.
-The two loaded chains miss the 10% limit at tt_1p20V_25C, so the paths
-check fails there.
-The 1.2 V inverter chain is the closest to the limit. A receiver there
-draws much of its Miller charge while its driver's edge is still under
-way, and a capacitor of the full charge over swing loads the driver more
-than the real input does.
+of the five chains. The results of the check at both CI corners are given
+below (paths check on the libraries of be75ffd), beside the same check on
+ramp tables and pin capacitances of charge over swing (on the source of
+9237694), which did not hold the two loaded chains. A positive error is
+OpenSTA slow. The worst path is inv8_loaded rising at tt_1p20V_25C, +5.08%,
+and inv8_fanout rising at tt_0p40V_m40C, -7.81%.
 
 .. list-table:: Timed paths, OpenSTA against ngspice
    :header-rows: 1
@@ -1129,89 +1147,104 @@ than the real input does.
    * - nor3_buf8
      - rise
      - +0.48%
-     - +2.75%
+     - -0.03%
      - -2.91%
-     - +0.60%
+     - -0.39%
    * - nor3_buf8
      - fall
      - +2.44%
-     - +4.36%
+     - +2.80%
      - -8.61%
-     - -0.83%
+     - -1.15%
    * - ebufn_inv
      - rise
      - -0.68%
-     - +0.65%
+     - -0.31%
      - -0.48%
-     - +8.24%
+     - +6.01%
    * - ebufn_inv
      - fall
      - -2.26%
-     - +0.92%
+     - -0.80%
      - -1.25%
-     - +0.90%
+     - +0.29%
    * - inv8_chain
      - rise
      - +1.46%
-     - +8.75%
+     - +3.03%
      - -12.22%
-     - +0.01%
+     - -3.79%
    * - inv8_chain
      - fall
      - +1.09%
-     - +9.07%
+     - +2.83%
      - -11.36%
-     - -1.03%
+     - -4.43%
    * - inv8_fanout
      - rise
      - -4.39%
-     - +3.96%
+     - -3.61%
      - -16.83%
-     - -3.21%
+     - -7.81%
    * - inv8_fanout
      - fall
      - -5.56%
-     - +3.82%
+     - -4.08%
      - -14.53%
-     - -2.55%
+     - -6.94%
    * - nand2_nor3_chain
      - rise
      - -0.21%
-     - +3.91%
+     - -0.83%
      - -1.94%
-     - +8.14%
+     - +4.81%
    * - nand2_nor3_chain
      - fall
      - -3.69%
-     - +4.48%
+     - -2.74%
      - -13.48%
-     - -3.20%
+     - -6.40%
    * - inv8_loaded
      - rise
      - not in the check
-     - +14.43%
+     - +5.08%
      - not in the check
-     - +4.28%
+     - -1.63%
    * - inv8_loaded
      - fall
      - not in the check
-     - +14.40%
+     - +4.62%
      - not in the check
-     - +4.29%
+     - -1.28%
    * - inv8_loaded_wire
      - rise
      - not in the check
-     - +11.32%
+     - +3.13%
      - not in the check
-     - +2.36%
+     - -2.54%
    * - inv8_loaded_wire
      - fall
      - not in the check
-     - +11.34%
+     - +2.81%
      - not in the check
-     - +2.17%
+     - -2.49%
 
-The capacitance check ends its ngspice runs where the solver's pin bench
+For an input written with the charge until its output has switched, the
+capacitance check first finds the stage of Section 9 in ngspice: the
+charge over swing of sg13g2_inv_1 A, then rounds of sg13g2_inv_1 into four
+times that, each input on the library's own driver waveform at the output
+slew of the round before, until no slew moves by 0.1%
+(spice/reference_stage.sp). At tt_1p20V_25C that gave 70.60 ps rising and
+59.83 ps falling after five rounds, against the solver's 70.68 ps and
+59.99 ps, and at tt_0p40V_m40C 37.87 ns and 64.79 ns after three, against
+37.92 ns and 64.81 ns. Each pin is then driven on that edge with every
+output on that load, and the charge is read when the output passes its
+far slew threshold (spice/pin_switching.sp). Those inputs lie within 0.12%
+of ngspice at tt_1p20V_25C and within 1.23% at tt_0p40V_m40C (sg13g2_mux4_1
+A0 rising), and a step check of their own holds (capacitance check on the
+libraries of be75ffd).
+
+For charge over swing, the capacitance check ends its ngspice runs where the solver's pin bench
 may end, twice the ramp after the ramp starts and at each doubling of that,
 by the same two settle rules (Section 9). The stack node net4 behind Z of
 sg13g2_ebufn_2 charges through XN2 in subthreshold at 0.4 V and creeps with

@@ -994,13 +994,12 @@ document is named.
        receiver draws its Miller charge after its driver's edge, and the
        pin capacitance counts all of it.
      - high
-     - None yet. The reviewer's fix writes the charge drawn until the input
-       passes its upper slew threshold at corners where that lies within
-       the sign-off's factor of 1.35 of the charge over swing (1.2 V, not
-       0.4 V), with edges from receivers of real inputs. It changes the
-       capacitance check and every library, and is left for its own issue.
-     - doc/review_cases/loaded_fanout.py. The paths check does not run
-       this chain.
+     - Fixed. An input states the charge it draws until its output has
+       switched, in the stage of the input edges (OperandArcs Design,
+       Section 9). The chain is then +5.08% and +3.13% at tt_1p20V_25C
+       (paths check on the libraries of be75ffd).
+     - The paths check, inv8_loaded and inv8_loaded_wire, at both CI
+       corners and in the release run; the capacitance check.
    * - E3
      - The inverter chain at 1.2 V lies close to the limit: +8.75% and
        +9.07% at tt_1p20V_25C (paths check on the source of 7426fcf), and the reviewer's emulation gave +9.1% at

@@ -398,14 +398,16 @@ PinCapacitance pin_capacitance_switching(const Cell& cell, const DeviceLookup& l
                            settings.vdd;
 
         Transient run(circuit, settings.solver, edge_label);
-        run_until_passed(run, {{edges.output, far, output_rises}}, 2.0 * edge_time(slew, settings.thresholds, rises),
-                         settings.extensions, edge_label);
-        const Waveforms& waves = run.waveforms();
-        const std::vector<double>& output = waves.net(edges.output);
-        if (output_rises ? output.front() >= near : output.front() <= near) {
-            throw Error(edge_label + ": " + edges.output + " starts at " + format(output.front()) +
+        const double first_stop = 2.0 * edge_time(slew, settings.thresholds, rises);
+        run.run_until(first_stop);
+        const double start = run.waveforms().net(edges.output).front();
+        if (output_rises ? start >= near : start <= near) {
+            throw Error(edge_label + ": " + edges.output + " starts at " + format(start) +
                         " V, past its first slew threshold");
         }
+        run_until_passed(run, {{edges.output, far, output_rises}}, first_stop, settings.extensions, edge_label);
+        const Waveforms& waves = run.waveforms();
+        const std::vector<double>& output = waves.net(edges.output);
         const double crossed = crossing_time(waves.time, output, far, output_rises, 0.0, edge_label);
 
         // Charge at the crossing, linear between the samples around it

@@ -9,6 +9,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 #include "checks/capacitance.hpp"
@@ -435,6 +436,86 @@ TEST(ChargeDeck, ThreeStateSideFromDriverOffState) {
     EXPECT_EQ(driver_off_state(analyse(cell), "Z"), (Assignment{{"A", false}, {"TE_B", true}}));
 }
 
+// ------------------------------------------------------------------
+// Charge until the output has switched
+// ------------------------------------------------------------------
+
+TEST(SwitchingBenches, InverterFallsOnARisingEdge) {
+    const CellLogic logic = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_inv_1"));
+    const ReferenceStage reference{70e-12, 60e-12, 3.7e-15, 3};
+    const std::vector<SwitchingBench> benches = switching_benches(logic, reference);
+    ASSERT_EQ(benches.size(), 2u);
+    EXPECT_EQ(benches[0].pin, "A");
+    EXPECT_TRUE(benches[0].rises);
+    EXPECT_EQ(benches[0].output, "Y");
+    EXPECT_FALSE(benches[0].output_rises);
+    EXPECT_DOUBLE_EQ(benches[0].slew, 70e-12);
+    EXPECT_FALSE(benches[1].rises);
+    EXPECT_TRUE(benches[1].output_rises);
+    EXPECT_DOUBLE_EQ(benches[1].slew, 60e-12);
+}
+
+// TE_B's first arc is three-state, so it keeps the charge over swing
+TEST(SwitchingBenches, ThreeStateEnableIsLeftToTheSwing) {
+    const CellLogic logic = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2"));
+    EXPECT_TRUE(switching_pin(logic, "A"));
+    EXPECT_FALSE(switching_pin(logic, "TE_B"));
+    const std::vector<SwitchingBench> benches = switching_benches(logic, {70e-12, 60e-12, 3.7e-15, 3});
+    ASSERT_EQ(benches.size(), 2u);
+    EXPECT_EQ(benches[0].pin, "A");
+    EXPECT_EQ(benches[0].output, "Z");
+    EXPECT_TRUE(benches[0].output_rises);
+    EXPECT_EQ(benches[0].side, (Assignment{{"TE_B", false}}));
+    EXPECT_THROW(switching_pin(logic, "Q"), Error);
+}
+
+TEST(SwitchingDeck, HoldsEdgeLoadsAndMeasure) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    SwitchingBench bench{"A", true, {{"B", false}, {"C", false}}, "Y", false, 60e-12};
+    std::string deck = pin_switching_deck(cell, {"Y"}, {bench}, kTypical, made_up::fractions(), 3e-15, 1e-9, 200);
+    EXPECT_NE(deck.find("xb0 b0_Y b0_pin 0 0 vdd 0 sg13g2_nor3_2"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("cb0_Y b0_Y 0 3e-15"), std::string::npos) << deck;
+    EXPECT_NE(deck.find(".meas tran b0_charge find v(b0_charge) when v(b0_Y)=0.24 fall=1"), std::string::npos)
+        << deck;
+    EXPECT_NE(deck.find(".meas tran b0_start find v(b0_Y) at=0"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("vb0 b0_pin 0 pwl(0 0 "), std::string::npos) << deck;
+    EXPECT_NE(deck.find(".tran 5e-12 1e-09"), std::string::npos) << deck;
+
+    // A rising output is measured at the upper threshold
+    bench.rises = false;
+    bench.output_rises = true;
+    deck = pin_switching_deck(cell, {"Y"}, {bench}, kTypical, made_up::fractions(), 3e-15, 1e-9, 200);
+    EXPECT_NE(deck.find("when v(b0_Y)=0.96 rise=1"), std::string::npos) << deck;
+}
+
+TEST(SwitchingDeck, BadInputsFail) {
+    Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
+    const SwitchingBench bench{"A", true, {{"B", false}, {"C", false}}, "Y", false, 60e-12};
+    const auto deck = [&](const std::vector<SwitchingBench>& benches, double load, double stop) {
+        return pin_switching_deck(cell, {"Y"}, benches, kTypical, made_up::fractions(), load, stop, 200);
+    };
+    EXPECT_NO_THROW(deck({bench}, 3e-15, 1e-9));
+    EXPECT_THROW(deck({}, 3e-15, 1e-9), Error);
+    EXPECT_THROW(deck({bench}, 0.0, 1e-9), Error);
+    EXPECT_THROW(deck({bench}, 3e-15, 0.0), Error);
+    SwitchingBench other = bench;
+    other.output = "Q";
+    EXPECT_THROW(deck({other}, 3e-15, 1e-9), Error);
+    other = bench;
+    other.slew = 0.0;
+    EXPECT_THROW(deck({other}, 3e-15, 1e-9), Error);
+    other = bench;
+    other.side = {{"B", false}};
+    EXPECT_THROW(deck({other}, 3e-15, 1e-9), Error);
+}
+
+TEST(ReferenceStage, BadInputsFail) {
+    const fs::path folder = run_folder("reference_bad");
+    EXPECT_THROW(reference_round(kTypical, made_up::fractions(), 0.0, 60e-12, 60e-12, folder, "r"), Error);
+    EXPECT_THROW(reference_round(kTypical, made_up::fractions(), 3.7e-15, 0.0, 60e-12, folder, "r"), Error);
+    EXPECT_THROW(reference_round(kTypical, made_up::fractions(), 3.7e-15, 60e-12, -1.0, folder, "r"), Error);
+}
+
 TEST(ChargeDeck, SettleNetsOutputFirst) {
     Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
     EXPECT_EQ(settle_nets(cell), (std::vector<std::string>{"Y", "net2", "net3"}));
@@ -521,6 +602,48 @@ TEST(ChargeRun, IntegratorMatchesFineStepIntegral) {
                   << " fC\n";
         EXPECT_NEAR(integrator, integral, 1e-3 * std::abs(integral));
     }
+}
+
+// A straight-ramp round: a slower input edge gives a slower output, and the
+// rounds settle where each output slew equals the input slew of its direction
+TEST(ReferenceStage, RoundsSettle) {
+    const fs::path folder = run_folder("reference_stage");
+    const ReferenceStage fast = reference_round(kTypical, made_up::fractions(), 3.7e-15, 20e-12, 20e-12, folder, "fast");
+    const ReferenceStage slow = reference_round(kTypical, made_up::fractions(), 3.7e-15, 200e-12, 20e-12, folder, "slow");
+    EXPECT_GT(slow.fall_slew, fast.fall_slew);          // from the rising input
+    EXPECT_NEAR(slow.rise_slew, fast.rise_slew, 1e-3 * fast.rise_slew);
+    const ReferenceStage settled = ngspice_reference_stage(kTypical, made_up::fractions(), 3.7e-15, 20e-12, folder);
+    EXPECT_GE(settled.rounds, 2);
+    const ReferenceStage again = reference_round(kTypical, made_up::fractions(), 3.7e-15, settled.rise_slew,
+                                                 settled.fall_slew, folder, "again");
+    EXPECT_NEAR(again.rise_slew, settled.rise_slew, 2e-3 * settled.rise_slew);
+    EXPECT_NEAR(again.fall_slew, settled.fall_slew, 2e-3 * settled.fall_slew);
+    EXPECT_GT(settled.rise_slew, 30e-12);
+    EXPECT_LT(settled.rise_slew, 150e-12);
+}
+
+// The charge until Y has switched against the charge over swing of the same
+// pin: less, and more than two thirds of it, on both edges
+TEST(ChargeRun, SwitchingBelowSwing) {
+    const fs::path folder = run_folder("switching");
+    const ReferenceStage reference{70e-12, 60e-12, 3.7e-15, 3};
+    const CellCharges switched =
+        ngspice_switching_charges("sg13g2_inv_1", kTypical, made_up::fractions(), reference, folder);
+    const CellCharges swing = ngspice_pin_charges("sg13g2_inv_1", kTypical, made_up::fractions(), kit_point(), folder);
+    for (const auto* edge : {&switched.rise, &switched.fall}) {
+        const auto& whole = edge == &switched.rise ? swing.rise : swing.fall;
+        EXPECT_LT(edge->at("A"), whole.at("A"));
+        EXPECT_GT(edge->at("A"), 0.67 * whole.at("A"));
+    }
+
+    // A run too short for the output to pass its threshold names the measure
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_inv_1");
+    const SwitchingBench bench{"A", true, {}, "Y", false, 70e-12};
+    std::set<std::string> failed;
+    run_measures(folder, "too_short.sp",
+                 pin_switching_deck(cell, {"Y"}, {bench}, kTypical, made_up::fractions(), 3.7e-15, 20e-12, 200),
+                 failed);
+    EXPECT_EQ(failed, (std::set<std::string>{"b0_charge"}));
 }
 
 TEST(ChargeRun, MissingSimulatorFails) {
@@ -644,11 +767,30 @@ TEST(ChargeRun, ThreeStateAgainstAcAnalysis) {
 }
 
 // ebufn_2 from its own ngspice figures passes, and Z 10% off fails by name
+// The figures the check takes, from the same ngspice runs in the same order:
+// the charge over swing of sg13g2_inv_1 A, the reference stage, and each pin's
+// charge over swing or until its output has switched
+CellCharges own_figures(const std::string& cell, const LibraryTables& header, const std::string& folder) {
+    const SwitchThresholds ramp = bench_thresholds(header.thresholds, header.origin);
+    const SwitchThresholds edges = library_thresholds(header);
+    const CellCharges driver = ngspice_pin_charges(kReferenceCell, kTypical, ramp, kit_point(), run_folder(folder));
+    const ReferenceStage reference =
+        ngspice_reference_stage(kTypical, edges, 0.5 * (driver.rise.at(kReferencePin) + driver.fall.at(kReferencePin)),
+                                kit_point().slew, run_folder(folder));
+    ChargeSettings settings;
+    settings.swing_only = true;
+    CellCharges charges = ngspice_pin_charges(cell, kTypical, ramp, kit_point(), run_folder(folder), settings);
+    const CellCharges switched = ngspice_switching_charges(cell, kTypical, edges, reference, run_folder(folder));
+    for (const auto& [pin, rise] : switched.rise) {
+        charges.rise[pin] = rise;
+        charges.fall[pin] = switched.fall.at(pin);
+    }
+    return charges;
+}
+
 TEST(CapacitanceCheck, ThreeStateOwnFiguresPassAndTenPercentOffFails) {
     LibraryTables header = parsed(buffer_library(exact_pins(made_up_buffer_figures())));
-    CellCharges charges =
-        ngspice_pin_charges("sg13g2_ebufn_2", kTypical, bench_thresholds(header.thresholds, header.origin),
-                            kit_point(), run_folder("ebufn_figures"));
+    CellCharges charges = own_figures("sg13g2_ebufn_2", header, "ebufn_figures");
     std::map<PinKey, SpiceCapacitance> figures;
     for (const char* pin : {"A", "TE_B", "Z"}) {
         figures[{"sg13g2_ebufn_2", pin}] = {charges.rise.at(pin), charges.fall.at(pin)};
@@ -676,9 +818,7 @@ TEST(CapacitanceCheck, ThreeStateOwnFiguresPassAndTenPercentOffFails) {
 // a figure 10% off fails and names it.
 TEST(CapacitanceCheck, OwnFiguresPassAndTenPercentOffFails) {
     LibraryTables header = parsed(nor_library(exact_pins(made_up_figures())));
-    CellCharges charges =
-        ngspice_pin_charges("sg13g2_nor3_2", kTypical, bench_thresholds(header.thresholds, header.origin),
-                            kit_point(), run_folder("nor_figures"));
+    CellCharges charges = own_figures("sg13g2_nor3_2", header, "nor_figures");
     std::map<PinKey, SpiceCapacitance> figures;
     for (const char* pin : {"A", "B", "C"}) {
         figures[{"sg13g2_nor3_2", pin}] = {charges.rise.at(pin), charges.fall.at(pin)};
@@ -696,6 +836,8 @@ TEST(CapacitanceCheck, OwnFiguresPassAndTenPercentOffFails) {
     std::cout << out.str();
     EXPECT_EQ(status, 0);
     EXPECT_NE(out.str().find("(limit 0.2%) pass"), std::string::npos);
+    EXPECT_NE(out.str().find("switched step check"), std::string::npos);
+    EXPECT_NE(out.str().find("switched: sg13g2_inv_1 A"), std::string::npos);
     EXPECT_NE(out.str().find("capacitance check PASS"), std::string::npos);
 
     auto pins = exact_pins(figures);
