@@ -24,7 +24,8 @@ CELLS = {
 # Paths
 # ------------------------------------------------------------------
 # "wire" puts the wire capacitor on every stage output (True), on the stage
-# outputs before the last ("inner") or on none (False)
+# outputs before the last ("inner") or on none (False). A path with "netlist"
+# is timed on that path's Verilog, which has the same cells and nets.
 PATHS = [
     {
         "name":        "inv8_chain",
@@ -53,6 +54,7 @@ PATHS = [
     },
     {
         "name":        "inv8_loaded",
+        "netlist":     "inv8_fanout",
         "description": "Timed path through eight sg13g2_inv_1 with loaded receivers",
         "title":       "Path through eight sg13g2_inv_1 whose receivers carry a load",
         "stages":      ["sg13g2_inv_1"] * 8,
@@ -61,6 +63,7 @@ PATHS = [
     },
     {
         "name":        "inv8_loaded_wire",
+        "netlist":     "inv8_fanout",
         "description": "Timed path through eight sg13g2_inv_1 with loaded receivers and wire",
         "title":       "Path through eight sg13g2_inv_1 whose receivers carry a load, with wire",
         "stages":      ["sg13g2_inv_1"] * 8,
@@ -200,6 +203,8 @@ def deck(path):
 # Files
 # ------------------------------------------------------------------
 for path in PATHS:
-    (SOURCE / "tests" / "cases" / f"path_{path['name']}.v").write_text(verilog(path))
+    if "netlist" not in path:
+        (SOURCE / "tests" / "cases" / f"path_{path['name']}.v").write_text(verilog(path))
+        print(f"wrote path_{path['name']}.v")
     (SOURCE / "spice" / f"path_{path['name']}.sp").write_text(deck(path))
-    print(f"wrote path_{path['name']}.v and path_{path['name']}.sp")
+    print(f"wrote path_{path['name']}.sp")

@@ -102,8 +102,10 @@ std::vector<PathCase> path_cases() {
     };
 
     // Receivers that carry a load of their own, with and without wire on the
-    // inner nets
+    // inner nets, on the netlist of inv8_fanout
     PathCase loaded_receivers = chain_case("inv8_loaded", 8, 20e-15);
+    loaded_receivers.netlist = inverter_fanout.netlist;
+    loaded_receivers.top_module = inverter_fanout.top_module;
     loaded_receivers.net_loads = {
         {"extra", 15e-15, extra_nets(8, 3)},
     };
@@ -111,6 +113,8 @@ std::vector<PathCase> path_cases() {
     std::vector<std::string> inner = stage_nets(8);
     inner.pop_back();
     PathCase loaded_wire = chain_case("inv8_loaded_wire", 8, 20e-15);
+    loaded_wire.netlist = inverter_fanout.netlist;
+    loaded_wire.top_module = inverter_fanout.top_module;
     loaded_wire.net_loads = {
         {"wire",  3e-15, inner},
         {"extra", 15e-15, extra_nets(8, 3)},

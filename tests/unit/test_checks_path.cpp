@@ -118,7 +118,8 @@ TEST(PathCases, SevenPathsWithTheirFiles) {
     const std::vector<int> stages = {2, 2, 8, 8, 8, 8, 8};
     for (size_t n = 0; n < paths.size(); ++n) {
         EXPECT_EQ(paths[n].name, names[n]);
-        EXPECT_EQ(paths[n].top_module, "path_" + names[n]);
+        EXPECT_EQ(paths[n].top_module, "path_" + (n >= 5 ? std::string("inv8_fanout") : names[n]));
+        EXPECT_EQ(paths[n].deck, "path_" + names[n] + ".sp");
         EXPECT_EQ(paths[n].stages, stages[n]) << names[n];
     }
     for (const auto& path : paths) {
