@@ -1361,14 +1361,16 @@ estimate passes a budget, the solver's sample runs and the device sweeps
 are cut first. A worker owns one run folder, and each ngspice run uses one
 thread.
 
-The CI run of 7426fcf (``.ci/run`` on a fresh clone with an empty HOME,
-pinned to two cores with ``taskset -c 6,7``, while a characterise of the
-release corners used six of the other cores) passed in 2663 s. Its steps
-are given below, as the test command prints them. Characterise swept ten
-tables at 25 C to 1.35 V and eleven at -40 C to 0.55 V and solved both CI
-corners with the input edges of Section 6.1.
+The CI run of 535f5d2 (``.ci/run`` on a fresh clone with an empty HOME,
+pinned to two cores with ``taskset -c 6,7``, while the release run used six
+of the other cores) passed in 1307 s. Its steps are given below, as the
+test command prints them. Characterise swept the tables at 25 C to 1.35 V
+and at -40 C to 0.55 V and solved both CI corners with the input edges of
+Section 6.1 and the input capacitance of Section 9. The shares do not add
+up to 100%, because the function, arcs and pending steps took under a
+second each.
 
-.. list-table:: CI steps on two cores, run of 7426fcf
+.. list-table:: CI steps on two cores, run of 535f5d2
    :header-rows: 1
    :widths: 40 15 15 30
 
@@ -1377,57 +1379,55 @@ corners with the input edges of Section 6.1.
      - Share
      - Counts
    * - install
-     - 3
-     - 0.1%
+     - 2
+     - 0.2%
      - Debian packages, already present
    * - build
-     - 391
-     - 14.7%
-     - 85 objects compiled, ccache empty
+     - 152
+     - 11.6%
+     - 86 objects compiled, ccache empty
    * - unit and command tests
-     - 67
-     - 2.5%
-     - 727 tests
+     - 43
+     - 3.3%
+     - 737 tests
    * - characterise
-     - 452
-     - 17.0%
-     - 21 device tables, 2 corners, 8 cells
+     - 266
+     - 20.4%
+     - 17 device tables swept, 2 corners, 8 cells
    * - tables check
-     - 9
-     - 0.3%
+     - 7
+     - 0.5%
      - 22 tables
    * - unseen check
-     - 997
-     - 37.4%
+     - 508
+     - 38.9%
      - 3 points per edge and state of every group, both corners
    * - disable, paths
-     - 30
-     - 1.1%
-     - five paths at each corner
+     - 22
+     - 1.7%
+     - seven paths at each corner
    * - capacitance check
-     - 121
-     - 4.5%
-     - every input pin and Z, both corners
+     - 29
+     - 2.2%
+     - every input pin and Z, both corners, with the reference stage
    * - decks, replay
-     - 97
-     - 3.6%
+     - 50
+     - 3.8%
      - 128 samples per cell and corner
    * - sign-off
-     - 495
-     - 18.6%
-     - of which 386 s the tie-off fault
+     - 228
+     - 17.4%
+     - of which 177 s the tie-off fault
    * - total
-     - 2663
+     - 1307
      - 100%
      - 
 
-The unseen check grew from 715 s in the run of f9d1856, because its decks
-now run each input edge, about 2.5 to 4 slews long, where a ramp took 1.7,
-through points that the simulator must step on. The tie-off fault compiled
-every file twice (386 s against 20 s at f9d1856). Its copy's compiler
-cache was filled by the build of the same clone, and a compile of the
-copied files hit none of it. A second copy of that copy, whose files kept
-their times, hit 52 of 53 files. The misses were not traced further.
+The run of 7426fcf on the same two cores took 2663 s, with 997 s for the
+unseen check and 495 s for the sign-off, of which 386 s went to the
+tie-off fault, whose compile hit none of its copy's cache. In the run of
+535f5d2 the fault took 177 s. Both runs shared the machine with a release
+run, so their step times differ by more than the changes between them.
 
 The same command at 9b02f26, which solved every merged side state, took
 291 s to build and 1206 s to characterise, and was stopped during its
@@ -1517,6 +1517,9 @@ fault compile, characterise and the build.
 
    * - Run
      - Wall time
+   * - ``.ci/run`` on a fresh clone of 535f5d2, empty HOME, pinned to two
+       cores, the input capacitance of Section 9 and seven paths
+     - 1307 s
    * - ``.ci/run`` on a fresh clone of 7426fcf, empty HOME, pinned to two
        cores, tables timed with the input edges of Section 6.1
      - 2663 s

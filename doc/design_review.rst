@@ -53,7 +53,11 @@ findings of one reviewer who was given only the requirements and the plan
 of the input edges of Section 6.1, after they were built. That reviewer
 read no project code and ran ngspice decks and OpenSTA scripts of its own,
 emulating OpenSTA stage by stage. Where a row gives a measured figure, it
-names the run that measured it.
+names the run that measured it. Rows E10 to E12 are the findings of one
+reviewer who was given only the requirements and the plan of the input
+capacitance of OperandArcs Design, Section 9, after it was built. That
+reviewer read the committed libraries and no project code, and ran ngspice
+decks and OpenSTA scripts of its own.
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -1014,7 +1018,7 @@ document is named.
      - sg13g2_ebufn_2 drives a shorter tail than sg13g2_inv_1, so
        sg13g2_inv_1 behind it runs up to 7.4% faster than its tables say
        at tt_0p40V_m40C in the reviewer's emulation. The ebufn_inv path is
-       +8.24% there (paths check on the source of 7426fcf).
+       +6.01% there (paths check on the libraries of be75ffd).
      - medium
      - None. NLDM carries one edge per direction, and the path stays within
        the limit.
@@ -1061,12 +1065,49 @@ document is named.
        check on another definition, a deck window shorter than the input's
        last point, or a sample deck with its own edge.
      - medium
-     - The capacitance check and the pin benches both keep charge over
-       swing with a straight ramp. Every deck runs at least 1.1 times its
+     - The capacitance check measures each pin by the definition that the
+       pin benches write, the charge until the output has switched on the
+       library's edge or the charge over swing on a straight ramp. Every deck runs at least 1.1 times its
        edge and lead, and the sample decks take the library's edges through
        the same bench text.
      - ReferenceDeckTiming.ShapedEdgePointsAndLength and the own checks in
        CI at both corners.
+   * - E10
+     - The path error follows the load on the receivers' own outputs, which
+       one capacitance per pin edge cannot. Eight sg13g2_inv_1, each output
+       also driving three sg13g2_inv_1, no wire, 20 fF at the end: with
+       60 fF on each side receiver OpenSTA is +10.28% and +10.27% at
+       tt_1p20V_25C and +10.66% and +9.83% at tt_0p40V_m40C, with none it
+       is -4.47% and -5.01%, and -9.93% and -8.67%
+       (doc/review_cases/loaded_fanout.py --side 60e-15 and --side 0 on the
+       libraries of be75ffd). The reviewer found -11.26% at tt_0p40V_m40C
+       with unloaded sg13g2_nor3_2 C receivers.
+     - high
+     - None in this release. From no load to 60 fF the error moves by about
+       20% at both corners, so no single figure holds both ends within 10%.
+       A receiver model indexed by load (receiver_capacitance) is a new
+       feature, and whether OpenSTA 3.1 takes it with NLDM tables is not
+       tested.
+     - doc/review_cases/loaded_fanout.py. The paths check holds 1 fF and
+       15 fF side receivers.
+   * - E11
+     - Stage slews inside a chain miss 5%, although the path holds. With
+       15 fF on each side receiver at tt_0p40V_m40C the reviewer found the
+       rising chain nets at 36.08 ns in OpenSTA against 43.78 ns in
+       ngspice (-17.6%), and the last sg13g2_inv_1 of the chain at
+       tt_1p20V_25C -6.9% and -12.4% on slew. Late Miller charge lands in
+       the tail of the net's edge.
+     - medium
+     - None. The tables agree with ngspice on the library's own edge (the
+       unseen check), and the requirement bounds whole paths, not the slew
+       of one stage inside them.
+     - The reviewer's decks only.
+   * - E12
+     - The reviewer had no 0.6 V or 0.8 V library and did not try the
+       corners between.
+     - low
+     - The release run times the seven paths at all twelve corners.
+     - The paths check of the release run (OperandArcs Release).
 
 3. Second Review Cases
 ======================

@@ -16,7 +16,7 @@ Device tables are swept with ngspice on first use and kept in build/device/. The
 
 After a release run, `build/operandarcs --limits signoff/operandarcs.limits.toml release-doc --report build/signoff/operandarcs/report.json --unseen build/release/unseen.log --paths build/release/paths.log --run TEXT --out doc/release.rst` writes the release datasheet doc/release.rst from the run's sign-off report and check logs.
 
-A first `characterise` sweeps the device tables, eleven geometries at each temperature of the build plan, and then solves the arcs. Each table covers -0.15 V to its corner's supply plus 0.15 V, so a 0.4 V table takes 2.6 to 3.0 CPU s against 13.0 to 14.9 CPU s at 1.2 V (characterise of both CI corners at 2949e44, OperandArcs Design, Section 5). In the CI run of 7426fcf (`.ci/run` on a fresh clone pinned to two cores, which prints the time of each step) the build took 391 s, characterise swept the tables at 25 C and -40 C and solved both CI corners in 452 s, the unseen check took 997 s and the sign-off 495 s, of 2663 s in all (OperandArcs Design, Section 13). After that run build/ held 538 MB, 370 MB of it device tables in build/device/, with the compiler cache in build/ccache, run folders in build/runs/ and the compiled tool and tests. Run folders of ended processes may be deleted at any time.
+A first `characterise` sweeps the device tables, eleven geometries at each temperature of the build plan, and then solves the arcs. Each table covers -0.15 V to its corner's supply plus 0.15 V, so a 0.4 V table takes 2.6 to 3.0 CPU s against 13.0 to 14.9 CPU s at 1.2 V (characterise of both CI corners at 2949e44, OperandArcs Design, Section 5). In the CI run of 535f5d2 (`.ci/run` on a fresh clone pinned to two cores, which prints the time of each step) the build took 152 s, characterise swept the tables at 25 C and -40 C and solved both CI corners in 266 s, the unseen check took 508 s and the sign-off 228 s, of 1307 s in all (OperandArcs Design, Section 13). After that run build/ held 538 MB, 370 MB of it device tables in build/device/, with the compiler cache in build/ccache, run folders in build/runs/ and the compiled tool and tests. Run folders of ended processes may be deleted at any time.
 
 The folder lib/ of the source tree holds the committed sample `operandarcs_sg13g2_tt_1p20V_25C.lib`. The sign-off compares the library that each landing builds with it, so a change that moves a figure must commit the new sample with it. The tool refuses the source tree as its build folder, so a run never writes into lib/.
 
