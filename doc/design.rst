@@ -1353,7 +1353,11 @@ the twelve corners, sweeping every table at -40 C, 25 C and 125 C anew
 because the band table had changed the table key, the unseen check 1893 s,
 the capacitance check 360 s, the tables, disable and paths checks 76 s and
 the sign-off 133 s. The release run at af9ea27 took 5400 s, its
-characterise 2282 s with tables swept by earlier runs.
+characterise 2282 s with tables swept by earlier runs. The release run at
+be75ffd, with six workers pinned to six cores while a CI run used the
+other two, took 2976 s: characterise 681 s, sweeping every table anew, the
+unseen check 1828 s, the paths check 121 s, the capacitance check 142 s
+and the sign-off 109 s.
 
 The speed budget is measured by hand with ``operandarcs benchmark``
 (Section 13.1), and is not met yet (``miss:speed-benchmark``). Where an

@@ -1011,8 +1011,10 @@ document is named.
        of 31c8e63 measured +8.93% at tt_1p20V_m40C and +9.17% at
        tt_1p20V_125C, the worst of the twelve corners.
      - medium
-     - None beyond the check. The release run times the five paths at all
-       twelve corners (OperandArcs Release), and E2's fix would lower them.
+     - The input capacitance of OperandArcs Design, Section 9 (E2) lowers
+       them. The inverter chain is +3.19%, +3.03% and +2.59% at the three
+       1.2 V corners, and no path of the release run is beyond 7.81%
+       (OperandArcs Release, run of be75ffd).
      - The paths check at both CI corners and in the release run.
    * - E4
      - sg13g2_ebufn_2 drives a shorter tail than sg13g2_inv_1, so
@@ -1106,7 +1108,9 @@ document is named.
      - The reviewer had no 0.6 V or 0.8 V library and did not try the
        corners between.
      - low
-     - The release run times the seven paths at all twelve corners.
+     - The release run times the seven paths at all twelve corners, within
+       3.95% at the three 0.6 V corners and 4.94% at the three 0.8 V
+       corners (run of be75ffd).
      - The paths check of the release run (OperandArcs Release).
 
 3. Second Review Cases
