@@ -865,7 +865,17 @@ U4). At 0.4 V and -40 C the slew index starts with 18 entries, and a limit
 of 24 left fifteen groups with intervals between 2.5% and 4.8% open at slews
 of 77 ns to 455 ns, too close to the limit for a point between entries. At
 32 only the left-out group of sg13g2_xnor2_1 B with A high stays open (run on
-the source of f7efc8c with the limit raised). An interval within the limit
+the source of f7efc8c with the limit raised). Once an axis holds 32
+entries, an interval that still misses the limit of Section 2 takes its
+midpoint until the axis holds 48, worst first, while intervals that miss
+only the refinement limit stay open. At tt_0p60V_125C the enable delay of
+sg13g2_ebufn_2 falls steeply and bends at TE_B edges between 9.9 ns and
+20 ns, where 32 slew entries left it 17.56% (9.52 ps) beyond the limit.
+With the further entries the group is written at 40 by 39 points with no
+interval beyond the limit. The libraries of both CI corners
+come out the same byte for byte, because the only groups there beyond the
+limit, those of sg13g2_xnor2_1 B at tt_0p40V_m40C, still miss with the
+further entries and stay left out. An interval within the limit
 keeps its timing group and is printed with its relative and absolute miss.
 A timing group (arc and when condition) with any interval beyond it is left
 out of the written library.

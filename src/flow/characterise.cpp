@@ -382,6 +382,12 @@ PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& n
 // intervals between 2.5% and 4.8% open.
 constexpr std::size_t kGridPoints = 32;
 
+// Points per axis for intervals still past the accuracy bound once an axis
+// holds kGridPoints. At tt_0p60V_125C the enable delay of sg13g2_ebufn_2
+// falls steeply and bends between slews of 9.9 ns and 20 ns, where the slew
+// axis was full with 19 intervals open.
+constexpr std::size_t kBeyondPoints = 48;
+
 std::string group_label(const Cell& cell, const GroupPlan& group, const Corner& corner) {
     return cell.name + " " + group.related_pin + "->" + group.output +
            (group.type == TimingType::Combinational ? "" : " " + liberty_name(group.type)) +
@@ -552,6 +558,7 @@ std::optional<TimingGroup> timing_group(const Cell& cell, const CellLogic& logic
 
     GridLimits limits;
     limits.max_points = kGridPoints;
+    limits.beyond_points = kBeyondPoints;
     const RefinedGrid grid = refine_grid(bench.slews, bench.loads, parallel_evaluator(point, bench.workers), limits);
 
     // Summary and verdict

@@ -135,6 +135,9 @@ RefinedGrid refine_grid(const std::vector<double>& index_1, const std::vector<do
     if (!(limits.relative > 0.0) || !(limits.absolute >= 0.0) || limits.max_points < 2) {
         throw Error("grid limits need a positive relative limit and at least two points");
     }
+    if (!(limits.beyond_ratio >= 1.0) || (limits.beyond_points != 0 && limits.beyond_points < limits.max_points)) {
+        throw Error("grid limits need a beyond ratio of at least 1 and no fewer beyond points than points");
+    }
 
     RefinedGrid grid;
     grid.index_1 = index_1;
@@ -237,10 +240,13 @@ RefinedGrid refine_grid(const std::vector<double>& index_1, const std::vector<do
             std::stable_sort(failing.begin(), failing.end(), [&](std::size_t a, std::size_t b) {
                 return worst[a].ratio > worst[b].ratio;
             });
-            std::size_t room = limits.max_points > index.size() ? limits.max_points - index.size() : 0;
+            const std::size_t size = index.size();
+            const std::size_t room = limits.max_points > size ? limits.max_points - size : 0;
+            const std::size_t beyond_room = limits.beyond_points > size ? limits.beyond_points - size : 0;
             std::vector<double> added;
             for (std::size_t k = 0; k < failing.size(); ++k) {
-                if (k < room) {
+                const bool beyond = worst[failing[k]].ratio > limits.beyond_ratio;
+                if (added.size() < room || (beyond && added.size() < beyond_room)) {
                     added.push_back(middle(index, failing[k]));
                 } else {
                     open.push_back(worst[failing[k]].detail);

@@ -43,6 +43,11 @@ struct GridLimits {
     double relative       = 0.025;   // half of the 5% accuracy limit
     double absolute       = 0.001;   // ns, half of 2 ps
     std::size_t max_points = 16;     // per axis
+    // Once an axis is full, an interval that misses by more than beyond_ratio
+    // times these limits, past the accuracy bound, is still split until the
+    // axis holds beyond_points (0 for none past max_points)
+    double beyond_ratio        = 2.0;
+    std::size_t beyond_points  = 0;
 };
 
 struct OpenInterval {
@@ -68,9 +73,10 @@ struct RefinedGrid {
 
 // Tests the midpoint of every interval along each grid line of both axes and
 // the centre of every grid cell against the evaluator. A miss larger than
-// both limits adds the midpoint to its axis, and passes repeat until nothing
-// misses or an axis is full. Intervals still missing at the end are returned
-// in open.
+// both limits adds the midpoint to its axis, worst first, and passes repeat
+// until nothing misses or the axes are full. A full axis still takes the
+// midpoints of misses past beyond_ratio up to beyond_points. Intervals still
+// missing at the end are returned in open.
 RefinedGrid refine_grid(const std::vector<double>& index_1, const std::vector<double>& index_2,
                         const GridEvaluator& evaluate, const GridLimits& limits = {});
 

@@ -255,6 +255,43 @@ TEST(GridRefinement, KinkStaysOpenAtPointLimit) {
     }
 }
 
+// The kink at 1.3 misses by 4 times the limits on a full axis of four points.
+// Beyond points let that interval alone split on, while a miss of 1.5 times
+// the limits on [2, 3] stays open at the axis limit.
+TEST(GridRefinement, BeyondBoundSplitsPastPointLimit) {
+    auto kink_and_curve = serial([](double s, double) {
+        const double curve = s > 2.0 ? 0.225 * (s - 2.0) * (3.0 - s) : 0.0;
+        return GridValues{1.0 + 0.4 * std::fabs(s - 1.3) + curve};
+    });
+    GridLimits limits;
+    limits.max_points = 4;
+    RefinedGrid capped = refine_grid({1.0, 2.0, 3.0}, unit_axis, kink_and_curve, limits);
+    EXPECT_EQ(capped.index_1.size(), 4u);
+
+    limits.beyond_points = 8;
+    RefinedGrid beyond = refine_grid({1.0, 2.0, 3.0}, unit_axis, kink_and_curve, limits);
+    EXPECT_GT(beyond.index_1.size(), 4u);
+    EXPECT_LE(beyond.index_1.size(), 8u);
+    for (double slew : beyond.index_1) {
+        EXPECT_TRUE(slew <= 2.0 || slew == 3.0) << "point " << slew << " added outside the kink's interval";
+    }
+    bool curve_open = false;
+    for (const auto& interval : beyond.open) curve_open |= interval.lower == 2.0 && interval.upper == 3.0;
+    EXPECT_TRUE(curve_open);
+}
+
+TEST(GridRefinement, BadBeyondLimitsFail) {
+    const auto flat = serial([](double, double) { return GridValues{1.0}; });
+    GridLimits limits;
+    limits.max_points = 8;
+    limits.beyond_points = 7;
+    EXPECT_THROW(refine_grid(unit_axis, unit_axis, flat, limits), Error);
+    limits.beyond_points = 8;
+    EXPECT_NO_THROW(refine_grid(unit_axis, unit_axis, flat, limits));
+    limits.beyond_ratio = 0.9;
+    EXPECT_THROW(refine_grid(unit_axis, unit_axis, flat, limits), Error);
+}
+
 TEST(GridRefinement, GateLikeTablesOnKitGrid) {
     LibertyHeader header = read_liberty_header(kit::typical_liberty());
     std::atomic<int> calls{0};
