@@ -872,7 +872,14 @@ only the refinement limit stay open. At tt_0p60V_125C the enable delay of
 sg13g2_ebufn_2 falls steeply and bends at TE_B edges between 9.9 ns and
 20 ns, where 32 slew entries left it 17.56% (9.52 ps) beyond the limit.
 With the further entries the group is written at 40 by 39 points with no
-interval beyond the limit. The libraries of both CI corners
+interval beyond the limit, and the unseen check at that corner passes with
+the group's worst point at 16.36 ps of 22.80 ps allowed (fall transition at
+16.33 ns). Its eight sign-off items at that corner stand as 'tool:' rows
+for the doubly counted capacitance of Z, as at the other corners (Section
+9). Two of them, rising between entries at a 20.2 ns edge where the delay
+bends, are not shown to pass without the double count. In that release run no written group
+other than this one holds more than 32 entries, and the groups left out
+take 48 by 48 (release run of 4570f6f). The libraries of both CI corners
 come out the same byte for byte, because the only groups there beyond the
 limit, those of sg13g2_xnor2_1 B at tt_0p40V_m40C, still miss with the
 further entries and stay left out. An interval within the limit
@@ -1367,7 +1374,9 @@ characterise 2282 s with tables swept by earlier runs. The release run at
 be75ffd, with six workers pinned to six cores while a CI run used the
 other two, took 2976 s: characterise 681 s, sweeping every table anew, the
 unseen check 1828 s, the paths check 121 s, the capacitance check 142 s
-and the sign-off 109 s.
+and the sign-off 109 s. The release run at 4570f6f, on the same cores, took 3019 s:
+characterise 659 s, the unseen check 1911 s, the paths check 130 s and the
+capacitance check 148 s.
 
 The speed budget is measured by hand with ``operandarcs benchmark``
 (Section 13.1), and is not met yet (``miss:speed-benchmark``). Where an
@@ -1442,6 +1451,10 @@ unseen check and 495 s for the sign-off, of which 386 s went to the
 tie-off fault, whose compile hit none of its copy's cache. In the run of
 535f5d2 the fault took 177 s. Both runs shared the machine with a release
 run, so their step times differ by more than the changes between them.
+At 4570f6f the two groups of sg13g2_xnor2_1 B left out at tt_0p40V_m40C
+refine to 48 by 48 entries (9025 evaluations each, against 3969 at 32),
+and the same command took 1414 s on the same two cores, characterise
+301 s.
 
 The same command at 9b02f26, which solved every merged side state, took
 291 s to build and 1206 s to characterise, and was stopped during its
@@ -1531,6 +1544,9 @@ fault compile, characterise and the build.
 
    * - Run
      - Wall time
+   * - ``.ci/run`` on a fresh clone of 4570f6f, empty HOME, pinned to two
+       cores, intervals beyond the bound split up to 48 entries
+     - 1414 s
    * - ``.ci/run`` on a fresh clone of 535f5d2, empty HOME, pinned to two
        cores, the input capacitance of Section 9 and seven paths
      - 1307 s

@@ -771,8 +771,8 @@ document is named.
        points per axis left fifteen groups with slew intervals between
        2.5% and 4.8% open at slews of 77 ns to 455 ns.
      - medium
-     - The limit is 32 points per axis (Section 8). Only the left-out group
-       of V2 then stays open.
+     - The limit is 32 points per axis, and 48 for intervals beyond the
+       bound (Section 8). Only the left-out group of V2 then stays open.
      - The open-interval lines of characterise and the sign-off's points
        between entries at both CI corners.
    * - V4
@@ -803,6 +803,13 @@ document is named.
        with the external load less Z's capacitance, where each passes.
      - The release run and its sign-off, and the unseen check at every
        release corner.
+   * - V6
+     - At tt_0p60V_125C the TE_B enable group of sg13g2_ebufn_2 filled 32
+       slew entries and still missed by 17.56% (9.52 ps) at 15.97 ns, so
+       it was left out.
+     - medium
+     - Intervals beyond the bound split on up to 48 entries (Section 8).
+     - The release run.
    * - W1
      - The kit's PSP ids/(Vd − Vs) has a kink on Vd = Vs and bends within
        about 15 mV of it, which a 25 mV grid cannot follow. For the 8.96 µm
