@@ -372,7 +372,7 @@ ReferenceStage reference_round(const Corner& corner, const SwitchThresholds& thr
         throw Error("reference stage: input slews must be positive");
     }
     const double vdd = corner.vdd;
-    const double load = 4.0 * input_capacitance;
+    const double load = kEdgeFanout * input_capacitance;
     const double slowest = std::max(rise_input_slew, fall_input_slew);
     double stop = 1.1 * longest_edge_time(slowest, thresholds) + first_run_length(corner, slowest, load);
     const int longer_runs = 6;
@@ -431,30 +431,22 @@ ReferenceStage ngspice_reference_stage(const Corner& corner, const SwitchThresho
 }
 
 bool switching_pin(const CellLogic& logic, const std::string& pin) {
-    return capacitance_arc(logic, pin).type == TimingType::Combinational;
+    return capacitance_output(logic, pin).has_value();
 }
 
 std::vector<SwitchingBench> switching_benches(const CellLogic& logic, const ReferenceStage& reference) {
     std::vector<SwitchingBench> benches;
     for (const auto& pin : logic.inputs) {
-        if (!switching_pin(logic, pin)) continue;
-        const Arc& arc = capacitance_arc(logic, pin);
+        const std::optional<CapacitanceOutput> output = capacitance_output(logic, pin);
+        if (!output) continue;
         const Assignment side = capacitance_side_state(logic, pin);
-        const Assignment after_rise = rails_after_edge(logic, pin, true, side);
-        const Assignment after_fall = rails_after_edge(logic, pin, false, side);
-        const auto high_after_rise = after_rise.find(arc.output);
-        const auto high_after_fall = after_fall.find(arc.output);
-        if (high_after_rise == after_rise.end() || high_after_fall == after_fall.end() ||
-            high_after_rise->second == high_after_fall->second) {
-            throw Error(logic.cell + ": " + arc.output + " does not switch with " + pin + " at its first side state");
-        }
         for (bool rises : {true, false}) {
             SwitchingBench bench;
             bench.pin = pin;
             bench.rises = rises;
             bench.side = side;
-            bench.output = arc.output;
-            bench.output_rises = rises ? high_after_rise->second : high_after_fall->second;
+            bench.output = output->output;
+            bench.output_rises = rises == output->rises_on_rise;
             bench.slew = rises ? reference.rise_slew : reference.fall_slew;
             benches.push_back(bench);
         }
@@ -730,9 +722,9 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     // The reference stage: sg13g2_inv_1 A's charge over swing, then the slews
     fs::path run_root = kit::run_root() / "capacitance" / corner.name / liberty.stem();
     const CellCharges reference_charges =
-        ngspice_pin_charges(kReferenceCell, corner, thresholds, point, run_root / "reference");
+        ngspice_pin_charges(kEdgeDriver, corner, thresholds, point, run_root / "reference");
     const double reference_input =
-        0.5 * (reference_charges.rise.at(kReferencePin) + reference_charges.fall.at(kReferencePin));
+        0.5 * (reference_charges.rise.at(kEdgeDriverInput) + reference_charges.fall.at(kEdgeDriverInput));
     const ReferenceStage reference =
         ngspice_reference_stage(corner, edges, reference_input, point.slew, run_root / "reference");
 
@@ -788,7 +780,7 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     out << "capacitance check " << liberty.filename().string() << " corner " << corner.name << "\n";
     out << "swing: slew " << format_value(point.slew * 1e12, "%.2f") << " ps, load "
         << format_value(point.load * 1e15, "%.3f") << " fF\n";
-    out << "switched: " << kReferenceCell << " " << kReferencePin << " "
+    out << "switched: " << kEdgeDriver << " " << kEdgeDriverInput << " "
         << format_value(reference.load * 1e15, "%.4f") << " fF on each output, rising edge "
         << format_value(reference.rise_slew * 1e12, "%.2f") << " ps, falling edge "
         << format_value(reference.fall_slew * 1e12, "%.2f") << " ps (" << reference.rounds << " rounds)\n";

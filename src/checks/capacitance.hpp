@@ -16,6 +16,7 @@
 #include "liberty/reader.hpp"
 #include "logic/logic.hpp"
 #include "netlist/netlist.hpp"
+#include "solver/driver_edge.hpp"
 #include "solver/stimulus.hpp"
 
 namespace oa::checks {
@@ -130,20 +131,18 @@ double charge_step_move(const std::string& cell, const Corner& corner,
 // Charge until the output has switched (Design, Section 9)
 // ------------------------------------------------------------------
 
-// The stage of the library's input edges: sg13g2_inv_1 into four times the
-// charge over swing of its input A. Each input follows the library's edge at
+// The stage of the library's input edges: the edge driver into kEdgeFanout
+// times the charge over swing of its input. Each input follows the library's edge at
 // the slew of the output edge of its own direction in the round before, from
 // the first slew of the template, until neither slew moves by more than
 // kReferenceSlewMove. No settling within kReferenceRounds is an error.
 constexpr double kReferenceSlewMove = 1e-3;
 constexpr int    kReferenceRounds   = 12;
-constexpr const char* kReferenceCell = "sg13g2_inv_1";
-constexpr const char* kReferencePin  = "A";
 
 struct ReferenceStage {
     double rise_slew = 0.0;   // s, of the rising output edge
     double fall_slew = 0.0;   // s
-    double load = 0.0;        // F, charge over swing of one input A
+    double load = 0.0;        // F, charge over swing of one input of the driver
     int rounds = 0;
 };
 

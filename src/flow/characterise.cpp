@@ -354,22 +354,13 @@ PinCapacitance swing_capacitance(const Cell& cell, const CellLogic& logic, const
 // arc is a three-state arc keeps the charge over swing.
 PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& name,
                   const CornerBench& bench) {
-    const Arc& arc = capacitance_arc(logic, name);
-    if (arc.type != TimingType::Combinational) {
-        return capacitance_pin(name, swing_capacitance(cell, logic, name, bench));
-    }
+    const std::optional<CapacitanceOutput> output = capacitance_output(logic, name);
+    if (!output) return capacitance_pin(name, swing_capacitance(cell, logic, name, bench));
     const Assignment side = capacitance_side_state(logic, name);
-    const EdgeRails rails = pin_rails(logic, name, side);
     const std::string label = cell.name + "/" + name + " at " + bench.corner.name;
-    const auto after_rise = rails.after_rise.find(arc.output);
-    const auto after_fall = rails.after_fall.find(arc.output);
-    if (after_rise == rails.after_rise.end() || after_fall == rails.after_fall.end() ||
-        after_rise->second == after_fall->second) {
-        throw Error(label + ": " + arc.output + " does not switch with " + name + " at its first side state");
-    }
     SwitchingEdges edges;
-    edges.output = arc.output;
-    edges.output_rises_on_rise = after_rise->second;
+    edges.output = output->output;
+    edges.output_rises_on_rise = output->rises_on_rise;
     edges.rise_slew = bench.reference_rise_slew;
     edges.fall_slew = bench.reference_fall_slew;
     return capacitance_pin(name, pin_capacitance_switching(cell, bench.lookup, bench.settings, name, side, edges,

@@ -17,6 +17,7 @@
 #include "liberty/writer.hpp"
 #include "logic/logic.hpp"
 #include "netlist/netlist.hpp"
+#include "solver/driver_edge.hpp"
 
 namespace oa {
 
@@ -124,12 +125,6 @@ struct LibraryReaders {
     std::string opensta = "sta";
     std::string yosys   = "yosys";
 };
-
-// Driver of the input edges, sg13g2_inv_1 into four of its own inputs
-constexpr const char* kEdgeDriver       = "sg13g2_inv_1";
-constexpr const char* kEdgeDriverInput  = "A";
-constexpr const char* kEdgeDriverOutput = "Y";
-constexpr double      kEdgeFanout       = 4.0;
 
 // Writes the corner's library into the stage under its temporary name and has
 // OpenSTA and Yosys read it with no error or warning

@@ -407,4 +407,19 @@ Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin
     return side;
 }
 
+std::optional<CapacitanceOutput> capacitance_output(const CellLogic& logic, const std::string& pin) {
+    const Arc& arc = capacitance_arc(logic, pin);
+    if (arc.type != TimingType::Combinational) return std::nullopt;
+    const Assignment side = capacitance_side_state(logic, pin);
+    const Assignment after_rise = rails_after_edge(logic, pin, true, side);
+    const Assignment after_fall = rails_after_edge(logic, pin, false, side);
+    const auto high_after_rise = after_rise.find(arc.output);
+    const auto high_after_fall = after_fall.find(arc.output);
+    if (high_after_rise == after_rise.end() || high_after_fall == after_fall.end() ||
+        high_after_rise->second == high_after_fall->second) {
+        throw Error(logic.cell + ": " + arc.output + " does not switch with " + pin + " at its first side state");
+    }
+    return CapacitanceOutput{arc.output, high_after_rise->second};
+}
+
 }  // namespace oa

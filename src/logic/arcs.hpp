@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 #pragma once
 
+#include <optional>
 #include <set>
 #include <string>
 #include <vector>
@@ -77,5 +78,17 @@ const Arc& capacitance_arc(const CellLogic& logic, const std::string& pin);
 // Side state at which an input's capacitance is taken: the first side state
 // of its first arc, other inputs low. An input with no arc is an error.
 Assignment capacitance_side_state(const CellLogic& logic, const std::string& pin);
+
+// Output whose switching ends an input's capacitance bench: the output of its
+// capacitance arc, and whether it ends high after a rising edge. None when
+// that arc is a three-state arc, whose disabling edge switches no output. A
+// combinational output that does not switch both ways at the capacitance
+// side state is an error.
+struct CapacitanceOutput {
+    std::string output;
+    bool rises_on_rise = false;
+};
+
+std::optional<CapacitanceOutput> capacitance_output(const CellLogic& logic, const std::string& pin);
 
 }  // namespace oa

@@ -9,6 +9,12 @@
 
 namespace oa {
 
+// Driver of the input edges, sg13g2_inv_1 into four of its own inputs
+constexpr const char* kEdgeDriver       = "sg13g2_inv_1";
+constexpr const char* kEdgeDriverInput  = "A";
+constexpr const char* kEdgeDriverOutput = "Y";
+constexpr double      kEdgeFanout       = 4.0;
+
 struct DriverEdges {
     InputEdges edges;
     double rise_slew = 0.0;   // s, of the last rising output

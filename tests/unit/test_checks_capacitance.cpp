@@ -455,6 +455,21 @@ TEST(SwitchingBenches, InverterFallsOnARisingEdge) {
     EXPECT_DOUBLE_EQ(benches[1].slew, 60e-12);
 }
 
+TEST(SwitchingBenches, CapacitanceOutputOfEachPin) {
+    const CellLogic inverter = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_inv_1"));
+    const std::optional<CapacitanceOutput> falls = capacitance_output(inverter, "A");
+    ASSERT_TRUE(falls.has_value());
+    EXPECT_EQ(falls->output, "Y");
+    EXPECT_FALSE(falls->rises_on_rise);
+    const CellLogic buffer = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_buf_8"));
+    const std::optional<CapacitanceOutput> rises = capacitance_output(buffer, "A");
+    ASSERT_TRUE(rises.has_value());
+    EXPECT_TRUE(rises->rises_on_rise);
+    const CellLogic three_state = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2"));
+    EXPECT_FALSE(capacitance_output(three_state, "TE_B").has_value());
+    EXPECT_THROW(capacitance_output(inverter, "B"), Error);
+}
+
 // TE_B's first arc is three-state, so it keeps the charge over swing
 TEST(SwitchingBenches, ThreeStateEnableIsLeftToTheSwing) {
     const CellLogic logic = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2"));
@@ -773,9 +788,9 @@ TEST(ChargeRun, ThreeStateAgainstAcAnalysis) {
 CellCharges own_figures(const std::string& cell, const LibraryTables& header, const std::string& folder) {
     const SwitchThresholds ramp = bench_thresholds(header.thresholds, header.origin);
     const SwitchThresholds edges = library_thresholds(header);
-    const CellCharges driver = ngspice_pin_charges(kReferenceCell, kTypical, ramp, kit_point(), run_folder(folder));
+    const CellCharges driver = ngspice_pin_charges(kEdgeDriver, kTypical, ramp, kit_point(), run_folder(folder));
     const ReferenceStage reference =
-        ngspice_reference_stage(kTypical, edges, 0.5 * (driver.rise.at(kReferencePin) + driver.fall.at(kReferencePin)),
+        ngspice_reference_stage(kTypical, edges, 0.5 * (driver.rise.at(kEdgeDriverInput) + driver.fall.at(kEdgeDriverInput)),
                                 kit_point().slew, run_folder(folder));
     ChargeSettings settings;
     settings.swing_only = true;
