@@ -219,25 +219,6 @@ struct DisableJob {
 };
 
 
-// Step check on a set of points: the divisor doubles by count until halving
-// the step moves no delay by over 0.2%, because at 0.4 V one 200th of a
-// settled run still moves delays by 0.4%
-struct StepResult {
-    int divisor = 200;
-    double move = 0.0;
-    bool pass = false;
-};
-
-StepResult step_check(const std::function<double(int)>& move_at) {
-    StepResult result;
-    for (int doubling = 0; doubling <= kStepDoublings && !result.pass; ++doubling) {
-        if (doubling > 0) result.divisor *= 2;
-        result.move = move_at(result.divisor);
-        result.pass = result.move <= kStepMove;
-    }
-    return result;
-}
-
 std::string step_line(const std::string& name, const StepResult& step) {
     return name + ": step of run length / " + std::to_string(step.divisor) +
            ", halving it moves the delay by at most " + format_value(100.0 * step.move, "%.4f") + "% (limit 0.2%) " +
@@ -245,6 +226,36 @@ std::string step_line(const std::string& name, const StepResult& step) {
 }
 
 }  // namespace
+
+double timing_move(const StateTimings& first, const StateTimings& second, const std::vector<std::string>& names) {
+    if (first.size() != second.size() || first.size() != names.size()) {
+        throw Error("step check: the two runs hold different point counts");
+    }
+    double worst = 0.0;
+    for (size_t n = 0; n < first.size(); ++n) {
+        if (first[n].has_value() != second[n].has_value()) {
+            throw Error(names[n] + ": ngspice gave a delay at one step and none at the other");
+        }
+        if (!first[n]) continue;
+        if (first[n]->delay == 0.0) throw Error(names[n] + ": zero delay in the step check");
+        worst = std::max(worst, std::abs(second[n]->delay - first[n]->delay) / std::abs(first[n]->delay));
+    }
+    return worst;
+}
+
+StepResult stepped_run(const std::function<StateTimings(int)>& run_at, const std::vector<std::string>& names,
+                       StateTimings& timings) {
+    StepResult result;
+    timings = run_at(result.divisor);
+    for (int doubling = 0;; ++doubling) {
+        StateTimings finer = run_at(2 * result.divisor);
+        result.move = timing_move(timings, finer, names);
+        result.pass = result.move <= kStepMove;
+        if (result.pass || doubling >= kStepDoublings) return result;
+        result.divisor *= 2;
+        timings = std::move(finer);
+    }
+}
 
 int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     LibraryTables library = read_corner_library(liberty, corner);
@@ -338,57 +349,7 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         }
     }
 
-    // Step checks, once per corner: arcs on both edges of the first timed
-    // arc of every cell, disable benches on both edges of the first disable
-    // group. One divisor serves the corner, the largest that any cell needs.
     fs::path run_root = kit::run_root() / "unseen" / corner.name / liberty.stem();
-    StepResult arc_step;
-    arc_step.pass = true;
-    std::vector<const EdgeCase*> arc_fronts;
-    for (const auto& edge : edges) {
-        if (edge.disable()) continue;
-        bool seen = false;
-        for (const EdgeCase* front : arc_fronts) seen = seen || front->cell == edge.cell;
-        if (!seen) arc_fronts.push_back(&edge);
-    }
-    if (!arc_fronts.empty()) {
-        std::vector<std::vector<ArcPoint>> step_points(arc_fronts.size());
-        for (size_t n = 0; n < arc_fronts.size(); ++n) {
-            const EdgeCase& front = *arc_fronts[n];
-            for (const auto& job : jobs) {
-                if (job.cell == front.cell && job.hold == front.enable() &&
-                    job.point.stimulus.input == front.input && job.point.stimulus.output == front.output) {
-                    step_points[n].push_back(job.point);
-                }
-            }
-        }
-        arc_step = step_check([&](int divisor) {
-            double move = 0.0;
-            for (size_t n = 0; n < arc_fronts.size(); ++n) {
-                const EdgeCase& front = *arc_fronts[n];
-                move = std::max(move, step_halving_move(front.cell, step_points[n], corner, thresholds,
-                                                        run_root / "step" / front.cell, divisor, front.enable()));
-            }
-            return move;
-        });
-    }
-    const bool any_arc = !arc_fronts.empty();
-    StepResult disable_step;
-    disable_step.pass = true;
-    auto disable_front = std::find_if(edges.begin(), edges.end(), [](const EdgeCase& edge) { return edge.disable(); });
-    if (disable_front != edges.end()) {
-        std::vector<DisablePoint> step_points;
-        for (const auto& job : disable_jobs) {
-            if (job.cell == disable_front->cell && job.point.stimulus.input == disable_front->input &&
-                job.point.stimulus.output == disable_front->output) {
-                step_points.push_back(job.point);
-            }
-        }
-        disable_step = step_check([&](int divisor) {
-            return disable_step_move(disable_front->cell, step_points, corner, thresholds, run_root / "disable_step",
-                                     divisor);
-        });
-    }
 
     // Decks of one cell and start each, spread over the workers
     std::vector<size_t> order(jobs.size());
@@ -418,32 +379,64 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
         disable_decks.back().push_back(n);
     }
 
-    StateTimings timings(jobs.size());
-    StateTimings disable_timings(disable_jobs.size());
-    run_jobs(decks.size() + disable_decks.size(), worker_count(), [&](size_t index, int worker) {
-        fs::path folder = run_root / ("worker" + std::to_string(worker));
-        if (index < decks.size()) {
-            std::vector<ArcPoint> points;
-            for (size_t job : decks[index]) points.push_back(jobs[job].point);
-            RefSettings deck_settings;
-            deck_settings.step_divisor = arc_step.divisor;
-            deck_settings.hold_output = jobs[decks[index].front()].hold;
-            deck_settings.deck_name = "deck" + std::to_string(index);
-            std::vector<ArcTiming> result =
-                ngspice_arcs(jobs[decks[index].front()].cell, points, corner, thresholds, folder, deck_settings);
-            for (size_t n = 0; n < result.size() && n < points.size(); ++n) timings[decks[index][n]] = result[n];
-            return;
-        }
-        const std::vector<size_t>& deck = disable_decks[index - decks.size()];
-        std::vector<DisablePoint> points;
-        for (size_t job : deck) points.push_back(disable_jobs[job].point);
-        RefSettings deck_settings;
-        deck_settings.step_divisor = disable_step.divisor;
-        deck_settings.deck_name = "deck" + std::to_string(index);
-        std::vector<ArcTiming> result =
-            ngspice_disables(disable_jobs[deck.front()].cell, points, corner, thresholds, folder, deck_settings);
-        for (size_t n = 0; n < result.size() && n < points.size(); ++n) disable_timings[deck[n]] = result[n];
-    });
+    // Every deck at the step divisor and at half its step, arcs and disable
+    // benches apart, each kind with the divisor that all its decks need
+    auto job_name = [&](const std::string& cell, const std::string& input, double slew, double load) {
+        return cell + " " + input + " at slew " + format_value(slew * 1e9, "%.5f") + " ns, load " +
+               format_value(load * 1e12, "%.6f") + " pF";
+    };
+    std::vector<std::string> arc_names;
+    for (const auto& job : jobs) {
+        arc_names.push_back(job_name(job.cell, job.point.stimulus.input, job.point.slew, job.point.load));
+    }
+    std::vector<std::string> disable_names;
+    for (const auto& job : disable_jobs) {
+        disable_names.push_back(job_name(job.cell, job.point.stimulus.input, job.point.slew, job.point.load));
+    }
+
+    StateTimings timings;
+    StepResult arc_step;
+    arc_step.pass = true;
+    if (!jobs.empty()) {
+        arc_step = stepped_run([&](int divisor) {
+            StateTimings run(jobs.size());
+            run_jobs(decks.size(), worker_count(), [&](size_t index, int worker) {
+                fs::path folder = run_root / ("worker" + std::to_string(worker));
+                std::vector<ArcPoint> points;
+                for (size_t job : decks[index]) points.push_back(jobs[job].point);
+                RefSettings deck_settings;
+                deck_settings.step_divisor = divisor;
+                deck_settings.hold_output = jobs[decks[index].front()].hold;
+                deck_settings.deck_name = "deck" + std::to_string(index) + "_divisor" + std::to_string(divisor);
+                std::vector<ArcTiming> result =
+                    ngspice_arcs(jobs[decks[index].front()].cell, points, corner, thresholds, folder, deck_settings);
+                for (size_t n = 0; n < result.size() && n < points.size(); ++n) run[decks[index][n]] = result[n];
+            });
+            return run;
+        }, arc_names, timings);
+    }
+
+    StateTimings disable_timings;
+    StepResult disable_step;
+    disable_step.pass = true;
+    if (!disable_jobs.empty()) {
+        disable_step = stepped_run([&](int divisor) {
+            StateTimings run(disable_jobs.size());
+            run_jobs(disable_decks.size(), worker_count(), [&](size_t index, int worker) {
+                fs::path folder = run_root / ("worker" + std::to_string(worker));
+                const std::vector<size_t>& deck = disable_decks[index];
+                std::vector<DisablePoint> points;
+                for (size_t job : deck) points.push_back(disable_jobs[job].point);
+                RefSettings deck_settings;
+                deck_settings.step_divisor = divisor;
+                deck_settings.deck_name = "disable" + std::to_string(index) + "_divisor" + std::to_string(divisor);
+                std::vector<ArcTiming> result =
+                    ngspice_disables(disable_jobs[deck.front()].cell, points, corner, thresholds, folder, deck_settings);
+                for (size_t n = 0; n < result.size() && n < points.size(); ++n) run[deck[n]] = result[n];
+            });
+            return run;
+        }, disable_names, disable_timings);
+    }
 
     // Compare each point with its reference states
     out << "unseen-point check " << liberty.filename().string() << " corner " << corner.name << "\n";
@@ -500,8 +493,8 @@ int run_unseen_check(const fs::path& liberty, const Corner& corner, std::ostream
     out << "worst: " << labels[worst] << ", error " << format_value(errors[worst].error * 1e12, "%.3f")
         << " ps of " << format_value(errors[worst].allowed * 1e12, "%.3f") << " ps allowed ("
         << format_value(100.0 * errors[worst].error / std::abs(errors[worst].spice), "%.2f") << "% of ngspice)\n";
-    if (any_arc) out << step_line("step check", arc_step);
-    if (disable_front != edges.end()) out << step_line("disable step check", disable_step);
+    if (!jobs.empty()) out << step_line("step check", arc_step);
+    if (!disable_jobs.empty()) out << step_line("disable step check", disable_step);
 
     bool pass = all_pass && arc_step.pass && disable_step.pass;
     out << "unseen-point check " << (pass ? "PASS" : "FAIL") << "\n";

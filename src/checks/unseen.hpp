@@ -4,6 +4,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <optional>
 #include <ostream>
@@ -54,6 +55,27 @@ size_t worst_point(const std::vector<PointError>& errors);
 // ngspice result of each side state of an edge at one point, in the order of
 // its states; none where a state has no result
 using StateTimings = std::vector<std::optional<ArcTiming>>;
+
+// Step rule: every deck of a kind runs at the step divisor and again at half
+// that step. The divisor doubles by count until halving moves no delay by
+// over 0.2%, because at 0.4 V one 200th of a settled run still moves some
+// delays by 0.4%. The timings at the passing divisor are the check's.
+struct StepResult {
+    int divisor = 200;
+    double move = 0.0;
+    bool pass = false;
+};
+
+// Largest relative delay move between two runs of the same points. Runs of
+// other lengths, a point with a delay in one run only, or a zero delay fail,
+// naming the point.
+double timing_move(const StateTimings& first, const StateTimings& second, const std::vector<std::string>& names);
+
+// Runs run_at at 200 and each doubling of it, up to kStepDoublings, until the
+// move to the next doubling passes; timings receives the run at the divisor
+// returned, which is the last tried when none passes
+StepResult stepped_run(const std::function<StateTimings(int)>& run_at, const std::vector<std::string>& names,
+                       StateTimings& timings);
 
 struct PointComparison {
     PointError delay;

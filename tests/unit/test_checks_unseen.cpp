@@ -36,6 +36,83 @@ using testing_text::replaced;
 // Inputs that must fail
 // ------------------------------------------------------------------
 
+// ------------------------------------------------------------------
+// Step rule
+// ------------------------------------------------------------------
+
+namespace {
+
+StateTimings delays(const std::vector<double>& values) {
+    StateTimings timings;
+    for (double value : values) timings.push_back(ArcTiming{value, 1e-10, true});
+    return timings;
+}
+
+const std::vector<std::string> two_names = {"first point", "second point"};
+
+}  // namespace
+
+TEST(StepRule, LargestMoveInBothOrders) {
+    const StateTimings base = delays({100e-12, 200e-12});
+    EXPECT_NEAR(timing_move(base, delays({101e-12, 200.2e-12}), two_names), 0.01, 1e-12);
+    EXPECT_NEAR(timing_move(base, delays({100.1e-12, 202e-12}), two_names), 0.01, 1e-12);
+}
+
+TEST(StepRule, GarbledRunsFail) {
+    const StateTimings base = delays({100e-12, 200e-12});
+    EXPECT_THROW(timing_move(base, delays({100e-12}), two_names), Error);
+    StateTimings missing = base;
+    missing[1].reset();
+    try {
+        timing_move(base, missing, two_names);
+        FAIL() << "a delay in one run only must fail";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("second point"), std::string::npos) << error.what();
+    }
+    EXPECT_THROW(timing_move(delays({0.0, 200e-12}), base, two_names), Error);
+
+    // A point with no delay in either run is left out
+    StateTimings none = base;
+    none[0].reset();
+    StateTimings none_again = delays({0.0, 200.2e-12});
+    none_again[0].reset();
+    EXPECT_NEAR(timing_move(none, none_again, two_names), 0.001, 1e-12);
+}
+
+// A delay of 1 ns + c / divisor moves by c / (2 divisor) of about 1 ns when
+// the step is halved: just inside 0.2% at 200 for c = 0.79 ns, just past it
+// for c = 0.81 ns, which passes at 400 on the run already made
+TEST(StepRule, DivisorDoublesJustPastTheLimit) {
+    const auto run = [](double c, std::vector<int>& asked) {
+        return [c, &asked](int divisor) {
+            asked.push_back(divisor);
+            return delays({1e-9 + c * 1e-9 / divisor});
+        };
+    };
+    const std::vector<std::string> one_name = {"point"};
+    std::vector<int> asked;
+    StateTimings timings;
+    StepResult inside = stepped_run(run(0.79, asked), one_name, timings);
+    EXPECT_TRUE(inside.pass);
+    EXPECT_EQ(inside.divisor, 200);
+    EXPECT_EQ(asked, (std::vector<int>{200, 400}));
+    EXPECT_NEAR(timings[0]->delay, 1e-9 + 0.79e-9 / 200, 1e-18);
+
+    asked.clear();
+    StepResult past = stepped_run(run(0.81, asked), one_name, timings);
+    EXPECT_TRUE(past.pass);
+    EXPECT_EQ(past.divisor, 400);
+    EXPECT_EQ(asked, (std::vector<int>{200, 400, 800}));
+    EXPECT_NEAR(timings[0]->delay, 1e-9 + 0.81e-9 / 400, 1e-18);
+
+    // Never inside: the last divisor tried fails
+    asked.clear();
+    StepResult never = stepped_run(run(100.0, asked), one_name, timings);
+    EXPECT_FALSE(never.pass);
+    EXPECT_EQ(never.divisor, 1600);
+    EXPECT_EQ(asked, (std::vector<int>{200, 400, 800, 1600, 3200}));
+}
+
 TEST(UnseenCheck, MissingLibertyFails) {
     std::ostringstream out;
     EXPECT_THROW(run_unseen_check(kit::build_dir() / "runs" / "no_such.lib", kTypical, out), Error);
