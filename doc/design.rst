@@ -1280,15 +1280,19 @@ simulation.
 10.2 Reference Decks
 --------------------
 
-Reference decks set the transient step to about 1/200 of the run length,
-and once per corner the check confirms that halving it moves no delay by
-more than 0.2%. Otherwise the divisor is doubled, up to three times, before
-the check fails. The step check takes the unseen points of the first timed
-arc of every cell, and the corner's decks use the largest divisor that any
-of them needs. At tt_0p40V_m40C these points move 0.15% at most, so 1/200
-stays (unseen check on the source of 5352aea), while sg13g2_nor3_2 with A
-rising at 1 ns and 10 fF, a point outside the sample, moves 0.39% (a
-step_halving_move run on the same source) (``miss:ngspice-step-at-0p4V``).
+Reference decks set the transient step to about 1/200 of the run length.
+The unseen check runs every one of its decks at that step and again at half
+of it, arcs and disable benches apart, and takes the first divisor at which
+halving the step moves no delay by more than 0.2%. Otherwise the divisor is
+doubled, up to three times, before the check fails, and the run already
+made at the halved step serves as the next divisor's. The timings at the
+passing divisor are the ones compared with the tables. On the libraries of
+be75ffd the arcs and disable benches take 1/400 at tt_1p20V_25C (largest
+moves 0.087% and 0.128% there) and 1/200 at tt_0p40V_m40C (0.068% and
+0.041%), and the check of both corners took 190 s on eight workers (unseen
+check of the committed libraries on the source of 4f8fecd). A point that no check
+reports, sg13g2_nor3_2 with A rising at 1 ns and 10 fF at tt_0p40V_m40C,
+moved 0.39% at 1/200 in a step_halving_move run on the source of 5352aea.
 
 10.3 Sign-off
 -------------
