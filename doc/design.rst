@@ -870,7 +870,8 @@ entries, an interval that still misses the limit of Section 2 takes its
 midpoint until the axis holds 48, worst first, while intervals that miss
 only the refinement limit stay open. At tt_0p60V_125C the enable delay of
 sg13g2_ebufn_2 falls steeply and bends at TE_B edges between 9.9 ns and
-20 ns, where 32 slew entries left it 17.56% (9.52 ps) beyond the limit.
+20 ns, where 32 slew entries left it 17.56% (9.52 ps) beyond the limit
+(characterise of the release runs of 31c8e63 and be75ffd).
 With the further entries the group is written at 40 by 39 points with no
 interval beyond the limit, and the unseen check at that corner passes with
 the group's worst point at 16.36 ps of 22.80 ps allowed (fall transition at
@@ -968,9 +969,9 @@ each output carries one sg13g2_inv_1 input, its charge over swing. That is
 3.749 fF at tt_1p20V_25C, where sg13g2_inv_1 A is written as 3.247 fF
 rising and 3.376 fF falling, and 3.209 fF at tt_0p40V_m40C, where it is
 written as 3.015 fF and 2.968 fF (characterise of both CI corners on the
-source of be75ffd). The inputs of the eight CI cells written so state 0.84
-to 0.99 of their charge over swing at tt_1p20V_25C and 0.92 to 1.00 at
-tt_0p40V_m40C, inside the sign-off's factor of 1.35. rise_capacitance and
+source of be75ffd). In that run the inputs of the eight CI cells written
+so state 0.84 to 0.99 of their charge over swing at tt_1p20V_25C and 0.92
+to 1.00 at tt_0p40V_m40C, inside the sign-off's factor of 1.35. rise_capacitance and
 fall_capacitance come from the rising and falling edge, and capacitance is
 their mean.
 
@@ -1252,9 +1253,10 @@ charge over swing of sg13g2_inv_1 A, then rounds of sg13g2_inv_1 into four
 times that, each input on the library's own driver waveform at the output
 slew of the round before, until no slew moves by 0.1%
 (spice/reference_stage.sp). At tt_1p20V_25C that gave 70.60 ps rising and
-59.83 ps falling after five rounds, against the solver's 70.68 ps and
-59.99 ps, and at tt_0p40V_m40C 37.87 ns and 64.79 ns after three, against
-37.92 ns and 64.81 ns. Each pin is then driven on that edge with every
+59.83 ps falling after five rounds, and at tt_0p40V_m40C 37.87 ns and
+64.79 ns after three (capacitance check on the libraries of be75ffd),
+against the solver's 70.68 ps and 59.99 ps, and 37.92 ns and 64.81 ns
+(characterise of both CI corners on the source of be75ffd). Each pin is then driven on that edge with every
 output on that load, and the charge is read when the output passes its
 far slew threshold (spice/pin_switching.sp). Those inputs lie within 0.12%
 of ngspice at tt_1p20V_25C and within 1.23% at tt_0p40V_m40C (sg13g2_mux4_1
