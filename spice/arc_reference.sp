@@ -6,6 +6,9 @@
 
 .temp {{temp}}
 .options temp={{temp}}
+* A delay near zero is the difference of two crossing times, which the
+* default reltol of 1e-3 moves by about 0.05 ps whatever the step
+.options reltol=1e-5
 
 vdd vdd 0 {{vdd}}
 
