@@ -1282,19 +1282,23 @@ simulation.
 10.2 Reference Decks
 --------------------
 
-Reference decks set the transient step to about 1/200 of the run length.
-The unseen check runs every one of its decks at that step and again at half
-of it, arcs and disable benches apart, and takes the first divisor at which
-halving the step moves no delay by more than 0.2%. Otherwise the divisor is
-doubled, up to three times, before the check fails, and the run already
-made at the halved step serves as the next divisor's. The timings at the
-passing divisor are the ones compared with the tables. On the libraries of
-be75ffd the arcs and disable benches take 1/400 at tt_1p20V_25C (largest
-moves 0.087% and 0.128% there) and 1/200 at tt_0p40V_m40C (0.068% and
-0.041%), and the check of both corners took 190 s on eight workers (unseen
-check of the committed libraries on the source of 4f8fecd). A point that no check
-reports, sg13g2_nor3_2 with A rising at 1 ns and 10 fF at tt_0p40V_m40C,
-moved 0.39% at 1/200 in a step_halving_move run on the source of 5352aea.
+Reference decks set the transient step to about 1/200 of the run length
+and ngspice's reltol to 1e-5. The unseen check runs every one of its decks
+at that step and again at half of it, arcs and disable benches apart, and
+takes the first divisor at which halving the step moves no delay by more
+than 0.2%. Otherwise the divisor is doubled, up to three times, before the
+check fails, and the run already made at the halved step serves as the
+next divisor's. The timings at the passing divisor are the ones compared
+with the tables. The reltol matters where a delay is near zero, because
+the delay is then the difference of two crossing times: an enable delay of
+sg13g2_ebufn_2 of 8.5 ps at tt_1p20V_125C moved by 0.59% at every halving
+from 1/200 to 1/3200 with ngspice's default of 1e-3 (release run on the
+source of 53abc76, stopped there), and by 0.008% from 1/1600 to 1/3200
+with 1e-5. With 1e-5 the arcs take 1/200 at tt_1p20V_25C (largest move
+0.104%) and at tt_0p40V_m40C (0.068%), and 1/400 at tt_1p20V_125C (0.112%),
+and the disable benches take 1/400, 1/200 and 1/400 (0.127%, 0.066% and
+0.054%) (unseen checks on the source of 2bdff90, of the committed
+libraries and of the release library of 53abc76).
 
 10.3 Sign-off
 -------------
