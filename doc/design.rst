@@ -1141,16 +1141,42 @@ at tt_0p40V_m40C.
      - as inv8_loaded, with 3 fF of wire on each inner net
      - 20 fF
      - 8
+   * - inv8_unloaded
+     - as inv8_loaded, with no load on the receivers' outputs
+     - 20 fF
+     - 8
+   * - inv8_loaded_60
+     - as inv8_loaded, with 60 fF on each receiver's output
+     - 20 fF
+     - 8
+   * - inv8_loaded_150
+     - as inv8_loaded, with 150 fF on each receiver's output
+     - 20 fF
+     - 8
+   * - inv8_nor3
+     - sg13g2_inv_1 in series, each output also driving C of three
+       sg13g2_nor3_2 (A and B low) with no load on their outputs, no wire
+     - 20 fF
+     - 8
+   * - inv8_nor3_loaded_60
+     - as inv8_nor3, with 60 fF on each receiver's output
+     - 20 fF
+     - 8
 
 The path's input in ngspice is the library's input edge at the path's
 slew, which is what set_input_transition means for a library that states
 its driver waveform. spice/path_chains.py writes the Verilog and the decks
-of the five chains. The results of the check at both CI corners are given
-below (paths check on the libraries of be75ffd), beside the same check on
-ramp tables and pin capacitances of charge over swing (on the source of
-9237694), which did not hold the two loaded chains. A positive error is
-OpenSTA slow. The worst path is inv8_loaded rising at tt_1p20V_25C, +5.08%,
-and inv8_fanout rising at tt_0p40V_m40C, -7.81%.
+of the chains. The results of the check at both CI corners are given
+below (paths check on the libraries of be75ffd, which 5d38733 still
+commits; the five chains from inv8_unloaded on with the check of the commit
+that adds them), beside the same check on ramp tables and pin capacitances of
+charge over swing (on the source of 9237694), which did not hold the two
+loaded chains. A positive error is OpenSTA slow. The paths check fails at
+both CI corners: inv8_loaded_60, inv8_loaded_150 and inv8_nor3_loaded_60
+miss at tt_1p20V_25C, worst inv8_loaded_150 falling at +11.48%, and those
+three and inv8_nor3 miss at tt_0p40V_m40C, worst inv8_loaded_150 rising at
++14.39%. OpenSTA gives the same delay whatever the receivers' outputs
+carry, while ngspice does not.
 
 .. list-table:: Timed paths, OpenSTA against ngspice
    :header-rows: 1
@@ -1246,6 +1272,66 @@ and inv8_fanout rising at tt_0p40V_m40C, -7.81%.
      - +2.81%
      - not in the check
      - -2.49%
+   * - inv8_unloaded
+     - rise
+     - not in the check
+     - -4.52%
+     - not in the check
+     - -9.93%
+   * - inv8_unloaded
+     - fall
+     - not in the check
+     - -5.07%
+     - not in the check
+     - -8.67%
+   * - inv8_loaded_60
+     - rise
+     - not in the check
+     - +10.23% (fails)
+     - not in the check
+     - +10.66% (fails)
+   * - inv8_loaded_60
+     - fall
+     - not in the check
+     - +10.22% (fails)
+     - not in the check
+     - +9.83%
+   * - inv8_loaded_150
+     - rise
+     - not in the check
+     - +11.38% (fails)
+     - not in the check
+     - +14.39% (fails)
+   * - inv8_loaded_150
+     - fall
+     - not in the check
+     - +11.48% (fails)
+     - not in the check
+     - +13.22% (fails)
+   * - inv8_nor3
+     - rise
+     - not in the check
+     - -5.46%
+     - not in the check
+     - -10.74% (fails)
+   * - inv8_nor3
+     - fall
+     - not in the check
+     - -6.65%
+     - not in the check
+     - -9.41%
+   * - inv8_nor3_loaded_60
+     - rise
+     - not in the check
+     - +11.38% (fails)
+     - not in the check
+     - +12.08% (fails)
+   * - inv8_nor3_loaded_60
+     - fall
+     - not in the check
+     - +9.68%
+     - not in the check
+     - +9.95%
 
 For an input written with the charge until its output has switched, the
 capacitance check first finds the stage of Section 9 in ngspice: the

@@ -20,12 +20,20 @@ CELLS = {
     "sg13g2_nor3_2":  {"output": "Y", "pins": [("A", "chain"), ("B", 0), ("C", 0)]},
 }
 
+# Side receivers in the same form: sg13g2_nor3_2 receives on C with A and B low
+RECEIVERS = {
+    "sg13g2_inv_1":  {"output": "Y", "pins": [("A", "chain")]},
+    "sg13g2_nor3_2": {"output": "Y", "pins": [("A", 0), ("B", 0), ("C", "chain")]},
+}
+
 # ------------------------------------------------------------------
 # Paths
 # ------------------------------------------------------------------
 # "wire" puts the wire capacitor on every stage output (True), on the stage
 # outputs before the last ("inner") or on none (False). A path with "netlist"
 # is timed on that path's Verilog, which has the same cells and nets.
+# "receiver" is the cell of the side receivers (sg13g2_inv_1 when absent), and
+# "side_load" False leaves their outputs without a capacitor.
 PATHS = [
     {
         "name":        "inv8_chain",
@@ -70,6 +78,56 @@ PATHS = [
         "extras":      3,
         "wire":        "inner",
     },
+    {
+        "name":        "inv8_unloaded",
+        "netlist":     "inv8_fanout",
+        "description": "Timed path through eight sg13g2_inv_1 with unloaded receivers",
+        "title":       "Path through eight sg13g2_inv_1 whose receivers carry no load",
+        "stages":      ["sg13g2_inv_1"] * 8,
+        "extras":      3,
+        "wire":        False,
+        "side_load":   False,
+    },
+    {
+        "name":        "inv8_loaded_60",
+        "netlist":     "inv8_fanout",
+        "description": "Timed path through eight sg13g2_inv_1 with loaded receivers",
+        "title":       "Path through eight sg13g2_inv_1 whose receivers carry a load",
+        "stages":      ["sg13g2_inv_1"] * 8,
+        "extras":      3,
+        "wire":        False,
+    },
+    {
+        "name":        "inv8_loaded_150",
+        "netlist":     "inv8_fanout",
+        "description": "Timed path through eight sg13g2_inv_1 with loaded receivers",
+        "title":       "Path through eight sg13g2_inv_1 whose receivers carry a load",
+        "stages":      ["sg13g2_inv_1"] * 8,
+        "extras":      3,
+        "wire":        False,
+    },
+    {
+        "name":        "inv8_nor3",
+        "description": "Timed path through eight sg13g2_inv_1 into sg13g2_nor3_2 receivers",
+        "title":       "Path through eight sg13g2_inv_1 whose sg13g2_nor3_2 receivers carry no load",
+        "stages":      ["sg13g2_inv_1"] * 8,
+        "extras":      3,
+        "receiver":    "sg13g2_nor3_2",
+        "wire":        False,
+        "side_load":   False,
+        "note":        "Each receiver is sg13g2_nor3_2 on C, with A and B tied to ground.",
+    },
+    {
+        "name":        "inv8_nor3_loaded_60",
+        "netlist":     "inv8_nor3",
+        "description": "Timed path through eight sg13g2_inv_1 into loaded sg13g2_nor3_2 receivers",
+        "title":       "Path through eight sg13g2_inv_1 whose sg13g2_nor3_2 receivers carry a load",
+        "stages":      ["sg13g2_inv_1"] * 8,
+        "extras":      3,
+        "receiver":    "sg13g2_nor3_2",
+        "wire":        False,
+        "note":        "Each receiver is sg13g2_nor3_2 on C, with A and B tied to ground.",
+    },
 ]
 
 
@@ -90,7 +148,8 @@ def extra_output(stage, extra):
 # ------------------------------------------------------------------
 def verilog(path):
     stages = len(path["stages"])
-    width = max(len(cell) for cell in path["stages"] + ["sg13g2_inv_1"])
+    receiver = path.get("receiver", "sg13g2_inv_1")
+    width = max(len(cell) for cell in path["stages"] + [receiver])
     instance_width = len(f"extra_{stages}_{path['extras']}" if path["extras"] else f"stage_{stages}")
     lines = [
         "// " + RULE,
@@ -118,8 +177,11 @@ def verilog(path):
         lines.append(f"  {cell:<{width}} {'stage_' + str(stage):<{instance_width}} ({', '.join(connections)});")
         for extra in range(1, path["extras"] + 1):
             instance = f"extra_{stage}_{extra}"
-            ports = f".Y({extra_output(stage, extra)}), .A({stage_output(path, stage)})"
-            lines.append(f"  {'sg13g2_inv_1':<{width}} {instance:<{instance_width}} ({ports});")
+            ports = [f".{RECEIVERS[receiver]['output']}({extra_output(stage, extra)})"]
+            for pin, level in RECEIVERS[receiver]["pins"]:
+                value = stage_output(path, stage) if level == "chain" else f"1'b{level}"
+                ports.append(f".{pin}({value})")
+            lines.append(f"  {receiver:<{width}} {instance:<{instance_width}} ({', '.join(ports)});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -142,8 +204,12 @@ def copy(path, edge):
         lines.append(f"x{edge}_stage_{stage} {' '.join(nodes)} {cell}")
         for extra in range(1, path["extras"] + 1):
             output = f"{edge}_{extra_output(stage, extra)}"
-            lines.append(f"x{edge}_extra_{stage}_{extra} {output} {node} vdd 0 sg13g2_inv_1")
-            lines.append(f"c{edge}_extra_{stage}_{extra} {output} 0 {{{{extra}}}}")
+            receiver = path.get("receiver", "sg13g2_inv_1")
+            inputs = [node if level == "chain" else ("vdd" if level else "0")
+                      for _, level in RECEIVERS[receiver]["pins"]]
+            lines.append(f"x{edge}_extra_{stage}_{extra} {output} {' '.join(inputs)} vdd 0 {receiver}")
+            if path.get("side_load", True):
+                lines.append(f"c{edge}_extra_{stage}_{extra} {output} 0 {{{{extra}}}}")
         if path["wire"] is True or (path["wire"] == "inner" and stage < len(path["stages"])):
             lines.append(f"c{edge}_wire_{stage} {node} 0 {{{{wire}}}}")
     lines.append(f"c{edge} {edge}_out 0 {{{{load}}}}")

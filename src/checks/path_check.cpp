@@ -119,7 +119,29 @@ std::vector<PathCase> path_cases() {
         {"wire",  3e-15, inner},
         {"extra", 15e-15, extra_nets(8, 3)},
     };
-    return {nor_buffer, three_state, inverter_chain, inverter_fanout, gate_chain, loaded_receivers, loaded_wire};
+
+    // Receivers from no load to heavy loads: sg13g2_inv_1 on the netlist of
+    // inv8_fanout, and sg13g2_nor3_2 on C with A and B low
+    auto receivers = [&](const std::string& name, const std::string& netlist, double side_load) {
+        PathCase path = chain_case(name, 8, 20e-15);
+        path.netlist = fs::path("tests") / "cases" / ("path_" + netlist + ".v");
+        path.top_module = "path_" + netlist;
+        if (side_load > 0.0) path.net_loads = {{"extra", side_load, extra_nets(8, 3)}};
+        return path;
+    };
+
+    return {nor_buffer,
+            three_state,
+            inverter_chain,
+            inverter_fanout,
+            gate_chain,
+            loaded_receivers,
+            loaded_wire,
+            receivers("inv8_unloaded", "inv8_fanout", 0.0),
+            receivers("inv8_loaded_60", "inv8_fanout", 60e-15),
+            receivers("inv8_loaded_150", "inv8_fanout", 150e-15),
+            receivers("inv8_nor3", "inv8_nor3", 0.0),
+            receivers("inv8_nor3_loaded_60", "inv8_nor3", 60e-15)};
 }
 
 double path_error(double sta, double spice) {
@@ -333,7 +355,7 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     fs::path run_root = kit::run_root() / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
     char header[128];
-    std::snprintf(header, sizeof header, "%-16s %-5s %8s %8s %12s %12s %9s\n", "path", "edge", "slew_ps", "load_fF",
+    std::snprintf(header, sizeof header, "%-20s %-5s %8s %8s %12s %12s %9s\n", "path", "edge", "slew_ps", "load_fF",
                   "sta_ps", "spice_ps", "error_%");
     out << header;
     bool pass = true;
@@ -347,9 +369,11 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
             double error = path_error(sta_delay, spice_delay);
             bool edge_pass = error <= kPathLimit;
             char line[256];
-            std::snprintf(line, sizeof line, "%-16s %-5s %8.2f %8.2f %12.3f %12.3f %9.2f  %s\n", path.name.c_str(),
+            // Printed with its sign, positive where OpenSTA is slow
+            std::snprintf(line, sizeof line, "%-20s %-5s %8.2f %8.2f %12.3f %12.3f %+9.2f  %s\n", path.name.c_str(),
                           rise ? "rise" : "fall", path.input_slew * 1e12, path.output_load * 1e15, sta_delay * 1e12,
-                          spice_delay * 1e12, 100.0 * error, edge_pass ? "pass" : "FAIL");
+                          spice_delay * 1e12, 100.0 * (sta_delay - spice_delay) / spice_delay,
+                          edge_pass ? "pass" : "FAIL");
             out << line;
             worst = std::max(worst, error);
             pass = pass && edge_pass;

@@ -10,6 +10,7 @@
 
 #include "checks/path_check.hpp"
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "common/kit.hpp"
 #include "deck/deck.hpp"
 #include "test_checks_liberty.hpp"
@@ -110,15 +111,21 @@ TEST(PathSta, BrokenOutputFails) {
     EXPECT_THROW(parse_sta_paths("operandarcs_path fall in -1.0e-10\n" + without("operandarcs_path fall in 1.402000000e-10\n"), "in"), Error);
 }
 
-TEST(PathCases, SevenPathsWithTheirFiles) {
+TEST(PathCases, TwelvePathsWithTheirFiles) {
     std::vector<PathCase> paths = path_cases();
-    ASSERT_EQ(paths.size(), 7u);
-    const std::vector<std::string> names = {"nor3_buf8",        "ebufn_inv",   "inv8_chain",      "inv8_fanout",
-                                            "nand2_nor3_chain", "inv8_loaded", "inv8_loaded_wire"};
-    const std::vector<int> stages = {2, 2, 8, 8, 8, 8, 8};
+    ASSERT_EQ(paths.size(), 12u);
+    const std::vector<std::string> names = {"nor3_buf8",       "ebufn_inv",        "inv8_chain",     "inv8_fanout",
+                                            "nand2_nor3_chain", "inv8_loaded",     "inv8_loaded_wire",
+                                            "inv8_unloaded",    "inv8_loaded_60",  "inv8_loaded_150",
+                                            "inv8_nor3",        "inv8_nor3_loaded_60"};
+    const std::vector<std::string> netlists = {"nor3_buf8",   "ebufn_inv",   "inv8_chain",  "inv8_fanout",
+                                               "nand2_nor3_chain", "inv8_fanout", "inv8_fanout", "inv8_fanout",
+                                               "inv8_fanout", "inv8_fanout", "inv8_nor3",   "inv8_nor3"};
+    const std::vector<int> stages = {2, 2, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8};
     for (size_t n = 0; n < paths.size(); ++n) {
         EXPECT_EQ(paths[n].name, names[n]);
-        EXPECT_EQ(paths[n].top_module, "path_" + (n >= 5 ? std::string("inv8_fanout") : names[n]));
+        EXPECT_EQ(paths[n].top_module, "path_" + netlists[n]) << names[n];
+        EXPECT_EQ(paths[n].netlist, fs::path("tests") / "cases" / ("path_" + netlists[n] + ".v")) << names[n];
         EXPECT_EQ(paths[n].deck, "path_" + names[n] + ".sp");
         EXPECT_EQ(paths[n].stages, stages[n]) << names[n];
     }
@@ -129,15 +136,12 @@ TEST(PathCases, SevenPathsWithTheirFiles) {
         EXPECT_GT(path.output_load, 0.0);
     }
     EXPECT_DOUBLE_EQ(paths[2].output_load, 10e-15);
-    EXPECT_DOUBLE_EQ(paths[3].output_load, 20e-15);
-    EXPECT_DOUBLE_EQ(paths[4].output_load, 20e-15);
-    EXPECT_DOUBLE_EQ(paths[5].output_load, 20e-15);
-    EXPECT_DOUBLE_EQ(paths[6].output_load, 20e-15);
+    for (size_t n = 3; n < paths.size(); ++n) EXPECT_DOUBLE_EQ(paths[n].output_load, 20e-15) << names[n];
 }
 
 TEST(PathCases, WireAndExtraLoads) {
     std::vector<PathCase> paths = path_cases();
-    ASSERT_EQ(paths.size(), 7u);
+    ASSERT_EQ(paths.size(), 12u);
     for (size_t n = 0; n < 3; ++n) EXPECT_TRUE(paths[n].net_loads.empty()) << paths[n].name;
 
     const std::vector<std::string> stage_nets = {"node_1", "node_2", "node_3", "node_4",
@@ -169,6 +173,36 @@ TEST(PathCases, WireAndExtraLoads) {
     EXPECT_EQ(paths[6].net_loads[1].name, "extra");
     EXPECT_DOUBLE_EQ(paths[6].net_loads[1].capacitance, 15e-15);
     EXPECT_EQ(paths[6].net_loads[1].nets.size(), 24u);
+
+    // Receivers without a load carry no net load; loaded ones carry theirs on
+    // all 24 receiver outputs and no wire
+    for (size_t n : {7u, 10u}) EXPECT_TRUE(paths[n].net_loads.empty()) << paths[n].name;
+    const std::vector<std::pair<size_t, double>> loaded = {{8u, 60e-15}, {9u, 150e-15}, {11u, 60e-15}};
+    for (const auto& [n, load] : loaded) {
+        ASSERT_EQ(paths[n].net_loads.size(), 1u) << paths[n].name;
+        EXPECT_EQ(paths[n].net_loads[0].name, "extra");
+        EXPECT_DOUBLE_EQ(paths[n].net_loads[0].capacitance, load) << paths[n].name;
+        EXPECT_EQ(paths[n].net_loads[0].nets.size(), 24u);
+    }
+}
+
+// The receivers' deck carries the capacitor only where the path loads them,
+// and sg13g2_nor3_2 receives on C with A and B low
+TEST(PathCases, ReceiverDecks) {
+    std::string unloaded = read_whole_file(spice_template("path_inv8_unloaded.sp"));
+    std::string loaded = read_whole_file(spice_template("path_inv8_loaded_60.sp"));
+    std::string nor3 = read_whole_file(spice_template("path_inv8_nor3.sp"));
+    std::string nor3_loaded = read_whole_file(spice_template("path_inv8_nor3_loaded_60.sp"));
+    EXPECT_EQ(unloaded.find("{{extra}}"), std::string::npos);
+    EXPECT_EQ(nor3.find("{{extra}}"), std::string::npos);
+    EXPECT_NE(loaded.find("crise_extra_8_3 rise_extra_out_8_3 0 {{extra}}"), std::string::npos);
+    EXPECT_NE(nor3_loaded.find("cfall_extra_8_3 fall_extra_out_8_3 0 {{extra}}"), std::string::npos);
+    EXPECT_NE(nor3.find("xrise_extra_1_1 rise_extra_out_1_1 0 0 rise_node_1 vdd 0 sg13g2_nor3_2"),
+              std::string::npos);
+    EXPECT_NE(unloaded.find("xfall_extra_8_3 fall_extra_out_8_3 fall_out vdd 0 sg13g2_inv_1"), std::string::npos);
+    std::string verilog = read_whole_file(kit::source_dir() / "tests" / "cases" / "path_inv8_nor3.v");
+    EXPECT_NE(verilog.find("sg13g2_nor3_2 extra_8_3 (.Y(extra_out_8_3), .A(1'b0), .B(1'b0), .C(out));"),
+              std::string::npos);
 }
 
 // The made-up tables are planes, so OpenSTA's delays follow from this arithmetic:
@@ -313,7 +347,7 @@ TEST(PathCheck, MadeUpLibraryFailsAgainstNgspice) {
     EXPECT_EQ(status, 1);
     for (const auto& path : path_cases()) {
         for (const char* edge : {" rise ", " fall "}) {
-            std::string name = path.name + std::string(16 - path.name.size(), ' ');
+            std::string name = path.name + std::string(20 - path.name.size(), ' ');
             EXPECT_NE(out.str().find(name + edge), std::string::npos) << path.name << edge;
         }
     }
