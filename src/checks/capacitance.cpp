@@ -15,6 +15,7 @@
 #include "common/workers.hpp"
 #include "deck/deck.hpp"
 #include "solver/arc_bench.hpp"
+#include "solver/measure.hpp"
 
 namespace oa::checks {
 
@@ -67,7 +68,7 @@ std::string charge_nodes(const Cell& cell, const std::vector<std::string>& outpu
 std::vector<ChargeBench> cell_benches(const CellLogic& logic, bool swing_only = false) {
     std::vector<ChargeBench> benches;
     for (const auto& pin : logic.inputs) {
-        if (swing_only && switching_pin(logic, pin)) continue;
+        if (swing_only && centred_pin(logic, pin)) continue;
         Assignment side = capacitance_side_state(logic, pin);
         for (bool rises : {true, false}) benches.push_back({pin, rises, side});
     }
@@ -141,6 +142,13 @@ ChargePoint charge_point(const LibertyHeader& header) {
         throw Error(header.source + ": first delay index entries must be positive");
     }
     return point;
+}
+
+double heavy_load(const LibertyHeader& header) {
+    const ChargePoint point = charge_point(header);
+    const double load = header.delay_template.index_2.back() * 1e-12;
+    if (!(load > point.load)) throw Error(header.source + ": the load index does not rise to a last entry");
+    return load;
 }
 
 // ------------------------------------------------------------------
@@ -430,185 +438,258 @@ ReferenceStage ngspice_reference_stage(const Corner& corner, const SwitchThresho
                 std::to_string(kReferenceRounds) + " rounds");
 }
 
-bool switching_pin(const CellLogic& logic, const std::string& pin) {
+bool centred_pin(const CellLogic& logic, const std::string& pin) {
     return capacitance_output(logic, pin).has_value();
 }
 
-std::vector<SwitchingBench> switching_benches(const CellLogic& logic, const ReferenceStage& reference) {
-    std::vector<SwitchingBench> benches;
+std::vector<StageBench> receiver_benches(const CellLogic& logic, double heavy_load) {
+    if (!(heavy_load > 0.0)) throw Error(logic.cell + ": the heavy receiver load must be positive");
+    std::vector<StageBench> benches;
     for (const auto& pin : logic.inputs) {
-        const std::optional<CapacitanceOutput> output = capacitance_output(logic, pin);
-        if (!output) continue;
+        if (!centred_pin(logic, pin)) continue;
         const Assignment side = capacitance_side_state(logic, pin);
-        for (bool rises : {true, false}) {
-            SwitchingBench bench;
-            bench.pin = pin;
-            bench.rises = rises;
-            bench.side = side;
-            bench.output = output->output;
-            bench.output_rises = rises == output->rises_on_rise;
-            bench.slew = rises ? reference.rise_slew : reference.fall_slew;
-            benches.push_back(bench);
+        for (bool node_rises : {true, false}) {
+            for (double load : {0.0, heavy_load}) benches.push_back({pin, node_rises, side, load, 0.0});
         }
+    }
+    return benches;
+}
+
+std::vector<StageBench> ladder_benches(double input_capacitance) {
+    std::vector<StageBench> benches;
+    const std::vector<double> capacitance = ladder_capacitances(input_capacitance);
+    for (bool node_rises : {true, false}) {
+        for (double capacitor : capacitance) benches.push_back({"", node_rises, {}, 0.0, capacitor});
     }
     return benches;
 }
 
 namespace {
 
-ChargeBench as_charge_bench(const SwitchingBench& bench) { return {bench.pin, bench.rises, bench.side}; }
-
-double far_level(const SwitchingBench& bench, const SwitchThresholds& thresholds, double vdd) {
-    return (bench.output_rises ? thresholds.slew_high : thresholds.slew_low) * vdd;
-}
-
-double near_level(const SwitchingBench& bench, const SwitchThresholds& thresholds, double vdd) {
-    return (bench.output_rises ? thresholds.slew_low : thresholds.slew_high) * vdd;
-}
-
-double switching_length(const Corner& corner, const SwitchThresholds& thresholds,
-                        const std::vector<SwitchingBench>& benches, double load) {
-    double length = 0.0;
-    for (const auto& bench : benches) {
-        length = std::max(length, 1.1 * longest_edge_time(bench.slew, thresholds) +
-                                      first_run_length(corner, bench.slew, load));
-    }
-    return length;
+std::string stage_title(const StageBench& bench) {
+    const std::string edge = bench.node_rises ? "rising" : "falling";
+    if (bench.pin.empty()) return format_value(bench.capacitor * 1e15, "%.6g") + " fF, node " + edge;
+    return bench.pin + " " + edge + ", outputs " +
+           (bench.load > 0.0 ? "at " + format_value(bench.load * 1e15, "%.6g") + " fF" : "unloaded");
 }
 
 }  // namespace
 
-std::string pin_switching_deck(const Cell& cell, const std::vector<std::string>& outputs,
-                               const std::vector<SwitchingBench>& benches, const Corner& corner,
-                               const SwitchThresholds& thresholds, double load, double stop, int step_divisor) {
-    if (benches.empty()) throw Error("pin switching deck for " + cell.name + " has no benches");
+std::string pin_stage_deck(const Cell* cell, const std::vector<StageBench>& benches, const Corner& corner,
+                           const SwitchThresholds& thresholds, const ReferenceStage& reference, double stop,
+                           int step_divisor) {
+    if (benches.empty()) throw Error("pin stage deck has no benches");
     if (step_divisor < 1) throw Error("step divisor must be positive");
     if (!(corner.vdd > 0.0)) throw Error("corner " + corner.name + " has no supply");
-    if (!(load > 0.0)) throw Error("pin switching load must be positive");
-    if (!(stop > 0.0)) throw Error("pin switching run length must be positive");
-    for (const auto& output : outputs) {
-        if (!contains(cell.ports, output)) throw Error("cell " + cell.name + " has no output " + output);
+    if (!(stop > 0.0)) throw Error("pin stage run length must be positive");
+    if (!(reference.load > 0.0) || !(reference.rise_slew > 0.0) || !(reference.fall_slew > 0.0)) {
+        throw Error("pin stage deck: the reference stage needs a positive load and slews");
     }
 
-    fs::path template_path = spice_template("pin_switching.sp");
+    fs::path template_path = spice_template("pin_stage.sp");
     DeckParts parts = split_template(template_path);
     const double vdd = corner.vdd;
     std::string text;
     for (size_t n = 0; n < benches.size(); ++n) {
-        const SwitchingBench& bench = benches[n];
-        if (!contains(outputs, bench.output)) throw Error(cell.name + ": bench output " + bench.output + " is not loaded");
-        if (!(bench.slew > 0.0)) throw Error(cell.name + " " + bench.pin + ": bench slew must be positive");
+        const StageBench& bench = benches[n];
         const std::string index = std::to_string(n);
-        const ChargeBench charge = as_charge_bench(bench);
-        std::string loads;
-        for (const auto& output : outputs) {
-            loads += "cb" + index + "_" + output + " " + bench_node(cell, output, charge, index) + " 0 " +
-                     spice_number(load) + "\n";
+        const std::string label = (cell ? cell->name + " " : std::string("ladder ")) + stage_title(bench);
+        if (!(bench.load >= 0.0)) throw Error(label + ": the receiver load is negative");
+
+        std::string receiver;
+        if (bench.pin.empty()) {
+            if (!(bench.capacitor > 0.0)) throw Error(label + ": the capacitor must be positive");
+            receiver = "cb" + index + "_pin b" + index + "_node 0 " + spice_number(bench.capacitor);
+        } else {
+            if (cell == nullptr) throw Error(label + ": a pin bench needs its cell");
+            const CellLogic logic = analyse(*cell);
+            if (!contains(logic.inputs, bench.pin)) throw Error(label + ": " + bench.pin + " is not an input");
+            std::map<std::string, std::string> named = {{bench.pin, "b" + index + "_node"}};
+            for (const auto& output : logic.outputs) named[output] = "b" + index + "_" + output;
+            receiver = "xb" + index + "_receiver " +
+                       bench_instance_nodes(*cell, logic.outputs, named, bench.side, index, label) + " " +
+                       cell->name;
+            if (bench.load > 0.0) {
+                for (const auto& output : logic.outputs) {
+                    receiver += "\ncb" + index + "_" + output + " b" + index + "_" + output + " 0 " +
+                                spice_number(bench.load);
+                }
+            }
         }
-        if (!loads.empty()) loads.pop_back();
+
+        // The driver inverts, so its input falls for a rising node
+        const bool input_rises = !bench.node_rises;
+        const double slew = bench.node_rises ? reference.fall_slew : reference.rise_slew;
         std::map<std::string, std::string> values = {
             {"bench",        index},
-            {"pin",          bench.pin},
-            {"edge",         edge_name(bench.rises)},
-            {"output",       bench.output},
-            {"output_edge",  edge_name(bench.output_rises)},
-            {"output_level", spice_number(far_level(bench, thresholds, vdd))},
-            {"output_node",  bench_node(cell, bench.output, charge, index)},
-            {"input_points", edge_points(vdd, bench.rises, bench.slew, thresholds,
-                                         edge_start(bench.slew, thresholds, bench.rises))},
-            {"nodes",        charge_nodes(cell, outputs, charge, index)},
-            {"cell",         cell.name},
-            {"loads",        loads},
-            {"integrator",   spice_number(kIntegratorCapacitance)},
+            {"title",        stage_title(bench)},
+            {"input_points", edge_points(vdd, input_rises, slew, thresholds, edge_start(slew, thresholds, input_rises))},
+            {"driver",       kEdgeDriver},
+            {"node_load",    spice_number(kStageNodeInputs * reference.load)},
+            {"next_load",    spice_number(kEdgeFanout * reference.load)},
+            {"receiver",     receiver},
+            {"input_level",  spice_number(thresholds.input * vdd)},
+            {"output_level", spice_number(thresholds.output * vdd)},
+            {"last_level",   spice_number(last_threshold(thresholds, input_rises) * vdd)},
+            {"input_edge",   edge_name(input_rises)},
         };
         text += render_text(parts.bench, template_path.string(), values);
     }
     return assemble_deck(parts, template_path, corner, text, stop / step_divisor, stop);
 }
 
-CellCharges ngspice_switching_charges(const std::string& cell_name, const Corner& corner,
-                                      const SwitchThresholds& thresholds, const ReferenceStage& reference,
-                                      const fs::path& folder, const ChargeSettings& settings) {
-    const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
-    const CellLogic logic = analyse(cell);
-    const std::vector<SwitchingBench> benches = switching_benches(logic, reference);
-    const std::string stem = (settings.deck_name.empty() ? cell_name : settings.deck_name) + "_switching";
+double stage_run_length(const Corner& corner, const SwitchThresholds& thresholds, const ReferenceStage& reference) {
+    const double slowest = std::max(reference.rise_slew, reference.fall_slew);
+    return 1.1 * longest_edge_time(slowest, thresholds) +
+           2.0 * first_run_length(corner, slowest, (kStageNodeInputs + 2.0) * reference.load);
+}
 
-    CellCharges charges;
-    if (benches.empty()) return charges;
-    for (const auto& bench : benches) charges.side[bench.pin] = bench.side;
-
-    std::vector<size_t> pending(benches.size());
-    for (size_t n = 0; n < pending.size(); ++n) pending[n] = n;
-    double stop = switching_length(corner, thresholds, benches, reference.load);
-    for (int attempt = 0; !pending.empty(); ++attempt) {
-        std::vector<SwitchingBench> batch;
-        for (size_t index : pending) batch.push_back(benches[index]);
-        const std::string deck = pin_switching_deck(cell, logic.outputs, batch, corner, thresholds, reference.load,
-                                                    stop, settings.step_divisor);
-        std::set<std::string> failed;
-        const SpiceResult result =
-            run_measures(folder, stem + "_" + std::to_string(attempt) + ".sp", deck, failed);
-        charges.longest_run = stop;
-
-        std::vector<size_t> still_pending;
-        for (size_t n = 0; n < batch.size(); ++n) {
-            const SwitchingBench& bench = batch[n];
-            const std::string name = "b" + std::to_string(n);
-            const std::string label = bench_label(cell_name, as_charge_bench(bench));
-            const double start = spice_value(result, name + "_start");
-            const double near = near_level(bench, thresholds, corner.vdd);
-            if (bench.output_rises ? start >= near : start <= near) {
-                throw Error(label + ": " + bench.output + " starts at " + format_value(start, "%.4g") +
-                            " V, past its first slew threshold");
-            }
-            if (failed.count(name + "_charge")) {
+StageRun ngspice_stage_delays(const Cell* cell, const std::vector<StageBench>& benches, const Corner& corner,
+                              const SwitchThresholds& thresholds, const ReferenceStage& reference,
+                              double first_stop, const fs::path& folder, const std::string& stem,
+                              const ChargeSettings& settings, int workers) {
+    if (benches.empty()) throw Error(stem + ": no stage benches");
+    const size_t decks = (benches.size() + kStageDeckBenches - 1) / kStageDeckBenches;
+    StageRun run;
+    run.delay.assign(benches.size(), 0.0);
+    std::vector<double> stops(decks, first_stop);
+    // Each worker runs in a folder of its own, because a run copies the kit's
+    // .spiceinit beside its deck
+    run_jobs(decks, workers, [&](size_t deck_index, int worker) {
+        const fs::path worker_folder = folder / ("worker" + std::to_string(worker));
+        const size_t first = deck_index * kStageDeckBenches;
+        const size_t last = std::min(benches.size(), first + kStageDeckBenches);
+        const std::vector<StageBench> batch(benches.begin() + first, benches.begin() + last);
+        double stop = first_stop;
+        for (int attempt = 0;; ++attempt) {
+            const std::string deck =
+                pin_stage_deck(cell, batch, corner, thresholds, reference, stop, settings.step_divisor);
+            std::set<std::string> failed;
+            const SpiceResult result =
+                run_measures(worker_folder, stem + "_" + std::to_string(deck_index) + "_" + std::to_string(attempt) + ".sp",
+                             deck, failed);
+            if (!failed.empty()) {
                 if (attempt >= settings.longer_runs) {
-                    throw Error(label + ": " + bench.output + " did not pass its far slew threshold by " +
-                                format_value(stop, "%.4g") + " s after " + std::to_string(settings.longer_runs) +
-                                " longer runs");
+                    throw Error(stem + ": " + *failed.begin() + " failed at " + format_value(stop, "%.4g") +
+                                " s after " + std::to_string(settings.longer_runs) + " longer runs");
                 }
-                still_pending.push_back(pending[n]);
+                stop *= 2.0;
                 continue;
             }
-            const double charge = spice_value(result, name + "_charge") * kIntegratorCapacitance;
-            const double capacitance = (bench.rises ? charge : -charge) / corner.vdd;
-            if (!(capacitance > 0.0)) {
-                throw Error(label + ": charge " + format_value(charge, "%.4g") + " C flows the wrong way");
+            for (size_t n = 0; n < batch.size(); ++n) {
+                const double delay = spice_value(result, "b" + std::to_string(n) + "_delay");
+                if (!(delay > 0.0)) {
+                    throw Error(stem + " " + stage_title(batch[n]) + ": delay " + format_value(delay, "%.4g") +
+                                " s is not positive");
+                }
+                run.delay[first + n] = delay;
             }
-            (bench.rises ? charges.rise : charges.fall)[bench.pin] = capacitance;
+            stops[deck_index] = stop;
+            return;
         }
-        pending = still_pending;
-        stop *= 2.0;
+    });
+    run.stop = *std::max_element(stops.begin(), stops.end());
+    return run;
+}
+
+namespace {
+
+StageLadder ladder_from_run(const std::vector<double>& capacitance, const StageRun& run) {
+    StageLadder ladder;
+    ladder.capacitance = capacitance;
+    const size_t steps = capacitance.size();
+    if (run.delay.size() != 2 * steps) throw Error("ladder run has " + std::to_string(run.delay.size()) + " delays");
+    ladder.rise_delay.assign(run.delay.begin(), run.delay.begin() + steps);
+    ladder.fall_delay.assign(run.delay.begin() + steps, run.delay.end());
+    return ladder;
+}
+
+// Centred capacitance per pin from the four delays of each pin's benches, in
+// the order of receiver_benches
+CellCharges centred_from_run(const std::string& cell_name, const std::vector<StageBench>& benches,
+                             const StageRun& run, const StageLadder& ladder) {
+    if (benches.size() % 4 != 0 || run.delay.size() != benches.size()) {
+        throw Error(cell_name + ": stage benches come in fours, one delay each");
     }
+    CellCharges charges;
+    for (size_t n = 0; n < benches.size(); n += 4) {
+        const std::string& pin = benches[n].pin;
+        ReceiverDelays delays;
+        delays.light_rise = run.delay[n];
+        delays.heavy_rise = run.delay[n + 1];
+        delays.light_fall = run.delay[n + 2];
+        delays.heavy_fall = run.delay[n + 3];
+        const PinCapacitance centred = centred_capacitance(delays, ladder, cell_name + " " + pin);
+        charges.rise[pin] = centred.rise;
+        charges.fall[pin] = centred.fall;
+        charges.side[pin] = benches[n].side;
+    }
+    charges.longest_run = run.stop;
     return charges;
 }
 
-double switching_step_move(const std::string& cell_name, const Corner& corner, const SwitchThresholds& thresholds,
-                           const ReferenceStage& reference, const fs::path& folder, int step_divisor) {
+}  // namespace
+
+StageLadder ngspice_stage_ladder(const Corner& corner, const SwitchThresholds& thresholds,
+                                 const ReferenceStage& reference, const fs::path& folder,
+                                 const ChargeSettings& settings, int workers) {
+    const StageRun run = ngspice_stage_delays(nullptr, ladder_benches(reference.load), corner, thresholds, reference,
+                                              stage_run_length(corner, thresholds, reference), folder,
+                                              settings.deck_name.empty() ? "ladder" : settings.deck_name + "_ladder",
+                                              settings, workers);
+    return ladder_from_run(ladder_capacitances(reference.load), run);
+}
+
+CellCharges ngspice_centred_capacitances(const std::string& cell_name, const Corner& corner,
+                                         const SwitchThresholds& thresholds, const ReferenceStage& reference,
+                                         const StageLadder& ladder, double heavy_load, const fs::path& folder,
+                                         const ChargeSettings& settings) {
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+    const std::vector<StageBench> benches = receiver_benches(analyse(cell), heavy_load);
+    if (benches.empty()) return {};
+    const std::string stem = (settings.deck_name.empty() ? cell_name : settings.deck_name) + "_stage";
+    const StageRun run = ngspice_stage_delays(&cell, benches, corner, thresholds, reference,
+                                              stage_run_length(corner, thresholds, reference), folder, stem,
+                                              settings, 1);
+    return centred_from_run(cell_name, benches, run, ladder);
+}
+
+double centred_step_move(const std::string& cell_name, const Corner& corner, const SwitchThresholds& thresholds,
+                         const ReferenceStage& reference, double heavy_load, const fs::path& folder,
+                         int step_divisor, int workers) {
+    const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
+    const std::vector<StageBench> benches = receiver_benches(analyse(cell), heavy_load);
+    if (benches.empty()) throw Error(cell_name + ": no centred pins for the step check");
+    const std::vector<StageBench> ladder = ladder_benches(reference.load);
+
+    // The coarser step finds the length, and both steps then run at it
     ChargeSettings settings;
     settings.step_divisor = step_divisor;
-    settings.deck_name = cell_name + "_settle";
-    const CellCharges measured =
-        ngspice_switching_charges(cell_name, corner, thresholds, reference, folder, settings);
+    const double first = stage_run_length(corner, thresholds, reference);
+    const StageRun found_cell = ngspice_stage_delays(&cell, benches, corner, thresholds, reference, first, folder,
+                                                     cell_name + "_step_find", settings, workers);
+    const StageRun found_ladder = ngspice_stage_delays(nullptr, ladder, corner, thresholds, reference, first, folder,
+                                                       "ladder_step_find", settings, workers);
+    const double stop = std::max(found_cell.stop, found_ladder.stop);
+    settings.longer_runs = 0;
 
-    const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
-    const CellLogic logic = analyse(cell);
-    const std::vector<SwitchingBench> benches = switching_benches(logic, reference);
-    if (benches.empty()) throw Error(cell_name + ": no switching pins for the step check");
-    std::vector<SpiceResult> results;
+    std::vector<CellCharges> figures;
     for (int divisor : {step_divisor, 2 * step_divisor}) {
-        const std::string deck = pin_switching_deck(cell, logic.outputs, benches, corner, thresholds,
-                                                    reference.load, measured.longest_run, divisor);
-        results.push_back(run_ngspice(folder, cell_name + "_switching_divisor" + std::to_string(divisor) + ".sp",
-                                      deck));
+        settings.step_divisor = divisor;
+        const std::string tag = "_step" + std::to_string(divisor);
+        const StageRun cell_run = ngspice_stage_delays(&cell, benches, corner, thresholds, reference, stop, folder,
+                                                       cell_name + tag, settings, workers);
+        const StageRun ladder_run = ngspice_stage_delays(nullptr, ladder, corner, thresholds, reference, stop,
+                                                         folder, "ladder" + tag, settings, workers);
+        figures.push_back(centred_from_run(cell_name, benches, cell_run,
+                                           ladder_from_run(ladder_capacitances(reference.load), ladder_run)));
     }
+
     double worst = 0.0;
-    for (size_t n = 0; n < benches.size(); ++n) {
-        const std::string name = "b" + std::to_string(n) + "_charge";
-        const double first = spice_value(results[0], name);
-        if (first == 0.0) throw Error(bench_label(cell_name, as_charge_bench(benches[n])) + ": zero charge in the step check");
-        worst = std::max(worst, std::abs(spice_value(results[1], name) - first) / std::abs(first));
+    for (bool rise : {true, false}) {
+        const auto& coarse = rise ? figures[0].rise : figures[0].fall;
+        const auto& fine = rise ? figures[1].rise : figures[1].fall;
+        for (const auto& [pin, figure] : coarse) worst = std::max(worst, std::abs(fine.at(pin) - figure) / figure);
     }
     return worst;
 }
@@ -728,8 +809,14 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     const ReferenceStage reference =
         ngspice_reference_stage(corner, edges, reference_input, point.slew, run_root / "reference");
 
+    // The capacitor ladder of the stage
+    const LibertyHeader header = read_liberty_header(kit::typical_liberty());
+    const double heavy = heavy_load(header);
+    const StageLadder ladder =
+        ngspice_stage_ladder(corner, edges, reference, run_root / "ladder", ChargeSettings{}, worker_count());
+
     // Step checks, once per corner on the first cell. The divisor doubles by
-    // count until halving the step moves no charge by over 0.2%.
+    // count until halving the step moves no figure by over 0.2%.
     ChargeSettings settings;
     double move = 0.0;
     bool step_pass = false;
@@ -739,26 +826,26 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
                                 settings.step_divisor);
         step_pass = move <= kChargeStepMove;
     }
-    ChargeSettings switching_settings;
-    double switching_move = 0.0;
-    bool switching_step_pass = false;
-    for (int doubling = 0; doubling <= kChargeStepDoublings && !switching_step_pass; ++doubling) {
-        if (doubling > 0) switching_settings.step_divisor *= 2;
-        switching_move = switching_step_move(library.cells.front().name, corner, edges, reference,
-                                             run_root / "step", switching_settings.step_divisor);
-        switching_step_pass = switching_move <= kChargeStepMove;
+    ChargeSettings centred_settings;
+    double centred_move = 0.0;
+    bool centred_step_pass = false;
+    for (int doubling = 0; doubling <= kChargeStepDoublings && !centred_step_pass; ++doubling) {
+        if (doubling > 0) centred_settings.step_divisor *= 2;
+        centred_move = centred_step_move(library.cells.front().name, corner, edges, reference, heavy,
+                                         run_root / "step", centred_settings.step_divisor, worker_count());
+        centred_step_pass = centred_move <= kChargeStepMove;
     }
 
     // One cell per job: the charge over swing of the pins that are written so,
-    // and the charge until the output has switched of the others
+    // and the centred capacitance of the others
     settings.swing_only = true;
     std::vector<CellCharges> swing(library.cells.size());
-    std::vector<CellCharges> switching(library.cells.size());
+    std::vector<CellCharges> centred(library.cells.size());
     run_jobs(library.cells.size(), worker_count(), [&](size_t index, int worker) {
         fs::path folder = run_root / ("worker" + std::to_string(worker));
         swing[index] = ngspice_pin_charges(library.cells[index].name, corner, thresholds, point, folder, settings);
-        switching[index] = ngspice_switching_charges(library.cells[index].name, corner, edges, reference, folder,
-                                                     switching_settings);
+        centred[index] = ngspice_centred_capacitances(library.cells[index].name, corner, edges, reference, ladder,
+                                                      heavy, folder, centred_settings);
     });
 
     std::map<PinKey, SpiceCapacitance> spice;
@@ -766,12 +853,12 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     std::map<PinKey, std::string> measures;
     for (size_t index = 0; index < library.cells.size(); ++index) {
         const std::string& cell = library.cells[index].name;
-        for (const CellCharges* charges : {&swing[index], &switching[index]}) {
+        for (const CellCharges* charges : {&swing[index], &centred[index]}) {
             for (const auto& [pin, rise] : charges->rise) {
                 if (spice.count({cell, pin})) throw Error(cell + " pin " + pin + " is measured twice");
                 spice[{cell, pin}] = {rise, charges->fall.at(pin)};
                 sides[{cell, pin}] = charges->side.at(pin);
-                measures[{cell, pin}] = charges == &swing[index] ? "swing" : "switched";
+                measures[{cell, pin}] = charges == &swing[index] ? "swing" : "centred";
             }
         }
     }
@@ -780,10 +867,12 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     out << "capacitance check " << liberty.filename().string() << " corner " << corner.name << "\n";
     out << "swing: slew " << format_value(point.slew * 1e12, "%.2f") << " ps, load "
         << format_value(point.load * 1e15, "%.3f") << " fF\n";
-    out << "switched: " << kEdgeDriver << " " << kEdgeDriverInput << " "
-        << format_value(reference.load * 1e15, "%.4f") << " fF on each output, rising edge "
+    out << "centred: " << kEdgeDriver << " " << kEdgeDriverInput << " "
+        << format_value(reference.load * 1e15, "%.4f") << " fF, rising edge "
         << format_value(reference.rise_slew * 1e12, "%.2f") << " ps, falling edge "
-        << format_value(reference.fall_slew * 1e12, "%.2f") << " ps (" << reference.rounds << " rounds)\n";
+        << format_value(reference.fall_slew * 1e12, "%.2f") << " ps (" << reference.rounds
+        << " rounds), outputs unloaded and at " << format_value(heavy * 1e15, "%.4g") << " fF, ladder of "
+        << ladder.capacitance.size() << " capacitors\n";
     out << "cell              pin    side            measure   kind                lib_fF  spice_fF   error_%\n";
     for (const auto& row : report.rows) {
         char line[256];
@@ -801,11 +890,11 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     out << "step check: step of run length / " << settings.step_divisor << ", halving it moves the charge by at most "
         << format_value(100.0 * move, "%.4f") << "% (limit 0.2%) " << (step_pass ? "pass" : "FAIL") << "\n";
 
-    out << "switched step check: step of run length / " << switching_settings.step_divisor
-        << ", halving it moves the charge by at most " << format_value(100.0 * switching_move, "%.4f")
-        << "% (limit 0.2%) " << (switching_step_pass ? "pass" : "FAIL") << "\n";
+    out << "centred step check: step of run length / " << centred_settings.step_divisor
+        << ", halving it moves the capacitance by at most " << format_value(100.0 * centred_move, "%.4f")
+        << "% (limit 0.2%) " << (centred_step_pass ? "pass" : "FAIL") << "\n";
 
-    bool pass = report.pass && step_pass && switching_step_pass;
+    bool pass = report.pass && step_pass && centred_step_pass;
     out << "capacitance check " << (pass ? "PASS" : "FAIL") << "\n";
     return pass ? 0 : 1;
 }

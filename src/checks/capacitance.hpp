@@ -17,6 +17,7 @@
 #include "logic/logic.hpp"
 #include "netlist/netlist.hpp"
 #include "solver/driver_edge.hpp"
+#include "solver/pin_stage.hpp"
 #include "solver/stimulus.hpp"
 
 namespace oa::checks {
@@ -55,6 +56,10 @@ struct ChargePoint {
 // First slew and first load entry of the header's delay template. A header
 // not in ns and pF is an error.
 ChargePoint charge_point(const LibertyHeader& header);
+
+// Last load entry of the header's delay template, where the libraries write
+// max_capacitance
+double heavy_load(const LibertyHeader& header);
 
 // ------------------------------------------------------------------
 // ngspice benches
@@ -155,45 +160,78 @@ ReferenceStage reference_round(const Corner& corner, const SwitchThresholds& thr
 ReferenceStage ngspice_reference_stage(const Corner& corner, const SwitchThresholds& thresholds,
                                        double input_capacitance, double first_slew, const fs::path& folder);
 
-// True when a pin's written capacitance is the charge until its first arc's
-// output has switched: an input whose first arc is combinational
-bool switching_pin(const CellLogic& logic, const std::string& pin);
+// ------------------------------------------------------------------
+// Centred input capacitance (Design, Section 9)
+// ------------------------------------------------------------------
 
-struct SwitchingBench {
+// True when a pin's written capacitance is centred in the stage of the input
+// edges: an input whose first arc is combinational
+bool centred_pin(const CellLogic& logic, const std::string& pin);
+
+// One copy of the stage: the cell's pin with its side inputs held and `load`
+// on every output, or with no pin a capacitor in its place
+struct StageBench {
     std::string pin;
-    bool rises = true;
-    Assignment side;            // every other input
-    std::string output;
-    bool output_rises = true;
-    double slew = 0.0;          // s
+    bool node_rises = true;
+    Assignment side;
+    double load = 0.0;        // F
+    double capacitor = 0.0;   // F
 };
 
-// Benches of every switching pin of a cell: its capacitance side state, the
-// output of its first arc and that output's direction after each edge, at the
-// reference stage's slew of the pin's edge. An output that the logic does not
-// switch both ways is an error.
-std::vector<SwitchingBench> switching_benches(const CellLogic& logic, const ReferenceStage& reference);
+// Benches of every centred pin of a cell at its capacitance side state, with
+// the outputs unloaded and at heavy_load, for a rising and a falling node
+std::vector<StageBench> receiver_benches(const CellLogic& logic, double heavy_load);
 
-// Deck text rendered from spice/pin_switching.sp. Bench n prints bN_start, the
-// output level at time 0, and bN_charge, the integrator voltage (charge over
-// 1 fF) when the output passes its far slew threshold.
-std::string pin_switching_deck(const Cell& cell, const std::vector<std::string>& outputs,
-                               const std::vector<SwitchingBench>& benches, const Corner& corner,
-                               const SwitchThresholds& thresholds, double load, double stop, int step_divisor);
+// Benches of the capacitor ladder of ladder_capacitances, rising then falling
+std::vector<StageBench> ladder_benches(double input_capacitance);
 
-// Charge until the output has switched, over the swing, of every switching
-// pin of a kit cell, each output loaded with the reference stage's load. A
-// bench whose output does not pass its threshold is rerun at twice the length;
-// past settings.longer_runs, an output that starts past its first slew
-// threshold, or a charge the wrong way fails by name.
-CellCharges ngspice_switching_charges(const std::string& cell, const Corner& corner,
-                                      const SwitchThresholds& thresholds, const ReferenceStage& reference,
-                                      const fs::path& folder, const ChargeSettings& settings = {});
+// Deck text rendered from spice/pin_stage.sp with the reference stage's
+// driver, slews and loads. cell is null when every bench is a capacitor.
+// Bench n prints bN_delay, the driver's input threshold to the second
+// driver's output threshold, and bN_last, when that output passes its last
+// threshold.
+std::string pin_stage_deck(const Cell* cell, const std::vector<StageBench>& benches, const Corner& corner,
+                           const SwitchThresholds& thresholds, const ReferenceStage& reference, double stop,
+                           int step_divisor);
 
-// Largest relative move of any switching bench's charge when the step is
-// halved, both runs at the longest length that ngspice_switching_charges took
-double switching_step_move(const std::string& cell, const Corner& corner, const SwitchThresholds& thresholds,
-                           const ReferenceStage& reference, const fs::path& folder, int step_divisor = 200);
+struct StageRun {
+    std::vector<double> delay;   // s, per bench
+    double stop = 0.0;           // s, of the last run
+};
+
+// Delays of the benches in decks of up to kStageDeckBenches, run on the
+// workers. Each deck starts at first_stop and runs twice as long while a
+// bench's output has not passed its last threshold, up to
+// settings.longer_runs times. A non-positive delay fails by name.
+constexpr size_t kStageDeckBenches = 32;
+
+StageRun ngspice_stage_delays(const Cell* cell, const std::vector<StageBench>& benches, const Corner& corner,
+                              const SwitchThresholds& thresholds, const ReferenceStage& reference,
+                              double first_stop, const fs::path& folder, const std::string& stem,
+                              const ChargeSettings& settings, int workers);
+
+// Run length of a stage deck before any doubling
+double stage_run_length(const Corner& corner, const SwitchThresholds& thresholds, const ReferenceStage& reference);
+
+// The capacitor ladder in ngspice
+StageLadder ngspice_stage_ladder(const Corner& corner, const SwitchThresholds& thresholds,
+                                 const ReferenceStage& reference, const fs::path& folder,
+                                 const ChargeSettings& settings, int workers);
+
+// Centred capacitance of every centred pin of a kit cell: the ladder's
+// capacitance at the mean of its delays with the outputs unloaded and at
+// heavy_load, per edge
+CellCharges ngspice_centred_capacitances(const std::string& cell, const Corner& corner,
+                                         const SwitchThresholds& thresholds, const ReferenceStage& reference,
+                                         const StageLadder& ladder, double heavy_load, const fs::path& folder,
+                                         const ChargeSettings& settings = {});
+
+// Largest relative move of any centred capacitance of the cell when the step
+// is halved, the ladder and the cell's benches both run at the length that
+// the coarser step needed
+double centred_step_move(const std::string& cell, const Corner& corner, const SwitchThresholds& thresholds,
+                         const ReferenceStage& reference, double heavy_load, const fs::path& folder,
+                         int step_divisor, int workers);
 
 // ------------------------------------------------------------------
 // Comparison

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------
 #include "checks/path_check.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -127,6 +128,8 @@ std::vector<PathCase> path_cases() {
         path.netlist = fs::path("tests") / "cases" / ("path_" + netlist + ".v");
         path.top_module = "path_" + netlist;
         if (side_load > 0.0) path.net_loads = {{"extra", side_load, extra_nets(8, 3)}};
+        path.receiver = netlist == "inv8_nor3" ? "sg13g2_nor3_2" : "sg13g2_inv_1";
+        path.receiver_load = side_load;
         return path;
     };
 
@@ -140,8 +143,43 @@ std::vector<PathCase> path_cases() {
             receivers("inv8_unloaded", "inv8_fanout", 0.0),
             receivers("inv8_loaded_60", "inv8_fanout", 60e-15),
             receivers("inv8_loaded_150", "inv8_fanout", 150e-15),
+            receivers("inv8_loaded_300", "inv8_fanout", 300e-15),
             receivers("inv8_nor3", "inv8_nor3", 0.0),
-            receivers("inv8_nor3_loaded_60", "inv8_nor3", 60e-15)};
+            receivers("inv8_nor3_loaded_60", "inv8_nor3", 60e-15),
+            receivers("inv8_nor3_loaded_150", "inv8_nor3", 150e-15),
+            receivers("inv8_nor3_loaded_300", "inv8_nor3", 300e-15)};
+}
+
+double path_limit(const PathCase& path) { return path.receiver.empty() ? kPathLimit : kReceiverRangeLimit; }
+
+double receiver_floor(const std::vector<double>& spice_delays) {
+    if (spice_delays.size() < 2) throw Error("a receiver floor needs two or more chains");
+    for (double delay : spice_delays) {
+        if (!std::isfinite(delay) || !(delay > 0.0)) throw Error("a receiver chain's ngspice delay is not positive");
+    }
+    const auto [least, largest] = std::minmax_element(spice_delays.begin(), spice_delays.end());
+    return (*largest - *least) / (*largest + *least);
+}
+
+void check_receiver_range(const std::vector<PathCase>& paths, const LibraryTables& library) {
+    std::map<std::string, std::vector<double>> loads;
+    for (const auto& path : paths) {
+        if (!path.receiver.empty()) loads[path.receiver].push_back(path.receiver_load);
+    }
+    for (const auto& [receiver, family] : loads) {
+        const CellData& cell = library.cell(receiver);
+        double top = 0.0;
+        for (const auto& pin : cell.pins) {
+            if (pin.direction == "output") top = std::max(top, pin.max_capacitance * library.units.capacitance);
+        }
+        if (!(top > 0.0)) throw Error(library.origin + ": " + receiver + " writes no max_capacitance");
+        const auto [least, largest] = std::minmax_element(family.begin(), family.end());
+        if (*least != 0.0 || std::abs(*largest - top) > 1e-6 * top) {
+            throw Error("receiver-range chains of " + receiver + " run from " + std::to_string(*least * 1e15) +
+                        " fF to " + std::to_string(*largest * 1e15) + " fF, not from none to its max_capacitance " +
+                        std::to_string(top * 1e15) + " fF");
+        }
+    }
 }
 
 double path_error(double sta, double spice) {
@@ -351,35 +389,61 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     if (!fs::exists(liberty)) throw Error("Liberty file not found: " + liberty.string());
     LibraryTables library = read_corner_library(liberty, corner);
     const SwitchThresholds thresholds = library_thresholds(library);
+    const std::vector<PathCase> paths = path_cases();
+    check_receiver_range(paths, library);
 
     fs::path run_root = kit::run_root() / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
     char header[128];
-    std::snprintf(header, sizeof header, "%-20s %-5s %8s %8s %12s %12s %9s\n", "path", "edge", "slew_ps", "load_fF",
-                  "sta_ps", "spice_ps", "error_%");
+    std::snprintf(header, sizeof header, "%-20s %-5s %8s %8s %12s %12s %9s %6s\n", "path", "edge", "slew_ps",
+                  "load_fF", "sta_ps", "spice_ps", "error_%", "limit");
     out << header;
     bool pass = true;
     double worst = 0.0;
-    for (const auto& path : path_cases()) {
+    double worst_range = 0.0;
+    std::map<std::pair<std::string, bool>, std::vector<double>> floors;   // receiver, rising -> ngspice delays
+    for (const auto& path : paths) {
         PathDelays sta = sta_path_delays(liberty, library.units, path, run_root / "sta");
         PathDelays spice = spice_path_delays(path, corner, thresholds, run_root / "spice");
+        const double limit = path_limit(path);
         for (bool rise : {true, false}) {
             double sta_delay = rise ? sta.rise : sta.fall;
             double spice_delay = rise ? spice.rise : spice.fall;
             double error = path_error(sta_delay, spice_delay);
-            bool edge_pass = error <= kPathLimit;
-            char line[256];
+            bool edge_pass = error <= limit;
             // Printed with its sign, positive where OpenSTA is slow
-            std::snprintf(line, sizeof line, "%-20s %-5s %8.2f %8.2f %12.3f %12.3f %+9.2f  %s\n", path.name.c_str(),
-                          rise ? "rise" : "fall", path.input_slew * 1e12, path.output_load * 1e15, sta_delay * 1e12,
-                          spice_delay * 1e12, 100.0 * (sta_delay - spice_delay) / spice_delay,
+            char line[256];
+            std::snprintf(line, sizeof line, "%-20s %-5s %8.2f %8.2f %12.3f %12.3f %+9.2f %5.0f%%  %s\n",
+                          path.name.c_str(), rise ? "rise" : "fall", path.input_slew * 1e12,
+                          path.output_load * 1e15, sta_delay * 1e12, spice_delay * 1e12,
+                          100.0 * (sta_delay - spice_delay) / spice_delay, 100.0 * limit,
                           edge_pass ? "pass" : "FAIL");
             out << line;
-            worst = std::max(worst, error);
+            if (path.receiver.empty()) {
+                worst = std::max(worst, error);
+            } else {
+                worst_range = std::max(worst_range, error);
+                floors[{path.receiver, rise}].push_back(spice_delay);
+            }
             pass = pass && edge_pass;
         }
     }
-    char summary[128];
+
+    // The receiver-range bound's reason, measured on this corner's runs
+    double largest_floor = 0.0;
+    for (const auto& [key, delays] : floors) {
+        const double floor = receiver_floor(delays);
+        largest_floor = std::max(largest_floor, floor);
+        char line[160];
+        std::snprintf(line, sizeof line, "receiver-load floor %s %s: %.2f%% over %zu chains\n", key.first.c_str(),
+                      key.second ? "rise" : "fall", 100.0 * floor, delays.size());
+        out << line;
+    }
+    char summary[256];
+    std::snprintf(summary, sizeof summary,
+                  "receiver-range worst path error %.2f%% (limit %.0f%%), largest floor %.2f%%\n",
+                  100.0 * worst_range, 100.0 * kReceiverRangeLimit, 100.0 * largest_floor);
+    out << summary;
     std::snprintf(summary, sizeof summary, "worst path error %.2f%% (limit %.0f%%)\n", 100.0 * worst,
                   100.0 * kPathLimit);
     out << summary;

@@ -18,6 +18,9 @@ namespace fs = std::filesystem;
 
 constexpr double kPathLimit = 0.10;
 
+// Bound of the receiver-range chains (Design, Section 2)
+constexpr double kReceiverRangeLimit = 0.20;
+
 // Capacitance on named nets besides their pin loads, such as wire. The name is
 // the deck's placeholder for the same capacitors on the ngspice side.
 struct NetLoad {
@@ -37,7 +40,14 @@ struct PathCase {
     double output_load = 0.0;  // F
     int stages = 0;
     std::vector<NetLoad> net_loads;
+
+    // Receiver-range chains: the cell of the side receivers and the load on
+    // each of their outputs. Empty on the paths held at kPathLimit.
+    std::string receiver;
+    double receiver_load = 0.0;   // F
 };
+
+double path_limit(const PathCase& path);
 
 // Delays from the input port edge to the output port edge, by output edge
 struct PathDelays {
@@ -70,8 +80,19 @@ std::string path_input_points(bool rising, double vdd, double slew, const Switch
 PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const SwitchThresholds& thresholds,
                              const fs::path& folder);
 
-// 0 when both edges of every path are within 10%, 1 otherwise. A missing
-// Liberty file, tool or number throws.
+// Spread that no library with one capacitance per pin edge can beat on the
+// chains of one receiver cell and edge: OpenSTA gives them one delay, so the
+// best it can do is (largest - least) / (largest + least) of their ngspice
+// delays. Fewer than two delays or one that is not positive is an error.
+double receiver_floor(const std::vector<double>& spice_delays);
+
+// Each receiver cell's chains must run from no load to the max_capacitance
+// that the library writes on the receiver's outputs, and every chain's load
+// must lie in that range; otherwise this throws.
+void check_receiver_range(const std::vector<PathCase>& paths, const LibraryTables& library);
+
+// 0 when both edges of every path are within its limit, 1 otherwise. A
+// missing Liberty file, tool or number throws.
 int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& out);
 
 }  // namespace oa::checks

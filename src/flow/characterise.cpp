@@ -23,6 +23,7 @@
 #include "liberty/writer.hpp"
 #include "solver/arc_bench.hpp"
 #include "solver/driver_edge.hpp"
+#include "solver/pin_stage.hpp"
 
 namespace oa {
 
@@ -316,11 +317,9 @@ struct CornerBench {
     std::vector<double> slews;   // ns, the header's delay template, extended
     std::vector<double> loads;   // pF
     int workers = 1;
-    // The stage of the input edges: their slews, and the charge over swing
-    // of one input of the edge driver, which loads each output of a pin bench
-    double reference_rise_slew = 0.0;   // s
-    double reference_fall_slew = 0.0;   // s
-    double reference_load = 0.0;        // F
+    // The stage of the input edges and its capacitor ladder, for the pins
+    EdgeStage stage;
+    StageLadder ladder;
     std::shared_ptr<EdgeCache> cache = std::make_shared<EdgeCache>();
     std::shared_ptr<SolveTally> tally = std::make_shared<SolveTally>();
 };
@@ -349,22 +348,18 @@ PinCapacitance swing_capacitance(const Cell& cell, const CellLogic& logic, const
 }
 
 // Written input capacitance (Design, Section 9): at the first side state of
-// the pin's first arc, the charge drawn until that arc's output has passed
-// its far slew threshold, in the stage of the input edges. A pin whose first
-// arc is a three-state arc keeps the charge over swing.
+// the pin's first arc, the capacitor that gives the stage of the input edges
+// the mean of its delays with the pin's outputs unloaded and at
+// max_capacitance. A pin whose first arc is a three-state arc keeps the
+// charge over swing.
 PinData input_pin(const Cell& cell, const CellLogic& logic, const std::string& name,
                   const CornerBench& bench) {
-    const std::optional<CapacitanceOutput> output = capacitance_output(logic, name);
-    if (!output) return capacitance_pin(name, swing_capacitance(cell, logic, name, bench));
+    if (!capacitance_output(logic, name)) return capacitance_pin(name, swing_capacitance(cell, logic, name, bench));
     const Assignment side = capacitance_side_state(logic, name);
     const std::string label = cell.name + "/" + name + " at " + bench.corner.name;
-    SwitchingEdges edges;
-    edges.output = output->output;
-    edges.output_rises_on_rise = output->rises_on_rise;
-    edges.rise_slew = bench.reference_rise_slew;
-    edges.fall_slew = bench.reference_fall_slew;
-    return capacitance_pin(name, pin_capacitance_switching(cell, bench.lookup, bench.settings, name, side, edges,
-                                                           bench.reference_load, label));
+    const ReceiverDelays delays = receiver_delays(cell, bench.lookup, bench.settings, name, side, bench.stage,
+                                                  bench.loads.back() * 1e-12, label);
+    return capacitance_pin(name, centred_capacitance(delays, bench.ladder, label));
 }
 
 // Points per table axis. The enable arc of sg13g2_ebufn_2 bends sharply at
@@ -693,9 +688,12 @@ InputEdges driver_edges(const Cell& driver, CornerBench& bench) {
     std::snprintf(text, sizeof text, " into %.3g fF: %d rounds, rising %.4g ns, falling %.4g ns", load * 1e15,
                   found.rounds, found.rise_slew * 1e9, found.fall_slew * 1e9);
     progress(label + text);
-    bench.reference_rise_slew = found.rise_slew;
-    bench.reference_fall_slew = found.fall_slew;
-    bench.reference_load = load / kEdgeFanout;
+    bench.stage.driver = &driver;
+    bench.stage.input = kEdgeDriverInput;
+    bench.stage.output = kEdgeDriverOutput;
+    bench.stage.input_capacitance = load / kEdgeFanout;
+    bench.stage.rise_slew = found.rise_slew;
+    bench.stage.fall_slew = found.fall_slew;
     return found.edges;
 }
 
@@ -746,6 +744,7 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
     bench.settings.vdd = corner.vdd;
     bench.settings.thresholds = bench_thresholds(header.thresholds, header.source);
     bench.settings.thresholds.edges = driver_edges(driver, bench);
+    bench.ladder = stage_ladder(bench.stage, bench.lookup, bench.settings, workers, "stage ladder at " + corner.name);
 
     if (!cells.empty()) bench.slews = covering_slew_index(cells, logics, bench);
 

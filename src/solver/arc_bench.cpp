@@ -381,47 +381,6 @@ PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& looku
     return result;
 }
 
-PinCapacitance pin_capacitance_switching(const Cell& cell, const DeviceLookup& lookup,
-                                         const BenchSettings& settings, const std::string& pin,
-                                         const Assignment& side, const SwitchingEdges& edges, double load,
-                                         const std::string& label, const GateShifts& shifts) {
-    PinCapacitance result;
-    for (bool rises : {true, false}) {
-        const double slew = rises ? edges.rise_slew : edges.fall_slew;
-        const bool output_rises = rises == edges.output_rises_on_rise;
-        const std::string edge_label = label + (rises ? ", rising " : ", falling ") + pin;
-        const Circuit circuit = bench_circuit(cell, lookup, settings, pin, rises, side, cell_outputs(cell),
-                                              slew, load, edge_label, shifts);
-        const double near = (output_rises ? settings.thresholds.slew_low : settings.thresholds.slew_high) *
-                            settings.vdd;
-        const double far = (output_rises ? settings.thresholds.slew_high : settings.thresholds.slew_low) *
-                           settings.vdd;
-
-        Transient run(circuit, settings.solver, edge_label);
-        const double first_stop = 2.0 * edge_time(slew, settings.thresholds, rises);
-        run.run_until(first_stop);
-        const double start = run.waveforms().net(edges.output).front();
-        if (output_rises ? start >= near : start <= near) {
-            throw Error(edge_label + ": " + edges.output + " starts at " + format(start) +
-                        " V, past its first slew threshold");
-        }
-        run_until_passed(run, {{edges.output, far, output_rises}}, first_stop, settings.extensions, edge_label);
-        const Waveforms& waves = run.waveforms();
-        const std::vector<double>& output = waves.net(edges.output);
-        const double crossed = crossing_time(waves.time, output, far, output_rises, 0.0, edge_label);
-
-        // Charge at the crossing, linear between the samples around it
-        const std::vector<double>& charge = waves.source_charge(pin);
-        size_t after = 1;
-        while (after + 1 < waves.time.size() && waves.time[after] < crossed) ++after;
-        const double span = waves.time[after] - waves.time[after - 1];
-        const double share = span > 0.0 ? (crossed - waves.time[after - 1]) / span : 1.0;
-        const double drawn = charge[after - 1] + share * (charge[after] - charge[after - 1]);
-        (rises ? result.rise : result.fall) = (rises ? drawn : -drawn) / settings.vdd;
-    }
-    return result;
-}
-
 double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
                        const BenchSettings& settings, const std::string& pin,
                        const Assignment& side, const EdgeRails& rails, double slew, double load,

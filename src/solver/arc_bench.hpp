@@ -139,26 +139,6 @@ PinCapacitance pin_capacitance_edges(const Cell& cell, const DeviceLookup& looku
                                      double load, const std::string& label,
                                      const GateShifts& shifts = {});
 
-// Charge that `pin` draws from the start of its edge until `output` has
-// passed its far slew threshold (the upper one when it rises), over the
-// swing, for a rising and a falling pin edge. Charge drawn later moves
-// neither the arrival nor the slew of the output. The pin follows the
-// corner's input edge at rise_slew or fall_slew, and every output carries
-// `load`. `output_rises_on_rise` gives the output's direction after a rising
-// pin edge. An output that does not start on the rail it leaves, or does not
-// pass its threshold within the run's extensions, fails by name.
-struct SwitchingEdges {
-    std::string output;
-    bool output_rises_on_rise = false;
-    double rise_slew = 0.0;   // s
-    double fall_slew = 0.0;   // s
-};
-
-PinCapacitance pin_capacitance_switching(const Cell& cell, const DeviceLookup& lookup,
-                                         const BenchSettings& settings, const std::string& pin,
-                                         const Assignment& side, const SwitchingEdges& edges, double load,
-                                         const std::string& label, const GateShifts& shifts = {});
-
 double pin_capacitance(const Cell& cell, const DeviceLookup& lookup,
                        const BenchSettings& settings, const std::string& pin,
                        const Assignment& side, const EdgeRails& rails, double slew, double load,

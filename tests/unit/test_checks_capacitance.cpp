@@ -17,6 +17,7 @@
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
+#include "common/workers.hpp"
 #include "deck/deck.hpp"
 #include "flow/characterise.hpp"
 #include "liberty/header.hpp"
@@ -391,6 +392,18 @@ TEST(ChargePoint, FirstEntriesOfTheKitTemplate) {
     EXPECT_THROW(charge_point(other), Error);
 }
 
+TEST(ChargePoint, HeavyLoadIsTheLastLoadEntry) {
+    LibertyHeader header = read_liberty_header(kit::typical_liberty());
+    EXPECT_DOUBLE_EQ(heavy_load(header), header.delay_template.index_2.back() * 1e-12);
+    EXPECT_DOUBLE_EQ(heavy_load(header), 300e-15);
+    LibertyHeader other = header;
+    other.delay_template.index_2 = {header.delay_template.index_2.front()};
+    EXPECT_THROW(heavy_load(other), Error);
+    other = header;
+    other.capacitive_load_name = "ff";
+    EXPECT_THROW(heavy_load(other), Error);
+}
+
 TEST(ChargeDeck, HoldsSideLevelsLoadsAndIntegrator) {
     Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
     ChargeBench bench{"A", true, {{"B", false}, {"C", true}}};
@@ -440,22 +453,21 @@ TEST(ChargeDeck, ThreeStateSideFromDriverOffState) {
 // Charge until the output has switched
 // ------------------------------------------------------------------
 
-TEST(SwitchingBenches, InverterFallsOnARisingEdge) {
+TEST(StageBenches, FourBenchesPerCentredPin) {
     const CellLogic logic = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_inv_1"));
-    const ReferenceStage reference{70e-12, 60e-12, 3.7e-15, 3};
-    const std::vector<SwitchingBench> benches = switching_benches(logic, reference);
-    ASSERT_EQ(benches.size(), 2u);
-    EXPECT_EQ(benches[0].pin, "A");
-    EXPECT_TRUE(benches[0].rises);
-    EXPECT_EQ(benches[0].output, "Y");
-    EXPECT_FALSE(benches[0].output_rises);
-    EXPECT_DOUBLE_EQ(benches[0].slew, 70e-12);
-    EXPECT_FALSE(benches[1].rises);
-    EXPECT_TRUE(benches[1].output_rises);
-    EXPECT_DOUBLE_EQ(benches[1].slew, 60e-12);
+    const std::vector<StageBench> benches = receiver_benches(logic, 300e-15);
+    ASSERT_EQ(benches.size(), 4u);
+    const std::vector<std::pair<bool, double>> order = {{true, 0.0}, {true, 300e-15}, {false, 0.0}, {false, 300e-15}};
+    for (size_t n = 0; n < benches.size(); ++n) {
+        EXPECT_EQ(benches[n].pin, "A");
+        EXPECT_EQ(benches[n].node_rises, order[n].first);
+        EXPECT_DOUBLE_EQ(benches[n].load, order[n].second);
+        EXPECT_DOUBLE_EQ(benches[n].capacitor, 0.0);
+    }
+    EXPECT_THROW(receiver_benches(logic, 0.0), Error);
 }
 
-TEST(SwitchingBenches, CapacitanceOutputOfEachPin) {
+TEST(StageBenches, CapacitanceOutputOfEachPin) {
     const CellLogic inverter = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_inv_1"));
     const std::optional<CapacitanceOutput> falls = capacitance_output(inverter, "A");
     ASSERT_TRUE(falls.has_value());
@@ -471,57 +483,85 @@ TEST(SwitchingBenches, CapacitanceOutputOfEachPin) {
 }
 
 // TE_B's first arc is three-state, so it keeps the charge over swing
-TEST(SwitchingBenches, ThreeStateEnableIsLeftToTheSwing) {
+TEST(StageBenches, ThreeStateEnableIsLeftToTheSwing) {
     const CellLogic logic = analyse(read_spice_cell(kit::stdcell_spice(), "sg13g2_ebufn_2"));
-    EXPECT_TRUE(switching_pin(logic, "A"));
-    EXPECT_FALSE(switching_pin(logic, "TE_B"));
-    const std::vector<SwitchingBench> benches = switching_benches(logic, {70e-12, 60e-12, 3.7e-15, 3});
-    ASSERT_EQ(benches.size(), 2u);
-    EXPECT_EQ(benches[0].pin, "A");
-    EXPECT_EQ(benches[0].output, "Z");
-    EXPECT_TRUE(benches[0].output_rises);
-    EXPECT_EQ(benches[0].side, (Assignment{{"TE_B", false}}));
-    EXPECT_THROW(switching_pin(logic, "Q"), Error);
+    EXPECT_TRUE(centred_pin(logic, "A"));
+    EXPECT_FALSE(centred_pin(logic, "TE_B"));
+    const std::vector<StageBench> benches = receiver_benches(logic, 300e-15);
+    ASSERT_EQ(benches.size(), 4u);
+    for (const auto& bench : benches) {
+        EXPECT_EQ(bench.pin, "A");
+        EXPECT_EQ(bench.side, (Assignment{{"TE_B", false}}));
+    }
+    EXPECT_THROW(centred_pin(logic, "Q"), Error);
 }
 
-TEST(SwitchingDeck, HoldsEdgeLoadsAndMeasure) {
+TEST(StageBenches, LadderRisingThenFalling) {
+    const std::vector<StageBench> benches = ladder_benches(3.7e-15);
+    const std::vector<double> capacitance = ladder_capacitances(3.7e-15);
+    ASSERT_EQ(benches.size(), 2 * capacitance.size());
+    for (size_t n = 0; n < benches.size(); ++n) {
+        EXPECT_TRUE(benches[n].pin.empty());
+        EXPECT_EQ(benches[n].node_rises, n < capacitance.size());
+        EXPECT_DOUBLE_EQ(benches[n].capacitor, capacitance[n % capacitance.size()]);
+    }
+}
+
+const ReferenceStage kStage{70e-12, 60e-12, 3.7e-15, 3};
+
+TEST(StageDeck, HoldsDriverReceiverLoadsAndMeasures) {
     Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
-    SwitchingBench bench{"A", true, {{"B", false}, {"C", false}}, "Y", false, 60e-12};
-    std::string deck = pin_switching_deck(cell, {"Y"}, {bench}, kTypical, made_up::fractions(), 3e-15, 1e-9, 200);
-    EXPECT_NE(deck.find("xb0 b0_Y b0_pin 0 0 vdd 0 sg13g2_nor3_2"), std::string::npos) << deck;
-    EXPECT_NE(deck.find("cb0_Y b0_Y 0 3e-15"), std::string::npos) << deck;
-    EXPECT_NE(deck.find(".meas tran b0_charge find v(b0_charge) when v(b0_Y)=0.24 fall=1"), std::string::npos)
-        << deck;
-    EXPECT_NE(deck.find(".meas tran b0_start find v(b0_Y) at=0"), std::string::npos) << deck;
-    EXPECT_NE(deck.find("vb0 b0_pin 0 pwl(0 0 "), std::string::npos) << deck;
+    const StageBench heavy{"C", true, {{"A", false}, {"B", false}}, 300e-15, 0.0};
+    std::string deck = pin_stage_deck(&cell, {heavy}, kTypical, made_up::fractions(), kStage, 1e-9, 200);
+    EXPECT_NE(deck.find("xb0_driver b0_node b0_in vdd 0 sg13g2_inv_1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("cb0_node b0_node 0 7.4e-15"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("xb0_next b0_next b0_node vdd 0 sg13g2_inv_1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("cb0_next b0_next 0 1.48e-14"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("xb0_receiver b0_Y 0 0 b0_node vdd 0 sg13g2_nor3_2"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("cb0_Y b0_Y 0 3e-13"), std::string::npos) << deck;
+    // A rising node comes from a falling driver input at the falling slew
+    EXPECT_NE(deck.find("vb0 b0_in 0 pwl(0 1.2 "), std::string::npos) << deck;
+    EXPECT_NE(deck.find(".meas tran b0_delay trig v(b0_in) val=0.6 fall=1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("+ targ v(b0_next) val=0.6 fall=1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find(".meas tran b0_last when v(b0_next)=0.24 fall=1"), std::string::npos) << deck;
     EXPECT_NE(deck.find(".tran 5e-12 1e-09"), std::string::npos) << deck;
 
-    // A rising output is measured at the upper threshold
-    bench.rises = false;
-    bench.output_rises = true;
-    deck = pin_switching_deck(cell, {"Y"}, {bench}, kTypical, made_up::fractions(), 3e-15, 1e-9, 200);
-    EXPECT_NE(deck.find("when v(b0_Y)=0.96 rise=1"), std::string::npos) << deck;
+    // No load on the light bench, and a capacitor in the pin's place
+    const StageBench light{"C", false, {{"A", false}, {"B", false}}, 0.0, 0.0};
+    const StageBench capacitor{"", false, {}, 0.0, 4.2e-15};
+    deck = pin_stage_deck(&cell, {light, capacitor}, kTypical, made_up::fractions(), kStage, 1e-9, 200);
+    EXPECT_EQ(deck.find("cb0_Y"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("vb0 b0_in 0 pwl(0 0 "), std::string::npos) << deck;
+    EXPECT_NE(deck.find("+ targ v(b0_next) val=0.6 rise=1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("cb1_pin b1_node 0 4.2e-15"), std::string::npos) << deck;
+    EXPECT_EQ(deck.find("xb1_receiver"), std::string::npos) << deck;
 }
 
-TEST(SwitchingDeck, BadInputsFail) {
+TEST(StageDeck, BadInputsFail) {
     Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_nor3_2");
-    const SwitchingBench bench{"A", true, {{"B", false}, {"C", false}}, "Y", false, 60e-12};
-    const auto deck = [&](const std::vector<SwitchingBench>& benches, double load, double stop) {
-        return pin_switching_deck(cell, {"Y"}, benches, kTypical, made_up::fractions(), load, stop, 200);
+    const StageBench bench{"C", true, {{"A", false}, {"B", false}}, 300e-15, 0.0};
+    const auto deck = [&](const Cell* of, const std::vector<StageBench>& benches, const ReferenceStage& stage,
+                          double stop, int divisor) {
+        return pin_stage_deck(of, benches, kTypical, made_up::fractions(), stage, stop, divisor);
     };
-    EXPECT_NO_THROW(deck({bench}, 3e-15, 1e-9));
-    EXPECT_THROW(deck({}, 3e-15, 1e-9), Error);
-    EXPECT_THROW(deck({bench}, 0.0, 1e-9), Error);
-    EXPECT_THROW(deck({bench}, 3e-15, 0.0), Error);
-    SwitchingBench other = bench;
-    other.output = "Q";
-    EXPECT_THROW(deck({other}, 3e-15, 1e-9), Error);
+    EXPECT_NO_THROW(deck(&cell, {bench}, kStage, 1e-9, 200));
+    EXPECT_THROW(deck(&cell, {}, kStage, 1e-9, 200), Error);
+    EXPECT_THROW(deck(&cell, {bench}, kStage, 0.0, 200), Error);
+    EXPECT_THROW(deck(&cell, {bench}, kStage, 1e-9, 0), Error);
+    EXPECT_THROW(deck(nullptr, {bench}, kStage, 1e-9, 200), Error);
+    EXPECT_THROW(deck(&cell, {bench}, {70e-12, 60e-12, 0.0, 3}, 1e-9, 200), Error);
+    EXPECT_THROW(deck(&cell, {bench}, {0.0, 60e-12, 3.7e-15, 3}, 1e-9, 200), Error);
+    StageBench other = bench;
+    other.pin = "Y";
+    EXPECT_THROW(deck(&cell, {other}, kStage, 1e-9, 200), Error);
     other = bench;
-    other.slew = 0.0;
-    EXPECT_THROW(deck({other}, 3e-15, 1e-9), Error);
+    other.side = {{"A", false}};
+    EXPECT_THROW(deck(&cell, {other}, kStage, 1e-9, 200), Error);
     other = bench;
-    other.side = {{"B", false}};
-    EXPECT_THROW(deck({other}, 3e-15, 1e-9), Error);
+    other.load = -1e-15;
+    EXPECT_THROW(deck(&cell, {other}, kStage, 1e-9, 200), Error);
+    const StageBench no_capacitor{"", true, {}, 0.0, 0.0};
+    EXPECT_THROW(deck(&cell, {no_capacitor}, kStage, 1e-9, 200), Error);
 }
 
 TEST(ReferenceStage, BadInputsFail) {
@@ -637,28 +677,41 @@ TEST(ReferenceStage, RoundsSettle) {
     EXPECT_LT(settled.rise_slew, 150e-12);
 }
 
-// The charge until Y has switched against the charge over swing of the same
-// pin: less, and more than two thirds of it, on both edges
-TEST(ChargeRun, SwitchingBelowSwing) {
-    const fs::path folder = run_folder("switching");
-    const ReferenceStage reference{70e-12, 60e-12, 3.7e-15, 3};
-    const CellCharges switched =
-        ngspice_switching_charges("sg13g2_inv_1", kTypical, made_up::fractions(), reference, folder);
-    const CellCharges swing = ngspice_pin_charges("sg13g2_inv_1", kTypical, made_up::fractions(), kit_point(), folder);
-    for (const auto* edge : {&switched.rise, &switched.fall}) {
-        const auto& whole = edge == &switched.rise ? swing.rise : swing.fall;
-        EXPECT_LT(edge->at("A"), whole.at("A"));
-        EXPECT_GT(edge->at("A"), 0.67 * whole.at("A"));
-    }
-
-    // A run too short for the output to pass its threshold names the measure
+// inv_1 A on the stage: its outputs unloaded give a longer delay than at
+// 300 fF, on both edges, because its output then swings during the node's
+// edge, so the centred figure lies between the two ladder figures
+TEST(StageRun, CentredBetweenLightAndHeavy) {
+    const fs::path folder = run_folder("stage");
     const Cell cell = read_spice_cell(kit::stdcell_spice(), "sg13g2_inv_1");
-    const SwitchingBench bench{"A", true, {}, "Y", false, 70e-12};
-    std::set<std::string> failed;
-    run_measures(folder, "too_short.sp",
-                 pin_switching_deck(cell, {"Y"}, {bench}, kTypical, made_up::fractions(), 3.7e-15, 20e-12, 200),
-                 failed);
-    EXPECT_EQ(failed, (std::set<std::string>{"b0_charge"}));
+    const std::vector<StageBench> benches = receiver_benches(analyse(cell), 300e-15);
+    const StageRun run = ngspice_stage_delays(&cell, benches, kTypical, made_up::fractions(), kStage,
+                                              stage_run_length(kTypical, made_up::fractions(), kStage), folder,
+                                              "inv", ChargeSettings{}, 1);
+    ASSERT_EQ(run.delay.size(), 4u);
+    EXPECT_GT(run.delay[0], run.delay[1]);
+    EXPECT_GT(run.delay[2], run.delay[3]);
+
+    const StageLadder ladder = ngspice_stage_ladder(kTypical, made_up::fractions(), kStage, folder, ChargeSettings{}, 4);
+    const CellCharges centred = ngspice_centred_capacitances("sg13g2_inv_1", kTypical, made_up::fractions(), kStage,
+                                                              ladder, 300e-15, folder);
+    const double heavy_rise = ladder_capacitance(ladder.capacitance, ladder.rise_delay, run.delay[1], "heavy");
+    const double light_rise = ladder_capacitance(ladder.capacitance, ladder.rise_delay, run.delay[0], "light");
+    std::cout << "inv_1 A rising: unloaded " << light_rise * 1e15 << " fF, 300 fF " << heavy_rise * 1e15
+              << " fF, centred " << centred.rise.at("A") * 1e15 << " fF\n";
+    EXPECT_GT(centred.rise.at("A"), heavy_rise);
+    EXPECT_LT(centred.rise.at("A"), light_rise);
+    EXPECT_EQ(centred.side.at("A"), Assignment{});
+
+    // A run too short for the second driver's output names its measure
+    ChargeSettings once;
+    once.longer_runs = 0;
+    try {
+        ngspice_stage_delays(&cell, {benches[0]}, kTypical, made_up::fractions(), kStage, 20e-12, folder, "short",
+                             once, 1);
+        FAIL() << "a run too short must fail";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("b0_"), std::string::npos) << error.what();
+    }
 }
 
 TEST(ChargeRun, MissingSimulatorFails) {
@@ -783,8 +836,8 @@ TEST(ChargeRun, ThreeStateAgainstAcAnalysis) {
 
 // ebufn_2 from its own ngspice figures passes, and Z 10% off fails by name
 // The figures the check takes, from the same ngspice runs in the same order:
-// the charge over swing of sg13g2_inv_1 A, the reference stage, and each pin's
-// charge over swing or until its output has switched
+// the charge over swing of sg13g2_inv_1 A, the reference stage, the ladder,
+// and each pin's charge over swing or its centred capacitance
 CellCharges own_figures(const std::string& cell, const LibraryTables& header, const std::string& folder) {
     const SwitchThresholds ramp = bench_thresholds(header.thresholds, header.origin);
     const SwitchThresholds edges = library_thresholds(header);
@@ -792,13 +845,17 @@ CellCharges own_figures(const std::string& cell, const LibraryTables& header, co
     const ReferenceStage reference =
         ngspice_reference_stage(kTypical, edges, 0.5 * (driver.rise.at(kEdgeDriverInput) + driver.fall.at(kEdgeDriverInput)),
                                 kit_point().slew, run_folder(folder));
+    const StageLadder ladder =
+        ngspice_stage_ladder(kTypical, edges, reference, run_folder(folder), ChargeSettings{}, worker_count());
     ChargeSettings settings;
     settings.swing_only = true;
     CellCharges charges = ngspice_pin_charges(cell, kTypical, ramp, kit_point(), run_folder(folder), settings);
-    const CellCharges switched = ngspice_switching_charges(cell, kTypical, edges, reference, run_folder(folder));
-    for (const auto& [pin, rise] : switched.rise) {
+    const double heavy = heavy_load(read_liberty_header(kit::typical_liberty()));
+    const CellCharges centred =
+        ngspice_centred_capacitances(cell, kTypical, edges, reference, ladder, heavy, run_folder(folder));
+    for (const auto& [pin, rise] : centred.rise) {
         charges.rise[pin] = rise;
-        charges.fall[pin] = switched.fall.at(pin);
+        charges.fall[pin] = centred.fall.at(pin);
     }
     return charges;
 }
@@ -851,8 +908,8 @@ TEST(CapacitanceCheck, OwnFiguresPassAndTenPercentOffFails) {
     std::cout << out.str();
     EXPECT_EQ(status, 0);
     EXPECT_NE(out.str().find("(limit 0.2%) pass"), std::string::npos);
-    EXPECT_NE(out.str().find("switched step check"), std::string::npos);
-    EXPECT_NE(out.str().find("switched: sg13g2_inv_1 A"), std::string::npos);
+    EXPECT_NE(out.str().find("centred step check"), std::string::npos);
+    EXPECT_NE(out.str().find("centred: sg13g2_inv_1 A"), std::string::npos);
     EXPECT_NE(out.str().find("capacitance check PASS"), std::string::npos);
 
     auto pins = exact_pins(figures);

@@ -198,7 +198,7 @@ inline std::string header(const std::string& name, double voltage, double temper
 inline std::string nor_cell(bool every_arc) {
     std::string text = "  cell (sg13g2_nor3_2) {\n    area : 10;\n";
     for (const char* pin : {"A", "B", "C"}) text += input_pin(pin, kNorInputCapacitance);
-    text += "    pin (Y) {\n      direction : output;\n      function : \"!(A|B|C)\";\n";
+    text += "    pin (Y) {\n      direction : output;\n      max_capacitance : 0.3;\n      function : \"!(A|B|C)\";\n";
     text += timing("A", "negative_unate", nor_planes());
     if (every_arc) {
         text += timing("B", "negative_unate", nor_planes());
@@ -265,7 +265,7 @@ inline std::string three_state_cell() {
 inline std::string inverter_cell() {
     std::string text = "  cell (sg13g2_inv_1) {\n    area : 5;\n";
     text += input_pin("A", kInverterInputCapacitance);
-    text += "    pin (Y) {\n      direction : output;\n      function : \"!A\";\n";
+    text += "    pin (Y) {\n      direction : output;\n      max_capacitance : 0.3;\n      function : \"!A\";\n";
     text += timing("A", "negative_unate", inverter_planes());
     text += "    }\n  }\n";
     return text;

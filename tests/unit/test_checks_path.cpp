@@ -5,10 +5,13 @@
 
 #include "test_paths.hpp"
 
+#include <cmath>
 #include <cstdlib>
+#include <map>
 #include <sstream>
 
 #include "checks/path_check.hpp"
+#include "checks/reference.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
@@ -111,17 +114,18 @@ TEST(PathSta, BrokenOutputFails) {
     EXPECT_THROW(parse_sta_paths("operandarcs_path fall in -1.0e-10\n" + without("operandarcs_path fall in 1.402000000e-10\n"), "in"), Error);
 }
 
-TEST(PathCases, TwelvePathsWithTheirFiles) {
+TEST(PathCases, FifteenPathsWithTheirFiles) {
     std::vector<PathCase> paths = path_cases();
-    ASSERT_EQ(paths.size(), 12u);
-    const std::vector<std::string> names = {"nor3_buf8",       "ebufn_inv",        "inv8_chain",     "inv8_fanout",
-                                            "nand2_nor3_chain", "inv8_loaded",     "inv8_loaded_wire",
-                                            "inv8_unloaded",    "inv8_loaded_60",  "inv8_loaded_150",
-                                            "inv8_nor3",        "inv8_nor3_loaded_60"};
-    const std::vector<std::string> netlists = {"nor3_buf8",   "ebufn_inv",   "inv8_chain",  "inv8_fanout",
-                                               "nand2_nor3_chain", "inv8_fanout", "inv8_fanout", "inv8_fanout",
-                                               "inv8_fanout", "inv8_fanout", "inv8_nor3",   "inv8_nor3"};
-    const std::vector<int> stages = {2, 2, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8};
+    ASSERT_EQ(paths.size(), 15u);
+    const std::vector<std::string> names = {
+        "nor3_buf8",       "ebufn_inv",      "inv8_chain",      "inv8_fanout",     "nand2_nor3_chain",
+        "inv8_loaded",     "inv8_loaded_wire", "inv8_unloaded", "inv8_loaded_60",  "inv8_loaded_150",
+        "inv8_loaded_300", "inv8_nor3",      "inv8_nor3_loaded_60", "inv8_nor3_loaded_150", "inv8_nor3_loaded_300"};
+    const std::vector<std::string> netlists = {
+        "nor3_buf8",   "ebufn_inv",   "inv8_chain",  "inv8_fanout", "nand2_nor3_chain",
+        "inv8_fanout", "inv8_fanout", "inv8_fanout", "inv8_fanout", "inv8_fanout",
+        "inv8_fanout", "inv8_nor3",   "inv8_nor3",   "inv8_nor3",   "inv8_nor3"};
+    const std::vector<int> stages = {2, 2, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8};
     for (size_t n = 0; n < paths.size(); ++n) {
         EXPECT_EQ(paths[n].name, names[n]);
         EXPECT_EQ(paths[n].top_module, "path_" + netlists[n]) << names[n];
@@ -141,7 +145,7 @@ TEST(PathCases, TwelvePathsWithTheirFiles) {
 
 TEST(PathCases, WireAndExtraLoads) {
     std::vector<PathCase> paths = path_cases();
-    ASSERT_EQ(paths.size(), 12u);
+    ASSERT_EQ(paths.size(), 15u);
     for (size_t n = 0; n < 3; ++n) EXPECT_TRUE(paths[n].net_loads.empty()) << paths[n].name;
 
     const std::vector<std::string> stage_nets = {"node_1", "node_2", "node_3", "node_4",
@@ -176,14 +180,77 @@ TEST(PathCases, WireAndExtraLoads) {
 
     // Receivers without a load carry no net load; loaded ones carry theirs on
     // all 24 receiver outputs and no wire
-    for (size_t n : {7u, 10u}) EXPECT_TRUE(paths[n].net_loads.empty()) << paths[n].name;
-    const std::vector<std::pair<size_t, double>> loaded = {{8u, 60e-15}, {9u, 150e-15}, {11u, 60e-15}};
+    for (size_t n : {7u, 11u}) EXPECT_TRUE(paths[n].net_loads.empty()) << paths[n].name;
+    const std::vector<std::pair<size_t, double>> loaded = {{8u, 60e-15},  {9u, 150e-15},  {10u, 300e-15},
+                                                           {12u, 60e-15}, {13u, 150e-15}, {14u, 300e-15}};
     for (const auto& [n, load] : loaded) {
         ASSERT_EQ(paths[n].net_loads.size(), 1u) << paths[n].name;
         EXPECT_EQ(paths[n].net_loads[0].name, "extra");
         EXPECT_DOUBLE_EQ(paths[n].net_loads[0].capacitance, load) << paths[n].name;
         EXPECT_EQ(paths[n].net_loads[0].nets.size(), 24u);
     }
+}
+
+// The seven paths keep 10%, and only the receiver-range chains take the
+// wider bound: 10.5% fails an existing row and passes a receiver chain
+TEST(PathCases, LimitsByPath) {
+    const std::vector<PathCase> paths = path_cases();
+    const double error = path_error(110.5e-12, 100e-12);
+    for (size_t n = 0; n < paths.size(); ++n) {
+        const bool range = n >= 7;
+        EXPECT_EQ(paths[n].receiver.empty(), !range) << paths[n].name;
+        EXPECT_DOUBLE_EQ(path_limit(paths[n]), range ? kReceiverRangeLimit : kPathLimit) << paths[n].name;
+        EXPECT_EQ(error <= path_limit(paths[n]), range) << paths[n].name;
+    }
+    EXPECT_GT(kReceiverRangeLimit, kPathLimit);
+    EXPECT_LE(kReceiverRangeLimit, 2.0 * kPathLimit);
+
+    // Each receiver cell runs from no load to 300 fF
+    std::map<std::string, std::vector<double>> loads;
+    for (const auto& path : paths) {
+        if (!path.receiver.empty()) loads[path.receiver].push_back(path.receiver_load);
+    }
+    EXPECT_EQ(loads["sg13g2_inv_1"], (std::vector<double>{0.0, 60e-15, 150e-15, 300e-15}));
+    EXPECT_EQ(loads["sg13g2_nor3_2"], (std::vector<double>{0.0, 60e-15, 150e-15, 300e-15}));
+}
+
+// 100 and 60: (100 - 60) / (100 + 60) = 25%, in any order and with delays
+// between them
+TEST(ReceiverFloor, ExtremesInAnyOrder) {
+    EXPECT_DOUBLE_EQ(receiver_floor({100e-12, 60e-12}), 0.25);
+    EXPECT_DOUBLE_EQ(receiver_floor({60e-12, 100e-12}), 0.25);
+    EXPECT_DOUBLE_EQ(receiver_floor({80e-12, 60e-12, 100e-12, 70e-12}), 0.25);
+    EXPECT_DOUBLE_EQ(receiver_floor({70e-12, 70e-12}), 0.0);
+    EXPECT_THROW(receiver_floor({100e-12}), Error);
+    EXPECT_THROW(receiver_floor({}), Error);
+    EXPECT_THROW(receiver_floor({100e-12, 0.0}), Error);
+    EXPECT_THROW(receiver_floor({100e-12, NAN}), Error);
+}
+
+// The chains must reach the max_capacitance that the library writes
+TEST(ReceiverRange, ChainsReachMaxCapacitance) {
+    LibraryTables library = read_corner_library(made_up_library("path_range.lib"), kTypical);
+    const std::vector<PathCase> paths = path_cases();
+    EXPECT_NO_THROW(check_receiver_range(paths, library));
+
+    std::vector<PathCase> short_range = paths;
+    short_range.erase(short_range.begin() + 10);   // inv8_loaded_300
+    EXPECT_THROW(check_receiver_range(short_range, library), Error);
+    std::vector<PathCase> no_unloaded = paths;
+    no_unloaded.erase(no_unloaded.begin() + 11);   // inv8_nor3
+    EXPECT_THROW(check_receiver_range(no_unloaded, library), Error);
+    std::vector<PathCase> beyond = paths;
+    beyond[9].receiver_load = 600e-15;
+    EXPECT_THROW(check_receiver_range(beyond, library), Error);
+
+    for (auto& cell : library.cells) {
+        for (auto& pin : cell.pins) pin.max_capacitance = 0.6;
+    }
+    EXPECT_THROW(check_receiver_range(paths, library), Error);
+    std::vector<PathCase> other = paths;
+    other[7].receiver = "sg13g2_no_such_cell";
+    EXPECT_THROW(check_receiver_range(other, read_corner_library(made_up_library("path_range.lib"), kTypical)),
+                 Error);
 }
 
 // The receivers' deck carries the capacitor only where the path loads them,

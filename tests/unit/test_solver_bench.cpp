@@ -306,60 +306,6 @@ TEST(SolverBench, InputCapacitanceWaitsForStageOutputRails) {
     }
 }
 
-// Behind 1 pF the output passes its far slew threshold long after the 30 ps
-// edge has ended, so with constant capacitances the charge drawn by then is
-// cgs + cgb + cgd of each device at the full input swing plus cgd over the
-// output's 80% swing the other way: cgs + cgb + 1.8 cgd.
-TEST(SolverBench, SwitchingCapacitanceByHand) {
-    AnalyticLibrary library;
-    const Cell inverter = testing_models::inverter_cell();
-    const BenchSettings settings;
-    const double far_swing = settings.thresholds.slew_high;
-    double expected = 0.0;
-    double swing = 0.0;
-    for (const auto& transistor : inverter.transistors) {
-        const auto p = AnalyticLibrary::scaled(transistor.geometry);
-        expected += p.gate_source + p.gate_bulk + (1.0 + far_swing) * p.gate_drain;
-        swing += p.gate_source + p.gate_bulk + 2.0 * p.gate_drain;
-    }
-    const SwitchingEdges edges{"Y", false, 30e-12, 30e-12};
-    const PinCapacitance heavy =
-        pin_capacitance_switching(inverter, library.lookup(), settings, "A", {}, edges, 1e-12, "inv A");
-    EXPECT_NEAR(heavy.rise / expected, 1.0, 1e-3);
-    EXPECT_NEAR(heavy.fall / expected, 1.0, 1e-3);
-
-    // With no load the output passes its threshold before the input has
-    // ended its swing, so less than that is drawn
-    const PinCapacitance light =
-        pin_capacitance_switching(inverter, library.lookup(), settings, "A", {}, edges, 0.0, "inv A");
-    EXPECT_LT(light.rise, heavy.rise);
-    EXPECT_LT(light.fall, heavy.fall);
-    EXPECT_LT(heavy.rise, swing);
-}
-
-TEST(SolverBench, SwitchingCapacitanceBadInputsFail) {
-    AnalyticLibrary library;
-    const Cell inverter = testing_models::inverter_cell();
-    // The inverter's output falls on a rising input, so a rising output
-    // starts past its first slew threshold
-    const SwitchingEdges swapped{"Y", true, 30e-12, 30e-12};
-    try {
-        pin_capacitance_switching(inverter, library.lookup(), BenchSettings{}, "A", {}, swapped, 1e-15, "inv A");
-        FAIL() << "a swapped output direction must fail";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find("past its first slew threshold"), std::string::npos)
-            << error.what();
-    }
-    const SwitchingEdges no_slew{"Y", false, 0.0, 30e-12};
-    EXPECT_THROW(pin_capacitance_switching(inverter, library.lookup(), BenchSettings{}, "A", {}, no_slew, 1e-15,
-                                           "inv A"),
-                 Error);
-    const SwitchingEdges no_output{"Q", false, 30e-12, 30e-12};
-    EXPECT_THROW(pin_capacitance_switching(inverter, library.lookup(), BenchSettings{}, "A", {}, no_output, 1e-15,
-                                           "inv A"),
-                 Error);
-}
-
 TEST(SolverBench, SideStateChangesInputCapacitance) {
     AnalyticLibrary library;
     const Cell nand2 = testing_models::nand2_cell();
