@@ -655,22 +655,40 @@ CellCharges ngspice_centred_capacitances(const std::string& cell_name, const Cor
 }
 
 double centred_step_move(const std::string& cell_name, const Corner& corner, const SwitchThresholds& thresholds,
-                         const ReferenceStage& reference, double heavy_load, const fs::path& folder,
-                         int step_divisor, int workers) {
+                         const ReferenceStage& reference, const StageLadder& ladder, double heavy_load,
+                         const fs::path& folder, int step_divisor, int workers) {
     const Cell cell = read_spice_cell(kit::stdcell_spice(), cell_name);
     const std::vector<StageBench> benches = receiver_benches(analyse(cell), heavy_load);
     if (benches.empty()) throw Error(cell_name + ": no centred pins for the step check");
-    const std::vector<StageBench> ladder = ladder_benches(reference.load);
 
-    // The coarser step finds the length, and both steps then run at it
+    // The coarser step finds the length and the ladder steps around each
+    // pin's figure, one step either side of the pair that holds it
     ChargeSettings settings;
     settings.step_divisor = step_divisor;
     const double first = stage_run_length(corner, thresholds, reference);
-    const StageRun found_cell = ngspice_stage_delays(&cell, benches, corner, thresholds, reference, first, folder,
-                                                     cell_name + "_step_find", settings, workers);
-    const StageRun found_ladder = ngspice_stage_delays(nullptr, ladder, corner, thresholds, reference, first, folder,
-                                                       "ladder_step_find", settings, workers);
-    const double stop = std::max(found_cell.stop, found_ladder.stop);
+    const StageRun found = ngspice_stage_delays(&cell, benches, corner, thresholds, reference, first, folder,
+                                                cell_name + "_step_find", settings, workers);
+    std::set<size_t> steps;
+    for (size_t n = 0; n < benches.size(); n += 4) {
+        for (bool rise : {true, false}) {
+            const size_t light = rise ? n : n + 2;
+            const double target = 0.5 * (found.delay[light] + found.delay[light + 1]);
+            const std::vector<double>& delay = rise ? ladder.rise_delay : ladder.fall_delay;
+            const size_t above = std::lower_bound(delay.begin(), delay.end(), target) - delay.begin();
+            for (size_t step = above >= 2 ? above - 2 : 0; step <= std::min(above + 1, delay.size() - 1); ++step) {
+                steps.insert(step);
+            }
+        }
+    }
+    std::vector<double> capacitance;
+    for (size_t step : steps) capacitance.push_back(ladder.capacitance.at(step));
+    std::vector<StageBench> rungs;
+    for (bool node_rises : {true, false}) {
+        for (double capacitor : capacitance) rungs.push_back({"", node_rises, {}, 0.0, capacitor});
+    }
+    const StageRun found_rungs = ngspice_stage_delays(nullptr, rungs, corner, thresholds, reference, first, folder,
+                                                      "rungs_step_find", settings, workers);
+    const double stop = std::max(found.stop, found_rungs.stop);
     settings.longer_runs = 0;
 
     std::vector<CellCharges> figures;
@@ -679,10 +697,9 @@ double centred_step_move(const std::string& cell_name, const Corner& corner, con
         const std::string tag = "_step" + std::to_string(divisor);
         const StageRun cell_run = ngspice_stage_delays(&cell, benches, corner, thresholds, reference, stop, folder,
                                                        cell_name + tag, settings, workers);
-        const StageRun ladder_run = ngspice_stage_delays(nullptr, ladder, corner, thresholds, reference, stop,
-                                                         folder, "ladder" + tag, settings, workers);
-        figures.push_back(centred_from_run(cell_name, benches, cell_run,
-                                           ladder_from_run(ladder_capacitances(reference.load), ladder_run)));
+        const StageRun rung_run = ngspice_stage_delays(nullptr, rungs, corner, thresholds, reference, stop, folder,
+                                                       "rungs" + tag, settings, workers);
+        figures.push_back(centred_from_run(cell_name, benches, cell_run, ladder_from_run(capacitance, rung_run)));
     }
 
     double worst = 0.0;
@@ -831,7 +848,7 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     bool centred_step_pass = false;
     for (int doubling = 0; doubling <= kChargeStepDoublings && !centred_step_pass; ++doubling) {
         if (doubling > 0) centred_settings.step_divisor *= 2;
-        centred_move = centred_step_move(library.cells.front().name, corner, edges, reference, heavy,
+        centred_move = centred_step_move(library.cells.front().name, corner, edges, reference, ladder, heavy,
                                          run_root / "step", centred_settings.step_divisor, worker_count());
         centred_step_pass = centred_move <= kChargeStepMove;
     }

@@ -227,11 +227,11 @@ CellCharges ngspice_centred_capacitances(const std::string& cell, const Corner& 
                                          const ChargeSettings& settings = {});
 
 // Largest relative move of any centred capacitance of the cell when the step
-// is halved, the ladder and the cell's benches both run at the length that
-// the coarser step needed
+// is halved. The cell's benches and the ladder steps around each of its
+// figures run at both steps, at the length that the coarser step needed.
 double centred_step_move(const std::string& cell, const Corner& corner, const SwitchThresholds& thresholds,
-                         const ReferenceStage& reference, double heavy_load, const fs::path& folder,
-                         int step_divisor, int workers);
+                         const ReferenceStage& reference, const StageLadder& ladder, double heavy_load,
+                         const fs::path& folder, int step_divisor, int workers);
 
 // ------------------------------------------------------------------
 // Comparison

@@ -17,6 +17,7 @@
 #include "common/files.hpp"
 #include "common/kit.hpp"
 #include "common/spice_run.hpp"
+#include "common/workers.hpp"
 #include "deck/deck.hpp"
 
 namespace oa::checks {
@@ -402,9 +403,19 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     double worst = 0.0;
     double worst_range = 0.0;
     std::map<std::pair<std::string, bool>, std::vector<double>> floors;   // receiver, rising -> ngspice delays
-    for (const auto& path : paths) {
-        PathDelays sta = sta_path_delays(liberty, library.units, path, run_root / "sta");
-        PathDelays spice = spice_path_delays(path, corner, thresholds, run_root / "spice");
+    // One path per job, each worker in folders of its own
+    std::vector<PathDelays> sta_delays(paths.size());
+    std::vector<PathDelays> spice_delays(paths.size());
+    run_jobs(paths.size(), worker_count(), [&](std::size_t index, int worker) {
+        const fs::path folder = run_root / ("worker" + std::to_string(worker));
+        sta_delays[index] = sta_path_delays(liberty, library.units, paths[index], folder / "sta");
+        spice_delays[index] = spice_path_delays(paths[index], corner, thresholds, folder / "spice");
+    });
+
+    for (std::size_t index = 0; index < paths.size(); ++index) {
+        const PathCase& path = paths[index];
+        const PathDelays& sta = sta_delays[index];
+        const PathDelays& spice = spice_delays[index];
         const double limit = path_limit(path);
         for (bool rise : {true, false}) {
             double sta_delay = rise ? sta.rise : sta.fall;

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <atomic>
+#include <chrono>
 #include <cstdio>
 #include <ctime>
 #include <map>
@@ -744,7 +745,13 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
     bench.settings.vdd = corner.vdd;
     bench.settings.thresholds = bench_thresholds(header.thresholds, header.source);
     bench.settings.thresholds.edges = driver_edges(driver, bench);
+    const auto ladder_start = std::chrono::steady_clock::now();
     bench.ladder = stage_ladder(bench.stage, bench.lookup, bench.settings, workers, "stage ladder at " + corner.name);
+    char ladder_text[128];
+    std::snprintf(ladder_text, sizeof ladder_text, ": %zu capacitors, both edges, %.1f s",
+                  bench.ladder.capacitance.size(),
+                  std::chrono::duration<double>(std::chrono::steady_clock::now() - ladder_start).count());
+    progress("stage ladder at " + corner.name + ladder_text);
 
     if (!cells.empty()) bench.slews = covering_slew_index(cells, logics, bench);
 
@@ -756,7 +763,16 @@ CharacteriseResult characterise(const BuildPlan& plan, const Corner& corner, Lib
         CellData data;
         data.name = cell.name;
         data.area = read_cell_size(kit::stdcell_lef(), cell.name).area();
-        for (const auto& pin : logic.inputs) data.pins.push_back(input_pin(cell, logic, pin, bench));
+        const auto pins_start = std::chrono::steady_clock::now();
+        std::vector<PinData> inputs(logic.inputs.size());
+        run_jobs(inputs.size(), workers, [&](std::size_t pin, int) {
+            inputs[pin] = input_pin(cell, logic, logic.inputs[pin], bench);
+        });
+        data.pins = inputs;
+        char pins_text[128];
+        std::snprintf(pins_text, sizeof pins_text, ": %zu input pins, %.1f s", inputs.size(),
+                      std::chrono::duration<double>(std::chrono::steady_clock::now() - pins_start).count());
+        progress(cell.name + " at " + corner.name + pins_text);
         const std::vector<GroupPlan> groups = plan_groups(logic);
         bench.tally->transients = 0;
         bench.tally->cpu_ns = 0;
