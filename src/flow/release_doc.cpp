@@ -318,7 +318,43 @@ std::map<std::string, PathWorst> read_path_log(const std::filesystem::path& path
                            std::regex("^worst path error (\\S+)% \\(limit (\\S+)%\\)$"), 0};
     std::map<std::string, PathWorst> result;
     for (const auto& [corner, block] : read_blocks(path, format, corners)) {
-        result[corner] = PathWorst{block.figures[0], block.pass};
+        result[corner] = PathWorst{block.figures[0], "", "", "", block.pass};
+    }
+
+    // The receiver-range line of each block, once
+    const std::string file = path.string();
+    const std::regex header("^timed-path check (\\S+) corner (\\S+)$");
+    const std::regex range("^receiver-range worst path error (\\S+)% \\(limit (\\S+)%\\), largest floor (\\S+)%$");
+    std::istringstream text(read_whole_file(path, format.what));
+    std::string line;
+    std::string corner;
+    int number = 0;
+    while (std::getline(text, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        std::smatch match;
+        if (std::regex_match(line, match, header)) {
+            corner = match[2];
+            continue;
+        }
+        if (line.rfind("receiver-range", 0) != 0) continue;
+        if (corner.empty()) throw Error(file, number, "receiver-range line outside a corner's block");
+        const bool parsed = std::regex_match(line, match, range) && is_number(match[1]) && is_number(match[2]) &&
+                            is_number(match[3]);
+        if (!parsed) {
+            throw Error(file, number, "unparsed receiver-range line of corner " + corner +
+                                      ", expected \"receiver-range worst path error X% (limit Y%), largest floor Z%\"");
+        }
+        PathWorst& worst = result.at(corner);
+        if (!worst.range_percent.empty()) {
+            throw Error(file, number, "the block of corner " + corner + " has two receiver-range lines");
+        }
+        worst.range_percent = match[1];
+        worst.range_limit = match[2];
+        worst.floor_percent = match[3];
+    }
+    for (const auto& [name, worst] : result) {
+        if (worst.range_percent.empty()) throw Error(file + ": the block of corner " + name + " has no receiver-range line");
     }
     return result;
 }
@@ -432,7 +468,7 @@ std::string release_document(const BuildPlan& plan, const ReleaseInputs& inputs)
             corner.name, left_out ? "left out" : corner_verdict(items), std::to_string(items.passed),
             std::to_string(items.open), std::to_string(items.failed), std::to_string(items.not_applicable)};
         if (left_out) {
-            cells.insert(cells.end(), 4, "left out");
+            cells.insert(cells.end(), 5, "left out");
             corner_rows.push_back(cells);
             continue;
         }
@@ -444,6 +480,7 @@ std::string release_document(const BuildPlan& plan, const ReleaseInputs& inputs)
         cells.push_back(worst.percent + "% (" + worst.error_ps + " ps of " + worst.allowed_ps + " ps allowed)");
         cells.push_back(literal(worst.label));
         cells.push_back(path.percent + "%");
+        cells.push_back(path.range_percent + "% (floor " + path.floor_percent + "%)");
 
         const std::string figure = "kit_median_error_" + corner.name + "_plain_pct";
         auto median = report.figures.find(figure);
@@ -502,13 +539,16 @@ std::string release_document(const BuildPlan& plan, const ReleaseInputs& inputs)
         << "percent of the ngspice value and in ps, with the arc and point where it\n"
         << "lies. The kit median error is the sign-off's median error of the tables\n"
         << "against the kit's own library at the same corner, and no kit table is\n"
-        << "given where the kit ships none.\n\n";
+        << "given where the kit ships none. The worst timed path is that of the paths\n"
+        << "held at 10%, and the receiver-range chains are given with their own worst\n"
+        << "error and the largest floor that no library with one capacitance per pin\n"
+        << "edge can beat on them.\n\n";
     doc << "The corners are listed below in the order of the limits file.\n\n"
         << ".. list-table:: Corners of the release run\n"
         << "   :header-rows: 1\n"
-        << "   :widths: 12 7 6 5 6 5 14 25 9 11\n\n"
+        << "   :widths: 11 7 6 5 6 5 13 21 8 10 8\n\n"
         << row({"Corner", "Sign-off", "Items passed", "Open", "Failed", "N/A", "Worst unseen point",
-                "Worst unseen arc", "Worst timed path", "Kit median error"});
+                "Worst unseen arc", "Worst timed path", "Receiver-range chains", "Kit median error"});
     for (const auto& cells : corner_rows) doc << row(cells);
     doc << "\n";
     if (unseen_failed.empty() && paths_failed.empty()) {

@@ -21,9 +21,13 @@ struct UnseenWorst {
     bool pass = false;
 };
 
-// Worst line of one corner of the timed-path log
+// Worst lines of one corner of the timed-path log: the paths held at 10%
+// and the receiver-range chains with their largest floor
 struct PathWorst {
     std::string percent;
+    std::string range_percent;
+    std::string range_limit;
+    std::string floor_percent;
     bool pass = false;
 };
 
@@ -55,7 +59,8 @@ struct ReleaseInputs {
 
 // Blocks of every corner found in a log. A block without its worst or
 // verdict line, a worst line that does not parse, a corner twice or one
-// that the given list lacks is an error naming the file and line.
+// that the given list lacks is an error naming the file and line. A block
+// of the timed-path log must also hold one receiver-range line.
 std::map<std::string, UnseenWorst> read_unseen_log(const std::filesystem::path& path,
                                                    const std::vector<Corner>& corners);
 std::map<std::string, PathWorst> read_path_log(const std::filesystem::path& path,

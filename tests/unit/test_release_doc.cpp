@@ -103,12 +103,12 @@ TEST(ReleaseDoc, TwoCornerPass) {
                                         "2.54% (7.126 ps of 14.006 ps allowed)",
                                         "``sg13g2_xnor2_1 B -> Y when !A fall delay at slew 1.01412 ns load "
                                         "0.009400 pF``",
-                                        "2.44%", "3.42%"}));
+                                        "2.44%", "10.39% (floor 10.02%)", "3.42%"}));
     EXPECT_EQ(table_row(document, "tt_0p40V_m40C"),
               (std::vector<std::string>{"tt_0p40V_m40C", "PASS", "7", "0", "0", "1",
                                         "2.45% (538.600 ps of 1099.435 ps allowed)",
                                         "``sg13g2_nand2_1 A -> Y fall delay at slew 12.20000 ns load 0.009400 pF``",
-                                        "3.79%", "no kit table"}));
+                                        "3.79%", "15.68% (floor 15.06%)", "no kit table"}));
     EXPECT_LT(document.find("   * - tt_1p20V_25C"), document.find("   * - tt_0p40V_m40C"));
     EXPECT_NE(document.find("passed at every corner that was\nbuilt"), std::string::npos);
 }
@@ -234,7 +234,7 @@ TEST(ReleaseDoc, CornerWithoutLibNamedByPendingRowIsLeftOut) {
                          inputs("report_left_out.json", "unseen_one_corner.log", "paths_one_corner.log"));
     EXPECT_EQ(table_row(document, "tt_0p40V_m40C"),
               (std::vector<std::string>{"tt_0p40V_m40C", "left out", "0", "2", "0", "0", "left out", "left out",
-                                        "left out", "left out"}));
+                                        "left out", "left out", "left out"}));
     EXPECT_EQ(table_row(document, "tt_1p20V_25C")[1], "PASS");
     EXPECT_NE(document.find("   * - ``operandarcs:liberty:tt_0p40V_m40C/present``\n"
                             "     - the corner's models miss the unseen points by up to 12.4% (\\*/present rows "
@@ -305,13 +305,39 @@ TEST(ReleaseDoc, BlockWithoutWorstOrVerdictLineFails) {
     EXPECT_THROW(read_path_log(garbled, corners()), Error);
 }
 
+TEST(ReleaseDoc, ReceiverRangeLineOncePerBlock) {
+    const std::string line = "receiver-range worst path error 15.68% (limit 20%), largest floor 15.06%\n";
+    auto message = [](const std::string& path) {
+        try {
+            read_path_log(path, corners());
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    const auto read = read_path_log(kCases + "paths.log", corners());
+    EXPECT_EQ(read.at("tt_0p40V_m40C").range_percent, "15.68");
+    EXPECT_EQ(read.at("tt_0p40V_m40C").range_limit, "20");
+    EXPECT_EQ(read.at("tt_0p40V_m40C").floor_percent, "15.06");
+    EXPECT_EQ(read.at("tt_1p20V_25C").range_percent, "10.39");
+
+    const std::string missing = edited("paths.log", line, "");
+    EXPECT_NE(message(missing).find("the block of corner tt_0p40V_m40C has no receiver-range line"), std::string::npos)
+        << message(missing);
+    const std::string twice = edited("paths.log", line, line + line);
+    EXPECT_NE(message(twice).find("has two receiver-range lines"), std::string::npos) << message(twice);
+    const std::string garbled = edited("paths.log", line, "receiver-range worst path error n/a\n");
+    EXPECT_NE(message(garbled).find("unparsed receiver-range line of corner tt_0p40V_m40C"), std::string::npos)
+        << message(garbled);
+}
+
 TEST(ReleaseDoc, LogOfAnotherCornerFails) {
     const std::string other = edited("paths.log", "corner tt_0p40V_m40C", "corner tt_0p60V_25C");
     try {
         read_path_log(other, corners());
         FAIL() << "no error";
     } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find(other + ":9: corner tt_0p60V_25C is not in the limits file"),
+        EXPECT_NE(std::string(error.what()).find(other + ":10: corner tt_0p60V_25C is not in the limits file"),
                   std::string::npos)
             << error.what();
     }
