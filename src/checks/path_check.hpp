@@ -19,7 +19,7 @@ namespace fs = std::filesystem;
 constexpr double kPathLimit = 0.10;
 
 // Bound of the receiver-range chains (Design, Section 2)
-constexpr double kReceiverRangeLimit = 0.20;
+constexpr double kReceiverRangeLimit = 0.16;
 
 // Capacitance on named nets besides their pin loads, such as wire. The name is
 // the deck's placeholder for the same capacitors on the ngspice side.

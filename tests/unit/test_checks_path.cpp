@@ -205,6 +205,13 @@ TEST(PathCases, LimitsByPath) {
     EXPECT_GT(kReceiverRangeLimit, kPathLimit);
     EXPECT_LE(kReceiverRangeLimit, 2.0 * kPathLimit);
 
+    // Just inside and just past the receiver-range bound, on both sides
+    const PathCase& chain = paths.back();
+    EXPECT_LE(path_error(115.99e-12, 100e-12), path_limit(chain));
+    EXPECT_GT(path_error(116.01e-12, 100e-12), path_limit(chain));
+    EXPECT_LE(path_error(84.01e-12, 100e-12), path_limit(chain));
+    EXPECT_GT(path_error(83.99e-12, 100e-12), path_limit(chain));
+
     // Each receiver cell runs from no load to 300 fF
     std::map<std::string, std::vector<double>> loads;
     for (const auto& path : paths) {

@@ -1,6 +1,6 @@
 # OperandArcs
 
-OperandArcs reads a standard cell's transistor netlist from the IHP SG13G2 kit (sg13g2_stdcell) and writes its timing arcs and NLDM tables as Liberty files. Functions and arcs are derived from the netlist at switch level. Timing comes from the project's own solver, which runs on device tables swept with ngspice, so no table is taken from a shipped library. The shipped typical Liberty is read only for its header (units, thresholds, index grids and wire loads). Every table is timed with the input edge that sg13g2_inv_1 drives into four times its own input capacitance when driven by that same edge. The solver finds it at each corner, and the library states it as its normalized driver waveform, so OpenSTA, the sign-off and the own checks take the same edge (OperandArcs Design, Section 6.1). An input pin's capacitance is the charge it draws until its cell's output has switched, in the stage of that edge, so a receiver whose own output is loaded does not load its driver with Miller charge that it draws later (OperandArcs Design, Section 9).
+OperandArcs reads a standard cell's transistor netlist from the IHP SG13G2 kit (sg13g2_stdcell) and writes its timing arcs and NLDM tables as Liberty files. Functions and arcs are derived from the netlist at switch level. Timing comes from the project's own solver, which runs on device tables swept with ngspice, so no table is taken from a shipped library. The shipped typical Liberty is read only for its header (units, thresholds, index grids and wire loads). Every table is timed with the input edge that sg13g2_inv_1 drives into four times its own input capacitance when driven by that same edge. The solver finds it at each corner, and the library states it as its normalized driver waveform, so OpenSTA, the sign-off and the own checks take the same edge (OperandArcs Design, Section 6.1). An input pin's capacitance is centred on the load range of its cell's outputs: it is the capacitor that gives the stage of that edge the mean of the delays that the pin gives it with its outputs unloaded and at max_capacitance (OperandArcs Design, Section 9).
 
 Each landing builds the two CI corners, tt_1p20V_25C and tt_0p40V_m40C, with all eight cells and their combinational and three-state arcs, the disable delay of sg13g2_ebufn_2 being timed by the conductance of its enable-gated transistor. At 0.4 V and -40 C the cells work in subthreshold, transitions reach microseconds and the slew index grows to 18 entries. The release command builds the twelve release corners down to 0.4 V. The functions and arcs of the eight cells are derived from the kit's SPICE and CDL netlists and proven against the kit. A default timing group, written without when beside the groups of an arc's when conditions, carries the delay of its slowest condition and the largest transition of its conditions, so its tables stay continuous where the slowest condition changes. Timing groups that no table can hold (a group whose transition jumps where a coupling bump crosses a slew threshold, as on sg13g2_xnor2_1 B at 0.4 V and -40 C) are left out, and they, the LVF tables and every other part not built yet stand as rows of signoff/pending, the one list of what is not met. The design, the specification and every own check are described in OperandArcs Design.
 
