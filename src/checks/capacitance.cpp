@@ -853,6 +853,14 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
         centred_step_pass = centred_move <= kChargeStepMove;
     }
 
+    // The ladder and the cells' benches must share one step, so a ladder run
+    // at a coarser step than the step check settled on is run again
+    const StageLadder stepped_ladder =
+        centred_settings.step_divisor == ChargeSettings{}.step_divisor
+            ? ladder
+            : ngspice_stage_ladder(corner, edges, reference, run_root / "ladder_stepped", centred_settings,
+                                   worker_count());
+
     // One cell per job: the charge over swing of the pins that are written so,
     // and the centred capacitance of the others
     settings.swing_only = true;
@@ -861,7 +869,7 @@ int run_capacitance_check(const fs::path& liberty, const Corner& corner, std::os
     run_jobs(library.cells.size(), worker_count(), [&](size_t index, int worker) {
         fs::path folder = run_root / ("worker" + std::to_string(worker));
         swing[index] = ngspice_pin_charges(library.cells[index].name, corner, thresholds, point, folder, settings);
-        centred[index] = ngspice_centred_capacitances(library.cells[index].name, corner, edges, reference, ladder,
+        centred[index] = ngspice_centred_capacitances(library.cells[index].name, corner, edges, reference, stepped_ladder,
                                                       heavy, folder, centred_settings);
     });
 
