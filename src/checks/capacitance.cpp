@@ -455,9 +455,13 @@ std::vector<StageBench> receiver_benches(const CellLogic& logic, double heavy_lo
     return benches;
 }
 
+std::vector<double> check_ladder_capacitances(double input_capacitance) {
+    return ladder_capacitances(input_capacitance, kCheckLadderRatio, kCheckLadderLow, kCheckLadderHigh);
+}
+
 std::vector<StageBench> ladder_benches(double input_capacitance) {
     std::vector<StageBench> benches;
-    const std::vector<double> capacitance = ladder_capacitances(input_capacitance);
+    const std::vector<double> capacitance = check_ladder_capacitances(input_capacitance);
     for (bool node_rises : {true, false}) {
         for (double capacitor : capacitance) benches.push_back({"", node_rises, {}, 0.0, capacitor});
     }
@@ -547,48 +551,45 @@ double stage_run_length(const Corner& corner, const SwitchThresholds& thresholds
 StageRun ngspice_stage_delays(const Cell* cell, const std::vector<StageBench>& benches, const Corner& corner,
                               const SwitchThresholds& thresholds, const ReferenceStage& reference,
                               double first_stop, const fs::path& folder, const std::string& stem,
-                              const ChargeSettings& settings, int workers) {
+                              const ChargeSettings& settings, int workers, const std::vector<double>* stops) {
     if (benches.empty()) throw Error(stem + ": no stage benches");
-    const size_t decks = (benches.size() + kStageDeckBenches - 1) / kStageDeckBenches;
+    if (stops != nullptr && stops->size() != benches.size()) throw Error(stem + ": one stop per bench is needed");
     StageRun run;
     run.delay.assign(benches.size(), 0.0);
-    std::vector<double> stops(decks, first_stop);
+    run.stops.assign(benches.size(), 0.0);
     // Each worker runs in a folder of its own, because a run copies the kit's
     // .spiceinit beside its deck
-    run_jobs(decks, workers, [&](size_t deck_index, int worker) {
+    run_jobs(benches.size(), workers, [&](size_t index, int worker) {
         const fs::path worker_folder = folder / ("worker" + std::to_string(worker));
-        const size_t first = deck_index * kStageDeckBenches;
-        const size_t last = std::min(benches.size(), first + kStageDeckBenches);
-        const std::vector<StageBench> batch(benches.begin() + first, benches.begin() + last);
-        double stop = first_stop;
+        const std::vector<StageBench> batch = {benches[index]};
+        double stop = stops != nullptr ? (*stops)[index] : first_stop;
         for (int attempt = 0;; ++attempt) {
             const std::string deck =
                 pin_stage_deck(cell, batch, corner, thresholds, reference, stop, settings.step_divisor);
             std::set<std::string> failed;
             const SpiceResult result =
-                run_measures(worker_folder, stem + "_" + std::to_string(deck_index) + "_" + std::to_string(attempt) + ".sp",
+                run_measures(worker_folder, stem + "_" + std::to_string(index) + "_" + std::to_string(attempt) + ".sp",
                              deck, failed);
             if (!failed.empty()) {
                 if (attempt >= settings.longer_runs) {
-                    throw Error(stem + ": " + *failed.begin() + " failed at " + format_value(stop, "%.4g") +
-                                " s after " + std::to_string(settings.longer_runs) + " longer runs");
+                    throw Error(stem + " " + stage_title(batch[0]) + ": " + *failed.begin() + " failed at " +
+                                format_value(stop, "%.4g") + " s after " + std::to_string(settings.longer_runs) +
+                                " longer runs");
                 }
                 stop *= 2.0;
                 continue;
             }
-            for (size_t n = 0; n < batch.size(); ++n) {
-                const double delay = spice_value(result, "b" + std::to_string(n) + "_delay");
-                if (!(delay > 0.0)) {
-                    throw Error(stem + " " + stage_title(batch[n]) + ": delay " + format_value(delay, "%.4g") +
-                                " s is not positive");
-                }
-                run.delay[first + n] = delay;
+            const double delay = spice_value(result, "b0_delay");
+            if (!(delay > 0.0)) {
+                throw Error(stem + " " + stage_title(batch[0]) + ": delay " + format_value(delay, "%.4g") +
+                            " s is not positive");
             }
-            stops[deck_index] = stop;
+            run.delay[index] = delay;
+            run.stops[index] = stop;
             return;
         }
     });
-    run.stop = *std::max_element(stops.begin(), stops.end());
+    run.stop = *std::max_element(run.stops.begin(), run.stops.end());
     return run;
 }
 
@@ -637,7 +638,7 @@ StageLadder ngspice_stage_ladder(const Corner& corner, const SwitchThresholds& t
                                               stage_run_length(corner, thresholds, reference), folder,
                                               settings.deck_name.empty() ? "ladder" : settings.deck_name + "_ladder",
                                               settings, workers);
-    return ladder_from_run(ladder_capacitances(reference.load), run);
+    return ladder_from_run(check_ladder_capacitances(reference.load), run);
 }
 
 CellCharges ngspice_centred_capacitances(const std::string& cell_name, const Corner& corner,
@@ -661,8 +662,8 @@ double centred_step_move(const std::string& cell_name, const Corner& corner, con
     const std::vector<StageBench> benches = receiver_benches(analyse(cell), heavy_load);
     if (benches.empty()) throw Error(cell_name + ": no centred pins for the step check");
 
-    // The coarser step finds the length and the ladder steps around each
-    // pin's figure, one step either side of the pair that holds it
+    // The coarser step finds each deck's length and the ladder steps around
+    // each pin's figure, one step either side of the pair that holds it
     ChargeSettings settings;
     settings.step_divisor = step_divisor;
     const double first = stage_run_length(corner, thresholds, reference);
@@ -688,25 +689,23 @@ double centred_step_move(const std::string& cell_name, const Corner& corner, con
     }
     const StageRun found_rungs = ngspice_stage_delays(nullptr, rungs, corner, thresholds, reference, first, folder,
                                                       "rungs_step_find", settings, workers);
-    const double stop = std::max(found.stop, found_rungs.stop);
-    settings.longer_runs = 0;
 
-    std::vector<CellCharges> figures;
-    for (int divisor : {step_divisor, 2 * step_divisor}) {
-        settings.step_divisor = divisor;
-        const std::string tag = "_step" + std::to_string(divisor);
-        const StageRun cell_run = ngspice_stage_delays(&cell, benches, corner, thresholds, reference, stop, folder,
-                                                       cell_name + tag, settings, workers);
-        const StageRun rung_run = ngspice_stage_delays(nullptr, rungs, corner, thresholds, reference, stop, folder,
-                                                       "rungs" + tag, settings, workers);
-        figures.push_back(centred_from_run(cell_name, benches, cell_run, ladder_from_run(capacitance, rung_run)));
-    }
+    // Every deck runs again at its own length with the step halved
+    settings.longer_runs = 0;
+    settings.step_divisor = 2 * step_divisor;
+    const std::string tag = "_step" + std::to_string(2 * step_divisor);
+    const StageRun fine_cell = ngspice_stage_delays(&cell, benches, corner, thresholds, reference, first, folder,
+                                                    cell_name + tag, settings, workers, &found.stops);
+    const StageRun fine_rungs = ngspice_stage_delays(nullptr, rungs, corner, thresholds, reference, first, folder,
+                                                     "rungs" + tag, settings, workers, &found_rungs.stops);
+    const CellCharges coarse = centred_from_run(cell_name, benches, found, ladder_from_run(capacitance, found_rungs));
+    const CellCharges fine = centred_from_run(cell_name, benches, fine_cell, ladder_from_run(capacitance, fine_rungs));
 
     double worst = 0.0;
     for (bool rise : {true, false}) {
-        const auto& coarse = rise ? figures[0].rise : figures[0].fall;
-        const auto& fine = rise ? figures[1].rise : figures[1].fall;
-        for (const auto& [pin, figure] : coarse) worst = std::max(worst, std::abs(fine.at(pin) - figure) / figure);
+        const auto& before = rise ? coarse.rise : coarse.fall;
+        const auto& after = rise ? fine.rise : fine.fall;
+        for (const auto& [pin, figure] : before) worst = std::max(worst, std::abs(after.at(pin) - figure) / figure);
     }
     return worst;
 }

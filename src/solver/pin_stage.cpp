@@ -148,16 +148,15 @@ double stage_delay(const EdgeStage& stage, const DeviceLookup& lookup, const Ben
 // Capacitor ladder
 // ------------------------------------------------------------------
 
-std::vector<double> ladder_capacitances(double input_capacitance) {
+std::vector<double> ladder_capacitances(double input_capacitance, double ratio, double low, double high) {
     if (!(input_capacitance > 0.0) || !std::isfinite(input_capacitance)) {
         throw Error("ladder: the driver's input capacitance must be positive");
     }
-    const int first = static_cast<int>(std::ceil(std::log(kLadderLow) / std::log(kLadderRatio) - 1e-9));
-    const int last = static_cast<int>(std::floor(std::log(kLadderHigh) / std::log(kLadderRatio) + 1e-9));
+    if (!(ratio > 1.0) || !(low > 0.0) || !(high > low)) throw Error("ladder: steps must rise from a positive low");
+    const int first = static_cast<int>(std::ceil(std::log(low) / std::log(ratio) - 1e-9));
+    const int last = static_cast<int>(std::floor(std::log(high) / std::log(ratio) + 1e-9));
     std::vector<double> capacitance;
-    for (int step = first; step <= last; ++step) {
-        capacitance.push_back(input_capacitance * std::pow(kLadderRatio, step));
-    }
+    for (int step = first; step <= last; ++step) capacitance.push_back(input_capacitance * std::pow(ratio, step));
     return capacitance;
 }
 

@@ -58,7 +58,8 @@ constexpr double kLadderRatio = 1.05;
 constexpr double kLadderLow   = 0.1;
 constexpr double kLadderHigh  = 20.0;
 
-std::vector<double> ladder_capacitances(double input_capacitance);
+std::vector<double> ladder_capacitances(double input_capacitance, double ratio = kLadderRatio,
+                                        double low = kLadderLow, double high = kLadderHigh);
 
 struct StageLadder {
     std::vector<double> capacitance;   // F, rising

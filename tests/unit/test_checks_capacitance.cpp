@@ -498,7 +498,7 @@ TEST(StageBenches, ThreeStateEnableIsLeftToTheSwing) {
 
 TEST(StageBenches, LadderRisingThenFalling) {
     const std::vector<StageBench> benches = ladder_benches(3.7e-15);
-    const std::vector<double> capacitance = ladder_capacitances(3.7e-15);
+    const std::vector<double> capacitance = check_ladder_capacitances(3.7e-15);
     ASSERT_EQ(benches.size(), 2 * capacitance.size());
     for (size_t n = 0; n < benches.size(); ++n) {
         EXPECT_TRUE(benches[n].pin.empty());
