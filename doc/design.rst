@@ -1391,14 +1391,23 @@ moves by 0.1% (spice/reference_stage.sp). At tt_1p20V_25C that gave
 70.60 ps rising and 59.83 ps falling after five rounds, and at
 tt_0p40V_m40C 37.87 ns and 64.79 ns after three, against the solver's
 70.68 ps and 59.99 ps, and 37.92 ns and 64.81 ns (capacitance check and
-characterise on the source of be75ffd). The ladder of Section 9 and every
+characterise on the source of be75ffd). A ladder of capacitors and every
 centred pin with its outputs unloaded and at 300 fF then run in that stage
 (spice/pin_stage.sp), and each pin's figure is read off the ngspice ladder
-as the solver reads it off its own. Those inputs lie within 0.68% of
-ngspice at tt_1p20V_25C (sg13g2_mux4_1 S0 rising) and within 1.36% at
-tt_0p40V_m40C (sg13g2_mux4_1 A3 rising). Halving the step moves no figure
-of the first cell by more than 0.15% at tt_1p20V_25C and 0.09% at
-tt_0p40V_m40C (capacitance check on the libraries of 218fad6).
+as the solver reads it off its own. The check's ladder runs from 0.2 to 10
+times the charge over swing of sg13g2_inv_1 A, 10% apart, because each
+step is an ngspice run of its own. Against steps 5% apart no ngspice
+figure moved by more than 0.013% at tt_0p80V_25C. Each bench runs in a
+deck of its own, because a deck's time steps follow every bench in it,
+and the ladder and the pins run at one step, the one at which halving it
+moves no figure of the first cell by more than 0.2% on those same decks.
+Centred inputs lie within 0.45% of ngspice at tt_1p20V_25C
+(sg13g2_mux4_1 S0 rising) and within 1.33% at tt_0p40V_m40C
+(sg13g2_mux4_1 A1 rising), with the step at 1/200 at both corners
+(capacitance check on the source of 423f3aa, committed libraries).
+On the libraries of the release run of 218fad6 the same check passed at
+all twelve corners, its centred inputs within 1.33% (sg13g2_mux4_1 A0
+rising at tt_0p40V_m40C, capacitance check on the source of 423f3aa).
 
 For charge over swing, the capacitance check ends its ngspice runs where the solver's pin bench
 may end, twice the ramp after the ramp starts and at each doubling of that,
@@ -1523,7 +1532,16 @@ other two, took 2976 s: characterise 681 s, sweeping every table anew, the
 unseen check 1828 s, the paths check 121 s, the capacitance check 142 s
 and the sign-off 109 s. The release run at 4570f6f, on the same cores, took 3019 s:
 characterise 659 s, the unseen check 1911 s, the paths check 130 s and the
-capacitance check 148 s.
+capacitance check 148 s. The release run at 218fad6, on the same cores while
+a CI run used the other two for its first 68 minutes, took 8754 s:
+characterise 1917 s, sweeping every table anew, the unseen check 3326 s,
+the paths check 1060 s with one path at a time, the capacitance check
+1974 s and the sign-off 250 s. The CI run of 218fad6 on the other two cores
+took 4092 s, its build 348 s against 163 s in the run of 5d38733, so every
+step ran at about half the speed of that run. That release run does not
+meet the budget of two hours, and the budget is not measured again on
+eight free cores (``miss:release-budget``). The paths check has run its
+paths on the workers since 2c303d3.
 
 The speed budget is measured by hand with ``operandarcs benchmark``
 (Section 13.1), and is not met yet (``miss:speed-benchmark``). Where an

@@ -32,7 +32,8 @@ reviewer who was given only the requirements and the plan of the
 three-state timing and the six added cells at tt_1p20V_25C. That reviewer
 read no project code and ran ngspice decks and OpenSTA scripts of its own.
 Rows V1 to V3 are failing cases that the first sign-off and own-check runs
-of tt_0p40V_m40C found, and rows V4 and V5 those of the first release run.
+of tt_0p40V_m40C found, rows V4 and V5 those of the first release run, and
+rows V6 and V7 those of later release runs.
 Row W1 is the cause of the table miss in V4, found by the ngspice sweep of
 doc/review_cases/diagonal_band.py. Rows W2 to W9 are the findings of one
 reviewer who was given only the requirements and the plan of the band
@@ -814,6 +815,16 @@ document is named.
      - medium
      - Intervals beyond the bound split on up to 48 entries (Section 8).
      - The release run.
+   * - V7
+     - The release run of 218fad6 failed the capacitance check at
+       tt_0p60V_25C, sg13g2_xnor2_1 B falling 5.16% off ngspice, and read
+       every centred pin 3.8% to 4.0% high at tt_0p80V_25C. The ngspice
+       ladder and the pins ran at different steps, in decks of 32 benches.
+     - high
+     - Fixed. One bench a deck, one step for ladder and pins, and the step
+       check on the same decks (OperandArcs Design, Section 10.1).
+     - The capacitance check at every release corner on that run's
+       libraries.
    * - W1
      - The kit's PSP ids/(Vd − Vs) has a kink on Vd = Vs and bends within
        about 15 mV of it, which a 25 mV grid cannot follow. For the 8.96 µm
@@ -1163,9 +1174,9 @@ document is named.
        moves the stage delay by 0.3% to 1%.
      - medium
      - The ladder steps are 5% apart and linear between, and the
-       capacitance check has a step check of its own (0.2%). Centred pins
-       lie within 1.36% of ngspice (capacitance check on the libraries of
-       218fad6).
+       capacitance check has a step check of its own (0.2%) on the decks
+       it reads. Centred pins lie within 1.33% of ngspice at the CI corners
+       (capacitance check on the source of 423f3aa).
      - The capacitance check at both CI corners and in the release run.
    * - G7
      - The stage centres the mean delay, not the relative path error.
