@@ -47,21 +47,28 @@ std::string trimmed(const std::string& text) {
 // Check logs
 // ------------------------------------------------------------------
 
-struct LogFormat {
-    std::string what;          // unseen-point log
-    std::string check;         // unseen-point check
-    std::string worst_shape;   // the worst line as the check prints it
-    std::regex worst;          // its figures as groups
+// A figure line that each block must hold once, found by its prefix
+struct LineFormat {
+    std::string prefix;        // worst
+    std::string shape;         // the line as the check prints it
+    std::regex pattern;        // its figures as groups
     std::size_t text_groups;   // leading groups that are not numbers
 };
 
+struct LogFormat {
+    std::string what;    // unseen-point log
+    std::string check;   // unseen-point check
+    std::vector<LineFormat> lines;
+};
+
 struct LogBlock {
-    std::vector<std::string> figures;
+    std::vector<std::vector<std::string>> figures;   // per line of the format
     bool pass = false;
 };
 
 // Blocks run from the header line to the verdict line. Table and step lines
-// between them are not read, but any line starting with worst must parse.
+// between them are not read, but any line starting with the prefix of a
+// figure line must parse.
 std::map<std::string, LogBlock> read_blocks(const std::filesystem::path& path, const LogFormat& format,
                                             const std::vector<Corner>& corners) {
     std::istringstream text(read_whole_file(path, format.what));
@@ -72,7 +79,6 @@ std::map<std::string, LogBlock> read_blocks(const std::filesystem::path& path, c
 
     std::map<std::string, LogBlock> blocks;
     std::string corner;
-    bool has_worst = false;
     int header_line = 0;
     std::string line;
     int number = 0;
@@ -84,9 +90,11 @@ std::map<std::string, LogBlock> read_blocks(const std::filesystem::path& path, c
             std::smatch match;
             if (line == pass_line || line == fail_line) {
                 if (corner.empty()) throw Error(file, number, "verdict line outside a corner's block");
-                if (!has_worst) {
-                    throw Error(file, number, "the block of corner " + corner + " has no line \"" +
-                                              format.worst_shape + "\"");
+                for (std::size_t kind = 0; kind < format.lines.size(); ++kind) {
+                    if (blocks[corner].figures[kind].empty()) {
+                        throw Error(file, number, "the block of corner " + corner + " has no line \"" +
+                                                  format.lines[kind].shape + "\"");
+                    }
                 }
                 blocks[corner].pass = line == pass_line;
                 corner.clear();
@@ -104,28 +112,29 @@ std::map<std::string, LogBlock> read_blocks(const std::filesystem::path& path, c
                 throw Error(file, number, "corner " + corner + " is not in the limits file");
             }
             if (blocks.count(corner) != 0) throw Error(file, number, "corner " + corner + " is given twice");
-            blocks[corner] = LogBlock{};
-            has_worst = false;
+            blocks[corner] = LogBlock{std::vector<std::vector<std::string>>(format.lines.size()), false};
             header_line = number;
             continue;
         }
 
-        if (line.rfind("worst", 0) == 0) {
-            if (corner.empty()) throw Error(file, number, "worst line outside a corner's block");
-            if (has_worst) throw Error(file, number, "the block of corner " + corner + " has two worst lines");
+        for (std::size_t kind = 0; kind < format.lines.size(); ++kind) {
+            const LineFormat& shape = format.lines[kind];
+            if (line.rfind(shape.prefix, 0) != 0) continue;
+            if (corner.empty()) throw Error(file, number, shape.prefix + " line outside a corner's block");
+            std::vector<std::string>& figures = blocks[corner].figures[kind];
+            if (!figures.empty()) {
+                throw Error(file, number, "the block of corner " + corner + " has two " + shape.prefix + " lines");
+            }
             std::smatch match;
-            bool parsed = std::regex_match(line, match, format.worst);
-            for (std::size_t group = 1 + format.text_groups; parsed && group < match.size(); ++group) {
+            bool parsed = std::regex_match(line, match, shape.pattern);
+            for (std::size_t group = 1 + shape.text_groups; parsed && group < match.size(); ++group) {
                 parsed = is_number(match[group]);
             }
             if (!parsed) {
-                throw Error(file, number, "unparsed worst line of corner " + corner + ", expected \"" +
-                                          format.worst_shape + "\"");
+                throw Error(file, number, "unparsed " + shape.prefix + " line of corner " + corner +
+                                          ", expected \"" + shape.shape + "\"");
             }
-            for (std::size_t group = 1; group < match.size(); ++group) {
-                blocks[corner].figures.push_back(match[group]);
-            }
-            has_worst = true;
+            for (std::size_t group = 1; group < match.size(); ++group) figures.push_back(match[group]);
         }
     }
     if (!corner.empty()) throw Error(file, header_line, "the block of corner " + corner + " has no verdict line");
@@ -303,58 +312,27 @@ std::vector<std::pair<std::string, std::string>> release_rows(const BuildPlan& p
 std::map<std::string, UnseenWorst> read_unseen_log(const std::filesystem::path& path,
                                                    const std::vector<Corner>& corners) {
     const LogFormat format{
-        "unseen-point log", "unseen-point check", "worst: LABEL, error X ps of Y ps allowed (Z% of ngspice)",
-        std::regex("^worst: (.+), error (\\S+) ps of (\\S+) ps allowed \\((\\S+)% of ngspice\\)$"), 1};
+        "unseen-point log", "unseen-point check",
+        {{"worst", "worst: LABEL, error X ps of Y ps allowed (Z% of ngspice)",
+          std::regex("^worst: (.+), error (\\S+) ps of (\\S+) ps allowed \\((\\S+)% of ngspice\\)$"), 1}}};
     std::map<std::string, UnseenWorst> result;
     for (const auto& [corner, block] : read_blocks(path, format, corners)) {
-        const auto& figures = block.figures;
+        const auto& figures = block.figures[0];
         result[corner] = UnseenWorst{figures[0], figures[1], figures[2], figures[3], block.pass};
     }
     return result;
 }
 
 std::map<std::string, PathWorst> read_path_log(const std::filesystem::path& path, const std::vector<Corner>& corners) {
-    const LogFormat format{"timed-path log", "timed-path check", "worst path error X% (limit Y%)",
-                           std::regex("^worst path error (\\S+)% \\(limit (\\S+)%\\)$"), 0};
+    const LogFormat format{
+        "timed-path log", "timed-path check",
+        {{"worst", "worst path error X% (limit Y%)", std::regex("^worst path error (\\S+)% \\(limit (\\S+)%\\)$"), 0},
+         {"receiver-range", "receiver-range worst path error X% (limit Y%), largest floor Z%",
+          std::regex("^receiver-range worst path error (\\S+)% \\(limit (\\S+)%\\), largest floor (\\S+)%$"), 0}}};
     std::map<std::string, PathWorst> result;
     for (const auto& [corner, block] : read_blocks(path, format, corners)) {
-        result[corner] = PathWorst{block.figures[0], "", "", "", block.pass};
-    }
-
-    // The receiver-range line of each block, once
-    const std::string file = path.string();
-    const std::regex header("^timed-path check (\\S+) corner (\\S+)$");
-    const std::regex range("^receiver-range worst path error (\\S+)% \\(limit (\\S+)%\\), largest floor (\\S+)%$");
-    std::istringstream text(read_whole_file(path, format.what));
-    std::string line;
-    std::string corner;
-    int number = 0;
-    while (std::getline(text, line)) {
-        ++number;
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        std::smatch match;
-        if (std::regex_match(line, match, header)) {
-            corner = match[2];
-            continue;
-        }
-        if (line.rfind("receiver-range", 0) != 0) continue;
-        if (corner.empty()) throw Error(file, number, "receiver-range line outside a corner's block");
-        const bool parsed = std::regex_match(line, match, range) && is_number(match[1]) && is_number(match[2]) &&
-                            is_number(match[3]);
-        if (!parsed) {
-            throw Error(file, number, "unparsed receiver-range line of corner " + corner +
-                                      ", expected \"receiver-range worst path error X% (limit Y%), largest floor Z%\"");
-        }
-        PathWorst& worst = result.at(corner);
-        if (!worst.range_percent.empty()) {
-            throw Error(file, number, "the block of corner " + corner + " has two receiver-range lines");
-        }
-        worst.range_percent = match[1];
-        worst.range_limit = match[2];
-        worst.floor_percent = match[3];
-    }
-    for (const auto& [name, worst] : result) {
-        if (worst.range_percent.empty()) throw Error(file + ": the block of corner " + name + " has no receiver-range line");
+        const auto& range = block.figures[1];
+        result[corner] = PathWorst{block.figures[0][0], range[0], range[1], range[2], block.pass};
     }
     return result;
 }

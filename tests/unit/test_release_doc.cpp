@@ -76,6 +76,20 @@ const std::vector<Corner>& corners() {
     return list;
 }
 
+// Message of a log reader's error, or empty when it reads the log
+template <typename Reader>
+std::string log_error(Reader read, const std::string& path) {
+    try {
+        read(path, corners());
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+std::string unseen_log_error(const std::string& path) { return log_error(read_unseen_log, path); }
+std::string path_log_error(const std::string& path) { return log_error(read_path_log, path); }
+
 }  // namespace
 
 // ------------------------------------------------------------------
@@ -279,14 +293,7 @@ TEST(ReleaseDoc, BlockWithoutWorstOrVerdictLineFails) {
     const std::string no_worst = edited("unseen.log",
         "worst: sg13g2_nand2_1 A -> Y fall delay at slew 12.20000 ns load 0.009400 pF, error 538.600 ps of "
         "1099.435 ps allowed (2.45% of ngspice)\n", "");
-    auto message = [](const std::string& path) {
-        try {
-            read_unseen_log(path, corners());
-        } catch (const Error& error) {
-            return std::string(error.what());
-        }
-        return std::string();
-    };
+    const auto message = unseen_log_error;
     EXPECT_NE(message(no_worst).find(no_worst + ":15: the block of corner tt_0p40V_m40C has no line \"worst: "),
               std::string::npos)
         << message(no_worst);
@@ -307,14 +314,6 @@ TEST(ReleaseDoc, BlockWithoutWorstOrVerdictLineFails) {
 
 TEST(ReleaseDoc, ReceiverRangeLineOncePerBlock) {
     const std::string line = "receiver-range worst path error 15.68% (limit 20%), largest floor 15.06%\n";
-    auto message = [](const std::string& path) {
-        try {
-            read_path_log(path, corners());
-        } catch (const Error& error) {
-            return std::string(error.what());
-        }
-        return std::string();
-    };
     const auto read = read_path_log(kCases + "paths.log", corners());
     EXPECT_EQ(read.at("tt_0p40V_m40C").range_percent, "15.68");
     EXPECT_EQ(read.at("tt_0p40V_m40C").range_limit, "20");
@@ -322,13 +321,14 @@ TEST(ReleaseDoc, ReceiverRangeLineOncePerBlock) {
     EXPECT_EQ(read.at("tt_1p20V_25C").range_percent, "10.39");
 
     const std::string missing = edited("paths.log", line, "");
-    EXPECT_NE(message(missing).find("the block of corner tt_0p40V_m40C has no receiver-range line"), std::string::npos)
-        << message(missing);
+    EXPECT_NE(path_log_error(missing).find("the block of corner tt_0p40V_m40C has no line \"receiver-range"),
+              std::string::npos)
+        << path_log_error(missing);
     const std::string twice = edited("paths.log", line, line + line);
-    EXPECT_NE(message(twice).find("has two receiver-range lines"), std::string::npos) << message(twice);
+    EXPECT_NE(path_log_error(twice).find("has two receiver-range lines"), std::string::npos) << path_log_error(twice);
     const std::string garbled = edited("paths.log", line, "receiver-range worst path error n/a\n");
-    EXPECT_NE(message(garbled).find("unparsed receiver-range line of corner tt_0p40V_m40C"), std::string::npos)
-        << message(garbled);
+    EXPECT_NE(path_log_error(garbled).find("unparsed receiver-range line of corner tt_0p40V_m40C"), std::string::npos)
+        << path_log_error(garbled);
 }
 
 TEST(ReleaseDoc, LogOfAnotherCornerFails) {
