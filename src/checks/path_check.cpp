@@ -11,6 +11,7 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "checks/reference.hpp"
 #include "common/error.hpp"
@@ -122,17 +123,21 @@ std::vector<PathCase> path_cases() {
         {"extra", 15e-15, extra_nets(8, 3)},
     };
 
-    // Receivers from no load to heavy loads: sg13g2_inv_1 on the netlist of
-    // inv8_fanout, and sg13g2_nor3_2 on C with A and B low
-    auto receivers = [&](const std::string& name, const std::string& netlist, double side_load) {
+    // Receivers from no load to heavy loads: sg13g2_inv_1 A, three a stage on
+    // the netlist of inv8_fanout, and sg13g2_nor3_2 on C with A and B low
+    auto receivers = [&](const std::string& name, const std::string& netlist, const std::string& cell, int count,
+                         double side_load) {
         PathCase path = chain_case(name, 8, 20e-15);
         path.netlist = fs::path("tests") / "cases" / ("path_" + netlist + ".v");
         path.top_module = "path_" + netlist;
-        if (side_load > 0.0) path.net_loads = {{"extra", side_load, extra_nets(8, 3)}};
-        path.receiver = netlist == "inv8_nor3" ? "sg13g2_nor3_2" : "sg13g2_inv_1";
+        if (side_load > 0.0) path.net_loads = {{"extra", side_load, extra_nets(8, count)}};
+        path.receiver = cell;
+        path.receivers = count;
         path.receiver_load = side_load;
         return path;
     };
+    const std::string inv = "sg13g2_inv_1";
+    const std::string nor3 = "sg13g2_nor3_2";
 
     return {nor_buffer,
             three_state,
@@ -141,17 +146,27 @@ std::vector<PathCase> path_cases() {
             gate_chain,
             loaded_receivers,
             loaded_wire,
-            receivers("inv8_unloaded", "inv8_fanout", 0.0),
-            receivers("inv8_loaded_60", "inv8_fanout", 60e-15),
-            receivers("inv8_loaded_150", "inv8_fanout", 150e-15),
-            receivers("inv8_loaded_300", "inv8_fanout", 300e-15),
-            receivers("inv8_nor3", "inv8_nor3", 0.0),
-            receivers("inv8_nor3_loaded_60", "inv8_nor3", 60e-15),
-            receivers("inv8_nor3_loaded_150", "inv8_nor3", 150e-15),
-            receivers("inv8_nor3_loaded_300", "inv8_nor3", 300e-15)};
+            receivers("inv8_unloaded", "inv8_fanout", inv, 3, 0.0),
+            receivers("inv8_loaded_60", "inv8_fanout", inv, 3, 60e-15),
+            receivers("inv8_loaded_150", "inv8_fanout", inv, 3, 150e-15),
+            receivers("inv8_loaded_300", "inv8_fanout", inv, 3, 300e-15),
+            receivers("inv8_nor3", "inv8_nor3", nor3, 3, 0.0),
+            receivers("inv8_nor3_loaded_60", "inv8_nor3", nor3, 3, 60e-15),
+            receivers("inv8_nor3_loaded_150", "inv8_nor3", nor3, 3, 150e-15),
+            receivers("inv8_nor3_loaded_300", "inv8_nor3", nor3, 3, 300e-15),
+            receivers("inv8_one_inv", "inv8_one_inv", inv, 1, 0.0),
+            receivers("inv8_one_inv_300", "inv8_one_inv", inv, 1, 300e-15),
+            receivers("inv8_two_inv", "inv8_two_inv", inv, 2, 0.0),
+            receivers("inv8_two_inv_300", "inv8_two_inv", inv, 2, 300e-15),
+            receivers("inv8_one_nor3", "inv8_one_nor3", nor3, 1, 0.0),
+            receivers("inv8_one_nor3_300", "inv8_one_nor3", nor3, 1, 300e-15),
+            receivers("inv8_two_nor3", "inv8_two_nor3", nor3, 2, 0.0),
+            receivers("inv8_two_nor3_300", "inv8_two_nor3", nor3, 2, 300e-15)};
 }
 
-double path_limit(const PathCase& path) { return path.receiver.empty() ? kPathLimit : kReceiverRangeLimit; }
+double path_limit(const PathCase& path) {
+    return path.receivers == kRangeReceivers ? kReceiverRangeLimit : kPathLimit;
+}
 
 double receiver_floor(const std::vector<double>& spice_delays) {
     if (spice_delays.size() < 2) throw Error("a receiver floor needs two or more chains");
@@ -163,11 +178,12 @@ double receiver_floor(const std::vector<double>& spice_delays) {
 }
 
 void check_receiver_range(const std::vector<PathCase>& paths, const LibraryTables& library) {
-    std::map<std::string, std::vector<double>> loads;
+    std::map<std::pair<std::string, int>, std::vector<double>> loads;
     for (const auto& path : paths) {
-        if (!path.receiver.empty()) loads[path.receiver].push_back(path.receiver_load);
+        if (!path.receiver.empty()) loads[{path.receiver, path.receivers}].push_back(path.receiver_load);
     }
-    for (const auto& [receiver, family] : loads) {
+    for (const auto& [key, family] : loads) {
+        const std::string& receiver = key.first;
         const CellData& cell = library.cell(receiver);
         double top = 0.0;
         for (const auto& pin : cell.pins) {
@@ -176,7 +192,8 @@ void check_receiver_range(const std::vector<PathCase>& paths, const LibraryTable
         if (!(top > 0.0)) throw Error(library.origin + ": " + receiver + " writes no max_capacitance");
         const auto [least, largest] = std::minmax_element(family.begin(), family.end());
         if (*least != 0.0 || std::abs(*largest - top) > 1e-6 * top) {
-            throw Error("receiver-range chains of " + receiver + " run from " + std::to_string(*least * 1e15) +
+            throw Error("chains of " + std::to_string(key.second) + " " + receiver + " a stage run from " +
+                        std::to_string(*least * 1e15) +
                         " fF to " + std::to_string(*largest * 1e15) + " fF, not from none to its max_capacitance " +
                         std::to_string(top * 1e15) + " fF");
         }
@@ -386,6 +403,16 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const S
 // Check
 // ------------------------------------------------------------------
 
+fs::path kit_liberty_at(const Corner& corner) {
+    const fs::path kit_file = kit::typical_liberty();
+    const LibraryTables kit_library = read_library_tables(kit_file);
+    if (std::abs(kit_library.nom_voltage - corner.vdd) > 1e-9 ||
+        std::abs(kit_library.nom_temperature - corner.temp) > 1e-9) {
+        return {};
+    }
+    return kit_file;
+}
+
 int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
     if (!fs::exists(liberty)) throw Error("Liberty file not found: " + liberty.string());
     LibraryTables library = read_corner_library(liberty, corner);
@@ -393,22 +420,33 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     const std::vector<PathCase> paths = path_cases();
     check_receiver_range(paths, library);
 
+    // The kit's own library, where it ships one for this corner
+    const fs::path kit_file = kit_liberty_at(corner);
+    LibraryUnits kit_units;
+    if (!kit_file.empty()) kit_units = read_library_tables(kit_file).units;
+
     fs::path run_root = kit::run_root() / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
-    char header[128];
-    std::snprintf(header, sizeof header, "%-20s %-5s %8s %8s %12s %12s %9s %6s\n", "path", "edge", "slew_ps",
-                  "load_fF", "sta_ps", "spice_ps", "error_%", "limit");
+    out << "kit library: "
+        << (kit_file.empty() ? std::string("none at this corner") : kit_file.filename().string() + ", printed, not judged")
+        << "\n";
+    char header[160];
+    std::snprintf(header, sizeof header, "%-20s %-5s %8s %8s %12s %12s %9s %6s  %-4s %12s %9s\n", "path", "edge",
+                  "slew_ps", "load_fF", "sta_ps", "spice_ps", "error_%", "limit", "", "kit_ps", "kit_%");
     out << header;
     bool pass = true;
     double worst = 0.0;
     double worst_range = 0.0;
-    std::map<std::pair<std::string, bool>, std::vector<double>> floors;   // receiver, rising -> ngspice delays
+    // receiver cell, receivers a stage, rising -> ngspice delays
+    std::map<std::tuple<std::string, int, bool>, std::vector<double>> floors;
     // One path per job, each worker in folders of its own
     std::vector<PathDelays> sta_delays(paths.size());
+    std::vector<PathDelays> kit_delays(paths.size());
     std::vector<PathDelays> spice_delays(paths.size());
     run_jobs(paths.size(), worker_count(), [&](std::size_t index, int worker) {
         const fs::path folder = run_root / ("worker" + std::to_string(worker));
         sta_delays[index] = sta_path_delays(liberty, library.units, paths[index], folder / "sta");
+        if (!kit_file.empty()) kit_delays[index] = sta_path_delays(kit_file, kit_units, paths[index], folder / "kit");
         spice_delays[index] = spice_path_delays(paths[index], corner, thresholds, folder / "spice");
     });
 
@@ -423,19 +461,27 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
             double error = path_error(sta_delay, spice_delay);
             bool edge_pass = error <= limit;
             // Printed with its sign, positive where OpenSTA is slow
+            char kit[64] = "";
+            if (kit_file.empty()) {
+                std::snprintf(kit, sizeof kit, "%12s %9s", "-", "-");
+            } else {
+                const double kit_delay = rise ? kit_delays[index].rise : kit_delays[index].fall;
+                std::snprintf(kit, sizeof kit, "%12.3f %+9.2f", kit_delay * 1e12,
+                              100.0 * (kit_delay - spice_delay) / spice_delay);
+            }
             char line[256];
-            std::snprintf(line, sizeof line, "%-20s %-5s %8.2f %8.2f %12.3f %12.3f %+9.2f %5.0f%%  %s\n",
+            std::snprintf(line, sizeof line, "%-20s %-5s %8.2f %8.2f %12.3f %12.3f %+9.2f %5.0f%%  %-4s %s\n",
                           path.name.c_str(), rise ? "rise" : "fall", path.input_slew * 1e12,
                           path.output_load * 1e15, sta_delay * 1e12, spice_delay * 1e12,
                           100.0 * (sta_delay - spice_delay) / spice_delay, 100.0 * limit,
-                          edge_pass ? "pass" : "FAIL");
+                          edge_pass ? "pass" : "FAIL", kit);
             out << line;
-            if (path.receiver.empty()) {
+            if (limit == kPathLimit) {
                 worst = std::max(worst, error);
             } else {
                 worst_range = std::max(worst_range, error);
-                floors[{path.receiver, rise}].push_back(spice_delay);
             }
+            if (!path.receiver.empty()) floors[{path.receiver, path.receivers, rise}].push_back(spice_delay);
             pass = pass && edge_pass;
         }
     }
@@ -444,10 +490,10 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     double largest_floor = 0.0;
     for (const auto& [key, delays] : floors) {
         const double floor = receiver_floor(delays);
-        largest_floor = std::max(largest_floor, floor);
+        if (std::get<1>(key) == kRangeReceivers) largest_floor = std::max(largest_floor, floor);
         char line[160];
-        std::snprintf(line, sizeof line, "receiver-load floor %s %s: %.2f%% over %zu chains\n", key.first.c_str(),
-                      key.second ? "rise" : "fall", 100.0 * floor, delays.size());
+        std::snprintf(line, sizeof line, "receiver-load floor %d %s %s: %.2f%% over %zu chains\n", std::get<1>(key),
+                      std::get<0>(key).c_str(), std::get<2>(key) ? "rise" : "fall", 100.0 * floor, delays.size());
         out << line;
     }
     char summary[256];

@@ -41,11 +41,15 @@ struct PathCase {
     int stages = 0;
     std::vector<NetLoad> net_loads;
 
-    // Receiver-range chains: the cell of the side receivers and the load on
-    // each of their outputs. Empty on the paths held at kPathLimit.
+    // Receiver chains: the cell of the side receivers, how many a stage
+    // drives and the load on each of their outputs. Empty on the other paths.
     std::string receiver;
+    int receivers = 0;
     double receiver_load = 0.0;   // F
 };
+
+// Side receivers a stage of the receiver-range chains (Design, Section 2)
+constexpr int kRangeReceivers = 3;
 
 double path_limit(const PathCase& path);
 
@@ -81,15 +85,20 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const S
                              const fs::path& folder);
 
 // Spread that no library with one capacitance per pin edge can beat on the
-// chains of one receiver cell and edge: OpenSTA gives them one delay, so the
+// chains of one receiver cell, count and edge: OpenSTA gives them one delay, so the
 // best it can do is (largest - least) / (largest + least) of their ngspice
 // delays. Fewer than two delays or one that is not positive is an error.
 double receiver_floor(const std::vector<double>& spice_delays);
 
-// Each receiver cell's chains must run from no load to the max_capacitance
-// that the library writes on the receiver's outputs, and every chain's load
-// must lie in that range; otherwise this throws.
+// The chains of each receiver cell and count must run from no load to the
+// max_capacitance that the library writes on the receiver's outputs, and
+// every chain's load must lie in that range; otherwise this throws.
 void check_receiver_range(const std::vector<PathCase>& paths, const LibraryTables& library);
+
+// The kit's own library whose nom_voltage and nom_temperature are the
+// corner's, or an empty path where the kit ships none. Its paths are timed
+// beside the library's and printed, not judged.
+fs::path kit_liberty_at(const Corner& corner);
 
 // 0 when both edges of every path are within its limit, 1 otherwise. A
 // missing Liberty file, tool or number throws.

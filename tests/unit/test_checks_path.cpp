@@ -114,18 +114,23 @@ TEST(PathSta, BrokenOutputFails) {
     EXPECT_THROW(parse_sta_paths("operandarcs_path fall in -1.0e-10\n" + without("operandarcs_path fall in 1.402000000e-10\n"), "in"), Error);
 }
 
-TEST(PathCases, FifteenPathsWithTheirFiles) {
+TEST(PathCases, TwentyThreePathsWithTheirFiles) {
     std::vector<PathCase> paths = path_cases();
-    ASSERT_EQ(paths.size(), 15u);
+    ASSERT_EQ(paths.size(), 23u);
     const std::vector<std::string> names = {
         "nor3_buf8",       "ebufn_inv",      "inv8_chain",      "inv8_fanout",     "nand2_nor3_chain",
         "inv8_loaded",     "inv8_loaded_wire", "inv8_unloaded", "inv8_loaded_60",  "inv8_loaded_150",
-        "inv8_loaded_300", "inv8_nor3",      "inv8_nor3_loaded_60", "inv8_nor3_loaded_150", "inv8_nor3_loaded_300"};
+        "inv8_loaded_300", "inv8_nor3",      "inv8_nor3_loaded_60", "inv8_nor3_loaded_150", "inv8_nor3_loaded_300",
+        "inv8_one_inv",    "inv8_one_inv_300", "inv8_two_inv",  "inv8_two_inv_300", "inv8_one_nor3",
+        "inv8_one_nor3_300", "inv8_two_nor3", "inv8_two_nor3_300"};
     const std::vector<std::string> netlists = {
         "nor3_buf8",   "ebufn_inv",   "inv8_chain",  "inv8_fanout", "nand2_nor3_chain",
         "inv8_fanout", "inv8_fanout", "inv8_fanout", "inv8_fanout", "inv8_fanout",
-        "inv8_fanout", "inv8_nor3",   "inv8_nor3",   "inv8_nor3",   "inv8_nor3"};
-    const std::vector<int> stages = {2, 2, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8, 8};
+        "inv8_fanout", "inv8_nor3",   "inv8_nor3",   "inv8_nor3",   "inv8_nor3",
+        "inv8_one_inv", "inv8_one_inv", "inv8_two_inv", "inv8_two_inv", "inv8_one_nor3",
+        "inv8_one_nor3", "inv8_two_nor3", "inv8_two_nor3"};
+    std::vector<int> stages(paths.size(), 8);
+    stages[0] = stages[1] = 2;
     for (size_t n = 0; n < paths.size(); ++n) {
         EXPECT_EQ(paths[n].name, names[n]);
         EXPECT_EQ(paths[n].top_module, "path_" + netlists[n]) << names[n];
@@ -145,7 +150,7 @@ TEST(PathCases, FifteenPathsWithTheirFiles) {
 
 TEST(PathCases, WireAndExtraLoads) {
     std::vector<PathCase> paths = path_cases();
-    ASSERT_EQ(paths.size(), 15u);
+    ASSERT_EQ(paths.size(), 23u);
     for (size_t n = 0; n < 3; ++n) EXPECT_TRUE(paths[n].net_loads.empty()) << paths[n].name;
 
     const std::vector<std::string> stage_nets = {"node_1", "node_2", "node_3", "node_4",
@@ -189,16 +194,28 @@ TEST(PathCases, WireAndExtraLoads) {
         EXPECT_DOUBLE_EQ(paths[n].net_loads[0].capacitance, load) << paths[n].name;
         EXPECT_EQ(paths[n].net_loads[0].nets.size(), 24u);
     }
+
+    // One and two receivers a stage: 300 fF on each of their 8 or 16 outputs
+    for (size_t n : {15u, 17u, 19u, 21u}) EXPECT_TRUE(paths[n].net_loads.empty()) << paths[n].name;
+    for (size_t n : {16u, 18u, 20u, 22u}) {
+        const size_t count = n == 16 || n == 20 ? 1 : 2;
+        ASSERT_EQ(paths[n].net_loads.size(), 1u) << paths[n].name;
+        EXPECT_DOUBLE_EQ(paths[n].net_loads[0].capacitance, 300e-15) << paths[n].name;
+        ASSERT_EQ(paths[n].net_loads[0].nets.size(), 8 * count) << paths[n].name;
+        EXPECT_EQ(paths[n].net_loads[0].nets.back(), "extra_out_8_" + std::to_string(count)) << paths[n].name;
+    }
 }
 
-// The seven paths keep 10%, and only the receiver-range chains take the
-// wider bound: 10.5% fails an existing row and passes a receiver chain
+// The seven paths and the chains of one and two receivers a stage keep 10%,
+// and only the three-receiver chains take the wider bound: 10.5% fails the
+// others and passes those
 TEST(PathCases, LimitsByPath) {
     const std::vector<PathCase> paths = path_cases();
     const double error = path_error(110.5e-12, 100e-12);
     for (size_t n = 0; n < paths.size(); ++n) {
-        const bool range = n >= 7;
-        EXPECT_EQ(paths[n].receiver.empty(), !range) << paths[n].name;
+        const bool range = n >= 7 && n < 15;
+        EXPECT_EQ(paths[n].receiver.empty(), n < 7) << paths[n].name;
+        EXPECT_EQ(paths[n].receivers, n < 7 ? 0 : (n < 15 ? 3 : (n - 15) % 4 < 2 ? 1 : 2)) << paths[n].name;
         EXPECT_DOUBLE_EQ(path_limit(paths[n]), range ? kReceiverRangeLimit : kPathLimit) << paths[n].name;
         EXPECT_EQ(error <= path_limit(paths[n]), range) << paths[n].name;
     }
@@ -206,19 +223,24 @@ TEST(PathCases, LimitsByPath) {
     EXPECT_LE(kReceiverRangeLimit, 2.0 * kPathLimit);
 
     // Just inside and just past the receiver-range bound, on both sides
-    const PathCase& chain = paths.back();
+    const PathCase& chain = paths[14];
     EXPECT_LE(path_error(115.99e-12, 100e-12), path_limit(chain));
     EXPECT_GT(path_error(116.01e-12, 100e-12), path_limit(chain));
     EXPECT_LE(path_error(84.01e-12, 100e-12), path_limit(chain));
     EXPECT_GT(path_error(83.99e-12, 100e-12), path_limit(chain));
 
-    // Each receiver cell runs from no load to 300 fF
-    std::map<std::string, std::vector<double>> loads;
+    // Each receiver cell and count runs from no load to 300 fF
+    std::map<std::pair<std::string, int>, std::vector<double>> loads;
     for (const auto& path : paths) {
-        if (!path.receiver.empty()) loads[path.receiver].push_back(path.receiver_load);
+        if (!path.receiver.empty()) loads[{path.receiver, path.receivers}].push_back(path.receiver_load);
     }
-    EXPECT_EQ(loads["sg13g2_inv_1"], (std::vector<double>{0.0, 60e-15, 150e-15, 300e-15}));
-    EXPECT_EQ(loads["sg13g2_nor3_2"], (std::vector<double>{0.0, 60e-15, 150e-15, 300e-15}));
+    ASSERT_EQ(loads.size(), 6u);
+    for (const std::string cell : {"sg13g2_inv_1", "sg13g2_nor3_2"}) {
+        EXPECT_EQ(loads[std::make_pair(cell, 3)], (std::vector<double>{0.0, 60e-15, 150e-15, 300e-15})) << cell;
+        for (int count : {1, 2}) {
+            EXPECT_EQ(loads[std::make_pair(cell, count)], (std::vector<double>{0.0, 300e-15})) << cell;
+        }
+    }
 }
 
 // 100 and 60: (100 - 60) / (100 + 60) = 25%, in any order and with delays
@@ -249,6 +271,13 @@ TEST(ReceiverRange, ChainsReachMaxCapacitance) {
     std::vector<PathCase> beyond = paths;
     beyond[9].receiver_load = 600e-15;
     EXPECT_THROW(check_receiver_range(beyond, library), Error);
+    // Each count on its own: two nor3_2 receivers without their 300 fF chain
+    std::vector<PathCase> two_short = paths;
+    two_short.erase(two_short.begin() + 22);   // inv8_two_nor3_300
+    EXPECT_THROW(check_receiver_range(two_short, library), Error);
+    std::vector<PathCase> one_unloaded = paths;
+    one_unloaded.erase(one_unloaded.begin() + 15);   // inv8_one_inv
+    EXPECT_THROW(check_receiver_range(one_unloaded, library), Error);
 
     for (auto& cell : library.cells) {
         for (auto& pin : cell.pins) pin.max_capacitance = 0.6;
@@ -277,6 +306,14 @@ TEST(PathCases, ReceiverDecks) {
     std::string verilog = read_whole_file(kit::source_dir() / "tests" / "cases" / "path_inv8_nor3.v");
     EXPECT_NE(verilog.find("sg13g2_nor3_2 extra_8_3 (.Y(extra_out_8_3), .A(1'b0), .B(1'b0), .C(out));"),
               std::string::npos);
+
+    // Two nor3_2 receivers a stage: the second is there and no third
+    std::string two = read_whole_file(spice_template("path_inv8_two_nor3_300.sp"));
+    EXPECT_NE(two.find("cfall_extra_8_2 fall_extra_out_8_2 0 {{extra}}"), std::string::npos);
+    EXPECT_EQ(two.find("extra_8_3"), std::string::npos);
+    std::string one = read_whole_file(spice_template("path_inv8_one_inv.sp"));
+    EXPECT_EQ(one.find("{{extra}}"), std::string::npos);
+    EXPECT_EQ(one.find("extra_1_2"), std::string::npos);
 }
 
 // The made-up tables are planes, so OpenSTA's delays follow from this arithmetic:
@@ -426,6 +463,18 @@ TEST(PathCheck, MadeUpLibraryFailsAgainstNgspice) {
         }
     }
     EXPECT_NE(out.str().find("timed-path check FAIL"), std::string::npos);
+    // The kit's own library is timed beside it at this corner
+    EXPECT_NE(out.str().find("kit library: sg13g2_stdcell_typ_1p20V_25C.lib, printed, not judged"),
+              std::string::npos);
+}
+
+// The kit ships a typical library at 1.2 V and 25 C only; a corner just off
+// its supply or temperature has none
+TEST(PathCheck, KitLibraryOnlyAtItsOwnCorner) {
+    EXPECT_EQ(kit_liberty_at(kTypical), kit::typical_liberty());
+    EXPECT_TRUE(kit_liberty_at(Corner{"tt_0p40V_m40C", "tt", 0.4, -40.0}).empty());
+    EXPECT_TRUE(kit_liberty_at(Corner{"tt_1p20V_m40C", "tt", 1.2, -40.0}).empty());
+    EXPECT_TRUE(kit_liberty_at(Corner{"tt_1p19V_25C", "tt", 1.19, 25.0}).empty());
 }
 
 }  // namespace oa::checks
