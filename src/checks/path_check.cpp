@@ -164,9 +164,7 @@ std::vector<PathCase> path_cases() {
             receivers("inv8_two_nor3_300", "inv8_two_nor3", nor3, 2, 300e-15)};
 }
 
-double path_limit(const PathCase& path) {
-    return path.receivers == kRangeReceivers ? kReceiverRangeLimit : kPathLimit;
-}
+double path_limit(const PathCase& path) { return path.receiver.empty() ? kPathLimit : kReceiverRangeLimit; }
 
 double receiver_floor(const std::vector<double>& spice_delays) {
     if (spice_delays.size() < 2) throw Error("a receiver floor needs two or more chains");
@@ -476,12 +474,12 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
                           100.0 * (sta_delay - spice_delay) / spice_delay, 100.0 * limit,
                           edge_pass ? "pass" : "FAIL", kit);
             out << line;
-            if (limit == kPathLimit) {
+            if (path.receiver.empty()) {
                 worst = std::max(worst, error);
             } else {
                 worst_range = std::max(worst_range, error);
+                floors[{path.receiver, path.receivers, rise}].push_back(spice_delay);
             }
-            if (!path.receiver.empty()) floors[{path.receiver, path.receivers, rise}].push_back(spice_delay);
             pass = pass && edge_pass;
         }
     }
@@ -490,7 +488,7 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     double largest_floor = 0.0;
     for (const auto& [key, delays] : floors) {
         const double floor = receiver_floor(delays);
-        if (std::get<1>(key) == kRangeReceivers) largest_floor = std::max(largest_floor, floor);
+        largest_floor = std::max(largest_floor, floor);
         char line[160];
         std::snprintf(line, sizeof line, "receiver-load floor %d %s %s: %.2f%% over %zu chains\n", std::get<1>(key),
                       std::get<0>(key).c_str(), std::get<2>(key) ? "rise" : "fall", 100.0 * floor, delays.size());

@@ -41,15 +41,14 @@ struct PathCase {
     int stages = 0;
     std::vector<NetLoad> net_loads;
 
-    // Receiver chains: the cell of the side receivers, how many a stage
-    // drives and the load on each of their outputs. Empty on the other paths.
+    // Receiver-range chains: the cell of the side receivers, how many a stage
+    // drives and the load on each of their outputs. Empty on the paths held
+    // at kPathLimit.
     std::string receiver;
     int receivers = 0;
     double receiver_load = 0.0;   // F
 };
 
-// Side receivers a stage of the receiver-range chains (Design, Section 2)
-constexpr int kRangeReceivers = 3;
 
 double path_limit(const PathCase& path);
 

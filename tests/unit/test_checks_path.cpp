@@ -206,14 +206,14 @@ TEST(PathCases, WireAndExtraLoads) {
     }
 }
 
-// The seven paths and the chains of one and two receivers a stage keep 10%,
-// and only the three-receiver chains take the wider bound: 10.5% fails the
-// others and passes those
+// The seven paths keep 10%, and only the receiver-range chains of one, two
+// and three receivers a stage take the wider bound: 10.5% fails an existing
+// row and passes a receiver chain
 TEST(PathCases, LimitsByPath) {
     const std::vector<PathCase> paths = path_cases();
     const double error = path_error(110.5e-12, 100e-12);
     for (size_t n = 0; n < paths.size(); ++n) {
-        const bool range = n >= 7 && n < 15;
+        const bool range = n >= 7;
         EXPECT_EQ(paths[n].receiver.empty(), n < 7) << paths[n].name;
         EXPECT_EQ(paths[n].receivers, n < 7 ? 0 : (n < 15 ? 3 : (n - 15) % 4 < 2 ? 1 : 2)) << paths[n].name;
         EXPECT_DOUBLE_EQ(path_limit(paths[n]), range ? kReceiverRangeLimit : kPathLimit) << paths[n].name;
@@ -223,7 +223,7 @@ TEST(PathCases, LimitsByPath) {
     EXPECT_LE(kReceiverRangeLimit, 2.0 * kPathLimit);
 
     // Just inside and just past the receiver-range bound, on both sides
-    const PathCase& chain = paths[14];
+    const PathCase& chain = paths.back();
     EXPECT_LE(path_error(115.99e-12, 100e-12), path_limit(chain));
     EXPECT_GT(path_error(116.01e-12, 100e-12), path_limit(chain));
     EXPECT_LE(path_error(84.01e-12, 100e-12), path_limit(chain));
