@@ -152,21 +152,40 @@ The library is judged by the figures below. Each limit is given here once.
 Budgets are given in Section 13. A wider bound needs a measured reason, is
 one figure for a class of arcs and is at most twice the limit above.
 
-The receiver-range chains are the one such class. Their side receivers,
-three per stage, carry anything from no load to max_capacitance on their
-own outputs. OpenSTA gives each of those chains one delay, because a
-library states one capacitance per pin edge, while ngspice does not. No
-library can therefore bring them closer than (largest - least) / (largest
-+ least) of their ngspice delays, which reaches 15.06% with sg13g2_nor3_2 C
-receivers rising at tt_0p40V_m40C (paths check on the libraries of
-218fad6). The bound is 16%, the worst error of the chains over the twelve
-corners of the release run of 218fad6 (+15.68%, sg13g2_nor3_2 C receivers
-at 300 fF rising at tt_0p40V_m40C) rounded up to a whole percent. It lies
+The receiver-range chains are the one such class. They are chains of
+eight sg13g2_inv_1 whose stages each drive one, two or three side
+receivers (sg13g2_inv_1 A or sg13g2_nor3_2 C) with no wire, and whose
+receivers' outputs carry anything from no load to max_capacitance
+(Section 10.1). In ngspice a receiver draws less Miller charge the more
+its own output carries, while OpenSTA gives such a chain one delay
+whatever its receivers carry, because a library states one capacitance
+per pin edge. No library can therefore bring the chains of one receiver
+cell and count closer than (largest - least) / (largest + least) of their
+ngspice delays. That floor reaches 15.06% with three sg13g2_nor3_2 C
+receivers and 13.30% with two, rising at tt_0p40V_m40C (paths check on
+the source of 92eddd2). The kit's own typical library misses 10% on the
+same chains. Timed against the same ngspice runs at tt_1p20V_25C, it is
++25.62% with three sg13g2_nor3_2 C receivers at 300 fF falling and
++18.11% with two, and it holds the sg13g2_inv_1 A chains within 8.87%
+(same run). The kit ships no library below 1.08 V.
+
+The bound is 16%, the worst error of the class over the twelve corners of
+the release run of 92eddd2 (+15.68%, three sg13g2_nor3_2 C receivers at
+300 fF rising at tt_0p40V_m40C) rounded up to a whole percent. It lies
 above the largest floor of that run, 15.06% at the same corner, and the
-chains come within 1.3 points of the floor at every corner. At the three
-1.2 V corners the floor is 9.99% to 10.07% and the chains reach 10.27% to
-10.43%. The bound holds for three receivers per stage, and every other
-path keeps 10%.
+class comes within 1.3 points of its largest floor at every corner. The
+chains of one and two receivers per stage reach 13.37% (two unloaded
+sg13g2_nor3_2 C receivers rising at tt_0p40V_m40C). At the three 1.2 V
+corners the floor is 9.99% to 10.07% and the class reaches 10.27% to
+10.43%. The bound holds for one to three receivers per stage, and every
+other path keeps 10%, the two chains whose receivers carry 15 fF among
+them.
+
+The input capacitance of Section 9 is centred on each receiver's load
+range, so it does not err on the safe side for a late path. Chains whose
+receivers carry no load are timed early, by up to 14.60% (three
+sg13g2_nor3_2 C receivers rising at tt_0p40V_m40C). Section 9 gives what
+the two safe-side rules that were measured cost.
 
 For n = 128 samples the 95% chi-square interval of a standard deviation s
 runs from s·sqrt(127/χ²(0.975, 127)) to s·sqrt(127/χ²(0.025, 127)), that is
@@ -994,7 +1013,24 @@ A receiver with its output unloaded swings that output during the node's
 edge and draws Miller charge. Behind max_capacitance its output hardly
 moves by then, so one capacitance per pin edge cannot serve both. The mean
 of the two delays spreads the error of a timed path through such
-receivers about equally over their load range (Section 2). The solver reads
+receivers about equally over their load range (Section 2).
+
+The mean does not err on the safe side, and no rule that does was found
+to keep the paths held at 10%. Two such rules were measured on both CI
+corners, each in libraries characterised on the source of 49d8377 with
+one patch of doc/review_cases and timed by the paths check. Taking the
+larger of the two delays (safe_side_larger_delay.patch) times no chain of
+unloaded receivers early. It also gives inv8_loaded +14.29% falling at
+tt_1p20V_25C, ebufn_inv +12.19% and nand2_nor3_chain +10.90% rising at
+tt_0p40V_m40C, and receiver-range chains up to +37.12%. Taking the larger
+delay with each output carrying one input of sg13g2_inv_1
+(safe_side_one_input.patch), so that only a receiver whose output drives
+nothing is timed early, gives ebufn_inv +10.09% and receiver-range chains
+up to +27.65% at tt_0p40V_m40C. The centred rule therefore stays, and the
+customer's direction to err on the safe side is listed as open
+(``miss:safe-side-capacitance``).
+
+The solver reads
 the capacitance off a ladder of capacitors in the pin's place, 5% apart
 from 0.1 to 20 times the charge over swing of sg13g2_inv_1 A, linearly
 between steps. sg13g2_inv_1 A is written as 3.299 fF rising and 3.138 fF
@@ -1080,10 +1116,11 @@ is not built yet names its pending row.
        its transition with the largest of its side states.
      - Section 2
    * - paths
-     - ngspice on fifteen transistor-level paths of two and eight stages,
-       eight of them receiver-range chains, driven by the library's input
-       edge at the path's input slew, one of the mapped design to come
-       (``unbuilt:mapping``)
+     - ngspice on twenty-three transistor-level paths of two and eight
+       stages, sixteen of them receiver-range chains, driven by the
+       library's input edge at the path's input slew, one of the mapped
+       design to come (``unbuilt:mapping``). The kit's typical library is
+       timed beside the library at tt_1p20V_25C and not judged.
      - Section 2
    * - capacitance
      - ngspice stage delays of each pin, outputs unloaded and at
@@ -1178,25 +1215,44 @@ at tt_0p40V_m40C.
      - 8
 
 The receiver-range chains are eight sg13g2_inv_1 in series, each output
-also driving three side receivers, with no wire and 20 fF at the end. The
-receivers' outputs carry no load, 60 fF, 150 fF or max_capacitance, which
-the check requires to be 300 fF on the receivers' outputs in the library
-under test.
+also driving one, two or three side receivers, with no wire and 20 fF at
+the end. The receivers' outputs carry the loads below, up to
+max_capacitance, which the check requires to be 300 fF on the receivers'
+outputs in the library under test.
 
 .. list-table:: Receiver-range chains
    :header-rows: 1
-   :widths: 28 44 28
+   :widths: 34 16 22 28
 
    * - Chains
+     - Receivers per stage
      - Side receivers
      - Load on each receiver's output
    * - inv8_unloaded, inv8_loaded_60, inv8_loaded_150, inv8_loaded_300
+     - 3
      - sg13g2_inv_1 A
      - none, 60 fF, 150 fF, 300 fF
    * - inv8_nor3, inv8_nor3_loaded_60, inv8_nor3_loaded_150,
        inv8_nor3_loaded_300
+     - 3
      - sg13g2_nor3_2 C, A and B low
      - none, 60 fF, 150 fF, 300 fF
+   * - inv8_one_inv, inv8_one_inv_300
+     - 1
+     - sg13g2_inv_1 A
+     - none, 300 fF
+   * - inv8_two_inv, inv8_two_inv_300
+     - 2
+     - sg13g2_inv_1 A
+     - none, 300 fF
+   * - inv8_one_nor3, inv8_one_nor3_300
+     - 1
+     - sg13g2_nor3_2 C, A and B low
+     - none, 300 fF
+   * - inv8_two_nor3, inv8_two_nor3_300
+     - 2
+     - sg13g2_nor3_2 C, A and B low
+     - none, 300 fF
 
 The path's input in ngspice is the library's input edge at the path's
 slew, which is what set_input_transition means for a library that states
@@ -1204,180 +1260,295 @@ its driver waveform. spice/path_chains.py writes the Verilog and the decks
 of the chains. The results of the check for the seven paths at both CI
 corners are given below (paths check on the libraries of 218fad6), beside
 the same check on ramp tables and pin capacitances of charge over swing (on
-the source of 9237694), which did not hold the two loaded chains. A
-positive error is OpenSTA slow. The worst of the seven is inv8_fanout
+the source of 9237694), which did not hold the two loaded chains, and the
+kit's typical library timed on the same paths at tt_1p20V_25C (paths check
+on the source of 92eddd2, whose committed libraries equal those of
+218fad6). A positive error is OpenSTA slow. The worst of the seven is inv8_fanout
 falling at tt_1p20V_25C, -5.22%, and inv8_fanout rising at tt_0p40V_m40C,
 -9.62%.
 
 .. list-table:: Timed paths, OpenSTA against ngspice
    :header-rows: 1
-   :widths: 22 10 17 17 17 17
+   :widths: 20 10 14 14 14 14 14
 
    * - Path
      - Output edge
      - tt_1p20V_25C, ramp tables
      - tt_1p20V_25C
+     - tt_1p20V_25C, kit library
      - tt_0p40V_m40C, ramp tables
      - tt_0p40V_m40C
    * - nor3_buf8
      - rise
      - +0.48%
      - +0.43%
+     - +8.85%
      - -2.91%
      - +0.20%
    * - nor3_buf8
      - fall
      - +2.44%
      - +1.94%
+     - +6.82%
      - -8.61%
      - -0.05%
    * - ebufn_inv
      - rise
      - -0.68%
      - -0.92%
+     - +5.52%
      - -0.48%
      - +5.64%
    * - ebufn_inv
      - fall
      - -2.26%
      - -0.62%
+     - +3.17%
      - -1.25%
      - -0.37%
    * - inv8_chain
      - rise
      - +1.46%
      - +1.56%
+     - -1.41%
      - -12.22%
      - -5.22%
    * - inv8_chain
      - fall
      - +1.09%
      - +2.10%
+     - -1.59%
      - -11.36%
      - -6.07%
    * - inv8_fanout
      - rise
      - -4.39%
      - -5.14%
+     - -5.59%
      - -16.83%
      - -9.62%
    * - inv8_fanout
      - fall
      - -5.56%
      - -5.22%
+     - -5.65%
      - -14.53%
      - -8.96%
    * - nand2_nor3_chain
      - rise
      - -0.21%
      - -3.17%
+     - +0.09%
      - -1.94%
      - +2.78%
    * - nand2_nor3_chain
      - fall
      - -3.69%
      - -3.02%
+     - -2.29%
      - -13.48%
      - -8.36%
    * - inv8_loaded
      - rise
      - not in the check
      - +3.19%
+     - +0.43%
      - not in the check
      - -3.97%
    * - inv8_loaded
      - fall
      - not in the check
      - +3.21%
+     - +0.44%
      - not in the check
      - -3.87%
    * - inv8_loaded_wire
      - rise
      - not in the check
      - +1.48%
+     - +0.97%
      - not in the check
      - -4.47%
    * - inv8_loaded_wire
      - fall
      - not in the check
      - +1.57%
+     - +1.10%
      - not in the check
      - -4.64%
 
-The receiver-range chains at both CI corners, on the same libraries, are
-given below. Each chain is held at the receiver-range bound of Section 2.
+The receiver-range chains at both CI corners are given below, with the
+kit's typical library on the same chains at tt_1p20V_25C (paths check on
+the source of 92eddd2). Each chain is held at the receiver-range bound of
+Section 2, and every chain holds it at both corners. The kit's library
+misses 10% on the loaded sg13g2_nor3_2 C chains with two and three
+receivers per stage.
 
 .. list-table:: Receiver-range chains, OpenSTA against ngspice
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
    * - Chain
      - tt_1p20V_25C rise
      - tt_1p20V_25C fall
+     - kit library, tt_1p20V_25C rise
+     - kit library, tt_1p20V_25C fall
      - tt_0p40V_m40C rise
      - tt_0p40V_m40C fall
    * - inv8_unloaded
      - -6.24%
      - -6.36%
+     - -8.75%
+     - -8.87%
      - -12.08%
      - -11.06%
    * - inv8_loaded_60
      - +8.25%
      - +8.73%
+     - +5.35%
+     - +5.82%
      - +8.02%
      - +6.95%
    * - inv8_loaded_150
      - +9.37%
      - +9.97%
+     - +6.44%
+     - +7.02%
      - +11.67%
      - +10.25%
    * - inv8_loaded_300
      - +9.75%
      - +10.39%
+     - +6.81%
+     - +7.43%
      - +12.98%
      - +11.45%
    * - inv8_nor3
      - -9.48%
      - -9.73%
+     - +2.61%
+     - +2.73%
      - -14.60%
      - -13.36%
    * - inv8_nor3_loaded_60
      - +6.65%
      - +6.05%
+     - +20.89%
+     - +20.70%
      - +7.23%
      - +5.16%
    * - inv8_nor3_loaded_150
      - +9.25%
      - +9.25%
+     - +23.83%
+     - +24.34%
      - +13.33%
      - +11.34%
    * - inv8_nor3_loaded_300
      - +10.15%
      - +10.38%
+     - +24.85%
+     - +25.62%
      - +15.68%
      - +13.82%
+   * - inv8_one_inv
+     - -1.84%
+     - -1.62%
+     - -6.70%
+     - -6.83%
+     - -8.97%
+     - -8.51%
+   * - inv8_one_inv_300
+     - +5.85%
+     - +6.63%
+     - +0.61%
+     - +0.98%
+     - +4.52%
+     - +3.26%
+   * - inv8_two_inv
+     - -4.65%
+     - -4.65%
+     - -8.58%
+     - -8.70%
+     - -10.98%
+     - -10.13%
+   * - inv8_two_inv_300
+     - +7.95%
+     - +8.65%
+     - +3.50%
+     - +4.03%
+     - +9.73%
+     - +8.25%
+   * - inv8_one_nor3
+     - -3.09%
+     - -3.34%
+     - -1.85%
+     - -1.94%
+     - -10.81%
+     - -10.08%
+   * - inv8_one_nor3_300
+     - +6.75%
+     - +7.31%
+     - +8.12%
+     - +8.86%
+     - +8.01%
+     - +6.40%
+   * - inv8_two_nor3
+     - -6.86%
+     - -7.25%
+     - -0.01%
+     - +0.14%
+     - -13.37%
+     - -12.25%
+   * - inv8_two_nor3_300
+     - +9.07%
+     - +9.39%
+     - +17.10%
+     - +18.11%
+     - +13.22%
+     - +11.41%
 
-The check also prints, for each receiver cell and edge, the floor that no
-library with one capacitance per pin edge can beat on these chains,
-(largest - least) / (largest + least) of their ngspice delays, because
-OpenSTA gives all four chains of a receiver cell one delay. The table below
-gives the floors of the same runs.
+The check also prints, for each receiver cell, count and edge, the floor
+that no library with one capacitance per pin edge can beat on these
+chains, (largest - least) / (largest + least) of their ngspice delays,
+because OpenSTA gives all chains of one receiver cell and count one delay.
+The table below gives the floors of the same runs.
 
 .. list-table:: Receiver-load floors
    :header-rows: 1
    :widths: 28 18 18 18 18
 
-   * - Receivers
+   * - Receivers, per stage
      - tt_1p20V_25C rise
      - tt_1p20V_25C fall
      - tt_0p40V_m40C rise
      - tt_0p40V_m40C fall
-   * - sg13g2_inv_1 A
+   * - sg13g2_inv_1 A, 1
+     - 3.77%
+     - 4.02%
+     - 6.90%
+     - 6.04%
+   * - sg13g2_inv_1 A, 2
+     - 6.20%
+     - 6.52%
+     - 10.42%
+     - 9.28%
+   * - sg13g2_inv_1 A, 3
      - 7.86%
      - 8.21%
      - 12.47%
      - 11.23%
-   * - sg13g2_nor3_2 C
+   * - sg13g2_nor3_2 C, 1
+     - 4.84%
+     - 5.22%
+     - 9.54%
+     - 8.39%
+   * - sg13g2_nor3_2 C, 2
+     - 7.88%
+     - 8.23%
+     - 13.30%
+     - 11.88%
+   * - sg13g2_nor3_2 C, 3
      - 9.78%
      - 10.02%
      - 15.06%
@@ -1538,10 +1709,14 @@ characterise 1917 s, sweeping every table anew, the unseen check 3326 s,
 the paths check 1060 s with one path at a time, the capacitance check
 1974 s and the sign-off 250 s. The CI run of 218fad6 on the other two cores
 took 4092 s, its build 348 s against 163 s in the run of 5d38733, so every
-step ran at about half the speed of that run. That release run does not
-meet the budget of two hours, and the budget is not measured again on
-eight free cores (``miss:release-budget``). The paths check has run its
-paths on the workers since 2c303d3.
+step ran at about half the speed of that run. The release run at 92eddd2,
+with six workers pinned to six cores while the other two ran unit tests
+and a paths check for part of it, took 2523 s: characterise 620 s,
+sweeping every table anew, the unseen check 1301 s, the paths check
+122 s with the kit's library timed at tt_1p20V_25C, the capacitance check
+273 s and the sign-off 105 s. It meets the budget of two hours on fewer
+cores than the budget allows. The paths check has run its paths on the
+workers since 2c303d3.
 
 The speed budget is measured by hand with ``operandarcs benchmark``
 (Section 13.1), and is not met yet (``miss:speed-benchmark``). Where an

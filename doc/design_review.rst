@@ -63,6 +63,13 @@ one reviewer who was given only the requirements and the plan of the
 centred input capacitance and the receiver-range bound, before they were
 built. That reviewer read no project code and ran ngspice decks of its
 own.
+Row E13 is the timed-path miss of chains with one and two side receivers
+per stage. Rows H1 to H10 are the findings of one reviewer who was given
+only the requirements and the plan of a safe-side input capacitance, the
+larger of the two stage delays of Section 9, under a class bound of 20%,
+before it was built. That reviewer read no project code and ran no
+simulation. The plan was measured and not kept (OperandArcs Design,
+Section 9).
 
 The first issue builds the device tables. R2 and R3 are therefore covered
 today, by the own ``tables`` check (``operandarcs check tables``, run in CI)
@@ -1132,8 +1139,8 @@ document is named.
        every receiver carries some load, so its bound would have replaced
        the 10% of the seven paths.
      - high
-     - Fixed. The class is the eight receiver-range chains, three side
-       receivers per stage, and the seven paths keep 10%.
+     - Fixed. The class is the receiver-range chains of Section 2, and the
+       seven paths keep 10%.
      - PathCases.LimitsByPath (10.5% fails an existing path and passes a
        chain).
    * - G2
@@ -1149,9 +1156,9 @@ document is named.
        16.6% with six sg13g2_nor3_2 C receivers per stage at tt_0p40V_m40C
        and, by reasoning, 22% to 24% where receivers dominate the load.
      - high
-     - None. The bound holds for three receivers per stage. A higher
-       fanout of loaded receivers is not held by any bound of 20% or less,
-       and is named in the closing note of issue 41.
+     - None. The bound holds for one to three receivers per stage. A
+       higher fanout of loaded receivers is not held by any bound of 20% or
+       less, and is named in the closing note of issue 41.
      - The reviewer's decks only.
    * - G4
      - The seven paths were first judged with two pins changed and
@@ -1208,6 +1215,75 @@ document is named.
        the lowest sg13g2_inv_1 A at 0.859 of the sign-off's charge over
        swing at tt_1p20V_25C (CI run of 218fad6).
      - The sign-off at both CI corners and in the release run.
+   * - E13
+     - Chains with one or two side receivers per stage missed 10% at
+       tt_0p40V_m40C, down to -13.37% (inv8_two_nor3 rising).
+     - high
+     - Fixed. They join the receiver-range class and its bound.
+     - The paths check, both CI corners and the release run.
+   * - H1
+     - The planned capacitance would also serve early paths, where a large
+       capacitance is optimistic for hold.
+     - high
+     - Not built, the centred rule stays. Hold paths are not in the paths
+       check.
+     - None.
+   * - H2
+     - The planned rule fails the 20% bound on more chains than the plan
+       listed.
+     - high
+     - Confirmed. Receiver-range chains reached +37.12% at tt_0p40V_m40C
+       and +22.63% at tt_1p20V_25C, one reason the rule was not kept.
+     - The paths check with doc/review_cases/safe_side_larger_delay.patch.
+   * - H3
+     - The class is named by the check's chains, not by a property.
+     - medium
+     - Section 2 states the class by its stages, receiver count and cells,
+       wire and load range. The two chains with 15 fF receivers keep the
+       stricter 10%.
+     - PathCases.LimitsByPath.
+   * - H4
+     - Never early was shown on the fixed stage only.
+     - medium
+     - Measured on the chains. Under the planned rule no chain of unloaded
+       receivers was early at either CI corner.
+     - The paths check with the same patch.
+   * - H5
+     - Multi-input pins might need the larger figure over every side
+       state.
+     - medium
+     - None. As G9, the spread over side states is not reported.
+     - The capacitance check at the first arc's state.
+   * - H6
+     - The sign-off's factor of 1.35 might not hold under the planned rule.
+     - medium
+     - Not built. The centred capacitances pass it (G10).
+     - The sign-off at both CI corners.
+   * - H7
+     - The paths held at 10% need measuring again under the planned rule.
+     - low
+     - Measured. ebufn_inv +12.19% and nand2_nor3_chain +10.90% at
+       tt_0p40V_m40C, inv8_loaded +14.29% at tt_1p20V_25C, the reason the
+       rule was not kept.
+     - The paths check with the same patch.
+   * - H8
+     - A load between none and max_capacitance might give a delay outside
+       the two ends.
+     - low
+     - None needed. The ngspice delay of each three-receiver chain falls
+       with every load step at both CI corners.
+     - The paths check.
+   * - H9
+     - At 0.4 V the bound's reason rests on the floor alone, because the
+       kit ships no library there.
+     - low
+     - Section 2 says so.
+     - None.
+   * - H10
+     - The plan replaced 16% with 20%.
+     - low
+     - Not done. The class holds 16% (Section 2).
+     - The paths check.
 
 3. Second Review Cases
 ======================
