@@ -159,87 +159,39 @@ PATHS = [
         "wire":        False,
         "note":        "Each receiver is sg13g2_nor3_2 on C, with A and B tied to ground.",
     },
-    {
-        "name":        "inv8_one_inv",
-        "description": "Timed path through eight sg13g2_inv_1 into one unloaded sg13g2_inv_1 receiver a stage",
-        "title":       "Path through eight sg13g2_inv_1 whose one sg13g2_inv_1 receiver a stage carries no load",
-        "stages":      ["sg13g2_inv_1"] * 8,
-        "extras":      1,
-        "wire":        False,
-        "side_load":   False,
-    },
-    {
-        "name":        "inv8_one_inv_300",
-        "netlist":     "inv8_one_inv",
-        "description": "Timed path through eight sg13g2_inv_1 into one loaded sg13g2_inv_1 receiver a stage",
-        "title":       "Path through eight sg13g2_inv_1 whose one sg13g2_inv_1 receiver a stage carries a load",
-        "stages":      ["sg13g2_inv_1"] * 8,
-        "extras":      1,
-        "wire":        False,
-    },
-    {
-        "name":        "inv8_two_inv",
-        "description": "Timed path through eight sg13g2_inv_1 into two unloaded sg13g2_inv_1 receivers a stage",
-        "title":       "Path through eight sg13g2_inv_1 whose two sg13g2_inv_1 receivers a stage carry no load",
-        "stages":      ["sg13g2_inv_1"] * 8,
-        "extras":      2,
-        "wire":        False,
-        "side_load":   False,
-    },
-    {
-        "name":        "inv8_two_inv_300",
-        "netlist":     "inv8_two_inv",
-        "description": "Timed path through eight sg13g2_inv_1 into two loaded sg13g2_inv_1 receivers a stage",
-        "title":       "Path through eight sg13g2_inv_1 whose two sg13g2_inv_1 receivers a stage carry a load",
-        "stages":      ["sg13g2_inv_1"] * 8,
-        "extras":      2,
-        "wire":        False,
-    },
-    {
-        "name":        "inv8_one_nor3",
-        "description": "Timed path through eight sg13g2_inv_1 into one unloaded sg13g2_nor3_2 receiver a stage",
-        "title":       "Path through eight sg13g2_inv_1 whose one sg13g2_nor3_2 receiver a stage carries no load",
-        "stages":      ["sg13g2_inv_1"] * 8,
-        "extras":      1,
-        "receiver":    "sg13g2_nor3_2",
-        "wire":        False,
-        "side_load":   False,
-        "note":        "Each receiver is sg13g2_nor3_2 on C, with A and B tied to ground.",
-    },
-    {
-        "name":        "inv8_one_nor3_300",
-        "netlist":     "inv8_one_nor3",
-        "description": "Timed path through eight sg13g2_inv_1 into one loaded sg13g2_nor3_2 receiver a stage",
-        "title":       "Path through eight sg13g2_inv_1 whose one sg13g2_nor3_2 receiver a stage carries a load",
-        "stages":      ["sg13g2_inv_1"] * 8,
-        "extras":      1,
-        "receiver":    "sg13g2_nor3_2",
-        "wire":        False,
-        "note":        "Each receiver is sg13g2_nor3_2 on C, with A and B tied to ground.",
-    },
-    {
-        "name":        "inv8_two_nor3",
-        "description": "Timed path through eight sg13g2_inv_1 into two unloaded sg13g2_nor3_2 receivers a stage",
-        "title":       "Path through eight sg13g2_inv_1 whose two sg13g2_nor3_2 receivers a stage carry no load",
-        "stages":      ["sg13g2_inv_1"] * 8,
-        "extras":      2,
-        "receiver":    "sg13g2_nor3_2",
-        "wire":        False,
-        "side_load":   False,
-        "note":        "Each receiver is sg13g2_nor3_2 on C, with A and B tied to ground.",
-    },
-    {
-        "name":        "inv8_two_nor3_300",
-        "netlist":     "inv8_two_nor3",
-        "description": "Timed path through eight sg13g2_inv_1 into two loaded sg13g2_nor3_2 receivers a stage",
-        "title":       "Path through eight sg13g2_inv_1 whose two sg13g2_nor3_2 receivers a stage carry a load",
-        "stages":      ["sg13g2_inv_1"] * 8,
-        "extras":      2,
-        "receiver":    "sg13g2_nor3_2",
-        "wire":        False,
-        "note":        "Each receiver is sg13g2_nor3_2 on C, with A and B tied to ground.",
-    },
 ]
+
+
+# Chains of one and two side receivers a stage, unloaded and at 300 fF
+def receiver_chain(count, receiver, loaded):
+    word = {1: "one", 2: "two"}[count]
+    short = "inv" if receiver == "sg13g2_inv_1" else "nor3"
+    base = f"inv8_{word}_{short}"
+    plural = "" if count == 1 else "s"
+    verb = ("carries" if count == 1 else "carry") + (" a load" if loaded else " no load")
+    path = {
+        "name":        f"{base}_300" if loaded else base,
+        "description": f"Timed path through eight sg13g2_inv_1 into {word} "
+                       f"{'loaded' if loaded else 'unloaded'} {receiver} receiver{plural} a stage",
+        "title":       f"Path through eight sg13g2_inv_1 whose {word} {receiver} receiver{plural} a stage {verb}",
+        "stages":      ["sg13g2_inv_1"] * 8,
+        "extras":      count,
+        "wire":        False,
+    }
+    if loaded:
+        path["netlist"] = base
+    else:
+        path["side_load"] = False
+    if receiver != "sg13g2_inv_1":
+        path["receiver"] = receiver
+        path["note"] = "Each receiver is sg13g2_nor3_2 on C, with A and B tied to ground."
+    return path
+
+
+PATHS += [receiver_chain(count, receiver, loaded)
+          for receiver in ("sg13g2_inv_1", "sg13g2_nor3_2")
+          for count in (1, 2)
+          for loaded in (False, True)]
 
 
 def stage_input(stage):
