@@ -401,14 +401,13 @@ PathDelays spice_path_delays(const PathCase& path, const Corner& corner, const S
 // Check
 // ------------------------------------------------------------------
 
-fs::path kit_liberty_at(const Corner& corner) {
-    const fs::path kit_file = kit::typical_liberty();
-    const LibraryTables kit_library = read_library_tables(kit_file);
-    if (std::abs(kit_library.nom_voltage - corner.vdd) > 1e-9 ||
-        std::abs(kit_library.nom_temperature - corner.temp) > 1e-9) {
+KitLibrary kit_library_at(const Corner& corner) {
+    const fs::path file = kit::typical_liberty();
+    const LibraryTables tables = read_library_tables(file);
+    if (std::abs(tables.nom_voltage - corner.vdd) > 1e-9 || std::abs(tables.nom_temperature - corner.temp) > 1e-9) {
         return {};
     }
-    return kit_file;
+    return {file, tables.units};
 }
 
 int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& out) {
@@ -419,9 +418,8 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     check_receiver_range(paths, library);
 
     // The kit's own library, where it ships one for this corner
-    const fs::path kit_file = kit_liberty_at(corner);
-    LibraryUnits kit_units;
-    if (!kit_file.empty()) kit_units = read_library_tables(kit_file).units;
+    const KitLibrary kit = kit_library_at(corner);
+    const fs::path& kit_file = kit.file;
 
     fs::path run_root = kit::run_root() / "paths" / corner.name / liberty.stem();
     out << "timed-path check " << liberty.filename().string() << " corner " << corner.name << "\n";
@@ -444,7 +442,7 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
     run_jobs(paths.size(), worker_count(), [&](std::size_t index, int worker) {
         const fs::path folder = run_root / ("worker" + std::to_string(worker));
         sta_delays[index] = sta_path_delays(liberty, library.units, paths[index], folder / "sta");
-        if (!kit_file.empty()) kit_delays[index] = sta_path_delays(kit_file, kit_units, paths[index], folder / "kit");
+        if (!kit_file.empty()) kit_delays[index] = sta_path_delays(kit_file, kit.units, paths[index], folder / "kit");
         spice_delays[index] = spice_path_delays(paths[index], corner, thresholds, folder / "spice");
     });
 
@@ -459,12 +457,12 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
             double error = path_error(sta_delay, spice_delay);
             bool edge_pass = error <= limit;
             // Printed with its sign, positive where OpenSTA is slow
-            char kit[64] = "";
+            char kit_columns[64] = "";
             if (kit_file.empty()) {
-                std::snprintf(kit, sizeof kit, "%12s %9s", "-", "-");
+                std::snprintf(kit_columns, sizeof kit_columns, "%12s %9s", "-", "-");
             } else {
                 const double kit_delay = rise ? kit_delays[index].rise : kit_delays[index].fall;
-                std::snprintf(kit, sizeof kit, "%12.3f %+9.2f", kit_delay * 1e12,
+                std::snprintf(kit_columns, sizeof kit_columns, "%12.3f %+9.2f", kit_delay * 1e12,
                               100.0 * (kit_delay - spice_delay) / spice_delay);
             }
             char line[256];
@@ -472,7 +470,7 @@ int run_path_check(const fs::path& liberty, const Corner& corner, std::ostream& 
                           path.name.c_str(), rise ? "rise" : "fall", path.input_slew * 1e12,
                           path.output_load * 1e15, sta_delay * 1e12, spice_delay * 1e12,
                           100.0 * (sta_delay - spice_delay) / spice_delay, 100.0 * limit,
-                          edge_pass ? "pass" : "FAIL", kit);
+                          edge_pass ? "pass" : "FAIL", kit_columns);
             out << line;
             if (path.receiver.empty()) {
                 worst = std::max(worst, error);

@@ -49,7 +49,6 @@ struct PathCase {
     double receiver_load = 0.0;   // F
 };
 
-
 double path_limit(const PathCase& path);
 
 // Delays from the input port edge to the output port edge, by output edge
@@ -95,9 +94,14 @@ double receiver_floor(const std::vector<double>& spice_delays);
 void check_receiver_range(const std::vector<PathCase>& paths, const LibraryTables& library);
 
 // The kit's own library whose nom_voltage and nom_temperature are the
-// corner's, or an empty path where the kit ships none. Its paths are timed
-// beside the library's and printed, not judged.
-fs::path kit_liberty_at(const Corner& corner);
+// corner's, with its units, or an empty file where the kit ships none. Its
+// paths are timed beside the library's and printed, not judged.
+struct KitLibrary {
+    fs::path file;
+    LibraryUnits units;
+};
+
+KitLibrary kit_library_at(const Corner& corner);
 
 // 0 when both edges of every path are within its limit, 1 otherwise. A
 // missing Liberty file, tool or number throws.

@@ -262,22 +262,16 @@ TEST(ReceiverRange, ChainsReachMaxCapacitance) {
     const std::vector<PathCase> paths = path_cases();
     EXPECT_NO_THROW(check_receiver_range(paths, library));
 
-    std::vector<PathCase> short_range = paths;
-    short_range.erase(short_range.begin() + 10);   // inv8_loaded_300
-    EXPECT_THROW(check_receiver_range(short_range, library), Error);
-    std::vector<PathCase> no_unloaded = paths;
-    no_unloaded.erase(no_unloaded.begin() + 11);   // inv8_nor3
-    EXPECT_THROW(check_receiver_range(no_unloaded, library), Error);
+    // A family without its unloaded or its max_capacitance chain: inv8_loaded_300,
+    // inv8_nor3, inv8_one_inv and inv8_two_nor3_300
+    for (size_t dropped : {10u, 11u, 15u, 22u}) {
+        std::vector<PathCase> short_family = paths;
+        short_family.erase(short_family.begin() + dropped);
+        EXPECT_THROW(check_receiver_range(short_family, library), Error) << paths[dropped].name;
+    }
     std::vector<PathCase> beyond = paths;
     beyond[9].receiver_load = 600e-15;
     EXPECT_THROW(check_receiver_range(beyond, library), Error);
-    // Each count on its own: two nor3_2 receivers without their 300 fF chain
-    std::vector<PathCase> two_short = paths;
-    two_short.erase(two_short.begin() + 22);   // inv8_two_nor3_300
-    EXPECT_THROW(check_receiver_range(two_short, library), Error);
-    std::vector<PathCase> one_unloaded = paths;
-    one_unloaded.erase(one_unloaded.begin() + 15);   // inv8_one_inv
-    EXPECT_THROW(check_receiver_range(one_unloaded, library), Error);
 
     for (auto& cell : library.cells) {
         for (auto& pin : cell.pins) pin.max_capacitance = 0.6;
@@ -471,10 +465,13 @@ TEST(PathCheck, MadeUpLibraryFailsAgainstNgspice) {
 // The kit ships a typical library at 1.2 V and 25 C only; a corner just off
 // its supply or temperature has none
 TEST(PathCheck, KitLibraryOnlyAtItsOwnCorner) {
-    EXPECT_EQ(kit_liberty_at(kTypical), kit::typical_liberty());
-    EXPECT_TRUE(kit_liberty_at(Corner{"tt_0p40V_m40C", "tt", 0.4, -40.0}).empty());
-    EXPECT_TRUE(kit_liberty_at(Corner{"tt_1p20V_m40C", "tt", 1.2, -40.0}).empty());
-    EXPECT_TRUE(kit_liberty_at(Corner{"tt_1p19V_25C", "tt", 1.19, 25.0}).empty());
+    const KitLibrary typical = kit_library_at(kTypical);
+    EXPECT_EQ(typical.file, kit::typical_liberty());
+    EXPECT_DOUBLE_EQ(typical.units.time, 1e-9);
+    EXPECT_DOUBLE_EQ(typical.units.capacitance, 1e-12);
+    EXPECT_TRUE(kit_library_at(Corner{"tt_0p40V_m40C", "tt", 0.4, -40.0}).file.empty());
+    EXPECT_TRUE(kit_library_at(Corner{"tt_1p20V_m40C", "tt", 1.2, -40.0}).file.empty());
+    EXPECT_TRUE(kit_library_at(Corner{"tt_1p19V_25C", "tt", 1.19, 25.0}).file.empty());
 }
 
 }  // namespace oa::checks
