@@ -184,7 +184,8 @@ them.
 The input capacitance of Section 9 is centred on each receiver's load
 range, so it does not err on the safe side for a late path. Chains whose
 receivers carry no load are timed early, by up to 14.60% (three
-sg13g2_nor3_2 C receivers rising at tt_0p40V_m40C). Section 9 gives what
+sg13g2_nor3_2 C receivers rising at tt_0p40V_m40C, paths check on the
+source of 92eddd2). Section 9 gives what
 the two safe-side rules that were measured cost.
 
 For n = 128 samples the 95% chi-square interval of a standard deviation s

@@ -1217,7 +1217,8 @@ document is named.
      - The sign-off at both CI corners and in the release run.
    * - E13
      - Chains with one or two side receivers per stage missed 10% at
-       tt_0p40V_m40C, down to -13.37% (inv8_two_nor3 rising).
+       tt_0p40V_m40C, down to -13.37% (inv8_two_nor3 rising, paths check
+       on the libraries of 4839736).
      - high
      - Fixed. They join the receiver-range class and its bound.
      - The paths check, both CI corners and the release run.
@@ -1233,7 +1234,8 @@ document is named.
        listed.
      - high
      - Confirmed. Receiver-range chains reached +37.12% at tt_0p40V_m40C
-       and +22.63% at tt_1p20V_25C, one reason the rule was not kept.
+       and +22.63% at tt_1p20V_25C (libraries of 49d8377 with the patch),
+       one reason the rule was not kept.
      - The paths check with doc/review_cases/safe_side_larger_delay.patch.
    * - H3
      - The class is named by the check's chains, not by a property.
@@ -1246,7 +1248,8 @@ document is named.
      - Never early was shown on the fixed stage only.
      - medium
      - Measured on the chains. Under the planned rule no chain of unloaded
-       receivers was early at either CI corner.
+       receivers was early at either CI corner (libraries of 49d8377 with
+       the patch).
      - The paths check with the same patch.
    * - H5
      - Multi-input pins might need the larger figure over every side
@@ -1263,15 +1266,16 @@ document is named.
      - The paths held at 10% need measuring again under the planned rule.
      - low
      - Measured. ebufn_inv +12.19% and nand2_nor3_chain +10.90% at
-       tt_0p40V_m40C, inv8_loaded +14.29% at tt_1p20V_25C, the reason the
-       rule was not kept.
+       tt_0p40V_m40C, inv8_loaded +14.29% at tt_1p20V_25C (libraries of
+       49d8377 with the patch), the reason the rule was not kept.
      - The paths check with the same patch.
    * - H8
      - A load between none and max_capacitance might give a delay outside
        the two ends.
      - low
      - None needed. The ngspice delay of each three-receiver chain falls
-       with every load step at both CI corners.
+       with every load step at both CI corners (paths check on the source
+       of 92eddd2).
      - The paths check.
    * - H9
      - At 0.4 V the bound's reason rests on the floor alone, because the
